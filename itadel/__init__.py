@@ -1,0 +1,1 @@
+"""Itadel clock-deskew DLL: netlisting, measurement and the loop model."""

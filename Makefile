@@ -15,3 +15,10 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym cells/device
 
 clean:
 	rm -rf build
+
+build/spice/%.spice: spice/%.spice itadel/netlist.py
+	@mkdir -p build/spice
+	$(PYTHON) -m itadel.netlist $< --source $< > $@.tmp
+	mv $@.tmp $@
+
+netlists: build/spice/core.spice

@@ -1,0 +1,118 @@
+"""Line bench: path from the reference receiver input to the leaf over codes, one gated pulse a frame."""
+
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np
+
+from itadel import bench, measure, spice
+
+# warm-up frames, then (coarse, fine) pairs chosen for steps at both ends and the middle
+WARMUP = [(0, 0), (0, 0)]
+CODES = [(0, 0), (0, 31), (1, 0), (2, 0), (12, 0), (13, 0), (23, 0), (24, 0), (24, 31),
+         (35, 0), (36, 0), (46, 0), (47, 0), (47, 31)]
+COARSE_PAIRS = [(0, 1), (1, 2), (12, 13), (23, 24), (35, 36), (46, 47)]
+FINE_AT = [0, 24, 47]
+NODES = ["v(xcore.rxin_ref)", "v(xcore.ck_path)", "v(xcore.gated)", "v(xcore.coarse_out)",
+         "v(xcore.fine_out)", "v(xcore.trunk)", "v(leaf)"]
+BLOCK_NAMES = ["rx", "gate", "coarse0", "fine0", "drv", "tree"]
+
+
+def code_words(codes, search=True):
+    return [(int(search) << 11) | (c << 5) | f for c, f in codes]
+
+
+def frame_paths(wave, level, frames_wanted):
+    """Path delay and launch time of each frame's gated pulse, keyed by frame index."""
+    time = wave["time"]
+    frames = measure.crossings(time, wave["v(ckdiv)"], level, "rise")
+    launches = measure.crossings(time, wave["v(xcore.rxin_ref)"], level, "rise")
+    gated = measure.crossings(time, wave["v(xcore.gated)"], level, "rise")
+    leaf = measure.crossings(time, wave["v(leaf)"], level, "rise")
+    paths = {}
+    for edge in gated:
+        index = int(np.count_nonzero(frames < edge))
+        if index >= frames_wanted:
+            continue
+        before = launches[launches < edge]
+        after = leaf[leaf > edge]
+        if before.size == 0 or after.size == 0:
+            continue
+        if index in paths:
+            raise bench.BenchError(f"two gated pulses in frame {index}")
+        paths[index] = (after[0] - before[-1], before[-1])
+    return paths
+
+
+def block_delays(wave, level, launch):
+    """Rising-edge delay of each block along the path, for the pulse launched at a given time."""
+    time = wave["time"]
+    result = []
+    previous = launch
+    for node in NODES[1:]:
+        edges = measure.crossings(time, wave[node], level, "rise")
+        later = edges[edges > previous]
+        if later.size == 0:
+            raise bench.BenchError(f"no rising edge on {node} after {previous:.4g} s")
+        result.append(later[0] - previous)
+        previous = later[0]
+    return result
+
+
+def figures(paths):
+    missing = [code for code in CODES if code not in paths]
+    if missing:
+        raise bench.BenchError(f"no path measured for codes {missing}")
+    delay = {code: paths[code][0] for code in CODES}
+    steps = [delay[(b, 0)] - delay[(a, 0)] for a, b in COARSE_PAIRS]
+    ranges = [delay[(c, 31)] - delay[(c, 0)] for c in FINE_AT]
+    if min(steps) <= 0:
+        raise bench.BenchError(f"coarse steps not monotonic: {[f'{s*1e12:.2f}' for s in steps]} ps")
+    return {
+        "path_min_ps": delay[(0, 0)] * 1e12,
+        "path_max_ps": delay[(47, 31)] * 1e12,
+        "span_ps": (delay[(47, 31)] - delay[(0, 0)]) * 1e12,
+        "coarse_step_max_ps": max(steps) * 1e12,
+        "coarse_step_min_ps": min(steps) * 1e12,
+        "fine_range_min_ps": min(ranges) * 1e12,
+        "fine_cover_ratio": min(ranges) / max(steps),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=bench.corner())
+    parser.add_argument("--behavioural", default="", help="comma-separated blocks to run as stand-ins")
+    parser.add_argument("--period", type=float, default=250e-12)
+    args = parser.parse_args(argv)
+    behavioural = [b for b in args.behavioural.split(",") if b]
+
+    folder = bench.run_folder("line" + ("_beh" if behavioural else ""), args.corner)
+    deck = bench.stage(bench.ROOT / "benches" / "line.sp", folder, args.corner, behavioural)
+    words = code_words(WARMUP + CODES)
+    (folder / "codes.hex").write_text("".join(f"{w:03x}\n" for w in words + [words[-1]]))
+    frames = len(words) + 1.5
+    (folder / "frames.spice").write_text(
+        f".param tref={args.period:.6g}\n.param tstop={frames * 8 * args.period:.6g}\n")
+    bench.build_vvp([bench.ROOT / "benches" / "code_sequence.v"], folder / "code_sequence.vvp",
+                    "code_sequence")
+    spice.run(deck, folder, timeout=3 * 3600)
+
+    vdd = float(spice.corners()[args.corner]["vdd"])
+    wave = spice.read_wrdata(folder / "line.txt")
+    by_frame = frame_paths(wave, vdd / 2, len(WARMUP) + len(CODES))
+    paths = {code: by_frame[len(WARMUP) + i] for i, code in enumerate(CODES) if len(WARMUP) + i in by_frame}
+    for name, value in figures(paths).items():
+        bench.emit(name, value)
+    for name, value in zip(BLOCK_NAMES, block_delays(wave, vdd / 2, paths[(0, 0)][1])):
+        bench.emit(f"{name}_ps", value * 1e12)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (bench.BenchError, spice.SimulationError, measure.MeasurementError) as error:
+        bench.fail(str(error))

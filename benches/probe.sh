@@ -1,2 +1,0 @@
-echo "HEADER=$SIGNOFF_HEADER"; cat "$SIGNOFF_HEADER"; echo "NETLIST=$SIGNOFF_NETLIST"; cat "$SIGNOFF_NETLIST"; env | grep SIGNOFF
-echo "span_ps = 500"

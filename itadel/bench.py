@@ -1,0 +1,85 @@
+"""Shared steps of the benches: run folder, staging, Verilog builds and printed figures."""
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from itadel import spice
+
+ROOT = spice.ROOT
+CORE = ROOT / "build" / "spice" / "core.spice"
+LEAFBUF_NOTE = "reference driven through a copy of the leaf buffer"
+BLOCKS = ("rx", "div8", "coarse", "fine", "drv", "tree", "pd")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def corner():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def run_folder(name, corner_name=None):
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"])
+    return ROOT / "build" / "runs" / f"{name}_{corner_name or corner()}"
+
+
+def core_netlist(behavioural=()):
+    """The analog core with the named blocks swapped for their behavioural stand-ins."""
+    if not CORE.exists():
+        raise BenchError(f"{CORE.relative_to(ROOT)} is missing: run 'make netlists' first")
+    unknown = set(behavioural) - set(BLOCKS)
+    if unknown:
+        raise BenchError(f"no behavioural stand-in for {sorted(unknown)}")
+    text = CORE.read_text()
+    for block in behavioural:
+        lines = []
+        for line in text.splitlines():
+            fields = line.split()
+            if fields and fields[0].lower().startswith("x") and fields[-1] == block:
+                line = line.rsplit(" ", 1)[0] + f" {block}_beh"
+            lines.append(line)
+        text = "\n".join(lines) + "\n"
+    return text
+
+
+def stage(deck, folder, corner_name, behavioural=(), params=None, extra=()):
+    """Deck, header and cells in the run folder; cells include the core and, if asked, stand-ins."""
+    folder = Path(folder)
+    staged = spice.stage(deck, folder, corner_name, params or {}, ())
+    core = folder / "core.spice"
+    core.write_text(core_netlist(behavioural))
+    cells = (folder / "cells.spice").read_text()
+    if behavioural:
+        cells += f'.include "{ROOT / "spice" / "behavioural.spice"}"\n'
+        fit = folder / "behavioural_fit.spice"
+        if not fit.exists():
+            raise BenchError(f"{fit} is missing: behavioural blocks need their fitted delays")
+        cells += f'.include "{fit}"\n'
+    cells += "".join(f'.include "{Path(p).resolve()}"\n' for p in extra)
+    cells += f'.include "{core}"\n'
+    (folder / "cells.spice").write_text(cells)
+    return staged
+
+
+def build_vvp(sources, output, top):
+    if shutil.which("iverilog") is None:
+        raise BenchError("iverilog is not on PATH")
+    command = ["iverilog", "-g2012", "-s", top, "-o", str(output)] + [str(s) for s in sources]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog failed: {result.stderr.strip()}")
+    return output
+
+
+def emit(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def fail(message):
+    print(f"bench error: {message}", file=sys.stderr, flush=True)
+    sys.exit(1)

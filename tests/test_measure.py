@@ -1,0 +1,87 @@
+import numpy as np
+import pytest
+
+from itadel import measure
+
+
+def square(period, duty, cycles=6, delay=0.0, step=1e-13, edge=10e-12):
+    """Trapezoid clock of 0.7 V with straight edges."""
+    time = np.arange(0.0, period * cycles, step)
+    phase = np.mod(time - delay, period)
+    high = duty * period
+    value = np.clip(np.minimum(phase / edge, (high - phase) / edge + 1.0), 0.0, 1.0)
+    return time, 0.7 * value
+
+
+def test_crossing_of_a_ramp_is_exact():
+    time = np.array([0.0, 1.0, 2.0])
+    value = np.array([0.0, 0.7, 0.0])
+    assert measure.crossings(time, value, 0.35, "rise") == pytest.approx([0.5])
+    assert measure.crossings(time, value, 0.35, "fall") == pytest.approx([1.5])
+    assert measure.crossings(time, value, 0.35, "both") == pytest.approx([0.5, 1.5])
+
+
+def test_delay_of_a_shifted_clock():
+    time, start = square(250e-12, 0.5)
+    _, stop = square(250e-12, 0.5, delay=37e-12)
+    rising = measure.delays(time, start, stop, 0.35, "rise")
+    falling = measure.delays(time, start, stop, 0.35, "fall")
+    assert rising == pytest.approx(37e-12, abs=0.05e-12)
+    assert falling == pytest.approx(37e-12, abs=0.05e-12)
+
+
+def test_delay_sign_follows_the_order_of_the_signals():
+    time, early = square(250e-12, 0.5)
+    _, late = square(250e-12, 0.5, delay=20e-12)
+    forward = measure.delays(time, early, late, 0.35).mean()
+    backward = measure.delays(time, late, early, 0.35).mean()
+    assert forward == pytest.approx(20e-12, abs=0.05e-12)
+    assert backward == pytest.approx(230e-12, abs=0.05e-12)
+
+
+def test_duty_and_pulse_widths():
+    time, value = square(250e-12, 0.4)
+    assert measure.duty_cycles(time, value, 0.35) == pytest.approx(0.4, abs=1e-3)
+    high = measure.pulse_widths(time, value, 0.35, "high")
+    low = measure.pulse_widths(time, value, 0.35, "low")
+    assert high == pytest.approx(100e-12, abs=0.05e-12)
+    assert low == pytest.approx(150e-12, abs=0.05e-12)
+
+
+def test_worst_picks_either_end_in_either_order():
+    assert measure.worst([3.0, 1.0, 2.0], "min") == 1.0
+    assert measure.worst([1.0, 3.0, 2.0], "min") == 1.0
+    assert measure.worst([3.0, 1.0, 2.0], "max") == 3.0
+    assert measure.worst([1.0, 2.0, 3.0], "max") == 3.0
+
+
+def test_spread_about_the_mean():
+    mean, low, high = measure.mean_and_3sigma([1.0, 3.0])
+    assert mean == 2.0
+    assert high - mean == pytest.approx(3.0 * np.sqrt(2.0))
+    assert mean - low == pytest.approx(3.0 * np.sqrt(2.0))
+
+
+@pytest.mark.parametrize("bad", [
+    (np.array([0.0]), np.array([0.0])),
+    (np.array([0.0, 1.0]), np.array([0.0])),
+    (np.array([1.0, 0.0]), np.array([0.0, 1.0])),
+    (np.array([0.0, 1.0]), np.array([0.0, np.nan])),
+])
+def test_garbled_waveforms_are_refused(bad):
+    with pytest.raises(measure.MeasurementError):
+        measure.crossings(bad[0], bad[1], 0.35)
+
+
+def test_empty_inputs_are_refused():
+    with pytest.raises(measure.MeasurementError):
+        measure.worst([], "min")
+    with pytest.raises(measure.MeasurementError):
+        measure.mean_and_3sigma([1.0])
+    time = np.linspace(0.0, 1e-9, 100)
+    with pytest.raises(measure.MeasurementError):
+        measure.delays(time, np.zeros(100), np.zeros(100), 0.35)
+    with pytest.raises(measure.MeasurementError):
+        measure.duty_cycles(time, np.zeros(100), 0.35)
+    with pytest.raises(measure.MeasurementError):
+        measure.crossings(time, np.zeros(100), 0.35, "up")

@@ -1,0 +1,41 @@
+import pytest
+
+from itadel import spice
+
+GOOD = """
+delay_ps            =  4.572056e-12 targ=  5.390259e-10 trig=  5.344538e-10
+No. of Data Rows : 1200
+Total analysis time (seconds) = 0.71
+"""
+
+
+def test_measures_are_read():
+    values = spice.measures(GOOD, ["delay_ps"])
+    assert values["delay_ps"] == pytest.approx(4.572056e-12)
+
+
+def test_missing_or_failed_measure_raises():
+    with pytest.raises(spice.SimulationError):
+        spice.measures(GOOD, ["other"])
+    with pytest.raises(spice.SimulationError):
+        spice.measures("tpd = failed\nTotal analysis time (seconds) = 1\n", ["tpd"])
+
+
+def test_log_of_an_unfinished_or_failed_run_is_refused():
+    spice.check_log(GOOD)
+    with pytest.raises(spice.SimulationError):
+        spice.check_log("Doing analysis at TEMP = 25\n")
+    with pytest.raises(spice.SimulationError):
+        spice.check_log("Error: no such vector\nTotal analysis time (seconds) = 1\n")
+    with pytest.raises(spice.SimulationError):
+        spice.check_log("Warning: timestep too small; trouble\nTotal analysis time (seconds) = 1\n")
+
+
+def test_corner_header_follows_the_limits(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    header = spice.corner_header("ss")
+    assert "7nm_SS.pm" in header
+    assert ".param vdd=0.665" in header
+    assert ".param cspread=1.15" in header
+    with pytest.raises(spice.SimulationError):
+        spice.corner_header("nokit")

@@ -1,24 +1,66 @@
-PYTHON ?= python3
+# itadel: netlists, controller, closed loop at tt, tests and sign-off
+VENV := .venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python
 XSCHEM ?= xschem
 CELLS := rx div8 coarse fine drv tree pd
+CORNER ?= tt
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists rtl loop test signoff clean
-all: netlists rtl
+.PHONY: all setup netlists rtl line loop plots test pytest signoff clean
 
-netlists: $(CELLS:%=build/cells/%.spice)
+all: netlists rtl loop
 
-build/cells/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym cells/devices/*.sym) itadel/netlist.py
-	@mkdir -p build/xschem build/cells
+setup: $(VENV)/ready
+
+# python3-venv is the only system package beyond the machine's EDA tools
+$(VENV)/ready: requirements.txt
+	@if ! dpkg -s python3-venv >/dev/null 2>&1; then apt-get update && apt-get install -y python3-venv; fi
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+netlists: $(CELLS:%=build/cells/%.spice) build/spice/core.spice
+
+# xschem exits without a netlist when HOME has no .xschem folder
+build/cells/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym cells/devices/*.sym) itadel/netlist.py | $(VENV)/ready
+	@mkdir -p build/xschem build/cells $(HOME)/.xschem
 	$(XSCHEM) --rcfile cells/xschemrc --tcl "set undo_type memory" -n -s -q -x -o build/xschem -N $*.spice $<
+	test -s build/xschem/$*.spice
 	$(PYTHON) -m itadel.netlist build/xschem/$*.spice --source $< > $@.tmp
 	mv $@.tmp $@
 
-clean:
-	rm -rf build
-
-build/spice/%.spice: spice/%.spice itadel/netlist.py
+build/spice/%.spice: spice/%.spice itadel/netlist.py | $(VENV)/ready
 	@mkdir -p build/spice
 	$(PYTHON) -m itadel.netlist $< --source $< > $@.tmp
 	mv $@.tmp $@
 
-netlists: build/spice/core.spice
+rtl: build/rtl/cosim_ctrl.vvp build/rtl/logic.txt
+
+build/rtl/cosim_ctrl.vvp: rtl/itadel_ctrl.sv tb/cosim_ctrl.v
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -s cosim_ctrl -o $@ tb/cosim_ctrl.v rtl/itadel_ctrl.sv
+
+build/rtl/logic.txt: rtl/itadel_ctrl.sv $(wildcard tb/*.sv) tb/run_logic.py | $(VENV)/ready
+	@mkdir -p build/rtl
+	$(PYTHON) tb/run_logic.py --run build/rtl/logic > $@.tmp
+	mv $@.tmp $@
+	cat $@
+
+# line bench at one corner (CORNER=ss), figures in build/runs/line_CORNER/figures.txt
+line: netlists
+	$(PYTHON) benches/line.py --corner $(CORNER) | tee build/line_$(CORNER).txt
+
+# closed loop on transistors at tt with its lock plot
+loop: netlists rtl
+	$(PYTHON) benches/loop.py --corner tt --plot doc/plots/lock_tt.png | tee build/loop_tt.txt
+
+pytest: | $(VENV)/ready
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists rtl
+	signoff run signoff/itadel.toml
+
+test: pytest signoff
+
+clean:
+	rm -rf build

@@ -77,6 +77,8 @@ def figures(paths):
         "span_ps": (delay[(47, 31)] - delay[(0, 0)]) * 1e12,
         "coarse_step_max_ps": max(steps) * 1e12,
         "coarse_step_min_ps": min(steps) * 1e12,
+        "coarse_step_mean_ps": (delay[(47, 0)] - delay[(0, 0)]) / 47 * 1e12,
+        "fine_step_ps": float(np.mean(ranges)) / 31 * 1e12,
         "fine_range_min_ps": min(ranges) * 1e12,
         "fine_cover_ratio": min(ranges) / max(steps),
     }

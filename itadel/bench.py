@@ -49,7 +49,7 @@ def core_netlist(behavioural=()):
 
 def stage(deck, folder, corner_name, behavioural=(), params=None, extra=()):
     """Deck, header and cells in the run folder; cells include the core and, if asked, stand-ins."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     staged = spice.stage(deck, folder, corner_name, params or {}, ())
     core = folder / "core.spice"
     core.write_text(core_netlist(behavioural))
@@ -66,10 +66,11 @@ def stage(deck, folder, corner_name, behavioural=(), params=None, extra=()):
     return staged
 
 
-def build_vvp(sources, output, top):
+def build_vvp(sources, output, top, parameters=()):
     if shutil.which("iverilog") is None:
         raise BenchError("iverilog is not on PATH")
-    command = ["iverilog", "-g2012", "-s", top, "-o", str(output)] + [str(s) for s in sources]
+    command = ["iverilog", "-g2012", "-s", top, "-o", str(output)]
+    command += [f"-P{p}" for p in parameters] + [str(s) for s in sources]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"iverilog failed: {result.stderr.strip()}")

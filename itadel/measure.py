@@ -103,3 +103,32 @@ def worst(values, sense):
     if sense == "max":
         return float(values.max())
     raise MeasurementError(f"sense must be min or max, not {sense!r}")
+
+
+def phase_errors(time, reference, feedback, level):
+    """Each feedback rising edge less the nearest reference rising edge: positive when feedback is late."""
+    ref_edges = crossings(time, reference, level, "rise")
+    fb_edges = crossings(time, feedback, level, "rise")
+    if ref_edges.size < 2 or fb_edges.size == 0:
+        raise MeasurementError("too few edges to compare feedback with reference")
+    nearest = np.abs(fb_edges[:, None] - ref_edges[None, :]).argmin(axis=1)
+    return fb_edges, fb_edges - ref_edges[nearest]
+
+
+def held_since(time, flag, level):
+    """Time the flag last rose and stayed high to the end, or None when it is low at the end or never rose."""
+    time, flag = _checked(time, flag)
+    if flag[-1] < level:
+        return None
+    rises = crossings(time, flag, level, "rise")
+    if rises.size == 0:
+        return float(time[0]) if flag[0] >= level else None
+    return float(rises[-1])
+
+
+def bits_to_code(bits, level):
+    """Integer codes from bit waveforms given least significant first."""
+    code = np.zeros(np.asarray(bits[0]).shape, dtype=int)
+    for weight, bit in enumerate(bits):
+        code |= (np.asarray(bit) >= level).astype(int) << weight
+    return code

@@ -128,6 +128,11 @@ def read_wrdata(path):
         data = np.loadtxt(handle, ndmin=2)
     if data.shape[0] < 2 or data.shape[1] != len(header):
         raise SimulationError(f"{path}: {data.shape[1] if data.size else 0} columns for {len(header)} names")
+    # ngspice can write a breakpoint twice; keep the first of equal times
+    keep = np.concatenate(([True], np.diff(data[:, 0]) > 0))
+    if not np.all(np.diff(data[keep, 0]) > 0):
+        raise SimulationError(f"{path}: time runs backwards")
+    data = data[keep]
     return {name.lower(): data[:, index] for index, name in enumerate(header)}
 
 

@@ -2,6 +2,7 @@
 """Compile and run the controller bench and the reset test in Icarus."""
 
 import argparse
+import os
 import re
 import subprocess
 import sys
@@ -45,7 +46,8 @@ def figures(text, names, top):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--run", default=str(ROOT / "build" / "runs" / "rtl" / "logic"),
+    default_run = os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "runs" / "rtl" / "logic")
+    parser.add_argument("--run", default=default_run,
                         help="folder for images and logs")
     args = parser.parse_args(argv)
     run_dir = Path(args.run).resolve()

@@ -85,3 +85,29 @@ def test_empty_inputs_are_refused():
         measure.duty_cycles(time, np.zeros(100), 0.35)
     with pytest.raises(measure.MeasurementError):
         measure.crossings(time, np.zeros(100), 0.35, "up")
+
+
+def test_phase_error_sign_and_size():
+    time, reference = square(250e-12, 0.5, cycles=10)
+    _, late = square(250e-12, 0.5, cycles=10, delay=3e-12)
+    _, early = square(250e-12, 0.5, cycles=10, delay=247e-12)
+    _, errors = measure.phase_errors(time, reference, late, 0.35)
+    assert errors == pytest.approx(3e-12, abs=0.05e-12)
+    _, errors = measure.phase_errors(time, reference, early, 0.35)
+    assert errors[1:] == pytest.approx(-3e-12, abs=0.05e-12)
+
+
+def test_held_flag():
+    time = np.linspace(0.0, 10.0, 1001)
+    flag = np.where(time > 4.0, 0.7, 0.0)
+    assert measure.held_since(time, flag, 0.35) == pytest.approx(4.0, abs=0.02)
+    dropped = np.where((time > 4.0) & (time < 8.0), 0.7, 0.0)
+    assert measure.held_since(time, dropped, 0.35) is None
+    twice = np.where((time > 2.0) & (time < 3.0) | (time > 6.0), 0.7, 0.0)
+    assert measure.held_since(time, twice, 0.35) == pytest.approx(6.0, abs=0.02)
+    assert measure.held_since(time, np.zeros_like(time), 0.35) is None
+
+
+def test_bits_to_code_order():
+    bits = [np.array([0.7, 0.0]), np.array([0.0, 0.7]), np.array([0.7, 0.7])]
+    assert list(measure.bits_to_code(bits, 0.35)) == [5, 6]

@@ -70,3 +70,13 @@ def test_mismatch_scales_with_fins_and_repeats_with_the_seed():
 def test_mismatch_refuses_devices_without_fins():
     with pytest.raises(mismatch.MismatchError):
         mismatch.apply(".subckt s a vdd vss\nNn1 a a vss vss nmos_rvt\n.ends\n", seed=1)
+
+
+def test_fit_reads_every_figure_and_refuses_a_short_list():
+    from itadel import fit
+    text = "\n".join(f"{name} = {i + 1}.5" for i, name in enumerate(fit.NEEDED))
+    params = fit.behavioural_params(fit.read_figures(text))
+    assert ".param beh_rx_rise=1.5p beh_rx_fall=1.5p" in params
+    assert ".param beh_fine_step=8.5p" in params
+    with pytest.raises(fit.FitError):
+        fit.read_figures("rx_ps = 3\n")

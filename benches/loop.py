@@ -1,0 +1,120 @@
+"""Loop bench: the analog core with the controller in d_cosim, started in tracking a few fine steps off lock."""
+
+import argparse
+import sys
+import time as clock
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np
+
+from itadel import bench, measure, spice
+
+# preset codes a few fine steps long of lock at 4.0 GHz, from the recorded line bench runs
+PRESETS = {"tt": (6, 20), "ss": (2, 20), "ff": (10, 20)}
+FRAME_CYCLES = 8
+DECISION_FRAMES = 3
+HELD_DECISIONS = 3
+
+
+def analyse(wave, vdd, period):
+    level = vdd / 2
+    time = wave["time"]
+    locked = measure.held_since(time, wave["v(lock)"], level)
+    if locked is None:
+        raise bench.BenchError("the lock flag never rose, or it fell again before the end")
+    decision = DECISION_FRAMES * FRAME_CYCLES * period
+    held = (time[-1] - locked) / decision
+    if held < HELD_DECISIONS:
+        raise bench.BenchError(f"lock held for {held:.1f} decisions only, {HELD_DECISIONS} needed")
+    edges, errors = measure.phase_errors(time, wave["v(xcore.rxin_ref)"], wave["v(xcore.rxin_fb)"], level)
+    window = edges > locked
+    if np.count_nonzero(window) < 8:
+        raise bench.BenchError("too few feedback edges after lock")
+    coarse = measure.bits_to_code([wave[f"v(c{i})"] for i in range(6)], level)
+    fine = measure.bits_to_code([wave[f"v(f{i})"] for i in range(5)], level)
+    return {
+        "lock_error_ps": float(errors[window].mean()) * 1e12,
+        "lock_error_pp_ps": float(np.ptp(errors[window])) * 1e12,
+        "lock_ns": locked * 1e9,
+        "held_decisions": held,
+        "final_coarse": float(coarse[-1]),
+        "final_fine": float(fine[-1]),
+    }, (edges, errors, time, coarse, fine, locked)
+
+
+def plot(trace, period, path, title):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    edges, errors, time, coarse, fine, locked = trace
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
+    top.plot(edges * 1e9, errors * 1e12, ".", markersize=2)
+    top.axvline(locked * 1e9, color="k", linestyle="--", linewidth=0.8)
+    top.set_ylabel("leaf less reference (ps)")
+    top.set_title(title)
+    top.grid(True, linewidth=0.3)
+    bottom.step(time * 1e9, coarse * 12 + fine, where="post")
+    bottom.set_ylabel("coarse x 12 + fine")
+    bottom.set_xlabel("time (ns)")
+    bottom.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=bench.corner())
+    parser.add_argument("--behavioural", default="", help="comma-separated blocks to run as stand-ins")
+    parser.add_argument("--fit", default=None, help="line bench output for the stand-ins' delays")
+    parser.add_argument("--period", type=float, default=250e-12)
+    parser.add_argument("--stop", type=float, default=90e-9)
+    parser.add_argument("--preset", default=None, help="coarse,fine to start from")
+    parser.add_argument("--run", default=None, help="run folder, when not under signoff")
+    parser.add_argument("--plot", default=None)
+    args = parser.parse_args(argv)
+    behavioural = [b for b in args.behavioural.split(",") if b]
+
+    if args.preset:
+        coarse, fine = (int(v) for v in args.preset.split(","))
+    elif args.corner in PRESETS:
+        coarse, fine = PRESETS[args.corner]
+    else:
+        raise bench.BenchError(f"no preset codes for corner {args.corner}")
+
+    folder = Path(args.run) if args.run else bench.run_folder("loop", args.corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    if behavioural:
+        if not args.fit:
+            raise bench.BenchError("behavioural blocks need --fit with the line bench output")
+        from itadel import fit
+        (folder / "behavioural_fit.spice").write_text(
+            fit.behavioural_params(fit.read_figures(Path(args.fit).read_text())))
+    deck = bench.stage(bench.ROOT / "benches" / "loop.sp", folder, args.corner, behavioural)
+    (folder / "loop_params.spice").write_text(
+        f".param tref={args.period:.6g}\n.param tstop={args.stop:.6g}\n"
+        f".param trelease=1n\n.param tmax={'2p' if len(behavioural) < 7 else '1p'}\n")
+    bench.build_vvp([bench.ROOT / "tb" / "cosim_ctrl.v", bench.ROOT / "rtl" / "itadel_ctrl.sv"],
+                    folder / "cosim_ctrl.vvp", "cosim_ctrl",
+                    [f"cosim_ctrl.PRESET_COARSE={coarse}", f"cosim_ctrl.PRESET_FINE={fine}"])
+    started = clock.process_time()
+    spice.run(deck, folder, timeout=4 * 3600)
+    vdd = float(spice.corners()[args.corner]["vdd"])
+    figures, trace = analyse(spice.read_wrdata(folder / "loop.txt"), vdd, args.period)
+    for name, value in figures.items():
+        bench.emit(name, value)
+    bench.emit("preset_coarse", coarse)
+    bench.emit("preset_fine", fine)
+    if args.plot:
+        kind = "behavioural " + ",".join(behavioural) if behavioural else "transistors"
+        plot(trace, args.period, args.plot, f"lock at {1e-9 / args.period:.1f} GHz, {args.corner}, {kind}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (bench.BenchError, spice.SimulationError, measure.MeasurementError) as error:
+        bench.fail(str(error))

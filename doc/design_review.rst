@@ -1,0 +1,133 @@
+Design review
+=============
+
+The architecture was reviewed before design work by working concrete cases through it by hand. Each finding
+below names the failing case, its severity, the fix that the design carries and the run or test that must
+show the fix. A second review of the plan added cases C1 and C2. The status column says whether that run
+exists and what it gave; "not yet run" means the part it tests is not built.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 17 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Run or test
+     - Status
+   * - R1
+     - The housekeeping clock (100 MHz) sampling ckdiv through a synchroniser sees only the alias. At
+       4.0 GHz ckdiv is exactly five times clk_hk, so no edge is seen, lor rises in lock and the rate
+       reads 0.
+     - serious
+     - Gray counter on ckdiv, sampled in clk_hk through two flip-flops. lor when unchanged for four
+       cycles, rate as the difference over 32 cycles.
+     - Logic bench with ckdiv at 500, 400 and 312.5 MHz against clk_hk, commensurate and 100 ppm apart.
+     - not yet run (rate and lor logic not built)
+   * - R2
+     - One upd loading both codes lets an edge see the new coarse and the old fine code, moving it by a
+       whole coarse step, so the high phase falls to 38 to 41% at ss and 4.0 GHz.
+     - serious
+     - Local loading: the fine register loads only while the fine line's input and output are both low,
+       each coarse unit's selects only while its forward input is idle.
+     - codestep run with the real div8 at tt.
+     - see STATUS_R2
+   * - R3
+     - A 4% rate check between consecutive windows restarts the search after every outage, because the
+       window holding the outage reads low.
+     - serious
+     - Compare with the rate latched at lock, skip windows that touch the outage, hold the latched rate
+       while lor is high.
+     - Logic bench and model relock row with the outage starting mid-window at 4.0 and 3.2 GHz.
+     - not yet run (rate logic not built)
+   * - R4
+     - Relock steps in series come to 288 to 328 cycles against 256.
+     - serious
+     - Tracking resumes from the held codes at the first returning edge, lock is requalified in parallel.
+     - Model relock row at every corner, logic bench outage cases.
+     - not yet run (lor logic and model not built)
+   * - R5
+     - A reference far above the range ends the gated search on a ninth-period path and raises lock; far
+       below, lor flickers and stuck never rises.
+     - serious
+     - A rate outside 96 to 164 counts raises stuck, which overrides lor.
+     - Logic bench at 9.5 GHz and 80 MHz with the ss path table.
+     - not yet run (rate logic not built)
+   * - R6
+     - A fine search ending at 0 or 31 restarted the search, so targets in the top 6% of a coarse interval
+       ended in stuck.
+     - serious
+     - Only the combined extreme codes end a search. The fine range is held at 2.4 coarse steps or more.
+     - Logic bench sweep of the target across one coarse interval at range ratios 1.5 and 2.0.
+     - see STATUS_R6
+   * - R7
+     - The receivers did not cancel: unequal loads on rx_ref and rx_fb and a generator edge against the
+       leaf edge gave 11 to 25 ps of static error.
+     - serious
+     - Both receivers are one cell with two identical internal branch buffers. ref drives div8 on one
+       branch and the detector clock on the other; fb drives the detector data input, whose load equals
+       the clock input's. Every bench drives the reference through a copy of the leaf buffer.
+     - Offset run at tt, rx_fb driven by the tree, rx_ref loaded by the real div8 and detector.
+     - see STATUS_R7
+   * - R8
+     - The path at minimum code came to 208 to 260 ps at ss against 200.
+     - serious
+     - Gate on its own receiver branch, driver and tree budgeted at 65 ps, unit count set from the
+       measured step.
+     - Line bench at ss, codes 0 and 47, with each block's delay printed, at wirescale 1 and 2.
+     - see STATUS_R8
+   * - R9
+     - With 2-fin lattice devices the duty spread over some 97 stages is 7% at tt and 14% at ss
+       (three sigma) against 5%.
+     - serious
+     - Lattice devices sized for mismatch, chosen from a duty run at two sizes.
+     - Duty of the line at code 47 at tt and ss over 10 seeds at two device sizes.
+     - see STATUS_R9
+   * - R10
+     - The closed loop and sweeps were costed at a 2 ps step while the per-device cost came from 0.5 ps,
+       so CI would take over 1,000 CPU minutes.
+     - serious
+     - CI cost table at about 150 CPU minutes, full sweeps as make targets, each bench timed at ss.
+     - One-core time of each bench at ss.
+     - see STATUS_R10
+   * - R11
+     - A NAND passing one reference pulse is only half a period wide, so the search sample is high only
+       for T/2 < path < T.
+     - minor
+     - The gated pulse rises through the tracking NAND and a hold flip-flop keeps it high until just
+       after the next rising edge.
+     - div8 and path at ss and ff with the path swept from 0.1 to 7.5 periods.
+     - see STATUS_R11
+   * - R12
+     - Floating TSPC nodes leak during a 5 us loss of reference at 125 C and make stray ckdiv or upd edges.
+     - minor
+     - Keepers on the dynamic nodes and self-starting stages.
+     - div8 at ss with a 5 us clock stop.
+     - see STATUS_R12
+   * - R13
+     - Lock from reset counts 430 to 590 cycles once a housekeeping crossing and stale samples are counted.
+     - minor
+     - A decision is exactly three frames and the lock flag does not wait for a housekeeping crossing.
+     - Model lock rows at every corner and the logic bench's lock count.
+     - see STATUS_R13
+   * - C1
+     - The rate latched at lock is missing after reset (a rate window is 320 ns, lock takes 88 to 141 ns)
+       or stale after a frequency step, so a good lock is dropped and searched again.
+     - serious
+     - Latch the rate from the first full window that starts after lock and compare only later windows
+       with it. The logic bench must hold lock for three windows after reset and after each step.
+     - Logic bench, frequency step cases.
+     - not yet run (rate logic not built); the rule is in the controller's description of work to come
+   * - C2
+     - A search jump (trial 8 to 12) switches several units while the idle line has unit 9's input high,
+       so a turn NAND releasing before the new return path settles sends about 30 ps of false high
+       towards the driver.
+     - serious
+     - Separate selects for forward and turn NANDs, enabled forward first when lengthening and turn first
+       when shortening, each latched only while the unit's forward input is idle.
+     - Search code jumps added to the code-step run.
+     - see STATUS_C2

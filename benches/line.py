@@ -89,10 +89,19 @@ def main(argv=None):
     parser.add_argument("--corner", default=bench.corner())
     parser.add_argument("--behavioural", default="", help="comma-separated blocks to run as stand-ins")
     parser.add_argument("--period", type=float, default=250e-12)
+    parser.add_argument("--run", default=None, help="run folder, when not under signoff")
+    parser.add_argument("--fit", default=None, help="figures for the stand-ins' delays")
     args = parser.parse_args(argv)
     behavioural = [b for b in args.behavioural.split(",") if b]
 
-    folder = bench.run_folder("line" + ("_beh" if behavioural else ""), args.corner)
+    folder = Path(args.run) if args.run else bench.run_folder("line", args.corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    if behavioural:
+        if not args.fit:
+            raise bench.BenchError("behavioural blocks need --fit with their delays")
+        from itadel import fit
+        (folder / "behavioural_fit.spice").write_text(
+            fit.behavioural_params(fit.read_figures(Path(args.fit).read_text())))
     deck = bench.stage(bench.ROOT / "benches" / "line.sp", folder, args.corner, behavioural)
     words = code_words(WARMUP + CODES)
     (folder / "codes.hex").write_text("".join(f"{w:03x}\n" for w in words + [words[-1]]))

@@ -96,7 +96,7 @@ def main(argv=None):
     deck = bench.stage(bench.ROOT / "benches" / "loop.sp", folder, args.corner, behavioural)
     (folder / "loop_params.spice").write_text(
         f".param tref={args.period:.6g}\n.param tstop={args.stop:.6g}\n"
-        f".param trelease=1n\n.param tmax={'2p' if len(behavioural) < 7 else '1p'}\n")
+        f".param trelease=1n\n.param tmax=2p\n")
     bench.build_vvp([bench.ROOT / "tb" / "cosim_ctrl.v", bench.ROOT / "rtl" / "itadel_ctrl.sv"],
                     folder / "cosim_ctrl.vvp", "cosim_ctrl",
                     [f"cosim_ctrl.PRESET_COARSE={coarse}", f"cosim_ctrl.PRESET_FINE={fine}"])

@@ -20,7 +20,7 @@ Cw4 q 0 {0.15f*cspread*wirescale}
 
 * controller; reset is pulsed at once because d_cosim drives nothing before its first input event
 vreset reset 0 pwl(0 {vdd} 10p {vdd} 12p 0 {trelease} 0 {trelease+10p} {vdd})
-.model ctrl_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-15 fall_delay=1e-15)
+.model ctrl_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
 .model ctrl_dac dac_bridge(out_low=0 out_high={vdd} t_rise=10p t_fall=10p)
 .model ctrl_cosim d_cosim simulation="ivlng" sim_args=["cosim_ctrl.vvp"] delay=1e-12
 asense [ckdiv reset q] [ckdiv_d reset_d q_d] ctrl_adc
@@ -29,8 +29,8 @@ actrl [ckdiv_d reset_d q_d]
 adrive [c5_d c4_d c3_d c2_d c1_d c0_d f4_d f3_d f2_d f1_d f0_d search_d lock_d]
 + [c5 c4 c3 c2 c1 c0 f4 f3 f2 f1 f0 search lock] ctrl_dac
 
-.option method=trap
-.tran 0.5p {tstop} 0 {tmax}
+.option method=trap klu
+.tran 0.5p {tstop} 0 {tmax} uic
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,17 +1,17 @@
 * behavioural stand-ins for the analog cells, same ports as the cells
 * Delays are parameters fitted to the cells at a corner. XSPICE primitives default to 1 ns, so every
-* primitive here is given its delay, and the bridges' own 5 ps (half of a 10 ps edge) is taken off.
-* Gates act no faster than 1 ps whatever their delay is set to, so each and-or pair costs 2 ps,
+* primitive here is given its delay, and the bridges' own 6 ps (1 ps in, half of a 10 ps edge out) is taken off.
+* XSPICE clamps every delay to at least 1 ps, so each and-or pair costs 2 ps,
 * which is taken off the block's base delay.
 
-.model beh_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-15 fall_delay=1e-15)
+.model beh_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
 .model beh_dac dac_bridge(out_low=0 out_high={vdd} t_rise=10p t_fall=10p)
-.model beh_inv d_inverter(rise_delay=1e-15 fall_delay=1e-15)
-.model beh_and d_and(rise_delay=1e-15 fall_delay=1e-15)
-.model beh_or d_or(rise_delay=1e-15 fall_delay=1e-15)
-.model beh_dff d_dff(clk_delay=1e-15 set_delay=1e-15 reset_delay=1e-15 rise_delay=1e-15 fall_delay=1e-15)
-.model beh_latch d_dlatch(data_delay=1e-15 enable_delay=1e-15 set_delay=1e-15 reset_delay=1e-15 rise_delay=1e-15 fall_delay=1e-15)
-.param beh_bridge=5p beh_gate_pair=2p
+.model beh_inv d_inverter(rise_delay=1e-12 fall_delay=1e-12)
+.model beh_and d_and(rise_delay=1e-12 fall_delay=1e-12)
+.model beh_or d_or(rise_delay=1e-12 fall_delay=1e-12)
+.model beh_dff d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
+.model beh_latch d_dlatch(data_delay=1e-12 enable_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
+.param beh_bridge=6p beh_gate_pair=2p
 
 .subckt rx_beh in outa outb vdd vss
 aadc [in] [ind] beh_adc

@@ -1,0 +1,34 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -200 -200 0 0 {name=p1 lab=line}
+C {ipin.sym} -200 -170 0 0 {name=p2 lab=sel}
+C {ipin.sym} -200 -140 0 0 {name=p3 lab=selb}
+C {iopin.sym} -200 -110 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -200 -80 0 0 {name=p5 lab=vss}
+C {devices/nfet.sym} 0 0 0 0 {name=Nn1n model=nmos_rvt nfin=1}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=line}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=sel}
+C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=x}
+C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
+C {devices/pfet.sym} 150 0 0 0 {name=Nn1p model=pmos_rvt nfin=1}
+C {lab_pin.sym} 170 -30 0 0 {name=l5 sig_type=std_logic lab=line}
+C {lab_pin.sym} 130 0 0 0 {name=l6 sig_type=std_logic lab=selb}
+C {lab_pin.sym} 170 30 0 0 {name=l7 sig_type=std_logic lab=x}
+C {lab_pin.sym} 170 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
+C {devices/nfet.sym} 300 0 0 0 {name=Ncap model=nmos_rvt nfin=1}
+C {lab_pin.sym} 320 -30 0 0 {name=l9 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 0 0 0 {name=l10 sig_type=std_logic lab=x}
+C {lab_pin.sym} 320 30 0 0 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 0 0 0 {name=l12 sig_type=std_logic lab=vss}
+T {1-fin transmission gate gives x a full swing, so rising and falling edges see the same load} -20 60 0 0 0.2 0.2 {}
+T {1-fin gate capacitor, one fine step of about 1.2 ps at tt} -20 80 0 0 0.2 0.2 {}
+C {devices/pfet.sym} 450 0 0 0 {name=Npull model=pmos_rvt nfin=1}
+C {lab_pin.sym} 470 -30 0 0 {name=l13 sig_type=std_logic lab=x}
+C {lab_pin.sym} 430 0 0 0 {name=l14 sig_type=std_logic lab=sel}
+C {lab_pin.sym} 470 30 0 0 {name=l15 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 470 0 0 0 {name=l16 sig_type=std_logic lab=vdd}
+T {x is held at vdd while off, the level of line in the load window, so switching the gate dumps no charge} -20 100 0 0 0.2 0.2 {}

@@ -60,8 +60,9 @@ def run(folder, corner, codes, search, period):
     words = code_words([codes[0]] * WARMUP + codes, search)
     (folder / "codes.hex").write_text("".join(f"{w:03x}\n" for w in words + [words[-1]]))
     frames = len(words) + 1.5
+    from benches.line import max_step
     (folder / "frames.spice").write_text(
-        f".param tref={period:.6g}\n.param tstop={frames * 8 * period:.6g}\n")
+        f".param tref={period:.6g}\n.param tstop={frames * 8 * period:.6g}\n.param tmax={max_step(corner)}\n")
     bench.build_vvp([bench.ROOT / "benches" / "code_sequence.v"], folder / "code_sequence.vvp",
                     "code_sequence")
     spice.run(deck, folder, timeout=3 * 3600)
@@ -75,16 +76,22 @@ def main(argv=None):
     parser.add_argument("--period", type=float, default=250e-12)
     parser.add_argument("--coarse", default="6,12", help="coarse codes whose handovers are run")
     parser.add_argument("--run", default=None)
+    parser.add_argument("--only", choices=["tracking", "search"], default=None,
+                        help="run one of the two sequences, for a recorded run split over two cores")
     args = parser.parse_args(argv)
     base = Path(args.run) if args.run else bench.run_folder("codestep", args.corner)
 
-    tracking = run(base / "tracking", args.corner,
-                   tracking_sequence([int(c) for c in args.coarse.split(",")]), False, args.period)
-    searching = run(base / "search", args.corner, search_sequence(), True, args.period)
-    for name, value in sorted(tracking.items()):
-        bench.emit(f"tracking_{name}", value)
-    for name, value in sorted(searching.items()):
-        bench.emit(f"search_{name}", value)
+    if args.only != "search":
+        tracking = run(base / "tracking", args.corner,
+                       tracking_sequence([int(c) for c in args.coarse.split(",")]), False, args.period)
+        for name, value in sorted(tracking.items()):
+            bench.emit(f"tracking_{name}", value)
+    if args.only != "tracking":
+        searching = run(base / "search", args.corner, search_sequence(), True, args.period)
+        for name, value in sorted(searching.items()):
+            bench.emit(f"search_{name}", value)
+    if args.only:
+        return
     extra = searching["driver_extra_pulses"] + searching["leaf_extra_pulses"]
     narrowest = min(tracking["driver_min_pulse_pct"], tracking["leaf_min_pulse_pct"],
                     searching["driver_min_pulse_pct"], searching["leaf_min_pulse_pct"])

@@ -21,12 +21,17 @@ NODES = ["v(xcore.rxin_ref)", "v(xcore.ck_path)", "v(xcore.gated)", "v(xcore.coa
 BLOCK_NAMES = ["rx", "gate", "coarse0", "fine0", "drv", "tree"]
 
 
+def max_step(corner):
+    """At ff and -40 C a 2 ps step loses a coarse select node (singular matrix), so the step is 1 ps there."""
+    return "1p" if spice.corners()[corner]["process"] == "ff" else "2p"
+
+
 def code_words(codes, search=True):
     return [(int(search) << 11) | (c << 5) | f for c, f in codes]
 
 
-def frame_paths(wave, level, frames_wanted):
-    """Path delay and launch time of each frame's gated pulse, keyed by frame index."""
+def frame_paths(wave, level, frames_wanted, first=0):
+    """Path delay and launch time of each frame's gated pulse, keyed by frame index, from frame first on."""
     time = wave["time"]
     frames = measure.crossings(time, wave["v(ckdiv)"], level, "rise")
     launches = measure.crossings(time, wave["v(xcore.rxin_ref)"], level, "rise")
@@ -35,7 +40,7 @@ def frame_paths(wave, level, frames_wanted):
     paths = {}
     for edge in gated:
         index = int(np.count_nonzero(frames < edge))
-        if index >= frames_wanted:
+        if index >= frames_wanted or index < first:
             continue
         before = launches[launches < edge]
         after = leaf[leaf > edge]
@@ -107,14 +112,15 @@ def main(argv=None):
     (folder / "codes.hex").write_text("".join(f"{w:03x}\n" for w in words + [words[-1]]))
     frames = len(words) + 1.5
     (folder / "frames.spice").write_text(
-        f".param tref={args.period:.6g}\n.param tstop={frames * 8 * args.period:.6g}\n")
+        f".param tref={args.period:.6g}\n.param tstop={frames * 8 * args.period:.6g}\n"
+        f".param tmax={max_step(args.corner)}\n")
     bench.build_vvp([bench.ROOT / "benches" / "code_sequence.v"], folder / "code_sequence.vvp",
                     "code_sequence")
     spice.run(deck, folder, timeout=3 * 3600)
 
     vdd = float(spice.corners()[args.corner]["vdd"])
     wave = spice.read_wrdata(folder / "line.txt")
-    by_frame = frame_paths(wave, vdd / 2, len(WARMUP) + len(CODES))
+    by_frame = frame_paths(wave, vdd / 2, len(WARMUP) + len(CODES), len(WARMUP))
     paths = {code: by_frame[len(WARMUP) + i] for i, code in enumerate(CODES) if len(WARMUP) + i in by_frame}
     for name, value in figures(paths).items():
         bench.emit(name, value)

@@ -3,7 +3,8 @@
 .include cells.spice
 .include frames.spice
 
-vdd vdd 0 {vdd}
+* supply ramped from zero, because latch-heavy decks fail to start from a stepped supply
+vdd vdd 0 pwl(0 0 100p {vdd})
 
 * reference through a copy of the leaf buffer, so that it has the leaf's edge
 vsource source 0 pulse({vdd} 0 {tref/4} 20p 20p {tref/2-20p} {tref})
@@ -28,7 +29,7 @@ adrive [c0_d c1_d c2_d c3_d c4_d c5_d f0_d f1_d f2_d f3_d f4_d search_d]
 + [c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 search] seq_dac
 
 .option method=trap klu
-.tran 0.5p {tstop} 0 2p uic
+.tran 0.5p {tstop} 0 {tmax} uic
 .control
 set wr_singlescale
 set wr_vecnames

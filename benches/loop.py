@@ -12,7 +12,7 @@ import numpy as np
 from itadel import bench, measure, spice
 
 # preset codes a few fine steps long of lock at 4.0 GHz, from the recorded line bench runs
-PRESETS = {"tt": (6, 20), "ss": (2, 20), "ff": (10, 20)}
+PRESETS = {"tt": (10, 18)}
 FRAME_CYCLES = 8
 DECISION_FRAMES = 3
 HELD_DECISIONS = 3
@@ -71,7 +71,7 @@ def main(argv=None):
     parser.add_argument("--behavioural", default="", help="comma-separated blocks to run as stand-ins")
     parser.add_argument("--fit", default=None, help="line bench output for the stand-ins' delays")
     parser.add_argument("--period", type=float, default=250e-12)
-    parser.add_argument("--stop", type=float, default=90e-9)
+    parser.add_argument("--stop", type=float, default=60e-9)
     parser.add_argument("--preset", default=None, help="coarse,fine to start from")
     parser.add_argument("--run", default=None, help="run folder, when not under signoff")
     parser.add_argument("--plot", default=None)

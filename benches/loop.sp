@@ -3,7 +3,8 @@
 .include cells.spice
 .include loop_params.spice
 
-vdd vdd 0 {vdd}
+* supply ramped from zero, because latch-heavy decks fail to start from a stepped supply
+vdd vdd 0 pwl(0 0 100p {vdd})
 
 * reference through a copy of the leaf buffer, so that it has the leaf's edge
 vsource source 0 pulse({vdd} 0 {tref/4} 20p 20p {tref/2-20p} {tref})

@@ -1,17 +1,19 @@
 * behavioural stand-ins for the analog cells, same ports as the cells
 * Delays are parameters fitted to the cells at a corner. XSPICE primitives default to 1 ns, so every
-* primitive here is given its delay, and the bridges' own 6 ps (1 ps in, half of a 10 ps edge out) is taken off.
-* XSPICE clamps every delay to at least 1 ps, so each and-or pair costs 2 ps,
-* which is taken off the block's base delay.
+* primitive here is given its delay, and the bridges' own 4 ps (1 ps in, half of a 4 ps edge out and 1 ps of
+* sampling by the next adc_bridge, as measured on the line bench) is taken off.
+* XSPICE raises every delay below 1 ps to 1 ps, so each multiplexer stage costs 1 ps and the gate's and-or
+* pair 2 ps, which are taken off the block's base delay. The 4 ps output edge keeps that overhead below the
+* shortest base delay at tt (the coarse line at code 0, about 11 ps).
 
 .model beh_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
-.model beh_dac dac_bridge(out_low=0 out_high={vdd} t_rise=10p t_fall=10p)
+.model beh_dac dac_bridge(out_low=0 out_high={vdd} t_rise=4p t_fall=4p)
 .model beh_inv d_inverter(rise_delay=1e-12 fall_delay=1e-12)
 .model beh_and d_and(rise_delay=1e-12 fall_delay=1e-12)
 .model beh_or d_or(rise_delay=1e-12 fall_delay=1e-12)
 .model beh_dff d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
 .model beh_latch d_dlatch(data_delay=1e-12 enable_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
-.param beh_bridge=6p beh_gate_pair=2p
+.param beh_bridge=4p beh_gate_pair=2p beh_mux=1p
 
 .subckt rx_beh in outa outb vdd vss
 aadc [in] [ind] beh_adc
@@ -78,7 +80,7 @@ al3 d3 updd NULL NULL k3 k3b beh_latch
 al4 d4 updd NULL NULL k4 k4b beh_latch
 al5 d5 updd NULL NULL k5 k5b beh_latch
 abase ind s0 beh_c0
-.model beh_c0 d_buffer(rise_delay={beh_coarse0_rise-beh_bridge-6*beh_gate_pair} fall_delay={beh_coarse0_fall-beh_bridge-6*beh_gate_pair})
+.model beh_c0 d_buffer(rise_delay={beh_coarse0_rise-beh_bridge-6*beh_mux} fall_delay={beh_coarse0_fall-beh_bridge-6*beh_mux})
 xb0 s0 k0 k0b s1 beh_stage step={beh_coarse_step}
 xb1 s1 k1 k1b s2 beh_stage step={2*beh_coarse_step}
 xb2 s2 k2 k2b s3 beh_stage step={4*beh_coarse_step}
@@ -96,7 +98,7 @@ al2 d2 updd NULL NULL k2 k2b beh_latch
 al3 d3 updd NULL NULL k3 k3b beh_latch
 al4 d4 updd NULL NULL k4 k4b beh_latch
 abase ind s0 beh_f0
-.model beh_f0 d_buffer(rise_delay={beh_fine0_rise-beh_bridge-5*beh_gate_pair} fall_delay={beh_fine0_fall-beh_bridge-5*beh_gate_pair})
+.model beh_f0 d_buffer(rise_delay={beh_fine0_rise-beh_bridge-5*beh_mux} fall_delay={beh_fine0_fall-beh_bridge-5*beh_mux})
 xb0 s0 k0 k0b s1 beh_stage step={beh_fine_step}
 xb1 s1 k1 k1b s2 beh_stage step={2*beh_fine_step}
 xb2 s2 k2 k2b s3 beh_stage step={4*beh_fine_step}
@@ -108,10 +110,11 @@ adac [s5] [out] beh_dac
 .subckt beh_stage a sel selb y step=1p
 adly a late beh_step_delay
 .model beh_step_delay d_buffer(rise_delay={step} fall_delay={step})
-ashort [a selb] short beh_and
-along [late sel] long beh_and
-amux [short long] y beh_or
+amux [a late sel] y beh_mux
 .ends
+
+* y = sel ? b : a for inputs [a b sel], first input the least significant bit of the index
+.model beh_mux d_lut(rise_delay=1e-12 fall_delay=1e-12 table_values="01010011")
 
 * sample at the rising ck edge, kept on the falling edge while strobe is high
 .subckt pd_beh ck d strobe q vdd vss

@@ -29,25 +29,25 @@ def search_sequence():
             (10, 16), (11, 16), (11, 8), (11, 12), (11, 10), (11, 11), (47, 31), (0, 0), (47, 31)]
 
 
-def pulse_figures(wave, level, period, frames_from, search):
-    """Narrowest high and low pulse (as % of the period) and extra pulses, from frame frames_from on."""
+def pulse_figures(wave, level, period, frames_from, frames_to, search):
+    """Narrowest high and low pulse (as % of the period) and extra pulses, in frames frames_from to frames_to."""
     time = wave["time"]
     start = measure.crossings(time, wave["v(ckdiv)"], level, "rise")
-    if start.size <= frames_from:
+    if start.size <= frames_to:
         raise bench.BenchError("too few frames to judge")
-    t0 = start[frames_from]
+    t0, t1 = start[frames_from], start[frames_to]
     result = {}
     for node, name in (("v(xcore.trunk)", "driver"), ("v(leaf)", "leaf")):
         rises = measure.crossings(time, wave[node], level, "rise")
         falls = measure.crossings(time, wave[node], level, "fall")
-        highs = [(r, falls[falls > r][0] - r) for r in rises if r > t0 and np.any(falls > r)]
-        lows = [(f, rises[rises > f][0] - f) for f in falls if f > t0 and np.any(rises > f)]
+        highs = [(r, falls[falls > r][0] - r) for r in rises if t0 < r < t1 and np.any(falls > r)]
+        lows = [(f, rises[rises > f][0] - f) for f in falls if t0 < f < t1 and np.any(rises > f)]
         if not highs:
             raise bench.BenchError(f"no complete pulse at {name}")
         widths = [w for _, w in highs] if search else [w for _, w in highs + lows]
         result[f"{name}_min_pulse_pct"] = 100 * min(widths) / period
         if search:
-            frames = start[frames_from:]
+            frames = start[frames_from:frames_to + 1]
             per_frame = np.histogram([r for r, _ in highs], bins=np.append(frames, np.inf))[0]
             result[f"{name}_extra_pulses"] = float(np.sum(np.maximum(per_frame[:-1] - 1, 0)))
     return result
@@ -58,7 +58,7 @@ def run(folder, corner, codes, search, period):
     from benches.line import code_words
     deck = bench.stage(bench.ROOT / "benches" / "line.sp", folder, corner)
     words = code_words([codes[0]] * WARMUP + codes, search)
-    (folder / "codes.hex").write_text("".join(f"{w:03x}\n" for w in words + [words[-1]]))
+    (folder / "codes.hex").write_text("".join(f"{w:03x}\n" for w in words + [words[-1]] * 4))
     frames = len(words) + 1.5
     from benches.line import max_step
     (folder / "frames.spice").write_text(
@@ -67,7 +67,7 @@ def run(folder, corner, codes, search, period):
                     "code_sequence")
     spice.run(deck, folder, timeout=3 * 3600)
     vdd = float(spice.corners()[corner]["vdd"])
-    return pulse_figures(spice.read_wrdata(folder / "line.txt"), vdd / 2, period, WARMUP, search)
+    return pulse_figures(spice.read_wrdata(folder / "line.txt"), vdd / 2, period, WARMUP, len(words), search)
 
 
 def main(argv=None):

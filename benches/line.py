@@ -96,6 +96,7 @@ def main(argv=None):
     parser.add_argument("--period", type=float, default=250e-12)
     parser.add_argument("--run", default=None, help="run folder, when not under signoff")
     parser.add_argument("--fit", default=None, help="figures for the stand-ins' delays")
+    parser.add_argument("--wirescale", default=None, help="wire load multiplier over the corner's own")
     args = parser.parse_args(argv)
     behavioural = [b for b in args.behavioural.split(",") if b]
 
@@ -107,9 +108,10 @@ def main(argv=None):
         from itadel import fit
         (folder / "behavioural_fit.spice").write_text(
             fit.behavioural_params(fit.read_figures(Path(args.fit).read_text())))
-    deck = bench.stage(bench.ROOT / "benches" / "line.sp", folder, args.corner, behavioural)
+    params = {"wirescale": args.wirescale} if args.wirescale else None
+    deck = bench.stage(bench.ROOT / "benches" / "line.sp", folder, args.corner, behavioural, params)
     words = code_words(WARMUP + CODES)
-    (folder / "codes.hex").write_text("".join(f"{w:03x}\n" for w in words + [words[-1]]))
+    (folder / "codes.hex").write_text("".join(f"{w:03x}\n" for w in words + [words[-1]] * 4))
     frames = len(words) + 1.5
     (folder / "frames.spice").write_text(
         f".param tref={args.period:.6g}\n.param tstop={frames * 8 * args.period:.6g}\n"

@@ -44,23 +44,29 @@ def analyse(wave, vdd, period):
     }, (edges, errors, time, coarse, fine, locked)
 
 
-def plot(trace, period, path, title):
+def plot(trace, period, path, title, settle=2e-9):
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     edges, errors, time, coarse, fine, locked = trace
+    shown = edges > settle
+    running = time > settle
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
-    top.plot(edges * 1e9, errors * 1e12, ".", markersize=2)
+    top.plot(edges[shown] * 1e9, errors[shown] * 1e12, ".", markersize=2)
     top.axvline(locked * 1e9, color="k", linestyle="--", linewidth=0.8)
     top.set_ylabel("leaf less reference (ps)")
     top.set_title(title)
     top.grid(True, linewidth=0.3)
-    bottom.step(time * 1e9, coarse * 12 + fine, where="post")
-    bottom.set_ylabel("coarse x 12 + fine")
+    bottom.step(time[running] * 1e9, fine[running], where="post", label="fine")
+    bottom.set_ylabel("fine code")
     bottom.set_xlabel("time (ns)")
     bottom.grid(True, linewidth=0.3)
+    other = bottom.twinx()
+    other.step(time[running] * 1e9, coarse[running], where="post", color="tab:orange", label="coarse")
+    other.set_ylabel("coarse code")
+    figure.legend(loc="lower right", fontsize="small")
     figure.tight_layout()
     figure.savefig(path, dpi=100)
 
@@ -71,7 +77,7 @@ def main(argv=None):
     parser.add_argument("--behavioural", default="", help="comma-separated blocks to run as stand-ins")
     parser.add_argument("--fit", default=None, help="line bench output for the stand-ins' delays")
     parser.add_argument("--period", type=float, default=250e-12)
-    parser.add_argument("--stop", type=float, default=60e-9)
+    parser.add_argument("--stop", type=float, default=70e-9)
     parser.add_argument("--preset", default=None, help="coarse,fine to start from")
     parser.add_argument("--run", default=None, help="run folder, when not under signoff")
     parser.add_argument("--plot", default=None)
@@ -83,7 +89,8 @@ def main(argv=None):
     elif args.corner in PRESETS:
         coarse, fine = PRESETS[args.corner]
     else:
-        raise bench.BenchError(f"no preset codes for corner {args.corner}")
+        raise bench.BenchError(f"the closed loop on transistors is not set up at {args.corner} yet: "
+                               f"no preset codes for it")
 
     folder = Path(args.run) if args.run else bench.run_folder("loop", args.corner)
     folder.mkdir(parents=True, exist_ok=True)

@@ -1,0 +1,178 @@
+Recorded runs
+=============
+
+Each figure below names the command that made it and its run folder under build/runs (not committed). All
+runs are schematic, with the estimated wire load of 0.15 fF on every net, one ngspice thread, and the
+stepped or ramped supply of the deck version named. CPU times are user seconds of one core on a shared
+machine with up to nine other simulations running, so they read high.
+
+Line bench
+----------
+
+``python3 benches/line.py --corner C`` measures the path from the reference receiver input to the leaf
+with one gated pulse a frame at 4.0 GHz, 14 code pairs after two warm-up frames.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ss, wirescale 2
+     - ff
+     - Limit
+   * - path_min_ps
+     - 85.2
+     - 122.6
+     - SS2_MIN
+     - FF_MIN
+     - under 200 at ss
+   * - path_max_ps
+     - 800.8
+     - 1089
+     - SS2_MAX
+     - FF_MAX
+     - under 1800 at ss
+   * - span_ps
+     - 715.6
+     - 966
+     - SS2_SPAN
+     - FF_SPAN
+     - at least 440 at ff
+   * - coarse step, least to largest (ps)
+     - 13.8 to 14.9
+     - 17.3 to 20.8
+     - SS2_STEP
+     - FF_STEP
+     -
+   * - fine step, mean (ps)
+     - 1.54
+     - 2.30
+     - SS2_FSTEP
+     - FF_FSTEP
+     -
+   * - fine_cover_ratio
+     - 3.17
+     - 3.40
+     - SS2_COVER
+     - FF_COVER
+     - above 1.0
+   * - rx, gate, coarse 0, fine 0, drv, tree (ps)
+     - 14.6, 9.5, 10.8, 15.5, 16.5, 18.3
+     - 20.0, 12.5, 14.9, 23.4, 24.0, 27.8
+     - SS2_BLOCKS
+     - FF_BLOCKS
+     - (R8)
+
+The tt and ss columns come from build/runs/line_tr_tt2 and line_tr_ss (2 ps maximum step, supply stepped
+at power-up). The ss column with doubled wire loads and the ff column come from line_ss_wire2 and
+line_tr_ff3 (supply ramped over 100 ps, 1 ps maximum step at ff). The tt run took about 28 minutes of
+CPU time and the ss run under 31 minutes of wall time (R10).
+
+Closed loop
+-----------
+
+``python3 benches/loop.py --corner tt`` runs the analog core on transistors with the controller in
+d_cosim at 4.0 GHz, started in tracking from coarse 10 and fine 18, three fine steps long of lock, for 60 ns.
+
+LOOP_TT
+
+The loop was first closed on behavioural stand-ins (spice/behavioural.spice) fitted to the tt line run,
+then the blocks were swapped to transistors one at a time (``python3 benches/swaps.py --fit FIGURES``,
+run folders swap_tt_0 to swap_tt_6, 60 ns each, same preset):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Blocks on transistors
+     - Lock flag (ns)
+     - lock_error_ps
+     - Peak to peak (ps)
+     - Final codes
+   * - none
+     - 33.9
+     - 0.29
+     - 2.8
+     - 10, 15
+   * - rx
+     - 27.6
+     - 3.47
+     - 5.7
+     - 10, 17
+   * - rx, drv
+     - 51.9 (90 ns run)
+     - 2.66
+     - 3.4
+     - 10, 24
+   * - rx, drv, tree
+     - 21.6
+     - 1.48
+     - 2.5
+     - 10, 19
+   * - rx, drv, tree, pd
+     - 21.6
+     - -0.06
+     - 2.5
+     - 10, 17
+   * - rx, drv, tree, pd, div8
+     - 21.1
+     - 0.02
+     - 1.6
+     - 10, 19
+   * - rx, drv, tree, pd, div8, fine
+     - 21.1
+     - -0.59
+     - 2.7
+     - 10, 17
+   * - all (the loop bench)
+     - LOCK_NS
+     - LOCK_ERR
+     - LOCK_PP
+     - LOCK_CODES
+
+With rx alone on transistors the feedback receiver is driven by the tree stand-in's 4 ps edge while the
+reference receiver sees the leaf buffer's edge, and the 3.5 ps error is that difference in edge rate, the
+case of R7. It falls to 1.5 ps once the tree is on transistors. With the driver on transistors and the
+tree still a stand-in, the driver sees no load, so the path is shorter than fitted and the loop walks six
+fine steps further; at 60 ns the lock flag had held for only 1.4 decisions, so that case was run again for
+90 ns.
+
+Design-review runs
+------------------
+
+R2 and C2, code steps at tt with the real div8: ``python3 benches/codestep.py --corner tt --coarse 9,10
+--only tracking`` and ``--only search`` (run folder codestep_tt, about 50 CPU minutes each). Tracking ran
+fine steps and handovers in both directions at coarse 9 and 10 (fine 29 to 31 then coarse plus one with
+fine 19, fine 1 and 0 then coarse minus one with fine 12), joined by jumps of 18 fine codes. The narrowest
+pulse was 40.1% at the driver and 40.2% at the leaf, both on an 18-code setup jump; every legal tracking
+step and handover stayed at 43% or more. Search ran trial codes 32, 16, 24, 20, 8, 12, 8, 12, 10, 11 and
+fine trials, then 47 and 0: no frame had a second pulse, so the case of C2 (8 to 12 with the line idle) made
+no runt. A lengthening jump from coarse 11 to 47 narrowed the frame's pulse to 86 ps (34.3%) at the leaf,
+which misses the 40% row; the jump from 0 to 47 did not. That case is open (signoff/pending).
+
+R7, receiver pair and detector offset: ``python3 benches/offset.py --corner tt --seeds 1,2`` and
+``--seeds 3,4,5 --no-nominal`` (run folders r7, r7/b, about 4 CPU minutes a run). The skew at the receiver
+inputs at which the decision turns, feedback less reference, is -0.13 ps nominal at tt, -0.13 ps at ss and
+-0.39 ps at ff; over five seeds at tt the mean is -0.08 ps with a sigma of 0.46 ps (mean less and plus three
+sigma -1.45 and +1.30 ps). The offset bench over 20 seeds at every corner is not built yet.
+
+R9, duty of the coarse line at code 47 at 4.0 GHz over 10 seeds, lattice-only copy of the netlist with the
+select logic fixed at code 47: 16-fin devices gave 51.3% mean, 1.6% three sigma at tt and 2.1% at ss; 4-fin
+devices gave 3.7% and 5.1%, whose upper end falls outside 45 to 55%. The lattice uses 16 fins. The means
+include the bench source's own 50.6 to 51.0%.
+
+R11, gated search: ``python3 benches/search.py --corner ss`` and ``--corner ff``, at 250 ps and (five
+targets) at 400 ps, with an ideal delay in the bench standing for the line. The held sample was 1 for every
+path below one period and 0 above, at 0.5, 0.9, 0.97, 1.03, 1.1, 2, 4 and 7.5 periods and the shortest
+reachable path (0.25 periods at ss, 0.16 at ff); search_wrong_samples was 0 at both corners. A path of
+0.1 period cannot be reached, because the receiver, gate and bench bridges already take 61.5 ps at ss.
+
+R12, divider clock stop: ``python3 -m itadel.spice benches/div8_stop.sp --corner ss`` (638 CPU seconds).
+Stopped low for 5.0 us in cycle 5 and high for 5.0 us at edge 6 at 125 C: no crossing on ckdiv, upd,
+strobe or gated during either stop, drift at most 2.6 mV, and each frame across a stop had 8 reference
+edges with upd at edge 4, one gated pulse at edge 5 and strobe at edge 6.
+
+R6 and R13, controller: ``python3 tb/run_logic.py``. The sweep of the target across one coarse interval in
+50 steps at range ratios 1.5 and 2.0 made no restart; lock from reset took 349 reference cycles at 2.5 and
+4.0 GHz with the tt and ss path tables, 397 with the ff table at 2.5 GHz, and at most 541 in the sweep at
+ratio 1.5.

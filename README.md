@@ -5,15 +5,12 @@ Itadel is a zero-delay clock-deskew delay-locked loop for the clock tree of a sy
 The search uses one sampler for everything. During the search the gate passes one reference pulse, one period wide, in every eight, and the detector samples the leaf at the next reference edge. The sample is high only when the path lies between zero and one period, so its sign is unique for any path under eight periods and the search cannot land on a harmonic. Tracking then runs on the ungated clock with the same detector and the same gate, so the searched code still holds.
 
 ```
-                 +--ckin--> div8 gate --gated--> coarse --> fine --> drv --> tree --+--> leaf
- ref --Rs--> rx_ref                    ^ search     ^ c[5:0]   ^ f[4:0]             |
-                 +--ck----> div8 counter            |          |                    Rs
-                 +--------> pd.ck                   |          |                    |
-                            pd.d <-- rx_fb <------- | -------- | -------------------+
-                              |                     |          |
-             pd.q, ckdiv, strobe, upd               |          |
-                              v                     |          |
-     clk_hk, rst_n, regs --> itadel_ctrl (SystemVerilog) ------+--> lock lol lor stuck
+                      outa                                  c[5:0]     f[4:0]
+ ref --Rs--> rx_ref ------+--> div8 (ck, ckin) --gated--> coarse ---> fine ---> drv ---> tree --+--> leaf
+                   \      |      | ckdiv strobe upd         ^ upd      ^ upd                   |
+                    \outb |      v                          |          |                       Rs
+                     +--> pd.ck  pd.q ---> itadel_ctrl -----+----------+--> lock               |
+                          pd.d <--outb-- rx_fb <--------------------------------------------------+
 ```
 
 The analog blocks are xschem leaf cells under cells/, joined in SPICE by spice/core.spice. The controller is rtl/itadel_ctrl.sv. doc/datasheet.rst holds the ports, the measured figures and what is not built yet.

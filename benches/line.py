@@ -101,15 +101,9 @@ def main(argv=None):
     behavioural = [b for b in args.behavioural.split(",") if b]
 
     folder = Path(args.run) if args.run else bench.run_folder("line", args.corner)
-    folder.mkdir(parents=True, exist_ok=True)
-    if behavioural:
-        if not args.fit:
-            raise bench.BenchError("behavioural blocks need --fit with their delays")
-        from itadel import fit
-        (folder / "behavioural_fit.spice").write_text(
-            fit.behavioural_params(fit.read_figures(Path(args.fit).read_text())))
     params = {"wirescale": args.wirescale} if args.wirescale else None
-    deck = bench.stage(bench.ROOT / "benches" / "line.sp", folder, args.corner, behavioural, params)
+    deck = bench.stage(bench.ROOT / "benches" / "line.sp", folder, args.corner, behavioural, params,
+                       fit=args.fit)
     words = code_words(WARMUP + CODES)
     (folder / "codes.hex").write_text("".join(f"{w:03x}\n" for w in words + [words[-1]] * 4))
     frames = len(words) + 1.5

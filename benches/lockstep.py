@@ -13,10 +13,11 @@ from itadel import bench, measure, spice
 CYCLES = 24
 
 
-def frame_figures(wave, level):
-    """Reference cycles in each whole frame, and the held sample at each ckdiv rising edge."""
+def frame_figures(wave, level, settle):
+    """Reference cycles in each whole frame after power-up, and the held sample at each ckdiv rising edge."""
     time = wave["time"]
     frames = measure.crossings(time, wave["v(ckdiv)"], level, "rise")
+    frames = frames[frames > settle]
     if frames.size < 2:
         raise bench.BenchError("fewer than two ckdiv edges, so no whole frame")
     edges = measure.crossings(time, wave["v(xcore.rxin_ref)"], level, "rise")
@@ -35,7 +36,7 @@ def run(folder, corner, coarse, fine, period):
                     [f"cosim_ctrl.PRESET_COARSE={coarse}", f"cosim_ctrl.PRESET_FINE={fine}"])
     spice.run(deck, folder, timeout=2 * 3600)
     vdd = float(spice.corners()[corner]["vdd"])
-    return frame_figures(spice.read_wrdata(folder / "loop.txt"), vdd / 2)
+    return frame_figures(spice.read_wrdata(folder / "loop.txt"), vdd / 2, 2 * period)
 
 
 def main(argv=None):

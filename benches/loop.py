@@ -93,14 +93,7 @@ def main(argv=None):
                                f"no preset codes for it")
 
     folder = Path(args.run) if args.run else bench.run_folder("loop", args.corner)
-    folder.mkdir(parents=True, exist_ok=True)
-    if behavioural:
-        if not args.fit:
-            raise bench.BenchError("behavioural blocks need --fit with the line bench output")
-        from itadel import fit
-        (folder / "behavioural_fit.spice").write_text(
-            fit.behavioural_params(fit.read_figures(Path(args.fit).read_text())))
-    deck = bench.stage(bench.ROOT / "benches" / "loop.sp", folder, args.corner, behavioural)
+    deck = bench.stage(bench.ROOT / "benches" / "loop.sp", folder, args.corner, behavioural, fit=args.fit)
     (folder / "loop_params.spice").write_text(
         f".param tref={args.period:.6g}\n.param tstop={args.stop:.6g}\n"
         f".param trelease=1n\n.param tmax=2p\n")

@@ -35,7 +35,7 @@ Findings
      - Local loading: the fine register loads only while the fine line's input and output are both low,
        each coarse unit's selects only while its forward input is idle.
      - codestep run with the real div8 at tt.
-     - see STATUS_R2
+     - run at tt (benches/codestep.py): tracking steps and handovers 43% or more, 40.1% on an 18-code setup jump; see C2 for search
    * - R3
      - A 4% rate check between consecutive windows restarts the search after every outage, because the
        window holding the outage reads low.
@@ -63,7 +63,7 @@ Findings
      - serious
      - Only the combined extreme codes end a search. The fine range is held at 2.4 coarse steps or more.
      - Logic bench sweep of the target across one coarse interval at range ratios 1.5 and 2.0.
-     - see STATUS_R6
+     - run (tb/run_logic.py): no restart over 50 targets at range ratios 1.5 and 2.0; fine range measured at 3.2 to 3.4 coarse steps
    * - R7
      - The receivers did not cancel: unequal loads on rx_ref and rx_fb and a generator edge against the
        leaf edge gave 11 to 25 ps of static error.
@@ -72,28 +72,28 @@ Findings
        branch and the detector clock on the other; fb drives the detector data input, whose load equals
        the clock input's. Every bench drives the reference through a copy of the leaf buffer.
      - Offset run at tt, rx_fb driven by the tree, rx_ref loaded by the real div8 and detector.
-     - see STATUS_R7
+     - run at tt, ss and ff nominal and over 5 seeds at tt (benches/offset.py): -0.13 ps nominal at tt, -1.45 to +1.30 ps at three sigma; 20-seed bench not built
    * - R8
      - The path at minimum code came to 208 to 260 ps at ss against 200.
      - serious
      - Gate on its own receiver branch, driver and tree budgeted at 65 ps, unit count set from the
        measured step.
      - Line bench at ss, codes 0 and 47, with each block's delay printed, at wirescale 1 and 2.
-     - see STATUS_R8
+     - run (benches/line.py): path at code 0 is 85.2 ps at tt and 122.6 ps at ss with each block's delay printed; wirescale 2 at ss in doc/runs.rst
    * - R9
      - With 2-fin lattice devices the duty spread over some 97 stages is 7% at tt and 14% at ss
        (three sigma) against 5%.
      - serious
      - Lattice devices sized for mismatch, chosen from a duty run at two sizes.
      - Duty of the line at code 47 at tt and ss over 10 seeds at two device sizes.
-     - see STATUS_R9
+     - run at tt and ss over 10 seeds at 4 and 16 fins: 16 fins give 1.6% and 2.1% three sigma; 16 fins chosen; duty bench with the driver not built
    * - R10
      - The closed loop and sweeps were costed at a 2 ps step while the per-device cost came from 0.5 ps,
        so CI would take over 1,000 CPU minutes.
      - serious
      - CI cost table at about 150 CPU minutes, full sweeps as make targets, each bench timed at ss.
      - One-core time of each bench at ss.
-     - see STATUS_R10
+     - run: line bench about 28 CPU minutes at tt and under 31 wall minutes at ss; closed loop 54 CPU minutes at tt, over 30, so the two-run form is the plan for ss and ff
    * - R11
      - A NAND passing one reference pulse is only half a period wide, so the search sample is high only
        for T/2 < path < T.
@@ -101,19 +101,19 @@ Findings
      - The gated pulse rises through the tracking NAND and a hold flip-flop keeps it high until just
        after the next rising edge.
      - div8 and path at ss and ff with the path swept from 0.1 to 7.5 periods.
-     - see STATUS_R11
+     - run at ss and ff (benches/search.py): no wrong sample from 0.16 or 0.25 to 7.5 periods; 0.1 period is below the bench's fixed path
    * - R12
      - Floating TSPC nodes leak during a 5 us loss of reference at 125 C and make stray ckdiv or upd edges.
      - minor
      - Keepers on the dynamic nodes and self-starting stages.
      - div8 at ss with a 5 us clock stop.
-     - see STATUS_R12
+     - run at ss (benches/div8_stop.sp): no stray edge during either 5 us stop, count right after
    * - R13
      - Lock from reset counts 430 to 590 cycles once a housekeeping crossing and stale samples are counted.
      - minor
      - A decision is exactly three frames and the lock flag does not wait for a housekeeping crossing.
      - Model lock rows at every corner and the logic bench's lock count.
-     - see STATUS_R13
+     - partly run: the logic bench locks in 349 cycles from reset; the model rows are not built
    * - C1
      - The rate latched at lock is missing after reset (a rate window is 320 ns, lock takes 88 to 141 ns)
        or stale after a frequency step, so a good lock is dropped and searched again.
@@ -130,4 +130,4 @@ Findings
      - Separate selects for forward and turn NANDs, enabled forward first when lengthening and turn first
        when shortening, each latched only while the unit's forward input is idle.
      - Search code jumps added to the code-step run.
-     - see STATUS_C2
+     - run at tt (benches/codestep.py --only search): no runt on the 8 to 12 jump; a lengthening jump of 11 to 47 gave 34.3%, which is open

@@ -47,9 +47,20 @@ def core_netlist(behavioural=()):
     return text
 
 
-def stage(deck, folder, corner_name, behavioural=(), params=None, extra=()):
-    """Deck, header and cells in the run folder; cells include the core and, if asked, stand-ins."""
+def stage(deck, folder, corner_name, behavioural=(), params=None, extra=(), fit=None):
+    """Deck, header and cells in the run folder; cells include the core and, if asked, stand-ins
+    whose delays come from the line bench figures in the file fit."""
     folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    if behavioural:
+        if not fit:
+            raise BenchError("behavioural blocks need the line bench figures for their delays")
+        from itadel import fit as fitting
+        try:
+            figures = fitting.read_figures(Path(fit).read_text())
+        except (OSError, fitting.FitError) as error:
+            raise BenchError(f"stand-in delays: {error}") from None
+        (folder / "behavioural_fit.spice").write_text(fitting.behavioural_params(figures))
     staged = spice.stage(deck, folder, corner_name, params or {}, ())
     core = folder / "core.spice"
     core.write_text(core_netlist(behavioural))

@@ -64,3 +64,22 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+# recorded runs, too long for CI; each writes build/CORNER figures and its run folders under build/runs
+.PHONY: codestep offset search swaps lockstep
+codestep: netlists
+	$(PYTHON) benches/codestep.py --corner $(CORNER) --coarse 9,10 | tee build/codestep_$(CORNER).txt
+
+offset: netlists
+	$(PYTHON) benches/offset.py --corner $(CORNER) --seeds 1,2,3,4,5 | tee build/offset_$(CORNER).txt
+
+search: netlists
+	$(PYTHON) benches/search.py --corner $(CORNER) | tee build/search_$(CORNER).txt
+
+# stand-ins fitted to the line bench at the same corner, then swapped to transistors one at a time
+swaps: netlists rtl
+	$(PYTHON) benches/line.py --corner $(CORNER) > build/line_$(CORNER).txt
+	$(PYTHON) benches/swaps.py --corner $(CORNER) --fit build/line_$(CORNER).txt | tee build/swaps_$(CORNER).txt
+
+lockstep: netlists rtl
+	$(PYTHON) benches/lockstep.py --corner $(CORNER) --lock 10,15 | tee build/lockstep_$(CORNER).txt

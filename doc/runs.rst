@@ -24,49 +24,51 @@ with one gated pulse a frame at 4.0 GHz, 14 code pairs after two warm-up frames.
    * - path_min_ps
      - 85.2
      - 122.6
-     - SS2_MIN
+     - 132.3
      - FF_MIN
      - under 200 at ss
    * - path_max_ps
      - 800.8
      - 1089
-     - SS2_MAX
+     - 1181
      - FF_MAX
      - under 1800 at ss
    * - span_ps
      - 715.6
      - 966
-     - SS2_SPAN
+     - 1049
      - FF_SPAN
      - at least 440 at ff
    * - coarse step, least to largest (ps)
      - 13.8 to 14.9
      - 17.3 to 20.8
-     - SS2_STEP
+     - 17.4 to 52.1
      - FF_STEP
      -
    * - fine step, mean (ps)
      - 1.54
      - 2.30
-     - SS2_FSTEP
+     - 3.66
      - FF_FSTEP
      -
    * - fine_cover_ratio
      - 3.17
      - 3.40
-     - SS2_COVER
+     - 2.17
      - FF_COVER
      - above 1.0
    * - rx, gate, coarse 0, fine 0, drv, tree (ps)
      - 14.6, 9.5, 10.8, 15.5, 16.5, 18.3
      - 20.0, 12.5, 14.9, 23.4, 24.0, 27.8
-     - SS2_BLOCKS
+     - 22.5, 13.5, 16.0, 26.3, 25.8, 28.3
      - FF_BLOCKS
      - (R8)
 
 The tt and ss columns come from build/runs/line_tr_tt2 and line_tr_ss (2 ps maximum step, supply stepped
-at power-up). The ss column with doubled wire loads and the ff column come from line_ss_wire2 and
-line_tr_ff3 (supply ramped over 100 ps, 1 ps maximum step at ff). The tt run took about 28 minutes of
+at power-up). The ss column with doubled wire loads comes from line_ss_wire2 (supply ramped over 100 ps), and the
+ff column from the sign-off run named in the README. With doubled wire loads at ss the step from coarse 1
+to 2 read 52.1 ps against 17 to 20 ps elsewhere: the frame at coarse 2 was about 32 ps long, which points
+to a coarse select that did not load in that frame. It is listed in signoff/pending. The tt run took about 28 minutes of
 CPU time and the ss run under 31 minutes of wall time (R10).
 
 Closed loop
@@ -75,7 +77,21 @@ Closed loop
 ``python3 benches/loop.py --corner tt`` runs the analog core on transistors with the controller in
 d_cosim at 4.0 GHz, started in tracking from coarse 10 and fine 18, three fine steps long of lock, for 60 ns.
 
-LOOP_TT
+The lock flag rose at 39.1 ns and held for 3.5 decisions to the end. lock_error_ps, the mean of the
+leaf less the reference at the receiver inputs over every feedback edge after the flag rose, was -0.31 ps,
+with 3.1 ps peak to peak as the fine code dithered between 14 and 15 at coarse 10 (build/runs/loop_tt,
+3,262 CPU seconds, 54 minutes, with other simulations running). The committed bench runs for 70 ns to
+leave more held decisions. One feedback edge in each frame sits one fine step above its neighbours; this is
+the edge that meets the frame's code load and is a small reference spur at the frame rate.
+
+The closed loop on transistors takes over 30 CPU minutes a corner, so the plan's two-run form applies.
+At tt its two parts were both run besides the full loop: the settling run on stand-ins fitted at tt (the
+first row of the table below) and a short run on transistors alone started from the lock codes,
+``python3 benches/lockstep.py --corner tt --lock 10,15`` (run folder lockstep_tt, 539 CPU seconds for
+both cases, 24 reference cycles each). Started three fine steps long, every whole frame held 8 reference
+cycles and the held sample read 0, a decision to shorten the path; started three fine steps short, the
+frames held 8 cycles and the sample read 1, a decision to lengthen it. At ss and ff neither form is
+built yet.
 
 The loop was first closed on behavioural stand-ins (spice/behavioural.spice) fitted to the tt line run,
 then the blocks were swapped to transistors one at a time (``python3 benches/swaps.py --fit FIGURES``,
@@ -125,10 +141,10 @@ run folders swap_tt_0 to swap_tt_6, 60 ns each, same preset):
      - 2.7
      - 10, 17
    * - all (the loop bench)
-     - LOCK_NS
-     - LOCK_ERR
-     - LOCK_PP
-     - LOCK_CODES
+     - 39.1
+     - -0.31
+     - 3.1
+     - 10, 15
 
 With rx alone on transistors the feedback receiver is driven by the tree stand-in's 4 ps edge while the
 reference receiver sees the leaf buffer's edge, and the 3.5 ps error is that difference in edge rate, the

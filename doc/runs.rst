@@ -25,43 +25,43 @@ with one gated pulse a frame at 4.0 GHz, 14 code pairs after two warm-up frames.
      - 85.2
      - 122.6
      - 132.3
-     - FF_MIN
+     - 63.3
      - under 200 at ss
    * - path_max_ps
      - 800.8
      - 1089
      - 1181
-     - FF_MAX
+     - 607.9
      - under 1800 at ss
    * - span_ps
      - 715.6
      - 966
      - 1049
-     - FF_SPAN
+     - 544.6
      - at least 440 at ff
    * - coarse step, least to largest (ps)
      - 13.8 to 14.9
      - 17.3 to 20.8
      - 17.4 to 52.1
-     - FF_STEP
+     - 10.6 to 11.3
      -
    * - fine step, mean (ps)
      - 1.54
      - 2.30
      - 3.66
-     - FF_FSTEP
+     - 1.05
      -
    * - fine_cover_ratio
      - 3.17
      - 3.40
      - 2.17
-     - FF_COVER
+     - 2.83
      - above 1.0
    * - rx, gate, coarse 0, fine 0, drv, tree (ps)
      - 14.6, 9.5, 10.8, 15.5, 16.5, 18.3
      - 20.0, 12.5, 14.9, 23.4, 24.0, 27.8
      - 22.5, 13.5, 16.0, 26.3, 25.8, 28.3
-     - FF_BLOCKS
+     - 11.0, 7.6, 8.4, 12.2, 11.9, 12.3
      - (R8)
 
 The tt and ss columns come from build/runs/line_tr_tt2 and line_tr_ss (2 ps maximum step, supply stepped
@@ -83,6 +83,10 @@ with 3.1 ps peak to peak as the fine code dithered between 14 and 15 at coarse 1
 3,262 CPU seconds, 54 minutes, with other simulations running). The committed bench runs for 70 ns to
 leave more held decisions. One feedback edge in each frame sits one fine step above its neighbours; this is
 the edge that meets the frame's code load and is a small reference spur at the frame rate.
+
+In the sign-off run of CI (70 ns, supply ramped) the same loop locked at 39.4 ns, held for 5.1 decisions,
+and gave lock_error_ps = -0.30 ps with 3.1 ps peak to peak at coarse 10 and fine 15, in 55.5 minutes on one
+core.
 
 The closed loop on transistors takes over 30 CPU minutes a corner, so the plan's two-run form applies.
 At tt its two parts were both run besides the full loop: the settling run on stand-ins fitted at tt (the

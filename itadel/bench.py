@@ -10,7 +10,6 @@ from itadel import spice
 
 ROOT = spice.ROOT
 CORE = ROOT / "build" / "spice" / "core.spice"
-LEAFBUF_NOTE = "reference driven through a copy of the leaf buffer"
 BLOCKS = ("rx", "div8", "coarse", "fine", "drv", "tree", "pd")
 
 
@@ -47,7 +46,7 @@ def core_netlist(behavioural=()):
     return text
 
 
-def stage(deck, folder, corner_name, behavioural=(), params=None, extra=(), fit=None):
+def stage(deck, folder, corner_name, behavioural=(), params=None, fit=None):
     """Deck, header and cells in the run folder; cells include the core and, if asked, stand-ins
     whose delays come from the line bench figures in the file fit."""
     folder = Path(folder).resolve()
@@ -67,11 +66,7 @@ def stage(deck, folder, corner_name, behavioural=(), params=None, extra=(), fit=
     cells = (folder / "cells.spice").read_text()
     if behavioural:
         cells += f'.include "{ROOT / "spice" / "behavioural.spice"}"\n'
-        fit = folder / "behavioural_fit.spice"
-        if not fit.exists():
-            raise BenchError(f"{fit} is missing: behavioural blocks need their fitted delays")
-        cells += f'.include "{fit}"\n'
-    cells += "".join(f'.include "{Path(p).resolve()}"\n' for p in extra)
+        cells += f'.include "{folder / "behavioural_fit.spice"}"\n'
     cells += f'.include "{core}"\n'
     (folder / "cells.spice").write_text(cells)
     return staged

@@ -6,7 +6,7 @@ CELLS := rx div8 coarse fine drv tree pd
 CORNER ?= tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup netlists rtl line loop plots test pytest signoff clean
+.PHONY: all setup netlists rtl line loop test pytest signoff clean
 
 all: netlists rtl loop
 
@@ -46,7 +46,7 @@ build/rtl/logic.txt: rtl/itadel_ctrl.sv $(wildcard tb/*.sv) tb/run_logic.py | $(
 	mv $@.tmp $@
 	cat $@
 
-# line bench at one corner (CORNER=ss), figures in build/runs/line_CORNER/figures.txt
+# line bench at one corner (CORNER=ss), figures in build/line_CORNER.txt
 line: netlists
 	$(PYTHON) benches/line.py --corner $(CORNER) | tee build/line_$(CORNER).txt
 
@@ -65,7 +65,7 @@ test: pytest signoff
 clean:
 	rm -rf build
 
-# recorded runs, too long for CI; each writes build/CORNER figures and its run folders under build/runs
+# recorded runs, too long for CI; figures in build/NAME_CORNER.txt, run folders under build/runs
 .PHONY: codestep offset search swaps lockstep
 codestep: netlists
 	$(PYTHON) benches/codestep.py --corner $(CORNER) --coarse 9,10 | tee build/codestep_$(CORNER).txt

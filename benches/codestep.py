@@ -54,20 +54,10 @@ def pulse_figures(wave, level, period, frames_from, frames_to, search):
 
 
 def run(folder, corner, codes, search, period):
-    folder.mkdir(parents=True, exist_ok=True)
-    from benches.line import code_words
-    deck = bench.stage(bench.ROOT / "benches" / "line.sp", folder, corner)
+    from benches.line import code_words, run_frames
     words = code_words([codes[0]] * WARMUP + codes, search)
-    (folder / "codes.hex").write_text("".join(f"{w:03x}\n" for w in words + [words[-1]] * 4))
-    frames = len(words) + 1.5
-    from benches.line import max_step
-    (folder / "frames.spice").write_text(
-        f".param tref={period:.6g}\n.param tstop={frames * 8 * period:.6g}\n.param tmax={max_step(corner)}\n")
-    bench.build_vvp([bench.ROOT / "benches" / "code_sequence.v"], folder / "code_sequence.vvp",
-                    "code_sequence")
-    spice.run(deck, folder, timeout=3 * 3600)
-    vdd = float(spice.corners()[corner]["vdd"])
-    return pulse_figures(spice.read_wrdata(folder / "line.txt"), vdd / 2, period, WARMUP, len(words), search)
+    wave, vdd = run_frames(folder, corner, words, period)
+    return pulse_figures(wave, vdd / 2, period, WARMUP, len(words), search)
 
 
 def main(argv=None):

@@ -30,6 +30,22 @@ def code_words(codes, search=True):
     return [(int(search) << 11) | (c << 5) | f for c, f in codes]
 
 
+def run_frames(folder, corner, words, period, behavioural=(), params=None, fit=None):
+    """Run benches/line.sp with one code word a frame; return its waveforms and the corner's supply."""
+    folder = Path(folder)
+    deck = bench.stage(bench.ROOT / "benches" / "line.sp", folder, corner, behavioural, params, fit=fit)
+    (folder / "codes.hex").write_text("".join(f"{w:03x}\n" for w in words + [words[-1]] * 4))
+    frames = len(words) + 1.5
+    (folder / "frames.spice").write_text(
+        f".param tref={period:.6g}\n.param tstop={frames * 8 * period:.6g}\n"
+        f".param tmax={max_step(corner)}\n")
+    bench.build_vvp([bench.ROOT / "benches" / "code_sequence.v"], folder / "code_sequence.vvp",
+                    "code_sequence")
+    spice.run(deck, folder, timeout=3 * 3600)
+    vdd = float(spice.corners()[corner]["vdd"])
+    return spice.read_wrdata(folder / "line.txt"), vdd
+
+
 def frame_paths(wave, level, frames_wanted, first=0):
     """Path delay and launch time of each frame's gated pulse, keyed by frame index, from frame first on."""
     time = wave["time"]
@@ -102,20 +118,8 @@ def main(argv=None):
 
     folder = Path(args.run) if args.run else bench.run_folder("line", args.corner)
     params = {"wirescale": args.wirescale} if args.wirescale else None
-    deck = bench.stage(bench.ROOT / "benches" / "line.sp", folder, args.corner, behavioural, params,
-                       fit=args.fit)
-    words = code_words(WARMUP + CODES)
-    (folder / "codes.hex").write_text("".join(f"{w:03x}\n" for w in words + [words[-1]] * 4))
-    frames = len(words) + 1.5
-    (folder / "frames.spice").write_text(
-        f".param tref={args.period:.6g}\n.param tstop={frames * 8 * args.period:.6g}\n"
-        f".param tmax={max_step(args.corner)}\n")
-    bench.build_vvp([bench.ROOT / "benches" / "code_sequence.v"], folder / "code_sequence.vvp",
-                    "code_sequence")
-    spice.run(deck, folder, timeout=3 * 3600)
-
-    vdd = float(spice.corners()[args.corner]["vdd"])
-    wave = spice.read_wrdata(folder / "line.txt")
+    wave, vdd = run_frames(folder, args.corner, code_words(WARMUP + CODES), args.period,
+                           behavioural, params, args.fit)
     by_frame = frame_paths(wave, vdd / 2, len(WARMUP) + len(CODES), len(WARMUP))
     paths = {code: by_frame[len(WARMUP) + i] for i, code in enumerate(CODES) if len(WARMUP) + i in by_frame}
     for name, value in figures(paths).items():

@@ -129,10 +129,10 @@ def read_wrdata(path):
     if data.shape[0] < 2 or data.shape[1] != len(header):
         raise SimulationError(f"{path}: {data.shape[1] if data.size else 0} columns for {len(header)} names")
     # ngspice can write a breakpoint twice; keep the first of equal times
-    keep = np.concatenate(([True], np.diff(data[:, 0]) > 0))
-    if not np.all(np.diff(data[keep, 0]) > 0):
+    steps = np.diff(data[:, 0])
+    if np.any(steps < 0):
         raise SimulationError(f"{path}: time runs backwards")
-    data = data[keep]
+    data = data[np.concatenate(([True], steps > 0))]
     return {name.lower(): data[:, index] for index, name in enumerate(header)}
 
 

@@ -47,6 +47,8 @@ module itadel_ctrl (
     logic        ctl_enable, ctl_freeze, ctl_override, ctl_start_track;
     logic [5:0]  ovr_coarse;
     logic [4:0]  ovr_fine;
+    logic [4:0]  ratio_request;
+    logic        ratio_written;
 
     // resets: rst_n and CONTROL.enable hold the loop, reg_rst_n the registers and monitors
     logic loop_reset_n;
@@ -54,7 +56,8 @@ module itadel_ctrl (
     logic div_cfg_meta, div_cfg_n;
     logic hk_cfg_meta, hk_cfg_n;
 
-    assign loop_reset_n = rst_n & ctl_enable;
+    // the loop leaves reset only after the clk_div side of the registers has
+    assign loop_reset_n = rst_n & ctl_enable & div_cfg_n;
 
     always_ff @(posedge clk_div or negedge loop_reset_n)
         if (!loop_reset_n) {div_run, div_run_meta} <= 2'b00;
@@ -68,8 +71,8 @@ module itadel_ctrl (
         if (!reg_rst_n) {hk_cfg_n, hk_cfg_meta} <= 2'b00;
         else            {hk_cfg_n, hk_cfg_meta} <= {hk_cfg_meta, 1'b1};
 
-    // preset shown while the loop is held in reset; the registers behind it are
-    // written only then, so this path is a quasi-static crossing
+    // preset shown while the loop is held in reset; OVERRIDE, CONTROL and RATIO are
+    // written only then for a preset, so these paths are quasi-static crossings
     logic       preset_hold;
     logic [5:0] preset_coarse;
     logic [4:0] preset_fine;
@@ -478,6 +481,9 @@ module itadel_ctrl (
             if (command_take && xfer_ratio_write) begin
                 ratio <= xfer_ratio;
                 calibrated <= 1'b0;
+            end else if (!div_run && ratio_written) begin
+                ratio <= ratio_request;
+                calibrated <= 1'b0;
             end else if (div_run && cal_done) begin
                 if (cal_ok) ratio <= cal_ratio;
                 calibrated <= cal_ok;
@@ -707,7 +713,6 @@ module itadel_ctrl (
 
     // register block
     logic       restart_pending, ratio_pending, command_pending, ratio_refused;
-    logic [4:0] ratio_request;
     logic       busy;
 
     assign busy = command_request != ack_sync;
@@ -725,6 +730,7 @@ module itadel_ctrl (
             command_pending <= 1'b0;
             ratio_refused <= 1'b0;
             ratio_request <= RATIO_RESET;
+            ratio_written <= 1'b0;
             command_request <= 1'b0;
             xfer_freeze <= 1'b0;
             xfer_override <= 1'b0;
@@ -766,6 +772,7 @@ module itadel_ctrl (
                 end else if (reg_addr == 4'd4) begin
                     if (reg_wdata[15:5] == 11'd0 && reg_wdata[4:0] >= RATIO_LEAST && reg_wdata[4:0] <= RATIO_MOST) begin
                         ratio_request <= reg_wdata[4:0];
+                        ratio_written <= 1'b1;
                         ratio_pending <= 1'b1;
                         command_pending <= 1'b1;
                         ratio_refused <= 1'b0;

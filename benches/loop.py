@@ -1,4 +1,5 @@
-"""Loop bench: the analog core with the controller in d_cosim, started in tracking a few fine steps off lock."""
+"""Loop bench: the analog core with the controller in d_cosim, preset through its registers and started in
+tracking a few fine steps off lock."""
 
 import argparse
 import sys
@@ -11,11 +12,23 @@ import numpy as np
 
 from itadel import bench, measure, spice
 
-# preset codes a few fine steps long of lock at 4.0 GHz, from the recorded line bench runs
-PRESETS = {"tt": (10, 18)}
+# preset codes a few fine steps long of lock at 4.0 GHz and the step ratio, from the recorded line bench runs
+PRESETS = {"tt": (10, 18, 9)}
 FRAME_CYCLES = 8
 DECISION_FRAMES = 3
 HELD_DECISIONS = 3
+
+
+def housekeeping_clock(stop, burst=5, burst_period=100e-12, period=10e-9, edge=10e-12):
+    """clk_hk: a few fast edges for the register writes while rst_n holds the loop, then 100 MHz."""
+    points = [(0.0, "0")]
+    starts = [burst_period * (k + 1) for k in range(burst)]
+    starts += [period * (k + 1) for k in range(int(stop / period))]
+    widths = [burst_period / 2] * burst + [period / 2] * (len(starts) - burst)
+    for start, width in zip(starts, widths):
+        points += [(start, "0"), (start + edge, "{vdd}"), (start + width, "{vdd}"), (start + width + edge, "0")]
+    body = " ".join(f"{t:.6g} {v}" for t, v in points)
+    return f"vhk hk 0 pwl({body})\n"
 
 
 def analyse(wave, vdd, period):
@@ -34,14 +47,36 @@ def analyse(wave, vdd, period):
         raise bench.BenchError("too few feedback edges after lock")
     coarse = measure.bits_to_code([wave[f"v(c{i})"] for i in range(6)], level)
     fine = measure.bits_to_code([wave[f"v(f{i})"] for i in range(5)], level)
+    frames = measure.crossings(time, wave["v(ckdiv)"], level, "rise")
+    for flag in ("stuck", "lol"):
+        if np.any(wave[f"v({flag})"][time > locked] > level):
+            raise bench.BenchError(f"{flag} rose while the loop was locked")
     return {
         "lock_error_ps": float(errors[window].mean()) * 1e12,
+        "frame_spur_ps": frame_spur(edges[window], errors[window], frames, period) * 1e12,
         "lock_error_pp_ps": float(np.ptp(errors[window])) * 1e12,
         "lock_ns": locked * 1e9,
         "held_decisions": held,
         "final_coarse": float(coarse[-1]),
         "final_fine": float(fine[-1]),
     }, (edges, errors, time, coarse, fine, locked)
+
+
+def frame_spur(edges, errors, frame_starts, period):
+    """Largest departure of the mean error at one cycle of the frame from the mean over all cycles."""
+    edges = np.asarray(edges, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    frame_starts = np.asarray(frame_starts, dtype=float)
+    if edges.size != errors.size:
+        raise measure.MeasurementError("edges and errors differ in length")
+    index = np.searchsorted(frame_starts, edges, side="right") - 1
+    inside = index >= 0
+    cycle = np.rint((edges[inside] - frame_starts[index[inside]]) / period).astype(int) % FRAME_CYCLES
+    kept = errors[inside]
+    if np.unique(cycle).size < FRAME_CYCLES:
+        raise measure.MeasurementError("the edges do not cover every cycle of the frame")
+    means = np.array([kept[cycle == c].mean() for c in range(FRAME_CYCLES)])
+    return float(np.max(np.abs(means - kept.mean())))
 
 
 def plot(trace, period, path, title, settle=2e-9):
@@ -78,16 +113,16 @@ def main(argv=None):
     parser.add_argument("--fit", default=None, help="line bench output for the stand-ins' delays")
     parser.add_argument("--period", type=float, default=250e-12)
     parser.add_argument("--stop", type=float, default=70e-9)
-    parser.add_argument("--preset", default=None, help="coarse,fine to start from")
+    parser.add_argument("--preset", default=None, help="coarse,fine,ratio to start from")
     parser.add_argument("--run", default=None, help="run folder, when not under signoff")
     parser.add_argument("--plot", default=None)
     args = parser.parse_args(argv)
     behavioural = [b for b in args.behavioural.split(",") if b]
 
     if args.preset:
-        coarse, fine = (int(v) for v in args.preset.split(","))
+        coarse, fine, ratio = (int(v) for v in args.preset.split(","))
     elif args.corner in PRESETS:
-        coarse, fine = PRESETS[args.corner]
+        coarse, fine, ratio = PRESETS[args.corner]
     else:
         raise bench.BenchError(f"the closed loop on transistors is not set up at {args.corner} yet: "
                                f"no preset codes for it")
@@ -96,10 +131,11 @@ def main(argv=None):
     deck = bench.stage(bench.ROOT / "benches" / "loop.sp", folder, args.corner, behavioural, fit=args.fit)
     (folder / "loop_params.spice").write_text(
         f".param tref={args.period:.6g}\n.param tstop={args.stop:.6g}\n"
-        f".param trelease=1n\n.param tmax=2p\n")
+        f".param trelease=1n\n.param tmax=2p\n" + housekeeping_clock(args.stop))
     bench.build_vvp([bench.ROOT / "tb" / "cosim_ctrl.v", bench.ROOT / "rtl" / "itadel_ctrl.sv"],
                     folder / "cosim_ctrl.vvp", "cosim_ctrl",
-                    [f"cosim_ctrl.PRESET_COARSE={coarse}", f"cosim_ctrl.PRESET_FINE={fine}"])
+                    [f"cosim_ctrl.PRESET_COARSE={coarse}", f"cosim_ctrl.PRESET_FINE={fine}",
+                     f"cosim_ctrl.PRESET_RATIO={ratio}"])
     started = clock.process_time()
     spice.run(deck, folder, timeout=4 * 3600)
     vdd = float(spice.corners()[args.corner]["vdd"])
@@ -108,6 +144,7 @@ def main(argv=None):
         bench.emit(name, value)
     bench.emit("preset_coarse", coarse)
     bench.emit("preset_fine", fine)
+    bench.emit("preset_ratio", ratio)
     if args.plot:
         kind = "behavioural " + ",".join(behavioural) if behavioural else "transistors"
         plot(trace, args.period, args.plot, f"lock at {1e-9 / args.period:.1f} GHz, {args.corner}, {kind}")

@@ -67,7 +67,10 @@ def loop_wave(error, lock_at, stop=60e-9, period=250e-12):
     wave = {"time": time,
             "v(xcore.rxin_ref)": clock(time, period, 100e-12),
             "v(xcore.rxin_fb)": clock(time, period, 100e-12 + error),
-            "v(lock)": np.where(time > lock_at, VDD, 0.0)}
+            "v(lock)": np.where(time > lock_at, VDD, 0.0),
+            "v(ckdiv)": clock(time, 8 * period, 10e-12),
+            "v(lol)": np.zeros_like(time),
+            "v(stuck)": np.zeros_like(time)}
     for i in range(6):
         wave[f"v(c{i})"] = np.full_like(time, VDD if (10 >> i) & 1 else 0.0)
     for i in range(5):
@@ -81,6 +84,14 @@ def test_loop_error_has_its_size_and_sign(error):
     assert figures["lock_error_ps"] == pytest.approx(error * 1e12, abs=0.02)
     assert figures["final_coarse"] == 10
     assert figures["final_fine"] == 15
+
+
+def test_loop_fails_when_stuck_or_lol_rise_in_lock():
+    for flag in ("v(stuck)", "v(lol)"):
+        wave = loop_wave(1e-12, 20e-9)
+        wave[flag] = np.where(wave["time"] > 40e-9, VDD, 0.0)
+        with pytest.raises(bench.BenchError):
+            loop.analyse(wave, VDD, 250e-12)
 
 
 def test_loop_fails_without_lock_or_with_too_few_held_decisions():

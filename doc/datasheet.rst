@@ -10,13 +10,40 @@ pre-layout design: every figure is from the schematic with estimated wire loads,
 Operation
 ---------
 
-The controller runs on the divided clock (reference over 8). Each frame of eight reference cycles loads
-any new code at cycle 4 (upd), launches the gated pulse at cycle 5 in search, samples the leaf at cycle 6
-(strobe) and reads the held sample at the next frame start. A decision is the majority of three frames,
-so it takes 24 reference cycles. The coarse code is searched first with the fine code at 16, then the fine
-code. Tracking then moves the fine code one step a decision, and hands over to the coarse code with a
-fine change of the step ratio (12) at either end of the fine range. Lock is raised after two reversals of
-the tracking decision.
+The controller runs on the divided clock (reference over 8). In each frame of eight reference cycles the
+codes change just after ckdiv rises, upd loads them at cycle 4 if they changed (the controller's load
+output), the gated pulse leaves at cycle 6 in search, the detector's sample of cycle 7 is held (strobe), and
+the controller reads it at the next frame start. Every read is valid, and a decision is the majority of
+three reads, so it takes exactly three frames (24 reference cycles).
+
+The search sets the coarse code in six binary decisions with the fine code at 16, then the fine code in
+five. It then measures the step ratio, one coarse step in fine steps, by a four-decision binary search for
+the same delay at the next coarse code, and tracking starts there. Tracking moves the fine code one step a
+decision. At either end of the fine range a handover moves the coarse code by one and the fine code to
+32 less the ratio (up) or the ratio less one (down), so the path moves by the step less the ratio plus one
+fine step, in the direction asked for, as long as the ratio is no larger than the step. Lock is raised
+after two reversals of the tracking decision.
+
+.. list-table:: Lock from reset, reference cycles
+   :header-rows: 1
+
+   * - Step
+     - Cycles
+   * - Reset release into the divided clock, two controller cycles
+     - 16
+   * - Coarse search, six decisions
+     - 144
+   * - Fine search, five decisions
+     - 120
+   * - Step-ratio measurement, four decisions
+     - 96
+   * - Lock, two reversals
+     - 72
+   * - Total, against 640 (binding) and 400 (stretch)
+     - 448
+
+The step-ratio measurement keeps the binding lock row but costs the 400-cycle stretch row by about 48
+cycles. The logic bench's measured counts are in doc/runs.rst.
 
 Analog blocks
 -------------
@@ -71,49 +98,213 @@ isolate the two outputs, and the detector's two inputs present equal loads (0.66
 Controller
 ----------
 
+The controller (rtl/itadel_ctrl.sv) has two clock domains. The divided-clock side holds the search,
+tracking, stuck and loss-of-lock logic. The housekeeping side holds the register block, the loss-of-reference
+detector and the rate monitor, and runs from an always-on 100 MHz clock.
+
 .. list-table::
    :header-rows: 1
 
    * - Port
      - Dir
      - Width
+     - Clock
      - Function
    * - clk_div
      - in
      - 1
-     - ckdiv from div8
+     -
+     - ckdiv from div8, 312.5 to 500 MHz
    * - clk_hk
      - in
      - 1
-     - housekeeping clock, 100 MHz (reset synchroniser only, so far)
+     -
+     - housekeeping clock, 100 MHz, always on
    * - rst_n
      - in
      - 1
-     - asynchronous reset, active low, released into clk_div through two flip-flops
+     - async
+     - loop reset, active low, released into clk_div through two flip-flops
+   * - reg_rst_n
+     - in
+     - 1
+     - async
+     - register and monitor reset, active low; must be asserted at power-up
    * - pd_q
      - in
      - 1
+     - clk_div
      - held detector sample, 1 for a short path
    * - coarse, fine
      - out
      - 6, 5
+     - clk_div
      - line codes
    * - search
      - out
      - 1
-     - gate mode
+     - clk_div
+     - gate mode, 1 for one gated pulse a frame
+   * - load
+     - out
+     - 1
+     - clk_div
+     - high in a frame whose codes changed, and while the loop is held in reset; div8 fires upd only then
    * - lock
      - out
      - 1
-     - lock flag
-   * - lol, stuck, lor
+     - mixed
+     - lock, high only while lor is low
+   * - lol
      - out
-     - 1 each
-     - driven low: not built yet
+     - 1
+     - clk_div
+     - loss of lock, high from eight decisions in one direction while locked until lock rises again
+   * - stuck
+     - out
+     - 1
+     - clk_div
+     - parked after three restarts in a row, or reference rate out of range
+   * - lor
+     - out
+     - 1
+     - clk_hk
+     - loss of reference, forced low while stuck
    * - reg_addr, reg_wdata, reg_we, reg_rdata
      - in, in, in, out
      - 4, 16, 1, 16
-     - register port, not built yet; reg_rdata reads zero
+     - clk_hk
+     - register port, written on the rising clk_hk edge, read combinationally
+
+Protection
+~~~~~~~~~~
+
+A search that ends at a combined extreme code (coarse 0 with fine 0, or 47 with 31) goes on to tracking
+like any other. Eight tracking decisions in a row at such an extreme, asking past it, restart the search.
+Eight decisions in one direction also restart it, and raise lol if the loop was locked. Three automatic
+restarts in a row raise stuck and park the loop with its codes held and no loads. Lock rising clears the
+restart count, and a register restart or reset clears stuck. Every restart, loss of lock and loss of
+reference clears the lock state.
+
+A 10-bit Gray counter on ckdiv is sampled in clk_hk through two flip-flops. A value unchanged for four
+clk_hk cycles raises lor. The codes then hold because ckdiv has stopped. When the reference returns,
+tracking resumes from the held codes on the first edge and lock is requalified by two reversals while the
+return is seen on the housekeeping side. The count over 32 clk_hk cycles is the rate, 100 at 2.5 GHz and
+160 at 4.0 GHz. A window is judged when every sample in it changed and neither neighbour is a zero-count
+window. A judged count outside 96 to 164 raises stuck, and the next judged count inside clears it and
+restarts the search. Three windows in a row with a sample unchanged, or lor rising twice within 64 clk_hk
+cycles, also raise stuck, which catches a reference too slow for the counter. The rate for lock is latched
+from the first whole window that starts after lock rises and is kept across a loss of reference. In lock a
+judged window more than 4% away from it restarts the search.
+
+Registers
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Bits
+     - Reset
+   * - 0
+     - CONTROL
+     - rw
+     - [0] enable (0 holds the loop in reset), [1] restart (write 1 to restart the search and clear stuck,
+       reads 0), [2] freeze (codes held, no decisions), [3] override (walk to and hold the OVERRIDE codes),
+       [4] start_track (leave reset, or override, in tracking)
+     - 0x0001
+   * - 1
+     - STATUS
+     - ro
+     - [0] lock, [1] lol, [2] stuck, [3] lor, [4] search, [5] calibrated, [6] rate out of range, [7] parked
+       after three restarts, [9:8] restart count, [10] write not yet taken by the clk_div side, [11] RATIO
+       write refused
+     -
+   * - 2
+     - CODES
+     - ro
+     - [13:8] coarse, [4:0] fine
+     -
+   * - 3
+     - OVERRIDE
+     - rw
+     - [13:8] coarse (above 47 acts as 47), [4:0] fine
+     - 0x2010
+   * - 4
+     - RATIO
+     - rw
+     - [4:0] step ratio, writes of 3 to 24 taken and others refused, [8] calibrated by the last search (ro)
+     - 0x0004
+   * - 5
+     - LOCK_COUNT
+     - ro
+     - lock rises since register reset, saturating
+     - 0
+   * - 6
+     - LOL_COUNT
+     - ro
+     - loss-of-lock events since register reset, saturating
+     - 0
+   * - 7
+     - RATE
+     - ro
+     - [9:0] count of the last window
+     - 0
+   * - 8
+     - RATE_LOCKED
+     - ro
+     - [9:0] rate latched for lock, [15] valid
+     - 0
+
+Writes to CONTROL, OVERRIDE and RATIO reach the clk_div side through a toggle handshake that holds the data
+in transfer registers until acknowledged, and STATUS[10] is high until then. A write while ckdiv is
+stopped is taken when it returns. Status and codes come back through a snapshot handshake, so they lag the
+outputs by a few clk_hk cycles. With override set, the codes walk to the OVERRIDE codes by one coarse step
+and at most four fine steps a frame with search low, so the clock keeps running cleanly.
+
+While the loop is held in reset (rst_n low, or enable low) the code, search and load outputs show the
+preset from OVERRIDE and CONTROL (the OVERRIDE codes with search low when start_track or override is set,
+else coarse 32 and fine 16 with search high), and the clk_div side takes the preset and any RATIO write at
+its first edge. These registers must be written only while the loop is held for a preset, which is the one
+crossing without a synchroniser. This is how the loop bench starts from preset codes: it writes OVERRIDE,
+RATIO and CONTROL (enable and start_track) with rst_n low and releases rst_n 1 ns after power-up, with no
+parameter in the RTL.
+
+.. list-table:: Clock-domain crossings
+   :header-rows: 1
+
+   * - Signal
+     - From, to
+     - Synchroniser
+   * - rst_n and CONTROL.enable
+     - async, clk_div
+     - asserted asynchronously, released through two flip-flops after the register side
+   * - reg_rst_n
+     - async, clk_div and clk_hk
+     - two flip-flops in each domain
+   * - CONTROL, OVERRIDE, RATIO writes
+     - clk_hk, clk_div
+     - toggle request and acknowledge, data held in transfer registers
+   * - preset codes, search and ratio while the loop is held
+     - clk_hk, clk_div outputs
+     - quasi-static, written only while the loop is held
+   * - Gray count of ckdiv
+     - clk_div, clk_hk
+     - two flip-flops, one bit changes at a time
+   * - lor, rate out of range
+     - clk_hk, clk_div
+     - two flip-flops
+   * - rate restart
+     - clk_hk, clk_div
+     - toggle through two flip-flops, edge detected
+   * - lock level, search level
+     - clk_div, clk_hk
+     - two flip-flops
+   * - codes, ratio, counts, status
+     - clk_div, clk_hk
+     - snapshot request and acknowledge
 
 Figures
 -------
@@ -130,7 +321,6 @@ receiver inputs for every feedback edge, and the codes, with the lock flag's ris
 Not built yet
 -------------
 
-Stuck detection, loss of lock, loss of reference with the code freeze, rate detection and the register
-block are not built, and their outputs are driven to inactive levels. The loop model, the offset bench over
-20 seeds, the duty, jitter, ripple and power benches and the controller's flow are not built. The closed
-loop on transistors runs at tt only. Every such item is listed in signoff/pending with its reason.
+The loop model, the offset bench over 20 seeds, the duty, jitter, ripple and power benches and the
+controller's flow are not built. The closed loop on transistors runs at tt only. Every such item is listed
+in signoff/pending with its reason.

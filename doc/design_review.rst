@@ -131,3 +131,161 @@ Findings
        when shortening, each latched only while the unit's forward input is idle.
      - Search code jumps added to the code-step run.
      - run at tt (benches/codestep.py --only search): no runt on the 8 to 12 jump; a lengthening jump of 11 to 47 gave 34.3%, which is open
+
+Review of the first loop
+------------------------
+
+The first closed loop was reviewed after it landed, by reading the netlists, the recorded runs and the
+controller, with short Icarus cases. A further reading of the changed plan added R26 to R31. Estimates in
+the failing case were not simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 17 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Run or test
+     - Status
+   * - R14
+     - The handover used a fixed step ratio of 12 while the coarse step is 9.3 fine steps at tt, 7.5 to 9.0
+       at ss, 10.1 to 10.8 at ff and about 4.8 at ss with doubled wire loads, so an up-handover shortened
+       the path while the loop asked for more.
+     - serious
+     - The step ratio is a register calibrated in every search by a four-decision binary search at the next
+       coarse code, with a reset value of 4. A handover goes to (c+1, 32 - ratio) or (c-1, ratio - 1).
+     - Logic bench with the measured path tables, slow drift across handovers each way.
+     - STATUS_R14
+   * - R15
+     - A handover at an odd coarse unit lands its coarse and fine parts in different half periods, so one
+       edge moves by a whole coarse step (42.4% of the period at ss, 4.0 GHz); an 18-code jump gave 36.1%.
+     - serious
+     - Both parts of a handover change the same edge. A code override with the clock running walks one
+       coarse step and at most four fine steps a frame.
+     - codestep handovers in both directions at the lock codes of 2.5 and 4.0 GHz at tt, ss, ff and ss
+       with doubled wire loads.
+     - STATUS_R15
+   * - R16
+     - The fine register loaded only while the fine line's input and output were both low, about 50 ps at
+       ss and 4.0 GHz with code 31, and one load in an upd-phase sweep was missed; the unit loads were about
+       60% wire.
+     - serious
+     - The fine code loads on an edge of the fine line's own output; device-dominated unit loads.
+     - fine_load sweep of the upd phase at ss, ss at -40 C and ss with doubled wire loads, at 2.5, 3.2
+       and 4.0 GHz.
+     - STATUS_R16
+   * - R17
+     - In search a coarse select settles through about 14 gates (170 ps at ss, 230 to 270 ps with doubled
+       wire loads); the 1 to 2 step read 52 ps at ss with doubled wire and an 11 to 47 jump gave 34.3%.
+     - serious
+     - Select drivers sized for their fan-out, and the gated pulse leaves only after every select has
+       settled.
+     - codestep search jumps 11 to 47, 0 to 32, 6 to 32 and 47 to 0 at tt, ss and ss with doubled wire
+       loads, each unit's selects checked at launch.
+     - STATUS_R17
+   * - R18
+     - Nothing in the logic bench failed when the majority filter was removed.
+     - serious
+     - The bench corrupts chosen reads; one wrong read in three must not change a decision, two must.
+     - Logic bench in search and in tracking; the logic fault reduces the filter to one read.
+     - STATUS_R18
+   * - R19
+     - Lock state was cleared only by reset; locked at 2.5 GHz and stepped to 4.0 GHz, tracking walked to
+       twice the period with lock high.
+     - serious
+     - Every restart, loss of lock and loss of reference clears the lock state; eight decisions in one
+       direction raise lol and restart the search; a rate change of more than 4% in lock restarts it.
+     - Logic bench frequency steps both ways, instant and ramped.
+     - STATUS_R19
+   * - R20
+     - The fine search never tried fine 0 at coarse 0, so a period between path(0,0) and path(0,1)
+       restarted for ever.
+     - minor
+     - Both combined extremes go on to tracking, and eight decisions at the extreme restart the search.
+     - Logic bench with the target next to path(0,0).
+     - STATUS_R20
+   * - R21
+     - The fine line's 3 and 4 fin inverters carry about 47 ps of load at code 31 at ss, adding 3.5 to 4
+       points of duty at three sigma; the estimate was 55 to 57% at ss against 55.
+     - serious
+     - Fine inverters resized with the fine line; the duty bench runs the whole chain.
+     - Duty bench at code (47,31) over fixed seeds.
+     - STATUS_R21
+   * - R22
+     - The loop bench started 4.6 ps from lock, crossed no handover and never searched.
+     - serious
+     - The loop bench starts at least two coarse steps from lock at every corner; a search from reset runs
+       on transistors as a recorded run.
+     - Loop bench at tt, ss and ff; recorded searches from reset.
+     - not yet run: the loop bench at every corner and the searches from reset come with the loop model
+   * - R23
+     - One feedback edge in every frame sat a fine step late with no code change: the load enables disturb
+       the line.
+     - minor
+     - The controller's load output is high only in frames whose codes changed, and div8 fires upd only then.
+     - Loop bench prints the frame spur.
+     - STATUS_R23
+   * - R24
+     - The sign-off took 3,331 s, 55.5 minutes of it the transistor loop, which three corners would put
+       far past CI's limit.
+     - serious
+     - The loop runs in the two-run form at every corner; every bench under 20 CPU minutes (the loop under
+       25), the whole under 210.
+     - CI cost table in the datasheet.
+     - not yet run: the two-run form comes with the loop model
+   * - R25
+     - The loop deck built the controller with preset parameters and tied clk_hk low.
+     - minor
+     - No parameters in the controller. The loop bench writes OVERRIDE, RATIO and CONTROL (start in
+       tracking) through the register port while rst_n holds the loop, and runs clk_hk at 100 MHz.
+     - Loop bench with the product controller.
+     - STATUS_R25
+   * - R26
+     - A ratio calibrated on one coarse pair is read to plus or minus one code while pairs differ by about
+       10%, so a handover at another pair can move the path 2.5 fine steps the wrong way.
+     - serious
+     - Calibrated in every search; a handover moves the path by the step less the ratio plus one, so a
+       ratio one low still moves it the right way.
+     - Logic bench that calibrates on the largest ss step and drifts across the smallest.
+     - STATUS_R26
+   * - R27
+     - In search the gated pulse left at cycle 5, about 225 ps after the load at 4.0 GHz, while the slowest
+       select chain at ss with doubled wire loads takes 230 to 270 ps.
+     - serious
+     - The gated pulse leaves at cycle 6, the sample is taken at 7 and read at 8, so a decision is still
+       three frames.
+     - codestep search jumps 1 to 2, 11 to 47 and 47 to 0 at ss with doubled wire loads.
+     - STATUS_R27
+   * - R28
+     - Judging every window raised stuck after a 5 us outage that starts mid-window; skipping every window
+       that touches an outage never judges an 80 MHz reference.
+     - serious
+     - Only windows next to a zero-count window are skipped; a nonzero count outside 96 to 164 or a
+       flickering lor raises stuck.
+     - Logic bench with 5 us outages starting mid-window and the 80 MHz reference.
+     - STATUS_R28
+   * - R29
+     - After a step from 2.5 to 4.0 GHz the relock latched a window that was mostly the old rate, and the
+       next window restarted a good lock.
+     - serious
+     - The latched rate is the first whole window that starts after lock rises, kept across a loss of
+       reference.
+     - Logic bench frequency steps both ways and a reset, lock held for three windows after each.
+     - STATUS_R29
+   * - R30
+     - Ten transistor cycles hold no decision, so they cannot show model and transistors agreeing on a
+       phase step.
+     - serious
+     - The transistor part of the loop bench runs at least 56 reference cycles from a phase step.
+     - Loop bench at ff timed on one core; recorded phase-step runs.
+     - not yet run: comes with the loop model
+   * - R31
+     - Loads enabled only in frames whose code changes still fire at every decision in lock, and the phase
+       of upd against the edge at the turn unit was not stated.
+     - minor
+     - The phase of upd against the turn unit's edge is stated in the datasheet; the loop bench prints the
+       remaining spur.
+     - Loop bench spur; codestep handovers at ss.
+     - STATUS_R31

@@ -66,7 +66,7 @@ clean:
 	rm -rf build
 
 # recorded runs, too long for CI; figures in build/NAME_CORNER.txt, run folders under build/runs
-.PHONY: codestep offset search swaps lockstep
+.PHONY: codestep offset search swaps lockstep table
 codestep: netlists
 	$(PYTHON) benches/codestep.py --corner $(CORNER) --coarse 9,10 | tee build/codestep_$(CORNER).txt
 
@@ -83,3 +83,11 @@ swaps: netlists rtl
 
 lockstep: netlists rtl
 	$(PYTHON) benches/lockstep.py --corner $(CORNER) --lock 10,15 | tee build/lockstep_$(CORNER).txt
+
+# code-to-delay table in two halves, one core each (WIRESCALE=2 for doubled wire loads)
+TABLE = build/table_$(CORNER)$(if $(WIRESCALE),_w$(WIRESCALE))
+table: netlists
+	$(PYTHON) benches/table.py --corner $(CORNER) --part low $(if $(WIRESCALE),--wirescale $(WIRESCALE)) > $(TABLE)_low.txt & low=$$!; \
+	$(PYTHON) benches/table.py --corner $(CORNER) --part high $(if $(WIRESCALE),--wirescale $(WIRESCALE)) > $(TABLE)_high.txt & high=$$!; \
+	wait $$low && wait $$high
+	cat $(TABLE)_low.txt $(TABLE)_high.txt

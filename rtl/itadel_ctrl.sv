@@ -32,6 +32,8 @@ module itadel_ctrl (
     localparam logic [1:0] RESTART_LIMIT = 2'd3;
     localparam logic [9:0] RATE_LEAST = 10'd96;
     localparam logic [9:0] RATE_MOST = 10'd164;
+    localparam logic [9:0] RATE_CLEAR_LEAST = 10'd98;
+    localparam logic [9:0] RATE_CLEAR_MOST = 10'd162;
     localparam logic [6:0] FLICKER_CYCLES = 7'd64;
 
     typedef enum logic [2:0] {
@@ -186,7 +188,10 @@ module itadel_ctrl (
     logic [15:0] lock_count, lol_count;
 
     // events of this edge
-    logic lock_rise, lol_event, begin_search, clear_lock, auto_restart, cal_done, cal_ok;
+    logic lock_rise, lol_event, begin_search, clear_lock, counted_restart, cal_done, cal_ok;
+    logic user_restart, user_restart_held, user_restart_held_next;
+    logic rate_restart_now, rate_restart_held, rate_restart_held_next;
+    logic boundary;
     logic [4:0] cal_ratio;
 
     logic decide, vote;
@@ -245,9 +250,17 @@ module itadel_ctrl (
         cal_ratio = found_fine - fine_kept;
         begin_search = 1'b0;
         clear_lock = 1'b0;
-        auto_restart = 1'b0;
+        counted_restart = 1'b0;
 
-        if (command_restart) begin
+        // register and rate restarts wait for a decision edge, so codes still change
+        // at most once in three frames
+        user_restart = command_restart | user_restart_held;
+        rate_restart_now = rate_restart | rate_restart_held;
+        boundary = decide || phase == PARKED || phase == HOLD || cfg_freeze || rate_stuck_sync;
+        user_restart_held_next = user_restart & ~boundary;
+        rate_restart_held_next = rate_restart_now & ~boundary;
+
+        if (user_restart && boundary) begin
             clear_lock = 1'b1;
             restarts_next = 2'd0;
             park_stuck_next = 1'b0;
@@ -278,8 +291,9 @@ module itadel_ctrl (
             end else begin
                 begin_search = 1'b1;
             end
-        end else if (rate_restart) begin
-            auto_restart = 1'b1;
+        end else if (rate_restart_now && boundary) begin
+            clear_lock = 1'b1;
+            begin_search = 1'b1;
         end else if (lor_sync && !lor_seen) begin
             // the reference has been lost: lock is requalified from the held codes
             clear_lock = 1'b1;
@@ -333,7 +347,8 @@ module itadel_ctrl (
                     end else begin
                         fine_next = fine_kept;
                         cal_done = 1'b1;
-                        cal_ok = found_fine >= fine_kept &&
+                        // a result at either end of the trial range was not measured
+                        cal_ok = found_fine >= fine_kept && offset_kept != 5'd0 && offset_kept != 5'd15 &&
                                  cal_ratio >= RATIO_LEAST && cal_ratio <= RATIO_MOST;
                         search_next = 1'b0;
                         phase_next = TRACKING;
@@ -372,20 +387,25 @@ module itadel_ctrl (
                         lol_next = 1'b0;
                     end
 
-                    if (run_next == RUN_LIMIT || extreme_next == RUN_LIMIT) begin
-                        if (locked) begin
-                            lol_next = 1'b1;
-                            lol_event = 1'b1;
-                        end
-                        auto_restart = 1'b1;
+                    // only restarts from the extreme codes count towards stuck
+                    if (extreme_next == RUN_LIMIT) begin
+                        counted_restart = 1'b1;
                         lock_rise = 1'b0;
+                    end else if (run_next == RUN_LIMIT) begin
+                        clear_lock = 1'b1;
+                        begin_search = 1'b1;
+                        lock_rise = 1'b0;
+                    end
+                    if ((run_next == RUN_LIMIT || extreme_next == RUN_LIMIT) && locked) begin
+                        lol_next = 1'b1;
+                        lol_event = 1'b1;
                     end
                 end
             endcase
         end
 
-        // an automatic restart; the third in a row parks the loop
-        if (auto_restart) begin
+        // the third restart from the extreme codes in a row parks the loop
+        if (counted_restart) begin
             clear_lock = 1'b1;
             if (restarts == RESTART_LIMIT - 2'd1) begin
                 restarts_next = RESTART_LIMIT;
@@ -445,6 +465,8 @@ module itadel_ctrl (
             restarts <= 2'd0;
             park_stuck <= 1'b0;
             lol_q <= 1'b0;
+            user_restart_held <= 1'b0;
+            rate_restart_held <= 1'b0;
         end else begin
             phase <= phase_next;
             coarse_q <= coarse_next;
@@ -468,6 +490,8 @@ module itadel_ctrl (
             restarts <= restarts_next;
             park_stuck <= park_stuck_next;
             lol_q <= lol_next;
+            user_restart_held <= user_restart_held_next;
+            rate_restart_held <= rate_restart_held_next;
         end
     end
 
@@ -683,8 +707,12 @@ module itadel_ctrl (
                 gap_run <= newest_zero || !newest_gap ? 2'd0 : gap_run != 2'd3 ? gap_run + 2'd1 : gap_run;
                 if (!newest_zero && newest_gap && gap_run == 2'd2) rate_stuck <= 1'b1;
 
+                // cleared only well inside the range, so a rate on a limit does not flicker
                 if (judged) begin
-                    rate_stuck <= !in_range;
+                    if (!in_range)
+                        rate_stuck <= 1'b1;
+                    else if (middle_count >= RATE_CLEAR_LEAST && middle_count <= RATE_CLEAR_MOST)
+                        rate_stuck <= 1'b0;
                     if (in_range && latch_valid && !search_sync && rate_error > 15'(rate_latched))
                         rate_restart_toggle <= ~rate_restart_toggle;
                 end

@@ -24,6 +24,11 @@ decision. At either end of the fine range a handover moves the coarse code by on
 fine step, in the direction asked for, as long as the ratio is no larger than the step. Lock is raised
 after two reversals of the tracking decision.
 
+Coarse steps differ from pair to pair, so the controller keeps one ratio for handovers above an even coarse
+code and one above an odd one. The search sets both. After each handover the controller takes the first
+two reversals of the decision, whose midpoint is where the path meets the target, and from the distance
+between that midpoint and the code the handover went to it learns the ratio of that pair's parity.
+
 .. list-table:: Lock from reset, reference cycles
    :header-rows: 1
 
@@ -235,8 +240,9 @@ Registers
    * - 4
      - RATIO
      - rw
-     - [4:0] step ratio, writes of 3 to 24 taken and others refused, [8] calibrated by the last search (ro)
-     - 0x0004
+     - [4:0] step ratio for handovers above an even coarse code, [12:8] for an odd one (ro), [15]
+       calibrated by the last search (ro); a write of 3 to 24 in [4:0] sets both, others are refused
+     - 0x0404
    * - 5
      - LOCK_COUNT
      - ro

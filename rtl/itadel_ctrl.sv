@@ -183,7 +183,8 @@ module itadel_ctrl (
     logic       lol_q, lol_next;
 
     // ratio register and counts live on the register reset, across loop resets
-    logic [4:0] ratio;
+    // one step ratio for handovers above even coarse codes and one for odd
+    logic [4:0] ratio_even, ratio_odd;
     logic       calibrated;
     logic [15:0] lock_count, lol_count;
 
@@ -193,6 +194,16 @@ module itadel_ctrl (
     logic rate_restart_now, rate_restart_held, rate_restart_held_next;
     logic boundary;
     logic [4:0] cal_ratio;
+    logic       learn_armed, learn_armed_next, learn_up, learn_up_next, learn_odd, learn_odd_next;
+    logic [4:0] learn_from, learn_from_next, learn_ratio, learn_ratio_next, learn_first, learn_first_next;
+    logic       learn_reversed, learn_reversed_next, learn_done;
+    logic [4:0] learn_value;
+    logic signed [7:0] learn_twice;
+    logic       handover;
+    logic [4:0] ratio_up, ratio_down;
+    logic       coarse_odd;
+
+    assign coarse_odd = coarse_q[0];
 
     logic decide, vote;
     assign decide = reads == 2'd2;
@@ -248,6 +259,20 @@ module itadel_ctrl (
         cal_done = 1'b0;
         cal_ok = 1'b0;
         cal_ratio = found_fine - fine_kept;
+        learn_armed_next = learn_armed;
+        learn_up_next = learn_up;
+        learn_odd_next = learn_odd;
+        learn_from_next = learn_from;
+        learn_ratio_next = learn_ratio;
+        learn_first_next = learn_first;
+        learn_reversed_next = learn_reversed;
+        learn_done = 1'b0;
+        learn_twice = 8'sd0;
+        learn_value = 5'd0;
+        ratio_up = coarse_odd ? ratio_odd : ratio_even;
+        ratio_down = coarse_odd ? ratio_even : ratio_odd;
+        handover = vote ? (fine_q == FINE_MAX && coarse_q != COARSE_MAX)
+                        : (fine_q == 5'd0 && coarse_q != 6'd0);
         begin_search = 1'b0;
         clear_lock = 1'b0;
         counted_restart = 1'b0;
@@ -361,14 +386,39 @@ module itadel_ctrl (
                             fine_next = fine_q + 5'd1;
                         else if (coarse_q != COARSE_MAX) begin
                             coarse_next = coarse_q + 6'd1;
-                            fine_next = 5'(6'd32 - {1'b0, ratio});
+                            fine_next = 5'(6'd32 - {1'b0, ratio_up});
                         end
                     end else begin
                         if (fine_q != 5'd0)
                             fine_next = fine_q - 5'd1;
                         else if (coarse_q != 6'd0) begin
                             coarse_next = coarse_q - 6'd1;
-                            fine_next = ratio - 5'd1;
+                            fine_next = ratio_down - 5'd1;
+                        end
+                    end
+
+                    // learn the ratio of each pair's parity from where the dither settles after a
+                    // handover: the midpoint of the first two reversals against the handover code
+                    if (handover) begin
+                        learn_armed_next = 1'b1;
+                        learn_up_next = vote;
+                        learn_odd_next = vote ? coarse_odd : ~coarse_odd;
+                        learn_from_next = fine_next;
+                        learn_ratio_next = vote ? ratio_up : ratio_down;
+                        learn_reversed_next = 1'b0;
+                    end else if (learn_armed && have_direction && vote != last_up) begin
+                        if (!learn_reversed) begin
+                            learn_first_next = fine_q;
+                            learn_reversed_next = 1'b1;
+                        end else begin
+                            learn_twice = learn_up
+                                ? 8'sd2 * $signed({3'd0, learn_ratio}) + 8'sd2 * $signed({3'd0, learn_from})
+                                  - $signed({3'd0, learn_first}) - $signed({3'd0, fine_q}) - 8'sd1
+                                : 8'sd2 * $signed({3'd0, learn_ratio}) - 8'sd2 * $signed({3'd0, learn_from})
+                                  + $signed({3'd0, learn_first}) + $signed({3'd0, fine_q}) - 8'sd1;
+                            learn_value = 5'((learn_twice + 8'sd1) >>> 1);
+                            learn_done = learn_twice >= 8'sd5 && learn_twice <= 8'sd48;
+                            learn_armed_next = 1'b0;
                         end
                     end
 
@@ -430,6 +480,7 @@ module itadel_ctrl (
         end
 
         if (clear_lock) begin
+            learn_armed_next = 1'b0;
             locked_next = 1'b0;
             reversals_next = 2'd0;
             have_direction_next = 1'b0;
@@ -467,6 +518,13 @@ module itadel_ctrl (
             lol_q <= 1'b0;
             user_restart_held <= 1'b0;
             rate_restart_held <= 1'b0;
+            learn_armed <= 1'b0;
+            learn_up <= 1'b0;
+            learn_odd <= 1'b0;
+            learn_from <= 5'd0;
+            learn_ratio <= 5'd0;
+            learn_first <= 5'd0;
+            learn_reversed <= 1'b0;
         end else begin
             phase <= phase_next;
             coarse_q <= coarse_next;
@@ -492,24 +550,40 @@ module itadel_ctrl (
             lol_q <= lol_next;
             user_restart_held <= user_restart_held_next;
             rate_restart_held <= rate_restart_held_next;
+            learn_armed <= learn_armed_next;
+            learn_up <= learn_up_next;
+            learn_odd <= learn_odd_next;
+            learn_from <= learn_from_next;
+            learn_ratio <= learn_ratio_next;
+            learn_first <= learn_first_next;
+            learn_reversed <= learn_reversed_next;
         end
     end
 
     always_ff @(posedge clk_div or negedge div_cfg_n)
         if (!div_cfg_n) begin
-            ratio <= RATIO_RESET;
+            ratio_even <= RATIO_RESET;
+            ratio_odd <= RATIO_RESET;
             calibrated <= 1'b0;
             lock_count <= 16'd0;
             lol_count <= 16'd0;
         end else begin
             if (command_take && xfer_ratio_write) begin
-                ratio <= xfer_ratio;
+                ratio_even <= xfer_ratio;
+                ratio_odd <= xfer_ratio;
                 calibrated <= 1'b0;
             end else if (!div_run && ratio_written) begin
-                ratio <= ratio_request;
+                ratio_even <= ratio_request;
+                ratio_odd <= ratio_request;
                 calibrated <= 1'b0;
+            end else if (div_run && learn_done) begin
+                if (learn_odd) ratio_odd <= learn_value;
+                else           ratio_even <= learn_value;
             end else if (div_run && cal_done) begin
-                if (cal_ok) ratio <= cal_ratio;
+                if (cal_ok) begin
+                    ratio_even <= cal_ratio;
+                    ratio_odd <= cal_ratio;
+                end
                 calibrated <= cal_ok;
             end else if (div_run && begin_search) begin
                 calibrated <= 1'b0;
@@ -531,7 +605,7 @@ module itadel_ctrl (
     // status snapshot, clk_div to clk_hk through a toggle handshake
     logic        snap_request, snap_meta, snap_sync, snap_ack, snap_ack_meta, snap_ack_sync;
     logic [5:0]  snap_coarse, status_coarse;
-    logic [4:0]  snap_fine, status_fine, snap_ratio, status_ratio;
+    logic [4:0]  snap_fine, status_fine, snap_ratio, status_ratio, snap_ratio_odd, status_ratio_odd;
     logic [1:0]  snap_restarts, status_restarts;
     logic [15:0] snap_lock_count, status_lock_count, snap_lol_count, status_lol_count;
     logic        snap_calibrated, status_calibrated, snap_locked, status_locked;
@@ -547,6 +621,7 @@ module itadel_ctrl (
             snap_coarse <= 6'd0;
             snap_fine <= 5'd0;
             snap_ratio <= RATIO_RESET;
+            snap_ratio_odd <= RATIO_RESET;
             snap_restarts <= 2'd0;
             snap_lock_count <= 16'd0;
             snap_lol_count <= 16'd0;
@@ -559,7 +634,8 @@ module itadel_ctrl (
             snap_request <= ~snap_request;
             snap_coarse <= coarse;
             snap_fine <= fine;
-            snap_ratio <= ratio;
+            snap_ratio <= ratio_even;
+            snap_ratio_odd <= ratio_odd;
             snap_restarts <= div_run ? restarts : 2'd0;
             snap_lock_count <= lock_count;
             snap_lol_count <= lol_count;
@@ -577,6 +653,7 @@ module itadel_ctrl (
             status_coarse <= 6'd0;
             status_fine <= 5'd0;
             status_ratio <= RATIO_RESET;
+            status_ratio_odd <= RATIO_RESET;
             status_restarts <= 2'd0;
             status_lock_count <= 16'd0;
             status_lol_count <= 16'd0;
@@ -592,6 +669,7 @@ module itadel_ctrl (
                 status_coarse <= snap_coarse;
                 status_fine <= snap_fine;
                 status_ratio <= snap_ratio;
+                status_ratio_odd <= snap_ratio_odd;
                 status_restarts <= snap_restarts;
                 status_lock_count <= snap_lock_count;
                 status_lol_count <= snap_lol_count;
@@ -820,7 +898,7 @@ module itadel_ctrl (
                                status_lol, status_locked & ~lor};
             4'd2: reg_rdata = {2'd0, status_coarse, 3'd0, status_fine};
             4'd3: reg_rdata = {2'd0, ovr_coarse, 3'd0, ovr_fine};
-            4'd4: reg_rdata = {7'd0, status_calibrated, 3'd0, status_ratio};
+            4'd4: reg_rdata = {status_calibrated, 2'd0, status_ratio_odd, 3'd0, status_ratio};
             4'd5: reg_rdata = status_lock_count;
             4'd6: reg_rdata = status_lol_count;
             4'd7: reg_rdata = {6'd0, middle_valid ? middle_count : 10'd0};

@@ -5,19 +5,24 @@ module code_sequence (
     input  wire clk_div,
     output reg  c0, c1, c2, c3, c4, c5,
     output reg  f0, f1, f2, f3, f4,
-    output reg  search
+    output reg  search,
+    output reg  load
 );
-    reg [11:0] table_words [0:255];
+    // bit 12 of a word holds the codes without a load, so three-digit words load every frame
+    reg [12:0] table_words [0:255];
+    reg hold;
     integer index;
 
     initial begin
         $readmemh("codes.hex", table_words);
         index = 0;
-        {search, c5, c4, c3, c2, c1, c0, f4, f3, f2, f1, f0} = table_words[0];
+        {hold, search, c5, c4, c3, c2, c1, c0, f4, f3, f2, f1, f0} = table_words[0];
+        load = ~hold;
     end
 
     always @(posedge clk_div) begin
         index = index + 1;
-        {search, c5, c4, c3, c2, c1, c0, f4, f3, f2, f1, f0} <= #30 table_words[index];
+        {hold, search, c5, c4, c3, c2, c1, c0, f4, f3, f2, f1, f0} <= #30 table_words[index];
+        load <= #30 ~table_words[index][12];
     end
 endmodule

@@ -1,6 +1,6 @@
-div8 frame timing, gate delay and pulse widths
-* 2.5 GHz here, and --param period=250p gives 4.0 GHz because the header comes later and wins
-.param period=400p
+div8 frame timing with its real loads, search and load high and low
+* 4.0 GHz here, and --param period=400p gives 2.5 GHz because the header comes later and wins
+.param period=250p
 .include header.spice
 .include cells.spice
 
@@ -19,125 +19,86 @@ Nnb mid b vss vss nmos_rvt nfin={nn}
 .param wire={0.15f*cspread*wirescale}
 .param frame={8*period}
 
-vdd vdd 0 {vdd}
+* supply ramped from zero, as in the line bench
+vdd vdd 0 pwl(0 0 100p {vdd})
 vss vss 0 0
 
-* reference through a leaf buffer, Rs and the receiver
-vref source 0 pulse(0 {vdd} {period/2} 15p 15p {period/2-15p} {period})
-xleaf1 source leaf_n vdd vss bench_inv np=4 nn=4
-xleaf2 leaf_n leaf vdd vss bench_inv np=8 nn=8
-rs leaf rx_in {200*rspread}
-cs rx_in 0 {2f*cspread}
-xrx1 rx_in rx_n vdd vss bench_inv np=9 nn=8
-xrx2 rx_n ref vdd vss bench_inv np=7 nn=6
-cref ref 0 {wire}
+* reference through a leaf buffer, Rs and the receiver, as in the core
+vsource source 0 pulse({vdd} 0 {period/4} 20p 20p {period/2-20p} {period})
+xsource source ref_leaf vdd vss leafbuf
+cref_leaf ref_leaf 0 {8f*cspread}
+rs_ref ref_leaf rxin_ref {200*rspread}
+cs_ref rxin_ref 0 {2f*cspread}
+xrx_ref rxin_ref ck_path ck_det vdd vss rx
 
-* detector clock on the same branch
-xpd_ck ref pd_ck_n vdd vss bench_inv np=4 nn=4
-
-* search from a controller flop on ckdiv
-vrequest request_src 0 pwl(0 0 {2.5*frame} 0 {2.5*frame+20p} {vdd} {5.5*frame} {vdd} {5.5*frame+20p} 0)
-xreq1 request_src request_n vdd vss bench_inv np=2 nn=2
-xreq2 request_n request vdd vss bench_inv np=2 nn=2
+* controller stand-in on ckdiv: load toggles every frame and search every fourth frame, so
+* both load levels appear in steady search and in steady tracking
 xdiv_n ckdiv ckdiv_n vdd vss bench_inv np=2 nn=2
-xctl request ckdiv ckdiv_n search vdd vss div8_dff
-csearch search 0 {wire}
+xctl_load load_n ckdiv ckdiv_n load vdd vss div8_dff
+xload_n load load_n vdd vss bench_inv np=2 nn=2
+xctl_half half_n load load_n half vdd vss div8_dff
+xhalf_n half half_n vdd vss bench_inv np=2 nn=2
+xctl_search search_n half half_n search vdd vss div8_dff
+xsearch_n search search_n vdd vss bench_inv np=2 nn=2
+xckdiv_load ckdiv ckdiv_buf vdd vss bench_inv np=4 nn=4
 
-xdut ref ref search gated ckdiv strobe upd vdd vss div8
+* detector data follows load, so that the held sample toggles every frame
+xdata load data_leaf vdd vss leafbuf
+cdata_leaf data_leaf 0 {8f*cspread}
+rs_fb data_leaf rxin_fb {200*rspread}
+cs_fb rxin_fb 0 {2f*cspread}
+xrx_fb rxin_fb fb_path fb_det vdd vss rx
 
-* loads: coarse line input, controller, detector, code latches
-xline gated vdd line_n vdd vss bench_nand2 np=16 nn=16
-xline2 line_n line_p vdd vss bench_inv np=8 nn=8
-cgated gated 0 {wire}
-cckdiv ckdiv 0 {1f*cspread}
-xstrobe_load strobe strobe_load vdd vss bench_inv np=4 nn=4
-cstrobe strobe 0 {1f*cspread}
-xupd_load upd upd_load vdd vss bench_inv np=4 nn=4
-cupd upd 0 {8f*cspread}
+xdut ck_path ck_path search load gated ckdiv strobe upd vdd vss div8
+
+* gated into a copy of the coarse line input: forward and turn nands of unit 0 at code 0,
+* and the select enable gate
+xfe gated vss fe vdd vss bench_nand2 np=16 nn=16
+xte gated vdd te vdd vss bench_nand2 np=16 nn=16
+xge gated ge vdd vss bench_inv np=3 nn=3
+
+* upd into a copy of the coarse upd buffers with the gate load of 24 pairs, and the fine enable
+xupdb upd updb vdd vss bench_inv np=16 nn=16
+xupdi updb updi vdd vss bench_inv np=24 nn=24
+xge_load updb ge_load vdd vss bench_inv np=72 nn=72
+xgft_load updi gft_load vdd vss bench_inv np=144 nn=144
+xfine_upd upd fine_updb vdd vss bench_inv np=1 nn=1
+
+* detector, its held sample into a controller input
+xpd ck_det fb_det strobe q vdd vss pd
+xq_load q q_buf vdd vss bench_inv np=2 nn=2
+
+* wire load of every net outside the cells
+cw1 rxin_ref 0 {wire}
+cw2 ck_path 0 {wire}
+cw3 ck_det 0 {wire}
+cw4 rxin_fb 0 {wire}
+cw5 fb_path 0 {wire}
+cw6 fb_det 0 {wire}
+cw7 search 0 {wire}
+cw8 load 0 {wire}
+cw9 gated 0 {wire}
+cw10 ckdiv 0 {wire}
+cw11 strobe 0 {wire}
+cw12 upd 0 {wire}
+cw13 q 0 {wire}
+cw14 updb 0 {wire}
+cw15 updi 0 {wire}
+cw16 fe 0 {wire}
+cw17 te 0 {wire}
+cw18 ckdiv_n 0 {wire}
+cw19 load_n 0 {wire}
+cw20 search_n 0 {wire}
+cw21 half 0 {wire}
+cw22 half_n 0 {wire}
 
 .option method=trap
-* start from power-up, because the operating point of the latches fails to converge at ff
-.tran 0.5p {7.5*frame} 0 1p uic
-
-.csparam frame={frame}
+.tran 0.5p {10.5*frame} 0 1p uic
 
 .control
+set wr_singlescale
+set wr_vecnames
 run
-meas tran supply find v(vdd) at=100p
-let th = supply/2
-
-* period and edge 0 of the second search frame
-meas tran ck_a when v(ref)=$&th rise=10
-meas tran ck_b when v(ref)=$&th rise=11
-let tck = ck_b - ck_a
-meas tran request_on when v(request)=$&th rise=1 td=$&frame
-meas tran div_s2 when v(ckdiv)=$&th rise=2 td=$&request_on
-let from0 = div_s2 - 0.9*tck
-meas tran edge0 when v(ref)=$&th rise=1 td=$&from0
-
-* edge numbers within that frame
-let from = edge0 + 0.5*tck
-meas tran ckdiv_f when v(ckdiv)=$&th fall=1 td=$&from
-meas tran ckdiv_r when v(ckdiv)=$&th rise=1 td=$&from
-meas tran upd_r when v(upd)=$&th rise=1 td=$&from
-meas tran upd_f when v(upd)=$&th fall=1 td=$&from
-meas tran strobe_r when v(strobe)=$&th rise=1 td=$&from
-meas tran strobe_f when v(strobe)=$&th fall=1 td=$&from
-let before = edge0 - 1.5*tck
-meas tran gated_r when v(gated)=$&th rise=1 td=$&before
-meas tran gated_f when v(gated)=$&th fall=1 td=$&gated_r
-meas tran gated_next when v(gated)=$&th rise=1 td=$&gated_f
-let e_ckdiv_fall = (ckdiv_f - edge0)/tck
-let e_ckdiv_rise = (ckdiv_r - edge0)/tck
-let e_upd_rise = (upd_r - edge0)/tck
-let e_upd_fall = (upd_f - edge0)/tck
-let e_strobe_rise = (strobe_r - edge0)/tck
-let e_strobe_fall = (strobe_f - edge0)/tck
-let e_gated_rise = (gated_r - edge0)/tck
-let e_gated_fall = (gated_f - edge0)/tck
-let e_gated_next = (gated_next - edge0)/tck
-let search_width_ps = (gated_f - gated_r)*1e12
-let search_width_periods = (gated_f - gated_r)/tck
-
-* gate delay, search pulse at edge 5 and a tracking edge
-let from5 = edge0 + 4.5*tck
-meas tran ckin5 when v(ref)=$&th rise=1 td=$&from5
-let search_delay_ps = (gated_r - ckin5)*1e12
-let from_t = edge0 + 4.5*tck - 3*8*tck
-meas tran track_ckin_r when v(ref)=$&th rise=1 td=$&from_t
-meas tran track_gated_r when v(gated)=$&th rise=1 td=$&track_ckin_r
-meas tran track_ckin_f when v(ref)=$&th fall=1 td=$&track_gated_r
-meas tran track_gated_f when v(gated)=$&th fall=1 td=$&track_ckin_f
-let gate_delay_ps = (track_gated_r - track_ckin_r)*1e12
-let gate_fall_delay_ps = (track_gated_f - track_ckin_f)*1e12
-
-* pulse count and narrowest high pulse of every output after the first frame
-let t_start = ck_a + 8*tck
-let n = length(time)
-let t_next = time[1,n-1]
-let is_late = t_next gt t_start
-foreach sig gated upd strobe ckdiv
-  let above = v($sig) gt th
-  let rises = (above[1,n-1] - above[0,n-2]) gt 0.5
-  let count = floor(mean(rises*is_late)*(n-1) + 0.5)
-  let k = 1
-  let narrowest = 1e3
-  while k < count
-    meas tran t_rise when v($sig)=$&th rise=$&k td=$&t_start
-    meas tran t_fall when v($sig)=$&th fall=1 td=$&t_rise
-    let width = (t_fall - t_rise)/tck
-    if width < narrowest
-      let narrowest = width
-    end
-    let k = k + 1
-  end
-  let {$sig}_pulses = count
-  let {$sig}_narrowest = narrowest
-end
-
-print tck e_ckdiv_fall e_ckdiv_rise e_upd_rise e_upd_fall e_strobe_rise e_strobe_fall
-print e_gated_rise e_gated_fall e_gated_next search_width_ps search_width_periods
-print gate_delay_ps gate_fall_delay_ps search_delay_ps
-print gated_pulses gated_narrowest upd_pulses upd_narrowest strobe_pulses strobe_narrowest ckdiv_pulses ckdiv_narrowest
+wrdata div8_frame.txt v(ck_path) v(ckdiv) v(search) v(load) v(gated) v(strobe) v(upd) v(updi) v(q) v(fb_det)
 .endc
 .end

@@ -15,7 +15,7 @@ Nna y a mid vss nmos_rvt nfin={nn}
 Nnb mid b vss vss nmos_rvt nfin={nn}
 .ends
 
-.subckt bench_div8 source search ref gated ckdiv strobe upd vdd vss
+.subckt bench_div8 source search load ref gated ckdiv strobe upd vdd vss
 xleaf1 source leaf_n vdd vss bench_inv np=4 nn=4
 xleaf2 leaf_n leaf vdd vss bench_inv np=8 nn=8
 rs leaf rx_in {200*rspread}
@@ -24,7 +24,7 @@ xrx1 rx_in rx_n vdd vss bench_inv np=9 nn=8
 xrx2 rx_n ref vdd vss bench_inv np=7 nn=6
 cref ref 0 {wire}
 xpd_ck ref pd_ck_n vdd vss bench_inv np=4 nn=4
-xdut ref ref search gated ckdiv strobe upd vdd vss div8
+xdut ref ref search load gated ckdiv strobe upd vdd vss div8
 xline gated vdd line_n vdd vss bench_nand2 np=16 nn=16
 xline2 line_n line_p vdd vss bench_inv np=8 nn=8
 cgated gated 0 {wire}
@@ -43,9 +43,11 @@ vss vss 0 0
 vref source 0 pulse(0 {vdd} {period/2} 15p 15p {period/2-15p} {period})
 xsearch1 vdd search_n vdd vss bench_inv np=2 nn=2
 xsearch2 search_n search vdd vss bench_inv np=2 nn=2
+xload1 vdd load_n vdd vss bench_inv np=2 nn=2
+xload2 load_n load vdd vss bench_inv np=2 nn=2
 
-xa source search ref_a gated_a ckdiv_a strobe_a upd_a vdd vss bench_div8
-xb source search ref_b gated_b ckdiv_b strobe_b upd_b vdd vss bench_div8
+xa source search load ref_a gated_a ckdiv_a strobe_a upd_a vdd vss bench_div8
+xb source search load ref_b gated_b ckdiv_b strobe_b upd_b vdd vss bench_div8
 
 * count 0, outputs high, hold set, enable clear, every stage mid-toggle
 .ic v(xa.xdut.qn0)=0 v(xa.xdut.qn1)=0 v(xa.xdut.qn2)=0

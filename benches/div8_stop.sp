@@ -50,11 +50,14 @@ xrx2 rx_n ref vdd vss bench_inv np=7 nn=6
 cref ref 0 {wire}
 xpd_ck ref pd_ck_n vdd vss bench_inv np=4 nn=4
 
-* search held high, as the controller holds it when ckdiv stops
+* search and load held high, as the controller holds them when ckdiv stops
 xsearch1 vdd search_n vdd vss bench_inv np=2 nn=2
 xsearch2 search_n search vdd vss bench_inv np=2 nn=2
 
-xdut ref ref search gated ckdiv strobe upd vdd vss div8
+xload1 vdd load_n vdd vss bench_inv np=2 nn=2
+xload2 load_n load vdd vss bench_inv np=2 nn=2
+
+xdut ref ref search load gated ckdiv strobe upd vdd vss div8
 
 xline gated vdd line_n vdd vss bench_nand2 np=16 nn=16
 xline2 line_n line_p vdd vss bench_inv np=8 nn=8

@@ -31,7 +31,8 @@ xrx_ref rxin_ref ck_path ck_det vdd vss rx
 
 * div8 in tracking, gated output into a coarse line input
 xsearch vdd search vdd vss offset_inv
-xdiv8 ck_path ck_path search gated ckdiv strobe_div upd vdd vss div8
+xload vss load vdd vss offset_inv
+xdiv8 ck_path ck_path search load gated ckdiv strobe_div upd vdd vss div8
 xline gated vdd line_n vdd vss offset_nand2
 xckdiv_load ckdiv ckdiv_n vdd vss offset_inv
 xstrobe_load strobe_div strobe_div_n vdd vss offset_inv
@@ -57,6 +58,7 @@ cw3 rxin_ref 0 {wire}
 cw4 ck_path 0 {wire}
 cw5 ck_det 0 {wire}
 cw6 search 0 {wire}
+cw6b load 0 {wire}
 cw7 gated 0 {wire}
 cw8 line_n 0 {wire}
 cw9 ckdiv 0 {wire}

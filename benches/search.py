@@ -23,7 +23,7 @@ def frame_samples(wave, level):
     A frame runs from one ckdiv rise to the next, and frames that begin within eight periods of the
     start are skipped. Its path is taken from the reference edge that
     launched the gated pulse to the next feedback rise, both at the receiver inputs, and q is read
-    a quarter period before the ckdiv rise that ends the frame.
+    at the ckdiv rise that ends the frame, where the controller reads it.
     """
     time = wave["time"]
     ref = measure.crossings(time, wave["v(rxin_ref)"], level, "rise")
@@ -45,7 +45,7 @@ def frame_samples(wave, level):
         arrival = fb[fb > pulses[0]]
         if launch.size == 0 or arrival.size == 0:
             continue
-        held = np.interp(end - 0.25 * period, time, wave["v(q)"]) > level
+        held = np.interp(end, time, wave["v(q)"]) > level
         result.append((arrival[0] - launch[-1], int(held)))
     if not result:
         raise measure.MeasurementError("no frame with both a launch and an arrival")

@@ -31,7 +31,8 @@ xrx_ref rxin_ref ck_path ck_det vdd vss rx
 
 * div8 held in search, gated output into a coarse line input
 xsearch vss search vdd vss search_inv
-xdiv8 ck_path ck_path search gated ckdiv strobe upd vdd vss div8
+xload vss load vdd vss search_inv
+xdiv8 ck_path ck_path search load gated ckdiv strobe upd vdd vss div8
 xline gated vdd line_n vdd vss search_nand2
 xckdiv_load ckdiv ckdiv_n vdd vss search_inv
 xupd_load upd upd_n vdd vss search_inv
@@ -61,6 +62,7 @@ cw2 rxin_ref 0 {wire}
 cw3 ck_path 0 {wire}
 cw4 ck_det 0 {wire}
 cw5 search 0 {wire}
+cw5b load 0 {wire}
 cw6 gated 0 {wire}
 cw7 line_n 0 {wire}
 cw8 ckdiv 0 {wire}

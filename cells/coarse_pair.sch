@@ -15,6 +15,8 @@ C {ipin.sym} -400 280 0 0 {name=p_upd lab=upd}
 C {ipin.sym} -400 320 0 0 {name=p_updb lab=updb}
 C {opin.sym} -400 360 0 0 {name=p_fout lab=fout}
 C {ipin.sym} -400 400 0 0 {name=p_rin lab=rin}
+C {ipin.sym} -400 520 0 0 {name=p_prev lab=prev}
+C {opin.sym} -400 560 0 0 {name=p_to_code lab=to_code}
 C {iopin.sym} -400 440 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} -400 480 0 0 {name=p_vss lab=vss}
 T {Forward, turn, return and dummy NAND2 of 16 fins. The fin count holds the
@@ -181,83 +183,86 @@ C {lab_pin.sym} 1380 270 0 0 {name=l126 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 300 0 0 {name=l127 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 270 0 0 {name=l128 sig_type=std_logic lab=vss}
 T {Even unit select, open while upd is high and fin is low. A low forward input
-holds the forward and turn outputs high, so both selects may change together.} 0 440 0 0 0.25 0.25 {}
-C {devices/pfet.sym} 0 560 0 0 {name=NAEp1 model=pmos_rvt nfin=2}
+holds the forward and turn outputs high, so both selects may change together.
+It is also open whatever fin is when the code turns the line before this unit (prev,
+the previous odd unit's to_code, is low). Such a unit is off the path, and without this
+it keeps a stale select that makes a later lengthening jump settle as slowly as the line.} 0 440 0 0 0.25 0.25 {}
+C {devices/pfet.sym} 0 560 0 0 {name=NAEp1 model=pmos_rvt nfin=3}
 C {lab_pin.sym} 20 530 0 0 {name=l129 sig_type=std_logic lab=AE_x}
 C {lab_pin.sym} -20 560 0 0 {name=l130 sig_type=std_logic lab=hgt}
 C {lab_pin.sym} 20 590 0 0 {name=l131 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 560 0 0 {name=l132 sig_type=std_logic lab=vdd}
-C {devices/pfet.sym} 0 650 0 0 {name=NAEp2 model=pmos_rvt nfin=2}
+C {devices/pfet.sym} 0 650 0 0 {name=NAEp2 model=pmos_rvt nfin=3}
 C {lab_pin.sym} 20 620 0 0 {name=l133 sig_type=std_logic lab=tbe}
 C {lab_pin.sym} -20 650 0 0 {name=l134 sig_type=std_logic lab=heq}
 C {lab_pin.sym} 20 680 0 0 {name=l135 sig_type=std_logic lab=AE_x}
 C {lab_pin.sym} 20 650 0 0 {name=l136 sig_type=std_logic lab=vdd}
-C {devices/pfet.sym} 0 740 0 0 {name=NAEp3 model=pmos_rvt nfin=2}
+C {devices/pfet.sym} 0 740 0 0 {name=NAEp3 model=pmos_rvt nfin=3}
 C {lab_pin.sym} 20 710 0 0 {name=l137 sig_type=std_logic lab=tbe}
 C {lab_pin.sym} -20 740 0 0 {name=l138 sig_type=std_logic lab=le}
 C {lab_pin.sym} 20 770 0 0 {name=l139 sig_type=std_logic lab=AE_x}
 C {lab_pin.sym} 20 740 0 0 {name=l140 sig_type=std_logic lab=vdd}
-C {devices/nfet.sym} 0 830 0 0 {name=NAEn1 model=nmos_rvt nfin=2}
+C {devices/nfet.sym} 0 830 0 0 {name=NAEn1 model=nmos_rvt nfin=3}
 C {lab_pin.sym} 20 800 0 0 {name=l141 sig_type=std_logic lab=tbe}
 C {lab_pin.sym} -20 830 0 0 {name=l142 sig_type=std_logic lab=hgt}
 C {lab_pin.sym} 20 860 0 0 {name=l143 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 830 0 0 {name=l144 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 0 920 0 0 {name=NAEn2 model=nmos_rvt nfin=2}
+C {devices/nfet.sym} 0 920 0 0 {name=NAEn2 model=nmos_rvt nfin=3}
 C {lab_pin.sym} 20 890 0 0 {name=l145 sig_type=std_logic lab=tbe}
 C {lab_pin.sym} -20 920 0 0 {name=l146 sig_type=std_logic lab=heq}
 C {lab_pin.sym} 20 950 0 0 {name=l147 sig_type=std_logic lab=AE_y}
 C {lab_pin.sym} 20 920 0 0 {name=l148 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 0 1010 0 0 {name=NAEn3 model=nmos_rvt nfin=2}
+C {devices/nfet.sym} 0 1010 0 0 {name=NAEn3 model=nmos_rvt nfin=3}
 C {lab_pin.sym} 20 980 0 0 {name=l149 sig_type=std_logic lab=AE_y}
 C {lab_pin.sym} -20 1010 0 0 {name=l150 sig_type=std_logic lab=le}
 C {lab_pin.sym} 20 1040 0 0 {name=l151 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1010 0 0 {name=l152 sig_type=std_logic lab=vss}
-C {devices/pfet.sym} 200 560 0 0 {name=NGEp1 model=pmos_rvt nfin=2}
+C {devices/pfet.sym} 200 560 0 0 {name=NGEp1 model=pmos_rvt nfin=3}
 C {lab_pin.sym} 220 530 0 0 {name=l153 sig_type=std_logic lab=GE_x}
 C {lab_pin.sym} 180 560 0 0 {name=l154 sig_type=std_logic lab=updb}
 C {lab_pin.sym} 220 590 0 0 {name=l155 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 560 0 0 {name=l156 sig_type=std_logic lab=vdd}
-C {devices/pfet.sym} 200 650 0 0 {name=NGEp2 model=pmos_rvt nfin=2}
+C {devices/pfet.sym} 200 650 0 0 {name=NGEp2 model=pmos_rvt nfin=3}
 C {lab_pin.sym} 220 620 0 0 {name=l157 sig_type=std_logic lab=ene}
 C {lab_pin.sym} 180 650 0 0 {name=l158 sig_type=std_logic lab=fin}
 C {lab_pin.sym} 220 680 0 0 {name=l159 sig_type=std_logic lab=GE_x}
 C {lab_pin.sym} 220 650 0 0 {name=l160 sig_type=std_logic lab=vdd}
-C {devices/nfet.sym} 200 740 0 0 {name=NGEn1 model=nmos_rvt nfin=2}
+C {devices/nfet.sym} 200 740 0 0 {name=NGEn1 model=nmos_rvt nfin=3}
 C {lab_pin.sym} 220 710 0 0 {name=l161 sig_type=std_logic lab=ene}
 C {lab_pin.sym} 180 740 0 0 {name=l162 sig_type=std_logic lab=updb}
 C {lab_pin.sym} 220 770 0 0 {name=l163 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 740 0 0 {name=l164 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 200 830 0 0 {name=NGEn2 model=nmos_rvt nfin=2}
+C {devices/nfet.sym} 200 830 0 0 {name=NGEn2 model=nmos_rvt nfin=3}
 C {lab_pin.sym} 220 800 0 0 {name=l165 sig_type=std_logic lab=ene}
 C {lab_pin.sym} 180 830 0 0 {name=l166 sig_type=std_logic lab=fin}
-C {lab_pin.sym} 220 860 0 0 {name=l167 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 860 0 0 {name=l167 sig_type=std_logic lab=GE_y}
 C {lab_pin.sym} 220 830 0 0 {name=l168 sig_type=std_logic lab=vss}
-C {devices/pfet.sym} 400 560 0 0 {name=NIEp model=pmos_rvt nfin=2}
+C {devices/pfet.sym} 400 560 0 0 {name=NIEp model=pmos_rvt nfin=3}
 C {lab_pin.sym} 420 530 0 0 {name=l169 sig_type=std_logic lab=eneb}
 C {lab_pin.sym} 380 560 0 0 {name=l170 sig_type=std_logic lab=ene}
 C {lab_pin.sym} 420 590 0 0 {name=l171 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 560 0 0 {name=l172 sig_type=std_logic lab=vdd}
-C {devices/nfet.sym} 400 650 0 0 {name=NIEn model=nmos_rvt nfin=2}
+C {devices/nfet.sym} 400 650 0 0 {name=NIEn model=nmos_rvt nfin=3}
 C {lab_pin.sym} 420 620 0 0 {name=l173 sig_type=std_logic lab=eneb}
 C {lab_pin.sym} 380 650 0 0 {name=l174 sig_type=std_logic lab=ene}
 C {lab_pin.sym} 420 680 0 0 {name=l175 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 650 0 0 {name=l176 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 600 560 0 0 {name=NLEtn model=nmos_rvt nfin=1}
+C {devices/nfet.sym} 600 560 0 0 {name=NLEtn model=nmos_rvt nfin=2}
 C {lab_pin.sym} 620 530 0 0 {name=l177 sig_type=std_logic lab=LE_s}
 C {lab_pin.sym} 580 560 0 0 {name=l178 sig_type=std_logic lab=ene}
 C {lab_pin.sym} 620 590 0 0 {name=l179 sig_type=std_logic lab=tbe}
 C {lab_pin.sym} 620 560 0 0 {name=l180 sig_type=std_logic lab=vss}
-C {devices/pfet.sym} 600 650 0 0 {name=NLEtp model=pmos_rvt nfin=1}
+C {devices/pfet.sym} 600 650 0 0 {name=NLEtp model=pmos_rvt nfin=2}
 C {lab_pin.sym} 620 620 0 0 {name=l181 sig_type=std_logic lab=LE_s}
 C {lab_pin.sym} 580 650 0 0 {name=l182 sig_type=std_logic lab=eneb}
 C {lab_pin.sym} 620 680 0 0 {name=l183 sig_type=std_logic lab=tbe}
 C {lab_pin.sym} 620 650 0 0 {name=l184 sig_type=std_logic lab=vdd}
-C {devices/pfet.sym} 600 740 0 0 {name=NLEqp model=pmos_rvt nfin=2}
+C {devices/pfet.sym} 600 740 0 0 {name=NLEqp model=pmos_rvt nfin=4}
 C {lab_pin.sym} 620 710 0 0 {name=l185 sig_type=std_logic lab=sfe}
 C {lab_pin.sym} 580 740 0 0 {name=l186 sig_type=std_logic lab=LE_s}
 C {lab_pin.sym} 620 770 0 0 {name=l187 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 740 0 0 {name=l188 sig_type=std_logic lab=vdd}
-C {devices/nfet.sym} 600 830 0 0 {name=NLEqn model=nmos_rvt nfin=2}
+C {devices/nfet.sym} 600 830 0 0 {name=NLEqn model=nmos_rvt nfin=4}
 C {lab_pin.sym} 620 800 0 0 {name=l189 sig_type=std_logic lab=sfe}
 C {lab_pin.sym} 580 830 0 0 {name=l190 sig_type=std_logic lab=LE_s}
 C {lab_pin.sym} 620 860 0 0 {name=l191 sig_type=std_logic lab=vss}
@@ -282,12 +287,12 @@ C {lab_pin.sym} 620 1160 0 0 {name=l205 sig_type=std_logic lab=LE_fn}
 C {lab_pin.sym} 580 1190 0 0 {name=l206 sig_type=std_logic lab=sfe}
 C {lab_pin.sym} 620 1220 0 0 {name=l207 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 1190 0 0 {name=l208 sig_type=std_logic lab=vss}
-C {devices/pfet.sym} 800 560 0 0 {name=NSEp model=pmos_rvt nfin=2}
+C {devices/pfet.sym} 800 560 0 0 {name=NSEp model=pmos_rvt nfin=4}
 C {lab_pin.sym} 820 530 0 0 {name=l209 sig_type=std_logic lab=ste}
 C {lab_pin.sym} 780 560 0 0 {name=l210 sig_type=std_logic lab=sfe}
 C {lab_pin.sym} 820 590 0 0 {name=l211 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 560 0 0 {name=l212 sig_type=std_logic lab=vdd}
-C {devices/nfet.sym} 800 650 0 0 {name=NSEn model=nmos_rvt nfin=2}
+C {devices/nfet.sym} 800 650 0 0 {name=NSEn model=nmos_rvt nfin=4}
 C {lab_pin.sym} 820 620 0 0 {name=l213 sig_type=std_logic lab=ste}
 C {lab_pin.sym} 780 650 0 0 {name=l214 sig_type=std_logic lab=sfe}
 C {lab_pin.sym} 820 680 0 0 {name=l215 sig_type=std_logic lab=vss}
@@ -295,42 +300,42 @@ C {lab_pin.sym} 820 650 0 0 {name=l216 sig_type=std_logic lab=vss}
 T {Odd unit selects. While fo is low either select may change. While fo is high the
 forward select falls only after the turn select is high, and the turn select falls
 only after rin has settled low. A code jump with the line idle then sends no false pulse.} 800 440 0 0 0.25 0.25 {}
-C {devices/pfet.sym} 1000 560 0 0 {name=NAOp1 model=pmos_rvt nfin=2}
+C {devices/pfet.sym} 1000 560 0 0 {name=NAOp1 model=pmos_rvt nfin=3}
 C {lab_pin.sym} 1020 530 0 0 {name=l217 sig_type=std_logic lab=AO_x}
 C {lab_pin.sym} 980 560 0 0 {name=l218 sig_type=std_logic lab=hgto}
 C {lab_pin.sym} 1020 590 0 0 {name=l219 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 560 0 0 {name=l220 sig_type=std_logic lab=vdd}
-C {devices/pfet.sym} 1000 650 0 0 {name=NAOp2 model=pmos_rvt nfin=2}
+C {devices/pfet.sym} 1000 650 0 0 {name=NAOp2 model=pmos_rvt nfin=3}
 C {lab_pin.sym} 1020 620 0 0 {name=l221 sig_type=std_logic lab=tbo}
 C {lab_pin.sym} 980 650 0 0 {name=l222 sig_type=std_logic lab=heq}
 C {lab_pin.sym} 1020 680 0 0 {name=l223 sig_type=std_logic lab=AO_x}
 C {lab_pin.sym} 1020 650 0 0 {name=l224 sig_type=std_logic lab=vdd}
-C {devices/pfet.sym} 1000 740 0 0 {name=NAOp3 model=pmos_rvt nfin=2}
+C {devices/pfet.sym} 1000 740 0 0 {name=NAOp3 model=pmos_rvt nfin=3}
 C {lab_pin.sym} 1020 710 0 0 {name=l225 sig_type=std_logic lab=tbo}
 C {lab_pin.sym} 980 740 0 0 {name=l226 sig_type=std_logic lab=lo}
 C {lab_pin.sym} 1020 770 0 0 {name=l227 sig_type=std_logic lab=AO_x}
 C {lab_pin.sym} 1020 740 0 0 {name=l228 sig_type=std_logic lab=vdd}
-C {devices/nfet.sym} 1000 830 0 0 {name=NAOn1 model=nmos_rvt nfin=2}
+C {devices/nfet.sym} 1000 830 0 0 {name=NAOn1 model=nmos_rvt nfin=3}
 C {lab_pin.sym} 1020 800 0 0 {name=l229 sig_type=std_logic lab=tbo}
 C {lab_pin.sym} 980 830 0 0 {name=l230 sig_type=std_logic lab=hgto}
 C {lab_pin.sym} 1020 860 0 0 {name=l231 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 830 0 0 {name=l232 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 1000 920 0 0 {name=NAOn2 model=nmos_rvt nfin=2}
+C {devices/nfet.sym} 1000 920 0 0 {name=NAOn2 model=nmos_rvt nfin=3}
 C {lab_pin.sym} 1020 890 0 0 {name=l233 sig_type=std_logic lab=tbo}
 C {lab_pin.sym} 980 920 0 0 {name=l234 sig_type=std_logic lab=heq}
 C {lab_pin.sym} 1020 950 0 0 {name=l235 sig_type=std_logic lab=AO_y}
 C {lab_pin.sym} 1020 920 0 0 {name=l236 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 1000 1010 0 0 {name=NAOn3 model=nmos_rvt nfin=2}
+C {devices/nfet.sym} 1000 1010 0 0 {name=NAOn3 model=nmos_rvt nfin=3}
 C {lab_pin.sym} 1020 980 0 0 {name=l237 sig_type=std_logic lab=AO_y}
 C {lab_pin.sym} 980 1010 0 0 {name=l238 sig_type=std_logic lab=lo}
 C {lab_pin.sym} 1020 1040 0 0 {name=l239 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 1010 0 0 {name=l240 sig_type=std_logic lab=vss}
-C {devices/pfet.sym} 1200 560 0 0 {name=NITp model=pmos_rvt nfin=2}
+C {devices/pfet.sym} 1200 560 0 0 {name=NITp model=pmos_rvt nfin=3}
 C {lab_pin.sym} 1220 530 0 0 {name=l241 sig_type=std_logic lab=to_code}
 C {lab_pin.sym} 1180 560 0 0 {name=l242 sig_type=std_logic lab=tbo}
 C {lab_pin.sym} 1220 590 0 0 {name=l243 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 560 0 0 {name=l244 sig_type=std_logic lab=vdd}
-C {devices/nfet.sym} 1200 650 0 0 {name=NITn model=nmos_rvt nfin=2}
+C {devices/nfet.sym} 1200 650 0 0 {name=NITn model=nmos_rvt nfin=3}
 C {lab_pin.sym} 1220 620 0 0 {name=l245 sig_type=std_logic lab=to_code}
 C {lab_pin.sym} 1180 650 0 0 {name=l246 sig_type=std_logic lab=tbo}
 C {lab_pin.sym} 1220 680 0 0 {name=l247 sig_type=std_logic lab=vss}
@@ -345,72 +350,72 @@ C {lab_pin.sym} 1420 620 0 0 {name=l253 sig_type=std_logic lab=fob}
 C {lab_pin.sym} 1380 650 0 0 {name=l254 sig_type=std_logic lab=fo}
 C {lab_pin.sym} 1420 680 0 0 {name=l255 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 650 0 0 {name=l256 sig_type=std_logic lab=vss}
-C {devices/pfet.sym} 1600 560 0 0 {name=NGFp1 model=pmos_rvt nfin=2}
+C {devices/pfet.sym} 1600 560 0 0 {name=NGFp1 model=pmos_rvt nfin=3}
 C {lab_pin.sym} 1620 530 0 0 {name=l257 sig_type=std_logic lab=efb}
 C {lab_pin.sym} 1580 560 0 0 {name=l258 sig_type=std_logic lab=upd}
 C {lab_pin.sym} 1620 590 0 0 {name=l259 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 560 0 0 {name=l260 sig_type=std_logic lab=vdd}
-C {devices/pfet.sym} 1600 650 0 0 {name=NGFp2 model=pmos_rvt nfin=2}
+C {devices/pfet.sym} 1600 650 0 0 {name=NGFp2 model=pmos_rvt nfin=3}
 C {lab_pin.sym} 1620 620 0 0 {name=l261 sig_type=std_logic lab=GF_x}
 C {lab_pin.sym} 1580 650 0 0 {name=l262 sig_type=std_logic lab=fob}
 C {lab_pin.sym} 1620 680 0 0 {name=l263 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 650 0 0 {name=l264 sig_type=std_logic lab=vdd}
-C {devices/pfet.sym} 1600 740 0 0 {name=NGFp3 model=pmos_rvt nfin=2}
+C {devices/pfet.sym} 1600 740 0 0 {name=NGFp3 model=pmos_rvt nfin=3}
 C {lab_pin.sym} 1620 710 0 0 {name=l265 sig_type=std_logic lab=GF_y}
 C {lab_pin.sym} 1580 740 0 0 {name=l266 sig_type=std_logic lab=to_code}
 C {lab_pin.sym} 1620 770 0 0 {name=l267 sig_type=std_logic lab=GF_x}
 C {lab_pin.sym} 1620 740 0 0 {name=l268 sig_type=std_logic lab=vdd}
-C {devices/pfet.sym} 1600 830 0 0 {name=NGFp4 model=pmos_rvt nfin=2}
+C {devices/pfet.sym} 1600 830 0 0 {name=NGFp4 model=pmos_rvt nfin=3}
 C {lab_pin.sym} 1620 800 0 0 {name=l269 sig_type=std_logic lab=efb}
 C {lab_pin.sym} 1580 830 0 0 {name=l270 sig_type=std_logic lab=sto}
 C {lab_pin.sym} 1620 860 0 0 {name=l271 sig_type=std_logic lab=GF_y}
 C {lab_pin.sym} 1620 830 0 0 {name=l272 sig_type=std_logic lab=vdd}
-C {devices/nfet.sym} 1600 920 0 0 {name=NGFn1 model=nmos_rvt nfin=2}
+C {devices/nfet.sym} 1600 920 0 0 {name=NGFn1 model=nmos_rvt nfin=3}
 C {lab_pin.sym} 1620 890 0 0 {name=l273 sig_type=std_logic lab=efb}
 C {lab_pin.sym} 1580 920 0 0 {name=l274 sig_type=std_logic lab=upd}
 C {lab_pin.sym} 1620 950 0 0 {name=l275 sig_type=std_logic lab=GF_z}
 C {lab_pin.sym} 1620 920 0 0 {name=l276 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 1600 1010 0 0 {name=NGFn2 model=nmos_rvt nfin=2}
+C {devices/nfet.sym} 1600 1010 0 0 {name=NGFn2 model=nmos_rvt nfin=3}
 C {lab_pin.sym} 1620 980 0 0 {name=l277 sig_type=std_logic lab=GF_z}
 C {lab_pin.sym} 1580 1010 0 0 {name=l278 sig_type=std_logic lab=fob}
 C {lab_pin.sym} 1620 1040 0 0 {name=l279 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 1010 0 0 {name=l280 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 1600 1100 0 0 {name=NGFn3 model=nmos_rvt nfin=2}
+C {devices/nfet.sym} 1600 1100 0 0 {name=NGFn3 model=nmos_rvt nfin=3}
 C {lab_pin.sym} 1620 1070 0 0 {name=l281 sig_type=std_logic lab=GF_z}
 C {lab_pin.sym} 1580 1100 0 0 {name=l282 sig_type=std_logic lab=to_code}
 C {lab_pin.sym} 1620 1130 0 0 {name=l283 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 1100 0 0 {name=l284 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 1600 1190 0 0 {name=NGFn4 model=nmos_rvt nfin=2}
+C {devices/nfet.sym} 1600 1190 0 0 {name=NGFn4 model=nmos_rvt nfin=3}
 C {lab_pin.sym} 1620 1160 0 0 {name=l285 sig_type=std_logic lab=GF_z}
 C {lab_pin.sym} 1580 1190 0 0 {name=l286 sig_type=std_logic lab=sto}
 C {lab_pin.sym} 1620 1220 0 0 {name=l287 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 1190 0 0 {name=l288 sig_type=std_logic lab=vss}
-C {devices/pfet.sym} 1800 560 0 0 {name=NIFp model=pmos_rvt nfin=2}
+C {devices/pfet.sym} 1800 560 0 0 {name=NIFp model=pmos_rvt nfin=3}
 C {lab_pin.sym} 1820 530 0 0 {name=l289 sig_type=std_logic lab=ef}
 C {lab_pin.sym} 1780 560 0 0 {name=l290 sig_type=std_logic lab=efb}
 C {lab_pin.sym} 1820 590 0 0 {name=l291 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 560 0 0 {name=l292 sig_type=std_logic lab=vdd}
-C {devices/nfet.sym} 1800 650 0 0 {name=NIFn model=nmos_rvt nfin=2}
+C {devices/nfet.sym} 1800 650 0 0 {name=NIFn model=nmos_rvt nfin=3}
 C {lab_pin.sym} 1820 620 0 0 {name=l293 sig_type=std_logic lab=ef}
 C {lab_pin.sym} 1780 650 0 0 {name=l294 sig_type=std_logic lab=efb}
 C {lab_pin.sym} 1820 680 0 0 {name=l295 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 650 0 0 {name=l296 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 2000 560 0 0 {name=NLFtn model=nmos_rvt nfin=1}
+C {devices/nfet.sym} 2000 560 0 0 {name=NLFtn model=nmos_rvt nfin=2}
 C {lab_pin.sym} 2020 530 0 0 {name=l297 sig_type=std_logic lab=LF_s}
 C {lab_pin.sym} 1980 560 0 0 {name=l298 sig_type=std_logic lab=ef}
 C {lab_pin.sym} 2020 590 0 0 {name=l299 sig_type=std_logic lab=tbo}
 C {lab_pin.sym} 2020 560 0 0 {name=l300 sig_type=std_logic lab=vss}
-C {devices/pfet.sym} 2000 650 0 0 {name=NLFtp model=pmos_rvt nfin=1}
+C {devices/pfet.sym} 2000 650 0 0 {name=NLFtp model=pmos_rvt nfin=2}
 C {lab_pin.sym} 2020 620 0 0 {name=l301 sig_type=std_logic lab=LF_s}
 C {lab_pin.sym} 1980 650 0 0 {name=l302 sig_type=std_logic lab=efb}
 C {lab_pin.sym} 2020 680 0 0 {name=l303 sig_type=std_logic lab=tbo}
 C {lab_pin.sym} 2020 650 0 0 {name=l304 sig_type=std_logic lab=vdd}
-C {devices/pfet.sym} 2000 740 0 0 {name=NLFqp model=pmos_rvt nfin=2}
+C {devices/pfet.sym} 2000 740 0 0 {name=NLFqp model=pmos_rvt nfin=4}
 C {lab_pin.sym} 2020 710 0 0 {name=l305 sig_type=std_logic lab=sfo}
 C {lab_pin.sym} 1980 740 0 0 {name=l306 sig_type=std_logic lab=LF_s}
 C {lab_pin.sym} 2020 770 0 0 {name=l307 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2020 740 0 0 {name=l308 sig_type=std_logic lab=vdd}
-C {devices/nfet.sym} 2000 830 0 0 {name=NLFqn model=nmos_rvt nfin=2}
+C {devices/nfet.sym} 2000 830 0 0 {name=NLFqn model=nmos_rvt nfin=4}
 C {lab_pin.sym} 2020 800 0 0 {name=l309 sig_type=std_logic lab=sfo}
 C {lab_pin.sym} 1980 830 0 0 {name=l310 sig_type=std_logic lab=LF_s}
 C {lab_pin.sym} 2020 860 0 0 {name=l311 sig_type=std_logic lab=vss}
@@ -445,82 +450,82 @@ C {lab_pin.sym} 2220 620 0 0 {name=l333 sig_type=std_logic lab=rinb}
 C {lab_pin.sym} 2180 650 0 0 {name=l334 sig_type=std_logic lab=rin}
 C {lab_pin.sym} 2220 680 0 0 {name=l335 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2220 650 0 0 {name=l336 sig_type=std_logic lab=vss}
-C {devices/pfet.sym} 2400 560 0 0 {name=NGTp1 model=pmos_rvt nfin=2}
+C {devices/pfet.sym} 2400 560 0 0 {name=NGTp1 model=pmos_rvt nfin=3}
 C {lab_pin.sym} 2420 530 0 0 {name=l337 sig_type=std_logic lab=etb}
 C {lab_pin.sym} 2380 560 0 0 {name=l338 sig_type=std_logic lab=upd}
 C {lab_pin.sym} 2420 590 0 0 {name=l339 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2420 560 0 0 {name=l340 sig_type=std_logic lab=vdd}
-C {devices/pfet.sym} 2400 650 0 0 {name=NGTp2 model=pmos_rvt nfin=2}
+C {devices/pfet.sym} 2400 650 0 0 {name=NGTp2 model=pmos_rvt nfin=3}
 C {lab_pin.sym} 2420 620 0 0 {name=l341 sig_type=std_logic lab=GT_x}
 C {lab_pin.sym} 2380 650 0 0 {name=l342 sig_type=std_logic lab=fob}
 C {lab_pin.sym} 2420 680 0 0 {name=l343 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2420 650 0 0 {name=l344 sig_type=std_logic lab=vdd}
-C {devices/pfet.sym} 2400 740 0 0 {name=NGTp3 model=pmos_rvt nfin=2}
+C {devices/pfet.sym} 2400 740 0 0 {name=NGTp3 model=pmos_rvt nfin=3}
 C {lab_pin.sym} 2420 710 0 0 {name=l345 sig_type=std_logic lab=GT_y}
 C {lab_pin.sym} 2380 740 0 0 {name=l346 sig_type=std_logic lab=tbo}
 C {lab_pin.sym} 2420 770 0 0 {name=l347 sig_type=std_logic lab=GT_x}
 C {lab_pin.sym} 2420 740 0 0 {name=l348 sig_type=std_logic lab=vdd}
-C {devices/pfet.sym} 2400 830 0 0 {name=NGTp4 model=pmos_rvt nfin=2}
+C {devices/pfet.sym} 2400 830 0 0 {name=NGTp4 model=pmos_rvt nfin=3}
 C {lab_pin.sym} 2420 800 0 0 {name=l349 sig_type=std_logic lab=etb}
 C {lab_pin.sym} 2380 830 0 0 {name=l350 sig_type=std_logic lab=sfo}
 C {lab_pin.sym} 2420 860 0 0 {name=l351 sig_type=std_logic lab=GT_y}
 C {lab_pin.sym} 2420 830 0 0 {name=l352 sig_type=std_logic lab=vdd}
-C {devices/pfet.sym} 2400 920 0 0 {name=NGTp5 model=pmos_rvt nfin=2}
+C {devices/pfet.sym} 2400 920 0 0 {name=NGTp5 model=pmos_rvt nfin=3}
 C {lab_pin.sym} 2420 890 0 0 {name=l353 sig_type=std_logic lab=etb}
 C {lab_pin.sym} 2380 920 0 0 {name=l354 sig_type=std_logic lab=rinb}
 C {lab_pin.sym} 2420 950 0 0 {name=l355 sig_type=std_logic lab=GT_y}
 C {lab_pin.sym} 2420 920 0 0 {name=l356 sig_type=std_logic lab=vdd}
-C {devices/nfet.sym} 2400 1010 0 0 {name=NGTn1 model=nmos_rvt nfin=2}
+C {devices/nfet.sym} 2400 1010 0 0 {name=NGTn1 model=nmos_rvt nfin=3}
 C {lab_pin.sym} 2420 980 0 0 {name=l357 sig_type=std_logic lab=etb}
 C {lab_pin.sym} 2380 1010 0 0 {name=l358 sig_type=std_logic lab=upd}
 C {lab_pin.sym} 2420 1040 0 0 {name=l359 sig_type=std_logic lab=GT_z}
 C {lab_pin.sym} 2420 1010 0 0 {name=l360 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 2400 1100 0 0 {name=NGTn2 model=nmos_rvt nfin=2}
+C {devices/nfet.sym} 2400 1100 0 0 {name=NGTn2 model=nmos_rvt nfin=3}
 C {lab_pin.sym} 2420 1070 0 0 {name=l361 sig_type=std_logic lab=GT_z}
 C {lab_pin.sym} 2380 1100 0 0 {name=l362 sig_type=std_logic lab=fob}
 C {lab_pin.sym} 2420 1130 0 0 {name=l363 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 1100 0 0 {name=l364 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 2400 1190 0 0 {name=NGTn3 model=nmos_rvt nfin=2}
+C {devices/nfet.sym} 2400 1190 0 0 {name=NGTn3 model=nmos_rvt nfin=3}
 C {lab_pin.sym} 2420 1160 0 0 {name=l365 sig_type=std_logic lab=GT_z}
 C {lab_pin.sym} 2380 1190 0 0 {name=l366 sig_type=std_logic lab=tbo}
 C {lab_pin.sym} 2420 1220 0 0 {name=l367 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 1190 0 0 {name=l368 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 2400 1280 0 0 {name=NGTn4 model=nmos_rvt nfin=2}
+C {devices/nfet.sym} 2400 1280 0 0 {name=NGTn4 model=nmos_rvt nfin=3}
 C {lab_pin.sym} 2420 1250 0 0 {name=l369 sig_type=std_logic lab=GT_z}
 C {lab_pin.sym} 2380 1280 0 0 {name=l370 sig_type=std_logic lab=sfo}
 C {lab_pin.sym} 2420 1310 0 0 {name=l371 sig_type=std_logic lab=GT_w}
 C {lab_pin.sym} 2420 1280 0 0 {name=l372 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 2400 1370 0 0 {name=NGTn5 model=nmos_rvt nfin=2}
+C {devices/nfet.sym} 2400 1370 0 0 {name=NGTn5 model=nmos_rvt nfin=3}
 C {lab_pin.sym} 2420 1340 0 0 {name=l373 sig_type=std_logic lab=GT_w}
 C {lab_pin.sym} 2380 1370 0 0 {name=l374 sig_type=std_logic lab=rinb}
 C {lab_pin.sym} 2420 1400 0 0 {name=l375 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 1370 0 0 {name=l376 sig_type=std_logic lab=vss}
-C {devices/pfet.sym} 2600 560 0 0 {name=NISp model=pmos_rvt nfin=2}
+C {devices/pfet.sym} 2600 560 0 0 {name=NISp model=pmos_rvt nfin=3}
 C {lab_pin.sym} 2620 530 0 0 {name=l377 sig_type=std_logic lab=et}
 C {lab_pin.sym} 2580 560 0 0 {name=l378 sig_type=std_logic lab=etb}
 C {lab_pin.sym} 2620 590 0 0 {name=l379 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2620 560 0 0 {name=l380 sig_type=std_logic lab=vdd}
-C {devices/nfet.sym} 2600 650 0 0 {name=NISn model=nmos_rvt nfin=2}
+C {devices/nfet.sym} 2600 650 0 0 {name=NISn model=nmos_rvt nfin=3}
 C {lab_pin.sym} 2620 620 0 0 {name=l381 sig_type=std_logic lab=et}
 C {lab_pin.sym} 2580 650 0 0 {name=l382 sig_type=std_logic lab=etb}
 C {lab_pin.sym} 2620 680 0 0 {name=l383 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2620 650 0 0 {name=l384 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 2800 560 0 0 {name=NLTtn model=nmos_rvt nfin=1}
+C {devices/nfet.sym} 2800 560 0 0 {name=NLTtn model=nmos_rvt nfin=2}
 C {lab_pin.sym} 2820 530 0 0 {name=l385 sig_type=std_logic lab=LT_s}
 C {lab_pin.sym} 2780 560 0 0 {name=l386 sig_type=std_logic lab=et}
 C {lab_pin.sym} 2820 590 0 0 {name=l387 sig_type=std_logic lab=to_code}
 C {lab_pin.sym} 2820 560 0 0 {name=l388 sig_type=std_logic lab=vss}
-C {devices/pfet.sym} 2800 650 0 0 {name=NLTtp model=pmos_rvt nfin=1}
+C {devices/pfet.sym} 2800 650 0 0 {name=NLTtp model=pmos_rvt nfin=2}
 C {lab_pin.sym} 2820 620 0 0 {name=l389 sig_type=std_logic lab=LT_s}
 C {lab_pin.sym} 2780 650 0 0 {name=l390 sig_type=std_logic lab=etb}
 C {lab_pin.sym} 2820 680 0 0 {name=l391 sig_type=std_logic lab=to_code}
 C {lab_pin.sym} 2820 650 0 0 {name=l392 sig_type=std_logic lab=vdd}
-C {devices/pfet.sym} 2800 740 0 0 {name=NLTqp model=pmos_rvt nfin=2}
+C {devices/pfet.sym} 2800 740 0 0 {name=NLTqp model=pmos_rvt nfin=4}
 C {lab_pin.sym} 2820 710 0 0 {name=l393 sig_type=std_logic lab=sto}
 C {lab_pin.sym} 2780 740 0 0 {name=l394 sig_type=std_logic lab=LT_s}
 C {lab_pin.sym} 2820 770 0 0 {name=l395 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2820 740 0 0 {name=l396 sig_type=std_logic lab=vdd}
-C {devices/nfet.sym} 2800 830 0 0 {name=NLTqn model=nmos_rvt nfin=2}
+C {devices/nfet.sym} 2800 830 0 0 {name=NLTqn model=nmos_rvt nfin=4}
 C {lab_pin.sym} 2820 800 0 0 {name=l397 sig_type=std_logic lab=sto}
 C {lab_pin.sym} 2780 830 0 0 {name=l398 sig_type=std_logic lab=LT_s}
 C {lab_pin.sym} 2820 860 0 0 {name=l399 sig_type=std_logic lab=vss}
@@ -545,5 +550,17 @@ C {lab_pin.sym} 2820 1160 0 0 {name=l413 sig_type=std_logic lab=LT_fn}
 C {lab_pin.sym} 2780 1190 0 0 {name=l414 sig_type=std_logic lab=sto}
 C {lab_pin.sym} 2820 1220 0 0 {name=l415 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2820 1190 0 0 {name=l416 sig_type=std_logic lab=vss}
-T {Select logic of 1 and 2 fins because it switches only at a code load.
+T {Select drivers of 4 fins for the 16+16 fin lattice inputs, fed through 2-fin latch gates.
+A search load must run from upd through fout, rout, rin and et to sto while upd is high,
+so the enables and the unit decode have 3 fins. The keepers stay at 1 fin.
 The inverters on fo and rin have 1 fin to keep their load on the lattice small.} 0 1400 0 0 0.25 0.25 {}
+C {devices/pfet.sym} 200 920 0 0 {name=NGEp3 model=pmos_rvt nfin=3}
+C {lab_pin.sym} 220 890 0 0 {name=l901 sig_type=std_logic lab=ene}
+C {lab_pin.sym} 180 920 0 0 {name=l902 sig_type=std_logic lab=prev}
+C {lab_pin.sym} 220 950 0 0 {name=l903 sig_type=std_logic lab=GE_x}
+C {lab_pin.sym} 220 920 0 0 {name=l904 sig_type=std_logic lab=vdd}
+C {devices/nfet.sym} 200 1010 0 0 {name=NGEn3 model=nmos_rvt nfin=3}
+C {lab_pin.sym} 220 980 0 0 {name=l905 sig_type=std_logic lab=GE_y}
+C {lab_pin.sym} 180 1010 0 0 {name=l906 sig_type=std_logic lab=prev}
+C {lab_pin.sym} 220 1040 0 0 {name=l907 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 1010 0 0 {name=l908 sig_type=std_logic lab=vss}

@@ -7,6 +7,7 @@ E {}
 C {ipin.sym} -300 -200 0 0 {name=p1 lab=ck}
 C {ipin.sym} -300 -170 0 0 {name=p2 lab=ckin}
 C {ipin.sym} -300 -140 0 0 {name=p3 lab=search}
+C {ipin.sym} -300 -125 0 0 {name=p10 lab=load}
 C {opin.sym} -300 -110 0 0 {name=p4 lab=gated}
 C {opin.sym} -300 -80 0 0 {name=p5 lab=ckdiv}
 C {opin.sym} -300 -50 0 0 {name=p6 lab=strobe}
@@ -58,7 +59,8 @@ C {lab_pin.sym} 200 1020 2 0 {name=l32 sig_type=std_logic lab=qn2}
 C {lab_pin.sym} 100 920 0 0 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 100 1080 0 0 {name=l34 sig_type=std_logic lab=vss}
 T {1 and 2 fin decode: ripple and decode settle
-in under half a period at 4 GHz and ss} 600 0 0 0 0.25 0.25 {}
+in under half a period at 4 GHz and ss.
+upd needs load as well, so a frame without a code change loads nothing} 600 0 0 0 0.25 0.25 {}
 C {devices/pfet.sym} 640 120 2 1 {name=Npupd_deca model=pmos_rvt nfin=1}
 C {lab_pin.sym} 660 150 2 0 {name=l35 sig_type=std_logic lab=upd_dn}
 C {lab_pin.sym} 620 120 0 0 {name=l36 sig_type=std_logic lab=q2}
@@ -87,7 +89,7 @@ C {lab_pin.sym} 660 310 2 0 {name=l54 sig_type=std_logic lab=vss}
 C {devices/nfet.sym} 860 310 0 0 {name=Nnupd_decc model=nmos_rvt nfin=2}
 C {lab_pin.sym} 880 280 2 0 {name=l55 sig_type=std_logic lab=upd_dec_mid2}
 C {lab_pin.sym} 840 310 0 0 {name=l56 sig_type=std_logic lab=q0}
-C {lab_pin.sym} 880 340 2 0 {name=l57 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 880 340 2 0 {name=l57 sig_type=std_logic lab=upd_dec_mid3}
 C {lab_pin.sym} 880 310 2 0 {name=l58 sig_type=std_logic lab=vss}
 C {devices/pfet.sym} 1080 310 2 1 {name=Npupd_dec model=pmos_rvt nfin=1}
 C {lab_pin.sym} 1100 340 2 0 {name=l59 sig_type=std_logic lab=upd_d}
@@ -111,7 +113,7 @@ C {lab_pin.sym} 880 470 2 0 {name=l73 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 500 2 0 {name=l74 sig_type=std_logic lab=vdd}
 C {devices/pfet.sym} 1080 500 2 1 {name=Npstrobe_decc model=pmos_rvt nfin=1}
 C {lab_pin.sym} 1100 530 2 0 {name=l75 sig_type=std_logic lab=strobe_dn}
-C {lab_pin.sym} 1060 500 0 0 {name=l76 sig_type=std_logic lab=q0}
+C {lab_pin.sym} 1060 500 0 0 {name=l76 sig_type=std_logic lab=qn0}
 C {lab_pin.sym} 1100 470 2 0 {name=l77 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1100 500 2 0 {name=l78 sig_type=std_logic lab=vdd}
 C {devices/nfet.sym} 1300 500 0 0 {name=Nnstrobe_deca model=nmos_rvt nfin=2}
@@ -126,7 +128,7 @@ C {lab_pin.sym} 660 720 2 0 {name=l85 sig_type=std_logic lab=strobe_dec_mid2}
 C {lab_pin.sym} 660 690 2 0 {name=l86 sig_type=std_logic lab=vss}
 C {devices/nfet.sym} 860 690 0 0 {name=Nnstrobe_decc model=nmos_rvt nfin=2}
 C {lab_pin.sym} 880 660 2 0 {name=l87 sig_type=std_logic lab=strobe_dec_mid2}
-C {lab_pin.sym} 840 690 0 0 {name=l88 sig_type=std_logic lab=q0}
+C {lab_pin.sym} 840 690 0 0 {name=l88 sig_type=std_logic lab=qn0}
 C {lab_pin.sym} 880 720 2 0 {name=l89 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 880 690 2 0 {name=l90 sig_type=std_logic lab=vss}
 C {devices/pfet.sym} 1080 690 2 1 {name=Npstrobe_dec model=pmos_rvt nfin=1}
@@ -178,8 +180,8 @@ C {lab_pin.sym} 820 1420 0 0 {name=l127 sig_type=std_logic lab=ckn}
 C {lab_pin.sym} 1020 1340 2 0 {name=l128 sig_type=std_logic lab=search_q}
 C {lab_pin.sym} 920 1280 0 0 {name=l129 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 1480 0 0 {name=l130 sig_type=std_logic lab=vss}
-T {4+4 fin drivers for the controller, detector
-and code latch loads} 1600 0 0 0 0.25 0.25 {}
+T {4+4 fin drivers for the controller and detector. upd has 6+6 fins
+for the 16+16 fin upd buffer of the coarse line and the fine enable} 1600 0 0 0 0.25 0.25 {}
 C {devices/pfet.sym} 1640 120 2 1 {name=Npckdiv1 model=pmos_rvt nfin=2}
 C {lab_pin.sym} 1660 150 2 0 {name=l131 sig_type=std_logic lab=ckdiv_n}
 C {lab_pin.sym} 1620 120 0 0 {name=l132 sig_type=std_logic lab=ckdiv_q}
@@ -210,12 +212,12 @@ C {lab_pin.sym} 1880 280 2 0 {name=l151 sig_type=std_logic lab=upd_n}
 C {lab_pin.sym} 1840 310 0 0 {name=l152 sig_type=std_logic lab=upd_q}
 C {lab_pin.sym} 1880 340 2 0 {name=l153 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1880 310 2 0 {name=l154 sig_type=std_logic lab=vss}
-C {devices/pfet.sym} 2080 310 2 1 {name=Npupd2 model=pmos_rvt nfin=4}
+C {devices/pfet.sym} 2080 310 2 1 {name=Npupd2 model=pmos_rvt nfin=6}
 C {lab_pin.sym} 2100 340 2 0 {name=l155 sig_type=std_logic lab=upd}
 C {lab_pin.sym} 2060 310 0 0 {name=l156 sig_type=std_logic lab=upd_n}
 C {lab_pin.sym} 2100 280 2 0 {name=l157 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2100 310 2 0 {name=l158 sig_type=std_logic lab=vdd}
-C {devices/nfet.sym} 2300 310 0 0 {name=Nnupd2 model=nmos_rvt nfin=4}
+C {devices/nfet.sym} 2300 310 0 0 {name=Nnupd2 model=nmos_rvt nfin=6}
 C {lab_pin.sym} 2320 280 2 0 {name=l159 sig_type=std_logic lab=upd}
 C {lab_pin.sym} 2280 310 0 0 {name=l160 sig_type=std_logic lab=upd_n}
 C {lab_pin.sym} 2320 340 2 0 {name=l161 sig_type=std_logic lab=vss}
@@ -245,7 +247,7 @@ changes while ckin is low, and the gate never cuts a pulse.
 4+4 fins drive the 22 fins of the first NAND} 1600 690 0 0 0.25 0.25 {}
 C {devices/pfet.sym} 1640 830 2 1 {name=Npen_deca model=pmos_rvt nfin=1}
 C {lab_pin.sym} 1660 860 2 0 {name=l179 sig_type=std_logic lab=en_d}
-C {lab_pin.sym} 1620 830 0 0 {name=l180 sig_type=std_logic lab=upd_n}
+C {lab_pin.sym} 1620 830 0 0 {name=l180 sig_type=std_logic lab=launch_qn}
 C {lab_pin.sym} 1660 800 2 0 {name=l181 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1660 830 2 0 {name=l182 sig_type=std_logic lab=vdd}
 C {devices/pfet.sym} 1860 830 2 1 {name=Npen_decb model=pmos_rvt nfin=1}
@@ -255,7 +257,7 @@ C {lab_pin.sym} 1880 800 2 0 {name=l185 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1880 830 2 0 {name=l186 sig_type=std_logic lab=vdd}
 C {devices/nfet.sym} 2080 830 0 0 {name=Nnen_deca model=nmos_rvt nfin=1}
 C {lab_pin.sym} 2100 800 2 0 {name=l187 sig_type=std_logic lab=en_d}
-C {lab_pin.sym} 2060 830 0 0 {name=l188 sig_type=std_logic lab=upd_n}
+C {lab_pin.sym} 2060 830 0 0 {name=l188 sig_type=std_logic lab=launch_qn}
 C {lab_pin.sym} 2100 860 2 0 {name=l189 sig_type=std_logic lab=en_dec_mid}
 C {lab_pin.sym} 2100 830 2 0 {name=l190 sig_type=std_logic lab=vss}
 C {devices/nfet.sym} 2300 830 0 0 {name=Nnen_decb model=nmos_rvt nfin=1}
@@ -383,3 +385,52 @@ C {lab_pin.sym} 3320 320 2 0 {name=l283 sig_type=std_logic lab=gate_b_mid}
 C {lab_pin.sym} 3280 350 0 0 {name=l284 sig_type=std_logic lab=hold_n}
 C {lab_pin.sym} 3320 380 2 0 {name=l285 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3320 350 2 0 {name=l286 sig_type=std_logic lab=vss}
+C {devices/pfet.sym} 1080 880 2 1 {name=Npupd_decd model=pmos_rvt nfin=1}
+C {lab_pin.sym} 1100 910 2 0 {name=l301 sig_type=std_logic lab=upd_dn}
+C {lab_pin.sym} 1060 880 0 0 {name=l302 sig_type=std_logic lab=load}
+C {lab_pin.sym} 1100 850 2 0 {name=l303 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1100 880 2 0 {name=l304 sig_type=std_logic lab=vdd}
+C {devices/nfet.sym} 1300 880 0 0 {name=Nnupd_decd model=nmos_rvt nfin=2}
+C {lab_pin.sym} 1320 850 2 0 {name=l305 sig_type=std_logic lab=upd_dec_mid3}
+C {lab_pin.sym} 1280 880 0 0 {name=l306 sig_type=std_logic lab=load}
+C {lab_pin.sym} 1320 910 2 0 {name=l307 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 880 2 0 {name=l308 sig_type=std_logic lab=vss}
+T {launch decode: count 6, retimed on ck so that the falling-edge
+enable opens the gate for edge 6 in search} 600 1600 0 0 0.25 0.25 {}
+C {devices/pfet.sym} 640 1700 2 1 {name=Nplaunch_deca model=pmos_rvt nfin=1}
+C {lab_pin.sym} 660 1730 2 0 {name=l309 sig_type=std_logic lab=launch_dn}
+C {lab_pin.sym} 620 1700 0 0 {name=l310 sig_type=std_logic lab=q2}
+C {lab_pin.sym} 660 1670 2 0 {name=l311 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 660 1700 2 0 {name=l312 sig_type=std_logic lab=vdd}
+C {devices/pfet.sym} 860 1700 2 1 {name=Nplaunch_decb model=pmos_rvt nfin=1}
+C {lab_pin.sym} 880 1730 2 0 {name=l313 sig_type=std_logic lab=launch_dn}
+C {lab_pin.sym} 840 1700 0 0 {name=l314 sig_type=std_logic lab=q1}
+C {lab_pin.sym} 880 1670 2 0 {name=l315 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 880 1700 2 0 {name=l316 sig_type=std_logic lab=vdd}
+C {devices/pfet.sym} 1080 1700 2 1 {name=Nplaunch_decc model=pmos_rvt nfin=1}
+C {lab_pin.sym} 1100 1730 2 0 {name=l317 sig_type=std_logic lab=launch_dn}
+C {lab_pin.sym} 1060 1700 0 0 {name=l318 sig_type=std_logic lab=qn0}
+C {lab_pin.sym} 1100 1670 2 0 {name=l319 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1100 1700 2 0 {name=l320 sig_type=std_logic lab=vdd}
+C {devices/nfet.sym} 640 1890 0 0 {name=Nnlaunch_deca model=nmos_rvt nfin=2}
+C {lab_pin.sym} 660 1860 2 0 {name=l321 sig_type=std_logic lab=launch_dn}
+C {lab_pin.sym} 620 1890 0 0 {name=l322 sig_type=std_logic lab=q2}
+C {lab_pin.sym} 660 1920 2 0 {name=l323 sig_type=std_logic lab=launch_dec_mid1}
+C {lab_pin.sym} 660 1890 2 0 {name=l324 sig_type=std_logic lab=vss}
+C {devices/nfet.sym} 860 1890 0 0 {name=Nnlaunch_decb model=nmos_rvt nfin=2}
+C {lab_pin.sym} 880 1860 2 0 {name=l325 sig_type=std_logic lab=launch_dec_mid1}
+C {lab_pin.sym} 840 1890 0 0 {name=l326 sig_type=std_logic lab=q1}
+C {lab_pin.sym} 880 1920 2 0 {name=l327 sig_type=std_logic lab=launch_dec_mid2}
+C {lab_pin.sym} 880 1890 2 0 {name=l328 sig_type=std_logic lab=vss}
+C {devices/nfet.sym} 1080 1890 0 0 {name=Nnlaunch_decc model=nmos_rvt nfin=2}
+C {lab_pin.sym} 1100 1860 2 0 {name=l329 sig_type=std_logic lab=launch_dec_mid2}
+C {lab_pin.sym} 1060 1890 0 0 {name=l330 sig_type=std_logic lab=qn0}
+C {lab_pin.sym} 1100 1920 2 0 {name=l331 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1100 1890 2 0 {name=l332 sig_type=std_logic lab=vss}
+C {div8_dff.sym} 1400 1800 0 0 {name=xlaunch}
+C {lab_pin.sym} 1300 1760 0 0 {name=l333 sig_type=std_logic lab=launch_dn}
+C {lab_pin.sym} 1300 1800 0 0 {name=l334 sig_type=std_logic lab=ckp}
+C {lab_pin.sym} 1300 1840 0 0 {name=l335 sig_type=std_logic lab=ckn}
+C {lab_pin.sym} 1500 1760 2 0 {name=l336 sig_type=std_logic lab=launch_qn}
+C {lab_pin.sym} 1400 1700 0 0 {name=l337 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1400 1900 0 0 {name=l338 sig_type=std_logic lab=vss}

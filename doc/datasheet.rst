@@ -10,10 +10,16 @@ pre-layout design: every figure is from the schematic with estimated wire loads,
 Operation
 ---------
 
-The controller runs on the divided clock (reference over 8). Each frame of eight reference cycles loads
-any new code at cycle 4 (upd), launches the gated pulse at cycle 5 in search, samples the leaf at cycle 6
-(strobe) and reads the held sample at the next frame start. A decision is the majority of three frames,
-so it takes 24 reference cycles. The coarse code is searched first with the fine code at 16, then the fine
+The controller runs on the divided clock (reference over 8). A frame is eight reference cycles, and cycle
+0 is the reference rising edge on which ckdiv rises. The controller changes coarse, fine, search and load
+30 to 50 ps after that rise, and they hold for the frame. In a frame with load high, upd is high for one
+reference period from cycle 4 and loads the new codes; a frame with load low has no upd, so a held code
+adds no spur. In search the gated pulse rises with the reference edge of cycle 6 through the same NAND that
+passes the clock in tracking, and a hold flip-flop keeps it high until just after cycle 7, so it is at
+least one period wide. The coarse selects thus have two periods from upd to the launch. Strobe makes the
+detector keep the sample taken at cycle 7, which the controller reads at the ckdiv rise of cycle 8. In
+tracking the gate passes every pulse, with upd and strobe as in search. A decision is the majority of three
+frames, so it takes 24 reference cycles. The coarse code is searched first with the fine code at 16, then the fine
 code. Tracking then moves the fine code one step a decision, and hands over to the coarse code with a
 fine change of the step ratio (12) at either end of the fine range. Lock is raised after two reversals of
 the tracking decision.
@@ -34,16 +40,16 @@ Analog blocks
      - Inverter of 8 n and 11 p fins, second inverter, two identical branch buffers. Used as rx_ref and
        rx_fb.
    * - div8
-     - ck ckin search gated ckdiv strobe upd vdd vss
-     - 223
-     - Three self-starting TSPC divide-by-2 stages with keepers, retimed ckdiv, upd and strobe, and an lvt
-       NAND-NAND gate with a falling-edge enable and a hold flip-flop.
+     - ck ckin search load gated ckdiv strobe upd vdd vss
+     - 247
+     - Three self-starting TSPC divide-by-2 stages with keepers, retimed ckdiv, upd (qualified by load),
+       strobe and launch, and an lvt NAND-NAND gate with a falling-edge enable and a hold flip-flop.
    * - coarse
      - in out c0 to c5 upd vdd vss
      - 2,630
      - 48 units of forward, turn, return and dummy NAND2 of 16 fins, per-unit select latches loaded while
-       the unit's forward input is idle, separate forward and turn selects in odd units. Codes above 47 act
-       as 47.
+       the unit's forward input is idle, separate forward and turn selects in odd units, 4-fin select
+       drivers and 16 and 24-fin upd buffers. Codes above 47 act as 47.
    * - fine
      - in out f0 to f4 upd vdd vss
      - 188

@@ -62,14 +62,14 @@ def square(time, period, delay, width):
 
 
 def frame_waves(period, path, held, frames=3):
-    """Ideal waveforms of the search frame: ckdiv, one gated pulse at edge 5, the feedback and q."""
+    """Ideal waveforms of the search frame: ckdiv, one gated pulse at edge 6, the feedback and q."""
     time = np.arange(0.0, (frames * 8 + 1) * period, 0.5e-12)
     frame = 8 * period
     wave = {"time": time,
             "v(rxin_ref)": square(time, period, 0.0, period / 2),
             "v(ckdiv)": square(time, frame, 0.1 * period, frame / 2),
-            "v(gated)": square(time, frame, 5 * period + 20e-12, period + 10e-12),
-            "v(rxin_fb)": square(time, frame, 5 * period + path, period),
+            "v(gated)": square(time, frame, 6 * period + 20e-12, period + 10e-12),
+            "v(rxin_fb)": square(time, frame, 6 * period + path, period),
             "v(q)": np.full_like(time, 0.7 if held else 0.0)}
     return wave
 

@@ -153,12 +153,14 @@ def frame_table(wave, level, codes, first):
     return rows, period
 
 
-def upd_phase(wave, level, code, frame):
+def upd_phase(wave, level, code):
     """Time from the reference edge at the turn unit's forward input to the rise of upd and of the
-    turn unit's own enable, both modulo the period, and the nearest edge of either sign there."""
+    turn unit's own enable in the last whole frame, and the nearest edge of either sign there."""
     time = wave["time"]
     frames = measure.crossings(time, wave["v(ckdiv)"], level, "rise")
-    start, end = frames[frame - 1], frames[frame]
+    if frames.size < 2:
+        raise measure.MeasurementError("no whole frame")
+    start, end = frames[-2], frames[-1]
     ref = measure.crossings(time, wave["v(xcore.rxin_ref)"], level, "rise")
     period = float(np.median(np.diff(ref)))
     turn = min(code, UNITS - 1)
@@ -172,7 +174,7 @@ def upd_phase(wave, level, code, frame):
         rises = measure.crossings(time, signal, level, "rise")
         rises = rises[(rises > start) & (rises < end)]
         if rises.size == 0:
-            raise measure.MeasurementError(f"no {name} rise in frame {frame}")
+            raise measure.MeasurementError(f"no {name} rise in the frame at {start:.4g} s")
         edge = last_before(edges, rises[0])
         if edge is None:
             raise measure.MeasurementError(f"no edge at unit {turn} before {name}")
@@ -195,7 +197,7 @@ def main(argv=None):
     parser.add_argument("--reuse", action="store_true", help="measure the run folder's waveforms again")
     args = parser.parse_args(argv)
     codes = [int(c) for c in args.codes.split(",") if c]
-    warmup = [codes[0]] * (1 if args.tracking else 2)
+    warmup = [codes[0]] * 2
     sequence = warmup + codes
     words = code_words([(c, args.fine) for c in sequence], search=not args.tracking)
     params = {"wirescale": args.wirescale} if args.wirescale else None
@@ -208,7 +210,7 @@ def main(argv=None):
         bench.emit("cpu_s", cpu)
 
     if args.tracking:
-        for name, value in upd_phase(wave, level, sequence[-1], len(sequence) - 1).items():
+        for name, value in upd_phase(wave, level, sequence[-1]).items():
             bench.emit(name, value)
         return
 

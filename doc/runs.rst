@@ -196,3 +196,161 @@ R6 and R13, controller: ``python3 tb/run_logic.py``. The sweep of the target acr
 50 steps at range ratios 1.5 and 2.0 made no restart; lock from reset took 349 reference cycles at 2.5 and
 4.0 GHz with the tt and ss path tables, 397 with the ff table at 2.5 GHz, and at most 541 in the sweep at
 ratio 1.5.
+
+Frame with the launch at cycle 6
+--------------------------------
+
+These runs are of the frame in which upd (only with load high) loads at cycle 4, the gated pulse leaves at
+cycle 6 and the detector keeps the sample of cycle 7 for the controller's read at cycle 8, with the
+resized coarse select logic (doc/notes/coarse-select-chain.md). Runs marked "before the free load" were
+made before even units past the turn were allowed to load whatever their forward input
+(doc/notes/coarse-stale-select.md); every other run has both changes. CPU times are user seconds of one
+core with about twelve other simulations on the machine.
+
+Divider frame
+~~~~~~~~~~~~~
+
+``python3 benches/div8_frame.py --corner C --run build/runs/div8_frame_C`` runs div8 at 4.0 GHz with its
+real loads: the reference through a leaf buffer, Rs and the rx cell, gated into copies of unit 0's forward
+and turn NANDs and its enable gate, upd into a copy of the coarse upd buffers with the gate load of 24
+pairs and the fine enable, strobe into the pd cell whose data follows load, and ckdiv into the controller
+stand-in (two flip-flops and an inverter). load toggles every frame and search every fourth frame. Edges
+are counted from the reference edge that raises ckdiv, at div8's clock input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - upd with load high, rise to fall (edges)
+     - 4.18 to 5.18
+     - 4.25 to 5.25
+     - 4.13 to 5.13
+   * - upd with load low
+     - none
+     - none
+     - none
+   * - gated pulse in search, rise to fall (edges)
+     - 6.04 to 7.20
+     - 6.05 to 7.28
+     - 6.03 to 7.15
+   * - strobe rise (edges)
+     - 7.16
+     - 7.22
+     - 7.12
+   * - q changes (edges)
+     - 7.60
+     - 7.64
+     - 7.58
+   * - q settled before the ckdiv rise of cycle 8, least (ps)
+     - 140.3
+     - 146.6
+     - 136.5
+   * - ckdiv rise after its reference edge (ps)
+     - 42.0
+     - 58.5
+     - 31.1
+   * - frames judged, steady cases, faults
+     - 9, 4, 0
+     - 9, 4, 0
+     - 9, 4, 0
+   * - CPU seconds
+     - 159
+     - 156
+     - 136
+
+Every steady frame in tracking passed eight pulses. In the first frame of each mode the gate still follows
+the old mode at edge 1 (a whole tracking pulse at edge 1 in the first search frame, no pulse at edge 1 in
+the first tracking frame), because div8 takes search in at edge 1; that pulse is half a period wide and
+leaves the line long before the sample at edge 7. The margin of q is measured at the 50% points of q and
+ckdiv and does not include the controller's setup time. A first run at ss (div8_frame_ss_first, 109 s)
+toggled search every second frame, so each frame with load high was a mode change; the deck now uses a
+four-frame search period.
+
+Coarse selects in search jumps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 benches/select_settle.py --corner ss --wirescale 2 --run build/runs/settle_ss_w2`` runs the line
+bench's deck at 4.0 GHz with the code sequence 11, 11, 11, 47, 0, 32, 6, 32, 1, 2 (fine 16, search) and
+checks every unit's forward and turn selects against the code when the gated pulse first reaches that
+unit's forward input (units past the turn when it reaches the turn unit).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Jump
+     - Path (ps)
+     - Wrong units
+     - Least margin (ps)
+     - Selects settled after upd (ps)
+   * - 11 to 47
+     - 1125.7
+     - none
+     - 352.4
+     - 192.3
+   * - 47 to 0
+     - 187.5
+     - none
+     - 303.4
+     - 134.3
+   * - 0 to 32
+     - 825.8
+     - none
+     - 258.5
+     - 188.5
+   * - 32 to 6
+     - 307.1
+     - none
+     - 359.7
+     - 134.1
+   * - 6 to 32
+     - 826.1
+     - none
+     - 314.9
+     - 188.4
+   * - 32 to 1
+     - 207.4
+     - none
+     - 312.6
+     - 134.2
+   * - 1 to 2
+     - 227.2
+     - none
+     - 255.5
+     - 191.4
+
+upd rose 437.7 ps before each launch. Every frame had one leaf pulse, the narrowest 126.1% of the period,
+so there was no runt (974 CPU seconds). The step from 1 to 2 is 19.8 ps. The same sequence before the free
+load (settle_ss_w2_sized, 1,027 CPU seconds) failed the jump from 11 to 47: unit 11's turn select stayed
+high, the frame measured 408.6 ps, the path of code 11, and 18 even units past the turn held stale selects
+from power-up; every other jump matched, with a least margin of 255.8 ps.
+
+Line bench
+~~~~~~~~~~
+
+``python3 benches/line.py --corner ss --wirescale 2 --run build/runs/line_ss_w2``, before the free load
+(1,599 CPU seconds): path_min_ps 129.7, path_max_ps 1183, span_ps 1053, coarse steps 18.28 to 20.72 ps
+(mean 20.0), fine step 3.67 ps, fine_cover_ratio 5.48; rx, gate, coarse 0, fine 0, drv and tree 22.5,
+13.5, 15.7, 24.0, 25.8 and 28.3 ps. The 52 ps step from coarse 1 to 2 is gone.
+
+Divider clock stop
+~~~~~~~~~~~~~~~~~~
+
+``python3 -m itadel.spice benches/div8_stop.sp --corner ss --run build/runs/div8_stop_ss`` (445 CPU
+seconds, search and load held high, 125 C): stopped low for 5.0 us in cycle 5 and high for 5.0 us at edge
+6, there was no crossing on ckdiv, upd, strobe or gated during either stop. The drift was at most 2.8 mV on
+ckdiv, upd and strobe and 7.1 mV on gated, which the high stop now catches while the launched pulse is held
+high. Each frame across a stop had 8 reference edges, upd at edge 4, one gated pulse at edge 6 and strobe at
+edge 7.
+
+Gated search with the path
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 benches/search.py --corner ss --run build/runs/r11_frame6 --targets 0.5,0.97,1.03,2,7.5``
+(about 256 CPU seconds for six runs, an ideal delay in the bench standing for line, driver and tree): with
+the pulse launched at edge 6 and q now read at the ckdiv rise that ends the frame, the held sample was 1 at
+0.5 and 0.97 periods and 0 at 1.03, 2 and 7.5 periods, and search_wrong_samples was 0. The fixed part of
+the path (receiver, gate and bench bridges) was 61.5 ps. The other targets of the default list (0.1, 0.9,
+1.1 and 4 periods) were not run.

@@ -37,30 +37,31 @@ adac [outd] [leaf] beh_dac
 .ends
 
 * count n after each ck edge, edge 0 giving n = 0; outputs decoded one edge early and registered
-.subckt div8_beh ck ckin search gated ckdiv strobe upd vdd vss
-aadc [ck ckin search] [ckd ckind searchd] beh_adc
+.subckt div8_beh ck ckin search load gated ckdiv strobe upd vdd vss
+aadc [ck ckin search load] [ckd ckind searchd loadd] beh_adc
 acnt0 q0b ckd NULL NULL q0 q0b beh_dff
 acnt1 q1b q0b NULL NULL q1 q1b beh_dff
 acnt2 q2b q1b NULL NULL q2 q2b beh_dff
 
 * decode of the current count
 an3 [q2b q1 q0] is3 beh_and
-an4 [q2 q1b q0b] is4 beh_and
 an5 [q2 q1b q0] is5 beh_and
+an6 [q2 q1 q0b] is6 beh_and
 ahigh [q1b q0b] notthree beh_or
 an012 [q2b notthree] is012 beh_and
 an7 [q2 q1 q0] is7 beh_and
 adivnext [is7 is012] divnext beh_or
+aupdload [is3 loadd] updnext beh_and
 
 aregdiv divnext ckd NULL NULL ckdivd ckdivb beh_dff
-aregupd is3 ckd NULL NULL updd updb beh_dff
-aregstr is5 ckd NULL NULL strobed strobeb beh_dff
+aregupd updnext ckd NULL NULL updd updb beh_dff
+aregstr is6 ckd NULL NULL strobed strobeb beh_dff
 ackb ckd ckdb beh_inv
-aregwin is4 ckdb NULL NULL window windowb beh_dff
-areghold is4 ckd NULL NULL hold holdb beh_dff
+aregwin is5 ckdb NULL NULL window windowb beh_dff
+areghold is5 ckd NULL NULL hold holdb beh_dff
 aregsrch searchd ckd NULL NULL searchs searchsb beh_dff
 
-* the window opens and closes on falling edges, so it spans edge 5 and never a high phase
+* the window opens and closes on falling edges, so it spans edge 6 and never a high phase
 * gate: ckin through one path in both modes, a held pulse in search
 atrack [ckind searchsb] passtrack beh_and
 awin [ckind window] passwin beh_and
@@ -70,7 +71,6 @@ agdel gatedd0 gatedd beh_gate_delay
 adac [gatedd ckdivd strobed updd] [gated ckdiv strobe upd] beh_dac
 .ends
 
-* code latched while upd is high, then one binary-weighted stage per bit
 .subckt coarse_beh in out c0 c1 c2 c3 c4 c5 upd vdd vss
 aadc [in c0 c1 c2 c3 c4 c5 upd] [ind d0 d1 d2 d3 d4 d5 updd] beh_adc
 al0 d0 updd NULL NULL k0 k0b beh_latch

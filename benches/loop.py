@@ -114,6 +114,7 @@ def main(argv=None):
     parser.add_argument("--period", type=float, default=250e-12)
     parser.add_argument("--stop", type=float, default=70e-9)
     parser.add_argument("--preset", default=None, help="coarse,fine,ratio to start from")
+    parser.add_argument("--search", action="store_true", help="start with a search from reset, not the preset")
     parser.add_argument("--run", default=None, help="run folder, when not under signoff")
     parser.add_argument("--plot", default=None)
     args = parser.parse_args(argv)
@@ -135,7 +136,7 @@ def main(argv=None):
     bench.build_vvp([bench.ROOT / "tb" / "cosim_ctrl.v", bench.ROOT / "rtl" / "itadel_ctrl.sv"],
                     folder / "cosim_ctrl.vvp", "cosim_ctrl",
                     [f"cosim_ctrl.PRESET_COARSE={coarse}", f"cosim_ctrl.PRESET_FINE={fine}",
-                     f"cosim_ctrl.PRESET_RATIO={ratio}"])
+                     f"cosim_ctrl.PRESET_RATIO={ratio}", f"cosim_ctrl.START_TRACK={0 if args.search else 1}"])
     started = clock.process_time()
     spice.run(deck, folder, timeout=4 * 3600)
     vdd = float(spice.corners()[args.corner]["vdd"])

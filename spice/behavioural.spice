@@ -62,10 +62,11 @@ areghold is5 ckd NULL NULL hold holdb beh_dff
 aregsrch searchd ckd NULL NULL searchs searchsb beh_dff
 
 * the window opens and closes on falling edges, so it spans edge 6 and never a high phase
-* gate: ckin through one path in both modes, a held pulse in search
+* gate: ckin through one path in both modes, a held pulse in search only
 atrack [ckind searchsb] passtrack beh_and
 awin [ckind window] passwin beh_and
-agate [passtrack passwin hold] gatedd0 beh_or
+aholdsearch [hold searchs] holdsearch beh_and
+agate [passtrack passwin holdsearch] gatedd0 beh_or
 agdel gatedd0 gatedd beh_gate_delay
 .model beh_gate_delay d_buffer(rise_delay={beh_gate_rise-beh_bridge-beh_gate_pair} fall_delay={beh_gate_fall-beh_bridge-beh_gate_pair})
 adac [gatedd ckdivd strobed updd] [gated ckdiv strobe upd] beh_dac

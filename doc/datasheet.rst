@@ -24,6 +24,39 @@ code. Tracking then moves the fine code one step a decision, and hands over to t
 fine change of the step ratio (12) at either end of the fine range. Lock is raised after two reversals of
 the tracking decision.
 
+Code loads
+----------
+
+The coarse line loads each unit's selects while its forward input is idle, and even units past the turn
+load whatever their forward input. In search the line is idle, so every select loads at upd; at ss with
+doubled wire loads the selects of every unit settled at most 192 ps after upd for the jumps 11 to 47, 47 to
+0, 0 to 32, 6 to 32 and 1 to 2, against 437.7 ps from upd to the launch. In tracking the turn unit's enable
+opens a fixed time after the reference edge of cycle 4, so its phase against the edge at the turn unit
+depends on the rate:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, rate, lock code
+     - upd after the edge at the turn unit (ps)
+     - turn unit enable after that edge (ps)
+     - enable to the nearest edge (ps)
+   * - ss, 4.0 GHz, 5
+     - 5.4
+     - 53.7
+     - 53.7
+   * - ss, 2.5 GHz, 13
+     - 334.0
+     - 384.2
+     - 15.7
+   * - tt, 4.0 GHz, 10
+     - 219.5
+     - 241.7
+     - 8.3
+
+Two of these lie inside the 23 ps band in which a handover can split (doc/notes/upd-phase-band.md). This is
+open.
+
 Analog blocks
 -------------
 

@@ -3,7 +3,8 @@ Design review
 
 The architecture was reviewed before design work by working concrete cases through it by hand. Each finding
 below names the failing case, its severity, the fix that the design carries and the run or test that must
-show the fix. A second review of the plan added cases C1 and C2. The status column says whether that run
+show the fix. A second review of the plan added cases C1 and C2. R17, R23, R27 and R31 come from the review of
+the first loop and concern the frame and the coarse select loads. The status column says whether that run
 exists and what it gave; "not yet run" means the part it tests is not built.
 
 Findings
@@ -131,3 +132,33 @@ Findings
        when shortening, each latched only while the unit's forward input is idle.
      - Search code jumps added to the code-step run.
      - run at tt (benches/codestep.py --only search): no runt on the 8 to 12 jump; a lengthening jump of 11 to 47 gave 34.3%, which is open
+   * - R17
+     - In search a coarse select settles through about 14 gates when an idle odd unit starts to pass, and
+       with doubled wire loads at ss the frame at coarse 2 read 32 ps long.
+     - serious
+     - Select drivers sized for the lattice, enables and decode for their fan-out, and the launch two
+       periods after upd. Even units past the turn load whatever their forward input.
+     - Search jumps 11 to 47, 0 to 32, 6 to 32, 47 to 0 and 1 to 2 at ss with doubled wire loads, every
+       unit's selects against the code when the pulse arrives.
+     - run at ss with doubled wire loads (benches/select_settle.py): no wrong select, least margin
+       255.5 ps, no runt; tt and ff not run
+   * - R23
+     - Load enables disturb the line in every frame, a spur at an eighth of the reference.
+     - minor
+     - upd only in frames with load high.
+     - loop bench spur.
+     - div8 part run (benches/div8_frame.py at tt, ss and ff: no upd with load low); the loop bench
+       is not yet driven by the controller's load
+   * - R27
+     - In search the gated pulse left one period after upd, before the slowest select chain settles.
+     - serious
+     - Launch at cycle 6, sample at 7, read at 8.
+     - Search jumps at ss with doubled wire loads, each select timed against the pulse.
+     - run: launch 437.7 ps after upd at ss, 4.0 GHz; q settles at least 136.5 ps before the read
+   * - R31
+     - The phase of upd against the edge at the turn unit is not stated.
+     - minor
+     - State it and keep it clear of the band in which a handover would split.
+     - Tracking runs at the lock codes, 2.5 and 4.0 GHz, tt and ss.
+     - run (benches/select_settle.py --tracking): the turn unit's enable is 53.7 ps from an edge at ss
+       and 4.0 GHz but 15.7 ps at ss and 2.5 GHz and 8.3 ps at tt and 4.0 GHz, inside the band; open

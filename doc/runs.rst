@@ -354,3 +354,48 @@ the pulse launched at edge 6 and q now read at the ckdiv rise that ends the fram
 0.5 and 0.97 periods and 0 at 1.03, 2 and 7.5 periods, and search_wrong_samples was 0. The fixed part of
 the path (receiver, gate and bench bridges) was 61.5 ps. The other targets of the default list (0.1, 0.9,
 1.1 and 4 periods) were not run.
+
+``python3 benches/line.py --corner tt --run build/runs/line_tt`` (1,393 CPU seconds): path_min_ps 84.9,
+path_max_ps 803.3, span_ps 718.4, coarse steps 13.84 to 15.11 ps, fine step 1.54 ps, fine_cover_ratio
+3.15; rx, gate, coarse 0, fine 0, drv and tree 14.6, 9.5, 10.9, 15.0, 16.6 and 18.3 ps. The line bench
+was not run at ff or at ss with wirescale 1 with these changes, so the span at ff (last 544.6 ps) is not
+measured again. The ss run with doubled wire loads bounds the ss path rows (129.7 and 1183 ps against 200
+and 1800).
+
+Phase of upd at the turn unit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 benches/select_settle.py --corner C --tracking --codes N [--period 400e-12] --run
+build/runs/upd_phase_C_F`` runs the line bench's deck in tracking at code (N, 16) for three frames and
+measures, in the last whole frame, the time from the reference edge at the turn unit's forward input (a
+falling fo at odd units) to the rise of upd at the coarse line's pin and of the turn unit's own latch
+enable (ene at even units, the forward enable ef at odd units), and the distance from each to the nearest
+edge of either sign at that input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, rate, code
+     - upd after the edge (ps)
+     - nearest edge to upd (ps)
+     - enable after the edge (ps)
+     - nearest edge to the enable (ps)
+     - CPU seconds
+   * - ss, 4.0 GHz, 5
+     - 5.4
+     - 5.4
+     - 53.7
+     - 53.7
+     - 280
+   * - ss, 2.5 GHz, 13
+     - 334.0
+     - 66.0
+     - 384.2
+     - 15.7
+     - 451
+   * - tt, 4.0 GHz, 10
+     - 219.5
+     - 30.5
+     - 241.7
+     - 8.3
+     - 297

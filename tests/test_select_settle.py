@@ -74,3 +74,25 @@ def test_probes_name_every_unit_once():
     assert len(nodes) == len(set(nodes))
     assert "v(xcore.xcoarse.x23.sto)" in nodes
     assert "v(xcore.xcoarse.f2)" in nodes
+
+
+def clock_wave(period, delay, rising=True):
+    phase = np.mod(TIME - delay, period)
+    high = np.clip(np.minimum(phase / 5e-12, (period / 2 - phase) / 5e-12 + 1.0), 0.0, 1.0)
+    return VDD * (high if rising else 1.0 - high)
+
+
+def test_upd_phase_against_the_turn_unit():
+    period = 250e-12
+    wave = {"time": TIME}
+    wave["v(xcore.rxin_ref)"] = clock_wave(period, 0.0)
+    wave["v(ckdiv)"] = step(0.1e-9) - step(1.0e-9) + step(1.9e-9)
+    # odd turn unit 5: the reference rise reaches it as a falling fo, here 80 ps after each reference edge
+    wave[select_settle.forward_input(5)] = clock_wave(period, 80e-12, rising=False)
+    wave["v(xcore.upd)"] = step(1.0e-9 + 80e-12 + 150e-12) - step(1.0e-9 + 80e-12 + 400e-12)
+    wave[select_settle.enable_node(5)] = step(1.0e-9 + 80e-12 + 170e-12)
+    result = select_settle.upd_phase(wave, VDD / 2, 5)
+    assert result["upd_after_edge_ps"] == pytest.approx(150.0, abs=1.0)
+    assert result["enable_after_edge_ps"] == pytest.approx(170.0, abs=1.0)
+    # the falling half of the turn unit's input is 125 ps after its edge, so 25 ps from upd
+    assert result["upd_nearest_edge_ps"] == pytest.approx(25.0, abs=1.0)

@@ -4,4 +4,4 @@ After the select logic was resized, the search jump from coarse 11 to 47 at ss w
 
 An even unit loads only while its forward input is low. Past the turn that input sits high, so the even units there keep whatever select they last held (here from power-up, in a search from a longer trial code). A stale forward select on an even unit past the turn holds the next odd unit's forward input low, so that odd unit completes its own change at once. The return node that unit 11 waits for (rin low before its turn select may fall) then depends on the whole return chain down to the new turn at unit 47, which settles only after about as long as the path difference between the two codes, several hundred picoseconds. The turn enable closes with upd, 250 ps after it opened, and unit 11 was left half switched.
 
-The even unit's enable is now also open, whatever its forward input, when the code turns the line before it (the previous odd unit's decoded forward select, to_code, is low). Such a unit is off the path and isolated by the turn unit's own turn select, so loading it cannot send a pulse. Every unit past the turn then holds a clean turn state, and a lengthening jump settles in parallel as the 1 to 2 jump does. In tracking with steps of one code this rule only reloads values a unit already holds.
+The even unit's enable is now also open, whatever its forward input, when the code turns the line before it (the previous odd unit's decoded forward select, to_code, is low). Such a unit is off the path. The first odd unit at or past the turn holds its turn select, which keeps its return output high whatever comes back from further down, so loading the unit cannot send a pulse. Every unit past the turn then holds a clean turn state, and a lengthening jump settles in parallel as the 1 to 2 jump does. In tracking with steps of one code this rule only reloads values a unit already holds.

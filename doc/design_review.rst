@@ -3,7 +3,8 @@ Design review
 
 The architecture was reviewed before design work by working concrete cases through it by hand. Each finding
 below names the failing case, its severity, the fix that the design carries and the run or test that must
-show the fix. A second review of the plan added cases C1 and C2. The status column says whether that run
+show the fix. A second review of the plan added cases C1 and C2. R17, R23, R27 and R31 come from the review of
+the first loop and concern the frame and the coarse select loads. The status column says whether that run
 exists and what it gave; "not yet run" means the part it tests is not built.
 
 Findings
@@ -184,7 +185,8 @@ the failing case were not simulated.
        settled.
      - codestep search jumps 11 to 47, 0 to 32, 6 to 32 and 47 to 0 at tt, ss and ss with doubled wire
        loads, each unit's selects checked at launch.
-     - STATUS_R17
+     - run at ss with doubled wire loads (benches/select_settle.py): no wrong select at the launch, least
+       margin 255.5 ps, no runt, and the 1 to 2 step is 19.8 ps; tt and ff not run
    * - R18
      - Nothing in the logic bench failed when the majority filter was removed.
      - serious
@@ -257,7 +259,8 @@ the failing case were not simulated.
      - The gated pulse leaves at cycle 6, the sample is taken at 7 and read at 8, so a decision is still
        three frames.
      - codestep search jumps 1 to 2, 11 to 47 and 47 to 0 at ss with doubled wire loads.
-     - STATUS_R27
+     - run: launch 437.7 ps after upd at ss and 4.0 GHz; q settles at least 136.5 ps before the read
+       (benches/div8_frame.py at tt, ss and ff)
    * - R28
      - Judging every window raised stuck after a 5 us outage that starts mid-window; skipping every window
        that touches an outage never judges an 80 MHz reference.
@@ -288,4 +291,5 @@ the failing case were not simulated.
      - The phase of upd against the turn unit's edge is stated in the datasheet; the loop bench prints the
        remaining spur.
      - Loop bench spur; codestep handovers at ss.
-     - STATUS_R31
+     - run (benches/select_settle.py --tracking): the turn unit's enable is 53.7 ps from an edge at ss and
+       4.0 GHz but 15.7 ps at ss and 2.5 GHz and 8.3 ps at tt and 4.0 GHz, inside the band; open

@@ -26,14 +26,17 @@ def frame_figures(wave, level, settle):
     return counts, samples
 
 
-def run(folder, corner, coarse, fine, period):
+def run(folder, corner, coarse, fine, ratio, period):
+    from benches.loop import housekeeping_clock
     folder.mkdir(parents=True, exist_ok=True)
     deck = bench.stage(bench.ROOT / "benches" / "loop.sp", folder, corner)
     (folder / "loop_params.spice").write_text(
-        f".param tref={period:.6g}\n.param tstop={CYCLES * period:.6g}\n.param trelease=1n\n.param tmax=2p\n")
+        f".param tref={period:.6g}\n.param tstop={CYCLES * period:.6g}\n.param trelease=1n\n.param tmax=2p\n"
+        + housekeeping_clock(CYCLES * period))
     bench.build_vvp([bench.ROOT / "tb" / "cosim_ctrl.v", bench.ROOT / "rtl" / "itadel_ctrl.sv"],
                     folder / "cosim_ctrl.vvp", "cosim_ctrl",
-                    [f"cosim_ctrl.PRESET_COARSE={coarse}", f"cosim_ctrl.PRESET_FINE={fine}"])
+                    [f"cosim_ctrl.PRESET_COARSE={coarse}", f"cosim_ctrl.PRESET_FINE={fine}",
+                     f"cosim_ctrl.PRESET_RATIO={ratio}"])
     spice.run(deck, folder, timeout=2 * 3600)
     vdd = float(spice.corners()[corner]["vdd"])
     return frame_figures(spice.read_wrdata(folder / "loop.txt"), vdd / 2, 2 * period)
@@ -43,6 +46,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=bench.corner())
     parser.add_argument("--lock", required=True, help="coarse,fine at lock, from a settled loop run")
+    parser.add_argument("--ratio", type=int, default=9, help="step ratio written with the preset")
     parser.add_argument("--offset", type=int, default=3, help="fine steps either side of lock")
     parser.add_argument("--period", type=float, default=250e-12)
     parser.add_argument("--run", default=None)
@@ -51,7 +55,7 @@ def main(argv=None):
     base = Path(args.run) if args.run else bench.run_folder("lockstep", args.corner)
 
     for name, code in (("long", fine + args.offset), ("short", fine - args.offset)):
-        counts, samples = run(base / name, args.corner, coarse, code, args.period)
+        counts, samples = run(base / name, args.corner, coarse, code, args.ratio, args.period)
         bench.emit(f"{name}_cycles_per_frame", min(counts))
         bench.emit(f"{name}_cycles_per_frame_max", max(counts))
         bench.emit(f"{name}_last_sample", samples[-1])

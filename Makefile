@@ -67,8 +67,14 @@ clean:
 
 # recorded runs, too long for CI; figures in build/NAME_CORNER.txt, run folders under build/runs
 .PHONY: codestep offset search swaps lockstep
+# COARSE, RATIO, STRIDE, ROUNDS and ONLY pass to the code-step bench when set; a part run alone
+# (ONLY=search) writes build/codestep_CORNER_search.txt, so parts can run side by side
+comma := ,
+CODESTEP_ARGS := $(if $(COARSE),--coarse $(COARSE)) $(if $(RATIO),--ratio $(RATIO)) \
+	$(if $(STRIDE),--stride $(STRIDE)) $(if $(ROUNDS),--rounds $(ROUNDS)) $(if $(ONLY),--only $(ONLY))
+CODESTEP_OUT = build/codestep_$(CORNER)$(if $(ONLY),_$(subst $(comma),_,$(ONLY))).txt
 codestep: netlists
-	$(PYTHON) benches/codestep.py --corner $(CORNER) --coarse 9,10 | tee build/codestep_$(CORNER).txt
+	bash -o pipefail -c '$(PYTHON) benches/codestep.py --corner $(CORNER) $(CODESTEP_ARGS) | tee $(CODESTEP_OUT)'
 
 offset: netlists
 	$(PYTHON) benches/offset.py --corner $(CORNER) --seeds 1,2,3,4,5 | tee build/offset_$(CORNER).txt

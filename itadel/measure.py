@@ -132,3 +132,94 @@ def bits_to_code(bits, level):
     for weight, bit in enumerate(bits):
         code |= (np.asarray(bit) >= level).astype(int) << weight
     return code
+
+
+def follow_edges(launches, edges, anchor):
+    """Launch index and delay of each edge. Each edge is paired with the launch whose delay is nearest the
+    delay of the edge before it (anchor for the first), so a path longer than a period is followed."""
+    launches = np.asarray(launches, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if launches.ndim != 1 or edges.ndim != 1 or launches.size < 2 or edges.size == 0:
+        raise MeasurementError("following edges needs two launches and one edge at least")
+    if not (np.all(np.isfinite(launches)) and np.all(np.isfinite(edges)) and np.isfinite(anchor)):
+        raise MeasurementError("an edge time is not finite")
+    if np.any(np.diff(launches) <= 0) or np.any(np.diff(edges) <= 0):
+        raise MeasurementError("edge times must increase strictly")
+    spacing = float(np.median(np.diff(launches)))
+    index = np.empty(edges.size, dtype=int)
+    delay = np.empty(edges.size)
+    previous = float(anchor)
+    for i, edge in enumerate(edges):
+        target = edge - previous
+        j = int(np.argmin(np.abs(launches - target)))
+        if abs(launches[j] - target) > spacing / 2 or launches[j] >= edge:
+            raise MeasurementError(f"edge at {edge:.5g} s has no launch near a delay of {previous:.4g} s")
+        index[i] = j
+        delay[i] = edge - launches[j]
+        previous = delay[i]
+    return index, delay
+
+
+def slips(index):
+    """Edges beyond one a launch (extra) and launches with no edge (missing), from launch indices in order."""
+    index = np.asarray(index)
+    if index.ndim != 1 or index.size == 0:
+        raise MeasurementError("no launch indices")
+    steps = np.diff(index)
+    if np.any(steps < 0):
+        raise MeasurementError("launch indices go backwards")
+    return int(np.count_nonzero(steps == 0)), int(np.sum(np.maximum(steps - 1, 0)))
+
+
+def steady_delays(frame, delay):
+    """Delay of the last edge of each frame, keyed by frame index."""
+    frame = np.asarray(frame)
+    delay = np.asarray(delay, dtype=float)
+    if frame.ndim != 1 or frame.shape != delay.shape or frame.size == 0:
+        raise MeasurementError("frames and delays must be one-dimensional and of equal length")
+    if np.any(np.diff(frame) < 0):
+        raise MeasurementError("frame indices go backwards")
+    return {int(k): float(delay[np.nonzero(frame == k)[0][-1]]) for k in np.unique(frame)}
+
+
+def move_excess(frame, delay):
+    """How far each edge moved from the edge before it beyond the span from zero to its frame's net change,
+    the frame's steady delay less the previous frame's. Signed, zero for a move inside the span, and NaN for
+    the first frame, which has no net change."""
+    steady = steady_delays(frame, delay)
+    frame = np.asarray(frame)
+    delay = np.asarray(delay, dtype=float)
+    indices = sorted(steady)
+    if indices != list(range(indices[0], indices[-1] + 1)):
+        raise MeasurementError("a frame between the first and the last has no edge")
+    excess = np.full(delay.size, np.nan)
+    for i in range(1, delay.size):
+        k = int(frame[i])
+        if k == indices[0]:
+            continue
+        net = steady[k] - steady[k - 1]
+        move = delay[i] - delay[i - 1]
+        excess[i] = move - min(max(move, min(0.0, net)), max(0.0, net))
+    return excess
+
+
+def widths_after(starts, ends):
+    """Time from each start edge to the first end edge after it."""
+    starts = np.asarray(starts, dtype=float)
+    ends = np.asarray(ends, dtype=float)
+    if starts.size == 0:
+        raise MeasurementError("no start edge")
+    later = np.searchsorted(ends, starts, side="right")
+    if np.any(later >= ends.size):
+        raise MeasurementError("a pulse has no end edge")
+    return ends[later] - starts
+
+
+def counts_between(bounds, events):
+    """Events in each interval (bounds[k], bounds[k+1]]."""
+    bounds = np.asarray(bounds, dtype=float)
+    events = np.asarray(events, dtype=float)
+    if bounds.size < 2 or np.any(np.diff(bounds) <= 0):
+        raise MeasurementError("intervals need two or more increasing bounds")
+    placed = np.searchsorted(events, bounds, side="right")
+    return np.diff(placed)

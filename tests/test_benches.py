@@ -90,32 +90,158 @@ def test_loop_fails_without_lock_or_with_too_few_held_decisions():
         loop.analyse(loop_wave(1e-12, 45e-9), VDD, 250e-12)
 
 
-def pulse_wave(narrow_node, narrow=60e-12, period=250e-12, frames=6):
-    """Clocks at the driver and the leaf, one of which has one high pulse cut to narrow."""
-    time = np.arange(0.0, frames * 8 * period, STEP)
-    wave = {"time": time, "v(ckdiv)": clock(time, 8 * period, 10e-12)}
-    start = 3 * 8 * period + 2 * period + 50e-12
-    for node in ("v(xcore.trunk)", "v(leaf)"):
-        signal = clock(time, period, 50e-12)
-        if node == narrow_node:
-            cut = (time >= start + narrow) & (time < start + period / 2 + 20e-12)
-            signal = np.where(cut, 0.0, signal)
-        wave[node] = signal
-    return wave
+def from_edges(time, rises, falls, edge=10e-12):
+    """High between each rise and the fall after it, with straight edges crossing VDD / 2 exactly there."""
+    value = np.zeros_like(time)
+    for rise, fall in zip(rises, falls):
+        up = np.clip((time - rise) / edge + 0.5, 0.0, 1.0)
+        down = np.clip((fall - time) / edge + 0.5, 0.0, 1.0)
+        value = np.maximum(value, np.minimum(up, down))
+    return VDD * value
 
 
-@pytest.mark.parametrize("node, name", [("v(xcore.trunk)", "driver"), ("v(leaf)", "leaf")])
-def test_codestep_finds_a_narrow_pulse_at_either_node(node, name):
-    figures = codestep.pulse_figures(pulse_wave(node), VDD / 2, 250e-12, 1, 5, False)
-    assert figures[f"{name}_min_pulse_pct"] == pytest.approx(22.0, abs=0.3)
-    other = "leaf" if name == "driver" else "driver"
-    assert figures[f"{other}_min_pulse_pct"] == pytest.approx(50.0, abs=0.5)
+PERIOD = 250e-12
+FRAME = 8 * PERIOD
+FINE, COARSE, BASE, FALL_SKEW = 1.5e-12, 13.5e-12, 300e-12, 3e-12
 
 
-def test_codestep_refuses_a_run_without_frames():
-    wave = pulse_wave(None, frames=1)
+def path(code):
+    return BASE + code[0] * COARSE + code[1] * FINE
+
+
+def tracking_wave(codes, warmup_code, split=None, tail=2):
+    """Two search frames, a tracking warm-up frame and one frame a code. A code loads at the fifth launch
+    of its frame; split = (frame, polarity, ps) adds a delay to that polarity's edge at the load only."""
+    frames = codestep.SEARCH_WARMUP + codestep.TRACKING_WARMUP + len(codes) + tail
+    time = np.arange(0.0, frames * FRAME, STEP)
+    frame_code = [warmup_code] * 3 + list(codes) + [codes[-1]] * tail
+    starts = 30e-12 + FRAME * np.arange(frames)
+    launches = 20e-12 + PERIOD * np.arange(int(frames * 8))
+    edges = {"rise": [], "fall": []}
+    gated = ([], [])
+    for launch in launches:
+        frame = int(np.count_nonzero(starts < launch))
+        if frame >= frames:
+            break
+        cycle = int(round((launch - (starts[frame - 1] if frame else 0.0)) // PERIOD))
+        if frame < 2:
+            if frame == 1 and cycle == 5:
+                gated[0].append(launch + 10e-12)
+                gated[1].append(launch + PERIOD + 10e-12)
+                edges["rise"].append(launch + path(warmup_code))
+                edges["fall"].append(launch + PERIOD + path(warmup_code))
+            continue
+        code = frame_code[frame] if cycle >= 4 else frame_code[frame - 1]
+        rise = launch + path(code)
+        fall = launch + PERIOD / 2 + path(code) + FALL_SKEW
+        if split and split[0] == frame and cycle == 4:
+            rise += split[2] * 1e-12 if split[1] == "rise" else 0.0
+            fall += split[2] * 1e-12 if split[1] == "fall" else 0.0
+        edges["rise"].append(rise)
+        edges["fall"].append(fall)
+    leaf = from_edges(time, edges["rise"], edges["fall"])
+    driver = from_edges(time, np.array(edges["rise"]) - 20e-12, np.array(edges["fall"]) - 20e-12)
+    return {"time": time, "v(ckdiv)": clock(time, FRAME, 30e-12),
+            "v(xcore.rxin_ref)": clock(time, PERIOD, 20e-12 - 5e-12, edge=10e-12),
+            "v(xcore.gated)": from_edges(time, *gated), "v(xcore.trunk)": driver, "v(leaf)": leaf}
+
+
+HANDOVER = [(10, 30), (10, 31), (11, 24), (11, 25), (11, 24), (11, 23)]
+
+
+def test_codestep_tracking_of_a_clean_handover():
+    figures = codestep.tracking_figures(tracking_wave(HANDOVER, (10, 30)), VDD / 2, PERIOD, HANDOVER, (10, 30))
+    assert figures["fine_step_ps"] == pytest.approx(1.5, abs=0.01)
+    assert figures["coarse_step_ps"] == pytest.approx(13.5, abs=0.05)
+    assert figures["step_ratio"] == pytest.approx(9.0, abs=0.05)
+    assert figures["leaf_excess_fine"] == pytest.approx(0.0, abs=0.05)
+    assert figures["leaf_handover_move_fine"] == pytest.approx(2.0, abs=0.05)
+    assert figures["leaf_min_pulse_pct"] == pytest.approx(100 * (125 - 3 - 1.5) / 250, abs=0.05)
+    assert figures["driver_min_pulse_pct"] == pytest.approx(figures["leaf_min_pulse_pct"], abs=0.05)
+    assert figures["leaf_extra_pulses"] == 0 and figures["leaf_missing_pulses"] == 0
+
+
+@pytest.mark.parametrize("polarity", ["rise", "fall"])
+def test_codestep_tracking_catches_a_split_handover_on_either_edge(polarity):
+    wave = tracking_wave(HANDOVER, (10, 30), split=(5, polarity, 10.5))
+    figures = codestep.tracking_figures(wave, VDD / 2, PERIOD, HANDOVER, (10, 30))
+    assert figures["leaf_excess_fine"] == pytest.approx(7.0, abs=0.05)
+    assert figures["leaf_handover_move_fine"] == pytest.approx(9.0, abs=0.05)
+    assert figures["step_ratio"] == pytest.approx(9.0, abs=0.05)
+    narrowed = 125 + 3 - 10.5 if polarity == "rise" else 125 - 3 - 10.5
+    assert figures["leaf_min_pulse_pct"] == pytest.approx(100 * narrowed / 250, abs=0.05)
+
+
+def test_codestep_tracking_refuses_missing_waves_and_frames():
+    wave = tracking_wave(HANDOVER, (10, 30))
     with pytest.raises(bench.BenchError):
-        codestep.pulse_figures(wave, VDD / 2, 250e-12, 1, 5, False)
+        codestep.tracking_figures({k: v for k, v in wave.items() if k != "v(leaf)"}, VDD / 2, PERIOD,
+                                  HANDOVER, (10, 30))
+    with pytest.raises(bench.BenchError):
+        codestep.tracking_figures(wave, VDD / 2, PERIOD, HANDOVER * 3, (10, 30))
+    with pytest.raises(bench.BenchError):
+        codestep.tracking_figures({**wave, "v(xcore.gated)": np.zeros_like(wave["time"])}, VDD / 2, PERIOD,
+                                  HANDOVER, (10, 30))
+
+
+def search_wave(codes, runt_at=None, narrow_at=None):
+    """One gated pulse a frame at its sixth launch; the leaf pulse of frame narrow_at is cut to 86 ps, and
+    frame runt_at has a 20 ps runt before its pulse."""
+    frames = codestep.SEARCH_WARMUP + len(codes) + 2
+    time = np.arange(0.0, frames * FRAME, STEP)
+    frame_code = [codes[0]] * 2 + list(codes) + [codes[-1]] * 2
+    gated, rises, falls = [], [], []
+    for frame in range(1, frames):
+        launch = 30e-12 + FRAME * (frame - 1) + 5 * PERIOD - 10e-12
+        gated.append(launch + 10e-12)
+        rise = launch + 85e-12 + frame_code[frame][0] * 14.2e-12 + frame_code[frame][1] * FINE
+        width = 86e-12 if frame == narrow_at else PERIOD
+        if frame == runt_at:
+            rises.append(rise - 60e-12)
+            falls.append(rise - 40e-12)
+        rises.append(rise)
+        falls.append(rise + width)
+    return {"time": time, "v(ckdiv)": clock(time, FRAME, 30e-12),
+            "v(xcore.rxin_ref)": clock(time, PERIOD, 20e-12 - 5e-12),
+            "v(xcore.gated)": from_edges(time, gated, np.array(gated) + PERIOD),
+            "v(xcore.trunk)": from_edges(time, np.array(rises) - 20e-12, np.array(falls) - 20e-12),
+            "v(leaf)": from_edges(time, rises, falls)}
+
+
+def test_codestep_search_judges_each_gated_pulse():
+    codes = codestep.search_sequence()
+    jump = codestep.SEARCH_WARMUP + codes.index((47, 16))
+    figures = codestep.search_figures(search_wave(codes), VDD / 2, PERIOD, codes)
+    assert figures["leaf_extra_pulses"] == 0 and figures["leaf_missing_pulses"] == 0
+    assert figures["leaf_min_pulse_pct"] == pytest.approx(100.0, abs=0.1)
+    figures = codestep.search_figures(search_wave(codes, runt_at=jump + 3, narrow_at=jump), VDD / 2, PERIOD, codes)
+    assert figures["jump_11_47_min_pulse_pct"] == pytest.approx(34.4, abs=0.1)
+    assert figures["jump_0_32_min_pulse_pct"] == pytest.approx(100.0, abs=0.1)
+    assert figures["leaf_min_pulse_pct"] == pytest.approx(8.0, abs=0.1)
+    assert figures["leaf_extra_pulses"] == 1 and figures["driver_extra_pulses"] == 1
+    assert figures["gated_extra_pulses"] == 0
+
+
+def test_codestep_search_refuses_a_frame_without_a_gated_pulse():
+    codes = codestep.search_sequence()
+    wave = search_wave(codes)
+    with pytest.raises(bench.BenchError):
+        codestep.search_figures({**wave, "v(xcore.gated)": np.zeros_like(wave["time"])}, VDD / 2, PERIOD, codes)
+
+
+def test_codestep_lock_codes_and_sequences():
+    assert codestep.lock_coarse(85.2e-12, 14.21e-12, 1.54e-12, 250e-12) == 10
+    assert codestep.lock_coarse(85.2e-12, 14.21e-12, 1.54e-12, 400e-12) == 20
+    assert codestep.lock_coarse(122.6e-12, 19.04e-12, 2.30e-12, 250e-12) == 5
+    sequence = codestep.tracking_sequence(10, 9, stride=1, rounds=2)
+    handovers = [(a, b) for a, b in zip(sequence, sequence[1:]) if a[0] != b[0]]
+    assert handovers == [((10, 31), (11, 23)), ((11, 0), (10, 8))] * 2
+    steps = [abs(b[1] - a[1]) for a, b in zip(sequence, sequence[1:]) if a[0] == b[0]]
+    assert max(steps) == 1
+    walk = codestep.override_walk((10, 16), (20, 5))
+    assert walk[-1] == (20, 5) and len(walk) == 10
+    moves = [(b[0] - a[0], b[1] - a[1]) for a, b in zip([(10, 16)] + walk, walk)]
+    assert all(c == 1 and abs(f) <= 4 for c, f in moves)
 
 
 def test_lockstep_counts_cycles_and_reads_the_sample():

@@ -111,3 +111,80 @@ def test_held_flag():
 def test_bits_to_code_order():
     bits = [np.array([0.7, 0.0]), np.array([0.0, 0.7]), np.array([0.7, 0.7])]
     assert list(measure.bits_to_code(bits, 0.35)) == [5, 6]
+
+
+def test_following_edges_over_a_path_longer_than_a_period():
+    launches = 20e-12 + 250e-12 * np.arange(12)
+    delay = np.full(10, 300e-12)
+    delay[6] += 14e-12
+    edges = launches[:10] + delay
+    index, found = measure.follow_edges(launches, edges, 290e-12)
+    assert list(index) == list(range(10))
+    assert found == pytest.approx(delay, abs=1e-15)
+    index, found = measure.follow_edges(launches, edges, 60e-12)
+    assert found[0] == pytest.approx(50e-12, abs=1e-15)
+    assert index[0] == 1
+
+
+@pytest.mark.parametrize("launches, edges", [
+    (np.array([0.0, 1.0, 2.0]), np.array([]),),
+    (np.array([0.0, 1.0, 2.0]), np.array([1.5, 1.4])),
+    (np.array([0.0, 1.0, 2.0]), np.array([0.5, np.nan])),
+    (np.array([0.0, 1.0, 2.0]), np.array([9.5])),
+    (np.array([5.0, 6.0, 7.0]), np.array([4.9])),
+])
+def test_following_refuses_garbled_edges(launches, edges):
+    with pytest.raises(measure.MeasurementError):
+        measure.follow_edges(launches, edges, 0.2)
+
+
+def test_slips_count_extra_and_missing_edges():
+    assert measure.slips([3, 4, 4, 5, 7]) == (1, 1)
+    assert measure.slips([3, 4, 5, 9]) == (0, 3)
+    assert measure.slips([2, 3, 4]) == (0, 0)
+    with pytest.raises(measure.MeasurementError):
+        measure.slips([3, 5, 4])
+    with pytest.raises(measure.MeasurementError):
+        measure.slips([])
+
+
+def test_steady_delay_is_the_last_edge_of_each_frame():
+    steady = measure.steady_delays([1, 1, 2, 2, 2], [1.0, 2.0, 3.0, 5.0, 4.0])
+    assert steady == {1: 2.0, 2: 4.0}
+    with pytest.raises(measure.MeasurementError):
+        measure.steady_delays([2, 1], [1.0, 2.0])
+
+
+def test_move_beyond_the_net_change_keeps_size_and_sign():
+    frame = [1, 1, 1, 2, 2, 2, 2, 3, 3, 3]
+    delay = [10.0, 10.0, 10.0, 10.0, 24.0, 13.0, 13.0, 13.0, 10.0, 10.0]
+    excess = measure.move_excess(frame, delay)
+    assert np.all(np.isnan(excess[:3]))
+    assert list(excess[3:]) == pytest.approx([0.0, 11.0, -11.0, 0.0, 0.0, 0.0, 0.0])
+    falling = measure.move_excess(frame, [-d for d in delay])
+    assert list(falling[3:]) == pytest.approx([0.0, -11.0, 11.0, 0.0, 0.0, 0.0, 0.0])
+    shared = measure.move_excess([1, 1, 2, 2, 2], [10.0, 10.0, 2.0, 12.0, 12.0])
+    assert list(shared[2:]) == pytest.approx([-8.0, 8.0, 0.0])
+
+
+def test_move_excess_refuses_a_frame_without_edges():
+    with pytest.raises(measure.MeasurementError):
+        measure.move_excess([1, 1, 3], [1.0, 1.0, 2.0])
+
+
+def test_widths_after_pairs_each_start_with_the_next_end():
+    assert list(measure.widths_after([0.0, 10.0], [3.0, 12.0, 20.0])) == pytest.approx([3.0, 2.0])
+    assert list(measure.widths_after([12.0, 5.0], [3.0, 12.0, 20.0])) == pytest.approx([8.0, 7.0])
+    with pytest.raises(measure.MeasurementError):
+        measure.widths_after([0.0, 25.0], [3.0, 12.0, 20.0])
+    with pytest.raises(measure.MeasurementError):
+        measure.widths_after([], [3.0])
+
+
+def test_counts_between_bounds():
+    assert list(measure.counts_between([0.0, 10.0, 20.0], [5.0, 10.0, 15.0, 16.0])) == [2, 2]
+    assert list(measure.counts_between([0.0, 10.0, 20.0], [25.0])) == [0, 0]
+    with pytest.raises(measure.MeasurementError):
+        measure.counts_between([0.0, 10.0, 5.0], [1.0])
+    with pytest.raises(measure.MeasurementError):
+        measure.counts_between([0.0], [1.0])

@@ -198,6 +198,7 @@ def tracking_figures(wave, level, period, codes, warmup_code, folder=None):
             tracked = edge["frame"] >= warmup - 1
             moved = measure.move_excess(edge["frame"][tracked], edge["delay"][tracked])
             excess.append(np.abs(moved[judged[tracked]]))
+            result[f"leaf_{polarity}_excess_ps"] = measure.worst(excess[-1], "max") * 1e12
             steady = measure.steady_delays(edge["frame"][tracked], edge["delay"][tracked])
             if polarity == "rise":
                 leaf_steady = steady
@@ -224,7 +225,7 @@ def write_edges(path, edge, tracked, moved, code_of):
     lines = ["launch_ns frame coarse fine delay_ps move_ps excess_ps"]
     delays = edge["delay"][tracked]
     for i, (launch, frame) in enumerate(zip(edge["launch"][tracked], edge["frame"][tracked])):
-        coarse, fine = code_of.get(int(frame), (-1, -1))
+        coarse, fine = code_of.get(int(frame), code_of[max(code_of)])
         move = (delays[i] - delays[i - 1]) * 1e12 if i else float("nan")
         lines.append(f"{launch * 1e9:.4f} {frame} {coarse} {fine} {delays[i] * 1e12:.3f} "
                      f"{move:.3f} {moved[i] * 1e12:.3f}")
@@ -271,7 +272,8 @@ def search_figures(wave, level, period, codes, folder=None):
     for start, end in JUMPS:
         for k in range(1, len(code_at)):
             if code_at[k - 1][0] == start and code_at[k][0] == end:
-                result[f"jump_{start}_{end}_min_pulse_pct"] = min(table[k][1], table[k][3])
+                name = f"jump_{start}_{end}_min_pulse_pct"
+                result[name] = min(result.get(name, np.inf), table[k][1], table[k][3])
     if folder is not None:
         lines = ["frame coarse fine driver_path_ps driver_pulse_pct leaf_path_ps leaf_pulse_pct"]
         for k, values in table.items():

@@ -196,3 +196,82 @@ R6 and R13, controller: ``python3 tb/run_logic.py``. The sweep of the target acr
 50 steps at range ratios 1.5 and 2.0 made no restart; lock from reset took 349 reference cycles at 2.5 and
 4.0 GHz with the tt and ss path tables, 397 with the ff table at 2.5 GHz, and at most 541 in the sweep at
 ratio 1.5.
+
+Code-step bench
+---------------
+
+``python3 benches/codestep.py --corner C`` (or ``make codestep CORNER=C``) runs benches/line.sp at 4.0 GHz
+with the real div8, line, driver and tree, one code word a frame, in three parts, each in its own folder
+under build/runs/codestep_C. Every part begins with two search frames, whose gated pulse gives the delay
+from the reference to the driver output and to the leaf. The tracking part and the walk add one tracking
+frame at their first code. The frames, the gated pulse and the edges are found from the waveforms
+(frames start at the rising edges of ckdiv), so the bench does not depend on the cycles of upd, the gated
+pulse or the strobe.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Mode
+     - Codes
+   * - tracking
+     - tracking
+     - At each lock coarse code c: fine steps up to 31, the up-handover to (c+1, 32 - R), a step on and
+       back, fine steps down to 0, the down-handover to (c, R - 1), a step on and back, then the same again
+       (``--rounds``). ``--stride N`` takes the fine walks between handovers N codes a frame, ending with
+       single steps.
+   * - search
+     - search
+     - Trial codes of a coarse and a fine search, 47 and 0, then the jumps 11 to 47, 0 to 32, 6 to 32 and
+       47 to 0.
+   * - walk
+     - tracking
+     - A fine step up and back, then a code override walk (``--walk``, default (10,16) to (20,5)) that
+       moves coarse by one and fine by at most 4 a frame.
+
+The lock coarse codes are those whose path at fine 16, from the recorded path at minimum code and mean
+coarse step of the line bench, is nearest 400 ps and 250 ps: 20 and 10 at tt, 13 and 5 at ss, 29 and 16 at
+ff. R, the step ratio the handovers use, defaults to the recorded mean coarse step over the fine step,
+rounded: 9 at tt, 8 at ss, 10 at ff. ``--coarse`` and ``--ratio`` set them instead, and the run measures
+its own fine step and ratio.
+
+Every rising and falling edge at the driver output and the leaf is paired with the reference edge of the
+same polarity at the receiver input whose delay is nearest that of the edge before, starting from the
+warm-up gated pulse, so paths longer than a period are followed. An edge belongs to the frame of its
+reference edge, and a frame's steady delay is the delay of its last edge of that polarity.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - driver_min_pulse_pct, leaf_min_pulse_pct
+     - Narrowest high or low pulse in the judged frames, % of the period (high pulses only in search)
+   * - driver_extra_pulses, driver_missing_pulses, and the same at the leaf
+     - In tracking, edges paired with a reference edge that already has one, and reference edges left
+       without one. In search, pulses beyond one, or none, between one gated pulse and the next.
+   * - gated_extra_pulses
+     - Gated pulses beyond one in a search frame
+   * - fine_step_ps
+     - Mean change of the leaf's steady rising delay over the single fine steps
+   * - coarse_step_ps, step_ratio
+     - Mean coarse step over the frames whose coarse code changes by one, with their fine change taken
+       out at fine_step_ps, and that step over fine_step_ps
+   * - leaf_rise_excess_ps, leaf_fall_excess_ps, leaf_excess_fine
+     - Largest distance by which one leaf edge moved from the edge of the same polarity before it beyond
+       the span from zero to its frame's net change (the frame's steady delay less the last frame's); the
+       last figure is the larger of the two in fine steps
+   * - leaf_handover_move_fine
+     - Largest move of one leaf edge in a handover frame, in fine steps
+   * - jump_A_B_min_pulse_pct
+     - Narrowest pulse at the driver or leaf in the search frame that jumps from coarse A to B
+   * - min_pulse_pct, edge_excess_fine
+     - Worst of every part, printed only when all three run; min_pulse_pct reads 0 when any pulse is extra
+       or missing
+
+Design review R15 asks for min_pulse_pct at least 40% and leaf_handover_move_fine at most 2. A handover
+whose two parts land on different edges moves one edge by about a coarse step, which reads as a
+leaf_excess_fine near R - 1. Each part also writes its per-edge delays (edges_leaf_rise.txt and
+edges_leaf_fall.txt) or its per-frame paths and pulses (search_pulses.txt) into its folder. ``--only``
+takes a comma-separated list of parts, so that a recorded run can be split over cores, and ``--reread``
+measures the waveforms of an earlier run of the same code words again without simulating.

@@ -166,6 +166,9 @@ def test_codestep_tracking_catches_a_split_handover_on_either_edge(polarity):
     wave = tracking_wave(HANDOVER, (10, 30), split=(5, polarity, 10.5))
     figures = codestep.tracking_figures(wave, VDD / 2, PERIOD, HANDOVER, (10, 30))
     assert figures["leaf_excess_fine"] == pytest.approx(7.0, abs=0.05)
+    assert figures[f"leaf_{polarity}_excess_ps"] == pytest.approx(10.5, abs=0.05)
+    other = "fall" if polarity == "rise" else "rise"
+    assert figures[f"leaf_{other}_excess_ps"] == pytest.approx(0.0, abs=0.05)
     assert figures["leaf_handover_move_fine"] == pytest.approx(9.0, abs=0.05)
     assert figures["step_ratio"] == pytest.approx(9.0, abs=0.05)
     narrowed = 125 + 3 - 10.5 if polarity == "rise" else 125 - 3 - 10.5

@@ -275,3 +275,78 @@ leaf_excess_fine near R - 1. Each part also writes its per-edge delays (edges_le
 edges_leaf_fall.txt) or its per-frame paths and pulses (search_pulses.txt) into its folder. ``--only``
 takes a comma-separated list of parts, so that a recorded run can be split over cores, and ``--reread``
 measures the waveforms of an earlier run of the same code words again without simulating.
+
+Code-step runs at tt
+~~~~~~~~~~~~~~~~~~~~
+
+The first runs of the bench used the present circuits at tt, with the tracking fine walks at four codes a
+frame and one round of handovers to keep them short. Each part ran as its own process (run folder
+build/runs/codestep_tt):
+
+.. code-block:: sh
+
+   python3 benches/codestep.py --corner tt --coarse 10 --stride 4 --rounds 1 --only tracking --run build/runs/codestep_tt
+   python3 benches/codestep.py --corner tt --coarse 10 --stride 4 --rounds 1 --only search --run build/runs/codestep_tt
+
+The tracking run (folder tracking_10, 20 frames) took 36.9 CPU minutes and the search run (folder search,
+27 frames) 42.2 CPU minutes, with a load average of about 13 on the 8 cores. The tracking figures
+below are from ``--reread`` of the same waveforms, with the per-polarity figures that were added while the
+run was going. Both exited 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (tracking at coarse 10, R = 9)
+     - Value
+     - Limit
+   * - fine_step_ps
+     - 1.486
+     -
+   * - coarse_step_ps, step_ratio
+     - 14.20, 9.56
+     -
+   * - driver_min_pulse_pct, leaf_min_pulse_pct
+     - 45.15, 45.26
+     - at least 40
+   * - driver and leaf extra and missing pulses
+     - 0
+     - 0
+   * - leaf_rise_excess_ps, leaf_fall_excess_ps
+     - 13.73, 11.87
+     -
+   * - leaf_excess_fine
+     - 9.24
+     -
+   * - leaf_handover_move_fine
+     - 10.4
+     - at most 2 (R15)
+
+The handover figures fail. Both handovers split over two edges. In the up-handover, (10,31) to (11,23), the
+rising edge launched at the fourth reference edge after the frame's ckdiv edge moved by -10.9 ps (the fine
+change alone) and the next one by +14.0 ps (the coarse step). In the down-handover, (11,0) to (10,8), the
+same edge moved by +13.7 ps and the next by -15.5 ps. The falling edges did the same. This is the split of
+R15. The narrowest pulse, a low pulse of 45.3% at the leaf, lies at the down-handover. The run also shows a
+spur in every frame, including the frames after the sequence in which the code is held. The rising edge
+launched at the fourth reference edge arrives 1.8 ps late, and the two edges after it recover by 1.1 and 0.6
+ps. It adds about 1.2 fine steps to the excess of any frame, so a leaf_excess_fine under about 1.5 is at the
+level of this spur.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (search)
+     - Value
+   * - driver_min_pulse_pct, leaf_min_pulse_pct
+     - 34.4, 34.3
+   * - jump_11_47_min_pulse_pct
+     - 34.3
+   * - jump_0_32_min_pulse_pct, jump_6_32_min_pulse_pct, jump_47_0_min_pulse_pct
+     - 115.7, 115.6, 114.4
+   * - gated, driver and leaf extra and missing pulses
+     - 0
+
+Every gated pulse made exactly one pulse at the driver and the leaf, about 115% of the period wide. The
+one runt came at the jump from (11,11) to (47,31) at the end of the fine search, 34.3% at the leaf, which
+repeats the case of R17. The jump from (11,16) to (47,16) gave 115.7%, and the jumps from (0,0) and (0,16)
+to coarse 47 or 32 gave no runt. The jump figure above is from ``--reread``; the first pass printed 115.7%
+because it kept only the last of the two jumps from 11 to 47.

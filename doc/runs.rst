@@ -350,3 +350,30 @@ one runt came at the jump from (11,11) to (47,31) at the end of the fine search,
 repeats the case of R17. The jump from (11,16) to (47,16) gave 115.7%, and the jumps from (0,0) and (0,16)
 to coarse 47 or 32 gave no runt. The jump figure above is from ``--reread``; the first pass printed 115.7%
 because it kept only the last of the two jumps from 11 to 47.
+
+The override walk ran as a third process, ``python3 benches/codestep.py --corner tt --only walk --run
+build/runs/codestep_tt`` (folder walk, 15 frames from (10,16) to (20,5) with the default walk, 23.7 CPU
+minutes, exit 0).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (walk)
+     - Value
+   * - fine_step_ps, coarse_step_ps, step_ratio
+     - 1.599, 14.29, 8.94
+   * - driver_min_pulse_pct, leaf_min_pulse_pct
+     - 44.80, 44.91
+   * - driver and leaf extra and missing pulses
+     - 0
+   * - leaf_rise_excess_ps, leaf_fall_excess_ps
+     - 14.97, 14.45
+   * - leaf_excess_fine
+     - 9.37
+
+The walk keeps every pulse above 40%, but its code changes also land on two edges. In the three frames that
+move coarse up by one and fine down by 4, the fine change reached the edge launched at the fourth reference
+edge and the coarse step the edge after it. In the frames that move coarse alone, the coarse step reached
+either of the two edges, and at some of them one edge carried two coarse steps and the next came back by
+one: the rising edge at the step from 19 to 20 (+29.0 ps, then -14.3 ps), and the falling edge at every
+step to an even code from 12 to 20 (+28 ps, then -14.3 ps).

@@ -377,3 +377,42 @@ edge and the coarse step the edge after it. In the frames that move coarse alone
 either of the two edges, and at some of them one edge carried two coarse steps and the next came back by
 one: the rising edge at the step from 19 to 20 (+29.0 ps, then -14.3 ps), and the falling edge at every
 step to an even code from 12 to 20 (+28 ps, then -14.3 ps).
+
+The handovers at the lock code for 2.5 GHz ran last, still at 4.0 GHz, with ``python3 benches/codestep.py
+--corner tt --coarse 20 --stride 4 --rounds 1 --only tracking --run build/runs/codestep_tt`` (folder
+tracking_20, 20 frames, 31.6 CPU minutes, exit 0). The path there is about 1.7 periods.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (tracking at coarse 20, R = 9)
+     - Value
+     - Limit
+   * - fine_step_ps
+     - 1.496
+     -
+   * - coarse_step_ps, step_ratio
+     - 14.33, 9.58
+     -
+   * - driver_min_pulse_pct, leaf_min_pulse_pct
+     - 48.46, 48.49
+     - at least 40
+   * - driver and leaf extra and missing pulses
+     - 0
+     - 0
+   * - leaf_rise_excess_ps, leaf_fall_excess_ps
+     - 2.23, 0.92
+     -
+   * - leaf_excess_fine
+     - 1.49
+     -
+   * - leaf_handover_move_fine
+     - 2.58
+     - at most 2 (R15)
+
+At coarse 20 neither handover split. The up-handover changed the steady rising delay by +2.3 ps and the
+down-handover by -2.5 ps, each on one edge, and the excess is that of the frame spur alone. The largest
+move in a handover frame, 3.9 ps on the rising edge of the up-handover, is the net change plus the 1.8 ps
+spur on the same edge, which puts leaf_handover_move_fine over its limit of 2 although the handover itself
+moved the edge by about 1.5 fine steps. At ss, at ff and with doubled wire loads, and with the loop's own
+single-step sequence (``--stride 1 --rounds 2``), the bench has not been run yet.

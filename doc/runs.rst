@@ -411,7 +411,7 @@ tracking_20, 20 frames, 31.6 CPU minutes, exit 0). The path there is about 1.7 p
      - at most 2 (R15)
 
 At coarse 20 neither handover split. The up-handover changed the steady rising delay by +2.3 ps and the
-down-handover by -2.5 ps, each on one edge, and the excess is that of the frame spur alone. The largest
+down-handover by -2.5 ps, and no edge moved further than the net change and the frame spur together. The largest
 move in a handover frame, 3.9 ps on the rising edge of the up-handover, is the net change plus the 1.8 ps
 spur on the same edge, which puts leaf_handover_move_fine over its limit of 2 although the handover itself
 moved the edge by about 1.5 fine steps. At ss, at ff and with doubled wire loads, and with the loop's own

@@ -109,7 +109,7 @@ def path(code):
     return BASE + code[0] * COARSE + code[1] * FINE
 
 
-def tracking_wave(codes, warmup_code, split=None, tail=2):
+def tracking_wave(codes, warmup_code, split=None, tail=2, runt_frame=None):
     """Two search frames, a tracking warm-up frame and one frame a code. A code loads at the fifth launch
     of its frame; split = (frame, polarity, ps) adds a delay to that polarity's edge at the load only."""
     frames = codestep.SEARCH_WARMUP + codestep.TRACKING_WARMUP + len(codes) + tail
@@ -139,8 +139,12 @@ def tracking_wave(codes, warmup_code, split=None, tail=2):
             fall += split[2] * 1e-12 if split[1] == "fall" else 0.0
         edges["rise"].append(rise)
         edges["fall"].append(fall)
-    leaf = from_edges(time, edges["rise"], edges["fall"])
     driver = from_edges(time, np.array(edges["rise"]) - 20e-12, np.array(edges["fall"]) - 20e-12)
+    if runt_frame is not None:
+        middle = starts[runt_frame - 1] + 2.75 * PERIOD + path(frame_code[runt_frame])
+        edges["rise"].append(middle - 10e-12)
+        edges["fall"].append(middle + 10e-12)
+    leaf = from_edges(time, edges["rise"], edges["fall"])
     return {"time": time, "v(ckdiv)": clock(time, FRAME, 30e-12),
             "v(xcore.rxin_ref)": clock(time, PERIOD, 20e-12 - 5e-12, edge=10e-12),
             "v(xcore.gated)": from_edges(time, *gated), "v(xcore.trunk)": driver, "v(leaf)": leaf}
@@ -175,6 +179,14 @@ def test_codestep_tracking_catches_a_split_handover_on_either_edge(polarity):
     assert figures["leaf_min_pulse_pct"] == pytest.approx(100 * narrowed / 250, abs=0.05)
 
 
+def test_codestep_tracking_counts_a_runt_at_the_leaf():
+    figures = codestep.tracking_figures(tracking_wave(HANDOVER, (10, 30), runt_frame=6), VDD / 2, PERIOD,
+                                        HANDOVER, (10, 30))
+    assert figures["leaf_extra_pulses"] == 2
+    assert figures["driver_extra_pulses"] == 0
+    assert figures["leaf_min_pulse_pct"] == pytest.approx(8.0, abs=0.1)
+
+
 def test_codestep_tracking_refuses_missing_waves_and_frames():
     wave = tracking_wave(HANDOVER, (10, 30))
     with pytest.raises(bench.BenchError):
@@ -187,7 +199,7 @@ def test_codestep_tracking_refuses_missing_waves_and_frames():
                                   HANDOVER, (10, 30))
 
 
-def search_wave(codes, runt_at=None, narrow_at=None):
+def search_wave(codes, runt_at=None, narrow_at=None, narrow_node=None):
     """One gated pulse a frame at its sixth launch; the leaf pulse of frame narrow_at is cut to 86 ps, and
     frame runt_at has a 20 ps runt before its pulse."""
     frames = codestep.SEARCH_WARMUP + len(codes) + 2
@@ -204,11 +216,16 @@ def search_wave(codes, runt_at=None, narrow_at=None):
             falls.append(rise - 40e-12)
         rises.append(rise)
         falls.append(rise + width)
-    return {"time": time, "v(ckdiv)": clock(time, FRAME, 30e-12),
+    wave = {"time": time, "v(ckdiv)": clock(time, FRAME, 30e-12),
             "v(xcore.rxin_ref)": clock(time, PERIOD, 20e-12 - 5e-12),
             "v(xcore.gated)": from_edges(time, gated, np.array(gated) + PERIOD),
             "v(xcore.trunk)": from_edges(time, np.array(rises) - 20e-12, np.array(falls) - 20e-12),
             "v(leaf)": from_edges(time, rises, falls)}
+    if narrow_node:
+        full = search_wave(codes)
+        other = "v(leaf)" if narrow_node == "v(xcore.trunk)" else "v(xcore.trunk)"
+        wave[other] = full[other]
+    return wave
 
 
 def test_codestep_search_judges_each_gated_pulse():
@@ -223,6 +240,17 @@ def test_codestep_search_judges_each_gated_pulse():
     assert figures["leaf_min_pulse_pct"] == pytest.approx(8.0, abs=0.1)
     assert figures["leaf_extra_pulses"] == 1 and figures["driver_extra_pulses"] == 1
     assert figures["gated_extra_pulses"] == 0
+
+
+@pytest.mark.parametrize("node, name, other", [("v(xcore.trunk)", "driver", "leaf"),
+                                               ("v(leaf)", "leaf", "driver")])
+def test_codestep_search_finds_a_narrow_pulse_at_either_node(node, name, other):
+    codes = codestep.search_sequence()
+    jump = codestep.SEARCH_WARMUP + codes.index((47, 16))
+    figures = codestep.search_figures(search_wave(codes, narrow_at=jump, narrow_node=node), VDD / 2, PERIOD, codes)
+    assert figures[f"{name}_min_pulse_pct"] == pytest.approx(34.4, abs=0.1)
+    assert figures[f"{other}_min_pulse_pct"] == pytest.approx(100.0, abs=0.1)
+    assert figures["jump_11_47_min_pulse_pct"] == pytest.approx(34.4, abs=0.1)
 
 
 def test_codestep_search_refuses_a_frame_without_a_gated_pulse():

@@ -399,3 +399,223 @@ edge of either sign at that input.
      - 241.7
      - 8.3
      - 297
+
+Code-step bench
+---------------
+
+``python3 benches/codestep.py --corner C`` (or ``make codestep CORNER=C``) runs benches/line.sp at 4.0 GHz
+with the real div8, line, driver and tree, one code word a frame, in three parts, each in its own folder
+under build/runs/codestep_C. Every part begins with two search frames, whose gated pulse gives the delay
+from the reference to the driver output and to the leaf. The tracking part and the walk add one tracking
+frame at their first code. The frames, the gated pulse and the edges are found from the waveforms
+(frames start at the rising edges of ckdiv), so the bench does not depend on the cycles of upd, the gated
+pulse or the strobe.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Mode
+     - Codes
+   * - tracking
+     - tracking
+     - At each lock coarse code c: fine steps up to 31, the up-handover to (c+1, 32 - R), a step on and
+       back, fine steps down to 0, the down-handover to (c, R - 1), a step on and back, then the same again
+       (``--rounds``). ``--stride N`` takes the fine walks between handovers N codes a frame, ending with
+       single steps.
+   * - search
+     - search
+     - Trial codes of a coarse and a fine search, 47 and 0, then the jumps 11 to 47, 0 to 32, 6 to 32 and
+       47 to 0.
+   * - walk
+     - tracking
+     - A fine step up and back, then a code override walk (``--walk``, default (10,16) to (20,5)) that
+       moves coarse by one and fine by at most 4 a frame.
+
+The lock coarse codes are those whose path at fine 16, from the recorded path at minimum code and mean
+coarse step of the line bench, is nearest 400 ps and 250 ps: 20 and 10 at tt, 13 and 5 at ss, 29 and 16 at
+ff. R, the step ratio the handovers use, defaults to the recorded mean coarse step over the fine step,
+rounded: 9 at tt, 8 at ss, 10 at ff. ``--coarse`` and ``--ratio`` set them instead, and the run measures
+its own fine step and ratio.
+
+Every rising and falling edge at the driver output and the leaf is paired with the reference edge of the
+same polarity at the receiver input whose delay is nearest that of the edge before, starting from the
+warm-up gated pulse, so paths longer than a period are followed. An edge belongs to the frame of its
+reference edge, and a frame's steady delay is the delay of its last edge of that polarity.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - driver_min_pulse_pct, leaf_min_pulse_pct
+     - Narrowest high or low pulse in the judged frames, % of the period (high pulses only in search)
+   * - driver_extra_pulses, driver_missing_pulses, and the same at the leaf
+     - In tracking, edges paired with a reference edge that already has one, and reference edges left
+       without one. In search, pulses beyond one, or none, between one gated pulse and the next.
+   * - gated_extra_pulses
+     - Gated pulses beyond one in a search frame
+   * - fine_step_ps
+     - Mean change of the leaf's steady rising delay over the single fine steps
+   * - coarse_step_ps, step_ratio
+     - Mean coarse step over the frames whose coarse code changes by one, with their fine change taken
+       out at fine_step_ps, and that step over fine_step_ps
+   * - leaf_rise_excess_ps, leaf_fall_excess_ps, leaf_excess_fine
+     - Largest distance by which one leaf edge moved from the edge of the same polarity before it beyond
+       the span from zero to its frame's net change (the frame's steady delay less the last frame's); the
+       last figure is the larger of the two in fine steps
+   * - leaf_handover_move_fine
+     - Largest move of one leaf edge in a handover frame, in fine steps
+   * - jump_A_B_min_pulse_pct
+     - Narrowest pulse at the driver or leaf in the search frame that jumps from coarse A to B
+   * - min_pulse_pct, edge_excess_fine
+     - Worst of every part, printed only when all three run; min_pulse_pct reads 0 when any pulse is extra
+       or missing
+
+Design review R15 asks for min_pulse_pct at least 40% and leaf_handover_move_fine at most 2. A handover
+whose two parts land on different edges moves one edge by about a coarse step, which reads as a
+leaf_excess_fine near R - 1. Each part also writes its per-edge delays (edges_leaf_rise.txt and
+edges_leaf_fall.txt) or its per-frame paths and pulses (search_pulses.txt) into its folder. ``--only``
+takes a comma-separated list of parts, so that a recorded run can be split over cores, and ``--reread``
+measures the waveforms of an earlier run of the same code words again without simulating.
+
+Code-step runs at tt
+~~~~~~~~~~~~~~~~~~~~
+
+The first runs of the bench used the present circuits at tt, with the tracking fine walks at four codes a
+frame and one round of handovers to keep them short. Each part ran as its own process (run folder
+build/runs/codestep_tt):
+
+.. code-block:: sh
+
+   python3 benches/codestep.py --corner tt --coarse 10 --stride 4 --rounds 1 --only tracking --run build/runs/codestep_tt
+   python3 benches/codestep.py --corner tt --coarse 10 --stride 4 --rounds 1 --only search --run build/runs/codestep_tt
+
+The tracking run (folder tracking_10, 20 frames) took 36.9 CPU minutes and the search run (folder search,
+27 frames) 42.2 CPU minutes, with a load average of about 13 on the 8 cores. The tracking figures
+below are from ``--reread`` of the same waveforms, with the per-polarity figures that were added while the
+run was going. Both exited 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (tracking at coarse 10, R = 9)
+     - Value
+     - Limit
+   * - fine_step_ps
+     - 1.486
+     -
+   * - coarse_step_ps, step_ratio
+     - 14.20, 9.56
+     -
+   * - driver_min_pulse_pct, leaf_min_pulse_pct
+     - 45.15, 45.26
+     - at least 40
+   * - driver and leaf extra and missing pulses
+     - 0
+     - 0
+   * - leaf_rise_excess_ps, leaf_fall_excess_ps
+     - 13.73, 11.87
+     -
+   * - leaf_excess_fine
+     - 9.24
+     -
+   * - leaf_handover_move_fine
+     - 10.4
+     - at most 2 (R15)
+
+The handover figures fail. Both handovers split over two edges. In the up-handover, (10,31) to (11,23), the
+rising edge launched at the fourth reference edge after the frame's ckdiv edge moved by -10.9 ps (the fine
+change alone) and the next one by +14.0 ps (the coarse step). In the down-handover, (11,0) to (10,8), the
+same edge moved by +13.7 ps and the next by -15.5 ps. The falling edges did the same. This is the split of
+R15. The narrowest pulse, a low pulse of 45.3% at the leaf, lies at the down-handover. The run also shows a
+spur in every frame, including the frames after the sequence in which the code is held. The rising edge
+launched at the fourth reference edge arrives 1.8 ps late, and the two edges after it recover by 1.1 and 0.6
+ps. It adds about 1.2 fine steps to the excess of any frame, so a leaf_excess_fine under about 1.5 is at the
+level of this spur.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (search)
+     - Value
+   * - driver_min_pulse_pct, leaf_min_pulse_pct
+     - 34.4, 34.3
+   * - jump_11_47_min_pulse_pct
+     - 34.3
+   * - jump_0_32_min_pulse_pct, jump_6_32_min_pulse_pct, jump_47_0_min_pulse_pct
+     - 115.7, 115.6, 114.4
+   * - gated, driver and leaf extra and missing pulses
+     - 0
+
+Every gated pulse made exactly one pulse at the driver and the leaf, about 115% of the period wide. The
+one runt came at the jump from (11,11) to (47,31) at the end of the fine search, 34.3% at the leaf, which
+repeats the case of R17. The jump from (11,16) to (47,16) gave 115.7%, and the jumps from (0,0) and (0,16)
+to coarse 47 or 32 gave no runt. The jump figure above is from ``--reread``; the first pass printed 115.7%
+because it kept only the last of the two jumps from 11 to 47.
+
+The override walk ran as a third process, ``python3 benches/codestep.py --corner tt --only walk --run
+build/runs/codestep_tt`` (folder walk, 15 frames from (10,16) to (20,5) with the default walk, 23.7 CPU
+minutes, exit 0).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (walk)
+     - Value
+   * - fine_step_ps, coarse_step_ps, step_ratio
+     - 1.599, 14.29, 8.94
+   * - driver_min_pulse_pct, leaf_min_pulse_pct
+     - 44.80, 44.91
+   * - driver and leaf extra and missing pulses
+     - 0
+   * - leaf_rise_excess_ps, leaf_fall_excess_ps
+     - 14.97, 14.45
+   * - leaf_excess_fine
+     - 9.37
+
+The walk keeps every pulse above 40%, but its code changes also land on two edges. In the three frames that
+move coarse up by one and fine down by 4, the fine change reached the edge launched at the fourth reference
+edge and the coarse step the edge after it. In the frames that move coarse alone, the coarse step reached
+either of the two edges, and at some of them one edge carried two coarse steps and the next came back by
+one: the rising edge at the step from 19 to 20 (+29.0 ps, then -14.3 ps), and the falling edge at every
+step to an even code from 12 to 20 (+28 ps, then -14.3 ps).
+
+The handovers at the lock code for 2.5 GHz ran last, still at 4.0 GHz, with ``python3 benches/codestep.py
+--corner tt --coarse 20 --stride 4 --rounds 1 --only tracking --run build/runs/codestep_tt`` (folder
+tracking_20, 20 frames, 31.6 CPU minutes, exit 0). The path there is about 1.7 periods.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (tracking at coarse 20, R = 9)
+     - Value
+     - Limit
+   * - fine_step_ps
+     - 1.496
+     -
+   * - coarse_step_ps, step_ratio
+     - 14.33, 9.58
+     -
+   * - driver_min_pulse_pct, leaf_min_pulse_pct
+     - 48.46, 48.49
+     - at least 40
+   * - driver and leaf extra and missing pulses
+     - 0
+     - 0
+   * - leaf_rise_excess_ps, leaf_fall_excess_ps
+     - 2.23, 0.92
+     -
+   * - leaf_excess_fine
+     - 1.49
+     -
+   * - leaf_handover_move_fine
+     - 2.58
+     - at most 2 (R15)
+
+At coarse 20 neither handover split. The up-handover changed the steady rising delay by +2.3 ps and the
+down-handover by -2.5 ps, and no edge moved further than the net change and the frame spur together. The largest
+move in a handover frame, 3.9 ps on the rising edge of the up-handover, is the net change plus the 1.8 ps
+spur on the same edge, which puts leaf_handover_move_fine over its limit of 2 although the handover itself
+moved the edge by about 1.5 fine steps. At ss, at ff and with doubled wire loads, and with the loop's own
+single-step sequence (``--stride 1 --rounds 2``), the bench has not been run yet.

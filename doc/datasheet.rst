@@ -53,6 +53,10 @@ depends on the rate:
      - 219.5
      - 241.7
      - 8.3
+   * - tt, 2.5 GHz, 20
+     - 303.3
+     - 325.6
+     - 74.8
 
 Two of these lie inside the 23 ps band in which a handover can split (doc/notes/upd-phase-band.md). This is
 open.

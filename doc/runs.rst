@@ -399,3 +399,13 @@ edge of either sign at that input.
      - 241.7
      - 8.3
      - 297
+   * - tt, 2.5 GHz, 20
+     - 303.3
+     - 97.1
+     - 325.6
+     - 74.8
+     - 434
+
+Taking the design review's band of 23 ps on either side of an edge (R31, not measured here), the enable is
+clear at ss and 4.0 GHz and at tt and 2.5 GHz but not at ss and 2.5 GHz or at tt and 4.0 GHz
+(doc/notes/upd-phase-band.md). No handover was simulated at these phases.

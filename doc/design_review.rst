@@ -161,4 +161,5 @@ Findings
      - State it and keep it clear of the band in which a handover would split.
      - Tracking runs at the lock codes, 2.5 and 4.0 GHz, tt and ss.
      - run (benches/select_settle.py --tracking): the turn unit's enable is 53.7 ps from an edge at ss
-       and 4.0 GHz but 15.7 ps at ss and 2.5 GHz and 8.3 ps at tt and 4.0 GHz, inside the band; open
+       and 4.0 GHz and 74.8 ps at tt and 2.5 GHz, but 15.7 ps at ss and 2.5 GHz and 8.3 ps at tt and
+       4.0 GHz, inside the band; open

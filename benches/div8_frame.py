@@ -89,18 +89,18 @@ def frame_faults(row):
         faults.append("upd rose in a frame without load")
     at(row["strobe_rises"], STROBE_EDGES[0], "strobe rise")
     at(row["strobe_falls"][:1], STROBE_EDGES[1], "strobe fall")
+    if not row["q_margin_ps"] > 0:
+        faults.append("q did not change before ckdiv rose")
+    # the gate takes search in at edge 1, so the first frame of a mode keeps edge 1 of the old one
     if row["mode_change"]:
-        # the gate follows search from edge 1, so the first frame of a mode keeps edge 1 of the old one
-        pass
-    elif row["search"]:
+        return faults
+    if row["search"]:
         at(row["gated_rises"], LAUNCH_EDGES[0], "gated rise")
         at(row["gated_falls"][:1], LAUNCH_EDGES[1], "gated fall")
         if not row["gated_narrowest"] >= 1.0:
             faults.append(f"search pulse {row['gated_narrowest']:.3f} periods wide")
     elif len(row["gated_rises"]) != 8:
         faults.append(f"{len(row['gated_rises'])} gated pulses in tracking")
-    if not row["q_margin_ps"] > 0:
-        faults.append("q did not change before ckdiv rose")
     return faults
 
 

@@ -333,7 +333,9 @@ Line bench
 ``python3 benches/line.py --corner ss --wirescale 2 --run build/runs/line_ss_w2``, before the free load
 (1,599 CPU seconds): path_min_ps 129.7, path_max_ps 1183, span_ps 1053, coarse steps 18.28 to 20.72 ps
 (mean 20.0), fine step 3.67 ps, fine_cover_ratio 5.48; rx, gate, coarse 0, fine 0, drv and tree 22.5,
-13.5, 15.7, 24.0, 25.8 and 28.3 ps. The 52 ps step from coarse 1 to 2 is gone.
+13.5, 15.7, 24.0, 25.8 and 28.3 ps. The 52 ps step from coarse 1 to 2 is gone. With the free load as well
+(``--run build/runs/line_ss_w2_final``, 1,277 CPU seconds) the figures were the same to the last digit
+shown except the coarse steps, 19.66 to 20.81 ps, and fine_cover_ratio 5.46.
 
 Divider clock stop
 ~~~~~~~~~~~~~~~~~~

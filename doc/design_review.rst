@@ -140,8 +140,8 @@ Findings
        periods after upd. Even units past the turn load whatever their forward input.
      - Search jumps 11 to 47, 0 to 32, 6 to 32, 47 to 0 and 1 to 2 at ss with doubled wire loads, every
        unit's selects against the code when the pulse arrives.
-     - run at ss with doubled wire loads (benches/select_settle.py): no wrong select, least margin
-       255.5 ps, no runt; tt and ff not run
+     - run at ss with doubled wire loads and at tt (benches/select_settle.py): no wrong select, least
+       margin 255.5 and 352.5 ps, no runt; ff and the codestep bench not run
    * - R23
      - Load enables disturb the line in every frame, a spur at an eighth of the reference.
      - minor

@@ -327,6 +327,10 @@ load (settle_ss_w2_sized, 1,027 CPU seconds) failed the jump from 11 to 47: unit
 high, the frame measured 408.6 ps, the path of code 11, and 18 even units past the turn held stale selects
 from power-up; every other jump matched, with a least margin of 255.8 ps.
 
+The same sequence at tt (``--corner tt --run build/runs/settle_tt``, 807 CPU seconds) had no wrong select,
+a least margin of 352.5 ps, selects settled at most 119.5 ps after upd (465.2 ps before the launch), and
+the narrowest pulse 114.9% of the period; the jump from 11 to 47 measured 778.9 ps. ff was not run.
+
 Line bench
 ~~~~~~~~~~
 

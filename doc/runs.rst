@@ -207,6 +207,15 @@ made before even units past the turn were allowed to load whatever their forward
 (doc/notes/coarse-stale-select.md); every other run has both changes. CPU times are user seconds of one
 core with about twelve other simulations on the machine.
 
+Coarse select chain
+~~~~~~~~~~~~~~~~~~~
+
+``python3 -m itadel.spice benches/coarse_settle.sp --corner ss --param wirescale=2 --cells coarse --run
+build/runs/settle_probe/sized`` (about 2 CPU minutes a run; the run folder orig held the same deck on the
+coarse netlist before resizing): from upd's rise, sfo of unit 1 rose after 107 ps before and 78.5 ps after
+the resizing, et after 198 and 162 ps, and sto fell after 237 and 189 ps, against upd falling after 249 ps
+(doc/notes/coarse-select-chain.md). These runs were made before the free load past the turn.
+
 Divider frame
 ~~~~~~~~~~~~~
 

@@ -211,8 +211,8 @@ Coarse select chain
 ~~~~~~~~~~~~~~~~~~~
 
 ``python3 -m itadel.spice benches/coarse_settle.sp --corner ss --param wirescale=2 --cells coarse --run
-build/runs/settle_probe/sized`` (about 2 CPU minutes a run; the run folder orig held the same deck on the
-coarse netlist before resizing): from upd's rise, sfo of unit 1 rose after 107 ps before and 78.5 ps after
+build/runs/settle_probe/sized`` (about 2 CPU minutes a run; the run folder orig held this deck on the
+coarse netlist before resizing, with two more measures that named missing nodes): from upd's rise, sfo of unit 1 rose after 107 ps before and 78.5 ps after
 the resizing, et after 198 and 162 ps, and sto fell after 237 and 189 ps, against upd falling after 249 ps
 (doc/notes/coarse-select-chain.md). These runs were made before the free load past the turn.
 

@@ -185,8 +185,9 @@ the failing case were not simulated.
        settled.
      - codestep search jumps 11 to 47, 0 to 32, 6 to 32 and 47 to 0 at tt, ss and ss with doubled wire
        loads, each unit's selects checked at launch.
-     - run at ss with doubled wire loads (benches/select_settle.py): no wrong select at the launch, least
-       margin 255.5 ps, no runt, and the 1 to 2 step is 19.8 ps; tt and ff not run
+     - run at ss with doubled wire loads and at tt (benches/select_settle.py): no wrong select at the
+       launch, least margin 255.5 and 352.5 ps, no runt, and the 1 to 2 step is 19.8 ps at ss with
+       doubled wire loads; ff not run; codestep search jumps in doc/runs.rst
    * - R18
      - Nothing in the logic bench failed when the majority filter was removed.
      - serious
@@ -292,4 +293,5 @@ the failing case were not simulated.
        remaining spur.
      - Loop bench spur; codestep handovers at ss.
      - run (benches/select_settle.py --tracking): the turn unit's enable is 53.7 ps from an edge at ss and
-       4.0 GHz but 15.7 ps at ss and 2.5 GHz and 8.3 ps at tt and 4.0 GHz, inside the band; open
+       4.0 GHz and 74.8 ps at tt and 2.5 GHz, but 15.7 ps at ss and 2.5 GHz and 8.3 ps at tt and 4.0 GHz,
+       inside the band; open

@@ -207,6 +207,15 @@ made before even units past the turn were allowed to load whatever their forward
 (doc/notes/coarse-stale-select.md); every other run has both changes. CPU times are user seconds of one
 core with about twelve other simulations on the machine.
 
+Coarse select chain
+~~~~~~~~~~~~~~~~~~~
+
+``python3 -m itadel.spice benches/coarse_settle.sp --corner ss --param wirescale=2 --cells coarse --run
+build/runs/settle_probe/sized`` (about 2 CPU minutes a run; the run folder orig held this deck on the
+coarse netlist before resizing, with two more measures that named missing nodes): from upd's rise, sfo of unit 1 rose after 107 ps before and 78.5 ps after
+the resizing, et after 198 and 162 ps, and sto fell after 237 and 189 ps, against upd falling after 249 ps
+(doc/notes/coarse-select-chain.md). These runs were made before the free load past the turn.
+
 Divider frame
 ~~~~~~~~~~~~~
 
@@ -327,13 +336,19 @@ load (settle_ss_w2_sized, 1,027 CPU seconds) failed the jump from 11 to 47: unit
 high, the frame measured 408.6 ps, the path of code 11, and 18 even units past the turn held stale selects
 from power-up; every other jump matched, with a least margin of 255.8 ps.
 
+The same sequence at tt (``--corner tt --run build/runs/settle_tt``, 807 CPU seconds) had no wrong select,
+a least margin of 352.5 ps, selects settled at most 119.5 ps after upd (465.2 ps before the launch), and
+the narrowest pulse 114.9% of the period; the jump from 11 to 47 measured 778.9 ps. ff was not run.
+
 Line bench
 ~~~~~~~~~~
 
 ``python3 benches/line.py --corner ss --wirescale 2 --run build/runs/line_ss_w2``, before the free load
 (1,599 CPU seconds): path_min_ps 129.7, path_max_ps 1183, span_ps 1053, coarse steps 18.28 to 20.72 ps
 (mean 20.0), fine step 3.67 ps, fine_cover_ratio 5.48; rx, gate, coarse 0, fine 0, drv and tree 22.5,
-13.5, 15.7, 24.0, 25.8 and 28.3 ps. The 52 ps step from coarse 1 to 2 is gone.
+13.5, 15.7, 24.0, 25.8 and 28.3 ps. The 52 ps step from coarse 1 to 2 is gone. With the free load as well
+(``--run build/runs/line_ss_w2_final``, 1,277 CPU seconds) the figures were the same to the last digit
+shown except the coarse steps, 19.66 to 20.81 ps, and fine_cover_ratio 5.46.
 
 Divider clock stop
 ~~~~~~~~~~~~~~~~~~
@@ -399,6 +414,16 @@ edge of either sign at that input.
      - 241.7
      - 8.3
      - 297
+   * - tt, 2.5 GHz, 20
+     - 303.3
+     - 97.1
+     - 325.6
+     - 74.8
+     - 434
+
+Taking the design review's band of 23 ps on either side of an edge (R31, not measured here), the enable is
+clear at ss and 4.0 GHz and at tt and 2.5 GHz but not at ss and 2.5 GHz or at tt and 4.0 GHz
+(doc/notes/upd-phase-band.md). No handover was simulated at these phases.
 
 Code-step bench
 ---------------

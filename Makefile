@@ -66,7 +66,7 @@ clean:
 	rm -rf build
 
 # recorded runs, too long for CI; figures in build/NAME_CORNER.txt, run folders under build/runs
-.PHONY: codestep offset search swaps lockstep
+.PHONY: codestep offset search swaps lockstep fineload finestep
 codestep: netlists
 	$(PYTHON) benches/codestep.py --corner $(CORNER) --coarse 9,10 | tee build/codestep_$(CORNER).txt
 
@@ -83,3 +83,10 @@ swaps: netlists rtl
 
 lockstep: netlists rtl
 	$(PYTHON) benches/lockstep.py --corner $(CORNER) --lock 10,15 | tee build/lockstep_$(CORNER).txt
+
+# fine line code loads over the upd phase at 4.0 GHz, and its step at wirescale 1 and 2
+fineload: netlists
+	$(PYTHON) benches/fine_load.py --corner $(CORNER) | tee build/fine_load_$(CORNER).txt
+
+finestep: netlists
+	$(PYTHON) benches/fine_step.py --corner $(CORNER) --wirescale 1,2 | tee build/fine_step_$(CORNER).txt

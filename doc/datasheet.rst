@@ -46,9 +46,10 @@ Analog blocks
        as 47.
    * - fine
      - in out f0 to f4 upd vdd vss
-     - 188
-     - Two inverters with 31 unit loads (transmission gate and 1-fin gate capacitor), binary by
-       repetition, and a latch register loaded while upd is high and the line's input and output are low.
+     - 311
+     - Two inverters of 17 and 18 fins with 31 unit loads (4+4-fin transmission gate, 14-fin n and 14-fin
+       p gate capacitors), binary by repetition. The code register loads on the fall of the line's own
+       output in the period after upd, or when upd falls if no edge passed while it was high (search).
    * - drv
      - in out vdd vss
      - 4

@@ -4,6 +4,6 @@ The first load window was a NOR2 of the line's input and output feeding a NAND2 
 
 Fix: one NOR3 of the inverted upd, the input and the output, with a 6-fin pull-up stack driving the pass gates directly, and pass gates sized to each bit. A weaker 3-fin NOR3 failed to write bit 4 at ss, and buffering it with two inverters made the closing path three gates long again (a 4.5 ps runt at ff).
 
-Still open: at ss and 4.0 GHz with code 31 the quiet window (input and output both low) is only about 50 ps. A one-period upd can split it into two pieces, each shorter than the enable latency and the latch write, and one load in a benches/fine_load.sp sweep of the upd phase was missed. In a locked loop the phase of upd against the line is fixed, so such a miss would repeat. A wider upd, or a load taken on the line's own falling edge with a separate path in search, is the fix to be made with div8.
+At ss and 4.0 GHz with code 31 the quiet window (input and output both low) was only about 50 ps. A one-period upd could split it into two pieces, each shorter than the enable latency and the latch write, and one load in a sweep of the upd phase was missed. In a locked loop the phase of upd against the line is fixed, so such a miss would repeat. The register now loads on the fall of the line's own output (fine-load-on-edge.md).
 
 A change of D picoseconds that is loaded between two edges shortens one low pulse by D. At 4.0 GHz that allows about 20 codes at tt and 12 at ss in one change. Tracking moves one code and a handover about 12, so both fit, but a 0 to 31 change does not.

@@ -1,0 +1,31 @@
+# Fine code loaded on the line's own edge
+
+The fine register is five latches that are open while `load` is high. In tracking, `load` rises on the fall of the line's output in the period after upd, so every load starts where the line is quiet, whatever the phase of upd. The latch stays open until out rises again, which is harmless because the code inputs do not change between cycle 0 and the next frame.
+
+upd is stretched by eight small inverters into `pend`. A latch open while out is low samples `pend` at each rise of out, and a second latch, open while out is high, passes the sample on as `armed` and holds it from the fall of out. `armed` therefore has half a period to settle and never moves while `load` can be high. With upd exactly one period wide, at least one rise of out samples `pend` cleanly. A second load may follow the first, but it writes the same code. The load takes effect two to three periods after upd rises (cycle 6 of the frame in the recorded runs at 4.0 GHz).
+
+In search no edge may pass while upd is high. A set-reset latch `seen` is set when out is high at any time while upd is high, which is always so in tracking, since out is high for at least a quarter of that period. When upd falls and `seen` is low, `search_load` opens the register for the delay of the inverter chain. The line must then still be idle. At 4.0 GHz this holds if upd falls within about half a period after the cycle-5 edge, ahead of the gated pulse launched at cycle 6. It also holds for the previous frame's gated pulse, which leaves the fine line by cycle 3.5 of the next frame even at maximum code at ss with doubled wire loads.
+
+The unit loads are now device-dominated. Each unit is a 4+4-fin transmission gate to a 14-fin n and a 14-fin p gate capacitor, so one of the two capacitors is inverted on either edge. Doubled wire loads move the step by about 10% (benches/fine_step.py).
+
+## Failures met on the way
+
+A first cut with a 2+2-fin switch gave steps of 0.4 to 0.5 ps at codes 0 to 4 against 1.65 ps at codes 16 to 31 (tt, 4.0 GHz, build/runs/fine_load_tt_4g_first). On the fast edges of low codes the switch resistance hid part of the capacitor. A 4+4-fin switch brings the low steps to about half the high ones; the rest is still open (see below).
+
+In the same run every search frame kept the code of the last tracking frame. Six 1-fin inverters and a 1-fin p stack gave a `search_load` pulse too short to write the register. Eight inverters and a 2-fin stack write it (build/runs/smoke_tt).
+
+At ss the path from the fall of out to sel4 took 65 ps on rvt devices, against about 55 ps between the fall of out and the next rise of in at 4.0 GHz and code 31. Changing from 31 to 0, sel4 was still moving when the next edge entered, and that edge came 0.9 ps late (build/runs/fine_load_ss_4g_rvtload). Two changes fixed it. The load gate, pass gates and select drivers are slvt, and f is buffered in the cell with the latches held by 1-fin inverters, so a write no longer fights the select drivers. The path now takes 37 ps at ss.
+
+A deck that tied the cells' vss to a 0 V source aborted on "timestep too small" at the rise of upd in a search frame. The bench now ties vss to ground, as benches/line.sp does.
+
+## Still open
+
+The step grows along the code. At tt the rising step runs from about 0.8 ps at the lowest codes to 1.7 ps at the highest, because a unit on the output node counts for less on the fast edges of low codes. Twelve codes at the bottom of the range span about 15 ps and at the top about 17 ps, against a coarse step of 13.8 to 14.9 ps. A handover step ratio calibrated at one end of the range is therefore off by about one code at the other end.
+
+The first edge after a large change, and the gated pulse after the idle line of search, sits up to about 4% of its delay beyond the settled delay of its code at ss and 4.0 GHz. The line's nodes do not settle fully between edges there. benches/fine_load.py accepts such an edge as the new code, while an edge between the two codes' delays must match one of them within 0.3 of a step.
+
+When the controller moves from tracking to search, the last tracking edges can still pass the fine line while upd is high. `seen` is then set, and no later rise of out samples `pend`, so that frame keeps its old code until the next load. This case has no bench yet.
+
+## Mismatch and duty
+
+The two inverters carry the whole load at code 31. With one sigma of threshold on one device at a time (20 mV over the square root of its fins), benches/fine_mismatch.py measures the change of the high time at the fine output at ss, 4.0 GHz and code 31. The four changes add in quadrature to the three-sigma duty contribution given in doc/runs.rst.

@@ -17,10 +17,11 @@ LAUNCH_CYCLE = 6
 CODE_DELAY = 40e-12
 EDGE = 20e-12
 START = 1e-9
-# the first edge after a large change, or after the idle line of search, lies up to about 4% of its delay
-# beyond the settled delay of its code, because the line's nodes do not settle fully between edges at ss and
-# 4.0 GHz; an edge between the two codes' delays is judged with the tight tolerance
-HISTORY = 0.05
+# the line's nodes do not settle fully between edges at ss and 4.0 GHz, so an edge's delay depends a little on
+# the edge before it: the first edge after a large change, and the gated pulse after the idle line of search,
+# sit up to about 7% of the delay beyond the settled delay of their code, and up to about 2% short of it
+HISTORY_BEYOND = 0.08
+HISTORY_SHORT = 0.02
 
 # code 0 loaded and held, then changes that flip every bit, single steps, and search frames
 WARMUP = [0, 0]
@@ -244,12 +245,32 @@ def check_table(table, step, codes):
 
 
 def matches(delay, settled, other, tolerance):
-    """Whether an edge belongs to the code of the settled delay: within tolerance of it, or beyond it on
-    the side away from the other code by no more than HISTORY of the delay."""
-    if abs(delay - settled) <= tolerance:
-        return True
-    beyond = (delay - settled) * np.sign(settled - other) if settled != other else abs(delay - settled)
-    return 0 < beyond <= HISTORY * settled
+    """Whether an edge belongs to the code of the settled delay: within the larger of tolerance and
+    HISTORY_SHORT of the delay towards the other code, or up to HISTORY_BEYOND of it on the far side."""
+    offset = delay - settled
+    if settled != other:
+        offset *= np.sign(settled - other)
+    if offset >= 0:
+        return offset <= max(tolerance, HISTORY_BEYOND * settled)
+    return -offset <= max(tolerance, HISTORY_SHORT * settled)
+
+
+def select_margin(time, select, source, level, low, high):
+    """Least time from the end of a transition of a select line (from its crossing of low to that of high,
+    or back) to the first crossing of the line's input at level after the transition began; negative when an
+    edge entered while the select was still moving."""
+    edges = measure.crossings(time, source, level, "both")
+    margins = []
+    for start_level, end_level, edge in ((low, high, "rise"), (high, low, "fall")):
+        starts = measure.crossings(time, select, start_level, edge)
+        ends = measure.crossings(time, select, end_level, edge)
+        for start in starts:
+            end = ends[ends >= start]
+            later = edges[edges > start]
+            if end.size == 0 or later.size == 0 or not np.any(edges <= start):
+                continue
+            margins.append(later[0] - end[0])
+    return measure.worst(margins, "min") if margins else None
 
 
 def judge(plan, edges, table, tolerance, settled_from, first):
@@ -338,6 +359,12 @@ def analyse(plan, wave, vdd, first):
         "tolerance_ps": tolerance * 1e12,
     }
     figures["narrowest_pulse_pct"] = figures["narrowest_pulse_ps"] / (plan.period * 1e12) * 100
+    if "v(xfine.sel4)" in wave:
+        inside = (time >= t0) & (time <= t1)
+        margin = select_margin(time[inside], wave["v(xfine.sel4)"][inside], wave["v(in)"][inside], level,
+                               0.1 * vdd, 0.9 * vdd)
+        if margin is not None:
+            figures["sel4_margin_ps"] = margin * 1e12
     single = [narrowest(time, wave["v(out)"], level, plan.frame_start(i), plan.frame_start(i + 1))
               for i in range(first, len(plan.codes))
               if not plan.search[i] and abs(plan.codes[i] - plan.codes[i - 1]) == 1]

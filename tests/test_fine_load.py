@@ -133,3 +133,20 @@ def test_mismatch_shifts_one_device_and_sums_the_spread():
     changes, spread = fine_mismatch.duty_spread([100e-12, 103e-12, 96e-12], 250e-12)
     assert changes == pytest.approx([3e-12, -4e-12])
     assert spread == pytest.approx(3 * 5e-12 / 250e-12 * 100)
+
+
+def test_select_margin_is_the_gap_to_the_next_input_edge_and_goes_negative():
+    time = np.arange(0.0, 1e-9, 0.5e-12)
+    source = square(time, [(100e-12, True), (300e-12, False), (500e-12, True)])
+    select = square(time, [(200e-12, True), (497e-12, False)])
+    margin = fine_load.select_margin(time, select, source, VDD / 2, 0.1 * VDD, 0.9 * VDD)
+    assert margin == pytest.approx(500e-12 - (497e-12 + 0.4 * RAMP), abs=0.2e-12)
+    assert margin < 0
+
+
+def test_history_allowance_is_wide_beyond_the_new_code_and_tight_towards_the_old():
+    new, old = 70e-12, 13e-12
+    assert fine_load.matches(74e-12, new, old, 0.5e-12)
+    assert not fine_load.matches(77e-12, new, old, 0.5e-12)
+    assert fine_load.matches(69e-12, new, old, 0.5e-12)
+    assert not fine_load.matches(67e-12, new, old, 0.5e-12)

@@ -370,6 +370,14 @@ def analyse(plan, wave, vdd, first):
               if not plan.search[i] and abs(plan.codes[i] - plan.codes[i - 1]) == 1]
     if single:
         figures["narrowest_single_step_pct"] = min(single) / plan.period * 100
+    idle = {}
+    for t_in, rising, delay in edges:
+        index, _ = frame_of(plan, t_in)
+        if 0 <= index < len(plan.codes) and plan.search[index]:
+            idle.setdefault((plan.codes[index], rising), []).append(delay)
+    for rising, name in ((True, "rise"), (False, "fall")):
+        if (0, rising) in idle and (31, rising) in idle:
+            figures[f"idle_range_{name}_ps"] = (np.median(idle[(31, rising)]) - np.median(idle[(0, rising)])) * 1e12
     for rising, name in ((True, "rise"), (False, "fall")):
         if (0, rising) in table:
             figures[f"code0_{name}_ps"] = table[(0, rising)] * 1e12

@@ -2,11 +2,11 @@
 
 The fine register is five latches that are open while `load` is high. In tracking, `load` rises on the fall of the line's output in the period after upd, so every load starts where the line is quiet, whatever the phase of upd. The latch stays open until out rises again, which is harmless because the code inputs do not change between cycle 0 and the next frame.
 
-upd is stretched by eight small inverters into `pend`. A latch open while out is low samples `pend` at each rise of out, and a second latch, open while out is high, passes the sample on as `armed` and holds it from the fall of out. `armed` therefore has half a period to settle and never moves while `load` can be high. With upd exactly one period wide, at least one rise of out samples `pend` cleanly. A second load may follow the first, but it writes the same code. The load takes effect two to three periods after upd rises (cycle 6 of the frame in the recorded runs at 4.0 GHz).
+upd is stretched by eight small inverters into `pend`. A latch open while out is low samples `pend` at each rise of out, and a second latch, open while out is high, passes the sample on as `armed` and holds it from the fall of out. `armed` therefore has half a period to settle and never moves while `load` can be high. With upd exactly one period wide, at least one rise of out samples `pend` cleanly. A second load may follow the first, but it writes the same code. In the recorded runs the first edge on the new code entered the line 1.2 to 2.1 periods after upd rose.
 
 In search no edge may pass while upd is high. A set-reset latch `seen` is set when out is high at any time while upd is high, which is always so in tracking, since out is high for at least a quarter of that period. When upd falls and `seen` is low, `search_load` opens the register for the delay of the inverter chain. The line must then still be idle. At 4.0 GHz this holds if upd falls within about half a period after the cycle-5 edge, ahead of the gated pulse launched at cycle 6. It also holds for the previous frame's gated pulse, which leaves the fine line by cycle 3.5 of the next frame even at maximum code at ss with doubled wire loads.
 
-The unit loads are now device-dominated. Each unit is a 4+4-fin transmission gate to a 14-fin n and a 14-fin p gate capacitor, so one of the two capacitors is inverted on either edge. Doubled wire loads move the step by about 10% (benches/fine_step.py).
+The unit loads are now device-dominated. Each unit is a 4+4-fin transmission gate to a 14-fin n and a 14-fin p gate capacitor, so one of the two capacitors is inverted on either edge. Doubled wire loads move the step by 7% in tracking at 4.0 GHz and the range of a pulse from an idle line by 11% (doc/runs.rst).
 
 ## Failures met on the way
 
@@ -20,7 +20,9 @@ A deck that tied the cells' vss to a 0 V source aborted on "timestep too small" 
 
 ## Still open
 
-The step grows along the code. At tt the rising step runs from about 0.8 ps at the lowest codes to 1.7 ps at the highest, because a unit on the output node counts for less on the fast edges of low codes. Twelve codes at the bottom of the range span about 15 ps and at the top about 17 ps, against a coarse step of 13.8 to 14.9 ps. A handover step ratio calibrated at one end of the range is therefore off by about one code at the other end.
+The step grows along the code. At tt and 4.0 GHz the rising step runs from 0.73 ps at the lowest codes to 1.61 ps at the highest (benches/fine_step.py), because a unit counts for less on the fast edges of low codes. Twelve codes span 14.0 ps at the bottom of the range and 17.3 ps at the top, against a coarse step of 13.8 to 14.9 ps. A handover step ratio calibrated at one end of the range is therefore off by about two codes at the other end. A larger switch would narrow the spread at a cost in code-0 delay and load-path time; no bench has run one.
+
+At ss with doubled wire loads the fine range of a pulse from an idle line is 61.3 ps, 3.52 times the least coarse step of 17.4 ps, against 3.5. One more fin in each of the four inverters would take about 5% off every range; it has not been run.
 
 The first edge after a large change, and the gated pulse after the idle line of search, sits up to about 4% of its delay beyond the settled delay of its code at ss and 4.0 GHz. The line's nodes do not settle fully between edges there. benches/fine_load.py accepts such an edge as the new code, while an edge between the two codes' delays must match one of them within 0.3 of a step.
 
@@ -28,4 +30,4 @@ When the controller moves from tracking to search, the last tracking edges can s
 
 ## Mismatch and duty
 
-The two inverters carry the whole load at code 31. With one sigma of threshold on one device at a time (20 mV over the square root of its fins), benches/fine_mismatch.py measures the change of the high time at the fine output at ss, 4.0 GHz and code 31. The four changes add in quadrature to the three-sigma duty contribution given in doc/runs.rst.
+The two inverters carry the whole load at code 31. benches/fine_mismatch.py raises one device's threshold by one sigma at a time (20 mV over the square root of its fins) and measures the high time at the fine output at ss, 4.0 GHz and code 31. The changes are 0.64, -0.82, -0.94 and 0.92 ps for Nline1n, Nline1p, Nline2n and Nline2p, so the line adds 2.0% to the three-sigma duty, against 3.1% for 14-fin inverters with 2+2-fin switches. With the lattice's 2% in quadrature, 1% for the receiver and gate and 1.5% systematic, the duty at code (47,31) at ss is estimated at 5.3% against 5%. Halving the line's share would need about four times the fins in the inverters and in every unit.

@@ -34,6 +34,6 @@ C {lab_pin.sym} 620 -30 0 0 {name=l17 sig_type=std_logic lab=x}
 C {lab_pin.sym} 580 0 0 0 {name=l18 sig_type=std_logic lab=sel}
 C {lab_pin.sym} 620 30 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 0 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {4+4-fin transmission gate: x follows the line closely even on the fast edges of low codes, where 2+2 fins gave bit 0 a third of the step of bit 4} -20 60 0 0 0.2 0.2 {}
+T {4+4-fin transmission gate: x follows the line closely even on the fast edges of low codes, where 2+2 fins gave the lowest codes a third of the step of the highest} -20 60 0 0 0.2 0.2 {}
 T {14-fin n and 14-fin p gate capacitors: one of the two is inverted on either edge, and with the switch the unit is about 1.3 fF against 0.15 fF of wire on x} -20 80 0 0 0.2 0.2 {}
 T {x is held at vdd while off, the level of line when the code loads, so switching a unit dumps no charge} -20 100 0 0 0.2 0.2 {}

@@ -66,7 +66,7 @@ clean:
 	rm -rf build
 
 # recorded runs, too long for CI; figures in build/NAME_CORNER.txt, run folders under build/runs
-.PHONY: codestep offset search swaps lockstep table
+.PHONY: codestep offset search swaps lockstep table fineload finestep
 # COARSE, RATIO, STRIDE, ROUNDS and ONLY pass to the code-step bench when set; a part run alone
 # (ONLY=search) writes build/codestep_CORNER_search.txt, so parts can run side by side
 comma := ,
@@ -97,3 +97,10 @@ table: netlists
 	$(PYTHON) benches/table.py --corner $(CORNER) --part high $(if $(WIRESCALE),--wirescale $(WIRESCALE)) > $(TABLE)_high.txt & high=$$!; \
 	wait $$low && wait $$high
 	cat $(TABLE)_low.txt $(TABLE)_high.txt
+
+# fine line code loads over the upd phase at 4.0 GHz, and its step at wirescale 1 and 2
+fineload: netlists
+	$(PYTHON) benches/fine_load.py --corner $(CORNER) | tee build/fine_load_$(CORNER).txt
+
+finestep: netlists
+	$(PYTHON) benches/fine_step.py --corner $(CORNER) --wirescale 1,2 | tee build/fine_step_$(CORNER).txt

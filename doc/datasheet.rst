@@ -47,7 +47,7 @@ Analog blocks
    * - fine
      - in out f0 to f4 upd vdd vss
      - 311
-     - Two inverters of 17 and 18 fins with 31 unit loads (4+4-fin transmission gate, 14-fin n and 14-fin
+     - Two inverters of 18 and 19 fins with 31 unit loads (4+4-fin transmission gate, 14-fin n and 14-fin
        p gate capacitors), binary by repetition. The code register loads on the fall of the line's own
        output in the period after upd, or when upd falls if no edge passed while it was high (search).
    * - drv

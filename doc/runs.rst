@@ -387,8 +387,8 @@ to 2.69 ps (ss with doubled wire). The rising and falling ranges agree within 8.
 2.4% (ss) and 3.7% (ss with doubled wire). With doubled wire loads at ss the mean step rises from 1.709 to 1.833 ps, by 7.3% (step_ratio_wire2 = 1.073), and the
 idle range by 11.2%. The range lies between 2.4 and 3.5 coarse steps at tt, ss and ff. At ss with doubled
 wire loads it is 3.52 least steps against 3.5, a miss of 0.4 ps; the largest coarse step there is not known,
-since the recorded 52.1 ps came from a select that did not load. One more fin in each line inverter would
-take about 5% off every range; it has not been run. The fine line at code 0 takes 12.9 ps rising at ss
+since the recorded 52.1 ps came from a select that did not load. One more fin in each line inverter is the
+adopted sizing below. The fine line at code 0 takes 12.9 ps rising at ss
 (13.5 ps with doubled wire), against 23.4 ps before and a budget of 35 ps, so the path at minimum code should
 fall by about 10 ps; the line bench has not been run with the new cell.
 
@@ -413,7 +413,7 @@ over the square root of its fins), and gives the change of the high time at the 
      - 1.27
      - 3.06
      - 62
-   * - present, 17+18 and 18+17 fins, 4+4-fin switch
+   * - 17+18 and 18+17 fins, 4+4-fin switch
      - 0.64
      - -0.82
      - -0.94
@@ -421,7 +421,7 @@ over the square root of its fins), and gives the change of the high time at the 
      - 2.01
      - 58
 
-Both runs used build/runs/fine_mismatch_ss_4g, and the second overwrote the first. The present line adds
+Both runs used build/runs/fine_mismatch_ss_4g, and each later run overwrote it. The 17 and 18-fin line adds
 2.0% to the three-sigma duty at code (47,31) at ss. Added in quadrature to the lattice's 2%, with 1% for the
 receiver and gate and 1.5% systematic, the estimate is 5.3% against 5%; the duty bench of the whole chain
 is not built.
@@ -447,3 +447,167 @@ Earlier cuts of the fine line, each recorded in doc/notes/fine-load-on-edge.md:
 
 Not run: the line bench and the code-step bench with the new cell, tt and ff at 2.5 and 3.2 GHz, and the
 change from tracking to search while an edge is in the fine line.
+
+Adopted sizing
+~~~~~~~~~~~~~~
+
+The ranges above put ss with doubled wire loads at 3.52 least coarse steps, so every line inverter got one
+more fin (18 and 19 fins, the committed cell), and the runs were made again on it, in the run folders named
+below (the same commands with ``--run``; the two ss runs at 4.0 GHz are fine_load_ss_4g_wider and
+fine_load_ss_4g_wire2_wider). The step runs of the adopted cell are in fine_step_C_wireS, and those of the
+17 and 18-fin cell were renamed fine_step_C_wireS_17.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Folder
+     - CPU (s)
+     - Missed loads
+     - Extra edges
+     - sel4 margin (ps)
+     - Narrowest pulse (%)
+     - Narrowest, single steps (%)
+   * - ss, 4.0 GHz
+     - fine_load_ss_4g_wider
+     - 162
+     - 0
+     - 0
+     - 17.4
+     - 27.7
+     - 47.5
+   * - ss, 3.2 GHz
+     - fine_load_ss_3.2g_b
+     - 197
+     - 0
+     - 0
+     - 47.7
+     - 31.8
+     - 48.0
+   * - ss, 2.5 GHz
+     - fine_load_ss_2.5g_b
+     - 229
+     - 0
+     - 0
+     - 91.2
+     - 35.7
+     - 48.5
+   * - ss at -40 C, 4.0 GHz
+     - fine_load_ss_4g_-40c_b
+     - 297
+     - 0
+     - 0
+     - 36.7
+     - 32.1
+     - 48.1
+   * - ss at -40 C, 3.2 GHz
+     - fine_load_ss_3.2g_-40c_b
+     - 361
+     - 0
+     - 0
+     - 67.7
+     - 35.6
+     - 48.5
+   * - ss at -40 C, 2.5 GHz
+     - fine_load_ss_2.5g_-40c_b
+     - 405
+     - 0
+     - 0
+     - 111.4
+     - 38.8
+     - 48.8
+   * - ss, wirescale 2, 4.0 GHz
+     - fine_load_ss_4g_wire2_wider
+     - 161
+     - 0
+     - 0
+     - 8.4
+     - 25.7
+     - 47.4
+   * - ss, wirescale 2, 3.2 GHz
+     - fine_load_ss_3.2g_wire2_b
+     - 194
+     - 0
+     - 0
+     - 37.9
+     - 30.1
+     - 47.9
+   * - ss, wirescale 2, 2.5 GHz
+     - fine_load_ss_2.5g_wire2_b
+     - 220
+     - 0
+     - 0
+     - 81.3
+     - 34.3
+     - 48.4
+   * - tt, 4.0 GHz
+     - fine_load_tt_4g_b
+     - 165
+     - 0
+     - 0
+     - 45.2
+     - 33.9
+     - 48.5
+   * - ff, 4.0 GHz
+     - fine_load_ff_4g_b
+     - 284
+     - 0
+     - 0
+     - 62.9
+     - 37.6
+     - 48.9
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Folder
+     - CPU (s)
+     - Range, rise / fall (ps)
+     - Rising step, least to largest (ps)
+     - Code 0, rise (ps)
+     - Idle range (ps)
+     - Idle range over least / largest coarse step
+   * - tt
+     - fine_step_tt_wire1
+     - 135
+     - 38.88 / 37.39
+     - 0.69 to 1.52
+     - 9.30
+     - 38.98
+     - 2.82 / 2.62
+   * - ss
+     - fine_step_ss_wire1
+     - 145
+     - 50.18 / 51.39
+     - 0.95 to 1.87
+     - 12.64
+     - 51.75
+     - 2.99 / 2.49
+   * - ss, wirescale 2
+     - fine_step_ss_wire2
+     - 131
+     - 54.25 / 56.08
+     - 1.04 to 2.06
+     - 13.27
+     - 57.54
+     - 3.31 / not known
+   * - ff
+     - fine_step_ff_wire1
+     - 244
+     - 31.20 / 28.93
+     - 0.49 to 1.25
+     - 6.84
+     - 31.20
+     - 2.94 / 2.76
+
+``python3 benches/fine_mismatch.py --corner ss`` on the adopted cell (fine_mismatch_ss_4g, 53 CPU s): one-sigma
+changes of the high time of 0.57, -0.72, -0.85 and 0.82 ps for Nline1n, Nline1p, Nline2n and Nline2p,
+1.79% of three-sigma duty at code 31, ss and 4.0 GHz.
+
+On the adopted cell no run missed a load or made a runt, and every swing of sel4 ended 8.4 ps or more ahead
+of the next input edge (ss with doubled wire at 4.0 GHz). The range of a pulse from an idle line lies between
+2.49 and 3.31 coarse steps at every corner, doubled wire included, the mean step moves by 8.1% with doubled
+wire (step_ratio_wire2 = 1.081), every step is positive, and the rising and falling ranges agree within 7.8%
+(ff). The fine line at code 0 takes 12.6 ps rising at ss. The line bench, the code-step bench and the tt and
+ff corners at 2.5 and 3.2 GHz have not been run with it.

@@ -283,11 +283,11 @@ def search_figures(wave, level, period, codes, folder=None):
     return result
 
 
-def simulate(folder, corner, words, period, reread):
+def simulate(folder, corner, words, period, reread, params=None):
     """Run the line deck, or with reread take the waveforms of an earlier run of the same words."""
     from benches.line import run_frames
     if not reread:
-        return run_frames(folder, corner, words, period)
+        return run_frames(folder, corner, words, period, params=params)
     expected = "".join(f"{w:03x}\n" for w in words + [words[-1]] * 4)
     staged = Path(folder) / "codes.hex"
     if not staged.exists() or staged.read_text() != expected:
@@ -322,9 +322,11 @@ def main(argv=None):
     parser.add_argument("--only", default=",".join(PARTS),
                         help="comma-separated parts to run, so that a recorded run can be split over cores")
     parser.add_argument("--run", default=None)
+    parser.add_argument("--wirescale", default=None, help="wire load multiplier over the corner's own")
     parser.add_argument("--reread", action="store_true",
                         help="measure the waveforms of an earlier run in the same folder again")
     args = parser.parse_args(argv)
+    params = {"wirescale": args.wirescale} if args.wirescale else None
     parts = [p for p in args.only.split(",") if p]
     if not parts or set(parts) - set(PARTS):
         raise bench.BenchError(f"--only takes parts from {', '.join(PARTS)}")
@@ -349,7 +351,7 @@ def main(argv=None):
         for coarse in coarse_codes:
             codes = tracking_sequence(coarse, ratio, args.stride, args.rounds)
             folder = base / f"tracking_{coarse}"
-            wave, vdd = simulate(folder, args.corner, words_for(codes, False, codes[0]), args.period, args.reread)
+            wave, vdd = simulate(folder, args.corner, words_for(codes, False, codes[0]), args.period, args.reread, params)
             figures = tracking_figures(wave, vdd / 2, args.period, codes, codes[0], folder)
             bench.emit(f"tracking_{coarse}_frames", len(codes))
             for name, value in sorted(figures.items()):
@@ -358,7 +360,7 @@ def main(argv=None):
     if "search" in parts:
         codes = search_sequence()
         folder = base / "search"
-        wave, vdd = simulate(folder, args.corner, words_for(codes, True, codes[0]), args.period, args.reread)
+        wave, vdd = simulate(folder, args.corner, words_for(codes, True, codes[0]), args.period, args.reread, params)
         figures = search_figures(wave, vdd / 2, args.period, codes, folder)
         for name, value in sorted(figures.items()):
             bench.emit(f"search_{name}", value)
@@ -369,7 +371,7 @@ def main(argv=None):
             raise bench.BenchError("the walk starts with a fine step up, so its fine code must be under 31")
         codes = [(start[0], start[1] + 1), start] + override_walk(start, end)
         folder = base / "walk"
-        wave, vdd = simulate(folder, args.corner, words_for(codes, False, start), args.period, args.reread)
+        wave, vdd = simulate(folder, args.corner, words_for(codes, False, start), args.period, args.reread, params)
         figures = tracking_figures(wave, vdd / 2, args.period, codes, start, folder)
         for name, value in sorted(figures.items()):
             bench.emit(f"walk_{name}", value)

@@ -2,67 +2,104 @@
 
 module ctrl_tb;
 
+`include "path_tables.svh"
+
     localparam int COARSE_MAX = 47;
     localparam int FINE_MAX = 31;
-    localparam int STEP_RATIO = 12;
     localparam int LOCK_LIMIT = 640;
-    localparam int LOCK_BUDGET = 352;
+    localparam int RELOCK_LIMIT = 256;
+    localparam int WINDOW = 32;
+    localparam int RATIO_RESET = 4;
 
-    // path model
-    real ref_period = 400.0;
-    real base_delay = 120.0;
-    real coarse_step = 14.0;
-    real fine_step = 1.2;
-    real jitter_rms = 0.0;
-    integer seed = 7;
+    localparam logic [3:0] REG_CONTROL = 4'd0;
+    localparam logic [3:0] REG_STATUS = 4'd1;
+    localparam logic [3:0] REG_CODES = 4'd2;
+    localparam logic [3:0] REG_OVERRIDE = 4'd3;
+    localparam logic [3:0] REG_RATIO = 4'd4;
+    localparam logic [3:0] REG_LOCK_COUNT = 4'd5;
+    localparam logic [3:0] REG_LOL_COUNT = 4'd6;
+    localparam logic [3:0] REG_RATE = 4'd7;
+    localparam logic [3:0] REG_RATE_LOCKED = 4'd8;
 
-    // clocks and detector
+    localparam logic [15:0] CTL_ENABLE = 16'h0001;
+    localparam logic [15:0] CTL_RESTART = 16'h0002;
+    localparam logic [15:0] CTL_FREEZE = 16'h0004;
+    localparam logic [15:0] CTL_OVERRIDE = 16'h0008;
+    localparam logic [15:0] CTL_START_TRACK = 16'h0010;
+
+    // controller ports
     logic clk_div = 1'b0;
     logic clk_hk = 1'b0;
     logic rst_n = 1'b0;
-    logic ref_running = 1'b1;
-    longint ref_edges = 0;
-    event ref_edge;
-
-    logic pd_main = 1'b0, pd_preset = 1'b0;
-    logic sample_main, sample_preset;
-
-    wire [5:0] coarse_main, coarse_preset;
-    wire [4:0] fine_main, fine_preset;
-    wire search_main, search_preset;
-    wire lock_main, lock_preset;
-    wire lol_main, lor_main, stuck_main;
-    wire [15:0] rdata_main;
+    logic reg_rst_n = 1'b0;
+    logic pd_q = 1'b0;
+    logic [3:0] reg_addr = 4'd0;
+    logic [15:0] reg_wdata = 16'd0;
+    logic reg_we = 1'b0;
+    wire [5:0] coarse;
+    wire [4:0] fine;
+    wire search, load, lock, lol, stuck, lor;
+    wire [15:0] reg_rdata;
 
     itadel_ctrl dut (
-        .clk_div(clk_div), .clk_hk(clk_hk), .rst_n(rst_n), .pd_q(pd_main),
-        .coarse(coarse_main), .fine(fine_main), .search(search_main), .lock(lock_main),
-        .lol(lol_main), .stuck(stuck_main), .lor(lor_main),
-        .reg_addr(4'd0), .reg_wdata(16'd0), .reg_we(1'b0), .reg_rdata(rdata_main)
+        .clk_div(clk_div), .clk_hk(clk_hk), .rst_n(rst_n), .reg_rst_n(reg_rst_n), .pd_q(pd_q),
+        .coarse(coarse), .fine(fine), .search(search), .load(load), .lock(lock), .lol(lol),
+        .stuck(stuck), .lor(lor), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we),
+        .reg_rdata(reg_rdata)
     );
 
-    itadel_ctrl #(.PRESET_TRACK(1), .PRESET_COARSE(20), .PRESET_FINE(16)) dut_preset (
-        .clk_div(clk_div), .clk_hk(clk_hk), .rst_n(rst_n), .pd_q(pd_preset),
-        .coarse(coarse_preset), .fine(fine_preset), .search(search_preset), .lock(lock_preset),
-        .lol(), .stuck(), .lor(),
-        .reg_addr(4'd0), .reg_wdata(16'd0), .reg_we(1'b0), .reg_rdata()
-    );
+    // reference, divider and detector
+    real ref_period = 250.0;
+    real hk_period = 10000.0;
+    bit ref_running = 1'b1;
+    longint ref_count = 0;
+    longint hk_count = 0;
+    longint div_edges = 0;
+    realtime div_rise_time = -1.0;
+    int frame_position = 7;
+    event ref_edge;
 
-    always #5000 clk_hk = ~clk_hk;
+    int table_index = 0;
+    real path_offset = 0.0;
+    real drift_per_frame = 0.0;
+    real jitter_rms = 0.0;
+    integer seed = 1;
+    logic [5:0] loaded_coarse = 6'd32;
+    logic [4:0] loaded_fine = 5'd16;
+    logic sample = 1'b0;
+    longint corrupt_first = -10;
+    logic [2:0] corrupt_pattern = 3'b000;
 
-    function automatic real path_delay(input int coarse, input int fine);
-        int used = coarse > COARSE_MAX ? COARSE_MAX : coarse;
-        return base_delay + used * coarse_step + fine * fine_step;
+    function automatic real fine_step(input int t);
+        return table_fine[t * 32 + 31] / 31.0;
+    endfunction
+
+    function automatic real coarse_step(input int t, input int c);
+        return table_path[t * 48 + c + 1] - table_path[t * 48 + c];
+    endfunction
+
+    function automatic real table_delay(input int t, input int c, input int f);
+        int used = c > COARSE_MAX ? COARSE_MAX : c;
+        return table_path[t * 48 + used] + table_fine[t * 32 + f];
+    endfunction
+
+    function automatic real path_of(input int c, input int f);
+        return table_delay(table_index, c, f) + path_offset;
     endfunction
 
     function automatic real wrap(input real value, input real period);
         return value - period * $floor(value / period);
     endfunction
 
-    // the gated pulse is one period wide and comes once a frame, so in search
-    // the sample is high for a path in (0, T) modulo eight periods. in tracking
-    // it is high when the leaf rose within half a period before the reference.
-    function automatic logic detector(input real delay, input logic searching);
+    function automatic real abs_real(input real value);
+        return value < 0.0 ? -value : value;
+    endfunction
+
+    // the gated pulse is at least one period wide and comes once a frame, so in
+    // search the sample is high for a path within (0, T) modulo eight periods.
+    // in tracking it is high when the leaf rose within half a period before the
+    // reference edge it is compared with.
+    function automatic logic detect(input real delay, input logic searching);
         if (searching)
             return wrap(delay, 8.0 * ref_period) < ref_period;
         return wrap(-delay, ref_period) < ref_period / 2.0;
@@ -74,25 +111,47 @@ module ctrl_tb;
         return jitter_rms * $dist_normal(seed, 0, 1000) / 1000.0;
     endfunction
 
-    // reference edges, divider and strobe
-    always begin
+    // codes change after the clk_div edge, are loaded at cycle 4 when load is
+    // high, the gated pulse leaves at 6, and the sample is held from 7
+    initial forever begin
+        longint read_index;
         #(ref_period);
-        if (ref_running) begin
-            ref_edges = ref_edges + 1;
-            case (ref_edges % 8)
-                0: clk_div = 1'b1;
-                4: clk_div = 1'b0;
-                6: begin
-                    sample_main = detector(path_delay(coarse_main, fine_main) + jitter(), search_main);
-                    sample_preset = detector(path_delay(coarse_preset, fine_preset) + jitter(), search_preset);
-                end
-                7: begin
-                    pd_main = sample_main;
-                    pd_preset = sample_preset;
-                end
-                default: ;
-            endcase
-            -> ref_edge;
+        if (!ref_running) wait (ref_running);
+        ref_count++;
+        frame_position = (frame_position + 1) % 8;
+        if (frame_position == 0) begin
+            div_edges++;
+            div_rise_time = $realtime;
+            clk_div = 1'b1;
+        end else if (frame_position == 4) begin
+            clk_div = 1'b0;
+            if (load === 1'b1) begin
+                loaded_coarse = coarse;
+                loaded_fine = fine;
+            end
+        end else if (frame_position == 6) begin
+            sample = detect(path_of(loaded_coarse, loaded_fine) + jitter(), search);
+        end else if (frame_position == 7) begin
+            read_index = div_edges + 1 - corrupt_first;
+            if (read_index >= 0 && read_index < 3 && corrupt_pattern[read_index])
+                pd_q = ~sample;
+            else
+                pd_q = sample;
+        end
+        -> ref_edge;
+    end
+
+    always @(posedge clk_div) path_offset += drift_per_frame;
+
+    // housekeeping clock, phase kept away from the reference edges
+    initial begin
+        #3100.0;
+        forever begin
+            clk_hk = 1'b1;
+            hk_count++;
+            #(hk_period / 2.0);
+            clk_hk = 1'b0;
+            #(hk_period / 2.0);
         end
     end
 
@@ -101,336 +160,1457 @@ module ctrl_tb;
     int checks_run = 0;
     int scenarios_run = 0;
     string scenario = "";
+    string selection = "";
 
     task automatic check(input string name, input bit ok, input string detail);
         checks_run++;
-        if (!ok) failed_checks++;
-        $display("check %s %s: %s (%s)", scenario, name, ok ? "pass" : "FAIL", detail);
+        if (!ok) begin
+            failed_checks++;
+            $display("FAIL %s %s: %s", scenario, name, detail);
+        end else begin
+            $display("pass %s %s: %s", scenario, name, detail);
+        end
     endtask
 
     task automatic begin_scenario(input string name);
         scenario = name;
         scenarios_run++;
-        $display("scenario %s", name);
+        $display("scenario %s at %0.3f us", name, $realtime / 1.0e6);
     endtask
 
-    // output monitors on the main controller
-    longint div_edges = 0;
-    realtime div_edge_time = 0;
+    function automatic bit selected(input string group);
+        string list;
+        string item;
+        if (selection.len() == 0)
+            return 1'b1;
+        list = {",", selection, ","};
+        item = {",", group, ","};
+        for (int i = 0; i + item.len() <= list.len(); i++)
+            if (list.substr(i, i + item.len() - 1) == item)
+                return 1'b1;
+        return 1'b0;
+    endfunction
+
+    // bench view of the loop, set by the scenarios
+    bit in_reset = 1'b1;
+    bit hold = 1'b1;
+    bit hold_release = 1'b0;
+    longint hold_until = 0;
+    bit walk = 1'b0;
+    bit allow_lor = 1'b0, allow_stuck = 1'b0, allow_lol = 1'b0;
+    longint release_ref = 0;
+    longint hk_release = 0;
+
+    // monitors over the whole run
+    localparam int MONITORS = 11;
+    localparam int M_EDGE = 0, M_RANGE = 1, M_STEP = 2, M_RATIO = 3, M_SPACING = 4, M_LOAD = 5;
+    localparam int M_LOCK = 6, M_LOR = 7, M_STUCK = 8, M_LOL = 9, M_WALK = 10;
+    string monitor_name [0:MONITORS-1] = '{"codes_on_clk_div_edge", "coarse_range", "tracking_steps",
+        "handover_ratio", "three_frames", "load", "lock_not_in_search_or_lor", "lor",
+        "stuck", "lol", "override_walk"};
+    int monitor_count [0:MONITORS-1];
+    string monitor_first [0:MONITORS-1];
+
+    task automatic violation(input int which, input string detail);
+        if (monitor_count[which] < 5)
+            $display("monitor %s in %s at %0.4f us: %s", monitor_name[which], scenario,
+                     $realtime / 1.0e6, detail);
+        if (monitor_count[which] == 0)
+            monitor_first[which] = $sformatf("%s at %0.4f us: %s", scenario, $realtime / 1.0e6, detail);
+        monitor_count[which]++;
+    endtask
+
+    // per-scenario counts
+    int search_rises = 0, lock_rises = 0, lock_falls = 0, lol_rises = 0, lor_rises = 0, stuck_rises = 0;
+    int stuck_falls = 0;
+    int handovers_up = 0, handovers_down = 0, handover_misses = 0;
+    real handover_worst = 0.0;
+    real handover_limit = 0.0;
+    int run_length = 0, last_direction = 0, max_run = 0;
+    int episode_ratio = -1;
     longint last_change_edge = -100;
-    int restarts = 0;
-    int restart_low = 0, restart_high = 0;
-    int handovers_up = 0, handovers_down = 0;
-    int search_ends = 0;
-    int off_edge_changes = 0, bad_steps = 0, fast_updates = 0, over_range = 0, early_locks = 0;
-    logic [5:0] last_coarse = 6'd32;
-    logic [4:0] last_fine = 5'd16;
-    logic last_search = 1'b1;
-
-    always @(posedge clk_div) begin
-        div_edges++;
-        div_edge_time = $realtime;
-    end
-
-    always @(negedge search_main) if (rst_n) search_ends++;
-
-    always @(posedge lock_main) if (search_main) early_locks++;
-
-    always @(coarse_main or fine_main or search_main) begin
-        if (rst_n && dut.div_reset_n) begin
-            if ($realtime != div_edge_time) off_edge_changes++;
-            if (coarse_main > COARSE_MAX) over_range++;
-            if (coarse_main != last_coarse || fine_main != last_fine) begin
-                if (div_edges - last_change_edge < 3) fast_updates++;
-                last_change_edge = div_edges;
-            end
-            if (search_main && coarse_main == 6'd32 && fine_main == 5'd16 &&
-                (last_coarse == 6'd0 || last_coarse == 6'd47)) begin
-                restarts++;
-                if (last_coarse == 6'd0 && last_fine == 5'd1) restart_low++;
-                if (last_coarse == 6'd47 && last_fine == 5'd31) restart_high++;
-            end
-            if (!search_main && !last_search && (coarse_main != last_coarse || fine_main != last_fine)) begin
-                if (coarse_main == last_coarse && (fine_main == last_fine + 1 || fine_main + 1 == last_fine))
-                    ;
-                else if (coarse_main == last_coarse + 1 && last_fine == FINE_MAX && fine_main == FINE_MAX - STEP_RATIO)
-                    handovers_up++;
-                else if (coarse_main + 1 == last_coarse && last_fine == 0 && fine_main == STEP_RATIO)
-                    handovers_down++;
-                else
-                    bad_steps++;
-            end
-        end
-        last_coarse = coarse_main;
-        last_fine = fine_main;
-        last_search = search_main;
-    end
-
-    // helpers
-    function automatic real error_main();
-        return path_delay(coarse_main, fine_main) - ref_period;
-    endfunction
-
-    function automatic real abs_real(input real value);
-        return value < 0.0 ? -value : value;
-    endfunction
-
-    task automatic wait_ref(input int count);
-        repeat (count) @(ref_edge);
-    endtask
+    logic [5:0] search_end_coarse = 6'd0;
+    logic [4:0] search_end_fine = 5'd0;
 
     task automatic clear_counts();
-        restarts = 0;
-        restart_low = 0;
-        restart_high = 0;
+        search_rises = 0;
+        lock_rises = 0;
+        lock_falls = 0;
+        lol_rises = 0;
+        lor_rises = 0;
+        stuck_rises = 0;
+        stuck_falls = 0;
         handovers_up = 0;
         handovers_down = 0;
-        search_ends = 0;
+        handover_misses = 0;
+        handover_worst = 0.0;
+        run_length = 0;
+        last_direction = 0;
+        max_run = 0;
     endtask
 
-    // reset is released a third of a period after a reference edge, well away
-    // from any clk_div edge, and the lock count starts there.
-    longint release_edge;
+    always @(posedge search) if (!hold) begin
+        search_rises++;
+        episode_ratio = -1;
+        run_length = 0;
+        last_direction = 0;
+    end
 
-    task automatic apply_reset();
+    always @(negedge search) begin
+        #1;
+        search_end_coarse = coarse;
+        search_end_fine = fine;
+        episode_ratio = -1;
+    end
+
+    longint last_lock_rise = 0;
+
+    always @(posedge lock) begin
+        lock_rises++;
+        last_lock_rise = ref_count;
+        #1;
+        if (lol === 1'b1) violation(M_LOL, "lol still high after lock rose");
+    end
+
+    always @(negedge lock) lock_falls++;
+
+    always @(negedge stuck) if (!hold) stuck_falls++;
+
+    always @(posedge lol) begin
+        lol_rises++;
+        if (!allow_lol) violation(M_LOL, "lol rose where no loss of lock was expected");
+    end
+
+    always @(posedge lor) begin
+        lor_rises++;
+        if (!allow_lor) violation(M_LOR, "lor rose with the reference running");
+    end
+
+    always @(posedge stuck) begin
+        stuck_rises++;
+        if (!allow_stuck) violation(M_STUCK, "stuck rose where it was not expected");
+    end
+
+    always @(lor or stuck) begin
+        #1;
+        if (lor === 1'b1 && stuck === 1'b1) violation(M_LOR, "lor high while stuck");
+    end
+
+    always @(lock or search or lor) begin
+        #1;
+        if (lock === 1'b1 && (search === 1'b1 || lor === 1'b1))
+            violation(M_LOCK, $sformatf("lock high with search %b lor %b", search, lor));
+    end
+
+    always @(coarse) if (coarse > COARSE_MAX) violation(M_RANGE, $sformatf("coarse %0d", coarse));
+
+    always @(coarse or fine or search)
+        if (!hold && !in_reset && $realtime - div_rise_time > 0.5)
+            violation(M_EDGE, $sformatf("codes %0d/%0d search %b changed %0.1f ps after the edge",
+                                        coarse, fine, search, $realtime - div_rise_time));
+
+    always @(posedge clk_div) begin
+        #2;
+        if (hold && hold_release && !in_reset && div_edges >= hold_until) begin
+            hold = 1'b0;
+            hold_release = 1'b0;
+        end
+    end
+
+    // per-edge monitor: load, spacing, tracking steps, handovers, parking
+    logic [5:0] edge_coarse;
+    logic [4:0] edge_fine;
+    logic edge_search, edge_stuck;
+
+    always @(posedge clk_div) begin
+        edge_coarse = coarse;
+        edge_fine = fine;
+        edge_search = search;
+        edge_stuck = stuck;
+        #1;
+        edge_monitor();
+    end
+
+    task automatic edge_monitor();
+        bit changed;
+        int dc, df, direction, ratio_used;
+        real error;
+        changed = coarse != edge_coarse || fine != edge_fine;
+        if (in_reset) begin
+            if (load !== 1'b1) violation(M_LOAD, "load low while the loop is held in reset");
+            return;
+        end
+        if (hold)
+            return;
+        if (load !== changed)
+            violation(M_LOAD, $sformatf("load %b with codes %0d/%0d -> %0d/%0d", load,
+                                        edge_coarse, edge_fine, coarse, fine));
+        if (edge_stuck === 1'b1 && stuck === 1'b1 && (changed || search !== 1'b0 || load !== 1'b0))
+            violation(M_STUCK, $sformatf("parked loop moved: %0d/%0d -> %0d/%0d search %b load %b",
+                                         edge_coarse, edge_fine, coarse, fine, search, load));
+        if (!changed)
+            return;
+        if (!walk && div_edges - last_change_edge < 3)
+            violation(M_SPACING, $sformatf("codes %0d/%0d -> %0d/%0d %0d frames after the last change",
+                                           edge_coarse, edge_fine, coarse, fine, div_edges - last_change_edge));
+        last_change_edge = div_edges;
+        dc = int'(coarse) - int'(edge_coarse);
+        df = int'(fine) - int'(edge_fine);
+        if (walk && !(edge_search && search)) begin
+            if (dc > 1 || dc < -1 || df > 4 || df < -4 || search !== 1'b0)
+                violation(M_WALK, $sformatf("override walk %0d/%0d -> %0d/%0d search %b",
+                                            edge_coarse, edge_fine, coarse, fine, search));
+            return;
+        end
+        if (edge_search || search)
+            return;
+
+        direction = 0;
+        ratio_used = -1;
+        if (dc == 0 && (df == 1 || df == -1))
+            direction = df;
+        else if (dc == 1 && edge_fine == FINE_MAX) begin
+            direction = 1;
+            ratio_used = 32 - fine;
+            handovers_up++;
+        end else if (dc == -1 && edge_fine == 0) begin
+            direction = -1;
+            ratio_used = fine + 1;
+            handovers_down++;
+        end else
+            violation(M_STEP, $sformatf("tracking step %0d/%0d -> %0d/%0d", edge_coarse, edge_fine,
+                                        coarse, fine));
+
+        if (ratio_used >= 0) begin
+            if (ratio_used < 3 || ratio_used > 24)
+                violation(M_STEP, $sformatf("handover %0d/%0d -> %0d/%0d implies ratio %0d",
+                                            edge_coarse, edge_fine, coarse, fine, ratio_used));
+            if (episode_ratio < 0)
+                episode_ratio = ratio_used;
+            else if (ratio_used != episode_ratio)
+                violation(M_RATIO, $sformatf("handover %0d/%0d -> %0d/%0d implies ratio %0d, earlier %0d",
+                                             edge_coarse, edge_fine, coarse, fine, ratio_used, episode_ratio));
+            error = abs_real(path_of(coarse, fine) - ref_period);
+            if (error > handover_worst) handover_worst = error;
+            if (handover_limit > 0.0 && error > handover_limit) begin
+                handover_misses++;
+                $display("handover %0d/%0d -> %0d/%0d ratio %0d: error %.2f ps before, %.2f ps after",
+                         edge_coarse, edge_fine, coarse, fine, ratio_used,
+                         path_of(edge_coarse, edge_fine) - ref_period, path_of(coarse, fine) - ref_period);
+            end
+        end
+
+        if (direction != 0) begin
+            run_length = direction == last_direction ? run_length + 1 : 1;
+            last_direction = direction;
+            if (run_length > max_run) max_run = run_length;
+        end
+    endtask
+
+    // register port
+    task automatic reg_write(input logic [3:0] addr, input logic [15:0] data);
+        @(negedge clk_hk);
+        reg_addr = addr;
+        reg_wdata = data;
+        reg_we = 1'b1;
+        @(negedge clk_hk);
+        reg_we = 1'b0;
+    endtask
+
+    task automatic reg_read(input logic [3:0] addr, output logic [15:0] data);
+        @(negedge clk_hk);
+        reg_addr = addr;
+        #1;
+        data = reg_rdata;
+    endtask
+
+    task automatic wait_hk(input int cycles);
+        repeat (cycles) @(posedge clk_hk);
+    endtask
+
+    task automatic wait_ref(input int cycles);
+        repeat (cycles) @(ref_edge);
+    endtask
+
+    task automatic wait_frames(input int frames);
+        repeat (frames) @(posedge clk_div);
+    endtask
+
+    // status goes through a snapshot handshake, and at 80 MHz one turn takes
+    // several hundred ns, so reads wait for a few turns first
+    task automatic status_read(input logic [3:0] addr, output logic [15:0] data);
+        wait_hk(10);
+        if (8.0 * ref_period > 3000.0) wait_hk(int'(8.0 * ref_period / 1000.0));
+        reg_read(addr, data);
+    endtask
+
+    // a command is taken once STATUS no longer shows it pending
+    task automatic wait_taken();
+        logic [15:0] status;
+        int polls = 0;
+        do begin
+            reg_read(REG_STATUS, status);
+            polls++;
+        end while (status[10] && polls < 200);
+        wait_frames(2);
+    endtask
+
+    task automatic expect_flags(input bit lor_expected, input bit stuck_expected, input bit lol_expected);
+        allow_lor = lor_expected;
+        allow_stuck = stuck_expected;
+        allow_lol = lol_expected;
+    endtask
+
+    // resets
+    task automatic hold_loop();
+        hold = 1'b1;
+        hold_release = 1'b0;
+        in_reset = 1'b1;
         rst_n = 1'b0;
-        wait_ref(12);
-        #(ref_period / 3.0);
-        clear_counts();
+    endtask
+
+    task automatic release_loop();
         rst_n = 1'b1;
-        release_edge = ref_edges;
+        in_reset = 1'b0;
+        release_ref = ref_count;
+        last_change_edge = -100;
+        hold_until = div_edges + 4;
+        hold_release = 1'b1;
     endtask
 
-    task automatic wait_lock(input int limit, output int cycles);
+    task automatic full_reset(input int t, input real period, input logic [15:0] control,
+                              input logic [15:0] override_codes);
+        hold_loop();
+        reg_rst_n = 1'b0;
+        walk = 1'b0;
+        drift_per_frame = 0.0;
+        path_offset = 0.0;
+        jitter_rms = 0.0;
+        corrupt_first = -10;
+        handover_limit = 0.0;
+        ref_running = 1'b1;
+        table_index = t;
+        ref_period = period;
+        wait_hk(3);
+        reg_rst_n = 1'b1;
+        hk_release = hk_count;
+        wait_hk(3);
+        wait_frames(3);
+        if (override_codes != 16'h2010) reg_write(REG_OVERRIDE, override_codes);
+        if (control != CTL_ENABLE) reg_write(REG_CONTROL, control);
+        wait_hk(2);
+        clear_counts();
+        @(ref_edge);
+        #(ref_period / 3.0);
+        release_loop();
+    endtask
+
+    task automatic wait_lock(input longint from_ref, input int limit, output int cycles);
         cycles = -1;
-        while (ref_edges - release_edge < limit && !lock_main) wait_ref(1);
-        if (lock_main) cycles = int'(ref_edges - release_edge);
+        while (ref_count - from_ref < limit && lock !== 1'b1) @(ref_edge);
+        if (lock === 1'b1) cycles = int'(ref_count - from_ref);
     endtask
 
-    // worst error over a number of frames
-    task automatic settled_error(input int frames, output real worst);
+    task automatic worst_error(input int frames, output real worst);
+        real error;
         worst = 0.0;
         repeat (frames) begin
             @(posedge clk_div);
-            #1;
-            if (abs_real(error_main()) > worst) worst = abs_real(error_main());
+            #(ref_period * 5.0);
+            error = abs_real(path_of(coarse, fine) - ref_period);
+            if (error > worst) worst = error;
         end
     endtask
 
-    task automatic set_path(input real base, input real coarse_ps, input real fine_ps);
-        base_delay = base;
-        coarse_step = coarse_ps;
-        fine_step = fine_ps;
+    function automatic real error_now();
+        return path_of(coarse, fine) - ref_period;
+    endfunction
+
+    // lock held over a number of housekeeping cycles, counting falls
+    task automatic lock_held(input int cycles, output bit held);
+        int falls = lock_falls;
+        held = lock === 1'b1;
+        wait_hk(cycles);
+        held = held && lock === 1'b1 && lock_falls == falls;
     endtask
 
-    // path tables per corner: base, coarse step, fine step
-    real table_base[3] = '{120.0, 170.0, 95.0};
-    real table_coarse[3] = '{14.0, 22.0, 10.0};
-    real table_fine[3] = '{1.2, 1.8, 0.85};
-    string table_name[3] = '{"tt", "ss", "ff"};
-
-    task automatic lock_from_reset(input real period, input string label);
-        int cycles;
-        real worst;
-        for (int corner = 0; corner < 3; corner++) begin
-            ref_period = period;
-            set_path(table_base[corner], table_coarse[corner], table_fine[corner]);
-            jitter_rms = 0.3;
-            apply_reset();
-            wait_lock(4 * LOCK_LIMIT, cycles);
-            check($sformatf("lock_%s", table_name[corner]), cycles > 0 && cycles <= LOCK_LIMIT,
-                  $sformatf("lock after %0d reference cycles, limit %0d", cycles, LOCK_LIMIT));
-            $display("lock_cycles_%s_%s = %0d", label, table_name[corner], cycles);
-            check($sformatf("no_restart_%s", table_name[corner]), restarts == 0 && search_ends == 1,
-                  $sformatf("%0d restarts, %0d search ends", restarts, search_ends));
-            settled_error(30, worst);
-            check($sformatf("phase_error_%s", table_name[corner]), worst <= 1.5 * fine_step + 1.0,
-                  $sformatf("worst |error| %.2f ps over 30 frames, fine step %.2f ps", worst, fine_step));
-            check($sformatf("lock_held_%s", table_name[corner]), lock_main && !search_main,
-                  $sformatf("lock %0b search %0b", lock_main, search_main));
-        end
+    // reference stops just after an edge with clk_div at the given level
+    task automatic stop_reference(input bit level);
+        @(ref_edge);
+        while (clk_div !== level || frame_position == 0 || frame_position == 4) @(ref_edge);
+        ref_running = 1'b0;
     endtask
 
-    task automatic drift(input real total, input real per_cycle, output real worst,
-                         output bit lost_lock);
-        real moved = 0.0;
-        real step = per_cycle * 8.0;
-        worst = 0.0;
-        lost_lock = 1'b0;
-        while (abs_real(moved) < abs_real(total)) begin
+    task automatic resume_reference();
+        ref_running = 1'b1;
+    endtask
+
+    // returns just after the edge of the next code change
+    task automatic wait_code_change();
+        longint seen;
+        #2;
+        seen = last_change_edge;
+        do begin
             @(posedge clk_div);
-            base_delay += step;
-            moved += step;
+            #2;
+        end while (last_change_edge == seen);
+    endtask
+
+    // the codes move by a slow drift until a handover is made, then the drift stops
+    task automatic drift_to_handover(input real per_frame, input int limit, output bit found);
+        int earlier = handovers_up + handovers_down;
+        int frames = 0;
+        drift_per_frame = fine >= 16 ? -abs_real(per_frame) : abs_real(per_frame);
+        while (handovers_up + handovers_down == earlier && frames < limit) begin
+            @(posedge clk_div);
+            #2;
+            frames++;
+        end
+        drift_per_frame = 0.0;
+        found = handovers_up + handovers_down != earlier;
+    endtask
+
+    // codes nearest to a delay in a table
+    task automatic nearest_codes(input int t, input real delay, output int best_c, output int best_f);
+        real best = 1.0e9;
+        best_c = 0;
+        best_f = 0;
+        for (int c = 0; c <= COARSE_MAX; c++)
+            for (int f = 0; f <= FINE_MAX; f++)
+                if (abs_real(table_delay(t, c, f) - delay) < best) begin
+                    best = abs_real(table_delay(t, c, f) - delay);
+                    best_c = c;
+                    best_f = f;
+                end
+    endtask
+
+    function automatic int ideal_rate(input real period);
+        return int'(320000.0 * hk_period / 10000.0 / (8.0 * period));
+    endfunction
+
+    function automatic int abs_int(input int value);
+        return value < 0 ? -value : value;
+    endfunction
+
+    // window phase from the RATE register: the period is moved by a fraction of a
+    // count so that successive windows differ, and every change marks a window end
+    int window_phase = -1;
+
+    task automatic find_window_phase();
+        real nominal = ref_period;
+        real ideal = 320000.0 * hk_period / 10000.0 / (8.0 * ref_period);
+        logic [15:0] rate, previous;
+        int votes [0:WINDOW-1];
+        int best = 0;
+        for (int i = 0; i < WINDOW; i++) votes[i] = 0;
+        ref_period = nominal * ideal / (ideal - 2.5);
+        wait_hk(2 * WINDOW);
+        reg_read(REG_RATE, previous);
+        repeat (10 * WINDOW) begin
+            reg_read(REG_RATE, rate);
+            if (rate != previous) votes[int'((hk_count - hk_release) % WINDOW)]++;
+            previous = rate;
+        end
+        ref_period = nominal;
+        window_phase = -1;
+        for (int i = 0; i < WINDOW; i++)
+            if (votes[i] > best) begin
+                best = votes[i];
+                window_phase = i;
+            end
+        check("window_phase_found", window_phase >= 0,
+              $sformatf("RATE updates at housekeeping cycle %0d of 32 (%0d changes)", window_phase, best));
+        if (window_phase < 0) window_phase = 0;
+        wait_hk(2 * WINDOW);
+    endtask
+
+    task automatic wait_window_cycle(input int cycle);
+        @(posedge clk_hk);
+        while (int'((hk_count - hk_release - window_phase) % WINDOW + WINDOW) % WINDOW != cycle)
+            @(posedge clk_hk);
+    endtask
+
+    // ---------------------------------------------------------------- scenarios
+
+    // R1: the reference monitor against clk_hk at 5:1, 4:1 and 3.125:1, exact and 100 ppm apart
+    task automatic scenario_clock_ratio(input real period, input bit ppm_apart, input string label);
+        int cycles, bad = 0, reads = 0, worst = 0, ideal;
+        logic [15:0] rate;
+        realtime finish;
+        bit held;
+        if (ppm_apart)
+            begin_scenario($sformatf("clock_%s_100ppm", label));
+        else
+            begin_scenario($sformatf("clock_%s_exact", label));
+        hk_period = ppm_apart ? 10001.0 : 10000.0;
+        full_reset(TABLE_TT, period, CTL_ENABLE, 16'h2010);
+        expect_flags(0, 0, 0);
+        finish = $realtime + 100.0e6;
+        ideal = ideal_rate(period);
+        wait_lock(release_ref, 4 * LOCK_LIMIT, cycles);
+        check("lock", cycles > 0 && cycles <= LOCK_LIMIT, $sformatf("lock after %0d cycles", cycles));
+        wait_hk(2 * WINDOW);
+        held = lock === 1'b1;
+        while ($realtime < finish) begin
+            wait_hk(97);
+            reg_read(REG_RATE, rate);
+            reads++;
+            if (abs_int(int'(rate[9:0]) - ideal) > 1) bad++;
+            if (abs_int(int'(rate[9:0]) - ideal) > worst) worst = abs_int(int'(rate[9:0]) - ideal);
+            if (lock !== 1'b1) held = 1'b0;
+        end
+        check("rate", bad == 0 && reads >= 100,
+              $sformatf("%0d of %0d RATE reads off %0d by more than one, worst %0d", bad, reads, ideal, worst));
+        check("no_lor", lor_rises == 0, $sformatf("%0d lor rises in 100 us", lor_rises));
+        check("lock_held", held && lock_falls == 0 && search_rises == 0 && stuck_rises == 0,
+              $sformatf("lock falls %0d, restarts %0d, stuck %0d", lock_falls, search_rises, stuck_rises));
+        hk_period = 10000.0;
+    endtask
+
+    // lock from reset with each table
+    int worst_lock [0:TABLE_COUNT-1];
+
+    task automatic scenario_lock(input real period, input string label);
+        int cycles, ratio_ideal_pair;
+        real worst, ideal_ratio;
+        logic [15:0] status, ratio;
+        begin_scenario($sformatf("lock_%s", label));
+        for (int t = 0; t < 4; t++) begin
+            full_reset(t, period, CTL_ENABLE, 16'h2010);
+            expect_flags(0, 0, 0);
+            jitter_rms = 0.3;
+            wait_lock(release_ref, 4 * LOCK_LIMIT, cycles);
+            $display("summary lock_cycles %s %s: %0d", table_name[t], label, cycles);
+            if (cycles > worst_lock[t] || cycles < 0) worst_lock[t] = cycles < 0 ? 99999 : cycles;
+            check($sformatf("lock_%s", table_name[t]), cycles > 0 && cycles <= LOCK_LIMIT,
+                  $sformatf("lock after %0d reference cycles, limit %0d", cycles, LOCK_LIMIT));
+            check($sformatf("one_search_%s", table_name[t]), search_rises == 0,
+                  $sformatf("%0d restarts", search_rises));
+            worst_error(30, worst);
+            check($sformatf("error_%s", table_name[t]), worst <= 1.5 * fine_step(t) + 1.0,
+                  $sformatf("worst |error| %.2f ps over 30 frames, limit %.2f ps", worst,
+                            1.5 * fine_step(t) + 1.0));
+            status_read(REG_STATUS, status);
+            reg_read(REG_RATIO, ratio);
+            if (status[5]) begin
+                ratio_ideal_pair = int'(search_end_coarse) - 1;
+                ideal_ratio = coarse_step(t, ratio_ideal_pair) / fine_step(t);
+                check($sformatf("ratio_%s", table_name[t]),
+                      ratio[8] && abs_real(real'(ratio[4:0]) - ideal_ratio) <= 1.0,
+                      $sformatf("calibrated %0d at coarse %0d/%0d, table ratio %.2f", ratio[4:0],
+                                ratio_ideal_pair, ratio_ideal_pair + 1, ideal_ratio));
+            end else begin
+                check($sformatf("ratio_%s", table_name[t]), !ratio[8] && ratio[4:0] == RATIO_RESET,
+                      $sformatf("not calibrated (search ended at %0d/%0d), ratio %0d", search_end_coarse,
+                                search_end_fine, ratio[4:0]));
+            end
+            $display("summary calibration %s %s: calibrated %0d ratio %0d at search end %0d/%0d",
+                     table_name[t], label, status[5], ratio[4:0], search_end_coarse, search_end_fine);
+        end
+    endtask
+
+    // R5: rates at and beyond the edges of the range
+    task automatic scenario_rate(input real frequency, input bit in_range, input string label);
+        int cycles;
+        bit held;
+        logic [15:0] status;
+        real period = 1000.0 / frequency;
+        begin_scenario($sformatf("rate_%s", label));
+        full_reset(TABLE_SS, period, CTL_ENABLE, 16'h2010);
+        if (in_range) begin
+            expect_flags(0, 0, 0);
+            wait_lock(release_ref, 4 * LOCK_LIMIT, cycles);
+            check("lock", cycles > 0 && cycles <= LOCK_LIMIT, $sformatf("lock after %0d cycles", cycles));
+            lock_held(6 * WINDOW, held);
+            check("unstuck", held && stuck_rises == 0 && search_rises == 0,
+                  $sformatf("lock held %0b, stuck rises %0d, restarts %0d", held, stuck_rises, search_rises));
+        end else begin
+            expect_flags(1, 1, 1);
+            wait_hk(period > 5000.0 ? 20 * WINDOW : 12 * WINDOW);
+            status_read(REG_STATUS, status);
+            check("stuck_rose", stuck_rises > 0, $sformatf("stuck rose %0d times", stuck_rises));
+            check("stuck_held", stuck === 1'b1 && status[2] && status[6] && stuck_falls == 0,
+                  $sformatf("stuck %b, STATUS %h, stuck fell %0d times", stuck, status, stuck_falls));
+            check("no_lock", lock_rises == 0 && lock === 1'b0,
+                  $sformatf("%0d lock rises", lock_rises));
+        end
+    endtask
+
+    // three automatic restarts park the loop; a good search clears the count
+    task automatic scenario_restarts();
+        logic [15:0] status;
+        int frames, searches;
+        logic [10:0] codes;
+        bit moved;
+        real offset_fail;
+        begin_scenario("restarts");
+        full_reset(TABLE_TT, 250.0, CTL_ENABLE, 16'h2010);
+        expect_flags(0, 1, 0);
+        offset_fail = 1.3 * ref_period - table_delay(TABLE_TT, 0, 0);
+        path_offset = offset_fail;
+        frames = 0;
+        while (stuck !== 1'b1 && frames < 2000) begin
+            @(posedge clk_div);
+            frames++;
+        end
+        searches = search_rises;
+        check("stuck_after_three", stuck === 1'b1 && searches == 2,
+              $sformatf("stuck %b after %0d frames, %0d restarted searches before it", stuck, frames, searches));
+        codes = {coarse, fine};
+        moved = 1'b0;
+        repeat (40) begin
+            @(posedge clk_div);
             #1;
-            if (abs_real(error_main()) > worst) worst = abs_real(error_main());
-            if (!lock_main || search_main) lost_lock = 1'b1;
+            if ({coarse, fine} != codes || search !== 1'b0 || load !== 1'b0) moved = 1'b1;
+        end
+        check("parked", !moved && stuck === 1'b1, "codes held, search and load low for 40 frames");
+        status_read(REG_STATUS, status);
+        check("status_parked", status[2] && status[7] && status[9:8] == 2'd3 && !status[0],
+              $sformatf("STATUS %h", status));
+
+        // restart by register clears stuck and the count
+        reg_write(REG_CONTROL, CTL_ENABLE | CTL_RESTART);
+        wait_frames(4);
+        status_read(REG_STATUS, status);
+        check("restart_clears", stuck === 1'b0 && !status[2] && !status[7] && status[9:8] == 2'd0,
+              $sformatf("stuck %b STATUS %h", stuck, status));
+
+        // two failed searches, then a good one
+        searches = search_rises;
+        frames = 0;
+        while (search_rises < searches + 2 && frames < 2000) begin
+            @(posedge clk_div);
+            frames++;
+        end
+        path_offset = 0.0;
+        wait_frames(200);
+        status_read(REG_STATUS, status);
+        check("count_cleared_by_lock", lock === 1'b1 && stuck_rises == 1 && status[9:8] == 2'd0,
+              $sformatf("lock %b, stuck rises %0d, STATUS %h", lock, stuck_rises, status));
+    endtask
+
+    // path steps and a drift faster than the loop
+    task automatic scenario_steps();
+        int cycles, lols;
+        real worst;
+        bit held;
+        begin_scenario("path_steps");
+        full_reset(TABLE_TT, 312.5, CTL_ENABLE, 16'h2010);
+        expect_flags(0, 0, 0);
+        wait_lock(release_ref, 4 * LOCK_LIMIT, cycles);
+        wait_frames(30);
+
+        for (int sign = 1; sign >= -1; sign -= 2) begin
+            path_offset += sign * 5.0 * fine_step(TABLE_TT);
+            lock_held(2 * WINDOW, held);
+            worst_error(12, worst);
+            check($sformatf("step_%s5_fine", sign > 0 ? "plus_" : "minus"),
+                  held && lol_rises == 0 && search_rises == 0 && worst <= 1.5 * fine_step(TABLE_TT) + 1.0,
+                  $sformatf("lock held %0b, lol %0d, restarts %0d, error %.2f ps", held, lol_rises,
+                            search_rises, worst));
+        end
+
+        expect_flags(0, 0, 1);
+        path_offset += 20.0;
+        wait_frames(40);
+        check("step_20ps_lol", lol_rises == 1 && search_rises == 1,
+              $sformatf("lol rises %0d, restarts %0d", lol_rises, search_rises));
+        wait_lock(ref_count, 4 * LOCK_LIMIT, cycles);
+        worst_error(12, worst);
+        check("step_20ps_relock", cycles > 0 && lol === 1'b0 && worst <= 1.5 * fine_step(TABLE_TT) + 1.0,
+              $sformatf("lock after %0d cycles, lol %b, error %.2f ps", cycles, lol, worst));
+
+        wait_frames(30);
+        lols = lol_rises;
+        drift_per_frame = -2.0 * fine_step(TABLE_TT) / 3.0;
+        cycles = 0;
+        while (search_rises < 2 && cycles < 200) begin
+            @(posedge clk_div);
+            cycles++;
+        end
+        drift_per_frame = 0.0;
+        check("fast_drift", lol_rises == lols + 1 && search_rises == 2,
+              $sformatf("lol rises %0d, restarts %0d after %0d frames of drift", lol_rises - lols,
+                        search_rises - 1, cycles));
+        wait_lock(ref_count, 4 * LOCK_LIMIT, cycles);
+        check("fast_drift_relock", cycles > 0, $sformatf("lock after %0d cycles", cycles));
+    endtask
+
+    // R3, R4, R28: outages of the reference
+    task automatic outage_checks(input real duration, input bit long_outage, input bit new_rate,
+                                 input string name);
+        logic [10:0] codes;
+        int lors, searches, stucks, cycles, rises;
+        longint back;
+        bit held, low_during;
+        codes = {coarse, fine};
+        lors = lor_rises;
+        searches = search_rises;
+        stucks = stuck_rises;
+        #(duration);
+        low_during = lock === 1'b0;
+        check($sformatf("%s_codes_held", name), {coarse, fine} == codes,
+              $sformatf("codes %0d/%0d before, %0d/%0d at the return", codes[10:5], codes[4:0], coarse, fine));
+        if (long_outage)
+            check($sformatf("%s_lor", name), lor_rises > lors && low_during,
+                  $sformatf("lor rises %0d, lock low %0b", lor_rises - lors, low_during));
+        back = ref_count;
+        resume_reference();
+        if (new_rate) begin
+            wait_lock(back, 8 * LOCK_LIMIT, cycles);
+            wait_hk(4 * WINDOW);
+            wait_lock(ref_count, 8 * LOCK_LIMIT, cycles);
+            lock_held(3 * WINDOW, held);
+            check($sformatf("%s_relock", name),
+                  held && search_rises > searches && abs_real(error_now()) <= 1.5 * fine_step(table_index) + 1.0,
+                  $sformatf("restarts %0d, lock held %0b, error %.2f ps", search_rises - searches, held,
+                            error_now()));
+        end else begin
+            // lor can still rise after the return, two samples late
+            rises = lock_rises;
+            wait_hk(10);
+            wait_lock(back, 4 * LOCK_LIMIT, cycles);
+            if (lock_rises == rises && cycles >= 0) cycles = 0;
+            else if (cycles >= 0) cycles = int'(last_lock_rise - back);
+            lock_held(4 * WINDOW, held);
+            check($sformatf("%s_relock", name), cycles >= 0 && cycles <= RELOCK_LIMIT && held,
+                  $sformatf("lock %0d cycles after the return, held for four windows %0b", cycles, held));
+            $display("summary relock %s: %0d", name, cycles);
+            check($sformatf("%s_no_restart", name), search_rises == searches && stuck_rises == stucks,
+                  $sformatf("restarts %0d, stuck rises %0d", search_rises - searches, stuck_rises - stucks));
         end
     endtask
 
-    task automatic sweep(input real range_ratio, input string label);
-        int cycles, worst_cycles = 0, restart_cases = 0, missed_lock = 0, large_error = 0;
-        real worst, worst_error = 0.0;
-        int target_coarse = 10;
-        ref_period = 400.0;
-        jitter_rms = 0.0;
-        for (int step = 0; step < 50; step++) begin
-            set_path(0.0, FINE_MAX * 1.2 / range_ratio, 1.2);
-            // target at fine mid-scale, moved across one coarse interval
-            base_delay = ref_period - (target_coarse + (step + 0.5) / 50.0) * coarse_step - 16 * fine_step;
-            apply_reset();
-            wait_lock(4 * LOCK_LIMIT, cycles);
-            if (cycles < 0 || cycles > LOCK_LIMIT) missed_lock++;
-            if (cycles > worst_cycles) worst_cycles = cycles;
-            settled_error(15, worst);
-            if (worst > 1.5 * fine_step) large_error++;
-            if (worst > worst_error) worst_error = worst;
-            if (restarts != 0 || search_ends != 1) restart_cases++;
+    task automatic scenario_outages(input real period, input string label);
+        int cycles;
+        bit found;
+        string level_name;
+        begin_scenario($sformatf("outage_%s", label));
+        full_reset(TABLE_TT, period, CTL_ENABLE, 16'h2010);
+        expect_flags(1, 0, 0);
+        wait_lock(release_ref, 4 * LOCK_LIMIT, cycles);
+        find_window_phase();
+        wait_lock(ref_count, 4 * LOCK_LIMIT, cycles);
+
+        for (int level = 1; level >= 0; level--) begin
+            if (level) level_name = "high";
+            else level_name = "low";
+
+            wait_window_cycle(0);
+            stop_reference(level);
+            outage_checks(5.0e6, 1, 0, $sformatf("window_start_%s", level_name));
+
+            wait_window_cycle(16);
+            stop_reference(level);
+            outage_checks(5.0e6, 1, 0, $sformatf("mid_window_%s", level_name));
+
+            wait_window_cycle(WINDOW - 1);
+            stop_reference(level);
+            outage_checks(5.0e6, 1, 0, $sformatf("window_end_%s", level_name));
+
+            wait_code_change();
+            @(posedge clk_div);
+            stop_reference(level);
+            outage_checks(5.0e6, 1, 0, $sformatf("between_reads_%s", level_name));
+
+            drift_to_handover(0.1, 3000, found);
+            check($sformatf("handover_found_%s", level_name), found, "a handover for the outage");
+            stop_reference(level);
+            outage_checks(5.0e6, 1, 0, $sformatf("handover_%s", level_name));
         end
-        check("no_restart", restart_cases == 0, $sformatf("%0d of 50 targets restarted", restart_cases));
-        check("lock", missed_lock == 0,
-              $sformatf("%0d of 50 targets missed lock within %0d, worst %0d cycles",
-                        missed_lock, LOCK_LIMIT, worst_cycles));
-        check("phase_error", large_error == 0,
-              $sformatf("worst |error| %.2f ps, fine step 1.20 ps", worst_error));
-        $display("sweep_worst_lock_cycles_%s = %0d", label, worst_cycles);
+
+        stop_reference(1);
+        outage_checks(30.0e3, 0, 0, "short_30ns");
+        stop_reference(0);
+        outage_checks(45.0e3, 0, 0, "short_45ns");
     endtask
 
-    task automatic out_of_range(input real period, input int want_low, input string label);
-        ref_period = period;
-        set_path(table_base[0], table_coarse[0], table_fine[0]);
-        jitter_rms = 0.0;
-        apply_reset();
-        wait_ref(3000);
-        check("restarted", restarts >= 2,
-              $sformatf("%0d restarts in 3000 cycles", restarts));
-        check("extreme",
-              want_low ? (restart_low == restarts) : (restart_high == restarts),
-              $sformatf("%0d of %0d restarts from coarse 0 fine 0, %0d from coarse 47 fine 31",
-                        restart_low, restarts, restart_high));
-        check("no_lock", !lock_main && search_main && search_ends == 0,
-              $sformatf("lock %0b search %0b after %s", lock_main, search_main, label));
+    task automatic scenario_outage_search();
+        int cycles;
+        begin_scenario("outage_search");
+        full_reset(TABLE_TT, 250.0, CTL_ENABLE, 16'h2010);
+        expect_flags(1, 0, 0);
+        wait_ref(150);
+        stop_reference(1);
+        #5.0e6;
+        resume_reference();
+        wait_lock(ref_count, 4 * LOCK_LIMIT, cycles);
+        check("lock_after_return", cycles > 0 && cycles <= LOCK_LIMIT && stuck_rises == 0 && lor_rises == 1,
+              $sformatf("lock %0d cycles after the return, stuck rises %0d, lor rises %0d", cycles,
+                        stuck_rises, lor_rises));
+        check("error", abs_real(error_now()) <= 1.5 * fine_step(TABLE_TT) + 1.0,
+              $sformatf("error %.2f ps", error_now()));
     endtask
 
-    initial begin
-        real worst, worst_error;
-        bit lost;
-        int cycles, restart_cases, missed_lock, large_error;
+    task automatic scenario_outage_new_rate();
+        int cycles;
+        begin_scenario("outage_new_rate");
+        full_reset(TABLE_TT, 250.0, CTL_ENABLE, 16'h2010);
+        expect_flags(1, 0, 1);
+        wait_lock(release_ref, 4 * LOCK_LIMIT, cycles);
+        wait_hk(3 * WINDOW);
+        stop_reference(0);
+        ref_period = 312.5;
+        outage_checks(5.0e6, 1, 1, "return_3g2");
+    endtask
 
-        // search and lock from reset
-        begin_scenario("lock_2g5");
-        lock_from_reset(400.0, "2g5");
+    // R19, R29: frequency steps, instant and ramped
+    task automatic ramp_period(input real target, input real duration);
+        real start = ref_period;
+        realtime begin_time = $realtime;
+        while ($realtime - begin_time < duration) begin
+            @(ref_edge);
+            ref_period = start + (target - start) * ($realtime - begin_time) / duration;
+        end
+        ref_period = target;
+    endtask
 
-        begin_scenario("lock_4g0");
-        lock_from_reset(250.0, "4g0");
+    task automatic scenario_frequency_step(input real from_period, input real to_period, input real ramp,
+                                           input bit restart_expected, input string label);
+        int cycles, searches;
+        bit held;
+        real worst;
+        begin_scenario($sformatf("frequency_%s", label));
+        full_reset(TABLE_TT, from_period, CTL_ENABLE, 16'h2010);
+        expect_flags(0, 0, restart_expected);
+        wait_lock(release_ref, 4 * LOCK_LIMIT, cycles);
+        wait_hk(3 * WINDOW);
+        searches = search_rises;
+        if (ramp > 0.0)
+            ramp_period(to_period, ramp);
+        else
+            ref_period = to_period;
+        wait_hk(10 * WINDOW);
+        wait_lock(ref_count, 8 * LOCK_LIMIT, cycles);
+        lock_held(3 * WINDOW, held);
+        worst_error(12, worst);
+        check("lock_held", held && worst <= 1.5 * fine_step(TABLE_TT) + 1.0,
+              $sformatf("lock held for three windows %0b, error %.2f ps against one period, path %.1f ps",
+                        held, worst, path_of(coarse, fine)));
+        if (restart_expected)
+            check("restarted", search_rises > searches, $sformatf("%0d restarts", search_rises - searches));
+        else
+            check("no_restart", search_rises == searches && lol_rises == 0,
+                  $sformatf("%0d restarts, %0d lol", search_rises - searches, lol_rises));
+    endtask
 
-        // slow drift with handovers both ways
-        begin_scenario("drift");
-        ref_period = 400.0;
-        set_path(table_base[0], table_coarse[0], table_fine[0]);
+    logic [2:0] patterns [0:5] = '{3'b001, 3'b010, 3'b100, 3'b011, 3'b101, 3'b110};
+
+    // R18: one corrupted read in three must not change a decision, two must
+    task automatic scenario_corrupt_search();
+        int misses = 0;
+        logic truth;
+        int expected;
+        begin_scenario("corrupt_search");
+        for (int p = 0; p < 6; p++) begin
+            full_reset(TABLE_TT, 250.0, CTL_ENABLE, 16'h2010);
+            expect_flags(0, 0, 0);
+            wait_code_change();
+            corrupt_first = div_edges + 1;
+            corrupt_pattern = patterns[p];
+            truth = detect(path_of(coarse, fine), 1'b1);
+            if (p >= 3) truth = ~truth;
+            expected = truth ? coarse + coarse / 2 : coarse / 2;
+            wait_frames(3);
+            #2;
+            corrupt_first = -10;
+            if (coarse != expected) misses++;
+            check($sformatf("pattern_%b", patterns[p]), coarse == expected,
+                  $sformatf("coarse %0d after the decision, expected %0d", coarse, expected));
+        end
+    endtask
+
+    task automatic scenario_corrupt_track();
+        int cycles;
+        logic truth;
+        real earlier;
+        begin_scenario("corrupt_track");
+        full_reset(TABLE_TT, 250.0, CTL_ENABLE, 16'h2010);
+        expect_flags(0, 0, 0);
+        wait_lock(release_ref, 4 * LOCK_LIMIT, cycles);
+        wait_frames(12);
+        for (int round = 0; round < 2; round++)
+            for (int p = 0; p < 6; p++) begin
+                wait_code_change();
+                corrupt_first = div_edges + 1;
+                corrupt_pattern = patterns[p];
+                truth = detect(path_of(coarse, fine), 1'b0);
+                if (p >= 3) truth = ~truth;
+                earlier = path_of(coarse, fine);
+                wait_frames(3);
+                #2;
+                corrupt_first = -10;
+                check($sformatf("pattern_%b_%0d", patterns[p], round),
+                      last_change_edge == div_edges && (path_of(coarse, fine) > earlier) == truth,
+                      $sformatf("path %.2f -> %.2f ps, decision expected %s", earlier, path_of(coarse, fine),
+                                truth ? "up  " : "down"));
+                wait_frames(9);
+            end
+    endtask
+
+    // R14, R26: slow drift across handovers
+    real worst_handover [0:TABLE_COUNT-1];
+
+    task automatic drift_across(input real per_frame, input int handovers, input int limit, output int made);
+        int earlier = handovers_up + handovers_down;
+        int frames = 0;
+        drift_per_frame = per_frame;
+        while (handovers_up + handovers_down - earlier < handovers && frames < limit) begin
+            @(posedge clk_div);
+            frames++;
+        end
+        wait_frames(40);
+        drift_per_frame = 0.0;
+        made = handovers_up + handovers_down - earlier;
+    endtask
+
+    task automatic scenario_drift(input int t, input real period, input string label);
+        int cycles, made_down, made_up;
+        real limit;
+        begin_scenario($sformatf("drift_%s_%s", table_name[t], label));
+        full_reset(t, period, CTL_ENABLE, 16'h2010);
+        expect_flags(0, 0, 0);
         jitter_rms = 0.3;
-        apply_reset();
-        wait_lock(4 * LOCK_LIMIT, cycles);
-        // a longer path asks for less delay, so the codes walk down first
-        drift(45.0, 0.01, worst, lost);
-        check("track_longer", worst <= 2.0 * fine_step + 1.0 && !lost,
-              $sformatf("worst |error| %.2f ps, lock lost %0b", worst, lost));
-        check("handover_down", handovers_down >= 2 && handovers_up == 0,
-              $sformatf("%0d handovers down, %0d up", handovers_down, handovers_up));
-        handovers_down = 0;
-        drift(-45.0, -0.01, worst, lost);
-        check("track_shorter", worst <= 2.0 * fine_step + 1.0 && !lost,
-              $sformatf("worst |error| %.2f ps, lock lost %0b", worst, lost));
-        check("handover_up", handovers_up >= 2 && handovers_down == 0,
-              $sformatf("%0d handovers up, %0d down", handovers_up, handovers_down));
-        check("no_restart", restarts == 0 && search_ends == 1,
-              $sformatf("%0d restarts, %0d search ends", restarts, search_ends));
-
-        // one coarse interval in 50 targets at two fine ranges
-        begin_scenario("sweep_range_1p5");
-        sweep(1.5, "1p5");
-
-        begin_scenario("sweep_range_2p0");
-        sweep(2.0, "2p0");
-
-        // shortest path just under one period, so the coarse search ends at 0
-        begin_scenario("near_minimum");
-        ref_period = 250.0;
-        jitter_rms = 0.0;
-        restart_cases = 0;
-        missed_lock = 0;
-        large_error = 0;
-        worst_error = 0.0;
-        for (int step = 0; step < 8; step++) begin
-            set_path(0.0, table_coarse[1], table_fine[1]);
-            base_delay = ref_period - (1.5 + 2.0 * step) * fine_step;
-            apply_reset();
-            wait_lock(4 * LOCK_LIMIT, cycles);
-            if (cycles < 0 || cycles > LOCK_LIMIT) missed_lock++;
-            settled_error(15, worst);
-            if (worst > 1.5 * fine_step) large_error++;
-            if (worst > worst_error) worst_error = worst;
-            if (restarts != 0 || search_ends != 1) restart_cases++;
+        wait_lock(release_ref, 4 * LOCK_LIMIT, cycles);
+        wait_frames(12);
+        limit = 2.0 * fine_step(t);
+        handover_limit = limit;
+        max_run = 0;
+        // towards the longer end of the line first, then back
+        if (coarse < 24) begin
+            drift_across(-0.1, 6, 8000, made_up);
+            drift_across(0.1, 6, 8000, made_down);
+        end else begin
+            drift_across(0.1, 6, 8000, made_down);
+            drift_across(-0.1, 6, 8000, made_up);
         end
-        check("no_restart", restart_cases == 0, $sformatf("%0d of 8 targets restarted", restart_cases));
-        check("lock", missed_lock == 0, $sformatf("%0d of 8 targets missed lock", missed_lock));
-        check("phase_error", large_error == 0,
-              $sformatf("worst |error| %.2f ps, fine step %.2f ps", worst_error, fine_step));
+        handover_limit = 0.0;
+        if (handover_worst > worst_handover[t]) worst_handover[t] = handover_worst;
+        $display("summary handover_error %s %s: worst %.2f ps, limit %.2f ps, %0d handovers up, %0d down",
+                 table_name[t], label, handover_worst, limit, handovers_up, handovers_down);
+        check("handovers", handovers_up >= 5 && handovers_down >= 5,
+              $sformatf("%0d up, %0d down", handovers_up, handovers_down));
+        check("handover_error", handover_misses == 0,
+              $sformatf("%0d handovers with |error| above %.2f ps, worst %.2f ps", handover_misses, limit,
+                        handover_worst));
+        check("no_run_of_eight", max_run < 8 && lol_rises == 0 && search_rises == 0,
+              $sformatf("longest run %0d, lol %0d, restarts %0d", max_run, lol_rises, search_rises));
+    endtask
 
-        // reference outside the line
-        begin_scenario("too_fast");
-        out_of_range(100.0, 1, "10 GHz");
+    task automatic scenario_drift_ratio_pairs();
+        int t = TABLE_SS;
+        int cycles, widest = -1, made;
+        real target, limit;
+        logic [15:0] ratio;
+        begin_scenario("drift_ss_pairs");
+        // largest step whose code is reached at 2.4 to 4.1 GHz with fine 24
+        for (int c = 1; c < COARSE_MAX - 2; c++) begin
+            target = table_delay(t, c, 24);
+            if (target > 250.0 && target < 410.0 && (widest < 0 || coarse_step(t, c) > coarse_step(t, widest)))
+                widest = c;
+        end
+        full_reset(t, table_delay(t, widest, 24), CTL_ENABLE, 16'h2010);
+        expect_flags(0, 0, 0);
+        wait_lock(release_ref, 4 * LOCK_LIMIT, cycles);
+        status_read(REG_RATIO, ratio);
+        $display("summary pair_calibration: coarse %0d/%0d step %.2f ps, next %.2f ps, ratio %0d calibrated %0d",
+                 widest, widest + 1, coarse_step(t, widest), coarse_step(t, widest + 1), ratio[4:0], ratio[8]);
+        check("calibrated_on_large_step", ratio[8] === 1'b1 && search_end_coarse == widest + 1,
+              $sformatf("calibrated %b, search ended at %0d/%0d", ratio[8], search_end_coarse, search_end_fine));
+        limit = 2.0 * fine_step(t);
+        handover_limit = limit;
+        max_run = 0;
+        // the lock sits at coarse widest + 1, so the next pair up is crossed first
+        drift_across(-0.1, 3, 6000, made);
+        drift_across(0.1, 3, 6000, made);
+        handover_limit = 0.0;
+        $display("summary handover_error ss_pairs: worst %.2f ps, limit %.2f ps", handover_worst, limit);
+        check("handover_error", handover_misses == 0 && handovers_up >= 2 && handovers_down >= 2,
+              $sformatf("%0d of %0d handovers above %.2f ps, worst %.2f ps", handover_misses,
+                        handovers_up + handovers_down, limit, handover_worst));
+        check("no_run_of_eight", max_run < 8 && lol_rises == 0 && search_rises == 0,
+              $sformatf("longest run %0d, lol %0d, restarts %0d", max_run, lol_rises, search_rises));
+        if (handover_worst > worst_handover[t]) worst_handover[t] = handover_worst;
+    endtask
 
-        begin_scenario("too_slow");
-        out_of_range(1000.0, 0, "1 GHz");
+    // R20: a target next to path(0,0)
+    task automatic scenario_near_zero();
+        int cycles, frames;
+        real step = fine_step(TABLE_TT);
+        begin_scenario("near_zero");
+        full_reset(TABLE_TT, 250.0, CTL_ENABLE, 16'h2010);
+        expect_flags(0, 0, 0);
+        path_offset = ref_period - table_delay(TABLE_TT, 0, 0) - 0.4 * step;
+        wait_lock(release_ref, 4 * LOCK_LIMIT, cycles);
+        check("above_locks", cycles > 0 && search_rises == 0 && coarse == 0 && fine <= 1,
+              $sformatf("lock after %0d cycles at %0d/%0d, restarts %0d", cycles, coarse, fine, search_rises));
+        wait_frames(60);
+        check("above_holds", lock === 1'b1 && search_rises == 0, $sformatf("restarts %0d", search_rises));
 
-        // preset tracking start
-        begin_scenario("preset_track");
-        ref_period = 400.0;
-        set_path(table_base[0], table_coarse[0], table_fine[0]);
-        base_delay = ref_period - (18 * coarse_step + 7 * fine_step) - 0.5;
-        jitter_rms = 0.0;
-        apply_reset();
-        wait_ref(8);
-        check("codes", coarse_preset == 20 && fine_preset == 16 && !search_preset,
-              $sformatf("coarse %0d fine %0d search %0b", coarse_preset, fine_preset, search_preset));
-        while (ref_edges - release_edge < 3000 && !lock_preset) wait_ref(1);
-        worst = abs_real(path_delay(coarse_preset, fine_preset) - ref_period);
-        check("lock", lock_preset && !search_preset,
-              $sformatf("lock after %0d cycles, coarse %0d fine %0d, |error| %.2f ps",
-                        ref_edges - release_edge, coarse_preset, fine_preset, worst));
-        check("error", worst <= 1.5 * fine_step, $sformatf("|error| %.2f ps", worst));
+        full_reset(TABLE_TT, 250.0, CTL_ENABLE, 16'h2010);
+        expect_flags(0, 1, 0);
+        path_offset = ref_period - table_delay(TABLE_TT, 0, 0) + 0.6 * step;
+        while (search === 1'b1 && ref_count - release_ref < 4 * LOCK_LIMIT) @(ref_edge);
+        check("below_tracks", search === 1'b0 && coarse == 0 && fine == 0,
+              $sformatf("search %b at %0d/%0d", search, coarse, fine));
+        frames = 0;
+        while (search_rises == 0 && frames < 40) begin
+            @(posedge clk_div);
+            frames++;
+        end
+        check("below_restarts", search_rises == 1 && frames >= 20 && frames <= 30 && lock_rises == 0,
+              $sformatf("restart %0d frames after the search ended, lock rises %0d", frames, lock_rises));
+    endtask
 
-        // asynchronous reset in the middle of tracking
-        begin_scenario("reset_in_track");
+    // calibration that can't succeed
+    task automatic scenario_calibration_fails();
+        logic [15:0] status, ratio;
+        int wrong, c = 9;
+        real target_fraction, error, limit;
+        begin_scenario("calibration_narrow_fine");
+        limit = 1.5 * fine_step(TABLE_SS_NARROW) + 1.0;
+        for (int k = 0; k < 5; k++) begin
+            target_fraction = 0.1 + 0.2 * k;
+            full_reset(TABLE_SS_NARROW, 312.5, CTL_ENABLE, 16'h2010);
+            expect_flags(0, 1, 0);
+            path_offset = ref_period - table_delay(TABLE_SS_NARROW, c, 0) - target_fraction * coarse_step(TABLE_SS_NARROW, c);
+            wrong = 0;
+            repeat (500) begin
+                @(posedge clk_div);
+                #(ref_period * 5.0);
+                error = abs_real(error_now());
+                if (lock === 1'b1 && error > limit) wrong++;
+            end
+            status_read(REG_STATUS, status);
+            reg_read(REG_RATIO, ratio);
+            check($sformatf("target_%0d", k),
+                  wrong == 0 && (stuck === 1'b1 || (!status[5] && ratio[4:0] == RATIO_RESET) ||
+                                 (lock === 1'b1 && abs_real(error_now()) <= limit)),
+                  $sformatf("target %.1f of coarse step %0d: %0d locked frames above %.2f ps, stuck %b, lock %b, calibrated %b, ratio %0d, codes %0d/%0d",
+                            target_fraction, c, wrong, limit, stuck, lock, status[5], ratio[4:0], coarse, fine));
+        end
+
+        begin_scenario("calibration_out_of_range");
+        full_reset(TABLE_SS_W2, 1000.0 / 4.3, CTL_ENABLE, 16'h2010);
+        expect_flags(0, 1, 1);
+        wait_hk(12 * WINDOW);
+        check("stuck", stuck === 1'b1 && lock === 1'b0, $sformatf("stuck %b lock %b at 4.3 GHz", stuck, lock));
+    endtask
+
+    // registers
+    task automatic scenario_registers();
+        logic [15:0] value, status;
+        logic [15:0] expected [0:15];
+        int cycles, c, f, frames, bad;
+        bit found, held;
+        logic [10:0] codes;
+        begin_scenario("registers");
+        hold_loop();
+        reg_rst_n = 1'b0;
+        table_index = TABLE_TT;
         ref_period = 250.0;
-        set_path(table_base[1], table_coarse[1], table_fine[1]);
-        apply_reset();
-        wait_lock(4 * LOCK_LIMIT, cycles);
-        wait_ref(37);
-        #(ref_period / 5.0);
-        rst_n = 1'b0;
+        path_offset = 0.0;
+        wait_hk(3);
+        reg_rst_n = 1'b1;
+        hk_release = hk_count;
+        for (int a = 0; a < 16; a++) expected[a] = 16'h0000;
+        expected[REG_CONTROL] = 16'h0001;
+        expected[REG_OVERRIDE] = 16'h2010;
+        expected[REG_RATIO] = 16'h0004;
+        bad = 0;
+        for (int a = 0; a < 16; a++) begin
+            if (a == REG_STATUS || a == REG_CODES) continue;
+            reg_read(a[3:0], value);
+            if (value !== expected[a]) begin
+                bad++;
+                $display("register %0d reads %h after reset, expected %h", a, value, expected[a]);
+            end
+        end
+        check("reset_values", bad == 0, $sformatf("%0d registers off their reset value", bad));
+
+        reg_write(REG_OVERRIDE, 16'h1a07);
+        reg_read(REG_OVERRIDE, value);
+        check("override_rw", value == 16'h1a07, $sformatf("OVERRIDE %h", value));
+        reg_write(REG_CONTROL, CTL_ENABLE | CTL_RESTART | CTL_START_TRACK);
+        reg_read(REG_CONTROL, value);
+        check("control_rw", value == 16'h0011, $sformatf("CONTROL %h after writing 0013", value));
+        wait_hk(2);
+        check("preset_shown", coarse == 6'h1a && fine == 5'd7 && search === 1'b0 && load === 1'b1,
+              $sformatf("codes %0d/%0d search %b load %b", coarse, fine, search, load));
+        reg_write(REG_CONTROL, CTL_ENABLE);
+        reg_write(REG_OVERRIDE, 16'h2010);
+        reg_write(REG_STATUS, 16'hffff);
+        reg_write(REG_LOCK_COUNT, 16'hffff);
+        reg_write(REG_RATE_LOCKED, 16'hffff);
+        reg_write(4'd12, 16'hffff);
+        reg_read(REG_LOCK_COUNT, value);
+        reg_read(REG_RATE_LOCKED, status);
+        reg_read(4'd12, expected[12]);
+        check("read_only", value == 16'd0 && status == 16'd0 && expected[12] == 16'd0,
+              $sformatf("LOCK_COUNT %h RATE_LOCKED %h address 12 %h after writes", value, status, expected[12]));
+
+        // run, lock, and the status registers
+        wait_hk(2);
+        clear_counts();
+        @(ref_edge);
+        #(ref_period / 3.0);
+        release_loop();
+        expect_flags(1, 0, 1);
+        wait_lock(release_ref, 4 * LOCK_LIMIT, cycles);
+        wait_hk(3 * WINDOW);
+        status_read(REG_STATUS, status);
+        check("status_locked", status[0] && !status[1] && !status[2] && !status[3] && !status[4] && !status[10],
+              $sformatf("STATUS %h", status));
+        reg_read(REG_CODES, value);
+        check("codes", value[13:8] == coarse && value[4:0] == fine,
+              $sformatf("CODES %h, outputs %0d/%0d", value, coarse, fine));
+        reg_read(REG_LOCK_COUNT, value);
+        check("lock_count", value == 16'd1, $sformatf("LOCK_COUNT %0d", value));
+        reg_read(REG_RATE, value);
+        check("rate", abs_int(int'(value[9:0]) - 160) <= 1, $sformatf("RATE %0d", value[9:0]));
+        reg_read(REG_RATE_LOCKED, value);
+        check("rate_locked", value[15] && abs_int(int'(value[9:0]) - 160) <= 1,
+              $sformatf("RATE_LOCKED %h", value));
+
+        // ratio writes
+        reg_write(REG_RATIO, 16'd2);
+        status_read(REG_STATUS, status);
+        reg_read(REG_RATIO, value);
+        check("ratio_refused_low", status[11] && value[4:0] != 5'd2, $sformatf("STATUS %h RATIO %h", status, value));
+        reg_write(REG_RATIO, 16'd25);
+        status_read(REG_STATUS, status);
+        check("ratio_refused_high", status[11], $sformatf("STATUS %h", status));
+        reg_write(REG_RATIO, 16'd10);
+        status_read(REG_STATUS, status);
+        reg_read(REG_RATIO, value);
+        check("ratio_taken", !status[11] && !status[10] && value[4:0] == 5'd10,
+              $sformatf("STATUS %h RATIO %h", status, value));
+        episode_ratio = 10;
+        drift_to_handover(0.1, 3000, found);
+        check("ratio_used", found && monitor_count[M_RATIO] == 0 && episode_ratio == 10,
+              $sformatf("handover found %0b, ratio %0d", found, episode_ratio));
+
+        // freeze
+        wait_frames(30);
+        reg_write(REG_CONTROL, CTL_ENABLE | CTL_FREEZE);
+        wait_taken();
+        codes = {coarse, fine};
+        path_offset += 4.0 * fine_step(TABLE_TT);
+        frames = 0;
+        repeat (40) begin
+            @(posedge clk_div);
+            #1;
+            if ({coarse, fine} != codes) frames++;
+        end
+        check("freeze", frames == 0, $sformatf("%0d frames with moved codes", frames));
+        reg_write(REG_CONTROL, CTL_ENABLE);
+        wait_frames(40);
+        check("unfreeze", abs_real(error_now()) <= 1.5 * fine_step(TABLE_TT) + 1.0 && search_rises == 0,
+              $sformatf("error %.2f ps", error_now()));
+
+        // override in tracking, far, then search again
+        wait_frames(12);
+        c = coarse + 5;
+        f = fine > 15 ? 2 : 29;
+        walk = 1'b1;
+        reg_write(REG_OVERRIDE, {2'b00, c[5:0], 3'b000, f[4:0]});
+        reg_write(REG_CONTROL, CTL_ENABLE | CTL_OVERRIDE);
+        frames = 0;
+        while ((coarse != c || fine != f) && frames < 100) begin
+            @(posedge clk_div);
+            frames++;
+        end
+        codes = {coarse, fine};
+        wait_frames(30);
+        check("override_tracking", {coarse, fine} == codes && coarse == c && fine == f && search === 1'b0,
+              $sformatf("codes %0d/%0d after %0d frames, override %0d/%0d", coarse, fine, frames, c, f));
+        reg_write(REG_CONTROL, CTL_ENABLE);
+        walk = 1'b0;
+        wait_taken();
+        wait_lock(ref_count, 4 * LOCK_LIMIT, cycles);
+        check("override_cleared_searches", search_rises == 1 && cycles > 0,
+              $sformatf("restarts %0d, lock after %0d cycles", search_rises, cycles));
+
+        // override near the lock, then tracking from it
+        wait_frames(12);
+        nearest_codes(TABLE_TT, ref_period - path_offset - 2.0 * fine_step(TABLE_TT), c, f);
+        walk = 1'b1;
+        reg_write(REG_OVERRIDE, {2'b00, c[5:0], 3'b000, f[4:0]});
+        reg_write(REG_CONTROL, CTL_ENABLE | CTL_OVERRIDE | CTL_START_TRACK);
+        frames = 0;
+        while ((coarse != c || fine != f) && frames < 100) begin
+            @(posedge clk_div);
+            frames++;
+        end
+        reg_write(REG_CONTROL, CTL_ENABLE | CTL_START_TRACK);
+        walk = 1'b0;
+        wait_taken();
+        wait_lock(ref_count, 4 * LOCK_LIMIT, cycles);
+        check("override_start_track", search_rises == 1 && cycles > 0 &&
+              abs_real(error_now()) <= 1.5 * fine_step(TABLE_TT) + 1.0,
+              $sformatf("restarts %0d, lock after %0d cycles, error %.2f ps", search_rises - 1, cycles, error_now()));
+        reg_write(REG_CONTROL, CTL_ENABLE);
+        wait_taken();
+
+        // override in search
+        reg_write(REG_CONTROL, CTL_ENABLE | CTL_RESTART);
+        wait_taken();
+        check("restart", search === 1'b1 && search_rises == 2, $sformatf("search %b restarts %0d", search, search_rises));
+        wait_frames(6);
+        walk = 1'b1;
+        reg_write(REG_OVERRIDE, 16'h0a05);
+        reg_write(REG_CONTROL, CTL_ENABLE | CTL_OVERRIDE);
+        frames = 0;
+        while ((coarse != 10 || fine != 5) && frames < 100) begin
+            @(posedge clk_div);
+            frames++;
+        end
+        wait_frames(20);
+        check("override_search", coarse == 10 && fine == 5 && search === 1'b0,
+              $sformatf("codes %0d/%0d search %b after %0d frames", coarse, fine, search, frames));
+        reg_write(REG_CONTROL, CTL_ENABLE);
+        walk = 1'b0;
+        wait_taken();
+        wait_lock(ref_count, 4 * LOCK_LIMIT, cycles);
+        check("override_search_cleared", cycles > 0 && search_rises == 3,
+              $sformatf("lock after %0d cycles, restarts %0d", cycles, search_rises));
+
+        // a step that loses lock
+        wait_hk(3 * WINDOW);
+        path_offset += 20.0;
+        wait_frames(40);
+        wait_lock(ref_count, 4 * LOCK_LIMIT, cycles);
+        status_read(REG_LOL_COUNT, value);
+        reg_read(REG_LOCK_COUNT, status);
+        check("lol_count", value == lol_rises && status == lock_rises && lol_rises == 1,
+              $sformatf("LOL_COUNT %0d LOCK_COUNT %0d, lol rises %0d, lock rises %0d", value, status,
+                        lol_rises, lock_rises));
+
+        // writes while the reference is stopped
+        wait_hk(3 * WINDOW);
+        stop_reference(0);
+        wait_hk(10);
+        reg_write(REG_RATIO, 16'd9);
+        wait_hk(20);
+        reg_read(REG_STATUS, status);
+        check("pending_while_stopped", status[10] && status[3], $sformatf("STATUS %h", status));
+        resume_reference();
+        wait_lock(ref_count, 4 * LOCK_LIMIT, cycles);
+        status_read(REG_STATUS, status);
+        reg_read(REG_RATIO, value);
+        check("taken_on_return", !status[10] && value[4:0] == 5'd9 && cycles > 0,
+              $sformatf("STATUS %h RATIO %h, lock after %0d cycles", status, value, cycles));
+
+        // enable
+        hold = 1'b1;
+        reg_write(REG_CONTROL, 16'h0000);
+        in_reset = 1'b1;
+        wait_frames(4);
+        check("disabled", coarse == 32 && fine == 16 && search === 1'b1 && load === 1'b1 && lock === 1'b0,
+              $sformatf("codes %0d/%0d search %b load %b lock %b", coarse, fine, search, load, lock));
+        in_reset = 1'b0;
+        reg_write(REG_CONTROL, CTL_ENABLE);
+        release_ref = ref_count;
+        last_change_edge = -100;
+        hold_until = div_edges + 6;
+        hold_release = 1'b1;
+        wait_lock(release_ref, 4 * LOCK_LIMIT, cycles);
+        check("enabled", cycles > 0 && cycles <= LOCK_LIMIT + 40, $sformatf("lock after %0d cycles", cycles));
+    endtask
+
+    // register restarts landing one, two and three frames after a tracking decision
+    task automatic scenario_restart_phase();
+        int cycles, spacing;
+        begin_scenario("restart_phase");
+        full_reset(TABLE_TT, 250.0, CTL_ENABLE, 16'h2010);
+        expect_flags(0, 0, 0);
+        wait_lock(release_ref, 4 * LOCK_LIMIT, cycles);
+        for (int delay = 0; delay < 3; delay++) begin
+            spacing = monitor_count[M_SPACING];
+            wait_frames(12);
+            wait_code_change();
+            wait_frames(delay);
+            reg_write(REG_CONTROL, CTL_ENABLE | CTL_RESTART);
+            wait_taken();
+            wait_lock(ref_count, 4 * LOCK_LIMIT, cycles);
+            check($sformatf("restart_%0d", delay), cycles > 0 && monitor_count[M_SPACING] == spacing,
+                  $sformatf("lock %0d cycles after the restart was taken, %0d code changes under three frames apart",
+                            cycles, monitor_count[M_SPACING] - spacing));
+        end
+    endtask
+
+    // reset during a handover and during loss of reference
+    task automatic scenario_reset_cases();
+        int cycles;
+        bit found;
+        begin_scenario("reset_in_handover");
+        full_reset(TABLE_SS, 320.0, CTL_ENABLE, 16'h2010);
+        expect_flags(1, 0, 0);
+        wait_lock(release_ref, 4 * LOCK_LIMIT, cycles);
+        drift_to_handover(0.1, 3000, found);
+        #(ref_period * 1.5);
+        hold_loop();
         #1;
-        check("reset_values", coarse_main == 32 && fine_main == 16 && search_main && !lock_main,
-              $sformatf("coarse %0d fine %0d search %0b lock %0b", coarse_main, fine_main, search_main, lock_main));
-        wait_ref(5);
+        check("reset_values", found && coarse == 32 && fine == 16 && search === 1'b1 && load === 1'b1 &&
+              lock === 1'b0 && lol === 1'b0 && stuck === 1'b0,
+              $sformatf("codes %0d/%0d search %b load %b lock %b lol %b stuck %b", coarse, fine, search, load,
+                        lock, lol, stuck));
+        wait_frames(4);
         #(ref_period / 3.0);
         clear_counts();
-        rst_n = 1'b1;
-        release_edge = ref_edges;
-        wait_lock(4 * LOCK_LIMIT, cycles);
+        release_loop();
+        wait_lock(release_ref, 4 * LOCK_LIMIT, cycles);
         check("relock", cycles > 0 && cycles <= LOCK_LIMIT, $sformatf("lock after %0d cycles", cycles));
 
-        // whole-run monitors
-        scenario = "monitors";
-        check("codes_on_clk_div_edge", off_edge_changes == 0, $sformatf("%0d changes off the edge", off_edge_changes));
-        check("coarse_range", over_range == 0, $sformatf("%0d coarse codes above 47", over_range));
-        check("tracking_steps", bad_steps == 0, $sformatf("%0d illegal tracking steps", bad_steps));
-        check("three_frames", fast_updates == 0, $sformatf("%0d updates within three frames", fast_updates));
-        check("lock_after_search", early_locks == 0, $sformatf("%0d lock rises in search", early_locks));
-        check("status_low", !lol_main && !lor_main && !stuck_main && rdata_main == 16'd0,
-              $sformatf("lol %0b lor %0b stuck %0b rdata %h", lol_main, lor_main, stuck_main, rdata_main));
+        begin_scenario("reset_in_lor");
+        wait_hk(3 * WINDOW);
+        stop_reference(1);
+        while (lor !== 1'b1) @(posedge clk_hk);
+        wait_hk(5);
+        hold_loop();
+        #1;
+        check("reset_values", coarse == 32 && fine == 16 && search === 1'b1 && load === 1'b1 && lock === 1'b0,
+              $sformatf("codes %0d/%0d search %b load %b lock %b", coarse, fine, search, load, lock));
+        wait_hk(20);
+        clear_counts();
+        release_loop();
+        wait_hk(100);
+        resume_reference();
+        wait_lock(ref_count, 4 * LOCK_LIMIT, cycles);
+        check("lock_after_return", cycles > 0 && cycles <= LOCK_LIMIT && lor === 1'b0,
+              $sformatf("lock %0d cycles after the return, lor %b", cycles, lor));
+    endtask
 
-        $display("lock_budget_cycles = %0d", LOCK_BUDGET);
+    // start in tracking from codes written while the loop is held
+    task automatic scenario_preset();
+        int c, f, cycles, frames;
+        logic [5:0] first_coarse;
+        logic [4:0] first_fine;
+        bit preset_ok;
+        begin_scenario("preset_track");
+        nearest_codes(TABLE_TT, 250.0, c, f);
+        f = f >= 4 ? f - 4 : f + 4;
+        hold_loop();
+        reg_rst_n = 1'b0;
+        table_index = TABLE_TT;
+        ref_period = 250.0;
+        path_offset = 0.0;
+        wait_hk(3);
+        reg_rst_n = 1'b1;
+        wait_hk(3);
+        reg_write(REG_OVERRIDE, {2'b00, c[5:0], 3'b000, f[4:0]});
+        reg_write(REG_CONTROL, CTL_ENABLE | CTL_START_TRACK);
+        #1;
+        preset_ok = coarse == c && fine == f && search === 1'b0 && load === 1'b1;
+        wait_frames(5);
+        preset_ok = preset_ok && coarse == c && fine == f && search === 1'b0;
+        check("preset_in_reset", preset_ok, $sformatf("codes %0d/%0d search %b load %b, preset %0d/%0d",
+                                                      coarse, fine, search, load, c, f));
+        clear_counts();
+        expect_flags(0, 0, 0);
+        @(ref_edge);
+        #(ref_period / 3.0);
+        release_loop();
+        frames = 0;
+        while (coarse == c && fine == f && frames < 20) begin
+            @(posedge clk_div);
+            #1;
+            if (search !== 1'b0) frames = 100;
+            frames++;
+        end
+        first_coarse = coarse;
+        first_fine = fine;
+        wait_lock(release_ref, 4 * LOCK_LIMIT, cycles);
+        check("tracks_from_preset",
+              search_rises == 0 && first_coarse == c && (first_fine == f + 1 || first_fine + 1 == f) && cycles > 0 &&
+              abs_real(error_now()) <= 1.5 * fine_step(TABLE_TT) + 1.0,
+              $sformatf("first step to %0d/%0d, restarts %0d, lock after %0d cycles, error %.2f ps",
+                        first_coarse, first_fine, search_rises, cycles, error_now()));
+    endtask
+
+    // ---------------------------------------------------------------- run
+
+    initial begin
+        for (int i = 0; i < MONITORS; i++) begin
+            monitor_count[i] = 0;
+            monitor_first[i] = "";
+        end
+        for (int t = 0; t < TABLE_COUNT; t++) begin
+            worst_lock[t] = 0;
+            worst_handover[t] = 0.0;
+        end
+        if (!$value$plusargs("scenario=%s", selection)) selection = "";
+        for (int t = 0; t < TABLE_COUNT; t++)
+            if (table_standin[t]) $display("note: path table %s is a stand-in", table_name[t]);
+
+        if (selected("clock")) begin
+            scenario_clock_ratio(250.0, 0, "500mhz");
+            scenario_clock_ratio(250.0, 1, "500mhz");
+            scenario_clock_ratio(312.5, 0, "400mhz");
+            scenario_clock_ratio(312.5, 1, "400mhz");
+            scenario_clock_ratio(400.0, 0, "312mhz");
+            scenario_clock_ratio(400.0, 1, "312mhz");
+        end
+        if (selected("lock")) begin
+            scenario_lock(400.0, "2g5");
+            scenario_lock(250.0, "4g0");
+            for (int t = 0; t < 4; t++)
+                $display("summary worst_lock_cycles %s: %0d (limit %0d, stretch 400)", table_name[t],
+                         worst_lock[t], LOCK_LIMIT);
+        end
+        if (selected("rate")) begin
+            scenario_rate(2.39, 0, "2g39");
+            scenario_rate(2.41, 1, "2g41");
+            scenario_rate(4.09, 1, "4g09");
+            scenario_rate(4.11, 0, "4g11");
+            scenario_rate(9.5, 0, "9g5");
+            scenario_rate(0.08, 0, "80mhz");
+        end
+        if (selected("restarts")) scenario_restarts();
+        if (selected("steps")) scenario_steps();
+        if (selected("outage")) begin
+            scenario_outages(250.0, "4g0");
+            scenario_outages(312.5, "3g2");
+            scenario_outage_search();
+            scenario_outage_new_rate();
+        end
+        if (selected("frequency")) begin
+            scenario_frequency_step(400.0, 250.0, 0.0, 1, "2g5_to_4g0");
+            scenario_frequency_step(250.0, 400.0, 0.0, 1, "4g0_to_2g5");
+            scenario_frequency_step(400.0, 250.0, 1.0e6, 1, "2g5_to_4g0_ramp");
+            scenario_frequency_step(250.0, 400.0, 1.0e6, 1, "4g0_to_2g5_ramp");
+            scenario_frequency_step(312.5, 1000.0 / 3.33, 0.0, 1, "3g2_to_3g33");
+            scenario_frequency_step(312.5, 1000.0 / 3.30, 0.0, 0, "3g2_to_3g30");
+        end
+        if (selected("corrupt")) begin
+            scenario_corrupt_search();
+            scenario_corrupt_track();
+        end
+        if (selected("drift")) begin
+            for (int t = 0; t < 4; t++) begin
+                scenario_drift(t, 400.0, "2g5");
+                scenario_drift(t, 250.0, "4g0");
+            end
+            scenario_drift_ratio_pairs();
+            for (int t = 0; t < 4; t++)
+                $display("summary worst_handover_error %s: %.2f ps (two fine steps %.2f ps)", table_name[t],
+                         worst_handover[t], 2.0 * fine_step(t));
+        end
+        if (selected("near_zero")) scenario_near_zero();
+        if (selected("calibration")) scenario_calibration_fails();
+        if (selected("registers")) scenario_registers();
+        if (selected("registers")) scenario_restart_phase();
+        if (selected("reset")) scenario_reset_cases();
+        if (selected("preset")) scenario_preset();
+
+        scenario = "monitors";
+        for (int i = 0; i < MONITORS; i++)
+            if (monitor_count[i] == 0)
+                check(monitor_name[i], 1'b1, "no violation");
+            else
+                check(monitor_name[i], 1'b0,
+                      $sformatf("%0d violations, first in %s", monitor_count[i], monitor_first[i]));
+
         $display("checks_run = %0d", checks_run);
         $display("failed_checks = %0d", failed_checks);
         $display("scenarios_run = %0d", scenarios_run);

@@ -281,8 +281,11 @@ module ctrl_tb;
         if (!allow_lol) violation(M_LOL, "lol rose where no loss of lock was expected");
     end
 
+    realtime last_lor_rise = 0.0;
+
     always @(posedge lor) begin
         lor_rises++;
+        last_lor_rise = $realtime;
         if (!allow_lor) violation(M_LOR, "lor rose with the reference running");
     end
 
@@ -842,20 +845,33 @@ module ctrl_tb;
         logic [10:0] codes;
         int lors, searches, stucks, cycles, rises;
         longint back;
+        realtime stopped, returned;
         bit held, low_during;
         codes = {coarse, fine};
         lors = lor_rises;
         searches = search_rises;
         stucks = stuck_rises;
+        stopped = $realtime;
         #(duration);
         low_during = lock === 1'b0;
         check($sformatf("%s_codes_held", name), {coarse, fine} == codes,
               $sformatf("codes %0d/%0d before, %0d/%0d at the return", codes[10:5], codes[4:0], coarse, fine));
         if (long_outage)
-            check($sformatf("%s_lor", name), lor_rises > lors && low_during,
-                  $sformatf("lor rises %0d, lock low %0b", lor_rises - lors, low_during));
+            check($sformatf("%s_lor", name),
+                  lor_rises == lors + 1 && low_during && last_lor_rise - stopped <= 8.0 * hk_period,
+                  $sformatf("lor rises %0d, %.1f clk_hk cycles after the stop, lock low %0b", lor_rises - lors,
+                            (last_lor_rise - stopped) / hk_period, low_during));
+        else if (duration < 4.0 * hk_period)
+            check($sformatf("%s_no_lor", name), lor_rises == lors, $sformatf("lor rises %0d", lor_rises - lors));
         back = ref_count;
+        rises = lock_rises;
         resume_reference();
+        if (long_outage) begin
+            returned = $realtime;
+            while (lor === 1'b1 && $realtime - returned < 20.0 * hk_period) @(clk_hk);
+            check($sformatf("%s_lor_falls", name), lor === 1'b0 && $realtime - returned <= 5.0 * hk_period,
+                  $sformatf("lor fell %.1f clk_hk cycles after the return", ($realtime - returned) / hk_period));
+        end
         if (new_rate) begin
             wait_lock(back, 8 * LOCK_LIMIT, cycles);
             wait_hk(4 * WINDOW);
@@ -867,7 +883,6 @@ module ctrl_tb;
                             error_now()));
         end else begin
             // lor can still rise after the return, two samples late
-            rises = lock_rises;
             wait_hk(10);
             wait_lock(back, 4 * LOCK_LIMIT, cycles);
             if (lock_rises == rises && cycles >= 0) cycles = 0;
@@ -1183,11 +1198,12 @@ module ctrl_tb;
             end
             status_read(REG_STATUS, status);
             reg_read(REG_RATIO, ratio);
-            check($sformatf("target_%0d", k),
-                  wrong == 0 && (stuck === 1'b1 || (!status[5] && ratio[4:0] == RATIO_RESET) ||
-                                 (lock === 1'b1 && abs_real(error_now()) <= limit)),
-                  $sformatf("target %.1f of coarse step %0d: %0d locked frames above %.2f ps, stuck %b, lock %b, calibrated %b, ratio %0d, codes %0d/%0d",
-                            target_fraction, c, wrong, limit, stuck, lock, status[5], ratio[4:0], coarse, fine));
+            check($sformatf("target_%0d_outcome", k),
+                  stuck === 1'b1 || (!status[5] && ratio[4:0] == RATIO_RESET),
+                  $sformatf("target %.1f of coarse step %0d: stuck %b, lock %b, calibrated %b, ratio %0d, codes %0d/%0d",
+                            target_fraction, c, stuck, lock, status[5], ratio[4:0], coarse, fine));
+            check($sformatf("target_%0d_no_wrong_lock", k), wrong == 0,
+                  $sformatf("%0d locked frames with |error| above %.2f ps", wrong, limit));
         end
 
         begin_scenario("calibration_out_of_range");
@@ -1261,9 +1277,6 @@ module ctrl_tb;
         status_read(REG_STATUS, status);
         check("status_locked", status[0] && !status[1] && !status[2] && !status[3] && !status[4] && !status[10],
               $sformatf("STATUS %h", status));
-        reg_read(REG_CODES, value);
-        check("codes", value[13:8] == coarse && value[4:0] == fine,
-              $sformatf("CODES %h, outputs %0d/%0d", value, coarse, fine));
         reg_read(REG_LOCK_COUNT, value);
         check("lock_count", value == 16'd1, $sformatf("LOCK_COUNT %0d", value));
         reg_read(REG_RATE, value);
@@ -1303,6 +1316,9 @@ module ctrl_tb;
             if ({coarse, fine} != codes) frames++;
         end
         check("freeze", frames == 0, $sformatf("%0d frames with moved codes", frames));
+        status_read(REG_CODES, value);
+        check("codes", value[13:8] == coarse && value[4:0] == fine,
+              $sformatf("CODES %h, outputs %0d/%0d", value, coarse, fine));
         reg_write(REG_CONTROL, CTL_ENABLE);
         wait_frames(40);
         check("unfreeze", abs_real(error_now()) <= 1.5 * fine_step(TABLE_TT) + 1.0 && search_rises == 0,

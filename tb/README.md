@@ -1,71 +1,123 @@
 # Controller benches
 
-The controller `itadel_ctrl` (rtl/itadel_ctrl.sv) is verified by a self-checking bench that closes the loop around a behavioural path, by a reset test, and by a short ngspice deck that runs it inside d_cosim. The benches need Icarus Verilog 13 and, for the deck, ngspice 45 with its Icarus bridge (ivlng).
+The controller `itadel_ctrl` (rtl/itadel_ctrl.sv) is verified by a self-checking bench that closes the loop around a path model built from code-to-delay tables, by a reset test, and by a short ngspice deck that runs it inside d_cosim. The benches need Icarus Verilog 13 and, for the deck, ngspice 45 with its Icarus bridge (ivlng).
 
 ## Logic bench
 
-`python3 tb/run_logic.py` compiles tb/ctrl_tb.sv and tb/ctrl_reset_tb.sv with `iverilog -g2012`, runs both, and prints three figures. Images and full logs are written to build/runs/rtl/logic (or the folder given with `--run`). The script exits with 1 when a compile or a run fails or a figure line is missing. Failed checks do not change the exit code, because they are reported as a figure.
+`python3 tb/run_logic.py` reads the path tables, writes them as real arrays into path_tables.svh in the run folder, compiles tb/ctrl_tb.sv and tb/ctrl_reset_tb.sv with `iverilog -g2012`, runs both, and prints three figures. Images and full logs are written to build/runs/rtl/logic (or the folder given with `--run`, or $SIGNOFF_DIR under sign-off). `--scenario GROUP` runs one group of ctrl_tb (clock, lock, rate, restarts, steps, outage, frequency, corrupt, drift, near_zero, calibration, registers, reset, preset) and may be repeated. The script also prints one line for each path table, every `summary` line and every failed check.
+
+The script exits with 1 when a table is missing or garbled, when a compile or a run fails, or when a figure line is missing. Failed checks do not change the exit code, because they are reported as a figure. The whole run takes about 25 s of one core.
 
 | Figure | Meaning | Pass |
 |---|---|---|
-| failed_checks | Checks that failed in ctrl_tb | 0 |
+| failed_checks | Checks that failed in ctrl_tb, the monitors included | 0 |
 | scenarios_run | Scenarios completed in ctrl_tb | 8 or more |
 | reset_unknown_bits | Output bits read as x or z in ctrl_reset_tb | 0 |
 
-The path delay is `base + min(coarse, 47) * coarse_step + fine * fine_step`. The reference is a clock of period T, and clk_div rises on every eighth reference edge. The detector decision is taken at edge 6 of each frame with the codes present at that time and is presented on pd_q at edge 7, so the controller reads it at the next clk_div edge. In search the sample is high when the path modulo 8T lies below T, which is the rule of the one-in-eight gated pulse. In tracking it is high when the leaf rose less than half a period before the reference edge. Gaussian jitter of 0.3 ps rms is added to the path in the lock and drift scenarios.
+## Path model
 
-| Path table | Base (ps) | Coarse step (ps) | Fine step (ps) |
-|---|---|---|---|
-| tt | 120 | 14 | 1.2 |
-| ss | 170 | 22 | 1.8 |
-| ff | 95 | 10 | 0.85 |
+The tables are in tests/cases/path_tables as the raw output of benches/table.py, two halves for each table (table_NAME_low.out and table_NAME_high.out). Each line `path C F = PS` gives the path from the reference receiver input to the leaf in ps, for C = 0 to 47 at F = 0 and for C = 24 at F = 0, 8, 16, 24 and 31. The halves overlap at C = 24 and must agree there within 1 ps. The path at (c, f) is
+
+    path(c, 0) + fine(f) - fine(0)
+
+with fine() interpolated linearly between the points measured at coarse 24. A table that lacks a code, has a line that does not parse, or does not rise with either code stops the run.
+
+| Table | Conditions |
+|---|---|
+| tt | tt corner, 0.7 V, 25 C |
+| ss | ss corner, 0.665 V, 125 C |
+| ff | ff corner, 0.735 V, -40 C |
+| ss_w2 | ss corner with doubled wire loads (wirescale 2) |
+| ss_narrow | derived from ss, fine offsets scaled to 0.8 of the least coarse step |
+
+A table whose first comment line says stand-in was made from the recorded figures (path at code 0, coarse steps alternating between even and odd codes, a linear fine step) until the measured table replaces it. The bench prints a note for every stand-in it uses.
+
+## Reference, divider and detector
+
+The reference is a clock of period T, and clk_div rises on every eighth reference edge. The codes change just after the clk_div edge and are loaded into the path model at edge 4 of the frame, but only when `load` is high (or while the loop is held in reset). The gated pulse leaves at edge 6 with the loaded codes, and the sample is held on pd_q from edge 7, so the read at a clk_div edge reflects the codes set one edge earlier. In search the sample is high when the path modulo 8T lies below T. In tracking it is high when the leaf rose within half a period before the reference edge. Gaussian jitter of 0.3 ps rms (fixed seed) is added to the path in the lock and drift scenarios. Chosen reads can be inverted by giving the first read and a three-bit pattern.
+
+clk_hk runs at 100 MHz (10001 ps for the 100 ppm cases), with its edges 3.1 ns away from the reference edges. An outage stops the reference just after an edge, with clk_div held high (edges 1 to 3 of a frame) or low (edges 5 to 7). Outage positions within a rate window are taken from the clk_hk cycle at which the RATE register changes, which the bench finds by moving the period by a fraction of a count for ten windows.
+
+## Scenarios
 
 | Scenario | Stimulus | Checks |
 |---|---|---|
-| lock_2g5, lock_4g0 | Reset, then search and lock at 400 ps and 250 ps with each path table | Lock within 640 reference cycles of reset release, one search and no restart, error within 1.5 fine steps plus 1 ps over 30 frames |
-| drift | Lock at 2.5 GHz (tt), then the base moves by +45 ps and back at 0.01 ps per reference cycle | Error within 2 fine steps plus 1 ps, lock held, at least two handovers in each direction, no restart |
-| sweep_range_1p5, sweep_range_2p0 | Fine range 1.5 and 2.0 coarse steps, target moved across one coarse interval in 50 steps, reset before each | No restart, lock within 640 cycles, settled error within 1.5 fine steps |
-| near_minimum | 4.0 GHz (ss) with the path at code 0 just under one period, so the coarse search ends at 0 | No restart, lock, error within 1.5 fine steps |
-| too_fast | 10 GHz, the path at code 0 exceeds one period | Repeated restarts, each from coarse 0 and fine 0, no lock |
-| too_slow | 1 GHz, the path at full code is under one period | Repeated restarts, each from coarse 47 and fine 31, no lock |
-| preset_track | Second instance built with PRESET_TRACK=1, coarse 20, fine 16, target at coarse 18 and fine 7 | Preset codes and search low after reset, lock, error within 1.5 fine steps |
-| reset_in_track | Reset asserted between clock edges while locked | Reset codes at once, relock within 640 cycles |
+| clock_500mhz, clock_400mhz, clock_312mhz | tt table locked, clk_div at 500, 400 and 312.5 MHz against clk_hk exactly and 100 ppm apart, 100 us each | RATE within one count of 160, 128 and 100 at every read, no lor, lock held |
+| lock_2g5, lock_4g0 | Reset release with each of tt, ss, ff and ss_w2 | Lock within 640 reference cycles, no restart, error within 1.5 fine steps plus 1 ps over 30 frames, ratio within one of the table's ratio at the calibrated pair (or the reset ratio with calibrated low) |
+| rate_2g39, rate_4g11, rate_9g5, rate_80mhz | ss table out of the rate range | Stuck rises and stays, STATUS[2] and STATUS[6] set, lock never rises |
+| rate_2g41, rate_4g09 | ss table inside the rate range | Lock, no stuck and no restart for six windows |
+| restarts | Target below path(0,0), then a register restart, then a good target during the third search | Stuck after two restarted searches (the third restart parks), codes held with search and load low, STATUS[7] and count 3, cleared by restart, count cleared by lock |
+| path_steps | tt at 3.2 GHz: steps of plus and minus 5 fine steps, 20 ps, then a drift of 2/3 fine step a frame | No lol and lock held for the small steps, lol and restart then relock for 20 ps and for the drift |
+| outage_4g0, outage_3g2 | 5 us outages at a window start, mid-window, one cycle before a window end, between two reads of a decision and just after a handover, each with clk_div stopped high and low, then 30 ns and 45 ns | Codes held, lor within 8 clk_hk cycles and falling within 5 of the return, lock low, relock within 256 reference cycles, lock held four windows, no restart or stuck, no lor for 30 ns |
+| outage_search, outage_new_rate | 5 us outage during the search, and one at 4.0 GHz returning at 3.2 GHz | Lock after the return; for the new rate a restart and lock on one period, held three windows |
+| frequency_* | 2.5 to 4.0 and 4.0 to 2.5 GHz instant and ramped over 1 us, 3.2 to 3.33 and 3.2 to 3.30 GHz | Lock held three windows with the error on one period within 1.5 fine steps plus 1 ps, a restart for 3.33 GHz and none (nor lol) for 3.30 GHz |
+| corrupt_search, corrupt_track | One and two inverted reads of a decision in every pattern, in the second coarse decision and in lock (twice) | One wrong read leaves the decision, two flip it |
+| drift_TABLE_2g5, drift_TABLE_4g0 | Every table, 0.1 ps a frame across six handovers each way | Error right after each handover within two fine steps, no run of eight decisions, no lol or restart |
+| drift_ss_pairs | ss calibrated on its largest step, then drifted across the smallest | As drift, and the calibration taken at the largest step |
+| near_zero | Target 0.4 fine step above path(0,0), then 0.6 below it | Above: lock at coarse 0 without restart. Below: tracking from 0/0, restart after eight decisions (20 to 30 frames), no lock |
+| calibration_narrow_fine | ss_narrow at five targets across one coarse step at 3.2 GHz | Stuck, or the reset ratio with calibrated low, and no lock with an error above 1.5 fine steps plus 1 ps |
+| calibration_out_of_range | ss_w2 at 4.3 GHz | Stuck and no lock |
+| registers | Every register after reset, read-only writes, presets, ratio writes (2, 25, 10), freeze, override in tracking and in search, restart, a lol, a RATIO write with the reference stopped, enable | Reset values, read-back, STATUS bits, CODES, counts, RATE and RATE_LOCKED, ratio refused and taken, ratio used by the next handover, walks, pending while stopped and taken at the return |
+| restart_phase | Register restarts landing zero, one and two frames after a decision | Relock, and no code change under three frames apart |
+| reset_in_handover, reset_in_lor | rst_n asserted just after a handover and while lor is high with clk_div stopped | Reset outputs at once, lock within 640 cycles of the release or of the return |
+| preset_track | OVERRIDE and CONTROL (start_track) written while rst_n holds the loop, then release | Preset codes with search low before release, first step a tracking step from them, lock |
 
-Monitors on the main instance run through every scenario. They count code changes away from a clk_div rising edge, coarse codes above 47, tracking steps other than one fine step or a handover by STEP_RATIO, code updates less than three frames apart, and lock rising during a search. The status outputs lol, lor, stuck and reg_rdata must read zero. Each of these is one more check at the end of the run.
+## Monitors
 
-The reset test counts every output bit of a searching and a preset instance at both clk_div edges, starting two clk_div cycles after each reset release. It covers a release before clk_div starts, a short pulse between clock edges and a reset held across clock edges. pd_q is random and never unknown.
+Each monitor runs through every scenario and counts as one check at the end of the run. The bench exempts the frames around a reset release and marks the override walks.
+
+| Monitor | Rule |
+|---|---|
+| codes_on_clk_div_edge | coarse, fine and search change only at a clk_div rising edge |
+| coarse_range | coarse never above 47 |
+| tracking_steps | with search low before and after, a change is one fine step or a handover to (c+1, 32 - r) or (c-1, r - 1) with r in 3 to 24 |
+| handover_ratio | every handover of one tracking episode uses the same r |
+| three_frames | code changes at least three frames apart, except in an override walk |
+| load | load high exactly in frames whose codes changed, and high while the loop is held in reset |
+| lock_not_in_search_or_lor | lock never high with search or lor high |
+| lor | lor rises only where the scenario stops the reference, and never with stuck |
+| stuck | stuck rises only where expected, and a parked loop keeps its codes with search and load low |
+| lol | lol rises only where expected, and is low once lock rises |
+| override_walk | one coarse and at most four fine steps a frame, with search low |
+
+## Results
+
+Run with the stand-in tables, on rtl/itadel_ctrl.sv as of commit 62a1401: failed_checks = 12, scenarios_run = 45, reset_unknown_bits = 0.
+
+| Table | Lock at 2.5 GHz (cycles) | Lock at 4.0 GHz (cycles) | Calibrated ratio (2.5 / 4.0 GHz) | Worst error after a handover (ps) | Two fine steps (ps) |
+|---|---|---|---|---|---|
+| tt | 444 | 495 | 9 / 10 | 2.58 | 3.08 |
+| ss | 443 | 447 | 8 / 8 | 4.70 | 4.60 |
+| ff | 442 | 471 | 11 / 10 | 1.80 | 2.10 |
+| ss_w2 | 449 | 447 | 5 / 5 | 4.22 | 7.32 |
+
+Every lock count meets 640 cycles, and none meets the 400-cycle stretch, because the search with its calibration takes 15 decisions (360 cycles) before the two reversals. The worst relock after a 5 us outage was 120 cycles, and 147 after the 45 ns outage, whose lor rises only after the return.
+
+The checks that fail are listed misses, kept as they are:
+
+| Scenario | Check | Seen |
+|---|---|---|
+| rate_2g39, rate_4g11 | stuck_held, no_lock | Windows read 95 and 96 (164 and 165) in turn, so stuck falls three times and lock rises four times in 4 us |
+| frequency_4g0_to_2g5_ramp | lock_held, monitor stuck | Three restarts during the ramp park the loop, which stays parked after it |
+| drift_ss_2g5 | handover_error | 4.70 ps against 4.60 ps, the calibrated ratio being read at a pair of the other step |
+| calibration_narrow_fine | target_1_outcome, target_2_outcome | Lock on the right code with calibrated high and a ratio of 18 or 19 that was never measured |
+| restart_phase | restart_1, restart_2, monitor three_frames | A register restart moves the codes one frame after a decision |
+
+## Reset test
+
+tb/ctrl_reset_tb.sv samples every output every 700 ps, stepping reg_addr through all sixteen addresses, and counts each bit that reads x or z. It covers both resets low with clk_div stopped, the register side released and a preset written with clk_div still stopped, rst_n released before clk_div starts, clk_div running, a short rst_n pulse between clock edges, rst_n held across clock edges, both resets while running, and clk_div stopped with a reset applied before it restarts. pd_q is random and never unknown.
 
 ## Co-simulation in ngspice
 
-tb/cosim_ctrl.v wraps the controller with PRESET_TRACK=1 for transistor runs that start in tracking. Its ports are flattened by d_cosim into one input and one output vector, in declaration order and with the most significant bit of each bus first.
+tb/cosim_ctrl.v wraps the controller for transistor runs that start in tracking. It writes OVERRIDE (PRESET_COARSE, PRESET_FINE), RATIO (PRESET_RATIO) and then CONTROL with enable and start_track through the register port on the first clk_hk edges after reg_rst_n rises, while rst_n still holds the loop. The ports are flattened by d_cosim into one input and one output vector, in declaration order and with the most significant bit of each bus first.
 
 | Vector | Position | Signal |
 |---|---|---|
-| input | 0 | clk_div |
-| input | 1 | rst_n |
-| input | 2 | pd_q |
+| input | 0 to 4 | clk_div, clk_hk, reg_rst_n, rst_n, pd_q |
 | output | 0 to 5 | coarse[5] to coarse[0] |
 | output | 6 to 10 | fine[4] to fine[0] |
-| output | 11 | search |
-| output | 12 | lock |
+| output | 11 to 16 | search, load, lock, lol, stuck, lor |
 
-The preset codes are parameters of the image and are set when it is built. The image must sit in the folder where ngspice runs, because `sim_args` is resolved from there.
+The inputs come through an adc_bridge with `rise_delay=1e-12 fall_delay=1e-12` and a threshold of vdd/2, and the outputs leave through a dac_bridge with `t_rise=10e-12 t_fall=10e-12`. XSPICE bridges and d_cosim default to 1 ns delays, which would move every code change by a nanosecond. The adc_bridge also adds up to one time step of jitter to clk_div. d_cosim passes no output until its first input event, so the deck drives both resets high at time zero and pulls them low a few picoseconds later.
 
-```
-iverilog -g2012 -s cosim_ctrl -P cosim_ctrl.PRESET_COARSE=20 -P cosim_ctrl.PRESET_FINE=16 \
-    -o RUN_FOLDER/cosim_ctrl.vvp tb/cosim_ctrl.v rtl/itadel_ctrl.sv
-```
-
-The instance and its model in a deck:
-
-```
-actrl [clk_div_d rst_n_d pd_q_d]
-+ [c5_d c4_d c3_d c2_d c1_d c0_d f4_d f3_d f2_d f1_d f0_d search_d lock_d] ctrl_cosim
-.model ctrl_cosim d_cosim simulation="ivlng" sim_args=["cosim_ctrl.vvp"] delay=1e-12
-```
-
-The inputs come through an adc_bridge with `rise_delay=1e-12 fall_delay=1e-12` and a threshold of vdd/2, and the outputs leave through a dac_bridge with `t_rise=10e-12 t_fall=10e-12`. XSPICE bridges and d_cosim default to 1 ns delays, which would move every code change by a nanosecond. The adc_bridge also adds up to one time step of jitter to clk_div.
-
-d_cosim passes no output until its first input event, so the codes read 0 until then. The deck must therefore drive rst_n high at time zero and pull it low a few picoseconds later. The preset codes are then present within about 30 ps. The housekeeping clock is tied low inside the wrapper, which is harmless while the housekeeping side holds only its reset synchroniser.
-
-`sh tb/cosim_smoke.sh` builds the image with coarse 20 and fine 26 (PRESET_COARSE and PRESET_FINE override them), runs tb/cosim_smoke.sp in build/runs/rtl/smoke and prints its measures. The deck clocks the controller at 500 MHz for 100 ns with pd_q high for 50 ns, then low, then toggling. Fine must climb to 31, hand over to coarse 21 and fine 19, walk back down, and lock must rise.
+`sh tb/cosim_smoke.sh` builds the image (PRESET_COARSE, PRESET_FINE and PRESET_RATIO override 20, 26 and 12), runs tb/cosim_smoke.sp in build/runs/rtl/smoke and prints its measures.

@@ -633,9 +633,9 @@ module ctrl_tb;
             @(posedge clk_hk);
     endtask
 
-    // ---------------------------------------------------------------- scenarios
+    // scenarios
 
-    // R1: the reference monitor against clk_hk at 5:1, 4:1 and 3.125:1, exact and 100 ppm apart
+    // reference monitor with clk_div at 5:1, 4:1 and 3.125:1 to clk_hk (R1)
     task automatic scenario_clock_ratio(input real period, input bit ppm_apart, input string label);
         int cycles, bad = 0, reads = 0, worst = 0, ideal;
         logic [15:0] rate;
@@ -675,6 +675,7 @@ module ctrl_tb;
 
     task automatic scenario_lock(input real period, input string label);
         int cycles, ratio_ideal_pair;
+        bit held;
         real worst, ideal_ratio;
         logic [15:0] status, ratio;
         begin_scenario($sformatf("lock_%s", label));
@@ -693,6 +694,9 @@ module ctrl_tb;
             check($sformatf("error_%s", table_name[t]), worst <= 1.5 * fine_step(t) + 1.0,
                   $sformatf("worst |error| %.2f ps over 30 frames, limit %.2f ps", worst,
                             1.5 * fine_step(t) + 1.0));
+            lock_held(3 * WINDOW + WINDOW / 2, held);
+            check($sformatf("held_three_windows_%s", table_name[t]), held && search_rises == 0,
+                  $sformatf("lock held %0b, restarts %0d", held, search_rises));
             status_read(REG_STATUS, status);
             reg_read(REG_RATIO, ratio);
             if (status[5]) begin
@@ -712,7 +716,7 @@ module ctrl_tb;
         end
     endtask
 
-    // R5: rates at and beyond the edges of the range
+    // rates at and beyond the edges of the range (R5)
     task automatic scenario_rate(input real frequency, input bit in_range, input string label);
         int cycles;
         bit held;
@@ -739,7 +743,7 @@ module ctrl_tb;
         end
     endtask
 
-    // three automatic restarts park the loop; a good search clears the count
+    // three automatic restarts park the loop, and a lock clears the count
     task automatic scenario_restarts();
         logic [15:0] status;
         int frames, searches;
@@ -839,7 +843,7 @@ module ctrl_tb;
         check("fast_drift_relock", cycles > 0, $sformatf("lock after %0d cycles", cycles));
     endtask
 
-    // R3, R4, R28: outages of the reference
+    // outages of the reference (R3, R4, R28)
     task automatic outage_checks(input real duration, input bit long_outage, input bit new_rate,
                                  input string name);
         logic [10:0] codes;
@@ -969,7 +973,7 @@ module ctrl_tb;
         outage_checks(5.0e6, 1, 1, "return_3g2");
     endtask
 
-    // R19, R29: frequency steps, instant and ramped
+    // frequency steps, instant and ramped (R19, R29)
     task automatic ramp_period(input real target, input real duration);
         real start = ref_period;
         realtime begin_time = $realtime;
@@ -1011,7 +1015,7 @@ module ctrl_tb;
 
     logic [2:0] patterns [0:5] = '{3'b001, 3'b010, 3'b100, 3'b011, 3'b101, 3'b110};
 
-    // R18: one corrupted read in three must not change a decision, two must
+    // one wrong read in three must not change a decision, two must (R18)
     task automatic scenario_corrupt_search();
         int misses = 0;
         logic truth;
@@ -1063,7 +1067,7 @@ module ctrl_tb;
             end
     endtask
 
-    // R14, R26: slow drift across handovers
+    // slow drift across handovers (R14, R26)
     real worst_handover [0:TABLE_COUNT-1];
 
     task automatic drift_across(input real per_frame, input int handovers, input int limit, output int made);
@@ -1148,7 +1152,7 @@ module ctrl_tb;
         if (handover_worst > worst_handover[t]) worst_handover[t] = handover_worst;
     endtask
 
-    // R20: a target next to path(0,0)
+    // a target next to path(0,0) (R20)
     task automatic scenario_near_zero();
         int cycles, frames;
         real step = fine_step(TABLE_TT);
@@ -1372,6 +1376,9 @@ module ctrl_tb;
         reg_write(REG_CONTROL, CTL_ENABLE | CTL_RESTART);
         wait_taken();
         check("restart", search === 1'b1 && search_rises == 2, $sformatf("search %b restarts %0d", search, search_rises));
+        wait_hk(4);
+        reg_read(REG_RATE_LOCKED, value);
+        check("rate_locked_cleared_in_search", !value[15], $sformatf("RATE_LOCKED %h", value));
         wait_frames(6);
         walk = 1'b1;
         reg_write(REG_OVERRIDE, 16'h0a05);
@@ -1434,7 +1441,7 @@ module ctrl_tb;
         check("enabled", cycles > 0 && cycles <= LOCK_LIMIT + 40, $sformatf("lock after %0d cycles", cycles));
     endtask
 
-    // register restarts landing one, two and three frames after a tracking decision
+    // register restarts taken zero, one and two frames after a tracking decision
     task automatic scenario_restart_phase();
         int cycles, spacing;
         begin_scenario("restart_phase");
@@ -1502,6 +1509,7 @@ module ctrl_tb;
         int c, f, cycles, frames;
         logic [5:0] first_coarse;
         logic [4:0] first_fine;
+        logic [15:0] ratio;
         bit preset_ok;
         begin_scenario("preset_track");
         nearest_codes(TABLE_TT, 250.0, c, f);
@@ -1515,6 +1523,7 @@ module ctrl_tb;
         reg_rst_n = 1'b1;
         wait_hk(3);
         reg_write(REG_OVERRIDE, {2'b00, c[5:0], 3'b000, f[4:0]});
+        reg_write(REG_RATIO, 16'd7);
         reg_write(REG_CONTROL, CTL_ENABLE | CTL_START_TRACK);
         #1;
         preset_ok = coarse == c && fine == f && search === 1'b0 && load === 1'b1;
@@ -1537,6 +1546,8 @@ module ctrl_tb;
         first_coarse = coarse;
         first_fine = fine;
         wait_lock(release_ref, 4 * LOCK_LIMIT, cycles);
+        status_read(REG_RATIO, ratio);
+        check("ratio_preset", ratio[4:0] == 5'd7 && !ratio[8], $sformatf("RATIO %h after writing 7 in reset", ratio));
         check("tracks_from_preset",
               search_rises == 0 && first_coarse == c && (first_fine == f + 1 || first_fine + 1 == f) && cycles > 0 &&
               abs_real(error_now()) <= 1.5 * fine_step(TABLE_TT) + 1.0,
@@ -1544,7 +1555,7 @@ module ctrl_tb;
                         first_coarse, first_fine, search_rises, cycles, error_now()));
     endtask
 
-    // ---------------------------------------------------------------- run
+    // run
 
     initial begin
         for (int i = 0; i < MONITORS; i++) begin

@@ -743,6 +743,41 @@ module ctrl_tb;
         end
     endtask
 
+    // a reference too slow for the rate counter, and a flickering one
+    task automatic scenario_slow_and_flicker();
+        int cycles, frames;
+        bit held;
+        begin_scenario("rate_gapped_300mhz");
+        full_reset(TABLE_SS, 1000.0 / 0.3, CTL_ENABLE, 16'h2010);
+        expect_flags(0, 1, 0);
+        wait_hk(8 * WINDOW);
+        check("stuck_without_lor", stuck === 1'b1 && lor_rises == 0 && lock_rises == 0,
+              $sformatf("stuck %b, lor rises %0d, lock rises %0d", stuck, lor_rises, lock_rises));
+
+        begin_scenario("rate_flicker");
+        full_reset(TABLE_TT, 250.0, CTL_ENABLE, 16'h2010);
+        expect_flags(1, 1, 0);
+        wait_lock(release_ref, 4 * LOCK_LIMIT, cycles);
+        wait_hk(3 * WINDOW);
+        for (int i = 0; i < 2; i++) begin
+            stop_reference(i);
+            #100.0e3;
+            resume_reference();
+            wait_hk(30);
+        end
+        check("stuck", stuck_rises == 1 && lor_rises == 2, $sformatf("stuck rises %0d, lor rises %0d", stuck_rises,
+                                                                     lor_rises));
+        frames = 0;
+        while (stuck === 1'b1 && frames < 4000) begin
+            @(posedge clk_div);
+            frames++;
+        end
+        wait_lock(ref_count, 4 * LOCK_LIMIT, cycles);
+        lock_held(3 * WINDOW, held);
+        check("recovers", stuck === 1'b0 && held && search_rises == 1,
+              $sformatf("stuck fell after %0d frames, restarts %0d, lock held %0b", frames, search_rises, held));
+    endtask
+
     // three automatic restarts park the loop, and a lock clears the count
     task automatic scenario_restarts();
         logic [15:0] status;
@@ -1181,6 +1216,30 @@ module ctrl_tb;
               $sformatf("restart %0d frames after the search ended, lock rises %0d", frames, lock_rises));
     endtask
 
+    // targets across one coarse interval in 50 steps
+    task automatic scenario_sweep(input int t);
+        int cycles, worst_cycles = 0, missed = 0, restarted = 0, large_error = 0, c = 12;
+        real worst, worst_error = 0.0;
+        begin_scenario($sformatf("sweep_%s", table_name[t]));
+        for (int k = 0; k < 50; k++) begin
+            full_reset(t, 312.5, CTL_ENABLE, 16'h2010);
+            expect_flags(0, 0, 0);
+            path_offset = ref_period - table_delay(t, c, 16) - (k + 0.5) / 50.0 * coarse_step(t, c);
+            wait_lock(release_ref, 4 * LOCK_LIMIT, cycles);
+            if (cycles < 0 || cycles > LOCK_LIMIT) missed++;
+            if (cycles > worst_cycles) worst_cycles = cycles;
+            worst_error(15, worst);
+            if (worst > 1.5 * fine_step(t) + 1.0) large_error++;
+            if (worst > worst_error) worst_error = worst;
+            if (search_rises != 0) restarted++;
+        end
+        check("lock", missed == 0, $sformatf("%0d of 50 targets missed lock within %0d cycles, worst %0d",
+                                             missed, LOCK_LIMIT, worst_cycles));
+        check("no_restart", restarted == 0, $sformatf("%0d of 50 targets restarted", restarted));
+        check("error", large_error == 0, $sformatf("%0d targets above %.2f ps, worst %.2f ps", large_error,
+                                                   1.5 * fine_step(t) + 1.0, worst_error));
+    endtask
+
     // calibration that can't succeed
     task automatic scenario_calibration_fails();
         logic [15:0] status, ratio;
@@ -1592,6 +1651,7 @@ module ctrl_tb;
             scenario_rate(4.11, 0, "4g11");
             scenario_rate(9.5, 0, "9g5");
             scenario_rate(0.08, 0, "80mhz");
+            scenario_slow_and_flicker();
         end
         if (selected("restarts")) scenario_restarts();
         if (selected("steps")) scenario_steps();
@@ -1622,6 +1682,10 @@ module ctrl_tb;
             for (int t = 0; t < 4; t++)
                 $display("summary worst_handover_error %s: %.2f ps (two fine steps %.2f ps)", table_name[t],
                          worst_handover[t], 2.0 * fine_step(t));
+        end
+        if (selected("sweep")) begin
+            scenario_sweep(TABLE_SS);
+            scenario_sweep(TABLE_FF);
         end
         if (selected("near_zero")) scenario_near_zero();
         if (selected("calibration")) scenario_calibration_fails();

@@ -4,7 +4,7 @@ The controller `itadel_ctrl` (rtl/itadel_ctrl.sv) is verified by a self-checking
 
 ## Logic bench
 
-`python3 tb/run_logic.py` reads the path tables, writes them as real arrays into path_tables.svh in the run folder, compiles tb/ctrl_tb.sv and tb/ctrl_reset_tb.sv with `iverilog -g2012`, runs both, and prints three figures. Images and full logs are written to build/runs/rtl/logic (or the folder given with `--run`, or $SIGNOFF_DIR under sign-off). `--scenario GROUP` runs one group of ctrl_tb (clock, lock, rate, restarts, steps, outage, frequency, corrupt, drift, near_zero, calibration, registers, reset, preset) and may be repeated. The script also prints one line for each path table, every `summary` line and every failed check.
+`python3 tb/run_logic.py` reads the path tables, writes them as real arrays into path_tables.svh in the run folder, compiles tb/ctrl_tb.sv and tb/ctrl_reset_tb.sv with `iverilog -g2012`, runs both, and prints three figures. Images and full logs are written to build/runs/rtl/logic (or the folder given with `--run`, or $SIGNOFF_DIR under sign-off). `--scenario GROUP` runs one group of ctrl_tb (clock, lock, rate, restarts, steps, outage, frequency, corrupt, drift, sweep, near_zero, calibration, registers, reset, preset) and may be repeated. The script also prints one line for each path table, every `summary` line and every failed check.
 
 The script exits with 1 when a table is missing or garbled, when a compile or a run fails, or when a figure line is missing. Failed checks do not change the exit code, because they are reported as a figure. The whole run takes about 25 s of one core.
 
@@ -46,6 +46,8 @@ clk_hk runs at 100 MHz (10001 ps for the 100 ppm cases), with its edges 3.1 ns a
 | lock_2g5, lock_4g0 | Reset release with each of tt, ss, ff and ss_w2 | Lock within 640 reference cycles, no restart, error within 1.5 fine steps plus 1 ps over 30 frames, ratio within one of the table's ratio at the calibrated pair (or the reset ratio with calibrated low) |
 | rate_2g39, rate_4g11, rate_9g5, rate_80mhz | ss table out of the rate range | Stuck rises and stays, STATUS[2] and STATUS[6] set, lock never rises |
 | rate_2g41, rate_4g09 | ss table inside the rate range | Lock, no stuck and no restart for six windows |
+| rate_gapped_300mhz | ss table at 300 MHz, where clk_hk sees the Gray count unchanged in some samples of every window but never four in a row | Stuck from three gapped windows, no lor, no lock |
+| rate_flicker | tt at 4.0 GHz locked, two 100 ns outages 30 clk_hk cycles apart | Stuck from lor rising twice within 64 cycles, then cleared by a judged window, search and lock held three windows |
 | restarts | Target below path(0,0), then a register restart, then a good target during the third search | Stuck after two restarted searches (the third restart parks), codes held with search and load low, STATUS[7] and count 3, cleared by restart, count cleared by lock |
 | path_steps | tt at 3.2 GHz: steps of plus and minus 5 fine steps, 20 ps, then a drift of 2/3 fine step a frame | No lol and lock held for the small steps, lol and restart then relock for 20 ps and for the drift |
 | outage_4g0, outage_3g2 | 5 us outages at a window start, mid-window, one cycle before a window end, between two reads of a decision and just after a handover, each with clk_div stopped high and low, then 30 ns and 45 ns | Codes held, lor within 8 clk_hk cycles and falling within 5 of the return, lock low, relock within 256 reference cycles, lock held four windows, no restart or stuck, no lor for 30 ns |
@@ -54,6 +56,7 @@ clk_hk runs at 100 MHz (10001 ps for the 100 ppm cases), with its edges 3.1 ns a
 | corrupt_search, corrupt_track | One and two inverted reads of a decision in every pattern, in the second coarse decision and in lock (twice) | One wrong read leaves the decision, two flip it |
 | drift_TABLE_2g5, drift_TABLE_4g0 | Every table, 0.1 ps a frame across six handovers each way | Error right after each handover within two fine steps, no run of eight decisions, no lol or restart |
 | drift_ss_pairs | ss calibrated on its largest step, then drifted across the smallest | As drift, and the calibration taken at the largest step |
+| sweep_ss, sweep_ff | 50 targets across the step from coarse 12 at 3.2 GHz, a reset for each | Lock within 640 cycles, no restart, error within 1.5 fine steps plus 1 ps |
 | near_zero | Target 0.4 fine step above path(0,0), then 0.6 below it | Above: lock at coarse 0 without restart. Below: tracking from 0/0, restart after eight decisions (20 to 30 frames), no lock |
 | calibration_narrow_fine | ss_narrow at five targets across one coarse step at 3.2 GHz | Stuck, or the reset ratio with calibrated low, and no lock with an error above 1.5 fine steps plus 1 ps |
 | calibration_out_of_range | ss_w2 at 4.3 GHz | Stuck and no lock |

@@ -276,9 +276,16 @@ module ctrl_tb;
 
     always @(negedge stuck) if (!hold) stuck_falls++;
 
+    logic lock_before_edge = 1'b0;
+
+    always @(posedge clk_div) lock_before_edge = lock;
+
     always @(posedge lol) begin
         lol_rises++;
         if (!allow_lol) violation(M_LOL, "lol rose where no loss of lock was expected");
+        if (lock_before_edge !== 1'b1) violation(M_LOL, "lol rose without lock before it");
+        #1;
+        if (search !== 1'b1) violation(M_LOL, "lol rose without a restart of the search");
     end
 
     realtime last_lor_rise = 0.0;
@@ -1316,6 +1323,9 @@ module ctrl_tb;
         wait_hk(2);
         check("preset_shown", coarse == 6'h1a && fine == 5'd7 && search === 1'b0 && load === 1'b1,
               $sformatf("codes %0d/%0d search %b load %b", coarse, fine, search, load));
+        reg_write(REG_OVERRIDE, 16'h3c05);
+        wait_hk(2);
+        check("override_above_47", coarse == 47 && fine == 5, $sformatf("codes %0d/%0d for OVERRIDE 3c05", coarse, fine));
         reg_write(REG_CONTROL, CTL_ENABLE);
         reg_write(REG_OVERRIDE, 16'h2010);
         reg_write(REG_STATUS, 16'hffff);
@@ -1349,13 +1359,17 @@ module ctrl_tb;
               $sformatf("RATE_LOCKED %h", value));
 
         // ratio writes
+        reg_read(REG_RATIO, expected[0]);
         reg_write(REG_RATIO, 16'd2);
         status_read(REG_STATUS, status);
         reg_read(REG_RATIO, value);
-        check("ratio_refused_low", status[11] && value[4:0] != 5'd2, $sformatf("STATUS %h RATIO %h", status, value));
+        check("ratio_refused_low", status[11] && value == expected[0],
+              $sformatf("STATUS %h, RATIO %h before and %h after", status, expected[0], value));
         reg_write(REG_RATIO, 16'd25);
         status_read(REG_STATUS, status);
-        check("ratio_refused_high", status[11], $sformatf("STATUS %h", status));
+        reg_read(REG_RATIO, value);
+        check("ratio_refused_high", status[11] && value == expected[0],
+              $sformatf("STATUS %h, RATIO %h", status, value));
         reg_write(REG_RATIO, 16'd10);
         status_read(REG_STATUS, status);
         reg_read(REG_RATIO, value);

@@ -80,7 +80,7 @@ Each monitor runs through every scenario and counts as one check at the end of t
 | lock_not_in_search_or_lor | lock never high with search or lor high |
 | lor | lor rises only where the scenario stops the reference, and never with stuck |
 | stuck | stuck rises only where expected, and a parked loop keeps its codes with search and load low |
-| lol | lol rises only where expected, and is low once lock rises |
+| lol | lol rises only where expected, only from lock and together with a restart of the search, and is low once lock rises |
 | override_walk | one coarse and at most four fine steps a frame, with search low |
 
 ## Results

@@ -32,6 +32,8 @@ module itadel_ctrl (
     localparam logic [1:0] RESTART_LIMIT = 2'd3;
     localparam logic [9:0] RATE_LEAST = 10'd96;
     localparam logic [9:0] RATE_MOST = 10'd164;
+    localparam logic [9:0] RATE_CLEAR_LEAST = 10'd98;
+    localparam logic [9:0] RATE_CLEAR_MOST = 10'd162;
     localparam logic [6:0] FLICKER_CYCLES = 7'd64;
 
     typedef enum logic [2:0] {
@@ -181,13 +183,27 @@ module itadel_ctrl (
     logic       lol_q, lol_next;
 
     // ratio register and counts live on the register reset, across loop resets
-    logic [4:0] ratio;
+    // one step ratio for handovers above even coarse codes and one for odd
+    logic [4:0] ratio_even, ratio_odd;
     logic       calibrated;
     logic [15:0] lock_count, lol_count;
 
     // events of this edge
-    logic lock_rise, lol_event, begin_search, clear_lock, auto_restart, cal_done, cal_ok;
+    logic lock_rise, lol_event, begin_search, clear_lock, counted_restart, cal_done, cal_ok;
+    logic user_restart, user_restart_held, user_restart_held_next;
+    logic rate_restart_now, rate_restart_held, rate_restart_held_next;
+    logic boundary;
     logic [4:0] cal_ratio;
+    logic       learn_armed, learn_armed_next, learn_up, learn_up_next, learn_odd, learn_odd_next;
+    logic [4:0] learn_from, learn_from_next, learn_ratio, learn_ratio_next, learn_first, learn_first_next;
+    logic       learn_reversed, learn_reversed_next, learn_done;
+    logic [4:0] learn_value;
+    logic signed [7:0] learn_twice;
+    logic       handover;
+    logic [4:0] ratio_up, ratio_down;
+    logic       coarse_odd;
+
+    assign coarse_odd = coarse_q[0];
 
     logic decide, vote;
     assign decide = reads == 2'd2;
@@ -243,11 +259,33 @@ module itadel_ctrl (
         cal_done = 1'b0;
         cal_ok = 1'b0;
         cal_ratio = found_fine - fine_kept;
+        learn_armed_next = learn_armed;
+        learn_up_next = learn_up;
+        learn_odd_next = learn_odd;
+        learn_from_next = learn_from;
+        learn_ratio_next = learn_ratio;
+        learn_first_next = learn_first;
+        learn_reversed_next = learn_reversed;
+        learn_done = 1'b0;
+        learn_twice = 8'sd0;
+        learn_value = 5'd0;
+        ratio_up = coarse_odd ? ratio_odd : ratio_even;
+        ratio_down = coarse_odd ? ratio_even : ratio_odd;
+        handover = vote ? (fine_q == FINE_MAX && coarse_q != COARSE_MAX)
+                        : (fine_q == 5'd0 && coarse_q != 6'd0);
         begin_search = 1'b0;
         clear_lock = 1'b0;
-        auto_restart = 1'b0;
+        counted_restart = 1'b0;
 
-        if (command_restart) begin
+        // register and rate restarts wait for a decision edge, so codes still change
+        // at most once in three frames
+        user_restart = command_restart | user_restart_held;
+        rate_restart_now = rate_restart | rate_restart_held;
+        boundary = decide || phase == PARKED || phase == HOLD || cfg_freeze || rate_stuck_sync;
+        user_restart_held_next = user_restart & ~boundary;
+        rate_restart_held_next = rate_restart_now & ~boundary;
+
+        if (user_restart && boundary) begin
             clear_lock = 1'b1;
             restarts_next = 2'd0;
             park_stuck_next = 1'b0;
@@ -278,8 +316,9 @@ module itadel_ctrl (
             end else begin
                 begin_search = 1'b1;
             end
-        end else if (rate_restart) begin
-            auto_restart = 1'b1;
+        end else if (rate_restart_now && boundary) begin
+            clear_lock = 1'b1;
+            begin_search = 1'b1;
         end else if (lor_sync && !lor_seen) begin
             // the reference has been lost: lock is requalified from the held codes
             clear_lock = 1'b1;
@@ -333,7 +372,8 @@ module itadel_ctrl (
                     end else begin
                         fine_next = fine_kept;
                         cal_done = 1'b1;
-                        cal_ok = found_fine >= fine_kept &&
+                        // a result at either end of the trial range was not measured
+                        cal_ok = found_fine >= fine_kept && offset_kept != 5'd0 && offset_kept != 5'd15 &&
                                  cal_ratio >= RATIO_LEAST && cal_ratio <= RATIO_MOST;
                         search_next = 1'b0;
                         phase_next = TRACKING;
@@ -346,14 +386,39 @@ module itadel_ctrl (
                             fine_next = fine_q + 5'd1;
                         else if (coarse_q != COARSE_MAX) begin
                             coarse_next = coarse_q + 6'd1;
-                            fine_next = 5'(6'd32 - {1'b0, ratio});
+                            fine_next = 5'(6'd32 - {1'b0, ratio_up});
                         end
                     end else begin
                         if (fine_q != 5'd0)
                             fine_next = fine_q - 5'd1;
                         else if (coarse_q != 6'd0) begin
                             coarse_next = coarse_q - 6'd1;
-                            fine_next = ratio - 5'd1;
+                            fine_next = ratio_down - 5'd1;
+                        end
+                    end
+
+                    // learn the ratio of each pair's parity from where the dither settles after a
+                    // handover: the midpoint of the first two reversals against the handover code
+                    if (handover) begin
+                        learn_armed_next = 1'b1;
+                        learn_up_next = vote;
+                        learn_odd_next = vote ? coarse_odd : ~coarse_odd;
+                        learn_from_next = fine_next;
+                        learn_ratio_next = vote ? ratio_up : ratio_down;
+                        learn_reversed_next = 1'b0;
+                    end else if (learn_armed && have_direction && vote != last_up) begin
+                        if (!learn_reversed) begin
+                            learn_first_next = fine_q;
+                            learn_reversed_next = 1'b1;
+                        end else begin
+                            learn_twice = learn_up
+                                ? 8'sd2 * $signed({3'd0, learn_ratio}) + 8'sd2 * $signed({3'd0, learn_from})
+                                  - $signed({3'd0, learn_first}) - $signed({3'd0, fine_q}) - 8'sd1
+                                : 8'sd2 * $signed({3'd0, learn_ratio}) - 8'sd2 * $signed({3'd0, learn_from})
+                                  + $signed({3'd0, learn_first}) + $signed({3'd0, fine_q}) - 8'sd1;
+                            learn_value = 5'((learn_twice + 8'sd1) >>> 1);
+                            learn_done = learn_twice >= 8'sd5 && learn_twice <= 8'sd48;
+                            learn_armed_next = 1'b0;
                         end
                     end
 
@@ -372,20 +437,25 @@ module itadel_ctrl (
                         lol_next = 1'b0;
                     end
 
-                    if (run_next == RUN_LIMIT || extreme_next == RUN_LIMIT) begin
-                        if (locked) begin
-                            lol_next = 1'b1;
-                            lol_event = 1'b1;
-                        end
-                        auto_restart = 1'b1;
+                    // only restarts from the extreme codes count towards stuck
+                    if (extreme_next == RUN_LIMIT) begin
+                        counted_restart = 1'b1;
                         lock_rise = 1'b0;
+                    end else if (run_next == RUN_LIMIT) begin
+                        clear_lock = 1'b1;
+                        begin_search = 1'b1;
+                        lock_rise = 1'b0;
+                    end
+                    if ((run_next == RUN_LIMIT || extreme_next == RUN_LIMIT) && locked) begin
+                        lol_next = 1'b1;
+                        lol_event = 1'b1;
                     end
                 end
             endcase
         end
 
-        // an automatic restart; the third in a row parks the loop
-        if (auto_restart) begin
+        // the third restart from the extreme codes in a row parks the loop
+        if (counted_restart) begin
             clear_lock = 1'b1;
             if (restarts == RESTART_LIMIT - 2'd1) begin
                 restarts_next = RESTART_LIMIT;
@@ -410,6 +480,7 @@ module itadel_ctrl (
         end
 
         if (clear_lock) begin
+            learn_armed_next = 1'b0;
             locked_next = 1'b0;
             reversals_next = 2'd0;
             have_direction_next = 1'b0;
@@ -445,6 +516,15 @@ module itadel_ctrl (
             restarts <= 2'd0;
             park_stuck <= 1'b0;
             lol_q <= 1'b0;
+            user_restart_held <= 1'b0;
+            rate_restart_held <= 1'b0;
+            learn_armed <= 1'b0;
+            learn_up <= 1'b0;
+            learn_odd <= 1'b0;
+            learn_from <= 5'd0;
+            learn_ratio <= 5'd0;
+            learn_first <= 5'd0;
+            learn_reversed <= 1'b0;
         end else begin
             phase <= phase_next;
             coarse_q <= coarse_next;
@@ -468,24 +548,42 @@ module itadel_ctrl (
             restarts <= restarts_next;
             park_stuck <= park_stuck_next;
             lol_q <= lol_next;
+            user_restart_held <= user_restart_held_next;
+            rate_restart_held <= rate_restart_held_next;
+            learn_armed <= learn_armed_next;
+            learn_up <= learn_up_next;
+            learn_odd <= learn_odd_next;
+            learn_from <= learn_from_next;
+            learn_ratio <= learn_ratio_next;
+            learn_first <= learn_first_next;
+            learn_reversed <= learn_reversed_next;
         end
     end
 
     always_ff @(posedge clk_div or negedge div_cfg_n)
         if (!div_cfg_n) begin
-            ratio <= RATIO_RESET;
+            ratio_even <= RATIO_RESET;
+            ratio_odd <= RATIO_RESET;
             calibrated <= 1'b0;
             lock_count <= 16'd0;
             lol_count <= 16'd0;
         end else begin
             if (command_take && xfer_ratio_write) begin
-                ratio <= xfer_ratio;
+                ratio_even <= xfer_ratio;
+                ratio_odd <= xfer_ratio;
                 calibrated <= 1'b0;
             end else if (!div_run && ratio_written) begin
-                ratio <= ratio_request;
+                ratio_even <= ratio_request;
+                ratio_odd <= ratio_request;
                 calibrated <= 1'b0;
+            end else if (div_run && learn_done) begin
+                if (learn_odd) ratio_odd <= learn_value;
+                else           ratio_even <= learn_value;
             end else if (div_run && cal_done) begin
-                if (cal_ok) ratio <= cal_ratio;
+                if (cal_ok) begin
+                    ratio_even <= cal_ratio;
+                    ratio_odd <= cal_ratio;
+                end
                 calibrated <= cal_ok;
             end else if (div_run && begin_search) begin
                 calibrated <= 1'b0;
@@ -507,7 +605,7 @@ module itadel_ctrl (
     // status snapshot, clk_div to clk_hk through a toggle handshake
     logic        snap_request, snap_meta, snap_sync, snap_ack, snap_ack_meta, snap_ack_sync;
     logic [5:0]  snap_coarse, status_coarse;
-    logic [4:0]  snap_fine, status_fine, snap_ratio, status_ratio;
+    logic [4:0]  snap_fine, status_fine, snap_ratio, status_ratio, snap_ratio_odd, status_ratio_odd;
     logic [1:0]  snap_restarts, status_restarts;
     logic [15:0] snap_lock_count, status_lock_count, snap_lol_count, status_lol_count;
     logic        snap_calibrated, status_calibrated, snap_locked, status_locked;
@@ -523,6 +621,7 @@ module itadel_ctrl (
             snap_coarse <= 6'd0;
             snap_fine <= 5'd0;
             snap_ratio <= RATIO_RESET;
+            snap_ratio_odd <= RATIO_RESET;
             snap_restarts <= 2'd0;
             snap_lock_count <= 16'd0;
             snap_lol_count <= 16'd0;
@@ -535,7 +634,8 @@ module itadel_ctrl (
             snap_request <= ~snap_request;
             snap_coarse <= coarse;
             snap_fine <= fine;
-            snap_ratio <= ratio;
+            snap_ratio <= ratio_even;
+            snap_ratio_odd <= ratio_odd;
             snap_restarts <= div_run ? restarts : 2'd0;
             snap_lock_count <= lock_count;
             snap_lol_count <= lol_count;
@@ -553,6 +653,7 @@ module itadel_ctrl (
             status_coarse <= 6'd0;
             status_fine <= 5'd0;
             status_ratio <= RATIO_RESET;
+            status_ratio_odd <= RATIO_RESET;
             status_restarts <= 2'd0;
             status_lock_count <= 16'd0;
             status_lol_count <= 16'd0;
@@ -568,6 +669,7 @@ module itadel_ctrl (
                 status_coarse <= snap_coarse;
                 status_fine <= snap_fine;
                 status_ratio <= snap_ratio;
+                status_ratio_odd <= snap_ratio_odd;
                 status_restarts <= snap_restarts;
                 status_lock_count <= snap_lock_count;
                 status_lol_count <= snap_lol_count;
@@ -683,8 +785,12 @@ module itadel_ctrl (
                 gap_run <= newest_zero || !newest_gap ? 2'd0 : gap_run != 2'd3 ? gap_run + 2'd1 : gap_run;
                 if (!newest_zero && newest_gap && gap_run == 2'd2) rate_stuck <= 1'b1;
 
+                // cleared only well inside the range, so a rate on a limit does not flicker
                 if (judged) begin
-                    rate_stuck <= !in_range;
+                    if (!in_range)
+                        rate_stuck <= 1'b1;
+                    else if (middle_count >= RATE_CLEAR_LEAST && middle_count <= RATE_CLEAR_MOST)
+                        rate_stuck <= 1'b0;
                     if (in_range && latch_valid && !search_sync && rate_error > 15'(rate_latched))
                         rate_restart_toggle <= ~rate_restart_toggle;
                 end
@@ -792,7 +898,7 @@ module itadel_ctrl (
                                status_lol, status_locked & ~lor};
             4'd2: reg_rdata = {2'd0, status_coarse, 3'd0, status_fine};
             4'd3: reg_rdata = {2'd0, ovr_coarse, 3'd0, ovr_fine};
-            4'd4: reg_rdata = {7'd0, status_calibrated, 3'd0, status_ratio};
+            4'd4: reg_rdata = {status_calibrated, 2'd0, status_ratio_odd, 3'd0, status_ratio};
             4'd5: reg_rdata = status_lock_count;
             4'd6: reg_rdata = status_lol_count;
             4'd7: reg_rdata = {6'd0, middle_valid ? middle_count : 10'd0};

@@ -838,6 +838,24 @@ module ctrl_tb;
               $sformatf("lock %b, stuck rises %0d, STATUS %h", lock, stuck_rises, status));
     endtask
 
+    // a target that moves on faster than the loop, so that every search is followed
+    // by a run of eight decisions, counts as restarts in a row
+    task automatic scenario_runaway();
+        int frames = 0;
+        begin_scenario("restarts_runaway");
+        full_reset(TABLE_TT, 400.0, CTL_ENABLE, 16'h2010);
+        expect_flags(0, 1, 1);
+        drift_per_frame = -2.0 * fine_step(TABLE_TT) / 3.0;
+        while (stuck !== 1'b1 && frames < 1500) begin
+            @(posedge clk_div);
+            frames++;
+        end
+        drift_per_frame = 0.0;
+        check("stuck_after_three", stuck === 1'b1 && search_rises == 2,
+              $sformatf("stuck %b after %0d frames, %0d restarted searches, %0d lock rises", stuck, frames,
+                        search_rises, lock_rises));
+    endtask
+
     // path steps and a drift faster than the loop
     task automatic scenario_steps();
         int cycles, lols;
@@ -1376,8 +1394,9 @@ module ctrl_tb;
         check("ratio_taken", !status[11] && !status[10] && value[4:0] == 5'd10,
               $sformatf("STATUS %h RATIO %h", status, value));
         episode_ratio = 10;
+        frames = monitor_count[M_RATIO];
         drift_to_handover(0.1, 3000, found);
-        check("ratio_used", found && monitor_count[M_RATIO] == 0 && episode_ratio == 10,
+        check("ratio_used", found && monitor_count[M_RATIO] == frames && episode_ratio == 10,
               $sformatf("handover found %0b, ratio %0d", found, episode_ratio));
 
         // freeze
@@ -1667,7 +1686,10 @@ module ctrl_tb;
             scenario_rate(0.08, 0, "80mhz");
             scenario_slow_and_flicker();
         end
-        if (selected("restarts")) scenario_restarts();
+        if (selected("restarts")) begin
+            scenario_restarts();
+            scenario_runaway();
+        end
         if (selected("steps")) scenario_steps();
         if (selected("outage")) begin
             scenario_outages(250.0, "4g0");

@@ -85,26 +85,27 @@ Each monitor runs through every scenario and counts as one check at the end of t
 
 ## Results
 
-Run with the stand-in tables, on rtl/itadel_ctrl.sv as of commit 62a1401: failed_checks = 12, scenarios_run = 45, reset_unknown_bits = 0.
+Run with the stand-in tables, on rtl/itadel_ctrl.sv as of commit e2ff200: failed_checks = 10, scenarios_run = 50, reset_unknown_bits = 0.
 
 | Table | Lock at 2.5 GHz (cycles) | Lock at 4.0 GHz (cycles) | Calibrated ratio (2.5 / 4.0 GHz) | Worst error after a handover (ps) | Two fine steps (ps) |
 |---|---|---|---|---|---|
-| tt | 444 | 495 | 9 / 10 | 2.58 | 3.08 |
-| ss | 443 | 447 | 8 / 8 | 4.70 | 4.60 |
-| ff | 442 | 471 | 11 / 10 | 1.80 | 2.10 |
-| ss_w2 | 449 | 447 | 5 / 5 | 4.22 | 7.32 |
+| tt | 444 | 447 | 9 / 10 | 2.12 | 3.08 |
+| ss | 443 | 447 | 8 / 8 | 4.00 | 4.60 |
+| ff | 442 | 447 | 11 / 10 | 1.70 | 2.10 |
+| ss_w2 | 449 | 447 | 5 / 5 | 4.66 | 7.32 |
 
-Every lock count meets 640 cycles, and none meets the 400-cycle stretch, because the search with its calibration takes 15 decisions (360 cycles) before the two reversals. The worst relock after a 5 us outage was 120 cycles, and 147 after the 45 ns outage, whose lor rises only after the return.
+Every lock count meets 640 cycles, and none meets the 400-cycle stretch, because the search with its calibration takes 15 decisions (360 cycles) before the two reversals. The worst relock after a 5 us outage was 120 cycles, and 155 after the 45 ns outage, whose lor rises only after the return.
 
 The checks that fail are listed misses, kept as they are:
 
 | Scenario | Check | Seen |
 |---|---|---|
-| rate_2g39, rate_4g11 | stuck_held, no_lock | Windows read 95 and 96 (164 and 165) in turn, so stuck falls three times and lock rises four times in 4 us |
-| frequency_4g0_to_2g5_ramp | lock_held, monitor stuck | Three restarts during the ramp park the loop, which stays parked after it |
-| drift_ss_2g5 | handover_error | 4.70 ps against 4.60 ps, the calibrated ratio being read at a pair of the other step |
-| calibration_narrow_fine | target_1_outcome, target_2_outcome | Lock on the right code with calibrated high and a ratio of 18 or 19 that was never measured |
-| restart_phase | restart_1, restart_2, monitor three_frames | A register restart moves the codes one frame after a decision |
+| rate_2g39, rate_4g11 | no_lock | Lock rises once at about 0.26 us, before the first judged rate window |
+| restarts_runaway | stuck_after_three | Restarts from a run of eight do not count towards stuck, so the loop restarts eight times and parks only at the extreme code |
+| calibration_narrow_fine | target_1_outcome | The fine search ends at 31 with the fine range used up, and the ratio of 18 taken from it is marked calibrated |
+| lock_2g5, lock_4g0 | ratio_ss, ratio_tt | RATIO[8] no longer holds calibrated, which has moved to RATIO[15] |
+| registers, preset_track | reset_values, ratio_preset | RATIO reads 0x0404 after reset and 0x0707 after a write of 7, the odd-pair ratio being shown in [12:8] |
+| monitors | handover_ratio | Handovers over even and odd pairs use two ratios, each relearned after its handovers |
 
 ## Reset test
 

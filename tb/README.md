@@ -91,7 +91,7 @@ Run with the stand-in tables, on rtl/itadel_ctrl.sv as of commit e2ff200: failed
 |---|---|---|---|---|---|
 | tt | 444 | 447 | 9 / 10 | 2.12 | 3.08 |
 | ss | 443 | 447 | 8 / 8 | 4.00 | 4.60 |
-| ff | 442 | 447 | 11 / 10 | 1.70 | 2.10 |
+| ff | 442 | 447 | 11 / 11 | 1.70 | 2.10 |
 | ss_w2 | 449 | 447 | 5 / 5 | 4.66 | 7.32 |
 
 Every lock count meets 640 cycles, and none meets the 400-cycle stretch, because the search with its calibration takes 15 decisions (360 cycles) before the two reversals. The worst relock after a 5 us outage was 120 cycles, and 155 after the 45 ns outage, whose lor rises only after the return.

@@ -372,8 +372,10 @@ module itadel_ctrl (
                     end else begin
                         fine_next = fine_kept;
                         cal_done = 1'b1;
-                        // a result at either end of the trial range was not measured
-                        cal_ok = found_fine >= fine_kept && offset_kept != 5'd0 && offset_kept != 5'd15 &&
+                        // a result at either end of the trial range, or from a fine search pinned
+                        // at 31, was not measured
+                        cal_ok = found_fine >= fine_kept && found_fine != FINE_MAX &&
+                                 offset_kept != 5'd0 && offset_kept != 5'd15 &&
                                  cal_ratio >= RATIO_LEAST && cal_ratio <= RATIO_MOST;
                         search_next = 1'b0;
                         phase_next = TRACKING;

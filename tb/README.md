@@ -85,7 +85,7 @@ Each monitor runs through every scenario and counts as one check at the end of t
 
 ## Results
 
-Run with the stand-in tables, on rtl/itadel_ctrl.sv as of commit e2ff200: failed_checks = 10, scenarios_run = 50, reset_unknown_bits = 0.
+Run with the stand-in tables, on rtl/itadel_ctrl.sv as of commit 8fa5ece: failed_checks = 9, scenarios_run = 50, reset_unknown_bits = 0.
 
 | Table | Lock at 2.5 GHz (cycles) | Lock at 4.0 GHz (cycles) | Calibrated ratio (2.5 / 4.0 GHz) | Worst error after a handover (ps) | Two fine steps (ps) |
 |---|---|---|---|---|---|
@@ -102,7 +102,6 @@ The checks that fail are listed misses, kept as they are:
 |---|---|---|
 | rate_2g39, rate_4g11 | no_lock | Lock rises once at about 0.26 us, before the first judged rate window |
 | restarts_runaway | stuck_after_three | Restarts from a run of eight do not count towards stuck, so the loop restarts eight times and parks only at the extreme code |
-| calibration_narrow_fine | target_1_outcome | The fine search ends at 31 with the fine range used up, and the ratio of 18 taken from it is marked calibrated |
 | lock_2g5, lock_4g0 | ratio_ss, ratio_tt | RATIO[8] no longer holds calibrated, which has moved to RATIO[15] |
 | registers, preset_track | reset_values, ratio_preset | RATIO reads 0x0404 after reset and 0x0707 after a write of 7, the odd-pair ratio being shown in [12:8] |
 | monitors | handover_ratio | Handovers over even and odd pairs use two ratios, each relearned after its handovers |

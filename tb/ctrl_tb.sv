@@ -1077,7 +1077,6 @@ module ctrl_tb;
 
     // one wrong read in three must not change a decision, two must (R18)
     task automatic scenario_corrupt_search();
-        int misses = 0;
         logic truth;
         int expected;
         begin_scenario("corrupt_search");
@@ -1093,7 +1092,6 @@ module ctrl_tb;
             wait_frames(3);
             #2;
             corrupt_first = -10;
-            if (coarse != expected) misses++;
             check($sformatf("pattern_%b", patterns[p]), coarse == expected,
                   $sformatf("coarse %0d after the decision, expected %0d", coarse, expected));
         end
@@ -1303,7 +1301,7 @@ module ctrl_tb;
 
     // registers
     task automatic scenario_registers();
-        logic [15:0] value, status;
+        logic [15:0] value, status, spare;
         logic [15:0] expected [0:15];
         int cycles, c, f, frames, bad;
         bit found, held;
@@ -1352,9 +1350,9 @@ module ctrl_tb;
         reg_write(4'd12, 16'hffff);
         reg_read(REG_LOCK_COUNT, value);
         reg_read(REG_RATE_LOCKED, status);
-        reg_read(4'd12, expected[12]);
-        check("read_only", value == 16'd0 && status == 16'd0 && expected[12] == 16'd0,
-              $sformatf("LOCK_COUNT %h RATE_LOCKED %h address 12 %h after writes", value, status, expected[12]));
+        reg_read(4'd12, spare);
+        check("read_only", value == 16'd0 && status == 16'd0 && spare == 16'd0,
+              $sformatf("LOCK_COUNT %h RATE_LOCKED %h address 12 %h after writes", value, status, spare));
 
         // run, lock, and the status registers
         wait_hk(2);
@@ -1377,16 +1375,16 @@ module ctrl_tb;
               $sformatf("RATE_LOCKED %h", value));
 
         // ratio writes
-        reg_read(REG_RATIO, expected[0]);
+        reg_read(REG_RATIO, spare);
         reg_write(REG_RATIO, 16'd2);
         status_read(REG_STATUS, status);
         reg_read(REG_RATIO, value);
-        check("ratio_refused_low", status[11] && value == expected[0],
-              $sformatf("STATUS %h, RATIO %h before and %h after", status, expected[0], value));
+        check("ratio_refused_low", status[11] && value == spare,
+              $sformatf("STATUS %h, RATIO %h before and %h after", status, spare, value));
         reg_write(REG_RATIO, 16'd25);
         status_read(REG_STATUS, status);
         reg_read(REG_RATIO, value);
-        check("ratio_refused_high", status[11] && value == expected[0],
+        check("ratio_refused_high", status[11] && value == spare,
               $sformatf("STATUS %h, RATIO %h", status, value));
         reg_write(REG_RATIO, 16'd10);
         status_read(REG_STATUS, status);

@@ -28,6 +28,9 @@ module itadel_ctrl (
     localparam logic [4:0] RATIO_LEAST = 5'd3;
     localparam logic [4:0] RATIO_MOST = 5'd24;
     localparam logic [4:0] CAL_SPAN = 5'd19;
+    // handovers leave the fine range at its middle, where its steps are most even
+    localparam logic [4:0] HANDOVER_HIGH = 5'd23;
+    localparam logic [4:0] HANDOVER_LOW = 5'd8;
     localparam logic [3:0] RUN_LIMIT = 4'd8;
     localparam logic [1:0] RESTART_LIMIT = 2'd3;
     localparam logic [9:0] RATE_LEAST = 10'd96;
@@ -271,8 +274,8 @@ module itadel_ctrl (
         learn_value = 5'd0;
         ratio_up = coarse_odd ? ratio_odd : ratio_even;
         ratio_down = coarse_odd ? ratio_even : ratio_odd;
-        handover = vote ? (fine_q == FINE_MAX && coarse_q != COARSE_MAX)
-                        : (fine_q == 5'd0 && coarse_q != 6'd0);
+        handover = vote ? (fine_q >= HANDOVER_HIGH && coarse_q != COARSE_MAX)
+                        : (fine_q <= HANDOVER_LOW && coarse_q != 6'd0);
         begin_search = 1'b0;
         clear_lock = 1'b0;
         counted_restart = 1'b0;
@@ -383,20 +386,16 @@ module itadel_ctrl (
 
                 default: begin
                     // a read of 1 is a short path, so it asks for more delay
-                    if (vote) begin
-                        if (fine_q != FINE_MAX)
-                            fine_next = fine_q + 5'd1;
-                        else if (coarse_q != COARSE_MAX) begin
-                            coarse_next = coarse_q + 6'd1;
-                            fine_next = 5'(6'd32 - {1'b0, ratio_up});
-                        end
-                    end else begin
-                        if (fine_q != 5'd0)
-                            fine_next = fine_q - 5'd1;
-                        else if (coarse_q != 6'd0) begin
-                            coarse_next = coarse_q - 6'd1;
-                            fine_next = ratio_down - 5'd1;
-                        end
+                    if (handover && vote) begin
+                        coarse_next = coarse_q + 6'd1;
+                        fine_next = 5'({1'b0, fine_q} + 6'd1 - {1'b0, ratio_up});
+                    end else if (handover) begin
+                        coarse_next = coarse_q - 6'd1;
+                        fine_next = 5'({1'b0, fine_q} - 6'd1 + {1'b0, ratio_down});
+                    end else if (vote && fine_q != FINE_MAX) begin
+                        fine_next = fine_q + 5'd1;
+                    end else if (!vote && fine_q != 5'd0) begin
+                        fine_next = fine_q - 5'd1;
                     end
 
                     // learn the ratio of each pair's parity from where the dither settles after a

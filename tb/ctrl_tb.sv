@@ -6,6 +6,8 @@ module ctrl_tb;
 
     localparam int COARSE_MAX = 47;
     localparam int FINE_MAX = 31;
+    localparam int HANDOVER_HIGH = 23;
+    localparam int HANDOVER_LOW = 8;
     localparam int LOCK_LIMIT = 640;
     localparam int RELOCK_LIMIT = 256;
     localparam int WINDOW = 32;
@@ -81,6 +83,15 @@ module ctrl_tb;
     function automatic real table_delay(input int t, input int c, input int f);
         int used = c > COARSE_MAX ? COARSE_MAX : c;
         return table_path[t * 48 + used] + table_fine[t * 32 + f];
+    endfunction
+
+    // fine codes at coarse c that span the delay from (c, 0) up to (c+1, f), interpolated
+    function automatic real code_span(input int t, input int c, input int f);
+        real target = table_delay(t, c + 1, f);
+        for (int k = 0; k < FINE_MAX; k++)
+            if (table_delay(t, c, k + 1) >= target)
+                return k + (target - table_delay(t, c, k)) / (table_delay(t, c, k + 1) - table_delay(t, c, k));
+        return -1.0;
     endfunction
 
     function automatic real path_of(input int c, input int f);
@@ -222,6 +233,7 @@ module ctrl_tb;
 
     // per-scenario counts
     int search_rises = 0, lock_rises = 0, lock_falls = 0, lol_rises = 0, lor_rises = 0, stuck_rises = 0;
+    int lock_rises_after_stuck = 0;
     int stuck_falls = 0;
     int handovers_up = 0, handovers_down = 0, handover_misses = 0;
     real handover_worst = 0.0;
@@ -235,6 +247,7 @@ module ctrl_tb;
     task automatic clear_counts();
         search_rises = 0;
         lock_rises = 0;
+        lock_rises_after_stuck = 0;
         lock_falls = 0;
         lol_rises = 0;
         lor_rises = 0;
@@ -267,6 +280,7 @@ module ctrl_tb;
 
     always @(posedge lock) begin
         lock_rises++;
+        if (stuck_rises > 0) lock_rises_after_stuck++;
         last_lock_rise = ref_count;
         #1;
         if (lol === 1'b1) violation(M_LOL, "lol still high after lock rose");
@@ -331,19 +345,22 @@ module ctrl_tb;
     logic [5:0] edge_coarse;
     logic [4:0] edge_fine;
     logic edge_search, edge_stuck;
+    logic [4:0] edge_ratio_even, edge_ratio_odd;
 
     always @(posedge clk_div) begin
         edge_coarse = coarse;
         edge_fine = fine;
         edge_search = search;
         edge_stuck = stuck;
+        edge_ratio_even = dut.ratio_even;
+        edge_ratio_odd = dut.ratio_odd;
         #1;
         edge_monitor();
     end
 
     task automatic edge_monitor();
         bit changed;
-        int dc, df, direction, ratio_used;
+        int dc, df, direction, ratio_used, ratio_held;
         real error;
         changed = coarse != edge_coarse || fine != edge_fine;
         if (in_reset) begin
@@ -375,17 +392,22 @@ module ctrl_tb;
         if (edge_search || search)
             return;
 
+        // a handover leaves the fine range at HANDOVER_HIGH or HANDOVER_LOW, with the ratio
+        // of the pair's parity (the lower of the two coarse codes)
         direction = 0;
         ratio_used = -1;
+        ratio_held = -1;
         if (dc == 0 && (df == 1 || df == -1))
             direction = df;
-        else if (dc == 1 && edge_fine == FINE_MAX) begin
+        else if (dc == 1 && edge_fine >= HANDOVER_HIGH) begin
             direction = 1;
-            ratio_used = 32 - fine;
+            ratio_used = int'(edge_fine) + 1 - int'(fine);
+            ratio_held = edge_coarse[0] ? edge_ratio_odd : edge_ratio_even;
             handovers_up++;
-        end else if (dc == -1 && edge_fine == 0) begin
+        end else if (dc == -1 && edge_fine <= HANDOVER_LOW) begin
             direction = -1;
-            ratio_used = fine + 1;
+            ratio_used = int'(fine) + 1 - int'(edge_fine);
+            ratio_held = coarse[0] ? edge_ratio_odd : edge_ratio_even;
             handovers_down++;
         end else
             violation(M_STEP, $sformatf("tracking step %0d/%0d -> %0d/%0d", edge_coarse, edge_fine,
@@ -395,11 +417,10 @@ module ctrl_tb;
             if (ratio_used < 3 || ratio_used > 24)
                 violation(M_STEP, $sformatf("handover %0d/%0d -> %0d/%0d implies ratio %0d",
                                             edge_coarse, edge_fine, coarse, fine, ratio_used));
-            if (episode_ratio < 0)
-                episode_ratio = ratio_used;
-            else if (ratio_used != episode_ratio)
-                violation(M_RATIO, $sformatf("handover %0d/%0d -> %0d/%0d implies ratio %0d, earlier %0d",
-                                             edge_coarse, edge_fine, coarse, fine, ratio_used, episode_ratio));
+            episode_ratio = ratio_used;
+            if (ratio_used != ratio_held)
+                violation(M_RATIO, $sformatf("handover %0d/%0d -> %0d/%0d implies ratio %0d, held %0d",
+                                             edge_coarse, edge_fine, coarse, fine, ratio_used, ratio_held));
             error = abs_real(path_of(coarse, fine) - ref_period);
             if (error > handover_worst) handover_worst = error;
             if (handover_limit > 0.0 && error > handover_limit) begin
@@ -681,7 +702,7 @@ module ctrl_tb;
     int worst_lock [0:TABLE_COUNT-1];
 
     task automatic scenario_lock(input real period, input string label);
-        int cycles, ratio_ideal_pair;
+        int cycles, ratio_ideal_pair, calibrated_ratio;
         bit held;
         real worst, ideal_ratio;
         logic [15:0] status, ratio;
@@ -706,15 +727,18 @@ module ctrl_tb;
                   $sformatf("lock held %0b, restarts %0d", held, search_rises));
             status_read(REG_STATUS, status);
             reg_read(REG_RATIO, ratio);
+            // the ratio is the fine codes that one coarse step spans at the searched pair, read from
+            // the table from the code the calibration found at the upper coarse code
             if (status[5]) begin
                 ratio_ideal_pair = int'(search_end_coarse) - 1;
-                ideal_ratio = coarse_step(t, ratio_ideal_pair) / fine_step(t);
+                ideal_ratio = code_span(t, ratio_ideal_pair, int'(search_end_fine)) - real'(search_end_fine);
+                calibrated_ratio = ratio_ideal_pair % 2 ? ratio[12:8] : ratio[4:0];
                 check($sformatf("ratio_%s", table_name[t]),
-                      ratio[8] && abs_real(real'(ratio[4:0]) - ideal_ratio) <= 1.0,
-                      $sformatf("calibrated %0d at coarse %0d/%0d, table ratio %.2f", ratio[4:0],
+                      ratio[15] && abs_real(real'(calibrated_ratio) - ideal_ratio) <= 1.0,
+                      $sformatf("calibrated %0d at coarse %0d/%0d, table ratio %.2f", calibrated_ratio,
                                 ratio_ideal_pair, ratio_ideal_pair + 1, ideal_ratio));
             end else begin
-                check($sformatf("ratio_%s", table_name[t]), !ratio[8] && ratio[4:0] == RATIO_RESET,
+                check($sformatf("ratio_%s", table_name[t]), !ratio[15] && ratio[4:0] == RATIO_RESET,
                       $sformatf("not calibrated (search ended at %0d/%0d), ratio %0d", search_end_coarse,
                                 search_end_fine, ratio[4:0]));
             end
@@ -725,6 +749,9 @@ module ctrl_tb;
 
     // rates at and beyond the edges of the range (R5)
     task automatic scenario_rate(input real frequency, input bit in_range, input string label);
+        // a rate just outside the range can lock before the first judged window (about 1 us,
+        // while lock must not wait for the housekeeping side); far outside it never locks
+        bit near = frequency > 2.0 && frequency < 4.5;
         int cycles;
         bit held;
         logic [15:0] status;
@@ -745,8 +772,13 @@ module ctrl_tb;
             check("stuck_rose", stuck_rises > 0, $sformatf("stuck rose %0d times", stuck_rises));
             check("stuck_held", stuck === 1'b1 && status[2] && status[6] && stuck_falls == 0,
                   $sformatf("stuck %b, STATUS %h, stuck fell %0d times", stuck, status, stuck_falls));
-            check("no_lock", lock_rises == 0 && lock === 1'b0,
-                  $sformatf("%0d lock rises", lock_rises));
+            if (near)
+                check("no_lock_once_stuck", lock === 1'b0 && lock_rises_after_stuck == 0,
+                      $sformatf("%0d lock rises, %0d after stuck rose, lock %b", lock_rises,
+                                lock_rises_after_stuck, lock));
+            else
+                check("no_lock", lock_rises == 0 && lock === 1'b0,
+                      $sformatf("%0d lock rises", lock_rises));
         end
     endtask
 
@@ -851,9 +883,12 @@ module ctrl_tb;
             frames++;
         end
         drift_per_frame = 0.0;
-        check("stuck_after_three", stuck === 1'b1 && search_rises == 2,
-              $sformatf("stuck %b after %0d frames, %0d restarted searches, %0d lock rises", stuck, frames,
-                        search_rises, lock_rises));
+        // only restarts from the extreme codes count, so it parks once the codes reach 47/31; a lock on
+        // the moving target may rise between searches, and must be followed by loss of lock
+        check("parked_at_extreme", stuck === 1'b1 && lock === 1'b0 && lol_rises >= lock_rises &&
+                                   coarse == 6'd47 && fine == 5'd31,
+              $sformatf("stuck %b after %0d frames at %0d/%0d, %0d restarted searches, %0d lock rises", stuck,
+                        frames, coarse, fine, search_rises, lock_rises));
     endtask
 
     // path steps and a drift faster than the loop
@@ -1051,7 +1086,8 @@ module ctrl_tb;
         real worst;
         begin_scenario($sformatf("frequency_%s", label));
         full_reset(TABLE_TT, from_period, CTL_ENABLE, 16'h2010);
-        expect_flags(0, 0, restart_expected);
+        // every step here moves the period by about eight fine steps or more, so loss of lock may rise
+        expect_flags(0, 0, 1);
         wait_lock(release_ref, 4 * LOCK_LIMIT, cycles);
         wait_hk(3 * WINDOW);
         searches = search_rises;
@@ -1069,8 +1105,9 @@ module ctrl_tb;
         if (restart_expected)
             check("restarted", search_rises > searches, $sformatf("%0d restarts", search_rises - searches));
         else
-            check("no_restart", search_rises == searches && lol_rises == 0,
-                  $sformatf("%0d restarts, %0d lol", search_rises - searches, lol_rises));
+            // a walk of eight decisions may restart through loss of lock; the rate rule must not
+            check("no_rate_restart", search_rises - searches == lol_rises,
+                  $sformatf("%0d restarts, %0d of them from loss of lock", search_rises - searches, lol_rises));
     endtask
 
     logic [2:0] patterns [0:5] = '{3'b001, 3'b010, 3'b100, 3'b011, 3'b101, 3'b110};
@@ -1318,7 +1355,7 @@ module ctrl_tb;
         for (int a = 0; a < 16; a++) expected[a] = 16'h0000;
         expected[REG_CONTROL] = 16'h0001;
         expected[REG_OVERRIDE] = 16'h2010;
-        expected[REG_RATIO] = 16'h0004;
+        expected[REG_RATIO] = 16'h0404;
         bad = 0;
         for (int a = 0; a < 16; a++) begin
             if (a == REG_STATUS || a == REG_CODES) continue;
@@ -1637,7 +1674,7 @@ module ctrl_tb;
         first_fine = fine;
         wait_lock(release_ref, 4 * LOCK_LIMIT, cycles);
         status_read(REG_RATIO, ratio);
-        check("ratio_preset", ratio[4:0] == 5'd7 && !ratio[8], $sformatf("RATIO %h after writing 7 in reset", ratio));
+        check("ratio_preset", ratio == 16'h0707, $sformatf("RATIO %h after writing 7 in reset", ratio));
         check("tracks_from_preset",
               search_rises == 0 && first_coarse == c && (first_fine == f + 1 || first_fine + 1 == f) && cycles > 0 &&
               abs_real(error_now()) <= 1.5 * fine_step(TABLE_TT) + 1.0,

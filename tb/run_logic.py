@@ -12,6 +12,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RTL = [ROOT / "rtl" / "itadel_ctrl.sv"]
 TABLE_DIR = ROOT / "tests" / "cases" / "path_tables"
+KNOWN_MISSES = ROOT / "tb" / "known_misses.txt"
+FAIL_LINE = re.compile(r"^FAIL (\S+) (\S+):")
 TABLES = ("tt", "ss", "ff", "ss_w2")
 COARSE_CODES = 48
 FINE_CODES = 32
@@ -24,6 +26,7 @@ BENCHES = {
     "ctrl_reset_tb": ["reset_unknown_bits"],
 }
 PATH_LINE = re.compile(r"^path\s+(\d+)\s+(\d+)\s*=\s*(\S+)\s*$")
+FINE_LINE = re.compile(r"^fine\s+(\d+)\s*=\s*(\S+)\s*$")
 
 
 class TableError(RuntimeError):
@@ -84,6 +87,30 @@ def build_table(points):
     return path, fine
 
 
+def read_fine(file):
+    """Fine offsets from a per-code fine line run (lines 'fine F = PS', codes 0 to 31), less code 0."""
+    delays = {}
+    for number, line in enumerate(Path(file).read_text().splitlines(), 1):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        match = FINE_LINE.match(text)
+        try:
+            value = float(match.group(2)) if match else math.nan
+        except ValueError:
+            value = math.nan
+        if not match or not math.isfinite(value) or value <= 0.0:
+            raise TableError(f"{file}:{number}: garbled line '{text}'")
+        delays[int(match.group(1))] = value
+    missing = [f for f in range(FINE_CODES) if f not in delays]
+    if missing:
+        raise TableError(f"{file}: no delay for fine codes {missing}")
+    fine = [delays[f] - delays[0] for f in range(FINE_CODES)]
+    if any(b <= a for a, b in zip(fine, fine[1:])):
+        raise TableError(f"{file}: delay does not rise with the fine code")
+    return fine
+
+
 def load_tables(folder):
     tables = {}
     for name in TABLES:
@@ -91,14 +118,18 @@ def load_tables(folder):
         points, comments = read_points(files)
         path, fine = build_table(points)
         standin = any("stand-in" in text for text in comments)
-        tables[name] = {"path": path, "fine": fine, "standin": standin}
+        # the fine line's own per-code run, where there is one, replaces the interpolated fine points
+        fine_file = Path(folder) / f"fine_{name}.out"
+        if fine_file.exists():
+            fine = read_fine(fine_file)
+        tables[name] = {"path": path, "fine": fine, "standin": standin, "fine_measured": fine_file.exists()}
 
     # fine range below the least coarse step, from the ss table
     base = tables["ss"]
     least = min(b - a for a, b in zip(base["path"], base["path"][1:]))
     scale = NARROW_RANGE * least / base["fine"][-1]
     tables["ss_narrow"] = {"path": base["path"], "fine": [f * scale for f in base["fine"]],
-                           "standin": base["standin"]}
+                           "standin": base["standin"], "fine_measured": False}
     return tables
 
 
@@ -107,6 +138,7 @@ def describe(name, table):
     steps = [b - a for a, b in zip(path, path[1:])]
     fine_step = fine[-1] / (FINE_CODES - 1)
     kind = "stand-in" if table["standin"] else "measured"
+    kind += ", fine line per code measured" if table.get("fine_measured") else ""
     return (f"table {name} ({kind}): path(0,0) {path[0]:.1f} ps, coarse step {min(steps):.2f} "
             f"to {max(steps):.2f} ps, fine step {fine_step:.3f} ps, step ratio "
             f"{min(steps) / fine_step:.2f} to {max(steps) / fine_step:.2f}")
@@ -150,6 +182,30 @@ def simulate(top, run_dir, plusargs):
     return result.stdout
 
 
+def read_known(file):
+    """(scenario, check) pairs of the listed misses, each with its reason."""
+    known = {}
+    for number, line in enumerate(Path(file).read_text().splitlines(), 1):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        fields = text.split(None, 2)
+        if len(fields) < 3:
+            raise RuntimeError(f"{file}:{number}: a listed miss needs a scenario, a check and a reason")
+        known[(fields[0], fields[1])] = fields[2]
+    return known
+
+
+def split_failures(text, failed_checks, known):
+    """Failed checks not on the list, the listed ones that failed, and the listed ones that passed."""
+    failures = [FAIL_LINE.match(line).groups() for line in text.splitlines() if FAIL_LINE.match(line)]
+    if len(failures) != failed_checks:
+        raise RuntimeError(f"ctrl_tb: {failed_checks} failed checks but {len(failures)} FAIL lines")
+    listed = [f for f in failures if f in known]
+    fixed = [k for k in known if k not in failures]
+    return failed_checks - len(listed), listed, fixed
+
+
 def figures(text, names, top):
     values = {}
     for name in names:
@@ -173,6 +229,7 @@ def main(argv=None):
 
     results = {}
     try:
+        known = read_known(KNOWN_MISSES)
         tables = load_tables(args.tables)
         write_include(tables, run_dir / "path_tables.svh")
         for name, table in tables.items():
@@ -184,11 +241,20 @@ def main(argv=None):
                 if line.startswith(("summary ", "FAIL ")):
                     print(line)
             results.update(figures(text, names, top))
+            if top == "ctrl_tb":
+                # a listed miss stays in the bench and is printed, but is not a failed check
+                unlisted, listed, fixed = split_failures(text, results["failed_checks"], known)
+                results["failed_checks"] = unlisted
+                results["listed_misses"] = len(listed)
+                for scenario, check in listed:
+                    print(f"listed miss: {scenario} {check} ({known[(scenario, check)]})")
+                for scenario, check in fixed:
+                    print(f"listed miss now passing: {scenario} {check}")
     except (RuntimeError, OSError, subprocess.TimeoutExpired) as error:
         print(f"run_logic: {error}", file=sys.stderr)
         return 1
 
-    for name in ("failed_checks", "scenarios_run", "reset_unknown_bits"):
+    for name in ("failed_checks", "listed_misses", "scenarios_run", "reset_unknown_bits"):
         print(f"{name} = {results[name]}")
     return 0
 

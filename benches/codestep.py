@@ -16,6 +16,9 @@ LOCK_PERIODS = (400e-12, 250e-12)
 SEARCH_WARMUP = 2
 TRACKING_WARMUP = 1
 FINE_MAX = 31
+# the controller hands over from these fine codes (rtl/itadel_ctrl.sv)
+HANDOVER_HIGH = 23
+HANDOVER_LOW = 8
 COARSE_MAX = 47
 WALK_FINE = 4
 JUMPS = [(11, 47), (0, 32), (6, 32), (47, 0)]
@@ -50,19 +53,21 @@ def fine_walk(start, end, stride):
 
 
 def tracking_sequence(coarse, ratio, stride=1, rounds=2):
-    """Fine steps up to 31, the up-handover to coarse + 1, down to 0 and the down-handover back, rounds times.
-    Each handover is followed by a step on and a step back, as a dithering loop makes."""
-    if not 2 <= ratio <= FINE_MAX:
-        raise bench.BenchError(f"step ratio {ratio} outside 2 to {FINE_MAX}")
+    """Fine steps up to HANDOVER_HIGH, the up-handover to coarse + 1, down to HANDOVER_LOW and the
+    down-handover back, rounds times, by the controller's rule. Each handover is followed by a step on
+    and a step back, as a dithering loop makes."""
+    if not 2 <= ratio <= HANDOVER_HIGH:
+        raise bench.BenchError(f"step ratio {ratio} outside 2 to {HANDOVER_HIGH}")
     upper, lower = coarse + 1, coarse
-    codes = [(lower, f) for f in (FINE_MAX - 2, FINE_MAX - 1, FINE_MAX)]
+    codes = [(lower, f) for f in (HANDOVER_HIGH - 2, HANDOVER_HIGH - 1, HANDOVER_HIGH)]
     for round_number in range(rounds):
         if round_number:
-            codes += [(lower, f) for f in fine_walk(ratio - 1, FINE_MAX, stride)]
-        landed = FINE_MAX + 1 - ratio
+            codes += [(lower, f) for f in fine_walk(HANDOVER_LOW - 1 + ratio, HANDOVER_HIGH, stride)]
+        landed = HANDOVER_HIGH + 1 - ratio
         codes += [(upper, landed), (upper, landed + 1), (upper, landed)]
-        codes += [(upper, f) for f in fine_walk(landed, 0, stride)]
-        codes += [(lower, ratio - 1), (lower, ratio - 2), (lower, ratio - 1)]
+        codes += [(upper, f) for f in fine_walk(landed, HANDOVER_LOW, stride)]
+        back = HANDOVER_LOW - 1 + ratio
+        codes += [(lower, back), (lower, back - 1), (lower, back)]
     return codes
 
 

@@ -28,7 +28,8 @@ Findings
      - Gray counter on ckdiv, sampled in clk_hk through two flip-flops. lor when unchanged for four
        cycles, rate as the difference over 32 cycles.
      - Logic bench with ckdiv at 500, 400 and 312.5 MHz against clk_hk, commensurate and 100 ppm apart.
-     - not yet run (rate and lor logic not built)
+     - run, logic bench (tb/run_logic.py, build/rtl/logic): ckdiv at 500, 400 and 312.5 MHz against clk_hk
+       exactly and 100 ppm apart for 100 us each, RATE within one count, no lor
    * - R2
      - One upd loading both codes lets an edge see the new coarse and the old fine code, moving it by a
        whole coarse step, so the high phase falls to 38 to 41% at ss and 4.0 GHz.
@@ -44,20 +45,24 @@ Findings
      - Compare with the rate latched at lock, skip windows that touch the outage, hold the latched rate
        while lor is high.
      - Logic bench and model relock row with the outage starting mid-window at 4.0 and 3.2 GHz.
-     - not yet run (rate logic not built)
+     - run, logic bench (tb/run_logic.py, build/rtl/logic): 5 us outages starting at a window start, mid-window and one
+       cycle before a window end at 4.0 and 3.2 GHz, no restart, lock back in 91 to 125 reference cycles;
+       the model's relock row is not built
    * - R4
      - Relock steps in series come to 288 to 328 cycles against 256.
      - serious
      - Tracking resumes from the held codes at the first returning edge, lock is requalified in parallel.
      - Model relock row at every corner, logic bench outage cases.
-     - not yet run (lor logic and model not built)
+     - partly run, logic bench (tb/run_logic.py, build/rtl/logic): relock 91 to 125 reference cycles after 5 us outages and
+       155 after 45 ns, against 256; the model's relock row at every corner is not built
    * - R5
      - A reference far above the range ends the gated search on a ninth-period path and raises lock; far
        below, lor flickers and stuck never rises.
      - serious
      - A rate outside 96 to 164 counts raises stuck, which overrides lor.
      - Logic bench at 9.5 GHz and 80 MHz with the ss path table.
-     - not yet run (rate logic not built)
+     - run, logic bench (tb/run_logic.py, build/rtl/logic): 9.5 GHz and 80 MHz with the ss table raise stuck and
+       never lock; 2.39 and 4.11 GHz raise stuck and hold it, with lock low once stuck is up
    * - R6
      - A fine search ending at 0 or 31 restarted the search, so targets in the top 6% of a coarse interval
        ended in stuck.
@@ -122,7 +127,8 @@ Findings
      - Latch the rate from the first full window that starts after lock and compare only later windows
        with it. The logic bench must hold lock for three windows after reset and after each step.
      - Logic bench, frequency step cases.
-     - not yet run (rate logic not built); the rule is in the controller's description of work to come
+     - run, logic bench (tb/run_logic.py, build/rtl/logic): lock held for three windows after reset and after every
+       frequency step; RATE_LOCKED is cleared when a search starts
    * - C2
      - A search jump (trial 8 to 12) switches several units while the idle line has unit 9's input high,
        so a turn NAND releasing before the new return path settles sends about 30 ps of false high
@@ -158,7 +164,9 @@ the failing case were not simulated.
      - The step ratio is a register calibrated in every search by a four-decision binary search at the next
        coarse code, with a reset value of 4. A handover goes to (c+1, 32 - ratio) or (c-1, ratio - 1).
      - Logic bench with the measured path tables, slow drift across handovers each way.
-     - STATUS_R14
+     - run, logic bench (tb/run_logic.py, build/rtl/logic): every handover moved the path the way asked
+       on the measured tt and ss tables and the stand-in ff and ss_w2 tables; calibrated ratios 10 to
+       12
    * - R15
      - A handover at an odd coarse unit lands its coarse and fine parts in different half periods, so one
        edge moves by a whole coarse step (42.4% of the period at ss, 4.0 GHz); an 18-code jump gave 36.1%.
@@ -176,7 +184,9 @@ the failing case were not simulated.
      - The fine code loads on an edge of the fine line's own output; device-dominated unit loads.
      - fine_load sweep of the upd phase at ss, ss at -40 C and ss with doubled wire loads, at 2.5, 3.2
        and 4.0 GHz.
-     - STATUS_R16
+     - run (benches/fine_load.py): no missed load and no runt over the upd phase at ss, ss at -40 C and
+       ss with doubled wire loads at 2.5, 3.2 and 4.0 GHz, and at tt and ff at 4.0 GHz; doubled wire
+       moves the step by 8%
    * - R17
      - In search a coarse select settles through about 14 gates (170 ps at ss, 230 to 270 ps with doubled
        wire loads); the 1 to 2 step read 52 ps at ss with doubled wire and an 11 to 47 jump gave 34.3%.
@@ -193,7 +203,9 @@ the failing case were not simulated.
      - serious
      - The bench corrupts chosen reads; one wrong read in three must not change a decision, two must.
      - Logic bench in search and in tracking; the logic fault reduces the filter to one read.
-     - STATUS_R18
+     - run, logic bench (tb/run_logic.py, build/rtl/logic): one inverted read in three leaves the
+       decision and two flip it, in search and in lock; the fault that reduces the filter to one read
+       fails 8 checks
    * - R19
      - Lock state was cleared only by reset; locked at 2.5 GHz and stepped to 4.0 GHz, tracking walked to
        twice the period with lock high.
@@ -201,21 +213,26 @@ the failing case were not simulated.
      - Every restart, loss of lock and loss of reference clears the lock state; eight decisions in one
        direction raise lol and restart the search; a rate change of more than 4% in lock restarts it.
      - Logic bench frequency steps both ways, instant and ramped.
-     - STATUS_R19
+     - run, logic bench (tb/run_logic.py, build/rtl/logic): instant and 1 us ramped steps both ways
+       relock on one period and hold lock for three windows; 3.2 to 3.33 GHz restarts on the rate, 3.2
+       to 3.30 GHz only through loss of lock
    * - R20
      - The fine search never tried fine 0 at coarse 0, so a period between path(0,0) and path(0,1)
        restarted for ever.
      - minor
      - Both combined extremes go on to tracking, and eight decisions at the extreme restart the search.
      - Logic bench with the target next to path(0,0).
-     - STATUS_R20
+     - run, logic bench (tb/run_logic.py, build/rtl/logic): a target above path(0,0) locks at coarse 0
+       without a restart, one below it restarts after eight decisions
    * - R21
      - The fine line's 3 and 4 fin inverters carry about 47 ps of load at code 31 at ss, adding 3.5 to 4
        points of duty at three sigma; the estimate was 55 to 57% at ss against 55.
      - serious
      - Fine inverters resized with the fine line; the duty bench runs the whole chain.
      - Duty bench at code (47,31) over fixed seeds.
-     - STATUS_R21
+     - open: the fine inverters add 1.8% at three sigma at ss (benches/fine_mismatch.py); with the
+       lattice and the budget's other terms the estimate is 5.2% against 5%; the duty bench is not
+       built
    * - R22
      - The loop bench started 4.6 ps from lock, crossed no handover and never searched.
      - serious
@@ -244,7 +261,9 @@ the failing case were not simulated.
      - No parameters in the controller. The loop bench writes OVERRIDE, RATIO and CONTROL (start in
        tracking) through the register port while rst_n holds the loop, and runs clk_hk at 100 MHz.
      - Loop bench with the product controller.
-     - STATUS_R25
+     - built: the loop bench writes OVERRIDE, RATIO and CONTROL through tb/cosim_ctrl.v with clk_hk
+       running; the preset path is a logic bench scenario; the transistor loop result is in
+       doc/runs.rst
    * - R26
      - A ratio calibrated on one coarse pair is read to plus or minus one code while pairs differ by about
        10%, so a handover at another pair can move the path 2.5 fine steps the wrong way.
@@ -252,7 +271,10 @@ the failing case were not simulated.
      - Calibrated in every search; a handover moves the path by the step less the ratio plus one, so a
        ratio one low still moves it the right way.
      - Logic bench that calibrates on the largest ss step and drifts across the smallest.
-     - STATUS_R26
+     - run, logic bench (tb/run_logic.py, build/rtl/logic): calibrated on the largest ss step and
+       drifted across the smallest, and drift across six handovers each way on every table; worst error
+       after a handover 2.26, 3.14, 1.95 and 1.84 ps at tt, ss, ff and ss_w2 against two fine steps of
+       2.51, 3.24, 2.01 and 3.50 ps (ff and ss_w2 coarse tables are stand-ins)
    * - R27
      - In search the gated pulse left at cycle 5, about 225 ps after the load at 4.0 GHz, while the slowest
        select chain at ss with doubled wire loads takes 230 to 270 ps.
@@ -269,7 +291,9 @@ the failing case were not simulated.
      - Only windows next to a zero-count window are skipped; a nonzero count outside 96 to 164 or a
        flickering lor raises stuck.
      - Logic bench with 5 us outages starting mid-window and the 80 MHz reference.
-     - STATUS_R28
+     - run, logic bench (tb/run_logic.py, build/rtl/logic): 5 us outages at a window start, mid-window
+       and one cycle before a window end relock in 91 to 125 reference cycles with no stuck; 80 MHz and
+       a 300 MHz reference raise stuck
    * - R29
      - After a step from 2.5 to 4.0 GHz the relock latched a window that was mostly the old rate, and the
        next window restarted a good lock.
@@ -277,7 +301,8 @@ the failing case were not simulated.
      - The latched rate is the first whole window that starts after lock rises, kept across a loss of
        reference.
      - Logic bench frequency steps both ways and a reset, lock held for three windows after each.
-     - STATUS_R29
+     - run, logic bench (tb/run_logic.py, build/rtl/logic): lock held for three windows after reset and
+       after each frequency step
    * - R30
      - Ten transistor cycles hold no decision, so they cannot show model and transistors agreeing on a
        phase step.

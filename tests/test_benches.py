@@ -277,7 +277,8 @@ def test_codestep_lock_codes_and_sequences():
     assert codestep.lock_coarse(122.6e-12, 19.04e-12, 2.30e-12, 250e-12) == 5
     sequence = codestep.tracking_sequence(10, 9, stride=1, rounds=2)
     handovers = [(a, b) for a, b in zip(sequence, sequence[1:]) if a[0] != b[0]]
-    assert handovers == [((10, 31), (11, 23)), ((11, 0), (10, 8))] * 2
+    # up from fine 23 to 23 + 1 - 9, down from fine 8 to 8 - 1 + 9
+    assert handovers == [((10, 23), (11, 15)), ((11, 8), (10, 16))] * 2
     steps = [abs(b[1] - a[1]) for a, b in zip(sequence, sequence[1:]) if a[0] == b[0]]
     assert max(steps) == 1
     walk = codestep.override_walk((10, 16), (20, 5))

@@ -24,15 +24,18 @@ decision is the majority of three reads, so it takes exactly three frames (24 re
 The search sets the coarse code in six binary decisions with the fine code at 16, then the fine code in
 five. It then measures the step ratio, one coarse step in fine steps, by a four-decision binary search for
 the same delay at the next coarse code, and tracking starts there. Tracking moves the fine code one step a
-decision. At either end of the fine range a handover moves the coarse code by one and the fine code to
-32 less the ratio (up) or the ratio less one (down), so the path moves by the step less the ratio plus one
-fine step, in the direction asked for, as long as the ratio is no larger than the step. Lock is raised
-after two reversals of the tracking decision.
+decision. A decision for more delay at a fine code of 23 or more hands over to the next coarse code at
+the fine code plus one less the ratio, and a decision for less delay at 8 or less hands over to the coarse
+code below at the fine code less one plus the ratio. The path then moves by the step less the ratio plus
+one fine step, in the direction asked for, as long as the ratio is no larger than the step. Handovers
+leave the fine range at its middle because the fine step grows along the code (doc/notes/handover-mid-range.md).
+Lock is raised after two reversals of the tracking decision.
 
-Coarse steps differ from pair to pair, so the controller keeps one ratio for handovers above an even coarse
-code and one above an odd one. The search sets both. After each handover the controller takes the first
-two reversals of the decision, whose midpoint is where the path meets the target, and from the distance
-between that midpoint and the code the handover went to it learns the ratio of that pair's parity.
+Coarse steps alternate by about 5% between even and odd units, so the controller keeps one ratio for
+handovers above an even coarse code and one above an odd one. The search sets both. After each handover the
+controller takes the first two reversals of the decision, whose midpoint is where the path meets the target,
+and from the distance between that midpoint and the code the handover went to it learns the ratio of that
+pair's parity.
 
 .. list-table:: Lock from reset, reference cycles
    :header-rows: 1
@@ -53,7 +56,10 @@ between that midpoint and the code the handover went to it learns the ratio of t
      - 448
 
 The step-ratio measurement keeps the binding lock row but costs the 400-cycle stretch row by about 48
-cycles. The logic bench's measured counts are in doc/runs.rst.
+cycles. In the logic bench (tb/run_logic.py, around the path tables of tests/cases/path_tables) lock
+from reset release took 444 to 494 reference cycles at 2.5 and 4.0 GHz; the worst was 494 with the ss
+table with doubled wire loads. These are logic-bench counts; the lock rows of the specification are judged
+by the loop model, which is not built yet.
 
 Code loads
 ----------

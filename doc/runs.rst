@@ -507,8 +507,9 @@ measures the waveforms of an earlier run of the same code words again without si
 Code-step runs at tt
 ~~~~~~~~~~~~~~~~~~~~
 
-The first runs of the bench used the present circuits at tt, with the tracking fine walks at four codes a
-frame and one round of handovers to keep them short. Each part ran as its own process (run folder
+The first runs of the bench used the circuits of commit 17d0580 at tt (the divider launching at cycle 5,
+the first-cut coarse selects and the first-cut fine line), with handovers at the ends of the fine range,
+the tracking fine walks at four codes a frame and one round of handovers to keep them short. Each part ran as its own process (run folder
 build/runs/codestep_tt):
 
 .. code-block:: sh

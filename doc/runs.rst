@@ -1060,3 +1060,79 @@ of the next input edge (ss with doubled wire at 4.0 GHz). The range of a pulse f
 wire (step_ratio_wire2 = 1.081), every step is positive, and the rising and falling ranges agree within 7.8%
 (ff). The fine line at code 0 takes 12.6 ps rising at ss. The line bench, the code-step bench and the tt and
 ff corners at 2.5 and 3.2 GHz have not been run with it.
+
+Code-to-delay tables
+--------------------
+
+``python3 benches/table.py --corner C --part low|high [--wirescale 2] --run build/runs/table_C_PART``
+measures the path from the reference receiver input to the leaf with one gated pulse a frame at 4.0 GHz,
+for every coarse code at fine 0 and for fine 0, 8, 16, 24 and 31 at coarse 24, in two halves that share
+coarse 24. The tt and ss tables ran on the circuits of commit 17d0580 (divider launching at cycle 5,
+first-cut coarse selects and fine line), one core each with up to fourteen other simulations on the
+machine: tt 2,285 and 2,570 CPU seconds, ss 2,272 and 2,553. The halves agreed at coarse 24 within
+0.07 ps. Coarse steps alternate between even and odd units, 13.8 and 14.6 ps at tt and 18.6 and 19.5 ps at
+ss. The raw lines are in tests/cases/path_tables with the run named in each file.
+
+The ss table with doubled wire loads of the same commit (2,226 and 2,497 CPU seconds) read path(2,0) at
+204.5 ps and path(3,0) at 192.4 ps, the missed coarse load that the resized selects removed, so it is not
+used. The ss table with doubled wire loads on the present circuits (run folders table_ss_w2_new_low and
+_high) and the ff table are described below where they were made; the ff runs of commit 17d0580 were
+stopped unfinished to free the cores for the transistor loop.
+
+The per-code delays of the fine line come from its own bench (``python3 benches/fine_step.py --corner C
+--wirescale 1,2``, doc/runs.rst "Fine line", cell of commit ab44971) and are in
+tests/cases/path_tables/fine_C.out. The logic bench adds them to the coarse tables, so its fine steps grow
+along the code as the adopted fine line's do.
+
+Controller
+----------
+
+``python3 tb/run_logic.py`` (build/rtl/logic, about 25 CPU seconds) on rtl/itadel_ctrl.sv as committed with
+this record: failed_checks 0, listed_misses 1, scenarios_run 50, reset_unknown_bits 0. The listed miss
+(tb/known_misses.txt) is the calibrated ratio at tt and 4.0 GHz, 12 against the 10.97 fine codes that the
+table's coarse step spans at coarse 10/11, 1.03 off against a limit of one. The ff coarse table and, until
+it is measured, the ss table with doubled wire loads are stand-ins built from the recorded line figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Lock, 2.5 GHz (cycles)
+     - Lock, 4.0 GHz (cycles)
+     - Worst error after a handover (ps)
+     - Two fine steps (ps)
+   * - tt
+     - 444
+     - 470
+     - 2.26
+     - 2.51
+   * - ss
+     - 467
+     - 446
+     - 3.14
+     - 3.24
+   * - ff (stand-in coarse table)
+     - 449
+     - 446
+     - 1.95
+     - 2.01
+   * - ss_w2 (stand-in coarse table)
+     - 448
+     - 494
+     - 1.84
+     - 3.50
+
+Before the handovers were moved to fine 23 and 8, the same bench on the same tables gave errors of 3.66 to
+5.27 ps after handovers at the ends of the fine range (doc/notes/handover-mid-range.md). Relock after a
+5 us outage took 91 to 125 reference cycles at 4.0 and 3.2 GHz and 155 after a 45 ns outage. The planted
+fault of tests/faults/logic_single_read.patch, applied to a copy, gave failed_checks 8.
+
+The controller in d_cosim: ``sh tb/cosim_smoke.sh`` (build/runs/rtl/smoke, under a CPU second) showed
+the preset coarse 20, fine 26 at 28 ps, search low, a handover to coarse 21 and fine 20 with the ratio of
+12, lock rising at 69 ns, and stuck and lor low at the end.
+
+The loop bench on stand-ins, ``python3 benches/loop.py --corner tt --behavioural
+rx,div8,coarse,fine,drv,tree,pd --fit FIGURES --preset 10,18,9`` with the stand-in delays of the tt line
+run (build/runs/behloop/run2, about 4 CPU seconds), locked at 39.9 ns with a lock error of 0.73 ps and a
+frame spur of 0.28 ps; started with a search from reset (``--search --stop 160e-9``, search2) it locked at
+129.9 ns, about 520 reference cycles from the start of the run, with an error of 0.92 ps.

@@ -1070,8 +1070,9 @@ for every coarse code at fine 0 and for fine 0, 8, 16, 24 and 31 at coarse 24, i
 coarse 24. The tt and ss tables ran on the circuits of commit 17d0580 (divider launching at cycle 5,
 first-cut coarse selects and fine line), one core each with up to fourteen other simulations on the
 machine: tt 2,285 and 2,570 CPU seconds, ss 2,272 and 2,553. The halves agreed at coarse 24 within
-0.07 ps. Coarse steps alternate between even and odd units, 13.8 and 14.6 ps at tt and 18.6 and 19.5 ps at
-ss. The raw lines are in tests/cases/path_tables with the run named in each file.
+0.07 ps. Coarse steps alternate between even and odd units: from an even code the step averages 14.6 ps at tt and
+19.3 ps at ss, from an odd code 13.8 and 18.7 ps, with the least and largest steps 13.2 and 14.8 ps at tt and
+17.2 and 20.8 ps at ss. The raw lines are in tests/cases/path_tables with the run named in each file.
 
 The ss table with doubled wire loads of the same commit (2,226 and 2,497 CPU seconds) read path(2,0) at
 204.5 ps and path(3,0) at 192.4 ps, the missed coarse load that the resized selects removed, so it is not

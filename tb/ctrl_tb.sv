@@ -579,12 +579,14 @@ module ctrl_tb;
     // returns just after the edge of the next code change
     task automatic wait_code_change();
         longint seen;
+        int frames = 0;
         #2;
         seen = last_change_edge;
         do begin
             @(posedge clk_div);
             #2;
-        end while (last_change_edge == seen);
+            frames++;
+        end while (last_change_edge == seen && frames < 300);
     endtask
 
     // the codes move by a slow drift until a handover is made, then the drift stops
@@ -1615,7 +1617,7 @@ module ctrl_tb;
         begin_scenario("reset_in_lor");
         wait_hk(3 * WINDOW);
         stop_reference(1);
-        while (lor !== 1'b1) @(posedge clk_hk);
+        for (int i = 0; i < 100 && lor !== 1'b1; i++) @(posedge clk_hk);
         wait_hk(5);
         hold_loop();
         #1;

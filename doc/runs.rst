@@ -1076,9 +1076,9 @@ machine: tt 2,285 and 2,570 CPU seconds, ss 2,272 and 2,553. The halves agreed a
 
 The ss table with doubled wire loads of the same commit (2,226 and 2,497 CPU seconds) read path(2,0) at
 204.5 ps and path(3,0) at 192.4 ps, the missed coarse load that the resized selects removed, so it is not
-used. The ss table with doubled wire loads on the present circuits (run folders table_ss_w2_new_low and
-_high) and the ff table are described below where they were made; the ff runs of commit 17d0580 were
-stopped unfinished to free the cores for the transistor loop.
+used. Its run on the present circuits (table_ss_w2_new_low and _high) and the ff runs of commit 17d0580
+were stopped unfinished, after about 21 and 35 CPU minutes, to free the cores for the transistor loop and
+the line bench, so the logic bench's ff and ss_w2 coarse tables remain stand-ins (signoff/pending).
 
 The per-code delays of the fine line come from its own bench (``python3 benches/fine_step.py --corner C
 --wirescale 1,2``, doc/runs.rst "Fine line", cell of commit ab44971) and are in

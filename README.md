@@ -2,18 +2,19 @@
 
 Itadel is a zero-delay clock-deskew delay-locked loop for the clock tree of a system on chip, on the ASAP7 predictive FinFET kit at 0.7 V. It delays the reference so that a tree leaf rises exactly one reference period after the reference, which puts the leaf in phase with the reference at any rate from 2.5 to 4.0 GHz. The delay line is all-digital: a NAND-lattice coarse line of 48 units followed by a fine line of 31 switched FinFET gate loads. A binary search sets both codes, and bang-bang tracking with a majority filter holds them.
 
-The search uses one sampler for everything. During the search the gate passes one reference pulse, one period wide, in every eight, and the detector samples the leaf at the next reference edge. The sample is high only when the path lies between zero and one period, so its sign is unique for any path under eight periods and the search cannot land on a harmonic. Tracking then runs on the ungated clock with the same detector and the same gate, so the searched code still holds.
+The search uses one sampler for everything. During the search the gate passes one reference pulse, one period wide, in every eight, and the detector samples the leaf at the next reference edge. The sample is high only when the path lies between zero and one period, so its sign is unique for any path under eight periods and the search cannot land on a harmonic. Tracking then runs on the ungated clock with the same detector and the same gate, so the searched code still holds. The search also measures the step ratio, one coarse step in fine steps, which each coarse handover uses and which the controller refines after every handover.
 
 ```
-                      outa                                  c[5:0]     f[4:0]
+                      outa                                     c[5:0]     f[4:0]
  ref --Rs--> rx_ref ------+--> div8 (ck, ckin) --gated--> coarse ---> fine ---> drv ---> tree --+--> leaf
-                   \      |      | ckdiv strobe upd         ^ upd      ^ upd                   |
-                    \outb |      v                          |          |                       Rs
-                     +--> pd.ck  pd.q ---> itadel_ctrl -----+----------+--> lock               |
-                          pd.d <--outb-- rx_fb <--------------------------------------------------+
+                   \      |      | ckdiv strobe upd           ^ upd      ^ upd                   |
+                    \outb |      v          ^ search, load    |          |                       Rs
+                     +--> pd.ck  pd.q ---> itadel_ctrl --------+----------+--> lock lol stuck lor |
+                          pd.d <--outb-- rx_fb <-------------------------------------------------+
+                                      clk_hk, rst_n, reg_rst_n, registers
 ```
 
-The analog blocks are xschem leaf cells under cells/, joined in SPICE by spice/core.spice. The controller is rtl/itadel_ctrl.sv. doc/datasheet.rst holds the ports, the measured figures and what is not built yet.
+The analog blocks are xschem leaf cells under cells/, joined in SPICE by spice/core.spice. The controller is rtl/itadel_ctrl.sv: binary search with step-ratio calibration, bang-bang tracking with a majority filter, stuck and loss-of-lock detection with restart, loss of reference and rate detection on a 100 MHz housekeeping clock, and a register block. doc/datasheet.rst holds the ports, the register map, the measured figures and what is not built yet.
 
 ## Results
 
@@ -66,7 +67,7 @@ Both commands set up what they need on a fresh machine, including the Python env
 | `make` | Netlists every cell with its wire load, builds the controller and its logic bench, runs the closed loop on transistors at tt with the controller in d_cosim, and draws doc/plots/lock_tt.png |
 | `make test` | Runs the pytest tests, then `signoff run signoff/itadel.toml` whole |
 
-Other targets: `make line CORNER=ss` runs the line bench at one corner, `make netlists` and `make rtl` build only those parts. CI is .ci/run, which installs the system packages, calls `make test` and prints signoff/pending.
+Other targets: `make line CORNER=ss` runs the line bench at one corner, `make netlists` and `make rtl` build only those parts, and `make codestep`, `make table`, `make fineload`, `make finestep`, `make offset`, `make search`, `make swaps` and `make lockstep` make the recorded runs of doc/runs.rst, which are too long for CI. CI is .ci/run, which installs the system packages, calls `make test` and prints signoff/pending. The logic bench keeps a check that fails on the design as it stands in the bench, lists it in tb/known_misses.txt and signoff/pending, and prints it as a listed miss apart from failed_checks.
 
 ## Layout
 

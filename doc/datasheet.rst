@@ -120,13 +120,13 @@ Analog blocks
        strobe and launch, and an lvt NAND-NAND gate with a falling-edge enable and a hold flip-flop.
    * - coarse
      - in out c0 to c5 upd vdd vss
-     - 2,630
+     - 2,678
      - 48 units of forward, turn, return and dummy NAND2 of 16 fins, per-unit select latches loaded while
        the unit's forward input is idle, separate forward and turn selects in odd units, 4-fin select
        drivers and 16 and 24-fin upd buffers. Codes above 47 act as 47.
    * - fine
      - in out f0 to f4 upd vdd vss
-     - 311
+     - 301
      - Two inverters of 18 and 19 fins with 31 unit loads (4+4-fin transmission gate, 14-fin n and 14-fin
        p gate capacitors), binary by repetition. The code register loads on the fall of the line's own
        output in the period after upd, or when upd falls if no edge passed while it was high (search).

@@ -1137,3 +1137,58 @@ rx,div8,coarse,fine,drv,tree,pd --fit FIGURES --preset 10,18,9`` with the stand-
 run (build/runs/behloop/run2, about 4 CPU seconds), locked at 39.9 ns with a lock error of 0.73 ps and a
 frame spur of 0.28 ps; started with a search from reset (``--search --stop 160e-9``, search2) it locked at
 129.9 ns, about 520 reference cycles from the start of the run, with an error of 0.92 ps.
+
+Code steps on the present circuits
+----------------------------------
+
+The code-step bench on the circuits of this record (divider launching at cycle 6 with load-qualified upd,
+resized coarse selects, the fine line loaded on its own edge), with the handovers of the controller from
+fine 23 and 8, one round of handovers and fine walks of four codes a frame:
+
+.. code-block:: sh
+
+   python3 benches/codestep.py --corner C [--wirescale 2] --coarse K --stride 4 --rounds 1 --only tracking --run build/runs/codestep_C_tracking_K
+   python3 benches/codestep.py --corner C --only search --run build/runs/codestep_C_search
+
+The line deck loads every frame, held codes included, so the figures hold the spur of a load in a held
+frame (about 0.6 ps on one edge at ss), which the controller's load output removes in the loop. The
+tracking runs took about 23 CPU minutes each and the search runs about 37, with up to eight simulations on
+the machine. The tracking runs at coarse 10 (tt) and 5 (ss) of an earlier start used handovers at the ends of
+the fine range and were stopped when the controller's rule changed; they are not reported.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Narrowest pulse, driver / leaf (%)
+     - Edge move beyond the net change (fine steps)
+     - Fine step, coarse step (ps), ratio
+   * - tt, coarse 10 to 11
+     - 47.07 / 47.15
+     - 0.77
+     - 1.633, 14.62, 8.95
+   * - ss, coarse 5 to 6
+     - 42.42 / 42.21
+     - 8.10
+     - 2.031, 18.53, 9.13
+   * - ss with doubled wire loads, coarse 5 to 6
+     - 42.27 / 42.05
+     - 8.20
+     - 2.246, 19.29, 8.59
+   * - tt, search jumps
+     - 116.7 / 116.6, no extra or missing pulse
+     -
+     -
+   * - ss, search jumps
+     - 123.1 / 122.9, no extra or missing pulse
+     -
+     -
+
+The jumps 11 to 47, 0 to 32, 6 to 32 and 47 to 0 each kept the frame's single gated pulse over one period
+at tt and ss, so the runt of 34.3% that the jump from (11,11) to (47,31) gave with the launch at cycle 5 is
+gone. At tt the handovers at coarse 10 did not split. At ss and at ss with doubled wire loads the
+up-handover from (5,23) to (6,16) moved one falling leaf edge by 20.7 ps and the next by -16.4 ps: the
+coarse part took effect one edge before the fine part, the case of R15, although the pulse stayed at 42% of
+the period (edges_leaf_fall.txt in the run folder). The fine register loads on the line's own edge two to
+three periods after upd, while the turn unit's selects load within upd, so the two parts meet on one edge
+only when the path from the turn unit to the fine line is long enough (doc/notes/handover-edge-alignment.md).

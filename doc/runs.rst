@@ -1190,5 +1190,6 @@ gone. At tt the handovers at coarse 10 did not split. At ss and at ss with doubl
 up-handover from (5,23) to (6,16) moved one falling leaf edge by 20.7 ps and the next by -16.4 ps: the
 coarse part took effect one edge before the fine part, the case of R15, although the pulse stayed at 42% of
 the period (edges_leaf_fall.txt in the run folder). The fine register loads on the line's own edge two to
-three periods after upd, while the turn unit's selects load within upd, so the two parts meet on one edge
-only when the path from the turn unit to the fine line is long enough (doc/notes/handover-edge-alignment.md).
+three periods after upd, while the turn unit's selects load within upd, so whether the two parts meet on
+one edge depends on the edge timing at the turn unit and at the fine line, which differs between these runs;
+the cause was not traced further here (doc/notes/handover-edge-alignment.md).

@@ -175,7 +175,10 @@ the failing case were not simulated.
        coarse step and at most four fine steps a frame.
      - codestep handovers in both directions at the lock codes of 2.5 and 4.0 GHz at tt, ss, ff and ss
        with doubled wire loads.
-     - STATUS_R15
+     - open: codestep on the present circuits (doc/runs.rst) kept every pulse at 42% or more; at tt
+       (coarse 10) the handovers did not split, at ss and ss with doubled wire loads (coarse 5) the coarse
+       part landed one edge before the fine part, moving that edge 8.1 to 8.2 fine steps; ff and the
+       2.5 GHz lock codes: see doc/runs.rst; the override walk is one coarse and four fine steps a frame
    * - R16
      - The fine register loaded only while the fine line's input and output were both low, about 50 ps at
        ss and 4.0 GHz with code 31, and one load in an upd-phase sweep was missed; the unit loads were about

@@ -11,4 +11,4 @@ With the clocking polarity chosen by the parity of the critical unit, the two pa
 
 By the recorded block delays both should hold at the 4.0 GHz lock codes of every corner (A of about 85 ps or more, C of 35 to 52 ps, u of 30 to 60 ps); this is an estimate, not a simulation. The fine cell then needs the parity of the critical unit, which depends on the direction of the handover, so the controller would have to supply it (for example a port that gives the parity of the lower of the old and new coarse codes).
 
-Status: not built. The fine register clocks on one polarity of its own output. The codestep bench measures the edge move across handovers in both directions and records how far it misses the two-fine-step rule (doc/runs.rst).
+Status: not built. The fine register loads on the fall of its own output two to three periods after upd, and the turn unit's selects load within upd. On the present circuits the code-step bench found no split at tt (coarse 10 to 11) and a split by one edge at ss and at ss with doubled wire loads (coarse 5 to 6), with the pulse still at 42% of the period (doc/runs.rst).

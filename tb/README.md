@@ -47,7 +47,7 @@ clk_hk runs at 100 MHz (10001 ps for the 100 ppm cases), with its edges 3.1 ns a
 |---|---|---|
 | clock_500mhz, clock_400mhz, clock_312mhz | tt table locked, clk_div at 500, 400 and 312.5 MHz against clk_hk exactly and 100 ppm apart, 100 us each | RATE within one count of 160, 128 and 100 at every read, no lor, lock held |
 | lock_2g5, lock_4g0 | Reset release with each of tt, ss, ff and ss_w2 | Lock within 640 reference cycles, no restart, error within 1.5 fine steps plus 1 ps over 30 frames, ratio within one of the table's ratio at the calibrated pair (or the reset ratio with calibrated low) |
-| rate_2g39, rate_4g11, rate_9g5, rate_80mhz | ss table out of the rate range | Stuck rises and stays, STATUS[2] and STATUS[6] set, lock never rises |
+| rate_2g39, rate_4g11, rate_9g5, rate_80mhz | ss table out of the rate range | Stuck rises and stays, STATUS[2] and STATUS[6] set; lock never rises at 9.5 GHz and 80 MHz, and at 2.39 and 4.11 GHz, where it may rise before the first judged window, it stays low once stuck is up |
 | rate_2g41, rate_4g09 | ss table inside the rate range | Lock, no stuck and no restart for six windows |
 | rate_gapped_300mhz | ss table at 300 MHz, where clk_hk sees the Gray count unchanged in some samples of every window but never four in a row | Stuck from three gapped windows, no lor, no lock |
 | rate_flicker | tt at 4.0 GHz locked, two 100 ns outages 30 clk_hk cycles apart | Stuck from lor rising twice within 64 cycles, then cleared by a judged window, search and lock held three windows |
@@ -55,7 +55,7 @@ clk_hk runs at 100 MHz (10001 ps for the 100 ppm cases), with its edges 3.1 ns a
 | path_steps | tt at 3.2 GHz: steps of plus and minus 5 fine steps, 20 ps, then a drift of 2/3 fine step a frame | No lol and lock held for the small steps, lol and restart then relock for 20 ps and for the drift |
 | outage_4g0, outage_3g2 | 5 us outages at a window start, mid-window, one cycle before a window end, between two reads of a decision and just after a handover, each with clk_div stopped high and low, then 30 ns and 45 ns | Codes held, lor within 8 clk_hk cycles and falling within 5 of the return, lock low, relock within 256 reference cycles, lock held four windows, no restart or stuck, no lor for 30 ns |
 | outage_search, outage_new_rate | 5 us outage during the search, and one at 4.0 GHz returning at 3.2 GHz | Lock after the return; for the new rate a restart and lock on one period, held three windows |
-| frequency_* | 2.5 to 4.0 and 4.0 to 2.5 GHz instant and ramped over 1 us, 3.2 to 3.33 and 3.2 to 3.30 GHz | Lock held three windows with the error on one period within 1.5 fine steps plus 1 ps, a restart for 3.33 GHz and none (nor lol) for 3.30 GHz |
+| frequency_* | 2.5 to 4.0 and 4.0 to 2.5 GHz instant and ramped over 1 us, 3.2 to 3.33 and 3.2 to 3.30 GHz | Lock held three windows with the error on one period within 1.5 fine steps plus 1 ps, a restart for 3.33 GHz, and for 3.30 GHz none from the rate rule (a walk of eight decisions may restart it through lol) GHz |
 | corrupt_search, corrupt_track | One and two inverted reads of a decision in every pattern, in the second coarse decision and in lock (twice) | One wrong read leaves the decision, two flip it |
 | drift_TABLE_2g5, drift_TABLE_4g0 | Every table, 0.1 ps a frame across six handovers each way | Error right after each handover within two fine steps, no run of eight decisions, no lol or restart |
 | drift_ss_pairs | ss calibrated on its largest step, then drifted across the smallest | As drift, and the calibration taken at the largest step |
@@ -76,8 +76,8 @@ Each monitor runs through every scenario and counts as one check at the end of t
 |---|---|
 | codes_on_clk_div_edge | coarse, fine and search change only at a clk_div rising edge |
 | coarse_range | coarse never above 47 |
-| tracking_steps | with search low before and after, a change is one fine step or a handover to (c+1, 32 - r) or (c-1, r - 1) with r in 3 to 24 |
-| handover_ratio | every handover of one tracking episode uses the same r |
+| tracking_steps | with search low before and after, a change is one fine step, or a handover from fine 23 or more to (c+1, f + 1 - r) or from fine 8 or less to (c-1, f - 1 + r) with r in 3 to 24 |
+| handover_ratio | every handover uses the controller's ratio of its pair's parity (the lower coarse code), as held at that edge |
 | three_frames | code changes at least three frames apart, except in an override walk |
 | load | load high exactly in frames whose codes changed, and high while the loop is held in reset |
 | lock_not_in_search_or_lor | lock never high with search or lor high |

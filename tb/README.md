@@ -52,6 +52,7 @@ clk_hk runs at 100 MHz (10001 ps for the 100 ppm cases), with its edges 3.1 ns a
 | rate_gapped_300mhz | ss table at 300 MHz, where clk_hk sees the Gray count unchanged in some samples of every window but never four in a row | Stuck from three gapped windows, no lor, no lock |
 | rate_flicker | tt at 4.0 GHz locked, two 100 ns outages 30 clk_hk cycles apart | Stuck from lor rising twice within 64 cycles, then cleared by a judged window, search and lock held three windows |
 | restarts | Target below path(0,0), then a register restart, then a good target during the third search | Stuck after two restarted searches (the third restart parks), codes held with search and load low, STATUS[7] and count 3, cleared by restart, count cleared by lock |
+| restarts_runaway | tt at 2.5 GHz, the target moving away at two fine steps a decision | Loss-of-lock restarts do not count towards stuck, so the loop parks only when the codes reach 47/31; it ends stuck and unlocked there, and every lock that rose on the moving target was followed by lol |
 | path_steps | tt at 3.2 GHz: steps of plus and minus 5 fine steps, 20 ps, then a drift of 2/3 fine step a frame | No lol and lock held for the small steps, lol and restart then relock for 20 ps and for the drift |
 | outage_4g0, outage_3g2 | 5 us outages at a window start, mid-window, one cycle before a window end, between two reads of a decision and just after a handover, each with clk_div stopped high and low, then 30 ns and 45 ns | Codes held, lor within 8 clk_hk cycles and falling within 5 of the return, lock low, relock within 256 reference cycles, lock held four windows, no restart or stuck, no lor for 30 ns |
 | outage_search, outage_new_rate | 5 us outage during the search, and one at 4.0 GHz returning at 3.2 GHz | Lock after the return; for the new rate a restart and lock on one period, held three windows |

@@ -33,6 +33,18 @@ class TableError(RuntimeError):
     pass
 
 
+def parse_line(pattern, text, file, number):
+    """The integer codes and the positive delay of one table line, or a TableError naming the line."""
+    match = pattern.match(text)
+    try:
+        value = float(match.groups()[-1]) if match else math.nan
+    except ValueError:
+        value = math.nan
+    if not match or not math.isfinite(value) or value <= 0.0:
+        raise TableError(f"{file}:{number}: garbled line '{text}'")
+    return tuple(int(g) for g in match.groups()[:-1]), value
+
+
 def read_points(files):
     """Path points {(coarse, fine): ps} and the comment lines of the given table files."""
     points = {}
@@ -48,14 +60,7 @@ def read_points(files):
                 continue
             if not text.startswith("path"):
                 continue
-            match = PATH_LINE.match(text)
-            try:
-                value = float(match.group(3)) if match else math.nan
-            except ValueError:
-                value = math.nan
-            if not match or not math.isfinite(value) or value <= 0.0:
-                raise TableError(f"{file}:{number}: garbled line '{text}'")
-            key = (int(match.group(1)), int(match.group(2)))
+            key, value = parse_line(PATH_LINE, text, file, number)
             if key in points:
                 # the two halves share coarse 24 and must agree there
                 if abs(points[key] - value) > OVERLAP_PS:
@@ -94,14 +99,8 @@ def read_fine(file):
         text = line.strip()
         if not text or text.startswith("#"):
             continue
-        match = FINE_LINE.match(text)
-        try:
-            value = float(match.group(2)) if match else math.nan
-        except ValueError:
-            value = math.nan
-        if not match or not math.isfinite(value) or value <= 0.0:
-            raise TableError(f"{file}:{number}: garbled line '{text}'")
-        delays[int(match.group(1))] = value
+        (code,), value = parse_line(FINE_LINE, text, file, number)
+        delays[code] = value
     missing = [f for f in range(FINE_CODES) if f not in delays]
     if missing:
         raise TableError(f"{file}: no delay for fine codes {missing}")

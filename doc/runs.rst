@@ -1175,6 +1175,18 @@ the fine range and were stopped when the controller's rule changed; they are not
      - 42.27 / 42.05
      - 8.20
      - 2.246, 19.29, 8.59
+   * - tt, coarse 20 to 21 (2.5 GHz lock)
+     - 46.88 / 46.98
+     - 0.72
+     - ratio 8.97
+   * - ss, coarse 13 to 14 (2.5 GHz lock)
+     - 42.79 / 42.58
+     - 8.31
+     - ratio 9.14
+   * - ss with doubled wire loads, coarse 13 to 14
+     - 42.57 / 42.36
+     - 8.26
+     - ratio 8.57
    * - tt, search jumps
      - 116.7 / 116.6, no extra or missing pulse
      -
@@ -1186,7 +1198,7 @@ the fine range and were stopped when the controller's rule changed; they are not
 
 The jumps 11 to 47, 0 to 32, 6 to 32 and 47 to 0 each kept the frame's single gated pulse over one period
 at tt and ss, so the runt of 34.3% that the jump from (11,11) to (47,31) gave with the launch at cycle 5 is
-gone. At tt the handovers at coarse 10 did not split. At ss and at ss with doubled wire loads the
+gone. At tt the handovers at coarse 10 and 20 did not split. At ss and at ss with doubled wire loads the
 up-handover from (5,23) to (6,16) moved one falling leaf edge by 20.7 ps and the next by -16.4 ps: the
 coarse part took effect one edge before the fine part, the case of R15, although the pulse stayed at 42% of
 the period (edges_leaf_fall.txt in the run folder). The fine register loads on the line's own edge two to

@@ -13,7 +13,7 @@ import numpy as np
 from itadel import bench, measure, spice
 
 # preset codes a few fine steps long of lock at 4.0 GHz and the step ratio, from the recorded line bench runs
-PRESETS = {"tt": (10, 18, 9)}
+PRESETS = {"tt": (11, 12, 11)}
 FRAME_CYCLES = 8
 DECISION_FRAMES = 3
 HELD_DECISIONS = 3

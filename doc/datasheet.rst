@@ -369,9 +369,13 @@ commands, and doc/design_review.rst the review findings and their runs.
 
 .. image:: plots/lock_tt.png
 
-The plot shows the closed loop on transistors at tt and 4.0 GHz (build/runs/loop_tt, drawn by
-``python3 benches/loop.py --corner tt --plot doc/plots/lock_tt.png``): the leaf less the reference at the
-receiver inputs for every feedback edge, and the codes, with the lock flag's rise dashed.
+The plot shows the closed loop on transistors at tt and 4.0 GHz, drawn by ``python3 benches/loop.py
+--corner tt --preset 11,15,11 --stop 80e-9 --run build/runs/loop_tt_verify --plot FILE`` on the circuits and
+controller of this release: the leaf less the reference at the receiver inputs for every feedback edge, and
+the codes, with the lock flag's rise dashed. The controller was preset through its registers five fine
+steps long of lock. Lock rose at 57.4 ns and held for 3.8 decisions; the lock error was 0.53 ps with 2.9 ps
+peak to peak as the fine code dithered between 9 and 10 at coarse 11, and the largest departure of one
+cycle of the frame from the mean (frame spur) was 0.34 ps. The run took about 62 CPU minutes.
 
 Not built yet
 -------------

@@ -1205,3 +1205,22 @@ the period (edges_leaf_fall.txt in the run folder). The fine register loads on t
 three periods after upd, while the turn unit's selects load within upd, so whether the two parts meet on
 one edge depends on the edge timing at the turn unit and at the fine line, which differs between these runs;
 the cause was not traced further here (doc/notes/handover-edge-alignment.md).
+
+Closed loop on the present circuits
+-----------------------------------
+
+``python3 benches/loop.py --corner tt --preset 11,15,11 --stop 80e-9 --run build/runs/loop_tt_verify``
+(about 62 CPU minutes) runs the analog core on transistors with the controller in d_cosim at 4.0 GHz,
+preset through its register port with coarse 11, fine 15 and ratio 11 while rst_n held the loop, and
+clk_hk at 100 MHz after the five writing edges. The fine code walked down one step a decision, the lock
+flag rose at 57.4 ns and held for 3.8 decisions to the end, with the fine code dithering between 9 and 10 at
+coarse 11. lock_error_ps was 0.53 ps with 2.87 ps peak to peak, and the frame spur 0.34 ps; stuck and lol
+stayed low. The bench in sign-off starts three fine steps nearer, from coarse 11 and fine 12, and runs for
+70 ns.
+
+The line bench on the present circuits: ``python3 benches/line.py --corner ss --run
+build/runs/line_ss_verify`` (1,389 CPU seconds): path_min_ps 111.1, path_max_ps 1076, span_ps 964.5, coarse
+steps 18.88 to 19.82 ps, fine step 2.094 ps, fine_cover_ratio 3.27; rx, gate, coarse 0, fine 0, drv and
+tree 20.0, 12.5, 16.1, 14.3, 20.5 and 27.8 ps. ``--corner ff --run build/runs/line_ff_verify`` (2,562 CPU
+seconds): path_min_ps 57.8, path_max_ps 610.8, span_ps 553.0 (against at least 440), coarse steps 10.66 to
+11.49 ps, fine step 1.227 ps, fine_cover_ratio 3.31.

@@ -249,7 +249,9 @@ the failing case were not simulated.
      - minor
      - The controller's load output is high only in frames whose codes changed, and div8 fires upd only then.
      - Loop bench prints the frame spur.
-     - STATUS_R23
+     - run: div8 fires no upd with load low (benches/div8_frame.py at tt, ss and ff); in the transistor
+       loop at tt (build/runs/loop_tt_verify) the largest departure of one frame cycle from the mean was
+       0.34 ps, with a load at every decision
    * - R24
      - The sign-off took 3,331 s, 55.5 minutes of it the transistor loop, which three corners would put
        far past CI's limit.
@@ -264,9 +266,9 @@ the failing case were not simulated.
      - No parameters in the controller. The loop bench writes OVERRIDE, RATIO and CONTROL (start in
        tracking) through the register port while rst_n holds the loop, and runs clk_hk at 100 MHz.
      - Loop bench with the product controller.
-     - built: the loop bench writes OVERRIDE, RATIO and CONTROL through tb/cosim_ctrl.v with clk_hk
-       running; the preset path is a logic bench scenario; the transistor loop result is in
-       doc/runs.rst
+     - run: the loop bench writes OVERRIDE, RATIO and CONTROL through tb/cosim_ctrl.v with clk_hk at
+       100 MHz; on transistors at tt it locked at 57.4 ns with a lock error of 0.53 ps
+       (build/runs/loop_tt_verify); the preset path is also a logic bench scenario
    * - R26
      - A ratio calibrated on one coarse pair is read to plus or minus one code while pairs differ by about
        10%, so a handover at another pair can move the path 2.5 fine steps the wrong way.
@@ -323,3 +325,58 @@ the failing case were not simulated.
      - run (benches/select_settle.py --tracking): the turn unit's enable is 53.7 ps from an edge at ss and
        4.0 GHz and 74.8 ps at tt and 2.5 GHz, but 15.7 ps at ss and 2.5 GHz and 8.3 ps at tt and 4.0 GHz,
        inside the band; open
+
+Findings met while building
+---------------------------
+
+These faults were found while the controller and the fine line were built and checked, and are kept in the
+same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 17 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Run or test
+     - Status
+   * - C3
+     - A 30 or 45 ns outage leaves no zero-count window, and the window holding it reads 15 to 23 counts
+       low at 4.0 GHz, more than 4% off the latched rate, so it would restart a good lock.
+     - serious
+     - A window with a sample equal to the one before is not judged; three such windows in a row, or lor
+       rising twice within 64 clk_hk cycles, raise stuck (doc/notes/rate-window-gaps.md).
+     - Logic bench 30 and 45 ns outages, 300 MHz and flickering references.
+     - run, logic bench: no restart after 30 and 45 ns outages; 300 MHz and flicker raise stuck
+   * - C4
+     - A rate on a limit of the range (2.39 and 4.11 GHz) read 95 and 96 in turn, so stuck rose and fell
+       every other window and each fall restarted the search.
+     - serious
+     - stuck is cleared only by a judged count inside 98 to 162.
+     - Logic bench rates 2.39, 2.41, 4.09 and 4.11 GHz.
+     - run, logic bench: stuck held at 2.39 and 4.11 GHz, never raised at 2.41 and 4.09 GHz
+   * - C5
+     - The fine line's step grows along the code (0.7 to 1.5 ps at tt), so a ratio measured in one part of
+       the fine range is two to three codes off at the other end; handovers at the ends gave errors of
+       3.7 to 5.3 ps against two fine steps of 2.5 to 3.2 ps.
+     - serious
+     - Handovers from fine 23 and 8, and one learned ratio for each coarse parity
+       (doc/notes/handover-mid-range.md).
+     - Logic bench drift across handovers with the fine line's measured per-code delays.
+     - run, logic bench: worst error within two fine steps on every table
+   * - C6
+     - A calibration after a fine search pinned at 31, or one that ends at either end of its trial range,
+       took a ratio it had not measured and reported it as calibrated.
+     - minor
+     - Such a calibration is refused: the ratio is kept and calibrated stays low.
+     - Logic bench with a fine range under one coarse step.
+     - run, logic bench (calibration_narrow_fine): stuck or the reset ratio with calibrated low
+   * - C7
+     - The first loss-of-lock rule counted every restart towards stuck, so a 1 us frequency ramp that
+       outran tracking three times parked the loop for good.
+     - serious
+     - Only restarts from the extreme codes count towards stuck, as the plan words it.
+     - Logic bench frequency ramps both ways.
+     - run, logic bench: both ramps relock and hold lock for three windows

@@ -177,8 +177,9 @@ the failing case were not simulated.
        with doubled wire loads.
      - open: codestep on the present circuits (doc/runs.rst) kept every pulse at 42% or more; at tt
        (coarse 10) the handovers did not split, at ss and ss with doubled wire loads (coarse 5) the coarse
-       part landed one edge before the fine part, moving that edge 8.1 to 8.2 fine steps; ff and the
-       2.5 GHz lock codes: see doc/runs.rst; the override walk is one coarse and four fine steps a frame
+       part landed one edge before the fine part, moving that edge 8.1 to 8.3 fine steps at the 4.0 and
+       2.5 GHz lock codes; at ff it split at coarse 16 (9.5 fine steps) and not at 29; the override walk is
+       one coarse and four fine steps a frame
    * - R16
      - The fine register loaded only while the fine line's input and output were both low, about 50 ps at
        ss and 4.0 GHz with code 31, and one load in an upd-phase sweep was missed; the unit loads were about

@@ -1152,8 +1152,9 @@ fine 23 and 8, one round of handovers and fine walks of four codes a frame:
 
 The line deck loads every frame, held codes included, so the figures hold the spur of a load in a held
 frame (about 0.6 ps on one edge at ss), which the controller's load output removes in the loop. The
-tracking runs took about 23 CPU minutes each and the search runs about 37, with up to eight simulations on
-the machine. The tracking runs at coarse 10 (tt) and 5 (ss) of an earlier start used handovers at the ends of
+tracking runs took about 23 CPU minutes each at tt and ss and about 50 at ff, and the search runs about 37,
+with up to twelve simulations on the machine. The ff runs finished while the CI run of this record was
+under way. The tracking runs at coarse 10 (tt) and 5 (ss) of an earlier start used handovers at the ends of
 the fine range and were stopped when the controller's rule changed; they are not reported.
 
 .. list-table::
@@ -1187,6 +1188,14 @@ the fine range and were stopped when the controller's rule changed; they are not
      - 42.57 / 42.36
      - 8.26
      - ratio 8.57
+   * - ff, coarse 16 to 17 (4.0 GHz lock)
+     - 45.01 / 45.06
+     - 9.52
+     - ratio 8.91
+   * - ff, coarse 29 to 30 (2.5 GHz lock)
+     - 47.12 / 47.17
+     - 0.82
+     - ratio 8.42
    * - tt, search jumps
      - 116.7 / 116.6, no extra or missing pulse
      -
@@ -1198,7 +1207,8 @@ the fine range and were stopped when the controller's rule changed; they are not
 
 The jumps 11 to 47, 0 to 32, 6 to 32 and 47 to 0 each kept the frame's single gated pulse over one period
 at tt and ss, so the runt of 34.3% that the jump from (11,11) to (47,31) gave with the launch at cycle 5 is
-gone. At tt the handovers at coarse 10 and 20 did not split. At ss and at ss with doubled wire loads the
+gone. At tt the handovers at coarse 10 and 20 did not split, nor at ff at coarse 29; at ff at coarse 16 one
+leaf edge moved by 9.5 fine steps. At ss and at ss with doubled wire loads the
 up-handover from (5,23) to (6,16) moved one falling leaf edge by 20.7 ps and the next by -16.4 ps: the
 coarse part took effect one edge before the fine part, the case of R15, although the pulse stayed at 42% of
 the period (edges_leaf_fall.txt in the run folder). The fine register loads on the line's own edge two to

@@ -18,14 +18,14 @@ The analog blocks are xschem leaf cells under cells/, joined in SPICE by spice/c
 
 ## Results
 
-The table is spec/table.md of the sign-off run in CI (.ci/run on a clean clone of commit 8dd6ab6, last line SIGNOFF OPEN, exit 0). Every figure is from the schematic with estimated wire loads; the line rows are from the line bench at tt, ss and ff, the closed-loop row from the analog core on transistors with the controller in d_cosim at tt, 4.0 GHz (lock at 39.4 ns, held for 5.1 decisions, 55.5 minutes on one core), and the controller rows from its Icarus benches. Rows marked not measured have no bench yet and stand in signoff/pending with their reasons, as do the controller parts, benches and faults not yet built. doc/runs.rst holds the recorded runs behind the design review.
+The table is spec/table.md of the sign-off run of .ci/run on a clean clone of commit a268672 with an empty HOME (CI=true), whose last line was SIGNOFF OPEN, exit 0, in about 63 minutes on 8 cores. Every figure is from the schematic with estimated wire loads; the line rows are from the line bench at tt, ss and ff, the closed-loop row from the analog core on transistors with the controller in d_cosim at tt, 4.0 GHz, preset through its registers (lock at 39.4 ns, held for 5.1 decisions, frame spur 0.27 ps), and the controller rows from its Icarus benches, whose one listed miss is named in signoff/pending. The planted logic fault was caught. Rows marked not measured have no bench yet and stand in signoff/pending with their reasons, as do the benches and faults not yet built. doc/runs.rst holds the recorded runs behind the design review.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Line span, maximum less minimum code | at least 440 | 544.6 | ps | ff | 544.6 | 966 | met |
-| Path delay at maximum code | at most 1800 | 1089 | ps | ss | 607.9 | 1089 | met |
-| Path delay at minimum code | at most 200 | 122.6 | ps | ss | 63.33 | 122.6 | met |
-| Fine range over the largest coarse step | at least 1 | 2.83 |  | ff | 2.83 | 3.396 | met |
+| Line span, maximum less minimum code | at least 440 | 553 | ps | ff | 553 | 964.5 | met |
+| Path delay at maximum code | at most 1800 | 1076 | ps | ss | 610.8 | 1076 | met |
+| Path delay at minimum code | at most 200 | 111.1 | ps | ss | 57.82 | 111.1 | met |
+| Fine range over the largest coarse step | at least 1 | 3.224 |  | tt | 3.224 | 3.309 | met |
 | Lock flag from reset at 2.5 GHz, reference cycles | at most 640 |  | cycles |  |  |  | not measured |
 | Lock flag from reset at 4.0 GHz, reference cycles | at most 640 |  | cycles |  |  |  | not measured |
 | Relock from held codes after a 5 us loss of reference | at most 256 |  | cycles |  |  |  | not measured |
@@ -42,11 +42,11 @@ The table is spec/table.md of the sign-off run in CI (.ci/run on a clean clone o
 | Peak-to-peak error for 20 mV ripple at 50 MHz, locked at 2.5 GHz | at most 10 |  | ps |  |  |  | not measured (stretch) |
 | Analog blocks at 4.0 GHz | at most 2 |  | mW |  |  |  | not measured |
 | Controller at 500 MHz, flow power report | at most 2 |  | mW |  |  |  | not measured |
-| Closed loop on transistors, settled phase error with lock held, typical | at least -10, at most 10 | -0.2954 | ps | tt | -0.2954 | -0.2954 | met |
+| Closed loop on transistors, settled phase error with lock held, typical | at least -10, at most 10 | 0.47 | ps | tt | 0.47 | 0.47 | met |
 | Closed loop on transistors, settled phase error with lock held | at least -10, at most 10 |  | ps |  |  |  | not measured |
 | Model against transistors on the response to a phase step | at most 20 |  | % |  |  |  | not measured |
 | Failed checks in the controller bench | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Scenarios run by the controller bench | at least 8 | 10 |  | tt | 10 | 10 | met |
+| Scenarios run by the controller bench | at least 8 | 50 |  | tt | 50 | 50 | met |
 | Unknown output bits after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
 | Setup slack, slow library, 5% derate | at least 0 |  | ns |  |  |  | not measured |

@@ -377,6 +377,46 @@ steps long of lock. Lock rose at 57.4 ns and held for 3.8 decisions; the lock er
 peak to peak as the fine code dithered between 9 and 10 at coarse 11, and the largest departure of one
 cycle of the frame from the mean (frame spur) was 0.34 ps. The run took about 62 CPU minutes.
 
+CI cost
+-------
+
+One-core CPU time of each sign-off bench, from the runs named (user seconds of ngspice or Icarus on a
+machine shared with other simulations, so they read high). The loop bench runs at tt only, so its tt time
+stands in for its costliest corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Run
+     - tt (min)
+     - ss (min)
+     - ff (min)
+     - Line (min)
+   * - line
+     - build/runs/line_tt (circuits before the fine line changed), line_ss_verify, line_ff_verify
+     - 23.2
+     - 23.2
+     - 42.7
+     - 20
+   * - loop
+     - build/runs/loop_tt_verify, 80 ns (sign-off runs 70 ns)
+     - about 62
+     - not run
+     - not run
+     - 25
+   * - logic
+     - build/rtl/logic, no corner
+     - 0.4
+     -
+     -
+     -
+
+The whole sign-off of this release comes to about 150 CPU minutes (three line corners, the loop at tt,
+the logic bench and the rerun of the logic fault), under 210, but the line bench at ss and ff and the
+loop bench are over their lines. Shortening them, and the loop's two-run form at every corner, are not
+done yet and stand in signoff/pending.
+
 Not built yet
 -------------
 

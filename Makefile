@@ -50,9 +50,9 @@ build/rtl/logic.txt: rtl/itadel_ctrl.sv $(wildcard tb/*.sv) tb/run_logic.py | $(
 line: netlists
 	$(PYTHON) benches/line.py --corner $(CORNER) | tee build/line_$(CORNER).txt
 
-# closed loop on transistors at tt with its lock plot
+# the loop bench of sign-off at one corner
 loop: netlists rtl
-	$(PYTHON) benches/loop.py --corner tt --plot doc/plots/lock_tt.png | tee build/loop_tt.txt
+	bash -o pipefail -c '$(PYTHON) benches/loop.py --corner $(CORNER) | tee build/loop_$(CORNER).txt'
 
 pytest: | $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
@@ -66,7 +66,21 @@ clean:
 	rm -rf build
 
 # recorded runs, too long for CI; figures in build/NAME_CORNER.txt, run folders under build/runs
-.PHONY: codestep offset search swaps lockstep table fineload finestep
+.PHONY: codestep offset search swaps lockstep table fineload finestep loopfull loopsearch
+
+# whole closed loop on transistors, started two coarse steps above lock at 4.0 GHz, with its lock plot
+loopfull: netlists rtl
+	bash -o pipefail -c '$(PYTHON) benches/loop_full.py --corner $(CORNER) --stop 170e-9 \
+	  --run build/runs/loopfull_$(CORNER) --plot doc/plots/lock_full_$(CORNER).png | tee build/loopfull_$(CORNER).txt'
+
+# search from reset on transistors (GHZ=2.5 or 4.0), lock held for three decisions
+SEARCH_PERIOD = $(if $(filter 2.5,$(GHZ)),400e-12,250e-12)
+SEARCH_STOP = $(if $(filter 2.5,$(GHZ)),250e-9,160e-9)
+loopsearch: netlists rtl
+	bash -o pipefail -c '$(PYTHON) benches/loop_full.py --corner $(CORNER) --search --preset 16,16,4 \
+	  --period $(SEARCH_PERIOD) --stop $(SEARCH_STOP) --run build/runs/loopsearch_$(CORNER)_$(GHZ) \
+	  --plot doc/plots/search_$(CORNER)_$(GHZ).png | tee build/loopsearch_$(CORNER)_$(GHZ).txt'
+
 # COARSE, RATIO, STRIDE, ROUNDS and ONLY pass to the code-step bench when set; a part run alone
 # (ONLY=search) writes build/codestep_CORNER_search.txt, so parts can run side by side
 comma := ,

@@ -24,7 +24,7 @@ def main(argv=None):
         standing = [b for b in ORDER if b not in swapped]
         name = "none" if not swapped else "+".join(swapped)
         folder = ROOT / "build" / "runs" / f"swap_{args.corner}_{count}"
-        command = [sys.executable, str(ROOT / "benches" / "loop.py"), "--corner", args.corner,
+        command = [sys.executable, str(ROOT / "benches" / "loop_full.py"), "--corner", args.corner,
                    "--stop", args.stop, "--run", str(folder), "--fit", args.fit,
                    "--behavioural", ",".join(standing)]
         result = subprocess.run(command, capture_output=True, text=True)

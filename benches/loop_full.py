@@ -1,7 +1,9 @@
-"""Loop bench: the analog core with the controller in d_cosim, preset through its registers and started in
-tracking a few fine steps off lock."""
+"""Full transistor loop, a recorded run too long for sign-off: the analog core on transistors with the
+controller in d_cosim, preset through its registers and started in tracking at least two coarse steps from
+lock, or started with a search from reset."""
 
 import argparse
+import resource
 import sys
 import time as clock
 from pathlib import Path
@@ -12,8 +14,14 @@ import numpy as np
 
 from itadel import bench, measure, spice
 
-# preset codes a few fine steps long of lock at 4.0 GHz and the step ratio, from the recorded line bench runs
-PRESETS = {"tt": (11, 12, 11)}
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import line  # noqa: E402
+
+# preset coarse, fine and ratio at 4.0 GHz: two coarse steps above the lock codes estimated from the recorded
+# line bench runs (tt locked at coarse 11, fine 9 to 10 in build/runs/loop_tt_verify; ss and ff from
+# path_min, the mean coarse step and the fine step of line_ss_verify and line_ff_verify), so that the settle
+# crosses two handovers; the ratio is the coarse step over the fine step, rounded down
+PRESETS = {"tt": (13, 10, 11), "ss": (8, 12, 9), "ff": (18, 14, 8)}
 FRAME_CYCLES = 8
 DECISION_FRAMES = 3
 HELD_DECISIONS = 3
@@ -132,13 +140,13 @@ def main(argv=None):
     deck = bench.stage(bench.ROOT / "benches" / "loop.sp", folder, args.corner, behavioural, fit=args.fit)
     (folder / "loop_params.spice").write_text(
         f".param tref={args.period:.6g}\n.param tstop={args.stop:.6g}\n"
-        f".param trelease=1n\n.param tmax=2p\n" + housekeeping_clock(args.stop))
+        f".param trelease=1n\n.param tmax={line.max_step(args.corner)}\n" + housekeeping_clock(args.stop))
     bench.build_vvp([bench.ROOT / "tb" / "cosim_ctrl.v", bench.ROOT / "rtl" / "itadel_ctrl.sv"],
                     folder / "cosim_ctrl.vvp", "cosim_ctrl",
                     [f"cosim_ctrl.PRESET_COARSE={coarse}", f"cosim_ctrl.PRESET_FINE={fine}",
                      f"cosim_ctrl.PRESET_RATIO={ratio}", f"cosim_ctrl.START_TRACK={0 if args.search else 1}"])
     started = clock.process_time()
-    spice.run(deck, folder, timeout=4 * 3600)
+    spice.run(deck, folder, timeout=8 * 3600)
     vdd = float(spice.corners()[args.corner]["vdd"])
     figures, trace = analyse(spice.read_wrdata(folder / "loop.txt"), vdd, args.period)
     for name, value in figures.items():
@@ -146,6 +154,7 @@ def main(argv=None):
     bench.emit("preset_coarse", coarse)
     bench.emit("preset_fine", fine)
     bench.emit("preset_ratio", ratio)
+    bench.emit("cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
     if args.plot:
         kind = "behavioural " + ",".join(behavioural) if behavioural else "transistors"
         plot(trace, args.period, args.plot, f"lock at {1e-9 / args.period:.1f} GHz, {args.corner}, {kind}")

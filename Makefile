@@ -6,7 +6,7 @@ CELLS := rx div8 coarse fine drv tree pd
 CORNER ?= tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup netlists rtl line loop test pytest signoff clean
+.PHONY: all setup netlists rtl line model loop test pytest signoff clean
 
 all: netlists rtl loop
 
@@ -49,6 +49,10 @@ build/rtl/logic.txt: rtl/itadel_ctrl.sv $(wildcard tb/*.sv) tb/run_logic.py | $(
 # line bench at one corner (CORNER=ss), figures in build/line_CORNER.txt
 line: netlists
 	$(PYTHON) benches/line.py --corner $(CORNER) | tee build/line_$(CORNER).txt
+
+# the model bench of sign-off at one corner
+model: netlists
+	bash -o pipefail -c '$(PYTHON) benches/model_bench.py --corner $(CORNER) | tee build/model_$(CORNER).txt'
 
 # the loop bench of sign-off at one corner
 loop: netlists rtl

@@ -28,22 +28,21 @@ def run_folder(name, corner_name=None):
 
 
 def core_netlist(behavioural=()):
-    """The analog core with the named blocks swapped for their behavioural stand-ins."""
+    """The analog core with the named blocks swapped for stand-ins: a list of blocks takes each
+    block's own stand-in (block_beh), a mapping names the stand-in of each block."""
     if not CORE.exists():
         raise BenchError(f"{CORE.relative_to(ROOT)} is missing: run 'make netlists' first")
-    unknown = set(behavioural) - set(BLOCKS)
+    swaps = dict(behavioural) if isinstance(behavioural, dict) else {b: f"{b}_beh" for b in behavioural}
+    unknown = set(swaps) - set(BLOCKS)
     if unknown:
         raise BenchError(f"no behavioural stand-in for {sorted(unknown)}")
-    text = CORE.read_text()
-    for block in behavioural:
-        lines = []
-        for line in text.splitlines():
-            fields = line.split()
-            if fields and fields[0].lower().startswith("x") and fields[-1] == block:
-                line = line.rsplit(" ", 1)[0] + f" {block}_beh"
-            lines.append(line)
-        text = "\n".join(lines) + "\n"
-    return text
+    lines = []
+    for line in CORE.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x") and fields[-1] in swaps:
+            line = line.rsplit(" ", 1)[0] + f" {swaps[fields[-1]]}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
 
 
 def stage(deck, folder, corner_name, behavioural=(), params=None, fit=None):

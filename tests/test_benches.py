@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import codestep  # noqa: E402
 import line  # noqa: E402
 import lockstep  # noqa: E402
-import loop  # noqa: E402
+import loop_full as loop  # noqa: E402
 from itadel import bench  # noqa: E402
 
 STEP = 0.25e-12

@@ -7,7 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-import loop  # noqa: E402
+import loop_full as loop  # noqa: E402
 from itadel import measure  # noqa: E402
 
 PERIOD = 250e-12

@@ -1,0 +1,71 @@
+"""Model bench: the blocks measured on transistors at the corner, then the phase-domain loop model on them."""
+
+import argparse
+import resource
+import sys
+import time as clock
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from itadel import bench, blocks, fit, measure, model, spice
+
+GIGAHERTZ = {"2g5": 400.0, "4g0": 250.0}
+
+
+def measure_blocks(corner, folder):
+    """Block measurements at the corner, printed as they come, and the values the model and the
+    stand-ins need."""
+    found = blocks.measure(corner, Path(folder))
+    figures = blocks.figures(found)
+    for name, value in figures.items():
+        bench.emit(name, value)
+    values = dict(figures)
+    values["coarse_ps"] = [figures[f"coarse_{c}_ps"] for c in range(48)]
+    values["fine_ps"] = [figures[f"fine_{f}_ps"] for f in range(32)]
+    values["detector_ck_ps"], values["detector_d_ps"] = fit.detector_delays(figures["offset_ps"])
+    return values
+
+
+def model_params(values):
+    return model.Params(coarse_ps=values["coarse_ps"], fine_ps=values["fine_ps"], offset_ps=values["offset_ps"],
+                        sample_noise_ps=values["sample_noise_ps"], line_jitter_ps=values["line_jitter_ps"])
+
+
+def run_model(params):
+    """The model's rows: lock from reset at both ends of the range, relock after a 5 us loss of the
+    reference, relock after a step from 4.0 to 2.5 GHz and the peak of the jitter transfer."""
+    figures = {}
+    for name, period in GIGAHERTZ.items():
+        figures[f"lock_cycles_{name}"] = model.lock_cycles(params, period)
+    relocks = {name: model.relock_cycles(params, period) for name, period in GIGAHERTZ.items()}
+    for name, cycles in relocks.items():
+        figures[f"relock_cycles_{name}"] = cycles
+    figures["relock_cycles"] = max(relocks.values())
+    figures["freq_step_relock_cycles"] = model.freq_step_relock_cycles(params, GIGAHERTZ["4g0"], GIGAHERTZ["2g5"])
+    figures["jitter_peaking_db"] = model.jitter_peaking_db(params, GIGAHERTZ["2g5"])
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=bench.corner())
+    parser.add_argument("--run", default=None, help="run folder, when not under signoff")
+    args = parser.parse_args(argv)
+    folder = Path(args.run) if args.run else bench.run_folder("model", args.corner)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    values = measure_blocks(args.corner, folder / "blocks")
+    started = clock.process_time()
+    for name, value in run_model(model_params(values)).items():
+        bench.emit(name, value)
+    bench.emit("model_cpu_s", clock.process_time() - started)
+    bench.emit("cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (bench.BenchError, spice.SimulationError, measure.MeasurementError, model.ModelError,
+            fit.FitError) as error:
+        bench.fail(str(error))

@@ -1,0 +1,95 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop  # noqa: E402
+from itadel import bench  # noqa: E402
+
+PERIOD = 250e-12
+VDD = 0.7
+STEP = 0.25e-12
+
+
+def square(time, edges_up, width):
+    value = np.zeros_like(time)
+    for up in edges_up:
+        value[(time >= up) & (time < up + width)] = VDD
+    return value
+
+
+def step_wave(changes, first_frame=1.0e-9, frames=12, fine_step_ps=1.5, start=(11, 14), spacing=None):
+    """Frames of eight cycles after release, codes changing right after the given frame edges, and a
+    leaf whose error follows the fine code with one frame of delay."""
+    time = np.arange(0, first_frame + frames * 8 * PERIOD, STEP)
+    frame_starts = first_frame + np.arange(frames) * 8 * (spacing or PERIOD)
+    wave = {"time": time, "v(ckdiv)": square(time, frame_starts, 4 * PERIOD)}
+    coarse = np.full(time.size, start[0])
+    fine = np.full(time.size, start[1])
+    for frame, (new_coarse, new_fine) in changes:
+        after = time >= frame_starts[frame] + 5e-12
+        coarse[after], fine[after] = new_coarse, new_fine
+    for bit in range(6):
+        wave[f"v(c{bit})"] = ((coarse >> bit) & 1) * VDD
+    for bit in range(5):
+        wave[f"v(f{bit})"] = ((fine >> bit) & 1) * VDD
+    references = np.arange(2 * PERIOD, time[-1] - PERIOD, PERIOD)
+    leaves = []
+    for edge in references:
+        code = fine[np.searchsorted(time, edge - 4 * PERIOD)]
+        leaves.append(edge + (code - 9) * fine_step_ps * 1e-12)
+    wave["v(xcore.rxin_ref)"] = square(time, references, PERIOD / 2)
+    wave["v(xcore.rxin_fb)"] = square(time, np.array(leaves), PERIOD / 2)
+    return wave
+
+
+def test_two_corrections_give_latency_and_path_change():
+    wave = step_wave([(5, (11, 13)), (8, (11, 12))])
+    seen = loop.analyse_step(wave, VDD, PERIOD, (11, 14), 5)
+    assert seen["latency_frames"] == 5
+    assert seen["moves_ps"] == pytest.approx([-1.5, -1.5], abs=0.05)
+    assert seen["codes"] == [(11, 13), (11, 12)]
+
+
+def test_a_correction_of_the_wrong_sign_fails():
+    wave = step_wave([(5, (11, 15)), (8, (11, 14))])
+    with pytest.raises(bench.BenchError, match="sign"):
+        loop.analyse_step(wave, VDD, PERIOD, (11, 14), 5)
+
+
+def test_corrections_not_three_frames_apart_fail():
+    wave = step_wave([(5, (11, 13)), (10, (11, 12))])
+    with pytest.raises(bench.BenchError, match="frames apart"):
+        loop.analyse_step(wave, VDD, PERIOD, (11, 14), 5)
+
+
+def test_one_correction_is_not_enough():
+    wave = step_wave([(5, (11, 13))])
+    with pytest.raises(bench.BenchError, match="code changes"):
+        loop.analyse_step(wave, VDD, PERIOD, (11, 14), 5)
+
+
+def test_frames_other_than_eight_cycles_fail():
+    wave = step_wave([(5, (11, 13)), (8, (11, 12))], spacing=1.1 * PERIOD)
+    with pytest.raises(bench.BenchError, match="not eight"):
+        loop.analyse_step(wave, VDD, PERIOD, (11, 14), 5)
+
+
+def test_step_error_takes_the_worst_of_latency_and_moves():
+    seen = {"latency_frames": 5, "moves_ps": [-1.5, -1.2]}
+    predicted = {"latency_frames": 5, "moves_ps": [-1.5, -1.5]}
+    assert loop.step_error(seen, predicted) == pytest.approx(20.0)
+    seen["latency_frames"] = 6
+    assert loop.step_error(seen, predicted) == pytest.approx(20.0)
+    seen["latency_frames"] = 7
+    assert loop.step_error(seen, predicted) == pytest.approx(40.0)
+
+
+def test_the_step_stays_inside_tracking():
+    assert loop.step_codes(11, 9) == (11, 14, 5)
+    assert loop.step_codes(11, 20) == (11, 15, -5)

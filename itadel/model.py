@@ -1,5 +1,6 @@
 """Phase-domain model of the Itadel loop, with the controller of rtl/itadel_ctrl.sv as built."""
 
+import copy
 import math
 import re
 from dataclasses import dataclass, field
@@ -400,7 +401,10 @@ class DividedSide:
                 have_direction_next, last_up_next = True, vote
                 same = self.have_direction and vote == self.last_up
                 run_next = (self.run + 1 if self.run != RUN_LIMIT else self.run) if same else 1
-                at_extreme = (coarse_q == COARSE_MAX and fine_q == FINE_MAX) if vote else (coarse_q == 0 and fine_q == 0)
+                if vote:
+                    at_extreme = coarse_q == COARSE_MAX and fine_q == FINE_MAX
+                else:
+                    at_extreme = coarse_q == 0 and fine_q == 0
                 extreme_next = self.extreme + 1 if at_extreme else 0
                 reversal = self.have_direction and vote != self.last_up
                 if reversal and self.reversals != 2:
@@ -452,8 +456,9 @@ class DividedSide:
         self.learn_armed, self.learn_up, self.learn_odd = learn["armed"], learn["up"], learn["odd"]
         self.learn_from, self.learn_ratio = learn["start"], learn["ratio"]
         self.learn_first, self.learn_reversed = learn["first"], learn["reversed"]
-        events.update(learn_done=learn_done, learn_odd=learn_odd, cal_done=cal_done, cal_ok=cal_ok, begin_search=begin_search,
-                      lock_rise=lock_rise, lol_event=lol_event, learn_value=learn_value, cal_ratio=cal_ratio)
+        events.update(learn_done=learn_done, learn_odd=learn_odd, cal_done=cal_done, cal_ok=cal_ok,
+                      begin_search=begin_search, lock_rise=lock_rise, lol_event=lol_event,
+                      learn_value=learn_value, cal_ratio=cal_ratio)
 
 
 class HousekeepingSide:
@@ -603,7 +608,7 @@ class Loop:
         self.next_hk = -lead + (hk_phase_ps % HK_PERIOD_PS)
         self.codes = (self.divided.coarse, self.divided.fine)
         self.pd_q = False
-        self.launch_time = {}
+        self.launched = {}
         self.frame = -1
         self.recording = None
         while self.index < 0:
@@ -649,9 +654,9 @@ class Loop:
         if position == 4 and self.divided.load:
             self.codes = (self.divided.coarse, self.divided.fine)
         if position == 6:
-            self.launch_time = {"leaf": leaf, "edge": self.time}
-        elif position == 7 and self.launch_time:
-            self.pd_q = self._sample(self.launch_time, self.time, noise[1])
+            self.launched = {"leaf": leaf, "edge": self.time}
+        elif position == 7 and self.launched:
+            self.pd_q = self._sample(self.launched, self.time, noise[1])
         if self.recording is not None:
             self.recording.append((self.index, self.clean, self.time, leaf))
         return Edge(self.index, self.time, position, lock_seen, self.frame)
@@ -703,11 +708,12 @@ def _seeds(params, seeds):
     return tuple(seeds)[:1] if noiseless else tuple(seeds)
 
 
-def lock_cycles(params, period_ps, start_cycles=range(1, FRAME + 1), targets_ps=None, seeds=(1, 2, 3, 4, 5, 6),
+def lock_cycles(params, period_ps, start_cycles=range(1, FRAME + 1), targets_ps=None, seeds=tuple(range(1, 11)),
                 limit=CYCLE_CAP):
     """Worst count of reference edges from reset release to the first edge that finds the lock flag
-    high, over the starting phases of the divider, the path offsets and the seeds. A run that has not
-    locked after limit edges counts limit + 1. Without noise one seed stands for all."""
+    high, over the starting phases of the divider, the path offsets and the seeds. The lock flag rises
+    just after a ckdiv edge, so it is first seen on the edge after, as the logic bench counts it. A run
+    that has not locked after limit edges counts limit + 1. Without noise one seed stands for all."""
     if targets_ps is None:
         targets_ps = _default_targets(params, period_ps)
     worst = 0
@@ -727,27 +733,32 @@ def _locked_loop(params, period_ps, start_cycle=1, seed=1, path_offset_ps=0.0):
     return loop
 
 
-def relock_cycles(params, period_ps, outage_s=5e-6, window_cycles=(0, 8, 16, 24, 31), positions=(1, 3, 6),
-                  seeds=(1, 2), limit=CYCLE_CAP):
+def relock_cycles(params, period_ps, outage_s=5e-6, window_cycles=(0, 8, 16, 24, 31), delays_ps=(0, 2500, 5000, 7500),
+                  positions=(1, 3, 6), seeds=(1, 2), limit=CYCLE_CAP):
     """Worst count of reference edges from the first edge after a loss of reference to the first edge
-    that finds the lock flag high again. The loop locks, the rate is latched, and the reference stops
-    after the edge at each frame position given, once the housekeeping window has reached each
-    window cycle given, resting high or low. A run that has not relocked after limit edges counts
-    limit + 1."""
+    that finds the lock flag high again. The loop locks and latches its rate. Then, for each window
+    cycle and delay given, once the housekeeping window has reached that cycle and the delay has
+    passed, the reference stops after the next edge at each frame position given, resting high or low.
+    The delays move the stop across the housekeeping period, which sets when lor falls after the
+    return. A run that has not relocked after limit edges counts limit + 1."""
     worst = 0
     for seed in _seeds(params, seeds):
+        locked = _locked_loop(params, period_ps, seed=seed)
+        locked.wait_latched()
         for window_cycle in window_cycles:
-            for position in positions:
-                for stopped_high in (True, False):
-                    loop = _locked_loop(params, period_ps, seed=seed)
-                    loop.wait_latched()
-                    loop.wait_for(lambda edge: loop.housekeeping.window_cycle == window_cycle, 20000,
-                                  f"the housekeeping window did not reach cycle {window_cycle}")
-                    loop.wait_for(lambda edge: edge.position == position, FRAME, f"no edge at cycle {position}")
-                    loop.pause_ps = outage_s * 1e12
-                    loop.stopped_high = stopped_high
-                    count = loop.run_until(lambda edge: edge.lock_seen, limit)
-                    worst = max(worst, limit + 1 if count is None else count)
+            for delay in delays_ps:
+                for position in positions:
+                    for stopped_high in (True, False):
+                        loop = copy.deepcopy(locked)
+                        loop.wait_for(lambda edge: loop.housekeeping.window_cycle == window_cycle, 20000,
+                                      f"the housekeeping window did not reach cycle {window_cycle}")
+                        since = loop.time
+                        loop.wait_for(lambda edge: edge.time_ps >= since + delay, 20000, "no edge after the delay")
+                        loop.wait_for(lambda edge: edge.position == position, FRAME, f"no edge at cycle {position}")
+                        loop.pause_ps = outage_s * 1e12
+                        loop.stopped_high = stopped_high
+                        count = loop.run_until(lambda edge: edge.lock_seen, limit)
+                        worst = max(worst, limit + 1 if count is None else count)
     return worst
 
 
@@ -847,7 +858,7 @@ def dither(params, period_ps, decisions=48, settle=12, seed=1, path_offset_ps=0.
     spread = float(np.ptp(path))
     low, high = min(code[1] for code in codes), max(code[1] for code in codes)
     step = (params.fine_ps[high] - params.fine_ps[low]) / (high - low) if high > low else params.fine_step_ps
-    return Dither(codes=codes, path_ps=path, peak_to_peak_codes=spread / step, peak_to_peak_ps=spread)
+    return Dither(codes=codes, path_ps=path, peak_to_peak_codes=float(spread / step), peak_to_peak_ps=spread)
 
 
 def _tone(clean_ps, values, frequency_hz):

@@ -72,10 +72,10 @@ clean:
 # recorded runs, too long for CI; figures in build/NAME_CORNER.txt, run folders under build/runs
 .PHONY: codestep offset search swaps lockstep table fineload finestep loopfull loopsearch
 
-# whole closed loop on transistors, started two coarse steps above lock at 4.0 GHz, with its lock plot
+# whole closed loop on transistors at 4.0 GHz, started two coarse codes from lock, with its lock plot
 loopfull: netlists rtl
-	bash -o pipefail -c '$(PYTHON) benches/loop_full.py --corner $(CORNER) --stop 170e-9 \
-	  --run build/runs/loopfull_$(CORNER) --plot doc/plots/lock_full_$(CORNER).png | tee build/loopfull_$(CORNER).txt'
+	bash -o pipefail -c '$(PYTHON) benches/loop_full.py --corner $(CORNER) --stop 90e-9 \
+	  --run build/runs/loopsettle_$(CORNER) --plot doc/plots/lock_full_$(CORNER).png | tee build/loopsettle_$(CORNER).txt'
 
 # search from reset on transistors (GHZ=2.5 or 4.0), lock held for three decisions
 SEARCH_PERIOD = $(if $(filter 2.5,$(GHZ)),400e-12,250e-12)

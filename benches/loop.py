@@ -25,8 +25,14 @@ START_COARSE_STEPS = 2
 STEP_FINE_CODES = 5
 CORRECTIONS = 2
 LEAST_CYCLES = 56
-RELEASE = 0.7e-9
+START_FRAMES = 60
+# register reset, the clk_hk burst that writes the presets, then the loop's reset
+REGISTER_RELEASE = 40e-12
 BURST = 6
+BURST_PERIOD = 100e-12
+RELEASE = REGISTER_RELEASE + (BURST + 1) * BURST_PERIOD
+HK_EDGE = 10e-12
+HK_PERIOD = 10e-9
 
 
 def frame_time(period, frames):
@@ -38,7 +44,26 @@ def write_params(folder, period, stop, tmax):
     # compressed register writes always cause never restarts a decision once tracking runs
     (folder / "loop_params.spice").write_text(
         f".param tref={period:.6g}\n.param tstop={stop:.6g}\n.param trelease={RELEASE:.6g}\n"
-        f".param tmax={tmax}\n" + loop_full.housekeeping_clock(stop, burst=BURST))
+        f".param treg={REGISTER_RELEASE:.6g}\n.param tmax={tmax}\n"
+        + loop_full.housekeeping_clock(stop, burst=BURST, burst_period=BURST_PERIOD, period=HK_PERIOD,
+                                       edge=HK_EDGE, start=REGISTER_RELEASE))
+
+
+def model_clocks(startup=()):
+    """The bench's start as the model sees it, in ps from the loop's release: the register reset, the
+    clk_hk burst, the phase of the 100 MHz edges, each at its mid-level crossing, and the divider's
+    start-up ckdiv edges seen on the transistors before their first frame after the release."""
+    to_model = lambda t: (t - RELEASE) * 1e12  # noqa: E731
+    burst = [to_model(REGISTER_RELEASE + BURST_PERIOD * (k + 1) + HK_EDGE / 2) for k in range(BURST)]
+    return {"register_release_ps": to_model(REGISTER_RELEASE + 1e-12), "hk_edges_ps": burst,
+            "hk_phase_ps": to_model(HK_PERIOD + HK_EDGE / 2),
+            "div_edges_ps": [to_model(t) for t in startup]}
+
+
+def start_cycle(first_frame, period):
+    """The model's divider phase nearest the first ckdiv rise after the release: frame 0 of the model
+    rises (start_cycle - 1/3) periods after it."""
+    return int(np.clip(round((first_frame - RELEASE) / period + 1 / 3), 1, loop_full.FRAME_CYCLES))
 
 
 def build_controller(folder, coarse, fine, ratio):
@@ -61,12 +86,65 @@ def stage_standins(folder, corner, values):
     return deck
 
 
+def lock_codes(params, period_ps):
+    """Codes whose path is nearest one period with the fine code inside the tracking range."""
+    best = None
+    for coarse in range(model.COARSE_CODES):
+        for fine in range(model.HANDOVER_LOW, model.HANDOVER_HIGH + 1):
+            error = abs(params.path_ps(coarse, fine) - period_ps)
+            if best is None or error < best[0]:
+                best = (error, coarse, fine)
+    return best[1], best[2]
+
+
+def tracked_settle(params, period_ps, coarse, fine, ratio, frames=START_FRAMES):
+    """The model started in tracking at the given codes, noiseless: None if it searches again or does
+    not lock within the frames, else the frame of lock, the settled codes and the handovers crossed."""
+    loop = model.Loop(params, period_ps, model.Preset(coarse=coarse, fine=fine, ratio_even=ratio,
+                                                      start_track=True, ratio_written=True))
+    handovers = 0
+    last = (coarse, fine)
+    while loop.frame < frames:
+        edge = loop.advance()
+        if loop.divided.div_run and loop.divided.search:
+            return None
+        codes = (loop.divided.coarse, loop.divided.fine)
+        if codes[0] != last[0]:
+            handovers += 1
+        last = codes
+        if edge.lock_seen:
+            return {"lock_frame": loop.frame, "codes": codes, "handovers": handovers}
+    return None
+
+
 def start_codes(params, period_ps):
-    """Codes two coarse steps above the lock codes, or below them at the top of the line."""
-    coarse, fine = model.lock_codes(params, period_ps)
-    above = coarse + START_COARSE_STEPS
-    start = above if above <= 47 else coarse - START_COARSE_STEPS
-    return (coarse, fine), (start, fine)
+    """The start for a settle that crosses a handover: a coarse code two or three from the lock codes,
+    the farthest in path from which the model settles in tracking, with the greatest preset ratio up to
+    the least coarse step over the largest fine step that has such a start. Eight decisions one way
+    restart the search, so a start two coarse steps away in path would end in a search, not a handover."""
+    lock = lock_codes(params, period_ps)
+    for ratio in range(preset_ratio(params), model.RATIO_LEAST - 1, -1):
+        found = _farthest_start(params, period_ps, lock, ratio)
+        if found:
+            return lock, found[0], found[1], ratio
+    raise bench.BenchError(f"no start two coarse codes from lock at {lock} settles in tracking in the model")
+
+
+def _farthest_start(params, period_ps, lock, ratio):
+    best = None
+    for coarse in (lock[0] - 3, lock[0] - 2, lock[0] + 2, lock[0] + 3):
+        if not 0 <= coarse <= model.COARSE_MAX:
+            continue
+        for fine in range(model.FINE_CODES):
+            settled = tracked_settle(params, period_ps, coarse, fine, ratio)
+            if settled is None or settled["handovers"] == 0:
+                continue
+            if abs(coarse - settled["codes"][0]) < START_COARSE_STEPS:
+                continue
+            distance = abs(params.path_ps(coarse, fine) - params.path_ps(*settled["codes"]))
+            if best is None or distance > best[0]:
+                best = (distance, (coarse, fine), settled)
+    return best[1:] if best else None
 
 
 def preset_ratio(params):
@@ -77,21 +155,27 @@ def preset_ratio(params):
 
 
 def settle(folder, corner, values, params, period):
-    """Stand-in settling run from two coarse steps off lock until lock has held three decisions."""
+    """Stand-in settling run from a start two coarse codes off lock until lock has held three decisions."""
     period_ps = period * 1e12
-    lock, start = start_codes(params, period_ps)
-    ratio = preset_ratio(params)
-    distance = abs(params.path_ps(*start) - params.path_ps(*lock)) / np.mean(np.diff(params.fine_ps))
-    decisions = int(np.ceil(distance)) + 12
-    stop = RELEASE + frame_time(period, 6 + DECISION_FRAMES * decisions)
+    lock, start, predicted, ratio = start_codes(params, period_ps)
+    stop = RELEASE + frame_time(period, predicted["lock_frame"] + 2 + DECISION_FRAMES * 6)
     deck = stage_standins(folder, corner, values)
     write_params(folder, period, stop, "2p")
     build_controller(folder, start[0], start[1], ratio)
     spice.run(deck, folder, timeout=3600)
     vdd = float(spice.corners()[corner]["vdd"])
-    figures, trace = loop_full.analyse(spice.read_wrdata(folder / "loop.txt"), vdd, period)
+    wave = spice.read_wrdata(folder / "loop.txt")
+    figures, trace = loop_full.analyse(wave, vdd, period)
+    coarse = trace[3]
+    running = trace[2] > RELEASE
+    if np.any(wave["v(search)"][running] > vdd / 2):
+        raise bench.BenchError("the stand-in settle searched again")
+    if np.unique(coarse[running]).size < 2:
+        raise bench.BenchError("the stand-in settle crossed no handover")
     figures.update({"start_coarse": start[0], "start_fine": start[1], "start_ratio": ratio,
-                    "start_distance_fine": distance, "model_lock_coarse": lock[0], "model_lock_fine": lock[1]})
+                    "start_distance_ps": abs(params.path_ps(*start) - period_ps),
+                    "model_lock_frame": predicted["lock_frame"],
+                    "handovers": int(np.count_nonzero(np.diff(coarse[running]) != 0))})
     return figures, trace
 
 
@@ -117,13 +201,20 @@ def code_changes(time, coarse, fine, after):
     return changes
 
 
-def frame_mean(edges, errors, frames, index, period):
-    """Mean error of the leaf edges launched in frame index, skipping the edges that straddle its start."""
-    start, stop = frames[index] + 2 * period, frames[index + 1]
+def window_mean(edges, errors, start, stop, least):
     inside = (edges > start) & (edges <= stop)
-    if np.count_nonzero(inside) < 4:
-        raise bench.BenchError(f"frame {index} holds {np.count_nonzero(inside)} leaf edges")
+    if np.count_nonzero(inside) < least:
+        raise bench.BenchError(f"{np.count_nonzero(inside)} leaf edges between {start * 1e9:.3f} and "
+                               f"{stop * 1e9:.3f} ns, {least} needed")
     return float(errors[inside].mean())
+
+
+def correction_move(edges, errors, frames, index, period):
+    """Path change of a correction made at the start of frame index: the leaf edges of the frame before,
+    against the last two of this frame, which the new code reaches once its load is done."""
+    before = window_mean(edges, errors, frames[index - 1] + 1.5 * period, frames[index] + 0.5 * period, 6)
+    after = window_mean(edges, errors, frames[index] + 6.5 * period, frames[index] + 8.5 * period, 2)
+    return after - before
 
 
 def analyse_step(wave, vdd, period, start, step):
@@ -131,8 +222,9 @@ def analyse_step(wave, vdd, period, start, step):
     latency in frames and the path change of each correction."""
     level = vdd / 2
     time = wave["time"]
-    frames = measure.crossings(time, wave["v(ckdiv)"], level, "rise")
-    frames = frames[frames > RELEASE]
+    rises = measure.crossings(time, wave["v(ckdiv)"], level, "rise")
+    startup = rises[(rises > REGISTER_RELEASE) & (rises < RELEASE)]
+    frames = rises[rises > RELEASE]
     if frames.size < 3:
         raise bench.BenchError("fewer than three frames after reset release")
     lengths = np.diff(frames) / period
@@ -152,16 +244,16 @@ def analyse_step(wave, vdd, period, start, step):
             raise bench.BenchError(f"a correction from {previous} to {(new_coarse, new_fine)}, "
                                    f"not one fine step of sign {sign:+d}")
         index = int(np.searchsorted(frames, when)) - 1
-        if index < 1 or index + 2 >= frames.size:
-            raise bench.BenchError(f"the correction at {when * 1e9:.2f} ns has no whole frame on each side")
-        moves.append(frame_mean(edges, errors, frames, index + 1, period)
-                     - frame_mean(edges, errors, frames, index - 1, period))
+        if index < 1:
+            raise bench.BenchError(f"the correction at {when * 1e9:.2f} ns has no whole frame before it")
+        moves.append(correction_move(edges, errors, frames, index, period))
         indices.append(index)
         previous = (new_coarse, new_fine)
     gaps = np.diff(indices)
     if np.any(gaps != DECISION_FRAMES):
         raise bench.BenchError(f"corrections {gaps.tolist()} frames apart, not {DECISION_FRAMES}")
-    return {"latency_frames": indices[0], "moves_ps": [m * 1e12 for m in moves],
+    return {"latency_frames": indices[0], "moves_ps": [m * 1e12 for m in moves], "first_frame": frames[0],
+            "startup": startup.tolist(),
             "codes": [(c, f) for _, c, f in changes[:CORRECTIONS]], "frames": frames.size,
             "cycles": (time[-1] - RELEASE) / period}
 
@@ -174,12 +266,26 @@ def step_error(transistors, predicted):
     return 100 * max(errors)
 
 
+def model_step(params, period, coarse, fine, ratio, cycle, startup=()):
+    """The model from the same preset and the same start of clocks: latency and path change of the
+    first corrections."""
+    result = model.phase_step(params, period * 1e12, coarse, fine, ratio, ratio, frames=24, start_cycle=cycle,
+                              **model_clocks(startup))
+    if result.latency_frames is None or len(result.path_change_ps) < CORRECTIONS:
+        raise bench.BenchError(f"the model makes fewer than {CORRECTIONS} corrections from {(coarse, fine)}")
+    return {"latency_frames": result.latency_frames, "moves_ps": result.path_change_ps[:CORRECTIONS],
+            "codes": result.codes[:CORRECTIONS]}
+
+
 def transistor_step(folder, corner, params, period, settled, ratio):
-    """The whole transistor deck from the settled codes with the fine code stepped, for two corrections."""
+    """The whole transistor deck from the settled codes with the fine code stepped, for two corrections;
+    the run lasts until the latest second correction that the model gives at any divider phase."""
     coarse, fine, step = step_codes(*settled)
-    predicted = model.phase_step(params, period * 1e12, coarse, fine, ratio, ratio, CORRECTIONS)
-    frames = predicted["latency_frames"] + DECISION_FRAMES * (CORRECTIONS - 1) + 2.5
-    stop = max(RELEASE + frame_time(period, frames + 1), RELEASE + LEAST_CYCLES * period)
+    latest = max(model_step(params, period, coarse, fine, ratio, cycle, startup)["latency_frames"]
+                 for cycle in range(1, FRAME_CYCLES + 1) for startup in ((), (RELEASE / 2,)))
+    # frame 0 rises within a frame of the release; the last correction's frame must end
+    frames = latest + DECISION_FRAMES * (CORRECTIONS - 1) + 1
+    stop = max(RELEASE + frame_time(period, frames + 1) + 0.5 * period, RELEASE + LEAST_CYCLES * period)
     folder = Path(folder).resolve()
     deck = bench.stage(bench.ROOT / "benches" / "loop.sp", folder, corner)
     write_params(folder, period, stop, line.max_step(corner))
@@ -187,6 +293,9 @@ def transistor_step(folder, corner, params, period, settled, ratio):
     spice.run(deck, folder, timeout=3 * 3600)
     vdd = float(spice.corners()[corner]["vdd"])
     seen = analyse_step(spice.read_wrdata(folder / "loop.txt"), vdd, period, (coarse, fine), step)
+    cycle = start_cycle(seen["first_frame"], period)
+    predicted = model_step(params, period, coarse, fine, ratio, cycle, seen["startup"])
+    predicted["start_cycle"] = cycle
     return seen, predicted, (coarse, fine, step)
 
 
@@ -207,7 +316,8 @@ def main(argv=None):
     print("lock_error_ps is from the stand-in settling run: every block a stand-in fitted to this corner's "
           "block measurements, the product controller in d_cosim", flush=True)
     for name in ("lock_error_ps", "lock_error_pp_ps", "lock_ns", "held_decisions", "final_coarse",
-                 "final_fine", "start_coarse", "start_fine", "start_ratio", "start_distance_fine"):
+                 "final_fine", "start_coarse", "start_fine", "start_ratio", "start_distance_ps", "handovers",
+                 "model_lock_frame"):
         bench.emit(name, figures[name])
 
     settled = (int(figures["final_coarse"]), int(figures["final_fine"]))
@@ -219,6 +329,7 @@ def main(argv=None):
     bench.emit("step_cycles", seen["cycles"])
     bench.emit("step_latency_frames", seen["latency_frames"])
     bench.emit("model_latency_frames", predicted["latency_frames"])
+    bench.emit("model_start_cycle", predicted["start_cycle"])
     for k, (moved, expected) in enumerate(zip(seen["moves_ps"], predicted["moves_ps"]), 1):
         bench.emit(f"step_move{k}_ps", moved)
         bench.emit(f"model_move{k}_ps", expected)

@@ -23,7 +23,7 @@ Cw5 load 0 {0.15f*cspread*wirescale}
 * controller; both resets are pulsed at once because d_cosim drives nothing before its first input event.
 * clk_hk (in loop_params.spice) gives five fast edges for the preset writes while the loop is held, then 100 MHz.
 vreset reset 0 pwl(0 {vdd} 10p {vdd} 12p 0 {trelease} 0 {trelease+10p} {vdd})
-vregreset regreset 0 pwl(0 {vdd} 10p {vdd} 12p 0 40p 0 42p {vdd})
+vregreset regreset 0 pwl(0 {vdd} 10p {vdd} 12p 0 {treg} 0 {treg+2p} {vdd})
 .model ctrl_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
 .model ctrl_dac dac_bridge(out_low=0 out_high={vdd} t_rise=10p t_fall=10p)
 .model ctrl_cosim d_cosim simulation="ivlng" sim_args=["cosim_ctrl.vvp"] delay=1e-12

@@ -17,20 +17,19 @@ from itadel import bench, measure, spice
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import line  # noqa: E402
 
-# preset coarse, fine and ratio at 4.0 GHz: two coarse steps above the lock codes estimated from the recorded
-# line bench runs (tt locked at coarse 11, fine 9 to 10 in build/runs/loop_tt_verify; ss and ff from
-# path_min, the mean coarse step and the fine step of line_ss_verify and line_ff_verify), so that the settle
-# crosses two handovers; the ratio is the coarse step over the fine step, rounded down
-PRESETS = {"tt": (13, 10, 11), "ss": (8, 12, 9), "ff": (18, 14, 8)}
+# preset coarse, fine and ratio at 4.0 GHz: starts two coarse codes from lock from which the model settles
+# in tracking across two handovers (benches/loop.py start_codes on the tt, ss and ff tables of
+# tests/cases/path_tables); a start two coarse steps away in path would end in a restarted search
+PRESETS = {"tt": (8, 29, 8), "ss": (8, 1, 8), "ff": (18, 3, 8)}
 FRAME_CYCLES = 8
 DECISION_FRAMES = 3
 HELD_DECISIONS = 3
 
 
-def housekeeping_clock(stop, burst=5, burst_period=100e-12, period=10e-9, edge=10e-12):
+def housekeeping_clock(stop, burst=5, burst_period=100e-12, period=10e-9, edge=10e-12, start=0.0):
     """clk_hk: a few fast edges for the register writes while rst_n holds the loop, then 100 MHz."""
     points = [(0.0, "0")]
-    starts = [burst_period * (k + 1) for k in range(burst)]
+    starts = [start + burst_period * (k + 1) for k in range(burst)]
     starts += [period * (k + 1) for k in range(int(stop / period))]
     widths = [burst_period / 2] * burst + [period / 2] * (len(starts) - burst)
     for start, width in zip(starts, widths):
@@ -140,7 +139,7 @@ def main(argv=None):
     deck = bench.stage(bench.ROOT / "benches" / "loop.sp", folder, args.corner, behavioural, fit=args.fit)
     (folder / "loop_params.spice").write_text(
         f".param tref={args.period:.6g}\n.param tstop={args.stop:.6g}\n"
-        f".param trelease=1n\n.param tmax={line.max_step(args.corner)}\n" + housekeeping_clock(args.stop))
+        f".param trelease=1n\n.param treg=40p\n.param tmax={line.max_step(args.corner)}\n" + housekeeping_clock(args.stop))
     bench.build_vvp([bench.ROOT / "tb" / "cosim_ctrl.v", bench.ROOT / "rtl" / "itadel_ctrl.sv"],
                     folder / "cosim_ctrl.vvp", "cosim_ctrl",
                     [f"cosim_ctrl.PRESET_COARSE={coarse}", f"cosim_ctrl.PRESET_FINE={fine}",

@@ -47,25 +47,27 @@ class ModelError(ValueError):
 class Params:
     """Path from the reference receiver input to the leaf, path_ps(c, f) = coarse_ps[c] + fine_ps[f],
     and the detector: a sample reads short when the leaf error plus a Gaussian of rms sample_noise_ps
-    lies below offset_ps. Each leaf edge carries its own Gaussian jitter of rms line_jitter_ps."""
+    lies below offset_ps. Each leaf edge carries its own Gaussian jitter of rms line_jitter_ps. A detector
+    measured with its output inverted has detector_sign -1 and reads long where a good one reads short."""
 
+    # a table that falls somewhere is taken as measured, so that the loop's answer to it shows in the rows
     coarse_ps: np.ndarray
     fine_ps: np.ndarray
     offset_ps: float = 0.0
     sample_noise_ps: float = 0.0
     line_jitter_ps: float = 0.0
+    detector_sign: int = 1
 
     def __post_init__(self):
         self.coarse_ps = _table("coarse_ps", self.coarse_ps, COARSE_CODES)
         self.fine_ps = _table("fine_ps", self.fine_ps, FINE_CODES)
-        if np.any(np.diff(self.coarse_ps) <= 0.0):
-            raise ModelError("coarse_ps does not increase with the code")
         if self.coarse_ps[0] <= 0.0:
             raise ModelError("coarse_ps[0] is not a positive delay")
         if self.fine_ps[0] != 0.0:
             raise ModelError(f"fine_ps[0] is {self.fine_ps[0]}, it must be 0")
-        if np.any(np.diff(self.fine_ps) <= 0.0):
-            raise ModelError("fine_ps does not increase with the code")
+        if self.detector_sign not in (1, -1, 1.0, -1.0):
+            raise ModelError(f"detector_sign is {self.detector_sign!r}, it must be 1 or -1")
+        self.detector_sign = int(self.detector_sign)
         for name in ("offset_ps", "sample_noise_ps", "line_jitter_ps"):
             value = _number(name, getattr(self, name))
             if name != "offset_ps" and value < 0.0:
@@ -116,7 +118,7 @@ def params_from_figures(text):
     """Params from printed bench figures, lines 'name = number'. Lines naming anything else are skipped,
     and a figure printed twice must read the same both times."""
     wanted = [f"coarse_{c}_ps" for c in range(COARSE_CODES)] + [f"fine_{f}_ps" for f in range(FINE_CODES)]
-    wanted += ["offset_ps", "sample_noise_ps", "line_jitter_ps"]
+    wanted += ["offset_ps", "sample_noise_ps", "line_jitter_ps", "detector_sign"]
     values = {}
     for line in text.splitlines():
         match = FIGURE_LINE.match(line)
@@ -138,7 +140,7 @@ def params_from_figures(text):
     return Params(coarse_ps=[values[f"coarse_{c}_ps"] for c in range(COARSE_CODES)],
                   fine_ps=[values[f"fine_{f}_ps"] for f in range(FINE_CODES)],
                   offset_ps=values["offset_ps"], sample_noise_ps=values["sample_noise_ps"],
-                  line_jitter_ps=values["line_jitter_ps"])
+                  line_jitter_ps=values["line_jitter_ps"], detector_sign=values["detector_sign"])
 
 
 @dataclass
@@ -177,6 +179,8 @@ class DividedSide:
         self.preset_fine = preset.fine if hold else FINE_START
         self.freeze = False
         self.released = False
+        self.config_released = True
+        self.config_meta = self.config_run = True
         self.div_run_meta = self.div_run = False
         self.lor_meta = self.lor_sync = self.lor_seen = False
         self.rate_stuck_meta = self.rate_stuck_sync = False
@@ -242,6 +246,17 @@ class DividedSide:
     def edge(self, pd_q, lor_raw, rate_stuck, rate_restart_toggle):
         """One rising edge of clk_div, with the detector's held sample and the housekeeping flops' outputs."""
         self.decided = False
+        if not self.config_run:
+            # div_cfg_n low: the loop, the monitor crossings and the Gray count stay in reset
+            self._hold()
+            self.div_run = self.div_run_meta = False
+            self.lor_meta = self.lor_sync = self.lor_seen = False
+            self.rate_stuck_meta = self.rate_stuck_sync = False
+            self.rate_restart_meta = self.rate_restart_sync = self.rate_restart_seen = False
+            self.div_count = 0
+            if self.config_released:
+                self.config_run, self.config_meta = self.config_meta, True
+            return
         events = {"learn_done": False, "learn_odd": False, "cal_done": False, "cal_ok": False,
                   "begin_search": False, "lock_rise": False, "lol_event": False, "learn_value": 0,
                   "cal_ratio": 0}
@@ -465,6 +480,8 @@ class HousekeepingSide:
     """clk_hk domain: the Gray count of ckdiv through two flops, loss of reference and the rate windows."""
 
     def __init__(self):
+        self.config_released = True
+        self.config_meta = self.config_run = True
         self.gray_meta = self.gray_sync = self.gray_previous = 0
         self.same_run = 0
         self.lor_raw = self.lor_previous = False
@@ -486,6 +503,10 @@ class HousekeepingSide:
         self.search_meta = self.search_sync = False
 
     def edge(self, div_count, locked_level, search_level):
+        if not self.config_run:
+            if self.config_released:
+                self.config_run, self.config_meta = self.config_meta, True
+            return
         sample_count = self.gray_sync
         unchanged = self.gray_sync == self.gray_previous
         window_end = self.window_cycle == WINDOW - 1
@@ -571,7 +592,10 @@ class Loop:
     so edge n comes at (n - 1/3) T. ckdiv rises on edge start_cycle (1 to 8) and every eighth edge after
     it, and cycle k of a frame is the k-th edge after that rise. The register reset is released six
     housekeeping cycles before the loop's, with the reference already running, and the housekeeping
-    clock rises 3.1 ns after each multiple of 10 ns counted from there.
+    clock rises 3.1 ns after each multiple of 10 ns counted from there. A bench start instead gives
+    register_release_ps and hk_edges_ps: the register reset then reaches each clock domain through its
+    two flops, clk_hk rises at the listed times and then at hk_phase_ps and every 10 ns after.
+    div_edges_ps lists clk_div edges of the divider's start-up, before its frames follow the reference.
 
     The detector compares the leaf edge launched at cycle 6 with the reference edge of cycle 7. With x
     the leaf time less that reference edge, plus the sample noise, less offset_ps, a search sample is high
@@ -582,7 +606,7 @@ class Loop:
     """
 
     def __init__(self, params, period_ps, preset=None, start_cycle=1, seed=1, path_offset_ps=0.0,
-                 hk_phase_ps=HK_PHASE_PS):
+                 hk_phase_ps=HK_PHASE_PS, register_release_ps=None, hk_edges_ps=(), div_edges_ps=()):
         if not 1 <= start_cycle <= FRAME:
             raise ModelError(f"start_cycle {start_cycle} is outside 1 to {FRAME}")
         _number("period_ps", period_ps)
@@ -595,17 +619,34 @@ class Loop:
         self.path_offset = float(path_offset_ps)
         self.divided = DividedSide(preset or Preset())
         self.housekeeping = HousekeepingSide()
+        self.register_release = register_release_ps
+        if register_release_ps is not None:
+            for side in (self.divided, self.housekeeping):
+                side.config_released = False
+                side.config_meta = side.config_run = False
         self.modulation = None
         self.pause_ps = 0.0
         self.stopped_high = True
 
         # the reference runs from before the register reset, which comes before the loop's release
         lead = HK_LEAD_CYCLES * HK_PERIOD_PS
+        if register_release_ps is not None:
+            lead = max(lead, -register_release_ps + 2 * self.period)
         first = -int(math.ceil(lead / self.period)) - 1
         self.index = first
         self.clean = (first - RELEASE_FRACTION) * self.period
         self.time = self.clean
+        self.div_queue = sorted(float(t) for t in div_edges_ps)
+        if self.div_queue and self.div_queue[-1] >= 0.0:
+            raise ModelError("start-up clk_div edges must come before the loop's release")
+        self.hk_queue = sorted(float(t) for t in hk_edges_ps)
         self.next_hk = -lead + (hk_phase_ps % HK_PERIOD_PS)
+        if self.hk_queue:
+            regular = hk_phase_ps
+            while regular - HK_PERIOD_PS > self.hk_queue[-1]:
+                regular -= HK_PERIOD_PS
+            self.hk_queue.append(regular)
+            self.next_hk = self.hk_queue.pop(0)
         self.codes = (self.divided.coarse, self.divided.fine)
         self.pd_q = False
         self.launched = {}
@@ -635,8 +676,18 @@ class Loop:
 
         # the housekeeping clock runs on through any gap
         while self.next_hk < self.time:
+            if self.register_release is not None and self.next_hk > self.register_release:
+                self.housekeeping.config_released = True
             self.housekeeping.edge(self.divided.div_count, self.divided.locked_level, self.divided.search)
-            self.next_hk += HK_PERIOD_PS
+            self.next_hk = self.hk_queue.pop(0) if self.hk_queue else self.next_hk + HK_PERIOD_PS
+        if self.register_release is not None and self.time > self.register_release:
+            self.divided.config_released = self.housekeeping.config_released = True
+
+        # start-up clk_div edges of the divider before its frames settle to the reference
+        while self.div_queue and self.div_queue[0] < self.time:
+            hk = self.housekeeping
+            self.divided.edge(self.pd_q, hk.lor_raw, hk.rate_stuck, hk.rate_restart_toggle)
+            self.div_queue.pop(0)
         if not self.divided.released and self.time > 0.0:
             self.divided.released = True
         lock_seen = self.lock
@@ -668,8 +719,10 @@ class Loop:
             return True if searching else self.stopped_high
         x = launch["leaf"] - sample_time + self.params.sample_noise_ps * noise - self.params.offset_ps
         if searching:
-            return (x + span) % (FRAME * span) < span
-        return (x + 0.5 * span) % span - 0.5 * span < 0.0
+            short = (x + span) % (FRAME * span) < span
+        else:
+            short = (x + 0.5 * span) % span - 0.5 * span < 0.0
+        return short if self.params.detector_sign > 0 else not short
 
     def run_until(self, done, limit):
         """Advance until done(edge) holds, at most limit edges; the edge count, or None."""
@@ -726,9 +779,9 @@ def lock_cycles(params, period_ps, start_cycles=range(1, FRAME + 1), targets_ps=
     return worst
 
 
-def _locked_loop(params, period_ps, start_cycle=1, seed=1, path_offset_ps=0.0):
+def _locked_loop(params, period_ps, start_cycle=1, seed=1, path_offset_ps=0.0, limit=CYCLE_CAP):
     loop = Loop(params, period_ps, start_cycle=start_cycle, seed=seed, path_offset_ps=path_offset_ps)
-    if loop.run_to_lock() is None:
+    if loop.run_to_lock(limit) is None:
         raise ModelError(f"no lock from reset at {period_ps} ps")
     return loop
 
@@ -740,11 +793,15 @@ def relock_cycles(params, period_ps, outage_s=5e-6, window_cycles=(0, 8, 16, 24,
     cycle and delay given, once the housekeeping window has reached that cycle and the delay has
     passed, the reference stops after the next edge at each frame position given, resting high or low.
     The delays move the stop across the housekeeping period, which sets when lor falls after the
-    return. A run that has not relocked after limit edges counts limit + 1."""
+    return. A run that has not relocked after limit edges counts limit + 1, and so does a loop that
+    does not lock and latch its rate in the first place."""
     worst = 0
     for seed in _seeds(params, seeds):
-        locked = _locked_loop(params, period_ps, seed=seed)
-        locked.wait_latched()
+        try:
+            locked = _locked_loop(params, period_ps, seed=seed, limit=limit)
+            locked.wait_latched()
+        except ModelError:
+            return limit + 1
         for window_cycle in window_cycles:
             for delay in delays_ps:
                 for position in positions:
@@ -770,8 +827,11 @@ def freq_step_relock_cycles(params, from_ps=250.0, to_ps=400.0, positions=(1, 5)
     worst = 0
     for seed in _seeds(params, seeds):
         for position in positions:
-            loop = _locked_loop(params, from_ps, seed=seed)
-            loop.wait_latched()
+            try:
+                loop = _locked_loop(params, from_ps, seed=seed, limit=limit)
+                loop.wait_latched()
+            except ModelError:
+                return limit + 1
             loop.wait_for(lambda edge: edge.position == position, FRAME, f"no edge at cycle {position}")
             loop.period = float(to_ps)
             fallen = []
@@ -801,7 +861,7 @@ class PhaseStep:
 
 
 def phase_step(params, period_ps, coarse, fine, ratio_even, ratio_odd=None, step_ps=0.0, frames=24,
-               start_cycle=1, step_frame=0, seed=1):
+               start_cycle=1, step_frame=0, seed=1, **clocks):
     """Start in tracking at coarse/fine through the OVERRIDE, RATIO and CONTROL.start_track presets,
     and step the path by step_ps (positive is longer) at the start of frame step_frame.
 
@@ -810,10 +870,12 @@ def phase_step(params, period_ps, coarse, fine, ratio_even, ratio_odd=None, step
     so the first decision is made at frame 4. The step delays every leaf edge launched from the first
     edge of frame step_frame on; a step of the reference phase alone would move the leaf with it after
     one path delay and disturb a single sample. latency_frames is the count of frames from the step to
-    the first code change, or None if the codes never move within frames."""
+    the first code change, or None if the codes never move within frames. clocks passes
+    register_release_ps, hk_edges_ps, hk_phase_ps and div_edges_ps to Loop, for a start with the register reset
+    released just before the loop's and the registers written on a burst of clk_hk edges."""
     preset = Preset(coarse=coarse, fine=fine, ratio_even=ratio_even, ratio_odd=ratio_odd, start_track=True,
                     ratio_written=True)
-    loop = Loop(params, period_ps, preset=preset, start_cycle=start_cycle, seed=seed)
+    loop = Loop(params, period_ps, preset=preset, start_cycle=start_cycle, seed=seed, **clocks)
     step_edge = start_cycle + FRAME * step_frame
     while loop.index < step_edge - 1:
         loop.advance()

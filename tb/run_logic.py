@@ -10,6 +10,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from itadel import model  # noqa: E402
+
 RTL = [ROOT / "rtl" / "itadel_ctrl.sv"]
 TABLE_DIR = ROOT / "tests" / "cases" / "path_tables"
 KNOWN_MISSES = ROOT / "tb" / "known_misses.txt"
@@ -122,6 +126,7 @@ def load_tables(folder):
         if fine_file.exists():
             fine = read_fine(fine_file)
         tables[name] = {"path": path, "fine": fine, "standin": standin, "fine_measured": fine_file.exists()}
+        loop_params(name, tables[name])
 
     # fine range below the least coarse step, from the ss table
     base = tables["ss"]
@@ -129,7 +134,17 @@ def load_tables(folder):
     scale = NARROW_RANGE * least / base["fine"][-1]
     tables["ss_narrow"] = {"path": base["path"], "fine": [f * scale for f in base["fine"]],
                            "standin": base["standin"], "fine_measured": False}
+    loop_params("ss_narrow", tables["ss_narrow"])
     return tables
+
+
+def loop_params(name, table):
+    """The loop model's parameters for a table; the bench's path and detector are the model's, so a
+    table the model refuses is refused here too."""
+    try:
+        return model.Params(coarse_ps=table["path"], fine_ps=table["fine"])
+    except model.ModelError as error:
+        raise TableError(f"table {name}: {error}") from None
 
 
 def describe(name, table):

@@ -17,7 +17,7 @@ def linear(**changes):
 def figures(**changes):
     lines = [f"coarse_{c}_ps = {100.0 + 10.0 * c}" for c in range(48)]
     lines += [f"fine_{f}_ps = {float(f)}" for f in range(32)]
-    lines += ["offset_ps = 0.5", "sample_noise_ps = 0.2", "line_jitter_ps = 0.1"]
+    lines += ["offset_ps = 0.5", "sample_noise_ps = 0.2", "line_jitter_ps = 0.1", "detector_sign = 1"]
     for name, value in changes.items():
         lines = [line for line in lines if not line.startswith(f"{name} ")]
         if value is not None:
@@ -64,6 +64,18 @@ def test_seeded_runs_repeat():
     first = model.dither(params, 250.0, seed=7)
     again = model.dither(params, 250.0, seed=7)
     assert first.codes == again.codes
+
+
+def test_fine_line_falling_at_its_top_bit_never_locks():
+    # coarse steps of 14 ps and a fine step growing from 0.7 to 1.5 ps along the code; with the top bit
+    # switching only half its loads, code 16 is eight loads shorter than code 15
+    fine = np.concatenate(([0.0], np.cumsum(np.linspace(0.7, 1.5, 31))))
+    coarse = [87.0 + 14.0 * c for c in range(48)]
+    assert model.lock_cycles(model.Params(coarse_ps=coarse, fine_ps=fine), PERIOD, limit=900) <= 640
+    broken = fine - np.where(np.arange(32) >= 16, 8 * fine[-1] / 31, 0.0)
+    params = model.Params(coarse_ps=coarse, fine_ps=broken)
+    assert model.lock_cycles(params, PERIOD, limit=900) == 901
+    assert model.relock_cycles(params, PERIOD, limit=900) == 901
 
 
 def test_dither_of_one_fine_step():
@@ -115,6 +127,32 @@ def test_phase_step_timing():
     assert late.codes[:2] == [(29, 10), (29, 11)]
 
 
+# the loop bench's start, in ps from the loop's release at 740 ps: register reset released at 41 ps,
+# six clk_hk edges 100 ps apart from 145 ps that write the presets, then clk_hk every 10 ns
+BENCH_CLOCKS = {"register_release_ps": -699.0, "hk_edges_ps": [-595.0 + 100.0 * k for k in range(6)],
+                "hk_phase_ps": 9265.0}
+
+
+def test_phase_step_with_the_bench_start():
+    # with a start-up ckdiv edge before the release the register reset reaches clk_div at frame 0; the
+    # loop leaves reset at frame 2 and runs from frame 3, where lor, raised by the burst's unchanged
+    # samples, clears the reads, so the first decision comes at frame 6 and the next three frames later
+    startup = model.phase_step(linear(), PERIOD, 29, 15, 10, frames=12, start_cycle=3,
+                               div_edges_ps=[-661.0], **BENCH_CLOCKS)
+    assert startup.latency_frames == 6
+    assert startup.decision_frames[:2] == [6, 9]
+    assert startup.codes[:2] == [(29, 14), (29, 13)]
+
+    # without it the register reset needs frames 0 and 1, and every step comes one frame later
+    plain = model.phase_step(linear(), PERIOD, 29, 15, 10, frames=12, start_cycle=3, **BENCH_CLOCKS)
+    assert plain.latency_frames == 7
+
+
+def test_start_up_edges_must_precede_the_release():
+    with pytest.raises(model.ModelError, match="start-up"):
+        model.Loop(linear(), 250.0, register_release_ps=-699.0, div_edges_ps=[10.0])
+
+
 def test_phase_step_handover_uses_the_preset_ratio():
     # at fine 23 a decision for more delay hands over to coarse 30 at 23 + 1 - 7 = 17
     result = model.phase_step(linear(), 420.0, 29, 23, 7, ratio_odd=12, frames=6)
@@ -153,7 +191,7 @@ def test_figures_read_back():
     ({"offset_ps": "nan"}, "offset_ps"),
     ({"sample_noise_ps": "-0.2"}, "sample_noise_ps"),
     ({"fine_0_ps": "0.3"}, "fine_ps"),
-    ({"coarse_9_ps": "150.0"}, "coarse_ps"),
+    ({"detector_sign": "2"}, "detector_sign"),
 ])
 def test_bad_figures_fail(changes, named):
     with pytest.raises(model.ModelError, match=named):
@@ -170,7 +208,7 @@ def test_figure_printed_twice_must_agree():
     ({"fine_ps": LINEAR["fine_ps"] + [32.0]}, "fine_ps"),
     ({"coarse_ps": LINEAR["coarse_ps"][:5] + [math.nan] + LINEAR["coarse_ps"][6:]}, "coarse_ps"),
     ({"fine_ps": [0.0] + [math.inf] * 31}, "fine_ps"),
-    ({"coarse_ps": LINEAR["coarse_ps"][::-1]}, "coarse_ps"),
+    ({"detector_sign": 0}, "detector_sign"),
     ({"fine_ps": [0.5] + LINEAR["fine_ps"][1:]}, "fine_ps"),
     ({"line_jitter_ps": -1.0}, "line_jitter_ps"),
     ({"sample_noise_ps": "loud"}, "sample_noise_ps"),

@@ -26,6 +26,10 @@ STEP_FINE_CODES = 5
 CORRECTIONS = 2
 LEAST_CYCLES = 56
 START_FRAMES = 60
+SETTLE_OFFSETS_PS = (-1.0, 0.0, 1.0)
+STANDIN_STEP = "0.5p"
+CALIBRATION_FRAMES = 5
+FIT_TOLERANCE_PS = 0.3
 # register reset, the clk_hk burst that writes the presets, then the loop's reset
 REGISTER_RELEASE = 40e-12
 BURST = 6
@@ -73,11 +77,11 @@ def build_controller(folder, coarse, fine, ratio):
                      f"cosim_ctrl.PRESET_RATIO={ratio}", "cosim_ctrl.START_TRACK=1"])
 
 
-def stage_standins(folder, corner, values):
+def stage_standins(folder, corner, values, shift_ps=0.0):
     """loop.sp with every block a stand-in: the coarse and fine lines follow the measured table."""
     folder = Path(folder).resolve()
     deck = spice.stage(bench.ROOT / "benches" / "loop.sp", folder, corner)
-    (folder / "standins.spice").write_text(fit.table_standins(values))
+    (folder / "standins.spice").write_text(fit.table_standins(values, shift_ps))
     (folder / "core.spice").write_text(bench.core_netlist(STANDINS))
     cells = (folder / "cells.spice").read_text()
     cells += f'.include "{bench.ROOT / "spice" / "behavioural.spice"}"\n'
@@ -97,11 +101,13 @@ def lock_codes(params, period_ps):
     return best[1], best[2]
 
 
-def tracked_settle(params, period_ps, coarse, fine, ratio, frames=START_FRAMES):
-    """The model started in tracking at the given codes, noiseless: None if it searches again or does
-    not lock within the frames, else the frame of lock, the settled codes and the handovers crossed."""
+def tracked_settle(params, period_ps, coarse, fine, ratio, frames=START_FRAMES, offset_ps=0.0):
+    """The model started in tracking at the given codes with the bench's clocks, noiseless: None if it
+    searches again or does not lock within the frames, else the frame of lock, the settled codes and the
+    handovers crossed."""
     loop = model.Loop(params, period_ps, model.Preset(coarse=coarse, fine=fine, ratio_even=ratio,
-                                                      start_track=True, ratio_written=True))
+                                                      start_track=True, ratio_written=True),
+                      start_cycle=3, path_offset_ps=offset_ps, **model_clocks((RELEASE / 2,)))
     handovers = 0
     last = (coarse, fine)
     while loop.frame < frames:
@@ -136,9 +142,12 @@ def _farthest_start(params, period_ps, lock, ratio):
         if not 0 <= coarse <= model.COARSE_MAX:
             continue
         for fine in range(model.FINE_CODES):
-            settled = tracked_settle(params, period_ps, coarse, fine, ratio)
-            if settled is None or settled["handovers"] == 0:
+            # the stand-ins follow the table to about a picosecond, so the start must work either side
+            runs = [tracked_settle(params, period_ps, coarse, fine, ratio, offset_ps=offset)
+                    for offset in SETTLE_OFFSETS_PS]
+            if any(run is None or run["handovers"] == 0 for run in runs):
                 continue
+            settled = max(runs, key=lambda run: run["lock_frame"])
             if abs(coarse - settled["codes"][0]) < START_COARSE_STEPS:
                 continue
             distance = abs(params.path_ps(coarse, fine) - params.path_ps(*settled["codes"]))
@@ -154,17 +163,42 @@ def preset_ratio(params):
     return int(np.clip(np.floor(steps.min() / fine_steps.max()), 3, 24))
 
 
+def run_standins(folder, corner, values, period, stop, codes, ratio, shift_ps=0.0):
+    deck = stage_standins(folder, corner, values, shift_ps)
+    # the detector stand-in's bridge samples at time steps, so a fine step keeps its threshold sharp
+    write_params(folder, period, stop, STANDIN_STEP)
+    build_controller(folder, codes[0], codes[1], ratio)
+    spice.run(deck, folder, timeout=3600)
+    return spice.read_wrdata(folder / "loop.txt")
+
+
+def fit_standins(folder, corner, values, params, period, codes, ratio):
+    """The stand-ins' path at the start codes against the table's, from the frames before the first
+    decision, and the tree stand-in moved by the difference so that the bridges' own delays cancel."""
+    period_ps = period * 1e12
+    stop = RELEASE + frame_time(period, CALIBRATION_FRAMES)
+    shift = 0.0
+    for _ in range(2):
+        wave = run_standins(folder, corner, values, period, stop, codes, ratio, shift)
+        vdd = float(spice.corners()[corner]["vdd"])
+        edges, errors = measure.phase_errors(wave["time"], wave["v(xcore.rxin_ref)"], wave["v(xcore.rxin_fb)"],
+                                             vdd / 2)
+        seen = window_mean(edges, errors, RELEASE + 2e-9, stop, 8) * 1e12
+        difference = seen - (params.path_ps(*codes) - period_ps)
+        shift -= difference
+    if abs(difference) > FIT_TOLERANCE_PS:
+        raise bench.BenchError(f"the stand-ins miss the table by {difference:.2f} ps after fitting")
+    return shift
+
+
 def settle(folder, corner, values, params, period):
     """Stand-in settling run from a start two coarse codes off lock until lock has held three decisions."""
     period_ps = period * 1e12
     lock, start, predicted, ratio = start_codes(params, period_ps)
+    shift = fit_standins(Path(folder) / "fit", corner, values, params, period, start, ratio)
     stop = RELEASE + frame_time(period, predicted["lock_frame"] + 2 + DECISION_FRAMES * 6)
-    deck = stage_standins(folder, corner, values)
-    write_params(folder, period, stop, "2p")
-    build_controller(folder, start[0], start[1], ratio)
-    spice.run(deck, folder, timeout=3600)
+    wave = run_standins(folder, corner, values, period, stop, start, ratio, shift)
     vdd = float(spice.corners()[corner]["vdd"])
-    wave = spice.read_wrdata(folder / "loop.txt")
     figures, trace = loop_full.analyse(wave, vdd, period)
     coarse = trace[3]
     running = trace[2] > RELEASE
@@ -174,7 +208,7 @@ def settle(folder, corner, values, params, period):
         raise bench.BenchError("the stand-in settle crossed no handover")
     figures.update({"start_coarse": start[0], "start_fine": start[1], "start_ratio": ratio,
                     "start_distance_ps": abs(params.path_ps(*start) - period_ps),
-                    "model_lock_frame": predicted["lock_frame"],
+                    "model_lock_frame": predicted["lock_frame"], "standin_shift_ps": shift,
                     "handovers": int(np.count_nonzero(np.diff(coarse[running]) != 0))})
     return figures, trace
 
@@ -317,7 +351,7 @@ def main(argv=None):
           "block measurements, the product controller in d_cosim", flush=True)
     for name in ("lock_error_ps", "lock_error_pp_ps", "lock_ns", "held_decisions", "final_coarse",
                  "final_fine", "start_coarse", "start_fine", "start_ratio", "start_distance_ps", "handovers",
-                 "model_lock_frame"):
+                 "model_lock_frame", "standin_shift_ps"):
         bench.emit(name, figures[name])
 
     settled = (int(figures["final_coarse"]), int(figures["final_fine"]))

@@ -33,6 +33,10 @@ actrl [ckdiv_d hk_d regreset_d reset_d q_d]
 adrive [c5_d c4_d c3_d c2_d c1_d c0_d f4_d f3_d f2_d f1_d f0_d search_d load_d lock_d lol_d stuck_d lor_d]
 + [c5 c4 c3 c2 c1 c0 f4 f3 f2 f1 f0 search load lock lol stuck lor] ctrl_dac
 
+* only the written vectors are kept, because a long run otherwise holds every node in memory
+.save v(xcore.rxin_ref) v(xcore.rxin_fb) v(ckdiv) v(lock) v(search) v(load) v(lol) v(stuck) v(lor) v(q)
++ v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(f0) v(f1) v(f2) v(f3) v(f4)
+
 .option method=trap klu
 .tran 0.5p {tstop} 0 {tmax} uic
 .control

@@ -71,11 +71,12 @@ def _table_cell(name, port_bits, delays_ps):
     return lines
 
 
-def table_standins(blocks):
+def table_standins(blocks, shift_ps=0.0):
     """Coarse and fine stand-ins that follow a measured code-to-delay table, with the other blocks'
     delays. blocks maps rx_ps, gate_ps, fine0_ps, drv_ps, tree_ps, coarse_ps (48) and fine_ps (32,
     added delay over code 0). The multiplexer trees cost 11 ps, which is taken off the tree stand-in
-    because XSPICE raises any delay under 1 ps to 1 ps and the coarse line at code 0 is short at ff."""
+    because XSPICE raises any delay under 1 ps to 1 ps and the coarse line at code 0 is short at ff.
+    shift_ps moves the tree stand-in alone, to cancel what the bridges add at the simulator's step."""
     needed = ["rx_ps", "gate_ps", "fine0_ps", "drv_ps", "tree_ps", "coarse_ps", "fine_ps"]
     missing = [key for key in needed if key not in blocks]
     if missing:
@@ -87,7 +88,7 @@ def table_standins(blocks):
     outside = blocks["rx_ps"] + blocks["gate_ps"] + blocks["fine0_ps"] + blocks["drv_ps"] + blocks["tree_ps"]
     coarse_delays = [path - outside - BRIDGE_PS for path in coarse]
     fine_delays = [blocks["fine0_ps"] + added - BRIDGE_PS for added in fine]
-    tree = blocks["tree_ps"] - overhead
+    tree = blocks["tree_ps"] - overhead + shift_ps
     low = min(coarse_delays + fine_delays + [tree - BRIDGE_PS])
     if low < 1.0:
         raise FitError(f"a stand-in delay of {low:.2f} ps is under the 1 ps that XSPICE can give")

@@ -47,8 +47,7 @@ class ModelError(ValueError):
 class Params:
     """Path from the reference receiver input to the leaf, path_ps(c, f) = coarse_ps[c] + fine_ps[f],
     and the detector: a sample reads short when the leaf error plus a Gaussian of rms sample_noise_ps
-    lies below offset_ps. Each leaf edge carries its own Gaussian jitter of rms line_jitter_ps. A detector
-    measured with its output inverted has detector_sign -1 and reads long where a good one reads short."""
+    lies below offset_ps. Each leaf edge carries its own Gaussian jitter of rms line_jitter_ps."""
 
     # a table that falls somewhere is taken as measured, so that the loop's answer to it shows in the rows
     coarse_ps: np.ndarray
@@ -56,7 +55,6 @@ class Params:
     offset_ps: float = 0.0
     sample_noise_ps: float = 0.0
     line_jitter_ps: float = 0.0
-    detector_sign: int = 1
 
     def __post_init__(self):
         self.coarse_ps = _table("coarse_ps", self.coarse_ps, COARSE_CODES)
@@ -65,9 +63,6 @@ class Params:
             raise ModelError("coarse_ps[0] is not a positive delay")
         if self.fine_ps[0] != 0.0:
             raise ModelError(f"fine_ps[0] is {self.fine_ps[0]}, it must be 0")
-        if self.detector_sign not in (1, -1, 1.0, -1.0):
-            raise ModelError(f"detector_sign is {self.detector_sign!r}, it must be 1 or -1")
-        self.detector_sign = int(self.detector_sign)
         for name in ("offset_ps", "sample_noise_ps", "line_jitter_ps"):
             value = _number(name, getattr(self, name))
             if name != "offset_ps" and value < 0.0:
@@ -118,7 +113,7 @@ def params_from_figures(text):
     """Params from printed bench figures, lines 'name = number'. Lines naming anything else are skipped,
     and a figure printed twice must read the same both times."""
     wanted = [f"coarse_{c}_ps" for c in range(COARSE_CODES)] + [f"fine_{f}_ps" for f in range(FINE_CODES)]
-    wanted += ["offset_ps", "sample_noise_ps", "line_jitter_ps", "detector_sign"]
+    wanted += ["offset_ps", "sample_noise_ps", "line_jitter_ps"]
     values = {}
     for line in text.splitlines():
         match = FIGURE_LINE.match(line)
@@ -140,7 +135,7 @@ def params_from_figures(text):
     return Params(coarse_ps=[values[f"coarse_{c}_ps"] for c in range(COARSE_CODES)],
                   fine_ps=[values[f"fine_{f}_ps"] for f in range(FINE_CODES)],
                   offset_ps=values["offset_ps"], sample_noise_ps=values["sample_noise_ps"],
-                  line_jitter_ps=values["line_jitter_ps"], detector_sign=values["detector_sign"])
+                  line_jitter_ps=values["line_jitter_ps"])
 
 
 @dataclass
@@ -719,10 +714,8 @@ class Loop:
             return True if searching else self.stopped_high
         x = launch["leaf"] - sample_time + self.params.sample_noise_ps * noise - self.params.offset_ps
         if searching:
-            short = (x + span) % (FRAME * span) < span
-        else:
-            short = (x + 0.5 * span) % span - 0.5 * span < 0.0
-        return short if self.params.detector_sign > 0 else not short
+            return (x + span) % (FRAME * span) < span
+        return (x + 0.5 * span) % span - 0.5 * span < 0.0
 
     def run_until(self, done, limit):
         """Advance until done(edge) holds, at most limit edges; the edge count, or None."""

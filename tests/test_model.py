@@ -17,7 +17,7 @@ def linear(**changes):
 def figures(**changes):
     lines = [f"coarse_{c}_ps = {100.0 + 10.0 * c}" for c in range(48)]
     lines += [f"fine_{f}_ps = {float(f)}" for f in range(32)]
-    lines += ["offset_ps = 0.5", "sample_noise_ps = 0.2", "line_jitter_ps = 0.1", "detector_sign = 1"]
+    lines += ["offset_ps = 0.5", "sample_noise_ps = 0.2", "line_jitter_ps = 0.1"]
     for name, value in changes.items():
         lines = [line for line in lines if not line.startswith(f"{name} ")]
         if value is not None:
@@ -191,7 +191,7 @@ def test_figures_read_back():
     ({"offset_ps": "nan"}, "offset_ps"),
     ({"sample_noise_ps": "-0.2"}, "sample_noise_ps"),
     ({"fine_0_ps": "0.3"}, "fine_ps"),
-    ({"detector_sign": "2"}, "detector_sign"),
+    ({"coarse_9_ps": "1e"}, "coarse_9_ps"),
 ])
 def test_bad_figures_fail(changes, named):
     with pytest.raises(model.ModelError, match=named):
@@ -208,7 +208,7 @@ def test_figure_printed_twice_must_agree():
     ({"fine_ps": LINEAR["fine_ps"] + [32.0]}, "fine_ps"),
     ({"coarse_ps": LINEAR["coarse_ps"][:5] + [math.nan] + LINEAR["coarse_ps"][6:]}, "coarse_ps"),
     ({"fine_ps": [0.0] + [math.inf] * 31}, "fine_ps"),
-    ({"detector_sign": 0}, "detector_sign"),
+    ({"coarse_ps": [-1.0] + LINEAR["coarse_ps"][1:]}, "coarse_ps"),
     ({"fine_ps": [0.5] + LINEAR["fine_ps"][1:]}, "fine_ps"),
     ({"line_jitter_ps": -1.0}, "line_jitter_ps"),
     ({"sample_noise_ps": "loud"}, "sample_noise_ps"),

@@ -38,6 +38,11 @@ xfine in out f0 f1 f2 f3 f4 upd vdd 0 fine
 xdrv out trunk vdd 0 drv
 xtree trunk leaf vdd 0 tree
 
+* the leaf drives the feedback receiver, as in the core
+Rfb leaf rxin_fb {200*rspread}
+Cfb rxin_fb 0 {2f*cspread}
+xrx_fb rxin_fb fb_path fb_det vdd 0 rx
+
 Cw1 in 0 {wire}
 Cw2 out 0 {wire}
 Cw3 trunk 0 {wire}

@@ -40,6 +40,11 @@ xfine coarse_out fine_out 0 0 0 0 0 fine_upd vdd 0 fine
 xdrv fine_out trunk vdd 0 drv
 xtree trunk leaf vdd 0 tree
 
+* the leaf drives the feedback receiver, as in the core
+Rfb leaf rxin_fb {200*rspread}
+Cfb rxin_fb 0 {2f*cspread}
+xrx_fb rxin_fb fb_path fb_det vdd 0 rx
+
 Cw1 gated 0 {wire}
 Cw2 coarse_out 0 {wire}
 Cw3 fine_out 0 {wire}
@@ -49,7 +54,8 @@ Cw6 upd 0 {wire}
 
 .save v(gated) v(coarse_out) v(fine_out) v(trunk) v(leaf) v(upd)
 .save v(xgate.branch) v(xgate.ckin) v(xgate.na)
-.save v(xcoarse.x1.fo) v(xcoarse.f4) v(xcoarse.x1.te) v(xcoarse.x1.to) v(xcoarse.r2) v(xcoarse.x1.ro)
+.save v(xcoarse.x1.fo) v(xcoarse.f4) v(xcoarse.r2) v(xcoarse.x1.ro)
+.save v(xcoarse.x11.te) v(xcoarse.x11.to) v(xcoarse.r22) v(xcoarse.x11.ro)
 .save v(xfine.mid) v(xdrv.mid) v(xtree.branch)
 
 .option method=trap klu rshunt=1e12

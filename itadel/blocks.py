@@ -15,7 +15,7 @@ ROOT = spice.ROOT
 BENCHES = ROOT / "benches"
 COARSE_CODES = 48
 FINE_CODES = 32
-SIMULATED_COARSE = (0, 1, 2, 3, 22, 23, 46, 47)
+SIMULATED_COARSE = (0, 1, 22, 23, 46, 47)
 EDGE = 15e-12
 
 
@@ -25,15 +25,20 @@ class BlocksError(RuntimeError):
 
 @dataclass
 class Pace:
-    """Timing estimates of a corner that place the sources: a lattice stage, and the select settle after upd."""
+    """Where a corner's sources go: the delay of one lattice stage, the select settle after upd rises, the upd
+    width that covers it, and the lead of a code change over its upd."""
     stage: float
     settle: float
+    upd_width: float
+    lead: float = 60e-12
     width: float = 80e-12
     margin: float = 30e-12
-    upd_width: float = 250e-12
 
 
-PACE = {"tt": Pace(7.5e-12, 140e-12), "ss": Pace(10.5e-12, 210e-12), "ff": Pace(6e-12, 110e-12)}
+# the slowest select change, an odd unit leaving the turn, settled 126, 170 and 97 ps after upd at tt, ss and ff
+PACE = {"tt": Pace(7.5e-12, 140e-12, 200e-12),
+        "ss": Pace(10.5e-12, 210e-12, 250e-12),
+        "ff": Pace(6e-12, 110e-12, 140e-12, lead=45e-12, width=60e-12, margin=25e-12)}
 
 
 def pace(corner):
@@ -41,7 +46,8 @@ def pace(corner):
 
 
 def max_step(corner):
-    return "2p"
+    """A 2 ps step stops the path and fine decks at ff with a time step too small, and 1.5 ps the path deck."""
+    return "1p" if spice.corners()[corner]["process"] == "ff" else "2p"
 
 
 def cpu_seconds():
@@ -87,6 +93,17 @@ def unit_nodes(unit):
     return f"xcoarse.x{pair}.fo", f"xcoarse.x{pair}.sfo", f"xcoarse.x{pair}.sto"
 
 
+def path_sequence(codes):
+    """The simulated codes in order, each code after a jump pulsed twice. A jump changes every unit it
+    passes just before the pulse, which then comes about 1 ps early at tt, so the second pulse is kept."""
+    sequence = []
+    for code in codes:
+        if sequence and code - sequence[-1] > 1:
+            sequence.append(code)
+        sequence.append(code)
+    return sequence
+
+
 @dataclass
 class PathPlan:
     codes: list
@@ -115,7 +132,7 @@ def path_plan(codes, timing):
             break
         passed = launch + gate + timing.width + (code + 1) * stage
         change = max(launch + 20e-12, upds[-1] + timing.upd_width + EDGE + 10e-12)
-        upd = max(passed + margin, change + 60e-12)
+        upd = max(passed + margin, change + timing.lead)
         changes.append((change, codes[index + 1]))
         upds.append(upd)
         settle = timing.settle + (margin if codes[index + 1] - code > 1 else 0.0)
@@ -172,8 +189,8 @@ def check_selects(wave, plan, vdd):
 def simulate_path(folder, corner, codes=SIMULATED_COARSE):
     folder = Path(folder)
     timing = pace(corner)
-    plan = path_plan(list(codes), timing)
-    deck = spice.stage(BENCHES / "blocks_path.sp", folder, corner, cells=["coarse", "fine", "drv", "tree"])
+    plan = path_plan(path_sequence(codes), timing)
+    deck = spice.stage(BENCHES / "blocks_path.sp", folder, corner, cells=["coarse", "fine", "drv", "tree", "rx"])
     (folder / "plan.spice").write_text(path_sources(plan, timing, max_step(corner)))
     cpu = run_deck(deck, folder, corner)
     return spice.read_wrdata(folder / "blocks_path.txt"), plan, cpu
@@ -208,7 +225,7 @@ def path_delays(wave, plan, vdd):
 
 # fine line over its codes
 
-FINE_SEQUENCE = list(range(FINE_CODES)) + [0]
+FINE_SEQUENCE = list(range(FINE_CODES)) + [0, 0]
 
 
 @dataclass
@@ -220,19 +237,25 @@ class FinePlan:
     stop: float
 
 
-def fine_plan(codes=FINE_SEQUENCE, spacing=240e-12):
-    """One pulse a code. upd spans the pulse's rise at the fine output, the code for the next pulse follows
-    that rise, and the pulse's own fall at the output loads it."""
+FINE_PERIOD = 250e-12
+FINE_WIDTH = 125e-12
+
+
+def fine_plan(codes=FINE_SEQUENCE):
+    """One pulse a code at the 4.0 GHz rate. upd spans the pulse's rise at the fine output, where the register
+    samples it, the code for the next pulse follows that rise, and the pulse's own fall at the output loads
+    it. At ss and code 31 the output rises about 100 ps after the launch and falls 160 ps after it at code 0,
+    so the code changes at 112 ps."""
     start = 450e-12
-    launches = [start + index * spacing for index in range(len(codes))]
-    changes = [(0.0, codes[0])] + [(launch + 60e-12, code) for launch, code in zip(launches, codes[1:])]
-    upds = [150e-12] + [launch - 120e-12 for launch in launches[:-1]]
-    return FinePlan(list(codes), launches, upds, changes, launches[-1] + spacing)
+    launches = [start + index * FINE_PERIOD for index in range(len(codes))]
+    changes = [(0.0, codes[0])] + [(launch + 112e-12, code) for launch, code in zip(launches, codes[1:])]
+    upds = [150e-12] + [launch - 100e-12 for launch in launches[:-1]]
+    return FinePlan(list(codes), launches, upds, changes, launches[-1] + FINE_PERIOD)
 
 
-def fine_sources(plan, tmax, width=100e-12, upd_width=180e-12):
-    lines = [f"vlaunch launch 0 {pulses(plan.launches, width)}",
-             f"vupd upd 0 {pulses(plan.upds, upd_width)}"]
+def fine_sources(plan, tmax):
+    lines = [f"vlaunch launch 0 {pulses(plan.launches, FINE_WIDTH)}",
+             f"vupd upd 0 {pulses(plan.upds, 205e-12)}"]
     lines += [f"vf{bit} f{bit} 0 {levels(plan.changes, bit)}" for bit in range(5)]
     lines.append(f".param tstop={plan.stop * 1e12:.1f}p tmax={tmax}")
     return "\n".join(lines) + "\n"
@@ -241,7 +264,7 @@ def fine_sources(plan, tmax, width=100e-12, upd_width=180e-12):
 def simulate_fine(folder, corner):
     folder = Path(folder)
     plan = fine_plan()
-    deck = spice.stage(BENCHES / "blocks_fine.sp", folder, corner, cells=["fine", "drv", "tree"])
+    deck = spice.stage(BENCHES / "blocks_fine.sp", folder, corner, cells=["fine", "drv", "tree", "rx"])
     (folder / "plan.spice").write_text(fine_sources(plan, max_step(corner)))
     cpu = run_deck(deck, folder, corner)
     return spice.read_wrdata(folder / "blocks_fine.txt"), plan, cpu
@@ -263,15 +286,14 @@ def fine_delays(wave, plan, vdd):
 
 
 def fine_table(codes, delays, repeat_tolerance=0.1e-12):
-    """Added delay over code 0 for every code; the repeated code 0 at the end must match the first."""
+    """Added delay over code 0 for every code, from each code's first pulse. The last pulse repeats code 0
+    after a whole-range change and must match the first."""
     table = {}
     for code, delay in zip(codes, delays):
-        if code in table:
-            if abs(delay - table[code]) > repeat_tolerance:
-                raise BlocksError(f"fine code {code} measured {table[code] * 1e12:.2f} and "
-                                  f"{delay * 1e12:.2f} ps, so a code did not load or settle")
-            continue
-        table[code] = delay
+        table.setdefault(code, delay)
+    if abs(delays[-1] - table[codes[-1]]) > repeat_tolerance:
+        raise BlocksError(f"fine code {codes[-1]} measured {table[codes[-1]] * 1e12:.2f} and then "
+                          f"{delays[-1] * 1e12:.2f} ps, so a code did not load or settle")
     missing = [c for c in range(FINE_CODES) if c not in table]
     if missing:
         raise BlocksError(f"no fine delay for codes {missing}")
@@ -422,10 +444,10 @@ LINE_STAGES = [
     Stage("gated", "gated", "xdiv8.gate_na", "rx", "gated"),
     Stage("forward_even", "xcoarse.x1.fo", "xcoarse.f2", "path", "xcoarse.x1.fo", 22),
     Stage("forward_odd", "xcoarse.f4", "xcoarse.x1.fo", "path", "xcoarse.f4", 22),
-    Stage("turn_even", "xcoarse.x1.te", "xcoarse.f2", "path", "xcoarse.x1.te", 2),
-    Stage("turn_odd", "xcoarse.x1.to", "xcoarse.x1.fo", "path", "xcoarse.x1.to", 3),
-    Stage("return_even_turn", "xcoarse.r2", "xcoarse.x1.te", "path", "xcoarse.r2", 2),
-    Stage("return_odd_turn", "xcoarse.x1.ro", "xcoarse.x1.to", "path", "xcoarse.x1.ro", 3),
+    Stage("turn_even", "xcoarse.x11.te", "xcoarse.f22", "path", "xcoarse.x11.te", 22),
+    Stage("turn_odd", "xcoarse.x11.to", "xcoarse.x11.fo", "path", "xcoarse.x11.to", 23),
+    Stage("return_even_turn", "xcoarse.r22", "xcoarse.x11.te", "path", "xcoarse.r22", 22),
+    Stage("return_odd_turn", "xcoarse.x11.ro", "xcoarse.x11.to", "path", "xcoarse.x11.ro", 23),
     Stage("return_even", "xcoarse.r2", "xcoarse.x1.ro", "path", "xcoarse.r2", 22),
     Stage("return_odd", "xcoarse.x1.ro", "xcoarse.r4", "path", "xcoarse.x1.ro", 22),
     Stage("fine_mid", "xfine.mid", "coarse_out", "path", "xfine.mid", 0),
@@ -544,7 +566,7 @@ def stage_copy(elements, stage, tag):
             if any(tokens is m for m in members):
                 gate = local(g) or side_level(g)
                 lines.append(" ".join([name, local(d), gate, local(s), local(b) or "0"] + tokens[5:]))
-            elif local(g) and local(g) != "vdd" and local(g) != "0":
+            elif g.lower() in nets:
                 ends = [local(x) or "bias" for x in (d, s)]
                 lines.append(" ".join([name, ends[0], local(g), ends[1], local(b) or "0"] + tokens[5:]))
         elif kind == "r":
@@ -559,14 +581,14 @@ def stage_copy(elements, stage, tag):
     return lines
 
 
-def noise_deck_text(stages, elements, bottom=1e8):
+def noise_deck_text(stages, elements, bottom=1e9):
     lines, control = [], [".control", "set wr_singlescale", "set wr_vecnames", "op",
                           "wrdata noise_bias.txt " + " ".join(f"v(s{i}_out) v(s{i}_in)" for i in range(len(stages)))]
     for index, stage in enumerate(stages):
         tag = f"s{index}"
         lines.append(f"* {stage.name}")
         lines += stage_copy(elements, stage, tag)
-        control += [f"noise v({tag}_out) vn{tag} dec 20 {bottom:.3g} {NOISE_TOP:.3g}", "setplot previous",
+        control += [f"noise v({tag}_out) vn{tag} dec 10 {bottom:.3g} {NOISE_TOP:.3g}", "setplot previous",
                     f"wrdata noise_{tag}.txt onoise_spectrum"]
     return "\n".join(lines + control + [".endc"]) + "\n"
 
@@ -660,6 +682,7 @@ class Blocks:
     lock_code: int
     select_margin: float
     cpu_s: float
+    cpu_parts: dict = field(default_factory=dict)
     stage_noise_fs: dict = field(default_factory=dict)
 
     @property
@@ -695,6 +718,10 @@ def check_path(measured):
                               f"{mean * 1e12:.2f} ps, so a select did not load")
 
 
+def last_pulse(codes, code):
+    return len(codes) - 1 - codes[::-1].index(code)
+
+
 def slopes_of(stages, waves, vdd):
     result = {}
     for stage in stages:
@@ -709,44 +736,37 @@ def measure(corner, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(spice.corners()[corner]["vdd"])
-    cpu = 0.0
+    cpu = {}
 
-    path_wave, plan, spent = simulate_path(folder / "path", corner)
-    cpu += spent
+    path_wave, plan, cpu["path"] = simulate_path(folder / "path", corner)
     rows = path_delays(path_wave, plan, vdd)
     margin = check_selects(path_wave, plan, vdd)
-    leaf = {}
-    for code, row in zip(plan.codes, rows):
-        leaf.setdefault(code, row[-1])
+    leaf = {code: row[-1] for code, row in zip(plan.codes, rows)}
     check_path(leaf)
 
-    fine_wave, fine_plan_used, spent = simulate_fine(folder / "fine", corner)
-    cpu += spent
+    fine_wave, fine_plan_used, cpu["fine"] = simulate_fine(folder / "fine", corner)
     fine = fine_table(fine_plan_used.codes, fine_delays(fine_wave, fine_plan_used, vdd))
 
-    rx_wave, spent = simulate_rx(folder / "rx", corner)
-    cpu += spent
+    rx_wave, cpu["rx"] = simulate_rx(folder / "rx", corner)
     front = rx_delays(rx_wave, vdd)
 
-    offset, resolution, spent, last_step = detector_offset(folder / "offset", corner)
-    cpu += spent
+    offset, resolution, cpu["offset"], last_step = detector_offset(folder / "offset", corner)
     offset_wave = spice.read_wrdata(last_step / "blocks_offset.txt")
 
     coarse = [front["rx"] + front["gate"] + d for d in interpolate_by_parity(leaf)]
-    first = rows[plan.codes.index(0)]
+    first = rows[last_pulse(plan.codes, 0)]
     lock = int(np.argmin([abs(c + fine[FINE_CODES // 2] - LOCK_PERIOD) for c in coarse]))
 
     rx_start = RX_CYCLES // 2 * RX_PERIOD
     ref_edges = crossings(offset_wave["time"], offset_wave["rxin_ref"], vdd / 2, "rise")
     judged = ref_edges[OFFSET_JUDGED[-1]] - 20e-12
     waves = {
-        "path": lambda st: (path_wave["time"], path_wave, plan.launches[plan.codes.index(st.pulse)]),
+        "path": lambda st: (path_wave["time"], path_wave, plan.launches[last_pulse(plan.codes, st.pulse)]),
         "rx": lambda st: (rx_wave["time"], rx_wave, first_edge(rx_wave["time"], rx_wave["rxin"], vdd / 2, rx_start)),
         "offset": lambda st: (offset_wave["time"], offset_wave, judged),
     }
     stages = LINE_STAGES + SAMPLE_STAGES
-    noise, spent = stage_noise(folder / "noise", corner, stages, slopes_of(stages, waves, vdd), vdd)
-    cpu += spent
+    noise, cpu["noise"] = stage_noise(folder / "noise", corner, stages, slopes_of(stages, waves, vdd), vdd)
     counts = line_stage_counts(lock)
     jitter = np.sqrt(sum(n * noise[name] ** 2 for name, n in counts.items()))
     sample = np.sqrt(sum(noise[st.name] ** 2 for st in SAMPLE_STAGES))
@@ -758,7 +778,7 @@ def measure(corner, folder):
         coarse0_ps=first[0] * ps, fine0_ps=(first[1] - first[0]) * ps, drv_ps=(first[2] - first[1]) * ps,
         tree_ps=(first[3] - first[2]) * ps, offset_ps=offset * ps, offset_resolution_ps=resolution * ps,
         sample_noise_ps=float(sample) * ps, line_jitter_ps=float(jitter) * ps, lock_code=lock,
-        select_margin=margin, cpu_s=cpu, stage_noise_fs={k: v * 1e15 for k, v in noise.items()})
+        select_margin=margin, cpu_s=sum(cpu.values()), cpu_parts=cpu, stage_noise_fs={k: v * 1e15 for k, v in noise.items()})
 
 
 def figures(blocks):
@@ -775,6 +795,7 @@ def figures(blocks):
              ("jitter_lock_code", blocks.lock_code), ("select_margin", blocks.select_margin),
              ("cpu_s", blocks.cpu_s)]
     lines += [f"{name} = {value:.4g}" for name, value in named]
+    lines += [f"cpu_{part}_s = {value:.4g}" for part, value in blocks.cpu_parts.items()]
     return "\n".join(lines) + "\n"
 
 

@@ -1,6 +1,7 @@
 """Block measurements for the loop model, from short transistor decks at one corner."""
 
 import argparse
+import os
 import resource
 import sys
 from dataclasses import dataclass, field
@@ -8,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from itadel import spice
+from itadel import flatten, spice
 from itadel.measure import MeasurementError, crossings
 
 ROOT = spice.ROOT
@@ -55,7 +56,7 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def run_deck(deck, folder, corner, cells=None, timeout=1800):
+def run_deck(deck, folder, timeout=1800):
     before = cpu_seconds()
     spice.run(deck, folder, timeout=timeout)
     return cpu_seconds() - before
@@ -65,17 +66,18 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t * 1e12:.2f}p {v}" for t, v in points) + ")"
 
 
-def pulses(times, width, initial=0):
-    high, low = ("0", "{vdd}") if initial else ("{vdd}", "0")
-    points = [(0.0, low)]
+def pulses(times, width):
+    points = [(0.0, "0")]
     for start in times:
-        points += [(start, low), (start + EDGE, high), (start + width, high), (start + width + EDGE, low)]
+        points += [(start, "0"), (start + EDGE, "{vdd}"), (start + width, "{vdd}"), (start + width + EDGE, "0")]
     return pwl(points)
 
 
 def levels(changes, bit):
     """A code bit as a pwl from (time, code) pairs, the first at time zero."""
-    value = lambda code: "{vdd}" if (code >> bit) & 1 else "0"
+    def value(code):
+        return "{vdd}" if (code >> bit) & 1 else "0"
+
     points = [(0.0, value(changes[0][1]))]
     for (_, old), (time, new) in zip(changes[:-1], changes[1:]):
         points += [(time, value(old)), (time + EDGE, value(new))]
@@ -111,14 +113,14 @@ class PathPlan:
     upds: list
     changes: list
     stop: float
-    checked: dict = field(default_factory=dict)
 
 
 def path_plan(codes, timing):
     """Launch, upd and code times so that each code gets one pulse with its selects loaded.
 
     upd rises once the pulse before has left the turn unit, and the next pulse is launched to reach the
-    lowest changed unit a select settle later, so on long codes two pulses share the line.
+    lowest changed unit a select settle later, so on long codes two pulses share the line. The arrival
+    there is taken at 85% of the stage estimate, so that a fast corner cannot bring the pulse early.
     """
     if any(b < a for a, b in zip(codes[:-1], codes[1:])):
         raise BlocksError("the path plan takes codes in rising order, so that the turn only moves outwards")
@@ -192,7 +194,7 @@ def simulate_path(folder, corner, codes=SIMULATED_COARSE):
     plan = path_plan(path_sequence(codes), timing)
     deck = spice.stage(BENCHES / "blocks_path.sp", folder, corner, cells=["coarse", "fine", "drv", "tree", "rx"])
     (folder / "plan.spice").write_text(path_sources(plan, timing, max_step(corner)))
-    cpu = run_deck(deck, folder, corner)
+    cpu = run_deck(deck, folder)
     return spice.read_wrdata(folder / "blocks_path.txt"), plan, cpu
 
 
@@ -266,7 +268,7 @@ def simulate_fine(folder, corner):
     plan = fine_plan()
     deck = spice.stage(BENCHES / "blocks_fine.sp", folder, corner, cells=["fine", "drv", "tree", "rx"])
     (folder / "plan.spice").write_text(fine_sources(plan, max_step(corner)))
-    cpu = run_deck(deck, folder, corner)
+    cpu = run_deck(deck, folder)
     return spice.read_wrdata(folder / "blocks_fine.txt"), plan, cpu
 
 
@@ -314,7 +316,7 @@ def simulate_rx(folder, corner):
     deck = spice.stage(BENCHES / "blocks_rx.sp", folder, corner, cells=["rx", "div8", "pd", "tree"])
     (folder / "plan.spice").write_text(
         f".param period={RX_PERIOD * 1e12:.1f}p cycles={RX_CYCLES} tmax={max_step(corner)}\n")
-    cpu = run_deck(deck, folder, corner)
+    cpu = run_deck(deck, folder)
     return spice.read_wrdata(folder / "blocks_rx.txt"), cpu
 
 
@@ -357,7 +359,7 @@ def offset_step(folder, corner, skew):
     deck = spice.stage(BENCHES / "blocks_offset.sp", folder, corner, cells=["rx", "pd", "tree"])
     (folder / "plan.spice").write_text(
         f".param period={OFFSET_PERIOD * 1e12:.1f}p skew={skew * 1e12:.4f}p cycles={OFFSET_CYCLES} tmax=1p\n")
-    cpu = run_deck(deck, folder, corner)
+    cpu = run_deck(deck, folder)
     wave = spice.read_wrdata(folder / "blocks_offset.txt")
     vdd = float(spice.corners()[corner]["vdd"])
     error, decision = offset_decision(wave, vdd / 2)
@@ -489,9 +491,6 @@ def line_stage_counts(code):
 
 def core_elements():
     """Element lines of the analog core flattened, from the cells as built (signoff's netlist when set)."""
-    import os
-    from itadel import flatten
-
     if os.environ.get("SIGNOFF_NETLIST"):
         cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     else:
@@ -637,7 +636,7 @@ def stage_noise(folder, corner, stages, slopes, vdd):
     folder.mkdir(parents=True, exist_ok=True)
     deck = spice.stage(BENCHES / "blocks_noise.sp", folder, corner, cells=["rx"])
     (folder / "stages.spice").write_text(noise_deck_text(stages, core_elements()))
-    cpu = run_deck(deck, folder, corner)
+    cpu = run_deck(deck, folder)
     bias = read_columns(folder / "noise_bias.txt")
     result = {}
     for index, stage in enumerate(stages):
@@ -804,8 +803,6 @@ def main(argv=None):
     parser.add_argument("--corner", default=None)
     parser.add_argument("--run", default=None, help="run folder (default build/runs/blocks_CORNER)")
     args = parser.parse_args(argv)
-    import os
-
     corner = args.corner or os.environ.get("SIGNOFF_CORNER", "tt")
     folder = Path(args.run) if args.run else ROOT / "build" / "runs" / f"blocks_{corner}"
     try:

@@ -378,5 +378,5 @@ if __name__ == "__main__":
     try:
         main()
     except (bench.BenchError, spice.SimulationError, measure.MeasurementError, model.ModelError,
-            fit.FitError) as error:
+            fit.FitError, model_bench.blocks.BlocksError) as error:
         bench.fail(str(error))

@@ -14,16 +14,16 @@ GIGAHERTZ = {"2g5": 400.0, "4g0": 250.0}
 
 
 def measure_blocks(corner, folder):
-    """Block measurements at the corner, printed as they come, and the values the model and the
-    stand-ins need."""
+    """Block measurements at the corner, printed, and the values that the model and the stand-ins take."""
     found = blocks.measure(corner, Path(folder))
-    figures = blocks.figures(found)
-    for name, value in figures.items():
-        bench.emit(name, value)
-    values = dict(figures)
-    values["coarse_ps"] = [figures[f"coarse_{c}_ps"] for c in range(48)]
-    values["fine_ps"] = [figures[f"fine_{f}_ps"] for f in range(32)]
-    values["detector_ck_ps"], values["detector_d_ps"] = fit.detector_delays(figures["offset_ps"])
+    sys.stdout.write(blocks.figures(found))
+    print("sample_noise_ps and line_jitter_ps are estimates from .noise with the BSIM-CMG default noise "
+          "parameters, since the kit's model cards carry none", flush=True)
+    values = {name: getattr(found, name) for name in ("rx_ps", "gate_ps", "fine0_ps", "drv_ps", "tree_ps",
+                                                      "offset_ps", "sample_noise_ps", "line_jitter_ps")}
+    values["coarse_ps"] = list(found.coarse_ps)
+    values["fine_ps"] = list(found.fine_ps)
+    values["detector_ck_ps"], values["detector_d_ps"] = fit.detector_delays(found.offset_ps)
     return values
 
 
@@ -67,5 +67,5 @@ if __name__ == "__main__":
     try:
         main()
     except (bench.BenchError, spice.SimulationError, measure.MeasurementError, model.ModelError,
-            fit.FitError) as error:
+            fit.FitError, blocks.BlocksError) as error:
         bench.fail(str(error))

@@ -43,7 +43,11 @@ def run_model(params):
         figures[f"relock_cycles_{name}"] = cycles
     figures["relock_cycles"] = max(relocks.values())
     figures["freq_step_relock_cycles"] = model.freq_step_relock_cycles(params, GIGAHERTZ["4g0"], GIGAHERTZ["2g5"])
-    figures["jitter_peaking_db"] = model.jitter_peaking_db(params, GIGAHERTZ["2g5"])
+    try:
+        figures["jitter_peaking_db"] = model.jitter_peaking_db(params, GIGAHERTZ["2g5"])
+    except model.ModelError as error:
+        # a loop that does not lock has no jitter transfer; its lock rows already fail
+        print(f"jitter_peaking_db not measured: {error}", flush=True)
     return figures
 
 

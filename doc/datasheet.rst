@@ -58,8 +58,50 @@ pair's parity.
 The step-ratio measurement keeps the binding lock row but costs the 400-cycle stretch row by about 48
 cycles. In the logic bench (tb/run_logic.py, around the path tables of tests/cases/path_tables) lock
 from reset release took 444 to 494 reference cycles at 2.5 and 4.0 GHz; the worst was 494 with the ss
-table with doubled wire loads. These are logic-bench counts; the lock rows of the specification are judged
-by the loop model, which is not built yet.
+table with doubled wire loads. The lock rows of the specification are judged by the loop model on the
+blocks measured at each corner (Loop model, below).
+
+Loop model
+----------
+
+The loop model (itadel/model.py) steps the loop one reference edge at a time. The path from the reference
+receiver's input to the leaf is
+
+    path(c, f) = coarse(c) + fine(f)
+
+with coarse(c) the path at fine code 0 and fine(f) the fine line's added delay, both measured. Codes
+loaded at cycle 4 of a frame reach the edges launched from cycle 5. The detector compares the leaf edge
+launched at cycle 6 with the reference edge of cycle 7. With x that difference plus a Gaussian sample
+noise, less the detector offset, a search sample is high when x + T lies in (0, T) modulo 8T, and a
+tracking sample is high when x, wrapped into [-T/2, T/2), is negative. Each leaf edge carries its own
+Gaussian line jitter. Both clock domains of the controller are copied register by register from
+rtl/itadel_ctrl.sv: search, calibration, majority, handovers with the learned ratios, lock, loss of lock,
+stuck, the Gray counter and its two flops, lor, the rate windows and the latched rate. A table that falls
+somewhere is taken as measured, so a faulty line shows in the rows rather than in an error.
+
+With the path tables of the logic bench and no noise, the model gives the logic bench's own lock counts
+in all eight cases (four tables, 2.5 and 4.0 GHz) and the same codes at every ckdiv edge. The model bench
+(benches/model_bench.py) measures the blocks at the corner and runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run in the model
+   * - lock_cycles_2g5, lock_cycles_4g0
+     - Reset release to the first edge that sees lock, worst over the eight divider phases, twelve path
+       offsets spread over the coarse step at the lock point and ten seeds
+   * - relock_cycles
+     - Locked with the rate latched, the reference stops for 5 us at five points of the rate window, four
+       phases of clk_hk, three frame positions and both resting levels; worst count from the return to
+       lock, at 2.5 and 4.0 GHz
+   * - freq_step_relock_cycles
+     - Locked at 4.0 GHz, the period steps to 400 ps; count from the step to lock after it has fallen
+   * - jitter_peaking_db
+     - Largest gain from a sinusoidal reference phase (5 ps) to the leaf phase, from the rate over 4000
+       to the rate over 3, at 2.5 GHz
+
+A run that never locks counts one more than its limit of 2,560 cycles, so its row fails.
 
 Code loads
 ----------

@@ -1,7 +1,6 @@
 * line bench: reference receiver input to leaf over codes, one gated pulse a frame
 .include header.spice
 .include cells.spice
-.include frames.spice
 
 * supply ramped from zero, because latch-heavy decks fail to start from a stepped supply
 vdd vdd 0 pwl(0 0 100p {vdd})
@@ -30,6 +29,8 @@ adrive [c0_d c1_d c2_d c3_d c4_d c5_d f0_d f1_d f2_d f3_d f4_d search_d load_d]
 + [c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 search load] seq_dac
 
 .option method=trap klu
+* run length, step and any options over the ones above
+.include frames.spice
 .tran 0.5p {tstop} 0 {tmax} uic
 .control
 set wr_singlescale

@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import codestep  # noqa: E402
 import line  # noqa: E402
 import lockstep  # noqa: E402
-import loop  # noqa: E402
+import loop_full as loop  # noqa: E402
 from itadel import bench  # noqa: E402
 
 STEP = 0.25e-12
@@ -53,7 +53,7 @@ def test_line_takes_the_largest_coarse_step_wherever_it_is(step_at):
 
 def test_line_refuses_a_missing_code_or_a_step_back():
     paths = line_paths()
-    del paths[(24, 31)]
+    del paths[(0, 31)]
     with pytest.raises(bench.BenchError):
         line.figures(paths)
     paths = line_paths()

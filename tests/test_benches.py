@@ -53,7 +53,7 @@ def test_line_takes_the_largest_coarse_step_wherever_it_is(step_at):
 
 def test_line_refuses_a_missing_code_or_a_step_back():
     paths = line_paths()
-    del paths[(24, 31)]
+    del paths[(0, 31)]
     with pytest.raises(bench.BenchError):
         line.figures(paths)
     paths = line_paths()

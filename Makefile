@@ -70,12 +70,18 @@ clean:
 	rm -rf build
 
 # recorded runs, too long for CI; figures in build/NAME_CORNER.txt, run folders under build/runs
-.PHONY: codestep offset search swaps lockstep table fineload finestep loopfull loopsearch
+.PHONY: codestep offset search swaps lockstep table fineload finestep loopfull loopsearch loopstep
 
 # whole closed loop on transistors at 4.0 GHz, started two coarse codes from lock, with its lock plot
 loopfull: netlists rtl
 	bash -o pipefail -c '$(PYTHON) benches/loop_full.py --corner $(CORNER) --stop 90e-9 \
 	  --run build/runs/loopsettle_$(CORNER) --plot doc/plots/lock_full_$(CORNER).png | tee build/loopsettle_$(CORNER).txt'
+
+# whole settle on transistors after the loop bench's step of five fine codes from its settled codes
+# (STEP=coarse,fine,ratio), compared with the model on the loop bench's table (build/loop_CORNER.txt)
+loopstep: netlists rtl
+	bash -o pipefail -c '$(PYTHON) benches/loop_full.py --corner $(CORNER) --preset $(STEP) --stop 75e-9 \
+	  --table build/loop_$(CORNER).txt --run build/runs/loopstep_$(CORNER) | tee build/loopstep_$(CORNER).txt'
 
 # search from reset on transistors (GHZ=2.5 or 4.0), lock held for three decisions
 SEARCH_PERIOD = $(if $(filter 2.5,$(GHZ)),400e-12,250e-12)

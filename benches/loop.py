@@ -30,9 +30,13 @@ SETTLE_OFFSETS_PS = (-1.0, 0.0, 1.0)
 STANDIN_STEP = "0.5p"
 CALIBRATION_FRAMES = 5
 FIT_TOLERANCE_PS = 0.3
-# register reset, the clk_hk burst that writes the presets, then the loop's reset
+# register reset, the clk_hk burst that writes the presets, then the loop's reset. Six fast edges write
+# OVERRIDE, RATIO and CONTROL and raise lor while rst_n still holds the loop, so that lor, caused by the
+# compressed writes, clears the reads only at the loop's first frame. The transistor step writes no ratio
+# (no handover is crossed), and its four edges leave lor low.
 REGISTER_RELEASE = 40e-12
 BURST = 6
+STEP_BURST = 4
 BURST_PERIOD = 100e-12
 RELEASE = REGISTER_RELEASE + (BURST + 1) * BURST_PERIOD
 HK_EDGE = 10e-12
@@ -43,23 +47,21 @@ def frame_time(period, frames):
     return frames * FRAME_CYCLES * period
 
 
-def write_params(folder, period, stop, tmax):
-    # a sixth fast clk_hk edge raises lor while rst_n still holds the loop, so the lor that the
-    # compressed register writes always cause never restarts a decision once tracking runs
+def write_params(folder, period, stop, tmax, burst=BURST):
     (folder / "loop_params.spice").write_text(
         f".param tref={period:.6g}\n.param tstop={stop:.6g}\n.param trelease={RELEASE:.6g}\n"
         f".param treg={REGISTER_RELEASE:.6g}\n.param tmax={tmax}\n"
-        + loop_full.housekeeping_clock(stop, burst=BURST, burst_period=BURST_PERIOD, period=HK_PERIOD,
+        + loop_full.housekeeping_clock(stop, burst=burst, burst_period=BURST_PERIOD, period=HK_PERIOD,
                                        edge=HK_EDGE, start=REGISTER_RELEASE))
 
 
-def model_clocks(startup=()):
+def model_clocks(startup=(), burst=BURST):
     """The bench's start as the model sees it, in ps from the loop's release: the register reset, the
     clk_hk burst, the phase of the 100 MHz edges, each at its mid-level crossing, and the divider's
     start-up ckdiv edges seen on the transistors before their first frame after the release."""
     to_model = lambda t: (t - RELEASE) * 1e12  # noqa: E731
-    burst = [to_model(REGISTER_RELEASE + BURST_PERIOD * (k + 1) + HK_EDGE / 2) for k in range(BURST)]
-    return {"register_release_ps": to_model(REGISTER_RELEASE + 1e-12), "hk_edges_ps": burst,
+    edges = [to_model(REGISTER_RELEASE + BURST_PERIOD * (k + 1) + HK_EDGE / 2) for k in range(burst)]
+    return {"register_release_ps": to_model(REGISTER_RELEASE + 1e-12), "hk_edges_ps": edges,
             "hk_phase_ps": to_model(HK_PERIOD + HK_EDGE / 2),
             "div_edges_ps": [to_model(t) for t in startup]}
 
@@ -70,11 +72,13 @@ def start_cycle(first_frame, period):
     return int(np.clip(round((first_frame - RELEASE) / period + 1 / 3), 1, loop_full.FRAME_CYCLES))
 
 
-def build_controller(folder, coarse, fine, ratio):
+def build_controller(folder, coarse, fine, ratio=None):
+    """The product controller behind the register-writing wrapper; without a ratio RATIO is not written
+    and keeps its reset value."""
+    parameters = [f"cosim_ctrl.PRESET_COARSE={coarse}", f"cosim_ctrl.PRESET_FINE={fine}", "cosim_ctrl.START_TRACK=1"]
+    parameters += [f"cosim_ctrl.PRESET_RATIO={ratio}"] if ratio else ["cosim_ctrl.WRITE_RATIO=0"]
     bench.build_vvp([bench.ROOT / "tb" / "cosim_ctrl.v", bench.ROOT / "rtl" / "itadel_ctrl.sv"],
-                    folder / "cosim_ctrl.vvp", "cosim_ctrl",
-                    [f"cosim_ctrl.PRESET_COARSE={coarse}", f"cosim_ctrl.PRESET_FINE={fine}",
-                     f"cosim_ctrl.PRESET_RATIO={ratio}", "cosim_ctrl.START_TRACK=1"])
+                    folder / "cosim_ctrl.vvp", "cosim_ctrl", parameters)
 
 
 def stage_standins(folder, corner, values, shift_ps=0.0):
@@ -300,35 +304,35 @@ def step_error(transistors, predicted):
     return 100 * max(errors)
 
 
-def model_step(params, period, coarse, fine, ratio, cycle, startup=()):
+def model_step(params, period, coarse, fine, cycle, startup=()):
     """The model from the same preset and the same start of clocks: latency and path change of the
     first corrections."""
-    result = model.phase_step(params, period * 1e12, coarse, fine, ratio, ratio, frames=24, start_cycle=cycle,
-                              **model_clocks(startup))
+    result = model.phase_step(params, period * 1e12, coarse, fine, None, frames=24, start_cycle=cycle,
+                              **model_clocks(startup, STEP_BURST))
     if result.latency_frames is None or len(result.path_change_ps) < CORRECTIONS:
         raise bench.BenchError(f"the model makes fewer than {CORRECTIONS} corrections from {(coarse, fine)}")
     return {"latency_frames": result.latency_frames, "moves_ps": result.path_change_ps[:CORRECTIONS],
             "codes": result.codes[:CORRECTIONS]}
 
 
-def transistor_step(folder, corner, params, period, settled, ratio):
+def transistor_step(folder, corner, params, period, settled):
     """The whole transistor deck from the settled codes with the fine code stepped, for two corrections;
     the run lasts until the latest second correction that the model gives at any divider phase."""
     coarse, fine, step = step_codes(*settled)
-    latest = max(model_step(params, period, coarse, fine, ratio, cycle, startup)["latency_frames"]
+    latest = max(model_step(params, period, coarse, fine, cycle, startup)["latency_frames"]
                  for cycle in range(1, FRAME_CYCLES + 1) for startup in ((), (RELEASE / 2,)))
     # frame 0 rises within a frame of the release; the last correction's frame must end
     frames = latest + DECISION_FRAMES * (CORRECTIONS - 1) + 1
     stop = max(RELEASE + frame_time(period, frames + 1) + 0.5 * period, RELEASE + LEAST_CYCLES * period)
     folder = Path(folder).resolve()
     deck = bench.stage(bench.ROOT / "benches" / "loop.sp", folder, corner)
-    write_params(folder, period, stop, line.max_step(corner))
-    build_controller(folder, coarse, fine, ratio)
+    write_params(folder, period, stop, line.line_step(corner), STEP_BURST)
+    build_controller(folder, coarse, fine)
     spice.run(deck, folder, timeout=3 * 3600)
     vdd = float(spice.corners()[corner]["vdd"])
     seen = analyse_step(spice.read_wrdata(folder / "loop.txt"), vdd, period, (coarse, fine), step)
     cycle = start_cycle(seen["first_frame"], period)
-    predicted = model_step(params, period, coarse, fine, ratio, cycle, seen["startup"])
+    predicted = model_step(params, period, coarse, fine, cycle, seen["startup"])
     predicted["start_cycle"] = cycle
     return seen, predicted, (coarse, fine, step)
 
@@ -356,7 +360,7 @@ def main(argv=None):
 
     settled = (int(figures["final_coarse"]), int(figures["final_fine"]))
     seen, predicted, (coarse, fine, step) = transistor_step(folder / "step", args.corner, params, args.period,
-                                                            settled, int(figures["start_ratio"]))
+                                                            settled)
     bench.emit("step_start_coarse", coarse)
     bench.emit("step_start_fine", fine)
     bench.emit("step_fine_codes", step)

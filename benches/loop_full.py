@@ -22,6 +22,8 @@ import line  # noqa: E402
 # tests/cases/path_tables); a start two coarse steps away in path would end in a restarted search
 PRESETS = {"tt": (8, 29, 8), "ss": (8, 1, 8), "ff": (18, 3, 8)}
 FRAME_CYCLES = 8
+RELEASE = 1e-9
+REGISTER_RELEASE = 40e-12
 DECISION_FRAMES = 3
 HELD_DECISIONS = 3
 
@@ -113,6 +115,36 @@ def plot(trace, period, path, title, settle=2e-9):
     figure.savefig(path, dpi=100)
 
 
+def model_lock(args, coarse, fine, ratio, trace):
+    """The model on a table from another run, with this run's preset, clocks and divider phase: its lock
+    time and settled codes beside the transistors'."""
+    from itadel import model
+
+    try:
+        params = model.params_from_figures(Path(args.table).read_text())
+    except OSError as error:
+        raise bench.BenchError(f"table for the model: {error}") from None
+    release = RELEASE * 1e12
+    time = trace[2]
+    vdd = float(spice.corners()[args.corner]["vdd"])
+    wave = spice.read_wrdata(Path(args.run or bench.run_folder("loop", args.corner)) / "loop.txt")
+    rises = measure.crossings(time, wave["v(ckdiv)"], vdd / 2, "rise")
+    startup = [t * 1e12 - release for t in rises if REGISTER_RELEASE < t < RELEASE]
+    first = rises[rises > RELEASE][0]
+    cycle = int(np.clip(round((first - RELEASE) / args.period + 1 / 3), 1, FRAME_CYCLES))
+    clocks = {"register_release_ps": REGISTER_RELEASE * 1e12 + 1 - release,
+              "hk_edges_ps": [100 * (k + 1) + 5 - release for k in range(5)], "hk_phase_ps": 10005 - release,
+              "div_edges_ps": startup}
+    preset = None if args.search else model.Preset(coarse=coarse, fine=fine, ratio_even=ratio, start_track=True,
+                                                   ratio_written=True)
+    loop = model.Loop(params, args.period * 1e12, preset=preset, start_cycle=cycle, **clocks)
+    edges = loop.run_to_lock()
+    if edges is None:
+        raise bench.BenchError("the model does not lock from this preset")
+    return {"model_lock_ns": (edges * args.period * 1e12 - args.period * 1e12 / 3 + release) / 1000,
+            "model_coarse": loop.divided.coarse, "model_fine": loop.divided.fine, "model_start_cycle": cycle}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=bench.corner())
@@ -124,6 +156,8 @@ def main(argv=None):
     parser.add_argument("--search", action="store_true", help="start with a search from reset, not the preset")
     parser.add_argument("--run", default=None, help="run folder, when not under signoff")
     parser.add_argument("--plot", default=None)
+    parser.add_argument("--table", default=None, help="bench figures holding a code-to-delay table, for the "
+                                                      "model's lock time from the same preset and clocks")
     args = parser.parse_args(argv)
     behavioural = [b for b in args.behavioural.split(",") if b]
 
@@ -139,7 +173,7 @@ def main(argv=None):
     deck = bench.stage(bench.ROOT / "benches" / "loop.sp", folder, args.corner, behavioural, fit=args.fit)
     (folder / "loop_params.spice").write_text(
         f".param tref={args.period:.6g}\n.param tstop={args.stop:.6g}\n"
-        f".param trelease=1n\n.param treg=40p\n.param tmax={line.max_step(args.corner)}\n" + housekeeping_clock(args.stop))
+        f".param trelease=1n\n.param treg=40p\n.param tmax={line.line_step(args.corner)}\n" + housekeeping_clock(args.stop))
     bench.build_vvp([bench.ROOT / "tb" / "cosim_ctrl.v", bench.ROOT / "rtl" / "itadel_ctrl.sv"],
                     folder / "cosim_ctrl.vvp", "cosim_ctrl",
                     [f"cosim_ctrl.PRESET_COARSE={coarse}", f"cosim_ctrl.PRESET_FINE={fine}",
@@ -154,6 +188,9 @@ def main(argv=None):
     bench.emit("preset_fine", fine)
     bench.emit("preset_ratio", ratio)
     bench.emit("cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
+    if args.table:
+        for name, value in model_lock(args, coarse, fine, ratio, trace).items():
+            bench.emit(name, value)
     if args.plot:
         kind = "behavioural " + ",".join(behavioural) if behavioural else "transistors"
         plot(trace, args.period, args.plot, f"lock at {1e-9 / args.period:.1f} GHz, {args.corner}, {kind}")

@@ -863,11 +863,15 @@ def phase_step(params, period_ps, coarse, fine, ratio_even, ratio_odd=None, step
     so the first decision is made at frame 4. The step delays every leaf edge launched from the first
     edge of frame step_frame on; a step of the reference phase alone would move the leaf with it after
     one path delay and disturb a single sample. latency_frames is the count of frames from the step to
-    the first code change, or None if the codes never move within frames. clocks passes
+    the first code change, or None if the codes never move within frames. A ratio_even of None leaves
+    RATIO unwritten, at its reset value. clocks passes
     register_release_ps, hk_edges_ps, hk_phase_ps and div_edges_ps to Loop, for a start with the register reset
     released just before the loop's and the registers written on a burst of clk_hk edges."""
-    preset = Preset(coarse=coarse, fine=fine, ratio_even=ratio_even, ratio_odd=ratio_odd, start_track=True,
-                    ratio_written=True)
+    if ratio_even is None:
+        preset = Preset(coarse=coarse, fine=fine, start_track=True)
+    else:
+        preset = Preset(coarse=coarse, fine=fine, ratio_even=ratio_even, ratio_odd=ratio_odd, start_track=True,
+                        ratio_written=True)
     loop = Loop(params, period_ps, preset=preset, start_cycle=start_cycle, seed=seed, **clocks)
     step_edge = start_cycle + FRAME * step_frame
     while loop.index < step_edge - 1:

@@ -6,7 +6,8 @@ module cosim_ctrl #(
     parameter PRESET_COARSE = 10,
     parameter PRESET_FINE = 16,
     parameter PRESET_RATIO = 4,
-    parameter START_TRACK = 1
+    parameter START_TRACK = 1,
+    parameter WRITE_RATIO = 1
 ) (
     input  wire       clk_div,
     input  wire       clk_hk,
@@ -49,9 +50,9 @@ module cosim_ctrl #(
         .reg_rdata(reg_rdata)
     );
 
-    // preset through the register port while rst_n holds the loop: OVERRIDE, RATIO,
-    // then CONTROL with enable and start_track (or enable alone, for a search from
-    // reset), on the third to fifth clk_hk edges
+    // preset through the register port while rst_n holds the loop: OVERRIDE, RATIO
+    // unless WRITE_RATIO is 0, then CONTROL with enable and start_track (or enable
+    // alone, for a search from reset), from the third clk_hk edge
     // after reg_rst_n, once the register block has left its reset
     always @(posedge clk_hk or negedge reg_rst_n)
         if (!reg_rst_n) begin
@@ -61,10 +62,11 @@ module cosim_ctrl #(
             reg_wdata <= 16'd0;
         end else begin
             if (step != 3'd5) step <= step + 3'd1;
-            reg_we <= step >= 3'd1 && step <= 3'd3;
-            reg_addr <= step == 3'd1 ? 4'd3 : step == 3'd2 ? 4'd4 : 4'd0;
+            reg_we <= step >= 3'd1 && step <= (WRITE_RATIO ? 3'd3 : 3'd2);
+            reg_addr <= step == 3'd1 ? 4'd3 : step == 3'd2 && WRITE_RATIO ? 4'd4 : 4'd0;
             reg_wdata <= step == 3'd1 ? {2'd0, PRESET_COARSE[5:0], 3'd0, PRESET_FINE[4:0]} :
-                         step == 3'd2 ? {11'd0, PRESET_RATIO[4:0]} : START_TRACK ? 16'h0011 : 16'h0001;
+                         step == 3'd2 && WRITE_RATIO ? {11'd0, PRESET_RATIO[4:0]} :
+                         START_TRACK ? 16'h0011 : 16'h0001;
         end
 
 endmodule

@@ -2,10 +2,9 @@ block measurements: noise of the path stages, each a copy self-biased at its swi
 .include header.spice
 
 vdd vdd 0 {vdd}
-vbias bias 0 {vdd/2}
 
-* a shunt on every node lets the operating point settle the fine line's floating unit capacitors, and moves
-* no noise density by more than 0.05%
+* a 1 Tohm shunt on every node spares the operating point its source stepping and moves no noise density
+* by more than 0.05%
 .option rshunt=1e12
 
 * stage copies, their bias loops and the noise runs

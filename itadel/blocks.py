@@ -512,7 +512,11 @@ def side_level(net):
 
 def stage_copy(elements, stage, tag):
     """The stage's channel-connected devices with their resistors and capacitors, the gates it drives, and a
-    bias loop that holds its input at its output's DC level, so that it sits at its switching point."""
+    bias loop that holds its input at its output's DC level, so that it sits at its switching point.
+
+    The driven gates keep their channels on a rail, n to ground and p to vdd, so that each is on and none
+    is left with a floating internal node. The loop's pole, at 0.16 Hz, is far below the noise band.
+    """
     out, inp = stage.out.lower(), stage.inp.lower()
     channel = {}
     for tokens in elements:
@@ -566,7 +570,8 @@ def stage_copy(elements, stage, tag):
                 gate = local(g) or side_level(g)
                 lines.append(" ".join([name, local(d), gate, local(s), local(b) or "0"] + tokens[5:]))
             elif g.lower() in nets:
-                ends = [local(x) or "bias" for x in (d, s)]
+                rail = "vdd" if "pmos" in tokens[5].lower() else "0"
+                ends = [local(x) or rail for x in (d, s)]
                 lines.append(" ".join([name, ends[0], local(g), ends[1], local(b) or "0"] + tokens[5:]))
         elif kind == "r":
             if any(tokens is m for m in members):
@@ -575,7 +580,7 @@ def stage_copy(elements, stage, tag):
             a, b = local(tokens[1]), local(tokens[2])
             if (a and a not in ("vdd", "0")) or (b and b not in ("vdd", "0")):
                 lines.append(" ".join([name, a or "0", b or "0"] + tokens[3:]))
-    lines += [f"Rb{tag} {tag}_out {tag}_filter 1g", f"Cb{tag} {tag}_filter 0 1",
+    lines += [f"Rb{tag} {tag}_out {tag}_filter 1meg", f"Cb{tag} {tag}_filter 0 1m",
               f"Eb{tag} {tag}_drive 0 {tag}_filter 0 1", f"Vn{tag} {tag}_in {tag}_drive dc 0 ac 1"]
     return lines
 

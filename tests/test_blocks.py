@@ -270,7 +270,8 @@ def test_stage_copy_holds_the_driving_stage_and_its_load():
     text = "\n".join(lines)
     assert "Ns0_xa_n1 s0_out s0_in s0_x_mid 0 nmos_rvt nfin=4" in text
     assert "Ns0_xa_n2 s0_x_mid vdd 0 0 nmos_rvt nfin=4" in text
-    assert "Ns0_xb_p bias s0_out vdd vdd pmos_rvt nfin=2" in text
+    assert "Ns0_xb_p vdd s0_out vdd vdd pmos_rvt nfin=2" in text
+    assert "Ns0_xb_n 0 s0_out 0 0 nmos_rvt nfin=2" in text
     assert "Cs0_w1 s0_out 0" in text and "Cs0_w2 s0_x_mid 0" in text
     assert "Cs0_w3" not in text and "xc_n" not in text
     assert "Vns0 s0_in s0_drive dc 0 ac 1" in text

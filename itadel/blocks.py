@@ -140,7 +140,7 @@ def path_plan(codes, timing):
         settle = timing.settle + (margin if codes[index + 1] - code > 1 else 0.0)
         arrival = gate + 0.85 * code * stage
         launch = max(upd + settle + margin - arrival, launch + timing.width + 2 * margin)
-    stop = launches[-1] + gate + timing.width + (2 * codes[-1] + 10) * stage + 150e-12
+    stop = launches[-1] + gate + (2 * codes[-1] + 10) * stage + 100e-12
     return PathPlan(list(codes), launches, upds, changes, stop)
 
 

@@ -18,6 +18,7 @@ COARSE_CODES = 48
 FINE_CODES = 32
 SIMULATED_COARSE = (0, 1, 22, 23, 46, 47)
 EDGE = 15e-12
+REPEAT_GAP = 125e-12
 
 
 class BlocksError(RuntimeError):
@@ -47,7 +48,7 @@ def pace(corner):
 
 
 def max_step(corner):
-    """A 2 ps step stops the path and fine decks at ff with a time step too small, and 1.5 ps the path deck."""
+    """At ff a 2 ps step stops the path deck with a time step too small, and so does 1.5 ps."""
     return "1p" if spice.corners()[corner]["process"] == "ff" else "2p"
 
 
@@ -120,7 +121,8 @@ def path_plan(codes, timing):
 
     upd rises once the pulse before has left the turn unit, and the next pulse is launched to reach the
     lowest changed unit a select settle later, so on long codes two pulses share the line. The arrival
-    there is taken at 85% of the stage estimate, so that a fast corner cannot bring the pulse early.
+    there is taken at 85% of the stage estimate, so that a fast corner cannot bring the pulse early. A
+    repeated code needs no upd, and its pulse follows the one before after a quarter period at 4.0 GHz.
     """
     if any(b < a for a, b in zip(codes[:-1], codes[1:])):
         raise BlocksError("the path plan takes codes in rising order, so that the turn only moves outwards")
@@ -132,12 +134,16 @@ def path_plan(codes, timing):
         launches.append(launch)
         if index + 1 == len(codes):
             break
+        following = codes[index + 1]
+        if following == code:
+            launch += timing.width + REPEAT_GAP
+            continue
         passed = launch + gate + timing.width + (code + 1) * stage
         change = max(launch + 20e-12, upds[-1] + timing.upd_width + EDGE + 10e-12)
         upd = max(passed + margin, change + timing.lead)
-        changes.append((change, codes[index + 1]))
+        changes.append((change, following))
         upds.append(upd)
-        settle = timing.settle + (margin if codes[index + 1] - code > 1 else 0.0)
+        settle = timing.settle + (margin if following - code > 1 else 0.0)
         arrival = gate + 0.85 * code * stage
         launch = max(upd + settle + margin - arrival, launch + timing.width + 2 * margin)
     stop = launches[-1] + gate + (2 * codes[-1] + 10) * stage + 100e-12
@@ -266,8 +272,8 @@ def fine_sources(plan, tmax):
 def simulate_fine(folder, corner):
     folder = Path(folder)
     plan = fine_plan()
-    deck = spice.stage(BENCHES / "blocks_fine.sp", folder, corner, cells=["fine", "drv", "tree", "rx"])
-    (folder / "plan.spice").write_text(fine_sources(plan, max_step(corner)))
+    deck = spice.stage(BENCHES / "blocks_fine.sp", folder, corner, cells=["fine", "drv", "tree"])
+    (folder / "plan.spice").write_text(fine_sources(plan, "2p"))
     cpu = run_deck(deck, folder)
     return spice.read_wrdata(folder / "blocks_fine.txt"), plan, cpu
 

@@ -21,15 +21,26 @@ def test_path_plan_keeps_codes_out_of_the_upd_window(corner):
     plan = blocks.path_plan(blocks.path_sequence(blocks.SIMULATED_COARSE), timing)
     assert len(plan.launches) == len(plan.codes)
     assert np.all(np.diff(plan.launches) > timing.width)
-    assert len(plan.upds) == len(plan.changes) == len(plan.codes)
-    for index in range(1, len(plan.codes)):
-        change, code = plan.changes[index]
-        assert code == plan.codes[index]
+    distinct = [c for i, c in enumerate(plan.codes) if i == 0 or c != plan.codes[i - 1]]
+    assert [code for _, code in plan.changes] == distinct
+    assert len(plan.upds) == len(plan.changes)
+    for index in range(1, len(plan.changes)):
+        change = plan.changes[index][0]
         assert change >= plan.upds[index - 1] + timing.upd_width + blocks.EDGE
         assert plan.upds[index] - change >= timing.lead - 1e-15
-        # the pulse before has left the turn unit when upd rises
-        assert plan.upds[index] > plan.launches[index - 1] + timing.width
+        # the last pulse at the old code has left the turn unit when upd rises
+        old = [launch for launch, code in zip(plan.launches, plan.codes) if code == distinct[index - 1]]
+        assert plan.upds[index] > old[-1] + timing.width
+        new = [launch for launch, code in zip(plan.launches, plan.codes) if code == distinct[index]]
+        assert new[0] > plan.upds[index] - 0.85 * distinct[index - 1] * timing.stage
     assert plan.stop > plan.launches[-1] + 2 * plan.codes[-1] * timing.stage
+
+
+def test_a_repeated_code_follows_without_upd():
+    timing = blocks.pace("tt")
+    plan = blocks.path_plan([22, 22], timing)
+    assert len(plan.upds) == 1
+    assert plan.launches[1] - plan.launches[0] == pytest.approx(timing.width + blocks.REPEAT_GAP)
 
 
 def test_path_plan_refuses_a_shortening_step():

@@ -18,7 +18,6 @@ COARSE_CODES = 48
 FINE_CODES = 32
 SIMULATED_COARSE = (0, 1, 22, 23, 46, 47)
 EDGE = 15e-12
-REPEAT_GAP = 125e-12
 
 
 class BlocksError(RuntimeError):
@@ -116,36 +115,42 @@ class PathPlan:
     stop: float
 
 
-def path_plan(codes, timing):
+def path_plan(codes, timing, spacing=None):
     """Launch, upd and code times so that each code gets one pulse with its selects loaded.
 
     upd rises once the pulse before has left the turn unit, and the next pulse is launched to reach the
     lowest changed unit a select settle later, so on long codes two pulses share the line. The arrival
     there is taken at 85% of the stage estimate, so that a fast corner cannot bring the pulse early. A
-    repeated code needs no upd, and its pulse follows the one before after a quarter period at 4.0 GHz.
+    repeated code needs no upd. Every pulse follows the one before by the same time, the longest that any
+    step needs, because a pulse's delay depends on how long ago the last one passed.
     """
     if any(b < a for a, b in zip(codes[:-1], codes[1:])):
         raise BlocksError("the path plan takes codes in rising order, so that the turn only moves outwards")
     stage, margin = timing.stage, timing.margin
     gate = 3 * stage
-    launches, upds, changes = [], [150e-12], [(0.0, codes[0])]
+    launches, upds, changes, needed = [], [150e-12], [(0.0, codes[0])], []
     launch = upds[0] + timing.settle + margin
     for index, code in enumerate(codes):
         launches.append(launch)
         if index + 1 == len(codes):
             break
         following = codes[index + 1]
-        if following == code:
-            launch += timing.width + REPEAT_GAP
-            continue
-        passed = launch + gate + timing.width + (code + 1) * stage
-        change = max(launch + 20e-12, upds[-1] + timing.upd_width + EDGE + 10e-12)
-        upd = max(passed + margin, change + timing.lead)
-        changes.append((change, following))
-        upds.append(upd)
-        settle = timing.settle + (margin if following - code > 1 else 0.0)
-        arrival = gate + 0.85 * code * stage
-        launch = max(upd + settle + margin - arrival, launch + timing.width + 2 * margin)
+        earliest = launch + timing.width + 2 * margin
+        if following != code:
+            passed = launch + gate + timing.width + (code + 1) * stage
+            change = max(launch + 20e-12, upds[-1] + timing.upd_width + EDGE + 10e-12)
+            upd = max(passed + margin, change + timing.lead)
+            changes.append((change, following))
+            upds.append(upd)
+            settle = timing.settle + (margin if following - code > 1 else 0.0)
+            arrival = gate + 0.85 * code * stage
+            earliest = max(earliest, upd + settle + margin - arrival)
+        needed.append(earliest - launch)
+        launch = launch + spacing if spacing is not None else earliest
+        if launch < earliest - 1e-15:
+            raise BlocksError(f"a spacing of {spacing * 1e12:.1f} ps is too short after coarse {code}")
+    if spacing is None and needed:
+        return path_plan(codes, timing, max(needed))
     stop = launches[-1] + gate + (2 * codes[-1] + 10) * stage + 100e-12
     return PathPlan(list(codes), launches, upds, changes, stop)
 

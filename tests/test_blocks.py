@@ -36,11 +36,17 @@ def test_path_plan_keeps_codes_out_of_the_upd_window(corner):
     assert plan.stop > plan.launches[-1] + 2 * plan.codes[-1] * timing.stage
 
 
-def test_a_repeated_code_follows_without_upd():
+def test_a_repeated_code_needs_no_upd_and_pulses_are_evenly_spaced():
     timing = blocks.pace("tt")
-    plan = blocks.path_plan([22, 22], timing)
-    assert len(plan.upds) == 1
-    assert plan.launches[1] - plan.launches[0] == pytest.approx(timing.width + blocks.REPEAT_GAP)
+    plan = blocks.path_plan([1, 22, 22, 23], timing)
+    assert len(plan.upds) == 3
+    gaps = np.diff(plan.launches)
+    assert gaps == pytest.approx(np.full(3, gaps[0]))
+
+
+def test_a_spacing_too_short_is_refused():
+    with pytest.raises(blocks.BlocksError, match="too short"):
+        blocks.path_plan([0, 1], blocks.pace("tt"), spacing=100e-12)
 
 
 def test_path_plan_refuses_a_shortening_step():

@@ -39,7 +39,7 @@ class Pace:
 # the slowest select change, an odd unit leaving the turn, settled 126, 170 and 97 ps after upd at tt, ss and ff
 PACE = {"tt": Pace(7.5e-12, 140e-12, 200e-12),
         "ss": Pace(10.5e-12, 210e-12, 250e-12),
-        "ff": Pace(6e-12, 110e-12, 140e-12, lead=45e-12, width=60e-12, margin=25e-12)}
+        "ff": Pace(6e-12, 105e-12, 140e-12, lead=45e-12, width=45e-12, margin=25e-12)}
 
 
 def pace(corner):
@@ -128,7 +128,7 @@ def path_plan(codes, timing, spacing=None):
         raise BlocksError("the path plan takes codes in rising order, so that the turn only moves outwards")
     stage, margin = timing.stage, timing.margin
     gate = 3 * stage
-    launches, upds, changes, needed = [], [150e-12], [(0.0, codes[0])], []
+    launches, upds, changes, needed = [], [110e-12], [(0.0, codes[0])], []
     launch = upds[0] + timing.settle + margin
     for index, code in enumerate(codes):
         launches.append(launch)
@@ -151,7 +151,7 @@ def path_plan(codes, timing, spacing=None):
             raise BlocksError(f"a spacing of {spacing * 1e12:.1f} ps is too short after coarse {code}")
     if spacing is None and needed:
         return path_plan(codes, timing, max(needed))
-    stop = launches[-1] + gate + (2 * codes[-1] + 10) * stage + 100e-12
+    stop = launches[-1] + gate + (2 * codes[-1] + 6) * stage + 80e-12
     return PathPlan(list(codes), launches, upds, changes, stop)
 
 
@@ -319,7 +319,7 @@ def fine_table(codes, delays, repeat_tolerance=0.1e-12):
 # receiver and gate
 
 RX_PERIOD = 250e-12
-RX_CYCLES = 8
+RX_CYCLES = 6
 
 
 def simulate_rx(folder, corner):
@@ -360,8 +360,8 @@ def rx_delays(wave, vdd, settled=4):
 OFFSET_PERIOD = 250e-12
 OFFSET_CYCLES = 5
 OFFSET_JUDGED = (2, 3)
-OFFSET_BRACKET = 10e-12
-OFFSET_STEPS = 8
+OFFSET_BRACKET = 5e-12
+OFFSET_STEPS = 7
 
 
 def offset_step(folder, corner, skew):
@@ -772,7 +772,7 @@ def measure(corner, folder):
     first = rows[last_pulse(plan.codes, 0)]
     lock = int(np.argmin([abs(c + fine[FINE_CODES // 2] - LOCK_PERIOD) for c in coarse]))
 
-    rx_start = RX_CYCLES // 2 * RX_PERIOD
+    rx_start = 4 * RX_PERIOD
     ref_edges = crossings(offset_wave["time"], offset_wave["rxin_ref"], vdd / 2, "rise")
     judged = ref_edges[OFFSET_JUDGED[-1]] - 20e-12
     waves = {

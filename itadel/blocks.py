@@ -39,7 +39,7 @@ class Pace:
 # the slowest select change, an odd unit leaving the turn, settled 126, 170 and 97 ps after upd at tt, ss and ff
 PACE = {"tt": Pace(7.5e-12, 140e-12, 200e-12),
         "ss": Pace(10.5e-12, 210e-12, 250e-12),
-        "ff": Pace(6e-12, 110e-12, 140e-12, lead=45e-12, width=60e-12, margin=25e-12)}
+        "ff": Pace(6e-12, 105e-12, 140e-12, lead=45e-12, width=45e-12, margin=25e-12)}
 
 
 def pace(corner):
@@ -47,7 +47,7 @@ def pace(corner):
 
 
 def max_step(corner):
-    """A 2 ps step stops the path and fine decks at ff with a time step too small, and 1.5 ps the path deck."""
+    """At ff a 2 ps step stops the path deck with a time step too small, and so does 1.5 ps."""
     return "1p" if spice.corners()[corner]["process"] == "ff" else "2p"
 
 
@@ -115,32 +115,43 @@ class PathPlan:
     stop: float
 
 
-def path_plan(codes, timing):
+def path_plan(codes, timing, spacing=None):
     """Launch, upd and code times so that each code gets one pulse with its selects loaded.
 
     upd rises once the pulse before has left the turn unit, and the next pulse is launched to reach the
     lowest changed unit a select settle later, so on long codes two pulses share the line. The arrival
-    there is taken at 85% of the stage estimate, so that a fast corner cannot bring the pulse early.
+    there is taken at 85% of the stage estimate, so that a fast corner cannot bring the pulse early. A
+    repeated code needs no upd. Every pulse follows the one before by the same time, the longest that any
+    step needs, because a pulse's delay depends on how long ago the last one passed.
     """
     if any(b < a for a, b in zip(codes[:-1], codes[1:])):
         raise BlocksError("the path plan takes codes in rising order, so that the turn only moves outwards")
     stage, margin = timing.stage, timing.margin
     gate = 3 * stage
-    launches, upds, changes = [], [150e-12], [(0.0, codes[0])]
+    launches, upds, changes, needed = [], [110e-12], [(0.0, codes[0])], []
     launch = upds[0] + timing.settle + margin
     for index, code in enumerate(codes):
         launches.append(launch)
         if index + 1 == len(codes):
             break
-        passed = launch + gate + timing.width + (code + 1) * stage
-        change = max(launch + 20e-12, upds[-1] + timing.upd_width + EDGE + 10e-12)
-        upd = max(passed + margin, change + timing.lead)
-        changes.append((change, codes[index + 1]))
-        upds.append(upd)
-        settle = timing.settle + (margin if codes[index + 1] - code > 1 else 0.0)
-        arrival = gate + 0.85 * code * stage
-        launch = max(upd + settle + margin - arrival, launch + timing.width + 2 * margin)
-    stop = launches[-1] + gate + timing.width + (2 * codes[-1] + 10) * stage + 150e-12
+        following = codes[index + 1]
+        earliest = launch + timing.width + 2 * margin
+        if following != code:
+            passed = launch + gate + timing.width + (code + 1) * stage
+            change = max(launch + 20e-12, upds[-1] + timing.upd_width + EDGE + 10e-12)
+            upd = max(passed + margin, change + timing.lead)
+            changes.append((change, following))
+            upds.append(upd)
+            settle = timing.settle + (margin if following - code > 1 else 0.0)
+            arrival = gate + 0.85 * code * stage
+            earliest = max(earliest, upd + settle + margin - arrival)
+        needed.append(earliest - launch)
+        launch = launch + spacing if spacing is not None else earliest
+        if launch < earliest - 1e-15:
+            raise BlocksError(f"a spacing of {spacing * 1e12:.1f} ps is too short after coarse {code}")
+    if spacing is None and needed:
+        return path_plan(codes, timing, max(needed))
+    stop = launches[-1] + gate + (2 * codes[-1] + 6) * stage + 80e-12
     return PathPlan(list(codes), launches, upds, changes, stop)
 
 
@@ -266,8 +277,8 @@ def fine_sources(plan, tmax):
 def simulate_fine(folder, corner):
     folder = Path(folder)
     plan = fine_plan()
-    deck = spice.stage(BENCHES / "blocks_fine.sp", folder, corner, cells=["fine", "drv", "tree", "rx"])
-    (folder / "plan.spice").write_text(fine_sources(plan, max_step(corner)))
+    deck = spice.stage(BENCHES / "blocks_fine.sp", folder, corner, cells=["fine", "drv", "tree"])
+    (folder / "plan.spice").write_text(fine_sources(plan, "2p"))
     cpu = run_deck(deck, folder)
     return spice.read_wrdata(folder / "blocks_fine.txt"), plan, cpu
 
@@ -308,7 +319,7 @@ def fine_table(codes, delays, repeat_tolerance=0.1e-12):
 # receiver and gate
 
 RX_PERIOD = 250e-12
-RX_CYCLES = 8
+RX_CYCLES = 6
 
 
 def simulate_rx(folder, corner):
@@ -349,8 +360,8 @@ def rx_delays(wave, vdd, settled=4):
 OFFSET_PERIOD = 250e-12
 OFFSET_CYCLES = 5
 OFFSET_JUDGED = (2, 3)
-OFFSET_BRACKET = 10e-12
-OFFSET_STEPS = 8
+OFFSET_BRACKET = 5e-12
+OFFSET_STEPS = 7
 
 
 def offset_step(folder, corner, skew):
@@ -512,7 +523,11 @@ def side_level(net):
 
 def stage_copy(elements, stage, tag):
     """The stage's channel-connected devices with their resistors and capacitors, the gates it drives, and a
-    bias loop that holds its input at its output's DC level, so that it sits at its switching point."""
+    bias loop that holds its input at its output's DC level, so that it sits at its switching point.
+
+    The driven gates keep their channels on a rail, n to ground and p to vdd, so that each is on and none
+    is left with a floating internal node. The loop's pole, at 0.16 Hz, is far below the noise band.
+    """
     out, inp = stage.out.lower(), stage.inp.lower()
     channel = {}
     for tokens in elements:
@@ -566,7 +581,8 @@ def stage_copy(elements, stage, tag):
                 gate = local(g) or side_level(g)
                 lines.append(" ".join([name, local(d), gate, local(s), local(b) or "0"] + tokens[5:]))
             elif g.lower() in nets:
-                ends = [local(x) or "bias" for x in (d, s)]
+                rail = "vdd" if "pmos" in tokens[5].lower() else "0"
+                ends = [local(x) or rail for x in (d, s)]
                 lines.append(" ".join([name, ends[0], local(g), ends[1], local(b) or "0"] + tokens[5:]))
         elif kind == "r":
             if any(tokens is m for m in members):
@@ -575,7 +591,7 @@ def stage_copy(elements, stage, tag):
             a, b = local(tokens[1]), local(tokens[2])
             if (a and a not in ("vdd", "0")) or (b and b not in ("vdd", "0")):
                 lines.append(" ".join([name, a or "0", b or "0"] + tokens[3:]))
-    lines += [f"Rb{tag} {tag}_out {tag}_filter 1g", f"Cb{tag} {tag}_filter 0 1",
+    lines += [f"Rb{tag} {tag}_out {tag}_filter 1meg", f"Cb{tag} {tag}_filter 0 1m",
               f"Eb{tag} {tag}_drive 0 {tag}_filter 0 1", f"Vn{tag} {tag}_in {tag}_drive dc 0 ac 1"]
     return lines
 
@@ -756,7 +772,7 @@ def measure(corner, folder):
     first = rows[last_pulse(plan.codes, 0)]
     lock = int(np.argmin([abs(c + fine[FINE_CODES // 2] - LOCK_PERIOD) for c in coarse]))
 
-    rx_start = RX_CYCLES // 2 * RX_PERIOD
+    rx_start = 4 * RX_PERIOD
     ref_edges = crossings(offset_wave["time"], offset_wave["rxin_ref"], vdd / 2, "rise")
     judged = ref_edges[OFFSET_JUDGED[-1]] - 20e-12
     waves = {

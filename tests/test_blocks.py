@@ -21,15 +21,32 @@ def test_path_plan_keeps_codes_out_of_the_upd_window(corner):
     plan = blocks.path_plan(blocks.path_sequence(blocks.SIMULATED_COARSE), timing)
     assert len(plan.launches) == len(plan.codes)
     assert np.all(np.diff(plan.launches) > timing.width)
-    assert len(plan.upds) == len(plan.changes) == len(plan.codes)
-    for index in range(1, len(plan.codes)):
-        change, code = plan.changes[index]
-        assert code == plan.codes[index]
+    distinct = [c for i, c in enumerate(plan.codes) if i == 0 or c != plan.codes[i - 1]]
+    assert [code for _, code in plan.changes] == distinct
+    assert len(plan.upds) == len(plan.changes)
+    for index in range(1, len(plan.changes)):
+        change = plan.changes[index][0]
         assert change >= plan.upds[index - 1] + timing.upd_width + blocks.EDGE
         assert plan.upds[index] - change >= timing.lead - 1e-15
-        # the pulse before has left the turn unit when upd rises
-        assert plan.upds[index] > plan.launches[index - 1] + timing.width
+        # the last pulse at the old code has left the turn unit when upd rises
+        old = [launch for launch, code in zip(plan.launches, plan.codes) if code == distinct[index - 1]]
+        assert plan.upds[index] > old[-1] + timing.width
+        new = [launch for launch, code in zip(plan.launches, plan.codes) if code == distinct[index]]
+        assert new[0] > plan.upds[index] - 0.85 * distinct[index - 1] * timing.stage
     assert plan.stop > plan.launches[-1] + 2 * plan.codes[-1] * timing.stage
+
+
+def test_a_repeated_code_needs_no_upd_and_pulses_are_evenly_spaced():
+    timing = blocks.pace("tt")
+    plan = blocks.path_plan([1, 22, 22, 23], timing)
+    assert len(plan.upds) == 3
+    gaps = np.diff(plan.launches)
+    assert gaps == pytest.approx(np.full(3, gaps[0]))
+
+
+def test_a_spacing_too_short_is_refused():
+    with pytest.raises(blocks.BlocksError, match="too short"):
+        blocks.path_plan([0, 1], blocks.pace("tt"), spacing=100e-12)
 
 
 def test_path_plan_refuses_a_shortening_step():
@@ -270,7 +287,8 @@ def test_stage_copy_holds_the_driving_stage_and_its_load():
     text = "\n".join(lines)
     assert "Ns0_xa_n1 s0_out s0_in s0_x_mid 0 nmos_rvt nfin=4" in text
     assert "Ns0_xa_n2 s0_x_mid vdd 0 0 nmos_rvt nfin=4" in text
-    assert "Ns0_xb_p bias s0_out vdd vdd pmos_rvt nfin=2" in text
+    assert "Ns0_xb_p vdd s0_out vdd vdd pmos_rvt nfin=2" in text
+    assert "Ns0_xb_n 0 s0_out 0 0 nmos_rvt nfin=2" in text
     assert "Cs0_w1 s0_out 0" in text and "Cs0_w2 s0_x_mid 0" in text
     assert "Cs0_w3" not in text and "xc_n" not in text
     assert "Vns0 s0_in s0_drive dc 0 ac 1" in text

@@ -310,10 +310,8 @@ def fine_table(codes, delays, repeat_tolerance=0.1e-12):
     missing = [c for c in range(FINE_CODES) if c not in table]
     if missing:
         raise BlocksError(f"no fine delay for codes {missing}")
-    added = np.array([table[c] - table[0] for c in range(FINE_CODES)])
-    if np.any(np.diff(added) <= 0):
-        raise BlocksError("the fine delay does not rise with every code")
-    return added
+    # a line that falls at some code is reported as measured; the loop model judges what it does
+    return np.array([table[c] - table[0] for c in range(FINE_CODES)])
 
 
 # receiver and gate
@@ -802,6 +800,7 @@ def figures(blocks):
     lines.append(f"coarse_measured = {len(blocks.simulated)}")
     lines += [f"coarse_{code}_simulated = 1" for code in blocks.simulated]
     lines += [f"fine_{code}_ps = {value:.3f}" for code, value in enumerate(blocks.fine_ps)]
+    lines.append(f"fine_falling_codes = {int(np.count_nonzero(np.diff(blocks.fine_ps) <= 0))}")
     named = [("rx_ps", blocks.rx_ps), ("gate_ps", blocks.gate_ps), ("coarse0_ps", blocks.coarse0_ps),
              ("fine0_ps", blocks.fine0_ps), ("drv_ps", blocks.drv_ps), ("tree_ps", blocks.tree_ps),
              ("coarse_step_mean_ps", blocks.coarse_step_mean_ps), ("fine_step_ps", blocks.fine_step_ps),

@@ -192,12 +192,11 @@ def test_fine_table_refuses_a_repeat_that_differs():
         blocks.fine_table(codes, delays)
 
 
-def test_fine_table_refuses_a_code_that_did_not_load():
+def test_fine_table_keeps_a_line_that_falls():
     codes = blocks.FINE_SEQUENCE
-    delays = [40e-12 + 1.5e-12 * c for c in codes[:-1]] + [40e-12]
-    delays[10] = delays[9]
-    with pytest.raises(blocks.BlocksError, match="does not rise"):
-        blocks.fine_table(codes, np.array(delays))
+    delays = [40e-12 + 1.5e-12 * c - (12e-12 if c >= 16 else 0.0) for c in codes[:-1]] + [40e-12]
+    added = blocks.fine_table(codes, np.array(delays))
+    assert added[16] - added[15] == pytest.approx(-10.5e-12)
 
 
 def fake_detector(threshold, inverted=False):

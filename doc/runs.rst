@@ -1234,3 +1234,110 @@ steps 18.88 to 19.82 ps, fine step 2.094 ps, fine_cover_ratio 3.27; rx, gate, co
 tree 20.0, 12.5, 16.1, 14.3, 20.5 and 27.8 ps. ``--corner ff --run build/runs/line_ff_verify`` (2,562 CPU
 seconds): path_min_ps 57.8, path_max_ps 610.8, span_ps 553.0 (against at least 440), coarse steps 10.66 to
 11.49 ps, fine step 1.227 ps, fine_cover_ratio 3.31.
+
+Loop model, model bench and the loop at every corner
+----------------------------------------------------
+
+The loop model (itadel/model.py) was checked against the logic bench on the path tables of
+tests/cases/path_tables, with the bench's jitter off and its release position printed in a scratch copy
+of tb/ctrl_tb.sv (build/runs/logic_check in the model's worktree, not kept): the lock counts from reset
+agreed in all eight cases (tt, ss, ff and ss with doubled wire loads, at 2.5 and 4.0 GHz), 442 to 449
+cycles, and the codes agreed at all 56 ckdiv edges of each. With the bench's 0.3 ps of jitter every bench
+count was among the model's counts over 200 seeds. Relock after 5 us counts one cycle more in the model,
+because the logic bench counts the edge at which lock rises and the model the next one.
+
+``python3 benches/model_bench.py --corner tt --run build/runs/model_tt`` (282 CPU seconds, 270 of them
+in the block measurements and 11 in the model): lock_cycles_2g5 497, lock_cycles_4g0 495,
+relock_cycles 144 (96 at 2.5 GHz), freq_step_relock_cycles 620, jitter_peaking_db 0.007. The blocks at
+tt: rx 14.62, gate 9.59, coarse 0 11.86, fine 0 10.45, drv 14.37 and tree 18.15 ps, fine step 1.559 ps,
+coarse step 14.3 ps, detector offset -0.12 ps, sample noise 0.046 ps and line jitter 0.087 ps (estimates
+from .noise with the BSIM-CMG default noise parameters, which the kit's cards do not set).
+
+The fine-line fault (tests/faults/fine_half_bit.patch: the top bit switches eight of its sixteen loads)
+applied to a copy of the project, netlists rebuilt, ``python3 benches/model_bench.py --corner tt --run
+build/runs/model_tt_fault`` (207 CPU seconds): fine code 16 read 9.36 ps against 22.68 ps at code 15,
+lock_cycles_2g5 2561 (no lock within 2,560 cycles), lock_cycles_4g0 569, relock_cycles 144 and
+jitter_peaking_db 1.22. The sign-off fault is therefore named on lock_2g5.
+
+The loop bench (benches/loop.py) in the two-run form. ``python3 benches/loop.py --corner tt --run
+build/runs/loop_tt`` measured the blocks as above, chose from the model a start two coarse codes from lock
+from which the noiseless model settles in tracking with the path moved a picosecond either way, and ran
+the stand-ins from (8,28) with ratio 8: two handovers, lock at 61.9 ns, lock_error_ps 0.47 with 2.1 ps
+peak to peak, settled at (10,19). The stand-ins' tree was moved by 4.1 ps so that their path at the start
+codes met the table's (the bridges' own delay at a 0.5 ps step). The transistor deck then started at
+(10,14), five fine codes from the settled code, and gave two corrections of +1 three frames apart, the
+first 6 frames after the first ckdiv rise after release as the model gave, with path changes of 1.533 and
+1.703 ps against the model's 1.530 and 1.659: step_error_pct 2.66. That run wrote RATIO and so used six
+fast clk_hk edges, which raised lor and cleared the reads at the first frame. The bench now writes no
+ratio for the step and uses four edges; the step alone on the same table
+(/work/scratch/step2_tt, not kept) gave the first correction after 5 frames, as the model did, and
+step_error_pct 2.68 in 1,125 CPU seconds. The whole bench took 28.5 CPU minutes (blocks 5.2, transistor
+step 22.8, with the machine fully loaded).
+
+``python3 benches/loop.py --corner ss --run build/runs/loop_ss`` (23.3 CPU minutes, blocks 4.3): stand-in
+settle from (8,4) with ratio 7, two handovers, lock at 61.9 ns, lock_error_ps -0.22, settled at (6,11);
+transistor step from (6,16): two corrections of -1, latency 5 frames in both, path changes -2.08 and
+-1.67 ps against the model's -2.35 and -1.96, step_error_pct 14.6. The fine steps measured on the fine line
+alone read 12 to 17% larger than the changes seen in the loop at these codes at ss, against 2 to 3% at tt.
+
+Recorded transistor loops
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model, run with the production controller's rule of eight decisions one way, shows that a start two
+coarse steps from lock in path always ends in loss of lock and a new search at frame 25, so the full
+loops start two coarse codes from the lock code, within seven fine steps of path, and cross two handovers.
+``make loopfull CORNER=C`` (benches/loop_full.py, 90 ns at 4.0 GHz, clk_hk at 100 MHz after five writing
+edges, presets from the model on the tables of tests/cases/path_tables):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, run folder
+     - Preset
+     - Lock (ns)
+     - Held (decisions)
+     - lock_error_ps
+     - Peak to peak (ps)
+     - Settled codes
+     - CPU s
+   * - tt, build/runs/loopsettle_tt
+     - (8,29), ratio 8
+     - 57.4
+     - 5.4
+     - 0.76
+     - 2.72
+     - (10,18)
+     - 3,507
+   * - ss, build/runs/loopsettle_ss
+     - (8,1), ratio 8
+     - 57.4
+     - 5.4
+     - -0.23
+     - 3.52
+     - (6,12)
+     - 3,374
+   * - ff, build/runs/loopsettle_ff (1 ps step)
+     - (18,3), ratio 8
+     - 57.4
+     - 5.4
+     - -0.50
+     - 2.19
+     - (16,14)
+     - 7,155
+
+Each crossed two handovers, and stuck and lol stayed low. The plots are doc/plots/lock_full_tt.png,
+lock_full_ss.png and lock_full_ff.png.
+
+A first set of these runs started two coarse steps from lock in path (presets (13,10), (8,12) and (18,14),
+170 ns). The ss and ff runs were stopped after 20 minutes once the model had shown that they would search
+again, and the tt run was stopped at 80 minutes to free memory; none of them was analysed.
+
+Search from reset on transistors, ``make loopsearch CORNER=tt GHZ=4.0`` (build/runs/loopsearch_tt_4.0,
+160 ns, 5,889 CPU seconds): coarse 32, 16, 8, 12, 10, 11, then the fine search and the calibration, and
+lock at 117.4 ns, 466 reference cycles after the release at 1 ns; it held for 7.1 decisions with
+lock_error_ps 0.66 (2.87 ps peak to peak) at (11,9). The model on the tt table of build/runs/loop_tt,
+given the same clocks (register reset at 40 ps, five clk_hk edges from 0.1 ns, the divider's start-up
+edge at 79 ps and its first frame), gives lock at 117.7 ns at the same codes. The plot is
+doc/plots/search_tt_4.0.png. The first run at 2.5 GHz was killed by the kernel for want of memory at
+5.1 GB, because the deck kept every node; the loop deck now saves only the vectors it writes, and the
+run was started again.

@@ -74,8 +74,9 @@ def _table_cell(name, port_bits, delays_ps):
 def table_standins(blocks, shift_ps=0.0):
     """Coarse and fine stand-ins that follow a measured code-to-delay table, with the other blocks'
     delays. blocks maps rx_ps, gate_ps, fine0_ps, drv_ps, tree_ps, coarse_ps (48) and fine_ps (32,
-    added delay over code 0). The multiplexer trees cost 11 ps, which is taken off the tree stand-in
-    because XSPICE raises any delay under 1 ps to 1 ps and the coarse line at code 0 is short at ff.
+    added delay over code 0). The multiplexer trees cost 11 ps, which is taken off the tree stand-in and,
+    where the tree is too short for it (ff), partly off the driver, because XSPICE raises any delay under
+    1 ps to 1 ps and the coarse line at code 0 is short at ff.
     shift_ps moves the tree stand-in alone, to cancel what the bridges add at the simulator's step."""
     needed = ["rx_ps", "gate_ps", "fine0_ps", "drv_ps", "tree_ps", "coarse_ps", "fine_ps"]
     missing = [key for key in needed if key not in blocks]
@@ -88,12 +89,15 @@ def table_standins(blocks, shift_ps=0.0):
     outside = blocks["rx_ps"] + blocks["gate_ps"] + blocks["fine0_ps"] + blocks["drv_ps"] + blocks["tree_ps"]
     coarse_delays = [path - outside - BRIDGE_PS for path in coarse]
     fine_delays = [blocks["fine0_ps"] + added - BRIDGE_PS for added in fine]
-    tree = blocks["tree_ps"] - overhead + shift_ps
-    low = min(coarse_delays + fine_delays + [tree - BRIDGE_PS])
+    # the tree stand-in takes what it can of the multiplexers' delay and the driver the rest
+    from_tree = min(overhead, max(blocks["tree_ps"] - BRIDGE_PS - 1.0, 0.0))
+    tree = blocks["tree_ps"] - from_tree + shift_ps
+    driver = blocks["drv_ps"] - (overhead - from_tree)
+    low = min(coarse_delays + fine_delays + [tree - BRIDGE_PS, driver - BRIDGE_PS])
     if low < 1.0:
         raise FitError(f"a stand-in delay of {low:.2f} ps is under the 1 ps that XSPICE can give")
     figures = {"rx_ps": blocks["rx_ps"], "gate_ps": blocks["gate_ps"], "coarse0_ps": coarse_delays[0],
-               "fine0_ps": blocks["fine0_ps"], "drv_ps": blocks["drv_ps"], "tree_ps": tree,
+               "fine0_ps": blocks["fine0_ps"], "drv_ps": driver, "tree_ps": tree,
                "coarse_step_mean_ps": 0.0, "fine_step_ps": 0.0}
     text = behavioural_params(figures, blocks.get("detector_ck_ps", 5.0), blocks.get("detector_d_ps", 5.0))
     text += "\n".join(_table_cell("coarse_tab", [f"c{i}" for i in range(6)], coarse_delays)) + "\n"

@@ -72,3 +72,11 @@ def test_detector_delays_give_the_threshold():
     assert clock - data == pytest.approx(1.5) and min(clock, data) == pytest.approx(5.0)
     clock, data = fit.detector_delays(-2.0)
     assert clock - data == pytest.approx(-2.0) and min(clock, data) == pytest.approx(5.0)
+
+
+def test_a_short_tree_passes_the_rest_to_the_driver():
+    short = {**BLOCKS, "tree_ps": 12.0, "drv_ps": 10.0}
+    text = fit.table_standins(short)
+    tree = float(re.search(r"beh_tree_rise=([0-9.]+)p", text).group(1))
+    driver = float(re.search(r"beh_drv_rise=([0-9.]+)p", text).group(1))
+    assert tree == pytest.approx(5.0) and driver == pytest.approx(6.0)

@@ -409,43 +409,91 @@ Figures
 The sign-off table of the last CI run is in the README. doc/runs.rst holds the recorded runs with their
 commands, and doc/design_review.rst the review findings and their runs.
 
-.. image:: plots/lock_tt.png
+Loop bench
+~~~~~~~~~~
 
-The plot shows the closed loop on transistors at tt and 4.0 GHz, drawn by ``python3 benches/loop.py
---corner tt --preset 11,15,11 --stop 80e-9 --run build/runs/loop_tt_verify --plot FILE`` on the circuits and
-controller of this release: the leaf less the reference at the receiver inputs for every feedback edge, and
-the codes, with the lock flag's rise dashed. The controller was preset through its registers five fine
-steps long of lock. Lock rose at 57.4 ns and held for 3.8 decisions; the lock error was 0.53 ps with 2.9 ps
-peak to peak as the fine code dithered between 9 and 10 at coarse 11, and the largest departure of one
-cycle of the frame from the mean (frame spur) was 0.34 ps. The run took about 62 CPU minutes.
+The loop bench (benches/loop.py) runs in two parts at every corner. It first measures the blocks as the
+model bench does. A settling run then puts a stand-in for every block, with the coarse and fine lines
+following the measured table through a tap for each code, around the product controller in d_cosim with
+clk_hk at 100 MHz. It starts two coarse codes from lock, where the model settles in tracking across two
+handovers, and runs until lock has held for three decisions; its mean leaf error is lock_error_ps. The
+whole transistor deck then starts from the settled coarse code with the fine code five steps away, and
+must show frames of eight cycles, two corrections of the right sign three frames apart and at least 56
+reference cycles. step_error_pct is the larger of the model's error on the latency from the first frame to
+the first correction and on the path change of each correction, both against the transistors.
+
+.. list-table:: Loop bench, 4.0 GHz
+   :header-rows: 1
+
+   * - Corner
+     - Settle: start, settled codes
+     - lock_error_ps
+     - Step: latency (frames), transistors and model
+     - Path change per correction (ps), transistors and model
+     - step_error_pct
+   * - tt
+     - (8,28), (10,19)
+     - 0.47
+     - 5 and 5
+     - 1.55, 1.70 and 1.53, 1.66
+     - 2.7
+   * - ss
+     - (8,4), (6,11)
+     - -0.22
+     - 5 and 5
+     - -2.08, -1.67 and -2.35, -1.96
+     - 14.6
+   * - ff
+     - FF_SETTLE
+     - FF_ERROR
+     - FF_LATENCY
+     - FF_MOVES
+     - FF_STEP
+
+Runs: build/runs/loop_tt (the step figures at tt from the step run with four clk_hk edges that
+doc/runs.rst describes), loop_ss and loop_ff.
+
+.. image:: plots/lock_full_tt.png
+
+The plot shows the whole loop on transistors at tt and 4.0 GHz, drawn by ``make loopfull CORNER=tt``
+(build/runs/loopsettle_tt): the leaf less the reference at the receiver inputs for every feedback edge,
+and the codes, with the lock flag's rise dashed. The controller was preset through its registers at coarse
+8 and fine 29, two coarse codes from lock. Two handovers took it to coarse 10, lock rose at 57.4 ns and held
+for 5.4 decisions, with a lock error of 0.76 ps and 2.7 ps peak to peak. doc/plots/lock_full_ss.png and
+lock_full_ff.png show the same at ss and ff, and search_tt_4.0.png a search from reset on transistors.
 
 CI cost
 -------
 
-One-core CPU time of each sign-off bench, from the runs named (user seconds of ngspice or Icarus on a
-machine shared with other simulations, so they read high). The loop bench runs at tt only, so its tt time
-stands in for its costliest corner.
+One-core CPU time of each sign-off bench, from the runs named (user seconds of the simulators and the
+bench on a machine shared with other simulations, so they read high).
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Run
+     - Runs
      - tt (min)
      - ss (min)
      - ff (min)
      - Line (min)
    * - line
-     - build/runs/line_tt (circuits before the fine line changed), line_ss_verify, line_ff_verify
-     - 23.2
-     - 23.2
-     - 42.7
+     - build/runs/line_tt_final, line_ss_final, line_ff_1p5 (doc/notes/line-bench-cost.md)
+     - 10.0
+     - 13.5
+     - 12.7
+     - 20
+   * - model
+     - build/runs/model_tt, model_ss, model_ff
+     - 4.7
+     - MODEL_SS
+     - MODEL_FF
      - 20
    * - loop
-     - build/runs/loop_tt_verify, 80 ns (sign-off runs 70 ns)
-     - about 62
-     - not run
-     - not run
+     - build/runs/loop_tt, loop_ss, loop_ff
+     - 28.5
+     - 23.3
+     - LOOP_FF
      - 25
    * - logic
      - build/rtl/logic, no corner
@@ -454,14 +502,11 @@ stands in for its costliest corner.
      -
      -
 
-The whole sign-off of this release comes to about 150 CPU minutes (three line corners, the loop at tt,
-the logic bench and the rerun of the logic fault), under 210, but the line bench at ss and ff and the
-loop bench are over their lines. Shortening them, and the loop's two-run form at every corner, are not
-done yet and stand in signoff/pending.
+The loop bench at tt was timed with its earlier step of six clk_hk edges, which ran 2 ns longer than the
+bench's step now does. The fine-line fault reruns the model bench at every corner. LOOP_NOTE
 
 Not built yet
 -------------
 
-The loop model, the offset bench over 20 seeds, the duty, jitter, ripple and power benches and the
-controller's flow are not built. The closed loop on transistors runs at tt only. Every such item is listed
-in signoff/pending with its reason.
+The offset bench over 20 seeds, the duty, jitter, ripple and power benches and the controller's flow are
+not built. Every such item is listed in signoff/pending with its reason.

@@ -243,7 +243,11 @@ the failing case were not simulated.
      - The loop bench starts at least two coarse steps from lock at every corner; a search from reset runs
        on transistors as a recorded run.
      - Loop bench at tt, ss and ff; recorded searches from reset.
-     - not yet run: the loop bench at every corner and the searches from reset come with the loop model
+     - run, with the start changed by C8: the loop bench's stand-in settle starts two coarse codes from
+       lock and crosses two handovers at tt, ss and ff (build/runs/loop_tt, loop_ss, loop_ff); the
+       recorded transistor loops from two coarse codes off lock crossed two handovers and locked at every
+       corner (loopsettle_tt, _ss, _ff); the search from reset on transistors locked at 4.0 GHz in 466
+       cycles (loopsearch_tt_4.0), the run at 2.5 GHz is in doc/runs.rst
    * - R23
      - One feedback edge in every frame sat a fine step late with no code change: the load enables disturb
        the line.
@@ -315,7 +319,10 @@ the failing case were not simulated.
      - serious
      - The transistor part of the loop bench runs at least 56 reference cycles from a phase step.
      - Loop bench at ff timed on one core; recorded phase-step runs.
-     - not yet run: comes with the loop model
+     - run, with the step of C11: 88.5 reference cycles on transistors hold two corrections three frames
+       apart at tt and ss; the model matched the latency in frames exactly and the path change per
+       decision within 2.7% at tt and 14.6% at ss (doc/runs.rst); the whole settles after the step are
+       recorded runs (make loopstep)
    * - R31
      - Loads enabled only in frames whose code changes still fire at every decision in lock, and the phase
        of upd against the edge at the turn unit was not stated.
@@ -381,3 +388,45 @@ same form.
      - Only restarts from the extreme codes count towards stuck, as the plan words it.
      - Logic bench frequency ramps both ways.
      - run, logic bench: both ramps relock and hold lock for three windows
+   * - C8
+     - R22 asks the loop bench to start two coarse steps from lock. Eight tracking decisions one way raise
+       loss of lock and search again, so tracking covers at most seven fine steps, and a start two coarse
+       steps away in path (18 to 22 fine steps) always ends in a new search at frame 25 (loop model on the
+       tt, ss and ff tables).
+     - serious
+     - The settle starts two coarse codes from the lock code, at the farthest point in path (within seven
+       fine steps) from which the model settles in tracking with the path a picosecond either way, so it
+       crosses two handovers without a search; a search from reset on transistors covers the rest.
+     - Loop bench at tt, ss and ff; recorded transistor loops; model.
+     - run: every stand-in settle and every recorded transistor loop crossed two handovers without a
+       search
+   * - C9
+     - The loop bench writes its presets on a burst of fast clk_hk edges while the Gray counter has not
+       moved, so the reference monitor raises lor, and lor's first sight on the divided side clears the
+       reads, which delays every later decision by a frame. In the first transistor loop lor rose at 10 ns
+       and fell at 30 ns, and the second decision came five frames after the first.
+     - minor
+     - The settle writes on six edges, so lor rises while the loop is still held; the transistor step writes
+       no ratio and uses four edges, so lor stays low; the model is given the bench's register reset, clk_hk
+       edges and the divider's start-up edge.
+     - Loop bench; model against the transistor step and the search from reset.
+     - run: the model gives the transistor step's latency at tt and ss and the search from reset's lock
+       time (117.7 against 117.4 ns) with the bench's clocks
+   * - C10
+     - A search whose fine result is under 16 skips the calibration and keeps the ratio it had (the reset
+       value of 4 after reset), so the first handover can be about seven fine steps off until a ratio is
+       learned, past the two steps of R26. The model saw this in 4 of 200 runs on the ss table with doubled
+       wire loads at 4.0 GHz with 0.3 ps of jitter.
+     - minor
+     - Not fixed. The learned ratio corrects it at the first handover.
+     - Model; logic bench handovers after such a search.
+     - open, listed in signoff/pending
+   * - C11
+     - A phase step of the reference alone moves the line's input and the detector's clock together, so a
+       DLL sees it in one sample only and makes no correction.
+     - minor
+     - The loop bench steps the loop error itself: the transistor deck starts five fine codes from the
+       settled code, and the model applies the same step to the path.
+     - Loop bench at tt, ss and ff.
+     - run: two corrections of the right sign at tt and ss
+

@@ -64,10 +64,10 @@ Both commands set up what they need on a fresh machine, including the Python env
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists every cell with its wire load, builds the controller and its logic bench, runs the closed loop on transistors at tt with the controller in d_cosim, and draws doc/plots/lock_tt.png |
+| `make` | Netlists every cell with its wire load, builds the controller and its logic bench, and runs the loop bench at tt: the blocks measured, a settle on stand-ins fitted to them with the controller in d_cosim, and the transistor deck over a step compared with the loop model |
 | `make test` | Runs the pytest tests, then `signoff run signoff/itadel.toml` whole |
 
-Other targets: `make line CORNER=ss` runs the line bench at one corner, `make netlists` and `make rtl` build only those parts, and `make codestep`, `make table`, `make fineload`, `make finestep`, `make offset`, `make search`, `make swaps` and `make lockstep` make the recorded runs of doc/runs.rst, which are too long for CI. CI is .ci/run, which installs the system packages, calls `make test` and prints signoff/pending. The logic bench keeps a check that fails on the design as it stands in the bench, lists it in tb/known_misses.txt and signoff/pending, and prints it as a listed miss apart from failed_checks.
+Other targets: `make line CORNER=ss`, `make model CORNER=ss` and `make loop CORNER=ss` run one sign-off bench at one corner, `make netlists` and `make rtl` build only those parts, and `make loopfull`, `make loopsearch`, `make loopstep`, `make codestep`, `make table`, `make fineload`, `make finestep`, `make offset`, `make search`, `make swaps` and `make lockstep` make the recorded runs of doc/runs.rst, which are too long for CI (the whole closed loop on transistors at a corner, a search from reset on transistors, the settle after the loop bench's step). CI is .ci/run, which installs the system packages, calls `make test` and prints signoff/pending. The logic bench keeps a check that fails on the design as it stands in the bench, lists it in tb/known_misses.txt and signoff/pending, and prints it as a listed miss apart from failed_checks.
 
 ## Layout
 
@@ -77,7 +77,7 @@ Other targets: `make line CORNER=ss` runs the line bench at one corner, `make ne
 | spice | The analog core above the leaves, and the behavioural stand-ins used to close the loop block by block |
 | rtl, tb | Controller SystemVerilog, its logic bench, reset test and d_cosim wrapper |
 | benches | ngspice decks and the bench scripts that signoff runs |
-| itadel | Python package: netlist wire load, deck runner, measurement, fitting of the stand-ins |
+| itadel | Python package: netlist wire load, deck runner, measurement, the block measurements, the loop model and the stand-ins fitted to a measured table |
 | signoff | Sign-off configuration, the copied limits and the pending list |
-| tests | pytest tests, with tests/cases and tests/fixtures |
+| tests | pytest tests, with tests/cases, tests/fixtures and the planted faults in tests/faults |
 | doc | Datasheet, design review, recorded runs, design notes and plots |

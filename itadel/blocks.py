@@ -95,17 +95,6 @@ def unit_nodes(unit):
     return f"xcoarse.x{pair}.fo", f"xcoarse.x{pair}.sfo", f"xcoarse.x{pair}.sto"
 
 
-def path_sequence(codes):
-    """The simulated codes in order, each code after a jump pulsed twice. A jump changes every unit it
-    passes just before the pulse, which then comes about 1 ps early at tt, so the second pulse is kept."""
-    sequence = []
-    for code in codes:
-        if sequence and code - sequence[-1] > 1:
-            sequence.append(code)
-        sequence.append(code)
-    return sequence
-
-
 @dataclass
 class PathPlan:
     codes: list
@@ -202,7 +191,7 @@ def check_selects(wave, plan, vdd):
 def simulate_path(folder, corner, codes=SIMULATED_COARSE):
     folder = Path(folder)
     timing = pace(corner)
-    plan = path_plan(path_sequence(codes), timing)
+    plan = path_plan(list(codes), timing)
     deck = spice.stage(BENCHES / "blocks_path.sp", folder, corner, cells=["coarse", "fine", "drv", "tree", "rx"])
     (folder / "plan.spice").write_text(path_sources(plan, timing, max_step(corner)))
     cpu = run_deck(deck, folder)

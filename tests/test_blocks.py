@@ -10,15 +10,10 @@ from itadel import blocks, fit
 VDD = 0.7
 
 
-def test_jumps_are_pulsed_twice():
-    assert blocks.path_sequence([0, 1, 22, 23, 46, 47]) == [0, 1, 22, 22, 23, 46, 46, 47]
-    assert blocks.path_sequence([5, 6, 7]) == [5, 6, 7]
-
-
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_path_plan_keeps_codes_out_of_the_upd_window(corner):
     timing = blocks.pace(corner)
-    plan = blocks.path_plan(blocks.path_sequence(blocks.SIMULATED_COARSE), timing)
+    plan = blocks.path_plan(list(blocks.SIMULATED_COARSE), timing)
     assert len(plan.launches) == len(plan.codes)
     assert np.all(np.diff(plan.launches) > timing.width)
     distinct = [c for i, c in enumerate(plan.codes) if i == 0 or c != plan.codes[i - 1]]

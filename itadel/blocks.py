@@ -104,61 +104,58 @@ class PathPlan:
     stop: float
 
 
-def path_plan(codes, timing, spacing=None):
+def path_plan(codes, timing):
     """Launch, upd and code times so that each code gets one pulse with its selects loaded.
 
     upd rises once the pulse before has left the turn unit, and the next pulse is launched to reach the
     lowest changed unit a select settle later, so on long codes two pulses share the line. The arrival
-    there is taken at 85% of the stage estimate, so that a fast corner cannot bring the pulse early. A
-    repeated code needs no upd. Every pulse follows the one before by the same time, the longest that any
-    step needs, because a pulse's delay depends on how long ago the last one passed.
+    there is taken at 85% of the stage estimate, so that a fast corner cannot bring the pulse early.
+    A jump's upd is twice as wide and its pulse a upd width later, because the change runs down the whole
+    jump and back before the old turn unit may let go.
     """
-    if any(b < a for a, b in zip(codes[:-1], codes[1:])):
-        raise BlocksError("the path plan takes codes in rising order, so that the turn only moves outwards")
+    if any(b <= a for a, b in zip(codes[:-1], codes[1:])):
+        raise BlocksError("the path plan takes distinct codes in rising order, so that the turn only moves out")
     stage, margin = timing.stage, timing.margin
     gate = 3 * stage
-    launches, upds, changes, needed = [], [110e-12], [(0.0, codes[0])], []
-    launch = upds[0] + timing.settle + margin
+    launches, upds, changes = [], [(110e-12, timing.upd_width)], [(0.0, codes[0])]
+    launch = upds[0][0] + timing.settle + margin
     for index, code in enumerate(codes):
         launches.append(launch)
         if index + 1 == len(codes):
             break
         following = codes[index + 1]
-        earliest = launch + timing.width + 2 * margin
-        if following != code:
-            passed = launch + gate + timing.width + (code + 1) * stage
-            change = max(launch + 20e-12, upds[-1] + timing.upd_width + EDGE + 10e-12)
-            upd = max(passed + margin, change + timing.lead)
-            changes.append((change, following))
-            upds.append(upd)
-            settle = timing.settle + (margin if following - code > 1 else 0.0)
-            arrival = gate + 0.85 * code * stage
-            earliest = max(earliest, upd + settle + margin - arrival)
-        needed.append(earliest - launch)
-        launch = launch + spacing if spacing is not None else earliest
-        if launch < earliest - 1e-15:
-            raise BlocksError(f"a spacing of {spacing * 1e12:.1f} ps is too short after coarse {code}")
-    if spacing is None and needed:
-        return path_plan(codes, timing, max(needed))
+        jump = following - code > 1
+        width = timing.upd_width * (2 if jump else 1)
+        passed = launch + gate + timing.width + (code + 1) * stage
+        change = max(launch + 20e-12, upds[-1][0] + upds[-1][1] + EDGE + 10e-12)
+        upd = max(passed + margin, change + timing.lead)
+        changes.append((change, following))
+        upds.append((upd, width))
+        settle = timing.settle + (timing.upd_width if jump else 0.0)
+        arrival = gate + 0.85 * code * stage
+        launch = max(upd + settle + margin - arrival, launch + timing.width + 2 * margin)
     stop = launches[-1] + gate + (2 * codes[-1] + 6) * stage + 80e-12
     return PathPlan(list(codes), launches, upds, changes, stop)
 
 
 def path_sources(plan, timing, tmax):
+    upd = [(0.0, "0")]
+    for start, width in plan.upds:
+        upd += [(start, "0"), (start + EDGE, "{vdd}"), (start + width, "{vdd}"), (start + width + EDGE, "0")]
+    first, width = plan.upds[0]
     lines = [f"vlaunch launch 0 {pulses(plan.launches, timing.width)}",
-             f"vupd upd 0 {pulses(plan.upds, timing.upd_width)}",
-             f"vfine_upd fine_upd 0 {pulses(plan.upds[:1], timing.upd_width)}"]
+             f"vupd upd 0 {pwl(upd)}",
+             f"vfine_upd fine_upd 0 {pulses([first], width)}"]
     lines += [f"vc{bit} c{bit} 0 {levels(plan.changes, bit)}" for bit in range(6)]
-    units = sorted({u for c in plan.codes for u in (c - 1, c) if 0 <= u < COARSE_CODES})
-    nodes = sorted({n for u in units for n in unit_nodes(u) if n != "gated"})
+    nodes = sorted({n for u in range(max(plan.codes) + 1) for n in unit_nodes(u) if n != "gated"})
     lines += [f".save v({node})" for node in nodes]
     lines.append(f".param tstop={plan.stop * 1e12:.1f}p tmax={tmax}")
     return "\n".join(lines) + "\n"
 
 
 def check_selects(wave, plan, vdd):
-    """Each pulse must find the turn unit and the unit before it loaded with its code; returns the least
-    distance of a select from its rail, as a fraction of vdd.
+    """Each pulse must find every unit it passes loaded with its code, forward up to the turn and turn at it;
+    returns the least distance of a select from its rail, as a fraction of vdd.
 
     A pulse's leading edge rises at an even unit's forward input and falls at an odd one's. Pulses reach
     a unit in launch order, so pulse k's edge there is the one counted by the earlier pulses whose code
@@ -167,9 +164,7 @@ def check_selects(wave, plan, vdd):
     time = wave["time"]
     worst = 1.0
     for index, (code, launch) in enumerate(zip(plan.codes, plan.launches)):
-        for unit in (code - 1, code):
-            if unit < 0:
-                continue
+        for unit in range(code + 1):
             forward, sf, st = unit_nodes(unit)
             edges = crossings(time, wave[forward], vdd / 2, "rise" if unit % 2 == 0 else "fall")
             edges = edges[edges > plan.launches[0]]
@@ -722,10 +717,6 @@ def check_path(measured):
                               f"{mean * 1e12:.2f} ps, so a select did not load")
 
 
-def last_pulse(codes, code):
-    return len(codes) - 1 - codes[::-1].index(code)
-
-
 def slopes_of(stages, waves, vdd):
     result = {}
     for stage in stages:
@@ -758,14 +749,14 @@ def measure(corner, folder):
     offset_wave = spice.read_wrdata(last_step / "blocks_offset.txt")
 
     coarse = [front["rx"] + front["gate"] + d for d in interpolate_by_parity(leaf)]
-    first = rows[last_pulse(plan.codes, 0)]
+    first = rows[plan.codes.index(0)]
     lock = int(np.argmin([abs(c + fine[FINE_CODES // 2] - LOCK_PERIOD) for c in coarse]))
 
     rx_start = 4 * RX_PERIOD
     ref_edges = crossings(offset_wave["time"], offset_wave["rxin_ref"], vdd / 2, "rise")
     judged = ref_edges[OFFSET_JUDGED[-1]] - 20e-12
     waves = {
-        "path": lambda st: (path_wave["time"], path_wave, plan.launches[last_pulse(plan.codes, st.pulse)]),
+        "path": lambda st: (path_wave["time"], path_wave, plan.launches[plan.codes.index(st.pulse)]),
         "rx": lambda st: (rx_wave["time"], rx_wave, first_edge(rx_wave["time"], rx_wave["rxin"], vdd / 2, rx_start)),
         "offset": lambda st: (offset_wave["time"], offset_wave, judged),
     }

@@ -14,39 +14,26 @@ VDD = 0.7
 def test_path_plan_keeps_codes_out_of_the_upd_window(corner):
     timing = blocks.pace(corner)
     plan = blocks.path_plan(list(blocks.SIMULATED_COARSE), timing)
-    assert len(plan.launches) == len(plan.codes)
+    assert len(plan.launches) == len(plan.codes) == len(plan.upds) == len(plan.changes)
     assert np.all(np.diff(plan.launches) > timing.width)
-    distinct = [c for i, c in enumerate(plan.codes) if i == 0 or c != plan.codes[i - 1]]
-    assert [code for _, code in plan.changes] == distinct
-    assert len(plan.upds) == len(plan.changes)
-    for index in range(1, len(plan.changes)):
+    assert [code for _, code in plan.changes] == plan.codes
+    for index in range(1, len(plan.codes)):
         change = plan.changes[index][0]
-        assert change >= plan.upds[index - 1] + timing.upd_width + blocks.EDGE
-        assert plan.upds[index] - change >= timing.lead - 1e-15
-        # the last pulse at the old code has left the turn unit when upd rises
-        old = [launch for launch, code in zip(plan.launches, plan.codes) if code == distinct[index - 1]]
-        assert plan.upds[index] > old[-1] + timing.width
-        new = [launch for launch, code in zip(plan.launches, plan.codes) if code == distinct[index]]
-        assert new[0] > plan.upds[index] - 0.85 * distinct[index - 1] * timing.stage
+        upd, width = plan.upds[index]
+        assert change >= sum(plan.upds[index - 1]) + blocks.EDGE
+        assert upd - change >= timing.lead - 1e-15
+        # the pulse before has left the turn unit when upd rises
+        assert upd > plan.launches[index - 1] + timing.width
+        jump = plan.codes[index] - plan.codes[index - 1] > 1
+        assert width == pytest.approx(timing.upd_width * (2 if jump else 1))
     assert plan.stop > plan.launches[-1] + 2 * plan.codes[-1] * timing.stage
-
-
-def test_a_repeated_code_needs_no_upd_and_pulses_are_evenly_spaced():
-    timing = blocks.pace("tt")
-    plan = blocks.path_plan([1, 22, 22, 23], timing)
-    assert len(plan.upds) == 3
-    gaps = np.diff(plan.launches)
-    assert gaps == pytest.approx(np.full(3, gaps[0]))
-
-
-def test_a_spacing_too_short_is_refused():
-    with pytest.raises(blocks.BlocksError, match="too short"):
-        blocks.path_plan([0, 1], blocks.pace("tt"), spacing=100e-12)
 
 
 def test_path_plan_refuses_a_shortening_step():
     with pytest.raises(blocks.BlocksError):
         blocks.path_plan([3, 2], blocks.pace("tt"))
+    with pytest.raises(blocks.BlocksError):
+        blocks.path_plan([3, 3], blocks.pace("tt"))
 
 
 def test_code_bits_follow_the_changes():
@@ -92,7 +79,7 @@ def select_waves(plan, loaded=True):
                 arrivals += [launch + 10e-12 * unit, launch + 10e-12 * unit + 60e-12]
         wave[forward] = ramp_wave(time, arrivals, start=0.0 if unit % 2 == 0 else VDD)
         sf_level = np.zeros_like(time)
-        for code, launch, upd in zip(plan.codes, plan.launches, plan.upds):
+        for code, launch, (upd, _) in zip(plan.codes, plan.launches, plan.upds):
             if loaded or code != plan.codes[-1]:
                 sf_level = np.where(time >= upd + 50e-12, VDD if unit < code else 0.0, sf_level)
         wave[sf] = sf_level

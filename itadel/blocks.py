@@ -104,17 +104,26 @@ class PathPlan:
     stop: float
 
 
+def path_sequence(codes):
+    """The simulated codes in order, each code after a jump pulsed twice with a upd between. The first pulse
+    after a jump comes early (1.6 ps at ss at code 22) whatever the upd width, and the second does not."""
+    sequence = []
+    for code in codes:
+        if sequence and code - sequence[-1] > 1:
+            sequence.append(code)
+        sequence.append(code)
+    return sequence
+
+
 def path_plan(codes, timing):
     """Launch, upd and code times so that each code gets one pulse with its selects loaded.
 
     upd rises once the pulse before has left the turn unit, and the next pulse is launched to reach the
     lowest changed unit a select settle later, so on long codes two pulses share the line. The arrival
     there is taken at 85% of the stage estimate, so that a fast corner cannot bring the pulse early.
-    A jump's upd is twice as wide and its pulse a upd width later, because the change runs down the whole
-    jump and back before the old turn unit may let go.
     """
-    if any(b <= a for a, b in zip(codes[:-1], codes[1:])):
-        raise BlocksError("the path plan takes distinct codes in rising order, so that the turn only moves out")
+    if any(b < a for a, b in zip(codes[:-1], codes[1:])):
+        raise BlocksError("the path plan takes codes in rising order, so that the turn only moves outwards")
     stage, margin = timing.stage, timing.margin
     gate = 3 * stage
     launches, upds, changes = [], [(110e-12, timing.upd_width)], [(0.0, codes[0])]
@@ -124,14 +133,12 @@ def path_plan(codes, timing):
         if index + 1 == len(codes):
             break
         following = codes[index + 1]
-        jump = following - code > 1
-        width = timing.upd_width * (2 if jump else 1)
         passed = launch + gate + timing.width + (code + 1) * stage
-        change = max(launch + 20e-12, upds[-1][0] + upds[-1][1] + EDGE + 10e-12)
+        change = max(launch + 20e-12, sum(upds[-1]) + EDGE + 10e-12)
         upd = max(passed + margin, change + timing.lead)
         changes.append((change, following))
-        upds.append((upd, width))
-        settle = timing.settle + (timing.upd_width if jump else 0.0)
+        upds.append((upd, timing.upd_width))
+        settle = timing.settle + (margin if following - code > 1 else 0.0)
         arrival = gate + 0.85 * code * stage
         launch = max(upd + settle + margin - arrival, launch + timing.width + 2 * margin)
     stop = launches[-1] + gate + (2 * codes[-1] + 6) * stage + 80e-12
@@ -186,7 +193,7 @@ def check_selects(wave, plan, vdd):
 def simulate_path(folder, corner, codes=SIMULATED_COARSE):
     folder = Path(folder)
     timing = pace(corner)
-    plan = path_plan(list(codes), timing)
+    plan = path_plan(path_sequence(codes), timing)
     deck = spice.stage(BENCHES / "blocks_path.sp", folder, corner, cells=["coarse", "fine", "drv", "tree", "rx"])
     (folder / "plan.spice").write_text(path_sources(plan, timing, max_step(corner)))
     cpu = run_deck(deck, folder)
@@ -717,6 +724,10 @@ def check_path(measured):
                               f"{mean * 1e12:.2f} ps, so a select did not load")
 
 
+def last_pulse(codes, code):
+    return len(codes) - 1 - codes[::-1].index(code)
+
+
 def slopes_of(stages, waves, vdd):
     result = {}
     for stage in stages:
@@ -749,14 +760,14 @@ def measure(corner, folder):
     offset_wave = spice.read_wrdata(last_step / "blocks_offset.txt")
 
     coarse = [front["rx"] + front["gate"] + d for d in interpolate_by_parity(leaf)]
-    first = rows[plan.codes.index(0)]
+    first = rows[last_pulse(plan.codes, 0)]
     lock = int(np.argmin([abs(c + fine[FINE_CODES // 2] - LOCK_PERIOD) for c in coarse]))
 
     rx_start = 4 * RX_PERIOD
     ref_edges = crossings(offset_wave["time"], offset_wave["rxin_ref"], vdd / 2, "rise")
     judged = ref_edges[OFFSET_JUDGED[-1]] - 20e-12
     waves = {
-        "path": lambda st: (path_wave["time"], path_wave, plan.launches[plan.codes.index(st.pulse)]),
+        "path": lambda st: (path_wave["time"], path_wave, plan.launches[last_pulse(plan.codes, st.pulse)]),
         "rx": lambda st: (rx_wave["time"], rx_wave, first_edge(rx_wave["time"], rx_wave["rxin"], vdd / 2, rx_start)),
         "offset": lambda st: (offset_wave["time"], offset_wave, judged),
     }

@@ -10,30 +10,32 @@ from itadel import blocks, fit
 VDD = 0.7
 
 
+def test_jumps_are_pulsed_twice():
+    assert blocks.path_sequence([0, 1, 22, 23, 46, 47]) == [0, 1, 22, 22, 23, 46, 46, 47]
+    assert blocks.path_sequence([5, 6, 7]) == [5, 6, 7]
+
+
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_path_plan_keeps_codes_out_of_the_upd_window(corner):
     timing = blocks.pace(corner)
-    plan = blocks.path_plan(list(blocks.SIMULATED_COARSE), timing)
+    plan = blocks.path_plan(blocks.path_sequence(blocks.SIMULATED_COARSE), timing)
     assert len(plan.launches) == len(plan.codes) == len(plan.upds) == len(plan.changes)
     assert np.all(np.diff(plan.launches) > timing.width)
     assert [code for _, code in plan.changes] == plan.codes
     for index in range(1, len(plan.codes)):
         change = plan.changes[index][0]
         upd, width = plan.upds[index]
+        assert width == timing.upd_width
         assert change >= sum(plan.upds[index - 1]) + blocks.EDGE
         assert upd - change >= timing.lead - 1e-15
         # the pulse before has left the turn unit when upd rises
         assert upd > plan.launches[index - 1] + timing.width
-        jump = plan.codes[index] - plan.codes[index - 1] > 1
-        assert width == pytest.approx(timing.upd_width * (2 if jump else 1))
     assert plan.stop > plan.launches[-1] + 2 * plan.codes[-1] * timing.stage
 
 
 def test_path_plan_refuses_a_shortening_step():
     with pytest.raises(blocks.BlocksError):
         blocks.path_plan([3, 2], blocks.pace("tt"))
-    with pytest.raises(blocks.BlocksError):
-        blocks.path_plan([3, 3], blocks.pace("tt"))
 
 
 def test_code_bits_follow_the_changes():

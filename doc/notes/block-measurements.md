@@ -46,7 +46,7 @@ Leaving out codes 2 and 3 costs little accuracy. In an earlier version of the de
 
 ## Fine line
 
-The fine deck runs one pulse a code at the 4.0 GHz rate (250 ps period, 125 ps high): codes 0 to 31, then code 0 twice. upd spans each pulse's rise at the fine output, where the register samples it, the code for the next pulse changes 112 ps after the launch, and the pulse's own fall at the output loads it. At ss and code 31 the output rises about 100 ps after the launch, and at code 0 it falls about 160 ps after it. `fine_<f>_ps` is the delay at code f less the delay at code 0, so `fine_0_ps` is 0, and fine_step_ps is fine_31_ps over 31. Every code must add delay. The first pulse at code 0 after the change from 31 came up to 0.13 ps early (at ss), so the second one is compared with the first pulse of the run and must match within 0.1 ps.
+The fine deck runs one pulse a code at the 4.0 GHz rate (250 ps period, 125 ps high): codes 0 to 31, then code 0 twice. upd spans each pulse's rise at the fine output, where the register samples it, the code for the next pulse changes 112 ps after the launch, and the pulse's own fall at the output loads it. At ss and code 31 the output rises about 100 ps after the launch, and at code 0 it falls about 160 ps after it. `fine_<f>_ps` is the delay at code f less the delay at code 0, so `fine_0_ps` is 0, and fine_step_ps is fine_31_ps over 31. A code that adds no delay is kept as measured and counted in `fine_falling_codes`, so that a faulty fine line reaches the loop model, whose lock rows then judge it. The first pulse at code 0 after the change from 31 came up to 0.13 ps early (at ss), so the second one is compared with the first pulse of the run and must match within 0.1 ps.
 
 ## Detector threshold
 

@@ -1246,6 +1246,12 @@ cycles, and the codes agreed at all 56 ckdiv edges of each. With the bench's 0.3
 count was among the model's counts over 200 seeds. Relock after 5 us counts one cycle more in the model,
 because the logic bench counts the edge at which lock rises and the model the next one.
 
+The runs of this section used the block measurements as they stood when each started: commit 1fa0ff7
+for model_tt, loop_tt and loop_ss, and f28c68e for model_ss, model_ff and loop_ff. The final measurements
+(commit fbd6c00) simulate one pulse for each coarse code and a second pulse with its own upd after each
+jump, and their tables moved by under a picosecond (doc/notes/block-measurements.md); the CI run of the
+README carries them.
+
 ``python3 benches/model_bench.py --corner tt --run build/runs/model_tt`` (282 CPU seconds, 270 of them
 in the block measurements and 11 in the model): lock_cycles_2g5 497, lock_cycles_4g0 495,
 relock_cycles 144 (96 at 2.5 GHz), freq_step_relock_cycles 620, jitter_peaking_db 0.007. The blocks at
@@ -1279,6 +1285,11 @@ settle from (8,4) with ratio 7, two handovers, lock at 61.9 ns, lock_error_ps -0
 transistor step from (6,16): two corrections of -1, latency 5 frames in both, path changes -2.08 and
 -1.67 ps against the model's -2.35 and -1.96, step_error_pct 14.6. The fine steps measured on the fine line
 alone read 12 to 17% larger than the changes seen in the loop at these codes at ss, against 2 to 3% at tt.
+
+``python3 benches/model_bench.py --corner ss --run build/runs/model_ss`` (255 CPU seconds): lock_cycles
+494 at both rates, relock_cycles 123, freq_step_relock_cycles 620, jitter_peaking_db 0.018. ``--corner
+ff --run build/runs/model_ff`` (290 CPU seconds): lock_cycles 496 at both rates, relock_cycles 144,
+freq_step_relock_cycles 620, jitter_peaking_db 0.013.
 
 Recorded transistor loops
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -492,7 +492,7 @@ def line_stage_counts(code):
 def core_elements():
     """Element lines of the analog core flattened, from the cells as built (signoff's netlist when set)."""
     if os.environ.get("SIGNOFF_NETLIST"):
-        cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        cells = spice.read_netlist(os.environ["SIGNOFF_NETLIST"])
     else:
         cells = "".join(p.read_text() for p in spice.cell_netlists())
     core = ROOT / "build" / "spice" / "core.spice"

@@ -136,6 +136,28 @@ def read_wrdata(path):
     return {name.lower(): data[:, index] for index, name in enumerate(header)}
 
 
+INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?\s*$', re.I)
+
+
+def read_netlist(path, depth=0):
+    """A netlist's text with its .include lines replaced by the files they name, as signoff's netlist of
+    the cells is a list of includes."""
+    path = Path(path)
+    if depth > 8:
+        raise SimulationError(f"{path}: includes nested too deep")
+    if not path.is_file():
+        raise SimulationError(f"{path}: no such netlist")
+    lines = []
+    for line in path.read_text().splitlines():
+        match = INCLUDE.match(line)
+        if match:
+            child = Path(match.group(1))
+            lines.append(read_netlist(child if child.is_absolute() else path.parent / child, depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def cell_netlists(names=None):
     folder = ROOT / "build" / "cells"
     if names:

@@ -39,3 +39,20 @@ def test_corner_header_follows_the_limits(monkeypatch):
     assert ".param cspread=1.15" in header
     with pytest.raises(spice.SimulationError):
         spice.corner_header("nokit")
+
+
+def test_netlist_includes_are_read_in(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "rx.spice").write_text(".subckt rx in out\n.ends\n")
+    (tmp_path / "tree.spice").write_text(".subckt tree in leaf\n.ends\n")
+    top = tmp_path / "top.spice"
+    top.write_text(f'* cells\n.include "{tmp_path / "cells" / "rx.spice"}"\n.INCLUDE tree.spice\n')
+    text = spice.read_netlist(top)
+    assert ".subckt rx in out" in text and ".subckt tree in leaf" in text and ".include" not in text.lower()
+
+
+def test_a_missing_include_fails(tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text('.include "nowhere.spice"\n')
+    with pytest.raises(spice.SimulationError, match="no such netlist"):
+        spice.read_netlist(top)

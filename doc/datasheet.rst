@@ -444,11 +444,11 @@ the first correction and on the path change of each correction, both against the
      - -2.08, -1.67 and -2.35, -1.96
      - 14.6
    * - ff
-     - FF_SETTLE
-     - FF_ERROR
-     - FF_LATENCY
-     - FF_MOVES
-     - FF_STEP
+     - (18,6), (16,13)
+     - -0.92
+     - 5 and 5
+     - -1.26, -1.26 and -1.23, -1.30
+     - 2.8
 
 Runs: build/runs/loop_tt (the step figures at tt from the step run with four clk_hk edges that
 doc/runs.rst describes), loop_ss and loop_ff.
@@ -486,14 +486,14 @@ bench on a machine shared with other simulations, so they read high).
    * - model
      - build/runs/model_tt, model_ss, model_ff
      - 4.7
-     - MODEL_SS
-     - MODEL_FF
+     - 4.3
+     - 4.8
      - 20
    * - loop
      - build/runs/loop_tt, loop_ss, loop_ff
      - 28.5
      - 23.3
-     - LOOP_FF
+     - 28.0
      - 25
    * - logic
      - build/rtl/logic, no corner
@@ -503,7 +503,7 @@ bench on a machine shared with other simulations, so they read high).
      -
 
 The loop bench at tt was timed with its earlier step of six clk_hk edges, which ran 2 ns longer than the
-bench's step now does. The fine-line fault reruns the model bench at every corner. LOOP_NOTE
+bench's step now does. The fine-line fault reruns the model bench at every corner. The loop bench is over its line of 25 minutes at tt and ff in these runs, all taken with the machine fully loaded; the transistor step is 88.5 reference cycles, of which the first 40 pass before the loop's first decision (reset synchronisers and three reads), and at ff it runs at a 1.5 ps step. This stands in signoff/pending. The whole sign-off comes to about 150 CPU minutes with the two faults, under 210.
 
 Not built yet
 -------------

@@ -320,9 +320,10 @@ the failing case were not simulated.
      - The transistor part of the loop bench runs at least 56 reference cycles from a phase step.
      - Loop bench at ff timed on one core; recorded phase-step runs.
      - run, with the step of C11: 88.5 reference cycles on transistors hold two corrections three frames
-       apart at tt and ss; the model matched the latency in frames exactly and the path change per
-       decision within 2.7% at tt and 14.6% at ss (doc/runs.rst); the whole settles after the step are
-       recorded runs (make loopstep)
+       apart at tt, ss and ff; the model matched the latency in frames exactly and the path change per
+       decision within 2.7% at tt, 14.6% at ss and 2.8% at ff (doc/runs.rst); the loop bench took 28 CPU
+       minutes at ff on a loaded machine, over its 25; the whole settles after the step are recorded runs
+       (make loopstep)
    * - R31
      - Loads enabled only in frames whose code changes still fire at every decision in lock, and the phase
        of upd against the edge at the turn unit was not stated.
@@ -428,5 +429,5 @@ same form.
      - The loop bench steps the loop error itself: the transistor deck starts five fine codes from the
        settled code, and the model applies the same step to the path.
      - Loop bench at tt, ss and ff.
-     - run: two corrections of the right sign at tt and ss
+     - run: two corrections of the right sign at tt, ss and ff
 

@@ -1286,6 +1286,13 @@ transistor step from (6,16): two corrections of -1, latency 5 frames in both, pa
 -1.67 ps against the model's -2.35 and -1.96, step_error_pct 14.6. The fine steps measured on the fine line
 alone read 12 to 17% larger than the changes seen in the loop at these codes at ss, against 2 to 3% at tt.
 
+``python3 benches/loop.py --corner ff --run build/runs/loop_ff`` (28.0 CPU minutes, blocks 4.6, the
+transistor step at a 1.5 ps step): stand-in settle from (18,6) with ratio 7, two handovers, lock at
+61.9 ns, lock_error_ps -0.92, settled at (16,13); transistor step from (16,18): two corrections of -1,
+latency 5 frames in both, path changes -1.26 and -1.26 ps against the model's -1.23 and -1.30,
+step_error_pct 2.76. A first run stopped after the blocks: the table stand-ins could not take the 11 ps of
+their multiplexers off the tree at ff (12.3 ps), so the driver now takes what the tree cannot.
+
 ``python3 benches/model_bench.py --corner ss --run build/runs/model_ss`` (255 CPU seconds): lock_cycles
 494 at both rates, relock_cycles 123, freq_step_relock_cycles 620, jitter_peaking_db 0.018. ``--corner
 ff --run build/runs/model_ff`` (290 CPU seconds): lock_cycles 496 at both rates, relock_cycles 144,

@@ -1350,6 +1350,38 @@ A first set of these runs started two coarse steps from lock in path (presets (1
 170 ns). The ss and ff runs were stopped after 20 minutes once the model had shown that they would search
 again, and the tt run was stopped at 80 minutes to free memory; none of them was analysed.
 
+The whole settle after the loop bench's step, on transistors, ``make loopstep CORNER=C STEP=c,f,r``
+(benches/loop_full.py from the settled coarse code with the fine code five steps away, 75 ns, clk_hk as in
+the full loops), with the model run on the loop bench's table of the same corner with the same preset,
+clocks and divider phase:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, run folder
+     - Preset
+     - Lock, transistors (ns)
+     - Lock, model (ns)
+     - Held (decisions)
+     - lock_error_ps
+     - CPU s
+   * - tt, build/runs/loopstep_tt
+     - (10,14), ratio 8
+     - 51.40
+     - 51.67
+     - 3.9
+     - 0.69
+     - 3,561
+   * - ss, build/runs/loopstep_ss
+     - (6,16), ratio 7
+     - 51.42
+     - 51.67
+     - 3.9
+     - -0.14
+     - 3,345
+
+The run at ff (preset (16,18), build/runs/loopstep_ff) had not ended when this record was written.
+
 Search from reset on transistors, ``make loopsearch CORNER=tt GHZ=4.0`` (build/runs/loopsearch_tt_4.0,
 160 ns, 5,889 CPU seconds): coarse 32, 16, 8, 12, 10, 11, then the fine search and the calibration, and
 lock at 117.4 ns, 466 reference cycles after the release at 1 ns; it held for 7.1 decisions with

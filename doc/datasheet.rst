@@ -503,7 +503,7 @@ bench on a machine shared with other simulations, so they read high).
      -
 
 The loop bench at tt was timed with its earlier step of six clk_hk edges, which ran 2 ns longer than the
-bench's step now does. The fine-line fault reruns the model bench at every corner. The loop bench is over its line of 25 minutes at tt and ff in these runs, all taken with the machine fully loaded; the transistor step is 88.5 reference cycles, of which the first 40 pass before the loop's first decision (reset synchronisers and three reads), and at ff it runs at a 1.5 ps step. This stands in signoff/pending. The whole sign-off comes to about 150 CPU minutes with the two faults, under 210.
+bench's step now does. The loop bench is over its line of 25 minutes at tt and ff in these runs, all taken with the machine fully loaded; the transistor step is 88.5 reference cycles, of which the first 40 pass before the loop's first decision (reset synchronisers and three reads), and at ff it runs at a 1.5 ps step. This stands in signoff/pending. The whole sign-off comes to about 140 CPU minutes with the logic fault, under 210.
 
 Not built yet
 -------------

@@ -1263,7 +1263,11 @@ The fine-line fault (tests/faults/fine_half_bit.patch: the top bit switches eigh
 applied to a copy of the project, netlists rebuilt, ``python3 benches/model_bench.py --corner tt --run
 build/runs/model_tt_fault`` (207 CPU seconds): fine code 16 read 9.36 ps against 22.68 ps at code 15,
 lock_cycles_2g5 2561 (no lock within 2,560 cycles), lock_cycles_4g0 569, relock_cycles 144 and
-jitter_peaking_db 1.22. The sign-off fault is therefore named on lock_2g5.
+jitter_peaking_db 1.22, with the block measurements of commit 8442c8c. In the CI run of commit 91b3fa3,
+with the final block measurements, the same fault gave lock_cycles_2g5 of 590 to 593 at the three
+corners, under the 640 of the row, so it was not caught and was taken out of the sign-off. On the tables
+of that run the model locks within 593 cycles even with the whole top bit off, and within 545 with bit 2
+or bit 3 off: a dead fine bit slows the lock but does not stop it. The patch is not kept.
 
 The loop bench (benches/loop.py) in the two-run form. ``python3 benches/loop.py --corner tt --run
 build/runs/loop_tt`` measured the blocks as above, chose from the model a start two coarse codes from lock

@@ -264,7 +264,9 @@ the failing case were not simulated.
      - The loop runs in the two-run form at every corner; every bench under 20 CPU minutes (the loop under
        25), the whole under 210.
      - CI cost table in the datasheet.
-     - not yet run: the two-run form comes with the loop model
+     - run: the loop runs in the two-run form at tt, ss and ff; the line bench takes 10.0 to 13.5 CPU
+       minutes and the model bench 4.3 to 4.8, but the loop bench took 28.5, 23.3 and 28.0 at tt, ss and
+       ff on a fully loaded machine, over its 25; open, listed in signoff/pending
    * - R25
      - The loop deck built the controller with preset parameters and tied clk_hk low.
      - minor
@@ -430,4 +432,13 @@ same form.
        settled code, and the model applies the same step to the path.
      - Loop bench at tt, ss and ff.
      - run: two corrections of the right sign at tt, ss and ff
+   * - C12
+     - A fine line whose top bit switches half its loads (fine code 16 some 13 ps shorter than code 15)
+       still locks within 593 cycles at every corner in the model on the measured tables, and so does
+       one with the whole top bit off: a dead fine bit slows the lock but leaves it inside the 640 of the
+       lock rows, so no model row catches such a fault.
+     - minor
+     - None in the design. The planted circuit fault for the model bench must be one that stops the lock.
+     - Model bench with the patch applied to a copy (CI of commit 91b3fa3).
+     - run: lock_cycles_2g5 590 to 593; the fault was taken out of the sign-off and the item is pending
 

@@ -1383,8 +1383,16 @@ clocks and divider phase:
      - 3.9
      - -0.14
      - 3,345
+   * - ff, build/runs/loopstep_ff (1.5 ps step)
+     - (16,18), ratio 7
+     - 51.38
+     - 45.67
+     - 3.9
+     - 0.30
+     - 4,425
 
-The run at ff (preset (16,18), build/runs/loopstep_ff) had not ended when this record was written.
+At ff the model locked one decision (6 ns) before the transistors, at the same settled codes (16,14);
+at tt and ss the two agree within 0.3 ns. The difference at ff was not traced here.
 
 Search from reset on transistors, ``make loopsearch CORNER=tt GHZ=4.0`` (build/runs/loopsearch_tt_4.0,
 160 ns, 5,889 CPU seconds): coarse 32, 16, 8, 12, 10, 11, then the fine search and the calibration, and

@@ -247,7 +247,7 @@ the failing case were not simulated.
        lock and crosses two handovers at tt, ss and ff (build/runs/loop_tt, loop_ss, loop_ff); the
        recorded transistor loops from two coarse codes off lock crossed two handovers and locked at every
        corner (loopsettle_tt, _ss, _ff); the search from reset on transistors locked at 4.0 GHz in 466
-       cycles (loopsearch_tt_4.0), the run at 2.5 GHz is in doc/runs.rst
+       cycles (loopsearch_tt_4.0) and at 2.5 GHz in 474 (loopsearch_tt_2.5), each within a cycle of the model
    * - R23
      - One feedback edge in every frame sat a fine step late with no code change: the load enables disturb
        the line.

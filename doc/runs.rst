@@ -1402,4 +1402,7 @@ given the same clocks (register reset at 40 ps, five clk_hk edges from 0.1 ns, t
 edge at 79 ps and its first frame), gives lock at 117.7 ns at the same codes. The plot is
 doc/plots/search_tt_4.0.png. The first run at 2.5 GHz was killed by the kernel for want of memory at
 5.1 GB, because the deck kept every node; the loop deck now saves only the vectors it writes, and the
-run was started again.
+run was started again: ``make loopsearch CORNER=tt GHZ=2.5`` (build/runs/loopsearch_tt_2.5, 250 ns,
+10,130 CPU seconds) locked at 190.6 ns, 474 reference cycles after the release, and held for 6.2
+decisions with lock_error_ps -0.03 (2.85 ps peak to peak) at (21,14). The model with the same clocks on
+the tt table gives lock at 190.9 ns at the same codes. The plot is doc/plots/search_tt_2.5.png.

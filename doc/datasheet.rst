@@ -422,7 +422,7 @@ must show frames of eight cycles, two corrections of the right sign three frames
 reference cycles. step_error_pct is the larger of the model's error on the latency from the first frame to
 the first correction and on the path change of each correction, both against the transistors.
 
-.. list-table:: Loop bench, 4.0 GHz
+.. list-table:: Loop bench, 4.0 GHz, CI run of commit d5cc2f2
    :header-rows: 1
 
    * - Corner
@@ -432,26 +432,26 @@ the first correction and on the path change of each correction, both against the
      - Path change per correction (ps), transistors and model
      - step_error_pct
    * - tt
-     - (8,28), (10,19)
-     - 0.47
+     - (8,28), (10,17)
+     - -1.02
      - 5 and 5
-     - 1.55, 1.70 and 1.53, 1.66
-     - 2.7
+     - -1.64, -1.54 and -1.65, -1.59
+     - 2.6
    * - ss
      - (8,4), (6,11)
-     - -0.22
+     - -0.20
      - 5 and 5
      - -2.08, -1.67 and -2.35, -1.96
-     - 14.6
+     - 14.7
    * - ff
-     - (18,6), (16,13)
-     - -0.92
+     - (18,3), (16,14)
+     - -0.52
      - 5 and 5
-     - -1.26, -1.26 and -1.23, -1.30
-     - 2.8
+     - -1.27, -1.26 and -1.28, -1.23
+     - 2.3
 
-Runs: build/runs/loop_tt (the step figures at tt from the step run with four clk_hk edges that
-doc/runs.rst describes), loop_ss and loop_ff.
+The runs are build/signoff/itadel/spec/loop/CORNER of that CI run; doc/runs.rst has the earlier runs of
+the bench with their run folders.
 
 .. image:: plots/lock_full_tt.png
 
@@ -465,45 +465,43 @@ lock_full_ff.png show the same at ss and ff, and search_tt_4.0.png a search from
 CI cost
 -------
 
-One-core CPU time of each sign-off bench, from the runs named (user seconds of the simulators and the
-bench on a machine shared with other simulations, so they read high).
+One-core CPU time of each sign-off bench in the CI run of commit d5cc2f2 (user seconds of the
+simulators that each bench printed, with eight benches and two recorded runs sharing eight cores, so they
+read high).
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Runs
      - tt (min)
      - ss (min)
      - ff (min)
      - Line (min)
    * - line
-     - build/runs/line_tt_final, line_ss_final, line_ff_1p5 (doc/notes/line-bench-cost.md)
-     - 10.0
-     - 13.5
-     - 12.7
+     - 12.4
+     - 12.2
+     - 15.1
      - 20
    * - model
-     - build/runs/model_tt, model_ss, model_ff
-     - 4.7
-     - 4.3
-     - 4.8
+     - 3.4
+     - 3.9
+     - 4.4
      - 20
    * - loop
-     - build/runs/loop_tt, loop_ss, loop_ff
-     - 28.5
-     - 23.3
-     - 28.0
+     - 20.7
+     - 20.3
+     - 26.7
      - 25
    * - logic
-     - build/rtl/logic, no corner
      - 0.4
      -
      -
      -
 
-The loop bench at tt was timed with its earlier step of six clk_hk edges, which ran 2 ns longer than the
-bench's step now does. The loop bench is over its line of 25 minutes at tt and ff in these runs, all taken with the machine fully loaded; the transistor step is 88.5 reference cycles, of which the first 40 pass before the loop's first decision (reset synchronisers and three reads), and at ff it runs at a 1.5 ps step. This stands in signoff/pending. The whole sign-off comes to about 140 CPU minutes with the logic fault, under 210.
+The loop bench at ff is over its line: its transistor step of 88.5 reference cycles runs at a 1.5 ps step
+there, and the first 40 cycles pass before the loop's first decision (the reset synchronisers and three
+reads). This stands in signoff/pending. The whole sign-off, with the logic fault, came to about 120 CPU
+minutes, under 210, and CI took 35 minutes on eight cores.
 
 Not built yet
 -------------

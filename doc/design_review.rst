@@ -264,9 +264,10 @@ the failing case were not simulated.
      - The loop runs in the two-run form at every corner; every bench under 20 CPU minutes (the loop under
        25), the whole under 210.
      - CI cost table in the datasheet.
-     - run: the loop runs in the two-run form at tt, ss and ff; the line bench takes 10.0 to 13.5 CPU
-       minutes and the model bench 4.3 to 4.8, but the loop bench took 28.5, 23.3 and 28.0 at tt, ss and
-       ff on a fully loaded machine, over its 25; open, listed in signoff/pending
+     - run, CI of commit d5cc2f2: the loop runs in the two-run form at tt, ss and ff; the line bench takes
+       12.2 to 15.1 CPU minutes, the model bench 3.4 to 4.4 and the loop bench 20.7 and 20.3 at tt and ss,
+       but 26.7 at ff, over its 25; the whole sign-off about 120; open for the loop at ff, listed in
+       signoff/pending
    * - R25
      - The loop deck built the controller with preset parameters and tied clk_hk low.
      - minor

@@ -18,21 +18,21 @@ The analog blocks are xschem leaf cells under cells/, joined in SPICE by spice/c
 
 ## Results
 
-The table is spec/table.md of the sign-off run of .ci/run on a clean clone of commit a268672 with an empty HOME (CI=true), whose last line was SIGNOFF OPEN, exit 0, in about 63 minutes on 8 cores. Every figure is from the schematic with estimated wire loads; the line rows are from the line bench at tt, ss and ff, the closed-loop row from the analog core on transistors with the controller in d_cosim at tt, 4.0 GHz, preset through its registers (lock at 39.4 ns, held for 5.1 decisions, frame spur 0.27 ps), and the controller rows from its Icarus benches, whose one listed miss is named in signoff/pending. The planted logic fault was caught. Rows marked not measured have no bench yet and stand in signoff/pending with their reasons, as do the benches and faults not yet built. doc/runs.rst holds the recorded runs behind the design review.
+The table is spec/table.md of the sign-off run of .ci/run on a clean clone of commit d5cc2f2 with an empty HOME (CI=true), whose last line was SIGNOFF OPEN, exit 0, in 35 minutes on 8 cores. Every figure is from the schematic with estimated wire loads. The line rows are from the line bench, the model rows from the loop model on blocks measured on transistors at each corner, the closed-loop rows from the loop bench (a settle on stand-ins fitted to those blocks with the controller in d_cosim, then the whole transistor deck over a step compared with the model), and the controller rows from its Icarus benches, whose one listed miss is named in signoff/pending. The planted logic fault was caught; the planted circuit fault was not (doc/runs.rst) and stands in signoff/pending. Rows marked not measured have no bench yet and stand in signoff/pending with their reasons, as do the benches and faults not yet built. doc/runs.rst holds the recorded runs, including the whole closed loop on transistors at every corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Line span, maximum less minimum code | at least 440 | 553 | ps | ff | 553 | 964.5 | met |
-| Path delay at maximum code | at most 1800 | 1076 | ps | ss | 610.8 | 1076 | met |
-| Path delay at minimum code | at most 200 | 111.1 | ps | ss | 57.82 | 111.1 | met |
-| Fine range over the largest coarse step | at least 1 | 3.224 |  | tt | 3.224 | 3.309 | met |
-| Lock flag from reset at 2.5 GHz, reference cycles | at most 640 |  | cycles |  |  |  | not measured |
-| Lock flag from reset at 4.0 GHz, reference cycles | at most 640 |  | cycles |  |  |  | not measured |
-| Relock from held codes after a 5 us loss of reference | at most 256 |  | cycles |  |  |  | not measured |
-| Lock flag from reset at 2.5 GHz, stretch | at most 400 |  | cycles |  |  |  | not measured (stretch) |
-| Lock flag from reset at 4.0 GHz, stretch | at most 400 |  | cycles |  |  |  | not measured (stretch) |
-| Relock after a step from 4.0 to 2.5 GHz, measured only | no limit |  | cycles |  |  |  | not measured (stretch) |
-| Peak of the jitter transfer, measured only | no limit |  | dB |  |  |  | not measured (stretch) |
+| Line span, maximum less minimum code | at least 440 | 554.3 | ps | ff | 554.3 | 964.5 | met |
+| Path delay at maximum code | at most 1800 | 1076 | ps | ss | 612.5 | 1076 | met |
+| Path delay at minimum code | at most 200 | 111.1 | ps | ss | 58.17 | 111.1 | met |
+| Fine range over the largest coarse step | at least 1 | 3.294 |  | tt | 3.294 | 3.345 | met |
+| Lock flag from reset at 2.5 GHz, reference cycles | at most 640 | 497 | cycles | tt | 495 | 497 | met |
+| Lock flag from reset at 4.0 GHz, reference cycles | at most 640 | 496 | cycles | ff | 490 | 496 | met |
+| Relock from held codes after a 5 us loss of reference | at most 256 | 144 | cycles | tt | 123 | 144 | met |
+| Lock flag from reset at 2.5 GHz, stretch | at most 400 | 497 | cycles | tt | 495 | 497 | missed (stretch) |
+| Lock flag from reset at 4.0 GHz, stretch | at most 400 | 496 | cycles | ff | 490 | 496 | missed (stretch) |
+| Relock after a step from 4.0 to 2.5 GHz, measured only | no limit | 620 | cycles | tt | 620 | 620 | measured (stretch) |
+| Peak of the jitter transfer, measured only | no limit | 0.01648 | dB | tt | 0.01648 | 1.575 | measured (stretch) |
 | Static phase error, mean plus three sigma | at most 8 |  | ps |  |  |  | not measured |
 | Static phase error, mean less three sigma | at least -8 |  | ps |  |  |  | not measured |
 | Narrowest output pulse across any code change at 4.0 GHz | at least 40 |  | % |  |  |  | not measured |
@@ -42,9 +42,9 @@ The table is spec/table.md of the sign-off run of .ci/run on a clean clone of co
 | Peak-to-peak error for 20 mV ripple at 50 MHz, locked at 2.5 GHz | at most 10 |  | ps |  |  |  | not measured (stretch) |
 | Analog blocks at 4.0 GHz | at most 2 |  | mW |  |  |  | not measured |
 | Controller at 500 MHz, flow power report | at most 2 |  | mW |  |  |  | not measured |
-| Closed loop on transistors, settled phase error with lock held, typical | at least -10, at most 10 | 0.47 | ps | tt | 0.47 | 0.47 | met |
-| Closed loop on transistors, settled phase error with lock held | at least -10, at most 10 |  | ps |  |  |  | not measured |
-| Model against transistors on the response to a phase step | at most 20 |  | % |  |  |  | not measured |
+| Closed loop on transistors, settled phase error with lock held, typical | at least -10, at most 10 | -1.017 | ps | tt | -1.017 | -1.017 | met |
+| Closed loop on transistors, settled phase error with lock held | at least -10, at most 10 | -1.017 | ps | tt | -1.017 | -0.2021 | met |
+| Model against transistors on the response to a phase step | at most 20 | 14.69 | % | ss | 2.286 | 14.69 | met |
 | Failed checks in the controller bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Scenarios run by the controller bench | at least 8 | 50 |  | tt | 50 | 50 | met |
 | Unknown output bits after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |

@@ -37,10 +37,7 @@ FIT_TOLERANCE_PS = 0.3
 REGISTER_RELEASE = 40e-12
 BURST = 6
 STEP_BURST = 4
-BURST_PERIOD = 100e-12
-RELEASE = REGISTER_RELEASE + (BURST + 1) * BURST_PERIOD
-HK_EDGE = 10e-12
-HK_PERIOD = 10e-9
+RELEASE = REGISTER_RELEASE + (BURST + 1) * loop_full.BURST_PERIOD
 
 
 def frame_time(period, frames):
@@ -51,25 +48,12 @@ def write_params(folder, period, stop, tmax, burst=BURST):
     (folder / "loop_params.spice").write_text(
         f".param tref={period:.6g}\n.param tstop={stop:.6g}\n.param trelease={RELEASE:.6g}\n"
         f".param treg={REGISTER_RELEASE:.6g}\n.param tmax={tmax}\n"
-        + loop_full.housekeeping_clock(stop, burst=burst, burst_period=BURST_PERIOD, period=HK_PERIOD,
-                                       edge=HK_EDGE, start=REGISTER_RELEASE))
+        + loop_full.housekeeping_clock(stop, burst=burst, start=REGISTER_RELEASE))
 
 
 def model_clocks(startup=(), burst=BURST):
-    """The bench's start as the model sees it, in ps from the loop's release: the register reset, the
-    clk_hk burst, the phase of the 100 MHz edges, each at its mid-level crossing, and the divider's
-    start-up ckdiv edges seen on the transistors before their first frame after the release."""
-    to_model = lambda t: (t - RELEASE) * 1e12  # noqa: E731
-    edges = [to_model(REGISTER_RELEASE + BURST_PERIOD * (k + 1) + HK_EDGE / 2) for k in range(burst)]
-    return {"register_release_ps": to_model(REGISTER_RELEASE + 1e-12), "hk_edges_ps": edges,
-            "hk_phase_ps": to_model(HK_PERIOD + HK_EDGE / 2),
-            "div_edges_ps": [to_model(t) for t in startup]}
-
-
-def start_cycle(first_frame, period):
-    """The model's divider phase nearest the first ckdiv rise after the release: frame 0 of the model
-    rises (start_cycle - 1/3) periods after it."""
-    return int(np.clip(round((first_frame - RELEASE) / period + 1 / 3), 1, loop_full.FRAME_CYCLES))
+    """This bench's start as the model sees it."""
+    return loop_full.model_clocks(RELEASE, REGISTER_RELEASE, burst, REGISTER_RELEASE, startup)
 
 
 def build_controller(folder, coarse, fine, ratio=None):
@@ -261,7 +245,7 @@ def analyse_step(wave, vdd, period, start, step):
     level = vdd / 2
     time = wave["time"]
     rises = measure.crossings(time, wave["v(ckdiv)"], level, "rise")
-    startup = rises[(rises > REGISTER_RELEASE) & (rises < RELEASE)]
+    startup, _ = loop_full.divider_start(wave, level, REGISTER_RELEASE, RELEASE)
     frames = rises[rises > RELEASE]
     if frames.size < 3:
         raise bench.BenchError("fewer than three frames after reset release")
@@ -291,7 +275,7 @@ def analyse_step(wave, vdd, period, start, step):
     if np.any(gaps != DECISION_FRAMES):
         raise bench.BenchError(f"corrections {gaps.tolist()} frames apart, not {DECISION_FRAMES}")
     return {"latency_frames": indices[0], "moves_ps": [m * 1e12 for m in moves], "first_frame": frames[0],
-            "startup": startup.tolist(),
+            "startup": startup,
             "codes": [(c, f) for _, c, f in changes[:CORRECTIONS]], "frames": frames.size,
             "cycles": (time[-1] - RELEASE) / period}
 
@@ -331,7 +315,7 @@ def transistor_step(folder, corner, params, period, settled):
     spice.run(deck, folder, timeout=3 * 3600)
     vdd = float(spice.corners()[corner]["vdd"])
     seen = analyse_step(spice.read_wrdata(folder / "loop.txt"), vdd, period, (coarse, fine), step)
-    cycle = start_cycle(seen["first_frame"], period)
+    cycle = loop_full.start_cycle(seen["first_frame"], RELEASE, period)
     predicted = model_step(params, period, coarse, fine, cycle, seen["startup"])
     predicted["start_cycle"] = cycle
     return seen, predicted, (coarse, fine, step)

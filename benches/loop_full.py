@@ -24,11 +24,15 @@ PRESETS = {"tt": (8, 29, 8), "ss": (8, 1, 8), "ff": (18, 3, 8)}
 FRAME_CYCLES = 8
 RELEASE = 1e-9
 REGISTER_RELEASE = 40e-12
+BURST = 5
+BURST_PERIOD = 100e-12
+HK_PERIOD = 10e-9
+HK_EDGE = 10e-12
 DECISION_FRAMES = 3
 HELD_DECISIONS = 3
 
 
-def housekeeping_clock(stop, burst=5, burst_period=100e-12, period=10e-9, edge=10e-12, start=0.0):
+def housekeeping_clock(stop, burst=BURST, burst_period=BURST_PERIOD, period=HK_PERIOD, edge=HK_EDGE, start=0.0):
     """clk_hk: a few fast edges for the register writes while rst_n holds the loop, then 100 MHz."""
     points = [(0.0, "0")]
     starts = [start + burst_period * (k + 1) for k in range(burst)]
@@ -115,7 +119,32 @@ def plot(trace, period, path, title, settle=2e-9):
     figure.savefig(path, dpi=100)
 
 
-def model_lock(args, coarse, fine, ratio, trace):
+def model_clocks(release, register_release, burst, start=0.0, startup=()):
+    """A bench's start as the model sees it, in ps from the loop's release: the register reset, the clk_hk
+    burst of housekeeping_clock, the phase of its 100 MHz edges, each at its mid-level crossing, and the
+    divider's start-up ckdiv edges seen on the transistors before their first frame after the release."""
+    to_model = lambda t: (t - release) * 1e12  # noqa: E731
+    edges = [to_model(start + BURST_PERIOD * (k + 1) + HK_EDGE / 2) for k in range(burst)]
+    return {"register_release_ps": to_model(register_release + 1e-12), "hk_edges_ps": edges,
+            "hk_phase_ps": to_model(HK_PERIOD + HK_EDGE / 2), "div_edges_ps": [to_model(t) for t in startup]}
+
+
+def start_cycle(first_frame, release, period):
+    """The model's divider phase nearest the first ckdiv rise after the release: frame 0 of the model
+    rises (start_cycle - 1/3) periods after it."""
+    return int(np.clip(round((first_frame - release) / period + 1 / 3), 1, FRAME_CYCLES))
+
+
+def divider_start(wave, level, register_release, release):
+    """The divider's start-up ckdiv rises between the two releases, and its first rise after the loop's."""
+    rises = measure.crossings(wave["time"], wave["v(ckdiv)"], level, "rise")
+    later = rises[rises > release]
+    if later.size == 0:
+        raise bench.BenchError("no ckdiv rise after the loop's release")
+    return rises[(rises > register_release) & (rises < release)].tolist(), later[0]
+
+
+def model_lock(args, coarse, fine, ratio, wave):
     """The model on a table from another run, with this run's preset, clocks and divider phase: its lock
     time and settled codes beside the transistors'."""
     from itadel import model
@@ -124,17 +153,11 @@ def model_lock(args, coarse, fine, ratio, trace):
         params = model.params_from_figures(Path(args.table).read_text())
     except OSError as error:
         raise bench.BenchError(f"table for the model: {error}") from None
-    release = RELEASE * 1e12
-    time = trace[2]
     vdd = float(spice.corners()[args.corner]["vdd"])
-    wave = spice.read_wrdata(Path(args.run or bench.run_folder("loop", args.corner)) / "loop.txt")
-    rises = measure.crossings(time, wave["v(ckdiv)"], vdd / 2, "rise")
-    startup = [t * 1e12 - release for t in rises if REGISTER_RELEASE < t < RELEASE]
-    first = rises[rises > RELEASE][0]
-    cycle = int(np.clip(round((first - RELEASE) / args.period + 1 / 3), 1, FRAME_CYCLES))
-    clocks = {"register_release_ps": REGISTER_RELEASE * 1e12 + 1 - release,
-              "hk_edges_ps": [100 * (k + 1) + 5 - release for k in range(5)], "hk_phase_ps": 10005 - release,
-              "div_edges_ps": startup}
+    startup, first = divider_start(wave, vdd / 2, REGISTER_RELEASE, RELEASE)
+    cycle = start_cycle(first, RELEASE, args.period)
+    clocks = model_clocks(RELEASE, REGISTER_RELEASE, BURST, startup=startup)
+    release = RELEASE * 1e12
     preset = None if args.search else model.Preset(coarse=coarse, fine=fine, ratio_even=ratio, start_track=True,
                                                    ratio_written=True)
     loop = model.Loop(params, args.period * 1e12, preset=preset, start_cycle=cycle, **clocks)
@@ -173,7 +196,8 @@ def main(argv=None):
     deck = bench.stage(bench.ROOT / "benches" / "loop.sp", folder, args.corner, behavioural, fit=args.fit)
     (folder / "loop_params.spice").write_text(
         f".param tref={args.period:.6g}\n.param tstop={args.stop:.6g}\n"
-        f".param trelease=1n\n.param treg=40p\n.param tmax={line.line_step(args.corner)}\n" + housekeeping_clock(args.stop))
+        f".param trelease={RELEASE:.6g}\n.param treg={REGISTER_RELEASE:.6g}\n"
+        f".param tmax={line.line_step(args.corner)}\n" + housekeeping_clock(args.stop))
     bench.build_vvp([bench.ROOT / "tb" / "cosim_ctrl.v", bench.ROOT / "rtl" / "itadel_ctrl.sv"],
                     folder / "cosim_ctrl.vvp", "cosim_ctrl",
                     [f"cosim_ctrl.PRESET_COARSE={coarse}", f"cosim_ctrl.PRESET_FINE={fine}",
@@ -181,7 +205,8 @@ def main(argv=None):
     started = clock.process_time()
     spice.run(deck, folder, timeout=8 * 3600)
     vdd = float(spice.corners()[args.corner]["vdd"])
-    figures, trace = analyse(spice.read_wrdata(folder / "loop.txt"), vdd, args.period)
+    wave = spice.read_wrdata(folder / "loop.txt")
+    figures, trace = analyse(wave, vdd, args.period)
     for name, value in figures.items():
         bench.emit(name, value)
     bench.emit("preset_coarse", coarse)
@@ -189,7 +214,7 @@ def main(argv=None):
     bench.emit("preset_ratio", ratio)
     bench.emit("cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
     if args.table:
-        for name, value in model_lock(args, coarse, fine, ratio, trace).items():
+        for name, value in model_lock(args, coarse, fine, ratio, wave).items():
             bench.emit(name, value)
     if args.plot:
         kind = "behavioural " + ",".join(behavioural) if behavioural else "transistors"

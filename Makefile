@@ -70,7 +70,7 @@ clean:
 	rm -rf build
 
 # recorded runs, too long for CI; figures in build/NAME_CORNER.txt, run folders under build/runs
-.PHONY: codestep offset search swaps lockstep table fineload finestep loopfull loopsearch loopstep
+.PHONY: codestep offset search swaps lockstep table fineload finestep loopfull loopsearch loopstep finemargin
 
 # whole closed loop on transistors at 4.0 GHz, started two coarse codes from lock, with its lock plot
 loopfull: netlists rtl
@@ -82,6 +82,11 @@ loopfull: netlists rtl
 loopstep: netlists rtl
 	bash -o pipefail -c '$(PYTHON) benches/loop_full.py --corner $(CORNER) --preset $(STEP) --stop 75e-9 \
 	  --table build/loop_$(CORNER).txt --run build/runs/loopstep_$(CORNER) | tee build/loopstep_$(CORNER).txt'
+
+# the model on a model bench's tables with the fine step scaled down, at one corner
+FIGURES ?= build/model_$(CORNER).txt
+finemargin: | $(VENV)/ready
+	bash -o pipefail -c '$(PYTHON) benches/fine_margin.py $(FIGURES) | tee build/finemargin_$(CORNER).txt'
 
 # search from reset on transistors (GHZ=2.5 or 4.0), lock held for three decisions
 SEARCH_PERIOD = $(if $(filter 2.5,$(GHZ)),400e-12,250e-12)

@@ -25,7 +25,11 @@ START_COARSE_STEPS = 2
 STEP_FINE_CODES = 5
 CORRECTIONS = 2
 LEAST_CYCLES = 56
+# a correction's path change is read on the last two edges of its frame; one more cycle of margin
+STEP_TAIL_CYCLES = FRAME_CYCLES + 1.5
 START_FRAMES = 60
+# decisions run past the lock that the model predicts; lock must hold three of them
+SETTLE_MARGIN_DECISIONS = 6
 SETTLE_OFFSETS_PS = (-1.0, 0.0, 1.0)
 STANDIN_STEP = "0.5p"
 CALIBRATION_FRAMES = 5
@@ -38,6 +42,10 @@ REGISTER_RELEASE = 40e-12
 BURST = 6
 STEP_BURST = 4
 RELEASE = REGISTER_RELEASE + (BURST + 1) * loop_full.BURST_PERIOD
+
+
+def children_cpu():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
 def frame_time(period, frames):
@@ -184,7 +192,7 @@ def settle(folder, corner, values, params, period):
     period_ps = period * 1e12
     lock, start, predicted, ratio = start_codes(params, period_ps)
     shift = fit_standins(Path(folder) / "fit", corner, values, params, period, start, ratio)
-    stop = RELEASE + frame_time(period, predicted["lock_frame"] + 2 + DECISION_FRAMES * 6)
+    stop = RELEASE + frame_time(period, predicted["lock_frame"] + 2 + DECISION_FRAMES * SETTLE_MARGIN_DECISIONS)
     wave = run_standins(folder, corner, values, period, stop, start, ratio, shift)
     vdd = float(spice.corners()[corner]["vdd"])
     figures, trace = loop_full.analyse(wave, vdd, period)
@@ -299,22 +307,45 @@ def model_step(params, period, coarse, fine, cycle, startup=()):
             "codes": result.codes[:CORRECTIONS]}
 
 
-def transistor_step(folder, corner, params, period, settled):
-    """The whole transistor deck from the settled codes with the fine code stepped, for two corrections;
-    the run lasts until the latest second correction that the model gives at any divider phase."""
-    coarse, fine, step = step_codes(*settled)
-    latest = max(model_step(params, period, coarse, fine, cycle, startup)["latency_frames"]
-                 for cycle in range(1, FRAME_CYCLES + 1) for startup in ((), (RELEASE / 2,)))
-    # frame 0 rises within a frame of the release; the last correction's frame must end
-    frames = latest + DECISION_FRAMES * (CORRECTIONS - 1) + 1
-    stop = max(RELEASE + frame_time(period, frames + 1) + 0.5 * period, RELEASE + LEAST_CYCLES * period)
+def divider_start(folder, corner, period, coarse, fine):
+    """The divider's start-up rises and its first rise after the loop's release, from a deck of the
+    reference receiver, div8 and the controller with the whole deck's sources and register writes."""
     folder = Path(folder).resolve()
+    deck = spice.stage(bench.ROOT / "benches" / "divider_start.sp", folder, corner, cells=["rx", "div8", "tree"])
+    # the small deck stalls on the source at the whole deck's step, and is cheap at a fine one
+    write_params(folder, period, RELEASE + frame_time(period, 1.5), "1p", STEP_BURST)
+    build_controller(folder, coarse, fine)
+    spice.run(deck, folder)
+    vdd = float(spice.corners()[corner]["vdd"])
+    return loop_full.divider_start(spice.read_wrdata(folder / "divider_start.txt"), vdd / 2, REGISTER_RELEASE,
+                                   RELEASE)
+
+
+def step_stop(first_frame, latency_frames, period):
+    """End of the transistor step: the last correction's frame with its last two leaf edges, and at least
+    LEAST_CYCLES after the release."""
+    last_frame = latency_frames + DECISION_FRAMES * (CORRECTIONS - 1)
+    return max(first_frame + (last_frame * FRAME_CYCLES + STEP_TAIL_CYCLES) * period, RELEASE + LEAST_CYCLES * period)
+
+
+def transistor_step(folder, corner, params, period, settled):
+    """The whole transistor deck from the settled codes with the fine code stepped, for two corrections.
+    The divider's phase, from a short run of its own, gives the model's latency, and the run lasts until
+    the last two leaf edges of the second correction's frame."""
+    coarse, fine, step = step_codes(*settled)
+    folder = Path(folder).resolve()
+    startup, first = divider_start(folder / "divider", corner, period, coarse, fine)
+    expected = model_step(params, period, coarse, fine, loop_full.start_cycle(first, RELEASE, period), startup)
+    stop = step_stop(first, expected["latency_frames"], period)
     deck = bench.stage(bench.ROOT / "benches" / "loop.sp", folder, corner)
     write_params(folder, period, stop, line.line_step(corner), STEP_BURST)
     build_controller(folder, coarse, fine)
     spice.run(deck, folder, timeout=3 * 3600)
     vdd = float(spice.corners()[corner]["vdd"])
     seen = analyse_step(spice.read_wrdata(folder / "loop.txt"), vdd, period, (coarse, fine), step)
+    if abs(seen["first_frame"] - first) > 0.25 * period:
+        raise bench.BenchError(f"the divider's first frame came at {seen['first_frame'] * 1e9:.3f} ns on the whole "
+                               f"deck against {first * 1e9:.3f} ns in its own run")
     cycle = loop_full.start_cycle(seen["first_frame"], RELEASE, period)
     predicted = model_step(params, period, coarse, fine, cycle, seen["startup"])
     predicted["start_cycle"] = cycle
@@ -331,8 +362,10 @@ def main(argv=None):
     folder = Path(args.run) if args.run else bench.run_folder("loop", args.corner)
     folder.mkdir(parents=True, exist_ok=True)
 
+    spent = {}
     values = model_bench.measure_blocks(args.corner, folder / "blocks")
     params = model_bench.model_params(values)
+    spent["blocks"] = children_cpu()
 
     figures, trace = settle(folder / "settle", args.corner, values, params, args.period)
     print("lock_error_ps is from the stand-in settling run: every block a stand-in fitted to this corner's "
@@ -341,6 +374,7 @@ def main(argv=None):
                  "final_fine", "start_coarse", "start_fine", "start_ratio", "start_distance_ps", "handovers",
                  "model_lock_frame", "standin_shift_ps"):
         bench.emit(name, figures[name])
+    spent["settle"] = children_cpu() - spent["blocks"]
 
     settled = (int(figures["final_coarse"]), int(figures["final_fine"]))
     seen, predicted, (coarse, fine, step) = transistor_step(folder / "step", args.corner, params, args.period,
@@ -356,7 +390,12 @@ def main(argv=None):
         bench.emit(f"step_move{k}_ps", moved)
         bench.emit(f"model_move{k}_ps", expected)
     bench.emit("step_error_pct", step_error(seen, predicted))
-    bench.emit("cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
+    spent["step"] = children_cpu() - spent["blocks"] - spent["settle"]
+    for part, seconds in spent.items():
+        bench.emit(f"cpu_{part}_s", seconds)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    bench.emit("cpu_python_s", own.ru_utime + own.ru_stime)
+    bench.emit("cpu_s", children_cpu())
     if args.plot:
         loop_full.plot(trace, args.period, args.plot,
                        f"settling on stand-ins at {1e-9 / args.period:.1f} GHz, {args.corner}")

@@ -441,5 +441,20 @@ same form.
      - minor
      - None in the design. The planted circuit fault for the model bench must be one that stops the lock.
      - Model bench with the patch applied to a copy (CI of commit 91b3fa3).
-     - run: lock_cycles_2g5 590 to 593; the fault was taken out of the sign-off and the item is pending
+     - run: lock_cycles_2g5 590 to 593; that fault was taken out of the sign-off and replaced by the one
+       of C13
+   * - C13
+     - The handover calibration measures a coarse step in fine steps within a four-bit window below the
+       fine search's result, so it reads 14 fine steps at most. A wider coarse step leaves the ratio at its
+       reset value of 4, the first handover lands ten or more fine steps off, tracking runs eight decisions
+       one way, loss of lock starts a new search, and the loop never locks. The fine_cover row (fine range
+       at least one largest coarse step) does not guard this, because the loop needs about 2.2.
+     - minor
+     - None in the design, whose largest coarse step is 9.2 to 9.5 mean fine steps at tt, ss and ff
+       (fine_cover 3.29 at its lowest corner). The planted circuit fault for the model bench (the fine
+       loads' gate capacitors left at the symbol's 2 fins) takes the fine step to 0.42 of its value.
+     - make finemargin on the model bench figures of the CI run of commit d5cc2f2 at tt, ss and ff; model
+       bench at ss with tests/faults/fine_small_loads.patch applied to a copy.
+     - run: with every fine step scaled by 0.7 the loop locks at every corner, at 0.6 the lock at 2.5 GHz
+       fails at tt, at 0.5 and below no corner locks; the fault gives lock_cycles 2561 (no lock) at ss
 

@@ -1406,3 +1406,60 @@ run was started again: ``make loopsearch CORNER=tt GHZ=2.5`` (build/runs/loopsea
 10,130 CPU seconds) locked at 190.6 ns, 474 reference cycles after the release, and held for 6.2
 decisions with lock_error_ps -0.03 (2.85 ps peak to peak) at (21,14). The model with the same clocks on
 the tt table gives lock at 190.9 ns at the same codes. The plot is doc/plots/search_tt_2.5.png.
+
+Fine step against the handover calibration
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make finemargin CORNER=c FIGURES=...`` runs the loop model on a model bench's tables with every fine
+step scaled down. On the model bench figures of the CI run of commit d5cc2f2 (tables of the present
+circuits) it gives, in reference cycles, with the largest coarse step in mean fine steps as the ratio
+(a count of 2561 is a loop that did not lock):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fine step
+     - tt ratio
+     - tt lock 2.5 / 4.0 GHz, relock
+     - ss ratio
+     - ss lock 2.5 / 4.0 GHz, relock
+     - ff ratio
+     - ff lock 2.5 / 4.0 GHz, relock
+   * - 1.0
+     - 9.46
+     - 497 / 490, 144
+     - 9.48
+     - 495 / 495, 123
+     - 9.19
+     - 496 / 496, 123
+   * - 0.7
+     - 13.51
+     - 497 / 495, 123
+     - 13.54
+     - 497 / 518, 123
+     - 13.13
+     - 497 / 497, 144
+   * - 0.6
+     - 15.76
+     - 2561 / 497, 123
+     - 15.80
+     - 497 / 519, 144
+     - 15.32
+     - 516 / 495, 144
+   * - 0.5
+     - 18.92
+     - 2561 / 2561, 2561
+     - 18.96
+     - 2561 / 2561, 2561
+     - 18.39
+     - 2561 / 2561, 2561
+
+Past about 14 fine steps a coarse step the calibration reads nothing and the loop searches again after
+its first handover (design review C13). The circuit fault for the model bench was chosen from this. A
+first version drew the fine loads' gate capacitors with 4 fins in place of 14: the model bench on a
+patched copy (``make model``, one run at each corner) measured fine steps of 0.51, 0.53 and 0.49 of
+their values at tt, ss and ff and gave lock_cycles 2561 at all three, but that is near the edge of the
+table above, so the fault kept is the capacitors left at the symbol's default of 2 fins
+(tests/faults/fine_small_loads.patch). The model bench on a copy with that patch at ss measured a fine
+step of 0.868 ps against 2.055 ps (0.42) and gave 2561 for lock_cycles_2g5, lock_cycles_4g0 and
+relock_cycles. Sign-off reruns it at every corner.

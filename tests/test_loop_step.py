@@ -93,3 +93,23 @@ def test_step_error_takes_the_worst_of_latency_and_moves():
 def test_the_step_stays_inside_tracking():
     assert loop.step_codes(11, 9) == (11, 14, 5)
     assert loop.step_codes(11, 20) == (11, 15, -5)
+
+
+def cut(wave, stop):
+    keep = wave["time"] <= stop
+    return {name: values[keep] for name, values in wave.items()}
+
+
+def test_the_step_stops_after_the_last_correction_is_read():
+    wave = step_wave([(5, (11, 13)), (8, (11, 12))], frames=12)
+    stop = loop.step_stop(1.0e-9, 5, PERIOD)
+    assert stop < 1.0e-9 + 10 * 8 * PERIOD
+    seen = loop.analyse_step(cut(wave, stop), VDD, PERIOD, (11, 14), 5)
+    assert seen["moves_ps"] == pytest.approx([-1.5, -1.5], abs=0.05)
+
+
+def test_a_step_cut_before_its_last_frame_ends_fails():
+    wave = step_wave([(5, (11, 13)), (8, (11, 12))], frames=12)
+    early = loop.step_stop(1.0e-9, 5, PERIOD) - 2 * PERIOD
+    with pytest.raises(bench.BenchError):
+        loop.analyse_step(cut(wave, early), VDD, PERIOD, (11, 14), 5)

@@ -223,3 +223,11 @@ def test_bad_preset_fails():
         model.phase_step(linear(), PERIOD, 29, 9, 2)
     with pytest.raises(model.ModelError, match="start_cycle"):
         model.Loop(linear(), PERIOD, start_cycle=9)
+
+
+def test_a_coarse_step_wider_than_the_calibration_window_never_locks():
+    # ratio 20 against a window of 14 fine steps; ratio 12.5 fits
+    narrow = linear(fine_ps=[0.5 * f for f in range(32)])
+    fitting = linear(fine_ps=[0.8 * f for f in range(32)])
+    assert model.lock_cycles(narrow, PERIOD, start_cycles=(1,), targets_ps=(-1.0,)) == model.CYCLE_CAP + 1
+    assert model.lock_cycles(fitting, PERIOD, start_cycles=(1,), targets_ps=(-1.0,)) <= model.LOCK_LIMIT

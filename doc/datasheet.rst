@@ -419,7 +419,10 @@ clk_hk at 100 MHz. It starts two coarse codes from lock, where the model settles
 handovers, and runs until lock has held for three decisions; its mean leaf error is lock_error_ps. The
 whole transistor deck then starts from the settled coarse code with the fine code five steps away, and
 must show frames of eight cycles, two corrections of the right sign three frames apart and at least 56
-reference cycles. step_error_pct is the larger of the model's error on the latency from the first frame to
+reference cycles. It ends one cycle after the last two leaf edges of the second correction's frame. That
+frame is found before the run: div8 has no reset, so a short run of the reference receiver, div8 and the
+controller alone gives the divider's phase after the release, and the model gives the latency from it; the
+whole deck must then show its first frame within a quarter period of that run's. step_error_pct is the larger of the model's error on the latency from the first frame to
 the first correction and on the path change of each correction, both against the transistors.
 
 .. list-table:: Loop bench, 4.0 GHz, CI run of commit d5cc2f2

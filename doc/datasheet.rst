@@ -425,7 +425,7 @@ controller alone gives the divider's phase after the release, and the model give
 whole deck must then show its first frame within a quarter period of that run's. step_error_pct is the larger of the model's error on the latency from the first frame to
 the first correction and on the path change of each correction, both against the transistors.
 
-.. list-table:: Loop bench, 4.0 GHz, CI run of commit d5cc2f2
+.. list-table:: Loop bench, 4.0 GHz, CI run of commit 636d46c
    :header-rows: 1
 
    * - Corner
@@ -468,9 +468,9 @@ lock_full_ff.png show the same at ss and ff, and search_tt_4.0.png a search from
 CI cost
 -------
 
-One-core CPU time of each sign-off bench in the CI run of commit d5cc2f2 (user seconds of the
-simulators that each bench printed, with eight benches and two recorded runs sharing eight cores, so they
-read high).
+One-core CPU time of each sign-off bench in the CI run of commit 636d46c (user seconds of the
+simulators that each bench printed). That run shared the eight cores with up to six bench runs outside it,
+so the figures read high; no run on an idle machine was made.
 
 .. list-table::
    :header-rows: 1
@@ -481,30 +481,37 @@ read high).
      - ff (min)
      - Line (min)
    * - line
+     - 12.6
      - 12.4
-     - 12.2
-     - 15.1
+     - 15.9
      - 20
    * - model
-     - 3.4
-     - 3.9
-     - 4.4
+     - 3.2
+     - 3.6
+     - 4.0
      - 20
    * - loop
-     - 20.7
+     - 20.5
      - 20.3
-     - 26.7
+     - 26.9
      - 25
-   * - logic
-     - 0.4
+   * - model, fine_small_loads fault
+     - 3.6
+     - 4.0
+     - 4.4
+     - 20
+   * - logic, and its fault
+     - under 1
      -
      -
      -
 
-The loop bench at ff is over its line: its transistor step of 88.5 reference cycles runs at a 1.5 ps step
-there, and the first 40 cycles pass before the loop's first decision (the reset synchronisers and three
-reads). This stands in signoff/pending. The whole sign-off, with the logic fault, came to about 120 CPU
-minutes, under 210, and CI took 35 minutes on eight cores.
+The loop bench at ff is over its line. Its transistor step now ends one cycle after the second
+correction's frame (76 reference cycles, 88.5 before), but it runs at a 1.5 ps step there, where 2 ps
+stops the deck with a time step too small (trap and gear alike), and the 40 cycles before the loop's first
+decision (reset synchronisers and three reads) cannot be shortened from the bench. This stands in
+signoff/pending. The whole sign-off, with both faults, came to about 132 CPU minutes, under 210, and CI
+took 46 minutes on eight cores shared with the other runs.
 
 Not built yet
 -------------

@@ -264,10 +264,11 @@ the failing case were not simulated.
      - The loop runs in the two-run form at every corner; every bench under 20 CPU minutes (the loop under
        25), the whole under 210.
      - CI cost table in the datasheet.
-     - run, CI of commit d5cc2f2: the loop runs in the two-run form at tt, ss and ff; the line bench takes
-       12.2 to 15.1 CPU minutes, the model bench 3.4 to 4.4 and the loop bench 20.7 and 20.3 at tt and ss,
-       but 26.7 at ff, over its 25; the whole sign-off about 120; open for the loop at ff, listed in
-       signoff/pending
+     - run, CI of commit 636d46c: the loop runs in the two-run form at tt, ss and ff; the line bench takes
+       12.4 to 15.9 CPU minutes, the model bench 3.2 to 4.0 and the loop bench 20.5 and 20.3 at tt and ss,
+       but 26.9 at ff, over its 25, after its transistor step was cut from 88.5 to 76 reference cycles
+       (doc/runs.rst, Loop bench cost at ff); the whole sign-off about 132, on a machine shared with
+       other runs; open for the loop at ff, listed in signoff/pending
    * - R25
      - The loop deck built the controller with preset parameters and tied clk_hk low.
      - minor
@@ -456,5 +457,6 @@ same form.
      - make finemargin on the model bench figures of the CI run of commit d5cc2f2 at tt, ss and ff; model
        bench at ss with tests/faults/fine_small_loads.patch applied to a copy.
      - run: with every fine step scaled by 0.7 the loop locks at every corner, at 0.6 the lock at 2.5 GHz
-       fails at tt, at 0.5 and below no corner locks; the fault gives lock_cycles 2561 (no lock) at ss
+       fails at tt, at 0.5 and below no corner locks; the fault gives lock_cycles 2561 (no lock) at ss, and
+       at tt, ss and ff in the CI run of commit 636d46c, where it was caught
 

@@ -1463,3 +1463,35 @@ table above, so the fault kept is the capacitors left at the symbol's default of
 (tests/faults/fine_small_loads.patch). The model bench on a copy with that patch at ss measured a fine
 step of 0.868 ps against 2.055 ps (0.42) and gave 2561 for lock_cycles_2g5, lock_cycles_4g0 and
 relock_cycles. Sign-off reruns it at every corner.
+
+Loop bench cost at ff
+~~~~~~~~~~~~~~~~~~~~~
+
+The loop bench at ff costs most in its transistor step, the whole deck at a 1.5 ps step. These runs were
+made with every core of the machine busy, so their CPU times read high against each other.
+
+``benches/loop.py --corner ff`` with the step ending at the model's latest latency over every divider
+phase and start-up, one frame past it: 88.5 reference cycles, CPU 1,851 s (blocks 245, settle 15, step
+1,591). The CI run of commit d5cc2f2 gave 1,600 s for the same bench.
+
+The same with the step ending one cycle after the last two leaf edges of the second correction's frame,
+found from the divider's phase: 76.0 reference cycles, CPU 1,810 s (blocks 273, settle 21, step 1,511
+including 21 s for the divider's own run), on a busier machine. The figures (lock_error_ps -0.524,
+latency 5 frames against the model's 5, step_error_pct 2.29) were those of the longer step. The divider's
+own run is the reference receiver, div8 and the controller alone (benches/divider_start.sp). A first
+version without the controller, with search held low, found the divider's first frame one period earlier
+than the whole deck (1.1205 against 1.3713 ns), because the controller holds search high until its fourth
+register write; with the controller it gave 1.3706 ns. It also stopped with a time step too small at
+1.5 ps and runs at 1 ps.
+
+Simulator settings on the first 6 ns of the same step deck at ff, the four run together: trap at 1.5 ps
+413 CPU s; trap at 1.5 ps with reltol 2e-3, 406 s; trap and gear at 2 ps both stopped with a time step
+too small within 0.5 ns. The settings are kept.
+
+In the CI run of commit 636d46c the bench took 1,231, 1,220 and 1,611 CPU s at tt, ss and ff (step
+cycles 76.1, 76.2, 76.0), with up to six other runs on the machine. ff stays over its line of 25 minutes
+and is listed in signoff/pending.
+
+The planted fine-line fault (tests/faults/fine_small_loads.patch) in the same CI run: the model bench on
+the patched copy measured fine steps of 0.62, 0.87 and 0.47 ps at tt, ss and ff and gave lock_cycles_2g5
+and lock_cycles_4g0 of 2561 (no lock) at every corner; the fault was caught.

@@ -18,7 +18,7 @@ The analog blocks are xschem leaf cells under cells/, joined in SPICE by spice/c
 
 ## Results
 
-The table is spec/table.md of the sign-off run of .ci/run on a clean clone of commit d5cc2f2 with an empty HOME (CI=true), whose last line was SIGNOFF OPEN, exit 0, in 35 minutes on 8 cores. Every figure is from the schematic with estimated wire loads. The line rows are from the line bench, the model rows from the loop model on blocks measured on transistors at each corner, the closed-loop rows from the loop bench (a settle on stand-ins fitted to those blocks with the controller in d_cosim, then the whole transistor deck over a step compared with the model), and the controller rows from its Icarus benches, whose one listed miss is named in signoff/pending. The planted logic fault was caught; the planted circuit fault was not (doc/runs.rst) and stands in signoff/pending. Rows marked not measured have no bench yet and stand in signoff/pending with their reasons, as do the benches and faults not yet built. doc/runs.rst holds the recorded runs, including the whole closed loop on transistors at every corner.
+The table is spec/table.md of the sign-off run of .ci/run on a clean clone of commit 636d46c with an empty HOME (CI=true), whose last line was SIGNOFF OPEN, exit 0, in 46 minutes on 8 cores. Every figure is from the schematic with estimated wire loads. The line rows are from the line bench, the model rows from the loop model on blocks measured on transistors at each corner, the closed-loop rows from the loop bench (a settle on stand-ins fitted to those blocks with the controller in d_cosim, then the whole transistor deck over a step compared with the model), and the controller rows from its Icarus benches, whose one listed miss is named in signoff/pending. Both planted faults were caught: the logic fault by the controller bench and the fine-line fault (its load capacitors left at two fins) by the model bench, which found no lock at any corner. Rows marked not measured have no bench yet and stand in signoff/pending with their reasons, as do the benches and faults not yet built. doc/runs.rst holds the recorded runs, including the whole closed loop on transistors at every corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -680,7 +680,7 @@ move one edge by the whole range; the single-step column takes only the frames t
      - Narrowest pulse (%)
      - Narrowest, single steps (%)
    * - ss, 4.0 GHz
-     - fine_load_ss_4g
+     - ``fine_load_ss_4g``
      - 193
      - 0
      - 0
@@ -688,7 +688,7 @@ move one edge by the whole range; the single-step column takes only the frames t
      - 26.6
      - 47.5
    * - ss, 3.2 GHz
-     - fine_load_ss_3.2g
+     - ``fine_load_ss_3.2g``
      - 202
      - 0
      - 0
@@ -696,7 +696,7 @@ move one edge by the whole range; the single-step column takes only the frames t
      - 30.9
      - 48.0
    * - ss, 2.5 GHz
-     - fine_load_ss_2.5g
+     - ``fine_load_ss_2.5g``
      - 260
      - 0
      - 0
@@ -704,7 +704,7 @@ move one edge by the whole range; the single-step column takes only the frames t
      - 34.9
      - 48.5
    * - ss at -40 C, 4.0 GHz
-     - fine_load_ss_4g_-40c
+     - ``fine_load_ss_4g_-40c``
      - 340
      - 0
      - 0
@@ -712,7 +712,7 @@ move one edge by the whole range; the single-step column takes only the frames t
      - 31.2
      - 48.1
    * - ss at -40 C, 3.2 GHz
-     - fine_load_ss_3.2g_-40c
+     - ``fine_load_ss_3.2g_-40c``
      - 396
      - 0
      - 0
@@ -720,7 +720,7 @@ move one edge by the whole range; the single-step column takes only the frames t
      - 34.8
      - 48.5
    * - ss at -40 C, 2.5 GHz
-     - fine_load_ss_2.5g_-40c
+     - ``fine_load_ss_2.5g_-40c``
      - 496
      - 0
      - 0
@@ -728,7 +728,7 @@ move one edge by the whole range; the single-step column takes only the frames t
      - 38.1
      - 48.8
    * - ss, wirescale 2, 4.0 GHz
-     - fine_load_ss_4g_wire2
+     - ``fine_load_ss_4g_wire2``
      - 178
      - 0
      - 0
@@ -736,7 +736,7 @@ move one edge by the whole range; the single-step column takes only the frames t
      - 24.5
      - 47.4
    * - ss, wirescale 2, 3.2 GHz
-     - fine_load_ss_3.2g_wire2
+     - ``fine_load_ss_3.2g_wire2``
      - 212
      - 0
      - 0
@@ -744,7 +744,7 @@ move one edge by the whole range; the single-step column takes only the frames t
      - 29.0
      - 47.9
    * - ss, wirescale 2, 2.5 GHz
-     - fine_load_ss_2.5g_wire2
+     - ``fine_load_ss_2.5g_wire2``
      - 273
      - 0
      - 0
@@ -885,7 +885,7 @@ Earlier cuts of the fine line, each recorded in doc/notes/fine-load-on-edge.md:
   (fine_step_tt_wire1 of that netlist, kept as fine_step_tt_wire1_second, 158 CPU s): range 44.2 ps rising
   and 39.7 ps falling, the rising range 11.5% long.
 - 17 and 18-fin inverters with the load path on rvt, ``python3 benches/fine_load.py --corner ss
-  --frequency 4`` (fine_load_ss_4g_rvtload, 172 CPU s): after a change from 31 to 0, sel4 was still falling
+  --frequency 4`` (``fine_load_ss_4g_rvtload``, 172 CPU s): after a change from 31 to 0, sel4 was still falling
   when the next edge entered, and that edge came 0.9 ps late. With search frames swept across the whole
   period, a search pulse whose upd fell 0.83 period after cycle 5 took 35.6 ps against 38.6 ps for its code,
   the reason the search frames now sweep half a period.
@@ -902,8 +902,8 @@ Adopted sizing
 
 The ranges above put ss with doubled wire loads at 3.52 least coarse steps, so every line inverter got one
 more fin (18 and 19 fins, the committed cell), and the runs were made again on it, in the run folders named
-below (the same commands with ``--run``; the two ss runs at 4.0 GHz are fine_load_ss_4g_wider and
-fine_load_ss_4g_wire2_wider). The step runs of the adopted cell are in fine_step_C_wireS, and those of the
+below (the same commands with ``--run``; the two ss runs at 4.0 GHz are ``fine_load_ss_4g_wider`` and
+``fine_load_ss_4g_wire2_wider``). The step runs of the adopted cell are in fine_step_C_wireS, and those of the
 17 and 18-fin cell were renamed fine_step_C_wireS_17.
 
 .. list-table::
@@ -918,7 +918,7 @@ fine_load_ss_4g_wire2_wider). The step runs of the adopted cell are in fine_step
      - Narrowest pulse (%)
      - Narrowest, single steps (%)
    * - ss, 4.0 GHz
-     - fine_load_ss_4g_wider
+     - ``fine_load_ss_4g_wider``
      - 162
      - 0
      - 0
@@ -926,7 +926,7 @@ fine_load_ss_4g_wire2_wider). The step runs of the adopted cell are in fine_step
      - 27.7
      - 47.5
    * - ss, 3.2 GHz
-     - fine_load_ss_3.2g_b
+     - ``fine_load_ss_3.2g_b``
      - 197
      - 0
      - 0
@@ -934,7 +934,7 @@ fine_load_ss_4g_wire2_wider). The step runs of the adopted cell are in fine_step
      - 31.8
      - 48.0
    * - ss, 2.5 GHz
-     - fine_load_ss_2.5g_b
+     - ``fine_load_ss_2.5g_b``
      - 229
      - 0
      - 0
@@ -942,7 +942,7 @@ fine_load_ss_4g_wire2_wider). The step runs of the adopted cell are in fine_step
      - 35.7
      - 48.5
    * - ss at -40 C, 4.0 GHz
-     - fine_load_ss_4g_-40c_b
+     - ``fine_load_ss_4g_-40c_b``
      - 297
      - 0
      - 0
@@ -950,7 +950,7 @@ fine_load_ss_4g_wire2_wider). The step runs of the adopted cell are in fine_step
      - 32.1
      - 48.1
    * - ss at -40 C, 3.2 GHz
-     - fine_load_ss_3.2g_-40c_b
+     - ``fine_load_ss_3.2g_-40c_b``
      - 361
      - 0
      - 0
@@ -958,7 +958,7 @@ fine_load_ss_4g_wire2_wider). The step runs of the adopted cell are in fine_step
      - 35.6
      - 48.5
    * - ss at -40 C, 2.5 GHz
-     - fine_load_ss_2.5g_-40c_b
+     - ``fine_load_ss_2.5g_-40c_b``
      - 405
      - 0
      - 0
@@ -966,7 +966,7 @@ fine_load_ss_4g_wire2_wider). The step runs of the adopted cell are in fine_step
      - 38.8
      - 48.8
    * - ss, wirescale 2, 4.0 GHz
-     - fine_load_ss_4g_wire2_wider
+     - ``fine_load_ss_4g_wire2_wider``
      - 161
      - 0
      - 0
@@ -974,7 +974,7 @@ fine_load_ss_4g_wire2_wider). The step runs of the adopted cell are in fine_step
      - 25.7
      - 47.4
    * - ss, wirescale 2, 3.2 GHz
-     - fine_load_ss_3.2g_wire2_b
+     - ``fine_load_ss_3.2g_wire2_b``
      - 194
      - 0
      - 0
@@ -982,7 +982,7 @@ fine_load_ss_4g_wire2_wider). The step runs of the adopted cell are in fine_step
      - 30.1
      - 47.9
    * - ss, wirescale 2, 2.5 GHz
-     - fine_load_ss_2.5g_wire2_b
+     - ``fine_load_ss_2.5g_wire2_b``
      - 220
      - 0
      - 0

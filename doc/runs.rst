@@ -1467,7 +1467,7 @@ relock_cycles. Sign-off reruns it at every corner.
 Loop bench cost at ff
 ~~~~~~~~~~~~~~~~~~~~~
 
-The loop bench at ff costs most in its transistor step, the whole deck at a 1.5 ps step. These runs were
+The loop bench at ff costs most in its transistor step, the whole deck at a 1.5 ps step. These runs (``benches/loop.py --corner ff --run`` with run folders outside build/) were
 made with every core of the machine busy, so their CPU times read high against each other.
 
 ``benches/loop.py --corner ff`` with the step ending at the model's latest latency over every divider
@@ -1484,7 +1484,9 @@ than the whole deck (1.1205 against 1.3713 ns), because the controller holds sea
 register write; with the controller it gave 1.3706 ns. It also stopped with a time step too small at
 1.5 ps and runs at 1 ps.
 
-Simulator settings on the first 6 ns of the same step deck at ff, the four run together: trap at 1.5 ps
+Simulator settings on the first 6 ns of the same step deck at ff (``ngspice -b loop.sp`` on copies of that
+run's step folder with tstop 6 ns and the settings below, run folders outside build/, CPU from
+/usr/bin/time), the four run together: trap at 1.5 ps
 413 CPU s; trap at 1.5 ps with reltol 2e-3, 406 s; trap and gear at 2 ps both stopped with a time step
 too small within 0.5 ns. The settings are kept.
 

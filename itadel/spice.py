@@ -42,13 +42,22 @@ def corner_header(name, **overrides):
     return "\n".join(lines) + "\n"
 
 
+def header_text(corner=None, **params):
+    """signoff's header when run under it, else the corner's own; a bench's parameters follow it, so
+    that they win over the header's values."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        text = Path(os.environ["SIGNOFF_HEADER"]).read_text().rstrip("\n") + "\n"
+        return text + "".join(f".param {key}={value}\n" for key, value in params.items())
+    return corner_header(corner or os.environ.get("SIGNOFF_CORNER", "tt"), **params)
+
+
 def header_path(run_dir, corner=None, **overrides):
-    """signoff's header when run under it, else one written for the corner."""
+    """signoff's header when run under it with no parameters, else a header written into the run folder."""
     if os.environ.get("SIGNOFF_HEADER") and not overrides:
         return Path(os.environ["SIGNOFF_HEADER"])
     corner = corner or os.environ.get("SIGNOFF_CORNER", "tt")
     path = Path(run_dir) / f"header_{corner}.spice"
-    path.write_text(corner_header(corner, **overrides))
+    path.write_text(header_text(corner, **overrides))
     return path
 
 
@@ -175,12 +184,7 @@ def cell_netlists(names=None):
 def stage(deck, run_dir, corner=None, params=None, includes=(), cells=None):
     """Copy a deck into its run folder beside header.spice and cells.spice, which it includes."""
     run_dir = prepare(run_dir)
-    params = dict(params or {})
-    if os.environ.get("SIGNOFF_HEADER") and not params:
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    else:
-        header = corner_header(corner or os.environ.get("SIGNOFF_CORNER", "tt"), **params)
-    (run_dir / "header.spice").write_text(header)
+    (run_dir / "header.spice").write_text(header_text(corner, **dict(params or {})))
     names = cells
     if os.environ.get("SIGNOFF_NETLIST"):
         cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text() + "\n"

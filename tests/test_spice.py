@@ -56,3 +56,21 @@ def test_a_missing_include_fails(tmp_path):
     top.write_text('.include "nowhere.spice"\n')
     with pytest.raises(spice.SimulationError, match="no such netlist"):
         spice.read_netlist(top)
+
+
+def test_bench_parameters_follow_signoff_header(tmp_path, monkeypatch):
+    header = tmp_path / "signoff_header.spice"
+    header.write_text(".include /kit/7nm_SS.pm\n.param vdd=0.665\n.param wirescale=1.0")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    text = spice.header_text("tt", period="250p", wirescale=2)
+    lines = text.splitlines()
+    assert lines[:3] == [".include /kit/7nm_SS.pm", ".param vdd=0.665", ".param wirescale=1.0"]
+    assert lines[3:] == [".param period=250p", ".param wirescale=2"]
+    assert spice.header_text("tt") == header.read_text() + "\n"
+
+
+def test_corner_header_outside_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    text = spice.header_text("ff", period="400p")
+    assert "7nm_FF.pm" in text and text.rstrip().endswith(".param period=400p")

@@ -339,6 +339,77 @@ the failing case were not simulated.
        4.0 GHz and 74.8 ps at tt and 2.5 GHz, but 15.7 ps at ss and 2.5 GHz and 8.3 ps at tt and 4.0 GHz,
        inside the band; open
 
+Review of the complete controller
+---------------------------------
+
+The complete controller and the corners were reviewed by running its cases in Icarus on path tables of
+their own, the override walk on transistors at ss, and the reset and preset case worked out from the RTL.
+None of these fixes is built yet, so each run below is the one that will show the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 17 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Run or test
+     - Status
+   * - R32
+     - A search whose fine result is under 16 skips the calibration and keeps the ratio it had. At ff,
+       locked at 3.2 GHz with a slow drift, the first down-handover of each parity went from fine 8 to 11
+       with the reset ratio of 4 and landed 8.3 ps off; at ss with doubled wire loads 2 of 8 seeded tables
+       landed 8.1 to 10.0 ps off.
+     - serious
+     - Every search that can measure the ratio measures it, at the coarse code below when the fine result
+       is low.
+     - Logic bench drift both ways after a search whose fine result is under 16, on every table.
+     - not yet run; open, listed in signoff/pending (ratio-after-skipped-calibration, C10)
+   * - R33
+     - The learned ratio takes the first decision after a handover as a reversal, so it moves about half
+       way to the true ratio per handover. With RATIO written as 4 at tt (true about 9) the 3rd and 4th
+       handovers landed -7.0 and -5.9 ps off, at ss the 3rd to 5th -7.4, -6.8 and -6.2 ps.
+     - serious
+     - Learn from where the dither settles against where the handover landed, with no reversal taken on
+       the first decision.
+     - Logic bench with RATIO written as 4 and as 20, drift both ways across three handovers of each
+       parity; the model follows.
+     - not yet run; open
+   * - R34
+     - Freeze counts as a decision boundary, so a rate restart or a register restart is taken while
+       frozen: the codes jump to (32,16) with search high and the leaf gets one pulse in eight until freeze
+       is cleared.
+     - serious
+     - Rate and register restarts stay pending while frozen and are taken after.
+     - Logic bench: freeze with a rate change and with a register restart, held four windows, then
+       unfrozen.
+     - not yet run; open
+   * - R35
+     - rst_n or CONTROL.enable falling while running switches code, search and load to the preset
+       mid-frame, and a CONTROL write with the reference running moves search and up to 24 coarse codes in
+       one housekeeping cycle (estimate: a lost pulse at 4.0 GHz).
+     - serious
+     - Code, search and load change only just after a clk_div edge, in reset too; a move to a preset with
+       the reference running walks as an override does.
+     - Logic bench monitor on every output change across rst_n, enable and preset writes at three frame
+       phases.
+     - not yet run; open
+   * - R36
+     - The override walk moves coarse by one and fine by four the same way in one frame. Walking down at
+       ss and 4.0 GHz from (14,20) to (4,4) the narrowest leaf pulse was 38.12%.
+     - serious
+     - Coarse and fine never move one edge the same way in one frame.
+     - Logic bench walks both ways across ten coarse codes; code-step walk at ss.
+     - run (benches/codestep.py --corner ss --only walk --walk 14,20:4,4 on commit c20e270): 38.12%, open.
+       The sign-off code-step row does not include the walk.
+   * - R37
+     - The model's relock after a frequency step counts 0 for a loop that never drops lock.
+     - minor
+     - A loop that never drops lock counts as not relocked.
+     - Model known-answer test.
+     - not yet run; open
+
 Findings met while building
 ---------------------------
 

@@ -510,7 +510,7 @@ def side_level(net):
     return "vdd"
 
 
-def stage_copy(elements, stage, tag):
+def stage_copy(elements, stage, tag, level=side_level):
     """The stage's channel-connected devices with their resistors and capacitors, the gates it drives, and a
     bias loop that holds its input at its output's DC level, so that it sits at its switching point.
 
@@ -567,7 +567,7 @@ def stage_copy(elements, stage, tag):
         if kind == "n":
             d, g, s, b = tokens[1:5]
             if any(tokens is m for m in members):
-                gate = local(g) or side_level(g)
+                gate = local(g) or level(g)
                 lines.append(" ".join([name, local(d), gate, local(s), local(b) or "0"] + tokens[5:]))
             elif g.lower() in nets:
                 rail = "vdd" if "pmos" in tokens[5].lower() else "0"

@@ -356,7 +356,10 @@ def read_currents(path, count):
         raise JitterError(f"{path.name} was not written")
     with open(path) as handle:
         names = [name.lower() for name in handle.readline().split()]
-        data = np.loadtxt(handle, ndmin=2)
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise JitterError(f"{path.name}: {error}") from None
     if data.shape != (1, len(names)):
         raise JitterError(f"{path.name}: {data.shape} values for {len(names)} names")
     wanted = [f"i(vhb{k})" for k in range(count)]
@@ -411,7 +414,9 @@ def stage_timing_noise(edge, currents, whites, flickers):
     return thermal, flicker, top, capacitance
 
 
-def measure_stage(folder, corner, stage, edge, elements, level):
+def stage_spectra(folder, corner, stage, edge, elements, level):
+    """Operating-point currents at every bias point of the edge, and the white and 1/f noise of the points
+    before the last."""
     folder = Path(folder)
     deck = spice.stage(bench.ROOT / "benches" / "jitter_noise.sp", folder, corner)
     (folder / "copies.spice").write_text(noise_deck(elements, stage, edge, level))
@@ -425,7 +430,12 @@ def measure_stage(folder, corner, stage, edge, elements, level):
         white, flicker = white_and_flicker(data["frequency"], data["onoise_spectrum"])
         whites.append(white)
         flickers.append(flicker)
-    thermal, flicker, top, capacitance = stage_timing_noise(edge, currents, np.array(whites), np.array(flickers))
+    return currents, np.array(whites), np.array(flickers), cpu
+
+
+def measure_stage(folder, corner, stage, edge, elements, level):
+    currents, whites, flickers, cpu = stage_spectra(folder, corner, stage, edge, elements, level)
+    thermal, flicker, top, capacitance = stage_timing_noise(edge, currents, whites, flickers)
     if not 0.05e-15 < capacitance < 200e-15:
         raise JitterError(f"{stage.out}: crossing current {abs(currents[-1]) * 1e6:.1f} uA over a slope of "
                           f"{edge.slope * 1e-9:.1f} V/ns gives {capacitance * 1e15:.3g} fF, so the copy does "

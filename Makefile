@@ -133,3 +133,15 @@ fineload: netlists
 
 finestep: netlists
 	$(PYTHON) benches/fine_step.py --corner $(CORNER) --wirescale 1,2 | tee build/fine_step_$(CORNER).txt
+
+.PHONY: jitter jitter-kicks jitter-plot
+
+# jitter bench at one corner, its check against charge kicks, and the phase noise plot from the ss run
+jitter: netlists
+	$(PYTHON) benches/jitter.py --corner $(CORNER) --run build/runs/jitter_$(CORNER) | tee build/jitter_$(CORNER).txt
+
+jitter-kicks: netlists
+	$(PYTHON) benches/jitter_kicks.py --corner $(CORNER) --run build/runs/jitter_kicks_$(CORNER) | tee build/jitter_kicks_$(CORNER).txt
+
+jitter-plot:
+	$(PYTHON) benches/jitter_plot.py --run build/runs/jitter_ss --output doc/plots/phase_noise_by_source.png

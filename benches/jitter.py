@@ -58,7 +58,8 @@ def max_step(corner):
 
 @dataclass
 class PathStage:
-    """One inverting stage on the path: its kind, its output and input as core nets, and as deck nodes."""
+    """One inverting stage on the path: its kind and its output and input nets, named alike in the core and
+    in the path deck."""
     kind: str
     out: str
     inp: str

@@ -3,6 +3,7 @@ bias points of each edge and the delay sensitivity of each node."""
 
 import argparse
 import math
+import os
 import resource
 import sys
 from dataclasses import dataclass, field
@@ -22,8 +23,7 @@ PRIME_EDGE = 120e-12
 PRIME_WIDTH = 100e-12
 FIRST_EDGE = 380e-12
 UPD_START = 110e-12
-LINE_EDGES = 3
-MEASURED_EDGES = (2, 3)
+LINE_EDGES = 4
 SETTLED_TOLERANCE = 0.2e-12
 BIAS_POINTS = 7
 NOISE_FREQUENCIES = (1e4, 1e10)
@@ -47,6 +47,11 @@ class JitterError(RuntimeError):
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def supply(corner):
+    """The run's supply: signoff's, which a crossing can set apart from the corner's own."""
+    return float(os.environ.get("SIGNOFF_VDD") or spice.corners()[corner]["vdd"])
 
 
 def max_step(corner):
@@ -258,30 +263,56 @@ def stage_edge(time, wave, stage, crossing, vdd, points=BIAS_POINTS):
     return Edge(crossing, start, end, slope, times, np.interp(times, time, inp), np.interp(times, time, out))
 
 
-def launches(time, wave, vdd):
-    edges = crossings(time, wave["rxin_ref"], vdd / 2, "rise")
-    if edges.size <= MEASURED_EDGES[-1]:
-        raise JitterError(f"only {edges.size} reference edges for edge {MEASURED_EDGES[-1]}")
-    return edges
+def passed_edges(wave, vdd, period=PERIOD):
+    """Line edges that the divider's gate passed, each followed by a rise of its output within half a
+    period. The gate holds back one or two edges after start-up (two at ss with doubled wire loads)."""
+    time = wave["time"]
+    starts = crossings(time, wave["rxin_ref"], vdd / 2, "rise")
+    starts = starts[starts > FIRST_EDGE]
+    gated = crossings(time, wave["gated"], vdd / 2, "rise")
+    return np.array([start for start in starts if np.any((gated > start) & (gated < start + period / 2))])
+
+
+def complete_edges(wave, stages, starts, vdd):
+    """Crossings along the path from each launch, and the path to the feedback receiver's input, of the
+    edges that reached that input before the run ended."""
+    time = wave["time"]
+    feedback = crossings(time, wave["rxin_fb"], vdd / 2, "rise")
+    rows, paths = [], []
+    for start in starts:
+        try:
+            row = follow(time, wave, stages, start, vdd)
+        except JitterError:
+            break
+        later = feedback[feedback > row[-1]]
+        if later.size == 0:
+            break
+        rows.append(row - start)
+        paths.append(later[0] - start)
+    return rows, paths
+
+
+def path_estimate(wave, code, vdd):
+    """Path and coarse step from the last edge that went through, for the choice of the lock code."""
+    stages = path_stages(code)
+    rows, paths = complete_edges(wave, stages, passed_edges(wave, vdd), vdd)
+    if not rows:
+        raise JitterError(f"no edge went through the line at coarse {code}")
+    return paths[-1], unit_step(stages, rows[-1])
 
 
 def path_edges(wave, code, vdd):
-    """Crossings of the measured edges, which must agree within SETTLED_TOLERANCE at every node, and the
-    path from the reference receiver's input to the feedback receiver's input."""
-    time = wave["time"]
+    """The measured edges: every passed edge after the first, which follows an idle line. Two or more must
+    have gone through, the first and last must agree within SETTLED_TOLERANCE at every node, and the last
+    gives the crossings and the path to the feedback receiver's input."""
     stages = path_stages(code)
-    starts = launches(time, wave, vdd)
-    rows, paths = [], []
-    for index in MEASURED_EDGES:
-        row = follow(time, wave, stages, starts[index], vdd)
-        rows.append(row - starts[index])
-        fb = crossings(time, wave["rxin_fb"], vdd / 2, "rise")
-        fb = fb[fb > row[-1]]
-        if fb.size == 0:
-            raise JitterError(f"edge {index} reached no feedback receiver input")
-        paths.append(fb[0] - starts[index])
+    starts = passed_edges(wave, vdd)
+    rows, paths = complete_edges(wave, stages, starts[1:], vdd)
+    if len(rows) < 2:
+        raise JitterError(f"{len(starts)} edges passed the gate and {len(rows)} after the first went through, "
+                          f"so there is no settled pair to measure")
     check_settled(stages, rows)
-    return stages, rows[-1] + starts[MEASURED_EDGES[-1]], paths[-1]
+    return stages, rows[-1] + starts[len(rows)], paths[-1]
 
 
 def check_settled(stages, rows, tolerance=SETTLED_TOLERANCE):
@@ -289,8 +320,8 @@ def check_settled(stages, rows, tolerance=SETTLED_TOLERANCE):
     difference = np.abs(np.asarray(rows[-1]) - np.asarray(rows[0]))
     if difference.max() > tolerance:
         worst = stages[int(np.argmax(difference))].out
-        raise JitterError(f"edges {MEASURED_EDGES} differ by {difference.max() * 1e12:.2f} ps at {worst}, so "
-                          f"the line had not settled")
+        raise JitterError(f"the first and last measured edges differ by {difference.max() * 1e12:.2f} ps at "
+                          f"{worst}, so the line had not settled")
 
 
 def unit_step(stages, crossings_at):
@@ -478,20 +509,21 @@ def measure(corner, folder):
     """Lock code, edge and stage noise at one corner, from this run's own simulations."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    vdd = float(spice.corners()[corner]["vdd"])
+    vdd = supply(corner)
     cpu = {"path": 0.0, "noise": 0.0}
     code = guess_code(corner)
     for run in range(1, MAX_RUNS + 1):
         wave, spent = simulate_path(folder / f"path_{code}", corner, code)
         cpu["path"] += spent
-        stages, times, path = path_edges(wave, code, vdd)
-        step = unit_step(stages, times)
+        path, step = path_estimate(wave, code, vdd)
         lock = lock_code(code, path, step)
         if lock == code:
             break
         code = lock
     else:
         raise JitterError(f"the lock code moved on each of {MAX_RUNS} runs, last to {code}")
+    stages, times, path = path_edges(wave, code, vdd)
+    step = unit_step(stages, times)
     sel = np.interp(times[-1], wave["time"], wave[f"xfine.sel{FINE_LOCK.bit_length() - 1}"])
     if sel < 0.8 * vdd:
         raise JitterError(f"the fine code {FINE_LOCK} was not loaded (select at {sel:.2f} V)")

@@ -117,7 +117,7 @@ def main(argv=None):
     parser.add_argument("--run", default=None)
     args = parser.parse_args(argv)
     folder = Path(args.run) if args.run else bench.ROOT / "build" / "runs" / f"jitter_kicks_{args.corner}"
-    vdd = float(spice.corners()[args.corner]["vdd"])
+    vdd = jitter.supply(args.corner)
     plan = schedule()
     try:
         clean_wave, cpu_clean = simulate(folder / "clean", args.corner, 4, {})

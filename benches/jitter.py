@@ -268,7 +268,7 @@ def passed_edges(wave, vdd, period=PERIOD):
     period. The gate holds back one or two edges after start-up (two at ss with doubled wire loads)."""
     time = wave["time"]
     starts = crossings(time, wave["rxin_ref"], vdd / 2, "rise")
-    starts = starts[starts > FIRST_EDGE]
+    starts = starts[starts > PRIME_EDGE + PRIME_WIDTH]
     gated = crossings(time, wave["gated"], vdd / 2, "rise")
     return np.array([start for start in starts if np.any((gated > start) & (gated < start + period / 2))])
 

@@ -236,3 +236,38 @@ def test_plan_loads_both_lines_before_the_first_edge():
     assert "vc0 c0 0 dc {vdd}" in text and "vc1 c1 0 dc 0" in text and "vc3 c3 0 dc {vdd}" in text
     assert "vf4 f4 0 dc {vdd}" in text and "vf3 f3 0 dc 0" in text
     assert ".save v(xcoarse.x6.to)" in text
+
+
+def square(time, starts, delay, width=150e-12, edge=10e-12):
+    value = np.zeros_like(time)
+    for start in starts:
+        rise = np.clip((time - start - delay) / edge + 0.5, 0, 1)
+        fall = np.clip((time - start - delay - width) / edge + 0.5, 0, 1)
+        value = np.maximum(value, VDD * (rise - fall))
+    return value
+
+
+def line_wave(passed, stop=2.2e-9, path=50e-12):
+    """Reference edges at every line edge, gate output and one later node only for the passed ones."""
+    time = np.arange(0, stop, 0.5e-12)
+    starts = jitter.FIRST_EDGE + jitter.PERIOD * np.arange(jitter.LINE_EDGES)
+    return time, {"time": time, "rxin_ref": square(time, np.append(jitter.PRIME_EDGE, starts), 0.0),
+                  "gated": square(time, passed, 30e-12), "leaf": square(time, passed, path),
+                  "rxin_fb": square(time, passed, path + 5e-12)}, starts
+
+
+def test_passed_edges_skip_those_the_gate_held_back():
+    _, wave, starts = line_wave(jitter.FIRST_EDGE + jitter.PERIOD * np.arange(1, jitter.LINE_EDGES))
+    found = jitter.passed_edges(wave, VDD)
+    assert found.size == jitter.LINE_EDGES - 1
+    assert found == pytest.approx(starts[1:], abs=1e-12)
+
+
+def test_complete_edges_stop_at_one_the_run_cut_short():
+    _, wave, starts = line_wave(jitter.FIRST_EDGE + jitter.PERIOD * np.arange(jitter.LINE_EDGES), stop=1.6e-9)
+    stage_list = [jitter.PathStage("gate_out", "gated", "x"), jitter.PathStage("tree_leaf", "leaf", "gated")]
+    rows, paths = jitter.complete_edges(wave, stage_list, jitter.passed_edges(wave, VDD), VDD)
+    assert len(rows) == 3
+    assert len(jitter.passed_edges(wave, VDD)) == 3
+    assert paths == pytest.approx([55e-12] * 3, abs=0.2e-12)
+    assert rows[0] == pytest.approx([30e-12, 50e-12], abs=0.2e-12)

@@ -1497,3 +1497,224 @@ and is listed in signoff/pending.
 The planted fine-line fault (tests/faults/fine_small_loads.patch) in the same CI run: the model bench on
 the patched copy measured fine steps of 0.62, 0.87 and 0.47 ps at tt, ss and ff and gave lock_cycles_2g5
 and lock_cycles_4g0 of 2561 (no lock) at every corner; the fault was caught.
+
+Jitter bench
+------------
+
+Random jitter added by the line, locked at 2.5 GHz. Every figure here is an estimate from .noise at the
+bias points of each edge and the delay sensitivity of each node, with BSIM-CMG's default noise
+parameters, because the kit's model cards carry none. The method is described in the note Jitter bench.
+
+Each row is ``signoff sim signoff/itadel.toml jitter --corner C`` at commit 44876cd (tt at 0f9f4ef, which
+picks the same edges), with the ``--at`` settings named: ``--at wirescale=2``, ``--at temp=-40 --at
+vdd=0.665``, ``--at temp=125 --at vdd=0.665``, ``--at rspread=1.15 --at cspread=1.15`` and ``--at
+rspread=0.85 --at cspread=0.85``. Sign-off ran each in build/signoff/itadel.sim.jitter/spec/jitter
+(folders ``tt``, ``ss``, ``ff``, ``ss_wirescale_2.0``, ``ss_temp_-40.0_vdd_0.665``,
+``ff_temp_125.0_vdd_0.665``, ``ff_cspread_1.15_rspread_1.15`` and ``ss_cspread_0.85_rspread_0.85``),
+and the next run clears that folder, so each was copied to build/runs/final_signoff_NAME. CPU seconds are
+the bench's own ngspice time (path decks and noise decks), with the eight cores shared with four to six
+other workers' runs (load average 4.6 to 6.0). A run that needed a second path deck moved from its first
+code to the lock code it measured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Lock code
+     - Path (ps)
+     - rj_ps
+     - Thermal (ps)
+     - Flicker (ps)
+     - rj_scaled_ps
+     - Path runs
+     - CPU s
+   * - tt
+     - 21
+     - 403.9
+     - 0.288
+     - 0.287
+     - 0.0087
+     - 0.288
+     - 1
+     - 94
+   * - ss
+     - 13
+     - 393.8
+     - 0.425
+     - 0.425
+     - 0.0118
+     - 0.425
+     - 1
+     - 97
+   * - ff
+     - 29
+     - 396.5
+     - 0.199
+     - 0.199
+     - 0.0064
+     - 0.199
+     - 1
+     - 163
+   * - ss, wirescale 2
+     - 12
+     - 395.3
+     - 0.427
+     - 0.427
+     - 0.0124
+     - 0.428
+     - 2
+     - 172
+   * - ss, -40 C, 0.665 V
+     - 17
+     - 407.6
+     - 0.300
+     - 0.300
+     - 0.0110
+     - 0.300
+     - 2
+     - 231
+   * - ff, 125 C, 0.665 V
+     - 21
+     - 404.6
+     - 0.343
+     - 0.343
+     - 0.0066
+     - 0.343
+     - 2
+     - 280
+   * - ff, rspread and cspread 1.15
+     - 29
+     - 404.4
+     - 0.200
+     - 0.200
+     - 0.0066
+     - 0.200
+     - 1
+     - 160
+   * - ss, rspread and cspread 0.85
+     - 14
+     - 399.5
+     - 0.425
+     - 0.425
+     - 0.0115
+     - 0.425
+     - 2
+     - 208
+
+The split by block, in ps rms over the stages of each block:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - rx
+     - gate
+     - coarse
+     - fine
+     - drv
+     - tree
+   * - tt
+     - 0.075
+     - 0.043
+     - 0.245
+     - 0.074
+     - 0.088
+     - 0.042
+   * - ss
+     - 0.136
+     - 0.072
+     - 0.335
+     - 0.127
+     - 0.151
+     - 0.076
+   * - ff
+     - 0.046
+     - 0.027
+     - 0.176
+     - 0.046
+     - 0.053
+     - 0.025
+   * - ss, wirescale 2
+     - 0.139
+     - 0.075
+     - 0.330
+     - 0.133
+     - 0.158
+     - 0.077
+   * - ss, -40 C, 0.665 V
+     - 0.083
+     - 0.045
+     - 0.248
+     - 0.085
+     - 0.102
+     - 0.048
+   * - ff, 125 C, 0.665 V
+     - 0.085
+     - 0.052
+     - 0.295
+     - 0.087
+     - 0.104
+     - 0.047
+   * - ff, rspread and cspread 1.15
+     - 0.047
+     - 0.027
+     - 0.177
+     - 0.046
+     - 0.054
+     - 0.027
+   * - ss, rspread and cspread 0.85
+     - 0.126
+     - 0.071
+     - 0.343
+     - 0.125
+     - 0.149
+     - 0.069
+
+Every run meets the specification's 2 ps at most, by a factor of 4.7 at its worst, ss with doubled wire
+loads (0.427 ps). Thermal noise dominates. Flicker is 1.9 to 3.7% of the rms total, and the coarse line
+gives over half of the variance in every run. rj_scaled_ps, with coarse units 2 and 3 standing for all
+forward and return units of their parity, agrees with the direct figure within 0.2% in every run. The
+costliest of tt, ss and ff is ff, whose 72 stages and 1.5 ps step take 163 CPU s (144 in the path deck,
+19 in the noise decks). A crossing whose first code is several codes from lock pays for a second path
+deck, up to 280 CPU s (ff at 125 C and 0.665 V, first code 29, lock code 21).
+
+The phase noise plot (doc/plots/phase_noise_by_source.png) comes from ``make jitter-plot``, which reads
+the stage table of ``.venv/bin/python benches/jitter.py --corner ss --run build/runs/jitter_ss`` (same
+commit, rj_ps 0.4249, 93.7 CPU s, load average 5.4 to 6.0). It shows each block's thermal and flicker
+parts as single-sideband phase noise at 2.5 GHz, the white part spread evenly up to 1.25 GHz. The coarse
+line's thermal noise is the largest source at every offset, at about -140 dBc/Hz, and each block's
+flicker lies under its own thermal floor above about 300 kHz.
+
+The charge-kick check, ``make jitter-kicks CORNER=ss`` (build/runs/jitter_kicks_ss, same commit, 75 CPU
+s, load average 4.7 to 5.6), compares the bench's sensitivity and noise with the kicks at two stages.
+Flicker is given over one unit of ln f, before the band.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - 10 to 90% swing from the crossing (ps)
+     - Kick sensitivity, peak (ps/fC)
+     - Bench, 1/I (ps/fC)
+     - Thermal, kicks and bench (fs)
+     - Flicker, kicks and bench (fs)
+   * - Receiver output (ck_path)
+     - -2.8 to +4.9
+     - 5.92
+     - 7.84
+     - 40.3, 52.1
+     - 0.32, 0.36
+   * - Gate output (gated)
+     - -3.9 to +7.7
+     - 3.66
+     - 4.52
+     - 33.5, 49.0
+     - 0.30, 0.40
+
+The bench reads 1.3 to 1.5 times the kicks for thermal noise and 1.1 to 1.4 times for flicker, so rj_ps
+errs high. Kicks from 24 to 18 ps before the receiver output's crossing still move it by about 0.27
+ps/fC, which the bench's window leaves out. Their share of the kicks' thermal figure is small, because
+the sensitivity there is a twentieth of the peak.
+
+Not run: the kicks at other stages or corners, the bench at fine codes other than 16, and a check of the
+estimate against a transient with noise sources, which ngspice cannot seed.

@@ -165,7 +165,7 @@ def guess_code(corner, period=PERIOD):
 
 def source_pwl(period=PERIOD):
     """The leaf buffer's input: high, falling for each reference edge. A narrow first pulse clocks the
-    divider, whose gate holds back the first edge after start-up, and the line edges follow."""
+    divider, whose gate holds back one or two edges after start-up, and the line edges follow."""
     points = [(0.0, "{vdd}")]
     pulses = [(PRIME_EDGE, PRIME_WIDTH)] + [(FIRST_EDGE + k * period, period / 2 - EDGE) for k in range(LINE_EDGES)]
     for start, width in pulses:
@@ -175,8 +175,8 @@ def source_pwl(period=PERIOD):
 
 def plan_text(code, corner, period=PERIOD, fine=FINE_LOCK):
     """Sources of the path deck: static codes and one upd for both lines, which load while the line is idle
-    before the first line edge. The fine upd is not kept high over an edge, because its fall moved the
-    edge passing the fine line by 0.46 ps at ss."""
+    before the first line edge. The fine upd is not kept high over an edge, because the reload of the
+    unchanged code at that edge's fall moved the next edge through the fine line by 0.33 ps at ss."""
     timing = blocks.pace(corner)
     high = "{vdd}"
     upd_end = UPD_START + timing.upd_width
@@ -326,10 +326,9 @@ def check_settled(stages, rows, tolerance=SETTLED_TOLERANCE):
 
 def unit_step(stages, crossings_at):
     """Mean added delay of one code from the forward and return units of the edge, turn excluded."""
-    forward = [t for s, t in zip(stages, np.diff(crossings_at, prepend=np.nan)) if s.kind.startswith("forward_")
-               and s.unit > 0]
-    back = [t for s, t in zip(stages, np.diff(crossings_at, prepend=np.nan)) if s.kind in ("return_even",
-                                                                                            "return_odd")]
+    delays = np.diff(crossings_at, prepend=np.nan)
+    forward = [d for s, d in zip(stages, delays) if s.kind in ("forward_even", "forward_odd") and s.unit > 0]
+    back = [d for s, d in zip(stages, delays) if s.kind in ("return_even", "return_odd")]
     if len(forward) < 2 or len(back) < 2:
         raise JitterError("too few coarse units on the path to measure the step")
     return float(np.mean(forward) + np.mean(back))
@@ -349,9 +348,10 @@ def fine_level(code):
     """Side inputs of the copies: high, except the fine unit switches, which follow the fine code."""
     def level(net):
         last = net.split(".")[-1]
-        for prefix, on in (("selb", "0"), ("sel", "vdd")):
-            if last.startswith(prefix) and last[len(prefix):].isdigit():
-                return on if (code >> int(last[len(prefix):])) & 1 else ("vdd" if on == "0" else "0")
+        for prefix, when_set in (("selb", "0"), ("sel", "vdd")):
+            bit = last[len(prefix):]
+            if last.startswith(prefix) and bit.isdigit():
+                return when_set if (code >> int(bit)) & 1 else ("vdd" if when_set == "0" else "0")
         return "vdd"
     return level
 
@@ -419,8 +419,8 @@ def white_and_flicker(frequency, density, tolerance=0.3):
 
 @dataclass
 class StageNoise:
-    """Timing noise of one stage: thermal variance (s^2) and the flicker coefficient (s^2 per decade of
-    natural log), with the node capacitance implied by the crossing current."""
+    """Timing noise of one stage: thermal variance (s^2) and the flicker coefficient (s^2 per unit of ln f),
+    with the node capacitance implied by the crossing current."""
     stage: PathStage
     thermal: float
     flicker: float
@@ -434,7 +434,7 @@ class StageNoise:
 def stage_timing_noise(edge, currents, whites, flickers):
     """A charge q on the node moves its crossing by q/(C slope), and C slope is the current that charges the
     node at the crossing. Noise is counted over the 10 to 90% swing, white as (1/2) integral S dt and 1/f
-    as a slow current held over the edge, and the 1/f band ends at 1/(2 pi) of the swing time."""
+    as a slow current held over the edge, and the 1/f band ends at 1/(2 pi t), t the swing time."""
     current = abs(currents[-1])
     if current <= 0:
         raise JitterError("no current at the crossing")

@@ -23,7 +23,7 @@ PRIME_EDGE = 120e-12
 PRIME_WIDTH = 100e-12
 FIRST_EDGE = 380e-12
 UPD_START = 110e-12
-LINE_EDGES = 4
+LINE_EDGES = 3
 SETTLED_TOLERANCE = 0.2e-12
 BIAS_POINTS = 7
 NOISE_FREQUENCIES = (1e4, 1e10)
@@ -41,6 +41,10 @@ BLOCKS = ("rx", "gate", "coarse", "fine", "drv", "tree")
 
 
 class JitterError(RuntimeError):
+    pass
+
+
+class TooFewEdges(JitterError):
     pass
 
 
@@ -163,17 +167,17 @@ def guess_code(corner, period=PERIOD):
     return int(min(COARSE_CODES - 1, max(0, round((period - 13.8 * stage) / (1.85 * stage)))))
 
 
-def source_pwl(period=PERIOD):
+def source_pwl(edges=LINE_EDGES, period=PERIOD):
     """The leaf buffer's input: high, falling for each reference edge. A narrow first pulse clocks the
     divider, whose gate holds back one or two edges after start-up, and the line edges follow."""
     points = [(0.0, "{vdd}")]
-    pulses = [(PRIME_EDGE, PRIME_WIDTH)] + [(FIRST_EDGE + k * period, period / 2 - EDGE) for k in range(LINE_EDGES)]
+    pulses = [(PRIME_EDGE, PRIME_WIDTH)] + [(FIRST_EDGE + k * period, period / 2 - EDGE) for k in range(edges)]
     for start, width in pulses:
         points += [(start, "{vdd}"), (start + EDGE, "0"), (start + width, "0"), (start + width + EDGE, "{vdd}")]
     return blocks.pwl(points)
 
 
-def plan_text(code, corner, period=PERIOD, fine=FINE_LOCK):
+def plan_text(code, corner, edges=LINE_EDGES, period=PERIOD, fine=FINE_LOCK):
     """Sources of the path deck: static codes and one upd for both lines, which load while the line is idle
     before the first line edge. The fine upd is not kept high over an edge, because the reload of the
     unchanged code at that edge's fall moved the next edge through the fine line by 0.33 ps at ss."""
@@ -182,8 +186,8 @@ def plan_text(code, corner, period=PERIOD, fine=FINE_LOCK):
     upd_end = UPD_START + timing.upd_width
     if upd_end + 10e-12 > FIRST_EDGE:
         raise JitterError(f"the coarse upd ends at {upd_end * 1e12:.0f} ps, after the first edge")
-    stop = FIRST_EDGE + LINE_EDGES * period + 100e-12
-    lines = [f"vsource source 0 {source_pwl(period)}",
+    stop = FIRST_EDGE + edges * period + 100e-12
+    lines = [f"vsource source 0 {source_pwl(edges, period)}",
              f".param tstop={stop * 1e12:.1f}p tmax={max_step(corner)}"]
     lines += [f"vc{bit} c{bit} 0 dc {high if (code >> bit) & 1 else 0}" for bit in range(6)]
     lines += [f"vf{bit} f{bit} 0 dc {high if (fine >> bit) & 1 else 0}" for bit in range(5)]
@@ -195,10 +199,10 @@ def plan_text(code, corner, period=PERIOD, fine=FINE_LOCK):
     return "\n".join(lines) + "\n"
 
 
-def simulate_path(folder, corner, code):
+def simulate_path(folder, corner, code, edges=LINE_EDGES):
     folder = Path(folder)
     deck = spice.stage(bench.ROOT / "benches" / "jitter_path.sp", folder, corner)
-    (folder / "plan.spice").write_text(plan_text(code, corner))
+    (folder / "plan.spice").write_text(plan_text(code, corner, edges))
     before = cpu_seconds()
     spice.run(deck, folder, timeout=1800)
     return spice.read_wrdata(folder / "jitter_path.txt"), cpu_seconds() - before
@@ -273,6 +277,12 @@ def passed_edges(wave, vdd, period=PERIOD):
     return np.array([start for start in starts if np.any((gated > start) & (gated < start + period / 2))])
 
 
+def held_back(wave, vdd, period=PERIOD):
+    """Whether the gate held back the first line edge."""
+    passed = passed_edges(wave, vdd, period)
+    return passed.size == 0 or passed[0] > FIRST_EDGE + period / 2
+
+
 def complete_edges(wave, stages, starts, vdd):
     """Crossings along the path from each launch, and the path to the feedback receiver's input, of the
     edges that reached that input before the run ended."""
@@ -309,7 +319,7 @@ def path_edges(wave, code, vdd):
     starts = passed_edges(wave, vdd)
     rows, paths = complete_edges(wave, stages, starts[1:], vdd)
     if len(rows) < 2:
-        raise JitterError(f"{len(starts)} edges passed the gate and {len(rows)} after the first went through, "
+        raise TooFewEdges(f"{len(starts)} edges passed the gate and {len(rows)} after the first went through, "
                           f"so there is no settled pair to measure")
     check_settled(stages, rows)
     return stages, rows[-1] + starts[len(rows)], paths[-1]
@@ -511,10 +521,13 @@ def measure(corner, folder):
     folder.mkdir(parents=True, exist_ok=True)
     vdd = supply(corner)
     cpu = {"path": 0.0, "noise": 0.0}
-    code = guess_code(corner)
+    code, edges = guess_code(corner), LINE_EDGES
     for run in range(1, MAX_RUNS + 1):
-        wave, spent = simulate_path(folder / f"path_{code}", corner, code)
+        wave, spent = simulate_path(folder / f"path_{code}", corner, code, edges)
         cpu["path"] += spent
+        # the gate held back the first line edge as well, so later runs get one more edge
+        if held_back(wave, vdd):
+            edges = LINE_EDGES + 1
         path, step = path_estimate(wave, code, vdd)
         lock = lock_code(code, path, step)
         if lock == code:
@@ -522,7 +535,16 @@ def measure(corner, folder):
         code = lock
     else:
         raise JitterError(f"the lock code moved on each of {MAX_RUNS} runs, last to {code}")
-    stages, times, path = path_edges(wave, code, vdd)
+    runs = run
+    try:
+        stages, times, path = path_edges(wave, code, vdd)
+    except TooFewEdges:
+        if edges > LINE_EDGES:
+            raise
+        wave, spent = simulate_path(folder / f"path_{code}_long", corner, code, LINE_EDGES + 1)
+        cpu["path"] += spent
+        runs += 1
+        stages, times, path = path_edges(wave, code, vdd)
     step = unit_step(stages, times)
     sel = np.interp(times[-1], wave["time"], wave[f"xfine.sel{FINE_LOCK.bit_length() - 1}"])
     if sel < 0.8 * vdd:
@@ -538,7 +560,7 @@ def measure(corner, folder):
         cpu["noise"] += spent
         results.append(noise)
     write_stage_table(folder / "stage_noise.txt", results)
-    return Jitter(corner, code, path, step, results, run, cpu)
+    return Jitter(corner, code, path, step, results, runs, cpu)
 
 
 def write_stage_table(path, results):

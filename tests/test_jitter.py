@@ -264,10 +264,26 @@ def test_passed_edges_skip_those_the_gate_held_back():
 
 
 def test_complete_edges_stop_at_one_the_run_cut_short():
-    _, wave, starts = line_wave(jitter.FIRST_EDGE + jitter.PERIOD * np.arange(jitter.LINE_EDGES), stop=1.6e-9)
+    _, wave, starts = line_wave(jitter.FIRST_EDGE + jitter.PERIOD * np.arange(3), stop=1.22e-9)
     stage_list = [jitter.PathStage("gate_out", "gated", "x"), jitter.PathStage("tree_leaf", "leaf", "gated")]
-    rows, paths = jitter.complete_edges(wave, stage_list, jitter.passed_edges(wave, VDD), VDD)
-    assert len(rows) == 3
-    assert len(jitter.passed_edges(wave, VDD)) == 3
-    assert paths == pytest.approx([55e-12] * 3, abs=0.2e-12)
+    passed = jitter.passed_edges(wave, VDD)
+    rows, paths = jitter.complete_edges(wave, stage_list, passed, VDD)
+    assert len(passed) == 3 and len(rows) == 2
+    assert paths == pytest.approx([55e-12] * 2, abs=0.2e-12)
     assert rows[0] == pytest.approx([30e-12, 50e-12], abs=0.2e-12)
+
+
+def test_held_back_first_line_edge_is_seen():
+    _, wave, _ = line_wave(jitter.FIRST_EDGE + jitter.PERIOD * np.arange(1, jitter.LINE_EDGES))
+    assert jitter.held_back(wave, VDD)
+    _, wave, _ = line_wave(jitter.FIRST_EDGE + jitter.PERIOD * np.arange(jitter.LINE_EDGES))
+    assert not jitter.held_back(wave, VDD)
+
+
+def test_plan_runs_one_period_past_the_last_edge():
+    for edges in (3, 4):
+        text = jitter.plan_text(13, "ss", edges)
+        stop = float(text.split(".param tstop=")[1].split("p")[0]) * 1e-12
+        assert stop == pytest.approx(jitter.FIRST_EDGE + edges * jitter.PERIOD + 100e-12)
+        last = jitter.FIRST_EDGE + (edges - 1) * jitter.PERIOD
+        assert f"{last * 1e12:.2f}p {{vdd}}" in text

@@ -18,7 +18,7 @@ signoff sim signoff/itadel.toml jitter --corner ss
 | Line | coarse, fine, drv and tree as built, codes held by DC sources |
 | Feedback | Leaf through Rs and 2 fF into the feedback receiver, both receivers into the pd |
 
-Both lines load their codes from one upd pulse of the corner's width, starting at 110 ps, while the line is idle. The fine code is 16, mid-scale, as in the block measurements. The div8 gate holds back one or two reference edges after start-up (two at ss with doubled wire loads), so a narrow first pulse at 120 ps clocks the divider and four line edges follow at a 400 ps period from 380 ps. An edge counts as passed when the gate output rises within half a period of it. The first edge through follows an idle line and comes about 0.1 ps early at the leaf, so it is not measured. Two or more of the later edges must reach the feedback receiver before the run ends, and the first and last of them must agree within 0.2 ps at every node of the path, or the run stops. The last gives the figures.
+Both lines load their codes from one upd pulse of the corner's width, starting at 110 ps, while the line is idle. The fine code is 16, mid-scale, as in the block measurements. The div8 gate holds back one or two reference edges after start-up, so a narrow first pulse at 120 ps clocks the divider and three line edges follow at a 400 ps period from 380 ps. An edge counts as passed when the gate output rises within half a period of it. The first edge through follows an idle line and comes about 0.1 ps early at the leaf, so it is not measured. Two or more of the later edges must reach the feedback receiver before the run ends, and the first and last of them must agree within 0.2 ps at every node of the path, or the run stops. The last gives the figures. When the gate holds back the first line edge as well (at ss with doubled wire loads), later runs of the deck get a fourth line edge, and a run at the lock code left with one measured edge is repeated with four.
 
 The lock code is the coarse code whose path from the reference receiver's input to the feedback receiver's input, at fine 16, is nearest 400 ps. The first code tried comes from the corner's lattice stage estimate. The run measures its own path and its coarse step (the mean forward unit plus the mean return unit, turn excluded), and when the nearest code differs, the deck is run again at that code, up to three runs. The figures always come from a run at the lock code itself. The fine code must read loaded (sel4 above 0.8 vdd) at the measured edge.
 

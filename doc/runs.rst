@@ -1505,16 +1505,17 @@ Random jitter added by the line, locked at 2.5 GHz. Every figure here is an esti
 bias points of each edge and the delay sensitivity of each node, with BSIM-CMG's default noise
 parameters, because the kit's model cards carry none. The method is described in the note Jitter bench.
 
-Each row is ``signoff sim signoff/itadel.toml jitter --corner C`` at commit 44876cd (tt at 0f9f4ef, which
-picks the same edges), with the ``--at`` settings named: ``--at wirescale=2``, ``--at temp=-40 --at
-vdd=0.665``, ``--at temp=125 --at vdd=0.665``, ``--at rspread=1.15 --at cspread=1.15`` and ``--at
-rspread=0.85 --at cspread=0.85``. Sign-off ran each in build/signoff/itadel.sim.jitter/spec/jitter
-(folders ``tt``, ``ss``, ``ff``, ``ss_wirescale_2.0``, ``ss_temp_-40.0_vdd_0.665``,
-``ff_temp_125.0_vdd_0.665``, ``ff_cspread_1.15_rspread_1.15`` and ``ss_cspread_0.85_rspread_0.85``),
-and the next run clears that folder, so each was copied to build/runs/final_signoff_NAME. CPU seconds are
-the bench's own ngspice time (path decks and noise decks), with the eight cores shared with four to six
-other workers' runs (load average 4.6 to 6.0). A run that needed a second path deck moved from its first
-code to the lock code it measured.
+Each row is ``signoff sim signoff/itadel.toml jitter --corner C`` at commit b8d142a, with the ``--at``
+settings named: ``--at wirescale=2``, ``--at temp=-40 --at vdd=0.665``, ``--at temp=125 --at
+vdd=0.665``, ``--at rspread=1.15 --at cspread=1.15`` and ``--at rspread=0.85 --at cspread=0.85``.
+Sign-off ran each in build/signoff/itadel.sim.jitter/spec/jitter (folders ``tt``, ``ss``, ``ff``,
+``ss_wirescale_2.0``, ``ss_temp_-40.0_vdd_0.665``, ``ff_temp_125.0_vdd_0.665``,
+``ff_cspread_1.15_rspread_1.15`` and ``ss_cspread_0.85_rspread_0.85``), and the next run clears that
+folder, so each was copied to build/runs/v3_signoff_NAME. The runs went one at a time from 19:05 to 19:27
+machine time. CPU seconds are the bench's own ngspice time (path decks and noise decks), with the eight
+cores shared with other workers' runs (load average 4.9 to 6.1 at the start of each). A run that needed a second
+path deck moved from its first code to the lock code it measured, and at ss with doubled wire loads the
+gate held back the first line edge, so the deck at the lock code ran with four line edges.
 
 .. list-table::
    :header-rows: 1
@@ -1536,7 +1537,7 @@ code to the lock code it measured.
      - 0.0087
      - 0.288
      - 1
-     - 94
+     - 100
    * - ss
      - 13
      - 393.8
@@ -1545,7 +1546,7 @@ code to the lock code it measured.
      - 0.0118
      - 0.425
      - 1
-     - 97
+     - 106
    * - ff
      - 29
      - 396.5
@@ -1554,7 +1555,7 @@ code to the lock code it measured.
      - 0.0064
      - 0.199
      - 1
-     - 163
+     - 137
    * - ss, wirescale 2
      - 12
      - 395.3
@@ -1563,7 +1564,7 @@ code to the lock code it measured.
      - 0.0124
      - 0.428
      - 2
-     - 172
+     - 204
    * - ss, -40 C, 0.665 V
      - 17
      - 407.6
@@ -1572,7 +1573,7 @@ code to the lock code it measured.
      - 0.0110
      - 0.300
      - 2
-     - 231
+     - 210
    * - ff, 125 C, 0.665 V
      - 21
      - 404.6
@@ -1581,7 +1582,7 @@ code to the lock code it measured.
      - 0.0066
      - 0.343
      - 2
-     - 280
+     - 244
    * - ff, rspread and cspread 1.15
      - 29
      - 404.4
@@ -1590,7 +1591,7 @@ code to the lock code it measured.
      - 0.0066
      - 0.200
      - 1
-     - 160
+     - 130
    * - ss, rspread and cspread 0.85
      - 14
      - 399.5
@@ -1599,7 +1600,7 @@ code to the lock code it measured.
      - 0.0115
      - 0.425
      - 2
-     - 208
+     - 176
 
 The split by block, in ps rms over the stages of each block:
 
@@ -1670,24 +1671,32 @@ The split by block, in ps rms over the stages of each block:
      - 0.149
      - 0.069
 
+
+
 Every run meets the specification's 2 ps at most, by a factor of 4.7 at its worst, ss with doubled wire
 loads (0.427 ps). Thermal noise dominates. Flicker is 1.9 to 3.7% of the rms total, and the coarse line
 gives over half of the variance in every run. rj_scaled_ps, with coarse units 2 and 3 standing for all
 forward and return units of their parity, agrees with the direct figure within 0.2% in every run. The
-costliest of tt, ss and ff is ff, whose 72 stages and 1.5 ps step take 163 CPU s (144 in the path deck,
-19 in the noise decks). A crossing whose first code is several codes from lock pays for a second path
-deck, up to 280 CPU s (ff at 125 C and 0.665 V, first code 29, lock code 21).
+costliest of tt, ss and ff is ff, whose 72 stages and 1.5 ps step take 137 CPU s (119.6 in the path deck,
+17.8 in the noise decks). A crossing whose first code is several codes from lock pays for a second path
+deck, up to 244 CPU s (ff at 125 C and 0.665 V, first code 29, lock code 21).
+
+An earlier version of the bench (commit 44876cd, four line edges in every deck) gave rj_ps within 0.0001
+ps of these in every run, at 94, 97 and 163 CPU s at tt, ss and ff (load average 4.6 to 4.9), and at
+126, 88 and 198 CPU s in a second pass at commit a30dc5f (load average 5.0 to 5.9). Those runs were
+copied to build/runs/final_signoff_NAME and confirm_signoff_NAME.
 
 The phase noise plot (doc/plots/phase_noise_by_source.png) comes from ``make jitter-plot``, which reads
-the stage table of ``.venv/bin/python benches/jitter.py --corner ss --run build/runs/jitter_ss`` (same
-commit, rj_ps 0.4249, 93.7 CPU s, load average 5.4 to 6.0). It shows each block's thermal and flicker
+the stage table of ``.venv/bin/python benches/jitter.py --corner ss --run build/runs/jitter_ss`` (commit
+b8d142a, rj_ps 0.425, 110 CPU s, load average 5.6 to 6.1). It shows each block's thermal and flicker
 parts as single-sideband phase noise at 2.5 GHz, the white part spread evenly up to 1.25 GHz. The coarse
 line's thermal noise is the largest source at every offset, at about -140 dBc/Hz, and each block's
 flicker lies under its own thermal floor above about 300 kHz.
 
-The charge-kick check, ``make jitter-kicks CORNER=ss`` (build/runs/jitter_kicks_ss, same commit, 75 CPU
-s, load average 4.7 to 5.6), compares the bench's sensitivity and noise with the kicks at two stages.
-Flicker is given over one unit of ln f, before the band.
+The charge-kick check, ``make jitter-kicks CORNER=ss`` (build/runs/jitter_kicks_ss, commit 44876cd, whose
+kick deck and stage copies are unchanged since, 75 CPU s, load average 4.7 to 5.6), compares the bench's
+sensitivity and noise with the kicks at two stages. Flicker is given over one unit of ln f, before the
+band.
 
 .. list-table::
    :header-rows: 1

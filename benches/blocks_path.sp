@@ -1,59 +1,66 @@
-block measurements: coarse line over codes, fine line at code 0, driver and tree, one pulse a code
+path deck: reference receiver input to leaf over coarse and fine codes, pulses planned to share the line
 .include header.spice
 .include cells.spice
 
 .param wire={0.15f*cspread*wirescale}
 
-* rx output stage and the div8 gate in tracking, so that the line sees the gate's edge
-.subckt gate_copy a y vdd vss
-Npb branch a vdd vdd pmos_lvt nfin=4
-Nnb branch a vss vss nmos_lvt nfin=4
-Npo ckin branch vdd vdd pmos_lvt nfin=8
-Nno ckin branch vss vss nmos_lvt nfin=6
-Npk ckn ckin vdd vdd pmos_rvt nfin=4
-Nnk ckn ckin vss vss nmos_rvt nfin=4
-Npa1 na ckin vdd vdd pmos_lvt nfin=8
-Npa2 na vdd vdd vdd pmos_lvt nfin=8
-Nna1 na ckin mida vss nmos_lvt nfin=9
-Nna2 mida vdd vss vss nmos_lvt nfin=14
-Npg1 y na vdd vdd pmos_lvt nfin=14
-Npg2 y vdd vdd vdd pmos_lvt nfin=14
-Nng1 y na midg vss nmos_lvt nfin=14
-Nng2 midg vdd vss vss nmos_lvt nfin=18
-Cw1 branch 0 {wire}
-Cw2 ckin 0 {wire}
-Cw3 ckn 0 {wire}
-Cw4 na 0 {wire}
-Cw5 mida 0 {wire}
-Cw6 midg 0 {wire}
+.subckt pin_load a vdd vss
+Np y a vdd vdd pmos_rvt nfin=4
+Nn y a vss vss nmos_rvt nfin=4
+Cw y 0 {wire}
 .ends
 
 * supply ramped from zero, because latch-heavy decks fail to start from a stepped supply
 vdd vdd 0 pwl(0 0 100p {vdd})
 
-* launch, codes and upd
+* source, upd and codes
 .include plan.spice
 
-xgate launch gated vdd 0 gate_copy
+* reference through a copy of the leaf buffer, so that it has the leaf's edge
+xsource source ref vdd 0 leafbuf
+Csource ref 0 {8f*cspread}
+Rref ref rxin_ref {200*rspread}
+Cref rxin_ref 0 {2f*cspread}
+xrx_ref rxin_ref ck_path ck_det vdd 0 rx
+
+* divider in tracking, so that its gate passes every pulse
+xdiv8 ck_path ck_path 0 0 gated ckdiv strobe upd_div vdd 0 div8
+xckdiv ckdiv vdd 0 pin_load
+xupd_div upd_div vdd 0 pin_load
+
 xcoarse gated coarse_out c0 c1 c2 c3 c4 c5 upd vdd 0 coarse
-xfine coarse_out fine_out 0 0 0 0 0 fine_upd vdd 0 fine
+xfine coarse_out fine_out f0 f1 f2 f3 f4 fine_upd vdd 0 fine
 xdrv fine_out trunk vdd 0 drv
 xtree trunk leaf vdd 0 tree
 
-* the leaf drives the feedback receiver, as in the core
+* the leaf drives the feedback receiver, and both receivers the detector, as in the core
 Rfb leaf rxin_fb {200*rspread}
 Cfb rxin_fb 0 {2f*cspread}
 xrx_fb rxin_fb fb_path fb_det vdd 0 rx
+xpd ck_det fb_det strobe q vdd 0 pd
+xq q vdd 0 pin_load
 
-Cw1 gated 0 {wire}
-Cw2 coarse_out 0 {wire}
-Cw3 fine_out 0 {wire}
-Cw4 trunk 0 {wire}
-Cw5 leaf 0 {wire}
-Cw6 upd 0 {wire}
+Cw1 ref 0 {wire}
+Cw2 rxin_ref 0 {wire}
+Cw3 ck_path 0 {wire}
+Cw4 ck_det 0 {wire}
+Cw5 gated 0 {wire}
+Cw6 coarse_out 0 {wire}
+Cw7 fine_out 0 {wire}
+Cw8 trunk 0 {wire}
+Cw9 leaf 0 {wire}
+Cw10 rxin_fb 0 {wire}
+Cw11 fb_path 0 {wire}
+Cw12 fb_det 0 {wire}
+Cw13 ckdiv 0 {wire}
+Cw14 strobe 0 {wire}
+Cw15 upd_div 0 {wire}
+Cw16 q 0 {wire}
+Cw17 upd 0 {wire}
+Cw18 fine_upd 0 {wire}
 
-.save v(gated) v(coarse_out) v(fine_out) v(trunk) v(leaf) v(upd)
-.save v(xgate.branch) v(xgate.ckin) v(xgate.na)
+.save v(rxin_ref) v(ck_path) v(gated) v(coarse_out) v(fine_out) v(trunk) v(leaf) v(upd) v(fine_upd)
+.save v(xdiv8.gate_na)
 .save v(xcoarse.x1.fo) v(xcoarse.f4) v(xcoarse.r2) v(xcoarse.x1.ro)
 .save v(xcoarse.x11.te) v(xcoarse.x11.to) v(xcoarse.r22) v(xcoarse.x11.ro)
 .save v(xfine.mid) v(xdrv.mid) v(xtree.branch)

@@ -1,4 +1,5 @@
-"""Line bench: path from the reference receiver input to the leaf over codes, one gated pulse a frame."""
+"""Line bench: path from the reference receiver input to the leaf over codes, on the block deck's path
+deck with the fine code loaded between pulses."""
 
 import argparse
 import resource
@@ -9,28 +10,25 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from itadel import bench, measure, spice
+from itadel import bench, blocks, measure, spice
 
-# longest path first, so that every unit of a measured path carried the previous frame's pulse
-CODES = [(47, 31), (47, 0), (46, 0), (13, 0), (12, 0), (1, 0), (0, 31), (0, 0)]
-# frame 1's pulse runs before the first load, so frame 2 is the first to measure
-WARMUP = [CODES[0]] * 2
-PATH_MIN_LIMIT = 200e-12
+# coarse codes rise along the run, so that the turn only moves outwards
+CODES = [(0, 31), (0, 0), (1, 0), (12, 0), (13, 0), (46, 0), (47, 0), (47, 31)]
 COARSE_PAIRS = [(0, 1), (12, 13), (46, 47)]
 FINE_AT = [0, 47]
-NODES = ["v(xcore.rxin_ref)", "v(xcore.ck_path)", "v(xcore.gated)", "v(xcore.coarse_out)",
-         "v(xcore.fine_out)", "v(xcore.trunk)", "v(leaf)"]
+NODES = ["rxin_ref", "ck_path", "gated", "coarse_out", "fine_out", "trunk", "leaf"]
 BLOCK_NAMES = ["rx", "gate", "coarse0", "fine0", "drv", "tree"]
 
 
 def max_step(corner):
-    """At ff and -40 C a 2 ps step loses a coarse select node (singular matrix), so the step is 1 ps there."""
+    """At ff and -40 C a 2 ps step loses a coarse select node (singular matrix), so the step is 1 ps there.
+    The path deck takes the same step."""
     return "1p" if spice.corners()[corner]["process"] == "ff" else "2p"
 
 
 def line_step(corner):
-    """This bench's own step. At ff trap still fails at 2 ps, and 1.5 ps runs it through at two thirds
-    of the cost of 1 ps."""
+    """The step of the whole core over frames. At ff trap still fails at 2 ps, and 1.5 ps runs it through
+    at two thirds of the cost of 1 ps."""
     return "1.5p" if spice.corners()[corner]["process"] == "ff" else "2p"
 
 
@@ -79,19 +77,58 @@ def frame_paths(wave, level, frames_wanted, first=0):
     return paths
 
 
-def block_delays(wave, level, launch):
-    """Rising-edge delay of each block along the path, for the pulse launched at a given time."""
+def simulate(folder, corner, params=None, step=None):
+    folder = Path(folder)
+    timing = blocks.pace(corner)
+    sequence = blocks.path_sequence(CODES)
+    try:
+        plan = blocks.path_plan([c for c, _ in sequence], timing, [f for _, f in sequence])
+    except blocks.BlocksError as error:
+        raise bench.BenchError(str(error)) from None
+    deck = spice.stage(bench.ROOT / "benches" / "blocks_path.sp", folder, corner, params, cells=blocks.PATH_CELLS)
+    (folder / "plan.spice").write_text(blocks.path_sources(plan, timing, step or max_step(corner)))
+    spice.run(deck, folder, timeout=3600)
+    return spice.read_wrdata(folder / "blocks_path.txt"), plan
+
+
+def pulse_edges(wave, level, plan):
+    """Rising edge of every pulse at every node of the path, one row a pulse in launch order. Pulses share
+    the line but never overtake, since the codes rise, so the k-th edge at each node is pulse k's."""
     time = wave["time"]
-    result = []
-    previous = launch
-    for node in NODES[1:]:
+    count = len(plan.launches)
+    rows = []
+    for node in NODES:
+        if node not in wave:
+            raise bench.BenchError(f"{node} was not written")
         edges = measure.crossings(time, wave[node], level, "rise")
-        later = edges[edges > previous]
-        if later.size == 0:
-            raise bench.BenchError(f"no rising edge on {node} after {previous:.4g} s")
-        result.append(later[0] - previous)
-        previous = later[0]
-    return result
+        edges = edges[edges > plan.launches[0]]
+        if edges.size != count:
+            raise bench.BenchError(f"{edges.size} rising edges at {node} for {count} pulses")
+        rows.append(edges)
+    table = np.array(rows).T
+    if np.any(np.diff(table, axis=1) <= 0):
+        raise bench.BenchError("a pulse reached a node of the path before the node ahead of it")
+    return table
+
+
+def check_fine_loads(wave, level, plan):
+    """The fine output must stay low while each fine upd is high, or the register loads on the line's own
+    edges instead of at the fall of upd."""
+    time = wave["time"]
+    for start, width in plan.fine_upds:
+        inside = (time >= start) & (time <= start + width + blocks.EDGE)
+        if not np.any(inside):
+            raise bench.BenchError(f"no points in the fine upd at {start * 1e12:.1f} ps")
+        if np.max(wave["fine_out"][inside]) > level:
+            raise bench.BenchError(f"the fine output was high during the fine upd at {start * 1e12:.1f} ps")
+
+
+def measured_paths(table, plan):
+    """Path and launch time of the last pulse at each code, with every block's delay along it."""
+    paths = {}
+    for row, code in zip(table, zip(plan.codes, plan.fines)):
+        paths[code] = (row[-1] - row[0], row[0], np.diff(row))
+    return paths
 
 
 def figures(paths):
@@ -103,6 +140,9 @@ def figures(paths):
     ranges = [delay[(c, 31)] - delay[(c, 0)] for c in FINE_AT]
     if min(steps) <= 0:
         raise bench.BenchError(f"coarse steps not monotonic: {[f'{s*1e12:.2f}' for s in steps]} ps")
+    if min(ranges) <= 0:
+        raise bench.BenchError(f"fine range not positive: {[f'{r*1e12:.2f}' for r in ranges]} ps, "
+                               "so a fine code did not load")
     return {
         "path_min_ps": delay[(0, 0)] * 1e12,
         "path_max_ps": delay[(47, 31)] * 1e12,
@@ -116,41 +156,35 @@ def figures(paths):
     }
 
 
-def stop_time(words, period):
-    """End of the run, once the last frame's pulse, launched about five periods before that frame
-    starts, has had the limit of the path at code (0,0) to reach the leaf."""
-    return (8 * len(words) - 12.75) * period + PATH_MIN_LIMIT + 50e-12
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=bench.corner())
-    parser.add_argument("--behavioural", default="", help="comma-separated blocks to run as stand-ins")
-    parser.add_argument("--period", type=float, default=250e-12)
     parser.add_argument("--run", default=None, help="run folder, when not under signoff")
-    parser.add_argument("--fit", default=None, help="figures for the stand-ins' delays")
     parser.add_argument("--wirescale", default=None, help="wire load multiplier over the corner's own")
     parser.add_argument("--step", default=None, help="maximum time step over the corner's own")
-    parser.add_argument("--option", action="append", default=[], help="ngspice option over the corner's own")
     args = parser.parse_args(argv)
-    behavioural = [b for b in args.behavioural.split(",") if b]
 
     folder = Path(args.run) if args.run else bench.run_folder("line", args.corner)
     params = {"wirescale": args.wirescale} if args.wirescale else None
-    words = code_words(WARMUP + CODES)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    wave, vdd = run_frames(folder, args.corner, words, args.period, behavioural, params, args.fit,
-                           stop=stop_time(words, args.period), step=args.step or line_step(args.corner),
-                           options=args.option)
+    wave, plan = simulate(folder, args.corner, params, args.step)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    by_frame = frame_paths(wave, vdd / 2, len(words), len(WARMUP))
-    paths = {code: by_frame[len(WARMUP) + i] for i, code in enumerate(CODES) if len(WARMUP) + i in by_frame}
+    vdd = float(spice.corners()[args.corner]["vdd"])
+
+    table = pulse_edges(wave, vdd / 2, plan)
+    check_fine_loads(wave, vdd / 2, plan)
+    try:
+        margin = blocks.check_selects(wave, plan, vdd)
+    except blocks.BlocksError as error:
+        raise bench.BenchError(str(error)) from None
+    paths = measured_paths(table, plan)
     for name, value in figures(paths).items():
         bench.emit(name, value)
-    for name, value in zip(BLOCK_NAMES, block_delays(wave, vdd / 2, paths[(0, 0)][1])):
+    for name, value in zip(BLOCK_NAMES, paths[(0, 0)][2]):
         bench.emit(f"{name}_ps", value * 1e12)
     for code in CODES:
         bench.emit(f"path_{code[0]}_{code[1]}_ps", paths[code][0] * 1e12, 6)
+    bench.emit("select_margin", margin)
     bench.emit("cpu_s", (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime))
 
 

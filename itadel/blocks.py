@@ -102,58 +102,119 @@ class PathPlan:
     upds: list
     changes: list
     stop: float
+    fines: list = field(default_factory=list)
+    fine_upds: list = field(default_factory=list)
+    fine_changes: list = field(default_factory=list)
+    warmups: list = field(default_factory=list)
+    warmup_upds: list = field(default_factory=list)
+    warmup_changes: list = field(default_factory=list)
+    tail_upds: list = field(default_factory=list)
+
+
+# source to gate output through the leaf buffer copy, the receiver and the div8 gate, 42 ps at tt
+FRONT_STAGES = 6
+# a bound on the whole fine range, about four coarse steps
+FINE_STAGES = 8
+FIRST_UPD = 110e-12
+# the div8 gate can come up closed, so the first pulse only clocks its enable and hold flip-flops
+WARMUP = 1
 
 
 def path_sequence(codes):
     """The simulated codes in order, each code after a jump pulsed twice with a upd between. The first pulse
-    after a jump comes early (1.6 ps at ss at code 22) whatever the upd width, and the second does not."""
+    after a jump comes early (1.6 ps at ss at code 22) whatever the upd width, and the second does not.
+    A code is a coarse code or a (coarse, fine) pair."""
     sequence = []
     for code in codes:
-        if sequence and code - sequence[-1] > 1:
+        if sequence and coarse_of(code) - coarse_of(sequence[-1]) > 1:
             sequence.append(code)
         sequence.append(code)
     return sequence
 
 
-def path_plan(codes, timing):
-    """Launch, upd and code times so that each code gets one pulse with its selects loaded.
+def coarse_of(code):
+    return code[0] if isinstance(code, tuple) else code
+
+
+def path_plan(codes, timing, fines=None, warmup=WARMUP):
+    """Source, upd and code times so that each code gets one pulse with its selects loaded.
 
     upd rises once the pulse before has left the turn unit, and the next pulse is launched to reach the
     lowest changed unit a select settle later, so on long codes two pulses share the line. The arrival
     there is taken at 85% of the stage estimate, so that a fast corner cannot bring the pulse early.
+
+    With fine codes given, one for each pulse, a fine code loads as in a search frame: its upd rises once
+    the pulse before has left the fine output, and the next pulse reaches the fine input a select settle
+    after that upd falls. Without them the fine line loads code 0 at the first upd and keeps it.
+
+    Warm-up pulses at the first codes run ahead of the measured ones and may or may not pass the gate.
+    Each has left the leaf before the next pulse is launched, so no edge of theirs follows the first
+    measured launch.
     """
     if any(b < a for a, b in zip(codes[:-1], codes[1:])):
         raise BlocksError("the path plan takes codes in rising order, so that the turn only moves outwards")
-    stage, margin = timing.stage, timing.margin
-    gate = 3 * stage
-    launches, upds, changes = [], [(110e-12, timing.upd_width)], [(0.0, codes[0])]
+    fines = list(fines) if fines is not None else [0] * len(codes)
+    if len(fines) != len(codes):
+        raise BlocksError(f"{len(fines)} fine codes for {len(codes)} pulses")
+    measured = list(codes)
+    codes = [codes[0]] * warmup + measured
+    fines = [fines[0]] * warmup + fines
+    stage, margin, width = timing.stage, timing.margin, timing.width
+    front = FRONT_STAGES * stage
+    launches, upds, changes = [], [(FIRST_UPD, timing.upd_width)], [(0.0, codes[0])]
+    fine_upds, fine_changes = [(FIRST_UPD, timing.upd_width)], [(0.0, fines[0])]
     launch = upds[0][0] + timing.settle + margin
     for index, code in enumerate(codes):
         launches.append(launch)
         if index + 1 == len(codes):
             break
         following = codes[index + 1]
-        passed = launch + gate + timing.width + (code + 1) * stage
+        passed = launch + front + width + (code + 1) * stage
         change = max(launch + 20e-12, sum(upds[-1]) + EDGE + 10e-12)
         upd = max(passed + margin, change + timing.lead)
         changes.append((change, following))
         upds.append((upd, timing.upd_width))
         settle = timing.settle + (margin if following - code > 1 else 0.0)
-        arrival = gate + 0.85 * code * stage
-        launch = max(upd + settle + margin - arrival, launch + timing.width + 2 * margin)
-    stop = launches[-1] + gate + (2 * codes[-1] + 6) * stage + 80e-12
-    return PathPlan(list(codes), launches, upds, changes, stop)
+        arrival = front + 0.85 * code * stage
+        launch = max(upd + settle + margin - arrival, launch + width + 2 * margin)
+        if fines[index + 1] != fines[index]:
+            left = launches[-1] + front + width + (2 * code + 2 + FINE_STAGES) * stage + margin
+            fine_change = max(left, sum(fine_upds[-1]) + EDGE + 10e-12)
+            fine_upd = fine_change + timing.lead
+            fine_changes.append((fine_change, fines[index + 1]))
+            fine_upds.append((fine_upd, timing.upd_width))
+            reach = front + 0.85 * (2 * following + 1) * stage
+            launch = max(launch, fine_upd + timing.upd_width + timing.settle + margin - reach)
+    # a upd on the same code follows the last pulse too, because a pulse returning through the line while
+    # upd loads the next code is about a picosecond slower at code 47 than one returning alone
+    tail = max(launches[-1] + front + width + (codes[-1] + 1) * stage + margin,
+               max(launches[-1] + 20e-12, sum(upds[-1]) + EDGE + 10e-12) + timing.lead)
+    stop = launches[-1] + front + (2 * codes[-1] + 6 + (FINE_STAGES if fines[-1] else 0)) * stage + 80e-12
+    return PathPlan(measured, launches[warmup:], upds[warmup:], changes[warmup:], stop, fines[warmup:], fine_upds,
+                    fine_changes, launches[:warmup], upds[:warmup], changes[:warmup], [(tail, timing.upd_width)])
+
+
+def upd_pwl(windows):
+    points = [(0.0, "0")]
+    for start, width in windows:
+        points += [(start, "0"), (start + EDGE, "{vdd}"), (start + width, "{vdd}"), (start + width + EDGE, "0")]
+    return pwl(points)
+
+
+def source_pwl(launches, width):
+    """The leaf buffer copy inverts, so the source idles high and each pulse is low."""
+    points = [(0.0, "{vdd}")]
+    for start in launches:
+        points += [(start, "{vdd}"), (start + EDGE, "0"), (start + width, "0"), (start + width + EDGE, "{vdd}")]
+    return pwl(points)
 
 
 def path_sources(plan, timing, tmax):
-    upd = [(0.0, "0")]
-    for start, width in plan.upds:
-        upd += [(start, "0"), (start + EDGE, "{vdd}"), (start + width, "{vdd}"), (start + width + EDGE, "0")]
-    first, width = plan.upds[0]
-    lines = [f"vlaunch launch 0 {pulses(plan.launches, timing.width)}",
-             f"vupd upd 0 {pwl(upd)}",
-             f"vfine_upd fine_upd 0 {pulses([first], width)}"]
-    lines += [f"vc{bit} c{bit} 0 {levels(plan.changes, bit)}" for bit in range(6)]
+    lines = [f"vsource source 0 {source_pwl(plan.warmups + plan.launches, timing.width)}",
+             f"vupd upd 0 {upd_pwl(plan.warmup_upds + plan.upds + plan.tail_upds)}",
+             f"vfine_upd fine_upd 0 {upd_pwl(plan.fine_upds)}"]
+    lines += [f"vc{bit} c{bit} 0 {levels(plan.warmup_changes + plan.changes, bit)}" for bit in range(6)]
+    lines += [f"vf{bit} f{bit} 0 {levels(plan.fine_changes, bit)}" for bit in range(5)]
     nodes = sorted({n for u in range(max(plan.codes) + 1) for n in unit_nodes(u) if n != "gated"})
     lines += [f".save v({node})" for node in nodes]
     lines.append(f".param tstop={plan.stop * 1e12:.1f}p tmax={tmax}")
@@ -190,11 +251,14 @@ def check_selects(wave, plan, vdd):
     return worst
 
 
+PATH_CELLS = ["rx", "div8", "coarse", "fine", "drv", "tree", "pd"]
+
+
 def simulate_path(folder, corner, codes=SIMULATED_COARSE):
     folder = Path(folder)
     timing = pace(corner)
     plan = path_plan(path_sequence(codes), timing)
-    deck = spice.stage(BENCHES / "blocks_path.sp", folder, corner, cells=["coarse", "fine", "drv", "tree", "rx"])
+    deck = spice.stage(BENCHES / "blocks_path.sp", folder, corner, cells=PATH_CELLS)
     (folder / "plan.spice").write_text(path_sources(plan, timing, max_step(corner)))
     cpu = run_deck(deck, folder)
     return spice.read_wrdata(folder / "blocks_path.txt"), plan, cpu

@@ -31,11 +31,80 @@ def test_path_plan_keeps_codes_out_of_the_upd_window(corner):
         # the pulse before has left the turn unit when upd rises
         assert upd > plan.launches[index - 1] + timing.width
     assert plan.stop > plan.launches[-1] + 2 * plan.codes[-1] * timing.stage
+    # the last pulse returns while a upd loads, as every pulse before it does
+    (tail, width), = plan.tail_upds
+    last = plan.launches[-1]
+    assert last + timing.width < tail < last + (2 * plan.codes[-1] + 2) * timing.stage
+    longer = blocks.path_plan(plan.codes + plan.codes[-1:], timing)
+    assert tail == pytest.approx(longer.upds[-1][0], abs=1e-15)
 
 
 def test_path_plan_refuses_a_shortening_step():
     with pytest.raises(blocks.BlocksError):
         blocks.path_plan([3, 2], blocks.pace("tt"))
+
+
+def test_path_sequence_takes_code_pairs():
+    assert blocks.path_sequence([(0, 31), (0, 0), (12, 0), (13, 0)]) == [(0, 31), (0, 0), (12, 0), (12, 0), (13, 0)]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_path_plan_loads_fine_codes_on_an_idle_fine_line(corner):
+    timing = blocks.pace(corner)
+    stage = timing.stage
+    sequence = blocks.path_sequence([(0, 31), (0, 0), (1, 0), (12, 0), (13, 0), (46, 0), (47, 0), (47, 31)])
+    plan = blocks.path_plan([c for c, _ in sequence], timing, [f for _, f in sequence])
+    assert len(plan.launches) == len(sequence) == len(plan.upds) == len(plan.fines)
+    assert np.all(np.diff(plan.warmups + plan.launches) > timing.width)
+    moved = [i for i in range(1, len(sequence)) if sequence[i][1] != sequence[i - 1][1]]
+    assert len(plan.fine_upds) == len(moved) + 1 == len(plan.fine_changes)
+    for (start, width), (change, fine), index in zip(plan.fine_upds[1:], plan.fine_changes[1:], moved):
+        assert fine == sequence[index][1]
+        assert start - change >= timing.lead - 1e-15
+        before = plan.launches[index - 1] + blocks.FRONT_STAGES * stage + timing.width
+        assert start > before + (2 * sequence[index - 1][0] + blocks.FINE_STAGES) * stage
+        reach = plan.launches[index] + blocks.FRONT_STAGES * stage + 0.85 * (2 * sequence[index][0] + 1) * stage
+        assert reach >= start + width + timing.settle
+    assert plan.stop > plan.launches[-1] + (2 * plan.codes[-1] + blocks.FINE_STAGES) * stage
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_warmup_pulse_leaves_the_leaf_before_the_first_launch(corner):
+    timing = blocks.pace(corner)
+    plan = blocks.path_plan([0, 1], timing, [31, 0])
+    assert len(plan.warmups) == blocks.WARMUP == len(plan.warmup_upds) == len(plan.warmup_changes)
+    # the fine code at 31 lengthens the path by at most FINE_STAGES
+    longest = (blocks.FRONT_STAGES + 6 + blocks.FINE_STAGES) * timing.stage
+    assert plan.launches[0] > plan.warmups[-1] + timing.width + longest
+    assert plan.warmup_upds[0][0] == blocks.FIRST_UPD
+    text = blocks.path_sources(plan, timing, "2p")
+    assert text.split("\n")[0].count("{vdd} ") >= 2 * (len(plan.launches) + len(plan.warmups))
+
+
+def test_path_plan_without_fine_codes_keeps_code_zero():
+    plan = blocks.path_plan([0, 1, 22], blocks.pace("tt"))
+    assert plan.fine_changes == [(0.0, 0)]
+    assert len(plan.fine_upds) == 1
+    with pytest.raises(blocks.BlocksError):
+        blocks.path_plan([0, 1], blocks.pace("tt"), [0])
+
+
+def test_path_source_idles_high_with_low_pulses():
+    text = blocks.source_pwl([100e-12, 400e-12], 80e-12)
+    values = text[4:-1].split()[1::2]
+    times = [float(t[:-1]) for t in text[4:-1].split()[0::2]]
+    assert values[:4] == ["{vdd}", "{vdd}", "0", "0"]
+    assert values[-1] == "{vdd}"
+    assert times == sorted(times)
+    assert times[2] - times[1] == pytest.approx(blocks.EDGE * 1e12)
+
+
+def test_path_sources_drive_every_code_bit():
+    plan = blocks.path_plan([0, 0, 1], blocks.pace("tt"), [31, 0, 0])
+    text = blocks.path_sources(plan, blocks.pace("tt"), "2p")
+    names = [line.split()[0] for line in text.splitlines() if line.startswith("v")]
+    assert names == ["vsource", "vupd", "vfine_upd"] + [f"vc{b}" for b in range(6)] + [f"vf{b}" for b in range(5)]
+    assert text.count("{vdd}") > 0 and "tmax=2p" in text
 
 
 def test_code_bits_follow_the_changes():

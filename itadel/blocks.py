@@ -111,8 +111,10 @@ class PathPlan:
     tail_upds: list = field(default_factory=list)
 
 
-# source to gate output through the leaf buffer copy, the receiver and the div8 gate, 42 ps at tt
-FRONT_STAGES = 6
+# source to gate output through the leaf buffer copy, the receiver and the div8 gate (42 ps at tt). Five
+# stages keep upd and the pulses where the gate copy's three had them, and with six the ss run stopped
+# with a time step too small as upd fell while a pulse reached its turn unit.
+FRONT_STAGES = 5
 # a bound on the whole fine range, about four coarse steps
 FINE_STAGES = 8
 FIRST_UPD = 110e-12
@@ -185,8 +187,8 @@ def path_plan(codes, timing, fines=None, warmup=WARMUP):
             fine_upds.append((fine_upd, timing.upd_width))
             reach = front + 0.85 * (2 * following + 1) * stage
             launch = max(launch, fine_upd + timing.upd_width + timing.settle + margin - reach)
-    # a upd on the same code follows the last pulse too, because a pulse returning through the line while
-    # upd loads the next code is about a picosecond slower at code 47 than one returning alone
+    # a upd on the same code follows the last pulse as it follows every other, so that the last pulse
+    # returns through the line under the same conditions
     tail = max(launches[-1] + front + width + (codes[-1] + 1) * stage + margin,
                max(launches[-1] + 20e-12, sum(upds[-1]) + EDGE + 10e-12) + timing.lead)
     stop = launches[-1] + front + (2 * codes[-1] + 6 + (FINE_STAGES if fines[-1] else 0)) * stage + 80e-12

@@ -16,7 +16,7 @@ Five decks run in sub-folders of the run folder, one at a time.
 
 | Deck | Circuit | Gives |
 |---|---|---|
-| benches/blocks_path.sp | Copy of the receiver's output stage and the div8 gate in tracking, then coarse, fine at code 0, drv, tree, and the leaf into Rs, 2 fF and the feedback receiver | The rising path from the gate output to the leaf at each simulated coarse code, and the block delays at code (0, 0) |
+| benches/blocks_path.sp | Leaf buffer, Rs and 2 fF into rx, the real div8 in tracking, then coarse, fine at code 0, drv, tree, and the leaf into Rs, 2 fF and the feedback receiver, with the pd on both receivers as in the core | The rising path from the gate output to the leaf at each simulated coarse code, and the block delays at code (0, 0) |
 | benches/blocks_fine.sp | Copy of the coarse line's last two NAND stages with the dummy, then fine, drv, tree, and the leaf into Rs and 2 fF | The rising delay from the fine line's input to the leaf at every fine code |
 | benches/blocks_rx.sp | Leaf buffer, Rs and 2 fF into rx, the real div8 in tracking into a copy of the coarse line input, the real pd clocked from outb | rx_ps and gate_ps, the median over cycles 4 and 5 at 4.0 GHz |
 | benches/blocks_offset.sp | Two leaf buffers through Rs and 2 fF into two rx cells, each path branch loaded by copies of the div8 clock and gate inputs, the pd with strobe held high | The detector's sample at one feedback delay |
@@ -42,7 +42,7 @@ The first pulse after a jump comes early. In the runs below the second pulse at 
 
 Leaving out codes 2 and 3 costs little accuracy. In an earlier version of the deck that also simulated them, with the pulse at 22 still early, interpolating between codes 0 and 22 and between 1 and 23 missed codes 2 and 3 by 0.21 and 0.27 ps at tt and by 0.22 and 0.38 ps at ss (build/runs/blocks_tt_first and blocks_ss_second).
 
-`coarse_<c>_ps` is rx_ps plus gate_ps plus the path from the gate output to the leaf at coarse code c and fine code 0. The gate copy in the path deck is driven through a copy of the receiver's output branch. Its output edge (20 to 80%) is 4.4, 6.2 and 3.2 ps at tt, ss and ff, against 4.9, 6.9 and 3.5 ps from the div8 gate in the rx deck (build/runs/blocks_C_second), which shifts every coarse code alike and leaves the steps unchanged. The block delays rx_ps, gate_ps, coarse0_ps, fine0_ps, drv_ps and tree_ps are the rising delays along the path at code (0, 0), in the names that itadel/fit.py reads. coarse_step_mean_ps is (coarse_47_ps less coarse_0_ps) over 47.
+`coarse_<c>_ps` is rx_ps plus gate_ps plus the path from the gate output to the leaf at coarse code c and fine code 0. The path deck drives the line from the div8 cell itself, so a change to the gate reaches the measurement. The div8 gate can come up closed, and at tt it blocked the first pulse after power-up, so a warm-up pulse at the first code runs ahead of the measured ones and clocks the gate's enable and hold flip-flops. It may or may not pass, and it has left the leaf before the first measured pulse is launched. A upd on the last code follows the last pulse as it follows every other. The sources are placed for six stage delays from the source to the gate output (42 ps at tt). The block delays rx_ps, gate_ps, coarse0_ps, fine0_ps, drv_ps and tree_ps are the rising delays along the path at code (0, 0), in the names that itadel/fit.py reads. coarse_step_mean_ps is (coarse_47_ps less coarse_0_ps) over 47.
 
 ## Fine line
 

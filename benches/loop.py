@@ -25,8 +25,9 @@ START_COARSE_STEPS = 2
 STEP_FINE_CODES = 5
 CORRECTIONS = 2
 LEAST_CYCLES = 56
-# a correction's path change is read on the last two edges of its frame; one more cycle of margin
-STEP_TAIL_CYCLES = FRAME_CYCLES + 1.5
+# a correction's path change is read on the last two feedback edges of its frame, within eight cycles of
+# its start; the half cycle covers the quarter period by which the divider's own run may place the frame
+STEP_TAIL_CYCLES = FRAME_CYCLES + 0.5
 START_FRAMES = 60
 # decisions run past the lock that the model predicts; lock must hold three of them
 SETTLE_MARGIN_DECISIONS = 6
@@ -313,7 +314,8 @@ def divider_start(folder, corner, period, coarse, fine):
     folder = Path(folder).resolve()
     deck = spice.stage(bench.ROOT / "benches" / "divider_start.sp", folder, corner, cells=["rx", "div8", "tree"])
     # the small deck stalls on the source at the whole deck's step, and is cheap at a fine one
-    write_params(folder, period, RELEASE + frame_time(period, 1.5), "1p", STEP_BURST)
+    # its first rise after the release comes within one frame
+    write_params(folder, period, RELEASE + frame_time(period, 1.1), "1p", STEP_BURST)
     build_controller(folder, coarse, fine)
     spice.run(deck, folder)
     vdd = float(spice.corners()[corner]["vdd"])

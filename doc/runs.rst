@@ -1497,3 +1497,150 @@ and is listed in signoff/pending.
 The planted fine-line fault (tests/faults/fine_small_loads.patch) in the same CI run: the model bench on
 the patched copy measured fine steps of 0.62, 0.87 and 0.47 ps at tt, ss and ff and gave lock_cycles_2g5
 and lock_cycles_4g0 of 2561 (no lock) at every corner; the fault was caught.
+
+Line and loop bench cost
+------------------------
+
+Line bench on the path deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The line bench now runs benches/blocks_path.sp with the fine code loaded between pulses
+(doc/notes/line-bench-cost.md). Every run below is ``signoff sim signoff/itadel.toml line --corner C`` in
+this worktree, in run folder build/signoff/itadel.sim.line/spec/line/C, which each later run at the same
+corner replaced. The machine's eight cores were shared with four to six other simulations throughout
+(load average 4.6 to 5.8), so the CPU times read high. No run on an idle machine was made.
+
+The frame bench before the change (commit 6aa42ff) at tt took 807.5 CPU s. The figures of the path deck
+at commit 4bdcfb5:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, frame bench
+     - tt
+     - ss
+     - ff
+   * - path_min_ps
+     - 78.88
+     - 78.86
+     - 111.1
+     - 57.74
+   * - path_max_ps
+     - 798.3
+     - 798.4
+     - 1076
+     - 610.8
+   * - span_ps
+     - 719.5
+     - 719.5
+     - 964.9
+     - 553.1
+   * - coarse_step_min_ps, coarse_step_max_ps
+     - 14.36, 14.68
+     - 14.67, 14.70
+     - 19.45, 19.56
+     - 11.21, 11.36
+   * - fine_range_min_ps
+     - 48.37
+     - 47.21
+     - 63.11
+     - 37.04
+   * - fine_cover_ratio
+     - 3.294
+     - 3.212
+     - 3.227
+     - 3.260
+   * - rx, gate, coarse 0, fine 0, drv, tree (ps)
+     - 14.62, 9.50, 11.91, 10.38, 14.22, 18.26
+     - 14.59, 9.48, 11.91, 10.36, 14.28, 18.24
+     - 19.97, 12.51, 16.07, 14.19, 20.53, 27.82
+     - 10.90, 7.55, 9.09, 7.60, 10.26, 12.34
+   * - path at (0,31), (0,0), (1,0) (ps)
+     - 127.26, 78.88, 93.50
+     - 127.34, 78.86, 93.53
+     - 176.43, 111.08, 130.64
+     - 95.90, 57.74, 69.04
+   * - path at (12,0), (13,0) (ps)
+     - 250.09, 264.77
+     - 250.81, 265.50
+     - 341.85, 361.30
+     - 189.76, 200.97
+   * - path at (46,0), (47,0), (47,31) (ps)
+     - 735.52, 749.88, 798.35
+     - 736.49, 751.17, 798.38
+     - 993.28, 1012.8, 1076.0
+     - 562.39, 573.75, 610.79
+   * - select_margin
+     -
+     - 0.980
+     - 0.978
+     - 0.971
+   * - CPU s
+     - 807.5
+     - 255.3
+     - 304.0
+     - 362.7
+
+Every row of the line bench is met at the three corners. The frame bench's figures at ss and ff are
+those of doc/notes/line-bench-cost.md: at ss (line_ss_final, 811 CPU s) path_min_ps 111.1, path_max_ps
+1076, span_ps 964.5 and fine_cover_ratio 3.35, and at ff at its 1.5 ps step (line_ff_1p5, 759 CPU s)
+58.2, 612.5, 554.3 and 3.31, against 57.8, 610.8, 553.0 and 3.31 in its 1 ps record. The path deck runs
+at 1 ps at ff. The paths at (12,0) to (47,0) read 0.7 to 1.3 ps longer at tt than in the frame bench,
+because each of these pulses follows another through the same units by a few hundred picoseconds, and so
+the fine range at coarse 47 and the cover ratio read lower. In the CI run of commit 636d46c the frame
+bench took 12.6, 12.4 and 15.9 CPU minutes at tt, ss and ff.
+
+Earlier runs of the same bench on the way:
+
+- ``python3 benches/line.py --corner tt --run build/runs/line_path_tt``, sources placed for four stages
+  to the gate output and no upd after the last pulse: 231.4 CPU s, every path within 0.2 ps of the
+  table's tt column. The first try of this deck had no warm-up pulse and stopped with 10 rising edges at
+  the gate output for 11 pulses, because the div8 gate came up closed.
+- At commit 970354d (sources placed for six stages, a upd after the last pulse): tt 273.5 CPU s, every
+  path within 0.15 ps of the run above, so the upd after the last pulse does not slow it as the pulse
+  ahead slows the one at (47,0); ff 343.1 CPU s, every figure within 0.2 ps of the table's ff column. At ss the run stopped at 2.79 ns with a
+  time step too small as upd fell while the second pulse at (12,0) reached its turn unit (run folder
+  copied to build/runs/signoff_line_ss_front6). Placing the sources for five stages keeps upd and the
+  pulses where the gate copy's plan had them, and ss then ran through.
+
+Model bench on the path deck through the div8 cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The block deck shares the line bench's path deck, so its coarse table is now measured through the
+receiver and the div8 cell in place of the gate copy. ``make model CORNER=tt`` at commit 4bdcfb5 (run
+folder build/runs/model_tt, 226.7 CPU s of which the path deck 178.9) against the same bench at commit
+6aa42ff, run from an export of that commit (``python3 benches/model_bench.py --corner tt --run
+build/runs/model_old_tt``, 263.3 CPU s of which the path deck 195.3), both with about five other
+simulations on the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 6aa42ff, gate copy
+     - 4bdcfb5, div8 cell
+   * - coarse_0_ps, coarse_12_ps, coarse_47_ps
+     - 79.04, 250.78, 751.13
+     - 78.89, 250.80, 751.21
+   * - coarse0, fine0, drv, tree (ps)
+     - 11.86, 10.45, 14.37, 18.15
+     - 11.85, 10.37, 14.23, 18.23
+   * - fine_step_ps, select_margin
+     - 1.559, 0.973
+     - 1.559, 0.972
+   * - lock_cycles_2g5, lock_cycles_4g0
+     - 497, 490
+     - 496, 473
+   * - relock_cycles, freq_step_relock_cycles
+     - 144, 620
+     - 144, 620
+   * - jitter_peaking_db
+     - 0.016
+     - 0.443
+
+rx_ps, gate_ps, offset_ps and sample_noise_ps come from other decks and did not change. The coarse table
+moved by 0.15 ps at most, and its simulated codes agree with the line bench's paths at tt within 0.15 ps
+(coarse_13_ps 265.49 against 265.50). The lock from reset at 4.0 GHz took 17 cycles fewer and the jitter
+peak rose to 0.44 dB, within the range of 0.02 to 1.6 dB that the CI run of commit 636d46c gave over the
+corners. Every model row stays met at tt.

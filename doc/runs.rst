@@ -1644,3 +1644,34 @@ moved by 0.15 ps at most, and its simulated codes agree with the line bench's pa
 (coarse_13_ps 265.49 against 265.50). The lock from reset at 4.0 GHz took 17 cycles fewer and the jitter
 peak rose to 0.44 dB, within the range of 0.02 to 1.6 dB that the CI run of commit 636d46c gave over the
 corners. Every model row stays met at tt.
+
+Loop bench cost at ff, fourth attempt
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The transistor step now ends half a cycle after the last frame in place of one and a half. The path change
+of a correction is read on the feedback edges of its frame up to 8.5 cycles after the frame starts, and
+those edges come within eight cycles, so the half cycle covers the quarter period by which the divider's
+own run may place the frame. The divider's own run stops 1.1 frames after the release in place of 1.5.
+The blocks are measured on the path deck through the div8 cell.
+
+``make loop CORNER=ff`` at commit 185c4ac (run folder build/runs/loop_ff, with about five other
+simulations on the machine, load average 5.5) took 1,900 CPU s: blocks 374 (path deck 287, fine 44,
+rx 14, offset 28, noise 2), settle 27 and step 1,499 including the divider's own run. The settle started
+at (13,30) with ratio 7, crossed two handovers and locked at 61.85 ns, held 6.5 decisions at (15,23):
+lock_error_ps 0.045 with 1.92 ps peak to peak. The step from (15,18) ran 75.0 reference cycles after the
+release and gave two corrections of +1, the first 5 frames after the first frame as in the model, with
+path changes of 1.270 and 1.237 ps against the model's 1.280 and 1.282: step_error_pct 3.53. Both rows
+are met at ff.
+
+Against the second attempt above (76.0 cycles, step 1,511 CPU s on a busier machine) the step is one
+cycle shorter, about 1% of its cost. The blocks took 374 CPU s against 245 and 273. The path deck ran
+3,096 time points against about 2,830 with the gate copy, because of the warm-up pulse, and the rest of
+the difference is the load. The bench stays over its line of 25 minutes at ff and over the 20 minutes
+sought.
+
+No cut that keeps the bench's checks was found for the rest. The step's 1.5 ps time steps cost about
+107 ms of CPU each (14,015 of them for 75 cycles). Its length is set by the controller: the first
+decision comes at frame 4 and its code at frame 5, the second three frames later, and a new fine code
+reaches the leaf only at the end of its frame, so the step needs about 73 cycles after the first frame.
+A start nearer the first correction would need a controller that decides earlier after its release.
+The path deck, which is 77% of the block measurements, cannot take a longer step at ff.

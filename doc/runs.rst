@@ -1671,7 +1671,7 @@ sought.
 
 No cut that keeps the bench's checks was found for the rest. The step's 1.5 ps time steps cost about
 107 ms of CPU each (14,015 of them for 75 cycles). Its length is set by the controller: the first
-decision comes at frame 4 and its code at frame 5, the second three frames later, and a new fine code
-reaches the leaf only at the end of its frame, so the step needs about 73 cycles after the first frame.
+decision comes at frame 4 and its code at frame 5, the second three frames later, and a new code reaches
+the edges launched from cycle 5 of its frame, so the step needs about 73 cycles after the first frame.
 A start nearer the first correction would need a controller that decides earlier after its release.
 The path deck, which is 77% of the block measurements, cannot take a longer step at ff.

@@ -1675,3 +1675,12 @@ decision comes at frame 4 and its code at frame 5, the second three frames later
 the edges launched from cycle 5 of its frame, so the step needs about 73 cycles after the first frame.
 A start nearer the first correction would need a controller that decides earlier after its release.
 The path deck, which is 77% of the block measurements, cannot take a longer step at ff.
+
+``make loop CORNER=tt`` at the same commit (run folder build/runs/loop_tt, load average 5.0 to 5.1) took
+1,610 CPU s: blocks 318, settle 25 and step 1,266. The settle started at (8,28) with ratio 8, crossed two
+handovers, locked at 61.86 ns and held 6.5 decisions at (10,17): lock_error_ps -0.58 with 3.32 ps peak
+to peak. The step from (10,22) ran 75.1 cycles and gave two corrections of -1, 5 frames after the first
+frame as in the model, with path changes of -1.641 and -1.544 ps against -1.650 and -1.585:
+step_error_pct 2.56. Both rows are met at tt. The CI run of commit 636d46c counted 1,231 CPU s for this
+bench at tt, and the same code's blocks took 227 CPU s at tt in build/runs/model_tt an hour earlier
+against 318 here, which shows how far the load moves these counts. The loop bench was not run at ss.

@@ -1,0 +1,313 @@
+"""Duty bench: duty cycle at the leaf at code (47,31) and 4.0 GHz in tracking, over fixed mismatch seeds."""
+
+import argparse
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np
+
+from itadel import bench, flatten, measure, mismatch, netlist, spice
+
+PERIOD = 250e-12
+COARSE, FINE = 47, 31
+SEEDS = list(range(1, 11))
+STREAM = 8
+CHAIN = {"rx": "xrx_ref", "div8": "xdiv8", "coarse": "xcoarse", "fine": "xfine", "drv": "xdrv", "tree": "xtree"}
+
+# the first leaf cycle carries the edge that entered a line at rest, 0.3 points off at ss
+SKIP = 1
+CYCLES = 2
+STEADY_TOLERANCE = 0.002
+
+# path at (47,31) for the nominal run's stop time; a run that ends early is run again for longer
+PATH_GUESS = {"tt": 0.8e-9, "ss": 1.1e-9, "ff": 0.62e-9}
+MARGIN = 30e-12
+SOURCE_DELAY = 5e-12
+
+# a 3 ps step reads the duty 0.05 points below a 2 ps step at ss for two thirds of the cost; ff stops on
+# the reference edge at 3 ps
+STEPS = {"tt": ["3p", "2p", "1.5p"], "ss": ["3p", "2p", "1.5p"], "ff": ["2p", "1.5p", "1p"]}
+
+
+class DutyError(measure.MeasurementError):
+    pass
+
+
+def steady_duty(time, value, level, skip=SKIP, cycles=CYCLES, tolerance=STEADY_TOLERANCE):
+    """Mean duty (high time over period, rising edge to rising edge) of whole cycles after the first skip,
+    refused when those cycles differ by more than tolerance."""
+    rises = measure.crossings(time, value, level, "rise")
+    if rises.size < skip + cycles + 1:
+        raise DutyError(f"{max(rises.size - 1, 0)} whole cycles, {skip + cycles} needed")
+    duties = measure.duty_cycles(time, value, level)
+    chosen = duties[skip:skip + cycles]
+    if np.ptp(chosen) > tolerance:
+        raise DutyError(f"duty moves by {np.ptp(chosen) * 100:.3f} points over the measured cycles")
+    return float(chosen.mean())
+
+
+def rise_needed(first_rise, period, skip=SKIP, cycles=CYCLES):
+    """Time of the last rising edge that the measurement needs, from the first one."""
+    return first_rise + (skip + cycles) * period
+
+
+def spread(values):
+    mean, low, high = measure.mean_and_3sigma(values)
+    return {"mean": mean, "sigma": (high - mean) / 3, "low": low, "high": high}
+
+
+def code_levels(coarse=COARSE, fine=FINE):
+    """Code and mode inputs as supply fractions: tracking, no load."""
+    bits = {f"c{b}": (coarse >> b) & 1 for b in range(6)}
+    bits.update({f"f{b}": (fine >> b) & 1 for b in range(5)})
+    bits.update({"search": 0, "load": 0})
+    return bits
+
+
+def held_state(coarse=COARSE, fine=FINE):
+    """Storage nodes of the selects, the fine register and the divider's mode flip-flops as they stand after
+    a load of the code in tracking, in supply fractions. Pair k holds units 2k (sfe) and 2k+1 (sfo, sto)."""
+    state = {}
+    for pair in range(24):
+        even, odd = 2 * pair, 2 * pair + 1
+        forward_even = coarse > even
+        forward_odd = coarse > odd and odd < 47
+        prefix = f"xcoarse.x{pair}."
+        state[prefix + "sfe"] = int(forward_even)
+        state[prefix + "le_s"] = int(not forward_even)
+        state[prefix + "sfo"] = int(forward_odd)
+        state[prefix + "lf_s"] = int(not forward_odd)
+        state[prefix + "sto"] = int(not forward_odd)
+        state[prefix + "lt_s"] = int(forward_odd)
+    for bit in range(5):
+        on = (fine >> bit) & 1
+        state[f"xfine.store{bit}"] = on
+        state[f"xfine.selb{bit}"] = 1 - on
+    # both latches of each mode flip-flop, so that the first edge passes the gate whatever the clock's level
+    for flop, output, high in (("xsearch", "search_q", 0), ("xenable", "en_q", 1), ("xhold", "hold_qn", 1),
+                               ("xupd", "upd_q", 0)):
+        state[f"xdiv8.{output}"] = high
+        state[f"xdiv8.{flop}.master"] = high
+        state[f"xdiv8.{flop}.master_n"] = 1 - high
+        state[f"xdiv8.{flop}.slave"] = 1 - high
+    return state
+
+
+def check_held(wave, state, vdd):
+    """Every storage node must end within a tenth of the supply of the value it was started at."""
+    wrong = []
+    for node, level in state.items():
+        key = f"v(xcore.{node})"
+        if key not in wave:
+            raise bench.BenchError(f"no waveform for {node}")
+        if abs(wave[key][-1] - level * vdd) > 0.1 * vdd:
+            wrong.append(f"{node} {wave[key][-1]:.3f} V")
+    if wrong:
+        raise bench.BenchError(f"storage nodes lost their state: {', '.join(wrong)}")
+
+
+def supply(header):
+    """The supply the deck runs at: the last vdd of the header, which follows any setting of signoff's --at."""
+    values = re.findall(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$", header, re.M | re.I)
+    if not values:
+        raise bench.BenchError("the header sets no vdd")
+    return float(values[-1])
+
+
+def source_text():
+    """The cells and the core, from signoff's netlist when run under it."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        cells = spice.read_netlist(os.environ["SIGNOFF_NETLIST"])
+    else:
+        cells = "".join(path.read_text() + "\n" for path in spice.cell_netlists(list(bench.BLOCKS)))
+    if not bench.CORE.exists():
+        raise bench.BenchError("build/spice/core.spice is missing: run 'make netlists' first")
+    return cells + bench.CORE.read_text()
+
+
+DEVICE_NAME = re.compile(r"^N(\S+)", re.I)
+DELVT = re.compile(r"\s+delvtrand=\S+", re.I)
+
+
+def keep_mismatch(text, blocks):
+    """Drop delvtrand from every device outside the named blocks of the chain. Each seed draws for every
+    device in the same order, so a block keeps the same values whichever blocks are kept."""
+    unknown = set(blocks) - set(CHAIN)
+    if unknown or not blocks:
+        raise bench.BenchError(f"blocks must be some of {sorted(CHAIN)}, not {sorted(blocks)}")
+    prefixes = tuple(f"n{CHAIN[b]}_".lower() for b in blocks)
+    out, kept = [], 0
+    for line_text in text.splitlines():
+        stripped = line_text.strip()
+        if DEVICE_NAME.match(stripped) and "delvtrand" in stripped.lower():
+            if stripped.lower().startswith(prefixes):
+                kept += 1
+            else:
+                line_text = DELVT.sub("", line_text)
+        out.append(line_text)
+    if kept == 0:
+        raise bench.BenchError(f"no device of {sorted(blocks)} carries mismatch")
+    return "\n".join(out) + "\n", kept
+
+
+def core_copy(text, seed, blocks):
+    """The core flattened into itadel_core_duty, with mismatch from the seed on the named blocks."""
+    flat = flatten.flatten(text, "itadel_core").replace(".subckt itadel_core ", ".subckt itadel_core_duty ", 1)
+    if seed is None:
+        return flat, 0
+    seeded, _ = mismatch.apply(flat, [seed, STREAM])
+    return keep_mismatch(seeded, blocks)
+
+
+def deck(stop, step, state):
+    levels = code_levels()
+    inputs = " ".join(levels)
+    lines = ["duty bench: reference receiver input to leaf at code (47,31) in tracking",
+             ".include header.spice", ".include cells.spice", ".include core_duty.spice", "",
+             "vdd vdd 0 {vdd}", "",
+             "* reference through a copy of the leaf buffer",
+             f"vsource source 0 pulse({{vdd}} 0 {SOURCE_DELAY * 1e12:g}p 20p 20p {PERIOD / 2 * 1e12 - 20:.1f}p {PERIOD * 1e12:.1f}p)",
+             "xsource source ref vdd 0 leafbuf",
+             "Csource ref 0 {8f*cspread}", "",
+             f"xcore ref leaf {inputs} ckdiv q vdd 0 itadel_core_duty", ""]
+    lines += [f"v{name} {name} 0 {{{level}*vdd}}" for name, level in levels.items()]
+    lines += ["", "* top-level wire load"]
+    lines += [f"Cw{net} {net} 0 {{0.15f*cspread*wirescale}}" for net in ("ref", "leaf", "ckdiv", "q")]
+    lines += ["", "* selects, fine register and divider mode held in the operating point, released at zero"]
+    lines += [f".ic v(xcore.{node})={{{level}*vdd}}" for node, level in state.items()]
+    probes = " ".join(["v(xcore.rxin_ref)", "v(leaf)"] + [f"v(xcore.{node})" for node in state])
+    lines += ["", "* a 10 Gohm shunt on every node lets the operating point converge at ff and -40 C",
+              ".option method=trap klu rshunt=1e10", f".tran 0.5p {stop * 1e12:.1f}p 0 {step}",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata duty.txt {probes}",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+CHILD_CPU = [0.0]
+
+
+def last_cpu():
+    """CPU seconds of the children since the last call, for runs that stopped."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    now = usage.ru_utime + usage.ru_stime
+    spent, CHILD_CPU[0] = now - CHILD_CPU[0], now
+    return spent
+
+
+def simulate(folder, corner, text, seed, blocks, stop, step, params):
+    """One run; returns its waveforms and CPU seconds."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    core, kept = core_copy(text, seed, blocks)
+    (folder / "core_duty.spice").write_text(core)
+    state = held_state()
+    source = folder / "duty.sp"
+    source.write_text(deck(stop, step, state))
+    target = spice.stage(source, folder, corner, params)
+    last_cpu()
+    spice.run(target, folder, timeout=3600)
+    cpu = last_cpu()
+    return spice.read_wrdata(folder / "duty.txt"), cpu, state
+
+
+def measure_run(wave, level):
+    time = wave["time"]
+    first_ref = measure.crossings(time, wave["v(xcore.rxin_ref)"], level, "rise")
+    leaf = measure.crossings(time, wave["v(leaf)"], level, "rise")
+    if first_ref.size == 0 or leaf.size == 0:
+        raise DutyError("no rising edge at the receiver input or the leaf")
+    return {"duty": steady_duty(time, wave["v(leaf)"], level),
+            "reference": steady_duty(time, wave["v(xcore.rxin_ref)"], level),
+            "path": leaf[0] - first_ref[0], "first_leaf": leaf[0]}
+
+
+class StepTooLarge(RuntimeError):
+    pass
+
+
+def stopped_on_step(folder):
+    log = Path(folder) / "duty.log"
+    return log.exists() and "timestep too small" in log.read_text().lower()
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=bench.corner())
+    parser.add_argument("--seeds", default=",".join(map(str, SEEDS)))
+    parser.add_argument("--blocks", default=",".join(CHAIN), help="blocks that carry mismatch")
+    parser.add_argument("--run", default=None, help="run folder, when not under signoff")
+    parser.add_argument("--wirescale", default=None, help="wire load multiplier over the corner's own")
+    args = parser.parse_args(argv)
+    seeds = [int(s) for s in args.seeds.split(",") if s]
+    blocks = [b for b in args.blocks.split(",") if b]
+    if len(seeds) < 2:
+        raise bench.BenchError("a spread needs two seeds or more")
+
+    folder = Path(args.run) if args.run else bench.run_folder("duty", args.corner)
+    params = {"wirescale": args.wirescale} if args.wirescale else None
+    corner = spice.corners()[args.corner]
+    level = supply(spice.header_text(args.corner)) / 2
+    text = source_text()
+    total = 0.0
+
+    def measured(name, seed, stop, step):
+        """One run, run again two periods longer when its last measured edge had not come."""
+        nonlocal total
+        for attempt in range(3):
+            try:
+                wave, cpu, state = simulate(folder / name, args.corner, text, seed, blocks, stop, step, params)
+            except spice.SimulationError:
+                total += last_cpu()
+                if stopped_on_step(folder / name):
+                    raise StepTooLarge(name) from None
+                raise
+            total += cpu
+            check_held(wave, state, 2 * level)
+            try:
+                return measure_run(wave, level), cpu
+            except DutyError:
+                if attempt == 2:
+                    raise
+                stop += 2 * PERIOD
+
+    # every run of a bench takes the same step, so a stop on the step starts the bench again
+    for step in STEPS[corner["process"]]:
+        try:
+            stop = rise_needed(SOURCE_DELAY + 1.1 * PATH_GUESS[corner["process"]], PERIOD) + MARGIN
+            nominal, nominal_cpu = measured("nominal", None, stop, step)
+
+            # seeds stop once the nominal's measured cycles have passed, with room for the path to move
+            stop = rise_needed(nominal["first_leaf"], PERIOD) + MARGIN + 0.02 * nominal["path"]
+            duties = [measured(f"seed{seed}", seed, stop, step)[0]["duty"] for seed in seeds]
+            break
+        except StepTooLarge as error:
+            print(f"{error}: time step too small at a {step} maximum step", file=sys.stderr, flush=True)
+    else:
+        raise bench.BenchError("every maximum step stopped with a time step too small")
+
+    bench.emit("step_ps", float(step.rstrip("p")))
+    bench.emit("path_ps", nominal["path"] * 1e12)
+    bench.emit("reference_duty_pct", nominal["reference"] * 100)
+    bench.emit("duty_nominal_pct", nominal["duty"] * 100)
+    for seed, value in zip(seeds, duties):
+        bench.emit(f"duty_seed{seed}_pct", value * 100)
+    figures = spread(np.array(duties) * 100)
+    bench.emit("duty_mean_pct", figures["mean"])
+    bench.emit("duty_sigma_pct", figures["sigma"])
+    bench.emit("duty_hi_pct", figures["high"])
+    bench.emit("duty_lo_pct", figures["low"])
+    bench.emit("cpu_nominal_s", nominal_cpu)
+    bench.emit("cpu_s", total)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (bench.BenchError, spice.SimulationError, measure.MeasurementError,
+            mismatch.MismatchError, netlist.NetlistError) as error:
+        bench.fail(str(error))

@@ -1,0 +1,144 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import duty  # noqa: E402
+from itadel import bench, measure  # noqa: E402
+
+VDD = 0.7
+PERIOD = 250e-12
+
+
+def clock(time, high_fraction, delay=30e-12, edge=12e-12, stretch=0.0):
+    """A clock of given duty; stretch widens each later high pulse by that fraction of a period."""
+    cycle = np.floor((time - delay) / PERIOD)
+    phase = time - delay - cycle * PERIOD
+    high = (high_fraction + stretch * np.maximum(cycle, 0)) * PERIOD
+    wave = VDD * np.clip(np.minimum(phase / edge, (high - phase) / edge + 1.0), 0.0, 1.0)
+    return np.where(time < delay, 0.0, wave)
+
+
+TIME = np.arange(0.0, 1.6e-9, 0.25e-12)
+
+
+@pytest.mark.parametrize("fraction", [0.53, 0.47])
+def test_duty_of_a_known_clock(fraction):
+    assert duty.steady_duty(TIME, clock(TIME, fraction), VDD / 2) == pytest.approx(fraction, abs=2e-4)
+
+
+def test_inverted_clock_reads_the_complement():
+    high = duty.steady_duty(TIME, clock(TIME, 0.56), VDD / 2)
+    low = duty.steady_duty(TIME, VDD - clock(TIME, 0.56), VDD / 2)
+    assert high == pytest.approx(0.56, abs=2e-4)
+    assert low == pytest.approx(0.44, abs=2e-4)
+
+
+def test_too_few_cycles_fail():
+    short = TIME[TIME < 0.7e-9]
+    with pytest.raises(measure.MeasurementError):
+        duty.steady_duty(short, clock(short, 0.5), VDD / 2)
+
+
+def test_a_flat_line_fails():
+    with pytest.raises(measure.MeasurementError):
+        duty.steady_duty(TIME, np.zeros_like(TIME), VDD / 2)
+
+
+def test_a_clock_still_settling_fails():
+    with pytest.raises(duty.DutyError):
+        duty.steady_duty(TIME, clock(TIME, 0.5, stretch=0.01), VDD / 2)
+
+
+def test_spread_is_mean_and_three_sigma_in_any_order():
+    values = np.array([49.0, 50.0, 51.0, 52.0])
+    sigma = float(np.std(values, ddof=1))
+    for order in (values, values[::-1]):
+        figures = duty.spread(order)
+        assert figures["mean"] == pytest.approx(50.5)
+        assert figures["high"] == pytest.approx(50.5 + 3 * sigma)
+        assert figures["low"] == pytest.approx(50.5 - 3 * sigma)
+
+
+def test_spread_refuses_one_value():
+    with pytest.raises(measure.MeasurementError):
+        duty.spread([50.0])
+
+
+def test_held_state_at_the_longest_code_turns_at_the_last_unit():
+    state = duty.held_state(47, 31)
+    assert state["xcoarse.x0.sfe"] == 1 and state["xcoarse.x0.sfo"] == 1 and state["xcoarse.x0.sto"] == 0
+    assert state["xcoarse.x23.sfe"] == 1 and state["xcoarse.x23.sfo"] == 0 and state["xcoarse.x23.sto"] == 1
+    assert all(state[f"xfine.store{b}"] == 1 and state[f"xfine.selb{b}"] == 0 for b in range(5))
+    assert state["xdiv8.search_q"] == 0 and state["xdiv8.en_q"] == 1
+
+
+def test_held_state_at_an_even_code():
+    state = duty.held_state(10, 5)
+    assert state["xcoarse.x4.sfe"] == 1 and state["xcoarse.x4.sfo"] == 1 and state["xcoarse.x4.sto"] == 0
+    assert state["xcoarse.x5.sfe"] == 0 and state["xcoarse.x5.sfo"] == 0 and state["xcoarse.x5.sto"] == 1
+    assert [state[f"xfine.store{b}"] for b in range(5)] == [1, 0, 1, 0, 0]
+
+
+def test_code_levels_follow_the_port_order():
+    levels = duty.code_levels(47, 31)
+    assert list(levels) == ["c0", "c1", "c2", "c3", "c4", "c5", "f0", "f1", "f2", "f3", "f4", "search", "load"]
+    assert [levels[f"c{b}"] for b in range(6)] == [1, 1, 1, 1, 0, 1]
+
+
+def test_check_held_refuses_a_lost_or_missing_node():
+    state = {"a": 1, "b": 0}
+    wave = {"v(xcore.a)": np.array([0.7, 0.69]), "v(xcore.b)": np.array([0.0, 0.01])}
+    duty.check_held(wave, state, VDD)
+    wave["v(xcore.b)"] = np.array([0.0, 0.6])
+    with pytest.raises(bench.BenchError):
+        duty.check_held(wave, state, VDD)
+    with pytest.raises(bench.BenchError):
+        duty.check_held({"v(xcore.a)": np.array([0.7])}, state, VDD)
+
+
+def test_supply_takes_the_last_vdd():
+    assert duty.supply("* ss\n.param vdd=0.7\n.param wirescale=1\n.param vdd=0.665\n") == pytest.approx(0.665)
+    with pytest.raises(bench.BenchError):
+        duty.supply("* ss\n.param wirescale=1\n")
+
+
+CORE = """.subckt inv in out vdd vss
+Np out in vdd vdd pmos_rvt nfin=4
+Nn out in vss vss nmos_rvt nfin=2
+.ends
+.subckt itadel_core ref leaf vdd vss
+xrx_ref ref a vdd vss inv
+xcoarse a b vdd vss inv
+xtree b leaf vdd vss inv
+xpd leaf q vdd vss inv
+.ends
+"""
+
+
+def draws(text):
+    return {line.split()[0]: line.split()[-1] for line in text.splitlines() if "delvtrand" in line}
+
+
+def test_one_block_keeps_the_draws_of_the_whole_chain():
+    whole, kept_whole = duty.core_copy(CORE, 3, list(duty.CHAIN))
+    alone, kept_alone = duty.core_copy(CORE, 3, ["coarse"])
+    assert kept_whole == 6 and kept_alone == 2
+    assert "Nxpd_p" not in draws(whole)
+    assert draws(alone) == {k: v for k, v in draws(whole).items() if k.startswith("Nxcoarse_")}
+
+
+def test_seeds_differ_and_nominal_has_no_mismatch():
+    assert draws(duty.core_copy(CORE, 1, ["rx"])[0]) != draws(duty.core_copy(CORE, 2, ["rx"])[0])
+    assert draws(duty.core_copy(CORE, None, ["rx"])[0]) == {}
+
+
+def test_unknown_or_absent_blocks_fail():
+    with pytest.raises(bench.BenchError):
+        duty.core_copy(CORE, 1, ["pd"])
+    with pytest.raises(bench.BenchError):
+        duty.core_copy(CORE, 1, ["fine"])

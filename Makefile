@@ -133,3 +133,16 @@ fineload: netlists
 
 finestep: netlists
 	$(PYTHON) benches/fine_step.py --corner $(CORNER) --wirescale 1,2 | tee build/fine_step_$(CORNER).txt
+
+# duty bench at one corner, and again with mismatch on one block of the chain at a time (figures in
+# build/duty_CORNER_BLOCK.txt)
+DUTY_BLOCKS := rx div8 coarse fine drv tree
+.PHONY: duty dutyblocks
+duty: netlists
+	bash -o pipefail -c '$(PYTHON) benches/duty.py --corner $(CORNER) --run build/runs/duty_$(CORNER) | tee build/duty_$(CORNER).txt'
+
+dutyblocks: netlists
+	for block in $(DUTY_BLOCKS); do \
+	  bash -o pipefail -c "$(PYTHON) benches/duty.py --corner $(CORNER) --blocks $$block \
+	    --run build/runs/duty_$(CORNER)_$$block | tee build/duty_$(CORNER)_$$block.txt" || exit 1; \
+	done

@@ -1,0 +1,11 @@
+# Duty bench start from an operating point
+
+The duty bench needs the line at code (47,31) in tracking from its first edge, since each of its eleven runs must be short. Loading the code through upd would cost up to a frame and the line's fill after it, so the bench starts from an operating point in which the coarse selects, the fine register and the divider's mode flip-flops are held by `.ic` at the values a load of the code leaves, with load low so that no upd follows. Three failures were met on the way.
+
+The first reference edge did not pass the gate. Only the outputs of the divider's mode flip-flops (search_q, en_q, hold_qn, upd_q) were held, and the latch inside that was not held came out of the operating point in the other state and flipped the flip-flop on release. The first leaf edge then came one period late, and the run needed a period more. Fix: both latches of each of those flip-flops are held (master, master_n and slave).
+
+At ff and -40 C the operating point of the whole core failed in gmin and source stepping after about two minutes, and the transient operating point stopped at once with a time step too small. The same deck converged at tt and ss. Fix: a 10 Gohm shunt on every node (`rshunt=1e10`), which passes 70 pA at the supply, against switching currents of tens of microamperes. The operating point then converged in about 17 s.
+
+At ff a 3 ps maximum step stopped with a time step too small on the first reference edge (node ref, 42 ps into the run), while 2 ps ran through. At ss 3 ps ran and read the nominal duty 0.05 points below 2 ps (50.97% against 51.01%) at about two thirds of the cost, and 4 ps read it 0.13 points below. Fix: 3 ps at tt and ss, 2 ps at ff. A run that still stops on its step starts the whole bench again at the next smaller step, so every run of a result takes the same step.
+
+The first leaf cycle carries an edge that entered a line at rest and reads 0.3 points below the steady cycles at ss. The bench drops it and measures the next two whole periods, which agree within 0.01 points.

@@ -29,9 +29,9 @@ PATH_GUESS = {"tt": 0.8e-9, "ss": 1.1e-9, "ff": 0.62e-9}
 MARGIN = 30e-12
 SOURCE_DELAY = 5e-12
 
-# a 3 ps step reads the duty 0.04 points below a 2 ps step at ss for two thirds of the cost; tt and ff
-# stop on the reference edge at 3 ps
-STEPS = {"tt": ["2p", "1.5p"], "ss": ["3p", "2p", "1.5p"], "ff": ["2p", "1.5p", "1p"]}
+# a 3 ps step reads the duty 0.04 points below a 2 ps step at ss for two thirds of the cost; tt stops
+# on the reference edge at 3 ps, and ff at 2 ps in one seed of ten
+STEPS = {"tt": ["2p", "1.5p"], "ss": ["3p", "2p", "1.5p"], "ff": ["1.5p", "1p"]}
 
 
 class DutyError(measure.MeasurementError):

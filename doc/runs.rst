@@ -1497,3 +1497,76 @@ and is listed in signoff/pending.
 The planted fine-line fault (tests/faults/fine_small_loads.patch) in the same CI run: the model bench on
 the patched copy measured fine steps of 0.62, 0.87 and 0.47 ps at tt, ss and ff and gave lock_cycles_2g5
 and lock_cycles_4g0 of 2561 (no lock) at every corner; the fault was caught.
+
+Duty bench
+----------
+
+``signoff sim signoff/itadel.toml duty --corner C`` runs benches/duty.py on the analog core flattened
+into one subcircuit: the reference receiver, div8 with its gate in tracking, the coarse line, the fine
+line, the driver and the tree replica, with the feedback receiver and the detector as their loads. The
+code is (47,31) with search and load low, and the reference enters at 4.0 GHz through a copy of the leaf
+buffer and 200 ohm with 2 fF. Each run starts from an operating point in which the selects, the fine
+register and the divider's mode flip-flops are held at the code (doc/notes/duty-bench-start.md), drops the
+first leaf cycle and takes the mean duty at vdd/2 of the next two whole periods, rising edge to rising
+edge. One nominal run is followed by seeds 1 to 10, each with delvtrand of sigma 20 mV over the square
+root of the fin count on every device of the chain. duty_hi_pct and duty_lo_pct are the mean plus and
+less three sample sigma of the ten seeds. The run folder is build/signoff/itadel.sim.duty/spec/duty/C,
+which each later ``signoff sim`` of the bench empties. The load was five to six other simulations on the
+eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step (ps)
+     - Path (ps)
+     - Reference duty (%)
+     - Nominal (%)
+     - Mean (%)
+     - Sigma (%)
+     - Mean plus 3 sigma (%)
+     - Mean less 3 sigma (%)
+     - CPU (s)
+   * - tt
+     - 2
+     - 798.3
+     - 49.42
+     - 51.45
+     - 51.17
+     - 0.764
+     - 53.46
+     - 48.88
+     - 1,250
+   * - ss
+     - 3
+     - 1,079
+     - 49.00
+     - 51.51
+     - 51.03
+     - 1.12
+     - 54.39
+     - 47.67
+     - 1,015
+   * - ff
+     - 1.5
+     - 612.5
+     - 49.53
+     - 51.17
+     - 50.95
+     - 0.554
+     - 52.61
+     - 49.29
+     - 1,687
+
+Both rows are met at every corner, with the least margin at ss (54.39% against 55%). The reference at the
+receiver input is itself 0.5 to 1.0 points below 50%, and the chain adds 2.0 (tt), 2.5 (ss) and 1.6 (ff)
+points to it in the nominal runs, so the systematic part of the leaf's duty is 1.2 to 1.5 points above 50%.
+The seeds' means lie 0.2 to 0.5 points below the nominal runs. Each seed stops 30 ps plus 2% of the
+nominal path after the nominal run's last measured edge.
+
+The CPU times hold steps that stopped: at tt the nominal run stopped at 3 ps and the bench ran again at
+2 ps, and at ff the second seed stopped at 2 ps after the nominal run and the first seed, and the bench ran
+again at 1.5 ps (4.1 minutes of wall time went to the 2 ps runs). The bench now starts at 2 ps at tt and
+1.5 ps at ff. At ss the nominal run took 78 s and each seed about 94 s, and at ff the nominal run at
+1.5 ps took 117 s. A seed's run covers its operating point, the path and three periods (1.9 ns at
+ss, 1.4 ns at ff), so the bench stays over 10 CPU minutes a corner at this load, and over 20 at ff.

@@ -1570,3 +1570,14 @@ again at 1.5 ps (4.1 minutes of wall time went to the 2 ps runs). The bench now 
 1.5 ps at ff. At ss the nominal run took 78 s and each seed about 94 s, and at ff the nominal run at
 1.5 ps took 117 s. A seed's run covers its operating point, the path and three periods (1.9 ns at
 ss, 1.4 ns at ff), so the bench stays over 10 CPU minutes a corner at this load, and over 20 at ff.
+
+With doubled wire loads at ss, ``signoff sim signoff/itadel.toml duty --corner ss --at wirescale=2`` (run
+folder build/signoff/itadel.sim.duty/spec/duty/ss_wirescale_2.0, 3 ps step, 1,129 CPU s with five to six
+other simulations on the machine) measured a path of 1,133 ps, a reference duty of 48.98%, a nominal duty
+of 51.86%, a mean of 51.32% with a sigma of 1.28 points, and so 55.16% and 47.48% for the mean plus and less
+three sigma. The upper figure misses 55% by 0.16 points. Against wirescale 1 the nominal rises by 0.35
+points and the sigma by 0.16, and each seed moves the same way (seed 1 from 52.75 to 53.25%, seed 10
+from 49.44 to 49.51%). This is listed in signoff/pending.
+
+The single-block runs (``make dutyblocks CORNER=ss``, six times the bench's cost) and the crossings other
+than the one below were not run for lack of time.

@@ -1581,3 +1581,13 @@ from 49.44 to 49.51%). This is listed in signoff/pending.
 
 The single-block runs (``make dutyblocks CORNER=ss``, six times the bench's cost) and the crossings other
 than the one below were not run for lack of time.
+
+Nominal runs of the same deck at ss, made from a scratch script that calls benches/duty.py's simulate
+function and is not committed, set the step and split the systematic part by block. A 2 ps step
+(build/runs/duty_try_ss, 2.4 ns, 155 CPU s) read the steady leaf duty as 51.55%, 3 ps
+(duty_try_ss3, 1.9 ns, 91 CPU s) 51.51% and 4 ps (duty_try_ss4, 2.0 ns, 91 CPU s) 51.43%, and 5 ps
+stopped with a time step too small at 762 ps (duty_try_ss5). The first leaf cycle read 0.3 points below
+the steady ones in each. duty_try_ss3 also wrote the block outputs, whose steady duties were 49.00%
+(rxin_ref), 49.34% (ck_path), 49.46% (gated), 50.75% (coarse_out), 51.60% (fine_out), 51.69% (trunk)
+and 51.51% (leaf). These runs preceded the 10 Gohm shunt on every node, and duty_try_ss held only the
+outputs of the divider's mode flip-flops, so its first reference edge did not pass the gate.

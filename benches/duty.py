@@ -203,7 +203,7 @@ def simulate(folder, corner, text, seed, blocks, stop, step, params):
     """One run; returns its waveforms and CPU seconds."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    core, kept = core_copy(text, seed, blocks)
+    core, _ = core_copy(text, seed, blocks)
     (folder / "core_duty.spice").write_text(core)
     state = held_state()
     source = folder / "duty.sp"

@@ -1579,8 +1579,16 @@ three sigma. The upper figure misses 55% by 0.16 points. Against wirescale 1 the
 points and the sigma by 0.16, and each seed moves the same way (seed 1 from 52.75 to 53.25%, seed 10
 from 49.44 to 49.51%). This is listed in signoff/pending.
 
-The single-block runs (``make dutyblocks CORNER=ss``, six times the bench's cost) and the crossings other
-than the one below were not run for lack of time.
+At ss and -40 C, ``signoff sim signoff/itadel.toml duty --corner ss --at temp=-40 --at vdd=0.665`` (run
+folder build/signoff/itadel.sim.duty/spec/duty/ss_temp_-40.0_vdd_0.665) measured a path of 934.2 ps, a
+reference duty of 49.35%, a nominal duty of 51.56%, a mean of 51.12% with a sigma of 1.065 points, and
+54.32% and 47.93% for the mean plus and less three sigma, both met. The first seed stopped at 3 ps and the
+bench ran again at 2 ps, so the 1,752 CPU s (nominal run 177 s at 2 ps) include the 3 ps runs, with five to
+six other simulations on the machine.
+
+The single-block runs (``make dutyblocks CORNER=ss``, six times the bench's cost) and the other three
+crossings (ff at 125 C and 0.665 V, ff with rspread and cspread at 1.15, ss with rspread and cspread at
+0.85) were not run for lack of time.
 
 Nominal runs of the same deck at ss, made from a scratch script that calls benches/duty.py's simulate
 function and is not committed, set the step and split the systematic part by block. A 2 ps step

@@ -6,6 +6,6 @@ The first reference edge did not pass the gate. Only the outputs of the divider'
 
 At ff and -40 C the operating point of the whole core failed in gmin and source stepping after about two minutes, and the transient operating point stopped at once with a time step too small. The same deck converged at tt and ss. Fix: a 10 Gohm shunt on every node (`rshunt=1e10`), which passes 70 pA at the supply, against switching currents of tens of microamperes. The operating point then converged in about 17 s.
 
-At ff a 3 ps maximum step stopped with a time step too small on the first reference edge (node ref, 42 ps into the run), while 2 ps ran the nominal run through. At tt the nominal run stopped the same way at 3 ps, and at ff the second seed stopped at 2 ps after the nominal run and the first seed had run through. At ss 3 ps ran and read the nominal duty 0.04 points below 2 ps (51.51% against 51.55%) at about two thirds of the cost, and 4 ps read it 0.13 points below. Fix: 3 ps at ss, 2 ps at tt and 1.5 ps at ff. A run that still stops on its step starts the whole bench again at the next smaller step, so every run of a result takes the same step.
+At ff a 3 ps maximum step stopped with a time step too small on the first reference edge (node ref, 42 ps into the run), while 2 ps ran the nominal run through. At tt the nominal run stopped the same way at 3 ps, at ff the second seed stopped at 2 ps after the nominal run and the first seed had run through, and at ss and -40 C the first seed stopped at 3 ps. At ss 3 ps ran and read the nominal duty 0.04 points below 2 ps (51.51% against 51.55%) at about two thirds of the cost, and 4 ps read it 0.13 points below. Fix: 3 ps at ss, 2 ps at tt and 1.5 ps at ff. A run that still stops on its step starts the whole bench again at the next smaller step, so every run of a result takes the same step.
 
 The first leaf cycle carries an edge that entered a line at rest and reads 0.3 points below the steady cycles at ss. The bench drops it and measures the next two whole periods, which agree within 0.01 points. These figures are from single nominal runs at ss (build/runs/duty_try_ss, duty_try_ss3 and duty_try_ss4).

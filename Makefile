@@ -145,3 +145,15 @@ jitter-kicks: netlists
 
 jitter-plot:
 	$(PYTHON) benches/jitter_plot.py --run build/runs/jitter_ss --output doc/plots/phase_noise_by_source.png
+# duty bench at one corner, and again with mismatch on one block of the chain at a time (figures in
+# build/duty_CORNER_BLOCK.txt)
+DUTY_BLOCKS := rx div8 coarse fine drv tree
+.PHONY: duty dutyblocks
+duty: netlists
+	bash -o pipefail -c '$(PYTHON) benches/duty.py --corner $(CORNER) --run build/runs/duty_$(CORNER) | tee build/duty_$(CORNER).txt'
+
+dutyblocks: netlists
+	for block in $(DUTY_BLOCKS); do \
+	  bash -o pipefail -c "$(PYTHON) benches/duty.py --corner $(CORNER) --blocks $$block \
+	    --run build/runs/duty_$(CORNER)_$$block | tee build/duty_$(CORNER)_$$block.txt" || exit 1; \
+	done

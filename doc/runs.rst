@@ -1530,6 +1530,21 @@ corner replaced. The machine's eight cores were shared with four to six other si
 
 The frame bench before the change (commit 6aa42ff) at tt took 807.5 CPU s. The figures of the path deck
 at commit 4bdcfb5:
+Duty bench
+----------
+
+``signoff sim signoff/itadel.toml duty --corner C`` runs benches/duty.py on the analog core flattened
+into one subcircuit: the reference receiver, div8 with its gate in tracking, the coarse line, the fine
+line, the driver and the tree replica, with the feedback receiver and the detector as their loads. The
+code is (47,31) with search and load low, and the reference enters at 4.0 GHz through a copy of the leaf
+buffer and 200 ohm with 2 fF. Each run starts from an operating point in which the selects, the fine
+register and the divider's mode flip-flops are held at the code (doc/notes/duty-bench-start.md), drops the
+first leaf cycle and takes the mean duty at vdd/2 of the next two whole periods, rising edge to rising
+edge. One nominal run is followed by seeds 1 to 10, each with delvtrand of sigma 20 mV over the square
+root of the fin count on every device of the chain. duty_hi_pct and duty_lo_pct are the mean plus and
+less three sample sigma of the ten seeds. The run folder is build/signoff/itadel.sim.duty/spec/duty/C,
+which each later ``signoff sim`` of the bench empties. The load was five to six other simulations on the
+eight cores.
 
 .. list-table::
    :header-rows: 1
@@ -1905,3 +1920,85 @@ frame as in the model, with path changes of -1.641 and -1.544 ps against -1.650 
 step_error_pct 2.56. Both rows are met at tt. The CI run of commit 636d46c counted 1,231 CPU s for this
 bench at tt, and the same code's blocks took 227 CPU s at tt in build/runs/model_tt an hour earlier
 against 318 here, which shows how far the load moves these counts. The loop bench was not run at ss.
+   * - Corner
+     - Step (ps)
+     - Path (ps)
+     - Reference duty (%)
+     - Nominal (%)
+     - Mean (%)
+     - Sigma (%)
+     - Mean plus 3 sigma (%)
+     - Mean less 3 sigma (%)
+     - CPU (s)
+   * - tt
+     - 2
+     - 798.3
+     - 49.42
+     - 51.45
+     - 51.17
+     - 0.764
+     - 53.46
+     - 48.88
+     - 1,250
+   * - ss
+     - 3
+     - 1,079
+     - 49.00
+     - 51.51
+     - 51.03
+     - 1.12
+     - 54.39
+     - 47.67
+     - 1,015
+   * - ff
+     - 1.5
+     - 612.5
+     - 49.53
+     - 51.17
+     - 50.95
+     - 0.554
+     - 52.61
+     - 49.29
+     - 1,687
+
+Both rows are met at every corner, with the least margin at ss (54.39% against 55%). The reference at the
+receiver input is itself 0.5 to 1.0 points below 50%, and the chain adds 2.0 (tt), 2.5 (ss) and 1.6 (ff)
+points to it in the nominal runs, so the systematic part of the leaf's duty is 1.2 to 1.5 points above 50%.
+The seeds' means lie 0.2 to 0.5 points below the nominal runs. Each seed stops 30 ps plus 2% of the
+nominal path after the nominal run's last measured edge.
+
+The CPU times hold steps that stopped: at tt the nominal run stopped at 3 ps and the bench ran again at
+2 ps, and at ff the second seed stopped at 2 ps after the nominal run and the first seed, and the bench ran
+again at 1.5 ps (4.1 minutes of wall time went to the 2 ps runs). The bench now starts at 2 ps at tt and
+1.5 ps at ff. At ss the nominal run took 78 s and each seed about 94 s, and at ff the nominal run at
+1.5 ps took 117 s. A seed's run covers its operating point, the path and three periods (1.9 ns at
+ss, 1.4 ns at ff), so the bench stays over 10 CPU minutes a corner at this load, and over 20 at ff.
+
+With doubled wire loads at ss, ``signoff sim signoff/itadel.toml duty --corner ss --at wirescale=2`` (run
+folder build/signoff/itadel.sim.duty/spec/duty/ss_wirescale_2.0, 3 ps step, 1,129 CPU s with five to six
+other simulations on the machine) measured a path of 1,133 ps, a reference duty of 48.98%, a nominal duty
+of 51.86%, a mean of 51.32% with a sigma of 1.28 points, and so 55.16% and 47.48% for the mean plus and less
+three sigma. The upper figure misses 55% by 0.16 points. Against wirescale 1 the nominal rises by 0.35
+points and the sigma by 0.16, and each seed moves the same way (seed 1 from 52.75 to 53.25%, seed 10
+from 49.44 to 49.51%). This is listed in signoff/pending.
+
+At ss and -40 C, ``signoff sim signoff/itadel.toml duty --corner ss --at temp=-40 --at vdd=0.665`` (run
+folder build/signoff/itadel.sim.duty/spec/duty/ss_temp_-40.0_vdd_0.665) measured a path of 934.2 ps, a
+reference duty of 49.35%, a nominal duty of 51.56%, a mean of 51.12% with a sigma of 1.065 points, and
+54.32% and 47.93% for the mean plus and less three sigma, both met. The first seed stopped at 3 ps and the
+bench ran again at 2 ps, so the 1,752 CPU s (nominal run 177 s at 2 ps) include the 3 ps runs, with five to
+six other simulations on the machine.
+
+The single-block runs (``make dutyblocks CORNER=ss``, six times the bench's cost) and the other three
+crossings (ff at 125 C and 0.665 V, ff with rspread and cspread at 1.15, ss with rspread and cspread at
+0.85) were not run for lack of time.
+
+Nominal runs of the same deck at ss, made from a scratch script that calls benches/duty.py's simulate
+function and is not committed, set the step and split the systematic part by block. A 2 ps step
+(build/runs/duty_try_ss, 2.4 ns, 155 CPU s) read the steady leaf duty as 51.55%, 3 ps
+(duty_try_ss3, 1.9 ns, 91 CPU s) 51.51% and 4 ps (duty_try_ss4, 2.0 ns, 91 CPU s) 51.43%, and 5 ps
+stopped with a time step too small at 762 ps (duty_try_ss5). The first leaf cycle read 0.3 points below
+the steady ones in each. duty_try_ss3 also wrote the block outputs, whose steady duties were 49.00%
+(rxin_ref), 49.34% (ck_path), 49.46% (gated), 50.75% (coarse_out), 51.60% (fine_out), 51.69% (trunk)
+and 51.51% (leaf). These runs preceded the 10 Gohm shunt on every node, and duty_try_ss held only the
+outputs of the divider's mode flip-flops, so its first reference edge did not pass the gate.

@@ -145,6 +145,7 @@ jitter-kicks: netlists
 
 jitter-plot:
 	$(PYTHON) benches/jitter_plot.py --run build/runs/jitter_ss --output doc/plots/phase_noise_by_source.png
+
 # duty bench at one corner, and again with mismatch on one block of the chain at a time (figures in
 # build/duty_CORNER_BLOCK.txt)
 DUTY_BLOCKS := rx div8 coarse fine drv tree

@@ -35,10 +35,17 @@ class Vernier:
     def cycles(self):
         return self.warmup + self.judged - 1
 
-    def params(self, base):
-        lead = self.centre - base - self.span / 2 - self.warmup * self.step
+    def params(self, base, move=0.0):
+        lead = self.centre + move - base - self.span / 2 - self.warmup * self.step
         return {"period": PERIOD, "step": self.step, "cycles": self.cycles, "lead": lead,
                 "delay": max(150e-12, 150e-12 - lead)}
+
+
+def shifts(count, step):
+    """Fractions of a step by which the seeds' windows are moved apart, so that each offset's rounding to
+    its own grid spreads evenly over the step instead of following the offset."""
+    golden = (np.sqrt(5.0) - 1) / 2
+    return [step * ((index * golden) % 1.0 - 0.5) for index in range(count)]
 
 
 # warm-up, windows and steps
@@ -237,8 +244,8 @@ def main(argv=None):
     spread = Vernier(centre, SPREAD_SPAN, SPREAD_STEP, WARMUP)
     offsets = []
     cpu["seeds"] = 0.0
-    for seed in seeds:
-        wave, spent = simulate(folder / f"seed{seed}", args.corner, [seed], spread.params(base))
+    for seed, move in zip(seeds, shifts(len(seeds), SPREAD_STEP)):
+        wave, spent = simulate(folder / f"seed{seed}", args.corner, [seed], spread.params(base, move))
         cpu["seeds"] += spent
         offset, misfit = copy_offset(wave, copy_name(seed), level, spread)
         bench.emit(f"offset_seed{seed}_ps", offset * 1e12)

@@ -165,6 +165,18 @@ def test_a_short_or_garbled_fine_table_is_refused(table):
 
 # deck
 
+def test_shifts_spread_the_seeds_over_one_step():
+    moves = np.array(static_error.shifts(20, 0.5e-12))
+    assert np.all(moves >= -0.25e-12) and np.all(moves < 0.25e-12)
+    assert np.unique(np.round(moves * 1e15)).size == 20
+    assert np.histogram(moves, bins=4, range=(-0.25e-12, 0.25e-12))[0].min() >= 4
+
+
+def test_a_move_shifts_the_whole_window():
+    vernier = static_error.Vernier(0.0, 4e-12, 0.5e-12, 2)
+    assert vernier.params(24e-12, 0.2e-12)["lead"] - vernier.params(24e-12)["lead"] == pytest.approx(0.2e-12)
+
+
 def test_vernier_window_starts_at_the_centre_less_half_the_span():
     vernier = static_error.Vernier(-0.5e-12, 4e-12, 0.5e-12, 2)
     params = vernier.params(24e-12)

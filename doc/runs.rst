@@ -1497,3 +1497,150 @@ and is listed in signoff/pending.
 The planted fine-line fault (tests/faults/fine_small_loads.patch) in the same CI run: the model bench on
 the patched copy measured fine steps of 0.62, 0.87 and 0.47 ps at tt, ss and ff and gave lock_cycles_2g5
 and lock_cycles_4g0 of 2561 (no lock) at every corner; the fault was caught.
+
+Offset bench over 20 seeds
+--------------------------
+
+These runs are of the offset bench (benches/static_error.py, doc/notes/offset-bench.md) at commit 78f727c,
+each ``signoff sim signoff/itadel.toml offset --corner C`` with its ``--at`` settings. Sign-off writes
+each run to build/signoff/itadel.sim.offset/spec/offset/C and empties that folder at its next run, so
+every run was copied to the folder named in the tables. CPU seconds are the user time of the whole
+sign-off command on one core, with the eight cores shared with five or six other simulations (load
+average 4.8 to 6.0). Every seed's window held its turn, and no seed had a misfit sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Kept as
+     - nominal_offset_ps
+     - offset_mean_ps
+     - offset_sigma_ps
+     - largest_fine_step_ps
+     - static_error_lo_ps
+     - static_error_hi_ps
+     - CPU s
+   * - tt
+     - build/runs/so_tt
+     - -0.505
+     - -0.347
+     - 0.443
+     - 1.712
+     - -2.531
+     - 1.837
+     - 621
+   * - ss
+     - build/runs/so_ss
+     - -0.504
+     - -0.368
+     - 0.745
+     - 2.390
+     - -3.797
+     - 3.060
+     - 514
+   * - ff
+     - build/runs/so_ff
+     - -0.512
+     - -0.360
+     - 0.354
+     - 1.325
+     - -2.085
+     - 1.365
+     - 527
+
+The CPU time splits as follows (calibrate, centre, 20 seeds, fine line): tt 12, 95, 467 and 45 s; ss 12,
+63, 405 and 33 s; ff 9, 61, 427 and 30 s. The offsets of the seeds in picoseconds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - tt
+     - ss
+     - ff
+   * - 1
+     - -0.515
+     - -0.512
+     - -0.532
+   * - 2
+     - 0.323
+     - 0.830
+     - 0.315
+   * - 3
+     - -0.398
+     - -0.898
+     - -0.412
+   * - 4
+     - -0.081
+     - -0.074
+     - -0.092
+   * - 5
+     - 0.237
+     - 0.738
+     - 0.232
+   * - 6
+     - -0.971
+     - -1.471
+     - -0.481
+   * - 7
+     - -0.143
+     - -0.136
+     - -0.153
+   * - 8
+     - -0.340
+     - -0.335
+     - -0.356
+   * - 9
+     - 0.470
+     - 0.977
+     - -0.041
+   * - 10
+     - -0.737
+     - -1.235
+     - -0.751
+   * - 11
+     - -0.926
+     - -0.922
+     - -0.441
+   * - 12
+     - -0.607
+     - -0.603
+     - -0.625
+   * - 13
+     - -0.296
+     - -0.294
+     - -0.308
+   * - 14
+     - 0.012
+     - 0.017
+     - -0.504
+   * - 15
+     - 0.326
+     - 0.829
+     - 0.320
+   * - 16
+     - -0.873
+     - -1.366
+     - -0.891
+   * - 17
+     - -0.561
+     - -1.059
+     - -0.576
+   * - 18
+     - -0.761
+     - -0.758
+     - -0.772
+   * - 19
+     - -0.454
+     - -0.453
+     - -0.469
+   * - 20
+     - -0.644
+     - -0.639
+     - -0.659
+
+Two earlier states of the bench were run at tt. The first placed all 20 seeded copies in one deck, each
+on its own feedback source and moved window, and was not kept: sign-off stopped it at its 20-minute
+time-out after 1,176 CPU seconds, still in the seeds deck. The second, commit caf8a6d, ran one deck a
+seed without the moved windows, so every seed's offset fell on the same 0.5 ps grid: static_error_hi_ps
+1.853 and static_error_lo_ps -2.52 at tt, in 490 CPU seconds (run folder overwritten since).

@@ -44,6 +44,6 @@ The line term is half the largest step of the fine line, from the block measurem
 
 ## Cost
 
-The first version placed all 20 seeded copies in one deck on one time axis, each copy with its own feedback source. At tt the bench had used 1,176 CPU seconds, about 1,120 of them in the seeds deck, which was still running when sign-off stopped the bench at its 20-minute time-out (eight cores shared with five other runs, run folder overwritten since). That is more than 4.6 CPU seconds a copy and a cycle. The copies' edges fall at slightly different times, from their mismatch and their moved windows, which most likely forces the shared time step to follow each of them. With one deck a seed, a seed costs about 20 CPU seconds at every corner (1.7 s a cycle) on the same loaded machine, and a single nominal copy took 1.4 s a cycle with the machine lightly loaded (load average 1.2).
+The first version placed all 20 seeded copies in one deck on one time axis, each copy with its own feedback source. At tt the bench had used 1,176 CPU seconds, about 1,120 of them in the seeds deck, which was still running when sign-off stopped the bench at its 20-minute time-out (eight cores shared with five other runs, run folder overwritten since). That is more than 4.6 CPU seconds a copy and a cycle. The copies' edges fall at slightly different times, from their mismatch and their moved windows, which most likely forces the shared time step to follow each of them. With one deck a seed, a seed costs 20 to 23 CPU seconds (1.7 to 1.9 s a cycle) on the same loaded machine, and a single nominal copy took 1.4 s a cycle with the machine lightly loaded (load average 1.2).
 
-A copy holds about 375 devices, 247 of them in div8. The 20 seeds need 20 times 12 cycles including warm-up and the supply ramp, so the seeds alone cost about 7 CPU minutes on the loaded machine and the whole bench about 8.5. It cannot reach 4 CPU minutes a corner without fewer seeds, a coarser step or a copy without the real div8, and none of these was taken. The bench's figures and CPU times are in Recorded runs, Offset bench over 20 seeds.
+A copy holds about 375 devices, 247 of them in div8. The 20 seeds need 20 times 12 cycles including warm-up and the supply ramp, so the seeds alone cost 6.8 to 7.8 CPU minutes on the loaded machine and the whole bench 8.6 to 10.3. It cannot reach 4 CPU minutes a corner without fewer seeds, a coarser step or a copy without the real div8, and none of these was taken. The bench's figures and CPU times are in Recorded runs, Offset bench over 20 seeds.

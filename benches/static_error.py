@@ -54,6 +54,7 @@ WARMUP = 2
 CENTRE = Vernier(0.0, 32e-12, 1e-12, WARMUP)
 SPREAD_SPAN = 4e-12
 SPREAD_STEP = 0.5e-12
+SPREAD_MOVES = 4
 
 
 def cell_source():
@@ -198,6 +199,37 @@ def copy_offset(wave, instance, level, vernier):
     return decision_boundary(skews, decisions)
 
 
+def window_side(decisions):
+    """Where the turn from high to low lies against a window: -1 before it (every decision low at its
+    start), +1 after it (high at its end) and 0 inside."""
+    decisions = np.asarray(decisions)
+    if decisions.size == 0:
+        raise measure.MeasurementError("a window without decisions")
+    if decisions[0] == 0:
+        return -1
+    if decisions[-1] == 1:
+        return 1
+    return 0
+
+
+def seed_offset(folder, corner, seed, centre, base, move, level):
+    """A seed's offset from its window round centre. A seed whose turn lies outside it is run again with
+    the window moved by its span towards the turn, at most SPREAD_MOVES times."""
+    cpu, offset = 0.0, 0.0
+    for attempt in range(SPREAD_MOVES + 1):
+        vernier = Vernier(centre + offset, SPREAD_SPAN, SPREAD_STEP, WARMUP)
+        name = f"seed{seed}" if attempt == 0 else f"seed{seed}_{attempt}"
+        wave, spent = simulate(Path(folder) / name, corner, [seed], vernier.params(base, move))
+        cpu += spent
+        edges, skews = copy_skews(wave, copy_name(seed), level, WARMUP)
+        decisions = copy_decisions(wave, copy_name(seed), edges, level, PERIOD)
+        side = window_side(decisions)
+        if side == 0:
+            return decision_boundary(skews, decisions) + (cpu, attempt)
+        offset += side * (SPREAD_SPAN - SPREAD_STEP)
+    raise bench.BenchError(f"seed {seed}: no turn within {SPREAD_MOVES} moves of the window")
+
+
 def static_error(offsets, dither):
     """Mean and three sigma of the decision offsets, widened on both sides by the line's error over dither."""
     if not np.isfinite(dither) or dither < 0:
@@ -241,13 +273,13 @@ def main(argv=None):
     bench.emit("nominal_misfit_samples", misfit)
 
     # one deck a seed on a fine vernier round the nominal offset
-    spread = Vernier(centre, SPREAD_SPAN, SPREAD_STEP, WARMUP)
     offsets = []
     cpu["seeds"] = 0.0
     for seed, move in zip(seeds, shifts(len(seeds), SPREAD_STEP)):
-        wave, spent = simulate(folder / f"seed{seed}", args.corner, [seed], spread.params(base, move))
+        offset, misfit, spent, moved = seed_offset(folder, args.corner, seed, centre, base, move, level)
         cpu["seeds"] += spent
-        offset, misfit = copy_offset(wave, copy_name(seed), level, spread)
+        if moved:
+            bench.emit(f"window_moves_seed{seed}", moved)
         bench.emit(f"offset_seed{seed}_ps", offset * 1e12)
         bench.emit(f"misfit_seed{seed}_samples", misfit)
         offsets.append(offset)

@@ -133,6 +133,39 @@ def test_too_few_edges_are_refused():
         static_error.copy_skews(wave, "xseed1", VDD / 2, 3)
 
 
+@pytest.mark.parametrize("decisions, side", [
+    ([1, 1, 0, 0], 0), ([0, 0, 0, 0], -1), ([1, 1, 1, 1], 1), ([0, 1, 1, 0], -1), ([1, 0, 0, 1], 1),
+])
+def test_window_side_points_towards_the_turn(decisions, side):
+    assert static_error.window_side(decisions) == side
+
+
+def test_a_seed_outside_its_window_is_run_again_towards_its_turn(monkeypatch, tmp_path):
+    centres = []
+
+    def fake_simulate(folder, corner, seeds, params):
+        first = 24e-12 + params["lead"] + static_error.WARMUP * params["step"]
+        centres.append(first + static_error.SPREAD_SPAN / 2)
+        return vernier_wave(-6.1e-12, first=first - static_error.WARMUP * params["step"],
+                            step=params["step"], cycles=params["cycles"], instance="xseed4"), 10.0
+
+    monkeypatch.setattr(static_error, "simulate", fake_simulate)
+    offset, misfit, cpu, moved = static_error.seed_offset(tmp_path, "tt", 4, 0.0, 24e-12, 0.0, VDD / 2)
+    assert moved == 2 and cpu == 30.0
+    assert centres == pytest.approx([0.0, -3.5e-12, -7e-12], abs=0.01e-12)
+    assert offset == pytest.approx(-6.25e-12, abs=0.02e-12)
+    assert misfit == 0
+
+
+def test_a_seed_whose_turn_is_never_found_fails(monkeypatch, tmp_path):
+    def fake_simulate(folder, corner, seeds, params):
+        return vernier_wave(1.0, step=params["step"], cycles=params["cycles"], instance="xseed4"), 1.0
+
+    monkeypatch.setattr(static_error, "simulate", fake_simulate)
+    with pytest.raises(bench.BenchError, match="no turn"):
+        static_error.seed_offset(tmp_path, "tt", 4, 0.0, 24e-12, 0.0, VDD / 2)
+
+
 # figures
 
 def test_static_error_widens_the_spread_by_the_dither_on_both_sides():

@@ -26,9 +26,10 @@ A feedback source whose period is longer than the reference's by a step walks th
 | calibrate | nominal | equal periods | none | 4 |
 | centre | nominal | ±16 ps round zero | 1 ps | 34 |
 | seedN (20 runs) | seed N | ±2 ps round the nominal offset, moved by a fraction of a step | 0.5 ps | 10 |
+| seedN_M | seed N, if its turn is outside | moved M times by 3.5 ps | 0.5 ps | 10 |
 | fine | fine line, driver and tree | codes 0 to 31 | one code a pulse | 34 pulses |
 
-Two warm-up cycles precede every window. The early end of each window lies on the high side for every seed, so a warm-up effect would show as a misfit. A seed whose turn lies outside its window, or a window that holds no turn from high to low, makes the bench fail.
+Two warm-up cycles precede every window. The early end of each window lies on the high side for every seed, so a warm-up effect would show as a misfit. A seed whose turn lies outside its window is run again with the window moved towards the turn by its span less one step, at most four times, and then the bench fails. The seeds of the design need no move at any corner, but a detector fault spreads them further (Recorded runs, Offset bench over 20 seeds), and without the moves the bench would stop without a figure.
 
 Each seed's window is moved by the fractional part of N times the golden ratio, less one half, times the step. Each offset is then rounded to its own grid, and the rounding error is spread evenly over ±0.25 ps independently of the offset. The mean stays unbiased, and the variance grows by the step squared over 12 (0.021 ps²), which raises a sigma of 0.4 ps by 6%. This errs on the side of a wider spread. A 0.25 ps step would halve the error at nearly twice the cost.
 

@@ -1644,3 +1644,57 @@ on its own feedback source and moved window, and was not kept: sign-off stopped 
 time-out after 1,176 CPU seconds, still in the seeds deck. The second, commit caf8a6d, ran one deck a
 seed without the moved windows, so every seed's offset fell on the same 0.5 ps grid: static_error_hi_ps
 1.853 and static_error_lo_ps -2.52 at tt, in 490 CPU seconds (run folder overwritten since).
+
+Detector fault
+~~~~~~~~~~~~~~
+
+The circuit fault tests/faults/detector_slow_data.patch leaves the detector's second data-path inverter
+(Npdd2, Nndd2) at 1 fin instead of 4. It was run on a copy of the worktree at commit 4cd90bf in
+build/faultcopy (rsync without build and .venv, ``patch -p1``, ``make netlists``), with the same
+``signoff sim`` command there. Its 1-fin devices carry a threshold sigma of 20 mV, so the seeds spread
+further than on the design, and some seeds' windows were moved towards their turn once (seeds listed).
+A first run at tt and ss of commit 78f727c, which had no window moves, stopped with a seed outside its
+window (nominal offsets -9.50 ps at tt and -11.50 ps at ss).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Kept as
+     - nominal_offset_ps
+     - offset_mean_ps
+     - offset_sigma_ps
+     - static_error_lo_ps
+     - static_error_hi_ps
+     - Seeds moved
+     - CPU s
+   * - tt
+     - build/runs/so_fault_tt2
+     - -9.502
+     - -9.292
+     - 1.336
+     - -14.16 (missed)
+     - -4.427
+     - 5, 15
+     - 637
+   * - ss
+     - build/runs/so_fault_ss2
+     - -11.50
+     - -11.69
+     - 2.010
+     - -18.92 (missed)
+     - -4.467
+     - 2, 5, 9, 10, 11, 15, 16, 18, 20
+     - 827
+   * - ff
+     - build/runs/so_fault_ff2
+     - -7.507
+     - -7.825
+     - 0.900
+     - -11.19 (missed)
+     - -4.462
+     - none
+     - 686
+
+The fault misses static_error_low at every corner, by 6.2 ps at tt, 10.9 ps at ss and 3.2 ps at ff, and
+sign-off reruns it at every corner.

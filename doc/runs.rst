@@ -1698,3 +1698,32 @@ window (nominal offsets -9.50 ps at tt and -11.50 ps at ss).
 
 The fault misses static_error_low at every corner, by 6.2 ps at tt, 10.9 ps at ss and 3.2 ps at ff, and
 sign-off reruns it at every corner.
+
+Doubled wire loads and crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These runs are of commit 4cd90bf at ss, the corner with the widest static error, and at the crossings,
+each ``signoff sim signoff/itadel.toml offset --corner C`` with the ``--at`` settings shown, under the
+same load as above. No seed's window was moved.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Kept as
+     - nominal_offset_ps
+     - offset_mean_ps
+     - offset_sigma_ps
+     - largest_fine_step_ps
+     - static_error_lo_ps
+     - static_error_hi_ps
+     - CPU s
+   * - ss, ``--at wirescale=2``
+     - build/runs/so_ss_w2
+     - 0.501
+     - 0.314
+     - 0.866
+     - 2.681
+     - -3.623
+     - 4.252
+     - 632

@@ -1727,3 +1727,15 @@ same load as above. No seed's window was moved.
      - -3.623
      - 4.252
      - 632
+   * - ss, ``--at temp=-40 --at vdd=0.665``
+     - build/runs/so_ss_cold_low
+     - 0.500
+     - -0.115
+     - 0.666
+     - 1.925
+     - -3.076
+     - 2.846
+     - 738
+
+The crossings ff at 125 C and 0.665 V, ff with rspread and cspread at 1.15, and ss with rspread and
+cspread at 0.85 were not run, for want of time on the one core.

@@ -1545,6 +1545,15 @@ root of the fin count on every device of the chain. duty_hi_pct and duty_lo_pct 
 less three sample sigma of the ten seeds. The run folder is build/signoff/itadel.sim.duty/spec/duty/C,
 which each later ``signoff sim`` of the bench empties. The load was five to six other simulations on the
 eight cores.
+Offset bench over 20 seeds
+--------------------------
+
+These runs are of the offset bench (benches/static_error.py, doc/notes/offset-bench.md) at commit 78f727c,
+each ``signoff sim signoff/itadel.toml offset --corner C`` with its ``--at`` settings. Sign-off writes
+each run to build/signoff/itadel.sim.offset/spec/offset/C and empties that folder at its next run, so
+every run was copied to the folder named in the tables. CPU seconds are the user time of the whole
+sign-off command on one core, with the eight cores shared with five or six other simulations (load
+average 4.8 to 6.0). Every seed's window held its turn, and no seed had a misfit sample.
 
 .. list-table::
    :header-rows: 1
@@ -1729,6 +1738,150 @@ folder build/runs/model_tt, 226.7 CPU s of which the path deck 178.9) against th
 6aa42ff, run from an export of that commit (``python3 benches/model_bench.py --corner tt --run
 build/runs/model_old_tt``, 263.3 CPU s of which the path deck 195.3), both with about five other
 simulations on the machine:
+   * - Case
+     - Kept as
+     - nominal_offset_ps
+     - offset_mean_ps
+     - offset_sigma_ps
+     - largest_fine_step_ps
+     - static_error_lo_ps
+     - static_error_hi_ps
+     - CPU s
+   * - tt
+     - build/runs/so_tt
+     - -0.505
+     - -0.347
+     - 0.443
+     - 1.712
+     - -2.531
+     - 1.837
+     - 621
+   * - ss
+     - build/runs/so_ss
+     - -0.504
+     - -0.368
+     - 0.745
+     - 2.390
+     - -3.797
+     - 3.060
+     - 514
+   * - ff
+     - build/runs/so_ff
+     - -0.512
+     - -0.360
+     - 0.354
+     - 1.325
+     - -2.085
+     - 1.365
+     - 527
+
+The CPU time splits as follows (calibrate, centre, 20 seeds, fine line): tt 12, 95, 467 and 45 s; ss 12,
+63, 405 and 33 s; ff 9, 61, 427 and 30 s. The offsets of the seeds in picoseconds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - tt
+     - ss
+     - ff
+   * - 1
+     - -0.515
+     - -0.512
+     - -0.532
+   * - 2
+     - 0.323
+     - 0.830
+     - 0.315
+   * - 3
+     - -0.398
+     - -0.898
+     - -0.412
+   * - 4
+     - -0.081
+     - -0.074
+     - -0.092
+   * - 5
+     - 0.237
+     - 0.738
+     - 0.232
+   * - 6
+     - -0.971
+     - -1.471
+     - -0.481
+   * - 7
+     - -0.143
+     - -0.136
+     - -0.153
+   * - 8
+     - -0.340
+     - -0.335
+     - -0.356
+   * - 9
+     - 0.470
+     - 0.977
+     - -0.041
+   * - 10
+     - -0.737
+     - -1.235
+     - -0.751
+   * - 11
+     - -0.926
+     - -0.922
+     - -0.441
+   * - 12
+     - -0.607
+     - -0.603
+     - -0.625
+   * - 13
+     - -0.296
+     - -0.294
+     - -0.308
+   * - 14
+     - 0.012
+     - 0.017
+     - -0.504
+   * - 15
+     - 0.326
+     - 0.829
+     - 0.320
+   * - 16
+     - -0.873
+     - -1.366
+     - -0.891
+   * - 17
+     - -0.561
+     - -1.059
+     - -0.576
+   * - 18
+     - -0.761
+     - -0.758
+     - -0.772
+   * - 19
+     - -0.454
+     - -0.453
+     - -0.469
+   * - 20
+     - -0.644
+     - -0.639
+     - -0.659
+
+Two earlier states of the bench were run at tt. The first placed all 20 seeded copies in one deck, each
+on its own feedback source and moved window, and was not kept: sign-off stopped it at its 20-minute
+time-out after 1,176 CPU seconds, still in the seeds deck. The second, commit caf8a6d, ran one deck a
+seed without the moved windows, so every seed's offset fell on the same 0.5 ps grid: static_error_hi_ps
+1.853 and static_error_lo_ps -2.52 at tt, in 490 CPU seconds (run folder overwritten since).
+
+Detector fault
+~~~~~~~~~~~~~~
+
+The circuit fault tests/faults/detector_slow_data.patch leaves the detector's second data-path inverter
+(Npdd2, Nndd2) at 1 fin instead of 4. It was run on a copy of the worktree at commit 4cd90bf in
+build/faultcopy (rsync without build and .venv, ``patch -p1``, ``make netlists``), with the same
+``signoff sim`` command there. Its 1-fin devices carry a threshold sigma of 20 mV, so the seeds spread
+further than on the design, and some seeds' windows were moved towards their turn once (seeds listed).
+A first run at tt and ss of commit 78f727c, which had no window moves, stopped with a seed outside its
+window (nominal offsets -9.50 ps at tt and -11.50 ps at ss).
 
 .. list-table::
    :header-rows: 1
@@ -2002,3 +2155,83 @@ the steady ones in each. duty_try_ss3 also wrote the block outputs, whose steady
 (rxin_ref), 49.34% (ck_path), 49.46% (gated), 50.75% (coarse_out), 51.60% (fine_out), 51.69% (trunk)
 and 51.51% (leaf). These runs preceded the 10 Gohm shunt on every node, and duty_try_ss held only the
 outputs of the divider's mode flip-flops, so its first reference edge did not pass the gate.
+   * - Corner
+     - Kept as
+     - nominal_offset_ps
+     - offset_mean_ps
+     - offset_sigma_ps
+     - static_error_lo_ps
+     - static_error_hi_ps
+     - Seeds moved
+     - CPU s
+   * - tt
+     - build/runs/so_fault_tt2
+     - -9.502
+     - -9.292
+     - 1.336
+     - -14.16 (missed)
+     - -4.427
+     - 5, 15
+     - 637
+   * - ss
+     - build/runs/so_fault_ss2
+     - -11.50
+     - -11.69
+     - 2.010
+     - -18.92 (missed)
+     - -4.467
+     - 2, 5, 9, 10, 11, 15, 16, 18, 20
+     - 827
+   * - ff
+     - build/runs/so_fault_ff2
+     - -7.507
+     - -7.825
+     - 0.900
+     - -11.19 (missed)
+     - -4.462
+     - none
+     - 686
+
+The fault misses static_error_low at every corner, by 6.2 ps at tt, 10.9 ps at ss and 3.2 ps at ff, and
+sign-off reruns it at every corner.
+
+Doubled wire loads and crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These runs are of commit 4cd90bf at ss, the corner with the widest static error, and at the crossings,
+each ``signoff sim signoff/itadel.toml offset --corner C`` with the ``--at`` settings shown, under the
+same load as above. No seed's window was moved.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Kept as
+     - nominal_offset_ps
+     - offset_mean_ps
+     - offset_sigma_ps
+     - largest_fine_step_ps
+     - static_error_lo_ps
+     - static_error_hi_ps
+     - CPU s
+   * - ss, ``--at wirescale=2``
+     - build/runs/so_ss_w2
+     - 0.501
+     - 0.314
+     - 0.866
+     - 2.681
+     - -3.623
+     - 4.252
+     - 632
+   * - ss, ``--at temp=-40 --at vdd=0.665``
+     - build/runs/so_ss_cold_low
+     - 0.500
+     - -0.115
+     - 0.666
+     - 1.925
+     - -3.076
+     - 2.846
+     - 738
+
+The crossings ff at 125 C and 0.665 V, ff with rspread and cspread at 1.15, and ss with rspread and
+cspread at 0.85 were not run, for want of time on the one core.

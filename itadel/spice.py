@@ -42,6 +42,15 @@ def corner_header(name, **overrides):
     return "\n".join(lines) + "\n"
 
 
+def supply(corner=None):
+    """The corner's supply, or under signoff the one it runs at, which a crossing sets apart from the
+    corner's own."""
+    corner = corner or os.environ.get("SIGNOFF_CORNER", "tt")
+    if os.environ.get("SIGNOFF_VDD") and os.environ.get("SIGNOFF_CORNER") == corner:
+        return float(os.environ["SIGNOFF_VDD"])
+    return float(corners()[corner]["vdd"])
+
+
 def header_text(corner=None, **params):
     """signoff's header when run under it, else the corner's own; a bench's parameters follow it, so
     that they win over the header's values."""

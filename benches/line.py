@@ -53,7 +53,7 @@ def run_frames(folder, corner, words, period, behavioural=(), params=None, fit=N
     bench.build_vvp([bench.ROOT / "benches" / "code_sequence.v"], folder / "code_sequence.vvp",
                     "code_sequence")
     spice.run(deck, folder, timeout=3 * 3600)
-    vdd = float(spice.corners()[corner]["vdd"])
+    vdd = spice.supply(corner)
     return spice.read_wrdata(folder / "line.txt"), vdd
 
 

@@ -361,7 +361,7 @@ def offset_step(folder, corner, skew):
         f".param period={OFFSET_PERIOD * 1e12:.1f}p skew={skew * 1e12:.4f}p cycles={OFFSET_CYCLES} tmax=1p\n")
     cpu = run_deck(deck, folder)
     wave = spice.read_wrdata(folder / "blocks_offset.txt")
-    vdd = float(spice.corners()[corner]["vdd"])
+    vdd = spice.supply(corner)
     error, decision = offset_decision(wave, vdd / 2)
     return error, decision, cpu
 
@@ -739,7 +739,7 @@ def measure(corner, folder):
     simulations in the run folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    vdd = float(spice.corners()[corner]["vdd"])
+    vdd = spice.supply(corner)
     cpu = {}
 
     path_wave, plan, cpu["path"] = simulate_path(folder / "path", corner)

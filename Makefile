@@ -133,3 +133,29 @@ fineload: netlists
 
 finestep: netlists
 	$(PYTHON) benches/fine_step.py --corner $(CORNER) --wirescale 1,2 | tee build/fine_step_$(CORNER).txt
+
+# power bench at one corner, outside signoff; DECISIONS=4 runs a longer held loop
+.PHONY: power crossing wire2
+power: netlists
+	bash -o pipefail -c '$(PYTHON) benches/power.py --corner $(CORNER) $(if $(DECISIONS),--decisions $(DECISIONS)) \
+	  --run build/runs/power_$(CORNER)$(if $(DECISIONS),_d$(DECISIONS)) | tee build/power_$(CORNER)$(if $(DECISIONS),_d$(DECISIONS)).txt'
+
+# a bench under signoff at a crossing of the specification's ranges (BENCH=model CASE=ss_cold);
+# signoff's folder is copied to build/runs/crossing_BENCH_CASE, since its next run of the bench replaces it
+CROSSING_ss_cold := --corner ss --at temp=-40 --at vdd=0.665
+CROSSING_ff_hot_low := --corner ff --at temp=125 --at vdd=0.665
+CROSSING_ff_slow_rc := --corner ff --at rspread=1.15 --at cspread=1.15
+CROSSING_ss_fast_rc := --corner ss --at rspread=0.85 --at cspread=0.85
+crossing: netlists rtl
+	@test -n "$(BENCH)" -a -n "$(CROSSING_$(CASE))" || \
+	  { echo "give BENCH and CASE, one of ss_cold ff_hot_low ff_slow_rc ss_fast_rc"; exit 2; }
+	bash -o pipefail -c 'signoff sim signoff/itadel.toml $(BENCH) $(CROSSING_$(CASE)) | tee build/crossing_$(BENCH)_$(CASE).txt'; \
+	status=$$?; rm -rf build/runs/crossing_$(BENCH)_$(CASE); mkdir -p build/runs; \
+	cp -r build/signoff/itadel.sim.$(BENCH) build/runs/crossing_$(BENCH)_$(CASE); exit $$status
+
+# a bench under signoff with doubled wire loads (BENCH=line CORNER=ss)
+wire2: netlists rtl
+	@test -n "$(BENCH)" || { echo "give BENCH, for example line, model, loop or power"; exit 2; }
+	bash -o pipefail -c 'signoff sim signoff/itadel.toml $(BENCH) --corner $(CORNER) --at wirescale=2 | tee build/wire2_$(BENCH)_$(CORNER).txt'; \
+	status=$$?; rm -rf build/runs/wire2_$(BENCH)_$(CORNER); mkdir -p build/runs; \
+	cp -r build/signoff/itadel.sim.$(BENCH) build/runs/wire2_$(BENCH)_$(CORNER); exit $$status

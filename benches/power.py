@@ -154,10 +154,10 @@ def frame_bounds(time, ckdiv, level, count):
 
 def check_loads(bounds, upd_rises, loads):
     """Each frame must carry a upd pulse exactly when its word loads."""
-    for index, ((start, stop), load) in enumerate(zip(bounds, loads), 1):
+    for (start, stop), load in zip(bounds, loads):
         count = int(np.count_nonzero((upd_rises > start) & (upd_rises <= stop)))
         if count != int(load):
-            raise PowerError(f"frame {index} has {count} upd pulses, {int(load)} expected")
+            raise PowerError(f"the frame from {start * 1e9:.3f} ns has {count} upd pulses, {int(load)} expected")
 
 
 def check_steady(bounds, ref_edges, leaf_edges, holds):
@@ -222,8 +222,8 @@ def block_power(wave, frames, level):
     bounds = frame_bounds(time, wave["v(ckdiv)"], level, len(frames))
     judged = bounds[WARMUP_FRAMES - 1:]
     loads = [load for _, _, load in frames[WARMUP_FRAMES:]]
-    check_loads(bounds, measure.crossings(time, wave["v(xcore.upd)"], level, "rise"),
-                [load for _, _, load in frames[1:]])
+    # the supply ramp can raise upd once in frame 1, so the warm-up frames are not checked
+    check_loads(judged, measure.crossings(time, wave["v(xcore.upd)"], level, "rise"), loads)
     refs = measure.crossings(time, wave["v(xcore.rxin_ref)"], level, "rise")
     leaves = measure.crossings(time, wave["v(xcore.rxin_fb)"], level, "rise")
     phase = check_steady(judged, refs, leaves, [not load for load in loads])

@@ -185,3 +185,11 @@ def test_block_power_refuses_a_missing_current_or_a_reversed_sense_source():
     wave["i(vtree)"] = -wave["i(vtree)"]
     with pytest.raises(power.PowerError):
         power.block_power(wave, frames, 0.35)
+
+
+def test_block_power_passes_a_upd_raised_by_the_supply_ramp():
+    frames = power.frame_plan((11, 9), 1, 1)
+    watts = {name: 1e-5 for name in power.BLOCKS}
+    wave = wave_of(frames, watts, 0.0)
+    wave["v(xcore.upd)"][(wave["time"] > 80e-12) & (wave["time"] < 170e-12)] = 0.7
+    assert power.block_power(wave, frames, 0.35)["analog_mw"] == pytest.approx(0.07, rel=2e-3)

@@ -42,12 +42,18 @@ def corner_header(name, **overrides):
     return "\n".join(lines) + "\n"
 
 
+VDD_PARAM = re.compile(r"^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)\s*$", re.I | re.M)
+
+
 def supply(corner=None):
-    """The corner's supply, or under signoff the one it runs at, which a crossing sets apart from the
-    corner's own."""
+    """The corner's supply, or under signoff the last vdd of its header, which a crossing sets apart
+    from the corner's own."""
     corner = corner or os.environ.get("SIGNOFF_CORNER", "tt")
-    if os.environ.get("SIGNOFF_VDD") and os.environ.get("SIGNOFF_CORNER") == corner:
-        return float(os.environ["SIGNOFF_VDD"])
+    if os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_CORNER") == corner:
+        found = VDD_PARAM.findall(Path(os.environ["SIGNOFF_HEADER"]).read_text())
+        if not found:
+            raise SimulationError("signoff's header sets no vdd")
+        return float(found[-1])
     return float(corners()[corner]["vdd"])
 
 

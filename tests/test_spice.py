@@ -74,3 +74,15 @@ def test_corner_header_outside_signoff(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/kit")
     text = spice.header_text("ff", period="400p")
     assert "7nm_FF.pm" in text and text.rstrip().endswith(".param period=400p")
+
+
+def test_supply_follows_signoff_header_at_a_crossing(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ff\n.temp 125\n.param vdd=0.735\n.param rspread=0.85\n.param vdd=0.665\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff")
+    assert spice.supply("ff") == 0.665
+    assert spice.supply("tt") == 0.7
+    header.write_text("* ff\n.temp 125\n")
+    with pytest.raises(spice.SimulationError):
+        spice.supply("ff")

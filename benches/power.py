@@ -20,8 +20,9 @@ DECISION_FRAMES = 3
 BLOCKS = ("rx", "div8", "coarse", "fine", "drv", "tree", "pd")
 # both parities at each end, so that every code up to 23 is interpolated; lock at 4.0 GHz lies below 23
 LOCK_COARSE = (0, 1, 22, 23)
-# frame 1 runs on the power-up selects until its upd, so frame 2 is the first at the lock codes
-WARMUP_FRAMES = 2
+# frames 0 and 1 are cut short by the divider's start after the ramp, and frame 1 can end before its upd
+# (at ff), so frame 2 loads the lock codes and frame 3 is the first judged
+WARMUP_FRAMES = 3
 STEADY_SPREAD = 1e-12
 
 
@@ -222,8 +223,9 @@ def block_power(wave, frames, level):
     bounds = frame_bounds(time, wave["v(ckdiv)"], level, len(frames))
     judged = bounds[WARMUP_FRAMES - 1:]
     loads = [load for _, _, load in frames[WARMUP_FRAMES:]]
-    # the supply ramp can raise upd once in frame 1, so the warm-up frames are not checked
-    check_loads(judged, measure.crossings(time, wave["v(xcore.upd)"], level, "rise"), loads)
+    # the supply ramp can raise upd in frame 1, so the check starts at the last warm-up frame
+    check_loads(bounds[WARMUP_FRAMES - 2:], measure.crossings(time, wave["v(xcore.upd)"], level, "rise"),
+                [load for _, _, load in frames[WARMUP_FRAMES - 1:]])
     refs = measure.crossings(time, wave["v(xcore.rxin_ref)"], level, "rise")
     leaves = measure.crossings(time, wave["v(xcore.rxin_fb)"], level, "rise")
     phase = check_steady(judged, refs, leaves, [not load for load in loads])

@@ -106,11 +106,12 @@ def test_power_core_refuses_a_device_on_the_shared_supply_or_a_missing_block():
 
 def test_frame_plan_loads_only_where_a_decision_moves_the_fine_code():
     frames = power.frame_plan((11, 9), 1, 3)
-    assert [load for _, _, load in frames] == [True, True, False, True, False, False, True, False, False, True]
-    assert [fine for _, fine, _ in frames] == [9, 9, 9, 10, 10, 10, 9, 9, 9, 10]
+    warmup = [True] * power.WARMUP_FRAMES
+    assert [load for _, _, load in frames] == warmup + [False, True, False, False, True, False, False, True]
+    assert [fine for _, fine, _ in frames] == [9] * power.WARMUP_FRAMES + [9, 10, 10, 10, 9, 9, 9, 10]
     assert {coarse for coarse, _, _ in frames} == {11}
-    words = power.code_words(frames[:4])
-    assert words == [(11 << 5) | 9, (11 << 5) | 9, (1 << 12) | (11 << 5) | 9, (11 << 5) | 10]
+    words = power.code_words(frames[power.WARMUP_FRAMES - 1:power.WARMUP_FRAMES + 2])
+    assert words == [(11 << 5) | 9, (1 << 12) | (11 << 5) | 9, (11 << 5) | 10]
 
 
 def test_frames_must_carry_upd_exactly_where_they_load():
@@ -193,3 +194,13 @@ def test_block_power_passes_a_upd_raised_by_the_supply_ramp():
     wave = wave_of(frames, watts, 0.0)
     wave["v(xcore.upd)"][(wave["time"] > 80e-12) & (wave["time"] < 170e-12)] = 0.7
     assert power.block_power(wave, frames, 0.35)["analog_mw"] == pytest.approx(0.07, rel=2e-3)
+
+
+def test_block_power_refuses_lock_codes_never_loaded_before_the_judged_frames():
+    frames = power.frame_plan((11, 9), 1, 1)
+    watts = {name: 1e-5 for name in power.BLOCKS}
+    wave = wave_of(frames, watts, 0.0)
+    start = 75e-12 + (power.WARMUP_FRAMES - 2) * FRAME
+    wave["v(xcore.upd)"][(wave["time"] > start) & (wave["time"] < start + FRAME)] = 0.0
+    with pytest.raises(power.PowerError):
+        power.block_power(wave, frames, 0.35)

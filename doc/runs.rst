@@ -1497,3 +1497,155 @@ and is listed in signoff/pending.
 The planted fine-line fault (tests/faults/fine_small_loads.patch) in the same CI run: the model bench on
 the patched copy measured fine steps of 0.62, 0.87 and 0.47 ps at tt, ss and ff and gave lock_cycles_2g5
 and lock_cycles_4g0 of 2561 (no lock) at every corner; the fault was caught.
+
+Power, crossings and doubled wire loads
+---------------------------------------
+
+Power bench
+~~~~~~~~~~~
+
+The power bench (benches/power.py with benches/power.sp) runs the analog core of spice/core.spice on
+transistors at 4.0 GHz in tracking, so the gate passes every reference pulse. The lock codes come from
+the bench's own block decks at the corner, the same decks as the block measurements: the path at coarse
+codes 0, 1, 22 and 23, the fine line over its 32 codes, and the receiver and gate. The codes whose path
+from the reference receiver's input to the leaf is nearest one period, with the fine code between 8 and
+23, are taken as the lock codes.
+
+The whole core then runs with the codes from benches/code_sequence.v. Two warm-up frames load the lock
+codes, the first judged frame holds them (load low, no upd) and the second loads the fine code one step
+up, as a locked loop does once a decision (every third frame). Every block's vdd pin is fed through its
+own 0 V source from the ramped supply. The energy of each frame is the integral of v(vdd) times the
+source current from one ckdiv rise to the next, and a decision's power is two hold frames and one load
+frame over three frame lengths:
+
+    P = (2 E_hold + E_load) / (3 T_frame)
+
+analog_mw is the sum over the blocks below. The bench fails if a judged frame has a upd pulse where its
+word holds (or none where it loads), if a judged frame has other than eight reference and eight leaf
+rising edges at the receiver inputs, if the leaf phase moves by more than 1 ps within the hold frame, or
+if the leaf is more than the largest coarse step from the reference, which would mean the codes are not
+where lock sits.
+
+.. list-table:: Supplies of the power bench
+   :header-rows: 1
+
+   * - Source
+     - Counted in
+     - Devices
+   * - vrx
+     - rx_mw
+     - Both receivers (rx_ref and rx_fb), with their input and output wire loads
+   * - vdiv8
+     - div8_mw
+     - The divider with its gate, strobe and upd outputs and the ckdiv wire load
+   * - vcoarse, vfine, vdrv, vtree, vpd
+     - coarse_mw, fine_mw, drv_mw, tree_mw, pd_mw
+     - Each block with the nets it drives, the tree including the leaf's Rs and 2 fF into rx_fb
+   * - vdd directly
+     - not counted
+     - The reference source's leaf-buffer copy, which also charges Rs and 2 fF into rx_ref
+   * - bridges
+     - not counted
+     - The ideal code, search and load drivers, which charge the code inputs (the controller's share)
+
+The step is 2 ps at tt and ss and 1.5 ps at ff (the line bench's own). A 4 ps step at tt stopped with a
+time step too small at 0.12 ns (build/runs/power_tt_4p).
+
+Note that the supply ramp can raise upd once in the first warm-up frame (at 0.08 ns at ss), so only the
+judged frames are checked for upd. The divider's first frame after the ramp is not a whole frame, and
+at ss it was 1.34 ns long, which left more than a frame from the first upd to the judged frames.
+
+.. list-table:: Power bench at 4.0 GHz (mW unless named)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - tt, wirescale 2
+   * - lock codes (coarse, fine)
+     - 11, 9
+     - 6, 12
+     - 16, 14
+     - 9, 20
+   * - rx_mw
+     - 0.0299
+     - 0.0265
+     - 0.0366
+     - 0.0335
+   * - div8_mw
+     - 0.0308
+     - 0.0266
+     - 0.0374
+     - 0.0360
+   * - coarse_mw
+     - 0.251
+     - 0.129
+     - 0.437
+     - 0.225
+   * - fine_mw
+     - 0.0488
+     - 0.0497
+     - 0.0823
+     - 0.0921
+   * - drv_mw
+     - 0.0199
+     - 0.0181
+     - 0.0225
+     - 0.0204
+   * - tree_mw
+     - 0.116
+     - 0.117
+     - 0.118
+     - 0.117
+   * - pd_mw
+     - 0.0223
+     - 0.0189
+     - 0.0258
+     - 0.0268
+   * - analog_mw (limit 2.0 at tt)
+     - 0.518
+     - 0.386
+     - 0.760
+     - 0.551
+   * - hold_frame_mw, load_frame_mw
+     - 0.504, 0.545
+     - 0.374, 0.409
+     - 0.743, 0.792
+     - 0.535, 0.584
+   * - leaf_phase_ps
+     - -0.32
+     - 1.01
+     - 0.93
+     - 0.44
+   * - CPU s (lock decks, core)
+     - 658 (147, 510)
+     - 425 (120, 305)
+     - 850 (188, 662)
+     - 535 (114, 422)
+
+The runs were made with the eight cores shared by four to six other runs (load average 4.6 to 6.2).
+
+* tt: ``signoff sim signoff/itadel.toml power --corner tt`` at commit d4833fa, run folder
+  ``build/runs/signoff_power_tt`` (a copy of signoff's build/signoff/itadel.sim.power).
+* ss: the same with ``--corner ss`` at commit d7f7188, which judged frames 2 and 3 after two warm-up
+  frames (``build/runs/signoff_power_ss``). It is valid, because frame 1 carried its upd at 0.421 ns and
+  the leaf held 1.0 ps from the reference from 0.84 ns on (doc/notes/power-bench-start.md).
+* ff: ``signoff sim signoff/itadel.toml power --corner ff`` at commit d4833fa
+  (``build/runs/signoff_power_ff``), at a 1.5 ps step. The first ff run, at commit d7f7188, stopped on the
+  leaf's distance from the reference (``build/runs/signoff_power_ff_first``).
+* tt with doubled wire loads: ``make wire2 BENCH=power CORNER=tt`` at commit d4833fa
+  (``build/runs/wire2_power_tt``).
+
+The first tt run at commit 4fa95ed (``build/runs/power_tt_first``, 512 CPU s, judged frames 2 and 3)
+gave the same figures to three digits: the frame energies of the hold and load frames were 1009 and
+1090 fJ there and in the final run, one frame later. The row is met at tt with 0.518 mW against 2.0 mW,
+and against the 0.8 mW planned for the analog blocks. The coarse line takes half of it, and it scales
+with the lock code, so it is largest at ff and least at ss. The goal on the total power needs the
+controller's power from the flow, which is not built, and stays pending.
+
+The bench's cost at tt was 658 CPU s in the final run (147 s in the lock decks, 510 s in 8.25 ns of the
+whole core), over the 4 CPU minutes planned for it. The core costs about 60 CPU s a simulated nanosecond
+in tracking on this loaded machine, against about 35 for the line bench's search frames, because the
+whole line switches every period. The run cannot be shorter than three frames of start-up and two judged
+frames, and a 4 ps step does not run.

@@ -43,7 +43,12 @@ PACE = {"tt": Pace(7.5e-12, 140e-12, 200e-12),
 
 
 def pace(corner):
-    return PACE[spice.corners()[corner]["process"]]
+    """The process's own timing at its corner. Fast devices at a lower supply or a higher temperature
+    than the ff corner's (a crossing) take the typical timing, because the fast one leaves them no margin."""
+    own = spice.corners()[corner]
+    if own["process"] == "ff" and (spice.supply(corner) < own["vdd"] or spice.temperature(corner) > own["temp"]):
+        return PACE["tt"]
+    return PACE[own["process"]]
 
 
 def max_step(corner):

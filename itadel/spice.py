@@ -45,6 +45,20 @@ def corner_header(name, **overrides):
 VDD_PARAM = re.compile(r"^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)\s*$", re.I | re.M)
 
 
+TEMP_LINE = re.compile(r"^\s*\.temp\s+([-+0-9.eE]+)\s*$", re.I | re.M)
+
+
+def temperature(corner=None):
+    """The corner's temperature, or under signoff the last .temp of its header."""
+    corner = corner or os.environ.get("SIGNOFF_CORNER", "tt")
+    if os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_CORNER") == corner:
+        found = TEMP_LINE.findall(Path(os.environ["SIGNOFF_HEADER"]).read_text())
+        if not found:
+            raise SimulationError("signoff's header sets no temperature")
+        return float(found[-1])
+    return float(corners()[corner]["temp"])
+
+
 def supply(corner=None):
     """The corner's supply, or under signoff the last vdd of its header, which a crossing sets apart
     from the corner's own."""

@@ -316,3 +316,16 @@ def test_figures_are_name_number_lines_for_the_fit():
     assert figures["coarse_step_mean_ps"] == pytest.approx(14.3)
     assert figures["fine_step_ps"] == pytest.approx(1.5)
     assert figures["cpu_path_s"] == 118.0
+
+
+def test_pace_of_fast_devices_at_a_crossing_is_the_typical_one(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff")
+    header.write_text("* ff\n.temp -40\n.param vdd=0.735\n")
+    assert blocks.pace("ff") == blocks.PACE["ff"]
+    header.write_text("* ff\n.temp 125.0\n.param vdd=0.665\n")
+    assert blocks.pace("ff") == blocks.PACE["tt"]
+    header.write_text("* ff\n.temp -40\n.param vdd=0.735\n.param vdd=0.665\n")
+    assert blocks.pace("ff") == blocks.PACE["tt"]
+    assert blocks.pace("ss") == blocks.PACE["ss"]

@@ -86,3 +86,15 @@ def test_supply_follows_signoff_header_at_a_crossing(monkeypatch, tmp_path):
     header.write_text("* ff\n.temp 125\n")
     with pytest.raises(spice.SimulationError):
         spice.supply("ff")
+
+
+def test_temperature_follows_signoff_header(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ff\n.temp 125.0\n.param vdd=0.665\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff")
+    assert spice.temperature("ff") == 125.0
+    assert spice.temperature("ss") == 125
+    header.write_text("* ff\n.param vdd=0.665\n")
+    with pytest.raises(spice.SimulationError):
+        spice.temperature("ff")

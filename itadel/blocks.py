@@ -372,25 +372,28 @@ def offset_step(folder, corner, skew):
 
 
 def offset_decision(wave, level):
-    """Error (feedback less reference at the receiver inputs) and the sample of the judged cycles, which must
-    agree with each other and with q."""
+    """Error (feedback less reference at the receiver inputs) and the decision of the judged cycles, read
+    from q, the held output that the controller reads, which must agree over the cycles.
+
+    Near the threshold the sense amplifier can resolve after q has taken its sample: at ss with low
+    passives the sample rose by 0.75 of a period while q held low. So the sample node is not read.
+    """
     time = wave["time"]
     ref = crossings(time, wave["rxin_ref"], level, "rise")
     fb = crossings(time, wave["rxin_fb"], level, "rise")
     if ref.size <= max(OFFSET_JUDGED) or fb.size == 0:
         raise BlocksError(f"only {ref.size} reference and {fb.size} feedback edges")
-    errors, samples = [], []
+    errors, decisions = [], []
     for index in OFFSET_JUDGED:
         edge = ref[index]
         errors.append(fb[np.abs(fb - edge).argmin()] - edge)
-        sample = np.interp(edge + 0.75 * OFFSET_PERIOD, time, wave["xpd.sample"]) > level
-        held = np.interp(edge + 1.25 * OFFSET_PERIOD, time, wave["q"]) > level
-        if sample != held:
-            raise BlocksError(f"the detector's sample and q disagree at {edge * 1e12:.1f} ps")
-        samples.append(bool(sample))
-    if len(set(samples)) != 1:
-        raise BlocksError(f"the judged cycles gave different samples {samples} at one skew")
-    return float(np.mean(errors)), samples[0]
+        held = float(np.interp(edge + 1.25 * OFFSET_PERIOD, time, wave["q"]))
+        if abs(held - level) < 0.7 * level:
+            raise BlocksError(f"q is at {held:.3f} V a period after {edge * 1e12:.1f} ps, not at a rail")
+        decisions.append(held > level)
+    if len(set(decisions)) != 1:
+        raise BlocksError(f"the judged cycles gave different decisions {decisions} at one skew")
+    return float(np.mean(errors)), decisions[0]
 
 
 def detector_offset(folder, corner, bracket=OFFSET_BRACKET, steps=OFFSET_STEPS):

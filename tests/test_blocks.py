@@ -236,9 +236,22 @@ def test_offset_decision_reads_error_and_sample():
     assert decision is True
 
 
-def test_offset_decision_refuses_q_against_the_sample():
-    with pytest.raises(blocks.BlocksError, match="disagree"):
-        blocks.offset_decision(offset_wave(0.0, True, False), VDD / 2)
+def test_offset_decision_is_the_held_q_not_a_late_sample():
+    _, decision = blocks.offset_decision(offset_wave(0.0, True, False), VDD / 2)
+    assert decision is False
+    _, decision = blocks.offset_decision(offset_wave(0.0, False, True), VDD / 2)
+    assert decision is True
+
+
+def test_offset_decision_refuses_q_off_its_rails_or_changing():
+    wave = offset_wave(0.0, True, True)
+    wave["q"] = np.full_like(wave["time"], VDD / 2)
+    with pytest.raises(blocks.BlocksError, match="not at a rail"):
+        blocks.offset_decision(wave, VDD / 2)
+    wave = offset_wave(0.0, True, True)
+    wave["q"][wave["time"] > 3.9 * blocks.OFFSET_PERIOD] = 0.0
+    with pytest.raises(blocks.BlocksError, match="different decisions"):
+        blocks.offset_decision(wave, VDD / 2)
 
 
 def test_stage_counts_along_the_path():

@@ -52,7 +52,7 @@ The fine deck runs one pulse a code at the 4.0 GHz rate (250 ps period, 125 ps h
 
 `offset_ps` is the settled error e = t(leaf) less t(reference), at the receiver inputs, at which the detector's sample turns. The sample is high (short path) for e below `offset_ps`. Both receivers are the same cell with the same loads and no mismatch, and both are driven through a leaf buffer, Rs and 2 fF.
 
-Each step is a transient of five cycles at 4.0 GHz with the feedback source delayed by a fixed skew. The samples of cycles 2 and 3, read from the sense amplifier three quarters of a period after the clock edge, must agree with each other and with q. The first two runs place the feedback edge 5 ps early and 5 ps late. The sample must read 1 early and 0 late, otherwise the run stops: a sample of the same value at both ends means the threshold lies outside the bracket, and 0 early with 1 late means the detector's output is inverted. Seven bisection steps follow, a fixed count, and `offset_ps` is the middle of the last bracket, whose width is printed as `offset_resolution_ps` (about 0.08 ps).
+Each step is a transient of five cycles at 4.0 GHz with the feedback source delayed by a fixed skew. The decisions of cycles 2 and 3 are read from q, the held output that the controller reads, a period and a quarter after the clock edge. q must sit within 15% of a rail, and the two cycles must agree. The first two runs place the feedback edge 5 ps early and 5 ps late. The sample must read 1 early and 0 late, otherwise the run stops: a sample of the same value at both ends means the threshold lies outside the bracket, and 0 early with 1 late means the detector's output is inverted. Seven bisection steps follow, a fixed count, and `offset_ps` is the middle of the last bracket, whose width is printed as `offset_resolution_ps` (about 0.08 ps).
 
 ## Noise estimates
 

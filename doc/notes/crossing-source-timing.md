@@ -11,3 +11,9 @@ Fix: fast devices at a lower supply or a higher temperature than the ff corner's
 ## Supply of the edge threshold
 
 The measurements read every edge at half of the corner's own supply, 0.3675 V for ff, even when signoff ran ff at 0.665 V. They now read half the supply of signoff's header (the last `.param vdd` in it), so the threshold is at mid-supply at every crossing.
+
+## Detector decision with low passives at ss
+
+`signoff sim signoff/itadel.toml model --corner ss --at rspread=0.85 --at cspread=0.85` stopped in the detector threshold search with "the detector's sample and q disagree at 647.7 ps" (build/runs/crossing_model_ss_fast_rc_first). At the fifth bisection step, a feedback edge 0.31 ps before the reference edge, the sense amplifier's sample node was still low half a period after the clock and rose to 0.65 V by three quarters of a period, while q had taken the low state and held it. Near the threshold the sense amplifier resolves slowly, and the latch behind it samples before it has settled. The controller reads q, so q is the detector's decision.
+
+Fix: the threshold search reads its decision from q alone, a period and a quarter after the clock edge. q must sit within 15% of a rail, and both judged cycles must agree. The late sample itself is not a fault of the loop, because a slow resolution near zero error only turns a tiny error either way.

@@ -1511,8 +1511,9 @@ codes 0, 1, 22 and 23, the fine line over its 32 codes, and the receiver and gat
 from the reference receiver's input to the leaf is nearest one period, with the fine code between 8 and
 23, are taken as the lock codes.
 
-The whole core then runs with the codes from benches/code_sequence.v. Two warm-up frames load the lock
-codes, the first judged frame holds them (load low, no upd) and the second loads the fine code one step
+The whole core then runs with the codes from benches/code_sequence.v. Three warm-up frames load the lock
+codes, because the divider's start after the supply ramp cuts the first two short
+(doc/notes/power-bench-start.md). The first judged frame holds them (load low, no upd) and the second loads the fine code one step
 up, as a locked loop does once a decision (every third frame). Every block's vdd pin is fed through its
 own 0 V source from the ramped supply. The energy of each frame is the integral of v(vdd) times the
 source current from one ckdiv rise to the next, and a decision's power is two hold frames and one load
@@ -1551,9 +1552,8 @@ where lock sits.
 The step is 2 ps at tt and ss and 1.5 ps at ff (the line bench's own). A 4 ps step at tt stopped with a
 time step too small at 0.12 ns (build/runs/power_tt_4p).
 
-Note that the supply ramp can raise upd once in the first warm-up frame (at 0.08 ns at ss), so only the
-judged frames are checked for upd. The divider's first frame after the ramp is not a whole frame, and
-at ss it was 1.34 ns long, which left more than a frame from the first upd to the judged frames.
+Note that the supply ramp raises upd for a few picoseconds at about 0.08 ns, inside frame 1, so the check
+for upd starts at the last warm-up frame, which must load.
 
 .. list-table:: Power bench at 4.0 GHz (mW unless named)
    :header-rows: 1
@@ -1647,8 +1647,8 @@ controller's power from the flow, which is not built, and stays pending.
 The bench's cost at tt was 658 CPU s in the final run (147 s in the lock decks, 510 s in 8.25 ns of the
 whole core), over the 4 CPU minutes planned for it. The core costs about 60 CPU s a simulated nanosecond
 in tracking on this loaded machine, against about 35 for the line bench's search frames, because the
-whole line switches every period. The run cannot be shorter than three frames of start-up and two judged
-frames, and a 4 ps step does not run.
+whole line switches every period. With three frames of start-up and two judged frames the core run
+lasts 8.25 ns, and a 4 ps step does not run.
 
 Crossings of the model bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -1787,3 +1787,6 @@ The wirescale 1 column is the model_ss run of the section on the loop model abov
 commit f28c68e), which recorded only the model's figures. The wirescale 2 run was made at commit fed0588
 with the eight cores shared by five other runs. Every row is met with doubled wire loads. The block
 measurement read the receiver at 22.5 ps with doubled wire loads.
+
+The loop bench with doubled wire loads at its worst corner for the model comparison, ss
+(``make wire2 BENCH=loop CORNER=ss``, about 25 CPU minutes), was not run for lack of time.

@@ -1788,5 +1788,38 @@ commit f28c68e), which recorded only the model's figures. The wirescale 2 run wa
 with the eight cores shared by five other runs. Every row is met with doubled wire loads. The block
 measurement read the receiver at 22.5 ps with doubled wire loads.
 
+.. list-table:: Line bench at ss
+   :header-rows: 1
+
+   * - Figure
+     - wirescale 1
+     - wirescale 2
+   * - path_min_ps (limit 200)
+     - 111.1
+     - 118.1
+   * - path_max_ps (limit 1800)
+     - 1076
+     - 1130
+   * - span_ps (limit 440)
+     - 964.5
+     - 1012
+   * - coarse_step_min_ps, coarse_step_max_ps
+     - not recorded
+     - 20.00, 20.28
+   * - fine_step_ps
+     - not recorded
+     - 2.332
+   * - fine_cover_ratio (limit 1.0)
+     - 3.35
+     - 3.562
+   * - CPU s
+     - 811
+     - 952
+
+The wirescale 1 column is line_ss_final of the line bench's cost note (doc/notes/line-bench-cost.md), the
+bench as it stands. The wirescale 2 run was made at commit 970d67f with the eight cores shared by four
+to five other runs. Every row of the line bench is met with doubled wire loads, so no row goes to
+signoff/pending.
+
 The loop bench with doubled wire loads at its worst corner for the model comparison, ss
 (``make wire2 BENCH=loop CORNER=ss``, about 25 CPU minutes), was not run for lack of time.

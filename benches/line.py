@@ -51,7 +51,7 @@ def run_frames(folder, corner, words, period, behavioural=(), params=None, fit=N
     bench.build_vvp([bench.ROOT / "benches" / "code_sequence.v"], folder / "code_sequence.vvp",
                     "code_sequence")
     spice.run(deck, folder, timeout=3 * 3600)
-    vdd = float(spice.corners()[corner]["vdd"])
+    vdd = spice.supply(corner)
     return spice.read_wrdata(folder / "line.txt"), vdd
 
 
@@ -169,7 +169,7 @@ def main(argv=None):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     wave, plan = simulate(folder, args.corner, params, args.step)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    vdd = float(spice.corners()[args.corner]["vdd"])
+    vdd = spice.supply(args.corner)
 
     table = pulse_edges(wave, vdd / 2, plan)
     check_fine_loads(wave, vdd / 2, plan)

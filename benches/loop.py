@@ -177,7 +177,7 @@ def fit_standins(folder, corner, values, params, period, codes, ratio):
     shift = 0.0
     for _ in range(2):
         wave = run_standins(folder, corner, values, period, stop, codes, ratio, shift)
-        vdd = float(spice.corners()[corner]["vdd"])
+        vdd = spice.supply(corner)
         edges, errors = measure.phase_errors(wave["time"], wave["v(xcore.rxin_ref)"], wave["v(xcore.rxin_fb)"],
                                              vdd / 2)
         seen = window_mean(edges, errors, RELEASE + 2e-9, stop, 8) * 1e12
@@ -195,7 +195,7 @@ def settle(folder, corner, values, params, period):
     shift = fit_standins(Path(folder) / "fit", corner, values, params, period, start, ratio)
     stop = RELEASE + frame_time(period, predicted["lock_frame"] + 2 + DECISION_FRAMES * SETTLE_MARGIN_DECISIONS)
     wave = run_standins(folder, corner, values, period, stop, start, ratio, shift)
-    vdd = float(spice.corners()[corner]["vdd"])
+    vdd = spice.supply(corner)
     figures, trace = loop_full.analyse(wave, vdd, period)
     coarse = trace[3]
     running = trace[2] > RELEASE
@@ -318,7 +318,7 @@ def divider_start(folder, corner, period, coarse, fine):
     write_params(folder, period, RELEASE + frame_time(period, 1.1), "1p", STEP_BURST)
     build_controller(folder, coarse, fine)
     spice.run(deck, folder)
-    vdd = float(spice.corners()[corner]["vdd"])
+    vdd = spice.supply(corner)
     return loop_full.divider_start(spice.read_wrdata(folder / "divider_start.txt"), vdd / 2, REGISTER_RELEASE,
                                    RELEASE)
 
@@ -343,7 +343,7 @@ def transistor_step(folder, corner, params, period, settled):
     write_params(folder, period, stop, line.line_step(corner), STEP_BURST)
     build_controller(folder, coarse, fine)
     spice.run(deck, folder, timeout=3 * 3600)
-    vdd = float(spice.corners()[corner]["vdd"])
+    vdd = spice.supply(corner)
     seen = analyse_step(spice.read_wrdata(folder / "loop.txt"), vdd, period, (coarse, fine), step)
     if abs(seen["first_frame"] - first) > 0.25 * period:
         raise bench.BenchError(f"the divider's first frame came at {seen['first_frame'] * 1e9:.3f} ns on the whole "

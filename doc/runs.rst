@@ -1554,6 +1554,167 @@ each run to build/signoff/itadel.sim.offset/spec/offset/C and empties that folde
 every run was copied to the folder named in the tables. CPU seconds are the user time of the whole
 sign-off command on one core, with the eight cores shared with five or six other simulations (load
 average 4.8 to 6.0). Every seed's window held its turn, and no seed had a misfit sample.
+Power, crossings and doubled wire loads
+---------------------------------------
+
+Power bench
+~~~~~~~~~~~
+
+The power bench (benches/power.py with benches/power.sp) runs the analog core of spice/core.spice on
+transistors at 4.0 GHz in tracking, so the gate passes every reference pulse. The lock codes come from
+the bench's own block decks at the corner, the same decks as the block measurements: the path at coarse
+codes 0, 1, 22 and 23, the fine line over its 32 codes, and the receiver and gate. The codes whose path
+from the reference receiver's input to the leaf is nearest one period, with the fine code between 8 and
+23, are taken as the lock codes.
+
+The whole core then runs with the codes from benches/code_sequence.v. Three warm-up frames load the lock
+codes, because the divider's start after the supply ramp cuts the first two short
+(doc/notes/power-bench-start.md). The first judged frame holds them (load low, no upd) and the second loads the fine code one step
+up, as a locked loop does once a decision (every third frame). Every block's vdd pin is fed through its
+own 0 V source from the ramped supply. The energy of each frame is the integral of v(vdd) times the
+source current from one ckdiv rise to the next, and a decision's power is two hold frames and one load
+frame over three frame lengths:
+
+    P = (2 E_hold + E_load) / (3 T_frame)
+
+analog_mw is the sum over the blocks below. The bench fails if a judged frame has a upd pulse where its
+word holds (or none where it loads), if a judged frame has other than eight reference and eight leaf
+rising edges at the receiver inputs, if the leaf phase moves by more than 1 ps within the hold frame, or
+if the leaf is more than the largest coarse step from the reference, which would mean the codes are not
+where lock sits.
+
+.. list-table:: Supplies of the power bench
+   :header-rows: 1
+
+   * - Source
+     - Counted in
+     - Devices
+   * - vrx
+     - rx_mw
+     - Both receivers (rx_ref and rx_fb), with their input and output wire loads
+   * - vdiv8
+     - div8_mw
+     - The divider with its gate, strobe and upd outputs and the ckdiv wire load
+   * - vcoarse, vfine, vdrv, vtree, vpd
+     - coarse_mw, fine_mw, drv_mw, tree_mw, pd_mw
+     - Each block with the nets it drives, the tree including the leaf's Rs and 2 fF into rx_fb
+   * - vdd directly
+     - not counted
+     - The reference source's leaf-buffer copy, which also charges Rs and 2 fF into rx_ref
+   * - bridges
+     - not counted
+     - The ideal code, search and load drivers, which charge the code inputs (the controller's share)
+
+The step is 2 ps at tt and ss and 1.5 ps at ff (the line bench's own). A 4 ps step at tt stopped with a
+time step too small at 0.12 ns (build/runs/power_tt_4p).
+
+Note that the supply ramp raises upd for a few picoseconds at about 0.08 ns, inside frame 1, so the check
+for upd starts at the last warm-up frame, which must load.
+
+.. list-table:: Power bench at 4.0 GHz (mW unless named)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - tt, wirescale 2
+   * - lock codes (coarse, fine)
+     - 11, 9
+     - 6, 12
+     - 16, 14
+     - 9, 20
+   * - rx_mw
+     - 0.0299
+     - 0.0265
+     - 0.0366
+     - 0.0335
+   * - div8_mw
+     - 0.0308
+     - 0.0266
+     - 0.0374
+     - 0.0360
+   * - coarse_mw
+     - 0.251
+     - 0.129
+     - 0.437
+     - 0.225
+   * - fine_mw
+     - 0.0488
+     - 0.0497
+     - 0.0823
+     - 0.0921
+   * - drv_mw
+     - 0.0199
+     - 0.0181
+     - 0.0225
+     - 0.0204
+   * - tree_mw
+     - 0.116
+     - 0.117
+     - 0.118
+     - 0.117
+   * - pd_mw
+     - 0.0223
+     - 0.0189
+     - 0.0258
+     - 0.0268
+   * - analog_mw (limit 2.0 at tt)
+     - 0.518
+     - 0.386
+     - 0.760
+     - 0.551
+   * - hold_frame_mw, load_frame_mw
+     - 0.504, 0.545
+     - 0.374, 0.409
+     - 0.743, 0.792
+     - 0.535, 0.584
+   * - leaf_phase_ps
+     - -0.32
+     - 1.01
+     - 0.93
+     - 0.44
+   * - CPU s (lock decks, core)
+     - 658 (147, 510)
+     - 425 (120, 305)
+     - 850 (188, 662)
+     - 535 (114, 422)
+
+The runs were made with the eight cores shared by four to six other runs (load average 4.6 to 6.2).
+
+* tt: ``signoff sim signoff/itadel.toml power --corner tt`` at commit d4833fa, run folder
+  ``build/runs/signoff_power_tt`` (a copy of signoff's build/signoff/itadel.sim.power).
+* ss: the same with ``--corner ss`` at commit d7f7188, which judged frames 2 and 3 after two warm-up
+  frames (``build/runs/signoff_power_ss``). It is valid, because frame 1 carried its upd at 0.421 ns and
+  the leaf held 1.0 ps from the reference from 0.84 ns on (doc/notes/power-bench-start.md).
+* ff: ``signoff sim signoff/itadel.toml power --corner ff`` at commit d4833fa
+  (``build/runs/signoff_power_ff``), at a 1.5 ps step. The first ff run, at commit d7f7188, stopped on the
+  leaf's distance from the reference (``build/runs/signoff_power_ff_first``).
+* tt with doubled wire loads: ``make wire2 BENCH=power CORNER=tt`` at commit d4833fa
+  (``build/runs/wire2_power_tt``).
+
+The first tt run at commit 4fa95ed (``build/runs/power_tt_first``, 512 CPU s, judged frames 2 and 3)
+gave the same figures to three digits: the frame energies of the hold and load frames were 1009 and
+1090 fJ there and in the final run, one frame later. The row is met at tt with 0.518 mW against 2.0 mW,
+and against the 0.8 mW planned for the analog blocks. The coarse line takes half of it, and it scales
+with the lock code, so it is largest at ff and least at ss. The goal on the total power needs the
+controller's power from the flow, which is not built, and stays pending.
+
+The bench's cost at tt was 658 CPU s in the final run (147 s in the lock decks, 510 s in 8.25 ns of the
+whole core), over the 4 CPU minutes planned for it. The core costs about 60 CPU s a simulated nanosecond
+in tracking on this loaded machine, against about 35 for the line bench's search frames, because the
+whole line switches every period. With three frames of start-up and two judged frames the core run
+lasts 8.25 ns, and a 4 ps step does not run.
+
+Crossings of the model bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench measures every block (path over codes, fine line, receivers and gate, detector offset,
+noise) and runs the loop model, so it is the shortest bench that covers each block. It was run once at
+each crossing that the specification's ranges allow, outside CI, with ``make crossing BENCH=model
+CASE=NAME``, which runs ``signoff sim signoff/itadel.toml model`` with the settings below and copies
+signoff's folder to ``build/runs/crossing_model_NAME``. The eight cores were shared by four to six other
+runs.
 
 .. list-table::
    :header-rows: 1
@@ -2235,3 +2396,163 @@ same load as above. No seed's window was moved.
 
 The crossings ff at 125 C and 0.665 V, ff with rspread and cspread at 1.15, and ss with rspread and
 cspread at 0.85 were not run, for want of time on the one core.
+   * - CASE
+     - Settings
+   * - ss_cold
+     - ``--corner ss --at temp=-40 --at vdd=0.665``
+   * - ff_hot_low
+     - ``--corner ff --at temp=125 --at vdd=0.665``
+   * - ff_slow_rc
+     - ``--corner ff --at rspread=1.15 --at cspread=1.15``
+   * - ss_fast_rc
+     - ``--corner ss --at rspread=0.85 --at cspread=0.85``
+
+.. list-table:: Model bench at the crossings
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ff_hot_low
+     - ff_slow_rc
+     - ss_fast_rc
+   * - coarse_0_ps, coarse_47_ps
+     - 95.5, 880.0
+     - 74.8, 755.3
+     - 62.0, 582.6
+     - 102.4, 993.2
+   * - coarse_step_mean_ps, fine_step_ps
+     - 16.69, 1.781
+     - 14.48, 1.585
+     - 11.08, 1.256
+     - 18.95, 2.000
+   * - rx_ps, gate_ps
+     - 17.37, 10.69
+     - 13.86, 9.71
+     - 11.49, 7.74
+     - 18.70, 12.35
+   * - offset_ps
+     - 0.119
+     - -0.272
+     - -0.039
+     - -0.351
+   * - select_margin
+     - 0.979
+     - 0.971
+     - 0.977
+     - 0.974
+   * - lock_cycles_2g5, lock_cycles_4g0 (limit 640)
+     - 494, 473
+     - 497, 495
+     - 493, 494
+     - 497, 496
+   * - relock_cycles (limit 256)
+     - 123
+     - 144
+     - 123
+     - 123
+   * - freq_step_relock_cycles, jitter_peaking_db (measured only)
+     - 620, 0.601
+     - 620, 1.216
+     - 620, 0.013
+     - 620, 0.729
+   * - CPU s
+     - 263
+     - 411
+     - 322
+     - 315
+
+Every block worked at every crossing, every measurement read it, and every binding row of the model bench
+was met. The two stretch rows on lock within 400 cycles missed, as they do at the three corners. The
+model's jitter peaking, a measured-only row, stayed within the 0.016 to 1.575 dB that the three corners
+gave in the CI run of commit 636d46c.
+
+The first run at ff_hot_low, at commit d4833fa, stopped in the path deck with seven pulses at the coarse
+output for eight (``build/runs/crossing_model_ff_hot_low_first``). The deck's end was placed from the ff
+stage estimate, and the last pulse was still in the line when it ended. Fast devices at a lower supply or
+a higher temperature than the ff corner's now take the typical source timing (commit fed0588). The first
+run at ss_fast_rc, at commit fed0588, stopped in the detector threshold search because the sense
+amplifier's sample resolved after q had taken it, 0.31 ps from the threshold
+(``build/runs/crossing_model_ss_fast_rc_first``). The threshold search now reads q, the output that the
+controller reads (commit 970d67f). Both failures are described in doc/notes/crossing-source-timing.md.
+The runs in the table are the second at those two cases. ss_cold ran at commit d4833fa and ff_slow_rc at
+commit fed0588. The edges of the block measurements are read at half of signoff's supply since commit
+9e175b1, so the threshold sat at 0.3325 V at ff_hot_low.
+
+Doubled wire loads at ss
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make wire2 BENCH=NAME CORNER=ss`` runs ``signoff sim signoff/itadel.toml NAME --corner ss --at
+wirescale=2`` and copies signoff's folder to ``build/runs/wire2_NAME_ss``. The wirescale 1 columns are
+earlier records of the same benches at ss.
+
+.. list-table:: Model bench at ss
+   :header-rows: 1
+
+   * - Figure
+     - wirescale 1
+     - wirescale 2
+   * - coarse_0_ps, coarse_47_ps
+     - not recorded
+     - 118.2, 1059.8
+   * - coarse_step_mean_ps, fine_step_ps
+     - not recorded
+     - 20.03, 2.255
+   * - rx_ps, gate_ps
+     - not recorded
+     - 22.52, 13.57
+   * - offset_ps
+     - not recorded
+     - 0.662
+   * - lock_cycles_2g5, lock_cycles_4g0 (limit 640)
+     - 494, 494
+     - 497, 494
+   * - relock_cycles (limit 256)
+     - 123
+     - 123
+   * - freq_step_relock_cycles, jitter_peaking_db (measured only)
+     - 620, 0.018
+     - 620, 0.939
+   * - CPU s
+     - 255
+     - 291
+
+The wirescale 1 column is the model_ss run of the section on the loop model above (block measurements of
+commit f28c68e), which recorded only the model's figures. The wirescale 2 run was made at commit fed0588
+with the eight cores shared by five other runs. Every row is met with doubled wire loads. The block
+measurement read the receiver at 22.5 ps with doubled wire loads.
+
+.. list-table:: Line bench at ss
+   :header-rows: 1
+
+   * - Figure
+     - wirescale 1
+     - wirescale 2
+   * - path_min_ps (limit 200)
+     - 111.1
+     - 118.1
+   * - path_max_ps (limit 1800)
+     - 1076
+     - 1130
+   * - span_ps (limit 440)
+     - 964.5
+     - 1012
+   * - coarse_step_min_ps, coarse_step_max_ps
+     - not recorded
+     - 20.00, 20.28
+   * - fine_step_ps
+     - not recorded
+     - 2.332
+   * - fine_cover_ratio (limit 1.0)
+     - 3.35
+     - 3.562
+   * - CPU s
+     - 811
+     - 952
+
+The wirescale 1 column is line_ss_final of the line bench's cost note (doc/notes/line-bench-cost.md), the
+bench as it stands. The wirescale 2 run was made at commit 970d67f with the eight cores shared by four
+to five other runs. Every row of the line bench is met with doubled wire loads, so no row goes to
+signoff/pending.
+
+The loop bench with doubled wire loads at its worst corner for the model comparison, ss
+(``make wire2 BENCH=loop CORNER=ss``, about 25 CPU minutes), was not run for lack of time.

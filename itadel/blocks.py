@@ -43,7 +43,12 @@ PACE = {"tt": Pace(7.5e-12, 140e-12, 200e-12),
 
 
 def pace(corner):
-    return PACE[spice.corners()[corner]["process"]]
+    """The process's own timing at its corner. Fast devices at a lower supply or a higher temperature
+    than the ff corner's (a crossing) take the typical timing, because the fast one leaves them no margin."""
+    own = spice.corners()[corner]
+    if own["process"] == "ff" and (spice.supply(corner) < own["vdd"] or spice.temperature(corner) > own["temp"]):
+        return PACE["tt"]
+    return PACE[own["process"]]
 
 
 def max_step(corner):
@@ -427,31 +432,34 @@ def offset_step(folder, corner, skew):
         f".param period={OFFSET_PERIOD * 1e12:.1f}p skew={skew * 1e12:.4f}p cycles={OFFSET_CYCLES} tmax=1p\n")
     cpu = run_deck(deck, folder)
     wave = spice.read_wrdata(folder / "blocks_offset.txt")
-    vdd = float(spice.corners()[corner]["vdd"])
+    vdd = spice.supply(corner)
     error, decision = offset_decision(wave, vdd / 2)
     return error, decision, cpu
 
 
 def offset_decision(wave, level):
-    """Error (feedback less reference at the receiver inputs) and the sample of the judged cycles, which must
-    agree with each other and with q."""
+    """Error (feedback less reference at the receiver inputs) and the decision of the judged cycles, read
+    from q, the held output that the controller reads, which must agree over the cycles.
+
+    Near the threshold the sense amplifier can resolve after q has taken its sample: at ss with low
+    passives the sample rose by 0.75 of a period while q held low. So the sample node is not read.
+    """
     time = wave["time"]
     ref = crossings(time, wave["rxin_ref"], level, "rise")
     fb = crossings(time, wave["rxin_fb"], level, "rise")
     if ref.size <= max(OFFSET_JUDGED) or fb.size == 0:
         raise BlocksError(f"only {ref.size} reference and {fb.size} feedback edges")
-    errors, samples = [], []
+    errors, decisions = [], []
     for index in OFFSET_JUDGED:
         edge = ref[index]
         errors.append(fb[np.abs(fb - edge).argmin()] - edge)
-        sample = np.interp(edge + 0.75 * OFFSET_PERIOD, time, wave["xpd.sample"]) > level
-        held = np.interp(edge + 1.25 * OFFSET_PERIOD, time, wave["q"]) > level
-        if sample != held:
-            raise BlocksError(f"the detector's sample and q disagree at {edge * 1e12:.1f} ps")
-        samples.append(bool(sample))
-    if len(set(samples)) != 1:
-        raise BlocksError(f"the judged cycles gave different samples {samples} at one skew")
-    return float(np.mean(errors)), samples[0]
+        held = float(np.interp(edge + 1.25 * OFFSET_PERIOD, time, wave["q"]))
+        if abs(held - level) < 0.7 * level:
+            raise BlocksError(f"q is at {held:.3f} V a period after {edge * 1e12:.1f} ps, not at a rail")
+        decisions.append(held > level)
+    if len(set(decisions)) != 1:
+        raise BlocksError(f"the judged cycles gave different decisions {decisions} at one skew")
+    return float(np.mean(errors)), decisions[0]
 
 
 def detector_offset(folder, corner, bracket=OFFSET_BRACKET, steps=OFFSET_STEPS):
@@ -805,7 +813,7 @@ def measure(corner, folder):
     simulations in the run folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    vdd = float(spice.corners()[corner]["vdd"])
+    vdd = spice.supply(corner)
     cpu = {}
 
     path_wave, plan, cpu["path"] = simulate_path(folder / "path", corner)

@@ -42,6 +42,35 @@ def corner_header(name, **overrides):
     return "\n".join(lines) + "\n"
 
 
+VDD_PARAM = re.compile(r"^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)\s*$", re.I | re.M)
+
+
+TEMP_LINE = re.compile(r"^\s*\.temp\s+([-+0-9.eE]+)\s*$", re.I | re.M)
+
+
+def temperature(corner=None):
+    """The corner's temperature, or under signoff the last .temp of its header."""
+    corner = corner or os.environ.get("SIGNOFF_CORNER", "tt")
+    if os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_CORNER") == corner:
+        found = TEMP_LINE.findall(Path(os.environ["SIGNOFF_HEADER"]).read_text())
+        if not found:
+            raise SimulationError("signoff's header sets no temperature")
+        return float(found[-1])
+    return float(corners()[corner]["temp"])
+
+
+def supply(corner=None):
+    """The corner's supply, or under signoff the last vdd of its header, which a crossing sets apart
+    from the corner's own."""
+    corner = corner or os.environ.get("SIGNOFF_CORNER", "tt")
+    if os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_CORNER") == corner:
+        found = VDD_PARAM.findall(Path(os.environ["SIGNOFF_HEADER"]).read_text())
+        if not found:
+            raise SimulationError("signoff's header sets no vdd")
+        return float(found[-1])
+    return float(corners()[corner]["vdd"])
+
+
 def header_text(corner=None, **params):
     """signoff's header when run under it, else the corner's own; a bench's parameters follow it, so
     that they win over the header's values."""

@@ -305,9 +305,22 @@ def test_offset_decision_reads_error_and_sample():
     assert decision is True
 
 
-def test_offset_decision_refuses_q_against_the_sample():
-    with pytest.raises(blocks.BlocksError, match="disagree"):
-        blocks.offset_decision(offset_wave(0.0, True, False), VDD / 2)
+def test_offset_decision_is_the_held_q_not_a_late_sample():
+    _, decision = blocks.offset_decision(offset_wave(0.0, True, False), VDD / 2)
+    assert decision is False
+    _, decision = blocks.offset_decision(offset_wave(0.0, False, True), VDD / 2)
+    assert decision is True
+
+
+def test_offset_decision_refuses_q_off_its_rails_or_changing():
+    wave = offset_wave(0.0, True, True)
+    wave["q"] = np.full_like(wave["time"], VDD / 2)
+    with pytest.raises(blocks.BlocksError, match="not at a rail"):
+        blocks.offset_decision(wave, VDD / 2)
+    wave = offset_wave(0.0, True, True)
+    wave["q"][wave["time"] > 3.9 * blocks.OFFSET_PERIOD] = 0.0
+    with pytest.raises(blocks.BlocksError, match="different decisions"):
+        blocks.offset_decision(wave, VDD / 2)
 
 
 def test_stage_counts_along_the_path():
@@ -385,3 +398,16 @@ def test_figures_are_name_number_lines_for_the_fit():
     assert figures["coarse_step_mean_ps"] == pytest.approx(14.3)
     assert figures["fine_step_ps"] == pytest.approx(1.5)
     assert figures["cpu_path_s"] == 118.0
+
+
+def test_pace_of_fast_devices_at_a_crossing_is_the_typical_one(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff")
+    header.write_text("* ff\n.temp -40\n.param vdd=0.735\n")
+    assert blocks.pace("ff") == blocks.PACE["ff"]
+    header.write_text("* ff\n.temp 125.0\n.param vdd=0.665\n")
+    assert blocks.pace("ff") == blocks.PACE["tt"]
+    header.write_text("* ff\n.temp -40\n.param vdd=0.735\n.param vdd=0.665\n")
+    assert blocks.pace("ff") == blocks.PACE["tt"]
+    assert blocks.pace("ss") == blocks.PACE["ss"]

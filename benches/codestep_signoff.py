@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
+from benches.line import line_step, run_frames
 from itadel import bench, measure, spice
 
 PERIOD = 250e-12
@@ -25,12 +26,11 @@ LEAD = 1
 # end of frame 1 in periods at tt, with a period of margin for the other corners
 FIRST_FRAME_END = 6.5
 # jumps of design review R17; the two frames at 32 also give the fine step
-SEARCH_CODES = [(11, 16), (47, 31), (0, 16), (32, 0), (6, 16), (32, 31)]
+SEARCH_CODES = [(11, 16), (47, 31), (0, 16), (32, 31), (6, 16), (32, 0)]
 JUMPS = ((11, 47), (47, 0), (0, 32), (6, 32))
-# longest path at code (32,31) over the corners and crossings, with the width of its pulse
-PATH_BOUND = 1.5e-9
+# longest path at code (32,0) over the corners and crossings, with the width of its pulse
+PATH_BOUND = 1.4e-9
 LEVEL = 0.5
-STEP = "4p"
 
 
 def words(codes, search):
@@ -75,14 +75,17 @@ def search_pulses(wave, level, period, codes):
         own = gated[gated_frame == k]
         if own.size == 0:
             raise bench.BenchError(f"frame {k} has no gated pulse")
-        extra += own.size - 1
+        # the first frame also holds the glitches of the supply ramp, so only its last pulse counts
+        if k == LEAD:
+            own = own[-1:]
         later = gated[gated > own[-1]]
         end = later[0] if later.size else time[-1]
         leaf = rises[(rises > own[0]) & (rises <= end)]
+        if k > LEAD:
+            extra += own.size - 1 + max(leaf.size - 1, 0)
         if leaf.size == 0:
             missing += 1
             continue
-        extra += leaf.size - 1
         before = launches[launches < own[0]]
         if before.size == 0:
             raise bench.BenchError(f"the gated pulse of frame {k} has no launch before it")
@@ -214,7 +217,6 @@ def narrowest(pulses, slipped):
 
 
 def run(folder, corner, codes, search, stop, params, step):
-    from benches.line import run_frames
     return run_frames(folder, corner, words(codes, search), PERIOD, params=params, stop=stop, step=step)
 
 
@@ -223,11 +225,10 @@ def main(argv=None):
     parser.add_argument("--corner", default=bench.corner())
     parser.add_argument("--run", default=None, help="run folder, when not under signoff")
     parser.add_argument("--wirescale", default=None, help="wire load multiplier over the corner's own")
-    parser.add_argument("--step", default=None, help="maximum time step over the bench's own")
     args = parser.parse_args(argv)
     params = {"wirescale": args.wirescale} if args.wirescale else None
     base = Path(args.run) if args.run else bench.run_folder("codestep_signoff", args.corner)
-    step = args.step or STEP
+    step = line_step(args.corner)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # search jumps, whose paths also give the lock codes

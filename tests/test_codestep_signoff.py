@@ -50,12 +50,13 @@ FRAME_CYCLES = 8
 
 
 def search_wave(codes, narrow_at=None, runt_at=None, no_leaf_at=None):
-    """One gated pulse a frame at cycle 6, its leaf pulse 1.15 periods wide; frame narrow_at gets a leaf pulse
-    of 86 ps, frame runt_at a 20 ps runt before its pulse, and frame no_leaf_at no leaf pulse."""
+    """One gated pulse a frame at cycle 6, its leaf pulse 1.15 periods wide, after a glitch on both in the
+    supply ramp; frame narrow_at gets a leaf pulse of 86 ps, frame runt_at a 20 ps runt before its pulse,
+    and frame no_leaf_at no leaf pulse."""
     frame_code = [codes[0]] * codestep.LEAD + list(codes) + [codes[-1]] * 2
     frames = len(frame_code)
     time = np.arange(0.0, frames * FRAME, STEP)
-    gated, rises, falls = [], [], []
+    gated, rises, falls = [100e-12], [130e-12], [160e-12]
     for frame in range(1, frames):
         launch = 20e-12 + FRAME * (frame - 1) + 6 * PERIOD
         gated.append(launch + 15e-12)
@@ -69,7 +70,8 @@ def search_wave(codes, narrow_at=None, runt_at=None, no_leaf_at=None):
         falls.append(rise + (86e-12 if frame == narrow_at else 1.15 * PERIOD))
     return {"time": time, "v(ckdiv)": clock(time, FRAME, 30e-12),
             "v(xcore.rxin_ref)": clock(time, PERIOD, 20e-12 - 5e-12),
-            "v(xcore.gated)": from_edges(time, gated, np.array(gated) + 1.1 * PERIOD),
+            "v(xcore.gated)": from_edges(time, gated, np.array(gated) + np.where(np.arange(len(gated)), 1.1, 0.1)
+                                         * PERIOD),
             "v(leaf)": from_edges(time, rises, falls)}
 
 

@@ -1497,3 +1497,181 @@ and is listed in signoff/pending.
 The planted fine-line fault (tests/faults/fine_small_loads.patch) in the same CI run: the model bench on
 the patched copy measured fine steps of 0.62, 0.87 and 0.47 ps at tt, ss and ff and gave lock_cycles_2g5
 and lock_cycles_4g0 of 2561 (no lock) at every corner; the fault was caught.
+
+Code-step bench in sign-off
+---------------------------
+
+``python3 benches/codestep_signoff.py --corner C`` is the sign-off form of the code-step bench (bench
+codestep in signoff/itadel.toml, figure codestep.min_pulse_pct). It runs benches/line.sp at 4.0 GHz, with
+the real div8 loading the line through upd, twice at the corner it is given: a search run and then a
+tracking run, each in its own folder (search, tracking) under the run folder. The first ckdiv rise comes
+in the supply ramp (0.079 ns at tt) and the code sequence loads its second word there, so each run starts
+with one frame at its first code, and that frame is the first with a loaded code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Mode
+     - Codes, one a frame
+     - Judged
+   * - search
+     - search
+     - (11,16), (47,31), (0,16), (32,31), (6,16), (32,0)
+     - The leaf pulse of the jumps 11 to 47, 47 to 0, 0 to 32 and 6 to 32 (design review R17)
+   * - tracking
+     - tracking
+     - For each lock code c: (c,23), (c+1,24-R), (c+1,8), (c,R+7)
+     - The up-handover from (c,23) and the down-handover from (c+1,8), by the controller's rule
+
+The search run also gives the path from the reference receiver input to the leaf at the coarse codes 0, 6,
+11, 32 and 47. The fine step is the change from (32,0) to (32,31) over 31 codes, and the path at fine 16
+of every other coarse code is interpolated between the measured ones. The lock code at a period (250 ps and
+400 ps) is the coarse code whose path at fine 16 is nearest that period, and R is the local coarse step
+over the fine step, rounded. The bench uses no figure of another bench or run. The tracking run takes the
+pair at the 4.0 GHz lock code first and moves to the 2.5 GHz lock code in one frame, which is not judged.
+Each run ends once the last frame's edges have reached the leaf; the tracking run takes its frame timing
+from the search run.
+
+In tracking, each rising and falling leaf edge is paired with the reference edge of the same polarity at
+the receiver input. Pairing starts at the last edge of the frame before each pair, with the delay
+predicted from the search paths, and goes on with the delay of the edge before. An edge belongs to the
+frame of its reference edge. The pulses of a handover are the high and low pulses with at least one edge
+in the handover frame. The edge move of a handover is the largest distance by which one leaf edge moved
+from the edge before it beyond the span from zero to the frame's net change, in fine steps. It is printed
+for the open fault R15 and is not judged here. In search, each gated pulse must give exactly one leaf
+pulse, whose high width is judged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - jump_A_B_pulse_pct
+     - Leaf pulse of the search frame that jumps from coarse A to B, % of the period
+   * - search_min_pulse_pct, search_extra_pulses
+     - Narrowest of the four jumps, and leaf pulses beyond one a gated pulse
+   * - fine_step_ps, lock_coarse_4g0, lock_coarse_2g5, coarse_step_4g0_ps, coarse_step_2g5_ps,
+       step_ratio_4g0, step_ratio_2g5
+     - Calibration from the search paths
+   * - handover_A_B_pulse_pct, handover_A_B_excess_fine
+     - Narrowest leaf pulse of the handover from coarse A to B, and its edge move beyond the net change
+   * - tracking_min_pulse_pct, tracking_extra_pulses, tracking_missing_pulses
+     - Narrowest of the four handovers, leaf edges paired with a reference edge that already has one, and
+       reference edges left without one
+   * - min_pulse_pct
+     - The narrower of the two parts, judged against the specification's 40%; a part with an extra or
+       missing pulse counts as 0
+   * - cpu_s
+     - CPU seconds of the two ngspice runs
+
+The override walk of design review R36 is not part of this row in sign-off. It stays in the recorded bench
+(``benches/codestep.py --only walk``), as do the full tracking sweep with fine walks and the second round
+of handovers.
+
+Runs of the sign-off bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each run below is ``signoff sim signoff/itadel.toml codestep --corner C``, whose run folder is
+build/signoff/itadel.sim.codestep/spec/codestep/C (signoff empties it at its next run, so the logs were
+copied to build/runs/signoff_codestep_C). CPU times are the bench's own cpu_s, with a load average of
+about 5 on the eight cores (five other workers' runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - jump_11_47, jump_47_0, jump_0_32, jump_6_32 pulse (%)
+     - 118.2, 116.8, 118.0, 117.9
+     - 125.0, 123.2, 124.9, 124.3
+     - 113.5, 112.4, 113.4, 113.5
+   * - fine_step_ps
+     - 1.558
+     - 2.086
+     - 1.221
+   * - lock_coarse_4g0, lock_coarse_2g5
+     - 10, 21
+     - 6, 13
+     - 16, 29
+   * - coarse_step_4g0_ps, coarse_step_2g5_ps
+     - 14.34, 14.25
+     - 19.30, 19.08
+     - 10.96, 10.96
+   * - step_ratio_4g0, step_ratio_2g5
+     - 9, 9
+     - 9, 9
+     - 9, 9
+   * - Up-handover at the 4.0 GHz lock code: pulse (%), edge move (fine steps)
+     - 49.28, 0.76
+     - 49.45, 0.60
+     - 45.61, 0.60
+   * - Down-handover at the 4.0 GHz lock code
+     - 49.18, 0.41
+     - 49.58, 0.34
+     - 45.10, 8.81
+   * - Up-handover at the 2.5 GHz lock code
+     - 49.01, 1.40
+     - 42.70, 9.08
+     - 48.76, 0.82
+   * - Down-handover at the 2.5 GHz lock code
+     - 49.00, 0.18
+     - 42.58, 7.93
+     - 48.88, 0.33
+   * - search and tracking extra and missing pulses
+     - 0
+     - 0
+     - 0
+   * - min_pulse_pct (at least 40)
+     - 49.00
+     - 42.58
+     - 45.10
+   * - cpu_s
+     - 1,765
+     - 1,456
+     - 2,189
+
+Every jump gave one leaf pulse, wider than the period, at every corner. The handovers kept every pulse
+above 42% of the period. The narrowest pulses lie where a handover split over two edges (R15): at ss at the
+2.5 GHz lock code, where the up-handover from (13,23) and the down-handover from (14,8) moved one leaf edge
+by 9.1 and 7.9 fine steps beyond the net change, and at ff at the 4.0 GHz lock code, where the
+down-handover from (17,8) moved one edge by 8.8 fine steps. The other handovers stayed within 1.4 fine
+steps. These splits are the open fault R15 (doc/notes/handover-edge-alignment.md) and are not judged by
+this row. The lock codes differ from those of the recorded bench at ss (6 against 5 at 4.0 GHz) because
+they come from this bench's own paths and not from the line bench's mean step.
+
+The bench's cost is over its line. At ss it took 1,456 CPU seconds (24.3 minutes) against the 12 minutes
+asked of it and the hard line of 20, and 2,189 seconds (36.5 minutes) at ff. The sequence is already the shortest that
+covers the four jumps and the four handovers: 14 frames of eight reference cycles (2 ns) in two runs,
+each run with one lead frame of about 1.4 ns and a tail of under 1 ns, about 28.6 ns in all at tt. The
+deck costs about 50 CPU seconds a nanosecond at tt and ss with this load, and most of its time steps sit at
+the step limit (86% in the search run at tt), so only a larger step would save much, and the larger
+steps failed (below). The row cannot be judged with fewer frames, so the cost is listed in
+signoff/pending.
+
+Development runs at tt, made before the bench took its present form (run folders under build/runs, load
+average about 5 on the eight cores):
+
+- probe_tt: benches/line.sp through ``benches.line.run_frames`` with the search words (0,0), (11,16),
+  (47,31), (0,16), (32,0), (6,16), (32,31), 17 ns at the 2 ps step, 807 CPU seconds. The ckdiv crossing in
+  the supply ramp came at 0.079 ns and the divider's first ckdiv rise at 1.387 ns. The gated pulse after
+  the ramp read a path of 260 ps, that of (11,16) and not of (0,0), so the second word is loaded in the
+  first frame. 86% of the time steps were at the 2 ps limit.
+- codestep_signoff_tt_4p and codestep_signoff_tt_3p: the bench with the step limit at 4 ps and at 3 ps
+  (an option since removed). At 4 ps ngspice stopped at 0.12 ns with a time step too small. At 3 ps it
+  reported a singular matrix at node xcore.xcoarse.x9.nlftn#t and stopped at 9.2 ns with a time step too
+  small. The bench keeps the line bench's step (2 ps, 1.5 ps at ff).
+- codestep_signoff_tt, first version of the search measurement: the gated glitches of the supply ramp
+  (0.112 and 0.180 ns) were counted as extra pulses and gave the first frame's path, so the calibration
+  stopped the bench. The first frame now counts only its last gated pulse. Measured again with that change,
+  the same search waveforms gave jump pulses of 118.2, 116.8, 118.0 and 117.9%, lock codes 10 and 21, ratio
+  9 and a fine step of 1.558 ps. A tracking run on those codes, made by a development script that is not
+  committed (folder tracking of the same run, 791 CPU seconds), gave handover pulses of 49.28, 49.18, 49.01
+  and 49.00% from 10 to 11, 11 to 10, 21 to 22 and 22 to 21, edge moves of 0.76, 0.41, 1.40 and 0.18 fine
+  steps, and no extra or missing edge.
+
+Not run: the bench at ss with doubled wire loads and the crossings (ss at -40 C and 0.665 V, ff at 125 C
+and 0.665 V, ff and ss with rspread and cspread at 1.15 and 0.85), for lack of time; each run costs about
+25 to 35 CPU minutes on one core.

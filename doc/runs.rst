@@ -1646,8 +1646,8 @@ The bench's cost is over its line. At ss it took 1,456 CPU seconds (24.3 minutes
 asked of it and the hard line of 20, and 2,189 seconds (36.5 minutes) at ff. The sequence is already the shortest that
 covers the four jumps and the four handovers: 14 frames of eight reference cycles (2 ns) in two runs,
 each run with one lead frame of about 1.4 ns and a tail of under 1 ns, about 28.6 ns in all at tt. The
-deck costs about 50 CPU seconds a nanosecond at tt and ss with this load, and most of its time steps sit at
-the step limit (86% in the search run at tt), so only a larger step would save much, and the larger
+deck costs 50 to 75 CPU seconds a nanosecond with this load (tt took 1,765 seconds), and most of its time
+steps sit at the step limit (86% in the search run at tt), so only a larger step would save much, and the larger
 steps failed (below). The row cannot be judged with fewer frames, so the cost is listed in
 signoff/pending.
 

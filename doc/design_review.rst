@@ -530,4 +530,54 @@ same form.
      - run: with every fine step scaled by 0.7 the loop locks at every corner, at 0.6 the lock at 2.5 GHz
        fails at tt, at 0.5 and below no corner locks; the fault gives lock_cycles 2561 (no lock) at ss, and
        at tt, ss and ff in the CI run of commit 636d46c, where it was caught
-
+   * - C14
+     - At fast devices with a low supply and a high temperature (ff, 0.665 V, 125 C) the block
+       measurements placed their sources by the ff timing, about 6 ps a stage, while the stages took about
+       7.2 ps, so the path deck ended before the last pulse left the line.
+     - minor
+     - Fast devices at a lower supply or a higher temperature than the ff corner take the typical source
+       timing; supply and temperature are read from signoff's header (doc/notes/crossing-source-timing.md).
+     - Model bench at the four crossings (make crossing BENCH=model).
+     - run: every model row met at the four crossings (doc/runs.rst)
+   * - C15
+     - At ss with passives at 0.85, 0.31 ps from the detector's threshold, the sense amplifier's sample
+       resolved high 0.75 of a period after q had taken it low, so the block measurement read the sample
+       and q apart.
+     - minor
+     - The block measurements take the decision from q, the output the controller reads. No circuit change:
+       a late resolution so near zero error only turns a decision either way.
+     - Model bench at ss with rspread and cspread at 0.85.
+     - run: met (build/runs/crossing_model_ss_fast_rc)
+   * - C16
+     - The div8 gate's mode flip-flops power up unset, so in tracking the gate holds back the first one or
+       two reference pulses after start-up (two at ss with doubled wire loads), and the supply ramp can raise
+       upd for a few picoseconds.
+     - minor
+     - None in the design, since no edge is judged before the loop is running. Benches that start from
+       power-up run a warm-up pulse or frame first.
+     - Line, jitter, power and code-step benches.
+     - run: each bench counts its edges and fails on a missing one
+   * - C17
+     - Reloading an unchanged fine code delayed the next edge through the fine output stage by 0.33 ps at
+       ss; the edge after it was normal. The cause is not traced. The product loads only when a code
+       changes, but the first edge after each tracking step may carry this on top of its 2.06 ps fine step.
+     - minor
+     - None yet (doc/notes/fine-reload-next-edge.md).
+     - Jitter bench's first deck (build/runs/jitter_try_ss).
+     - open
+   * - C18
+     - A pulse that follows another through the coarse line 200 to 430 ps later is 0.7 to 1.3 ps slower at
+       coarse 12 to 47 (tt) than a pulse alone, so the line bench's fine range at coarse 47 reads 1.3 ps
+       smaller than before.
+     - minor
+     - None; the line bench's figures carry it, which errs towards a smaller fine cover.
+     - Line bench at tt against the frame bench (doc/runs.rst, Line and loop bench cost).
+     - run: fine_cover_ratio 3.21 against 3.29, met
+   * - C19
+     - Half the largest fine step at ss is 1.20 ps (1.34 ps with doubled wire loads), over the 1 ps that
+       the static error budget gives it; doubled wire loads also move the nominal offset at ss from -0.50
+       to +0.50 ps, which fits the unequal receiver branch loads of fb-path-dummy.
+     - minor
+     - None; static error keeps 3.7 ps of margin at ss and 3.75 ps with doubled wire loads.
+     - Offset bench at tt, ss, ff and at ss with wirescale 2.
+     - run: met (doc/runs.rst, Offset bench)

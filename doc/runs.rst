@@ -1516,6 +1516,218 @@ machine time. CPU seconds are the bench's own ngspice time (path decks and noise
 cores shared with other workers' runs (load average 4.9 to 6.1 at the start of each). A run that needed a second
 path deck moved from its first code to the lock code it measured, and at ss with doubled wire loads the
 gate held back the first line edge, so the deck at the lock code ran with four line edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Lock code
+     - Path (ps)
+     - rj_ps
+     - Thermal (ps)
+     - Flicker (ps)
+     - rj_scaled_ps
+     - Path runs
+     - CPU s
+   * - tt
+     - 21
+     - 403.9
+     - 0.288
+     - 0.287
+     - 0.0087
+     - 0.288
+     - 1
+     - 100
+   * - ss
+     - 13
+     - 393.8
+     - 0.425
+     - 0.425
+     - 0.0118
+     - 0.425
+     - 1
+     - 106
+   * - ff
+     - 29
+     - 396.5
+     - 0.199
+     - 0.199
+     - 0.0064
+     - 0.199
+     - 1
+     - 137
+   * - ss, wirescale 2
+     - 12
+     - 395.3
+     - 0.427
+     - 0.427
+     - 0.0124
+     - 0.428
+     - 2
+     - 204
+   * - ss, -40 C, 0.665 V
+     - 17
+     - 407.6
+     - 0.300
+     - 0.300
+     - 0.0110
+     - 0.300
+     - 2
+     - 210
+   * - ff, 125 C, 0.665 V
+     - 21
+     - 404.6
+     - 0.343
+     - 0.343
+     - 0.0066
+     - 0.343
+     - 2
+     - 244
+   * - ff, rspread and cspread 1.15
+     - 29
+     - 404.4
+     - 0.200
+     - 0.200
+     - 0.0066
+     - 0.200
+     - 1
+     - 130
+   * - ss, rspread and cspread 0.85
+     - 14
+     - 399.5
+     - 0.425
+     - 0.425
+     - 0.0115
+     - 0.425
+     - 2
+     - 176
+
+The split by block, in ps rms over the stages of each block:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - rx
+     - gate
+     - coarse
+     - fine
+     - drv
+     - tree
+   * - tt
+     - 0.075
+     - 0.043
+     - 0.245
+     - 0.074
+     - 0.088
+     - 0.042
+   * - ss
+     - 0.136
+     - 0.072
+     - 0.335
+     - 0.127
+     - 0.151
+     - 0.076
+   * - ff
+     - 0.046
+     - 0.027
+     - 0.176
+     - 0.046
+     - 0.053
+     - 0.025
+   * - ss, wirescale 2
+     - 0.139
+     - 0.075
+     - 0.330
+     - 0.133
+     - 0.158
+     - 0.077
+   * - ss, -40 C, 0.665 V
+     - 0.083
+     - 0.045
+     - 0.248
+     - 0.085
+     - 0.102
+     - 0.048
+   * - ff, 125 C, 0.665 V
+     - 0.085
+     - 0.052
+     - 0.295
+     - 0.087
+     - 0.104
+     - 0.047
+   * - ff, rspread and cspread 1.15
+     - 0.047
+     - 0.027
+     - 0.177
+     - 0.046
+     - 0.054
+     - 0.027
+   * - ss, rspread and cspread 0.85
+     - 0.126
+     - 0.071
+     - 0.343
+     - 0.125
+     - 0.149
+     - 0.069
+
+
+
+Every run meets the specification's 2 ps at most, by a factor of 4.7 at its worst, ss with doubled wire
+loads (0.427 ps). Thermal noise dominates. Flicker is 1.9 to 3.7% of the rms total, and the coarse line
+gives over half of the variance in every run. rj_scaled_ps, with coarse units 2 and 3 standing for all
+forward and return units of their parity, agrees with the direct figure within 0.2% in every run. The
+costliest of tt, ss and ff is ff, whose 72 stages and 1.5 ps step take 137 CPU s (119.6 in the path deck,
+17.8 in the noise decks). A crossing whose first code is several codes from lock pays for a second path
+deck, up to 244 CPU s (ff at 125 C and 0.665 V, first code 29, lock code 21).
+
+An earlier version of the bench (commit 44876cd, four line edges in every deck) gave rj_ps within 0.0001
+ps of these in every run, at 94, 97 and 163 CPU s at tt, ss and ff (load average 4.6 to 4.9), and at
+126, 88 and 198 CPU s in a second pass at commit a30dc5f (load average 5.0 to 5.9). Those runs were
+copied to build/runs/final_signoff_NAME and confirm_signoff_NAME.
+
+The phase noise plot (doc/plots/phase_noise_by_source.png) comes from ``make jitter-plot``, which reads
+the stage table of ``.venv/bin/python benches/jitter.py --corner ss --run build/runs/jitter_ss`` (commit
+b8d142a, rj_ps 0.425, 110 CPU s, load average 5.6 to 6.1). It shows each block's thermal and flicker
+parts as single-sideband phase noise at 2.5 GHz, the white part spread evenly up to 1.25 GHz. The coarse
+line's thermal noise is the largest source at every offset, at about -140 dBc/Hz, and each block's
+flicker lies under its own thermal floor above about 300 kHz.
+
+The charge-kick check, ``make jitter-kicks CORNER=ss`` (build/runs/jitter_kicks_ss, commit 44876cd, whose
+kick deck and stage copies are unchanged since, 75 CPU s, load average 4.7 to 5.6), compares the bench's
+sensitivity and noise with the kicks at two stages. Flicker is given over one unit of ln f, before the
+band.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - 10 to 90% swing from the crossing (ps)
+     - Kick sensitivity, peak (ps/fC)
+     - Bench, 1/I (ps/fC)
+     - Thermal, kicks and bench (fs)
+     - Flicker, kicks and bench (fs)
+   * - Receiver output (ck_path)
+     - -2.8 to +4.9
+     - 5.92
+     - 7.84
+     - 40.3, 52.1
+     - 0.32, 0.36
+   * - Gate output (gated)
+     - -3.9 to +7.7
+     - 3.66
+     - 4.52
+     - 33.5, 49.0
+     - 0.30, 0.40
+
+The bench reads 1.3 to 1.5 times the kicks for thermal noise and 1.1 to 1.4 times for flicker, so rj_ps
+errs high. Kicks from 24 to 18 ps before the receiver output's crossing still move it by about 0.27
+ps/fC, which the bench's window leaves out. Their share of the kicks' thermal figure is small, because
+the sensitivity there is a twentieth of the peak.
+
+Not run: the kicks at other stages or corners, the bench at fine codes other than 16, and a check of the
+estimate against a transient with noise sources, which ngspice cannot seed.
+
 Line and loop bench cost
 ------------------------
 
@@ -1530,6 +1742,179 @@ corner replaced. The machine's eight cores were shared with four to six other si
 
 The frame bench before the change (commit 6aa42ff) at tt took 807.5 CPU s. The figures of the path deck
 at commit 4bdcfb5:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, frame bench
+     - tt
+     - ss
+     - ff
+   * - path_min_ps
+     - 78.88
+     - 78.86
+     - 111.1
+     - 57.74
+   * - path_max_ps
+     - 798.3
+     - 798.4
+     - 1076
+     - 610.8
+   * - span_ps
+     - 719.5
+     - 719.5
+     - 964.9
+     - 553.1
+   * - coarse_step_min_ps, coarse_step_max_ps
+     - 14.36, 14.68
+     - 14.67, 14.70
+     - 19.45, 19.56
+     - 11.21, 11.36
+   * - fine_range_min_ps
+     - 48.37
+     - 47.21
+     - 63.11
+     - 37.04
+   * - fine_cover_ratio
+     - 3.294
+     - 3.212
+     - 3.227
+     - 3.260
+   * - rx, gate, coarse 0, fine 0, drv, tree (ps)
+     - 14.62, 9.50, 11.91, 10.38, 14.22, 18.26
+     - 14.59, 9.48, 11.91, 10.36, 14.28, 18.24
+     - 19.97, 12.51, 16.07, 14.19, 20.53, 27.82
+     - 10.90, 7.55, 9.09, 7.60, 10.26, 12.34
+   * - path at (0,31), (0,0), (1,0) (ps)
+     - 127.26, 78.88, 93.50
+     - 127.34, 78.86, 93.53
+     - 176.43, 111.08, 130.64
+     - 95.90, 57.74, 69.04
+   * - path at (12,0), (13,0) (ps)
+     - 250.09, 264.77
+     - 250.81, 265.50
+     - 341.85, 361.30
+     - 189.76, 200.97
+   * - path at (46,0), (47,0), (47,31) (ps)
+     - 735.52, 749.88, 798.35
+     - 736.49, 751.17, 798.38
+     - 993.28, 1012.8, 1076.0
+     - 562.39, 573.75, 610.79
+   * - select_margin
+     -
+     - 0.980
+     - 0.978
+     - 0.971
+   * - CPU s
+     - 807.5
+     - 255.3
+     - 304.0
+     - 362.7
+
+Every row of the line bench is met at the three corners. The frame bench's figures at ss and ff are
+those of doc/notes/line-bench-cost.md: at ss (line_ss_final, 811 CPU s) path_min_ps 111.1, path_max_ps
+1076, span_ps 964.5 and fine_cover_ratio 3.35, and at ff at its 1.5 ps step (line_ff_1p5, 759 CPU s)
+58.2, 612.5, 554.3 and 3.31, against 57.8, 610.8, 553.0 and 3.31 in its 1 ps record. The path deck runs
+at 1 ps at ff. The paths at (12,0) to (47,0) read 0.7 to 1.3 ps longer at tt than in the frame bench,
+because each of these pulses follows another through the same units by a few hundred picoseconds, and so
+the fine range at coarse 47 and the cover ratio read lower. In the CI run of commit 636d46c the frame
+bench took 12.6, 12.4 and 15.9 CPU minutes at tt, ss and ff.
+
+Earlier runs of the same bench on the way:
+
+- ``python3 benches/line.py --corner tt --run build/runs/line_path_tt``, sources placed for four stages
+  to the gate output and no upd after the last pulse: 231.4 CPU s, every path within 0.2 ps of the
+  table's tt column. The first try of this deck had no warm-up pulse and stopped with 10 rising edges at
+  the gate output for 11 pulses, because the div8 gate came up closed.
+- At commit 970354d (sources placed for six stages, a upd after the last pulse): tt 273.5 CPU s, every
+  path within 0.15 ps of the run above, so the upd after the last pulse does not slow it as the pulse
+  ahead slows the one at (47,0); ff 343.1 CPU s, every figure within 0.2 ps of the table's ff column. At ss the run stopped at 2.79 ns with a
+  time step too small as upd fell while the second pulse at (12,0) reached its turn unit (run folder
+  copied to build/runs/signoff_line_ss_front6). Placing the sources for five stages keeps upd and the
+  pulses where the gate copy's plan had them, and ss then ran through.
+
+Model bench on the path deck through the div8 cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The block deck shares the line bench's path deck, so its coarse table is now measured through the
+receiver and the div8 cell in place of the gate copy. ``make model CORNER=tt`` at commit 4bdcfb5 (run
+folder build/runs/model_tt, 226.7 CPU s of which the path deck 178.9) against the same bench at commit
+6aa42ff, run from an export of that commit (``python3 benches/model_bench.py --corner tt --run
+build/runs/model_old_tt``, 263.3 CPU s of which the path deck 195.3), both with about five other
+simulations on the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 6aa42ff, gate copy
+     - 4bdcfb5, div8 cell
+   * - coarse_0_ps, coarse_12_ps, coarse_47_ps
+     - 79.04, 250.78, 751.13
+     - 78.89, 250.80, 751.21
+   * - coarse0, fine0, drv, tree (ps)
+     - 11.86, 10.45, 14.37, 18.15
+     - 11.85, 10.37, 14.23, 18.23
+   * - fine_step_ps, select_margin
+     - 1.559, 0.973
+     - 1.559, 0.972
+   * - lock_cycles_2g5, lock_cycles_4g0
+     - 497, 490
+     - 496, 473
+   * - relock_cycles, freq_step_relock_cycles
+     - 144, 620
+     - 144, 620
+   * - jitter_peaking_db
+     - 0.016
+     - 0.443
+
+rx_ps, gate_ps, offset_ps and sample_noise_ps come from other decks and did not change. The coarse table
+moved by 0.15 ps at most, and its simulated codes agree with the line bench's paths at tt within 0.15 ps
+(coarse_13_ps 265.49 against 265.50). The lock from reset at 4.0 GHz took 17 cycles fewer and the jitter
+peak rose to 0.44 dB, within the range of 0.02 to 1.6 dB that the CI run of commit 636d46c gave over the
+corners. Every model row stays met at tt.
+
+Loop bench cost at ff, fourth attempt
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The transistor step now ends half a cycle after the last frame in place of one and a half. The path change
+of a correction is read on the feedback edges of its frame up to 8.5 cycles after the frame starts, and
+those edges come within eight cycles, so the half cycle covers the quarter period by which the divider's
+own run may place the frame. The divider's own run stops 1.1 frames after the release in place of 1.5.
+The blocks are measured on the path deck through the div8 cell.
+
+``make loop CORNER=ff`` at commit 185c4ac (run folder build/runs/loop_ff, with about five other
+simulations on the machine, load average 5.5) took 1,900 CPU s: blocks 374 (path deck 287, fine 44,
+rx 14, offset 28, noise 2), settle 27 and step 1,499 including the divider's own run. The settle started
+at (13,30) with ratio 7, crossed two handovers and locked at 61.85 ns, held 6.5 decisions at (15,23):
+lock_error_ps 0.045 with 1.92 ps peak to peak. The step from (15,18) ran 75.0 reference cycles after the
+release and gave two corrections of +1, the first 5 frames after the first frame as in the model, with
+path changes of 1.270 and 1.237 ps against the model's 1.280 and 1.282: step_error_pct 3.53. Both rows
+are met at ff.
+
+Against the second attempt above (76.0 cycles, step 1,511 CPU s on a busier machine) the step is one
+cycle shorter, about 1% of its cost. The blocks took 374 CPU s against 245 and 273. The path deck ran
+3,096 time points against about 2,830 with the gate copy, because of the warm-up pulse, and the rest of
+the difference is the load. The bench stays over its line of 25 minutes at ff and over the 20 minutes
+sought.
+
+No cut that keeps the bench's checks was found for the rest. The step's 1.5 ps time steps cost about
+107 ms of CPU each (14,015 of them for 75 cycles). Its length is set by the controller: the first
+decision comes at frame 4 and its code at frame 5, the second three frames later, and a new code reaches
+the edges launched from cycle 5 of its frame, so the step needs about 73 cycles after the first frame.
+A start nearer the first correction would need a controller that decides earlier after its release.
+The path deck, which is 77% of the block measurements, cannot take a longer step at ff.
+
+``make loop CORNER=tt`` at the same commit (run folder build/runs/loop_tt, load average 5.0 to 5.1) took
+1,610 CPU s: blocks 318, settle 25 and step 1,266. The settle started at (8,28) with ratio 8, crossed two
+handovers, locked at 61.86 ns and held 6.5 decisions at (10,17): lock_error_ps -0.58 with 3.32 ps peak
+to peak. The step from (10,22) ran 75.1 cycles and gave two corrections of -1, 5 frames after the first
+frame as in the model, with path changes of -1.641 and -1.544 ps against -1.650 and -1.585:
+step_error_pct 2.56. Both rows are met at tt. The CI run of commit 636d46c counted 1,231 CPU s for this
+bench at tt, and the same code's blocks took 227 CPU s at tt in build/runs/model_tt an hour earlier
+against 318 here, which shows how far the load moves these counts. The loop bench was not run at ss.
+
 Duty bench
 ----------
 
@@ -1545,6 +1930,93 @@ root of the fin count on every device of the chain. duty_hi_pct and duty_lo_pct 
 less three sample sigma of the ten seeds. The run folder is build/signoff/itadel.sim.duty/spec/duty/C,
 which each later ``signoff sim`` of the bench empties. The load was five to six other simulations on the
 eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step (ps)
+     - Path (ps)
+     - Reference duty (%)
+     - Nominal (%)
+     - Mean (%)
+     - Sigma (%)
+     - Mean plus 3 sigma (%)
+     - Mean less 3 sigma (%)
+     - CPU (s)
+   * - tt
+     - 2
+     - 798.3
+     - 49.42
+     - 51.45
+     - 51.17
+     - 0.764
+     - 53.46
+     - 48.88
+     - 1,250
+   * - ss
+     - 3
+     - 1,079
+     - 49.00
+     - 51.51
+     - 51.03
+     - 1.12
+     - 54.39
+     - 47.67
+     - 1,015
+   * - ff
+     - 1.5
+     - 612.5
+     - 49.53
+     - 51.17
+     - 50.95
+     - 0.554
+     - 52.61
+     - 49.29
+     - 1,687
+
+Both rows are met at every corner, with the least margin at ss (54.39% against 55%). The reference at the
+receiver input is itself 0.5 to 1.0 points below 50%, and the chain adds 2.0 (tt), 2.5 (ss) and 1.6 (ff)
+points to it in the nominal runs, so the systematic part of the leaf's duty is 1.2 to 1.5 points above 50%.
+The seeds' means lie 0.2 to 0.5 points below the nominal runs. Each seed stops 30 ps plus 2% of the
+nominal path after the nominal run's last measured edge.
+
+The CPU times hold steps that stopped: at tt the nominal run stopped at 3 ps and the bench ran again at
+2 ps, and at ff the second seed stopped at 2 ps after the nominal run and the first seed, and the bench ran
+again at 1.5 ps (4.1 minutes of wall time went to the 2 ps runs). The bench now starts at 2 ps at tt and
+1.5 ps at ff. At ss the nominal run took 78 s and each seed about 94 s, and at ff the nominal run at
+1.5 ps took 117 s. A seed's run covers its operating point, the path and three periods (1.9 ns at
+ss, 1.4 ns at ff), so the bench stays over 10 CPU minutes a corner at this load, and over 20 at ff.
+
+With doubled wire loads at ss, ``signoff sim signoff/itadel.toml duty --corner ss --at wirescale=2`` (run
+folder build/signoff/itadel.sim.duty/spec/duty/ss_wirescale_2.0, 3 ps step, 1,129 CPU s with five to six
+other simulations on the machine) measured a path of 1,133 ps, a reference duty of 48.98%, a nominal duty
+of 51.86%, a mean of 51.32% with a sigma of 1.28 points, and so 55.16% and 47.48% for the mean plus and less
+three sigma. The upper figure misses 55% by 0.16 points. Against wirescale 1 the nominal rises by 0.35
+points and the sigma by 0.16, and each seed moves the same way (seed 1 from 52.75 to 53.25%, seed 10
+from 49.44 to 49.51%). This is listed in signoff/pending.
+
+At ss and -40 C, ``signoff sim signoff/itadel.toml duty --corner ss --at temp=-40 --at vdd=0.665`` (run
+folder build/signoff/itadel.sim.duty/spec/duty/ss_temp_-40.0_vdd_0.665) measured a path of 934.2 ps, a
+reference duty of 49.35%, a nominal duty of 51.56%, a mean of 51.12% with a sigma of 1.065 points, and
+54.32% and 47.93% for the mean plus and less three sigma, both met. The first seed stopped at 3 ps and the
+bench ran again at 2 ps, so the 1,752 CPU s (nominal run 177 s at 2 ps) include the 3 ps runs, with five to
+six other simulations on the machine.
+
+The single-block runs (``make dutyblocks CORNER=ss``, six times the bench's cost) and the other three
+crossings (ff at 125 C and 0.665 V, ff with rspread and cspread at 1.15, ss with rspread and cspread at
+0.85) were not run for lack of time.
+
+Nominal runs of the same deck at ss, made from a scratch script that calls benches/duty.py's simulate
+function and is not committed, set the step and split the systematic part by block. A 2 ps step
+(build/runs/duty_try_ss, 2.4 ns, 155 CPU s) read the steady leaf duty as 51.55%, 3 ps
+(duty_try_ss3, 1.9 ns, 91 CPU s) 51.51% and 4 ps (duty_try_ss4, 2.0 ns, 91 CPU s) 51.43%, and 5 ps
+stopped with a time step too small at 762 ps (duty_try_ss5). The first leaf cycle read 0.3 points below
+the steady ones in each. duty_try_ss3 also wrote the block outputs, whose steady duties were 49.00%
+(rxin_ref), 49.34% (ck_path), 49.46% (gated), 50.75% (coarse_out), 51.60% (fine_out), 51.69% (trunk)
+and 51.51% (leaf). These runs preceded the 10 Gohm shunt on every node, and duty_try_ss held only the
+outputs of the divider's mode flip-flops, so its first reference edge did not pass the gate.
+
 Offset bench over 20 seeds
 --------------------------
 
@@ -1554,6 +2026,239 @@ each run to build/signoff/itadel.sim.offset/spec/offset/C and empties that folde
 every run was copied to the folder named in the tables. CPU seconds are the user time of the whole
 sign-off command on one core, with the eight cores shared with five or six other simulations (load
 average 4.8 to 6.0). Every seed's window held its turn, and no seed had a misfit sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Kept as
+     - nominal_offset_ps
+     - offset_mean_ps
+     - offset_sigma_ps
+     - largest_fine_step_ps
+     - static_error_lo_ps
+     - static_error_hi_ps
+     - CPU s
+   * - tt
+     - build/runs/so_tt
+     - -0.505
+     - -0.347
+     - 0.443
+     - 1.712
+     - -2.531
+     - 1.837
+     - 621
+   * - ss
+     - build/runs/so_ss
+     - -0.504
+     - -0.368
+     - 0.745
+     - 2.390
+     - -3.797
+     - 3.060
+     - 514
+   * - ff
+     - build/runs/so_ff
+     - -0.512
+     - -0.360
+     - 0.354
+     - 1.325
+     - -2.085
+     - 1.365
+     - 527
+
+The CPU time splits as follows (calibrate, centre, 20 seeds, fine line): tt 12, 95, 467 and 45 s; ss 12,
+63, 405 and 33 s; ff 9, 61, 427 and 30 s. The offsets of the seeds in picoseconds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - tt
+     - ss
+     - ff
+   * - 1
+     - -0.515
+     - -0.512
+     - -0.532
+   * - 2
+     - 0.323
+     - 0.830
+     - 0.315
+   * - 3
+     - -0.398
+     - -0.898
+     - -0.412
+   * - 4
+     - -0.081
+     - -0.074
+     - -0.092
+   * - 5
+     - 0.237
+     - 0.738
+     - 0.232
+   * - 6
+     - -0.971
+     - -1.471
+     - -0.481
+   * - 7
+     - -0.143
+     - -0.136
+     - -0.153
+   * - 8
+     - -0.340
+     - -0.335
+     - -0.356
+   * - 9
+     - 0.470
+     - 0.977
+     - -0.041
+   * - 10
+     - -0.737
+     - -1.235
+     - -0.751
+   * - 11
+     - -0.926
+     - -0.922
+     - -0.441
+   * - 12
+     - -0.607
+     - -0.603
+     - -0.625
+   * - 13
+     - -0.296
+     - -0.294
+     - -0.308
+   * - 14
+     - 0.012
+     - 0.017
+     - -0.504
+   * - 15
+     - 0.326
+     - 0.829
+     - 0.320
+   * - 16
+     - -0.873
+     - -1.366
+     - -0.891
+   * - 17
+     - -0.561
+     - -1.059
+     - -0.576
+   * - 18
+     - -0.761
+     - -0.758
+     - -0.772
+   * - 19
+     - -0.454
+     - -0.453
+     - -0.469
+   * - 20
+     - -0.644
+     - -0.639
+     - -0.659
+
+Two earlier states of the bench were run at tt. The first placed all 20 seeded copies in one deck, each
+on its own feedback source and moved window, and was not kept: sign-off stopped it at its 20-minute
+time-out after 1,176 CPU seconds, still in the seeds deck. The second, commit caf8a6d, ran one deck a
+seed without the moved windows, so every seed's offset fell on the same 0.5 ps grid: static_error_hi_ps
+1.853 and static_error_lo_ps -2.52 at tt, in 490 CPU seconds (run folder overwritten since).
+
+Detector fault
+~~~~~~~~~~~~~~
+
+The circuit fault tests/faults/detector_slow_data.patch leaves the detector's second data-path inverter
+(Npdd2, Nndd2) at 1 fin instead of 4. It was run on a copy of the worktree at commit 4cd90bf in
+build/faultcopy (rsync without build and .venv, ``patch -p1``, ``make netlists``), with the same
+``signoff sim`` command there. Its 1-fin devices carry a threshold sigma of 20 mV, so the seeds spread
+further than on the design, and some seeds' windows were moved towards their turn once (seeds listed).
+A first run at tt and ss of commit 78f727c, which had no window moves, stopped with a seed outside its
+window (nominal offsets -9.50 ps at tt and -11.50 ps at ss).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Kept as
+     - nominal_offset_ps
+     - offset_mean_ps
+     - offset_sigma_ps
+     - static_error_lo_ps
+     - static_error_hi_ps
+     - Seeds moved
+     - CPU s
+   * - tt
+     - build/runs/so_fault_tt2
+     - -9.502
+     - -9.292
+     - 1.336
+     - -14.16 (missed)
+     - -4.427
+     - 5, 15
+     - 637
+   * - ss
+     - build/runs/so_fault_ss2
+     - -11.50
+     - -11.69
+     - 2.010
+     - -18.92 (missed)
+     - -4.467
+     - 2, 5, 9, 10, 11, 15, 16, 18, 20
+     - 827
+   * - ff
+     - build/runs/so_fault_ff2
+     - -7.507
+     - -7.825
+     - 0.900
+     - -11.19 (missed)
+     - -4.462
+     - none
+     - 686
+
+The fault misses static_error_low at every corner, by 6.2 ps at tt, 10.9 ps at ss and 3.2 ps at ff, and
+sign-off reruns it at every corner.
+
+Doubled wire loads and crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These runs are of commit 4cd90bf at ss, the corner with the widest static error, and at the crossings,
+each ``signoff sim signoff/itadel.toml offset --corner C`` with the ``--at`` settings shown, under the
+same load as above. No seed's window was moved.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Kept as
+     - nominal_offset_ps
+     - offset_mean_ps
+     - offset_sigma_ps
+     - largest_fine_step_ps
+     - static_error_lo_ps
+     - static_error_hi_ps
+     - CPU s
+   * - ss, ``--at wirescale=2``
+     - build/runs/so_ss_w2
+     - 0.501
+     - 0.314
+     - 0.866
+     - 2.681
+     - -3.623
+     - 4.252
+     - 632
+   * - ss, ``--at temp=-40 --at vdd=0.665``
+     - build/runs/so_ss_cold_low
+     - 0.500
+     - -0.115
+     - 0.666
+     - 1.925
+     - -3.076
+     - 2.846
+     - 738
+
+The crossings ff at 125 C and 0.665 V, ff with rspread and cspread at 1.15, and ss with rspread and
+cspread at 0.85 were not run, for want of time on the one core.
+
 Power, crossings and doubled wire loads
 ---------------------------------------
 
@@ -1715,696 +2420,10 @@ each crossing that the specification's ranges allow, outside CI, with ``make cro
 CASE=NAME``, which runs ``signoff sim signoff/itadel.toml model`` with the settings below and copies
 signoff's folder to ``build/runs/crossing_model_NAME``. The eight cores were shared by four to six other
 runs.
-Code-step bench in sign-off
----------------------------
-
-``python3 benches/codestep_signoff.py --corner C`` is the sign-off form of the code-step bench (bench
-codestep in signoff/itadel.toml, figure codestep.min_pulse_pct). It runs benches/line.sp at 4.0 GHz, with
-the real div8 loading the line through upd, twice at the corner it is given: a search run and then a
-tracking run, each in its own folder (search, tracking) under the run folder. The first ckdiv rise comes
-in the supply ramp (0.079 ns at tt) and the code sequence loads its second word there, so each run starts
-with one frame at its first code, and that frame is the first with a loaded code.
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - Lock code
-     - Path (ps)
-     - rj_ps
-     - Thermal (ps)
-     - Flicker (ps)
-     - rj_scaled_ps
-     - Path runs
-     - CPU s
-   * - tt
-     - 21
-     - 403.9
-     - 0.288
-     - 0.287
-     - 0.0087
-     - 0.288
-     - 1
-     - 100
-   * - ss
-     - 13
-     - 393.8
-     - 0.425
-     - 0.425
-     - 0.0118
-     - 0.425
-     - 1
-     - 106
-   * - ff
-     - 29
-     - 396.5
-     - 0.199
-     - 0.199
-     - 0.0064
-     - 0.199
-     - 1
-     - 137
-   * - ss, wirescale 2
-     - 12
-     - 395.3
-     - 0.427
-     - 0.427
-     - 0.0124
-     - 0.428
-     - 2
-     - 204
-   * - ss, -40 C, 0.665 V
-     - 17
-     - 407.6
-     - 0.300
-     - 0.300
-     - 0.0110
-     - 0.300
-     - 2
-     - 210
-   * - ff, 125 C, 0.665 V
-     - 21
-     - 404.6
-     - 0.343
-     - 0.343
-     - 0.0066
-     - 0.343
-     - 2
-     - 244
-   * - ff, rspread and cspread 1.15
-     - 29
-     - 404.4
-     - 0.200
-     - 0.200
-     - 0.0066
-     - 0.200
-     - 1
-     - 130
-   * - ss, rspread and cspread 0.85
-     - 14
-     - 399.5
-     - 0.425
-     - 0.425
-     - 0.0115
-     - 0.425
-     - 2
-     - 176
-
-The split by block, in ps rms over the stages of each block:
-   * - Figure
-     - tt, frame bench
-     - tt
-     - ss
-     - ff
-   * - path_min_ps
-     - 78.88
-     - 78.86
-     - 111.1
-     - 57.74
-   * - path_max_ps
-     - 798.3
-     - 798.4
-     - 1076
-     - 610.8
-   * - span_ps
-     - 719.5
-     - 719.5
-     - 964.9
-     - 553.1
-   * - coarse_step_min_ps, coarse_step_max_ps
-     - 14.36, 14.68
-     - 14.67, 14.70
-     - 19.45, 19.56
-     - 11.21, 11.36
-   * - fine_range_min_ps
-     - 48.37
-     - 47.21
-     - 63.11
-     - 37.04
-   * - fine_cover_ratio
-     - 3.294
-     - 3.212
-     - 3.227
-     - 3.260
-   * - rx, gate, coarse 0, fine 0, drv, tree (ps)
-     - 14.62, 9.50, 11.91, 10.38, 14.22, 18.26
-     - 14.59, 9.48, 11.91, 10.36, 14.28, 18.24
-     - 19.97, 12.51, 16.07, 14.19, 20.53, 27.82
-     - 10.90, 7.55, 9.09, 7.60, 10.26, 12.34
-   * - path at (0,31), (0,0), (1,0) (ps)
-     - 127.26, 78.88, 93.50
-     - 127.34, 78.86, 93.53
-     - 176.43, 111.08, 130.64
-     - 95.90, 57.74, 69.04
-   * - path at (12,0), (13,0) (ps)
-     - 250.09, 264.77
-     - 250.81, 265.50
-     - 341.85, 361.30
-     - 189.76, 200.97
-   * - path at (46,0), (47,0), (47,31) (ps)
-     - 735.52, 749.88, 798.35
-     - 736.49, 751.17, 798.38
-     - 993.28, 1012.8, 1076.0
-     - 562.39, 573.75, 610.79
-   * - select_margin
-     -
-     - 0.980
-     - 0.978
-     - 0.971
-   * - CPU s
-     - 807.5
-     - 255.3
-     - 304.0
-     - 362.7
-
-Every row of the line bench is met at the three corners. The frame bench's figures at ss and ff are
-those of doc/notes/line-bench-cost.md: at ss (line_ss_final, 811 CPU s) path_min_ps 111.1, path_max_ps
-1076, span_ps 964.5 and fine_cover_ratio 3.35, and at ff at its 1.5 ps step (line_ff_1p5, 759 CPU s)
-58.2, 612.5, 554.3 and 3.31, against 57.8, 610.8, 553.0 and 3.31 in its 1 ps record. The path deck runs
-at 1 ps at ff. The paths at (12,0) to (47,0) read 0.7 to 1.3 ps longer at tt than in the frame bench,
-because each of these pulses follows another through the same units by a few hundred picoseconds, and so
-the fine range at coarse 47 and the cover ratio read lower. In the CI run of commit 636d46c the frame
-bench took 12.6, 12.4 and 15.9 CPU minutes at tt, ss and ff.
-
-Earlier runs of the same bench on the way:
-
-- ``python3 benches/line.py --corner tt --run build/runs/line_path_tt``, sources placed for four stages
-  to the gate output and no upd after the last pulse: 231.4 CPU s, every path within 0.2 ps of the
-  table's tt column. The first try of this deck had no warm-up pulse and stopped with 10 rising edges at
-  the gate output for 11 pulses, because the div8 gate came up closed.
-- At commit 970354d (sources placed for six stages, a upd after the last pulse): tt 273.5 CPU s, every
-  path within 0.15 ps of the run above, so the upd after the last pulse does not slow it as the pulse
-  ahead slows the one at (47,0); ff 343.1 CPU s, every figure within 0.2 ps of the table's ff column. At ss the run stopped at 2.79 ns with a
-  time step too small as upd fell while the second pulse at (12,0) reached its turn unit (run folder
-  copied to build/runs/signoff_line_ss_front6). Placing the sources for five stages keeps upd and the
-  pulses where the gate copy's plan had them, and ss then ran through.
-
-Model bench on the path deck through the div8 cell
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The block deck shares the line bench's path deck, so its coarse table is now measured through the
-receiver and the div8 cell in place of the gate copy. ``make model CORNER=tt`` at commit 4bdcfb5 (run
-folder build/runs/model_tt, 226.7 CPU s of which the path deck 178.9) against the same bench at commit
-6aa42ff, run from an export of that commit (``python3 benches/model_bench.py --corner tt --run
-build/runs/model_old_tt``, 263.3 CPU s of which the path deck 195.3), both with about five other
-simulations on the machine:
-   * - Case
-     - Kept as
-     - nominal_offset_ps
-     - offset_mean_ps
-     - offset_sigma_ps
-     - largest_fine_step_ps
-     - static_error_lo_ps
-     - static_error_hi_ps
-     - CPU s
-   * - tt
-     - build/runs/so_tt
-     - -0.505
-     - -0.347
-     - 0.443
-     - 1.712
-     - -2.531
-     - 1.837
-     - 621
-   * - ss
-     - build/runs/so_ss
-     - -0.504
-     - -0.368
-     - 0.745
-     - 2.390
-     - -3.797
-     - 3.060
-     - 514
-   * - ff
-     - build/runs/so_ff
-     - -0.512
-     - -0.360
-     - 0.354
-     - 1.325
-     - -2.085
-     - 1.365
-     - 527
-
-The CPU time splits as follows (calibrate, centre, 20 seeds, fine line): tt 12, 95, 467 and 45 s; ss 12,
-63, 405 and 33 s; ff 9, 61, 427 and 30 s. The offsets of the seeds in picoseconds:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Seed
-     - tt
-     - ss
-     - ff
-   * - 1
-     - -0.515
-     - -0.512
-     - -0.532
-   * - 2
-     - 0.323
-     - 0.830
-     - 0.315
-   * - 3
-     - -0.398
-     - -0.898
-     - -0.412
-   * - 4
-     - -0.081
-     - -0.074
-     - -0.092
-   * - 5
-     - 0.237
-     - 0.738
-     - 0.232
-   * - 6
-     - -0.971
-     - -1.471
-     - -0.481
-   * - 7
-     - -0.143
-     - -0.136
-     - -0.153
-   * - 8
-     - -0.340
-     - -0.335
-     - -0.356
-   * - 9
-     - 0.470
-     - 0.977
-     - -0.041
-   * - 10
-     - -0.737
-     - -1.235
-     - -0.751
-   * - 11
-     - -0.926
-     - -0.922
-     - -0.441
-   * - 12
-     - -0.607
-     - -0.603
-     - -0.625
-   * - 13
-     - -0.296
-     - -0.294
-     - -0.308
-   * - 14
-     - 0.012
-     - 0.017
-     - -0.504
-   * - 15
-     - 0.326
-     - 0.829
-     - 0.320
-   * - 16
-     - -0.873
-     - -1.366
-     - -0.891
-   * - 17
-     - -0.561
-     - -1.059
-     - -0.576
-   * - 18
-     - -0.761
-     - -0.758
-     - -0.772
-   * - 19
-     - -0.454
-     - -0.453
-     - -0.469
-   * - 20
-     - -0.644
-     - -0.639
-     - -0.659
-
-Two earlier states of the bench were run at tt. The first placed all 20 seeded copies in one deck, each
-on its own feedback source and moved window, and was not kept: sign-off stopped it at its 20-minute
-time-out after 1,176 CPU seconds, still in the seeds deck. The second, commit caf8a6d, ran one deck a
-seed without the moved windows, so every seed's offset fell on the same 0.5 ps grid: static_error_hi_ps
-1.853 and static_error_lo_ps -2.52 at tt, in 490 CPU seconds (run folder overwritten since).
-
-Detector fault
-~~~~~~~~~~~~~~
-
-The circuit fault tests/faults/detector_slow_data.patch leaves the detector's second data-path inverter
-(Npdd2, Nndd2) at 1 fin instead of 4. It was run on a copy of the worktree at commit 4cd90bf in
-build/faultcopy (rsync without build and .venv, ``patch -p1``, ``make netlists``), with the same
-``signoff sim`` command there. Its 1-fin devices carry a threshold sigma of 20 mV, so the seeds spread
-further than on the design, and some seeds' windows were moved towards their turn once (seeds listed).
-A first run at tt and ss of commit 78f727c, which had no window moves, stopped with a seed outside its
-window (nominal offsets -9.50 ps at tt and -11.50 ps at ss).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - rx
-     - gate
-     - coarse
-     - fine
-     - drv
-     - tree
-   * - tt
-     - 0.075
-     - 0.043
-     - 0.245
-     - 0.074
-     - 0.088
-     - 0.042
-   * - ss
-     - 0.136
-     - 0.072
-     - 0.335
-     - 0.127
-     - 0.151
-     - 0.076
-   * - ff
-     - 0.046
-     - 0.027
-     - 0.176
-     - 0.046
-     - 0.053
-     - 0.025
-   * - ss, wirescale 2
-     - 0.139
-     - 0.075
-     - 0.330
-     - 0.133
-     - 0.158
-     - 0.077
-   * - ss, -40 C, 0.665 V
-     - 0.083
-     - 0.045
-     - 0.248
-     - 0.085
-     - 0.102
-     - 0.048
-   * - ff, 125 C, 0.665 V
-     - 0.085
-     - 0.052
-     - 0.295
-     - 0.087
-     - 0.104
-     - 0.047
-   * - ff, rspread and cspread 1.15
-     - 0.047
-     - 0.027
-     - 0.177
-     - 0.046
-     - 0.054
-     - 0.027
-   * - ss, rspread and cspread 0.85
-     - 0.126
-     - 0.071
-     - 0.343
-     - 0.125
-     - 0.149
-     - 0.069
-
-
-
-Every run meets the specification's 2 ps at most, by a factor of 4.7 at its worst, ss with doubled wire
-loads (0.427 ps). Thermal noise dominates. Flicker is 1.9 to 3.7% of the rms total, and the coarse line
-gives over half of the variance in every run. rj_scaled_ps, with coarse units 2 and 3 standing for all
-forward and return units of their parity, agrees with the direct figure within 0.2% in every run. The
-costliest of tt, ss and ff is ff, whose 72 stages and 1.5 ps step take 137 CPU s (119.6 in the path deck,
-17.8 in the noise decks). A crossing whose first code is several codes from lock pays for a second path
-deck, up to 244 CPU s (ff at 125 C and 0.665 V, first code 29, lock code 21).
-
-An earlier version of the bench (commit 44876cd, four line edges in every deck) gave rj_ps within 0.0001
-ps of these in every run, at 94, 97 and 163 CPU s at tt, ss and ff (load average 4.6 to 4.9), and at
-126, 88 and 198 CPU s in a second pass at commit a30dc5f (load average 5.0 to 5.9). Those runs were
-copied to build/runs/final_signoff_NAME and confirm_signoff_NAME.
-
-The phase noise plot (doc/plots/phase_noise_by_source.png) comes from ``make jitter-plot``, which reads
-the stage table of ``.venv/bin/python benches/jitter.py --corner ss --run build/runs/jitter_ss`` (commit
-b8d142a, rj_ps 0.425, 110 CPU s, load average 5.6 to 6.1). It shows each block's thermal and flicker
-parts as single-sideband phase noise at 2.5 GHz, the white part spread evenly up to 1.25 GHz. The coarse
-line's thermal noise is the largest source at every offset, at about -140 dBc/Hz, and each block's
-flicker lies under its own thermal floor above about 300 kHz.
-
-The charge-kick check, ``make jitter-kicks CORNER=ss`` (build/runs/jitter_kicks_ss, commit 44876cd, whose
-kick deck and stage copies are unchanged since, 75 CPU s, load average 4.7 to 5.6), compares the bench's
-sensitivity and noise with the kicks at two stages. Flicker is given over one unit of ln f, before the
-band.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Stage
-     - 10 to 90% swing from the crossing (ps)
-     - Kick sensitivity, peak (ps/fC)
-     - Bench, 1/I (ps/fC)
-     - Thermal, kicks and bench (fs)
-     - Flicker, kicks and bench (fs)
-   * - Receiver output (ck_path)
-     - -2.8 to +4.9
-     - 5.92
-     - 7.84
-     - 40.3, 52.1
-     - 0.32, 0.36
-   * - Gate output (gated)
-     - -3.9 to +7.7
-     - 3.66
-     - 4.52
-     - 33.5, 49.0
-     - 0.30, 0.40
-
-The bench reads 1.3 to 1.5 times the kicks for thermal noise and 1.1 to 1.4 times for flicker, so rj_ps
-errs high. Kicks from 24 to 18 ps before the receiver output's crossing still move it by about 0.27
-ps/fC, which the bench's window leaves out. Their share of the kicks' thermal figure is small, because
-the sensitivity there is a twentieth of the peak.
-
-Not run: the kicks at other stages or corners, the bench at fine codes other than 16, and a check of the
-estimate against a transient with noise sources, which ngspice cannot seed.
-   * - Figure
-     - 6aa42ff, gate copy
-     - 4bdcfb5, div8 cell
-   * - coarse_0_ps, coarse_12_ps, coarse_47_ps
-     - 79.04, 250.78, 751.13
-     - 78.89, 250.80, 751.21
-   * - coarse0, fine0, drv, tree (ps)
-     - 11.86, 10.45, 14.37, 18.15
-     - 11.85, 10.37, 14.23, 18.23
-   * - fine_step_ps, select_margin
-     - 1.559, 0.973
-     - 1.559, 0.972
-   * - lock_cycles_2g5, lock_cycles_4g0
-     - 497, 490
-     - 496, 473
-   * - relock_cycles, freq_step_relock_cycles
-     - 144, 620
-     - 144, 620
-   * - jitter_peaking_db
-     - 0.016
-     - 0.443
-
-rx_ps, gate_ps, offset_ps and sample_noise_ps come from other decks and did not change. The coarse table
-moved by 0.15 ps at most, and its simulated codes agree with the line bench's paths at tt within 0.15 ps
-(coarse_13_ps 265.49 against 265.50). The lock from reset at 4.0 GHz took 17 cycles fewer and the jitter
-peak rose to 0.44 dB, within the range of 0.02 to 1.6 dB that the CI run of commit 636d46c gave over the
-corners. Every model row stays met at tt.
-
-Loop bench cost at ff, fourth attempt
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The transistor step now ends half a cycle after the last frame in place of one and a half. The path change
-of a correction is read on the feedback edges of its frame up to 8.5 cycles after the frame starts, and
-those edges come within eight cycles, so the half cycle covers the quarter period by which the divider's
-own run may place the frame. The divider's own run stops 1.1 frames after the release in place of 1.5.
-The blocks are measured on the path deck through the div8 cell.
-
-``make loop CORNER=ff`` at commit 185c4ac (run folder build/runs/loop_ff, with about five other
-simulations on the machine, load average 5.5) took 1,900 CPU s: blocks 374 (path deck 287, fine 44,
-rx 14, offset 28, noise 2), settle 27 and step 1,499 including the divider's own run. The settle started
-at (13,30) with ratio 7, crossed two handovers and locked at 61.85 ns, held 6.5 decisions at (15,23):
-lock_error_ps 0.045 with 1.92 ps peak to peak. The step from (15,18) ran 75.0 reference cycles after the
-release and gave two corrections of +1, the first 5 frames after the first frame as in the model, with
-path changes of 1.270 and 1.237 ps against the model's 1.280 and 1.282: step_error_pct 3.53. Both rows
-are met at ff.
-
-Against the second attempt above (76.0 cycles, step 1,511 CPU s on a busier machine) the step is one
-cycle shorter, about 1% of its cost. The blocks took 374 CPU s against 245 and 273. The path deck ran
-3,096 time points against about 2,830 with the gate copy, because of the warm-up pulse, and the rest of
-the difference is the load. The bench stays over its line of 25 minutes at ff and over the 20 minutes
-sought.
-
-No cut that keeps the bench's checks was found for the rest. The step's 1.5 ps time steps cost about
-107 ms of CPU each (14,015 of them for 75 cycles). Its length is set by the controller: the first
-decision comes at frame 4 and its code at frame 5, the second three frames later, and a new code reaches
-the edges launched from cycle 5 of its frame, so the step needs about 73 cycles after the first frame.
-A start nearer the first correction would need a controller that decides earlier after its release.
-The path deck, which is 77% of the block measurements, cannot take a longer step at ff.
-
-``make loop CORNER=tt`` at the same commit (run folder build/runs/loop_tt, load average 5.0 to 5.1) took
-1,610 CPU s: blocks 318, settle 25 and step 1,266. The settle started at (8,28) with ratio 8, crossed two
-handovers, locked at 61.86 ns and held 6.5 decisions at (10,17): lock_error_ps -0.58 with 3.32 ps peak
-to peak. The step from (10,22) ran 75.1 cycles and gave two corrections of -1, 5 frames after the first
-frame as in the model, with path changes of -1.641 and -1.544 ps against -1.650 and -1.585:
-step_error_pct 2.56. Both rows are met at tt. The CI run of commit 636d46c counted 1,231 CPU s for this
-bench at tt, and the same code's blocks took 227 CPU s at tt in build/runs/model_tt an hour earlier
-against 318 here, which shows how far the load moves these counts. The loop bench was not run at ss.
-   * - Corner
-     - Step (ps)
-     - Path (ps)
-     - Reference duty (%)
-     - Nominal (%)
-     - Mean (%)
-     - Sigma (%)
-     - Mean plus 3 sigma (%)
-     - Mean less 3 sigma (%)
-     - CPU (s)
-   * - tt
-     - 2
-     - 798.3
-     - 49.42
-     - 51.45
-     - 51.17
-     - 0.764
-     - 53.46
-     - 48.88
-     - 1,250
-   * - ss
-     - 3
-     - 1,079
-     - 49.00
-     - 51.51
-     - 51.03
-     - 1.12
-     - 54.39
-     - 47.67
-     - 1,015
-   * - ff
-     - 1.5
-     - 612.5
-     - 49.53
-     - 51.17
-     - 50.95
-     - 0.554
-     - 52.61
-     - 49.29
-     - 1,687
-
-Both rows are met at every corner, with the least margin at ss (54.39% against 55%). The reference at the
-receiver input is itself 0.5 to 1.0 points below 50%, and the chain adds 2.0 (tt), 2.5 (ss) and 1.6 (ff)
-points to it in the nominal runs, so the systematic part of the leaf's duty is 1.2 to 1.5 points above 50%.
-The seeds' means lie 0.2 to 0.5 points below the nominal runs. Each seed stops 30 ps plus 2% of the
-nominal path after the nominal run's last measured edge.
-
-The CPU times hold steps that stopped: at tt the nominal run stopped at 3 ps and the bench ran again at
-2 ps, and at ff the second seed stopped at 2 ps after the nominal run and the first seed, and the bench ran
-again at 1.5 ps (4.1 minutes of wall time went to the 2 ps runs). The bench now starts at 2 ps at tt and
-1.5 ps at ff. At ss the nominal run took 78 s and each seed about 94 s, and at ff the nominal run at
-1.5 ps took 117 s. A seed's run covers its operating point, the path and three periods (1.9 ns at
-ss, 1.4 ns at ff), so the bench stays over 10 CPU minutes a corner at this load, and over 20 at ff.
-
-With doubled wire loads at ss, ``signoff sim signoff/itadel.toml duty --corner ss --at wirescale=2`` (run
-folder build/signoff/itadel.sim.duty/spec/duty/ss_wirescale_2.0, 3 ps step, 1,129 CPU s with five to six
-other simulations on the machine) measured a path of 1,133 ps, a reference duty of 48.98%, a nominal duty
-of 51.86%, a mean of 51.32% with a sigma of 1.28 points, and so 55.16% and 47.48% for the mean plus and less
-three sigma. The upper figure misses 55% by 0.16 points. Against wirescale 1 the nominal rises by 0.35
-points and the sigma by 0.16, and each seed moves the same way (seed 1 from 52.75 to 53.25%, seed 10
-from 49.44 to 49.51%). This is listed in signoff/pending.
-
-At ss and -40 C, ``signoff sim signoff/itadel.toml duty --corner ss --at temp=-40 --at vdd=0.665`` (run
-folder build/signoff/itadel.sim.duty/spec/duty/ss_temp_-40.0_vdd_0.665) measured a path of 934.2 ps, a
-reference duty of 49.35%, a nominal duty of 51.56%, a mean of 51.12% with a sigma of 1.065 points, and
-54.32% and 47.93% for the mean plus and less three sigma, both met. The first seed stopped at 3 ps and the
-bench ran again at 2 ps, so the 1,752 CPU s (nominal run 177 s at 2 ps) include the 3 ps runs, with five to
-six other simulations on the machine.
-
-The single-block runs (``make dutyblocks CORNER=ss``, six times the bench's cost) and the other three
-crossings (ff at 125 C and 0.665 V, ff with rspread and cspread at 1.15, ss with rspread and cspread at
-0.85) were not run for lack of time.
-
-Nominal runs of the same deck at ss, made from a scratch script that calls benches/duty.py's simulate
-function and is not committed, set the step and split the systematic part by block. A 2 ps step
-(build/runs/duty_try_ss, 2.4 ns, 155 CPU s) read the steady leaf duty as 51.55%, 3 ps
-(duty_try_ss3, 1.9 ns, 91 CPU s) 51.51% and 4 ps (duty_try_ss4, 2.0 ns, 91 CPU s) 51.43%, and 5 ps
-stopped with a time step too small at 762 ps (duty_try_ss5). The first leaf cycle read 0.3 points below
-the steady ones in each. duty_try_ss3 also wrote the block outputs, whose steady duties were 49.00%
-(rxin_ref), 49.34% (ck_path), 49.46% (gated), 50.75% (coarse_out), 51.60% (fine_out), 51.69% (trunk)
-and 51.51% (leaf). These runs preceded the 10 Gohm shunt on every node, and duty_try_ss held only the
-outputs of the divider's mode flip-flops, so its first reference edge did not pass the gate.
-   * - Corner
-     - Kept as
-     - nominal_offset_ps
-     - offset_mean_ps
-     - offset_sigma_ps
-     - static_error_lo_ps
-     - static_error_hi_ps
-     - Seeds moved
-     - CPU s
-   * - tt
-     - build/runs/so_fault_tt2
-     - -9.502
-     - -9.292
-     - 1.336
-     - -14.16 (missed)
-     - -4.427
-     - 5, 15
-     - 637
-   * - ss
-     - build/runs/so_fault_ss2
-     - -11.50
-     - -11.69
-     - 2.010
-     - -18.92 (missed)
-     - -4.467
-     - 2, 5, 9, 10, 11, 15, 16, 18, 20
-     - 827
-   * - ff
-     - build/runs/so_fault_ff2
-     - -7.507
-     - -7.825
-     - 0.900
-     - -11.19 (missed)
-     - -4.462
-     - none
-     - 686
-
-The fault misses static_error_low at every corner, by 6.2 ps at tt, 10.9 ps at ss and 3.2 ps at ff, and
-sign-off reruns it at every corner.
-
-Doubled wire loads and crossings
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-These runs are of commit 4cd90bf at ss, the corner with the widest static error, and at the crossings,
-each ``signoff sim signoff/itadel.toml offset --corner C`` with the ``--at`` settings shown, under the
-same load as above. No seed's window was moved.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Case
-     - Kept as
-     - nominal_offset_ps
-     - offset_mean_ps
-     - offset_sigma_ps
-     - largest_fine_step_ps
-     - static_error_lo_ps
-     - static_error_hi_ps
-     - CPU s
-   * - ss, ``--at wirescale=2``
-     - build/runs/so_ss_w2
-     - 0.501
-     - 0.314
-     - 0.866
-     - 2.681
-     - -3.623
-     - 4.252
-     - 632
-   * - ss, ``--at temp=-40 --at vdd=0.665``
-     - build/runs/so_ss_cold_low
-     - 0.500
-     - -0.115
-     - 0.666
-     - 1.925
-     - -3.076
-     - 2.846
-     - 738
-
-The crossings ff at 125 C and 0.665 V, ff with rspread and cspread at 1.15, and ss with rspread and
-cspread at 0.85 were not run, for want of time on the one core.
    * - CASE
      - Settings
    * - ss_cold
@@ -2565,6 +2584,21 @@ signoff/pending.
 
 The loop bench with doubled wire loads at its worst corner for the model comparison, ss
 (``make wire2 BENCH=loop CORNER=ss``, about 25 CPU minutes), was not run for lack of time.
+
+Code-step bench in sign-off
+---------------------------
+
+``python3 benches/codestep_signoff.py --corner C`` is the sign-off form of the code-step bench (bench
+codestep in signoff/itadel.toml, figure codestep.min_pulse_pct). It runs benches/line.sp at 4.0 GHz, with
+the real div8 loading the line through upd, twice at the corner it is given: a search run and then a
+tracking run, each in its own folder (search, tracking) under the run folder. The first ckdiv rise comes
+in the supply ramp (0.079 ns at tt) and the code sequence loads its second word there, so each run starts
+with one frame at its first code, and that frame is the first with a loaded code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
      - Mode
      - Codes, one a frame
      - Judged

@@ -184,3 +184,10 @@ wire2: netlists rtl
 	bash -o pipefail -c 'signoff sim signoff/itadel.toml $(BENCH) --corner $(CORNER) --at wirescale=2 | tee build/wire2_$(BENCH)_$(CORNER).txt'; \
 	status=$$?; rm -rf build/runs/wire2_$(BENCH)_$(CORNER); mkdir -p build/runs; \
 	cp -r build/signoff/itadel.sim.$(BENCH) build/runs/wire2_$(BENCH)_$(CORNER); exit $$status
+
+# the code-step row's bench at one corner (WIRESCALE=2 for doubled wire loads), held out of the sign-off
+# for its cost
+.PHONY: codesteprow
+codesteprow: netlists
+	bash -o pipefail -c '$(PYTHON) benches/codestep_signoff.py --corner $(CORNER) $(if $(WIRESCALE),--wirescale $(WIRESCALE)) \
+	  --run build/runs/codesteprow_$(CORNER)$(if $(WIRESCALE),_w$(WIRESCALE)) | tee build/codesteprow_$(CORNER).txt'

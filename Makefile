@@ -191,3 +191,8 @@ wire2: netlists rtl
 codesteprow: netlists
 	bash -o pipefail -c '$(PYTHON) benches/codestep_signoff.py --corner $(CORNER) $(if $(WIRESCALE),--wirescale $(WIRESCALE)) \
 	  --run build/runs/codesteprow_$(CORNER)$(if $(WIRESCALE),_w$(WIRESCALE)) | tee build/codesteprow_$(CORNER).txt'
+
+# the offset bench of the sign-off at one corner (make offset is the recorded vernier of design review R7)
+.PHONY: staticerror
+staticerror: netlists
+	bash -o pipefail -c '$(PYTHON) benches/static_error.py --corner $(CORNER) --run build/runs/static_error_$(CORNER) | tee build/static_error_$(CORNER).txt'

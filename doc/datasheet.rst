@@ -419,7 +419,8 @@ clk_hk at 100 MHz. It starts two coarse codes from lock, where the model settles
 handovers, and runs until lock has held for three decisions; its mean leaf error is lock_error_ps. The
 whole transistor deck then starts from the settled coarse code with the fine code five steps away, and
 must show frames of eight cycles, two corrections of the right sign three frames apart and at least 56
-reference cycles. It ends one cycle after the last two leaf edges of the second correction's frame. That
+reference cycles. It ends half a cycle after the second correction's frame, within which its last two
+feedback edges come. That
 frame is found before the run: div8 has no reset, so a short run of the reference receiver, div8 and the
 controller alone gives the divider's phase after the release, and the model gives the latency from it; the
 whole deck must then show its first frame within a quarter period of that run's. step_error_pct is the larger of the model's error on the latency from the first frame to
@@ -465,12 +466,395 @@ and the codes, with the lock flag's rise dashed. The controller was preset throu
 for 5.4 decisions, with a lock error of 0.76 ps and 2.7 ps peak to peak. doc/plots/lock_full_ss.png and
 lock_full_ff.png show the same at ss and ff, and search_tt_4.0.png a search from reset on transistors.
 
+Line bench
+~~~~~~~~~~
+
+The line bench (benches/line.py) runs the path deck of the block measurements: the reference through a copy
+of the leaf buffer, 200 ohm and 2 fF into the reference receiver, the div8 cell in tracking, the coarse and
+fine lines, the driver and the tree, with the feedback receiver and the detector on the leaf as in the
+core. Eight codes run with the coarse code rising, each as one pulse, and the fine code loads while the
+fine line is idle. One warm-up pulse runs first, because the gate can come up closed (design review C16).
+
+Static phase error
+~~~~~~~~~~~~~~~~~~
+
+The offset bench (benches/static_error.py) measures the decision offset of the receiver pair and the
+detector over 20 fixed seeds of threshold mismatch. Each seeded copy of rx_ref, rx_fb and the detector
+sits on the core's own loads: the reference enters through a copy of the leaf buffer, 200 ohm and 2 fF,
+rx_ref clocks the real div8 and feeds its gate, and rx_fb is driven through the driver, the tree and the
+leaf's 200 ohm. A nominal copy on a 1 ps vernier finds the centre, and each seed then runs on a 0.5 ps
+vernier of its own around it. The bench adds half the largest fine step, which it measures on the fine
+line at the same corner, on both sides, because the loop dithers between two adjacent fine codes.
+
+.. list-table:: Offset bench, 20 seeds, ``signoff sim signoff/itadel.toml offset`` at commit 4cd90bf
+   :header-rows: 1
+
+   * - Corner
+     - Mean (ps)
+     - Sigma (ps)
+     - Half fine step (ps)
+     - static_error_lo_ps
+     - static_error_hi_ps
+     - Limit (ps)
+   * - tt
+     - -0.35
+     - 0.44
+     - 0.86
+     - -2.53
+     - 1.84
+     - -8 to 8
+   * - ss
+     - -0.37
+     - 0.74
+     - 1.20
+     - -3.80
+     - 3.06
+     - -8 to 8
+   * - ff
+     - -0.36
+     - 0.35
+     - 0.66
+     - -2.09
+     - 1.37
+     - -8 to 8
+
+Half the largest fine step at ss (1.20 ps) is over the 1 ps that the plan gave it, and the total keeps
+3.7 ps of margin. The feedback receiver's path branch still carries only its wire load (signoff/pending,
+fb-path-dummy), and the offset bench loads it as the core does.
+
+Random jitter
+~~~~~~~~~~~~~
+
+The jitter bench (benches/jitter.py) gives an estimate, not a measurement, because ngspice has no periodic
+noise analysis and its devices are silent in transient. The path deck runs the real receiver, gate,
+coarse line at the 2.5 GHz lock code of the corner, fine line at code 16, driver and tree, and records
+every stage's edge. Each stage is then copied with its input and output held at seven bias points across
+the edge, and .noise of the output current from 10 kHz to 10 GHz is fitted to white and 1/f parts. The
+delay sensitivity of a stage is the inverse of its charging current at the crossing. Thermal noise counts
+in full, since every edge samples the delay once; flicker counts from 100 kHz, far below the loop's rate of
+one decision in 24 cycles, so its share is an upper bound. The kit's model cards carry no noise
+parameters, so BSIM-CMG's defaults are used. A charge-kick run at ss (``make jitter-kicks CORNER=ss``,
+build/runs/jitter_kicks_ss) read 0.67 to 0.77 of the bench's thermal figure on the receiver and gate, so
+the estimate errs high.
+
+.. list-table:: Jitter bench at 2.5 GHz, ``signoff sim signoff/itadel.toml jitter`` at commit b8d142a
+   :header-rows: 1
+
+   * - Corner
+     - Lock code
+     - rj_ps
+     - Thermal (ps)
+     - Flicker (ps)
+     - Coarse line (ps)
+     - Limit (ps)
+   * - tt
+     - 21
+     - 0.288
+     - 0.287
+     - 0.009
+     - 0.245
+     - 2.0
+   * - ss
+     - 13
+     - 0.425
+     - 0.425
+     - 0.012
+     - 0.335
+     - 2.0
+   * - ff
+     - 29
+     - 0.199
+     - 0.199
+     - 0.006
+     - 0.176
+     - 2.0
+
+.. image:: plots/phase_noise_by_source.png
+
+The plot shows the line's phase noise by block at ss (``make jitter-plot`` from build/runs/jitter_ss).
+The coarse line dominates, and thermal noise is over 96% of the total at every corner.
+
+Power
+~~~~~
+
+The power bench (benches/power.py) runs the analog core on transistors at 4.0 GHz, held at the lock codes
+that it finds from its own block decks, in tracking, with one fine-code load every third frame as a locked
+loop makes. Each block's supply passes a sense source of its own. The figure is (2 E_hold + E_load) over
+three frames. The reference's leaf-buffer copy and the bench's code drivers are not counted.
+
+.. list-table:: Power bench at 4.0 GHz, ``signoff sim signoff/itadel.toml power``, commits d4833fa and d7f7188 (ss)
+   :header-rows: 1
+
+   * - Block
+     - tt (mW)
+     - ss (mW)
+     - ff (mW)
+   * - rx pair
+     - 0.030
+     - 0.026
+     - 0.037
+   * - div8 with gate
+     - 0.031
+     - 0.027
+     - 0.037
+   * - coarse
+     - 0.251
+     - 0.129
+     - 0.437
+   * - fine
+     - 0.049
+     - 0.050
+     - 0.082
+   * - drv
+     - 0.020
+     - 0.018
+     - 0.022
+   * - tree
+     - 0.116
+     - 0.117
+     - 0.118
+   * - pd
+     - 0.022
+     - 0.019
+     - 0.026
+   * - analog_mw (limit 2.0 at tt)
+     - 0.518
+     - 0.386
+     - 0.760
+
+The lock codes were (11,9) at tt, (6,12) at ss and (16,14) at ff. The coarse line is about half of the
+total, and its share grows with the lock code. The controller's power from the flow is not measured yet,
+so the total against 2 mW (power_total_mw) stays open.
+
+Code steps
+~~~~~~~~~~
+
+The code-step bench of the sign-off (benches/codestep_signoff.py) runs the line, driver and tree on
+transistors at 4.0 GHz with the real div8 loading the codes through upd. A search run passes the jumps of
+coarse 11 to 47, 47 to 0, 0 to 32 and 6 to 32 and gives the bench its own paths, from which it takes the
+lock codes at 250 and 400 ps and the step ratio. A tracking run then makes the up and the down handover at
+both lock codes by the controller's rule (fine 23 up, fine 8 down). min_pulse_pct is the narrowest high or
+low leaf pulse over both runs, in percent of the period. The bench also prints how far a single leaf edge
+moved beyond the net change at each handover, which is the open fault of one-edge handovers
+(signoff/pending, handover-one-edge). The override walk is not part of this row and stays with the
+recorded bench (``make codestep``).
+
+.. list-table:: Code-step bench at 4.0 GHz, ``signoff sim signoff/itadel.toml codestep`` at commit c99d836
+   :header-rows: 1
+
+   * - Corner
+     - Lock codes 4.0 and 2.5 GHz, ratio
+     - Search jumps (%)
+     - Handovers, narrowest (%)
+     - Largest edge move beyond the net change (fine steps)
+     - min_pulse_pct
+   * - tt
+     - 10 and 21, 9
+     - 116.8 to 118.2
+     - 49.00
+     - 1.40
+     - 49.00
+   * - ss
+     - 6 and 13, 9
+     - 123.2 to 125.0
+     - 42.58
+     - 9.08
+     - 42.58
+   * - ff
+     - 16 and 29, 9
+     - 112.4 to 113.5
+     - 45.10
+     - 8.81
+     - 45.10
+
+Every search jump gave exactly one leaf pulse of more than a period. At ss the handovers at coarse 13 and
+14 and at ff the down-handover from coarse 17 still move one edge by 8 to 9 fine steps (R15, open), and
+those give the narrowest pulses of the table.
+
+DUTYSECTION
+
+Crossings
+~~~~~~~~~
+
+The corners hold the specification's ranges at their ends. The crossings between them were run once each,
+outside CI, by ``make crossing BENCH=NAME CASE=CASE`` or the equivalent ``signoff sim ... --at``: slow and
+cold (ss, 0.665 V, -40 C), fast and hot at low supply (ff, 0.665 V, 125 C), and passives against
+transistors (ff with resistors and capacitors at 1.15, ss with them at 0.85). The model bench measures
+every block (path over codes, fine line, receivers and gate, detector offset and noise) and runs the loop
+model on them, so it is each block's shortest bench.
+
+.. list-table:: Crossings, doc/runs.rst names each run
+   :header-rows: 1
+
+   * - Bench and figure
+     - ss, 0.665 V, -40 C
+     - ff, 0.665 V, 125 C
+     - ff, passives 1.15
+     - ss, passives 0.85
+   * - model, lock cycles at 2.5 and 4.0 GHz (at most 640)
+     - 494, 473
+     - 497, 495
+     - 493, 494
+     - 497, 496
+   * - model, relock cycles (at most 256)
+     - 123
+     - 144
+     - 123
+     - 123
+   * - jitter, rj_ps (at most 2.0)
+     - 0.300
+     - 0.343
+     - 0.200
+     - 0.425
+   * - offset, static error low and high, ps (within 8)
+     - -3.08, 2.85
+     - not run
+     - not run
+     - not run
+   * - duty, mean less and plus three sigma, % (45 to 55)
+     - DUTYCOLD
+     - not run
+     - not run
+     - not run
+   * - codestep, line
+     - not run
+     - not run
+     - not run
+     - not run
+
+The model bench needed two mends of its block measurements to read the crossings (design review C14 and
+C15). No row missed at a crossing that was run. The runs marked not run are listed in signoff/pending
+(crossings).
+
+Doubled wire loads
+~~~~~~~~~~~~~~~~~~
+
+Nothing analog is drawn on ASAP7, so the estimated wire load of every net (0.15 fF times cspread) stands for
+layout. Each bench was run again with it doubled (``--at wirescale=2``, ``make wire2 BENCH=NAME
+CORNER=C``) at the corner where its rows have the least margin, and the table gives each row's figure and
+margin at both wire loads. doc/runs.rst names each run.
+
+.. list-table:: Margins at wirescale 1 and 2
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Corner
+     - Wirescale 1
+     - Margin
+     - Wirescale 2
+     - Margin
+   * - path_min (ps)
+     - at most 200
+     - ss
+     - 111.1
+     - 88.9
+     - 118.1
+     - 81.9
+   * - path_max (ps)
+     - at most 1800
+     - ss
+     - 1076
+     - 724
+     - 1130
+     - 670
+   * - line_span (ps)
+     - at least 440
+     - ss
+     - 964.5
+     - 524.5
+     - 1012
+     - 572
+   * - fine_cover
+     - at least 1
+     - ss
+     - 3.35
+     - 2.35
+     - 3.56
+     - 2.56
+   * - lock_2g5, lock_4g0 (cycles)
+     - at most 640
+     - ss
+     - 494, 494
+     - 146
+     - 497, 494
+     - 143
+   * - relock (cycles)
+     - at most 256
+     - ss
+     - 123
+     - 133
+     - 123
+     - 133
+   * - static_error_high (ps)
+     - at most 8
+     - ss
+     - 3.06
+     - 4.94
+     - 4.25
+     - 3.75
+   * - static_error_low (ps)
+     - at least -8
+     - ss
+     - -3.80
+     - 4.20
+     - -3.62
+     - 4.38
+   * - duty_high (%)
+     - at most 55
+     - ss
+     - DUTYHI1
+     - DUTYHIM1
+     - DUTYHI2
+     - DUTYHIM2
+   * - duty_low (%)
+     - at least 45
+     - ss
+     - DUTYLO1
+     - DUTYLOM1
+     - DUTYLO2
+     - DUTYLOM2
+   * - line_jitter (ps)
+     - at most 2.0
+     - ss
+     - 0.425
+     - 1.575
+     - 0.427
+     - 1.573
+   * - power_analog (mW)
+     - at most 2.0
+     - tt
+     - 0.518
+     - 1.482
+     - 0.551
+     - 1.449
+   * - code_step_pulse (%)
+     - at least 40
+     - ss
+     - 42.58
+     - 2.58
+     - not run
+     -
+   * - lock_corners, model_agreement
+     - 10 ps, 20%
+     - ss
+     - see Loop bench
+     -
+     - not run
+     -
+
+The line rows at wirescale 1 and 2 are from the frame bench before its shortening (line_ss_final and
+wire2_line_ss), so that both columns come from one bench; the span's own worst corner is ff, which was
+not run with doubled wire loads. The code-step and loop benches with doubled wire loads were not run and
+stand in signoff/pending (wire2-not-run).
+
 CI cost
 -------
 
-One-core CPU time of each sign-off bench in the CI run of commit 636d46c (user seconds of the
-simulators that each bench printed). That run shared the eight cores with up to six bench runs outside it,
-so the figures read high; no run on an idle machine was made.
+One-core CPU time of each bench, in CPU minutes, from single runs of each bench under ``signoff sim`` or
+make (doc/runs.rst names each run), with the eight cores shared by four to six other simulations, so the
+figures read high. No run on an idle machine was made. The line is each bench's own at its costliest
+corner. CICOSTNOTE
 
 .. list-table::
    :header-rows: 1
@@ -480,41 +864,84 @@ so the figures read high; no run on an idle machine was made.
      - ss (min)
      - ff (min)
      - Line (min)
+     - In sign-off
    * - line
-     - 12.6
-     - 12.4
-     - 15.9
+     - 4.3
+     - 5.1
+     - 6.0
      - 20
+     - yes
    * - model
-     - 3.2
-     - 3.6
-     - 4.0
+     - 3.8
+     - 4.3
+     - 4.8
      - 20
+     - yes
    * - loop
-     - 20.5
+     - 26.8
      - 20.3
-     - 26.9
+     - 31.7
      - 25
+     - yes
+   * - offset
+     - 10.4
+     - 8.6
+     - 8.8
+     - 20
+     - yes
+   * - jitter
+     - 1.7
+     - 1.8
+     - 2.3
+     - 20
+     - yes
+   * - power (row at tt only)
+     - 11.0
+     - 7.1
+     - 14.2
+     - 20
+     - yes, tt
    * - model, fine_small_loads fault
      - 3.6
      - 4.0
      - 4.4
      - 20
+     - yes
+   * - offset, detector_slow_data fault
+     - 10.6
+     - 13.8
+     - 11.4
+     - 20
+     - yes
    * - logic, and its fault
      - under 1
      -
      -
      -
+     - yes
+   * - duty
+     - DUTYCOSTTT
+     - DUTYCOSTSS
+     - DUTYCOSTFF
+     - 20
+     - no
+   * - codestep row (codestep_signoff.py)
+     - 29.4
+     - 24.3
+     - 36.5
+     - 20
+     - no
 
-The loop bench at ff is over its line. Its transistor step now ends one cycle after the second
-correction's frame (76 reference cycles, 88.5 before), but it runs at a 1.5 ps step there, where 2 ps
-stops the deck with a time step too small (trap and gear alike), and the 40 cycles before the loop's first
-decision (reset synchronisers and three reads) cannot be shortened from the bench. This stands in
-signoff/pending. The whole sign-off, with both faults, came to about 132 CPU minutes, under 210, and CI
-took 46 minutes on eight cores shared with the other runs.
+The sign-off as configured comes to about 200 CPU minutes on these counts (loop 79, line 15, model 13,
+offset 28 with its fault 36, power 11, jitter 6, the model fault 12, logic 1), against 210. The loop bench is
+over its line at tt and ff. The duty and code-step benches meet their rows in their recorded runs, but each
+is over the 20-minute line at ff and would take the sign-off to about 360 CPU minutes, past what a two-core
+machine can run in CI's 120 minutes, so they are held out of the sign-off until they are shorter, and their
+rows stand in signoff/pending with the recorded figures. The model and loop figures at ss are from the runs
+recorded before this change (model_ss, 255 s; loop in the CI run of commit 636d46c).
 
 Not built yet
 -------------
 
-The offset bench over 20 seeds, the duty, jitter, ripple and power benches and the controller's flow are
-not built. Every such item is listed in signoff/pending with its reason.
+The ripple bench (a stretch row) and the controller's flow are not built, and nothing is drawn, so there is
+no layout fault. Every such item is listed in signoff/pending with its reason.

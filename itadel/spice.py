@@ -48,27 +48,29 @@ VDD_PARAM = re.compile(r"^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)\s*$", re.I | re.M
 TEMP_LINE = re.compile(r"^\s*\.temp\s+([-+0-9.eE]+)\s*$", re.I | re.M)
 
 
+def _header_value(corner, pattern, what):
+    """The last value that signoff's header gives by pattern when run under it at this corner, else None."""
+    if os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_CORNER") == corner:
+        found = pattern.findall(Path(os.environ["SIGNOFF_HEADER"]).read_text())
+        if not found:
+            raise SimulationError(f"signoff's header sets no {what}")
+        return float(found[-1])
+    return None
+
+
 def temperature(corner=None):
     """The corner's temperature, or under signoff the last .temp of its header."""
     corner = corner or os.environ.get("SIGNOFF_CORNER", "tt")
-    if os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_CORNER") == corner:
-        found = TEMP_LINE.findall(Path(os.environ["SIGNOFF_HEADER"]).read_text())
-        if not found:
-            raise SimulationError("signoff's header sets no temperature")
-        return float(found[-1])
-    return float(corners()[corner]["temp"])
+    value = _header_value(corner, TEMP_LINE, "temperature")
+    return float(corners()[corner]["temp"]) if value is None else value
 
 
 def supply(corner=None):
     """The corner's supply, or under signoff the last vdd of its header, which a crossing sets apart
     from the corner's own."""
     corner = corner or os.environ.get("SIGNOFF_CORNER", "tt")
-    if os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_CORNER") == corner:
-        found = VDD_PARAM.findall(Path(os.environ["SIGNOFF_HEADER"]).read_text())
-        if not found:
-            raise SimulationError("signoff's header sets no vdd")
-        return float(found[-1])
-    return float(corners()[corner]["vdd"])
+    value = _header_value(corner, VDD_PARAM, "vdd")
+    return float(corners()[corner]["vdd"]) if value is None else value
 
 
 def header_text(corner=None, **params):

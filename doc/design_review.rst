@@ -37,7 +37,10 @@ Findings
      - Local loading: the fine register loads only while the fine line's input and output are both low,
        each coarse unit's selects only while its forward input is idle.
      - codestep run with the real div8 at tt.
-     - run at tt (benches/codestep.py): tracking steps and handovers 43% or more, 40.1% on an 18-code setup jump; see C2 for search
+     - run at tt, ss and ff by the code-step row's bench (benches/codestep_signoff.py, doc/runs.rst, Code-
+       step bench in sign-off): every handover at the 2.5 and 4.0 GHz lock codes kept its pulse at 42.58%
+       or more and every search jump gave one pulse of more than a period; the bench is held out of the
+       sign-off for its cost, so code_step_pulse stays in signoff/pending
    * - R3
      - A 4% rate check between consecutive windows restarts the search after every outage, because the
        window holding the outage reads low.
@@ -78,7 +81,9 @@ Findings
        branch and the detector clock on the other; fb drives the detector data input, whose load equals
        the clock input's. Every bench drives the reference through a copy of the leaf buffer.
      - Offset run at tt, rx_fb driven by the tree, rx_ref loaded by the real div8 and detector.
-     - run at tt, ss and ff nominal and over 5 seeds at tt (benches/offset.py): -0.13 ps nominal at tt, -1.45 to +1.30 ps at three sigma; 20-seed bench not built
+     - run, offset bench over 20 seeds (benches/static_error.py, in the sign-off): -2.53 to +1.84 ps at tt,
+       -3.80 to +3.06 at ss, -2.09 to +1.37 at ff, +4.25 at ss with doubled wire loads, with half the
+       largest fine step added; met
    * - R8
      - The path at minimum code came to 208 to 260 ps at ss against 200.
      - serious
@@ -175,11 +180,10 @@ the failing case were not simulated.
        coarse step and at most four fine steps a frame.
      - codestep handovers in both directions at the lock codes of 2.5 and 4.0 GHz at tt, ss, ff and ss
        with doubled wire loads.
-     - open: codestep on the present circuits (doc/runs.rst) kept every pulse at 42% or more; at tt
-       (coarse 10) the handovers did not split, at ss and ss with doubled wire loads (coarse 5) the coarse
-       part landed one edge before the fine part, moving that edge 8.1 to 8.3 fine steps at the 4.0 and
-       2.5 GHz lock codes; at ff it split at coarse 16 (9.5 fine steps) and not at 29; the override walk is
-       one coarse and four fine steps a frame
+     - open: the code-step row's bench (doc/runs.rst, Code-step bench in sign-off) moved one edge 9.08 and
+       7.93 fine steps beyond the net change at ss at coarse 13 and 14 and 8.81 at ff from coarse 17 to 16,
+       with no split at tt, at ss at coarse 6 or at ff at coarse 29; every pulse stayed at 42.58% or more;
+       listed in signoff/pending (handover-one-edge)
    * - R16
      - The fine register loaded only while the fine line's input and output were both low, about 50 ps at
        ss and 4.0 GHz with code 31, and one load in an upd-phase sweep was missed; the unit loads were about
@@ -200,8 +204,8 @@ the failing case were not simulated.
      - codestep search jumps 11 to 47, 0 to 32, 6 to 32 and 47 to 0 at tt, ss and ss with doubled wire
        loads, each unit's selects checked at launch.
      - run at ss with doubled wire loads and at tt (benches/select_settle.py): no wrong select at the
-       launch, least margin 255.5 and 352.5 ps, no runt, and the 1 to 2 step is 19.8 ps at ss with
-       doubled wire loads; ff not run; codestep search jumps in doc/runs.rst
+       launch, least margin 255.5 and 352.5 ps; the code-step row's bench at tt, ss and ff: the jumps 11 to
+       47, 47 to 0, 0 to 32 and 6 to 32 each gave one leaf pulse of 112.4 to 125.0% of the period, no runt
    * - R18
      - Nothing in the logic bench failed when the majority filter was removed.
      - serious
@@ -264,11 +268,11 @@ the failing case were not simulated.
      - The loop runs in the two-run form at every corner; every bench under 20 CPU minutes (the loop under
        25), the whole under 210.
      - CI cost table in the datasheet.
-     - run, CI of commit 636d46c: the loop runs in the two-run form at tt, ss and ff; the line bench takes
-       12.4 to 15.9 CPU minutes, the model bench 3.2 to 4.0 and the loop bench 20.5 and 20.3 at tt and ss,
-       but 26.9 at ff, over its 25, after its transistor step was cut from 88.5 to 76 reference cycles
-       (doc/runs.rst, Loop bench cost at ff); the whole sign-off about 132, on a machine shared with
-       other runs; open for the loop at ff, listed in signoff/pending
+     - open: the line bench now runs the path deck, 4.3 to 6.0 CPU minutes; the sign-off with the offset,
+       jitter and power benches and the detector fault comes to about 200 CPU minutes on single runs under
+       load, and the loop bench is over its 25 at tt and ff (26.8 and 31.7); the duty and code-step benches
+       are held out of the sign-off for their cost (doc/datasheet.rst, CI cost); listed in signoff/pending
+       (ci-cost)
    * - R25
      - The loop deck built the controller with preset parameters and tied clk_hk low.
      - minor

@@ -29,6 +29,13 @@ PATH_GUESS = {"tt": 0.8e-9, "ss": 1.1e-9, "ff": 0.62e-9}
 MARGIN = 30e-12
 SOURCE_DELAY = 5e-12
 
+# the reference's pulse width is set by a short run of the source alone, to within REFERENCE_SET of 50% at
+# the receiver input; every run of the bench must then read it within REFERENCE_TOLERANCE
+REFERENCE_SET = 0.0002
+REFERENCE_TOLERANCE = 0.001
+REFERENCE_RUNS = 5
+EDGE = 20e-12
+
 # a 3 ps step reads the duty 0.04 points below a 2 ps step at ss for two thirds of the cost; tt stops
 # on the reference edge at 3 ps, and ff at 2 ps in one seed of ten
 STEPS = {"tt": ["2p", "1.5p"], "ss": ["3p", "2p", "1.5p"], "ff": ["1.5p", "1p"]}
@@ -164,17 +171,44 @@ def core_copy(text, seed, blocks):
     return keep_mismatch(seeded, blocks)
 
 
-def deck(stop, step, state):
+def source_lines(width):
+    return ["* reference through a copy of the leaf buffer",
+            f"vsource source 0 pulse({{vdd}} 0 {SOURCE_DELAY * 1e12:g}p {EDGE * 1e12:g}p {EDGE * 1e12:g}p "
+            f"{width * 1e12:.3f}p {PERIOD * 1e12:.1f}p)",
+            "xsource source ref vdd 0 leafbuf",
+            "Csource ref 0 {8f*cspread}", ""]
+
+
+def reference_deck(stop, step, width):
+    """The source, its leaf buffer copy, Rs and Cs into a receiver, loaded as in the core."""
+    lines = ["duty bench: reference source into a receiver, for the pulse width",
+             ".include header.spice", ".include cells.spice", "", "vdd vdd 0 {vdd}", ""]
+    lines += source_lines(width)
+    lines += ["Rref ref rxin_ref {200*rspread}", "Cref rxin_ref 0 {2f*cspread}",
+              "xrx rxin_ref ck_path ck_det vdd 0 rx", "", "* wire load"]
+    lines += [f"Cw{net} {net} 0 {{0.15f*cspread*wirescale}}" for net in ("ref", "rxin_ref", "ck_path", "ck_det")]
+    lines += ["", ".option method=trap klu", f".tran 0.5p {stop * 1e12:.1f}p 0 {step}",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run", "wrdata reference.txt v(rxin_ref)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def next_width(widths, duties, target=0.5):
+    """Pulse width for the target duty: a step of the duty error at first, then the secant of the last two."""
+    if len(widths) == 1 or duties[-1] == duties[-2]:
+        return widths[-1] + (target - duties[-1]) * PERIOD
+    slope = (duties[-1] - duties[-2]) / (widths[-1] - widths[-2])
+    return widths[-1] + (target - duties[-1]) / slope
+
+
+def deck(stop, step, state, width):
     levels = code_levels()
     inputs = " ".join(levels)
     lines = ["duty bench: reference receiver input to leaf at code (47,31) in tracking",
              ".include header.spice", ".include cells.spice", ".include core_duty.spice", "",
-             "vdd vdd 0 {vdd}", "",
-             "* reference through a copy of the leaf buffer",
-             f"vsource source 0 pulse({{vdd}} 0 {SOURCE_DELAY * 1e12:g}p 20p 20p {PERIOD / 2 * 1e12 - 20:.1f}p {PERIOD * 1e12:.1f}p)",
-             "xsource source ref vdd 0 leafbuf",
-             "Csource ref 0 {8f*cspread}", "",
-             f"xcore ref leaf {inputs} ckdiv q vdd 0 itadel_core_duty", ""]
+             "vdd vdd 0 {vdd}", ""]
+    lines += source_lines(width)
+    lines += [f"xcore ref leaf {inputs} ckdiv q vdd 0 itadel_core_duty", ""]
     lines += [f"v{name} {name} 0 {{{level}*vdd}}" for name, level in levels.items()]
     lines += ["", "* top-level wire load"]
     lines += [f"Cw{net} {net} 0 {{0.15f*cspread*wirescale}}" for net in ("ref", "leaf", "ckdiv", "q")]
@@ -199,7 +233,7 @@ def last_cpu():
     return spent
 
 
-def simulate(folder, corner, text, seed, blocks, stop, step, params):
+def simulate(folder, corner, text, seed, blocks, stop, step, params, width):
     """One run; returns its waveforms and CPU seconds."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -207,12 +241,34 @@ def simulate(folder, corner, text, seed, blocks, stop, step, params):
     (folder / "core_duty.spice").write_text(core)
     state = held_state()
     source = folder / "duty.sp"
-    source.write_text(deck(stop, step, state))
+    source.write_text(deck(stop, step, state, width))
     target = spice.stage(source, folder, corner, params)
     last_cpu()
     spice.run(target, folder, timeout=3600)
     cpu = last_cpu()
     return spice.read_wrdata(folder / "duty.txt"), cpu, state
+
+
+def reference_width(folder, corner, step, params, level):
+    """Pulse width that puts the reference at the receiver input at 50%, with the duties read on the way."""
+    stop = SOURCE_DELAY + (SKIP + CYCLES + 1.5) * PERIOD
+    widths, duties, cpu = [PERIOD / 2 - EDGE], [], 0.0
+    for attempt in range(REFERENCE_RUNS):
+        run = Path(folder) / f"reference{attempt}"
+        run.mkdir(parents=True, exist_ok=True)
+        source = run / "reference.sp"
+        source.write_text(reference_deck(stop, step, widths[-1]))
+        target = spice.stage(source, run, corner, params)
+        last_cpu()
+        spice.run(target, run, timeout=600)
+        cpu += last_cpu()
+        wave = spice.read_wrdata(run / "reference.txt")
+        duties.append(steady_duty(wave["time"], wave["v(rxin_ref)"], level))
+        if abs(duties[-1] - 0.5) <= REFERENCE_SET:
+            return widths[-1], duties[-1], cpu
+        widths.append(next_width(widths, duties))
+    raise DutyError(f"the reference did not settle at 50% in {REFERENCE_RUNS} runs "
+                    f"(last {duties[-1] * 100:.3f}% at {widths[-2] * 1e12:.2f} ps)")
 
 
 def measure_run(wave, level):
@@ -242,6 +298,7 @@ def main(argv=None):
     parser.add_argument("--blocks", default=",".join(CHAIN), help="blocks that carry mismatch")
     parser.add_argument("--run", default=None, help="run folder, when not under signoff")
     parser.add_argument("--wirescale", default=None, help="wire load multiplier over the corner's own")
+    parser.add_argument("--nominal", action="store_true", help="also run the chain without mismatch")
     args = parser.parse_args(argv)
     seeds = [int(s) for s in args.seeds.split(",") if s]
     blocks = [b for b in args.blocks.split(",") if b]
@@ -255,12 +312,13 @@ def main(argv=None):
     text = source_text()
     total = 0.0
 
-    def measured(name, seed, stop, step):
+    def measured(name, seed, stop, step, width):
         """One run, run again two periods longer when its last measured edge had not come."""
         nonlocal total
         for attempt in range(3):
             try:
-                wave, cpu, state = simulate(folder / name, args.corner, text, seed, blocks, stop, step, params)
+                wave, cpu, state = simulate(folder / name, args.corner, text, seed, blocks, stop, step, params,
+                                            width)
             except spice.SimulationError:
                 total += last_cpu()
                 if stopped_on_step(folder / name):
@@ -269,31 +327,53 @@ def main(argv=None):
             total += cpu
             check_held(wave, state, 2 * level)
             try:
-                return measure_run(wave, level), cpu
+                result = measure_run(wave, level)
             except DutyError:
                 if attempt == 2:
                     raise
                 stop += 2 * PERIOD
+                continue
+            if abs(result["reference"] - 0.5) > REFERENCE_TOLERANCE:
+                raise DutyError(f"{name}: reference at {result['reference'] * 100:.3f}% at the receiver input, "
+                                f"more than {REFERENCE_TOLERANCE * 100:g} points from 50%")
+            return result, cpu
 
     # every run of a bench takes the same step, so a stop on the step starts the bench again
     for step in STEPS[corner["process"]]:
         try:
+            width, calibrated, reference_cpu = reference_width(folder, args.corner, step, params, level)
+            total += reference_cpu
             stop = rise_needed(SOURCE_DELAY + 1.1 * PATH_GUESS[corner["process"]], PERIOD) + MARGIN
-            nominal, nominal_cpu = measured("nominal", None, stop, step)
+            nominal = None
+            if args.nominal:
+                nominal, nominal_cpu = measured("nominal", None, stop, step, width)
+                stop = rise_needed(nominal["first_leaf"], PERIOD) + MARGIN + 0.02 * nominal["path"]
 
-            # seeds stop once the nominal's measured cycles have passed, with room for the path to move
-            stop = rise_needed(nominal["first_leaf"], PERIOD) + MARGIN + 0.02 * nominal["path"]
-            duties = [measured(f"seed{seed}", seed, stop, step)[0]["duty"] for seed in seeds]
+            # the first run stops on the guessed path, and the rest once its measured cycles have passed, with
+            # room for the path to move
+            results = []
+            for seed in seeds:
+                results.append(measured(f"seed{seed}", seed, stop, step, width)[0])
+                if len(results) == 1 and nominal is None:
+                    stop = rise_needed(results[0]["first_leaf"], PERIOD) + MARGIN + 0.02 * results[0]["path"]
             break
         except StepTooLarge as error:
             print(f"{error}: time step too small at a {step} maximum step", file=sys.stderr, flush=True)
     else:
         raise bench.BenchError("every maximum step stopped with a time step too small")
 
+    duties = [result["duty"] for result in results]
+    references = [result["reference"] for result in results] + ([nominal["reference"]] if nominal else [])
+    furthest = max(references, key=lambda value: abs(value - 0.5))
+
     bench.emit("step_ps", float(step.rstrip("p")))
-    bench.emit("path_ps", nominal["path"] * 1e12)
-    bench.emit("reference_duty_pct", nominal["reference"] * 100)
-    bench.emit("duty_nominal_pct", nominal["duty"] * 100)
+    bench.emit("reference_width_ps", width * 1e12)
+    bench.emit("reference_set_pct", calibrated * 100)
+    bench.emit("reference_duty_pct", furthest * 100)
+    if nominal:
+        bench.emit("path_ps", nominal["path"] * 1e12)
+        bench.emit("duty_nominal_pct", nominal["duty"] * 100)
+    bench.emit(f"path_seed{seeds[0]}_ps", results[0]["path"] * 1e12)
     for seed, value in zip(seeds, duties):
         bench.emit(f"duty_seed{seed}_pct", value * 100)
     figures = spread(np.array(duties) * 100)
@@ -301,7 +381,9 @@ def main(argv=None):
     bench.emit("duty_sigma_pct", figures["sigma"])
     bench.emit("duty_hi_pct", figures["high"])
     bench.emit("duty_lo_pct", figures["low"])
-    bench.emit("cpu_nominal_s", nominal_cpu)
+    bench.emit("cpu_reference_s", reference_cpu)
+    if nominal:
+        bench.emit("cpu_nominal_s", nominal_cpu)
     bench.emit("cpu_s", total)
 
 

@@ -201,6 +201,12 @@ def next_width(widths, duties, target=0.5):
     return widths[-1] + (target - duties[-1]) / slope
 
 
+def check_reference(name, value, tolerance=REFERENCE_TOLERANCE):
+    if not abs(value - 0.5) <= tolerance:
+        raise DutyError(f"{name}: reference at {value * 100:.3f}% at the receiver input, "
+                        f"more than {tolerance * 100:g} points from 50%")
+
+
 def deck(stop, step, state, width):
     levels = code_levels()
     inputs = " ".join(levels)
@@ -333,9 +339,7 @@ def main(argv=None):
                     raise
                 stop += 2 * PERIOD
                 continue
-            if abs(result["reference"] - 0.5) > REFERENCE_TOLERANCE:
-                raise DutyError(f"{name}: reference at {result['reference'] * 100:.3f}% at the receiver input, "
-                                f"more than {REFERENCE_TOLERANCE * 100:g} points from 50%")
+            check_reference(name, result["reference"])
             return result, cpu
 
     # every run of a bench takes the same step, so a stop on the step starts the bench again

@@ -142,3 +142,39 @@ def test_unknown_or_absent_blocks_fail():
         duty.core_copy(CORE, 1, ["pd"])
     with pytest.raises(bench.BenchError):
         duty.core_copy(CORE, 1, ["fine"])
+
+
+def test_width_step_then_secant_hit_a_linear_source():
+    def reference(width):
+        return 0.49 + 0.8 * (width - 105e-12) / PERIOD
+
+    widths = [105e-12]
+    duties = [reference(widths[0])]
+    widths.append(duty.next_width(widths, duties))
+    assert widths[-1] == pytest.approx(107.5e-12)
+    duties.append(reference(widths[-1]))
+    widths.append(duty.next_width(widths, duties))
+    assert reference(widths[-1]) == pytest.approx(0.5, abs=1e-9)
+
+
+def test_width_follows_an_inverted_source():
+    widths, duties = [105e-12, 107.5e-12], [0.51, 0.505]
+    assert duty.next_width(widths, duties) == pytest.approx(110e-12)
+
+
+@pytest.mark.parametrize("value", [0.5, 0.5009, 0.4991])
+def test_reference_within_a_tenth_of_a_point_passes(value):
+    duty.check_reference("seed1", value)
+
+
+@pytest.mark.parametrize("value", [0.5011, 0.4989, 0.49, float("nan")])
+def test_reference_off_fifty_fails(value):
+    with pytest.raises(duty.DutyError):
+        duty.check_reference("seed1", value)
+
+
+def test_reference_deck_sets_the_width_and_loads_a_receiver():
+    text = duty.reference_deck(1.2e-9, "3p", 107.49e-12)
+    assert "107.490p 250.0p)" in text
+    assert "xrx rxin_ref ck_path ck_det vdd 0 rx" in text
+    assert "Rref ref rxin_ref {200*rspread}" in text

@@ -146,3 +146,8 @@ dutyblocks: netlists
 	  bash -o pipefail -c "$(PYTHON) benches/duty.py --corner $(CORNER) --blocks $$block \
 	    --run build/runs/duty_$(CORNER)_$$block | tee build/duty_$(CORNER)_$$block.txt" || exit 1; \
 	done
+
+# duty bench with the nominal run, for recorded runs (figures in build/duty_CORNER_nominal.txt)
+.PHONY: dutynominal
+dutynominal: netlists
+	bash -o pipefail -c '$(PYTHON) benches/duty.py --corner $(CORNER) --nominal --run build/runs/duty_$(CORNER)_nominal | tee build/duty_$(CORNER)_nominal.txt'

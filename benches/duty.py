@@ -19,7 +19,7 @@ SEEDS = list(range(1, 11))
 STREAM = 8
 CHAIN = {"rx": "xrx_ref", "div8": "xdiv8", "coarse": "xcoarse", "fine": "xfine", "drv": "xdrv", "tree": "xtree"}
 
-# the first leaf cycle carries the edge that entered a line at rest, 0.3 points off at ss
+# the first leaf pulse follows the edge that entered a line at rest and reads 0.7 points low at ss
 SKIP = 1
 CYCLES = 2
 STEADY_TOLERANCE = 0.002
@@ -45,22 +45,35 @@ class DutyError(measure.MeasurementError):
     pass
 
 
-def steady_duty(time, value, level, skip=SKIP, cycles=CYCLES, tolerance=STEADY_TOLERANCE):
-    """Mean duty (high time over period, rising edge to rising edge) of whole cycles after the first skip,
-    refused when those cycles differ by more than tolerance."""
+def steady_duty(time, value, level, period=PERIOD, skip=SKIP, cycles=CYCLES, tolerance=STEADY_TOLERANCE):
+    """Mean high time over the period of the whole pulses after the first skip, refused when those pulses differ
+    by more than tolerance or their rising edges are not one period apart within tolerance."""
     rises = measure.crossings(time, value, level, "rise")
-    if rises.size < skip + cycles + 1:
-        raise DutyError(f"{max(rises.size - 1, 0)} whole cycles, {skip + cycles} needed")
-    duties = measure.duty_cycles(time, value, level)
-    chosen = duties[skip:skip + cycles]
-    if np.ptp(chosen) > tolerance:
-        raise DutyError(f"duty moves by {np.ptp(chosen) * 100:.3f} points over the measured cycles")
-    return float(chosen.mean())
+    falls = measure.crossings(time, value, level, "fall")
+    if rises.size < skip + cycles:
+        raise DutyError(f"{rises.size} rising edges, {skip + cycles} needed")
+    chosen = rises[skip:skip + cycles]
+    highs = []
+    for index, rise in enumerate(chosen):
+        after = falls[falls > rise]
+        if after.size == 0:
+            raise DutyError("the last measured pulse has no falling edge")
+        if index + skip + 1 < rises.size and after[0] > rises[index + skip + 1]:
+            raise DutyError("a measured pulse has no falling edge before the next rising edge")
+        highs.append(after[0] - rise)
+    spacing = np.diff(chosen)
+    if np.any(np.abs(spacing - period) > tolerance * period):
+        raise DutyError(f"rising edges {spacing.min() * 1e12:.2f} to {spacing.max() * 1e12:.2f} ps apart, "
+                        f"not the period of {period * 1e12:g} ps")
+    duties = np.array(highs) / period
+    if np.ptp(duties) > tolerance:
+        raise DutyError(f"duty moves by {np.ptp(duties) * 100:.3f} points over the measured pulses")
+    return float(duties.mean())
 
 
-def rise_needed(first_rise, period, skip=SKIP, cycles=CYCLES):
-    """Time of the last rising edge that the measurement needs, from the first one."""
-    return first_rise + (skip + cycles) * period
+def last_edge(first_rise, period, skip=SKIP, cycles=CYCLES):
+    """Time by which the last measured pulse has fallen, from the first rising edge, for duties up to 60%."""
+    return first_rise + (skip + cycles - 1 + 0.6) * period
 
 
 def spread(values):
@@ -347,11 +360,11 @@ def main(argv=None):
         try:
             width, calibrated, reference_cpu = reference_width(folder, args.corner, step, params, level)
             total += reference_cpu
-            stop = rise_needed(SOURCE_DELAY + 1.1 * PATH_GUESS[corner["process"]], PERIOD) + MARGIN
+            stop = last_edge(SOURCE_DELAY + 1.1 * PATH_GUESS[corner["process"]], PERIOD) + MARGIN
             nominal = None
             if args.nominal:
                 nominal, nominal_cpu = measured("nominal", None, stop, step, width)
-                stop = rise_needed(nominal["first_leaf"], PERIOD) + MARGIN + 0.02 * nominal["path"]
+                stop = last_edge(nominal["first_leaf"], PERIOD) + MARGIN + 0.02 * nominal["path"]
 
             # the first run stops on the guessed path, and the rest once its measured cycles have passed, with
             # room for the path to move
@@ -359,7 +372,7 @@ def main(argv=None):
             for seed in seeds:
                 results.append(measured(f"seed{seed}", seed, stop, step, width)[0])
                 if len(results) == 1 and nominal is None:
-                    stop = rise_needed(results[0]["first_leaf"], PERIOD) + MARGIN + 0.02 * results[0]["path"]
+                    stop = last_edge(results[0]["first_leaf"], PERIOD) + MARGIN + 0.02 * results[0]["path"]
             break
         except StepTooLarge as error:
             print(f"{error}: time step too small at a {step} maximum step", file=sys.stderr, flush=True)

@@ -38,10 +38,27 @@ def test_inverted_clock_reads_the_complement():
     assert low == pytest.approx(0.44, abs=2e-4)
 
 
-def test_too_few_cycles_fail():
-    short = TIME[TIME < 0.7e-9]
+def test_a_record_that_ends_before_the_last_fall_fails():
+    short = TIME[TIME < 0.6e-9]
     with pytest.raises(measure.MeasurementError):
         duty.steady_duty(short, clock(short, 0.5), VDD / 2)
+
+
+def test_too_few_rising_edges_fail():
+    short = TIME[TIME < 0.5e-9]
+    with pytest.raises(duty.DutyError):
+        duty.steady_duty(short, clock(short, 0.5), VDD / 2)
+
+
+def test_a_record_to_the_last_fall_is_enough():
+    short = TIME[TIME < 0.7e-9]
+    assert duty.steady_duty(short, clock(short, 0.52), VDD / 2) == pytest.approx(0.52, abs=2e-4)
+
+
+def test_a_clock_of_another_period_fails():
+    slow = clock(TIME * PERIOD / 255e-12, 0.5)
+    with pytest.raises(duty.DutyError):
+        duty.steady_duty(TIME, slow, VDD / 2)
 
 
 def test_a_flat_line_fails():

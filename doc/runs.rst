@@ -1599,3 +1599,109 @@ the steady ones in each. duty_try_ss3 also wrote the block outputs, whose steady
 (rxin_ref), 49.34% (ck_path), 49.46% (gated), 50.75% (coarse_out), 51.60% (fine_out), 51.69% (trunk)
 and 51.51% (leaf). These runs preceded the 10 Gohm shunt on every node, and duty_try_ss held only the
 outputs of the divider's mode flip-flops, so its first reference edge did not pass the gate.
+
+Reference at 50% and driver trim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench now sets the source's pulse width at the start of each of its own runs, from short runs of the
+source, the leaf buffer copy, Rs, Cs and a receiver at the same corner and step, so that the reference is
+within 0.02 points of 50% at the receiver input (doc/notes/duty-reference.md). Every run of the core
+fails the bench if the reference there is more than 0.1 point from 50%, and reference_duty_pct is the
+reading furthest from 50% over the runs. The duty is taken as the high time over the 250 ps period for the
+second and third high pulses at the leaf, whose rising edges must also lie one period apart within 0.2%,
+and the run stops after the third falling edge. On the waveforms of the runs below this reads within 0.002
+points of the rising-edge-to-rising-edge duty of the same cycles. The nominal run is made only with
+``--nominal`` (``make dutynominal CORNER=C``), so the rows rest on the ten seeds alone, and the first
+seed's path sets the stop of the other nine.
+
+With the 50% reference and the driver as it was (6+6 fins), ``signoff sim signoff/itadel.toml duty
+--corner ss`` (run folder build/signoff/itadel.sim.duty/spec/duty/ss) was stopped after five seeds to
+free a core for the trim. The five seeds read 53.84, 51.63, 52.52, 51.61 and 51.95%, and seed 1 read
+1.09 points above its figure with the old reference (52.75%), the same shift as the nominal run (52.60%
+against 51.51%). Adding that shift to the old ten-seed figure puts the mean plus three sigma near 55.5%,
+over duty_high. This is an estimate from a partial run.
+
+The driver's first inverter was then set to 7 p and 5 n fins (doc/notes/duty-trim.md). With the trim,
+``signoff sim signoff/itadel.toml duty --corner C --out build/signoff/duty2_C`` gave the following. The
+run folders are build/signoff/duty2_C/spec/duty/C. The load average of the machine was 3.9 to 5.5 on the
+eight cores during these runs, with up to two other runs of this work and the runs of other workers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step (ps)
+     - Width (ps)
+     - Reference duty (%)
+     - Path, seed 1 (ps)
+     - Mean (%)
+     - Sigma (%)
+     - Mean plus 3 sigma (%)
+     - Mean less 3 sigma (%)
+     - CPU (s)
+   * - tt
+     - 2
+     - 106.5
+     - 49.99
+     - 798.6
+     - 50.28
+     - 0.778
+     - 52.62
+     - 47.95
+     - 863
+   * - ss
+     - 3
+     - 107.5
+     - 49.99
+     - 1,079
+     - 49.99
+     - 1.137
+     - 53.40
+     - 46.58
+     - 1,027
+   * - ff
+     - 1.5
+     - 106.2
+     - 49.99
+     - 613
+     - 50.34
+     - 0.560
+     - 52.02
+     - 48.66
+     - 1,289
+
+The ten seeds read 51.66, 49.47, 50.29, 49.49, 49.85, 48.47, 50.13, 50.65, 51.61 and 48.31% at ss, and
+51.15, 50.06, 50.64, 50.09, 50.20, 49.49, 50.39, 50.67, 51.09 and 49.61% at ff. Each seed at ss moved by
+about 2.1 points against the 6+6 driver with the same reference (seed 1 from 53.84 to 51.66%). The width
+runs took under a second at each corner. At ff a seed took 120 to 140 CPU s, so the bench stays over 20
+CPU minutes at ff on a shared machine. No run on an idle machine was made.
+
+The line bench on the trimmed driver: ``signoff sim signoff/itadel.toml line --corner ff --out
+build/signoff/duty2_line_ff`` (run folder build/signoff/duty2_line_ff/spec/line/ff, 1,107 CPU s with a
+load average of 3.9 to 5.0) measured path_min_ps 59.1, path_max_ps 614, span_ps 554.9, coarse steps 11.25
+to 11.42 ps, fine step 1.244 ps, fine_cover_ratio 3.374 and a driver delay of 11.23 ps, every row met.
+Against the last recorded ff run of the line bench the minimum path is 1.3 ps longer, the maximum path
+3.2 ps longer, the span 1.9 ps wider and the fine step 0.017 ps longer.
+``signoff sim signoff/itadel.toml line --corner ss --out build/signoff/duty2_line_ss`` (run folder
+build/signoff/duty2_line_ss/spec/line/ss, 664 CPU s with a load average of 3.0 to 4.7) measured
+path_min_ps 112.7, path_max_ps 1079, span_ps 965.8, coarse steps 19.10 to 19.41 ps, fine step 2.136 ps,
+fine_cover_ratio 3.412 and a driver delay of 22.02 ps, every row met. Against the recorded ss run
+(line_ss_verify) the driver is 1.5 ps slower, the minimum path 1.6 ps and the maximum path 3 ps longer,
+and the fine step 0.042 ps longer.
+
+The ten seeds at tt read 51.43, 49.93, 50.59, 49.88, 50.17, 49.19, 50.37, 50.76, 51.32 and 49.16%.
+
+With doubled wire loads at ss, ``signoff sim signoff/itadel.toml duty --corner ss --at wirescale=2 --out
+build/signoff/duty2_ss_ws2`` (run folder build/signoff/duty2_ss_ws2/spec/duty/ss_wirescale_2.0, 3 ps
+step, width 107.6 ps, 701 CPU s with a load average of 3.0 to 4.7) measured a path of 1,134 ps for seed
+1, a reference of 49.99% at the receiver input, a mean of 50.26% with a sigma of 1.298 points, and so
+54.15% and 46.36% for the mean plus and less three sigma, both met. The seeds read 52.17, 49.61, 50.60,
+49.66, 50.09, 48.50, 50.52, 51.01, 52.06 and 48.35%.
+
+The crossings at -40 C and the other corners of the crossing list, the single-block runs and the nominal
+runs (``make dutynominal``) were not run on the trimmed driver for lack of time.
+
+The cost of a seed at ff was split with one run of seed 1's deck stopped 3 ps after the operating point
+(build/runs/duty2_op_ff, ngspice on its own, 20.9 CPU s with a load average of 3.0): the operating point
+takes about a sixth of a seed's 120 to 140 CPU s, and the transient over the path and two and a half
+periods at the 1.5 ps step takes the rest.

@@ -1,10 +1,12 @@
-# Duty margin at ss and a driver trim
+# Duty margin and the driver trim
 
-The duty bench meets both rows at tt, ss and ff, with the least margin at ss (54.39% against 55% for the mean plus three sigma). With doubled wire loads at ss it reads 55.16%, 0.16 points over. No trim has been built, and the rows stand met on the corners' own wire loads.
+The chain from the reference receiver to the leaf stretches the high time of the clock, mostly in the coarse and fine lines. The stretch is taken out in the driver, whose two inverters carry the edge after the line and set no code-dependent delay. The first inverter of the driver (Np1 and Nn1) has 7 p fins and 5 n fins in place of 6 and 6. Its weaker pull-down slows the falling edge at mid, which delays the trunk's and the leaf's rising edge against their falling edge. The sum of 12 fins keeps the gate load on the fine line's output inverter, and so the fine step, as it was.
 
-## Contributions
+## Cause
 
-The systematic part is the duty of the nominal run at each node of the chain, measured on a nominal run at ss with a 3 ps step (build/runs/duty_try_ss3, the deck of the bench before the shunt on every node, whose leaf duty equals the bench's nominal of 51.51%). Each figure is the steady duty at vdd/2 at the block's output, and the change is against its input.
+With the duty bench's reference at exactly 50% at the receiver input (see the note on the duty bench reference), the nominal leaf duty at ss was 52.60% with the 6+6 driver. The first five seeds of the ten-seed run each read about 1.1 points higher than with the old reference (seed 1 at 53.84% against 52.75%), so the mean plus three sigma at ss was near 55.5%, over the 55% of duty_high.
+
+The systematic part by block, measured on a nominal run at ss with the old reference (build/runs/duty_try_ss3, 3 ps step), is given below. Each figure is the steady duty at vdd/2 at the block's output, and the change is against its input.
 
 | Node | Block | Duty (%) | Change (points) |
 |---|---|---|---|
@@ -16,19 +18,41 @@ The systematic part is the duty of the nominal run at each node of the chain, me
 | trunk | drv | 51.69 | +0.09 |
 | leaf | tree | 51.51 | -0.19 |
 
-The chain stretches the high time by 2.5 points at ss, mostly in the coarse and fine lines. The mismatch part at ss is a sigma of 1.12 points (1.28 with doubled wire loads) over the whole chain. It has not been split by block, because the single-block runs (`make dutyblocks CORNER=ss`) cost six times the bench and were not run. The fine line's inverters alone were measured at 1.79 points of three sigma (Recorded runs, Fine line, Adopted sizing), and the lattice alone at 2.1 (Recorded runs, Design-review runs, R9).
+The mismatch part at ss is a sigma of 1.12 points (1.28 with doubled wire loads). It has not been split by block, because the single-block runs (`make dutyblocks CORNER=ss`) cost six times the bench and were not run.
 
-Note that the bench's reference reaches the receiver 1.0 point below 50% at ss, 0.6 at tt and 0.5 at ff, so the leaf figures are lower by about that much than they would be with a reference of exactly 50%. Adding the offsets, the upper figure at ss would be near 55.4% with such a reference. That is an estimate and was not simulated.
+## Sizing
 
-## Proposed change
+The sizes were chosen from nominal runs of the duty bench's deck with the reference set to 50% (build/scratch/trim.py, a scratch script that calls benches/duty.py and is not committed). Each run took 95 to 147 CPU s with five to seven other simulations on the eight cores.
 
-The systematic stretch can be taken out in the driver, whose two inverters carry the edge after the line and set no code-dependent delay. The first inverter (Np1 and Nn1, 6 fins each) would get a weaker pull-down and a stronger pull-up, so that the leaf's rising edge is delayed against its falling edge by about 2.5 points of the period (6 ps at 4.0 GHz). The sizes must be found with the duty bench itself, and each new size would carry that reason beside it.
+| Corner | Np1 / Nn1 fins | Nominal leaf duty (%) | Path (ps) | Run folder |
+|---|---|---|---|---|
+| ss | 6 / 6 | 52.60 | 1,078.9 | build/runs/duty2_trim_ss_p6n6 |
+| ss | 8 / 4 | 48.11 | 1,085.7 | build/runs/duty2_trim_ss_p8n4 |
+| ss | 7 / 5 | 50.48 | 1,081.8 | build/runs/duty2_trim_ss_p7n5 |
+| ff | 8 / 4 | 49.35 | 616.1 | build/runs/duty2_trim_ff_p8n4 |
 
-Expected effects, none of them simulated:
+At 8+4 the shift was 4.5 points at ss and 2.3 at ff, against the 2.6 and about 1.6 points needed, so 8+4 overshoots at every corner. The shift scales with the difference of 6/n and 6/p, which gives about 2.1 points at ss and 1.1 at ff for 7+5, and a nominal near 50.5% at each corner. No other split of 12 fins lies between 6+6 and 8+4.
 
-- Path rows: the path at maximum code moves by a few picoseconds against a limit of 1,800 ps (1,079 ps at ss), and the path at minimum code by the same amount against 200 ps (111.1 ps at ss).
-- Span: unchanged to first order, since the driver adds the same delay at every code.
-- Fine line: the driver's input is the fine line's load, so a change of its gate capacitance moves the fine step and the timing of the fine loads (sel4 ends 8.4 ps ahead of the next edge at ss with doubled wire loads). Keeping the sum of the two fin counts at 12 keeps that load nearly unchanged.
-- Power: unchanged to first order for the same total fin count.
+## Results
 
-After the change the duty bench must be run at tt, ss and ff and the line bench at ss and ff (`make line CORNER=ss`), with every row still met.
+The duty bench and the line bench were run on the trimmed driver under signoff (Recorded runs, Duty bench). The duty figures are the mean plus and less three sigma of the ten seeds with the reference at 50%.
+
+| Corner | Mean (%) | Sigma (points) | Mean plus 3 sigma (%) | Mean less 3 sigma (%) |
+|---|---|---|---|---|
+| tt | 50.28 | 0.778 | 52.62 | 47.95 |
+| ss | 49.99 | 1.137 | 53.40 | 46.58 |
+| ff | 50.34 | 0.560 | 52.02 | 48.66 |
+| ss, doubled wire loads | 50.26 | 1.298 | 54.15 | 46.36 |
+Both rows are met at every corner. The sigma is the same as with the 6+6 driver (1.12 points at ss), as expected for a trim that keeps the fin count of the inverter.
+
+The driver's delay rose by 1.5 ps at ss (22.02 ps), and the line rows moved by a few picoseconds, all met.
+
+| Figure | ss, 6+6 | ss, 7+5 | ff, 6+6 | ff, 7+5 | Limit |
+|---|---|---|---|---|---|
+| path_min_ps | 111.1 | 112.7 | 57.8 | 59.1 | at most 200 |
+| path_max_ps | 1,076 | 1,079 | 610.8 | 614 | at most 1,800 |
+| span_ps | 964.5 | 965.8 | 553.0 | 554.9 | at least 440 at ff |
+| fine_step_ps | 2.094 | 2.136 | 1.227 | 1.244 | |
+| fine_cover_ratio | 3.27 | 3.412 | 3.31 | 3.374 | at least 1 |
+
+The 6+6 figures are the recorded line runs (build/runs/line_ss_verify and line_ff_verify). The fine step grew by 2.0% at ss and 1.4% at ff, so the load on the fine line did not stay exactly the same with 12 fins. The cause was not split out, and the fine line still covers a coarse step more than three times.

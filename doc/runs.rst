@@ -1605,11 +1605,12 @@ Reference at 50% and driver trim
 
 The bench now sets the source's pulse width at the start of each of its own runs, from short runs of the
 source, the leaf buffer copy, Rs, Cs and a receiver at the same corner and step, so that the reference is
-within 0.02 points of 50% at the receiver input (doc/notes/duty-reference.md). Every run of the core
+within 0.02 points of 50% at the receiver input (note Duty bench reference below 50%). Every run of the core
 fails the bench if the reference there is more than 0.1 point from 50%, and reference_duty_pct is the
 reading furthest from 50% over the runs. The duty is taken as the high time over the 250 ps period for the
 second and third high pulses at the leaf, whose rising edges must also lie one period apart within 0.2%,
-and the run stops after the third falling edge. On the waveforms of the runs below this reads within 0.002
+and the run stops after the third falling edge. On four waveforms at ss with the 50% reference (the nominal
+runs with 6+6 and 8+4 driver fins and seeds 1 and 2 of the stopped run below) this read within 0.002
 points of the rising-edge-to-rising-edge duty of the same cycles. The nominal run is made only with
 ``--nominal`` (``make dutynominal CORNER=C``), so the rows rest on the ten seeds alone, and the first
 seed's path sets the stop of the other nine.
@@ -1621,7 +1622,7 @@ free a core for the trim. The five seeds read 53.84, 51.63, 52.52, 51.61 and 51.
 against 51.51%). Adding that shift to the old ten-seed figure puts the mean plus three sigma near 55.5%,
 over duty_high. This is an estimate from a partial run.
 
-The driver's first inverter was then set to 7 p and 5 n fins (doc/notes/duty-trim.md). With the trim,
+The driver's first inverter was then set to 7 p and 5 n fins (note Duty margin and the driver trim). With the trim,
 ``signoff sim signoff/itadel.toml duty --corner C --out build/signoff/duty2_C`` gave the following. The
 run folders are build/signoff/duty2_C/spec/duty/C. The load average of the machine was 3.9 to 5.5 on the
 eight cores during these runs, with up to two other runs of this work and the runs of other workers.

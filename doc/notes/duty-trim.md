@@ -1,10 +1,10 @@
 # Duty margin and the driver trim
 
-The chain from the reference receiver to the leaf stretches the high time of the clock, mostly in the coarse and fine lines. The stretch is taken out in the driver, whose two inverters carry the edge after the line and set no code-dependent delay. The first inverter of the driver (Np1 and Nn1) has 7 p fins and 5 n fins in place of 6 and 6. Its weaker pull-down slows the falling edge at mid, which delays the trunk's and the leaf's rising edge against their falling edge. The sum of 12 fins keeps the gate load on the fine line's output inverter, and so the fine step, as it was.
+The chain from the reference receiver to the leaf stretches the high time of the clock, mostly in the coarse and fine lines. The stretch is taken out in the driver, whose two inverters carry the edge after the line and set no code-dependent delay. The first inverter of the driver (Np1 and Nn1) has 7 p fins and 5 n fins in place of 6 and 6. Its weaker pull-down slows the falling edge at mid, which delays the trunk's and the leaf's rising edge against their falling edge. The sum of 12 fins keeps the gate load on the fine line's output inverter nearly as it was.
 
 ## Cause
 
-With the duty bench's reference at exactly 50% at the receiver input (see the note on the duty bench reference), the nominal leaf duty at ss was 52.60% with the 6+6 driver. The first five seeds of the ten-seed run each read about 1.1 points higher than with the old reference (seed 1 at 53.84% against 52.75%), so the mean plus three sigma at ss was near 55.5%, over the 55% of duty_high.
+With the duty bench's reference at exactly 50% at the receiver input (Duty bench reference below 50%), the nominal leaf duty at ss was 52.60% with the 6+6 driver. Seed 1 of the ten-seed run read 53.84% against 52.75% with the old reference, the same shift of 1.1 points, so the mean plus three sigma at ss was near 55.5%, over the 55% of duty_high. That run was stopped after five seeds, so the figure is an estimate.
 
 The systematic part by block, measured on a nominal run at ss with the old reference (build/runs/duty_try_ss3, 3 ps step), is given below. Each figure is the steady duty at vdd/2 at the block's output, and the change is against its input.
 

@@ -196,3 +196,8 @@ codesteprow: netlists
 .PHONY: staticerror
 staticerror: netlists
 	bash -o pipefail -c '$(PYTHON) benches/static_error.py --corner $(CORNER) --run build/runs/static_error_$(CORNER) | tee build/static_error_$(CORNER).txt'
+
+# duty bench with the nominal run, for recorded runs (figures in build/duty_CORNER_nominal.txt)
+.PHONY: dutynominal
+dutynominal: netlists
+	bash -o pipefail -c '$(PYTHON) benches/duty.py --corner $(CORNER) --nominal --run build/runs/duty_$(CORNER)_nominal | tee build/duty_$(CORNER)_nominal.txt'

@@ -478,6 +478,9 @@ fine line is idle. One warm-up pulse runs first, because the gate can come up cl
 Static phase error
 ~~~~~~~~~~~~~~~~~~
 
+The offset, code-step, jitter and power figures of this section were measured on the driver before its trim
+(Duty cycle, below); the README's table has the sign-off benches on the driver as it is now.
+
 The offset bench (benches/static_error.py) measures the decision offset of the receiver pair and the
 detector over 20 fixed seeds of threshold mismatch. Each seeded copy of rx_ref, rx_fb and the detector
 sits on the core's own loads: the reference enters through a copy of the leaf buffer, 200 ohm and 2 fF,
@@ -671,7 +674,56 @@ Every search jump gave exactly one leaf pulse of more than a period. At ss the h
 14 and at ff the down-handover from coarse 17 still move one edge by 8 to 9 fine steps (R15, open), and
 those give the narrowest pulses of the table.
 
-DUTYSECTION
+Duty cycle
+~~~~~~~~~~
+
+The duty bench (benches/duty.py) runs the whole chain from the reference receiver to the leaf at code
+(47,31) and 4.0 GHz in tracking, flattened so that every device carries its own threshold draw, with the
+feedback receiver and the detector as loads. The reference's pulse width is set in each bench run so that
+the reference is 50% at the receiver input, and each run must hold it within 0.1 point. Each of ten fixed
+seeds starts from an operating point with the selects, the fine register and the divider's mode flip-flops
+held at the code, and the duty is the high time of the second and third leaf pulses over the period.
+
+The chain stretches the high time by about 2.5 points at ss, mostly in the coarse and fine lines, so the
+driver's first inverter is sized 7 p and 5 n fins to take it out (doc/notes/duty-trim.md).
+
+.. list-table:: Duty bench at 4.0 GHz, code (47,31), 10 seeds, ``signoff sim signoff/itadel.toml duty`` at commit 2036a5b
+   :header-rows: 1
+
+   * - Corner
+     - Mean (%)
+     - Sigma (points)
+     - duty_lo_pct
+     - duty_hi_pct
+     - Limit (%)
+   * - tt
+     - 50.28
+     - 0.78
+     - 47.95
+     - 52.62
+     - 45 to 55
+   * - ss
+     - 49.99
+     - 1.14
+     - 46.58
+     - 53.40
+     - 45 to 55
+   * - ff
+     - 50.34
+     - 0.56
+     - 48.66
+     - 52.02
+     - 45 to 55
+   * - ss, doubled wire loads
+     - 50.26
+     - 1.30
+     - 46.36
+     - 54.15
+     - 45 to 55
+
+These are recorded runs. The bench takes 21.5 CPU minutes at ff, over the 20-minute line of a sign-off
+bench, so it is held out of the sign-off and duty_high and duty_low stand in signoff/pending with these
+figures (CI cost, below).
 
 Crossings
 ~~~~~~~~~
@@ -712,7 +764,7 @@ model on them, so it is each block's shortest bench.
      - not run
      - not run
    * - duty, mean less and plus three sigma, % (45 to 55)
-     - DUTYCOLD
+     - not run on the trimmed driver
      - not run
      - not run
      - not run
@@ -803,17 +855,17 @@ margin at both wire loads. doc/runs.rst names each run.
    * - duty_high (%)
      - at most 55
      - ss
-     - DUTYHI1
-     - DUTYHIM1
-     - DUTYHI2
-     - DUTYHIM2
+     - 53.40
+     - 1.60
+     - 54.15
+     - 0.85
    * - duty_low (%)
      - at least 45
      - ss
-     - DUTYLO1
-     - DUTYLOM1
-     - DUTYLO2
-     - DUTYLOM2
+     - 46.58
+     - 1.58
+     - 46.36
+     - 1.36
    * - line_jitter (ps)
      - at most 2.0
      - ss
@@ -854,7 +906,7 @@ CI cost
 One-core CPU time of each bench, in CPU minutes, from single runs of each bench under ``signoff sim`` or
 make (doc/runs.rst names each run), with the eight cores shared by four to six other simulations, so the
 figures read high. No run on an idle machine was made. The line is each bench's own at its costliest
-corner. CICOSTNOTE
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -920,9 +972,9 @@ corner. CICOSTNOTE
      -
      - yes
    * - duty
-     - DUTYCOSTTT
-     - DUTYCOSTSS
-     - DUTYCOSTFF
+     - 14.4
+     - 17.1
+     - 21.5
      - 20
      - no
    * - codestep row (codestep_signoff.py)

@@ -97,7 +97,9 @@ Findings
      - serious
      - Lattice devices sized for mismatch, chosen from a duty run at two sizes.
      - Duty of the line at code 47 at tt and ss over 10 seeds at two device sizes.
-     - run at tt and ss over 10 seeds at 4 and 16 fins: 16 fins give 1.6% and 2.1% three sigma; 16 fins chosen; duty bench with the driver not built
+     - run: the duty bench of the whole chain at (47,31) over 10 seeds, with the 16-fin lattice and the
+       driver trim of C20, gives 47.95 to 52.62% at tt, 46.58 to 53.40% at ss, 48.66 to 52.02% at ff
+       (recorded; the bench is held out of the sign-off for its cost)
    * - R10
      - The closed loop and sweeps were costed at a 2 ps step while the per-device cost came from 0.5 ps,
        so CI would take over 1,000 CPU minutes.
@@ -238,9 +240,10 @@ the failing case were not simulated.
      - serious
      - Fine inverters resized with the fine line; the duty bench runs the whole chain.
      - Duty bench at code (47,31) over fixed seeds.
-     - open: the fine inverters add 1.8% at three sigma at ss (benches/fine_mismatch.py); with the
-       lattice and the budget's other terms the estimate is 5.2% against 5%; the duty bench is not
-       built
+     - run: the duty bench of the whole chain from receiver to leaf at tt, ss, ff and at ss with doubled
+       wire loads (46.36 to 54.15%), met after the driver trim of C20; the single-block runs that split the
+       spread by block were not run; the bench is held out of the sign-off for its cost, so duty_high and
+       duty_low stay in signoff/pending
    * - R22
      - The loop bench started 4.6 ps from lock, crossed no handover and never searched.
      - serious
@@ -585,3 +588,14 @@ same form.
      - None; static error keeps 3.7 ps of margin at ss and 3.75 ps with doubled wire loads.
      - Offset bench at tt, ss, ff and at ss with wirescale 2.
      - run: met (doc/runs.rst, Offset bench)
+   * - C20
+     - The duty bench's reference reached the receiver at 49.0 to 49.5%, which hid about 1.1 points of
+       the chain's stretch of the high time. With a 50% reference the old driver read about 55.5% for the
+       mean plus three sigma at ss (five of ten seeds run), over the 55% of duty_high.
+     - serious
+     - The bench sets the reference's width for 50% at the receiver input in every run and checks it within
+       0.1 point. The driver's first inverter goes from 6 and 6 fins to 7 p and 5 n, which centres the
+       nominal duty at 50.0% at ss (doc/notes/duty-trim.md, doc/notes/duty-reference.md).
+     - Duty bench at tt, ss, ff and ss with doubled wire loads; line bench at ss and ff on the trimmed
+       driver.
+     - run: duty 53.40% at ss and 54.15% with doubled wire loads; line rows met (path_min 112.7 ps at ss)

@@ -32,7 +32,7 @@ START_FRAMES = 60
 # decisions run past the lock that the model predicts; lock must hold three of them
 SETTLE_MARGIN_DECISIONS = 6
 SETTLE_OFFSETS_PS = (-1.0, 0.0, 1.0)
-STANDIN_STEP = "0.5p"
+STANDIN_STEPS = ("0.5p", "0.4p")
 CALIBRATION_FRAMES = 5
 FIT_TOLERANCE_PS = 0.3
 # register reset, the clk_hk burst that writes the presets, then the loop's reset. Six fast edges write
@@ -162,11 +162,24 @@ def preset_ratio(params):
 
 def run_standins(folder, corner, values, period, stop, codes, ratio, shift_ps=0.0):
     deck = stage_standins(folder, corner, values, shift_ps)
-    # the detector stand-in's bridge samples at time steps, so a fine step keeps its threshold sharp
-    write_params(folder, period, stop, STANDIN_STEP)
     build_controller(folder, codes[0], codes[1], ratio)
-    spice.run(deck, folder, timeout=3600)
-    return spice.read_wrdata(folder / "loop.txt")
+    # the detector stand-in's bridge samples at time steps, so a fine step keeps its threshold sharp
+    for step in STANDIN_STEPS:
+        write_params(folder, period, stop, step)
+        try:
+            spice.run(deck, folder, timeout=3600)
+        except spice.SimulationError:
+            if step == STANDIN_STEPS[-1] or not stopped_on_step(Path(folder) / "loop.log"):
+                raise
+            # an event of the stand-ins can fall on a source breakpoint and stop trap at one step
+            # (design review C21), so the run is made again at the next step
+            print(f"stand-in run stopped with a time step too small at {step}, run again", flush=True)
+            continue
+        return spice.read_wrdata(folder / "loop.txt")
+
+
+def stopped_on_step(log):
+    return log.is_file() and "timestep too small" in log.read_text().lower()
 
 
 def fit_standins(folder, corner, values, params, period, codes, ratio):

@@ -599,3 +599,13 @@ same form.
      - Duty bench at tt, ss, ff and ss with doubled wire loads; line bench at ss and ff on the trimmed
        driver.
      - run: duty 53.40% at ss and 54.15% with doubled wire loads; line rows met (path_min 112.7 ps at ss)
+   * - C21
+     - The loop bench's stand-in settle at ff stopped with a time step too small at 6.057 ns (trap, 0.5 ps),
+       where a stand-in event fell on the reference source's breakpoint, so lock_corners and
+       model_agreement gave no value at ff in the CI run of commit 5ab1d18.
+     - serious
+     - A stand-in run that stops on its step is made once more at 0.4 ps; any other failure, or a second
+       stop, ends the bench (doc/notes/standin-step-stop.md).
+     - The failing deck rerun at 0.4, 0.25 and 1 ps; test in tests/test_loop_step.py; the CI run that
+       follows.
+     - fixed in the bench; the deck ran through at 0.4 ps

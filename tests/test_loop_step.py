@@ -113,3 +113,36 @@ def test_a_step_cut_before_its_last_frame_ends_fails():
     early = loop.step_stop(1.0e-9, 5, PERIOD) - 2 * PERIOD
     with pytest.raises(bench.BenchError):
         loop.analyse_step(cut(wave, early), VDD, PERIOD, (11, 14), 5)
+
+
+def test_standin_run_is_made_again_only_after_a_step_stop(tmp_path, monkeypatch):
+    from itadel import spice
+
+    calls = []
+
+    def fake_run(deck, folder, timeout=0):
+        calls.append((tmp_path / "params.spice").read_text())
+        if len(calls) == 1:
+            (tmp_path / "loop.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 6.05705e-09\n")
+            raise spice.SimulationError("loop.sp: ngspice exit code 1")
+        (tmp_path / "loop.log").write_text("Total analysis time (seconds) = 1\n")
+
+    monkeypatch.setattr(loop, "stage_standins", lambda *args: tmp_path / "loop.sp")
+    monkeypatch.setattr(loop, "build_controller", lambda *args: None)
+    monkeypatch.setattr(loop, "write_params", lambda folder, period, stop, step: (tmp_path / "params.spice").write_text(step))
+    monkeypatch.setattr(spice, "run", fake_run)
+    monkeypatch.setattr(spice, "read_wrdata", lambda path: {"ok": True})
+    assert loop.run_standins(tmp_path, "ff", {}, 250e-12, 1e-8, (16, 14), 9) == {"ok": True}
+    assert calls == ["0.5p", "0.4p"]
+
+    calls.clear()
+
+    def other_failure(deck, folder, timeout=0):
+        calls.append(1)
+        (tmp_path / "loop.log").write_text("Error: no such vector\n")
+        raise spice.SimulationError("loop.sp: ngspice exit code 1")
+
+    monkeypatch.setattr(spice, "run", other_failure)
+    with pytest.raises(spice.SimulationError):
+        loop.run_standins(tmp_path, "ff", {}, 250e-12, 1e-8, (16, 14), 9)
+    assert calls == [1]

@@ -669,10 +669,19 @@ recorded bench (``make codestep``).
      - 45.10
      - 8.81
      - 45.10
+   * - ss, trimmed driver
+     - 5 and 13, 9
+     - 121.5 to 123.1
+     - 40.72
+     - 8.77
+     - 40.72
 
 Every search jump gave exactly one leaf pulse of more than a period. At ss the handovers at coarse 13 and
 14 and at ff the down-handover from coarse 17 still move one edge by 8 to 9 fine steps (R15, open), and
-those give the narrowest pulses of the table.
+those give the narrowest pulses of the table. The first three rows were measured on the driver before its trim (Duty
+cycle). On the trimmed driver the 4.0 GHz lock code at ss moved from coarse 6 to 5, where the handover
+splits too, and the narrowest pulse fell to 40.72% (``make codesteprow CORNER=ss``, build/runs/codesteprow_ss);
+tt and ff were not run on the trimmed driver.
 
 Duty cycle
 ~~~~~~~~~~

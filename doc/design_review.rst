@@ -185,7 +185,9 @@ the failing case were not simulated.
      - open: the code-step row's bench (doc/runs.rst, Code-step bench in sign-off) moved one edge 9.08 and
        7.93 fine steps beyond the net change at ss at coarse 13 and 14 and 8.81 at ff from coarse 17 to 16,
        with no split at tt, at ss at coarse 6 or at ff at coarse 29; every pulse stayed at 42.58% or more;
-       listed in signoff/pending (handover-one-edge)
+       on the trimmed driver of C20 the 4.0 GHz lock at ss moved to coarse 5, whose handovers split too
+       (8.53 and 7.96 fine steps), and the narrowest pulse fell to 40.72%; listed in signoff/pending
+       (handover-one-edge)
    * - R16
      - The fine register loaded only while the fine line's input and output were both low, about 50 ps at
        ss and 4.0 GHz with code 31, and one load in an upd-phase sweep was missed; the unit loads were about
@@ -598,7 +600,8 @@ same form.
        nominal duty at 50.0% at ss (doc/notes/duty-trim.md, doc/notes/duty-reference.md).
      - Duty bench at tt, ss, ff and ss with doubled wire loads; line bench at ss and ff on the trimmed
        driver.
-     - run: duty 53.40% at ss and 54.15% with doubled wire loads; line rows met (path_min 112.7 ps at ss)
+     - run: duty 53.40% at ss and 54.15% with doubled wire loads; line rows met (path_min 112.7 ps at ss);
+       the 4.0 GHz lock at ss moved to coarse 5, where the code-step row read 40.72% (R15)
    * - C21
      - The loop bench's stand-in settle at ff stopped with a time step too small at 6.057 ns (trap, 0.5 ps),
        where a stand-in event fell on the reference source's breakpoint, so lock_corners and

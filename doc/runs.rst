@@ -2869,3 +2869,31 @@ average about 5 on the eight cores):
 Not run: the bench at ss with doubled wire loads and the crossings (ss at -40 C and 0.665 V, ff at 125 C
 and 0.665 V, ff and ss with rspread and cspread at 1.15 and 0.85), for lack of time; each run costs about
 25 to 35 CPU minutes on one core.
+
+Code-step row on the trimmed driver
+-----------------------------------
+
+``make codesteprow CORNER=ss`` at commit 5ab1d18, after the driver's first inverter went to 7 p and 5 n fins
+(run folder build/runs/codesteprow_ss, 982 CPU s with the eight cores shared with a CI run). The driver is
+about 1.5 ps slower at ss, so the 4.0 GHz lock code moved from coarse 6 to coarse 5, and the handovers at
+both lock codes now split, as R15 gives for coarse 5 and 13 at ss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Lock codes at 4.0 and 2.5 GHz, step ratio
+     - 5 and 13, 9
+   * - Search jumps 11 to 47, 47 to 0, 0 to 32, 6 to 32 (%)
+     - 122.9, 121.5, 122.8, 123.1
+   * - Handover 5 to 6 and back: pulse (%), edge move beyond the net change (fine steps)
+     - 44.72, 8.53 and 40.72, 7.96
+   * - Handover 13 to 14 and back: pulse (%), edge move (fine steps)
+     - 44.49, 8.77 and 41.08, 7.67
+   * - min_pulse_pct
+     - 40.72
+
+The row still holds at ss, with 0.72 points of margin against 2.58 before the trim. The code-step row's
+bench was not run at tt or ff on the trimmed driver.
+

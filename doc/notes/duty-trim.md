@@ -56,3 +56,5 @@ The driver's delay rose by 1.5 ps at ss (22.02 ps), and the line rows moved by a
 | fine_cover_ratio | 3.27 | 3.412 | 3.31 | 3.374 | at least 1 |
 
 The 6+6 figures are the recorded line runs (build/runs/line_ss_verify and line_ff_verify). The fine step grew by 2.0% at ss and 1.4% at ff, so the load on the fine line did not stay exactly the same with 12 fins. The cause was not split out, and the fine line still covers a coarse step more than three times.
+
+The trim makes the driver about 1.5 ps slower at ss, so the 4.0 GHz lock code there moved from coarse 6 to coarse 5, one of the coarse codes whose handover splits over two edges (R15). The code-step row's bench then read 40.72% at ss (`make codesteprow CORNER=ss`, build/runs/codesteprow_ss), against 42.58% before the trim. The row still holds, and the margin comes back only with the one-edge handover.

@@ -912,10 +912,10 @@ stand in signoff/pending (wire2-not-run).
 CI cost
 -------
 
-One-core CPU time of each bench, in CPU minutes, from single runs of each bench under ``signoff sim`` or
-make (doc/runs.rst names each run), with the eight cores shared by four to six other simulations, so the
-figures read high. No run on an idle machine was made. The line is each bench's own at its costliest
-corner.
+One-core CPU time of each sign-off bench, in CPU minutes, as each bench printed it (cpu_s) in the CI run of
+commit e9dfde8, where signoff ran up to eight simulations at once on the eight cores. The duty and code-step
+rows are from their recorded runs, made with four to six other simulations on the machine, and are not
+part of the sign-off. The line is each bench's own at its costliest corner.
 
 .. list-table::
    :header-rows: 1
@@ -927,51 +927,51 @@ corner.
      - Line (min)
      - In sign-off
    * - line
-     - 4.3
-     - 5.1
-     - 6.0
+     - 3.3
+     - 4.0
+     - 4.6
      - 20
      - yes
    * - model
+     - 3.4
      - 3.8
-     - 4.3
-     - 4.8
+     - 4.2
      - 20
      - yes
    * - loop
-     - 26.8
-     - 20.3
-     - 31.7
+     - 16.6
+     - 16.4
+     - 21.0
      - 25
      - yes
    * - offset
-     - 10.4
-     - 8.6
-     - 8.8
+     - 7.2
+     - 6.8
+     - 6.9
      - 20
      - yes
    * - jitter
-     - 1.7
-     - 1.8
-     - 2.3
+     - 1.2
+     - 1.2
+     - 1.6
      - 20
      - yes
    * - power (row at tt only)
-     - 11.0
-     - 7.1
-     - 14.2
+     - 8.1
+     -
+     -
      - 20
      - yes, tt
    * - model, fine_small_loads fault
+     - 2.8
+     - 3.3
      - 3.6
-     - 4.0
-     - 4.4
      - 20
      - yes
    * - offset, detector_slow_data fault
-     - 10.6
-     - 13.8
-     - 11.4
+     - 6.5
+     - 8.1
+     - 6.1
      - 20
      - yes
    * - logic, and its fault
@@ -980,26 +980,26 @@ corner.
      -
      -
      - yes
-   * - duty
+   * - duty (recorded runs)
      - 14.4
      - 17.1
      - 21.5
      - 20
      - no
-   * - codestep row (codestep_signoff.py)
+   * - codestep row (recorded runs)
      - 29.4
      - 24.3
      - 36.5
      - 20
      - no
 
-The sign-off as configured comes to about 200 CPU minutes on these counts (loop 79, line 15, model 13,
-offset 28 with its fault 36, power 11, jitter 6, the model fault 12, logic 1), against 210. The loop bench is
-over its line at tt and ff. The duty and code-step benches meet their rows in their recorded runs, but each
-is over the 20-minute line at ff and would take the sign-off to about 360 CPU minutes, past what a two-core
-machine can run in CI's 120 minutes, so they are held out of the sign-off until they are shorter, and their
-rows stand in signoff/pending with the recorded figures. The model and loop figures at ss are from the runs
-recorded before this change (model_ss, 255 s; loop in the CI run of commit 636d46c).
+The sign-off came to about 142 CPU minutes (loop 54, offset 21 and its fault 21, line 12, model 11 and its
+fault 10, power 8, jitter 4, logic 1) and took 40 minutes on eight cores, against 210 CPU minutes. Every
+bench is under its line in that run, the loop bench at ff with 21.0 against 25, although the same bench
+read 26.8 and 31.7 minutes at tt and ff on a machine with more runs on it. The duty and code-step benches
+meet their rows in their recorded runs but were measured over the 20-minute line at ff, and both together
+would take the sign-off to about 250 CPU minutes, past what a two-core machine can run in CI's 120 minutes,
+so they are held out of the sign-off and their rows stand in signoff/pending with the recorded figures.
 
 Not built yet
 -------------

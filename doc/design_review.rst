@@ -273,11 +273,11 @@ the failing case were not simulated.
      - The loop runs in the two-run form at every corner; every bench under 20 CPU minutes (the loop under
        25), the whole under 210.
      - CI cost table in the datasheet.
-     - open: the line bench now runs the path deck, 4.3 to 6.0 CPU minutes; the sign-off with the offset,
-       jitter and power benches and the detector fault comes to about 200 CPU minutes on single runs under
-       load, and the loop bench is over its 25 at tt and ff (26.8 and 31.7); the duty and code-step benches
-       are held out of the sign-off for their cost (doc/datasheet.rst, CI cost); listed in signoff/pending
-       (ci-cost)
+     - run, CI of commit e9dfde8: every sign-off bench under its line (loop 16.6, 16.4 and 21.0 CPU minutes
+       at tt, ss and ff; line 3.3 to 4.6 on the path deck; offset 6.8 to 7.2), the whole sign-off about 142
+       CPU minutes with its three faults, 40 minutes on eight cores; the duty and code-step benches, over
+       the 20-minute line at ff in their recorded runs, are held out of the sign-off (doc/datasheet.rst, CI
+       cost)
    * - R25
      - The loop deck built the controller with preset parameters and tied clk_hk low.
      - minor

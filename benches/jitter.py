@@ -3,7 +3,6 @@ bias points of each edge and the delay sensitivity of each node."""
 
 import argparse
 import math
-import os
 import resource
 import sys
 from dataclasses import dataclass, field
@@ -51,11 +50,6 @@ class TooFewEdges(JitterError):
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
-
-
-def supply(corner):
-    """The run's supply: signoff's, which a crossing can set apart from the corner's own."""
-    return float(os.environ.get("SIGNOFF_VDD") or spice.corners()[corner]["vdd"])
 
 
 def max_step(corner):
@@ -519,7 +513,7 @@ def measure(corner, folder):
     """Lock code, edge and stage noise at one corner, from this run's own simulations."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    vdd = supply(corner)
+    vdd = spice.supply(corner)
     cpu = {"path": 0.0, "noise": 0.0}
     code, edges = guess_code(corner), LINE_EDGES
     for run in range(1, MAX_RUNS + 1):

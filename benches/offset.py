@@ -25,28 +25,13 @@ def decision_offset(skews, decisions):
     The boundary is placed where the fewest samples disagree with one step, at the midpoint of the
     skews on either side; equal candidates are averaged.
     """
-    skews = np.asarray(skews, dtype=float)
-    decisions = np.asarray(decisions)
-    if skews.ndim != 1 or skews.shape != decisions.shape or skews.size < 4:
-        raise measure.MeasurementError("skews and decisions must be one-dimensional, equal and at least 4 long")
-    if not np.all(np.isfinite(skews)):
-        raise measure.MeasurementError("a skew is not finite")
-    if not np.all((decisions == 0) | (decisions == 1)):
-        raise measure.MeasurementError("decisions must be 0 or 1")
-    order = np.argsort(skews, kind="stable")
-    skews, decisions = skews[order], decisions[order].astype(int)
+    skews, decisions = measure.decision_step(skews, decisions, least=4)
     if decisions.all() or not decisions.any():
         raise measure.MeasurementError("the decision never changes over the skews given")
-
-    # errors for a boundary after sample i: lows at or below it plus highs above it
-    lows_below = np.cumsum(1 - decisions)[:-1]
-    highs_above = decisions[::-1].cumsum()[::-1][1:]
-    errors = lows_below + highs_above
-    best = np.flatnonzero(errors == errors.min())
+    best, misfit = measure.step_fit(skews, decisions)
     if best[0] == 0 or best[-1] == skews.size - 2:
         raise measure.MeasurementError("the decision changes at the end of the skew window")
-    midpoints = 0.5 * (skews[best] + skews[best + 1])
-    return float(midpoints.mean()), int(errors.min())
+    return float((0.5 * (skews[best] + skews[best + 1])).mean()), misfit
 
 
 def cycle_decisions(wave, level, period):

@@ -170,27 +170,13 @@ def decision_boundary(skews, decisions):
     """Skew at which the decisions turn from high (feedback early) to low, and the number of samples off
     that single step. The step goes where the fewest samples disagree with it, at the midpoint of the
     skews on either side, and equal candidates are averaged."""
-    skews = np.asarray(skews, dtype=float)
-    decisions = np.asarray(decisions)
-    if skews.ndim != 1 or skews.shape != decisions.shape or skews.size < 2:
-        raise measure.MeasurementError("skews and decisions must be one-dimensional, equal and at least 2 long")
-    if not np.all(np.isfinite(skews)):
-        raise measure.MeasurementError("a skew is not finite")
-    if not np.all((decisions == 0) | (decisions == 1)):
-        raise measure.MeasurementError("decisions must be 0 or 1")
-    order = np.argsort(skews, kind="stable")
-    skews, decisions = skews[order], decisions[order].astype(int)
+    skews, decisions = measure.decision_step(skews, decisions)
     if decisions[0] != 1 or decisions[-1] != 0:
         raise measure.MeasurementError(
             f"the decisions read {decisions[0]} at {skews[0] * 1e12:.2f} ps and {decisions[-1]} at "
             f"{skews[-1] * 1e12:.2f} ps, so the window does not hold a turn from high to low")
-
-    # a boundary after sample i disagrees with the lows at or before it and the highs after it
-    lows_before = np.cumsum(1 - decisions)[:-1]
-    highs_after = decisions[::-1].cumsum()[::-1][1:]
-    errors = lows_before + highs_after
-    best = np.flatnonzero(errors == errors.min())
-    return float((0.5 * (skews[best] + skews[best + 1])).mean()), int(errors.min())
+    best, misfit = measure.step_fit(skews, decisions)
+    return float((0.5 * (skews[best] + skews[best + 1])).mean()), misfit
 
 
 def copy_offset(wave, instance, level, vernier):
@@ -256,7 +242,7 @@ def main(argv=None):
     if len(seeds) < 2:
         raise bench.BenchError("a spread needs two or more seeds")
     folder = Path(args.run) if args.run else bench.run_folder("static_error", args.corner)
-    vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corners()[args.corner]["vdd"])
+    vdd = spice.supply(args.corner)
     level = vdd / 2
     cpu = {}
 

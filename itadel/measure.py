@@ -223,3 +223,27 @@ def counts_between(bounds, events):
         raise MeasurementError("intervals need two or more increasing bounds")
     placed = np.searchsorted(events, bounds, side="right")
     return np.diff(placed)
+
+
+def decision_step(skews, decisions, least=2):
+    """Skews and decisions sorted by skew, after checking them, for a fit of one step from high to low."""
+    skews = np.asarray(skews, dtype=float)
+    decisions = np.asarray(decisions)
+    if skews.ndim != 1 or skews.shape != decisions.shape or skews.size < least:
+        raise MeasurementError(f"skews and decisions must be one-dimensional, equal and at least {least} long")
+    if not np.all(np.isfinite(skews)):
+        raise MeasurementError("a skew is not finite")
+    if not np.all((decisions == 0) | (decisions == 1)):
+        raise MeasurementError("decisions must be 0 or 1")
+    order = np.argsort(skews, kind="stable")
+    return skews[order], decisions[order].astype(int)
+
+
+def step_fit(skews, decisions):
+    """Indices after which one step from high to low disagrees with the fewest sorted decisions, and that
+    number. A boundary after sample i disagrees with the lows at or before it and the highs after it."""
+    lows_before = np.cumsum(1 - decisions)[:-1]
+    highs_after = decisions[::-1].cumsum()[::-1][1:]
+    errors = lows_before + highs_after
+    return np.flatnonzero(errors == errors.min()), int(errors.min())
+

@@ -23,6 +23,10 @@ CHAIN = {"rx": "xrx_ref", "div8": "xdiv8", "coarse": "xcoarse", "fine": "xfine",
 SKIP = 1
 CYCLES = 2
 STEADY_TOLERANCE = 0.002
+# the chain's runs measure the second leaf pulse alone and stop after its fall: its second to sixth pulses
+# read within 0.004 points of each other at tt and ss (doc/runs.rst, Duty bench, one measured pulse), and a
+# third pulse cost a sixth of each seed's run. The reference runs keep two pulses and their steadiness check.
+CHAIN_CYCLES = 1
 
 # path at (47,31) for the nominal run's stop time; a run that ends early is run again for longer
 PATH_GUESS = {"tt": 0.8e-9, "ss": 1.1e-9, "ff": 0.62e-9}
@@ -47,7 +51,8 @@ class DutyError(measure.MeasurementError):
 
 def steady_duty(time, value, level, period=PERIOD, skip=SKIP, cycles=CYCLES, tolerance=STEADY_TOLERANCE):
     """Mean high time over the period of the whole pulses after the first skip, refused when those pulses differ
-    by more than tolerance or their rising edges are not one period apart within tolerance."""
+    by more than tolerance or their rising edges are not one period apart within tolerance. With one cycle
+    there is nothing to compare, and the high time of that one pulse is returned."""
     rises = measure.crossings(time, value, level, "rise")
     falls = measure.crossings(time, value, level, "fall")
     if rises.size < skip + cycles:
@@ -296,8 +301,8 @@ def measure_run(wave, level):
     leaf = measure.crossings(time, wave["v(leaf)"], level, "rise")
     if first_ref.size == 0 or leaf.size == 0:
         raise DutyError("no rising edge at the receiver input or the leaf")
-    return {"duty": steady_duty(time, wave["v(leaf)"], level),
-            "reference": steady_duty(time, wave["v(xcore.rxin_ref)"], level),
+    return {"duty": steady_duty(time, wave["v(leaf)"], level, cycles=CHAIN_CYCLES),
+            "reference": steady_duty(time, wave["v(xcore.rxin_ref)"], level, cycles=CHAIN_CYCLES),
             "path": leaf[0] - first_ref[0], "first_leaf": leaf[0]}
 
 
@@ -360,11 +365,11 @@ def main(argv=None):
         try:
             width, calibrated, reference_cpu = reference_width(folder, args.corner, step, params, level)
             total += reference_cpu
-            stop = last_edge(SOURCE_DELAY + 1.1 * PATH_GUESS[corner["process"]], PERIOD) + MARGIN
+            stop = last_edge(SOURCE_DELAY + 1.1 * PATH_GUESS[corner["process"]], PERIOD, cycles=CHAIN_CYCLES) + MARGIN
             nominal = None
             if args.nominal:
                 nominal, nominal_cpu = measured("nominal", None, stop, step, width)
-                stop = last_edge(nominal["first_leaf"], PERIOD) + MARGIN + 0.02 * nominal["path"]
+                stop = last_edge(nominal["first_leaf"], PERIOD, cycles=CHAIN_CYCLES) + MARGIN + 0.02 * nominal["path"]
 
             # the first run stops on the guessed path, and the rest once its measured cycles have passed, with
             # room for the path to move
@@ -372,7 +377,7 @@ def main(argv=None):
             for seed in seeds:
                 results.append(measured(f"seed{seed}", seed, stop, step, width)[0])
                 if len(results) == 1 and nominal is None:
-                    stop = last_edge(results[0]["first_leaf"], PERIOD) + MARGIN + 0.02 * results[0]["path"]
+                    stop = last_edge(results[0]["first_leaf"], PERIOD, cycles=CHAIN_CYCLES) + MARGIN + 0.02 * results[0]["path"]
             break
         except StepTooLarge as error:
             print(f"{error}: time step too small at a {step} maximum step", file=sys.stderr, flush=True)

@@ -123,8 +123,10 @@ FRONT_STAGES = 5
 # a bound on the whole fine range, about four coarse steps
 FINE_STAGES = 8
 FIRST_UPD = 110e-12
-# the div8 gate can come up closed, so the first pulse only clocks its enable and hold flip-flops
-WARMUP = 1
+# the div8 gate can come up closed, so the first pulses only clock its enable and hold flip-flops: one at
+# the corners, two at ss with doubled wire loads (design review C16), where one warm-up pulse left the first
+# measured code without a pulse
+WARMUP = 2
 
 
 def path_sequence(codes):

@@ -61,6 +61,20 @@ def test_a_clock_of_another_period_fails():
         duty.steady_duty(TIME, slow, VDD / 2)
 
 
+def test_one_cycle_reads_the_second_pulse_alone():
+    # a clock still settling: one cycle reads the pulse after the skipped one, two refuse the run
+    settling = clock(TIME, 0.5, stretch=0.01)
+    assert duty.steady_duty(TIME, settling, VDD / 2, cycles=1) == pytest.approx(0.51, abs=2e-4)
+    with pytest.raises(duty.DutyError):
+        duty.steady_duty(TIME, settling, VDD / 2, cycles=2)
+
+
+def test_one_cycle_stops_after_the_second_fall():
+    assert duty.last_edge(100e-12, PERIOD, cycles=1) == pytest.approx(100e-12 + 1.6 * PERIOD)
+    short = TIME[TIME < duty.last_edge(30e-12, PERIOD, cycles=1)]
+    assert duty.steady_duty(short, clock(short, 0.55), VDD / 2, cycles=1) == pytest.approx(0.55, abs=2e-4)
+
+
 def test_a_flat_line_fails():
     with pytest.raises(measure.MeasurementError):
         duty.steady_duty(TIME, np.zeros_like(TIME), VDD / 2)

@@ -632,17 +632,17 @@ so the total against 2 mW (power_total_mw) stays open.
 Code steps
 ~~~~~~~~~~
 
-The code-step bench of the sign-off (benches/codestep_signoff.py) runs the line, driver and tree on
-transistors at 4.0 GHz with the real div8 loading the codes through upd. A search run passes the jumps of
-coarse 11 to 47, 47 to 0, 0 to 32 and 6 to 32 and gives the bench its own paths, from which it takes the
-lock codes at 250 and 400 ps and the step ratio. A tracking run then makes the up and the down handover at
-both lock codes by the controller's rule (fine 23 up, fine 8 down). min_pulse_pct is the narrowest high or
-low leaf pulse over both runs, in percent of the period. The bench also prints how far a single leaf edge
-moved beyond the net change at each handover, which is the open fault of one-edge handovers
-(signoff/pending, handover-one-edge). The override walk is not part of this row and stays with the
-recorded bench (``make codestep``).
+The code-step row's bench (benches/codestep_signoff.py, ``make codesteprow CORNER=C``) runs the line,
+driver and tree on transistors at 4.0 GHz with the real div8 loading the codes through upd. A search run
+passes the jumps of coarse 11 to 47, 47 to 0, 0 to 32 and 6 to 32 and gives the bench its own paths, from
+which it takes the lock codes at 250 and 400 ps and the step ratio. A tracking run then makes the up and the
+down handover at both lock codes by the controller's rule (fine 23 up, fine 8 down). min_pulse_pct is the
+narrowest high or low leaf pulse over both runs, in percent of the period. The bench also prints how far a
+single leaf edge moved beyond the net change at each handover, which is the open fault of one-edge
+handovers (signoff/pending, handover-one-edge). The override walk is not part of this row and stays with
+the recorded bench (``make codestep``).
 
-.. list-table:: Code-step bench at 4.0 GHz, ``signoff sim signoff/itadel.toml codestep`` at commit c99d836
+.. list-table:: Code-step row's bench at 4.0 GHz on the trimmed driver, recorded runs named in doc/runs.rst (Code-step row on the trimmed driver)
    :header-rows: 1
 
    * - Corner
@@ -650,38 +650,33 @@ recorded bench (``make codestep``).
      - Search jumps (%)
      - Handovers, narrowest (%)
      - Largest edge move beyond the net change (fine steps)
-     - min_pulse_pct
+     - min_pulse_pct (at least 40)
    * - tt
      - 10 and 21, 9
-     - 116.8 to 118.2
-     - 49.00
-     - 1.40
-     - 49.00
+     - 115.6 to 117.0
+     - 48.75
+     - 1.39
+     - 48.75
    * - ss
-     - 6 and 13, 9
-     - 123.2 to 125.0
-     - 42.58
-     - 9.08
-     - 42.58
-   * - ff
-     - 16 and 29, 9
-     - 112.4 to 113.5
-     - 45.10
-     - 8.81
-     - 45.10
-   * - ss, trimmed driver
      - 5 and 13, 9
      - 121.5 to 123.1
      - 40.72
      - 8.77
      - 40.72
+   * - ff
+     - 16 and 29, 9
+     - 111.5 to 112.8
+     - 45.91
+     - 8.80
+     - 45.91
 
-Every search jump gave exactly one leaf pulse of more than a period. At ss the handovers at coarse 13 and
-14 and at ff the down-handover from coarse 17 still move one edge by 8 to 9 fine steps (R15, open), and
-those give the narrowest pulses of the table. The first three rows were measured on the driver before its trim (Duty
-cycle). On the trimmed driver the 4.0 GHz lock code at ss moved from coarse 6 to 5, where the handover
-splits too, and the narrowest pulse fell to 40.72% (``make codesteprow CORNER=ss``, build/runs/codesteprow_ss);
-tt and ff were not run on the trimmed driver.
+Every search jump gave exactly one leaf pulse of more than a period. At ss the handovers at coarse 5 and 13
+and at ff the down-handover from coarse 17 move one edge by 8 to 9 fine steps (R15, open), and those give
+the narrowest pulses of the table; at ss the row holds with 0.72 points of margin. The row is met at every
+corner in these recorded runs, but the bench takes 15 to 20 CPU minutes a corner on a lightly loaded
+machine and more in CI, where every bench runs at once, and ff cannot take a step larger than 1.5 ps
+(doc/notes/codestep-cost.md). So it is held out of the sign-off, and code_step_pulse stands in
+signoff/pending with these figures.
 
 Duty cycle
 ~~~~~~~~~~
@@ -691,12 +686,14 @@ The duty bench (benches/duty.py) runs the whole chain from the reference receive
 feedback receiver and the detector as loads. The reference's pulse width is set in each bench run so that
 the reference is 50% at the receiver input, and each run must hold it within 0.1 point. Each of ten fixed
 seeds starts from an operating point with the selects, the fine register and the divider's mode flip-flops
-held at the code, and the duty is the high time of the second and third leaf pulses over the period.
+held at the code, and the duty is the high time of the second leaf pulse over the period. The second to
+sixth leaf pulses of one seed read within 0.004 points of each other at tt and ss, so each run stops after the
+second pulse falls (doc/runs.rst, Duty bench with one measured pulse).
 
 The chain stretches the high time by about 2.5 points at ss, mostly in the coarse and fine lines, so the
 driver's first inverter is sized 7 p and 5 n fins to take it out (doc/notes/duty-trim.md).
 
-.. list-table:: Duty bench at 4.0 GHz, code (47,31), 10 seeds, ``signoff sim signoff/itadel.toml duty`` at commit 2036a5b
+.. list-table:: Duty bench at 4.0 GHz, code (47,31), 10 seeds, ``signoff sim signoff/itadel.toml duty`` at commit 18cb4ba with one measured pulse (doc/runs.rst)
    :header-rows: 1
 
    * - Corner
@@ -708,7 +705,7 @@ driver's first inverter is sized 7 p and 5 n fins to take it out (doc/notes/duty
    * - tt
      - 50.28
      - 0.78
-     - 47.95
+     - 47.94
      - 52.62
      - 45 to 55
    * - ss
@@ -724,15 +721,14 @@ driver's first inverter is sized 7 p and 5 n fins to take it out (doc/notes/duty
      - 52.02
      - 45 to 55
    * - ss, doubled wire loads
-     - 50.26
+     - 50.25
      - 1.30
      - 46.36
-     - 54.15
+     - 54.14
      - 45 to 55
 
-These are recorded runs. The bench takes 21.5 CPU minutes at ff, over the 20-minute line of a sign-off
-bench, so it is held out of the sign-off and duty_high and duty_low stand in signoff/pending with these
-figures (CI cost, below).
+The bench is in the sign-off; the CI run's own figures are in the README's table. It took 607, 527 and 677
+CPU s at tt, ss and ff in these runs, with four to six other simulations on the eight cores (CI cost, below).
 
 Crossings
 ~~~~~~~~~
@@ -769,23 +765,39 @@ model on them, so it is each block's shortest bench.
      - 0.425
    * - offset, static error low and high, ps (within 8)
      - -3.08, 2.85
-     - not run
-     - not run
-     - not run
+     - -2.91, 1.92
+     - -2.10, 1.65
+     - -4.00, 2.78
    * - duty, mean less and plus three sigma, % (45 to 55)
-     - not run on the trimmed driver
-     - not run
-     - not run
-     - not run
-   * - codestep, line
+     - 46.80, 53.27
+     - 47.90, 52.70
+     - 48.56, 51.95
+     - 47.04, 53.74
+   * - line, path_min and path_max, ps (at most 200 and 1800)
+     - 96.6, 936.9
+     - 75.9, 805.2
+     - 62.8, 622.3
+     - 103.9, 1,057
+   * - line, span, ps (at least 440), and fine_cover (at least 1)
+     - 840.3, 3.17
+     - 729.3, 3.27
+     - 559.6, 3.39
+     - 953.5, 3.25
+   * - loop, lock_error_ps (within 10) and step_error_pct (at most 20)
+     - 0.30, 0.69
+     - 0.38, 0.47
+     - 0.27, 2.29
+     - -0.73, 1.75
+   * - codestep
      - not run
      - not run
      - not run
      - not run
 
 The model bench needed two mends of its block measurements to read the crossings (design review C14 and
-C15). No row missed at a crossing that was run. The runs marked not run are listed in signoff/pending
-(crossings).
+C15). No row missed at a crossing that was run. The code-step bench was not run at a crossing, since signoff
+sets a crossing's supply and temperature only for the benches of its configuration and that bench is held
+out of it (Code steps, above); this is listed in signoff/pending (crossings-not-run).
 
 Doubled wire loads
 ~~~~~~~~~~~~~~~~~~
@@ -866,8 +878,8 @@ margin at both wire loads. doc/runs.rst names each run.
      - ss
      - 53.40
      - 1.60
-     - 54.15
-     - 0.85
+     - 54.14
+     - 0.86
    * - duty_low (%)
      - at least 45
      - ss
@@ -892,22 +904,39 @@ margin at both wire loads. doc/runs.rst names each run.
    * - code_step_pulse (%)
      - at least 40
      - ss
-     - 42.58
-     - 2.58
-     - not run
-     -
-   * - lock_corners, model_agreement
-     - 10 ps, 20%
+     - 40.72
+     - 0.72
+     - 40.40
+     - 0.40
+   * - lock_corners (ps)
+     - within 10
      - ss
-     - see Loop bench
-     -
-     - not run
-     -
+     - 0.293
+     - 9.71
+     - 0.681
+     - 9.32
+   * - model_agreement (%)
+     - at most 20
+     - ss
+     - 13.39
+     - 6.61
+     - 10.69
+     - 9.31
+   * - line_span (ps), the span's worst corner
+     - at least 440
+     - ff
+     - 553.7
+     - 113.7
+     - 570.4
+     - 130.4
 
-The line rows at wirescale 1 and 2 are from the frame bench before its shortening (line_ss_final and
-wire2_line_ss), so that both columns come from one bench; the span's own worst corner is ff, which was
-not run with doubled wire loads. The code-step and loop benches with doubled wire loads were not run and
-stand in signoff/pending (wire2-not-run).
+The line rows at ss at wirescale 1 and 2 are from the frame bench before its shortening (line_ss_final
+and wire2_line_ss), so that both columns come from one bench. At wirescale 1 the ff span and the loop rows
+are from the CI run of commit e9dfde8, and the duty and code-step rows from their recorded runs. At wirescale
+2 the duty, code-step, loop and ff span figures are from the runs of doc/runs.rst (Duty bench with one
+measured pulse, and Doubled wire loads after the second warm-up pulse), and the others from the earlier
+runs of its section Doubled wire loads at ss. Every row is met with doubled wire loads; the code-step row
+keeps the least margin, 0.40 point, at a handover that splits over two edges (R15).
 
 CI cost
 -------

@@ -242,10 +242,10 @@ the failing case were not simulated.
      - serious
      - Fine inverters resized with the fine line; the duty bench runs the whole chain.
      - Duty bench at code (47,31) over fixed seeds.
-     - run: the duty bench of the whole chain from receiver to leaf at tt, ss, ff and at ss with doubled
-       wire loads (46.36 to 54.15%), met after the driver trim of C20; the single-block runs that split the
-       spread by block were not run; the bench is held out of the sign-off for its cost, so duty_high and
-       duty_low stay in signoff/pending
+     - run: the duty bench of the whole chain from receiver to leaf at tt, ss, ff (46.58 to 53.40%), at ss
+       with doubled wire loads (46.36 to 54.14%) and at the four crossings (46.80 to 53.74%), met after the
+       driver trim of C20; the bench is in the sign-off, reading one leaf pulse a seed; the single-block runs
+       that split the spread by block were not run
    * - R22
      - The loop bench started 4.6 ps from lock, crossed no handover and never searched.
      - serious
@@ -563,9 +563,13 @@ same form.
        upd for a few picoseconds.
      - minor
      - None in the design, since no edge is judged before the loop is running. Benches that start from
-       power-up run a warm-up pulse or frame first.
-     - Line, jitter, power and code-step benches.
-     - run: each bench counts its edges and fails on a missing one
+       power-up run a warm-up pulse or frame first; the block deck of the path runs two warm-up pulses, since
+       with one the model and loop benches at ss with doubled wire loads lost the first measured pulse
+       ("7 pulses left the gate for 8 codes").
+     - Line, jitter, power and code-step benches; model and loop benches at ss with doubled wire loads.
+     - run: each bench counts its edges and fails on a missing one; with two warm-up pulses the model bench
+       at ss with doubled wire loads met its rows (doc/runs.rst, Doubled wire loads after the second
+       warm-up pulse)
    * - C17
      - Reloading an unchanged fine code delayed the next edge through the fine output stage by 0.33 ps at
        ss; the edge after it was normal. The cause is not traced. The product loads only when a code
@@ -612,3 +616,14 @@ same form.
      - The failing deck rerun at 0.4, 0.25 and 1 ps; test in tests/test_loop_step.py; the CI run that
        follows.
      - fixed in the bench; the deck ran through at 0.4 ps
+   * - C22
+     - The code-step row's bench runs 14 frames of the whole core on transistors, 15 to 20 CPU minutes a
+       corner on a lightly loaded machine and up to about 1.8 times that with a CI run's load, over the
+       20-minute line at ff; ff takes no maximum step above 1.5 ps, with trap or gear, with node shunts,
+       gmin, pivot tolerances or more Newton iterations.
+     - minor
+     - None found: the frames are the fewest that cover the row, and only tt ran at a larger step
+       (doc/notes/codestep-cost.md).
+     - The bench with larger steps and other solver settings at tt, ss and ff.
+     - open: three attempts recorded (doc/runs.rst, Code-step bench: shorter steps); the row is met in the
+       recorded runs at every corner and held out of the sign-off, in signoff/pending

@@ -2894,6 +2894,387 @@ both lock codes now split, as R15 gives for coarse 5 and 13 at ss.
    * - min_pulse_pct
      - 40.72
 
-The row still holds at ss, with 0.72 points of margin against 2.58 before the trim. The code-step row's
-bench was not run at tt or ff on the trimmed driver.
+The row still holds at ss, with 0.72 points of margin against 2.58 before the trim.
 
+At tt and ff the bench was then run at commit 18cb4ba with the trimmed driver, through a scratch script
+that is not committed and that calls the bench's own main with the bench's own step (2 ps at tt, 1.5 ps
+at ff) and no other option (run folders build/runs/cs_tt_2p and build/runs/cs_ff_1.5p, with one to six
+other simulations on the eight cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ff
+   * - Lock codes at 4.0 and 2.5 GHz, step ratio
+     - 10 and 21, 9
+     - 16 and 29, 9
+   * - fine_step_ps
+     - 1.585
+     - 1.240
+   * - Search jumps 11 to 47, 47 to 0, 0 to 32, 6 to 32 (%)
+     - 116.7, 115.6, 116.6, 117.0
+     - 112.4, 111.5, 112.3, 112.8
+   * - Up-handover and down-handover at the 4.0 GHz lock code: pulse (%), edge move (fine steps)
+     - 48.75, 0.76 and 48.96, 0.40
+     - 46.55, 0.60 and 45.91, 8.80
+   * - Up-handover and down-handover at the 2.5 GHz lock code
+     - 49.26, 1.39 and 48.90, 0.17
+     - 49.66, 0.79 and 49.52, 0.44
+   * - Extra and missing pulses
+     - 0
+     - 0
+   * - min_pulse_pct (at least 40)
+     - 48.75
+     - 45.91
+   * - cpu_s
+     - 927
+     - 1,199
+
+With the ss run above, the row is met at tt, ss and ff on the trimmed driver: 48.75, 40.72 and 45.91%. At ff
+the down-handover from (17,8) still moves one edge by 8.8 fine steps (R15).
+
+Code-step bench: shorter steps
+------------------------------
+
+These runs at commit 18cb4ba tried to bring the code-step row's bench under its CPU line
+(doc/notes/codestep-cost.md). Each is the bench's own main, called by a scratch script that is not
+committed, with the maximum step and the ngspice options of the row below in place of the bench's own;
+run folders build/runs/cs_CORNER_STEP_OPTIONS, removed once read. The eight cores carried one to eight
+other simulations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, step
+     - Options over trap and KLU
+     - Outcome
+   * - tt 3 ps, tt 4 ps
+     - rshunt=1e10
+     - singular matrix at xcore.xfine.xload15.ncapn#di (3 ps, 9.2 ns) and xcore.xcoarse.x18.nlftp#t (4 ps,
+       0.14 ns), then a time step too small
+   * - ff 2 ps, ff 3 ps
+     - rshunt=1e10
+     - time step too small at 0.13 ns (node xcore.rxin_ref) and at 0.10 ns (no node given)
+   * - tt 3 ps, tt 4 ps, ff 2 ps, ff 3 ps
+     - method=gear
+     - singular matrix at internal or select nodes of the coarse and fine lines, at 2.5 ns (tt 3 ps), 0.13 ns
+       (tt 4 ps), 2.2 ns in the tracking run (ff 2 ps) and 0.12 ns (ff 3 ps)
+   * - tt 4 ps
+     - gmin=1e-10; rshunt=1e8; pivtol=1e-20 with pivrel=1e-6
+     - each stopped at 0.14 ns, on a singular matrix or a time step too small at xcore.xrx_ref.inverted
+   * - tt 3 ps, ff 2 ps
+     - gmin=1e-10 with rshunt=1e8
+     - singular matrix, at 2.5 ns (tt) and 0.13 ns (ff)
+   * - tt 3 ps
+     - itl4=40
+     - singular matrix at xcore.xcoarse.x10.de_x, 9.2 ns
+   * - tt 4 ps, ff 2 ps
+     - itl4=40 with rshunt=1e9
+     - singular matrix at 0.14 ns (tt); time step too small at 0.13 ns, node ref (ff)
+   * - ff 1.8, 2.5 and 3 ps
+     - itl4=40 with rshunt=1e9
+     - time step too small at 2.4 ns (node xcore.xrx_ref.inverted), singular matrix at 0.10 and 0.11 ns
+   * - ss 3 ps
+     - itl4=40 with rshunt=1e9
+     - search run done (lock codes 5 and 13, ratio 9 at both), then stopped by hand in the tracking run
+       to free a core
+   * - tt 3 ps
+     - itl4=40 with rshunt=1e9
+     - ran through: 687 CPU s against 927 s at 2 ps; jumps 116.8, 115.7, 116.6 and 117.1%; fine step 1.578
+       against 1.585 ps; coarse step at the 2.5 GHz lock 14.35 against 14.25 ps and that lock code 20
+       against 21; min_pulse_pct 48.78 against 48.75%
+
+Only tt took a larger step, and ff, the costliest corner, takes none above 1.5 ps, so the bench keeps its
+steps and stays out of the sign-off. The duty bench's reference deck (source, leaf buffer copy and receiver)
+also stopped at 2 ps at ff, with trap and with gear alike, on a time step too small at 0.157 ns at node
+ref (build/runs/duty_ff_2p_gear), so the duty bench keeps 1.5 ps at ff as well.
+
+Duty bench with one measured pulse
+----------------------------------
+
+Two seeds were run with a long stop through a scratch script that is not committed and that calls the
+bench's own reference_width and simulate functions (run folders build/runs/duty_pulses_ss_1 and
+build/runs/duty_pulses_tt_6, commit 18cb4ba, one to six other simulations on the eight cores). The duty of
+each leaf pulse, high time over the period:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Pulses 1 to 6 (%)
+     - CPU s
+   * - ss, seed 1, 3 ps step
+     - 50.940, 51.659, 51.660, 51.661, 51.663, 51.662
+     - 80
+   * - tt, seed 6, 2 ps step
+     - 49.110, 49.193, 49.196, 49.197, 49.196, 49.196
+     - 87
+
+The first pulse reads 0.7 and 0.1 points low, as the bench already knew, and the second to sixth lie within
+0.004 points. The bench's runs of the chain now take the second pulse alone and stop 0.6 period after its
+rise (CHAIN_CYCLES in benches/duty.py), a period sooner than with two pulses; the reference runs keep two
+pulses and their steadiness check. Before the change, ``make duty CORNER=ff`` with two pulses (run folder
+build/runs/duty_ff, one to five other simulations) read 52.02 and 48.66% in 724 CPU s.
+
+With the bench in signoff/itadel.toml, ``signoff sim signoff/itadel.toml duty --corner C --out
+build/signoff/duty3_C`` (run folders build/signoff/duty3_C/spec/duty/C, on the code of commit 2abbd63,
+four to six other simulations on the eight cores) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step (ps)
+     - Path, seed 1 (ps)
+     - Mean (%)
+     - Sigma (points)
+     - duty_lo_pct
+     - duty_hi_pct
+     - CPU s
+   * - tt
+     - 2
+     - 798.6
+     - 50.28
+     - 0.779
+     - 47.94
+     - 52.62
+     - 607
+   * - ss
+     - 3
+     - 1,079
+     - 49.99
+     - 1.137
+     - 46.58
+     - 53.40
+     - 527
+   * - ff
+     - 1.5
+     - 613
+     - 50.34
+     - 0.560
+     - 48.66
+     - 52.02
+     - 677
+   * - ss, wirescale 2 (``--at wirescale=2``, duty3_ss_ws2)
+     - 3
+     - 1,134
+     - 50.25
+     - 1.298
+     - 46.36
+     - 54.14
+     - 555
+
+Every seed reads the figure of the two-pulse runs within 0.01 point (seeds at ss: 51.66, 49.47, 50.29,
+49.49, 49.85, 48.47, 50.13, 50.65, 51.61 and 48.31%). Against the two-pulse runs on a machine with four to
+six other simulations the CPU time fell from 863 to 607 s at tt and from 1,027 to 527 s at ss, part of it
+from the load.
+
+Crossings of the duty, offset, line and loop benches
+----------------------------------------------------
+
+Each run is ``signoff sim signoff/itadel.toml BENCH --corner C --at ... --out
+build/signoff/cross_BENCH_CASE`` on the code of commit 2abbd63 (the offset runs on that of 18cb4ba, which
+differs only in the duty bench and the path deck's warm-up), with the run folders under build/signoff/cross_BENCH_CASE/spec.
+CASE is ss_cold (ss, 0.665 V, -40 C), ff_hot_low (ff, 0.665 V, 125 C), ff_slow_rc (ff, rspread and
+cspread 1.15) and ss_fast_rc (ss, rspread and cspread 0.85). Four to eight simulations shared the eight
+cores.
+
+.. list-table:: Duty bench at the crossings
+   :header-rows: 1
+
+   * - Case
+     - Step (ps)
+     - Path, seed 1 (ps)
+     - Mean (%)
+     - Sigma (points)
+     - duty_lo_pct
+     - duty_hi_pct
+     - CPU s
+   * - ss_cold
+     - 2
+     - 934.6
+     - 50.04
+     - 1.078
+     - 46.80
+     - 53.27
+     - 958
+   * - ff_hot_low
+     - 1.5
+     - 804.5
+     - 50.30
+     - 0.799
+     - 47.90
+     - 52.70
+     - 831
+   * - ff_slow_rc
+     - 1.5
+     - 622.9
+     - 50.26
+     - 0.564
+     - 48.56
+     - 51.95
+     - 654
+   * - ss_fast_rc
+     - 3
+     - 1,058
+     - 50.39
+     - 1.117
+     - 47.04
+     - 53.74
+     - 545
+
+At ss_cold seed 5 stopped with a time step too small at 3 ps, and the bench ran again from the start at 2 ps
+as it is built to, so its CPU time holds both.
+
+.. list-table:: Offset bench at the crossings
+   :header-rows: 1
+
+   * - Case
+     - Offset mean (ps)
+     - Sigma (ps)
+     - Largest fine step (ps)
+     - static_error_lo_ps
+     - static_error_hi_ps
+     - CPU s
+   * - ff_hot_low
+     - -0.493
+     - 0.496
+     - 1.851
+     - -2.906
+     - 1.921
+     - 383
+   * - ff_slow_rc
+     - -0.221
+     - 0.395
+     - 1.383
+     - -2.096
+     - 1.654
+     - 388
+   * - ss_fast_rc
+     - -0.614
+     - 0.729
+     - 2.404
+     - -4.004
+     - 2.776
+     - 386
+
+.. list-table:: Line bench at the crossings
+   :header-rows: 1
+
+   * - Case
+     - path_min_ps
+     - path_max_ps
+     - span_ps
+     - fine_step_ps
+     - fine_cover_ratio
+     - CPU s
+   * - ss_cold
+     - 96.61
+     - 936.9
+     - 840.3
+     - 1.802
+     - 3.174
+     - 217
+   * - ff_hot_low
+     - 75.93
+     - 805.2
+     - 729.3
+     - 1.601
+     - 3.268
+     - 307
+   * - ff_slow_rc
+     - 62.76
+     - 622.3
+     - 559.6
+     - 1.270
+     - 3.393
+     - 253
+   * - ss_fast_rc
+     - 103.9
+     - 1,057
+     - 953.5
+     - 2.052
+     - 3.248
+     - 214
+
+.. list-table:: Loop bench at the crossings
+   :header-rows: 1
+
+   * - Case
+     - lock_error_ps (within 10)
+     - Latency, transistors and model (frames)
+     - Moves, transistors (ps)
+     - Moves, model (ps)
+     - step_error_pct (at most 20)
+     - CPU s
+   * - ss_cold
+     - 0.295
+     - 5, 5
+     - -1.789, -1.958
+     - -1.801, -1.944
+     - 0.69
+     - 875
+   * - ff_hot_low
+     - 0.380
+     - 5, 5
+     - -1.530, -1.816
+     - -1.537, -1.809
+     - 0.47
+     - 1,129
+   * - ff_slow_rc
+     - 0.271
+     - 5, 5
+     - -1.261, -1.345
+     - -1.291, -1.357
+     - 2.29
+     - 1,140
+   * - ss_fast_rc
+     - -0.732
+     - 5, 5
+     - -1.889, -2.322
+     - -1.922, -2.295
+     - 1.75
+     - 875
+
+
+Every row that was run is met at every crossing. The code-step bench was run at none: signoff sets a
+crossing's supply and temperature only for the benches in its configuration, and that bench is held out of
+it (design review C22).
+
+Doubled wire loads after the second warm-up pulse
+-------------------------------------------------
+
+``make wire2 BENCH=loop CORNER=ss`` at commit 18cb4ba stopped with "7 pulses left the gate for 8 codes" in
+the block deck of the path (copy in build/runs/wire2_loop_ss_fail1), and ``make wire2 BENCH=model
+CORNER=ss`` the same (build/runs/wire2_model_ss_fail1). The reference receiver's output rose at 394.5,
+755.0 and 1,115.6 ps, and the div8 gate passed nothing until the third: one warm-up pulse and the first
+measured code's pulse were held back while the gate's mode flip-flops came up, which design review C16
+gives as two pulses at ss with doubled wire loads. The deck now runs two warm-up pulses (WARMUP in
+itadel/blocks.py, commit 2abbd63), for about 0.36 ns more of each path deck. With it, on that commit's
+code:
+
+- ``make wire2 BENCH=model CORNER=ss`` (build/runs/wire2_model_ss, 193 CPU s): receiver 22.52 ps, gate
+  13.57 ps, mean coarse step 20.04 ps, fine step 2.302 ps, detector offset 0.662 ps; lock_cycles_2g5 497,
+  lock_cycles_4g0 496, relock 144, freq_step_relock 644 and jitter_peaking 1.894 dB, every row met.
+- ``make wire2 BENCH=loop CORNER=ss`` (build/runs/wire2_loop_ss, 867 CPU s: blocks 202, settle 18, step
+  646): lock_error_ps 0.681 (peak to peak 3.20), latency 5 frames on transistors and in the model, moves
+  2.944 and 2.402 ps against the model's 2.660 and 2.193 ps, step_error_pct 10.69 (13.39 at wirescale 1 in
+  the CI run of commit e9dfde8); lock_tt, lock_corners and model_agreement met.
+- ``signoff sim signoff/itadel.toml model --corner tt`` and ``--corner ff`` (build/signoff/chk_model_C)
+  gave the CI run's figures again: lock cycles 497 and 495 at tt, 496 and 473 at ff, relock 144 and 123.
+- ``signoff sim signoff/itadel.toml power --corner tt`` (build/signoff/chk_power_tt, 399 CPU s) read
+  analog_mw 0.5147, as in that CI run.
+
+The line bench at ff, the span's worst corner, ran with doubled wire loads before the change (``make wire2
+BENCH=line CORNER=ff`` at commit 18cb4ba, build/runs/wire2_line_ff, 222 CPU s): path_min_ps 61.11,
+path_max_ps 631.5, span_ps 570.4, coarse steps 11.54 to 11.67 ps, fine step 1.346 ps and fine_cover_ratio
+3.472, against 58.69, 612.4, 553.7, 1.234 ps and 3.312 at wirescale 1 in the CI run of commit e9dfde8.
+
+``make codesteprow CORNER=ss WIRESCALE=2`` at commit 18cb4ba, whose code-step bench is that of
+2abbd63 (build/runs/codesteprow_ss_w2, 882 CPU s with four to eight other simulations) read lock codes 5
+and 12 with a ratio of 8 at both, search jumps of 127.0
+to 128.9%, the handovers at coarse 5 to 6 and back at 44.91 and 40.40% with single-edge moves of 7.65 and
+7.00 fine steps (R15), those at coarse 12 to 13 and back at 47.42 and 48.01% (0.82 and 0.39 fine steps),
+no extra or missing pulse, and min_pulse_pct 40.40, met by 0.40 point.

@@ -942,9 +942,9 @@ CI cost
 -------
 
 One-core CPU time of each sign-off bench, in CPU minutes, as each bench printed it (cpu_s) in the CI run of
-commit e9dfde8, where signoff ran up to eight simulations at once on the eight cores. The duty and code-step
-rows are from their recorded runs, made with four to six other simulations on the machine, and are not
-part of the sign-off. The line is each bench's own at its costliest corner.
+commit b663155, where signoff ran up to eight simulations at once on the eight cores. The code-step row is
+from its recorded runs, made with one to six other simulations on the machine, and is not part of the
+sign-off. The line is each bench's own at its costliest corner.
 
 .. list-table::
    :header-rows: 1
@@ -956,50 +956,56 @@ part of the sign-off. The line is each bench's own at its costliest corner.
      - Line (min)
      - In sign-off
    * - line
-     - 3.3
-     - 4.0
-     - 4.6
+     - 3.2
+     - 3.9
+     - 4.5
      - 20
      - yes
    * - model
-     - 3.4
-     - 3.8
+     - 3.3
+     - 3.7
      - 4.2
      - 20
      - yes
    * - loop
      - 16.6
-     - 16.4
+     - 16.1
      - 21.0
      - 25
      - yes
    * - offset
-     - 7.2
-     - 6.8
-     - 6.9
+     - 6.4
+     - 6.3
+     - 6.5
+     - 20
+     - yes
+   * - duty
+     - 11.1
+     - 9.8
+     - 11.7
      - 20
      - yes
    * - jitter
      - 1.2
-     - 1.2
-     - 1.6
+     - 1.0
+     - 1.5
      - 20
      - yes
    * - power (row at tt only)
-     - 8.1
+     - 7.7
      -
      -
      - 20
      - yes, tt
    * - model, fine_small_loads fault
-     - 2.8
-     - 3.3
+     - 3.1
      - 3.6
+     - 3.8
      - 20
      - yes
    * - offset, detector_slow_data fault
-     - 6.5
-     - 8.1
+     - 6.8
+     - 8.3
      - 6.1
      - 20
      - yes
@@ -1009,26 +1015,21 @@ part of the sign-off. The line is each bench's own at its costliest corner.
      -
      -
      - yes
-   * - duty (recorded runs)
-     - 14.4
-     - 17.1
-     - 21.5
-     - 20
-     - no
    * - codestep row (recorded runs)
-     - 29.4
-     - 24.3
-     - 36.5
+     - 15.5
+     - 16.4
+     - 20.0
      - 20
      - no
 
-The sign-off came to about 142 CPU minutes (loop 54, offset 21 and its fault 21, line 12, model 11 and its
-fault 10, power 8, jitter 4, logic 1) and took 40 minutes on eight cores, against 210 CPU minutes. Every
-bench is under its line in that run, the loop bench at ff with 21.0 against 25, although the same bench
-read 26.8 and 31.7 minutes at tt and ff on a machine with more runs on it. The duty and code-step benches
-meet their rows in their recorded runs but were measured over the 20-minute line at ff, and both together
-would take the sign-off to about 250 CPU minutes, past what a two-core machine can run in CI's 120 minutes,
-so they are held out of the sign-off and their rows stand in signoff/pending with the recorded figures.
+The sign-off came to about 172 CPU minutes (loop 54, offset 19 and its fault 21, duty 33, line 12, model
+11 and its fault 10, power 8, jitter 4, logic 1) and took 42 minutes on eight cores, against 210 CPU
+minutes. Every bench is under its line, the loop bench at ff with 21.0 against 25. The duty bench reads one
+leaf pulse a seed (Duty cycle, above), which brought it from 21.5 minutes at ff in a recorded run on a busy
+machine to 11.7 in CI. The code-step row's bench meets its row in its recorded runs, but at ff it takes
+20.0 minutes on a lightly loaded machine and no larger step runs there, and with it the sign-off would come
+to about 225 CPU minutes, so it is held out of the sign-off (doc/notes/codestep-cost.md) and its row stands
+in signoff/pending with the recorded figures.
 
 Not built yet
 -------------

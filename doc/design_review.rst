@@ -273,11 +273,11 @@ the failing case were not simulated.
      - The loop runs in the two-run form at every corner; every bench under 20 CPU minutes (the loop under
        25), the whole under 210.
      - CI cost table in the datasheet.
-     - run, CI of commit e9dfde8: every sign-off bench under its line (loop 16.6, 16.4 and 21.0 CPU minutes
-       at tt, ss and ff; line 3.3 to 4.6 on the path deck; offset 6.8 to 7.2), the whole sign-off about 142
-       CPU minutes with its three faults, 40 minutes on eight cores; the duty and code-step benches, over
-       the 20-minute line at ff in their recorded runs, are held out of the sign-off (doc/datasheet.rst, CI
-       cost)
+     - run, CI of commit b663155: every sign-off bench under its line (loop 16.6, 16.1 and 21.0 CPU minutes
+       at tt, ss and ff; duty 9.8 to 11.7; line 3.2 to 4.5 on the path deck; offset 6.3 to 6.5), the whole
+       sign-off about 172 CPU minutes with its three faults, 42 minutes on eight cores; the code-step row's
+       bench, 20.0 CPU minutes at ff on a lightly loaded machine and with no larger step there, is held out
+       of the sign-off (doc/datasheet.rst, CI cost; C22)
    * - R25
      - The loop deck built the controller with preset parameters and tied clk_hk low.
      - minor

@@ -18,32 +18,32 @@ The analog blocks are xschem leaf cells under cells/, joined in SPICE by spice/c
 
 ## Results
 
-The table is spec/table.md of the sign-off run of .ci/run on a clean clone of commit e9dfde8 with an empty HOME (CI=true), whose last line was SIGNOFF OPEN, exit 0, in 40 minutes on 8 cores (pytest 358 passed). Every figure is from the schematic with estimated wire loads. The line rows are from the line bench, the model rows from the loop model on blocks measured on transistors at each corner, the static error rows from the offset bench (receiver pair and detector over 20 mismatch seeds plus half the largest fine step), the jitter row from .noise at the path's bias points and the delay sensitivity (an estimate with BSIM-CMG's default noise parameters), the power row from the analog core on transistors at its 4.0 GHz lock codes, the closed-loop rows from the loop bench (a settle on stand-ins fitted to the measured blocks with the controller in d_cosim, then the whole transistor deck over a step compared with the model), and the controller rows from its Icarus benches, whose one listed miss is named in signoff/pending. All three planted faults were caught: the logic fault by the controller bench, the fine-line fault (its load capacitors left at two fins) by the model bench, which found no lock at any corner, and the detector fault (a data-path inverter left at one fin) by the offset bench, at -14.2, -19.1 and -11.2 ps at tt, ss and ff. The duty and code-step rows are not measured in the sign-off: their benches meet the rows in recorded runs but are held out for their cost, as signoff/pending says with their figures. The other rows marked not measured have no bench yet and stand in signoff/pending with their reasons, as do the benches and faults not yet built. doc/runs.rst holds the recorded runs, and doc/datasheet.rst the crossings and the margins with doubled wire loads.
+The table is spec/table.md of the sign-off run of .ci/run on a clean clone of commit b663155 with an empty HOME (CI=true), whose last line was SIGNOFF OPEN, exit 0, in 42 minutes on 8 cores (pytest 360 passed). Every figure is from the schematic with estimated wire loads. The line rows are from the line bench, the model rows from the loop model on blocks measured on transistors at each corner, the static error rows from the offset bench (receiver pair and detector over 20 mismatch seeds plus half the largest fine step), the duty rows from the duty bench (the whole chain at code (47,31) and 4.0 GHz over 10 mismatch seeds), the jitter row from .noise at the path's bias points and the delay sensitivity (an estimate with BSIM-CMG's default noise parameters), the power row from the analog core on transistors at its 4.0 GHz lock codes, the closed-loop rows from the loop bench (a settle on stand-ins fitted to the measured blocks with the controller in d_cosim, then the whole transistor deck over a step compared with the model), and the controller rows from its Icarus benches, whose one listed miss is named in signoff/pending. All three planted faults were caught: the logic fault by the controller bench, the fine-line fault (its load capacitors left at two fins) by the model bench, which found no lock at any corner, and the detector fault (a data-path inverter left at one fin) by the offset bench, at -14.2, -19.1 and -11.2 ps at tt, ss and ff. The code-step row is not measured in the sign-off: its bench meets the row in recorded runs at every corner but is held out for its cost, as signoff/pending says with its figures. The other rows marked not measured have no bench yet and stand in signoff/pending with their reasons, as do the benches and faults not yet built. doc/runs.rst holds the recorded runs, and doc/datasheet.rst the crossings and the margins with doubled wire loads.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Line span, maximum less minimum code | at least 440 | 553.7 | ps | ff | 553.7 | 966.3 | met |
 | Path delay at maximum code | at most 1800 | 1079 | ps | ss | 612.4 | 1079 | met |
 | Path delay at minimum code | at most 200 | 112.7 | ps | ss | 58.69 | 112.7 | met |
-| Fine range over the largest coarse step | at least 1 | 3.274 |  | tt | 3.274 | 3.312 | met |
+| Fine range over the largest coarse step | at least 1 | 3.272 |  | tt | 3.272 | 3.311 | met |
 | Lock flag from reset at 2.5 GHz, reference cycles | at most 640 | 497 | cycles | tt | 494 | 497 | met |
-| Lock flag from reset at 4.0 GHz, reference cycles | at most 640 | 495 | cycles | tt | 494 | 495 | met |
+| Lock flag from reset at 4.0 GHz, reference cycles | at most 640 | 495 | cycles | tt | 473 | 495 | met |
 | Relock from held codes after a 5 us loss of reference | at most 256 | 144 | cycles | tt | 123 | 144 | met |
 | Lock flag from reset at 2.5 GHz, stretch | at most 400 | 497 | cycles | tt | 494 | 497 | missed (stretch) |
-| Lock flag from reset at 4.0 GHz, stretch | at most 400 | 495 | cycles | tt | 494 | 495 | missed (stretch) |
+| Lock flag from reset at 4.0 GHz, stretch | at most 400 | 495 | cycles | tt | 473 | 495 | missed (stretch) |
 | Relock after a step from 4.0 to 2.5 GHz, measured only | no limit | 620 | cycles | tt | 620 | 620 | measured (stretch) |
-| Peak of the jitter transfer, measured only | no limit | 1.119 | dB | tt | 0.7673 | 1.119 | measured (stretch) |
+| Peak of the jitter transfer, measured only | no limit | 1.179 | dB | tt | 0.8767 | 1.179 | measured (stretch) |
 | Static phase error, mean plus three sigma | at most 8 | 3.112 | ps | ss | 1.382 | 3.112 | met |
 | Static phase error, mean less three sigma | at least -8 | -3.84 | ps | ss | -3.84 | -2.081 | met |
 | Narrowest output pulse across any code change at 4.0 GHz | at least 40 |  | % |  |  |  | not measured |
-| Duty cycle at 4.0 GHz and maximum delay, mean plus three sigma | at most 55 |  | % |  |  |  | not measured |
-| Duty cycle at 4.0 GHz and maximum delay, mean less three sigma | at least 45 |  | % |  |  |  | not measured |
+| Duty cycle at 4.0 GHz and maximum delay, mean plus three sigma | at most 55 | 53.4 | % | ss | 52.02 | 53.4 | met |
+| Duty cycle at 4.0 GHz and maximum delay, mean less three sigma | at least 45 | 46.58 | % | ss | 46.58 | 48.66 | met |
 | Random jitter added by the line, rms estimate | at most 2 | 0.43 | ps | ss | 0.2004 | 0.43 | met |
 | Peak-to-peak error for 20 mV ripple at 50 MHz, locked at 2.5 GHz | at most 10 |  | ps |  |  |  | not measured (stretch) |
 | Analog blocks at 4.0 GHz | at most 2 | 0.5147 | mW | tt | 0.5147 | 0.5147 | met |
 | Controller at 500 MHz, flow power report | at most 2 |  | mW |  |  |  | not measured |
-| Closed loop on transistors, settled phase error with lock held, typical | at least -10, at most 10 | -1.038 | ps | tt | -1.038 | -1.038 | met |
-| Closed loop on transistors, settled phase error with lock held | at least -10, at most 10 | -1.038 | ps | tt | -1.038 | 0.2934 | met |
+| Closed loop on transistors, settled phase error with lock held, typical | at least -10, at most 10 | -0.479 | ps | tt | -0.479 | -0.479 | met |
+| Closed loop on transistors, settled phase error with lock held | at least -10, at most 10 | -0.479 | ps | tt | -0.479 | 0.1516 | met |
 | Model against transistors on the response to a phase step | at most 20 | 13.39 | % | ss | 1.37 | 13.39 | met |
 | Failed checks in the controller bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Scenarios run by the controller bench | at least 8 | 50 |  | tt | 50 | 50 | met |

@@ -691,7 +691,10 @@ sixth leaf pulses of one seed read within 0.004 points of each other at tt and s
 second pulse falls (doc/runs.rst, Duty bench with one measured pulse).
 
 The chain stretches the high time by about 2.5 points at ss, mostly in the coarse and fine lines, so the
-driver's first inverter is sized 7 p and 5 n fins to take it out (doc/notes/duty-trim.md).
+driver's first inverter is sized 7 p and 5 n fins to take it out (doc/notes/duty-trim.md). The spread comes
+mostly from the coarse line: with mismatch on one block at a time at ss, the coarse line alone gave a sigma
+of 1.09 points against 1.14 for the whole chain, the driver 0.58, the fine line 0.47, the reference receiver
+0.29, the tree 0.16 and the div8 gate 0.15 (doc/runs.rst, Duty bench by block).
 
 .. list-table:: Duty bench at 4.0 GHz, code (47,31), 10 seeds, ``signoff sim signoff/itadel.toml duty`` at commit 18cb4ba with one measured pulse (doc/runs.rst)
    :header-rows: 1

@@ -245,7 +245,8 @@ the failing case were not simulated.
      - run: the duty bench of the whole chain from receiver to leaf at tt, ss, ff (46.58 to 53.40%), at ss
        with doubled wire loads (46.36 to 54.14%) and at the four crossings (46.80 to 53.74%), met after the
        driver trim of C20; the bench is in the sign-off, reading one leaf pulse a seed; the single-block runs
-       that split the spread by block were not run
+       at ss put most of the spread in the coarse line (sigma 1.09 of the chain's 1.14 points), then the
+       driver (0.58) and the fine line (0.47)
    * - R22
      - The loop bench started 4.6 ps from lock, crossed no handover and never searched.
      - serious

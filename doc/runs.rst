@@ -3278,3 +3278,69 @@ and 12 with a ratio of 8 at both, search jumps of 127.0
 to 128.9%, the handovers at coarse 5 to 6 and back at 44.91 and 40.40% with single-edge moves of 7.65 and
 7.00 fine steps (R15), those at coarse 12 to 13 and back at 47.42 and 48.01% (0.82 and 0.39 fine steps),
 no extra or missing pulse, and min_pulse_pct 40.40, met by 0.40 point.
+
+Duty bench by block
+-------------------
+
+``python3 benches/duty.py --corner ss --blocks B --run build/runs/duty_ss_B`` at commit d97b522, the runs of
+``make dutyblocks CORNER=ss`` made side by side, puts the seeds' threshold draws on one block of the chain
+alone (each seed draws every device in the same order, so a block keeps the values it has in the whole-chain
+run). The six runs shared the eight cores with nothing else.
+
+.. list-table:: Duty at ss, 10 seeds, mismatch on one block
+   :header-rows: 1
+
+   * - Block
+     - Mean (%)
+     - Sigma (points)
+     - Mean less 3 sigma (%)
+     - Mean plus 3 sigma (%)
+     - CPU s
+   * - rx (reference receiver)
+     - 50.44
+     - 0.286
+     - 49.59
+     - 51.30
+     - 516
+   * - div8 (gate)
+     - 50.52
+     - 0.152
+     - 50.06
+     - 50.98
+     - 508
+   * - coarse
+     - 50.12
+     - 1.089
+     - 46.85
+     - 53.39
+     - 504
+   * - fine
+     - 50.51
+     - 0.471
+     - 49.10
+     - 51.93
+     - 507
+   * - drv
+     - 50.35
+     - 0.583
+     - 48.60
+     - 52.10
+     - 522
+   * - tree
+     - 50.43
+     - 0.164
+     - 49.93
+     - 50.92
+     - 488
+   * - whole chain (duty3_ss, above)
+     - 49.99
+     - 1.137
+     - 46.58
+     - 53.40
+     -
+
+The coarse line carries most of the spread: alone it gives a sigma of 1.09 points against 1.14 for the whole
+chain, since its 48 units each add their own rise and fall mismatch to the pulse. The driver and the fine
+line follow. The block variances add to 1.88 square points against 1.29 for the whole chain; with ten seeds
+a sample variance lies within about half to twice its true value, so the two agree within what the seed
+count can tell.

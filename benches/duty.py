@@ -24,7 +24,7 @@ SKIP = 1
 CYCLES = 2
 STEADY_TOLERANCE = 0.002
 # the chain's runs measure the second leaf pulse alone and stop after its fall: its second to sixth pulses
-# read within 0.004 points of each other at tt and ss (doc/runs.rst, Duty bench, one measured pulse), and a
+# read within 0.004 points of each other at tt and ss (doc/runs.rst, Duty bench with one measured pulse), and a
 # third pulse cost a sixth of each seed's run. The reference runs keep two pulses and their steadiness check.
 CHAIN_CYCLES = 1
 
@@ -76,9 +76,14 @@ def steady_duty(time, value, level, period=PERIOD, skip=SKIP, cycles=CYCLES, tol
     return float(duties.mean())
 
 
-def last_edge(first_rise, period, skip=SKIP, cycles=CYCLES):
+def last_edge(first_rise, period, skip=SKIP, cycles=CHAIN_CYCLES):
     """Time by which the last measured pulse has fallen, from the first rising edge, for duties up to 60%."""
     return first_rise + (skip + cycles - 1 + 0.6) * period
+
+
+def stop_after(result):
+    """Stop time of a run whose measured cycles follow those of result, with room for the path to move."""
+    return last_edge(result["first_leaf"], PERIOD) + MARGIN + 0.02 * result["path"]
 
 
 def spread(values):
@@ -365,11 +370,11 @@ def main(argv=None):
         try:
             width, calibrated, reference_cpu = reference_width(folder, args.corner, step, params, level)
             total += reference_cpu
-            stop = last_edge(SOURCE_DELAY + 1.1 * PATH_GUESS[corner["process"]], PERIOD, cycles=CHAIN_CYCLES) + MARGIN
+            stop = last_edge(SOURCE_DELAY + 1.1 * PATH_GUESS[corner["process"]], PERIOD) + MARGIN
             nominal = None
             if args.nominal:
                 nominal, nominal_cpu = measured("nominal", None, stop, step, width)
-                stop = last_edge(nominal["first_leaf"], PERIOD, cycles=CHAIN_CYCLES) + MARGIN + 0.02 * nominal["path"]
+                stop = stop_after(nominal)
 
             # the first run stops on the guessed path, and the rest once its measured cycles have passed, with
             # room for the path to move
@@ -377,7 +382,7 @@ def main(argv=None):
             for seed in seeds:
                 results.append(measured(f"seed{seed}", seed, stop, step, width)[0])
                 if len(results) == 1 and nominal is None:
-                    stop = last_edge(results[0]["first_leaf"], PERIOD, cycles=CHAIN_CYCLES) + MARGIN + 0.02 * results[0]["path"]
+                    stop = stop_after(results[0])
             break
         except StepTooLarge as error:
             print(f"{error}: time step too small at a {step} maximum step", file=sys.stderr, flush=True)

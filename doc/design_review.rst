@@ -570,7 +570,7 @@ same form.
      - Line, jitter, power and code-step benches; model and loop benches at ss with doubled wire loads.
      - run: each bench counts its edges and fails on a missing one; with two warm-up pulses the model bench
        at ss with doubled wire loads met its rows (doc/runs.rst, Doubled wire loads after the second
-       warm-up pulse)
+       warm-up pulse; doc/notes/path-deck-warmup.md)
    * - C17
      - Reloading an unchanged fine code delayed the next edge through the fine output stage by 0.33 ps at
        ss; the edge after it was normal. The cause is not traced. The product loads only when a code

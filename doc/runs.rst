@@ -3344,3 +3344,47 @@ chain, since its 48 units each add their own rise and fall mismatch to the pulse
 line follow. The block variances add to 1.88 square points against 1.29 for the whole chain; with ten seeds
 a sample variance lies within about half to twice its true value, so the two agree within what the seed
 count can tell.
+
+Coarse tables at ff and at ss with doubled wire loads
+-----------------------------------------------------
+
+``python3 benches/table.py --corner C --part low|high [--wirescale 2] --run build/runs/table_C_PART`` at commit
+f02a70b, the four halves side by side with no other runs on the machine, about 27 and 31 minutes of wall time
+for ss with doubled wire loads and 49 and 56 minutes for ff (the bench prints no CPU time). The raw lines
+replace the stand-ins in tests/cases/path_tables (table_ff_*.out and table_ss_w2_*.out), each naming its run.
+The halves agree at coarse 24 within 0.07 ps (ss with doubled wire loads, 599.66 and 599.60 ps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Path at (0,0) (ps)
+     - Path at (47,0) (ps)
+     - Coarse step from even and odd codes (ps)
+     - Path at (24,31) less (24,0) (ps)
+   * - ss, wirescale 2, measured
+     - 119.7
+     - 1,059.7
+     - 20.3 and 19.7
+     - 73.8
+   * - ss, wirescale 2, stand-in it replaces
+     - 132.3
+     -
+     - 17.4 and 19.0
+     -
+   * - ff, measured
+     - 58.8
+     - 573.7
+     - 11.3 and 10.7
+     - 38.6
+   * - ff, stand-in it replaces
+     - 63.3
+     -
+     - 10.6 and 11.3
+     -
+
+``python3 tb/run_logic.py`` with the ss table alone measured gave failed_checks 2 (drift_tt_2g5 with one
+handover 3.17 ps off against 2.51, drift_ff_4g0 with 2.25 ps against 2.01) on tables that had not changed,
+and with both measured failed_checks 0, listed_misses 0 and scenarios_run 50, worst handovers 1.96, 3.14,
+1.87 and 2.75 ps at tt, ss, ff and ss with doubled wire loads. The bench's noise comes from one seed for the
+whole run (doc/notes/logic-bench-shared-noise.md), so these checks pass or fail with the draw.

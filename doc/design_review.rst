@@ -628,3 +628,14 @@ same form.
      - The bench with larger steps and other solver settings at tt, ss and ff.
      - open: three attempts recorded (doc/runs.rst, Code-step bench: shorter steps); the row is met in the
        recorded runs at every corner and held out of the sign-off, in signoff/pending
+   * - C23
+     - The controller bench draws its detector noise from one seed for the whole run, so a change to one
+       table moves the noise of every later scenario: with the ss table with doubled wire loads measured,
+       drift checks on the unchanged tt and ff tables failed (3.17 ps against 2.51, 2.25 against 2.01), and
+       with the ff table measured too they passed again.
+     - serious
+     - Seed the noise at the start of each scenario from its own name (doc/notes/logic-bench-shared-noise.md);
+       the handover errors themselves are R32 and R33.
+     - Controller bench on the measured tables, each scenario's result unchanged when another table changes.
+     - open: found with the measured ff and ss tables (doc/runs.rst, Coarse tables at ff and at ss with
+       doubled wire loads); not built

@@ -28,10 +28,14 @@ module itadel_ctrl (
     localparam logic [4:0] RATIO_LEAST = 5'd3;
     localparam logic [4:0] RATIO_MOST = 5'd24;
     localparam logic [4:0] CAL_SPAN = 5'd19;
+    localparam logic [4:0] CAL_GAP = 5'd4;
+    localparam logic [4:0] CAL_LOW_MOST = 5'd12;
     // handovers leave the fine range at its middle, where its steps are most even
     localparam logic [4:0] HANDOVER_HIGH = 5'd23;
     localparam logic [4:0] HANDOVER_LOW = 5'd8;
     localparam logic [3:0] RUN_LIMIT = 4'd8;
+    localparam logic [5:0] CLIMB_SPAN = 6'd8;
+    localparam logic [5:0] CLIMB_MOST = 6'd63;
     localparam logic [1:0] RESTART_LIMIT = 2'd3;
     localparam logic [9:0] RATE_LEAST = 10'd96;
     localparam logic [9:0] RATE_MOST = 10'd164;
@@ -57,6 +61,7 @@ module itadel_ctrl (
 
     // resets: rst_n and CONTROL.enable hold the loop, reg_rst_n the registers and monitors
     logic loop_reset_n;
+    logic started;
     logic div_run_meta, div_run;
     logic div_cfg_meta, div_cfg_n;
     logic hk_cfg_meta, hk_cfg_n;
@@ -76,8 +81,9 @@ module itadel_ctrl (
         if (!reg_rst_n) {hk_cfg_n, hk_cfg_meta} <= 2'b00;
         else            {hk_cfg_n, hk_cfg_meta} <= {hk_cfg_meta, 1'b1};
 
-    // preset shown while the loop is held in reset; OVERRIDE, CONTROL and RATIO are
-    // written only then for a preset, so these paths are quasi-static crossings
+    // preset shown until clk_div first runs, and the target of the codes while the loop is held.
+    // cfg samples these every clk_div edge while held without a synchroniser: a write there can
+    // give one edge a wrong target, which the walk turns into one bounded step
     logic       preset_hold;
     logic [5:0] preset_coarse;
     logic [4:0] preset_fine;
@@ -115,8 +121,9 @@ module itadel_ctrl (
     logic [5:0] cfg_coarse;
     logic [4:0] cfg_fine;
 
-    always_ff @(posedge clk_div or negedge div_cfg_n)
-        if (!div_cfg_n) begin
+    // reset with the registers, so that the first clk_div edge already copies a preset
+    always_ff @(posedge clk_div or negedge reg_rst_n)
+        if (!reg_rst_n) begin
             cfg_freeze <= 1'b0;
             cfg_override <= 1'b0;
             cfg_start_track <= 1'b0;
@@ -173,6 +180,7 @@ module itadel_ctrl (
     logic [4:0] fine_base, fine_base_next;
     logic [4:0] found_fine, found_fine_next;
     logic [4:0] cal_base, cal_base_next;
+    logic       cal_below, cal_below_next;
     logic [1:0] reads, reads_next;
     logic       first_read, second_read;
     logic       last_up, last_up_next;
@@ -199,14 +207,21 @@ module itadel_ctrl (
     logic [4:0] cal_ratio;
     logic       learn_armed, learn_armed_next, learn_up, learn_up_next, learn_odd, learn_odd_next;
     logic [4:0] learn_from, learn_from_next, learn_ratio, learn_ratio_next, learn_first, learn_first_next;
-    logic       learn_reversed, learn_reversed_next, learn_done;
+    logic       learn_reversed, learn_reversed_next, learn_fresh, learn_fresh_next, learn_done;
     logic [4:0] learn_value;
-    logic signed [7:0] learn_twice;
+    logic signed [8:0] learn_twice;
+    logic [5:0] climb_up, climb_up_next, climb_down, climb_down_next, learn_rate, learn_rate_next;
+    logic [5:0] learn_acc, learn_acc_next;
+    logic [6:0] learn_sum;
+    logic [5:0] learn_left;
+    logic [3:0] learn_shift, learn_shift_next;
     logic       handover;
     logic [4:0] ratio_up, ratio_down;
     logic       coarse_odd;
 
     assign coarse_odd = coarse_q[0];
+    assign learn_sum = {1'b0, learn_acc} + {1'b0, CLIMB_SPAN};
+    assign learn_left = 6'(learn_sum - {1'b0, learn_rate});
 
     logic decide, vote;
     assign decide = reads == 2'd2;
@@ -226,16 +241,25 @@ module itadel_ctrl (
     assign offset_kept = fine_kept - cal_base;
     assign offset_trial = offset_kept | (5'd1 << (trial - 3'd1));
 
-    // walk towards the override codes: one coarse and up to four fine steps a frame
+    // walk towards the override or preset codes. A frame moves coarse by one, or fine by up to four,
+    // or both only in opposite directions, so that no edge takes a coarse and a fine step the same
+    // way. With search high the codes jump first, since the line then holds no pulse at the load,
+    // and search falls in a frame of its own
+    logic       walk_at, coarse_walks, walk_up, fine_up, fine_walks;
     logic [4:0] fine_gap;
     logic [5:0] walk_coarse;
     logic [4:0] walk_fine;
 
-    assign fine_gap = cfg_fine > fine_q ? cfg_fine - fine_q : fine_q - cfg_fine;
-    assign walk_coarse = cfg_coarse > coarse_q ? coarse_q + 6'd1 :
-                         cfg_coarse < coarse_q ? coarse_q - 6'd1 : coarse_q;
-    assign walk_fine = fine_gap <= 5'd4 ? cfg_fine :
-                       cfg_fine > fine_q ? fine_q + 5'd4 : fine_q - 5'd4;
+    assign walk_at = coarse_q == cfg_coarse && fine_q == cfg_fine;
+    assign coarse_walks = cfg_coarse != coarse_q;
+    assign walk_up = cfg_coarse > coarse_q;
+    assign fine_up = cfg_fine > fine_q;
+    assign fine_walks = !coarse_walks || fine_up != walk_up;
+    assign fine_gap = fine_up ? cfg_fine - fine_q : fine_q - cfg_fine;
+    assign walk_coarse = search_q ? cfg_coarse : !coarse_walks ? coarse_q :
+                         walk_up ? coarse_q + 6'd1 : coarse_q - 6'd1;
+    assign walk_fine = search_q ? cfg_fine : !fine_walks ? fine_q :
+                       fine_gap <= 5'd4 ? cfg_fine : fine_up ? fine_q + 5'd4 : fine_q - 5'd4;
 
     always_comb begin
         phase_next = phase;
@@ -247,6 +271,7 @@ module itadel_ctrl (
         fine_base_next = fine_base;
         found_fine_next = found_fine;
         cal_base_next = cal_base;
+        cal_below_next = cal_below;
         reads_next = reads;
         last_up_next = last_up;
         have_direction_next = have_direction;
@@ -261,7 +286,7 @@ module itadel_ctrl (
         lol_event = 1'b0;
         cal_done = 1'b0;
         cal_ok = 1'b0;
-        cal_ratio = found_fine - fine_kept;
+        cal_ratio = cal_below ? fine_kept - found_fine : found_fine - fine_kept;
         learn_armed_next = learn_armed;
         learn_up_next = learn_up;
         learn_odd_next = learn_odd;
@@ -269,8 +294,14 @@ module itadel_ctrl (
         learn_ratio_next = learn_ratio;
         learn_first_next = learn_first;
         learn_reversed_next = learn_reversed;
+        learn_fresh_next = learn_fresh;
+        learn_rate_next = learn_rate;
+        learn_acc_next = learn_acc;
+        learn_shift_next = learn_shift;
+        climb_up_next = climb_up;
+        climb_down_next = climb_down;
         learn_done = 1'b0;
-        learn_twice = 8'sd0;
+        learn_twice = 9'sd0;
         learn_value = 5'd0;
         ratio_up = coarse_odd ? ratio_odd : ratio_even;
         ratio_down = coarse_odd ? ratio_even : ratio_odd;
@@ -281,10 +312,10 @@ module itadel_ctrl (
         counted_restart = 1'b0;
 
         // register and rate restarts wait for a decision edge, so codes still change
-        // at most once in three frames
+        // at most once in three frames; under freeze no decision is made, so they wait for its end
         user_restart = command_restart | user_restart_held;
         rate_restart_now = rate_restart | rate_restart_held;
-        boundary = decide || phase == PARKED || phase == HOLD || cfg_freeze || rate_stuck_sync;
+        boundary = decide || phase == PARKED || phase == HOLD || rate_stuck_sync;
         user_restart_held_next = user_restart & ~boundary;
         rate_restart_held_next = rate_restart_now & ~boundary;
 
@@ -305,10 +336,10 @@ module itadel_ctrl (
                 restarts_next = 2'd0;
                 begin_search = 1'b1;
             end
-        end else if (cfg_override) begin
+        end else if (cfg_override || (phase == HOLD && cfg_start_track && (search_q || !walk_at))) begin
             clear_lock = 1'b1;
             phase_next = HOLD;
-            search_next = 1'b0;
+            search_next = search_q & ~walk_at;
             reads_next = 2'd0;
             coarse_next = walk_coarse;
             fine_next = walk_fine;
@@ -354,10 +385,21 @@ module itadel_ctrl (
                     end else if (fine_kept >= FINE_START && coarse_q != COARSE_MAX) begin
                         // measure the step ratio at the next coarse code
                         found_fine_next = fine_kept;
+                        cal_below_next = 1'b0;
                         cal_base_next = fine_kept > CAL_SPAN ? fine_kept - CAL_SPAN : 5'd0;
                         coarse_next = coarse_q + 6'd1;
                         fine_base_next = fine_kept > CAL_SPAN ? fine_kept - CAL_SPAN : 5'd0;
                         fine_next = (fine_kept > CAL_SPAN ? fine_kept - CAL_SPAN : 5'd0) + 5'd8;
+                        trial_next = 3'd3;
+                        phase_next = CALIBRATE;
+                    end else if (fine_kept < FINE_START && coarse_q != 6'd0) begin
+                        // or at the code below, where the same delay lies higher in the fine range
+                        found_fine_next = fine_kept;
+                        cal_below_next = 1'b1;
+                        cal_base_next = fine_kept > CAL_LOW_MOST ? FINE_START : fine_kept + CAL_GAP;
+                        coarse_next = coarse_q - 6'd1;
+                        fine_base_next = fine_kept > CAL_LOW_MOST ? FINE_START : fine_kept + CAL_GAP;
+                        fine_next = (fine_kept > CAL_LOW_MOST ? FINE_START : fine_kept + CAL_GAP) + 5'd8;
                         trial_next = 3'd3;
                         phase_next = CALIBRATE;
                     end else begin
@@ -376,8 +418,9 @@ module itadel_ctrl (
                         fine_next = fine_kept;
                         cal_done = 1'b1;
                         // a result at either end of the trial range, or from a fine search pinned
-                        // at 31, was not measured
-                        cal_ok = found_fine >= fine_kept && found_fine != FINE_MAX &&
+                        // at its end, was not measured
+                        cal_ok = (cal_below ? fine_kept >= found_fine && found_fine != 5'd0
+                                            : found_fine >= fine_kept && found_fine != FINE_MAX) &&
                                  offset_kept != 5'd0 && offset_kept != 5'd15 &&
                                  cal_ratio >= RATIO_LEAST && cal_ratio <= RATIO_MOST;
                         search_next = 1'b0;
@@ -399,29 +442,54 @@ module itadel_ctrl (
                     end
 
                     // learn the ratio of each pair's parity from where the dither settles after a
-                    // handover: the midpoint of the first two reversals against the handover code
+                    // handover: the midpoint of the first two reversals against the handover code. The
+                    // first decision after it turns back whenever the ratio was wrong, and is no reversal.
+                    // A drift moves the dither on while the loop settles, so the midpoint is taken back by
+                    // the drift rate of the climb to the handover, CLIMB_SPAN fine codes over its decisions
                     if (handover) begin
                         learn_armed_next = 1'b1;
+                        learn_fresh_next = 1'b1;
                         learn_up_next = vote;
                         learn_odd_next = vote ? coarse_odd : ~coarse_odd;
                         learn_from_next = fine_next;
                         learn_ratio_next = vote ? ratio_up : ratio_down;
                         learn_reversed_next = 1'b0;
-                    end else if (learn_armed && have_direction && vote != last_up) begin
-                        if (!learn_reversed) begin
-                            learn_first_next = fine_q;
-                            learn_reversed_next = 1'b1;
+                        learn_rate_next = vote ? (climb_up == CLIMB_MOST ? CLIMB_MOST : climb_up + 6'd1)
+                                               : (climb_down == CLIMB_MOST ? CLIMB_MOST : climb_down + 6'd1);
+                        learn_acc_next = (vote ? climb_up + 6'd1 : climb_down + 6'd1) >> 1;
+                        learn_shift_next = 4'd0;
+                    end else if (learn_armed) begin
+                        learn_fresh_next = 1'b0;
+                        if (learn_sum >= {1'b0, learn_rate}) begin
+                            learn_acc_next = learn_left;
+                            if (learn_shift != 4'd15) learn_shift_next = learn_shift + 4'd1;
                         end else begin
-                            learn_twice = learn_up
-                                ? 8'sd2 * $signed({3'd0, learn_ratio}) + 8'sd2 * $signed({3'd0, learn_from})
-                                  - $signed({3'd0, learn_first}) - $signed({3'd0, fine_q}) - 8'sd1
-                                : 8'sd2 * $signed({3'd0, learn_ratio}) - 8'sd2 * $signed({3'd0, learn_from})
-                                  + $signed({3'd0, learn_first}) + $signed({3'd0, fine_q}) - 8'sd1;
-                            learn_value = 5'((learn_twice + 8'sd1) >>> 1);
-                            learn_done = learn_twice >= 8'sd5 && learn_twice <= 8'sd48;
-                            learn_armed_next = 1'b0;
+                            learn_acc_next = 6'(learn_sum);
+                        end
+                        if (!learn_fresh && have_direction && vote != last_up) begin
+                            if (!learn_reversed) begin
+                                learn_first_next = fine_q;
+                                learn_reversed_next = 1'b1;
+                            end else begin
+                                learn_twice = learn_up
+                                    ? 9'sd2 * $signed({4'd0, learn_ratio}) + 9'sd2 * $signed({4'd0, learn_from})
+                                      - $signed({4'd0, learn_first}) - $signed({4'd0, fine_q}) - 9'sd1
+                                      + 9'sd2 * $signed({5'd0, learn_shift})
+                                    : 9'sd2 * $signed({4'd0, learn_ratio}) - 9'sd2 * $signed({4'd0, learn_from})
+                                      + $signed({4'd0, learn_first}) + $signed({4'd0, fine_q}) - 9'sd1
+                                      + 9'sd2 * $signed({5'd0, learn_shift});
+                                learn_value = 5'((learn_twice + 9'sd1) >>> 1);
+                                learn_done = learn_twice >= 9'sd5 && learn_twice <= 9'sd48;
+                                learn_armed_next = 1'b0;
+                            end
                         end
                     end
+
+                    // decisions since the fine code last stood CLIMB_SPAN codes inside either handover code
+                    climb_up_next = fine_q <= HANDOVER_HIGH - 5'(CLIMB_SPAN) ? 6'd0 :
+                                    climb_up == CLIMB_MOST ? CLIMB_MOST : climb_up + 6'd1;
+                    climb_down_next = fine_q >= HANDOVER_LOW + 5'(CLIMB_SPAN) ? 6'd0 :
+                                      climb_down == CLIMB_MOST ? CLIMB_MOST : climb_down + 6'd1;
 
                     have_direction_next = 1'b1;
                     last_up_next = vote;
@@ -482,6 +550,9 @@ module itadel_ctrl (
 
         if (clear_lock) begin
             learn_armed_next = 1'b0;
+            learn_fresh_next = 1'b0;
+            climb_up_next = CLIMB_MOST;
+            climb_down_next = CLIMB_MOST;
             locked_next = 1'b0;
             reversals_next = 2'd0;
             have_direction_next = 1'b0;
@@ -490,15 +561,30 @@ module itadel_ctrl (
         end
     end
 
+    // the outputs show the preset combinationally only until clk_div first runs
+    always_ff @(posedge clk_div or negedge reg_rst_n)
+        if (!reg_rst_n) started <= 1'b0;
+        else            started <= 1'b1;
+
     always_ff @(posedge clk_div) begin
+        if (!started) begin
+            coarse_q <= preset_coarse;
+            fine_q <= preset_fine;
+            search_q <= ~preset_hold;
+        end else if (!div_run && !(cfg_override | cfg_start_track)) begin
+            coarse_q <= COARSE_START;
+            fine_q <= FINE_START;
+            search_q <= 1'b1;
+        end else if (!div_run) begin
+            coarse_q <= walk_coarse;
+            fine_q <= walk_fine;
+            search_q <= search_q & ~walk_at;
+        end
+
         if (!div_run) begin
             // loaded every edge while held, so the first frame after release runs the preset
-            if (cfg_override)         phase <= HOLD;
-            else if (cfg_start_track) phase <= TRACKING;
-            else                      phase <= COARSE_SEARCH;
-            coarse_q <= cfg_coarse;
-            fine_q <= cfg_override | cfg_start_track ? cfg_fine : FINE_START;
-            search_q <= ~(cfg_override | cfg_start_track);
+            if (cfg_override | cfg_start_track) phase <= HOLD;
+            else                                phase <= COARSE_SEARCH;
             load_q <= 1'b1;
             trial <= 3'd5;
             coarse_base <= 6'd0;
@@ -526,6 +612,13 @@ module itadel_ctrl (
             learn_ratio <= 5'd0;
             learn_first <= 5'd0;
             learn_reversed <= 1'b0;
+            learn_fresh <= 1'b0;
+            learn_rate <= CLIMB_MOST;
+            learn_acc <= 6'd0;
+            learn_shift <= 4'd0;
+            climb_up <= CLIMB_MOST;
+            climb_down <= CLIMB_MOST;
+            cal_below <= 1'b0;
         end else begin
             phase <= phase_next;
             coarse_q <= coarse_next;
@@ -558,6 +651,13 @@ module itadel_ctrl (
             learn_ratio <= learn_ratio_next;
             learn_first <= learn_first_next;
             learn_reversed <= learn_reversed_next;
+            learn_fresh <= learn_fresh_next;
+            learn_rate <= learn_rate_next;
+            learn_acc <= learn_acc_next;
+            learn_shift <= learn_shift_next;
+            climb_up <= climb_up_next;
+            climb_down <= climb_down_next;
+            cal_below <= cal_below_next;
         end
     end
 
@@ -593,11 +693,12 @@ module itadel_ctrl (
             if (div_run && lol_event && lol_count != 16'hffff) lol_count <= lol_count + 16'd1;
         end
 
-    // outputs; the preset is shown until the loop runs
-    assign coarse = div_run ? coarse_q : preset_coarse;
-    assign fine = div_run ? fine_q : preset_fine;
-    assign search = div_run ? search_q : ~preset_hold;
-    assign load = div_run ? load_q : 1'b1;
+    // outputs; the preset is shown until clk_div first runs, and after that every change is
+    // made just after a clk_div edge, in reset too
+    assign coarse = started ? coarse_q : preset_coarse;
+    assign fine = started ? fine_q : preset_fine;
+    assign search = started ? search_q : ~preset_hold;
+    assign load = started ? load_q : 1'b1;
     assign stuck = (div_run & park_stuck) | rate_stuck_sync;
     assign lol = div_run & lol_q;
     assign lor = lor_raw & ~stuck;

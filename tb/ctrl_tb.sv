@@ -59,6 +59,7 @@ module ctrl_tb;
     longint div_edges = 0;
     realtime div_rise_time = -1.0;
     int frame_position = 7;
+    realtime last_ref_time = 0.0;
     event ref_edge;
 
     int table_index = 0;
@@ -94,6 +95,28 @@ module ctrl_tb;
         return -1.0;
     endfunction
 
+    // fine codes that one coarse step spans at coarse c, read from code f at c + 1, or from code f at c
+    // for a calibration made at the code below
+    function automatic real table_ratio(input int t, input int c, input int f, input bit below);
+        real target;
+        if (!below)
+            return code_span(t, c, f) - real'(f);
+        target = table_delay(t, c, f);
+        for (int k = 0; k < FINE_MAX; k++)
+            if (table_delay(t, c + 1, k + 1) >= target)
+                return real'(f) - k - (target - table_delay(t, c + 1, k)) /
+                       (table_delay(t, c + 1, k + 1) - table_delay(t, c + 1, k));
+        return -1.0;
+    endfunction
+
+    // delay at a fractional fine code
+    function automatic real delay_at(input int t, input int c, input real f);
+        int k = int'($floor(f));
+        if (k >= FINE_MAX) return table_delay(t, c, FINE_MAX);
+        if (k < 0) return table_delay(t, c, 0);
+        return table_delay(t, c, k) + (f - k) * (table_delay(t, c, k + 1) - table_delay(t, c, k));
+    endfunction
+
     function automatic real path_of(input int c, input int f);
         return table_delay(table_index, c, f) + path_offset;
     endfunction
@@ -116,6 +139,14 @@ module ctrl_tb;
         return wrap(-delay, ref_period) < ref_period / 2.0;
     endfunction
 
+    // each scenario and table draws its own noise, so a change of one table moves no other result
+    function automatic integer name_seed(input string name, input int t);
+        integer value = 17;
+        for (int i = 0; i < name.len(); i++)
+            value = (value * 31 + name[i]) % 1000003;
+        return value * 8 + t + 1;
+    endfunction
+
     function automatic real jitter();
         if (jitter_rms == 0.0)
             return 0.0;
@@ -129,6 +160,7 @@ module ctrl_tb;
         #(ref_period);
         if (!ref_running) wait (ref_running);
         ref_count++;
+        last_ref_time = $realtime;
         frame_position = (frame_position + 1) % 8;
         if (frame_position == 0) begin
             div_edges++;
@@ -237,12 +269,25 @@ module ctrl_tb;
     int stuck_falls = 0;
     int handovers_up = 0, handovers_down = 0, handover_misses = 0;
     real handover_worst = 0.0;
+    int handovers_of_parity [0:1];
+    int later_misses = 0;
+    real first_worst = 0.0, later_worst = 0.0;
+    int walk_frames = 0;
+    real walk_pulse_worst = 100.0;
     real handover_limit = 0.0;
     int run_length = 0, last_direction = 0, max_run = 0;
     int episode_ratio = -1;
     longint last_change_edge = -100;
     logic [5:0] search_end_coarse = 6'd0;
     logic [4:0] search_end_fine = 5'd0;
+
+    task automatic clear_parity_counts();
+        handovers_of_parity[0] = 0;
+        handovers_of_parity[1] = 0;
+        later_misses = 0;
+        first_worst = 0.0;
+        later_worst = 0.0;
+    endtask
 
     task automatic clear_counts();
         search_rises = 0;
@@ -257,6 +302,9 @@ module ctrl_tb;
         handovers_down = 0;
         handover_misses = 0;
         handover_worst = 0.0;
+        clear_parity_counts();
+        walk_frames = 0;
+        walk_pulse_worst = 100.0;
         run_length = 0;
         last_direction = 0;
         max_run = 0;
@@ -269,10 +317,13 @@ module ctrl_tb;
         last_direction = 0;
     end
 
+    bit search_end_below = 1'b0;
+
     always @(negedge search) begin
         #1;
         search_end_coarse = coarse;
         search_end_fine = fine;
+        search_end_below = dut.cal_below;
         episode_ratio = -1;
     end
 
@@ -328,10 +379,18 @@ module ctrl_tb;
 
     always @(coarse) if (coarse > COARSE_MAX) violation(M_RANGE, $sformatf("coarse %0d", coarse));
 
-    always @(coarse or fine or search)
-        if (!hold && !in_reset && $realtime - div_rise_time > 0.5)
-            violation(M_EDGE, $sformatf("codes %0d/%0d search %b changed %0.1f ps after the edge",
-                                        coarse, fine, search, $realtime - div_rise_time));
+    // only a preset written before clk_div first runs after the register reset may move the
+    // outputs away from a clk_div edge
+    bit div_seen = 1'b0;
+
+    always @(negedge reg_rst_n) div_seen = 1'b0;
+
+    always @(posedge clk_div) if (reg_rst_n === 1'b1) div_seen = 1'b1;
+
+    always @(coarse or fine or search or load)
+        if (reg_rst_n === 1'b1 && div_seen && $realtime - div_rise_time > 0.5)
+            violation(M_EDGE, $sformatf("codes %0d/%0d search %b load %b changed %0.1f ps after the edge",
+                                        coarse, fine, search, load, $realtime - div_rise_time));
 
     always @(posedge clk_div) begin
         #2;
@@ -344,7 +403,7 @@ module ctrl_tb;
     // per-edge monitor: load, spacing, tracking steps, handovers, parking
     logic [5:0] edge_coarse;
     logic [4:0] edge_fine;
-    logic edge_search, edge_stuck;
+    logic edge_search = 1'b0, edge_stuck;
     logic [4:0] edge_ratio_even, edge_ratio_odd;
 
     always @(posedge clk_div) begin
@@ -358,13 +417,44 @@ module ctrl_tb;
         edge_monitor();
     end
 
+    // a walk frame moves coarse by one, fine by up to four, or both in opposite directions. The
+    // narrowest pulse at 4.0 GHz is worked out from the table, taking either part or both on one edge
+    task automatic walk_rule(input bit search_jump_allowed);
+        int dc, df;
+        real coarse_move, fine_move, move, pulse;
+        if (search === 1'b1) begin
+            if (!search_jump_allowed && edge_search !== 1'b1)
+                violation(M_WALK, $sformatf("walk %0d/%0d -> %0d/%0d raised search", edge_coarse, edge_fine,
+                                            coarse, fine));
+            return;
+        end
+        dc = int'(coarse) - int'(edge_coarse);
+        df = int'(fine) - int'(edge_fine);
+        if (dc == 0 && df == 0)
+            return;
+        if (edge_search === 1'b1)
+            violation(M_WALK, $sformatf("search fell with the codes moved %0d/%0d -> %0d/%0d", edge_coarse,
+                                        edge_fine, coarse, fine));
+        else if (dc > 1 || dc < -1 || df > 4 || df < -4 || dc * df > 0)
+            violation(M_WALK, $sformatf("walk %0d/%0d -> %0d/%0d", edge_coarse, edge_fine, coarse, fine));
+        coarse_move = table_delay(table_index, coarse, edge_fine) - table_delay(table_index, edge_coarse, edge_fine);
+        fine_move = table_delay(table_index, edge_coarse, fine) - table_delay(table_index, edge_coarse, edge_fine);
+        move = abs_real(coarse_move);
+        if (abs_real(fine_move) > move) move = abs_real(fine_move);
+        if (abs_real(coarse_move + fine_move) > move) move = abs_real(coarse_move + fine_move);
+        pulse = 50.0 - 100.0 * move / 250.0;
+        walk_frames++;
+        if (pulse < walk_pulse_worst) walk_pulse_worst = pulse;
+    endtask
+
     task automatic edge_monitor();
         bit changed;
-        int dc, df, direction, ratio_used, ratio_held;
+        int dc, df, direction, ratio_used, ratio_held, parity;
         real error;
         changed = coarse != edge_coarse || fine != edge_fine;
         if (in_reset) begin
             if (load !== 1'b1) violation(M_LOAD, "load low while the loop is held in reset");
+            if (changed || search !== edge_search) walk_rule(1'b1);
             return;
         end
         if (hold)
@@ -384,9 +474,7 @@ module ctrl_tb;
         dc = int'(coarse) - int'(edge_coarse);
         df = int'(fine) - int'(edge_fine);
         if (walk && !(edge_search && search)) begin
-            if (dc > 1 || dc < -1 || df > 4 || df < -4 || search !== 1'b0)
-                violation(M_WALK, $sformatf("override walk %0d/%0d -> %0d/%0d search %b",
-                                            edge_coarse, edge_fine, coarse, fine, search));
+            walk_rule(1'b0);
             return;
         end
         if (edge_search || search)
@@ -423,6 +511,11 @@ module ctrl_tb;
                                              edge_coarse, edge_fine, coarse, fine, ratio_used, ratio_held));
             error = abs_real(path_of(coarse, fine) - ref_period);
             if (error > handover_worst) handover_worst = error;
+            parity = direction > 0 ? edge_coarse[0] : coarse[0];
+            handovers_of_parity[parity]++;
+            if (handovers_of_parity[parity] == 1 && error > first_worst) first_worst = error;
+            if (handovers_of_parity[parity] > 1 && error > later_worst) later_worst = error;
+            if (handovers_of_parity[parity] > 1 && handover_limit > 0.0 && error > handover_limit) later_misses++;
             if (handover_limit > 0.0 && error > handover_limit) begin
                 handover_misses++;
                 $display("handover %0d/%0d -> %0d/%0d ratio %0d: error %.2f ps before, %.2f ps after",
@@ -522,6 +615,7 @@ module ctrl_tb;
         ref_running = 1'b1;
         table_index = t;
         ref_period = period;
+        seed = name_seed(scenario, t);
         wait_hk(3);
         reg_rst_n = 1'b1;
         hk_release = hk_count;
@@ -730,10 +824,10 @@ module ctrl_tb;
             status_read(REG_STATUS, status);
             reg_read(REG_RATIO, ratio);
             // the ratio is the fine codes that one coarse step spans at the searched pair, read from
-            // the table from the code the calibration found at the upper coarse code
+            // the table from the code the calibration found, at the upper coarse code or the lower
             if (status[5]) begin
-                ratio_ideal_pair = int'(search_end_coarse) - 1;
-                ideal_ratio = code_span(t, ratio_ideal_pair, int'(search_end_fine)) - real'(search_end_fine);
+                ratio_ideal_pair = int'(search_end_coarse) - (search_end_below ? 0 : 1);
+                ideal_ratio = table_ratio(t, ratio_ideal_pair, int'(search_end_fine), search_end_below);
                 calibrated_ratio = ratio_ideal_pair % 2 ? ratio[12:8] : ratio[4:0];
                 check($sformatf("ratio_%s", table_name[t]),
                       ratio[15] && abs_real(real'(calibrated_ratio) - ideal_ratio) <= 1.0,
@@ -1375,11 +1469,12 @@ module ctrl_tb;
         reg_write(REG_CONTROL, CTL_ENABLE | CTL_RESTART | CTL_START_TRACK);
         reg_read(REG_CONTROL, value);
         check("control_rw", value == 16'h0011, $sformatf("CONTROL %h after writing 0013", value));
-        wait_hk(2);
+        wait_frames(4);
         check("preset_shown", coarse == 6'h1a && fine == 5'd7 && search === 1'b0 && load === 1'b1,
               $sformatf("codes %0d/%0d search %b load %b", coarse, fine, search, load));
         reg_write(REG_OVERRIDE, 16'h3c05);
-        wait_hk(2);
+        wait_hk(1);
+        wait_frames(26);
         check("override_above_47", coarse == 47 && fine == 5, $sformatf("codes %0d/%0d for OVERRIDE 3c05", coarse, fine));
         reg_write(REG_CONTROL, CTL_ENABLE);
         reg_write(REG_OVERRIDE, 16'h2010);
@@ -1595,13 +1690,19 @@ module ctrl_tb;
     task automatic scenario_reset_cases();
         int cycles;
         bit found;
+        logic [10:0] codes;
         begin_scenario("reset_in_handover");
         full_reset(TABLE_SS, 320.0, CTL_ENABLE, 16'h2010);
         expect_flags(1, 0, 0);
         wait_lock(release_ref, 4 * LOCK_LIMIT, cycles);
         drift_to_handover(0.1, 3000, found);
         #(ref_period * 1.5);
+        codes = {coarse, fine};
         hold_loop();
+        #1;
+        check("held_to_edge", {coarse, fine} == codes && search === 1'b0 && lock === 1'b0,
+              $sformatf("codes %0d/%0d search %b lock %b before the next clk_div edge", coarse, fine, search, lock));
+        @(posedge clk_div);
         #1;
         check("reset_values", found && coarse == 32 && fine == 16 && search === 1'b1 && load === 1'b1 &&
               lock === 1'b0 && lol === 1'b0 && stuck === 1'b0,
@@ -1619,21 +1720,26 @@ module ctrl_tb;
         stop_reference(1);
         for (int i = 0; i < 100 && lor !== 1'b1; i++) @(posedge clk_hk);
         wait_hk(5);
+        codes = {coarse, fine};
         hold_loop();
-        #1;
-        check("reset_values", coarse == 32 && fine == 16 && search === 1'b1 && load === 1'b1 && lock === 1'b0,
-              $sformatf("codes %0d/%0d search %b load %b lock %b", coarse, fine, search, load, lock));
         wait_hk(20);
+        check("held_while_stopped", {coarse, fine} == codes && search === 1'b0 && lock === 1'b0,
+              $sformatf("codes %0d/%0d search %b lock %b with clk_div stopped", coarse, fine, search, lock));
         clear_counts();
         release_loop();
         wait_hk(100);
         resume_reference();
+        @(posedge clk_div);
+        #1;
+        check("reset_values", coarse == 32 && fine == 16 && search === 1'b1 && load === 1'b1 && lock === 1'b0,
+              $sformatf("codes %0d/%0d search %b load %b lock %b at the first clk_div edge after the return",
+                        coarse, fine, search, load, lock));
         wait_lock(ref_count, 4 * LOCK_LIMIT, cycles);
         check("lock_after_return", cycles > 0 && cycles <= LOCK_LIMIT && lor === 1'b0,
               $sformatf("lock %0d cycles after the return, lor %b", cycles, lor));
     endtask
 
-    // start in tracking from codes written while the loop is held
+    // start in tracking from codes written while the loop is held and before clk_div first runs
     task automatic scenario_preset();
         int c, f, cycles, frames;
         logic [5:0] first_coarse;
@@ -1643,6 +1749,8 @@ module ctrl_tb;
         begin_scenario("preset_track");
         nearest_codes(TABLE_TT, 250.0, c, f);
         f = f >= 4 ? f - 4 : f + 4;
+        expect_flags(1, 0, 0);
+        stop_reference(0);
         hold_loop();
         reg_rst_n = 1'b0;
         table_index = TABLE_TT;
@@ -1656,10 +1764,13 @@ module ctrl_tb;
         reg_write(REG_CONTROL, CTL_ENABLE | CTL_START_TRACK);
         #1;
         preset_ok = coarse == c && fine == f && search === 1'b0 && load === 1'b1;
+        resume_reference();
         wait_frames(5);
         preset_ok = preset_ok && coarse == c && fine == f && search === 1'b0;
         check("preset_in_reset", preset_ok, $sformatf("codes %0d/%0d search %b load %b, preset %0d/%0d",
                                                       coarse, fine, search, load, c, f));
+        for (int i = 0; i < 100 && lor === 1'b1; i++) @(posedge clk_hk);
+        wait_hk(2);
         clear_counts();
         expect_flags(0, 0, 0);
         @(ref_edge);
@@ -1682,6 +1793,284 @@ module ctrl_tb;
               abs_real(error_now()) <= 1.5 * fine_step(TABLE_TT) + 1.0,
               $sformatf("first step to %0d/%0d, restarts %0d, lock after %0d cycles, error %.2f ps",
                         first_coarse, first_fine, search_rises, cycles, error_now()));
+    endtask
+
+    // the next clk_hk rising edge lands at a frame position; returns at the clk_hk falling edge before it
+    task automatic wait_hk_at(input int position);
+        int ahead;
+        for (int i = 0; i < 400; i++) begin
+            @(negedge clk_hk);
+            ahead = int'($floor(($realtime - last_ref_time + hk_period / 2.0) / ref_period));
+            if ((frame_position + ahead) % 8 == position) return;
+        end
+        check("frame_position_found", 1'b0, $sformatf("no clk_hk edge at frame position %0d", position));
+    endtask
+
+    task automatic reg_write_here(input logic [3:0] addr, input logic [15:0] data);
+        reg_addr = addr;
+        reg_wdata = data;
+        reg_we = 1'b1;
+        @(negedge clk_hk);
+        reg_we = 1'b0;
+    endtask
+
+    // rst_n, enable and a preset taken at three positions of the frame with the reference running (R35)
+    task automatic scenario_mode_changes();
+        int cycles, c, f, moved, edges;
+        int positions [0:2] = '{1, 4, 6};
+        logic [10:0] codes;
+        begin_scenario("mode_changes");
+        full_reset(TABLE_TT, 400.0, CTL_ENABLE, 16'h2010);
+        expect_flags(0, 0, 0);
+        jitter_rms = 0.3;
+        wait_lock(release_ref, 4 * LOCK_LIMIT, cycles);
+        for (int k = 0; k < 3; k++) begin
+            // rst_n
+            wait_frames(12);
+            while (frame_position != positions[k]) @(ref_edge);
+            #(ref_period / 3.0);
+            edges = monitor_count[M_EDGE];
+            codes = {coarse, fine};
+            hold_loop();
+            @(posedge clk_div);
+            moved = {coarse, fine} != codes;
+            #1;
+            wait_frames(4);
+            check($sformatf("rst_n_at_%0d", positions[k]),
+                  coarse == 32 && fine == 16 && search === 1'b1 && load === 1'b1 && lock === 1'b0 &&
+                  !moved && monitor_count[M_EDGE] == edges,
+                  $sformatf("codes %0d/%0d search %b load %b lock %b, moved before the edge %0d", coarse, fine,
+                            search, load, lock, moved));
+            clear_counts();
+            @(ref_edge);
+            #(ref_period / 3.0);
+            release_loop();
+            wait_lock(release_ref, 4 * LOCK_LIMIT, cycles);
+            check($sformatf("relock_after_rst_n_%0d", positions[k]), cycles > 0 && cycles <= LOCK_LIMIT,
+                  $sformatf("lock after %0d cycles", cycles));
+
+            // enable
+            wait_frames(12);
+            edges = monitor_count[M_EDGE];
+            wait_hk_at(positions[k]);
+            hold = 1'b1;
+            reg_write_here(REG_CONTROL, 16'h0000);
+            in_reset = 1'b1;
+            wait_frames(4);
+            check($sformatf("disable_at_%0d", positions[k]),
+                  coarse == 32 && fine == 16 && search === 1'b1 && load === 1'b1 && lock === 1'b0 &&
+                  monitor_count[M_EDGE] == edges,
+                  $sformatf("codes %0d/%0d search %b load %b lock %b", coarse, fine, search, load, lock));
+
+            // a preset while disabled, then enable with start in tracking
+            nearest_codes(TABLE_TT, ref_period - path_offset, c, f);
+            reg_write(REG_OVERRIDE, {2'b00, c[5:0], 3'b000, f[4:0]});
+            wait_hk_at(positions[k]);
+            reg_write_here(REG_CONTROL, CTL_START_TRACK);
+            wait_frames(3);
+            check($sformatf("preset_at_%0d", positions[k]),
+                  coarse == c && fine == f && search === 1'b0 && monitor_count[M_EDGE] == edges,
+                  $sformatf("codes %0d/%0d search %b, preset %0d/%0d", coarse, fine, search, c, f));
+            clear_counts();
+            in_reset = 1'b0;
+            wait_hk_at(positions[k]);
+            reg_write_here(REG_CONTROL, CTL_ENABLE | CTL_START_TRACK);
+            release_ref = ref_count;
+            last_change_edge = -100;
+            hold_until = div_edges + 6;
+            hold_release = 1'b1;
+            wait_lock(release_ref, 4 * LOCK_LIMIT, cycles);
+            check($sformatf("enabled_in_tracking_%0d", positions[k]),
+                  cycles > 0 && cycles <= LOCK_LIMIT && search_rises == 0,
+                  $sformatf("lock after %0d cycles, restarts %0d", cycles, search_rises));
+            reg_write(REG_CONTROL, CTL_ENABLE);
+            wait_taken();
+        end
+
+        // a preset far from the codes, written with the loop held and the reference running
+        wait_frames(12);
+        codes = {coarse, fine};
+        c = coarse > 24 ? coarse - 20 : coarse + 20;
+        f = fine > 15 ? 3 : 28;
+        #(ref_period / 3.0);
+        hold_loop();
+        wait_frames(4);
+        clear_counts();
+        reg_write(REG_OVERRIDE, {2'b00, c[5:0], 3'b000, f[4:0]});
+        wait_hk_at(positions[1]);
+        reg_write_here(REG_CONTROL, CTL_ENABLE | CTL_START_TRACK);
+        moved = 0;
+        while ((coarse != c || fine != f || search !== 1'b0) && moved < 100) begin
+            @(posedge clk_div);
+            moved++;
+        end
+        check("far_preset_in_reset", coarse == c && fine == f && search === 1'b0 && moved < 100,
+              $sformatf("codes %0d/%0d search %b after %0d frames, preset %0d/%0d", coarse, fine, search, moved, c, f));
+
+        // a second preset while it is shown walks there
+        c = codes[10:5];
+        f = codes[4:0];
+        reg_write(REG_OVERRIDE, {2'b00, c[5:0], 3'b000, f[4:0]});
+        moved = 0;
+        while ((coarse != c || fine != f) && moved < 100) begin
+            @(posedge clk_div);
+            moved++;
+        end
+        $display("summary preset_walk: %0d frames, narrowest pulse %.2f%% at 4.0 GHz on the tt table", walk_frames,
+                 walk_pulse_worst);
+        check("preset_walk", coarse == c && fine == f && moved >= 20 && walk_pulse_worst >= 40.0,
+              $sformatf("codes %0d/%0d after %0d frames, narrowest pulse %.2f%%", coarse, fine, moved, walk_pulse_worst));
+        reg_write(REG_CONTROL, CTL_ENABLE);
+        release_loop();
+        wait_lock(release_ref, 4 * LOCK_LIMIT, cycles);
+        check("relock_after_far_preset", cycles > 0 && cycles <= LOCK_LIMIT, $sformatf("lock after %0d cycles", cycles));
+    endtask
+
+    // a rate change and a register restart under freeze wait for its end (R34)
+    task automatic scenario_freeze(input bit rate_change);
+        int cycles, moved, searches;
+        logic [10:0] codes;
+        logic [15:0] status;
+        begin_scenario(rate_change ? "freeze_rate_change" : "freeze_restart");
+        full_reset(TABLE_TT, 250.0, CTL_ENABLE, 16'h2010);
+        expect_flags(0, 0, 0);
+        jitter_rms = 0.3;
+        wait_lock(release_ref, 4 * LOCK_LIMIT, cycles);
+        wait_hk(4 * WINDOW);
+        reg_read(REG_RATE_LOCKED, status);
+        check("rate_latched", status[15] === 1'b1, $sformatf("RATE_LOCKED %h", status));
+        reg_write(REG_CONTROL, CTL_ENABLE | CTL_FREEZE);
+        wait_taken();
+        codes = {coarse, fine};
+        searches = search_rises;
+        if (rate_change) begin
+            ref_period = 1000.0 / 3.8;
+        end else begin
+            reg_write(REG_CONTROL, CTL_ENABLE | CTL_FREEZE | CTL_RESTART);
+            wait_taken();
+        end
+        moved = 0;
+        repeat (4 * WINDOW) begin
+            @(posedge clk_hk);
+            if ({coarse, fine} != codes || search !== 1'b0) moved++;
+        end
+        check("frozen", moved == 0 && search_rises == searches,
+              $sformatf("%0d housekeeping cycles with codes or search moved over four rate windows, restarts %0d",
+                        moved, search_rises - searches));
+        reg_write(REG_CONTROL, CTL_ENABLE);
+        wait_taken();
+        wait_lock(ref_count, 4 * LOCK_LIMIT, cycles);
+        wait_hk(4 * WINDOW);
+        check("one_search_after", search_rises - searches == 1 && cycles > 0 && cycles <= LOCK_LIMIT && lock === 1'b1,
+              $sformatf("%0d searches after the freeze, lock after %0d cycles", search_rises - searches, cycles));
+    endtask
+
+    // a search whose fine result is low calibrates at the code below, then drift both ways (R32)
+    task automatic scenario_low_search(input int t);
+        int cycles, c = 12, made;
+        real limit;
+        logic [15:0] ratio;
+        begin_scenario($sformatf("low_search_%s", table_name[t]));
+        full_reset(t, 312.5, CTL_ENABLE, 16'h2010);
+        expect_flags(0, 0, 0);
+        jitter_rms = 0.3;
+        // the coarse search sees the target above fine 16 at c, the fine search below it
+        path_offset = ref_period - delay_at(t, c, 20.5);
+        wait (dut.phase == 3'd1);
+        path_offset = ref_period - delay_at(t, c, 10.5);
+        wait_lock(release_ref, 4 * LOCK_LIMIT, cycles);
+        status_read(REG_RATIO, ratio);
+        check("calibrated_below", ratio[15] === 1'b1 && search_end_below && search_end_coarse == c - 1 &&
+              cycles > 0 && cycles <= LOCK_LIMIT,
+              $sformatf("calibrated %b below %b, search ended at %0d/%0d, ratio %0d, lock after %0d cycles",
+                        ratio[15], search_end_below, search_end_coarse, search_end_fine, ratio[4:0], cycles));
+        $display("summary low_search %s: ratio %0d at %0d/%0d, table %.2f", table_name[t], ratio[4:0],
+                 search_end_coarse, c, table_ratio(t, c - 1, int'(search_end_fine), 1'b1));
+        limit = 2.0 * fine_step(t);
+        handover_limit = limit;
+        max_run = 0;
+        drift_across(-0.1, 4, 8000, made);
+        drift_across(0.1, 4, 8000, made);
+        handover_limit = 0.0;
+        $display("summary handover_error low_search %s: worst %.2f ps, first of each parity %.2f ps, limit %.2f ps",
+                 table_name[t], handover_worst, first_worst, limit);
+        check("handover_error", handover_misses == 0 && handovers_up >= 3 && handovers_down >= 3,
+              $sformatf("%0d of %0d handovers above %.2f ps, worst %.2f ps", handover_misses,
+                        handovers_up + handovers_down, limit, handover_worst));
+        check("no_run_of_eight", max_run < 8 && lol_rises == 0 && search_rises == 0,
+              $sformatf("longest run %0d, lol %0d, restarts %0d", max_run, lol_rises, search_rises));
+    endtask
+
+    // a wrong ratio written while locked, then drift both ways across three handovers of each parity (R33)
+    task automatic scenario_ratio_written(input int t, input int written, input real rate, input string speed);
+        int cycles, made;
+        real limit;
+        begin_scenario($sformatf("ratio_%0d_%s_%s", written, speed, table_name[t]));
+        full_reset(t, 312.5, CTL_ENABLE, 16'h2010);
+        expect_flags(0, 0, 1);
+        jitter_rms = 0.3;
+        wait_lock(release_ref, 4 * LOCK_LIMIT, cycles);
+        wait_frames(12);
+        reg_write(REG_RATIO, written);
+        wait_taken();
+        clear_parity_counts();
+        limit = 2.0 * fine_step(t);
+        handover_limit = limit;
+        max_run = 0;
+        if (coarse < 24) begin
+            drift_across(-rate, 6, 60000, made);
+            drift_across(rate, 6, 60000, made);
+        end else begin
+            drift_across(rate, 6, 60000, made);
+            drift_across(-rate, 6, 60000, made);
+        end
+        handover_limit = 0.0;
+        $display("summary ratio_written %0d %s %s: first of each parity %.2f ps, later worst %.2f ps, limit %.2f ps, %0d and %0d handovers of even and odd pairs, restarts %0d",
+                 written, speed, table_name[t], first_worst, later_worst, limit, handovers_of_parity[0],
+                 handovers_of_parity[1], search_rises);
+        check("second_handover", later_misses == 0 && handovers_of_parity[0] >= 3 && handovers_of_parity[1] >= 3,
+              $sformatf("%0d later handovers above %.2f ps, worst %.2f ps, %0d even and %0d odd", later_misses,
+                        limit, later_worst, handovers_of_parity[0], handovers_of_parity[1]));
+    endtask
+
+    // override walks down and up across ten coarse codes at 4.0 GHz, every pulse from the table (R36)
+    task automatic scenario_walk(input int t);
+        int cycles, frames, top;
+        logic [15:0] targets [0:2];
+        begin_scenario($sformatf("walk_%s", table_name[t]));
+        full_reset(t, 250.0, CTL_ENABLE, 16'h2010);
+        expect_flags(0, 0, 0);
+        wait_lock(release_ref, 4 * LOCK_LIMIT, cycles);
+        top = coarse < 10 ? 10 : coarse;
+        targets[0] = {2'b00, 6'(top), 3'b000, 5'd20};
+        targets[1] = {2'b00, 6'(top - 10), 3'b000, 5'd4};
+        targets[2] = targets[0];
+        walk = 1'b1;
+        reg_write(REG_CONTROL, CTL_ENABLE | CTL_OVERRIDE);
+        for (int i = 0; i < 3; i++) begin
+            reg_write(REG_OVERRIDE, targets[i]);
+            frames = 0;
+            while ((coarse != targets[i][13:8] || fine != targets[i][4:0]) && frames < 100) begin
+                @(posedge clk_div);
+                frames++;
+            end
+            if (i == 0) begin
+                walk_frames = 0;
+                walk_pulse_worst = 100.0;
+            end
+            check($sformatf("reached_%0d", i), frames < 100,
+                  $sformatf("codes %0d/%0d after %0d frames, target %0d/%0d", coarse, fine, frames,
+                            targets[i][13:8], targets[i][4:0]));
+        end
+        $display("summary walk %s: %0d frames, narrowest pulse %.2f%% at 4.0 GHz", table_name[t], walk_frames,
+                 walk_pulse_worst);
+        check("pulse", walk_frames >= 24 && walk_pulse_worst >= 40.0,
+              $sformatf("narrowest pulse %.2f%% over %0d walk frames, limit 40%%", walk_pulse_worst, walk_frames));
+        reg_write(REG_CONTROL, CTL_ENABLE);
+        walk = 1'b0;
+        wait_taken();
+        wait_lock(ref_count, 4 * LOCK_LIMIT, cycles);
+        check("lock_after", cycles > 0 && cycles <= LOCK_LIMIT, $sformatf("lock after %0d cycles", cycles));
     endtask
 
     // run
@@ -1766,6 +2155,22 @@ module ctrl_tb;
         if (selected("registers")) scenario_restart_phase();
         if (selected("reset")) scenario_reset_cases();
         if (selected("preset")) scenario_preset();
+        if (selected("mode")) scenario_mode_changes();
+        if (selected("freeze")) begin
+            scenario_freeze(1'b1);
+            scenario_freeze(1'b0);
+        end
+        if (selected("low_search"))
+            for (int t = 0; t < 4; t++) scenario_low_search(t);
+        if (selected("ratio_written"))
+            for (int t = 0; t < 4; t++) begin
+                scenario_ratio_written(t, 4, 0.1, "fast");
+                scenario_ratio_written(t, 20, 0.1, "fast");
+                scenario_ratio_written(t, 4, 0.02, "slow");
+                scenario_ratio_written(t, 20, 0.02, "slow");
+            end
+        if (selected("walk"))
+            for (int t = 0; t < 4; t++) scenario_walk(t);
 
         scenario = "monitors";
         for (int i = 0; i < MONITORS; i++)

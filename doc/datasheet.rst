@@ -23,7 +23,9 @@ decision is the majority of three reads, so it takes exactly three frames (24 re
 
 The search sets the coarse code in six binary decisions with the fine code at 16, then the fine code in
 five. It then measures the step ratio, one coarse step in fine steps, by a four-decision binary search for
-the same delay at the next coarse code, and tracking starts there. Tracking moves the fine code one step a
+the same delay at the next coarse code, or at the coarse code below when the fine result is under 16, and
+tracking starts there. Only a search that ends at coarse 47 with a high fine result, or at coarse 0 with a
+low one, keeps the ratio it had. Tracking moves the fine code one step a
 decision. A decision for more delay at a fine code of 23 or more hands over to the next coarse code at
 the fine code plus one less the ratio, and a decision for less delay at 8 or less hands over to the coarse
 code below at the fine code less one plus the ratio. The path then moves by the step less the ratio plus
@@ -35,7 +37,12 @@ Coarse steps alternate by about 5% between even and odd units, so the controller
 handovers above an even coarse code and one above an odd one. The search sets both. After each handover the
 controller takes the first two reversals of the decision, whose midpoint is where the path meets the target,
 and from the distance between that midpoint and the code the handover went to it learns the ratio of that
-pair's parity.
+pair's parity. The first decision after a handover turns back whenever the ratio was wrong, so it is not
+taken as a reversal. A drift moves the dither on while the loop settles, so the midpoint is taken back by
+the drift rate that the loop showed on its climb to the handover (eight fine codes over the decisions they
+took), counted over the decisions since the handover. A wrong ratio (a RATIO write, a start in tracking, or
+a search that could not measure it) is thus corrected at the first handover of each parity, and the second
+lands within two fine steps.
 
 .. list-table:: Lock from reset, reference cycles
    :header-rows: 1
@@ -56,9 +63,9 @@ pair's parity.
      - 448
 
 The step-ratio measurement keeps the binding lock row but costs the 400-cycle stretch row by about 48
-cycles. In the logic bench (tb/run_logic.py, around the path tables of tests/cases/path_tables) lock
-from reset release took 444 to 494 reference cycles at 2.5 and 4.0 GHz; the worst was 494 with the ss
-table with doubled wire loads. The lock rows of the specification are judged by the loop model on the
+cycles. In the logic bench (tb/run_logic.py, around the measured path tables of tests/cases/path_tables)
+lock from reset release took 445 to 496 reference cycles at 2.5 and 4.0 GHz; the worst was 496 with the ff
+table (tb/README.md, Results). The lock rows of the specification are judged by the loop model on the
 blocks measured at each corner (Loop model, below).
 
 Loop model
@@ -280,7 +287,10 @@ like any other. Eight tracking decisions in a row at such an extreme, asking pas
 Eight decisions in one direction also restart it, and raise lol if the loop was locked. Three automatic
 restarts in a row raise stuck and park the loop with its codes held and no loads. Lock rising clears the
 restart count, and a register restart or reset clears stuck. Every restart, loss of lock and loss of
-reference clears the lock state.
+reference clears the lock state. A written ratio more than about seven codes away from the line's (the
+reset value of 4 is 6.5 to 9 codes under the measured ratios of 10.5 to 12.9) lands the first handover far
+enough off for eight decisions in one direction, so it raises lol and restarts the search, which measures
+the ratio.
 
 A 10-bit Gray counter on ckdiv is sampled in clk_hk through two flip-flops. A value unchanged for four
 clk_hk cycles raises lor. The codes then hold because ckdiv has stopped. When the reference returns,
@@ -292,6 +302,10 @@ restarts the search. Three windows in a row with a sample unchanged, or lor risi
 cycles, also raise stuck, which catches a reference too slow for the counter. The rate for lock is latched
 from the first whole window that starts after lock rises and is kept across a loss of reference. In lock a
 judged window more than 4% away from it restarts the search.
+
+Freeze holds the codes and the mode, and no decision is made while it is set. A register restart, or a
+rate restart from a judged window, waits until freeze is cleared and is taken at the first decision after
+it.
 
 Registers
 ~~~~~~~~~
@@ -308,7 +322,8 @@ Registers
      - CONTROL
      - rw
      - [0] enable (0 holds the loop in reset), [1] restart (write 1 to restart the search and clear stuck,
-       reads 0), [2] freeze (codes held, no decisions), [3] override (walk to and hold the OVERRIDE codes),
+       reads 0), [2] freeze (codes and mode held, no decisions, restarts wait), [3] override (walk to and
+       hold the OVERRIDE codes),
        [4] start_track (leave reset, or override, in tracking)
      - 0x0001
    * - 1
@@ -358,16 +373,22 @@ Registers
 Writes to CONTROL, OVERRIDE and RATIO reach the clk_div side through a toggle handshake that holds the data
 in transfer registers until acknowledged, and STATUS[10] is high until then. A write while ckdiv is
 stopped is taken when it returns. Status and codes come back through a snapshot handshake, so they lag the
-outputs by a few clk_hk cycles. With override set, the codes walk to the OVERRIDE codes by one coarse step
-and at most four fine steps a frame with search low, so the clock keeps running cleanly.
+outputs by a few clk_hk cycles. With override set, the codes walk to the OVERRIDE codes with search low. A
+walk frame moves coarse by one, or fine by up to four, or both only in opposite directions, so no leaf edge
+takes a coarse and a fine step the same way. From search the codes jump to the OVERRIDE codes with search
+still high, since the line then holds no pulse at the load, and search falls in a frame of its own.
 
-While the loop is held in reset (rst_n low, or enable low) the code, search and load outputs show the
-preset from OVERRIDE and CONTROL (the OVERRIDE codes with search low when start_track or override is set,
-else coarse 32 and fine 16 with search high), and the clk_div side takes the preset and any RATIO write at
-its first edge. These registers must be written only while the loop is held for a preset, which is the one
-crossing without a synchroniser. This is how the loop bench starts from preset codes: it writes OVERRIDE,
-RATIO and CONTROL (enable and start_track) with rst_n low and releases rst_n 1 ns after power-up, with no
-parameter in the RTL.
+The code, search and load outputs change only just after a ckdiv edge, in reset too. While the loop is
+held (rst_n low, or enable low) its target is the preset from OVERRIDE and CONTROL: the OVERRIDE codes with
+search low when start_track or override is set, else coarse 32 and fine 16 with search high. A search
+preset is taken at the next ckdiv edge, as a restart is, and the leaf then gets the one gated pulse a frame
+of search. A tracking preset is reached by the walk above, and the leaf gets every pulse at the codes of
+the walk. Load is high in every frame while the loop is held. After release a start in tracking walks on
+until it reaches its preset, then tracks. Only before ckdiv first runs after the register reset do the
+outputs show the preset at once, since no edge is in the line: this is how the loop bench starts from
+preset codes. It writes OVERRIDE, RATIO and CONTROL (enable and start_track) with rst_n low before the
+divider's first edge, and releases rst_n 1 ns after power-up, with no parameter in the RTL. The register
+reset itself moves the outputs at once, and is meant for power-up.
 
 .. list-table:: Clock-domain crossings
    :header-rows: 1
@@ -385,8 +406,10 @@ parameter in the RTL.
      - clk_hk, clk_div
      - toggle request and acknowledge, data held in transfer registers
    * - preset codes, search and ratio while the loop is held
-     - clk_hk, clk_div outputs
-     - quasi-static, written only while the loop is held
+     - clk_hk, clk_div
+     - sampled on every ckdiv edge while held, without a synchroniser; a write can give one edge a wrong
+       target, which the walk turns into one bounded step, and a ratio write should be made while held
+       before ckdiv runs, or through the handshake
    * - Gray count of ckdiv
      - clk_div, clk_hk
      - two flip-flops, one bit changes at a time

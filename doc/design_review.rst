@@ -375,7 +375,10 @@ None of these fixes is built yet, so each run below is the one that will show th
      - Every search that can measure the ratio measures it, at the coarse code below when the fine result
        is low.
      - Logic bench drift both ways after a search whose fine result is under 16, on every table.
-     - not yet run; open, listed in signoff/pending (ratio-after-skipped-calibration, C10)
+     - run: ``python3 tb/run_logic.py`` on commit 8bb73fe and its successors (tb/README.md, Results), scenarios low_search_TABLE: calibrated at the code below on every table,
+       every handover within two fine steps (worst 1.76, 2.35, 1.10 and 2.76 ps at tt, ss, ff and ss_w2);
+       fixed. A search that ends at coarse 0 with a low fine result, or at 47 with a high one, still keeps
+       its ratio
    * - R33
      - The learned ratio takes the first decision after a handover as a reversal, so it moves about half
        way to the true ratio per handover. With RATIO written as 4 at tt (true about 9) the 3rd and 4th
@@ -385,7 +388,10 @@ None of these fixes is built yet, so each run below is the one that will show th
        the first decision.
      - Logic bench with RATIO written as 4 and as 20, drift both ways across three handovers of each
        parity; the model follows.
-     - not yet run; open
+     - run: ``python3 tb/run_logic.py`` on commit 8bb73fe and its successors (tb/README.md, Results), scenarios ratio_4 and ratio_20 at 0.02 and 0.1 ps a frame on every table:
+       every later handover within two fine steps but one, the listed miss ratio_20_fast_tt (C25). The
+       first decision after a handover is no reversal, and the midpoint is taken back by the drift (C24);
+       fixed. The model: see the model's runs
    * - R34
      - Freeze counts as a decision boundary, so a rate restart or a register restart is taken while
        frozen: the codes jump to (32,16) with search high and the leaf gets one pulse in eight until freeze
@@ -394,7 +400,8 @@ None of these fixes is built yet, so each run below is the one that will show th
      - Rate and register restarts stay pending while frozen and are taken after.
      - Logic bench: freeze with a rate change and with a register restart, held four windows, then
        unfrozen.
-     - not yet run; open
+     - run: ``python3 tb/run_logic.py`` on commit 8bb73fe and its successors (tb/README.md, Results), scenarios freeze_rate_change and freeze_restart: codes and search held
+       four windows, one search after freeze is cleared, lock in 369 and 393 cycles; fixed
    * - R35
      - rst_n or CONTROL.enable falling while running switches code, search and load to the preset
        mid-frame, and a CONTROL write with the reference running moves search and up to 24 coarse codes in
@@ -404,15 +411,22 @@ None of these fixes is built yet, so each run below is the one that will show th
        the reference running walks as an override does.
      - Logic bench monitor on every output change across rst_n, enable and preset writes at three frame
        phases.
-     - not yet run; open
+     - run: ``python3 tb/run_logic.py`` on commit 8bb73fe and its successors (tb/README.md, Results), scenario mode_changes and the reset and preset scenarios, with the
+       monitor codes_on_clk_div_edge now covering load and reset: no violation. The outputs are
+       registers on clk_div, shown from the preset only until clk_div first runs; a search preset is
+       taken at the next edge, a tracking preset walks; fixed
    * - R36
      - The override walk moves coarse by one and fine by four the same way in one frame. Walking down at
        ss and 4.0 GHz from (14,20) to (4,4) the narrowest leaf pulse was 38.12%.
      - serious
      - Coarse and fine never move one edge the same way in one frame.
      - Logic bench walks both ways across ten coarse codes; code-step walk at ss.
-     - run (benches/codestep.py --corner ss --only walk --walk 14,20:4,4 on commit c20e270): 38.12%, open.
-       The sign-off code-step row does not include the walk.
+     - run (benches/codestep.py --corner ss --only walk --walk 14,20:4,4 on commit c20e270): 38.12%.
+       Fixed in the controller: a walk frame moves coarse by one, fine by up to four, or both only in
+       opposite directions. Logic bench walks on every table (walk_TABLE): narrowest pulse at 4.0 GHz
+       from the tables 44.13, 41.67, 45.47 and 41.86% at tt, ss, ff and ss_w2. The walk on transistors
+       at ss: see doc/runs.rst, Override walk with one edge a frame. The sign-off code-step row does not
+       include the walk
    * - R37
      - The model's relock after a frequency step counts 0 for a loop that never drops lock.
      - minor
@@ -504,9 +518,10 @@ same form.
        learned, past the two steps of R26. The model saw this in 4 of 200 runs on the ss table with doubled
        wire loads at 4.0 GHz with 0.3 ps of jitter.
      - minor
-     - Not fixed. The learned ratio corrects it at the first handover.
+     - Every search that can measure the ratio measures it, at the coarse code below when the fine result
+       is low (R32).
      - Model; logic bench handovers after such a search.
-     - open, listed in signoff/pending
+     - fixed with R32 (low_search_TABLE in the logic bench)
    * - C11
      - A phase step of the reference alone moves the line's input and the detector's clock together, so a
        DLL sees it in one sample only and makes no correction.
@@ -637,5 +652,38 @@ same form.
      - Seed the noise at the start of each scenario from its own name (doc/notes/logic-bench-shared-noise.md);
        the handover errors themselves are R32 and R33.
      - Controller bench on the measured tables, each scenario's result unchanged when another table changes.
-     - open: found with the measured ff and ss tables (doc/runs.rst, Coarse tables at ff and at ss with
-       doubled wire loads); not built
+     - fixed: the seed is made from the scenario's name and the table's index at every reset (commit
+       8bb73fe). With it the tt drift passes and the drift at ff at 4.0 GHz first failed at 2.27 ps with
+       the learning of the time, which is C24
+   * - C24
+     - The learned ratio is biased by the drift: the dither moves on while the loop settles after a
+       handover, so the midpoint of its reversals is late by the drift over those decisions. At 0.1 ps a
+       frame (about 0.3 fine code a decision at ff) the ff drift at 4.0 GHz landed 2.27 ps off against
+       2.01 ps, and after RATIO written as 4 the second handovers at ff and ss_w2 landed 2.22 to 3.92 ps
+       off.
+     - serious
+     - The midpoint is taken back by the drift rate that the loop showed on its climb to the handover,
+       eight fine codes over the decisions they took, counted over the decisions since the handover
+       (doc/notes/learning-drift.md).
+     - Logic bench drift and ratio scenarios on every table.
+     - fixed: ff drift worst 1.34 ps, every ratio scenario within two fine steps but C25
+   * - C25
+     - A search calibrates its ratio from two codes read about four decisions apart, so a drift during the
+       search moves the ratio: after a ratio of 20 raised lol in a drift of 0.1 ps a frame at tt, the
+       search took 9 against 10.5 to 11.8, and the first odd handover landed 2.78 ps off against 2.51 ps.
+     - minor
+     - Not fixed. The first handover of each parity learns the ratio again; a slow drift (0.02 ps a frame)
+       gives no miss.
+     - Logic bench ratio_20_fast_tt.
+     - open: listed miss in tb/known_misses.txt
+   * - C26
+     - The reset ratio of 4 is 6.5 to 9 codes under the ratios of the measured tables (10.5 to 12.9), so
+       a start in tracking with no RATIO write, or a write of 4, lands the first handover 7 to 9 codes off
+       and in a slow drift makes a run of eight decisions: lol rises and the search restarts (ratio_4_slow
+       at tt, ss and ss_w2).
+     - minor
+     - Not changed. The search that follows measures the ratio. Raising the reset value towards the least
+       measured ratio would keep that run under eight; it is kept at 4 until the crossings' ratios are
+       read.
+     - Logic bench ratio_4_slow_TABLE.
+     - open

@@ -3388,3 +3388,61 @@ handover 3.17 ps off against 2.51, drift_ff_4g0 with 2.25 ps against 2.01) on ta
 and with both measured failed_checks 0, listed_misses 0 and scenarios_run 50, worst handovers 1.96, 3.14,
 1.87 and 2.75 ps at tt, ss, ff and ss with doubled wire loads. The bench's noise comes from one seed for the
 whole run (doc/notes/logic-bench-shared-noise.md), so these checks pass or fail with the draw.
+
+Controller repairs in the logic bench
+-------------------------------------
+
+The controller of commit 8bb73fe measures the ratio in every search that can (R32), learns it from the
+settled dither with the first decision after a handover skipped and the drift taken out (R33, C24), holds
+restarts under freeze (R34), changes its outputs only just after a ckdiv edge in reset too (R35) and walks
+with coarse and fine never moving one way in a frame (R36). ``python3 tb/run_logic.py`` ran it on the four
+measured tables with the noise seeded by scenario and table (C23), in about 26 s of one core: failed_checks
+0, listed_misses 2, scenarios_run 77, reset_unknown_bits 0. The figures by table are in tb/README.md,
+Results.
+
+The same bench on the controller before the repairs (rtl/itadel_ctrl.sv of commit 2cbd497 on a copy, the
+bench's calibration-below flag tied low) gave failed_checks 33: codes that moved at once on rst_n and enable
+and under freeze (52 and 128 housekeeping cycles of moved codes, a restart each), 19 output changes away from
+a ckdiv edge, no calibration after a low search with later handovers 7.4 to 14.0 ps off, later handovers
+after RATIO written as 4 up to 4.7 to 8.6 ps off, walks whose narrowest pulse worked out from the tables was
+38.96% at ss and 38.75% at ss_w2, and 36 walk frames that moved coarse and fine one way. A first version of the
+repaired learning, without the drift correction, failed drift_ff_4g0 (2.27 ps against 2.01) and the fast
+ratio scenarios at ff and ss_w2 (2.22 to 3.92 ps), which is C24. With a drift span of four codes the ratio
+read at ff after one handover was 13 against about 11; eight codes gave the results above.
+
+.. list-table:: Later handovers after a RATIO write (worst, ps, against two fine steps)
+   :header-rows: 1
+
+   * - Table
+     - 4, 0.02 ps a frame
+     - 20, 0.02 ps a frame
+     - 4, 0.1 ps a frame
+     - 20, 0.1 ps a frame
+     - Two fine steps
+   * - tt
+     - 2.46
+     - 1.69
+     - 1.00
+     - 2.78 (listed miss, C25)
+     - 2.51
+   * - ss
+     - 2.50
+     - 2.74
+     - 1.53
+     - 2.40
+     - 3.24
+   * - ff
+     - 1.14
+     - 1.32
+     - 0.93
+     - 1.53
+     - 2.01
+   * - ss_w2
+     - 2.32
+     - 2.35
+     - 2.21
+     - 2.48
+     - 3.50
+
+Every ratio of 20, and the ratio of 4 at 0.02 ps a frame at tt, ss and ss_w2, raised lol once and restarted
+the search (C26). The planted fault tests/faults/logic_single_read.patch on a copy gave failed_checks 7.

@@ -4,4 +4,4 @@ Failure: with the ss table with doubled wire loads measured (tests/cases/path_ta
 
 Cause: tb/ctrl_tb.sv draws the detector's sample noise from one seed for the whole run. The lock scenarios run every table in turn, and a table whose lock takes another number of decisions uses another number of draws, so every later scenario on every table sees other noise. The tt and ff drift checks, and the tt ratio check, pass or fail with the draw of the noise, and a draw of the same spread moves a worst handover past two fine steps. Those handovers after a slow drift are the ratio findings R32 and R33.
 
-Fix: not built. Seeding the noise at the start of each scenario from the scenario's own name would make each scenario's result depend on its own table alone. The handover errors themselves are the controller repairs of R32 and R33.
+Fix: the seed is made from the scenario's name and the table's index at every reset (tb/ctrl_tb.sv, name_seed), so each scenario's result depends on its own table alone. The handover errors themselves were the controller findings R32 and R33, repaired since, and the drift bias of doc/notes/learning-drift.md.

@@ -61,7 +61,7 @@ module itadel_ctrl (
 
     // resets: rst_n and CONTROL.enable hold the loop, reg_rst_n the registers and monitors
     logic loop_reset_n;
-    logic started;
+    logic started, started_meta;
     logic div_run_meta, div_run;
     logic div_cfg_meta, div_cfg_n;
     logic hk_cfg_meta, hk_cfg_n;
@@ -561,10 +561,11 @@ module itadel_ctrl (
         end
     end
 
-    // the outputs show the preset combinationally only until clk_div first runs
+    // the outputs show the preset combinationally only until clk_div runs. Two edges are needed, since
+    // the supply ramp at power-up can give one edge before the preset is written
     always_ff @(posedge clk_div or negedge reg_rst_n)
-        if (!reg_rst_n) started <= 1'b0;
-        else            started <= 1'b1;
+        if (!reg_rst_n) {started, started_meta} <= 2'b00;
+        else            {started, started_meta} <= {started_meta, 1'b1};
 
     always_ff @(posedge clk_div) begin
         if (!started) begin
@@ -582,9 +583,12 @@ module itadel_ctrl (
         end
 
         if (!div_run) begin
-            // loaded every edge while held, so the first frame after release runs the preset
-            if (cfg_override | cfg_start_track) phase <= HOLD;
-            else                                phase <= COARSE_SEARCH;
+            // loaded every edge while held, so the first frame after release runs the preset, or walks on
+            // to it
+            if (cfg_override)                                        phase <= HOLD;
+            else if (cfg_start_track && started && walk_at && !search_q) phase <= TRACKING;
+            else if (cfg_start_track)                                phase <= HOLD;
+            else                                                     phase <= COARSE_SEARCH;
             load_q <= 1'b1;
             trial <= 3'd5;
             coarse_base <= 6'd0;

@@ -379,13 +379,20 @@ module ctrl_tb;
 
     always @(coarse) if (coarse > COARSE_MAX) violation(M_RANGE, $sformatf("coarse %0d", coarse));
 
-    // only a preset written before clk_div first runs after the register reset may move the
+    // only a preset written before clk_div runs after the register reset (two edges) may move the
     // outputs away from a clk_div edge
     bit div_seen = 1'b0;
+    int edges_since_reset = 0;
 
-    always @(negedge reg_rst_n) div_seen = 1'b0;
+    always @(negedge reg_rst_n) begin
+        div_seen = 1'b0;
+        edges_since_reset = 0;
+    end
 
-    always @(posedge clk_div) if (reg_rst_n === 1'b1) div_seen = 1'b1;
+    always @(posedge clk_div) if (reg_rst_n === 1'b1) begin
+        edges_since_reset++;
+        if (edges_since_reset >= 2) div_seen = 1'b1;
+    end
 
     always @(coarse or fine or search or load)
         if (reg_rst_n === 1'b1 && div_seen && $realtime - div_rise_time > 0.5)

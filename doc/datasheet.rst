@@ -384,9 +384,9 @@ search low when start_track or override is set, else coarse 32 and fine 16 with 
 preset is taken at the next ckdiv edge, as a restart is, and the leaf then gets the one gated pulse a frame
 of search. A tracking preset is reached by the walk above, and the leaf gets every pulse at the codes of
 the walk. Load is high in every frame while the loop is held. After release a start in tracking walks on
-until it reaches its preset, then tracks. Only before ckdiv first runs after the register reset do the
-outputs show the preset at once, since no edge is in the line: this is how the loop bench starts from
-preset codes. It writes OVERRIDE, RATIO and CONTROL (enable and start_track) with rst_n low before the
+until it reaches its preset, then tracks. Only until the second ckdiv edge after the register reset do the
+outputs show the preset at once, since no edge is in the line yet (the supply ramp at power-up can give ckdiv
+one edge before the registers are written): this is how the loop bench starts from preset codes. It writes OVERRIDE, RATIO and CONTROL (enable and start_track) with rst_n low before the
 divider's first edge, and releases rst_n 1 ns after power-up, with no parameter in the RTL. The register
 reset itself moves the outputs at once, and is meant for power-up.
 

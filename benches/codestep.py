@@ -72,11 +72,16 @@ def tracking_sequence(coarse, ratio, stride=1, rounds=2):
 
 
 def override_walk(start, end):
-    """Codes an override walk passes through: coarse by one and fine by at most four a frame."""
+    """Codes an override walk passes through, one frame each. Coarse moves by one a frame until it
+    arrives, and fine moves by at most four a frame."""
     (coarse, fine), codes = start, []
     while (coarse, fine) != end:
-        coarse += int(np.sign(end[0] - coarse))
-        fine += int(np.clip(end[1] - fine, -WALK_FINE, WALK_FINE))
+        coarse_move = int(np.sign(end[0] - coarse))
+        fine_move = int(np.clip(end[1] - fine, -WALK_FINE, WALK_FINE))
+        # fine holds while it would push the edge the same way as the coarse step
+        if coarse_move * fine_move > 0:
+            fine_move = 0
+        coarse, fine = coarse + coarse_move, fine + fine_move
         codes.append((coarse, fine))
     return codes
 

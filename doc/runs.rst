@@ -3388,3 +3388,144 @@ handover 3.17 ps off against 2.51, drift_ff_4g0 with 2.25 ps against 2.01) on ta
 and with both measured failed_checks 0, listed_misses 0 and scenarios_run 50, worst handovers 1.96, 3.14,
 1.87 and 2.75 ps at tt, ss, ff and ss with doubled wire loads. The bench's noise comes from one seed for the
 whole run (doc/notes/logic-bench-shared-noise.md), so these checks pass or fail with the draw.
+
+Override walk with one edge a frame
+-----------------------------------
+
+The override walk of the code-step bench (``override_walk`` in benches/codestep.py) now follows the
+controller's rule for walks. While coarse differs from its target it moves by one a frame, and fine moves
+towards its target by up to four codes in that frame only if the fine move is opposite to the coarse move.
+Once coarse has arrived, fine moves by up to four codes a frame. A walk from (14,20) to (4,4) therefore
+takes ten coarse frames at fine 20 and then four fine frames. The four runs below were made at ss and 4.0
+GHz on commit 5cf4616, one at a time:
+
+.. code-block:: sh
+
+   python3 benches/codestep.py --corner ss --only walk --walk 14,20:4,4 --run build/runs/walk_ss_down
+   python3 benches/codestep.py --corner ss --only walk --walk 4,4:14,20 --run build/runs/walk_ss_up
+   python3 benches/codestep.py --corner ss --wirescale 2 --only walk --walk 14,20:4,4 --run build/runs/walk_ss_w2_down
+   python3 benches/codestep.py --corner ss --wirescale 2 --only walk --walk 4,4:14,20 --run build/runs/walk_ss_w2_up
+
+Every run has 16 judged frames: a fine step up and back at the start code, then the 14 frames of the
+walk. CPU times are the user seconds of the whole bench process, with the eight cores shared with up to
+two other simulations (load average 0.3 to 3.1 over the four runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Down
+     - Up
+     - Down, wirescale 2
+     - Up, wirescale 2
+     - Limit
+   * - leaf_min_pulse_pct
+     - 36.08
+     - 47.76
+     - 39.90
+     - 47.68
+     - at least 40
+   * - driver_min_pulse_pct
+     - 36.32
+     - 48.00
+     - 40.15
+     - 47.93
+     - at least 40
+   * - leaf and driver extra and missing pulses
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - leaf_rise_excess_ps, leaf_fall_excess_ps
+     - 11.69, 1.10
+     - 1.98, 1.24
+     - 1.74, 0.99
+     - 1.93, 1.19
+     -
+   * - leaf_excess_fine
+     - 6.03
+     - 1.17
+     - 0.82
+     - 1.03
+     -
+   * - coarse_step_ps, fine_step_ps, step_ratio
+     - 19.15, 1.94, 9.87
+     - 19.14, 1.69, 11.34
+     - 20.00, 2.12, 9.45
+     - 20.00, 1.88, 10.63
+     -
+   * - CPU seconds
+     - 1,278
+     - 1,300
+     - 1,222
+     - 1,307
+     -
+
+The upward walks meet the specification's 40% with a margin of about eight points, and both downward walks
+miss it at the leaf. The fine step is measured from the single step at the start code, so it differs
+between the two directions (fine 20 at coarse 14 against fine 4 at coarse 4).
+
+In the downward walk with the corner's own wire loads the narrowest pulse is the high pulse of frame 6,
+the coarse step from (13,20) to (12,20). The rising edge launched first in that frame reached the leaf
+11.69 ps later than the edge before it, against the walk, and the next rising edge moved by -29.37 ps.
+The falling edge between them had already taken the whole coarse step (-18.59 ps), so the high pulse
+closed to 90.2 ps. The late edge is already 11.6 ps late at the coarse line's output
+(v(xcore.coarse_out)), and fine did not change in that frame, so it comes from the coarse line. Every
+other coarse step kept the high pulse at 40.38% or more.
+
+The latch enable of unit 12 was then placed against the edges at its forward input by two tracking runs at
+code 12 (commit 5cf4616, one other simulation on the eight cores):
+
+.. code-block:: sh
+
+   python3 benches/select_settle.py --corner ss --tracking --codes 12 --fine 20 --run build/runs/walk_phase_ss_12
+   python3 benches/select_settle.py --corner ss --wirescale 2 --tracking --codes 12 --fine 20 --run build/runs/walk_phase_ss_w2_12
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - upd after the edge (ps)
+     - upd to the nearest edge (ps)
+     - enable after the edge (ps)
+     - enable to the nearest edge (ps)
+     - CPU seconds
+   * - walk_phase_ss_12
+     - 193.9
+     - 56.0
+     - 225.7
+     - 24.2
+     - 224
+   * - walk_phase_ss_w2_12
+     - 201.8
+     - 48.1
+     - 238.3
+     - 11.6
+     - 204
+
+The enable opens before a rising edge in both, and nearer to it with doubled wire loads, where the step
+from 13 to 12 was clean. The enable's distance alone therefore does not explain the late edge. The
+probable cause and its open points are in doc/notes/walk-step-down-pulse.md.
+
+With doubled wire loads the step from 13 to 12 is clean, and the narrowest pulses lie at every step down
+to an odd code: 40.21, 40.20, 40.08, 39.91 and 39.88% at the leaf for the steps to 13, 11, 9, 7 and 5
+(39.90% at frame 13, the step from (6,20) to (5,20), is the figure above). In those frames the falling
+edge takes the whole coarse step (-20.4 to -20.6 ps) before the rising edge that opens its pulse, and the
+steady high pulse at the leaf is 48.2 to 48.6% of the period, so one coarse step of 8.2% of the period
+leaves about 40%. At steps down to an even code the rising edge moves first and the low pulse before it
+closes to 43.9%. The downward walk with the corner's own wire loads shows the same pattern at 40.38 to
+40.73%.
+
+No edge carried two coarse steps in any of the four runs, so the case of the tt walk above (one edge moving
+by two coarse steps and the next coming back by one) did not recur. The largest single edge moves in the
+walk frames were -19.67 ps falling and the -29.37 ps of frame 6 rising (down), +21.23 and +20.88 ps (up),
+-20.58 and -19.87 ps (down with doubled wire loads) and +22.10 and +21.79 ps (up with doubled wire loads).
+In the downward walks a coarse step to an even code often reached the second falling edge of the frame
+rather than the first, which first moved by +0.66 to +0.96 ps. In every fine frame the leaf moved by four
+fine steps on one edge with at most 1.74 ps beyond the net change.
+
+In the downward walk with doubled wire loads the tracking frame that follows the search warm-up (frame 2,
+at (14,20), not judged) gave a high pulse of 33.9% at the leaf: its first rising edge came 14.8 ps late
+and the next 33.4 ps early. That frame is the change from search to tracking, not part of the walk, and
+the same frame with the corner's own wire loads had no such edge.

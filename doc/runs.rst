@@ -3475,7 +3475,7 @@ closed to 90.2 ps. The late edge is already 11.6 ps late at the coarse line's ou
 other coarse step kept the high pulse at 40.38% or more.
 
 The latch enable of unit 12 was then placed against the edges at its forward input by two tracking runs at
-code 12 (commit 5cf4616, one other simulation on the eight cores):
+code 12 (commit 5cf4616, load average 1 to 2 on the eight cores, this run included):
 
 .. code-block:: sh
 

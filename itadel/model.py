@@ -17,9 +17,13 @@ RATIO_RESET = 4
 RATIO_LEAST = 3
 RATIO_MOST = 24
 CAL_SPAN = 19
+CAL_GAP = 4
+CAL_LOW_MOST = 12
 HANDOVER_HIGH = 23
 HANDOVER_LOW = 8
 RUN_LIMIT = 8
+CLIMB_SPAN = 8
+CLIMB_MOST = 63
 RESTART_LIMIT = 3
 RATE_LEAST, RATE_MOST = 96, 164
 RATE_CLEAR_LEAST, RATE_CLEAR_MOST = 98, 162
@@ -36,7 +40,7 @@ RELEASE_FRACTION = 1.0 / 3.0
 LOCK_LIMIT = 640
 CYCLE_CAP = 4 * LOCK_LIMIT
 
-COARSE_SEARCH, FINE_SEARCH, CALIBRATE, TRACKING, PARKED = range(5)
+COARSE_SEARCH, FINE_SEARCH, CALIBRATE, TRACKING, HOLD, PARKED = range(6)
 
 
 class ModelError(ValueError):
@@ -141,7 +145,9 @@ def params_from_figures(text):
 @dataclass
 class Preset:
     """Register presets written while the loop is held in reset: OVERRIDE codes with CONTROL.start_track,
-    and RATIO. The RATIO register sets both parities to one value; the model can set them apart."""
+    and RATIO. They are taken as written before clk_div first runs after the register reset, so the
+    outputs show them from the start. The RATIO register sets both parities to one value; the model can
+    set them apart."""
 
     coarse: int = COARSE_START
     fine: int = FINE_START
@@ -165,17 +171,19 @@ def _majority(a, b, c):
 
 
 class DividedSide:
-    """clk_div domain of itadel_ctrl: reset sequencer, search, calibration, tracking, lock and stuck."""
+    """clk_div domain of itadel_ctrl: reset sequencer, search, calibration, tracking, lock and stuck.
+
+    freeze, override and target stand for the clk_div copies of CONTROL.freeze, CONTROL.override and the
+    OVERRIDE codes, taken from the next edge on without the register handshake."""
 
     def __init__(self, preset):
         self.preset = preset
-        hold = preset.start_track
-        self.preset_coarse = min(preset.coarse, COARSE_MAX) if hold else COARSE_START
-        self.preset_fine = preset.fine if hold else FINE_START
-        self.freeze = False
+        self.freeze = self.override = False
+        self.target = (preset.coarse, preset.fine)
         self.released = False
         self.config_released = True
         self.config_meta = self.config_run = True
+        self.started = False
         self.div_run_meta = self.div_run = False
         self.lor_meta = self.lor_sync = self.lor_seen = False
         self.rate_stuck_meta = self.rate_stuck_sync = False
@@ -185,19 +193,68 @@ class DividedSide:
         self.lock_count = self.lol_count = 0
         self.div_count = 0
         self.decided = False
+        self.coarse_q, self.fine_q, self.search_q = self.preset_coarse, self.preset_fine, not self.preset_hold
         self._hold()
 
+    # control registers as the clk_div side sees them
+    @property
+    def cfg_override(self):
+        return bool(self.override)
+
+    @property
+    def cfg_start_track(self):
+        return self.preset.start_track
+
+    @property
+    def preset_hold(self):
+        return self.cfg_override or self.cfg_start_track
+
+    @property
+    def cfg_coarse(self):
+        return min(self.target[0], COARSE_MAX) if self.preset_hold else COARSE_START
+
+    @property
+    def cfg_fine(self):
+        return self.target[1]
+
+    @property
+    def preset_coarse(self):
+        return self.cfg_coarse
+
+    @property
+    def preset_fine(self):
+        return self.cfg_fine if self.preset_hold else FINE_START
+
+    def _walk(self):
+        """Codes of the next walk frame towards the override or preset codes, and whether they are there."""
+        coarse_q, fine_q, target_coarse, target_fine = self.coarse_q, self.fine_q, self.cfg_coarse, self.cfg_fine
+        at = coarse_q == target_coarse and fine_q == target_fine
+        if self.search_q:
+            return target_coarse, target_fine, at
+
+        # coarse and fine never step the same way in one frame
+        coarse_walks = target_coarse != coarse_q
+        walk_up = target_coarse > coarse_q
+        fine_up = target_fine > fine_q
+        fine_walks = not coarse_walks or fine_up != walk_up
+        coarse = coarse_q if not coarse_walks else coarse_q + 1 if walk_up else coarse_q - 1
+        if not fine_walks:
+            fine = fine_q
+        elif abs(target_fine - fine_q) <= 4:
+            fine = target_fine
+        else:
+            fine = fine_q + 4 if fine_up else fine_q - 4
+        return coarse, fine, at
+
     def _hold(self):
-        self.phase = TRACKING if self.preset.start_track else COARSE_SEARCH
-        self.coarse_q = self.preset_coarse
-        self.fine_q = self.preset_fine
-        self.search_q = not self.preset.start_track
+        self.phase = HOLD if self.preset_hold else COARSE_SEARCH
         self.load_q = True
         self.trial = 5
         self.coarse_base = 0
         self.fine_base = 0
         self.found_fine = 0
         self.cal_base = 0
+        self.cal_below = False
         self.reads = 0
         self.first_read = self.second_read = False
         self.last_up = self.have_direction = False
@@ -206,25 +263,37 @@ class DividedSide:
         self.run = self.extreme = self.restarts = 0
         self.park_stuck = self.lol_q = False
         self.rate_restart_held = False
-        self.learn_armed = self.learn_up = self.learn_odd = self.learn_reversed = False
+        self.learn_armed = self.learn_up = self.learn_odd = self.learn_reversed = self.learn_fresh = False
         self.learn_from = self.learn_ratio = self.learn_first = 0
+        self.learn_rate, self.learn_acc, self.learn_shift = CLIMB_MOST, 0, 0
+        self.climb_up = self.climb_down = CLIMB_MOST
+
+    def _held_codes(self):
+        """Codes of a held loop: the preset on the first edge, then the search start, or a walk."""
+        if not self.started:
+            self.coarse_q, self.fine_q, self.search_q = self.preset_coarse, self.preset_fine, not self.preset_hold
+        elif not self.preset_hold:
+            self.coarse_q, self.fine_q, self.search_q = COARSE_START, FINE_START, True
+        else:
+            coarse, fine, at = self._walk()
+            self.coarse_q, self.fine_q, self.search_q = coarse, fine, self.search_q and not at
 
     # outputs
     @property
     def coarse(self):
-        return self.coarse_q if self.div_run else self.preset_coarse
+        return self.coarse_q if self.started else self.preset_coarse
 
     @property
     def fine(self):
-        return self.fine_q if self.div_run else self.preset_fine
+        return self.fine_q if self.started else self.preset_fine
 
     @property
     def search(self):
-        return self.search_q if self.div_run else not self.preset.start_track
+        return self.search_q if self.started else not self.preset_hold
 
     @property
     def load(self):
-        return self.load_q if self.div_run else True
+        return self.load_q if self.started else True
 
     @property
     def stuck(self):
@@ -241,6 +310,9 @@ class DividedSide:
     def edge(self, pd_q, lor_raw, rate_stuck, rate_restart_toggle):
         """One rising edge of clk_div, with the detector's held sample and the housekeeping flops' outputs."""
         self.decided = False
+        started = self.config_released
+        if not self.div_run:
+            self._held_codes()
         if not self.config_run:
             # div_cfg_n low: the loop, the monitor crossings and the Gray count stay in reset
             self._hold()
@@ -251,6 +323,7 @@ class DividedSide:
             self.div_count = 0
             if self.config_released:
                 self.config_run, self.config_meta = self.config_meta, True
+            self.started = started
             return
         events = {"learn_done": False, "learn_odd": False, "cal_done": False, "cal_ok": False,
                   "begin_search": False, "lock_rise": False, "lol_event": False, "learn_value": 0,
@@ -289,6 +362,7 @@ class DividedSide:
         if self.released:
             self.div_run, self.div_run_meta = self.div_run_meta, True
         self.div_count = (self.div_count + 1) % GRAY_WRAP
+        self.started = started
 
     def _loop(self, pd_q, events):
         coarse_q, fine_q, trial = self.coarse_q, self.fine_q, self.trial
@@ -304,18 +378,23 @@ class DividedSide:
         fine_trial = (fine_kept | bit) & FINE_MAX
         offset_kept = (fine_kept - self.cal_base) & FINE_MAX
         offset_trial = offset_kept | bit
-        cal_ratio = (self.found_fine - fine_kept) & FINE_MAX
+        if self.cal_below:
+            cal_ratio = (fine_kept - self.found_fine) & FINE_MAX
+        else:
+            cal_ratio = (self.found_fine - fine_kept) & FINE_MAX
 
         phase, coarse_next, fine_next, search_next = self.phase, coarse_q, fine_q, self.search_q
         trial_next, reads_next = trial, self.reads
         coarse_base_next, fine_base_next = self.coarse_base, self.fine_base
-        found_fine_next, cal_base_next = self.found_fine, self.cal_base
+        found_fine_next, cal_base_next, cal_below_next = self.found_fine, self.cal_base, self.cal_below
         last_up_next, have_direction_next = self.last_up, self.have_direction
         reversals_next, locked_next = self.reversals, self.locked
         run_next, extreme_next = self.run, self.extreme
         restarts_next, park_next, lol_next = self.restarts, self.park_stuck, self.lol_q
         learn = dict(armed=self.learn_armed, up=self.learn_up, odd=self.learn_odd, start=self.learn_from,
-                     ratio=self.learn_ratio, first=self.learn_first, reversed=self.learn_reversed)
+                     ratio=self.learn_ratio, first=self.learn_first, reversed=self.learn_reversed,
+                     fresh=self.learn_fresh, rate=self.learn_rate, acc=self.learn_acc, shift=self.learn_shift)
+        climb_up_next, climb_down_next = self.climb_up, self.climb_down
         ratio_up = self.ratio_odd if coarse_odd else self.ratio_even
         ratio_down = self.ratio_even if coarse_odd else self.ratio_odd
         if vote:
@@ -329,8 +408,10 @@ class DividedSide:
         learn_odd = self.learn_odd
         rate_restart = self.rate_restart_sync != self.rate_restart_seen
         rate_restart_now = rate_restart or self.rate_restart_held
-        boundary = decide or phase == PARKED or self.freeze or self.rate_stuck_sync
+        # under freeze no decision is made, so a restart waits for its end
+        boundary = decide or phase in (PARKED, HOLD) or self.rate_stuck_sync
         rate_held_next = rate_restart_now and not boundary
+        coarse_walk, fine_walk, walk_at = self._walk()
 
         if self.rate_stuck_sync:
             clear_lock = True
@@ -338,6 +419,15 @@ class DividedSide:
         elif phase == PARKED:
             if not self.park_stuck:
                 restarts_next = 0
+                begin_search = True
+        elif self.cfg_override or (phase == HOLD and self.cfg_start_track and (self.search_q or not walk_at)):
+            clear_lock = True
+            phase, search_next, reads_next = HOLD, self.search_q and not walk_at, 0
+            coarse_next, fine_next = coarse_walk, fine_walk
+        elif phase == HOLD:
+            if self.cfg_start_track:
+                phase, reads_next = TRACKING, 0
+            else:
                 begin_search = True
         elif rate_restart_now and boundary:
             clear_lock = begin_search = True
@@ -364,7 +454,13 @@ class DividedSide:
                 elif fine_kept >= FINE_START and coarse_q != COARSE_MAX:
                     base = fine_kept - CAL_SPAN if fine_kept > CAL_SPAN else 0
                     found_fine_next, cal_base_next, fine_base_next = fine_kept, base, base
-                    coarse_next, fine_next = coarse_q + 1, base + 8
+                    coarse_next, fine_next, cal_below_next = coarse_q + 1, base + 8, False
+                    trial_next, phase = 3, CALIBRATE
+                elif fine_kept < FINE_START and coarse_q != 0:
+                    # or at the code below, where the same delay lies higher in the fine range
+                    base = FINE_START if fine_kept > CAL_LOW_MOST else fine_kept + CAL_GAP
+                    found_fine_next, cal_base_next, fine_base_next = fine_kept, base, base
+                    coarse_next, fine_next, cal_below_next = coarse_q - 1, base + 8, True
                     trial_next, phase = 3, CALIBRATE
                 else:
                     fine_next, cal_done, search_next, phase = fine_kept, True, False, TRACKING
@@ -376,9 +472,12 @@ class DividedSide:
                 else:
                     fine_next, cal_done = fine_kept, True
                     # a calibration that ended on the edge of its range, or after a fine search
-                    # pinned at 31, measured nothing and keeps the old ratios
-                    cal_ok = (self.found_fine >= fine_kept and self.found_fine != FINE_MAX
-                              and offset_kept not in (0, 15) and RATIO_LEAST <= cal_ratio <= RATIO_MOST)
+                    # pinned at its end, measured nothing and keeps the old ratios
+                    if self.cal_below:
+                        found = fine_kept >= self.found_fine and self.found_fine != 0
+                    else:
+                        found = self.found_fine >= fine_kept and self.found_fine != FINE_MAX
+                    cal_ok = found and offset_kept not in (0, 15) and RATIO_LEAST <= cal_ratio <= RATIO_MOST
                     search_next, phase = False, TRACKING
             else:
                 if handover and vote:
@@ -390,23 +489,38 @@ class DividedSide:
                 elif not vote and fine_q != 0:
                     fine_next = fine_q - 1
 
-                # ratio learning from the midpoint of the first two reversals after a handover
+                # ratio learning from the midpoint of the first two reversals after a handover, less
+                # the drift of the climb to it; the first decision after the handover is no reversal
                 if handover:
-                    learn.update(armed=True, up=vote, odd=coarse_odd if vote else not coarse_odd,
-                                 start=fine_next, ratio=ratio_up if vote else ratio_down, reversed=False)
-                elif self.learn_armed and self.have_direction and vote != self.last_up:
-                    if not self.learn_reversed:
-                        learn.update(first=fine_q, reversed=True)
+                    climb = self.climb_up if vote else self.climb_down
+                    learn.update(armed=True, fresh=True, up=vote, odd=coarse_odd if vote else not coarse_odd,
+                                 start=fine_next, ratio=ratio_up if vote else ratio_down, reversed=False,
+                                 rate=min(climb + 1, CLIMB_MOST), acc=((climb + 1) & 63) >> 1, shift=0)
+                elif self.learn_armed:
+                    learn["fresh"] = False
+                    total = self.learn_acc + CLIMB_SPAN
+                    if total >= self.learn_rate:
+                        learn["acc"] = (total - self.learn_rate) & 63
+                        learn["shift"] = min(self.learn_shift + 1, 15)
                     else:
-                        if self.learn_up:
-                            twice = (2 * self.learn_ratio + 2 * self.learn_from - self.learn_first
-                                     - fine_q - 1)
+                        learn["acc"] = total & 63
+                    if not self.learn_fresh and self.have_direction and vote != self.last_up:
+                        if not self.learn_reversed:
+                            learn.update(first=fine_q, reversed=True)
                         else:
-                            twice = (2 * self.learn_ratio - 2 * self.learn_from + self.learn_first
-                                     + fine_q - 1)
-                        learn_value = ((twice + 1) >> 1) & FINE_MAX
-                        learn_done = 5 <= twice <= 48
-                        learn["armed"] = False
+                            if self.learn_up:
+                                twice = (2 * self.learn_ratio + 2 * self.learn_from - self.learn_first
+                                         - fine_q - 1 + 2 * self.learn_shift)
+                            else:
+                                twice = (2 * self.learn_ratio - 2 * self.learn_from + self.learn_first
+                                         + fine_q - 1 + 2 * self.learn_shift)
+                            learn_value = ((twice + 1) >> 1) & FINE_MAX
+                            learn_done = 5 <= twice <= 48
+                            learn["armed"] = False
+
+                # decisions since the fine code last stood CLIMB_SPAN codes inside either handover code
+                climb_up_next = 0 if fine_q <= HANDOVER_HIGH - CLIMB_SPAN else min(self.climb_up + 1, CLIMB_MOST)
+                climb_down_next = 0 if fine_q >= HANDOVER_LOW + CLIMB_SPAN else min(self.climb_down + 1, CLIMB_MOST)
 
                 have_direction_next, last_up_next = True, vote
                 same = self.have_direction and vote == self.last_up
@@ -446,7 +560,8 @@ class DividedSide:
             trial_next, coarse_base_next, reads_next = 5, 0, 0
 
         if clear_lock:
-            learn["armed"] = False
+            learn.update(armed=False, fresh=False)
+            climb_up_next = climb_down_next = CLIMB_MOST
             locked_next, reversals_next, have_direction_next = False, 0, False
             run_next = extreme_next = 0
 
@@ -457,7 +572,7 @@ class DividedSide:
         self.phase, self.coarse_q, self.fine_q, self.search_q = phase, coarse_next, fine_next, search_next
         self.trial, self.reads = trial_next, reads_next
         self.coarse_base, self.fine_base = coarse_base_next, fine_base_next
-        self.found_fine, self.cal_base = found_fine_next, cal_base_next
+        self.found_fine, self.cal_base, self.cal_below = found_fine_next, cal_base_next, cal_below_next
         self.last_up, self.have_direction = last_up_next, have_direction_next
         self.reversals, self.locked = reversals_next, locked_next
         self.run, self.extreme, self.restarts = run_next, extreme_next, restarts_next
@@ -466,6 +581,9 @@ class DividedSide:
         self.learn_armed, self.learn_up, self.learn_odd = learn["armed"], learn["up"], learn["odd"]
         self.learn_from, self.learn_ratio = learn["start"], learn["ratio"]
         self.learn_first, self.learn_reversed = learn["first"], learn["reversed"]
+        self.learn_fresh, self.learn_rate = learn["fresh"], learn["rate"]
+        self.learn_acc, self.learn_shift = learn["acc"], learn["shift"]
+        self.climb_up, self.climb_down = climb_up_next, climb_down_next
         events.update(learn_done=learn_done, learn_odd=learn_odd, cal_done=cal_done, cal_ok=cal_ok,
                       begin_search=begin_search, lock_rise=lock_rise, lol_event=lol_event,
                       learn_value=learn_value, cal_ratio=cal_ratio)
@@ -816,7 +934,8 @@ def freq_step_relock_cycles(params, from_ps=250.0, to_ps=400.0, positions=(1, 5)
                             limit=CYCLE_CAP):
     """Worst count of reference edges from a step of the period (after the edge at each frame position
     given, with the rate latched) to the first edge that finds the lock flag high after it has fallen.
-    A lock that never falls counts 0, and one that does not return within limit edges counts limit + 1."""
+    A lock that never falls within limit edges has not relocked on the new period, so it counts
+    limit + 1, as does one that falls and does not return within limit edges."""
     worst = 0
     for seed in _seeds(params, seeds):
         for position in positions:
@@ -835,9 +954,7 @@ def freq_step_relock_cycles(params, from_ps=250.0, to_ps=400.0, positions=(1, 5)
                 return edge.lock_seen and bool(fallen)
 
             count = loop.run_until(relocked, limit)
-            if count is None:
-                count = 0 if not fallen else limit + 1
-            worst = max(worst, count)
+            worst = max(worst, limit + 1 if count is None else count)
     return worst
 
 
@@ -859,8 +976,8 @@ def phase_step(params, period_ps, coarse, fine, ratio_even, ratio_odd=None, step
     and step the path by step_ps (positive is longer) at the start of frame step_frame.
 
     Frame j starts with the ckdiv rise on reference edge start_cycle + 8 j after reset release. The
-    divided clock leaves reset at the rise of frame 2, where the loop reads the sample taken in frame 1,
-    so the first decision is made at frame 4. The step delays every leaf edge launched from the first
+    divided clock leaves reset at the rise of frame 2, where the loop goes from HOLD to tracking, and its
+    first decision, at frame 5, reads the samples taken in frames 2 to 4. The step delays every leaf edge launched from the first
     edge of frame step_frame on; a step of the reference phase alone would move the leaf with it after
     one path delay and disturb a single sample. latency_frames is the count of frames from the step to
     the first code change, or None if the codes never move within frames. A ratio_even of None leaves

@@ -103,27 +103,34 @@ def test_frequency_step_relocks():
     assert 192 < cycles <= model.CYCLE_CAP
 
 
+def test_frequency_step_that_keeps_lock_has_not_relocked():
+    # 0.2 ps is tracked without a fall of lock, which is no relock on a new period
+    assert model.freq_step_relock_cycles(linear(), 250.0, 250.2, positions=(1,), limit=700) == 701
+    assert model.freq_step_relock_cycles(linear(), 250.0, 400.0, positions=(1,), limit=700) == 616
+
+
 def test_phase_step_from_preset_codes():
-    # preset five fine steps long of the lock at 29/9.5: the first decision is at frame 4
+    # preset five fine steps long of the lock at 29/9.5. The loop runs from frame 2, where it leaves HOLD
+    # for tracking, so the first decision is at frame 5
     result = model.phase_step(linear(), PERIOD, 29, 15, 10, frames=20)
-    assert result.latency_frames == 4
-    assert result.decision_frames[:4] == [4, 7, 10, 13]
+    assert result.latency_frames == 5
+    assert result.decision_frames[:4] == [5, 8, 11, 14]
     assert result.codes[:5] == [(29, 14), (29, 13), (29, 12), (29, 11), (29, 10)]
     assert result.path_change_ps[:5] == pytest.approx([-1.0] * 5)
     assert result.error_ps[4] == pytest.approx(0.5)
 
 
 def test_phase_step_timing():
-    # a 5 ps step at frame 2 leaves the first read of the loop (taken in frame 1) short,
-    # but the next two are long, so the first decision at frame 4 goes down; the second
+    # a 5 ps step at frame 3 leaves the first read of the loop (taken in frame 2) short,
+    # but the next two are long, so the first decision at frame 5 goes down; the second
     # hands over from fine 8 to 8 - 1 + 10 at the coarse code below
-    result = model.phase_step(linear(), PERIOD, 29, 9, 10, step_ps=5.0, step_frame=2, frames=20)
+    result = model.phase_step(linear(), PERIOD, 29, 9, 10, step_ps=5.0, step_frame=3, frames=20)
     assert result.latency_frames == 2
     assert result.codes[:2] == [(29, 8), (28, 17)]
     assert result.path_change_ps[:2] == pytest.approx([-1.0, -1.0])
 
     late = model.phase_step(linear(), PERIOD, 29, 9, 10, step_ps=-5.0, step_frame=0, frames=20)
-    assert late.latency_frames == 4
+    assert late.latency_frames == 5
     assert late.codes[:2] == [(29, 10), (29, 11)]
 
 
@@ -231,3 +238,233 @@ def test_a_coarse_step_wider_than_the_calibration_window_never_locks():
     fitting = linear(fine_ps=[0.8 * f for f in range(32)])
     assert model.lock_cycles(narrow, PERIOD, start_cycles=(1,), targets_ps=(-1.0,)) == model.CYCLE_CAP + 1
     assert model.lock_cycles(fitting, PERIOD, start_cycles=(1,), targets_ps=(-1.0,)) <= model.LOCK_LIMIT
+
+
+def search_moved(period, offset, moved):
+    """A search from reset whose target moves by moved ps once the coarse search is over, and the codes
+    after each decision up to lock."""
+    loop = model.Loop(linear(), period, path_offset_ps=offset)
+    decisions = []
+    while not loop.lock:
+        edge = loop.advance()
+        if loop.divided.phase == model.FINE_SEARCH and moved:
+            loop.path_offset += moved
+            moved = 0.0
+        if edge.position == 0 and loop.divided.decided:
+            decisions.append((loop.divided.phase, loop.divided.coarse, loop.divided.fine))
+        assert loop.index < model.CYCLE_CAP
+    return loop.divided, decisions
+
+
+@pytest.mark.parametrize("moved, found, first_trial", [(10.0, 10, 22), (7.0, 13, 24), (14.0, 6, 18)])
+def test_low_fine_result_calibrates_at_the_code_below(moved, found, first_trial):
+    # the coarse search ends at 22, where the target then lies at fine 20.5 - moved. The same delay lies
+    # ten codes higher at coarse 21, and the trials start eight above fine + 4 (16 above 12)
+    divided, decisions = search_moved(312.5, -28.0, moved)
+    calibration = [codes for phase, *codes in decisions if phase == model.CALIBRATE]
+    tracking = [codes for phase, *codes in decisions if phase == model.TRACKING]
+    assert divided.found_fine == found
+    assert calibration[0] == [21, first_trial]
+    assert tracking[0][0] == 21 and tracking[0][1] in (found + 10, found + 11)
+    assert divided.cal_below and divided.calibrated
+    assert (divided.ratio_even, divided.ratio_odd) == (10, 10)
+
+
+def test_high_fine_result_still_calibrates_above():
+    divided, decisions = search_moved(312.5, -28.0, -5.0)
+    assert not divided.cal_below and divided.calibrated
+    assert [codes for phase, *codes in decisions if phase == model.CALIBRATE][0] == [23, 6 + 8]
+    assert (divided.ratio_even, divided.ratio_odd) == (10, 10)
+
+
+def tracking_handovers(ratio, drift_ps, edges=20000):
+    """Tracking from near lock at 312.5 ps with both ratios written, the path drifting by drift_ps a frame
+    from frame 40: the error after each handover in tracking, by the parity of the pair's lower code."""
+    preset = model.Preset(coarse=20, fine=12, ratio_even=ratio, start_track=True, ratio_written=True)
+    loop = model.Loop(linear(), 312.5, preset=preset)
+    errors = {0: [], 1: []}
+    first = None
+    codes, search = (loop.divided.coarse, loop.divided.fine), loop.divided.search
+    while loop.index < edges:
+        if loop.advance().position != 0:
+            continue
+        if loop.frame > 40:
+            loop.path_offset += drift_ps
+        new = (loop.divided.coarse, loop.divided.fine)
+        if abs(new[0] - codes[0]) == 1 and not search and not loop.divided.search:
+            errors[min(new[0], codes[0]) & 1].append(loop.path(new) - loop.period)
+            first = errors[min(new[0], codes[0]) & 1][0] if first is None else first
+        codes, search = new, loop.divided.search
+    return first, errors
+
+
+@pytest.mark.parametrize("ratio", [4, 20])
+@pytest.mark.parametrize("drift_ps", [0.02, -0.02])
+def test_wrong_ratio_is_learned_by_the_second_handover_of_each_parity(ratio, drift_ps):
+    # the line spans ten fine steps a coarse step, so the first handover lands about |ratio - 10| steps
+    # off (with 20 it loses lock and the search calibrates), and every later one of its pair within two
+    first, errors = tracking_handovers(ratio, drift_ps)
+    assert abs(first) > 4.0
+    for parity in (0, 1):
+        assert len(errors[parity]) >= 2
+        assert max(abs(error) for error in errors[parity][1:]) <= 2.0
+
+
+def tracking_side(coarse, fine, ratio):
+    side = model.DividedSide(model.Preset(coarse=coarse, fine=fine, ratio_even=ratio, start_track=True,
+                                          ratio_written=True))
+    side.released = True
+    while side.phase != model.TRACKING:
+        side.edge(False, False, False, False)
+    return side
+
+
+def decide(side, up):
+    """Three edges whose reads all give up."""
+    for _ in range(3):
+        side.edge(up, False, False, False)
+    assert side.decided
+    return side.coarse, side.fine
+
+
+def test_learning_takes_out_the_drift_of_the_climb():
+    # down, down, up from 20/16 is a dither drifting one fine code every three decisions. The climb from
+    # fine 15 takes 21 decisions to the handover at fine 8 (decision 23), so the rate is 22 and the
+    # accumulator starts at 11; it gains CLIMB_SPAN a decision and passes 22 once by the second reversal
+    side = tracking_side(20, 16, 10)
+    for up in [False, False, True] * 7 + [False]:
+        decide(side, up)
+    assert (side.coarse, side.fine) == (20, 8) and side.climb_down == 21
+
+    assert decide(side, False) == (19, 17)
+    assert (side.learn_rate, side.learn_acc, side.learn_shift) == (22, 11, 0)
+    assert side.learn_fresh and side.learn_odd and not side.learn_up
+
+    # the first decision turns back from the handover and is no reversal; the reversals are at 18 and 16
+    assert decide(side, True) == (19, 18)
+    assert not side.learn_reversed
+    assert decide(side, False) == (19, 17)
+    assert side.learn_reversed and side.learn_first == 18 and side.learn_shift == 1
+    decide(side, False)
+    assert decide(side, True) == (19, 17)
+
+    # 2 * 10 - 2 * 17 + 18 + 16 - 1 + 2 * 1 = 21, rounded up to 11 for the odd pair only
+    assert not side.learn_armed
+    assert (side.ratio_odd, side.ratio_even) == (11, 10)
+
+
+def test_learning_after_a_fast_climb_up():
+    # up, up, down, up from 20/15 climbs a fine code every two decisions: the last decision at fine 15 or
+    # less is the first, and the handover from 23 comes at the 17th, so the rate is 16 and the accumulator
+    # starts at 8. It reaches the rate exactly at the first decision after the handover, and again at
+    # the third, so the second reversal adds a shift of 2
+    side = tracking_side(20, 15, 10)
+    for up in [True, True, False, True] * 4:
+        decide(side, up)
+    assert (side.coarse, side.fine) == (20, 23) and side.climb_up == 15
+
+    assert decide(side, True) == (21, 14)
+    assert (side.learn_rate, side.learn_acc, side.learn_up, side.learn_odd) == (16, 8, True, False)
+    assert decide(side, False) == (21, 13)
+    assert (side.learn_acc, side.learn_shift) == (0, 1)
+    assert decide(side, True) == (21, 14) and side.learn_first == 13
+    assert decide(side, True) == (21, 15) and side.learn_shift == 2
+
+    # 2 * 10 + 2 * 14 - 13 - 15 - 1 + 2 * 2 = 23, rounded up to 12 for the even pair only
+    assert decide(side, False) == (21, 14)
+    assert not side.learn_armed
+    assert (side.ratio_even, side.ratio_odd) == (12, 10)
+
+
+def test_learning_without_drift_keeps_a_right_ratio():
+    # a dither at 9 and 8 that never stood at fine 16 leaves the climb count at its top, 63, so the
+    # accumulator starts at 0 and passes 63 only at the eighth decision: the same reversals give 10
+    side = tracking_side(20, 9, 10)
+    for up in (False, True, False):
+        decide(side, up)
+    assert decide(side, False) == (19, 17)
+    assert (side.learn_rate, side.learn_acc, side.learn_shift) == (63, 0, 0)
+    for up in (True, False, False, True):
+        decide(side, up)
+    assert side.learn_shift == 0 and not side.learn_armed
+    assert (side.ratio_odd, side.ratio_even) == (10, 10)
+
+
+def test_restart_waits_for_the_end_of_freeze():
+    # a step from 4.0 to 3.8 GHz with the rate latched raises a rate restart within a few windows
+    for frozen in (True, False):
+        loop = _locked_latched(250.0)
+        codes = (loop.divided.coarse, loop.divided.fine)
+        loop.divided.freeze = frozen
+        loop.period = 1000.0 / 3.8
+        held = searched = 0
+        for _ in range(6000):
+            loop.advance()
+            held += loop.divided.rate_restart_held
+            searched += loop.divided.search
+        if frozen:
+            assert held > 0 and searched == 0
+            assert (loop.divided.coarse, loop.divided.fine) == codes
+            loop.divided.freeze = False
+            assert loop.run_until(lambda edge: loop.divided.search, 3 * model.FRAME) is not None
+        else:
+            assert held == 0 and searched > 0
+
+
+def _locked_latched(period):
+    loop = model.Loop(linear(), period)
+    assert loop.run_to_lock() is not None
+    loop.wait_latched()
+    return loop
+
+
+def override_frames(target, frames=10):
+    loop = model.Loop(linear(), PERIOD)
+    assert loop.run_to_lock() is not None
+    assert (loop.divided.coarse, loop.divided.fine) == (29, 10)
+    loop.divided.override, loop.divided.target = True, target
+    rows = []
+    while len(rows) < frames:
+        if loop.advance().position == 0:
+            rows.append((loop.divided.coarse, loop.divided.fine, loop.divided.search))
+    return rows
+
+
+def test_walk_never_moves_coarse_and_fine_one_way():
+    up = override_frames((33, 30))
+    assert [row[:2] for row in up[:9]] == [(30, 10), (31, 10), (32, 10), (33, 10), (33, 14), (33, 18), (33, 22),
+                                           (33, 26), (33, 30)]
+    down = override_frames((26, 2))
+    assert [row[:2] for row in down[:5]] == [(28, 10), (27, 10), (26, 10), (26, 6), (26, 2)]
+    apart = override_frames((25, 30))
+    assert [row[:2] for row in apart[:5]] == [(28, 14), (27, 18), (26, 22), (25, 26), (25, 30)]
+    for rows in (up, down, apart):
+        assert not any(search for *_, search in rows)
+        for (c0, f0, _), (c1, f1, _) in zip([(29, 10, False)] + rows, rows):
+            assert abs(c1 - c0) <= 1 and abs(f1 - f0) <= 4 and (c1 - c0) * (f1 - f0) <= 0
+
+
+def test_override_in_search_jumps_then_lowers_search():
+    loop = model.Loop(linear(), PERIOD)
+    loop.run_frames(4)
+    assert loop.divided.search
+    loop.divided.override, loop.divided.target = True, (40, 3)
+    rows = []
+    while len(rows) < 3:
+        if loop.advance().position == 0:
+            rows.append((loop.divided.coarse, loop.divided.fine, loop.divided.search, loop.divided.load))
+    assert rows == [(40, 3, True, True), (40, 3, False, False), (40, 3, False, False)]
+
+
+def test_held_loop_shows_the_preset_from_the_first_edge():
+    preset = model.Preset(coarse=29, fine=15, start_track=True)
+    side = model.DividedSide(preset)
+    assert (side.coarse, side.fine, side.search, side.load) == (29, 15, False, True)
+    side.edge(True, False, False, False)
+    assert side.started and (side.coarse, side.fine, side.search) == (29, 15, False)
+    assert side.phase == model.HOLD
+
+    search = model.DividedSide(model.Preset(coarse=29, fine=15))
+    search.edge(True, False, False, False)
+    search.edge(True, False, False, False)
+    assert (search.coarse, search.fine, search.search, search.phase) == (32, 16, True, model.COARSE_SEARCH)

@@ -1,9 +1,15 @@
 import math
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from itadel import model
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
+
+import run_logic  # noqa: E402
 
 # coarse steps of 10 ps and fine steps of 1 ps, so a step ratio of exactly 10
 LINEAR = dict(coarse_ps=[100.0 + 10.0 * c for c in range(48)], fine_ps=[float(f) for f in range(32)])
@@ -468,3 +474,27 @@ def test_held_loop_shows_the_preset_from_the_first_edge():
     search.edge(True, False, False, False)
     search.edge(True, False, False, False)
     assert (search.coarse, search.fine, search.search, search.phase) == (32, 16, True, model.COARSE_SEARCH)
+
+
+@pytest.mark.parametrize("table", ["tt", "ss", "ff", "ss_w2"])
+def test_first_handover_after_a_calibration_below_on_the_path_tables(table):
+    # targets within 1 ps of the path at fine 16 of the next coarse code leave the coarse search's last
+    # decision to the line's 0.3 ps jitter; a search that ends a code high finds a fine result under 16
+    tables = run_logic.load_tables(Path(__file__).resolve().parent / "cases" / "path_tables")
+    params = model.Params(coarse_ps=tables[table]["path"], fine_ps=tables[table]["fine"], line_jitter_ps=0.3)
+    above = min(c for c in range(model.COARSE_CODES) if params.path_ps(c, 16) > 250.0)
+    below = []
+    for seed in range(1, 61):
+        offset = 250.0 - params.path_ps(above, 16) + (seed * 0.618034) % 1.0 * 2.0 - 1.0
+        loop = model.Loop(params, 250.0, seed=seed, path_offset_ps=offset)
+        assert loop.run_to_lock() is not None
+        if not loop.divided.cal_below:
+            continue
+        assert loop.divided.calibrated
+        codes = (loop.divided.coarse, loop.divided.fine)
+        while loop.divided.coarse == codes[0]:
+            if loop.advance().position == 0:
+                loop.path_offset += 0.1 if seed % 2 else -0.1
+            assert not loop.divided.search
+        below.append(abs(loop.path((loop.divided.coarse, loop.divided.fine)) - loop.period))
+    assert below and max(below) <= 2.0 * params.fine_step_ps

@@ -3388,3 +3388,180 @@ handover 3.17 ps off against 2.51, drift_ff_4g0 with 2.25 ps against 2.01) on ta
 and with both measured failed_checks 0, listed_misses 0 and scenarios_run 50, worst handovers 1.96, 3.14,
 1.87 and 2.75 ps at tt, ss, ff and ss with doubled wire loads. The bench's noise comes from one seed for the
 whole run (doc/notes/logic-bench-shared-noise.md), so these checks pass or fail with the draw.
+
+Loop model after the controller repairs
+---------------------------------------
+
+The loop model follows the controller of commit 8bb73fe (design review R32 to R37) from commit 8fbbe61 on.
+A fine search that ends under 16 above coarse 0 calibrates at the coarse code below. Ratio learning skips
+the first decision after a handover and takes out the drift of the climb to it, with the controller's
+widths, saturations and rounding. The accumulator's start is a six-bit sum, so a climb count of 63 starts
+it at 0 rather than 32, and the model does the same. Register and rate restarts no longer take freeze as a
+decision boundary. While the loop is held its codes change only at clk_div edges, and a start in tracking
+leaves HOLD on the first running edge, so the first decision after a preset start comes at frame 5 of
+``phase_step`` in place of frame 4. ``freq_step_relock_cycles`` counts a loop whose lock never falls as
+limit + 1.
+
+Agreement with the controller
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+tests/test_model_rtl.py places rtl/itadel_ctrl.sv, behind tb/cosim_ctrl.v, in an Icarus testbench
+(tests/cases/model_rtl_tb.sv) that copies the model's reference, line and detector on the model's own
+timeline. The path is that of the model tests (10 ps coarse and 1 ps fine steps) with no noise. Coarse,
+fine, search, load, lock and both ratios are compared after every ckdiv edge from the loop's release. The
+model's freeze and override attributes are forced onto the controller's clk_div copies at the same edge.
+Every case below agreed at every edge, and the file runs in about 2 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Start and stimulus
+   * - search, search_cycle_5, search_lead
+     - Search from reset at 2.5 and 4.0 GHz, with the loop bench's register burst or the model's default
+       start
+   * - preset, preset_lead, preset_unwritten_ratio
+     - Preset start in tracking, with and without RATIO written
+   * - low_search, low_search_13
+     - Target moved by 10 and 7 ps once the coarse search ends, fine results 10 and 13, calibration at the
+       code below
+   * - drift_up, drift_down
+     - Search, then a drift of 0.1 ps a frame across about 15 handovers
+   * - ratio_4, ratio_20
+     - Preset in tracking with RATIO 4 or 20 against a true ratio of 10, drift of 0.05 ps a frame
+   * - walk_apart, walk_one_way, walk_in_tracking
+     - Override while locked to codes that need coarse and fine in opposite directions, in the same
+       direction, and from a start in tracking, then released
+   * - freeze_rate
+     - Locked at 4.0 GHz with the rate latched, freeze, a step to 3.8 GHz 100 edges later, and freeze cleared 5,000 edges after it was set
+
+The one difference is a start in which the presets are written after clk_div has run, as in the loop
+bench: the controller shows 32/16 in search for frame 0, the preset with search high at frame 1 and search
+low from frame 2, while the model shows the preset from the start. The decisions agree from frame 2 on
+(``test_preset_written_after_the_first_clk_div_edge``). The model does not follow these parts of the
+controller:
+
+- register writes and their clk_hk timing, which the model takes as written before clk_div first runs
+  after the register reset;
+- the toggle handshake of commands, since freeze, override and the override codes act from the next ckdiv
+  edge;
+- a register restart, a RATIO write while running, and CONTROL.enable;
+- rst_n or enable falling after the release, since the model releases the loop once, and clk_div stopped
+  while the loop is held;
+- a register written while the loop is held, which the clk_div copies sample without a synchroniser.
+
+Of the logic bench's scenarios for R32 to R37, the model tests run freeze_rate_change, the walk (without
+the narrowest pulse, which the logic bench works out from a path table), low_search on the linear path and
+on every path table, ratio_written with the wrong ratio preset before release and a drift of 0.02 ps a
+frame (the 0.1 ps drift of ratio_20_fast_tt and a RATIO write while locked are not run), and preset_track
+as a preset start. mode_changes, freeze_restart, the register checks of registers, reset_in_handover
+(held_to_edge) and reset_in_lor (held_while_stopped) need the parts listed above and are not run in the
+model.
+
+First handover after a calibration below
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Design review C10 found the first handover after a search with a fine result under 16 about seven fine
+steps off in 4 of 200 model runs (ss with doubled wire loads, 4.0 GHz, 0.3 ps of jitter). The same check
+was run with the model of commit 8fbbe61 on every path table of tests/cases/path_tables: 200 seeds, each
+target within 1 ps of the path at fine 16 of the next coarse code (where the coarse search's last decision
+is left to the jitter), lock from reset at 4.0 GHz with 0.3 ps of line jitter, then a drift of 0.1 ps a
+frame, alternating in sign, to the first handover. A scratch script made the runs (build/runs/c10_model,
+not kept), under 2 CPU s a table. ``test_first_handover_after_a_calibration_below_on_the_path_tables``
+runs the first 60 seeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Searches calibrated at the code below
+     - Worst first handover after them (ps)
+     - Two fine steps (ps)
+     - First handovers past two fine steps (all searches)
+   * - tt
+     - 7
+     - 1.84
+     - 2.51
+     - 1 (2.78 ps after a calibration above, ratio 10 against 10.97)
+   * - ss
+     - 11
+     - 2.50
+     - 3.24
+     - 0
+   * - ff
+     - 7
+     - 1.28
+     - 2.01
+     - 1 (2.06 ps after a calibration above)
+   * - ss, wirescale 2
+     - 11
+     - 2.02
+     - 3.50
+     - 0
+
+No search skipped its calibration, and every first handover after a calibration below landed within two
+fine steps. The two misses follow calibrations at the code above, which read the ratio a code low, as the
+logic bench's listed miss lock_4g0 ratio_tt does. The line ratio-after-skipped-calibration is taken off
+signoff/pending, since a search now skips its calibration only at coarse 0 or 47.
+
+Model bench
+~~~~~~~~~~~
+
+``make model CORNER=C`` with the model of commit 8fbbe61 (run folders build/runs/model_C) against the
+figures before the repairs. The tt column before is the CI run of commit b663155 and a run of the unchanged
+model at commit 8bb73fe (``python3 benches/model_bench.py --corner tt --run build/runs/model_tt_before``,
+187 CPU s), which agree. The ss and ff columns before are the records in doc/datasheet.rst (Doubled wire
+loads, wirescale 1) and in the section on doubled wire loads after the second warm-up pulse above; the
+README gives freq_step_relock_cycles as 620 at every corner and jitter_peaking_db as 0.877 to 1.179 over
+the three. The runs shared the eight cores with one or two other simulations (load average 1.5 to 2.9).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+     - ff before
+     - ff after
+   * - lock_cycles_2g5, lock_cycles_4g0 (at most 640)
+     - 497, 495
+     - 497, 495
+     - 494, 494
+     - 494, 494
+     - 496, 473
+     - 496, 473
+   * - relock_cycles (at most 256)
+     - 144
+     - 144
+     - 123
+     - 123
+     - 123
+     - 123
+   * - freq_step_relock_cycles
+     - 620
+     - 620
+     - 620
+     - 620
+     - 620
+     - 620
+   * - jitter_peaking_db
+     - 1.179
+     - 1.179
+     - not recorded alone
+     - 0.877
+     - not recorded alone
+     - 1.013
+   * - CPU s (the model alone)
+     - 187 (5.4)
+     - 195 (5.8)
+     -
+     - 206 (5.7)
+     -
+     - 230 (6.2)
+
+Every figure is unchanged. The block measurements read the same at tt as before, and the searches,
+calibrations and relocks these rows count take the same number of decisions whichever code the
+calibration uses. A search that ends low now calibrates, which costs no decisions, and the first decision
+after a preset start comes a frame later, which no model row counts.

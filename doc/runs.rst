@@ -3433,7 +3433,8 @@ Every case below agreed at every edge, and the file runs in about 2 s.
      - Override while locked to codes that need coarse and fine in opposite directions, in the same
        direction, and from a start in tracking, then released
    * - freeze_rate
-     - Locked at 4.0 GHz with the rate latched, freeze, a step to 3.8 GHz 100 edges later, and freeze cleared 5,000 edges after it was set
+     - Locked at 4.0 GHz with the rate latched, freeze, a step to 3.8 GHz 100 edges later, and freeze
+       cleared 5,000 edges after it was set
 
 The one difference is a start in which the presets are written after clk_div has run, as in the loop
 bench: the controller shows 32/16 in search for frame 0, the preset with search high at frame 1 and search
@@ -3441,14 +3442,13 @@ low from frame 2, while the model shows the preset from the start. The decisions
 (``test_preset_written_after_the_first_clk_div_edge``). The model does not follow these parts of the
 controller:
 
-- register writes and their clk_hk timing, which the model takes as written before clk_div first runs
-  after the register reset;
-- the toggle handshake of commands, since freeze, override and the override codes act from the next ckdiv
-  edge;
-- a register restart, a RATIO write while running, and CONTROL.enable;
-- rst_n or enable falling after the release, since the model releases the loop once, and clk_div stopped
-  while the loop is held;
-- a register written while the loop is held, which the clk_div copies sample without a synchroniser.
+- Register writes and their clk_hk timing. The model takes the presets as written before clk_div first
+  runs after the register reset.
+- The toggle handshake of commands. Freeze, override and the override codes act from the next ckdiv edge.
+- A register restart, a RATIO write while running, and CONTROL.enable.
+- rst_n or enable falling after the release (the model releases the loop once), and clk_div stopped while
+  the loop is held.
+- A register written while the loop is held, which the clk_div copies sample without a synchroniser.
 
 Of the logic bench's scenarios for R32 to R37, the model tests run freeze_rate_change, the walk (without
 the narrowest pulse, which the logic bench works out from a path table), low_search on the linear path and
@@ -3467,7 +3467,7 @@ was run with the model of commit 8fbbe61 on every path table of tests/cases/path
 target within 1 ps of the path at fine 16 of the next coarse code (where the coarse search's last decision
 is left to the jitter), lock from reset at 4.0 GHz with 0.3 ps of line jitter, then a drift of 0.1 ps a
 frame, alternating in sign, to the first handover. A scratch script made the runs (build/runs/c10_model,
-not kept), under 2 CPU s a table. ``test_first_handover_after_a_calibration_below_on_the_path_tables``
+not kept), under 2 CPU s a table with one ngspice run beside it. ``test_first_handover_after_a_calibration_below_on_the_path_tables``
 runs the first 60 seeds.
 
 .. list-table::

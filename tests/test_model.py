@@ -498,3 +498,20 @@ def test_first_handover_after_a_calibration_below_on_the_path_tables(table):
             assert not loop.divided.search
         below.append(abs(loop.path((loop.divided.coarse, loop.divided.fine)) - loop.period))
     assert below and max(below) <= 2.0 * params.fine_step_ps
+
+
+def test_start_in_tracking_walks_on_in_hold_after_release():
+    # OVERRIDE moved four coarse codes while the loop is held: the walk goes on after the release and
+    # tracking starts only once the codes are there
+    side = model.DividedSide(model.Preset(coarse=29, fine=15, start_track=True))
+    side.edge(False, False, False, False)
+    side.target = (33, 15)
+    side.released = True
+    rows = []
+    for _ in range(7):
+        side.edge(False, False, False, False)
+        rows.append((side.coarse, side.fine, side.search, side.div_run, side.phase))
+    hold, tracking = model.HOLD, model.TRACKING
+    assert rows == [(30, 15, False, False, hold), (31, 15, False, True, hold), (32, 15, False, True, hold),
+                    (33, 15, False, True, hold), (33, 15, False, True, tracking), (33, 15, False, True, tracking),
+                    (33, 15, False, True, tracking)]

@@ -3565,3 +3565,44 @@ Every figure is unchanged. The block measurements read the same at tt as before,
 calibrations and relocks these rows count take the same number of decisions whichever code the
 calibration uses. A search that ends low now calibrates, which costs no decisions, and the first decision
 after a preset start comes a frame later, which no model row counts.
+
+Loop bench
+~~~~~~~~~~
+
+``make loop CORNER=tt`` with the model of commit 8fbbe61 stopped in its stand-in settle with "the lock flag
+never rose, or it fell again before the end" (183 CPU s, settle folder kept as
+build/runs/loop_tt_first/settle). The controller now takes a preset written after the divider's first
+ckdiv edge a frame late, with search high, and the stand-in fit read a leaf edge of the search start
+(doc/notes/loop-bench-late-preset.md). With the bench's windows starting once search has fallen (commit
+b786587), ``make loop CORNER=tt`` (build/runs/loop_tt) took 880 CPU s (blocks 168, settle 15, step 694)
+with one or two other simulations on the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - CI run of commit 636d46c
+     - Commit b786587
+   * - Settle: start, settled codes
+     - (8,28), (10,17)
+     - (8,25), (10,18)
+   * - lock_error_ps (within 10), peak to peak
+     - -1.02
+     - 0.380, 2.01
+   * - Lock on stand-ins, model's lock frame
+     - not recorded
+     - 61.86 ns, frame 30 (61.85 ns)
+   * - Step: latency (frames), transistors and model
+     - 5 and 5
+     - 6 and 6
+   * - Path change per correction (ps), transistors and model
+     - -1.64, -1.54 and -1.65, -1.59
+     - 1.738, 1.558 and 1.735, 1.558
+   * - step_error_pct (at most 20)
+     - 2.6
+     - 0.16
+
+The first decision after the preset start comes a frame later on transistors and in the model alike,
+since the controller leaves HOLD for tracking on its first running edge. The step went up this time
+(from (10,13), five fine codes below the settled code), and the stand-in settle locked at the frame the
+model gave.

@@ -3569,7 +3569,7 @@ after a preset start comes a frame later, which no model row counts.
 Loop bench
 ~~~~~~~~~~
 
-``make loop CORNER=tt`` with the model of commit 8fbbe61 stopped in its stand-in settle with "the lock flag
+``make loop CORNER=tt`` at commit b96aad4 stopped in its stand-in settle with "the lock flag
 never rose, or it fell again before the end" (183 CPU s, settle folder kept as
 build/runs/loop_tt_first/settle). The controller now takes a preset written after the divider's first
 ckdiv edge a frame late, with search high, and the stand-in fit read a leaf edge of the search start

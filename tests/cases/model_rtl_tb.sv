@@ -1,7 +1,6 @@
 `timescale 1ps/1fs
 
-// the loop model's reference, line and detector around the product controller, on the model's own
-// timeline; setup.svh comes from tests/test_model_rtl.py
+// setup.svh is written by tests/test_model_rtl.py
 module model_rtl_tb;
     `include "setup.svh"
 

@@ -3567,7 +3567,7 @@ calibration uses. A search that ends low now calibrates, which costs no decision
 after a preset start comes a frame later, which no model row counts.
 
 With doubled wire loads, ``signoff sim signoff/itadel.toml model --corner ss --at wirescale=2`` at commit
-b533e59 (build/signoff/itadel.sim.model/spec/model/ss_wirescale_2.0, 192 CPU s with one other simulation
+be3bda2 (build/signoff/itadel.sim.model/spec/model/ss_wirescale_2.0, 192 CPU s with one other simulation
 on the machine) gave lock_cycles_2g5 497, lock_cycles_4g0 496, relock_cycles 144, freq_step_relock_cycles
 644 and jitter_peaking_db 1.894, the figures of the record at commit 2abbd63 above, and every binding row
 met.

@@ -3580,35 +3580,56 @@ never rose, or it fell again before the end" (183 CPU s, settle folder kept as
 build/runs/loop_tt_first/settle). The controller now takes a preset written after the divider's first
 ckdiv edge a frame late, with search high, and the stand-in fit read a leaf edge of the search start
 (doc/notes/loop-bench-late-preset.md). With the bench's windows starting once search has fallen (commit
-b786587), ``make loop CORNER=tt`` (build/runs/loop_tt) took 880 CPU s (blocks 168, settle 15, step 694)
-with one or two other simulations on the machine.
+b786587), ``make loop CORNER=C`` (run folders build/runs/loop_C) was run at tt, ss and ff, one after the
+other, with one or two other simulations on the machine (load average 1.0 to 2.9). The CI run of commit
+636d46c (doc/datasheet.rst) is given for comparison.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - CI run of commit 636d46c
-     - Commit b786587
+     - tt
+     - ss
+     - ff
    * - Settle: start, settled codes
-     - (8,28), (10,17)
      - (8,25), (10,18)
+     - (3,27), (5,20)
+     - (18,4), (16,13)
    * - lock_error_ps (within 10), peak to peak
-     - -1.02
      - 0.380, 2.01
-   * - Lock on stand-ins, model's lock frame
-     - not recorded
-     - 61.86 ns, frame 30 (61.85 ns)
+     - 0.081, 2.73
+     - -0.526, 2.09
+   * - Lock on stand-ins (ns), model's lock frame
+     - 61.86, 30
+     - 61.87, 30
+     - 55.85, 30
    * - Step: latency (frames), transistors and model
-     - 5 and 5
      - 6 and 6
-   * - Path change per correction (ps), transistors and model
-     - -1.64, -1.54 and -1.65, -1.59
-     - 1.738, 1.558 and 1.735, 1.558
+     - 6 and 6
+     - 6 and 6
+   * - Path change per correction (ps), transistors
+     - 1.738, 1.558
+     - 2.695, 2.217
+     - -1.302, -1.255
+   * - Path change per correction (ps), model
+     - 1.735, 1.558
+     - 2.412, 1.955
+     - -1.292, -1.238
    * - step_error_pct (at most 20)
-     - 2.6
      - 0.16
+     - 13.39
+     - 1.37
+   * - step_error_pct, CI run of commit 636d46c
+     - 2.6
+     - 14.7
+     - 2.3
+   * - CPU s: blocks, settle, step, whole bench
+     - 168, 15, 694, 880
+     - 191, 16, 668, 877
+     - 231, 16, 903, 1,152
 
-The first decision after the preset start comes a frame later on transistors and in the model alike,
-since the controller leaves HOLD for tracking on its first running edge. The step went up this time
-(from (10,13), five fine codes below the settled code), and the stand-in settle locked at the frame the
-model gave.
+Every row of the loop bench is met at the three corners. The first decision after the preset start comes
+a frame later on transistors and in the model alike (6 frames against 5 before), since the controller
+leaves HOLD for tracking on its first running edge. The stand-in settles locked at the frame the model
+gave at tt and ss, and one decision earlier at ff (frame 27). ss keeps the largest model error, 13.39%,
+the figure of the CI run of commit b663155, with both corrections larger on transistors than in the model.

@@ -3572,6 +3572,14 @@ on the machine) gave lock_cycles_2g5 497, lock_cycles_4g0 496, relock_cycles 144
 644 and jitter_peaking_db 1.894, the figures of the record at commit 2abbd63 above, and every binding row
 met.
 
+The model bench's planted fault (tests/faults/fine_small_loads.patch) was applied to an export of commit
+ef4d535 in build/fault_copy, its netlists rebuilt, and ``python3 benches/model_bench.py --corner tt --run
+build/runs/model_tt_fine_small_loads`` run there (192 CPU s for the netlists and the bench, one or two
+other simulations on the machine). The fine step read 0.632 ps (19.58 ps over the line against a coarse
+step of 14.3 ps), no run locked within 2,560 cycles, and lock_cycles_2g5, lock_cycles_4g0, relock_cycles
+and freq_step_relock_cycles all read 2,561, so the fault is still caught by lock_2g5. ss and ff were not
+run with the fault.
+
 Loop bench
 ~~~~~~~~~~
 

@@ -3511,7 +3511,7 @@ Model bench
 figures before the repairs. The tt column before is the CI run of commit b663155 and a run of the unchanged
 model at commit 8bb73fe (``python3 benches/model_bench.py --corner tt --run build/runs/model_tt_before``,
 187 CPU s), which agree. The ss and ff columns before are the records in doc/datasheet.rst (Doubled wire
-loads, wirescale 1) and in the section on doubled wire loads after the second warm-up pulse above; the
+loads, wirescale 1) and in the section on doubled wire loads after the second warm-up pulse above. The
 README gives freq_step_relock_cycles as 620 at every corner and jitter_peaking_db as 0.877 to 1.179 over
 the three. The runs shared the eight cores with one or two other simulations (load average 1.5 to 2.9).
 

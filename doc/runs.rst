@@ -3466,6 +3466,131 @@ GHz on commit 5cf4616, one at a time:
 Every run has 16 judged frames: a fine step up and back at the start code, then the 14 frames of the
 walk. CPU times are the user seconds of the whole bench process, with the eight cores shared with up to
 two other simulations (load average 0.3 to 3.1 over the four runs).
+Loop model after the controller repairs
+---------------------------------------
+
+The loop model follows the controller of commit 8bb73fe (design review R32 to R37) from commit 8fbbe61 on.
+A fine search that ends under 16 above coarse 0 calibrates at the coarse code below. Ratio learning skips
+the first decision after a handover and takes out the drift of the climb to it, with the controller's
+widths, saturations and rounding. The accumulator's start is a six-bit sum, so a climb count of 63 starts
+it at 0 rather than 32, and the model does the same. Register and rate restarts no longer take freeze as a
+decision boundary. While the loop is held its codes change only at clk_div edges, and a start in tracking
+leaves HOLD on the first running edge, so the first decision after a preset start comes at frame 5 of
+``phase_step`` in place of frame 4. ``freq_step_relock_cycles`` counts a loop whose lock never falls as
+limit + 1.
+
+Agreement with the controller
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+tests/test_model_rtl.py places rtl/itadel_ctrl.sv, behind tb/cosim_ctrl.v, in an Icarus testbench
+(tests/cases/model_rtl_tb.sv) that copies the model's reference, line and detector on the model's own
+timeline. The path is that of the model tests (10 ps coarse and 1 ps fine steps) with no noise. Coarse,
+fine, search, load, lock and both ratios are compared after every ckdiv edge from the loop's release. The
+model's freeze and override attributes are forced onto the controller's clk_div copies at the same edge.
+Every case below agreed at every edge, and the file runs in about 2 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Start and stimulus
+   * - search, search_cycle_5, search_lead
+     - Search from reset at 2.5 and 4.0 GHz, with the loop bench's register burst or the model's default
+       start
+   * - preset, preset_lead, preset_unwritten_ratio
+     - Preset start in tracking, with and without RATIO written
+   * - low_search, low_search_13
+     - Target moved by 10 and 7 ps once the coarse search ends, fine results 10 and 13, calibration at the
+       code below
+   * - drift_up, drift_down
+     - Search, then a drift of 0.1 ps a frame across about 15 handovers
+   * - ratio_4, ratio_20
+     - Preset in tracking with RATIO 4 or 20 against a true ratio of 10, drift of 0.05 ps a frame
+   * - walk_apart, walk_one_way, walk_in_tracking
+     - Override while locked to codes that need coarse and fine in opposite directions, in the same
+       direction, and from a start in tracking, then released
+   * - freeze_rate
+     - Locked at 4.0 GHz with the rate latched, freeze, a step to 3.8 GHz 100 edges later, and freeze
+       cleared 5,000 edges after it was set
+
+The one difference is a start in which the presets are written after clk_div has run, as in the loop
+bench: the controller shows 32/16 in search for frame 0, the preset with search high at frame 1 and search
+low from frame 2, while the model shows the preset from the start. The decisions agree from frame 2 on
+(``test_preset_written_after_the_first_clk_div_edge``). The model does not follow these parts of the
+controller:
+
+- Register writes and their clk_hk timing. The model takes the presets as written before clk_div first
+  runs after the register reset.
+- The toggle handshake of commands. Freeze, override and the override codes act from the next ckdiv edge.
+- A register restart, a RATIO write while running, and CONTROL.enable.
+- rst_n or enable falling after the release (the model releases the loop once), and clk_div stopped while
+  the loop is held.
+- A register written while the loop is held, which the clk_div copies sample without a synchroniser.
+
+Of the logic bench's scenarios for R32 to R37, the model tests run freeze_rate_change, the walk (without
+the narrowest pulse, which the logic bench works out from a path table), low_search on the linear path and
+on every path table, ratio_written with the wrong ratio preset before release and a drift of 0.02 ps a
+frame (the 0.1 ps drift of ratio_20_fast_tt and a RATIO write while locked are not run), and preset_track
+as a preset start. mode_changes, freeze_restart, the register checks of registers, reset_in_handover
+(held_to_edge) and reset_in_lor (held_while_stopped) need the parts listed above and are not run in the
+model.
+
+First handover after a calibration below
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Design review C10 found the first handover after a search with a fine result under 16 about seven fine
+steps off in 4 of 200 model runs (ss with doubled wire loads, 4.0 GHz, 0.3 ps of jitter). The same check
+was run with the model of commit 8fbbe61 on every path table of tests/cases/path_tables: 200 seeds, each
+target within 1 ps of the path at fine 16 of the next coarse code (where the coarse search's last decision
+is left to the jitter), lock from reset at 4.0 GHz with 0.3 ps of line jitter, then a drift of 0.1 ps a
+frame, alternating in sign, to the first handover. A scratch script made the runs (build/runs/c10_model,
+not kept), under 2 CPU s a table with one ngspice run beside it. ``test_first_handover_after_a_calibration_below_on_the_path_tables``
+runs the first 60 seeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Searches calibrated at the code below
+     - Worst first handover after them (ps)
+     - Two fine steps (ps)
+     - First handovers past two fine steps (all searches)
+   * - tt
+     - 7
+     - 1.84
+     - 2.51
+     - 1 (2.78 ps after a calibration above, ratio 10 against 10.97)
+   * - ss
+     - 11
+     - 2.50
+     - 3.24
+     - 0
+   * - ff
+     - 7
+     - 1.28
+     - 2.01
+     - 1 (2.06 ps after a calibration above)
+   * - ss, wirescale 2
+     - 11
+     - 2.02
+     - 3.50
+     - 0
+
+No search skipped its calibration, and every first handover after a calibration below landed within two
+fine steps. The two misses follow calibrations at the code above, which read the ratio a code low, as the
+logic bench's listed miss lock_4g0 ratio_tt does. The line ratio-after-skipped-calibration is taken off
+signoff/pending, since a search now skips its calibration only at coarse 0 or 47.
+
+Model bench
+~~~~~~~~~~~
+
+``make model CORNER=C`` with the model of commit 8fbbe61 (run folders build/runs/model_C) against the
+figures before the repairs. The tt column before is the CI run of commit b663155 and a run of the unchanged
+model at commit 8bb73fe (``python3 benches/model_bench.py --corner tt --run build/runs/model_tt_before``,
+187 CPU s), which agree. The ss and ff columns before are the records in doc/datasheet.rst (Doubled wire
+loads, wirescale 1) and in the section on doubled wire loads after the second warm-up pulse above. The
+README gives freq_step_relock_cycles as 620 at every corner and jitter_peaking_db as 0.877 to 1.179 over
+the three. The runs shared the eight cores with one or two other simulations (load average 1.5 to 2.9).
 
 .. list-table::
    :header-rows: 1
@@ -3538,6 +3663,78 @@ code 12 (commit 5cf4616, load average 1 to 2 on the eight cores, this run includ
 
    python3 benches/select_settle.py --corner ss --tracking --codes 12 --fine 20 --run build/runs/walk_phase_ss_12
    python3 benches/select_settle.py --corner ss --wirescale 2 --tracking --codes 12 --fine 20 --run build/runs/walk_phase_ss_w2_12
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+     - ff before
+     - ff after
+   * - lock_cycles_2g5, lock_cycles_4g0 (at most 640)
+     - 497, 495
+     - 497, 495
+     - 494, 494
+     - 494, 494
+     - 496, 473
+     - 496, 473
+   * - relock_cycles (at most 256)
+     - 144
+     - 144
+     - 123
+     - 123
+     - 123
+     - 123
+   * - freq_step_relock_cycles
+     - 620
+     - 620
+     - 620
+     - 620
+     - 620
+     - 620
+   * - jitter_peaking_db
+     - 1.179
+     - 1.179
+     - not recorded alone
+     - 0.877
+     - not recorded alone
+     - 1.013
+   * - CPU s (the model alone)
+     - 187 (5.4)
+     - 195 (5.8)
+     -
+     - 206 (5.7)
+     -
+     - 230 (6.2)
+
+Every figure is unchanged. The block measurements read the same at tt as before, and the searches,
+calibrations and relocks these rows count take the same number of decisions whichever code the
+calibration uses. A search that ends low now calibrates, which costs no decisions, and the first decision
+after a preset start comes a frame later, which no model row counts.
+
+With doubled wire loads, ``signoff sim signoff/itadel.toml model --corner ss --at wirescale=2`` at commit
+be3bda2 (build/signoff/itadel.sim.model/spec/model/ss_wirescale_2.0, 192 CPU s with one other simulation
+on the machine) gave lock_cycles_2g5 497, lock_cycles_4g0 496, relock_cycles 144, freq_step_relock_cycles
+644 and jitter_peaking_db 1.894, the figures of the record at commit 2abbd63 above, and every binding row
+met.
+
+The model bench's planted fault (tests/faults/fine_small_loads.patch) was applied to an export of commit
+ef4d535 in build/fault_copy, its netlists rebuilt, and ``python3 benches/model_bench.py --corner tt --run
+build/runs/model_tt_fine_small_loads`` run there (192 CPU s for the netlists and the bench, one or two
+other simulations on the machine). The fine step read 0.632 ps (19.58 ps over the line against a coarse
+step of 14.3 ps), no run locked within 2,560 cycles, and lock_cycles_2g5, lock_cycles_4g0, relock_cycles
+and freq_step_relock_cycles all read 2,561, so the fault is still caught by lock_2g5. ss and ff were not
+run with the fault.
+
+Loop bench
+~~~~~~~~~~
+
+``make loop CORNER=tt`` at commit b96aad4 stopped in its stand-in settle with "the lock flag
+never rose, or it fell again before the end" (183 CPU s, settle folder kept as
+build/runs/loop_tt_first/settle). The controller now takes a preset written after the divider's first
+ckdiv edge a frame late, with search high, and the stand-in fit read a leaf edge of the search start
+(doc/notes/loop-bench-late-preset.md). With the bench's windows starting once search has fallen (commit
+b786587), ``make loop CORNER=C`` (run folders build/runs/loop_C) was run at tt, ss and ff, one after the
+other, with one or two other simulations on the machine (load average 1.0 to 2.9). The CI run of commit
+636d46c (doc/datasheet.rst) is given for comparison.
 
 .. list-table::
    :header-rows: 1
@@ -3586,3 +3783,49 @@ In the downward walk with doubled wire loads the tracking frame that follows the
 at (14,20), not judged) gave a high pulse of 33.9% at the leaf: its first rising edge came 14.8 ps late
 and the next 33.4 ps early. That frame is the change from search to tracking, not part of the walk, and
 the same frame with the corner's own wire loads had no such edge.
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Settle: start, settled codes
+     - (8,25), (10,18)
+     - (3,27), (5,20)
+     - (18,4), (16,13)
+   * - lock_error_ps (within 10), peak to peak
+     - 0.380, 2.01
+     - 0.081, 2.73
+     - -0.526, 2.09
+   * - Lock on stand-ins (ns), model's lock frame
+     - 61.86, 30
+     - 61.87, 30
+     - 55.85, 30
+   * - Step: latency (frames), transistors and model
+     - 6 and 6
+     - 6 and 6
+     - 6 and 6
+   * - Path change per correction (ps), transistors
+     - 1.738, 1.558
+     - 2.695, 2.217
+     - -1.302, -1.255
+   * - Path change per correction (ps), model
+     - 1.735, 1.558
+     - 2.412, 1.955
+     - -1.292, -1.238
+   * - step_error_pct (at most 20)
+     - 0.16
+     - 13.39
+     - 1.37
+   * - step_error_pct, CI run of commit 636d46c
+     - 2.6
+     - 14.7
+     - 2.3
+   * - CPU s: blocks, settle, step, whole bench
+     - 168, 15, 694, 880
+     - 191, 16, 668, 877
+     - 231, 16, 903, 1,152
+
+Every row of the loop bench is met at the three corners. The first decision after the preset start comes
+a frame later on transistors and in the model alike (6 frames against 5 before), since the controller
+leaves HOLD for tracking on its first running edge. The stand-in settles locked at the frame the model
+gave at tt and ss, and one decision earlier at ff (frame 27). ss keeps the largest model error, 13.39%,
+the figure of the CI run of commit b663155, with both corrections larger on transistors than in the model.

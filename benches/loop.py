@@ -182,20 +182,6 @@ def stopped_on_step(log):
     return log.is_file() and "timestep too small" in log.read_text().lower()
 
 
-def start_up_end(wave, level):
-    """The release, or the first fall of search after it if search is still high there. The wrapper writes
-    the presets after the divider's first ckdiv edge, so the controller shows the search start from that
-    edge, jumps to the preset with search high a frame after the write, and lowers search a frame later."""
-    time, search = wave["time"], wave["v(search)"]
-    if np.interp(RELEASE, time, search) < level:
-        return RELEASE
-    falls = measure.crossings(time, search, level, "fall")
-    falls = falls[falls > RELEASE]
-    if falls.size == 0:
-        raise bench.BenchError("search never fell after the release")
-    return float(falls[0])
-
-
 def fit_standins(folder, corner, values, params, period, codes, ratio):
     """The stand-ins' path at the start codes against the table's, from the frames before the first
     decision, and the tree stand-in moved by the difference so that the bridges' own delays cancel."""
@@ -207,8 +193,7 @@ def fit_standins(folder, corner, values, params, period, codes, ratio):
         vdd = spice.supply(corner)
         edges, errors = measure.phase_errors(wave["time"], wave["v(xcore.rxin_ref)"], wave["v(xcore.rxin_fb)"],
                                              vdd / 2)
-        start = max(RELEASE + 2e-9, start_up_end(wave, vdd / 2))
-        seen = window_mean(edges, errors, start, stop, 8) * 1e12
+        seen = window_mean(edges, errors, RELEASE + 2e-9, stop, 8) * 1e12
         difference = seen - (params.path_ps(*codes) - period_ps)
         shift -= difference
     if abs(difference) > FIT_TOLERANCE_PS:
@@ -226,7 +211,7 @@ def settle(folder, corner, values, params, period):
     vdd = spice.supply(corner)
     figures, trace = loop_full.analyse(wave, vdd, period)
     coarse = trace[3]
-    running = trace[2] > start_up_end(wave, vdd / 2)
+    running = trace[2] > RELEASE
     if np.any(wave["v(search)"][running] > vdd / 2):
         raise bench.BenchError("the stand-in settle searched again")
     if np.unique(coarse[running]).size < 2:
@@ -291,7 +276,7 @@ def analyse_step(wave, vdd, period, start, step):
         raise bench.BenchError(f"frames of {np.round(lengths, 2).tolist()} reference cycles, not eight")
     coarse = measure.bits_to_code([wave[f"v(c{i})"] for i in range(6)], level)
     fine = measure.bits_to_code([wave[f"v(f{i})"] for i in range(5)], level)
-    changes = code_changes(time, coarse, fine, max(frames[0], start_up_end(wave, level)))
+    changes = code_changes(time, coarse, fine, frames[0])
     if len(changes) < CORRECTIONS:
         raise bench.BenchError(f"{len(changes)} code changes after release, {CORRECTIONS} needed")
     edges, errors = measure.phase_errors(time, wave["v(xcore.rxin_ref)"], wave["v(xcore.rxin_fb)"], level)

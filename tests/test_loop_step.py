@@ -23,17 +23,12 @@ def square(time, edges_up, width):
     return value
 
 
-def step_wave(changes, first_frame=1.0e-9, frames=12, fine_step_ps=1.5, start=(11, 14), spacing=None,
-              search_until=None):
+def step_wave(changes, first_frame=1.0e-9, frames=12, fine_step_ps=1.5, start=(11, 14), spacing=None):
     """Frames of eight cycles after release, codes changing right after the given frame edges, and a
-    leaf whose error follows the fine code with one frame of delay. Search is high until just after the
-    edge of frame search_until, or low throughout."""
+    leaf whose error follows the fine code with one frame of delay."""
     time = np.arange(0, first_frame + frames * 8 * PERIOD, STEP)
     frame_starts = first_frame + np.arange(frames) * 8 * (spacing or PERIOD)
     wave = {"time": time, "v(ckdiv)": square(time, frame_starts, 4 * PERIOD)}
-    wave["v(search)"] = np.zeros_like(time)
-    if search_until is not None:
-        wave["v(search)"][time < frame_starts[search_until] + 5e-12] = VDD
     coarse = np.full(time.size, start[0])
     fine = np.full(time.size, start[1])
     for frame, (new_coarse, new_fine) in changes:
@@ -59,26 +54,6 @@ def test_two_corrections_give_latency_and_path_change():
     assert seen["latency_frames"] == 5
     assert seen["moves_ps"] == pytest.approx([-1.5, -1.5], abs=0.05)
     assert seen["codes"] == [(11, 13), (11, 12)]
-
-
-def test_start_up_jump_with_search_high_is_no_correction():
-    # the search start until frame 1, the preset with search high there, and search low from frame 2
-    wave = step_wave([(1, (11, 14)), (5, (11, 13)), (8, (11, 12))], start=(32, 16), search_until=2)
-    assert loop.start_up_end(wave, VDD / 2) == pytest.approx(1.0e-9 + 2 * 8 * PERIOD + 5e-12, abs=STEP)
-    seen = loop.analyse_step(wave, VDD, PERIOD, (11, 14), 5)
-    assert seen["latency_frames"] == 5
-    assert seen["codes"] == [(11, 13), (11, 12)]
-
-
-def test_start_up_ends_at_the_release_with_search_low():
-    assert loop.start_up_end(step_wave([]), VDD / 2) == loop.RELEASE
-
-
-def test_search_that_never_falls_fails():
-    wave = step_wave([(5, (11, 13)), (8, (11, 12))], search_until=11)
-    wave["v(search)"][:] = VDD
-    with pytest.raises(bench.BenchError, match="never fell"):
-        loop.analyse_step(wave, VDD, PERIOD, (11, 14), 5)
 
 
 def test_a_correction_of_the_wrong_sign_fails():

@@ -183,7 +183,7 @@ class DividedSide:
         self.released = False
         self.config_released = True
         self.config_meta = self.config_run = True
-        self.started = False
+        self.started = self.started_meta = False
         self.div_run_meta = self.div_run = False
         self.lor_meta = self.lor_sync = self.lor_seen = False
         self.rate_stuck_meta = self.rate_stuck_sync = False
@@ -246,8 +246,13 @@ class DividedSide:
             fine = fine_q + 4 if fine_up else fine_q - 4
         return coarse, fine, at
 
-    def _hold(self):
-        self.phase = HOLD if self.preset_hold else COARSE_SEARCH
+    def _hold(self, at_preset=False):
+        if self.cfg_override:
+            self.phase = HOLD
+        elif self.cfg_start_track:
+            self.phase = TRACKING if at_preset else HOLD
+        else:
+            self.phase = COARSE_SEARCH
         self.load_q = True
         self.trial = 5
         self.coarse_base = 0
@@ -310,12 +315,14 @@ class DividedSide:
     def edge(self, pd_q, lor_raw, rate_stuck, rate_restart_toggle):
         """One rising edge of clk_div, with the detector's held sample and the housekeeping flops' outputs."""
         self.decided = False
-        started = self.config_released
+        # two flops, since the supply ramp can give one edge before the presets are written
+        started, started_meta = self.started_meta, self.config_released
+        at_preset = self.started and self._walk()[2] and not self.search_q
         if not self.div_run:
             self._held_codes()
         if not self.config_run:
             # div_cfg_n low: the loop, the monitor crossings and the Gray count stay in reset
-            self._hold()
+            self._hold(at_preset)
             self.div_run = self.div_run_meta = False
             self.lor_meta = self.lor_sync = self.lor_seen = False
             self.rate_stuck_meta = self.rate_stuck_sync = False
@@ -323,7 +330,7 @@ class DividedSide:
             self.div_count = 0
             if self.config_released:
                 self.config_run, self.config_meta = self.config_meta, True
-            self.started = started
+            self.started, self.started_meta = started, started_meta
             return
         events = {"learn_done": False, "learn_odd": False, "cal_done": False, "cal_ok": False,
                   "begin_search": False, "lock_rise": False, "lol_event": False, "learn_value": 0,
@@ -331,7 +338,7 @@ class DividedSide:
         if self.div_run:
             self._loop(pd_q, events)
         else:
-            self._hold()
+            self._hold(at_preset)
 
         # ratio register and counts
         if not self.div_run and self.preset.ratio_written:
@@ -362,7 +369,7 @@ class DividedSide:
         if self.released:
             self.div_run, self.div_run_meta = self.div_run_meta, True
         self.div_count = (self.div_count + 1) % GRAY_WRAP
-        self.started = started
+        self.started, self.started_meta = started, started_meta
 
     def _loop(self, pd_q, events):
         coarse_q, fine_q, trial = self.coarse_q, self.fine_q, self.trial

@@ -116,27 +116,26 @@ def test_frequency_step_that_keeps_lock_has_not_relocked():
 
 
 def test_phase_step_from_preset_codes():
-    # preset five fine steps long of the lock at 29/9.5. The loop runs from frame 2, where it leaves HOLD
-    # for tracking, so the first decision is at frame 5
+    # preset five fine steps long of the lock at 29/9.5: the first decision is at frame 4
     result = model.phase_step(linear(), PERIOD, 29, 15, 10, frames=20)
-    assert result.latency_frames == 5
-    assert result.decision_frames[:4] == [5, 8, 11, 14]
+    assert result.latency_frames == 4
+    assert result.decision_frames[:4] == [4, 7, 10, 13]
     assert result.codes[:5] == [(29, 14), (29, 13), (29, 12), (29, 11), (29, 10)]
     assert result.path_change_ps[:5] == pytest.approx([-1.0] * 5)
     assert result.error_ps[4] == pytest.approx(0.5)
 
 
 def test_phase_step_timing():
-    # a 5 ps step at frame 3 leaves the first read of the loop (taken in frame 2) short,
-    # but the next two are long, so the first decision at frame 5 goes down; the second
+    # a 5 ps step at frame 2 leaves the first read of the loop (taken in frame 1) short,
+    # but the next two are long, so the first decision at frame 4 goes down; the second
     # hands over from fine 8 to 8 - 1 + 10 at the coarse code below
-    result = model.phase_step(linear(), PERIOD, 29, 9, 10, step_ps=5.0, step_frame=3, frames=20)
+    result = model.phase_step(linear(), PERIOD, 29, 9, 10, step_ps=5.0, step_frame=2, frames=20)
     assert result.latency_frames == 2
     assert result.codes[:2] == [(29, 8), (28, 17)]
     assert result.path_change_ps[:2] == pytest.approx([-1.0, -1.0])
 
     late = model.phase_step(linear(), PERIOD, 29, 9, 10, step_ps=-5.0, step_frame=0, frames=20)
-    assert late.latency_frames == 5
+    assert late.latency_frames == 4
     assert late.codes[:2] == [(29, 10), (29, 11)]
 
 
@@ -462,13 +461,19 @@ def test_override_in_search_jumps_then_lowers_search():
     assert rows == [(40, 3, True, True), (40, 3, False, False), (40, 3, False, False)]
 
 
-def test_held_loop_shows_the_preset_from_the_first_edge():
+def test_held_loop_shows_the_preset_until_the_second_edge():
     preset = model.Preset(coarse=29, fine=15, start_track=True)
     side = model.DividedSide(preset)
     assert (side.coarse, side.fine, side.search, side.load) == (29, 15, False, True)
     side.edge(True, False, False, False)
-    assert side.started and (side.coarse, side.fine, side.search) == (29, 15, False)
+    assert not side.started and (side.coarse, side.fine, side.search) == (29, 15, False)
+    side.target = (30, 14)
+    assert (side.coarse, side.fine) == (30, 14)
+    side.edge(True, False, False, False)
+    assert side.started and (side.coarse, side.fine, side.search) == (30, 14, False)
     assert side.phase == model.HOLD
+    side.edge(True, False, False, False)
+    assert side.phase == model.TRACKING
 
     search = model.DividedSide(model.Preset(coarse=29, fine=15))
     search.edge(True, False, False, False)
@@ -504,6 +509,7 @@ def test_start_in_tracking_walks_on_in_hold_after_release():
     # OVERRIDE moved four coarse codes while the loop is held: the walk goes on after the release and
     # tracking starts only once the codes are there
     side = model.DividedSide(model.Preset(coarse=29, fine=15, start_track=True))
+    side.edge(False, False, False, False)
     side.edge(False, False, False, False)
     side.target = (33, 15)
     side.released = True

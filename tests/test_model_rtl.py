@@ -164,16 +164,14 @@ def test_model_follows_the_controller(tmp_path, name):
     assert differences(rtl, rows) == []
 
 
-def test_preset_written_after_the_first_clk_div_edge(tmp_path):
-    # the loop bench writes CONTROL on its fourth clk_hk edge, after a start-up ckdiv edge at -661 ps, so the
-    # controller shows 32/16 in search until frame 1 jumps to the preset with search high and frame 2
-    # lowers search. The model takes the preset as written before that edge, and agrees from frame 2 on
+def test_preset_written_after_a_start_up_edge(tmp_path):
+    # the loop bench writes CONTROL on its fourth clk_hk edge, after a start-up ckdiv edge at -661 ps but
+    # before the divider's first frame, and the controller still shows the preset at once
     clocks = {**SHORT_BURST, "div_edges_ps": [-661.0]}
     rtl, rows = both(tmp_path, 399.5, 600, preset=model.Preset(coarse=29, fine=15, start_track=True), start_cycle=3,
                      clocks=clocks)
-    assert [n for n, *_ in differences(rtl, rows, since=3)] == [3, 11]
-    assert rtl[3][:3] == (32, 16, 1) and rtl[11][:3] == (29, 15, 1) and rows[11][:3] == (29, 15, 0)
-    assert differences(rtl, rows, since=19) == []
+    assert rtl[3][:3] == (29, 15, 0)
+    assert differences(rtl, rows) == []
 
 
 @pytest.mark.parametrize("text", ["", "edge 3 29 15 0 1 0 4\n", "edge 3 29 15 0 1 0 4 4 9\n"])

@@ -3446,6 +3446,7 @@ read at ff after one handover was 13 against about 11; eight codes gave the resu
 
 Every ratio of 20, and the ratio of 4 at 0.02 ps a frame at tt, ss and ss_w2, raised lol once and restarted
 the search (C26). The planted fault tests/faults/logic_single_read.patch on a copy gave failed_checks 7.
+
 Override walk with one edge a frame
 -----------------------------------
 
@@ -3466,6 +3467,127 @@ GHz on commit 5cf4616, one at a time:
 Every run has 16 judged frames: a fine step up and back at the start code, then the 14 frames of the
 walk. CPU times are the user seconds of the whole bench process, with the eight cores shared with up to
 two other simulations (load average 0.3 to 3.1 over the four runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Down
+     - Up
+     - Down, wirescale 2
+     - Up, wirescale 2
+     - Limit
+   * - leaf_min_pulse_pct
+     - 36.08
+     - 47.76
+     - 39.90
+     - 47.68
+     - at least 40
+   * - driver_min_pulse_pct
+     - 36.32
+     - 48.00
+     - 40.15
+     - 47.93
+     - at least 40
+   * - leaf and driver extra and missing pulses
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - leaf_rise_excess_ps, leaf_fall_excess_ps
+     - 11.69, 1.10
+     - 1.98, 1.24
+     - 1.74, 0.99
+     - 1.93, 1.19
+     -
+   * - leaf_excess_fine
+     - 6.03
+     - 1.17
+     - 0.82
+     - 1.03
+     -
+   * - coarse_step_ps, fine_step_ps, step_ratio
+     - 19.15, 1.94, 9.87
+     - 19.14, 1.69, 11.34
+     - 20.00, 2.12, 9.45
+     - 20.00, 1.88, 10.63
+     -
+   * - CPU seconds
+     - 1,278
+     - 1,300
+     - 1,222
+     - 1,307
+     -
+
+The upward walks meet the specification's 40% with a margin of about eight points, and both downward walks
+miss it at the leaf. The fine step is measured from the single step at the start code, so it differs
+between the two directions (fine 20 at coarse 14 against fine 4 at coarse 4).
+
+In the downward walk with the corner's own wire loads the narrowest pulse is the high pulse of frame 6,
+the coarse step from (13,20) to (12,20). The rising edge launched first in that frame reached the leaf
+11.69 ps later than the edge before it, against the walk, and the next rising edge moved by -29.37 ps.
+The falling edge between them had already taken the whole coarse step (-18.59 ps), so the high pulse
+closed to 90.2 ps. The late edge is already 11.6 ps late at the coarse line's output
+(v(xcore.coarse_out)), and fine did not change in that frame, so it comes from the coarse line. Every
+other coarse step kept the high pulse at 40.38% or more.
+
+The latch enable of unit 12 was then placed against the edges at its forward input by two tracking runs at
+code 12 (commit 5cf4616, load average 1 to 2 on the eight cores, this run included):
+
+.. code-block:: sh
+
+   python3 benches/select_settle.py --corner ss --tracking --codes 12 --fine 20 --run build/runs/walk_phase_ss_12
+   python3 benches/select_settle.py --corner ss --wirescale 2 --tracking --codes 12 --fine 20 --run build/runs/walk_phase_ss_w2_12
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - upd after the edge (ps)
+     - upd to the nearest edge (ps)
+     - enable after the edge (ps)
+     - enable to the nearest edge (ps)
+     - CPU seconds
+   * - walk_phase_ss_12
+     - 193.9
+     - 56.0
+     - 225.7
+     - 24.2
+     - 224
+   * - walk_phase_ss_w2_12
+     - 201.8
+     - 48.1
+     - 238.3
+     - 11.6
+     - 204
+
+The enable opens before a rising edge in both, and nearer to it with doubled wire loads, where the step
+from 13 to 12 was clean. The enable's distance alone therefore does not explain the late edge. The
+probable cause and its open points are in doc/notes/walk-step-down-pulse.md.
+
+With doubled wire loads the step from 13 to 12 is clean, and the narrowest pulses lie at every step down
+to an odd code: 40.21, 40.20, 40.08, 39.91 and 39.88% at the leaf for the steps to 13, 11, 9, 7 and 5
+(39.90% at frame 13, the step from (6,20) to (5,20), is the figure above). In those frames the falling
+edge takes the whole coarse step (-20.4 to -20.6 ps) before the rising edge that opens its pulse, and the
+steady high pulse at the leaf is 48.2 to 48.6% of the period, so one coarse step of 8.2% of the period
+leaves about 40%. At steps down to an even code the rising edge moves first and the low pulse before it
+closes to 43.9%. The downward walk with the corner's own wire loads shows the same pattern at 40.38 to
+40.73%.
+
+No edge carried two coarse steps in any of the four runs, so the case of the tt walk above (one edge moving
+by two coarse steps and the next coming back by one) did not recur. The largest single edge moves in the
+walk frames were -19.67 ps falling and the -29.37 ps of frame 6 rising (down), +21.23 and +20.88 ps (up),
+-20.58 and -19.87 ps (down with doubled wire loads) and +22.10 and +21.79 ps (up with doubled wire loads).
+In the downward walks a coarse step to an even code often reached the second falling edge of the frame
+rather than the first, which first moved by +0.66 to +0.96 ps. In every fine frame the leaf moved by four
+fine steps on one edge with at most 1.74 ps beyond the net change.
+
+In the downward walk with doubled wire loads the tracking frame that follows the search warm-up (frame 2,
+at (14,20), not judged) gave a high pulse of 33.9% at the leaf: its first rising edge came 14.8 ps late
+and the next 33.4 ps early. That frame is the change from search to tracking, not part of the walk, and
+the same frame with the corner's own wire loads had no such edge.
+
 Loop model after the controller repairs
 ---------------------------------------
 
@@ -3474,10 +3596,12 @@ A fine search that ends under 16 above coarse 0 calibrates at the coarse code be
 the first decision after a handover and takes out the drift of the climb to it, with the controller's
 widths, saturations and rounding. The accumulator's start is a six-bit sum, so a climb count of 63 starts
 it at 0 rather than 32, and the model does the same. Register and rate restarts no longer take freeze as a
-decision boundary. While the loop is held its codes change only at clk_div edges, and a start in tracking
-leaves HOLD on the first running edge, so the first decision after a preset start comes at frame 5 of
-``phase_step`` in place of frame 4. ``freq_step_relock_cycles`` counts a loop whose lock never falls as
-limit + 1.
+decision boundary. While the loop is held its codes change only at clk_div edges. In the model of
+commit 8fbbe61 a start in tracking left HOLD on the first running edge, so the first decision after a
+preset start came at frame 5 of ``phase_step`` in place of frame 4; from commit a8c07e3 the model follows
+the controller of commit 6356b6b, which shows the preset until the second clk_div edge after the register
+reset and leaves reset straight into tracking when held at its preset, and the first decision is at frame 4
+again. ``freq_step_relock_cycles`` counts a loop whose lock never falls as limit + 1.
 
 Agreement with the controller
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -3513,11 +3637,11 @@ Every case below agreed at every edge, and the file runs in about 2 s.
      - Locked at 4.0 GHz with the rate latched, freeze, a step to 3.8 GHz 100 edges later, and freeze
        cleared 5,000 edges after it was set
 
-The one difference is a start in which the presets are written after clk_div has run, as in the loop
-bench: the controller shows 32/16 in search for frame 0, the preset with search high at frame 1 and search
-low from frame 2, while the model shows the preset from the start. The decisions agree from frame 2 on
-(``test_preset_written_after_the_first_clk_div_edge``). The model does not follow these parts of the
-controller:
+With the controller of commit 8bb73fe one start differed: presets written after a start-up clk_div edge,
+as in the loop bench, where the controller showed 32/16 in search for frame 0, the preset with search high
+at frame 1 and search low from frame 2. With the controller and model of commit a8c07e3 that start agrees
+at every edge as well (``test_preset_written_after_a_start_up_edge``), and so do the other cases. The model
+does not follow these parts of the controller:
 
 - Register writes and their clk_hk timing. The model takes the presets as written before clk_div first
   runs after the register reset.
@@ -3596,73 +3720,6 @@ the three. The runs shared the eight cores with one or two other simulations (lo
    :header-rows: 1
 
    * - Figure
-     - Down
-     - Up
-     - Down, wirescale 2
-     - Up, wirescale 2
-     - Limit
-   * - leaf_min_pulse_pct
-     - 36.08
-     - 47.76
-     - 39.90
-     - 47.68
-     - at least 40
-   * - driver_min_pulse_pct
-     - 36.32
-     - 48.00
-     - 40.15
-     - 47.93
-     - at least 40
-   * - leaf and driver extra and missing pulses
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-   * - leaf_rise_excess_ps, leaf_fall_excess_ps
-     - 11.69, 1.10
-     - 1.98, 1.24
-     - 1.74, 0.99
-     - 1.93, 1.19
-     -
-   * - leaf_excess_fine
-     - 6.03
-     - 1.17
-     - 0.82
-     - 1.03
-     -
-   * - coarse_step_ps, fine_step_ps, step_ratio
-     - 19.15, 1.94, 9.87
-     - 19.14, 1.69, 11.34
-     - 20.00, 2.12, 9.45
-     - 20.00, 1.88, 10.63
-     -
-   * - CPU seconds
-     - 1,278
-     - 1,300
-     - 1,222
-     - 1,307
-     -
-
-The upward walks meet the specification's 40% with a margin of about eight points, and both downward walks
-miss it at the leaf. The fine step is measured from the single step at the start code, so it differs
-between the two directions (fine 20 at coarse 14 against fine 4 at coarse 4).
-
-In the downward walk with the corner's own wire loads the narrowest pulse is the high pulse of frame 6,
-the coarse step from (13,20) to (12,20). The rising edge launched first in that frame reached the leaf
-11.69 ps later than the edge before it, against the walk, and the next rising edge moved by -29.37 ps.
-The falling edge between them had already taken the whole coarse step (-18.59 ps), so the high pulse
-closed to 90.2 ps. The late edge is already 11.6 ps late at the coarse line's output
-(v(xcore.coarse_out)), and fine did not change in that frame, so it comes from the coarse line. Every
-other coarse step kept the high pulse at 40.38% or more.
-
-The latch enable of unit 12 was then placed against the edges at its forward input by two tracking runs at
-code 12 (commit 5cf4616, load average 1 to 2 on the eight cores, this run included):
-
-.. code-block:: sh
-
-   python3 benches/select_settle.py --corner ss --tracking --codes 12 --fine 20 --run build/runs/walk_phase_ss_12
-   python3 benches/select_settle.py --corner ss --wirescale 2 --tracking --codes 12 --fine 20 --run build/runs/walk_phase_ss_w2_12
      - tt before
      - tt after
      - ss before
@@ -3707,8 +3764,9 @@ code 12 (commit 5cf4616, load average 1 to 2 on the eight cores, this run includ
 
 Every figure is unchanged. The block measurements read the same at tt as before, and the searches,
 calibrations and relocks these rows count take the same number of decisions whichever code the
-calibration uses. A search that ends low now calibrates, which costs no decisions, and the first decision
-after a preset start comes a frame later, which no model row counts.
+calibration uses. A search that ends low now calibrates, which costs no decisions. The one-frame later first
+decision of the model of commit 8fbbe61 after a preset start is counted by no model row, and was taken
+back in commit a8c07e3.
 
 With doubled wire loads, ``signoff sim signoff/itadel.toml model --corner ss --at wirescale=2`` at commit
 be3bda2 (build/signoff/itadel.sim.model/spec/model/ss_wirescale_2.0, 192 CPU s with one other simulation
@@ -3739,50 +3797,6 @@ other, with one or two other simulations on the machine (load average 1.0 to 2.9
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - upd after the edge (ps)
-     - upd to the nearest edge (ps)
-     - enable after the edge (ps)
-     - enable to the nearest edge (ps)
-     - CPU seconds
-   * - walk_phase_ss_12
-     - 193.9
-     - 56.0
-     - 225.7
-     - 24.2
-     - 224
-   * - walk_phase_ss_w2_12
-     - 201.8
-     - 48.1
-     - 238.3
-     - 11.6
-     - 204
-
-The enable opens before a rising edge in both, and nearer to it with doubled wire loads, where the step
-from 13 to 12 was clean. The enable's distance alone therefore does not explain the late edge. The
-probable cause and its open points are in doc/notes/walk-step-down-pulse.md.
-
-With doubled wire loads the step from 13 to 12 is clean, and the narrowest pulses lie at every step down
-to an odd code: 40.21, 40.20, 40.08, 39.91 and 39.88% at the leaf for the steps to 13, 11, 9, 7 and 5
-(39.90% at frame 13, the step from (6,20) to (5,20), is the figure above). In those frames the falling
-edge takes the whole coarse step (-20.4 to -20.6 ps) before the rising edge that opens its pulse, and the
-steady high pulse at the leaf is 48.2 to 48.6% of the period, so one coarse step of 8.2% of the period
-leaves about 40%. At steps down to an even code the rising edge moves first and the low pulse before it
-closes to 43.9%. The downward walk with the corner's own wire loads shows the same pattern at 40.38 to
-40.73%.
-
-No edge carried two coarse steps in any of the four runs, so the case of the tt walk above (one edge moving
-by two coarse steps and the next coming back by one) did not recur. The largest single edge moves in the
-walk frames were -19.67 ps falling and the -29.37 ps of frame 6 rising (down), +21.23 and +20.88 ps (up),
--20.58 and -19.87 ps (down with doubled wire loads) and +22.10 and +21.79 ps (up with doubled wire loads).
-In the downward walks a coarse step to an even code often reached the second falling edge of the frame
-rather than the first, which first moved by +0.66 to +0.96 ps. In every fine frame the leaf moved by four
-fine steps on one edge with at most 1.74 ps beyond the net change.
-
-In the downward walk with doubled wire loads the tracking frame that follows the search warm-up (frame 2,
-at (14,20), not judged) gave a high pulse of 33.9% at the leaf: its first rising edge came 14.8 ps late
-and the next 33.4 ps early. That frame is the change from search to tracking, not part of the walk, and
-the same frame with the corner's own wire loads had no such edge.
    * - Figure
      - tt
      - ss
@@ -3824,8 +3838,11 @@ the same frame with the corner's own wire loads had no such edge.
      - 191, 16, 668, 877
      - 231, 16, 903, 1,152
 
-Every row of the loop bench is met at the three corners. The first decision after the preset start comes
-a frame later on transistors and in the model alike (6 frames against 5 before), since the controller
-leaves HOLD for tracking on its first running edge. The stand-in settles locked at the frame the model
+Every row of the loop bench is met at the three corners. The first decision after the preset start came
+a frame later on transistors and in the model alike (6 frames against 5 before), since that controller
+left HOLD for tracking on its first running edge. These runs are of the controller of commit 8bb73fe with
+the bench change of commit b786587; both were superseded by commits 6356b6b and 2d0bfdb, which bring the
+preset back at the first frame (doc/notes/loop-bench-late-preset.md), and the CI run of the final commit
+gives the loop bench's figures. The stand-in settles locked at the frame the model
 gave at tt and ss, and one decision earlier at ff (frame 27). ss keeps the largest model error, 13.39%,
 the figure of the CI run of commit b663155, with both corrections larger on transistors than in the model.

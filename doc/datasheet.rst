@@ -82,8 +82,13 @@ launched at cycle 6 with the reference edge of cycle 7. With x that difference p
 noise, less the detector offset, a search sample is high when x + T lies in (0, T) modulo 8T, and a
 tracking sample is high when x, wrapped into [-T/2, T/2), is negative. Each leaf edge carries its own
 Gaussian line jitter. Both clock domains of the controller are copied register by register from
-rtl/itadel_ctrl.sv: search, calibration, majority, handovers with the learned ratios, lock, loss of lock,
-stuck, the Gray counter and its two flops, lor, the rate windows and the latched rate. A table that falls
+rtl/itadel_ctrl.sv: search, calibration at the coarse code above or, after a fine result under 16, below,
+majority, handovers with ratios learned from the dither after the first decision and corrected for the
+drift of the climb, lock, loss of lock, stuck, the held outputs and the override walk, the Gray counter and
+its two flops, lor, the rate windows and the latched rate. tests/test_model_rtl.py runs the controller in
+Icarus around the model's reference, line and detector, and the two agree at every ckdiv edge in 17 cases.
+The register writes and their handshake, rst_n or enable after the release, and a register written while
+the loop is held are not modelled (doc/runs.rst, Loop model after the controller repairs). A table that falls
 somewhere is taken as measured, so a faulty line shows in the rows rather than in an error.
 
 With the path tables of the logic bench and no noise, the model gives the logic bench's own lock counts
@@ -103,7 +108,8 @@ in all eight cases (four tables, 2.5 and 4.0 GHz) and the same codes at every ck
        phases of clk_hk, three frame positions and both resting levels; worst count from the return to
        lock, at 2.5 and 4.0 GHz
    * - freq_step_relock_cycles
-     - Locked at 4.0 GHz, the period steps to 400 ps; count from the step to lock after it has fallen
+     - Locked at 4.0 GHz, the period steps to 400 ps; count from the step to lock after it has fallen. A
+       lock that never falls counts one more than the limit
    * - jitter_peaking_db
      - Largest gain from a sinusoidal reference phase (5 ps) to the leaf phase, from the rate over 4000
        to the rate over 3, at 2.5 GHz

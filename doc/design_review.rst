@@ -432,7 +432,9 @@ None of these fixes is built yet, so each run below is the one that will show th
      - minor
      - A loop that never drops lock counts as not relocked.
      - Model known-answer test.
-     - not yet run; open
+     - run: tests/test_model.py, test_frequency_step_that_keeps_lock_has_not_relocked (a 0.2 ps step gives
+       701 for a limit of 700, a step from 250 to 400 ps gives 616); fixed. The model follows R32 to R36
+       and agrees with the controller at every ckdiv edge in 17 cases (tests/test_model_rtl.py)
 
 Findings met while building
 ---------------------------
@@ -687,3 +689,14 @@ same form.
        read.
      - Logic bench ratio_4_slow_TABLE.
      - open
+   * - C27
+     - With the outputs made registers on clk_div (R35), the loop bench at tt stopped with no lock: div8
+       gives a ckdiv edge as the supply ramps, before the presets are written, so the controller showed
+       the search start and reached the preset two frames late with search high, and the stand-in fit read
+       a leaf edge of the search start.
+     - serious
+     - The preset shows at once until the second clk_div edge after the register reset, and a start in
+       tracking held at its preset leaves reset straight into tracking (doc/notes/loop-bench-late-preset.md).
+     - Loop bench at tt; model against the controller in Icarus with a start-up edge before the writes.
+     - fixed: the loop bench at tt met its rows (lock_tt -0.479 ps, model_agreement 1.435%, with the model
+       before the repairs); test_preset_written_after_a_start_up_edge agrees at every edge

@@ -67,7 +67,7 @@ clk_hk runs at 100 MHz (10001 ps for the 100 ppm cases), with its edges 3.1 ns a
 | registers | Every register after reset, read-only writes, presets, ratio writes (2, 25, 10), freeze, override in tracking and in search, restart, a lol, a RATIO write with the reference stopped, enable | Reset values, read-back, STATUS bits, CODES, counts, RATE and RATE_LOCKED, ratio refused and taken, ratio used by the next handover, walks, pending while stopped and taken at the return |
 | restart_phase | Register restarts landing zero, one and two frames after a decision | Relock, and no code change under three frames apart |
 | reset_in_handover, reset_in_lor | rst_n asserted just after a handover, and while lor is high with clk_div stopped | Codes held until the next clk_div edge (until the return, with clk_div stopped), then coarse 32, fine 16 with search and load high; lock within 640 cycles of the release or of the return |
-| preset_track | OVERRIDE, RATIO and CONTROL (start_track) written after the register reset while rst_n holds the loop and before clk_div first runs, then release | Preset codes with search low at once and after clk_div starts, first step a tracking step from them, lock |
+| preset_track | OVERRIDE, RATIO and CONTROL (start_track) written after the register reset while rst_n holds the loop and with the reference stopped, so before clk_div runs, then release | Preset codes with search low at once and after clk_div starts, first step a tracking step from them, lock |
 | mode_changes | tt at 2.5 GHz, locked; rst_n, and CONTROL.enable through a write whose clk_hk edge lands at frame positions 1, 4 and 6; a preset (OVERRIDE, CONTROL start_track) written while disabled and enable written at the same positions; then a preset 20 coarse codes away written while rst_n holds the loop, and a second one back | Codes, search and load change only just after a clk_div edge (monitor); coarse 32, fine 16 with search and load high within four frames of the reset; preset reached with search low; relock within 640 cycles, and lock from the preset with no restart; the walk to the second preset keeps every pulse at 4.0 GHz at 40% or more on the tt table |
 | freeze_rate_change, freeze_restart | tt at 4.0 GHz, locked with the rate latched, frozen; then the reference moved to 3.8 GHz, or a register restart written | Codes and search unchanged over four rate windows; after freeze is cleared, exactly one search and lock within 640 cycles, held four windows |
 | low_search_TABLE | Every table at 3.2 GHz: the target at fine 20.5 of coarse 12 during the coarse search and at fine 10.5 from the fine search on, so the fine result is under 16; then 0.1 ps a frame across four handovers each way | Ratio calibrated at the code below (coarse 11), lock within 640 cycles; every handover within two fine steps, no run of eight, no restart |
@@ -80,7 +80,7 @@ Each monitor runs through every scenario and counts as one check at the end of t
 
 | Monitor | Rule |
 |---|---|
-| codes_on_clk_div_edge | coarse, fine, search and load change only at a clk_div rising edge, in reset too; only a preset written before clk_div first runs after the register reset, and the register reset itself, move them at another time |
+| codes_on_clk_div_edge | coarse, fine, search and load change only at a clk_div rising edge, in reset too; only a preset written before the second clk_div edge after the register reset, and the register reset itself, move them at another time |
 | coarse_range | coarse never above 47 |
 | tracking_steps | with search low before and after, a change is one fine step, or a handover from fine 23 or more to (c+1, f + 1 - r) or from fine 8 or less to (c-1, f - 1 + r) with r in 3 to 24 |
 | handover_ratio | every handover uses the controller's ratio of its pair's parity (the lower coarse code), as held at that edge |

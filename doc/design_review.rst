@@ -424,9 +424,15 @@ None of these fixes is built yet, so each run below is the one that will show th
      - run (benches/codestep.py --corner ss --only walk --walk 14,20:4,4 on commit c20e270): 38.12%.
        Fixed in the controller: a walk frame moves coarse by one, fine by up to four, or both only in
        opposite directions. Logic bench walks on every table (walk_TABLE): narrowest pulse at 4.0 GHz
-       from the tables 44.13, 41.67, 45.47 and 41.86% at tt, ss, ff and ss_w2. The walk on transistors
-       at ss: see doc/runs.rst, Override walk with one edge a frame. The sign-off code-step row does not
-       include the walk
+       from the tables 44.13, 41.67, 45.47 and 41.86% at tt, ss, ff and ss_w2. On transistors at ss
+       (benches/codestep.py --corner ss --only walk, commit 5cf4616) the walk up keeps 47.76% (47.68% with
+       doubled wire loads), but the walk down misses: 36.08% (39.90% with doubled wire loads) with coarse
+       first, 36.74% with fine first and 36.24% (39.90%) with each coarse step made as a handover, three
+       orders recorded in doc/runs.rst (Override walk with one edge a frame; two more orders of the steps).
+       A coarse step down alone moves one edge 11.6 ps beyond the net change at 13 to 12, and one falling
+       edge takes a whole coarse step at every step down to an odd code (doc/notes/walk-step-down-pulse.md).
+       Open for the walk down, in signoff/pending (walk-step-down), until the coarse select loads of R15
+       and R31 change. The sign-off code-step row does not include the walk
    * - R37
      - The model's relock after a frequency step counts 0 for a loop that never drops lock.
      - minor

@@ -3846,3 +3846,60 @@ preset back at the first frame (doc/notes/loop-bench-late-preset.md), and the CI
 gives the loop bench's figures. The stand-in settles locked at the frame the model
 gave at tt and ss, and one decision earlier at ff (frame 27). ss keeps the largest model error, 13.39%,
 the figure of the CI run of commit b663155, with both corrections larger on transistors than in the model.
+
+Override walk: two more orders of the steps
+-------------------------------------------
+
+The downward walk of the section "Override walk with one edge a frame" missed 40% at ss. Two other orders of
+the same steps, both keeping coarse and fine from moving one edge the same way in one frame, were run with a
+copy of benches/codestep.py whose ``override_walk`` was changed for the run (the controller and the recorded
+bench keep the order of that section). Both ran at ss and 4.0 GHz on the circuits of commit 5cf4616, with one
+to three other simulations on the eight cores.
+
+* Fine first: a frame moves coarse by one or fine by up to four, never both; fine goes first when it moves
+  down and last when it moves up, so coarse always steps at the lower fine code. From (14,20) to (4,4) the
+  walk is (14,16), (14,12), (14,8), (14,4), then coarse down to 4 at fine 4.
+  ``python3 benches/codestep.py --corner ss --only walk --walk 14,20:4,4 --run build/runs/walkb_ss_down``,
+  1,274 CPU s.
+* Handover steps: each coarse step is made as a handover, coarse down by one with fine up by the ratio (10),
+  and fine walks down by four a frame between, 39 frames in all.
+  ``python3 benches/codestep.py --corner ss --only walk --ratio 10 --walk 14,20:4,4 --run
+  build/runs/walkc_ss_down`` (2,805 CPU s), and the same with ``--wirescale 2`` in build/runs/walkc_ss_down_w2
+  (2,749 CPU s).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Walk down from (14,20) to (4,4)
+     - leaf / driver min pulse %
+     - leaf_excess_fine
+     - leaf rise / fall excess (ps)
+   * - coarse first (section above), ss
+     - 36.08 / 36.32
+     - 6.03
+     - 11.69 / 1.10
+   * - fine first, ss
+     - 36.74 / 36.99
+     - 5.99
+     - 11.64 / 1.13
+   * - handover steps, ss
+     - 36.24 / 36.48
+     - 10.53
+     - 20.43 / 19.52
+   * - coarse first (section above), ss with doubled wire loads
+     - 39.90 / 40.15
+     - 0.82
+     - 1.74 / 0.99
+   * - handover steps, ss with doubled wire loads
+     - 39.90 / 40.15
+     - 9.72
+     - 3.46 / 20.58
+
+No pulse was extra or missing in any run. Moving coarse at fine 4 instead of 20 kept the late rising edge
+at the coarse step down (11.6 ps beyond the net change), so it does not come from the fine code. The
+handover steps made it worse on their own account: the coarse part of each handover reached one edge and
+the fine part the next, so one edge moved by the whole coarse step, as in the tracking handovers at ss
+(design review R15). With doubled wire loads every order leaves the steps down to an odd code at 39.9%,
+where one falling edge takes the whole coarse step. With these three orders the downward walk stays under
+40% at ss; the fix lies in the coarse line's select loads, which the one-edge handover loads of R15 and R31
+are to change.

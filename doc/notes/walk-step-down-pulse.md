@@ -24,3 +24,5 @@ The parity follows the load boundary of the turn unit (doc/notes/handover-edge-a
 ## Fix
 
 Not built. The controller and the circuits were not changed. Both cases point to the turn unit's load timing. Loading the turn unit from its own edge would remove the late edge, as proposed for R31. Loading it so that a step down reaches the rising edge first would make the narrowed pulse a low pulse of about 44% (an estimate from the steps to even codes). Bringing the leaf duty nearer 50% would add margin to both.
+
+Two more orders of the same steps were run at ss (doc/runs.rst, Override walk: two more orders of the steps). Fine first, so that coarse steps at fine 4, gave 36.74% with the same late rising edge. Each coarse step made as a handover, coarse down with fine up by the ratio, gave 36.24% and 39.90% with doubled wire loads, because the coarse part of the handover reaches one edge and the fine part the next (design review R15). The controller keeps the coarse-first order.

@@ -538,14 +538,18 @@ module ctrl_tb;
         end
     endtask
 
-    // register port
-    task automatic reg_write(input logic [3:0] addr, input logic [15:0] data);
-        @(negedge clk_hk);
+    // register port; a write from a clk_hk falling edge is taken at the rising edge after it
+    task automatic reg_write_here(input logic [3:0] addr, input logic [15:0] data);
         reg_addr = addr;
         reg_wdata = data;
         reg_we = 1'b1;
         @(negedge clk_hk);
         reg_we = 1'b0;
+    endtask
+
+    task automatic reg_write(input logic [3:0] addr, input logic [15:0] data);
+        @(negedge clk_hk);
+        reg_write_here(addr, data);
     endtask
 
     task automatic reg_read(input logic [3:0] addr, output logic [15:0] data);
@@ -1811,14 +1815,6 @@ module ctrl_tb;
             if ((frame_position + ahead) % 8 == position) return;
         end
         check("frame_position_found", 1'b0, $sformatf("no clk_hk edge at frame position %0d", position));
-    endtask
-
-    task automatic reg_write_here(input logic [3:0] addr, input logic [15:0] data);
-        reg_addr = addr;
-        reg_wdata = data;
-        reg_we = 1'b1;
-        @(negedge clk_hk);
-        reg_we = 1'b0;
     endtask
 
     // rst_n, enable and a preset taken at three positions of the frame with the reference running (R35)

@@ -706,3 +706,11 @@ same form.
      - Loop bench at tt; model against the controller in Icarus with a start-up edge before the writes.
      - fixed: the loop bench at tt met its rows (lock_tt -0.479 ps, model_agreement 1.435%, with the model
        before the repairs); test_preset_written_after_a_start_up_edge agrees at every edge
+   * - C28
+     - The logic bench's drift_ss_pairs took the calibrated flag from bit 8 of RATIO, which is bit 0 of the
+       odd pair's ratio, so its check calibrated_on_large_step passed on an odd ratio whether or not the
+       search had calibrated.
+     - minor
+     - Read bit 15, the calibrated flag.
+     - Logic bench drift_ss_pairs.
+     - fixed: calibrated 1 with ratio 11 at coarse 12/13, the check passes

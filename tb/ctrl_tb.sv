@@ -1335,9 +1335,9 @@ module ctrl_tb;
         wait_lock(release_ref, 4 * LOCK_LIMIT, cycles);
         status_read(REG_RATIO, ratio);
         $display("summary pair_calibration: coarse %0d/%0d step %.2f ps, next %.2f ps, ratio %0d calibrated %0d",
-                 widest, widest + 1, coarse_step(t, widest), coarse_step(t, widest + 1), ratio[4:0], ratio[8]);
-        check("calibrated_on_large_step", ratio[8] === 1'b1 && search_end_coarse == widest + 1,
-              $sformatf("calibrated %b, search ended at %0d/%0d", ratio[8], search_end_coarse, search_end_fine));
+                 widest, widest + 1, coarse_step(t, widest), coarse_step(t, widest + 1), ratio[4:0], ratio[15]);
+        check("calibrated_on_large_step", ratio[15] === 1'b1 && search_end_coarse == widest + 1,
+              $sformatf("calibrated %b, search ended at %0d/%0d", ratio[15], search_end_coarse, search_end_fine));
         limit = 2.0 * fine_step(t);
         handover_limit = limit;
         max_run = 0;

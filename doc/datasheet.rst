@@ -455,7 +455,7 @@ controller alone gives the divider's phase after the release, and the model give
 whole deck must then show its first frame within a quarter period of that run's. step_error_pct is the larger of the model's error on the latency from the first frame to
 the first correction and on the path change of each correction, both against the transistors.
 
-.. list-table:: Loop bench, 4.0 GHz, CI run of commit 636d46c
+.. list-table:: Loop bench, 4.0 GHz, CI run of commit 8ff5737
    :header-rows: 1
 
    * - Corner
@@ -465,23 +465,23 @@ the first correction and on the path change of each correction, both against the
      - Path change per correction (ps), transistors and model
      - step_error_pct
    * - tt
-     - (8,28), (10,17)
-     - -1.02
+     - (8,25), (10,18)
+     - -0.48
      - 5 and 5
-     - -1.64, -1.54 and -1.65, -1.59
-     - 2.6
+     - 1.76, 1.56 and 1.74, 1.56
+     - 1.4
    * - ss
-     - (8,4), (6,11)
-     - -0.20
+     - (3,27), (5,20)
+     - 0.15
      - 5 and 5
-     - -2.08, -1.67 and -2.35, -1.96
-     - 14.7
+     - 2.70, 2.22 and 2.41, 1.96
+     - 13.4
    * - ff
-     - (18,3), (16,14)
-     - -0.52
+     - (18,4), (16,13)
+     - -0.38
      - 5 and 5
-     - -1.27, -1.26 and -1.28, -1.23
-     - 2.3
+     - -1.29, -1.26 and -1.29, -1.24
+     - 1.4
 
 The runs are build/signoff/itadel/spec/loop/CORNER of that CI run; doc/runs.rst has the earlier runs of
 the bench with their run folders.
@@ -974,7 +974,7 @@ CI cost
 -------
 
 One-core CPU time of each sign-off bench, in CPU minutes, as each bench printed it (cpu_s) in the CI run of
-commit b663155, where signoff ran up to eight simulations at once on the eight cores. The code-step row is
+commit 8ff5737, where signoff ran up to eight simulations at once on the eight cores. The code-step row is
 from its recorded runs, made with one to six other simulations on the machine, and is not part of the
 sign-off. The line is each bench's own at its costliest corner.
 
@@ -988,56 +988,56 @@ sign-off. The line is each bench's own at its costliest corner.
      - Line (min)
      - In sign-off
    * - line
-     - 3.2
-     - 3.9
-     - 4.5
+     - 2.9
+     - 3.5
+     - 4.1
      - 20
      - yes
    * - model
+     - 2.9
      - 3.3
-     - 3.7
-     - 4.2
+     - 3.8
      - 20
      - yes
    * - loop
-     - 16.6
-     - 16.1
-     - 21.0
+     - 14.4
+     - 14.3
+     - 19.0
      - 25
      - yes
    * - offset
-     - 6.4
-     - 6.3
-     - 6.5
+     - 6.1
+     - 6.1
+     - 6.0
      - 20
      - yes
    * - duty
-     - 11.1
-     - 9.8
-     - 11.7
+     - 10.2
+     - 8.9
+     - 10.7
      - 20
      - yes
    * - jitter
-     - 1.2
+     - 1.1
      - 1.0
-     - 1.5
+     - 1.4
      - 20
      - yes
    * - power (row at tt only)
-     - 7.7
+     - 6.9
      -
      -
      - 20
      - yes, tt
    * - model, fine_small_loads fault
-     - 3.1
-     - 3.6
-     - 3.8
+     - 2.9
+     - 3.3
+     - 3.7
      - 20
      - yes
    * - offset, detector_slow_data fault
-     - 6.8
-     - 8.3
+     - 6.6
+     - 8.1
      - 6.1
      - 20
      - yes
@@ -1054,14 +1054,15 @@ sign-off. The line is each bench's own at its costliest corner.
      - 20
      - no
 
-The sign-off came to about 172 CPU minutes (loop 54, offset 19 and its fault 21, duty 33, line 12, model
-11 and its fault 10, power 8, jitter 4, logic 1) and took 42 minutes on eight cores, against 210 CPU
-minutes. Every bench is under its line, the loop bench at ff with 21.0 against 25. The duty bench reads one
+The sign-off came to about 157 CPU minutes (loop 48, offset 18 and its fault 21, duty 30, line 11, model
+10 and its fault 10, power 7, jitter 4, logic 1) and took 39 minutes on eight cores, against 210 CPU
+minutes. Every bench is under its line, the loop bench at ff with 19.0 against 25. The duty bench reads one
 leaf pulse a seed (Duty cycle, above), which brought it from 21.5 minutes at ff in a recorded run on a busy
-machine to 11.7 in CI. The code-step row's bench meets its row in its recorded runs, but at ff it takes
-20.0 minutes on a lightly loaded machine and no larger step runs there, and with it the sign-off would come
-to about 225 CPU minutes, so it is held out of the sign-off (doc/notes/codestep-cost.md) and its row stands
-in signoff/pending with the recorded figures.
+machine to 10.7 in CI. The code-step row's bench meets its row in its recorded runs, but at ff it takes
+20.0 minutes on a lightly loaded machine, at its line, and no larger step runs there. With its recorded
+counts the sign-off would come to about 209 CPU minutes against 210, and a CI run's load raises a bench's
+count by up to about 1.8 times, so it is held out of the sign-off (doc/notes/codestep-cost.md) and its row
+stands in signoff/pending with the recorded figures.
 
 Not built yet
 -------------

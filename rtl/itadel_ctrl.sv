@@ -241,6 +241,15 @@ module itadel_ctrl (
     assign offset_kept = fine_kept - cal_base;
     assign offset_trial = offset_kept | (5'd1 << (trial - 3'd1));
 
+    // the ratio is measured at the next coarse code, or at the code below after a low fine result,
+    // where the same delay lies higher in the fine range; cal_start is the bottom of its trial range
+    logic       cal_low;
+    logic [4:0] cal_start;
+
+    assign cal_low = fine_kept < FINE_START;
+    assign cal_start = !cal_low ? (fine_kept > CAL_SPAN ? fine_kept - CAL_SPAN : 5'd0) :
+                       fine_kept > CAL_LOW_MOST ? FINE_START : fine_kept + CAL_GAP;
+
     // walk towards the override or preset codes. A frame moves coarse by one, or fine by up to four,
     // or both only in opposite directions, so that no edge takes a coarse and a fine step the same
     // way. With search high the codes jump first, since the line then holds no pulse at the load,
@@ -382,24 +391,13 @@ module itadel_ctrl (
                         fine_base_next = fine_kept;
                         fine_next = fine_trial;
                         trial_next = trial - 3'd1;
-                    end else if (fine_kept >= FINE_START && coarse_q != COARSE_MAX) begin
-                        // measure the step ratio at the next coarse code
+                    end else if (cal_low ? coarse_q != 6'd0 : coarse_q != COARSE_MAX) begin
                         found_fine_next = fine_kept;
-                        cal_below_next = 1'b0;
-                        cal_base_next = fine_kept > CAL_SPAN ? fine_kept - CAL_SPAN : 5'd0;
-                        coarse_next = coarse_q + 6'd1;
-                        fine_base_next = fine_kept > CAL_SPAN ? fine_kept - CAL_SPAN : 5'd0;
-                        fine_next = (fine_kept > CAL_SPAN ? fine_kept - CAL_SPAN : 5'd0) + 5'd8;
-                        trial_next = 3'd3;
-                        phase_next = CALIBRATE;
-                    end else if (fine_kept < FINE_START && coarse_q != 6'd0) begin
-                        // or at the code below, where the same delay lies higher in the fine range
-                        found_fine_next = fine_kept;
-                        cal_below_next = 1'b1;
-                        cal_base_next = fine_kept > CAL_LOW_MOST ? FINE_START : fine_kept + CAL_GAP;
-                        coarse_next = coarse_q - 6'd1;
-                        fine_base_next = fine_kept > CAL_LOW_MOST ? FINE_START : fine_kept + CAL_GAP;
-                        fine_next = (fine_kept > CAL_LOW_MOST ? FINE_START : fine_kept + CAL_GAP) + 5'd8;
+                        cal_below_next = cal_low;
+                        cal_base_next = cal_start;
+                        coarse_next = cal_low ? coarse_q - 6'd1 : coarse_q + 6'd1;
+                        fine_base_next = cal_start;
+                        fine_next = cal_start + 5'd8;
                         trial_next = 3'd3;
                         phase_next = CALIBRATE;
                     end else begin

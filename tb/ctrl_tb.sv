@@ -1285,8 +1285,18 @@ module ctrl_tb;
         made = handovers_up + handovers_down - earlier;
     endtask
 
+    // a drift one way across a number of handovers and back, each handover judged against two fine steps
+    task automatic drift_there_and_back(input int t, input real per_frame, input int handovers, input int limit);
+        int made;
+        handover_limit = 2.0 * fine_step(t);
+        max_run = 0;
+        drift_across(-per_frame, handovers, limit, made);
+        drift_across(per_frame, handovers, limit, made);
+        handover_limit = 0.0;
+    endtask
+
     task automatic scenario_drift(input int t, input real period, input string label);
-        int cycles, made_down, made_up;
+        int cycles;
         real limit;
         begin_scenario($sformatf("drift_%s_%s", table_name[t], label));
         full_reset(t, period, CTL_ENABLE, 16'h2010);
@@ -1295,17 +1305,8 @@ module ctrl_tb;
         wait_lock(release_ref, 4 * LOCK_LIMIT, cycles);
         wait_frames(12);
         limit = 2.0 * fine_step(t);
-        handover_limit = limit;
-        max_run = 0;
         // towards the longer end of the line first, then back
-        if (coarse < 24) begin
-            drift_across(-0.1, 6, 8000, made_up);
-            drift_across(0.1, 6, 8000, made_down);
-        end else begin
-            drift_across(0.1, 6, 8000, made_down);
-            drift_across(-0.1, 6, 8000, made_up);
-        end
-        handover_limit = 0.0;
+        drift_there_and_back(t, coarse < 24 ? 0.1 : -0.1, 6, 8000);
         if (handover_worst > worst_handover[t]) worst_handover[t] = handover_worst;
         $display("summary handover_error %s %s: worst %.2f ps, limit %.2f ps, %0d handovers up, %0d down",
                  table_name[t], label, handover_worst, limit, handovers_up, handovers_down);
@@ -1320,7 +1321,7 @@ module ctrl_tb;
 
     task automatic scenario_drift_ratio_pairs();
         int t = TABLE_SS;
-        int cycles, widest = -1, made;
+        int cycles, widest = -1;
         real target, limit;
         logic [15:0] ratio;
         begin_scenario("drift_ss_pairs");
@@ -1339,12 +1340,8 @@ module ctrl_tb;
         check("calibrated_on_large_step", ratio[15] === 1'b1 && search_end_coarse == widest + 1,
               $sformatf("calibrated %b, search ended at %0d/%0d", ratio[15], search_end_coarse, search_end_fine));
         limit = 2.0 * fine_step(t);
-        handover_limit = limit;
-        max_run = 0;
         // the lock sits at coarse widest + 1, so the next pair up is crossed first
-        drift_across(-0.1, 3, 6000, made);
-        drift_across(0.1, 3, 6000, made);
-        handover_limit = 0.0;
+        drift_there_and_back(t, 0.1, 3, 6000);
         $display("summary handover_error ss_pairs: worst %.2f ps, limit %.2f ps", handover_worst, limit);
         check("handover_error", handover_misses == 0 && handovers_up >= 2 && handovers_down >= 2,
               $sformatf("%0d of %0d handovers above %.2f ps, worst %.2f ps", handover_misses,
@@ -1970,7 +1967,7 @@ module ctrl_tb;
 
     // a search whose fine result is low calibrates at the code below, then drift both ways (R32)
     task automatic scenario_low_search(input int t);
-        int cycles, c = 12, made;
+        int cycles, c = 12;
         real limit;
         logic [15:0] ratio;
         begin_scenario($sformatf("low_search_%s", table_name[t]));
@@ -1990,11 +1987,7 @@ module ctrl_tb;
         $display("summary low_search %s: ratio %0d at %0d/%0d, table %.2f", table_name[t], ratio[4:0],
                  search_end_coarse, c, table_ratio(t, c - 1, int'(search_end_fine), 1'b1));
         limit = 2.0 * fine_step(t);
-        handover_limit = limit;
-        max_run = 0;
-        drift_across(-0.1, 4, 8000, made);
-        drift_across(0.1, 4, 8000, made);
-        handover_limit = 0.0;
+        drift_there_and_back(t, 0.1, 4, 8000);
         $display("summary handover_error low_search %s: worst %.2f ps, first of each parity %.2f ps, limit %.2f ps",
                  table_name[t], handover_worst, first_worst, limit);
         check("handover_error", handover_misses == 0 && handovers_up >= 3 && handovers_down >= 3,
@@ -2006,7 +1999,7 @@ module ctrl_tb;
 
     // a wrong ratio written while locked, then drift both ways across three handovers of each parity (R33)
     task automatic scenario_ratio_written(input int t, input int written, input real rate, input string speed);
-        int cycles, made;
+        int cycles;
         real limit;
         begin_scenario($sformatf("ratio_%0d_%s_%s", written, speed, table_name[t]));
         full_reset(t, 312.5, CTL_ENABLE, 16'h2010);
@@ -2018,16 +2011,7 @@ module ctrl_tb;
         wait_taken();
         clear_parity_counts();
         limit = 2.0 * fine_step(t);
-        handover_limit = limit;
-        max_run = 0;
-        if (coarse < 24) begin
-            drift_across(-rate, 6, 60000, made);
-            drift_across(rate, 6, 60000, made);
-        end else begin
-            drift_across(rate, 6, 60000, made);
-            drift_across(-rate, 6, 60000, made);
-        end
-        handover_limit = 0.0;
+        drift_there_and_back(t, coarse < 24 ? rate : -rate, 6, 60000);
         $display("summary ratio_written %0d %s %s: first of each parity %.2f ps, later worst %.2f ps, limit %.2f ps, %0d and %0d handovers of even and odd pairs, restarts %0d",
                  written, speed, table_name[t], first_worst, later_worst, limit, handovers_of_parity[0],
                  handovers_of_parity[1], search_rises);

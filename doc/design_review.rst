@@ -711,6 +711,6 @@ same form.
        odd pair's ratio, so its check calibrated_on_large_step passed on an odd ratio whether or not the
        search had calibrated.
      - minor
-     - Read bit 15, the calibrated flag.
+     - Read bit 15, the calibrated flag (doc/notes/logic-bench-calibrated-bit.md).
      - Logic bench drift_ss_pairs.
      - fixed: calibrated 1 with ratio 11 at coarse 12/13, the check passes

@@ -455,7 +455,7 @@ controller alone gives the divider's phase after the release, and the model give
 whole deck must then show its first frame within a quarter period of that run's. step_error_pct is the larger of the model's error on the latency from the first frame to
 the first correction and on the path change of each correction, both against the transistors.
 
-.. list-table:: Loop bench, 4.0 GHz, CI run of commit 8ff5737
+.. list-table:: Loop bench, 4.0 GHz, CI run of commit f8d253e
    :header-rows: 1
 
    * - Corner
@@ -974,7 +974,7 @@ CI cost
 -------
 
 One-core CPU time of each sign-off bench, in CPU minutes, as each bench printed it (cpu_s) in the CI run of
-commit 8ff5737, where signoff ran up to eight simulations at once on the eight cores. The code-step row is
+commit f8d253e, where signoff ran up to eight simulations at once on the eight cores. The code-step row is
 from its recorded runs, made with one to six other simulations on the machine, and is not part of the
 sign-off. The line is each bench's own at its costliest corner.
 
@@ -989,56 +989,56 @@ sign-off. The line is each bench's own at its costliest corner.
      - In sign-off
    * - line
      - 2.9
-     - 3.5
-     - 4.1
+     - 3.4
+     - 3.9
      - 20
      - yes
    * - model
      - 2.9
      - 3.3
-     - 3.8
+     - 3.7
      - 20
      - yes
    * - loop
-     - 14.4
-     - 14.3
-     - 19.0
+     - 13.9
+     - 13.7
+     - 18.1
      - 25
      - yes
    * - offset
-     - 6.1
-     - 6.1
-     - 6.0
+     - 5.9
+     - 5.9
+     - 5.9
      - 20
      - yes
    * - duty
-     - 10.2
-     - 8.9
-     - 10.7
+     - 9.7
+     - 8.5
+     - 10.1
      - 20
      - yes
    * - jitter
-     - 1.1
      - 1.0
-     - 1.4
+     - 1.0
+     - 1.3
      - 20
      - yes
    * - power (row at tt only)
-     - 6.9
+     - 6.6
      -
      -
      - 20
      - yes, tt
    * - model, fine_small_loads fault
-     - 2.9
+     - 2.8
      - 3.3
      - 3.7
      - 20
      - yes
    * - offset, detector_slow_data fault
-     - 6.6
-     - 8.1
-     - 6.1
+     - 6.5
+     - 8.0
+     - 6.0
      - 20
      - yes
    * - logic, and its fault
@@ -1054,13 +1054,13 @@ sign-off. The line is each bench's own at its costliest corner.
      - 20
      - no
 
-The sign-off came to about 157 CPU minutes (loop 48, offset 18 and its fault 21, duty 30, line 11, model
-10 and its fault 10, power 7, jitter 4, logic 1) and took 39 minutes on eight cores, against 210 CPU
-minutes. Every bench is under its line, the loop bench at ff with 19.0 against 25. The duty bench reads one
+The sign-off came to about 152 CPU minutes (loop 46, offset 18 and its fault 21, duty 28, line 10, model
+10 and its fault 10, power 7, jitter 3, logic 1) and took 38 minutes on eight cores, against 210 CPU
+minutes. Every bench is under its line, the loop bench at ff with 18.1 against 25. The duty bench reads one
 leaf pulse a seed (Duty cycle, above), which brought it from 21.5 minutes at ff in a recorded run on a busy
-machine to 10.7 in CI. The code-step row's bench meets its row in its recorded runs, but at ff it takes
+machine to 10.1 in CI. The code-step row's bench meets its row in its recorded runs, but at ff it takes
 20.0 minutes on a lightly loaded machine, at its line, and no larger step runs there. With its recorded
-counts the sign-off would come to about 209 CPU minutes against 210, and a CI run's load raises a bench's
+counts the sign-off would come to about 204 CPU minutes against 210, and a CI run's load raises a bench's
 count by up to about 1.8 times, so it is held out of the sign-off (doc/notes/codestep-cost.md) and its row
 stands in signoff/pending with the recorded figures.
 

@@ -274,9 +274,9 @@ the failing case were not simulated.
      - The loop runs in the two-run form at every corner; every bench under 20 CPU minutes (the loop under
        25), the whole under 210.
      - CI cost table in the datasheet.
-     - run, CI of commit 8ff5737: every sign-off bench under its line (loop 14.4, 14.3 and 19.0 CPU minutes
-       at tt, ss and ff; duty 8.9 to 10.7; line 2.9 to 4.1 on the path deck; offset 6.0 to 6.1), the whole
-       sign-off about 157 CPU minutes with its three faults, 39 minutes on eight cores; the code-step row's
+     - run, CI of commit f8d253e: every sign-off bench under its line (loop 13.9, 13.7 and 18.1 CPU minutes
+       at tt, ss and ff; duty 8.5 to 10.1; line 2.9 to 3.9 on the path deck; offset 5.9), the whole
+       sign-off about 152 CPU minutes with its three faults, 38 minutes on eight cores; the code-step row's
        bench, 20.0 CPU minutes at ff on a lightly loaded machine and with no larger step there, is held out
        of the sign-off (doc/datasheet.rst, CI cost; C22)
    * - R25

@@ -18,7 +18,7 @@ The analog blocks are xschem leaf cells under cells/, joined in SPICE by spice/c
 
 ## Results
 
-The table is spec/table.md of the sign-off run of .ci/run on a clean clone of commit 8ff5737 with an empty HOME (CI=true), whose last line was SIGNOFF OPEN, exit 0, in 39 minutes on 8 cores (pytest 412 passed). Every figure is from the schematic with estimated wire loads. The line rows are from the line bench, the model rows from the loop model on blocks measured on transistors at each corner, the static error rows from the offset bench (receiver pair and detector over 20 mismatch seeds plus half the largest fine step), the duty rows from the duty bench (the whole chain at code (47,31) and 4.0 GHz over 10 mismatch seeds), the jitter row from .noise at the path's bias points and the delay sensitivity (an estimate with BSIM-CMG's default noise parameters), the power row from the analog core on transistors at its 4.0 GHz lock codes, the closed-loop rows from the loop bench (a settle on stand-ins fitted to the measured blocks with the controller in d_cosim, then the whole transistor deck over a step compared with the model), and the controller rows from its Icarus benches, whose two listed misses are named in signoff/pending. All three planted faults were caught: the logic fault by the controller bench, the fine-line fault (its load capacitors left at two fins) by the model bench, which found no lock at any corner, and the detector fault (a data-path inverter left at one fin) by the offset bench, at -14.2, -19.1 and -11.2 ps at tt, ss and ff. The code-step row is not measured in the sign-off: its bench meets the row in recorded runs at every corner but is held out for its cost, as signoff/pending says with its figures. The other rows marked not measured have no bench yet and stand in signoff/pending with their reasons, as do the benches and faults not yet built. doc/runs.rst holds the recorded runs, and doc/datasheet.rst the crossings and the margins with doubled wire loads.
+The table is spec/table.md of the sign-off run of .ci/run on a clean clone of commit f8d253e with an empty HOME (CI=true), whose last line was SIGNOFF OPEN, exit 0, in 38 minutes on 8 cores (pytest 412 passed). Every figure is from the schematic with estimated wire loads. The line rows are from the line bench, the model rows from the loop model on blocks measured on transistors at each corner, the static error rows from the offset bench (receiver pair and detector over 20 mismatch seeds plus half the largest fine step), the duty rows from the duty bench (the whole chain at code (47,31) and 4.0 GHz over 10 mismatch seeds), the jitter row from .noise at the path's bias points and the delay sensitivity (an estimate with BSIM-CMG's default noise parameters), the power row from the analog core on transistors at its 4.0 GHz lock codes, the closed-loop rows from the loop bench (a settle on stand-ins fitted to the measured blocks with the controller in d_cosim, then the whole transistor deck over a step compared with the model), and the controller rows from its Icarus benches, whose two listed misses are named in signoff/pending. All three planted faults were caught: the logic fault by the controller bench, the fine-line fault (its load capacitors left at two fins) by the model bench, which found no lock at any corner, and the detector fault (a data-path inverter left at one fin) by the offset bench, at -14.2, -19.1 and -11.2 ps at tt, ss and ff. The code-step row is not measured in the sign-off: its bench meets the row in recorded runs at every corner but is held out for its cost, as signoff/pending says with its figures. The other rows marked not measured have no bench yet and stand in signoff/pending with their reasons, as do the benches and faults not yet built. doc/runs.rst holds the recorded runs, and doc/datasheet.rst the crossings and the margins with doubled wire loads.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

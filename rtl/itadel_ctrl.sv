@@ -993,13 +993,27 @@ module itadel_ctrl (
             end
         end
 
+    // writes before ready
+    // reset by reg_rst_n itself rather than hk_cfg_n, so that a write on the first clk_hk edge is
+    // counted. Its input stays low without a write, so a release of reg_rst_n close to an edge
+    // cannot upset it
+    logic early_write;
+
+    always_ff @(posedge clk_hk or negedge reg_rst_n)
+        if (!reg_rst_n)
+            early_write <= 1'b0;
+        else if (reg_we && !hk_cfg_n)
+            early_write <= 1'b1;
+        else if (reg_we && reg_addr == 4'd1 && reg_wdata[13])
+            early_write <= 1'b0;
+
     // register reads
     always_comb
         case (reg_addr)
             4'd0: reg_rdata = {11'd0, ctl_start_track, ctl_override, ctl_freeze, 1'b0, ctl_enable};
-            4'd1: reg_rdata = {4'd0, ratio_refused, command_pending | busy, status_restarts, status_park,
-                               rate_stuck, status_calibrated, status_search, lor, status_park | rate_stuck,
-                               status_lol, status_locked & ~lor};
+            4'd1: reg_rdata = {2'd0, early_write, hk_cfg_n, ratio_refused, command_pending | busy,
+                               status_restarts, status_park, rate_stuck, status_calibrated, status_search,
+                               lor, status_park | rate_stuck, status_lol, status_locked & ~lor};
             4'd2: reg_rdata = {2'd0, status_coarse, 3'd0, status_fine};
             4'd3: reg_rdata = {2'd0, ovr_coarse, 3'd0, ovr_fine};
             4'd4: reg_rdata = {status_calibrated, 2'd0, status_ratio_odd, 3'd0, status_ratio};

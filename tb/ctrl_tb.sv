@@ -1803,6 +1803,107 @@ module ctrl_tb;
                         first_coarse, first_fine, search_rises, cycles, error_now()));
     endtask
 
+    // a RATIO or OVERRIDE write on one of the first four clk_hk edges after the register reset, with
+    // the loop held by rst_n and the reference running. A refused write is made again once ready
+    string ready_outcome [0:1][1:4];
+
+    task automatic scenario_ready(input bit ratio_write, input int edge_number);
+        logic [3:0] addr;
+        logic [15:0] data, reset_value, status, value;
+        string name, outcome;
+        bit ready, early, flagged, taken, unchanged;
+        int c, f, cycles, misses;
+        bit found;
+        name = ratio_write ? "ratio" : "override";
+        addr = ratio_write ? REG_RATIO : REG_OVERRIDE;
+        data = ratio_write ? 16'h0009 : 16'h1a07;
+        reset_value = ratio_write ? 16'h0404 : 16'h2010;
+        begin_scenario($sformatf("ready_%s_%0d", name, edge_number));
+        expect_flags(0, 0, 0);
+        hold_loop();
+        reg_rst_n = 1'b0;
+        walk = 1'b0;
+        drift_per_frame = 0.0;
+        path_offset = 0.0;
+        jitter_rms = 0.0;
+        corrupt_first = -10;
+        handover_limit = 0.0;
+        ref_running = 1'b1;
+        table_index = TABLE_TT;
+        ref_period = 250.0;
+        seed = name_seed(scenario, TABLE_TT);
+        wait_hk(3);
+
+        // release mid-cycle, write on the chosen rising edge after it
+        @(negedge clk_hk);
+        reg_rst_n = 1'b1;
+        hk_release = hk_count;
+        repeat (edge_number - 1) @(negedge clk_hk);
+        reg_addr = REG_STATUS;
+        #1;
+        ready = reg_rdata[12];
+        early = reg_rdata[13];
+        reg_write_here(addr, data);
+
+        // outcome, with RATIO read back through the clk_div side
+        status_read(REG_STATUS, status);
+        flagged = status[13];
+        if (ratio_write) status_read(addr, value);
+        else reg_read(addr, value);
+        taken = value == (ratio_write ? 16'h0909 : data);
+        unchanged = value == reset_value;
+        check("taken_or_flagged", (taken && !flagged) || (unchanged && flagged),
+              $sformatf("%s %h after writing %h on edge %0d, STATUS %h", name, value, data, edge_number,
+                        status));
+        check("ready_bit", !early && taken == ready && status[12],
+              $sformatf("STATUS[12] %b and STATUS[13] %b before the edge, taken %b, STATUS %h after",
+                        ready, early, taken, status));
+        outcome = "lost";
+        if (taken) outcome = "taken";
+        else if (flagged) outcome = "refused";
+        ready_outcome[ratio_write][edge_number] = outcome;
+        check("ready_edge", taken == (edge_number >= 3), $sformatf("write on edge %0d %s", edge_number, outcome));
+
+        // flag held over a taken write, then cleared by writing 1
+        if (flagged) begin
+            wait_hk(20);
+            reg_write(addr, data);
+            if (ratio_write) status_read(addr, value);
+            else reg_read(addr, value);
+            reg_read(REG_STATUS, status);
+            check("flag_held", status[13] && value == (ratio_write ? 16'h0909 : data),
+                  $sformatf("STATUS %h, %s %h after writing %h once ready", status, name, value, data));
+            reg_write(REG_STATUS, 16'h2000);
+            reg_read(REG_STATUS, status);
+            check("flag_cleared", !status[13] && status[12], $sformatf("STATUS %h after writing 2000", status));
+        end
+
+        // the loop takes the value: a preset shown while held, or the ratio at the first handover
+        if (!ratio_write) begin
+            reg_write(REG_CONTROL, CTL_ENABLE | CTL_START_TRACK);
+            wait_frames(6);
+            check("override_used", coarse == data[13:8] && fine == data[4:0] && search === 1'b0,
+                  $sformatf("codes %0d/%0d search %b, OVERRIDE %h", coarse, fine, search, data));
+            return;
+        end
+        nearest_codes(TABLE_TT, ref_period, c, f);
+        reg_write(REG_OVERRIDE, {2'b00, c[5:0], 3'b000, f[4:0]});
+        reg_write(REG_CONTROL, CTL_ENABLE | CTL_START_TRACK);
+        wait_frames(6);
+        clear_counts();
+        @(ref_edge);
+        #(ref_period / 3.0);
+        release_loop();
+        wait_lock(release_ref, 4 * LOCK_LIMIT, cycles);
+        misses = monitor_count[M_RATIO];
+        episode_ratio = -1;
+        drift_to_handover(0.1, 3000, found);
+        check("ratio_used", found && cycles > 0 && search_rises == 0 && episode_ratio == 9 &&
+              monitor_count[M_RATIO] == misses,
+              $sformatf("lock after %0d cycles, restarts %0d, handover found %0b with ratio %0d", cycles,
+                        search_rises, found, episode_ratio));
+    endtask
+
     // the next clk_hk rising edge lands at a frame position; returns at the clk_hk falling edge before it
     task automatic wait_hk_at(input int position);
         int ahead;
@@ -2142,6 +2243,16 @@ module ctrl_tb;
         if (selected("registers")) scenario_restart_phase();
         if (selected("reset")) scenario_reset_cases();
         if (selected("preset")) scenario_preset();
+        if (selected("ready")) begin
+            for (int edge_number = 1; edge_number <= 4; edge_number++) begin
+                scenario_ready(1'b1, edge_number);
+                scenario_ready(1'b0, edge_number);
+            end
+            $display("summary register_ready RATIO: edge 1 %s, edge 2 %s, edge 3 %s, edge 4 %s",
+                     ready_outcome[1][1], ready_outcome[1][2], ready_outcome[1][3], ready_outcome[1][4]);
+            $display("summary register_ready OVERRIDE: edge 1 %s, edge 2 %s, edge 3 %s, edge 4 %s",
+                     ready_outcome[0][1], ready_outcome[0][2], ready_outcome[0][3], ready_outcome[0][4]);
+        end
         if (selected("mode")) scenario_mode_changes();
         if (selected("freeze")) begin
             scenario_freeze(1'b1);

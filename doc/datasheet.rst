@@ -283,7 +283,8 @@ detector and the rate monitor, and runs from an always-on 100 MHz clock.
      - in, in, in, out
      - 4, 16, 1, 16
      - clk_hk
-     - register port, written on the rising clk_hk edge, read combinationally
+     - register port, written on the rising clk_hk edge from the third after reg_rst_n rises, read
+       combinationally
 
 Protection
 ~~~~~~~~~~
@@ -334,11 +335,12 @@ Registers
      - 0x0001
    * - 1
      - STATUS
-     - ro
+     - ro, [13] w1c
      - [0] lock, [1] lol, [2] stuck, [3] lor, [4] search, [5] calibrated, [6] rate out of range, [7] parked
        after three restarts, [9:8] restart count, [10] write not yet taken by the clk_div side, [11] RATIO
-       write refused
-     -
+       write refused, [12] ready (a write on the next clk_hk edge is taken), [13] write refused before
+       ready (held until 1 is written to it)
+     - [13:12] 0
    * - 2
      - CODES
      - ro
@@ -376,6 +378,16 @@ Registers
      - [9:0] rate latched for lock, [15] valid
      - 0
 
+The register side leaves the register reset through two clk_hk flip-flops. A write is taken from the third
+clk_hk rising edge after reg_rst_n rises, and STATUS[12] reads 1 from just after the second, so a write made
+once STATUS[12] has read 1 is taken. A write on the first or second edge is refused, leaves the register at
+its reset value and sets STATUS[13]. That bit stays set through later writes until 1 is written to it once
+the port is ready. Writes while reg_rst_n is low are ignored and set nothing. No write may be made on a
+clk_hk edge that comes less than the flip-flop recovery time after reg_rst_n rises, because STATUS[13] is
+released by reg_rst_n itself and such a write can leave it undecided (doc/notes/register-ready.md). A rise
+of reg_rst_n inside that window of an edge can also move the ready edge one cycle later, and STATUS[12] and
+STATUS[13] follow it.
+
 Writes to CONTROL, OVERRIDE and RATIO reach the clk_div side through a toggle handshake that holds the data
 in transfer registers until acknowledged, and STATUS[10] is high until then. A write while ckdiv is
 stopped is taken when it returns. Status and codes come back through a snapshot handshake, so they lag the
@@ -408,6 +420,9 @@ reset itself moves the outputs at once, and is meant for power-up.
    * - reg_rst_n
      - async, clk_div and clk_hk
      - two flip-flops in each domain
+   * - reg_rst_n to STATUS[13]
+     - async, clk_hk
+     - none, released directly, with its input low unless a write is made on that edge
    * - CONTROL, OVERRIDE, RATIO writes
      - clk_hk, clk_div
      - toggle request and acknowledge, data held in transfer registers

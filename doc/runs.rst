@@ -3447,6 +3447,50 @@ read at ff after one handover was 13 against about 11; eight codes gave the resu
 Every ratio of 20, and the ratio of 4 at 0.02 ps a frame at tt, ss and ss_w2, raised lol once and restarted
 the search (C26). The planted fault tests/faults/logic_single_read.patch on a copy gave failed_checks 7.
 
+Register writes after the register reset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The controller of commit 50efae1 reports the register port ready in STATUS[12] and refuses a write made
+before it with STATUS[13] set (R38, doc/notes/register-ready.md). ``make rtl`` (``python3 tb/run_logic.py
+--run build/rtl/logic``) on that commit, in 44 s of one core: failed_checks 0, listed_misses 2 (the two of
+tb/known_misses.txt), scenarios_run 85, reset_unknown_bits 0. Every summary line of the run on commit
+79636b0 came out the same, and the two new ones are::
+
+    summary register_ready RATIO: edge 1 refused, edge 2 refused, edge 3 taken, edge 4 taken
+    summary register_ready OVERRIDE: edge 1 refused, edge 2 refused, edge 3 taken, edge 4 taken
+
+.. list-table:: Writes on the Nth clk_hk edge after reg_rst_n rises (tt, 4.0 GHz, loop held by rst_n)
+   :header-rows: 1
+
+   * - Edge
+     - STATUS[12] before the edge
+     - STATUS after
+     - RATIO written as 9
+     - OVERRIDE written as 1a07
+   * - 1, 2
+     - 0
+     - 3010
+     - refused, reads 0404
+     - refused, reads 2010
+   * - 3, 4
+     - 1
+     - 1010
+     - taken, reads 0909
+     - taken, reads 1a07
+
+After a refused write STATUS[13] was still set once the same write had been made again and taken, and read 0
+after 2000 was written to STATUS. In every RATIO case the loop, started in tracking from the codes nearest
+the target, locked in 88 reference cycles and made its first handover with a ratio of 9. In every OVERRIDE
+case the codes reached 26/7 with search low.
+
+The same eight scenarios on the controller of commit 79636b0 (rtl/itadel_ctrl.sv on a copy, ``--scenario
+ready``) gave failed_checks 16: the writes on edges 1 and 2 were lost with STATUS at 0010, and STATUS[12],
+which that controller does not have, read 0 before every edge. The planted fault
+tests/faults/logic_single_read.patch, applied to a copy of commit 50efae1 without change, gave failed_checks 7
+and listed_misses 1 (lock_4g0 ratio_tt passed). ``yosys -p "read_slang rtl/itadel_ctrl.sv; synth -top
+itadel_ctrl"`` reported no warning and one flip-flop more than on 79636b0. ABC's note that one network is
+combinational is printed on both.
+
 Override walk with one edge a frame
 -----------------------------------
 

@@ -4,7 +4,7 @@ The controller `itadel_ctrl` (rtl/itadel_ctrl.sv) is verified by a self-checking
 
 ## Logic bench
 
-`python3 tb/run_logic.py` reads the path tables, writes them as real arrays into path_tables.svh in the run folder, compiles tb/ctrl_tb.sv and tb/ctrl_reset_tb.sv with `iverilog -g2012`, runs both, and prints four figures. Images and full logs are written to build/runs/rtl/logic (or the folder given with `--run`, or $SIGNOFF_DIR under sign-off). `--scenario GROUP` runs one group of ctrl_tb (clock, lock, rate, restarts, steps, outage, frequency, corrupt, drift, sweep, near_zero, calibration, registers, reset, preset, mode, freeze, low_search, ratio_written, walk) and may be repeated. The script also prints one line for each path table, every `summary` line and every failed check.
+`python3 tb/run_logic.py` reads the path tables, writes them as real arrays into path_tables.svh in the run folder, compiles tb/ctrl_tb.sv and tb/ctrl_reset_tb.sv with `iverilog -g2012`, runs both, and prints four figures. Images and full logs are written to build/runs/rtl/logic (or the folder given with `--run`, or $SIGNOFF_DIR under sign-off). `--scenario GROUP` runs one group of ctrl_tb (clock, lock, rate, restarts, steps, outage, frequency, corrupt, drift, sweep, near_zero, calibration, registers, reset, preset, ready, mode, freeze, low_search, ratio_written, walk) and may be repeated. The script also prints one line for each path table, every `summary` line and every failed check.
 
 A check that fails on the design as it stands stays in the bench and is listed in tb/known_misses.txt (scenario, check and reason) and in signoff/pending. The script prints each listed miss that failed, and each that now passes, so the list cannot go stale. It refuses a FAIL line that does not parse, or a count of FAIL lines that differs from ctrl_tb's own count.
 
@@ -68,6 +68,7 @@ clk_hk runs at 100 MHz (10001 ps for the 100 ppm cases), with its edges 3.1 ns a
 | restart_phase | Register restarts landing zero, one and two frames after a decision | Relock, and no code change under three frames apart |
 | reset_in_handover, reset_in_lor | rst_n asserted just after a handover, and while lor is high with clk_div stopped | Codes held until the next clk_div edge (until the return, with clk_div stopped), then coarse 32, fine 16 with search and load high; lock within 640 cycles of the release or of the return |
 | preset_track | OVERRIDE, RATIO and CONTROL (start_track) written after the register reset while rst_n holds the loop and with the reference stopped, so before clk_div runs, then release | Preset codes with search low at once and after clk_div starts, first step a tracking step from them, lock |
+| ready_ratio_N, ready_override_N | RATIO (9) or OVERRIDE (1a07) written on the Nth clk_hk rising edge after reg_rst_n rises (N = 1 to 4), with a register reset for each and rst_n holding the loop on tt at 4.0 GHz. A refused write is made again once the port is ready | Each write taken (read back) or refused with the register at its reset value and STATUS[13] set, as STATUS[12] read before the edge foretells. Edges 1 and 2 refused, 3 and 4 taken. STATUS[13] held over the later write and cleared by writing 1 to it. The OVERRIDE codes reached as a preset with search low, and the first handover after a start in tracking made with the written ratio |
 | mode_changes | tt at 2.5 GHz, locked; rst_n, and CONTROL.enable through a write whose clk_hk edge lands at frame positions 1, 4 and 6; a preset (OVERRIDE, CONTROL start_track) written while disabled and enable written at the same positions; then a preset 20 coarse codes away written while rst_n holds the loop, and a second one back | Codes, search and load change only just after a clk_div edge (monitor); coarse 32, fine 16 with search and load high within four frames of the reset; preset reached with search low; relock within 640 cycles, and lock from the preset with no restart; the walk to the second preset keeps every pulse at 4.0 GHz at 40% or more on the tt table |
 | freeze_rate_change, freeze_restart | tt at 4.0 GHz, locked with the rate latched, frozen; then the reference moved to 3.8 GHz, or a register restart written | Codes and search unchanged over four rate windows; after freeze is cleared, exactly one search and lock within 640 cycles, held four windows |
 | low_search_TABLE | Every table at 3.2 GHz: the target at fine 20.5 of coarse 12 during the coarse search and at fine 10.5 from the fine search on, so the fine result is under 16; then 0.1 ps a frame across four handovers each way | Ratio calibrated at the code below (coarse 11), lock within 640 cycles; every handover within two fine steps, no run of eight, no restart |
@@ -94,7 +95,7 @@ Each monitor runs through every scenario and counts as one check at the end of t
 
 ## Results
 
-Run with `python3 tb/run_logic.py` on rtl/itadel_ctrl.sv as committed with this file, with every coarse table measured (tt and ss on the circuits of commit 17d0580, ff and ss_w2 on those of commit f02a70b) and the measured per-code fine delays of every table: failed_checks = 0, listed_misses = 2, scenarios_run = 77, reset_unknown_bits = 0, in about 26 s of one core.
+Run with `python3 tb/run_logic.py` on rtl/itadel_ctrl.sv as committed with this file, with every coarse table measured (tt and ss on the circuits of commit 17d0580, ff and ss_w2 on those of commit f02a70b) and the measured per-code fine delays of every table: failed_checks = 0, listed_misses = 2, scenarios_run = 85, reset_unknown_bits = 0, in 44 s of one core (`make rtl` on commit 50efae1).
 
 | Table | Lock at 2.5 GHz (cycles) | Lock at 4.0 GHz (cycles) | Calibrated ratio (2.5 / 4.0 GHz) | Worst error after a handover, drift (ps) | After a low search (ps) | Two fine steps (ps) | Narrowest walk pulse at 4.0 GHz (%) |
 |---|---|---|---|---|---|---|---|

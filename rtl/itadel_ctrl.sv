@@ -1007,13 +1007,17 @@ module itadel_ctrl (
         else if (reg_we && reg_addr == 4'd1 && reg_wdata[13])
             early_write <= 1'b0;
 
-    // register reads
+    // register reads. STATUS takes lor from clk_hk terms alone, since the lor output also holds the
+    // clk_div stuck terms and a read must not catch a bit that has not been synchronised
+    logic lor_status;
+    assign lor_status = lor_raw & ~(status_park | rate_stuck);
+
     always_comb
         case (reg_addr)
             4'd0: reg_rdata = {11'd0, ctl_start_track, ctl_override, ctl_freeze, 1'b0, ctl_enable};
             4'd1: reg_rdata = {2'd0, early_write, hk_cfg_n, ratio_refused, command_pending | busy,
                                status_restarts, status_park, rate_stuck, status_calibrated, status_search,
-                               lor, status_park | rate_stuck, status_lol, status_locked & ~lor};
+                               lor_status, status_park | rate_stuck, status_lol, status_locked & ~lor_status};
             4'd2: reg_rdata = {2'd0, status_coarse, 3'd0, status_fine};
             4'd3: reg_rdata = {2'd0, ovr_coarse, 3'd0, ovr_fine};
             4'd4: reg_rdata = {status_calibrated, 2'd0, status_ratio_odd, 3'd0, status_ratio};

@@ -201,3 +201,14 @@ staticerror: netlists
 .PHONY: dutynominal
 dutynominal: netlists
 	bash -o pipefail -c '$(PYTHON) benches/duty.py --corner $(CORNER) --nominal --run build/runs/duty_$(CORNER)_nominal | tee build/duty_$(CORNER)_nominal.txt'
+
+# the controller through the stock OpenROAD flow with its timing and power report, as the sign-off's flow
+# bench runs it (figures in build/flow.txt), and the routed layout plot of doc/plots from that run
+.PHONY: flow layout-plot
+FLOW_CORES ?= 2
+flow: rtl
+	bash -o pipefail -c '$(PYTHON) benches/flow.py --cores $(FLOW_CORES) --run build/runs/flow | tee build/flow.txt'
+
+layout-plot:
+	$(PYTHON) benches/layout_plot.py build/runs/flow/reports/asap7/itadel_ctrl/base/final_routing.webp.png \
+	  doc/plots/controller_layout.png

@@ -204,6 +204,8 @@ module ctrl_tb;
     int scenarios_run = 0;
     string scenario = "";
     string selection = "";
+    string activity_file;
+    int activity_frames;
 
     task automatic check(input string name, input bit ok, input string detail);
         checks_run++;
@@ -323,7 +325,9 @@ module ctrl_tb;
         #1;
         search_end_coarse = coarse;
         search_end_fine = fine;
+`ifndef GATE_NETLIST
         search_end_below = dut.cal_below;
+`endif
         episode_ratio = -1;
     end
 
@@ -418,8 +422,10 @@ module ctrl_tb;
         edge_fine = fine;
         edge_search = search;
         edge_stuck = stuck;
+`ifndef GATE_NETLIST
         edge_ratio_even = dut.ratio_even;
         edge_ratio_odd = dut.ratio_odd;
+`endif
         #1;
         edge_monitor();
     end
@@ -2077,7 +2083,11 @@ module ctrl_tb;
         jitter_rms = 0.3;
         // the coarse search sees the target above fine 16 at c, the fine search below it
         path_offset = ref_period - delay_at(t, c, 20.5);
+`ifndef GATE_NETLIST
         wait (dut.phase == 3'd1);
+`else
+        wait (search === 1'b1 && coarse != 6'd32);
+`endif
         path_offset = ref_period - delay_at(t, c, 10.5);
         wait_lock(release_ref, 4 * LOCK_LIMIT, cycles);
         status_read(REG_RATIO, ratio);
@@ -2159,6 +2169,39 @@ module ctrl_tb;
         wait_taken();
         wait_lock(ref_count, 4 * LOCK_LIMIT, cycles);
         check("lock_after", cycles > 0 && cycles <= LOCK_LIMIT, $sformatf("lock after %0d cycles", cycles));
+    endtask
+
+
+    // switching activity for the flow's power report: lock at 4.0 GHz on the tt table, then track a
+    // slow drift with the dump of the controller alone
+    task automatic scenario_activity(input string file, input int frames);
+        int cycles, changes = 0;
+        logic [10:0] codes;
+        realtime start;
+        begin_scenario("activity_4g0");
+        full_reset(TABLE_TT, 250.0, CTL_ENABLE, 16'h2010);
+        expect_flags(0, 0, 0);
+        jitter_rms = 0.3;
+        wait_lock(release_ref, 4 * LOCK_LIMIT, cycles);
+        check("lock", cycles > 0 && cycles <= LOCK_LIMIT, $sformatf("lock after %0d reference cycles", cycles));
+        drift_per_frame = 0.02;
+        wait_frames(8);
+        $dumpfile(file);
+        $dumpvars(0, dut);
+        start = $realtime;
+        codes = {coarse, fine};
+        repeat (frames) begin
+            @(posedge clk_div);
+            #1;
+            if ({coarse, fine} != codes) changes++;
+            codes = {coarse, fine};
+        end
+        $dumpoff;
+        $dumpflush;
+        check("lock_held", lock === 1'b1 && search_rises == 0 && lol_rises == 0,
+              $sformatf("lock %b, restarts %0d, lol %0d", lock, search_rises, lol_rises));
+        $display("summary activity: %0d clk_div frames locked at 4.0 GHz on the tt table from %.3f us, %0d code changes",
+                 frames, start / 1.0e6, changes);
     endtask
 
     // run
@@ -2269,6 +2312,12 @@ module ctrl_tb;
             end
         if (selected("walk"))
             for (int t = 0; t < 4; t++) scenario_walk(t);
+        // only when named, since it writes a dump
+        if (selection.len() != 0 && selected("activity")) begin
+            if (!$value$plusargs("vcd=%s", activity_file)) activity_file = "activity.vcd";
+            if (!$value$plusargs("frames=%d", activity_frames)) activity_frames = 1000;
+            scenario_activity(activity_file, activity_frames);
+        end
 
         scenario = "monitors";
         for (int i = 0; i < MONITORS; i++)

@@ -201,3 +201,17 @@ staticerror: netlists
 .PHONY: dutynominal
 dutynominal: netlists
 	bash -o pipefail -c '$(PYTHON) benches/duty.py --corner $(CORNER) --nominal --run build/runs/duty_$(CORNER)_nominal | tee build/duty_$(CORNER)_nominal.txt'
+
+# duty bench over seeds 1 to 40 (WIRESCALE=2 for doubled wire loads), in two processes of 20 seeds; seeds 1
+# to 10 are the sign-off's own, so their figures are printed beside the 40-seed ones
+.PHONY: duty40
+DUTY40 = duty40_$(CORNER)$(if $(WIRESCALE),_w$(WIRESCALE))
+DUTY40_ARGS = --corner $(CORNER) $(if $(WIRESCALE),--wirescale $(WIRESCALE))
+duty40: netlists
+	$(PYTHON) benches/duty.py $(DUTY40_ARGS) --seeds $(shell seq -s, 1 20) --run build/runs/$(DUTY40)_1to20 \
+	  > build/$(DUTY40)_1to20.txt & first=$$!; \
+	$(PYTHON) benches/duty.py $(DUTY40_ARGS) --seeds $(shell seq -s, 21 40) --run build/runs/$(DUTY40)_21to40 \
+	  > build/$(DUTY40)_21to40.txt & second=$$!; \
+	wait $$first; first_status=$$?; wait $$second; test $$first_status = 0 -a $$? = 0
+	bash -o pipefail -c '$(PYTHON) benches/duty_seeds.py --signoff 10 build/$(DUTY40)_1to20.txt \
+	  build/$(DUTY40)_21to40.txt | tee build/$(DUTY40).txt'

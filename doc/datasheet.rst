@@ -126,7 +126,7 @@ doubled wire loads the selects of every unit settled at most 192 ps after upd fo
 opens a fixed time after the reference edge of cycle 4, so its phase against the edge at the turn unit
 depends on the rate:
 
-.. list-table::
+.. list-table:: Phase of upd at the turn unit, untrimmed driver, recorded at commit 192b4c8 (doc/runs.rst, Phase of upd at the turn unit)
    :header-rows: 1
 
    * - Corner, rate, lock code
@@ -188,7 +188,7 @@ Analog blocks
    * - drv
      - in out vdd vss
      - 4
-     - Inverters of 6+6 and 16+16 fins.
+     - Inverters of 7 p and 5 n fins (trimmed for duty) and of 16+16 fins.
    * - tree
      - in leaf vdd vss
      - 10 slvt
@@ -455,7 +455,7 @@ controller alone gives the divider's phase after the release, and the model give
 whole deck must then show its first frame within a quarter period of that run's. step_error_pct is the larger of the model's error on the latency from the first frame to
 the first correction and on the path change of each correction, both against the transistors.
 
-.. list-table:: Loop bench, 4.0 GHz, CI run of commit f8d253e
+.. list-table:: Loop bench, 4.0 GHz, CI run of commit f8d253e, trimmed driver
    :header-rows: 1
 
    * - Corner
@@ -507,8 +507,9 @@ fine line is idle. One warm-up pulse runs first, because the gate can come up cl
 Static phase error
 ~~~~~~~~~~~~~~~~~~
 
-The offset, code-step, jitter and power figures of this section were measured on the driver before its trim
-(Duty cycle, below); the README's table has the sign-off benches on the driver as it is now.
+The offset, jitter and power tables of this section were measured on the driver before its trim (Duty
+cycle, below), and the loop, code-step and duty tables on the trimmed driver. Each table names its driver,
+and the README's table has the sign-off benches on the driver as it is now.
 
 The offset bench (benches/static_error.py) measures the decision offset of the receiver pair and the
 detector over 20 fixed seeds of threshold mismatch. Each seeded copy of rx_ref, rx_fb and the detector
@@ -518,7 +519,7 @@ leaf's 200 ohm. A nominal copy on a 1 ps vernier finds the centre, and each seed
 vernier of its own around it. The bench adds half the largest fine step, which it measures on the fine
 line at the same corner, on both sides, because the loop dithers between two adjacent fine codes.
 
-.. list-table:: Offset bench, 20 seeds, ``signoff sim signoff/itadel.toml offset`` at commit 4cd90bf
+.. list-table:: Offset bench, 20 seeds, ``signoff sim signoff/itadel.toml offset`` at commit 4cd90bf, untrimmed driver
    :header-rows: 1
 
    * - Corner
@@ -569,7 +570,7 @@ parameters, so BSIM-CMG's defaults are used. A charge-kick run at ss (``make jit
 build/runs/jitter_kicks_ss) read 0.67 to 0.77 of the bench's thermal figure on the receiver and gate, so
 the estimate errs high.
 
-.. list-table:: Jitter bench at 2.5 GHz, ``signoff sim signoff/itadel.toml jitter`` at commit b8d142a
+.. list-table:: Jitter bench at 2.5 GHz, ``signoff sim signoff/itadel.toml jitter`` at commit b8d142a, untrimmed driver
    :header-rows: 1
 
    * - Corner
@@ -614,7 +615,7 @@ that it finds from its own block decks, in tracking, with one fine-code load eve
 loop makes. Each block's supply passes a sense source of its own. The figure is (2 E_hold + E_load) over
 three frames. The reference's leaf-buffer copy and the bench's code drivers are not counted.
 
-.. list-table:: Power bench at 4.0 GHz, ``signoff sim signoff/itadel.toml power``, commits d4833fa and d7f7188 (ss)
+.. list-table:: Power bench at 4.0 GHz, ``signoff sim signoff/itadel.toml power``, commits d4833fa and d7f7188 (ss), untrimmed driver
    :header-rows: 1
 
    * - Block
@@ -671,7 +672,7 @@ single leaf edge moved beyond the net change at each handover, which is the open
 handovers (signoff/pending, handover-one-edge). The override walk is not part of this row and stays with
 the recorded bench (``make codestep``).
 
-.. list-table:: Code-step row's bench at 4.0 GHz on the trimmed driver, recorded runs named in doc/runs.rst (Code-step row on the trimmed driver)
+.. list-table:: Code-step row's bench at 4.0 GHz, trimmed driver, commit 5ab1d18 at ss and 18cb4ba at tt and ff (doc/runs.rst, Code-step row on the trimmed driver)
    :header-rows: 1
 
    * - Corner
@@ -720,12 +721,16 @@ sixth leaf pulses of one seed read within 0.004 points of each other at tt and s
 second pulse falls (doc/runs.rst, Duty bench with one measured pulse).
 
 The chain stretches the high time by about 2.5 points at ss, mostly in the coarse and fine lines, so the
-driver's first inverter is sized 7 p and 5 n fins to take it out (doc/notes/duty-trim.md). The spread comes
-mostly from the coarse line: with mismatch on one block at a time at ss, the coarse line alone gave a sigma
-of 1.09 points against 1.14 for the whole chain, the driver 0.58, the fine line 0.47, the reference receiver
-0.29, the tree 0.16 and the div8 gate 0.15 (doc/runs.rst, Duty bench by block).
+driver's first inverter is sized 7 p and 5 n fins to take it out (doc/notes/duty-trim.md). The trim made the
+driver about 1.5 ps slower at ss, which moved the lock at 4.0 GHz there from coarse 6 to coarse 5, where the
+handover splits over two edges (R15). It cut the code-step row's margin at ss from 2.58 points on the
+untrimmed driver to 0.72 (Code steps, above), so a later change to the driver must be judged on both rows.
 
-.. list-table:: Duty bench at 4.0 GHz, code (47,31), 10 seeds, ``signoff sim signoff/itadel.toml duty`` at commit 18cb4ba with one measured pulse (doc/runs.rst)
+The spread comes mostly from the coarse line: with mismatch on one block at a time at ss, the coarse line
+alone gave a sigma of 1.09 points against 1.14 for the whole chain, the driver 0.58, the fine line 0.47,
+the reference receiver 0.29, the tree 0.16 and the div8 gate 0.15 (doc/runs.rst, Duty bench by block).
+
+.. list-table:: Duty bench at 4.0 GHz, code (47,31), 10 seeds, ``signoff sim signoff/itadel.toml duty`` at commit 2abbd63, trimmed driver (doc/runs.rst, Duty bench with one measured pulse)
    :header-rows: 1
 
    * - Corner
@@ -772,7 +777,7 @@ transistors (ff with resistors and capacitors at 1.15, ss with them at 0.85). Th
 every block (path over codes, fine line, receivers and gate, detector offset and noise) and runs the loop
 model on them, so it is each block's shortest bench.
 
-.. list-table:: Crossings, doc/runs.rst names each run
+.. list-table:: Crossings, on the untrimmed driver for the model rows (commits d4833fa, fed0588 and 970d67f), jitter (b8d142a) and offset at ss, 0.665 V, -40 C (4cd90bf), and on the trimmed driver for the other offset crossings (18cb4ba) and the duty, line and loop rows (2abbd63), each run named in doc/runs.rst
    :header-rows: 1
 
    * - Bench and figure
@@ -839,7 +844,7 @@ layout. Each bench was run again with it doubled (``--at wirescale=2``, ``make w
 CORNER=C``) at the corner where its rows have the least margin, and the table gives each row's figure and
 margin at both wire loads. doc/runs.rst names each run.
 
-.. list-table:: Margins at wirescale 1 and 2
+.. list-table:: Margins at wirescale 1 and 2, on the untrimmed driver for the line rows at ss (line_ss_final of commit b85be26, and 970d67f), lock and relock (f28c68e, fed0588), static error (4cd90bf), jitter (b8d142a) and power (d4833fa), and on the trimmed driver for duty (2abbd63), code step (5ab1d18, 18cb4ba), lock_corners, model_agreement and the ff span (e9dfde8, and 2abbd63 and 18cb4ba at wirescale 2)
    :header-rows: 1
 
    * - Row
@@ -978,7 +983,7 @@ commit f8d253e, where signoff ran up to eight simulations at once on the eight c
 from its recorded runs, made with one to six other simulations on the machine, and is not part of the
 sign-off. The line is each bench's own at its costliest corner.
 
-.. list-table::
+.. list-table:: CI cost, CI run of commit f8d253e, trimmed driver, with the code-step row from its runs at commits 5ab1d18 and 18cb4ba
    :header-rows: 1
 
    * - Bench

@@ -18,7 +18,7 @@ The systematic part by block, measured on a nominal run at ss with the old refer
 | trunk | drv | 51.69 | +0.09 |
 | leaf | tree | 51.51 | -0.19 |
 
-The mismatch part at ss is a sigma of 1.12 points (1.28 with doubled wire loads). It has not been split by block, because the single-block runs (`make dutyblocks CORNER=ss`) cost six times the bench and were not run.
+The mismatch part at ss is a sigma of 1.12 points (1.28 with doubled wire loads). The trim does not act on it. Split by block on the trimmed driver, it comes mostly from the coarse line (doc/runs.rst, Duty bench by block).
 
 ## Sizing
 
@@ -57,4 +57,18 @@ The driver's delay rose by 1.5 ps at ss (22.02 ps), and the line rows moved by a
 
 The 6+6 figures are the recorded line runs (build/runs/line_ss_verify and line_ff_verify). The fine step grew by 2.0% at ss and 1.4% at ff, so the load on the fine line did not stay exactly the same with 12 fins. The cause was not split out, and the fine line still covers a coarse step more than three times.
 
-The trim makes the driver about 1.5 ps slower at ss, so the 4.0 GHz lock code there moved from coarse 6 to coarse 5, one of the coarse codes whose handover splits over two edges (R15). The code-step row's bench then read 40.72% at ss (`make codesteprow CORNER=ss`, build/runs/codesteprow_ss), against 42.58% before the trim. The row still holds, and the margin comes back only with the one-edge handover.
+## Cost to the code-step row
+
+The trim makes the driver about 1.5 ps slower at ss, so the lock code at 4.0 GHz there moved from coarse 6 to coarse 5. The handover between coarse 5 and 6 splits over two leaf edges (R15), as the one at the 2.5 GHz lock code (coarse 13) already did, and the down-handover from 6 to 5 now gives the narrowest pulse of the code-step row at ss.
+
+| Figure at ss | 6+6 driver | 7+5 driver |
+|---|---|---|
+| Lock codes at 4.0 and 2.5 GHz | 6 and 13 | 5 and 13 |
+| Handovers at the 4.0 GHz lock code, up and down (%) | 49.45, 49.58 | 44.72, 40.72 |
+| Largest edge move beyond the net change at that code (fine steps) | 0.60 | 8.53 |
+| min_pulse_pct (at least 40) | 42.58 | 40.72 |
+| Margin (points) | 2.58 | 0.72 |
+
+The 6+6 column is the sign-off form of the code-step bench at ss on the untrimmed driver (doc/runs.rst, Code-step bench in sign-off, Runs of the sign-off bench, recorded in commit fe893f1). The 7+5 column is `make codesteprow CORNER=ss` at commit 5ab1d18 (doc/runs.rst, Code-step row on the trimmed driver). The margin left is 1.8 ps of the 250 ps period, less than one fine step at ss (2.136 ps). With doubled wire loads the trimmed driver gives 40.40%, a margin of 0.40 point (doc/runs.rst, Doubled wire loads after the second warm-up pulse). The row was not run with doubled wire loads on the 6+6 driver.
+
+Before the trim the narrowest pulse at ss (42.58%) came from the handovers at the 2.5 GHz lock code. The trim took the mean plus three sigma of the duty at ss from an estimated 55.5%, over duty_high, to 53.40%, and it took 1.86 points from the code-step margin at ss. The handover split is the open fault R15, and the margin comes back only with a one-edge handover. A later change to the driver must be judged on the duty rows and on the code-step row at ss and at ss with doubled wire loads, because any change of its delay can move the lock codes.

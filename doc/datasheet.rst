@@ -767,6 +767,12 @@ the reference receiver 0.29, the tree 0.16 and the div8 gate 0.15 (doc/runs.rst,
 The bench is in the sign-off; the CI run's own figures are in the README's table. It took 607, 527 and 677
 CPU s at tt, ss and ff in these runs, with four to six other simulations on the eight cores (CI cost, below).
 
+A recorded run over 40 seeds at ss (``make duty40 CORNER=ss`` at commit 43d92e6, trimmed driver, doc/runs.rst,
+Duty bench over 40 seeds) gave a sigma of 1.69 points against the 1.14 of the ten seeds above, and a mean
+plus three sigma of 55.28%, which misses duty_high. With doubled wire loads the 40 seeds gave 56.44% and
+44.54%, which miss both rows. Seeds 1 to 10 have the narrowest spread of the four sets of ten, so the duty
+margins given in this datasheet, all from those ten seeds, do not hold.
+
 Crossings
 ~~~~~~~~~
 

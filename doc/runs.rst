@@ -3345,6 +3345,121 @@ line follow. The block variances add to 1.88 square points against 1.29 for the 
 a sample variance lies within about half to twice its true value, so the two agree within what the seed
 count can tell.
 
+Duty bench over 40 seeds
+------------------------
+
+``make duty40 CORNER=ss`` and ``make duty40 CORNER=ss WIRESCALE=2`` were run at commit 43d92e6, whose duty
+bench, cells and netlists are those of 79636b0 with the trimmed driver. Each runs benches/duty.py over
+seeds 1 to 20 and over seeds 21 to 40 in two processes, and benches/duty_seeds.py then gives the spread of
+all 40 seeds and of seeds 1 to 10, which are the sign-off bench's own. The run folders are
+build/runs/duty40_ss_1to20, duty40_ss_21to40, duty40_ss_w2_1to20 and duty40_ss_w2_21to40, and the outputs
+build/duty40_ss.txt and build/duty40_ss_w2.txt with the halves beside them. The four processes ran side
+by side for 30 minutes of wall time with a load average of 8 to 12 on the eight cores. Every run kept the
+3 ps step, and the reference read 49.99% at the receiver input.
+
+.. list-table:: Duty at ss, code (47,31), 4.0 GHz, trimmed driver
+   :header-rows: 1
+
+   * - Case
+     - Seeds
+     - Mean (%)
+     - Sigma (points)
+     - Mean less 3 sigma (%)
+     - Mean plus 3 sigma (%)
+     - CPU s
+   * - ss
+     - 1 to 40
+     - 50.22
+     - 1.686
+     - 45.16
+     - 55.28
+     - 2,799
+   * - ss
+     - 1 to 10
+     - 49.99
+     - 1.137
+     - 46.58
+     - 53.40
+     -
+   * - ss, doubled wire loads
+     - 1 to 40
+     - 50.49
+     - 1.983
+     - 44.54
+     - 56.44
+     - 2,763
+   * - ss, doubled wire loads
+     - 1 to 10
+     - 50.25
+     - 1.299
+     - 46.35
+     - 54.15
+     -
+
+Seeds 1 to 10 read the sign-off run duty3_ss (Duty bench with one measured pulse) seed for seed. With
+doubled wire loads their spread lies within 0.01 point of that of duty3_ss_ws2, and each seed reads 0.01
+point below the two-pulse run duty2_ss_ws2 (Reference at 50% and driver trim).
+
+With 40 seeds the sigma at ss is 1.48 times the ten-seed figure, and the mean plus three sigma, 55.28%,
+misses duty_high (at most 55%) by 0.28 point, while duty_low is met by 0.16 point. With doubled wire loads
+the sigma is 1.53 times the ten-seed figure, and both rows miss (56.44% and 44.54%). The 90% interval of
+the 40-seed sigma at ss is 1.43 to 2.08 points, so even at its lower end the mean plus three sigma is
+54.5%. The root sum of squares of the single-block runs (Duty bench by block) comes from seeds 1 to 10 as
+well, and its 1.37 points is also under the 40-seed figure.
+
+.. list-table:: Duty at ss by ten seeds
+   :header-rows: 1
+
+   * - Seeds
+     - Mean (%), ss
+     - Sigma (points), ss
+     - Mean plus 3 sigma (%), ss
+     - Mean (%), doubled wire loads
+     - Sigma (points), doubled wire loads
+     - Mean plus 3 sigma (%), doubled wire loads
+   * - 1 to 10
+     - 49.99
+     - 1.137
+     - 53.40
+     - 50.25
+     - 1.299
+     - 54.15
+   * - 11 to 20
+     - 49.92
+     - 2.205
+     - 56.53
+     - 50.12
+     - 2.616
+     - 57.97
+   * - 21 to 30
+     - 50.46
+     - 1.654
+     - 55.43
+     - 50.76
+     - 1.923
+     - 56.53
+   * - 31 to 40
+     - 50.51
+     - 1.761
+     - 55.79
+     - 50.84
+     - 2.090
+     - 57.11
+
+Seeds 1 to 10 have the narrowest spread of the four sets at both wire loads, and each other set alone
+misses duty_high at ss. A ten-seed sigma as low as 1.137 points comes about once in ten draws when the
+sigma is 1.69 (chi-square with nine degrees of freedom), so the sign-off's pass rests on a lucky set of
+seeds and not on a fault of the bench. Seeds 11 to 40 read 51.29, 48.64, 53.42, 48.27, 47.61, 47.52,
+52.46, 52.20, 49.33, 48.44, 48.54, 48.54, 50.38, 52.09, 51.37, 49.89, 50.71, 48.67, 53.63, 50.82, 51.78,
+48.62, 52.04, 51.83, 49.88, 50.58, 49.82, 48.77, 53.57 and 48.19% at ss.
+
+The sign-off bench took 8.5 to 10.1 CPU minutes for its ten seeds in the CI run of commit f8d253e, about
+one minute a seed at ff, its costliest corner, against a line of 20 minutes. It can therefore take seeds 1
+to 18 (about 18.2 minutes at ff at that rate) and stay within its line. At 18 seeds the rows at ss would
+read 44.80% and 55.35% from these runs, and 44.10% and 56.54% with doubled wire loads, all four misses.
+More seeds let the sign-off show the miss, but they do not meet the rows, which need less mismatch in the
+chain, mostly in the coarse line. The sign-off bench and its ten seeds were not changed in these runs.
+
 Coarse tables at ff and at ss with doubled wire loads
 -----------------------------------------------------
 

@@ -43,7 +43,8 @@ The duty bench and the line bench were run on the trimmed driver under signoff (
 | ss | 49.99 | 1.137 | 53.40 | 46.58 |
 | ff | 50.34 | 0.560 | 52.02 | 48.66 |
 | ss, doubled wire loads | 50.26 | 1.298 | 54.15 | 46.36 |
-Both rows are met at every corner. The sigma is the same as with the 6+6 driver (1.12 points at ss), as expected for a trim that keeps the fin count of the inverter.
+
+Both rows are met at every corner with these ten seeds. Over 40 seeds at ss the mean plus three sigma is 55.28%, over duty_high, because seeds 1 to 10 happen to be the narrowest ten of the 40 (doc/runs.rst, Duty bench over 40 seeds). The sigma is the same as with the 6+6 driver (1.12 points at ss), as expected for a trim that keeps the fin count of the inverter.
 
 The driver's delay rose by 1.5 ps at ss (22.02 ps), and the line rows moved by a few picoseconds, all met.
 

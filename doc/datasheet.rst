@@ -447,6 +447,35 @@ reset itself moves the outputs at once, and is meant for power-up.
      - clk_div, clk_hk
      - snapshot request and acknowledge
 
+Each crossing above is the only kind of path between the two clocks that the flow's constraints exempt
+(flow/constraint.sdc): the synchronisers' first flip-flops and the handshakes' data take a false path, and
+the Gray count takes a maximum delay of one clk_div period so that its bits stay within one count of each
+other. No clock group is declared, so every other path between clk_hk and clk_div is timed at the nearest
+pair of edges, 2 ns. STATUS takes lor from clk_hk terms alone (doc/notes/status-lor-crossing.md). The lor,
+lock, lol and stuck outputs are levels for the receiver to synchronise. They are held to an output delay of
+30% of the clk_div period against their own clock, so the terms that reach them from the other clock are
+timed too.
+
+Implementation
+~~~~~~~~~~~~~~
+
+The controller is built by the stock OpenROAD flow for asap7 from rtl/itadel_ctrl.sv, read by Yosys with
+read_slang, through one script (flow/run.sh) with its configuration (flow/config.mk) and constraints
+(flow/constraint.sdc). It maps to the kit's RVT cells at the slow library and is repaired at both the slow
+and the fast library, with a hold margin of 25 ps and a setup margin of 10 ps. The floorplan is square at
+40% utilisation with a placement density of 0.6. The constraints are in ps and fF: clk_div at 500 MHz,
+clk_hk at 100 MHz, 20 ps of uncertainty, a derate of 5% early and late, inputs and outputs at 30% of their
+clock's period (the flags as above) and 2 fF on every output. The flow bench (benches/flow.py, ``make
+flow``) then times the routed block with its extracted parasitics at the slow and fast libraries in one
+OpenSTA session with the same derate, and reports its power at the typical library under the switching of
+a gate-level run of the logic bench, locked at 4.0 GHz and tracking a slow drift for 1,000 clk_div frames
+(2 us), with clk_div at 500 MHz and clk_hk at 100 MHz.
+
+The libraries are the kit's own corners, as their headers give them: slow at 0.63 V and 100 C, fast at
+0.77 V and 0 C, and typical at 0.70 V and 25 C. They bracket the specification's supply of 0.665 to 0.735 V but not its temperature range
+of -40 to 125 C, for which the kit has no library. The flow's ``make lvs`` fails as installed, so it is not
+run, and the routed block is checked by the detailed router's own DRC and the flow's checks alone.
+
 Figures
 -------
 

@@ -18,6 +18,6 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.60
 
-export HOLD_SLACK_MARGIN = 10
+export HOLD_SLACK_MARGIN = 25
 export SETUP_SLACK_MARGIN = 10
 export OR_SEED = 1

@@ -190,7 +190,7 @@ wire2: netlists rtl
 .PHONY: codesteprow
 codesteprow: netlists
 	bash -o pipefail -c '$(PYTHON) benches/codestep_signoff.py --corner $(CORNER) $(if $(WIRESCALE),--wirescale $(WIRESCALE)) \
-	  --run build/runs/codesteprow_$(CORNER)$(if $(WIRESCALE),_w$(WIRESCALE)) | tee build/codesteprow_$(CORNER).txt'
+	  --run build/runs/codesteprow_$(CORNER)$(if $(WIRESCALE),_w$(WIRESCALE)) | tee build/codesteprow_$(CORNER)$(if $(WIRESCALE),_w$(WIRESCALE)).txt'
 
 # the offset bench of the sign-off at one corner (make offset is the recorded vernier of design review R7)
 .PHONY: staticerror

@@ -1,4 +1,4 @@
-"""Code-step bench for sign-off: the search jumps, then the handovers at the corner's own lock codes."""
+"""Code-step bench for sign-off: the search jumps, then the handovers on both sides of each lock code."""
 
 import argparse
 import resource
@@ -97,8 +97,7 @@ def search_pulses(wave, level, period, codes):
 def calibrate(paths, periods):
     """Lock coarse code at each period, step ratio and steps, from search paths keyed by code.
 
-    The lock code is the one whose path at fine 16 is nearest the period; its handovers go to the next code
-    up. The coarse step is the slope of the path at fine 16 between the measured codes around it."""
+    The lock code is the one whose path at fine 16 is nearest the period. The coarse step is the slope of the path at fine 16 between the measured codes around it."""
     fine_pairs = {}
     for (coarse, fine), delay in paths.items():
         fine_pairs.setdefault(coarse, {})[fine] = delay
@@ -127,9 +126,20 @@ def calibrate(paths, periods):
     return result
 
 
+def handover_rungs(locks):
+    """Coarse pairs to hand over between, as (lower coarse, ratio): c-1 to c and c to c+1 at each lock code
+    c, so both parities of the turn unit are seen at every lock code."""
+    rungs = set()
+    for coarse, ratio in locks:
+        if not 1 <= coarse < COARSE_MAX:
+            raise bench.BenchError(f"lock code {coarse} has no coarse code on both sides")
+        rungs |= {(coarse - 1, ratio), (coarse, ratio)}
+    return sorted(rungs)
+
+
 def handover_sequence(pairs):
     """For each (coarse, ratio): the up-handover from fine 23, a move to fine 8 and the down-handover back.
-    Returns the codes and, for each handover, the index of its frame in the codes."""
+    Returns the codes and, for each handover, the index of its block's first frame and of its own frame."""
     codes, handovers = [], []
     for coarse, ratio in pairs:
         start = len(codes)
@@ -211,6 +221,13 @@ def jump_pulses(table):
     return result
 
 
+def worst_handover(rows):
+    """The handover row with the narrowest pulse, the first of equal ones."""
+    if not rows:
+        raise measure.MeasurementError("no handover measured")
+    return min(rows, key=lambda row: row["pulse_pct"])
+
+
 def narrowest(pulses, slipped):
     """The narrowest of a part's pulses, or zero when any pulse of the part is extra or missing."""
     return 0.0 if slipped else measure.worst(pulses, "min")
@@ -251,8 +268,8 @@ def main(argv=None):
         bench.emit(f"lock_coarse_{name}", found["lock"][name])
         bench.emit(f"coarse_step_{name}_ps", found["step"][name] * 1e12)
         bench.emit(f"step_ratio_{name}", found["ratio"][name])
-    pairs = sorted({(found["lock"][name], found["ratio"][name]) for name, _ in LOCK_PERIODS})
-    codes, handovers = handover_sequence(pairs)
+    rungs = handover_rungs((found["lock"][name], found["ratio"][name]) for name, _ in LOCK_PERIODS)
+    codes, handovers = handover_sequence(rungs)
     predicted = {code: found["curve"][code[0]] + (code[1] - FINE_MID) * found["fine_step"] for code in codes}
 
     # handovers in tracking, ended from the search run's own frame timing
@@ -270,6 +287,10 @@ def main(argv=None):
     bench.emit("tracking_missing_pulses", missing)
     tracking_min = narrowest([row["pulse_pct"] for row in rows], extra + missing)
     bench.emit("tracking_min_pulse_pct", tracking_min)
+    worst = worst_handover(rows)
+    bench.emit("tracking_min_from_coarse", worst["from"][0])
+    bench.emit("tracking_min_to_coarse", worst["to"][0])
+    bench.emit("edge_move_fine_steps", measure.worst([row["excess_fine"] for row in rows], "max"))
 
     bench.emit("min_pulse_pct", min(search_min, tracking_min))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

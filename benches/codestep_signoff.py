@@ -97,7 +97,8 @@ def search_pulses(wave, level, period, codes):
 def calibrate(paths, periods):
     """Lock coarse code at each period, step ratio and steps, from search paths keyed by code.
 
-    The lock code is the one whose path at fine 16 is nearest the period. The coarse step is the slope of the path at fine 16 between the measured codes around it."""
+    The lock code is the one whose path at fine 16 is nearest the period. The coarse step is the slope of
+    the path at fine 16 between the measured codes around it."""
     fine_pairs = {}
     for (coarse, fine), delay in paths.items():
         fine_pairs.setdefault(coarse, {})[fine] = delay
@@ -134,6 +135,8 @@ def handover_rungs(locks):
         if not 1 <= coarse < COARSE_MAX:
             raise bench.BenchError(f"lock code {coarse} has no coarse code on both sides")
         rungs |= {(coarse - 1, ratio), (coarse, ratio)}
+    if not rungs:
+        raise bench.BenchError("no lock code to hand over at")
     return sorted(rungs)
 
 

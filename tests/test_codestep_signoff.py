@@ -157,6 +157,22 @@ def test_handover_sequence_follows_the_controller():
     assert handovers == [(0, 1), (0, 3), (4, 5), (4, 7)]
 
 
+def test_rungs_take_both_parities_at_each_lock_code():
+    assert codestep.handover_rungs([(10, 9), (20, 8)]) == [(9, 9), (10, 9), (19, 8), (20, 8)]
+    assert codestep.handover_rungs([(20, 8), (10, 9)]) == [(9, 9), (10, 9), (19, 8), (20, 8)]
+    # neighbouring lock codes share the rung between them
+    assert codestep.handover_rungs([(6, 9), (5, 9)]) == [(4, 9), (5, 9), (6, 9)]
+    codes, handovers = codestep.handover_sequence(codestep.handover_rungs([(10, 9)]))
+    assert codes == [(9, 23), (10, 15), (10, 8), (9, 16), (10, 23), (11, 15), (11, 8), (10, 16)]
+    assert handovers == [(0, 1), (0, 3), (4, 5), (4, 7)]
+
+
+@pytest.mark.parametrize("locks", [[], [(0, 9)], [(10, 9), (47, 9)]])
+def test_rungs_refuse_no_lock_code_or_one_at_an_end(locks):
+    with pytest.raises(bench.BenchError):
+        codestep.handover_rungs(locks)
+
+
 def tracking_wave(codes, split=None, shift=None, runt=None, tail=2):
     """A launch a period; a frame's code reaches the edges launched from its cycle 5. split = (frame,
     polarity) lets that polarity's edge at cycle 5 take the coarse part alone; shift = (frame, polarity, s)
@@ -187,7 +203,9 @@ def tracking_wave(codes, split=None, shift=None, runt=None, tail=2):
             "v(leaf)": from_edges(time, rises, falls)}
 
 
-PAIRS = [(10, 9), (20, 9)]
+PAIRS = codestep.handover_rungs([(10, 9), (20, 9)])
+# handover frames of the run, one a row, in the order of the rows
+HANDOVER_FRAMES = [codestep.LEAD + 2 * row + 1 for row in range(8)]
 
 
 def tracking(**options):
@@ -202,20 +220,20 @@ def test_tracking_of_clean_handovers():
     rows, extra, missing = tracking()
     assert extra == 0 and missing == 0
     assert [(row["from"], row["to"]) for row in rows] == [
-        ((10, 23), (11, 15)), ((11, 8), (10, 16)), ((20, 23), (21, 15)), ((21, 8), (20, 16))]
+        ((9, 23), (10, 15)), ((10, 8), (9, 16)), ((10, 23), (11, 15)), ((11, 8), (10, 16)),
+        ((19, 23), (20, 15)), ((20, 8), (19, 16)), ((20, 23), (21, 15)), ((21, 8), (20, 16))]
     for row in rows:
         # each handover moves the path by 1.5 ps, and the fall is 3 ps later than the rise
         assert 48.0 < row["pulse_pct"] < 50.0
         assert row["excess_fine"] == pytest.approx(0.0, abs=0.02)
 
 
-@pytest.mark.parametrize("polarity", ["rise", "fall"])
-def test_tracking_catches_a_split_handover(polarity):
-    frame = codestep.LEAD + 5
-    rows, extra, missing = tracking(split=(frame, polarity))
-    # the coarse part alone moves one edge by 13.5 ps, 12 ps past the net change of 1.5 ps
-    assert rows[2]["excess_fine"] == pytest.approx(8.0, abs=0.02)
-    for other in (0, 1, 3):
+@pytest.mark.parametrize("polarity, row", [("rise", 2), ("fall", 2), ("rise", 1), ("fall", 5)])
+def test_tracking_catches_a_split_handover(polarity, row):
+    rows, extra, missing = tracking(split=(HANDOVER_FRAMES[row], polarity))
+    # the coarse part alone moves one edge by 13.5 ps, 12 ps past the net change of 1.5 ps either way
+    assert rows[row]["excess_fine"] == pytest.approx(8.0, abs=0.02)
+    for other in set(range(8)) - {row}:
         assert rows[other]["excess_fine"] == pytest.approx(0.0, abs=0.02)
     assert extra == 0 and missing == 0
 
@@ -247,10 +265,9 @@ def test_tracking_refuses_a_short_run_or_a_dead_leaf():
                                  handovers, predicted, FINE)
 
 
-@pytest.mark.parametrize("row", [0, 3])
+@pytest.mark.parametrize("row", [0, 3, 4, 7])
 def test_tracking_keeps_a_narrow_pulse_to_its_own_handover(row):
-    frame = codestep.LEAD + [1, 3, 5, 7][row]
-    rows, _, _ = tracking(shift=(frame, "rise", 60e-12))
+    rows, _, _ = tracking(shift=(HANDOVER_FRAMES[row], "rise", 60e-12))
     pulses = [r["pulse_pct"] for r in rows]
     assert pulses[row] == pytest.approx(100 * (PERIOD / 2 - 60e-12 + FALL_SKEW) / PERIOD, abs=0.05)
     assert sorted(pulses)[1] > 48.0
@@ -263,6 +280,15 @@ def test_jump_pulses_name_each_jump_and_refuse_a_missing_one():
     del table[codestep.LEAD + 4]
     with pytest.raises(bench.BenchError):
         codestep.jump_pulses(table)
+
+
+def test_worst_handover_is_the_narrowest_in_either_order():
+    up = {"from": (12, 23), "to": (13, 15), "pulse_pct": 47.7}
+    down = {"from": (13, 8), "to": (12, 16), "pulse_pct": 36.6}
+    assert codestep.worst_handover([up, down]) is down
+    assert codestep.worst_handover([down, up]) is down
+    with pytest.raises(codestep.measure.MeasurementError):
+        codestep.worst_handover([])
 
 
 def test_narrowest_takes_the_smallest_in_either_order_and_zero_on_a_slip():

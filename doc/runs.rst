@@ -2935,6 +2935,135 @@ other simulations on the eight cores):
 With the ss run above, the row is met at tt, ss and ff on the trimmed driver: 48.75, 40.72 and 45.91%. At ff
 the down-handover from (17,8) still moves one edge by 8.8 fine steps (R15).
 
+Code-step row with both parities
+--------------------------------
+
+The code-step row's bench (benches/codestep_signoff.py) hands over on both sides of each lock code c, from
+c-1 to c and back and from c to c+1 and back, so both parities of the turn unit are passed at every lock
+code. Each pair of neighbouring coarse codes l and l+1 takes the four frames used before, (l,23),
+(l+1,24-R), (l+1,8) and (l,R+7), with R the step ratio at its lock code. The pairs run in order of coarse
+code in one tracking run of 16 frames, and a pair shared by two lock codes is run once. The step from one
+pair to the next is made in one frame and is not judged. The search run is unchanged. Besides the figures
+of each handover, the bench prints the coarse codes of the handover with the narrowest pulse
+(tracking_min_from_coarse, tracking_min_to_coarse) and the largest single-edge move beyond the net change
+over all handovers (edge_move_fine_steps). A lock code of 0 or 47 stops the bench with an error, because
+one of its sides does not exist.
+
+The four runs were made side by side at commit 08078c5 with
+
+.. code-block:: sh
+
+   make codesteprow CORNER=tt
+   make codesteprow CORNER=ss
+   make codesteprow CORNER=ff
+   make codesteprow CORNER=ss WIRESCALE=2
+
+in the run folders build/runs/codesteprow_tt, codesteprow_ss, codesteprow_ff and codesteprow_ss_w2. The
+load average on the eight cores was 8 to 12 for the first 30 minutes and about 4 after that. Each
+handover cell gives the leaf pulse in percent of the period and the edge move beyond the net change in
+fine steps.
+
+.. list-table:: Code-step row with both parities at 4.0 GHz, commit 08078c5
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss, doubled wire loads
+   * - Lock codes at 4.0 and 2.5 GHz, step ratio
+     - 10 and 21, 9
+     - 5 and 13, 9
+     - 16 and 29, 9
+     - 5 and 12, 8
+   * - fine_step_ps
+     - 1.585
+     - 2.128
+     - 1.240
+     - 2.370
+   * - Search jumps 11 to 47, 47 to 0, 0 to 32, 6 to 32 (%)
+     - 116.7, 115.6, 116.6, 117.0
+     - 122.9, 121.5, 122.8, 123.1
+     - 112.4, 111.5, 112.3, 112.8
+     - 128.6, 127.0, 128.4, 128.9
+   * - 4.0 GHz lock code, c-1 to c
+     - 9 to 10: 45.52, 8.64
+     - 4 to 5: 47.87, 0.52
+     - 15 to 16: 46.24, 8.55
+     - 4 to 5: 47.59, 0.48
+   * - 4.0 GHz lock code, c to c-1
+     - 10 to 9: 43.85, 7.67
+     - 5 to 4: 48.01, 0.27
+     - 16 to 15: 45.57, 7.48
+     - 5 to 4: 48.07, 0.24
+   * - 4.0 GHz lock code, c to c+1
+     - 10 to 11: 48.73, 0.80
+     - 5 to 6: 44.70, 8.54
+     - 16 to 17: 46.55, 8.67
+     - 5 to 6: 44.88, 7.68
+   * - 4.0 GHz lock code, c+1 to c
+     - 11 to 10: 48.96, 0.40
+     - 6 to 5: 40.72, 7.96
+     - 17 to 16: 45.91, 8.80
+     - 6 to 5: 40.40, 7.00
+   * - 2.5 GHz lock code, c-1 to c
+     - 20 to 21: 48.98, 0.75
+     - 12 to 13: 44.88, 8.63
+     - 28 to 29: 49.55, 0.86
+     - 11 to 12: 44.85, 7.72
+   * - 2.5 GHz lock code, c to c-1
+     - 21 to 20: 49.12, 0.23
+     - 13 to 12: 36.63, 7.63
+     - 29 to 28: 49.76, 0.22
+     - 12 to 11: 40.69, 6.86
+   * - 2.5 GHz lock code, c to c+1
+     - 21 to 22: 49.26, 1.38
+     - 13 to 14: 44.49, 8.77
+     - 29 to 30: 49.65, 0.79
+     - 12 to 13: 47.42, 0.82
+   * - 2.5 GHz lock code, c+1 to c
+     - 22 to 21: 48.90, 0.17
+     - 14 to 13: 41.08, 7.67
+     - 30 to 29: 49.52, 0.44
+     - 13 to 12: 48.01, 0.39
+   * - Extra and missing pulses, search and tracking
+     - 0
+     - 0
+     - 0
+     - 0
+   * - min_pulse_pct (at least 40), from the handover
+     - 43.85, 10 to 9
+     - 36.63, 13 to 12
+     - 45.57, 16 to 15
+     - 40.40, 6 to 5
+   * - edge_move_fine_steps
+     - 8.64
+     - 8.77
+     - 8.80
+     - 7.72
+   * - cpu_s
+     - 1,975
+     - 1,896
+     - 2,503
+     - 1,827
+
+The row is missed at ss. The down-handover from (13,8) to (12,16) split over two edges and left a leaf
+pulse of 36.63%, close to the 36.59% that the recorded bench gave for the pair 12 and 13 with a step
+ratio of 8 (design review R39). The row is met at tt (43.85%), at ff (45.57%) and at ss with doubled wire
+loads (40.40%, by 0.40 point). Every narrowest pulse comes from a handover that moved one edge by 7.0 to 7.7
+fine steps beyond the net change (R15). Of the pairs below the lock codes, which were not run before, 9
+and 10 at tt, 15 and 16 at ff, 12 and 13 at ss and 11 and 12 at ss with doubled wire loads split. Those at
+the other lock code (20 and 21 at tt, 28 and 29 at ff, 4 and 5 at ss with either wire load) did not.
+
+At ff the up-handover from (16,23) moved one edge by 8.67 fine steps, where the run with one pair a lock code
+read 0.60 for the same codes (Code-step row on the trimmed driver). In that run (16,23) was the first code
+after the supply ramp. Here it was reached from (15,16) by a coarse step of one in a single frame. Whether a
+handover splits can therefore depend on the code before its first frame. The pulse was 46.55% in both runs.
+
+The bench's cost roughly doubled against the runs with one pair a lock code (927, 982 and 1,199 CPU s at
+tt, ss and ff), from 14 to 22 frames in its two runs and the heavier load. It is over the 20-minute line at
+every corner, and most of all at ff (2,503 s, 41.7 minutes).
+
 Code-step bench: shorter steps
 ------------------------------
 

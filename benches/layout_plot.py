@@ -9,8 +9,10 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from PIL import Image  # noqa: E402
 
-PIXELS = 560
+PIXELS = 480
+COLOURS = 48
 
 
 def shrink(image, pixels):
@@ -41,6 +43,10 @@ def main(argv=None):
     axes.set_title(args.title, fontsize=9)
     figure.tight_layout(pad=0.2)
     figure.savefig(args.output)
+    plt.close(figure)
+
+    # a palette keeps the committed picture small
+    Image.open(args.output).convert("RGB").quantize(colors=COLOURS).save(args.output, optimize=True)
     return 0
 
 

@@ -700,8 +700,28 @@ three frames. The reference's leaf-buffer copy and the bench's code drivers are 
      - 0.760
 
 The lock codes were (11,9) at tt, (6,12) at ss and (16,14) at ff. The coarse line is about half of the
-total, and its share grows with the lock code. The controller's power from the flow is not measured yet,
-so the total against 2 mW (power_total_mw) stays open.
+total, and its share grows with the lock code.
+
+The controller's power comes from the flow bench (Implementation, above): 0.431 mW at the typical library
+with clk_div at 500 MHz and clk_hk at 100 MHz, under the activity of the logic bench locked at 4.0 GHz
+(``make flow``, commit 645707f). Clock tree and flip-flops take 83% of it.
+
+.. list-table:: Power at 4.0 GHz and the typical corner
+   :header-rows: 1
+
+   * - Part
+     - mW
+     - Run
+   * - analog blocks on transistors (power_analog)
+     - 0.515
+     - power bench, CI run of commit f8d253e
+   * - controller, flow power report (power_logic)
+     - 0.431
+     - flow bench, commit 645707f
+   * - total (power_total_mw, limit 2.0)
+     - 0.946
+     -
+
 
 Code steps
 ~~~~~~~~~~
@@ -1022,8 +1042,10 @@ and wire2_line_ss), so that both columns come from one bench. At wirescale 1 the
 are from the CI run of commit e9dfde8, and the duty and code-step rows from their recorded runs. At wirescale
 2 the duty, code-step, loop and ff span figures are from the runs of doc/runs.rst (Duty bench with one
 measured pulse, and Doubled wire loads after the second warm-up pulse), and the others from the earlier
-runs of its section Doubled wire loads at ss. Every row is met with doubled wire loads; the code-step row
-keeps the least margin, 0.40 point, at a handover that splits over two edges (R15).
+runs of its section Doubled wire loads at ss. Every row is met with doubled wire loads over the sign-off's
+seeds; the code-step row keeps the least margin, 0.40 point, at a handover that splits over two edges (R15).
+Over 40 seeds the duty rows miss at ss with doubled wire loads, 56.44% and 44.54% (Duty cycle, above, and
+signoff/pending, duty-sigma).
 
 CI cost
 -------
@@ -1122,5 +1144,6 @@ stands in signoff/pending with the recorded figures.
 Not built yet
 -------------
 
-The ripple bench (a stretch row) and the controller's flow are not built, and nothing is drawn, so there is
-no layout fault. Every such item is listed in signoff/pending with its reason.
+The ripple bench (a stretch row) is not built, and no analog block is drawn. The layout fault is in the
+controller's flow (tests/faults/flow_gray_bound_ns.patch, caught by setup_slow). Every open item is listed
+in signoff/pending with its reason.

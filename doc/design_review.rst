@@ -4,8 +4,9 @@ Design review
 The architecture was reviewed before design work by working concrete cases through it by hand. Each finding
 below names the failing case, its severity, the fix that the design carries and the run or test that must
 show the fix. A second review of the plan added cases C1 and C2. R17, R23, R27 and R31 come from the review of
-the first loop and concern the frame and the coarse select loads. The status column says whether that run
-exists and what it gave; "not yet run" means the part it tests is not built.
+the first loop and concern the frame and the coarse select loads. R38 to R41 come from the review of the
+remaining rows, and C29 from the controller's first run through the flow. The status column says whether
+that run exists and what it gave; "not yet run" means the part it tests is not built.
 
 Findings
 --------
@@ -441,6 +442,54 @@ None of these fixes is built yet, so each run below is the one that will show th
      - run: tests/test_model.py, test_frequency_step_that_keeps_lock_has_not_relocked (a 0.2 ps step gives
        701 for a limit of 700, a step from 250 to 400 ps gives 616); fixed. The model follows R32 to R36
        and agrees with the controller at every ckdiv edge in 17 cases (tests/test_model_rtl.py)
+   * - R38
+     - A RATIO or OVERRIDE write on the first clk_hk cycle after reg_rst_n rises is lost with no flag,
+       since the registers stay in reset for the two cycles of their synchroniser. A RATIO write of 9 about
+       8 ns after the register reset read back 4.
+     - serious
+     - Every write is taken or refused with a flag that stays until cleared: STATUS[12] reads the
+       register side's release, and STATUS[13], reset by reg_rst_n itself, is set by a write before it and
+       cleared by writing 1 (doc/notes/register-ready.md). The datasheet states the ready edge.
+     - Logic bench: a RATIO and an OVERRIDE write on each of the first four clk_hk cycles after the
+       register reset.
+     - run: ``python3 tb/run_logic.py`` on commit 50efae1 and its successors, scenarios ready_ratio_1 to 4
+       and ready_override_1 to 4: edges 1 and 2 refused with STATUS[13] set, edges 3 and 4 taken; on the
+       controller before the change the same scenarios gave 16 failed checks; fixed
+   * - R39
+     - The code-step row's bench ran only c to c+1 and back at each lock code, one parity of the turn unit.
+       At ss and 4.0 GHz the handover from 12 to 13 and back split and gave 36.59%, under 40%.
+     - serious
+     - The row covers c-1 to c and c to c+1 both ways at each lock code; code_step_pulse stays pending with
+       the measured figure until one-edge handovers (R15) meet it.
+     - Code-step row at tt, ss, ff and ss with doubled wire loads, both parities.
+     - run: ``make codesteprow`` on commit 08078c5 (doc/runs.rst, Code-step row with both parities):
+       43.85% at tt, 36.63% at ss (13 to 12), 45.57% at ff and 40.40% at ss with doubled wire loads; the
+       row misses at ss and stays pending with 36.63%. The bench now costs 30 to 42 CPU minutes a corner,
+       over its line. Open until R15
+   * - R40
+     - The duty rows' sigma comes from 10 seeds, and the single-block runs suggest a larger one, which
+       would leave under 0.1 point of margin at ss.
+     - minor
+     - A recorded run of 40 seeds at ss and at ss with doubled wire loads checks the sigma; if it is
+       larger, the sign-off bench takes more seeds within its cost, or the chain is resized.
+     - ``make duty40`` at ss and at ss with doubled wire loads, with the 10-seed figures beside it.
+     - run on commit 43d92e6 (doc/runs.rst, Duty bench over 40 seeds): sigma 1.686 points at ss against
+       1.137 for the sign-off's 10 seeds, mean plus and less three sigma 55.28% and 45.16%, and 56.44% and
+       44.54% with doubled wire loads; both rows miss over 40 seeds. Seeds 1 to 10 are the narrowest ten of
+       the 40. The 18 seeds that fit the bench's line also miss, so more seeds cannot meet the rows: the
+       chain needs less mismatch, mostly in the coarse line. Open, in signoff/pending (duty-sigma); the
+       sign-off bench keeps its 10 seeds until the chain is resized, then takes 20 at ss within its line
+   * - R41
+     - The driver trim for duty moved the ss lock at 4.0 GHz from coarse 6 to 5, where the handover
+       splits, and cut the code-step margin at ss from 2.58 to 0.72 points; neither the trim's note nor the
+       datasheet said so, and the datasheet called trimmed figures untrimmed.
+     - minor
+     - The trim's note and the datasheet record the cost, and each datasheet table names its commit and
+       driver.
+     - Code-step row at ss and ss with doubled wire loads after any change to the driver.
+     - done: doc/notes/duty-trim.md records the cost (0.40 point with doubled wire loads), every measured
+       table of the datasheet names its commit and driver, and the code-step row was rerun on the trimmed
+       driver (R39 above)
 
 Findings met while building
 ---------------------------
@@ -714,3 +763,29 @@ same form.
      - Read bit 15, the calibrated flag (doc/notes/logic-bench-calibrated-bit.md).
      - Logic bench drift_ss_pairs.
      - fixed: calibrated 1 with ratio 11 at coarse 12/13, the check passes
+   * - C29
+     - STATUS[0] and STATUS[3] were built from the lor output, whose stuck mask holds park_stuck and
+       rate_stuck_sync on clk_div, so a register read could catch an unsynchronised bit. The flow's first
+       run, with only the listed crossings exempt, gave -1555 ps of setup slack at the slow library on
+       reg_rdata[0] from div_run.
+     - serious
+     - STATUS takes lor from clk_hk terms alone; the lor output keeps its mask and is held to 30% of the
+       clk_div period from both clocks (doc/notes/status-lor-crossing.md).
+     - Flow bench; logic bench.
+     - fixed: the flow bench met every slack row with only the listed crossings exempt; logic bench
+       failed_checks 0
+   * - C30
+     - At tt the handover pair below the 4.0 GHz lock code, 9 to 10 and back, splits (8.64 and 7.67 fine
+       steps beyond the net change), where the records said that tt does not split.
+     - minor
+     - None here; one-edge handovers (R15) are the fix.
+     - Code-step row with both parities at tt.
+     - open: pulses 45.52% and 43.85%, the row is met at tt; handover-one-edge in signoff/pending
+   * - C31
+     - Whether a handover splits depends on how its first code was reached: at ff, (16,23) to (17,15) moved
+       one edge 8.67 fine steps when (16,23) was reached by a coarse step in one frame, and 0.60 when it
+       was the first code after the supply ramp.
+     - minor
+     - None here; the one-edge handover runs must start each pair from a code reached by tracking.
+     - Code-step row with both parities at ff against the run of commit 18cb4ba.
+     - open: pulse 46.55% in both runs

@@ -4191,3 +4191,101 @@ the fine part the next, so one edge moved by the whole coarse step, as in the tr
 where one falling edge takes the whole coarse step. With these three orders the downward walk stays under
 40% at ss; the fix lies in the coarse line's select loads, which the one-edge handover loads of R15 and R31
 are to change.
+
+Controller through the flow
+---------------------------
+
+Each run below is the stock OpenROAD flow for asap7 on rtl/itadel_ctrl.sv through flow/run.sh, with the
+flow's two threads unless said, and its figures as benches/flow.py prints them. CPU times are the flow's own
+user and system time, on the eight-core machine with seven to ten simulations of other runs beside it.
+
+First run, without exceptions
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A first configuration (four threads, constraints with the two clocks and their port delays but no
+exception, on the controller of commit 79636b0) routed with no violation in 16.3 CPU minutes, 11.5 of them
+in detailed routing. The flow's own report gave -1555 ps of setup slack at the slow library on reg_rdata[0],
+launched from div_run on clk_div and read through lor into STATUS on clk_hk. That path is a crossing with
+no synchroniser, and not in the datasheet's list, so STATUS was changed to take lor from clk_hk terms alone
+(design review C29, doc/notes/status-lor-crossing.md) rather than exempted. The logic bench on the change:
+failed_checks 0, listed_misses 2, scenarios_run 85, reset_unknown_bits 0.
+
+Floorplan and threads
+~~~~~~~~~~~~~~~~~~~~~
+
+With the exceptions of flow/constraint.sdc and the C29 change, two floorplans were run side by side at two
+threads. Both routed with no violation and met setup at both libraries.
+
+.. list-table:: Floorplan against the flow's CPU time (make -f $FLOW_HOME/Makefile, constraints of commit d3c8621)
+   :header-rows: 1
+
+   * - Utilisation, placement density
+     - Flow CPU (min)
+     - Detailed routing CPU (min)
+     - Setup slack, flow report (ps)
+   * - 40%, 0.60
+     - 15.3
+     - 9.7
+     - 431
+   * - 30%, 0.45
+     - 16.5
+     - 11.3
+     - 459
+
+The denser floorplan routed in less time and is the one kept. At four threads the same flow took 16.3 CPU
+minutes, so two threads are kept too.
+
+Flow bench
+~~~~~~~~~~
+
+``signoff sim signoff/itadel.toml flow`` on commit d3c8621 (hold margin 10 ps) gave route_violations 0,
+setup_slack_slow_ns 0.4312, hold_slack_slow_ns 0.04091, setup_slack_fast_ns 0.9324, hold_slack_fast_ns
+0.008386 and power_mw 0.4298 in 858 CPU s, every flow row met. Since 8 ps of hold slack at the fast library
+is thin against a change of routing, the hold margin was raised to 25 ps. ``make flow`` on commit 645707f:
+
+.. list-table:: Flow bench, commit 645707f, ``make flow``
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Row
+   * - route_violations
+     - 0
+     - flow_violations, at most 0
+   * - setup_slack_slow_ns
+     - 0.4295
+     - setup_slow, at least 0
+   * - hold_slack_slow_ns
+     - 0.07473
+     - hold_slow, at least 0
+   * - setup_slack_fast_ns
+     - 0.9316
+     - setup_fast, at least 0
+   * - hold_slack_fast_ns
+     - 0.0245
+     - hold_fast, at least 0
+   * - power_mw
+     - 0.4312
+     - power_logic, at most 2 at tt
+   * - cpu_s
+     - 838
+     -
+
+The block holds 4,275 standard cells (477 flip-flops, 43 clock buffers, 228 repair buffers) on 509 um2 of a
+1,161 um2 core, in a die of 1,459 um2. The activity run locked at 4.0 GHz on the tt table and tracked a
+drift of 0.02 ps a frame for 1,000 frames with 334 code changes, and the power report took the activity of
+all 13,290 pins from its dump. The gate-level run's bus monitors of the logic bench see the code bus pass
+through other values within one zero-delay time step as its bits switch (coarse 48 once), and its ratio
+monitor has no internal ratio to read, so only the scenario's own checks (lock, and lock held with no
+restart or loss of lock) are judged there. With the analog blocks' 0.5147 mW at tt (the CI run of commit
+f8d253e) the total at 4.0 GHz is 0.946 mW against 2 mW. doc/plots/controller_layout.png is ``make
+layout-plot`` from this run.
+
+Layout fault
+~~~~~~~~~~~~
+
+tests/faults/flow_gray_bound_ns.patch writes the Gray count's skew bound as 2.0, the clk_div period in ns,
+in the constraint file whose times are in ps. benches/flow.py on a patched copy of commit d3c8621 gave
+setup_slack_slow_ns -0.1339 and setup_slack_fast_ns -0.05959, with every other figure met (route_violations
+0, hold 0.02898 and 0.0007732 ns, power 0.4331 mW), in 908 CPU s. The repair steps gave up on those ten
+paths without a long search, so the faulty flow costs what the flow does.

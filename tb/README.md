@@ -4,7 +4,7 @@ The controller `itadel_ctrl` (rtl/itadel_ctrl.sv) is verified by a self-checking
 
 ## Logic bench
 
-`python3 tb/run_logic.py` reads the path tables, writes them as real arrays into path_tables.svh in the run folder, compiles tb/ctrl_tb.sv and tb/ctrl_reset_tb.sv with `iverilog -g2012`, runs both, and prints four figures. Images and full logs are written to build/runs/rtl/logic (or the folder given with `--run`, or $SIGNOFF_DIR under sign-off). `--scenario GROUP` runs one group of ctrl_tb (clock, lock, rate, restarts, steps, outage, frequency, corrupt, drift, sweep, near_zero, calibration, registers, reset, preset, ready, mode, freeze, low_search, ratio_written, walk) and may be repeated. The script also prints one line for each path table, every `summary` line and every failed check.
+`python3 tb/run_logic.py` reads the path tables, writes them as real arrays into path_tables.svh in the run folder, compiles tb/ctrl_tb.sv and tb/ctrl_reset_tb.sv with `iverilog -g2012`, runs both, and prints four figures. Images and full logs are written to build/runs/rtl/logic (or the folder given with `--run`, or $SIGNOFF_DIR under sign-off). `--scenario GROUP` runs one group of ctrl_tb (clock, lock, rate, restarts, steps, outage, frequency, corrupt, drift, sweep, near_zero, calibration, registers, reset, preset, ready, mode, freeze, low_search, ratio_written, walk) and may be repeated. The group activity runs only when named, with `+vcd=FILE` and `+frames=N`: it locks at 4.0 GHz on the tt table and dumps the controller while it tracks a slow drift, and the flow bench (benches/flow.py) runs it on the routed netlist, compiled with `-DGATE_NETLIST`, for the power report's switching activity. That build leaves out the bench's four reads of the controller's internal signals. The script also prints one line for each path table, every `summary` line and every failed check.
 
 A check that fails on the design as it stands stays in the bench and is listed in tb/known_misses.txt (scenario, check and reason) and in signoff/pending. The script prints each listed miss that failed, and each that now passes, so the list cannot go stale. It refuses a FAIL line that does not parse, or a count of FAIL lines that differs from ctrl_tb's own count.
 

@@ -619,8 +619,8 @@ module ctrl_tb;
         hold_release = 1'b1;
     endtask
 
-    task automatic full_reset(input int t, input real period, input logic [15:0] control,
-                              input logic [15:0] override_codes);
+    // both resets held, the bench's path and reference set for table t
+    task automatic begin_reset(input int t, input real period);
         hold_loop();
         reg_rst_n = 1'b0;
         walk = 1'b0;
@@ -634,6 +634,11 @@ module ctrl_tb;
         ref_period = period;
         seed = name_seed(scenario, t);
         wait_hk(3);
+    endtask
+
+    task automatic full_reset(input int t, input real period, input logic [15:0] control,
+                              input logic [15:0] override_codes);
+        begin_reset(t, period);
         reg_rst_n = 1'b1;
         hk_release = hk_count;
         wait_hk(3);
@@ -1826,19 +1831,7 @@ module ctrl_tb;
         reset_value = ratio_write ? 16'h0404 : 16'h2010;
         begin_scenario($sformatf("ready_%s_%0d", name, edge_number));
         expect_flags(0, 0, 0);
-        hold_loop();
-        reg_rst_n = 1'b0;
-        walk = 1'b0;
-        drift_per_frame = 0.0;
-        path_offset = 0.0;
-        jitter_rms = 0.0;
-        corrupt_first = -10;
-        handover_limit = 0.0;
-        ref_running = 1'b1;
-        table_index = TABLE_TT;
-        ref_period = 250.0;
-        seed = name_seed(scenario, TABLE_TT);
-        wait_hk(3);
+        begin_reset(TABLE_TT, 250.0);
 
         // release mid-cycle, write on the chosen rising edge after it
         @(negedge clk_hk);

@@ -205,7 +205,7 @@ dutynominal: netlists
 # the controller through the stock OpenROAD flow with its timing and power report, as the sign-off's flow
 # bench runs it (figures in build/flow.txt), and the routed layout plot of doc/plots from that run
 .PHONY: flow layout-plot
-FLOW_CORES ?= 2
+FLOW_CORES ?= 1
 flow: rtl
 	bash -o pipefail -c '$(PYTHON) benches/flow.py --cores $(FLOW_CORES) --run build/runs/flow | tee build/flow.txt'
 

@@ -154,7 +154,8 @@ def activity(netlist, work):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default=None, help="run folder, when not under signoff")
-    parser.add_argument("--cores", type=int, default=int(os.environ.get("FLOW_CORES", "2")),
+    # one thread, since signoff already runs a bench on every core and extra threads slow them all
+    parser.add_argument("--cores", type=int, default=int(os.environ.get("FLOW_CORES", "1")),
                         help="threads of each flow step")
     args = parser.parse_args(argv)
     work = Path(args.run or bench.run_folder("flow", "tt")).resolve()

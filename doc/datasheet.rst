@@ -1145,5 +1145,5 @@ Not built yet
 -------------
 
 The ripple bench (a stretch row) is not built, and no analog block is drawn. The layout fault is in the
-controller's flow (tests/faults/flow_gray_bound_ns.patch, caught by setup_slow). Every open item is listed
+controller's flow (tests/faults/flow_route_iterations.patch, caught by flow_violations). Every open item is listed
 in signoff/pending with its reason.

@@ -4196,8 +4196,8 @@ Controller through the flow
 ---------------------------
 
 Each run below is the stock OpenROAD flow for asap7 on rtl/itadel_ctrl.sv through flow/run.sh, with the
-flow's two threads unless said, and its figures as benches/flow.py prints them. CPU times are the flow's own
-user and system time, on the eight-core machine with seven to ten simulations of other runs beside it.
+number of threads given, and its figures as benches/flow.py prints them. CPU times are the flow's own user
+and system time on the eight-core machine, with the load beside them.
 
 First run, without exceptions
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -4214,7 +4214,8 @@ Floorplan and threads
 ~~~~~~~~~~~~~~~~~~~~~
 
 With the exceptions of flow/constraint.sdc and the C29 change, two floorplans were run side by side at two
-threads. Both routed with no violation and met setup at both libraries.
+threads, with seven to ten simulations of other runs beside them. Both routed with no violation and met
+setup at both libraries.
 
 .. list-table:: Floorplan against the flow's CPU time (make -f $FLOW_HOME/Makefile, constraints of commit d3c8621)
    :header-rows: 1
@@ -4233,7 +4234,45 @@ threads. Both routed with no violation and met setup at both libraries.
      - 459
 
 The denser floorplan routed in less time and is the one kept. At four threads the same flow took 16.3 CPU
-minutes, so two threads are kept too.
+minutes.
+
+The first CI run with the flow (CI runs with the flow, below) came to 211 CPU minutes by its benches' own counts, over the
+sign-off's 210, so the flow was run again six ways side by side on a machine with nothing else on it
+(make -f $FLOW_HOME/Makefile on commit 1ce1966, in run folders outside the project that were not kept). Every variant that
+ran to the end of routing met setup with no violation.
+
+.. list-table:: Flow CPU time by setting, three variants at a time, no other load
+   :header-rows: 1
+
+   * - Setting
+     - Flow CPU (min)
+     - Detailed routing CPU (min)
+   * - as configured, two threads
+     - 13.7
+     - 8.7
+   * - one thread
+     - 13.3
+     - 8.6
+   * - one thread, global routing layer adjustment 0.45 for the platform's 0.25
+     - 13.0
+     - 8.3
+   * - 55%, density 0.75
+     - 14.4
+     - 9.4
+   * - 50%, density 0.65
+     - 12.9
+     - 7.9
+   * - last-gasp repair skipped
+     - 13.2
+     - 8.4
+   * - detailed routing capped at iteration 1
+     - 10.8
+     - 6.1
+
+Detailed routing sets the cost, and no setting cut it by more than a minute. The threads change little on
+an idle machine, but in CI signoff already runs a bench on every core, so the flow's second thread only
+slows the benches beside it: the bench now runs on one thread. The iteration cap left 62 violations (the
+router's count and its report agree) and is the layout fault below, in place of a costlier one.
 
 Flow bench
 ~~~~~~~~~~
@@ -4284,8 +4323,77 @@ layout-plot`` from this run.
 Layout fault
 ~~~~~~~~~~~~
 
-tests/faults/flow_gray_bound_ns.patch writes the Gray count's skew bound as 2.0, the clk_div period in ns,
-in the constraint file whose times are in ps. benches/flow.py on a patched copy of commit d3c8621 gave
+The first layout fault wrote the Gray count's skew bound as 2.0, the clk_div period in ns, in the
+constraint file whose times are in ps. benches/flow.py on a patched copy of commit d3c8621 gave
 setup_slack_slow_ns -0.1339 and setup_slack_fast_ns -0.05959, with every other figure met (route_violations
-0, hold 0.02898 and 0.0007732 ns, power 0.4331 mW), in 908 CPU s. The repair steps gave up on those ten
-paths without a long search, so the faulty flow costs what the flow does.
+0, hold 0.02898 and 0.0007732 ns, power 0.4331 mW), in 908 CPU s, and in the first CI run the fault was
+caught by setup_slow in 915 CPU s. Since the faulty flow runs in full, it cost as much as the flow.
+tests/faults/flow_route_iterations.patch replaces it: an iteration cap on the detailed router, of the kind
+set for quick floorplan trials, left in flow/config.mk. Run as the flow alone (the capped variant above) it stopped
+after iteration 1 with 62 violations, in 10.8 CPU minutes, and flow_violations catches it.
+
+CI runs with the flow
+~~~~~~~~~~~~~~~~~~~~~
+
+``bash .ci/run`` on a clean clone of commit f1b51be, with an empty HOME and CI=true, exited 0 with SIGNOFF
+OPEN in 48.5 minutes on eight cores (pytest 438 passed). Every row met before was met with the same
+figures, the flow rows were met with the figures of ``make flow`` above, power_total_mw was 0.9459 mW, and
+all four faults were caught: logic_failures 7, lock_2g5 2561 cycles, static_error_low -19.13 ps and
+setup_slow -0.1339 ns. The benches' own counts, in CPU minutes:
+
+.. list-table:: Bench CPU time in the CI run of commit f1b51be
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+   * - line
+     - 3.5
+     - 4.0
+     - 4.7
+   * - model
+     - 3.4
+     - 3.8
+     - 4.3
+   * - loop
+     - 16.2
+     - 16.0
+     - 21.1
+   * - offset
+     - 6.8
+     - 6.6
+     - 6.8
+   * - duty
+     - 11.4
+     - 10.3
+     - 12.2
+   * - jitter
+     - 1.3
+     - 1.1
+     - 1.6
+   * - power
+     - 7.9
+     -
+     -
+   * - flow (no corner)
+     - 14.4
+     -
+     -
+   * - model, fine_small_loads fault
+     - 3.8
+     - 4.7
+     - 4.6
+   * - offset, detector_slow_data fault
+     - 7.9
+     - 10.1
+     - 7.2
+   * - flow, flow_gray_bound_ns fault
+     - 15.3
+     -
+     -
+
+They add up to 211 CPU minutes, and the logic bench and its fault take about one more, over the 210 of
+the sign-off. The benches that were also in the CI run of commit f8d253e counted 18% more than there (181
+against 152 minutes), with the flow's two threads beside eight simulations. The flow bench was moved to one
+thread and its fault to the iteration cap (Floorplan and threads, above).

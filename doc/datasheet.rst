@@ -1051,11 +1051,11 @@ CI cost
 -------
 
 One-core CPU time of each sign-off bench, in CPU minutes, as each bench printed it (cpu_s) in the CI run of
-commit f8d253e, where signoff ran up to eight simulations at once on the eight cores. The code-step row is
-from its recorded runs, made with one to six other simulations on the machine, and is not part of the
-sign-off. The line is each bench's own at its costliest corner.
+commit 5de3fe8, where signoff ran up to eight benches at once on the eight cores. The code-step row is from
+its recorded runs with both parities (commit 08078c5, four runs side by side with other simulations on the
+machine), and is not part of the sign-off. The line is each bench's own at its costliest corner.
 
-.. list-table:: CI cost, CI run of commit f8d253e, trimmed driver, with the code-step row from its runs at commits 5ab1d18 and 18cb4ba
+.. list-table:: CI cost, CI run of commit 5de3fe8, trimmed driver, with the code-step row from its runs at commit 08078c5
    :header-rows: 1
 
    * - Bench
@@ -1065,57 +1065,69 @@ sign-off. The line is each bench's own at its costliest corner.
      - Line (min)
      - In sign-off
    * - line
-     - 2.9
-     - 3.4
+     - 3.5
      - 3.9
+     - 4.5
      - 20
      - yes
    * - model
-     - 2.9
      - 3.3
      - 3.7
+     - 4.2
      - 20
      - yes
    * - loop
-     - 13.9
-     - 13.7
-     - 18.1
+     - 16.9
+     - 16.3
+     - 21.3
      - 25
      - yes
    * - offset
-     - 5.9
-     - 5.9
-     - 5.9
+     - 6.1
+     - 6.1
+     - 6.4
      - 20
      - yes
    * - duty
-     - 9.7
-     - 8.5
-     - 10.1
+     - 10.8
+     - 9.6
+     - 12.1
      - 20
      - yes
    * - jitter
+     - 1.2
      - 1.0
-     - 1.0
-     - 1.3
+     - 1.6
      - 20
      - yes
    * - power (row at tt only)
-     - 6.6
+     - 7.6
      -
      -
      - 20
      - yes, tt
+   * - flow (no corner, one thread)
+     - 13.9
+     -
+     -
+     - 20
+     - yes
    * - model, fine_small_loads fault
-     - 2.8
-     - 3.3
-     - 3.7
+     - 3.2
+     - 3.9
+     - 4.3
      - 20
      - yes
    * - offset, detector_slow_data fault
+     - 7.4
+     - 8.9
      - 6.5
-     - 8.0
-     - 6.0
+     - 20
+     - yes
+   * - flow, flow_route_iterations fault
+     - 11.2
+     -
+     -
      - 20
      - yes
    * - logic, and its fault
@@ -1124,21 +1136,20 @@ sign-off. The line is each bench's own at its costliest corner.
      -
      -
      - yes
-   * - codestep row (recorded runs)
-     - 15.5
-     - 16.4
-     - 20.0
+   * - codestep row, both parities (recorded runs)
+     - 32.9
+     - 31.6
+     - 41.7
      - 20
      - no
 
-The sign-off came to about 152 CPU minutes (loop 46, offset 18 and its fault 21, duty 28, line 10, model
-10 and its fault 10, power 7, jitter 3, logic 1) and took 38 minutes on eight cores, against 210 CPU
-minutes. Every bench is under its line, the loop bench at ff with 18.1 against 25. The duty bench reads one
-leaf pulse a seed (Duty cycle, above), which brought it from 21.5 minutes at ff in a recorded run on a busy
-machine to 10.1 in CI. The code-step row's bench meets its row in its recorded runs, but at ff it takes
-20.0 minutes on a lightly loaded machine, at its line, and no larger step runs there. With its recorded
-counts the sign-off would come to about 204 CPU minutes against 210, and a CI run's load raises a bench's
-count by up to about 1.8 times, so it is held out of the sign-off (doc/notes/codestep-cost.md) and its row
+The sign-off came to about 200 CPU minutes (loop 54, duty 33, offset 19 and its fault 23, flow 14 and its
+fault 11, line 12, model 11 and its fault 11, power 8, jitter 4, logic 1) and took 46 minutes on eight
+cores, against 210 CPU minutes. Every bench is under its line, the loop bench at ff with 21.3 against 25.
+The flow runs on one thread, since a second thread beside eight benches raised the others' counts; the
+first CI run with the flow on two threads and a costlier layout fault came to 211 (doc/runs.rst, CI runs
+with the flow). With both parities the code-step row's bench takes 30 to 42 minutes a corner, over its
+line, and it misses its row at ss, so it stays out of the sign-off (doc/notes/codestep-cost.md) and its row
 stands in signoff/pending with the recorded figures.
 
 Not built yet

@@ -275,11 +275,12 @@ the failing case were not simulated.
      - The loop runs in the two-run form at every corner; every bench under 20 CPU minutes (the loop under
        25), the whole under 210.
      - CI cost table in the datasheet.
-     - run, CI of commit f8d253e: every sign-off bench under its line (loop 13.9, 13.7 and 18.1 CPU minutes
-       at tt, ss and ff; duty 8.5 to 10.1; line 2.9 to 3.9 on the path deck; offset 5.9), the whole
-       sign-off about 152 CPU minutes with its three faults, 38 minutes on eight cores; the code-step row's
-       bench, 20.0 CPU minutes at ff on a lightly loaded machine and with no larger step there, is held out
-       of the sign-off (doc/datasheet.rst, CI cost; C22)
+     - run, CI of commit 5de3fe8: every sign-off bench under its line (loop 16.9, 16.3 and 21.3 CPU minutes
+       at tt, ss and ff; duty 9.6 to 12.1; flow 13.9 on one thread; line 3.5 to 4.5; offset 6.1 to 6.4),
+       the whole sign-off about 200 CPU minutes with its four faults, 46 minutes on eight cores. The first
+       CI run with the flow, on two threads and with a costlier layout fault, came to 211 and was cut back.
+       The code-step row's bench, 30 to 42 CPU minutes a corner with both parities, is held out of the
+       sign-off (doc/datasheet.rst, CI cost; C22)
    * - R25
      - The loop deck built the controller with preset parameters and tied clk_hk low.
      - minor

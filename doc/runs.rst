@@ -4397,3 +4397,12 @@ They add up to 211 CPU minutes, and the logic bench and its fault take about one
 the sign-off. The benches that were also in the CI run of commit f8d253e counted 18% more than there (181
 against 152 minutes), with the flow's two threads beside eight simulations. The flow bench was moved to one
 thread and its fault to the iteration cap (Floorplan and threads, above).
+
+``bash .ci/run`` on a clean clone of commit 5de3fe8, the same way, exited 0 with SIGNOFF OPEN in 46.2
+minutes (pytest 438 passed). Every figure of the table was as in the run of commit f1b51be, the flow rows on
+one thread too, and all four faults were caught: logic_failures 7, lock_2g5 2561 cycles, static_error_low
+-19.13 ps and flow_violations 62. The benches' own counts came to 199 CPU minutes, with the logic bench and
+its fault about one more: line 3.5, 3.9 and 4.5 at tt, ss and ff, model 3.3, 3.7 and 4.2, loop 16.9, 16.3
+and 21.3, offset 6.1, 6.1 and 6.4, duty 10.8, 9.6 and 12.1, jitter 1.2, 1.0 and 1.6, power 7.6, flow 13.9,
+the fine_small_loads fault 3.2, 3.9 and 4.3, the detector_slow_data fault 7.4, 8.9 and 6.5, and the flow's
+fault 11.2.

@@ -18,7 +18,7 @@ The analog blocks are xschem leaf cells under cells/, joined in SPICE by spice/c
 
 ## Results
 
-The table is spec/table.md of the sign-off run of .ci/run on a clean clone of commit f8d253e with an empty HOME (CI=true), whose last line was SIGNOFF OPEN, exit 0, in 38 minutes on 8 cores (pytest 412 passed). Every figure is from the schematic with estimated wire loads. The line rows are from the line bench, the model rows from the loop model on blocks measured on transistors at each corner, the static error rows from the offset bench (receiver pair and detector over 20 mismatch seeds plus half the largest fine step), the duty rows from the duty bench (the whole chain at code (47,31) and 4.0 GHz over 10 mismatch seeds), the jitter row from .noise at the path's bias points and the delay sensitivity (an estimate with BSIM-CMG's default noise parameters), the power row from the analog core on transistors at its 4.0 GHz lock codes, the closed-loop rows from the loop bench (a settle on stand-ins fitted to the measured blocks with the controller in d_cosim, then the whole transistor deck over a step compared with the model), and the controller rows from its Icarus benches, whose two listed misses are named in signoff/pending. All three planted faults were caught: the logic fault by the controller bench, the fine-line fault (its load capacitors left at two fins) by the model bench, which found no lock at any corner, and the detector fault (a data-path inverter left at one fin) by the offset bench, at -14.2, -19.1 and -11.2 ps at tt, ss and ff. The code-step row is not measured in the sign-off: its bench meets the row in recorded runs at every corner but is held out for its cost, as signoff/pending says with its figures. The other rows marked not measured have no bench yet and stand in signoff/pending with their reasons, as do the benches and faults not yet built. doc/runs.rst holds the recorded runs, and doc/datasheet.rst the crossings and the margins with doubled wire loads.
+The table is spec/table.md of the sign-off run of .ci/run on a clean clone of commit 5de3fe8 with an empty HOME (CI=true), whose last line was SIGNOFF OPEN, exit 0, in 46 minutes on 8 cores (pytest 438 passed), about 200 CPU minutes by the benches' own counts. Every analog figure is from the schematic with estimated wire loads. The line rows are from the line bench, the model rows from the loop model on blocks measured on transistors at each corner, the static error rows from the offset bench (receiver pair and detector over 20 mismatch seeds plus half the largest fine step), the duty rows from the duty bench (the whole chain at code (47,31) and 4.0 GHz over 10 mismatch seeds), the jitter row from .noise at the path's bias points and the delay sensitivity (an estimate with BSIM-CMG's default noise parameters), the analog power row from the analog core on transistors at its 4.0 GHz lock codes, the closed-loop rows from the loop bench (a settle on stand-ins fitted to the measured blocks with the controller in d_cosim, then the whole transistor deck over a step compared with the model), the controller rows from its Icarus benches, whose two listed misses are named in signoff/pending, and the routing, slack and controller power rows from the flow bench (the controller routed by the stock OpenROAD flow, timed at the kit's slow and fast libraries, and its power at the typical one under the activity of a gate-level run locked at 4.0 GHz). The power goal, analog plus controller, was 0.946 mW against 2 mW. All four planted faults were caught: the logic fault by the controller bench (7 failed checks), the fine-line fault (its load capacitors left at two fins) by the model bench, which found no lock at any corner, the detector fault (a data-path inverter left at one fin) by the offset bench, at -19.13 ps at ss, and the layout fault (an iteration cap left on the detailed router) by the flow bench, with 62 routing violations. The code-step row is not measured in the sign-off: with both parities of the turn unit its bench misses the row at ss (36.63%) and is over its cost line, as signoff/pending says with its figures. The 40-seed duty run misses the duty rows at ss that the sign-off's 10 seeds meet, listed in signoff/pending as duty-sigma. The ripple row has no bench yet. doc/runs.rst holds the recorded runs, and doc/datasheet.rst the crossings and the margins with doubled wire loads.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -41,18 +41,18 @@ The table is spec/table.md of the sign-off run of .ci/run on a clean clone of co
 | Random jitter added by the line, rms estimate | at most 2 | 0.43 | ps | ss | 0.2004 | 0.43 | met |
 | Peak-to-peak error for 20 mV ripple at 50 MHz, locked at 2.5 GHz | at most 10 |  | ps |  |  |  | not measured (stretch) |
 | Analog blocks at 4.0 GHz | at most 2 | 0.5147 | mW | tt | 0.5147 | 0.5147 | met |
-| Controller at 500 MHz, flow power report | at most 2 |  | mW |  |  |  | not measured |
+| Controller at 500 MHz, flow power report | at most 2 | 0.4312 | mW | tt | 0.4312 | 0.4312 | met |
 | Closed loop on transistors, settled phase error with lock held, typical | at least -10, at most 10 | -0.479 | ps | tt | -0.479 | -0.479 | met |
 | Closed loop on transistors, settled phase error with lock held | at least -10, at most 10 | -0.479 | ps | tt | -0.479 | 0.1516 | met |
 | Model against transistors on the response to a phase step | at most 20 | 13.39 | % | ss | 1.37 | 13.39 | met |
 | Failed checks in the controller bench | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Scenarios run by the controller bench | at least 8 | 77 |  | tt | 77 | 77 | met |
+| Scenarios run by the controller bench | at least 8 | 85 |  | tt | 85 | 85 | met |
 | Unknown output bits after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Routing violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| Setup slack, slow library, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack, slow library, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Setup slack, fast library, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack, fast library, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Routing violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Setup slack, slow library, 5% derate | at least 0 | 0.4295 | ns | tt | 0.4295 | 0.4295 | met |
+| Hold slack, slow library, 5% derate | at least 0 | 0.07473 | ns | tt | 0.07473 | 0.07473 | met |
+| Setup slack, fast library, 5% derate | at least 0 | 0.9316 | ns | tt | 0.9316 | 0.9316 | met |
+| Hold slack, fast library, 5% derate | at least 0 | 0.0245 | ns | tt | 0.0245 | 0.0245 | met |
 
 ## Tools
 

@@ -5,7 +5,6 @@ bench locked at 4.0 GHz."""
 import argparse
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -30,11 +29,6 @@ TIME_LIMIT = 3600
 
 class FlowError(bench.BenchError):
     pass
-
-
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def run(command, log, cwd=None, env=None):
@@ -116,17 +110,22 @@ def activity_checks(text):
 
 # steps
 
-def flow_variable(name, work):
+def flow_variables(names, work):
+    """Values of the flow's own variables, each a list of files that must exist, from one call of make."""
     text = subprocess.run(["make", "-s", "-f", str(Path(os.environ["FLOW_HOME"]) / "Makefile"),
-                           f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}", f"print-{name}"],
+                           f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}",
+                           *(f"print-{name}" for name in names)],
                           capture_output=True, text=True, cwd=os.environ["FLOW_HOME"]).stdout
-    match = re.search(rf"^{name}: (.+)$", text, re.M)
-    if not match:
-        raise FlowError(f"the flow does not print {name}")
-    files = match.group(1).split()
-    if not files or not all(Path(f).is_file() for f in files):
-        raise FlowError(f"{name} names missing files: {files}")
-    return " ".join(files)
+    values = {}
+    for name in names:
+        match = re.search(rf"^{name}: (.+)$", text, re.M)
+        if not match:
+            raise FlowError(f"the flow does not print {name}")
+        files = match.group(1).split()
+        if not files or not all(Path(f).is_file() for f in files):
+            raise FlowError(f"{name} names missing files: {files}")
+        values[name] = " ".join(files)
+    return values
 
 
 def activity(netlist, work):
@@ -177,8 +176,9 @@ def main(argv=None):
         vcd = activity(results / "6_final.v", work)
 
         env = dict(os.environ, ITADEL_RESULTS=str(results), ITADEL_VCD=str(vcd), ITADEL_VCD_SCOPE="ctrl_tb/dut")
+        libraries = flow_variables(list(LIBRARIES.values()), work)
         for variable, name in LIBRARIES.items():
-            env[variable] = flow_variable(name, work)
+            env[variable] = libraries[name]
         text = run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(FLOW / "report.tcl")],
                    work / "report.log", env=env)
         slack = slacks(text)
@@ -192,7 +192,7 @@ def main(argv=None):
     for name in SLACKS:
         bench.emit(f"{name}_ns", slack[name] / 1000.0)
     bench.emit("power_mw", power * 1000.0)
-    print(f"cpu_s = {children_cpu():.0f}")
+    print(f"cpu_s = {bench.children_cpu():.0f}")
     return 0
 
 

@@ -2,7 +2,6 @@
 supply power of each block over whole frames."""
 
 import argparse
-import resource
 import sys
 from pathlib import Path
 
@@ -28,11 +27,6 @@ STEADY_SPREAD = 1e-12
 
 class PowerError(bench.BenchError):
     pass
-
-
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 # lock codes from the block decks
@@ -277,7 +271,7 @@ def main(argv=None):
 
     (coarse, fine, direction), coarse_path, fine_path, lock_cpu = measure_lock(folder / "lock", args.corner,
                                                                                args.period)
-    spent = children_cpu()
+    spent = bench.children_cpu()
     frames = frame_plan((coarse, fine), direction, args.decisions)
     wave = run_core(folder / "core", args.corner, frames, args.period, args.step)
     figures = block_power(wave, frames, spice.supply(args.corner) / 2)
@@ -301,8 +295,8 @@ def main(argv=None):
     for part, seconds in lock_cpu.items():
         bench.emit(f"cpu_lock_{part}_s", seconds)
     bench.emit("cpu_lock_s", spent)
-    bench.emit("cpu_core_s", children_cpu() - spent)
-    bench.emit("cpu_s", children_cpu())
+    bench.emit("cpu_core_s", bench.children_cpu() - spent)
+    bench.emit("cpu_s", bench.children_cpu())
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ set -euo pipefail
 
 here="$(cd "$(dirname "$0")" && pwd)"
 work="${1:?usage: flow/run.sh WORK_FOLDER [THREADS]}"
-threads="${2:-2}"
+threads="${2:-1}"
 : "${FLOW_HOME:?FLOW_HOME must name the folder of the stock flow}"
 
 mkdir -p "$work"

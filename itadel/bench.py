@@ -1,6 +1,7 @@
 """Shared steps of the benches: run folder, staging, Verilog builds and printed figures."""
 
 import os
+import resource
 import shutil
 import subprocess
 import sys
@@ -80,6 +81,12 @@ def build_vvp(sources, output, top, parameters=()):
     if result.returncode != 0:
         raise BenchError(f"iverilog failed: {result.stderr.strip()}")
     return output
+
+
+def children_cpu():
+    """User and system CPU seconds of the finished child processes."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def emit(name, value, digits=4):

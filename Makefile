@@ -86,7 +86,7 @@ loopstep: netlists rtl
 # the model on a model bench's tables with the fine step scaled down, at one corner
 FIGURES ?= build/model_$(CORNER).txt
 finemargin: | $(VENV)/ready
-	bash -o pipefail -c '$(PYTHON) benches/fine_margin.py $(FIGURES) | tee build/finemargin_$(CORNER).txt'
+	bash -o pipefail -c '$(PYTHON) studies/fine_margin.py $(FIGURES) | tee build/finemargin_$(CORNER).txt'
 
 # search from reset on transistors (GHZ=2.5 or 4.0), lock held for three decisions
 SEARCH_PERIOD = $(if $(filter 2.5,$(GHZ)),400e-12,250e-12)
@@ -103,36 +103,36 @@ CODESTEP_ARGS := $(if $(COARSE),--coarse $(COARSE)) $(if $(RATIO),--ratio $(RATI
 	$(if $(STRIDE),--stride $(STRIDE)) $(if $(ROUNDS),--rounds $(ROUNDS)) $(if $(ONLY),--only $(ONLY))
 CODESTEP_OUT = build/codestep_$(CORNER)$(if $(ONLY),_$(subst $(comma),_,$(ONLY))).txt
 codestep: netlists
-	bash -o pipefail -c '$(PYTHON) benches/codestep.py --corner $(CORNER) $(CODESTEP_ARGS) | tee $(CODESTEP_OUT)'
+	bash -o pipefail -c '$(PYTHON) studies/codestep.py --corner $(CORNER) $(CODESTEP_ARGS) | tee $(CODESTEP_OUT)'
 
 offset: netlists
-	$(PYTHON) benches/offset.py --corner $(CORNER) --seeds 1,2,3,4,5 | tee build/offset_$(CORNER).txt
+	$(PYTHON) studies/offset.py --corner $(CORNER) --seeds 1,2,3,4,5 | tee build/offset_$(CORNER).txt
 
 search: netlists
-	$(PYTHON) benches/search.py --corner $(CORNER) | tee build/search_$(CORNER).txt
+	$(PYTHON) studies/search.py --corner $(CORNER) | tee build/search_$(CORNER).txt
 
 # stand-ins fitted to the line bench at the same corner, then swapped to transistors one at a time
 swaps: netlists rtl
 	$(PYTHON) benches/line.py --corner $(CORNER) > build/line_$(CORNER).txt
-	$(PYTHON) benches/swaps.py --corner $(CORNER) --fit build/line_$(CORNER).txt | tee build/swaps_$(CORNER).txt
+	$(PYTHON) studies/swaps.py --corner $(CORNER) --fit build/line_$(CORNER).txt | tee build/swaps_$(CORNER).txt
 
 lockstep: netlists rtl
-	$(PYTHON) benches/lockstep.py --corner $(CORNER) --lock 10,15 | tee build/lockstep_$(CORNER).txt
+	$(PYTHON) studies/lockstep.py --corner $(CORNER) --lock 10,15 | tee build/lockstep_$(CORNER).txt
 
 # code-to-delay table in two halves, one core each (WIRESCALE=2 for doubled wire loads)
 TABLE = build/table_$(CORNER)$(if $(WIRESCALE),_w$(WIRESCALE))
 table: netlists
-	$(PYTHON) benches/table.py --corner $(CORNER) --part low $(if $(WIRESCALE),--wirescale $(WIRESCALE)) > $(TABLE)_low.txt & low=$$!; \
-	$(PYTHON) benches/table.py --corner $(CORNER) --part high $(if $(WIRESCALE),--wirescale $(WIRESCALE)) > $(TABLE)_high.txt & high=$$!; \
+	$(PYTHON) studies/table.py --corner $(CORNER) --part low $(if $(WIRESCALE),--wirescale $(WIRESCALE)) > $(TABLE)_low.txt & low=$$!; \
+	$(PYTHON) studies/table.py --corner $(CORNER) --part high $(if $(WIRESCALE),--wirescale $(WIRESCALE)) > $(TABLE)_high.txt & high=$$!; \
 	wait $$low && wait $$high
 	cat $(TABLE)_low.txt $(TABLE)_high.txt
 
 # fine line code loads over the upd phase at 4.0 GHz, and its step at wirescale 1 and 2
 fineload: netlists
-	$(PYTHON) benches/fine_load.py --corner $(CORNER) | tee build/fine_load_$(CORNER).txt
+	$(PYTHON) studies/fine_load.py --corner $(CORNER) | tee build/fine_load_$(CORNER).txt
 
 finestep: netlists
-	$(PYTHON) benches/fine_step.py --corner $(CORNER) --wirescale 1,2 | tee build/fine_step_$(CORNER).txt
+	$(PYTHON) studies/fine_step.py --corner $(CORNER) --wirescale 1,2 | tee build/fine_step_$(CORNER).txt
 
 .PHONY: jitter jitter-kicks jitter-plot
 
@@ -141,10 +141,10 @@ jitter: netlists
 	$(PYTHON) benches/jitter.py --corner $(CORNER) --run build/runs/jitter_$(CORNER) | tee build/jitter_$(CORNER).txt
 
 jitter-kicks: netlists
-	$(PYTHON) benches/jitter_kicks.py --corner $(CORNER) --run build/runs/jitter_kicks_$(CORNER) | tee build/jitter_kicks_$(CORNER).txt
+	$(PYTHON) studies/jitter_kicks.py --corner $(CORNER) --run build/runs/jitter_kicks_$(CORNER) | tee build/jitter_kicks_$(CORNER).txt
 
 jitter-plot:
-	$(PYTHON) benches/jitter_plot.py --run build/runs/jitter_ss --output doc/plots/phase_noise_by_source.png
+	$(PYTHON) studies/jitter_plot.py --run build/runs/jitter_ss --output doc/plots/phase_noise_by_source.png
 
 # duty bench at one corner, and again with mismatch on one block of the chain at a time (figures in
 # build/duty_CORNER_BLOCK.txt)
@@ -210,7 +210,7 @@ flow: rtl
 	bash -o pipefail -c '$(PYTHON) benches/flow.py --cores $(FLOW_CORES) --run build/runs/flow | tee build/flow.txt'
 
 layout-plot:
-	$(PYTHON) benches/layout_plot.py build/runs/flow/reports/asap7/itadel_ctrl/base/final_routing.webp.png \
+	$(PYTHON) studies/layout_plot.py build/runs/flow/reports/asap7/itadel_ctrl/base/final_routing.webp.png \
 	  doc/plots/controller_layout.png
 
 # duty bench over seeds 1 to 40 (WIRESCALE=2 for doubled wire loads), in two processes of 20 seeds; seeds 1
@@ -224,5 +224,5 @@ duty40: netlists
 	$(PYTHON) benches/duty.py $(DUTY40_ARGS) --seeds $(shell seq -s, 21 40) --run build/runs/$(DUTY40)_21to40 \
 	  > build/$(DUTY40)_21to40.txt & second=$$!; \
 	wait $$first; first_status=$$?; wait $$second; test $$first_status = 0 -a $$? = 0
-	bash -o pipefail -c '$(PYTHON) benches/duty_seeds.py --signoff 10 build/$(DUTY40)_1to20.txt \
+	bash -o pipefail -c '$(PYTHON) studies/duty_seeds.py --signoff 10 build/$(DUTY40)_1to20.txt \
 	  build/$(DUTY40)_21to40.txt | tee build/$(DUTY40).txt'

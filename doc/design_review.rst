@@ -115,13 +115,13 @@ Findings
      - The gated pulse rises through the tracking NAND and a hold flip-flop keeps it high until just
        after the next rising edge.
      - div8 and path at ss and ff with the path swept from 0.1 to 7.5 periods.
-     - run at ss and ff (benches/search.py): no wrong sample from 0.16 or 0.25 to 7.5 periods; 0.1 period is below the bench's fixed path
+     - run at ss and ff (studies/search.py): no wrong sample from 0.16 or 0.25 to 7.5 periods; 0.1 period is below the bench's fixed path
    * - R12
      - Floating TSPC nodes leak during a 5 us loss of reference at 125 C and make stray ckdiv or upd edges.
      - minor
      - Keepers on the dynamic nodes and self-starting stages.
      - div8 at ss with a 5 us clock stop.
-     - run at ss (benches/div8_stop.sp): no stray edge during either 5 us stop, count right after
+     - run at ss (studies/div8_stop.sp): no stray edge during either 5 us stop, count right after
    * - R13
      - Lock from reset counts 430 to 590 cycles once a housekeeping crossing and stale samples are counted.
      - minor
@@ -145,7 +145,7 @@ Findings
      - Separate selects for forward and turn NANDs, enabled forward first when lengthening and turn first
        when shortening, each latched only while the unit's forward input is idle.
      - Search code jumps added to the code-step run.
-     - run at tt (benches/codestep.py --only search): no runt on the 8 to 12 jump; a lengthening jump of 11 to 47 gave 34.3%, which is open
+     - run at tt (studies/codestep.py --only search): no runt on the 8 to 12 jump; a lengthening jump of 11 to 47 gave 34.3%, which is open
 
 Review of the first loop
 ------------------------
@@ -197,7 +197,7 @@ the failing case were not simulated.
      - The fine code loads on an edge of the fine line's own output; device-dominated unit loads.
      - fine_load sweep of the upd phase at ss, ss at -40 C and ss with doubled wire loads, at 2.5, 3.2
        and 4.0 GHz.
-     - run (benches/fine_load.py): no missed load and no runt over the upd phase at ss, ss at -40 C and
+     - run (studies/fine_load.py): no missed load and no runt over the upd phase at ss, ss at -40 C and
        ss with doubled wire loads at 2.5, 3.2 and 4.0 GHz, and at tt and ff at 4.0 GHz; doubled wire
        moves the step by 8%
    * - R17
@@ -208,7 +208,7 @@ the failing case were not simulated.
        settled.
      - codestep search jumps 11 to 47, 0 to 32, 6 to 32 and 47 to 0 at tt, ss and ss with doubled wire
        loads, each unit's selects checked at launch.
-     - run at ss with doubled wire loads and at tt (benches/select_settle.py): no wrong select at the
+     - run at ss with doubled wire loads and at tt (studies/select_settle.py): no wrong select at the
        launch, least margin 255.5 and 352.5 ps; the code-step row's bench at tt, ss and ff: the jumps 11 to
        47, 47 to 0, 0 to 32 and 6 to 32 each gave one leaf pulse of 112.4 to 125.0% of the period, no runt
    * - R18
@@ -265,7 +265,7 @@ the failing case were not simulated.
      - minor
      - The controller's load output is high only in frames whose codes changed, and div8 fires upd only then.
      - Loop bench prints the frame spur.
-     - run: div8 fires no upd with load low (benches/div8_frame.py at tt, ss and ff); in the transistor
+     - run: div8 fires no upd with load low (studies/div8_frame.py at tt, ss and ff); in the transistor
        loop at tt (build/runs/loop_tt_verify) the largest departure of one frame cycle from the mean was
        0.34 ps, with a load at every decision
    * - R24
@@ -309,7 +309,7 @@ the failing case were not simulated.
        three frames.
      - codestep search jumps 1 to 2, 11 to 47 and 47 to 0 at ss with doubled wire loads.
      - run: launch 437.7 ps after upd at ss and 4.0 GHz; q settles at least 136.5 ps before the read
-       (benches/div8_frame.py at tt, ss and ff)
+       (studies/div8_frame.py at tt, ss and ff)
    * - R28
      - Judging every window raised stuck after a 5 us outage that starts mid-window; skipping every window
        that touches an outage never judges an 80 MHz reference.
@@ -347,7 +347,7 @@ the failing case were not simulated.
      - The phase of upd against the turn unit's edge is stated in the datasheet; the loop bench prints the
        remaining spur.
      - Loop bench spur; codestep handovers at ss.
-     - run (benches/select_settle.py --tracking): the turn unit's enable is 53.7 ps from an edge at ss and
+     - run (studies/select_settle.py --tracking): the turn unit's enable is 53.7 ps from an edge at ss and
        4.0 GHz and 74.8 ps at tt and 2.5 GHz, but 15.7 ps at ss and 2.5 GHz and 8.3 ps at tt and 4.0 GHz,
        inside the band; open
 
@@ -423,11 +423,11 @@ None of these fixes is built yet, so each run below is the one that will show th
      - serious
      - Coarse and fine never move one edge the same way in one frame.
      - Logic bench walks both ways across ten coarse codes; code-step walk at ss.
-     - run (benches/codestep.py --corner ss --only walk --walk 14,20:4,4 on commit c20e270): 38.12%.
+     - run (studies/codestep.py --corner ss --only walk --walk 14,20:4,4 on commit c20e270): 38.12%.
        Fixed in the controller: a walk frame moves coarse by one, fine by up to four, or both only in
        opposite directions. Logic bench walks on every table (walk_TABLE): narrowest pulse at 4.0 GHz
        from the tables 44.13, 41.67, 45.47 and 41.86% at tt, ss, ff and ss_w2. On transistors at ss
-       (benches/codestep.py --corner ss --only walk, commit 5cf4616) the walk up keeps 47.76% (47.68% with
+       (studies/codestep.py --corner ss --only walk, commit 5cf4616) the walk up keeps 47.76% (47.68% with
        doubled wire loads), but the walk down misses: 36.08% (39.90% with doubled wire loads) with coarse
        first, 36.74% with fine first and 36.24% (39.90%) with each coarse step made as a handover, three
        orders recorded in doc/runs.rst (Override walk with one edge a frame; two more orders of the steps).

@@ -6,6 +6,9 @@ runs are schematic, with the estimated wire load of 0.15 fF on every net, one ng
 stepped or ramped supply of the deck version named. CPU times are user seconds of one core on a shared
 machine with up to nine other simulations running, so they read high.
 
+The sign-off benches and the decks and modules they use are in benches/. The scripts and decks that
+only these recorded runs use are in studies/.
+
 Line bench
 ----------
 
@@ -91,14 +94,14 @@ core.
 The closed loop on transistors takes over 30 CPU minutes a corner, so the plan's two-run form applies.
 At tt its two parts were both run besides the full loop: the settling run on stand-ins fitted at tt (the
 first row of the table below) and a short run on transistors alone started from the lock codes,
-``python3 benches/lockstep.py --corner tt --lock 10,15`` (run folder lockstep_tt, 539 CPU seconds for
+``python3 studies/lockstep.py --corner tt --lock 10,15`` (run folder lockstep_tt, 539 CPU seconds for
 both cases, 24 reference cycles each). Started three fine steps long, every whole frame held 8 reference
 cycles and the held sample read 0, a decision to shorten the path; started three fine steps short, the
 frames held 8 cycles and the sample read 1, a decision to lengthen it. At ss and ff neither form is
 built yet.
 
 The loop was first closed on behavioural stand-ins (spice/behavioural.spice) fitted to the tt line run,
-then the blocks were swapped to transistors one at a time (``python3 benches/swaps.py --fit FIGURES``,
+then the blocks were swapped to transistors one at a time (``python3 studies/swaps.py --fit FIGURES``,
 run folders swap_tt_0 to swap_tt_6, 60 ns each, same preset):
 
 .. list-table::
@@ -160,7 +163,7 @@ fine steps further; at 60 ns the lock flag had held for only 1.4 decisions, so t
 Design-review runs
 ------------------
 
-R2 and C2, code steps at tt with the real div8: ``python3 benches/codestep.py --corner tt --coarse 9,10
+R2 and C2, code steps at tt with the real div8: ``python3 studies/codestep.py --corner tt --coarse 9,10
 --only tracking`` and ``--only search`` (run folder codestep_tt, about 50 CPU minutes each). Tracking ran
 fine steps and handovers in both directions at coarse 9 and 10 (fine 29 to 31 then coarse plus one with
 fine 19, fine 1 and 0 then coarse minus one with fine 12), joined by jumps of 18 fine codes. The narrowest
@@ -170,7 +173,7 @@ fine trials, then 47 and 0: no frame had a second pulse, so the case of C2 (8 to
 no runt. A lengthening jump from coarse 11 to 47 narrowed the frame's pulse to 86 ps (34.3%) at the leaf,
 which misses the 40% row; the jump from 0 to 47 did not. That case is open (signoff/pending).
 
-R7, receiver pair and detector offset: ``python3 benches/offset.py --corner tt --seeds 1,2`` and
+R7, receiver pair and detector offset: ``python3 studies/offset.py --corner tt --seeds 1,2`` and
 ``--seeds 3,4,5 --no-nominal`` (run folders r7, r7/b, about 4 CPU minutes a run). The skew at the receiver
 inputs at which the decision turns, feedback less reference, is -0.13 ps nominal at tt, -0.13 ps at ss and
 -0.39 ps at ff; over five seeds at tt the mean is -0.08 ps with a sigma of 0.46 ps (mean less and plus three
@@ -181,13 +184,13 @@ select logic fixed at code 47: 16-fin devices gave 51.3% mean, 1.6% three sigma 
 devices gave 3.7% and 5.1%, whose upper end falls outside 45 to 55%. The lattice uses 16 fins. The means
 include the bench source's own 50.6 to 51.0%.
 
-R11, gated search: ``python3 benches/search.py --corner ss`` and ``--corner ff``, at 250 ps and (five
+R11, gated search: ``python3 studies/search.py --corner ss`` and ``--corner ff``, at 250 ps and (five
 targets) at 400 ps, with an ideal delay in the bench standing for the line. The held sample was 1 for every
 path below one period and 0 above, at 0.5, 0.9, 0.97, 1.03, 1.1, 2, 4 and 7.5 periods and the shortest
 reachable path (0.25 periods at ss, 0.16 at ff); search_wrong_samples was 0 at both corners. A path of
 0.1 period cannot be reached, because the receiver, gate and bench bridges already take 61.5 ps at ss.
 
-R12, divider clock stop: ``python3 -m itadel.spice benches/div8_stop.sp --corner ss`` (638 CPU seconds).
+R12, divider clock stop: ``python3 -m itadel.spice studies/div8_stop.sp --corner ss`` (638 CPU seconds).
 Stopped low for 5.0 us in cycle 5 and high for 5.0 us at edge 6 at 125 C: no crossing on ckdiv, upd,
 strobe or gated during either stop, drift at most 2.6 mV, and each frame across a stop had 8 reference
 edges with upd at edge 4, one gated pulse at edge 5 and strobe at edge 6.
@@ -210,7 +213,7 @@ core with about twelve other simulations on the machine.
 Coarse select chain
 ~~~~~~~~~~~~~~~~~~~
 
-``python3 -m itadel.spice benches/coarse_settle.sp --corner ss --param wirescale=2 --cells coarse --run
+``python3 -m itadel.spice studies/coarse_settle.sp --corner ss --param wirescale=2 --cells coarse --run
 build/runs/settle_probe/sized`` (about 2 CPU minutes a run; the run folder orig held this deck on the
 coarse netlist before resizing, with two more measures that named missing nodes): from upd's rise, sfo of unit 1 rose after 107 ps before and 78.5 ps after
 the resizing, et after 198 and 162 ps, and sto fell after 237 and 189 ps, against upd falling after 249 ps
@@ -219,7 +222,7 @@ the resizing, et after 198 and 162 ps, and sto fell after 237 and 189 ps, agains
 Divider frame
 ~~~~~~~~~~~~~
 
-``python3 benches/div8_frame.py --corner C --run build/runs/div8_frame_C`` runs div8 at 4.0 GHz with its
+``python3 studies/div8_frame.py --corner C --run build/runs/div8_frame_C`` runs div8 at 4.0 GHz with its
 real loads: the reference through a leaf buffer, Rs and the rx cell, gated into copies of unit 0's forward
 and turn NANDs and its enable gate, upd into a copy of the coarse upd buffers with the gate load of 24
 pairs and the fine enable, strobe into the pd cell whose data follows load, and ckdiv into the controller
@@ -281,7 +284,7 @@ four-frame search period.
 Coarse selects in search jumps
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``python3 benches/select_settle.py --corner ss --wirescale 2 --run build/runs/settle_ss_w2`` runs the line
+``python3 studies/select_settle.py --corner ss --wirescale 2 --run build/runs/settle_ss_w2`` runs the line
 bench's deck at 4.0 GHz with the code sequence 11, 11, 11, 47, 0, 32, 6, 32, 1, 2 (fine 16, search) and
 checks every unit's forward and turn selects against the code when the gated pulse first reaches that
 unit's forward input (units past the turn when it reaches the turn unit).
@@ -353,7 +356,7 @@ shown except the coarse steps, 19.66 to 20.81 ps, and fine_cover_ratio 5.46.
 Divider clock stop
 ~~~~~~~~~~~~~~~~~~
 
-``python3 -m itadel.spice benches/div8_stop.sp --corner ss --run build/runs/div8_stop_ss`` (445 CPU
+``python3 -m itadel.spice studies/div8_stop.sp --corner ss --run build/runs/div8_stop_ss`` (445 CPU
 seconds, search and load held high, 125 C): stopped low for 5.0 us in cycle 5 and high for 5.0 us at edge
 6, there was no crossing on ckdiv, upd, strobe or gated during either stop. The drift was at most 2.8 mV on
 ckdiv, upd and strobe and 7.1 mV on gated, which the high stop now catches while the launched pulse is held
@@ -363,7 +366,7 @@ edge 7.
 Gated search with the path
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``python3 benches/search.py --corner ss --run build/runs/r11_frame6 --targets 0.5,0.97,1.03,2,7.5``
+``python3 studies/search.py --corner ss --run build/runs/r11_frame6 --targets 0.5,0.97,1.03,2,7.5``
 (about 256 CPU seconds for six runs, an ideal delay in the bench standing for line, driver and tree): with
 the pulse launched at edge 6 and q now read at the ckdiv rise that ends the frame, the held sample was 1 at
 0.5 and 0.97 periods and 0 at 1.03, 2 and 7.5 periods, and search_wrong_samples was 0. The fixed part of
@@ -380,7 +383,7 @@ and 1800).
 Phase of upd at the turn unit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``python3 benches/select_settle.py --corner C --tracking --codes N [--period 400e-12] --run
+``python3 studies/select_settle.py --corner C --tracking --codes N [--period 400e-12] --run
 build/runs/upd_phase_C_F`` runs the line bench's deck in tracking at code (N, 16) for three frames and
 measures, in the last whole frame, the time from the reference edge at the turn unit's forward input (a
 falling fo at odd units) to the rise of upd at the coarse line's pin and of the turn unit's own latch
@@ -428,7 +431,7 @@ clear at ss and 4.0 GHz and at tt and 2.5 GHz but not at ss and 2.5 GHz or at tt
 Code-step bench
 ---------------
 
-``python3 benches/codestep.py --corner C`` (or ``make codestep CORNER=C``) runs benches/line.sp at 4.0 GHz
+``python3 studies/codestep.py --corner C`` (or ``make codestep CORNER=C``) runs benches/line.sp at 4.0 GHz
 with the real div8, line, driver and tree, one code word a frame, in three parts, each in its own folder
 under build/runs/codestep_C. Every part begins with two search frames, whose gated pulse gives the delay
 from the reference to the driver output and to the leaf. The tracking part and the walk add one tracking
@@ -514,8 +517,8 @@ build/runs/codestep_tt):
 
 .. code-block:: sh
 
-   python3 benches/codestep.py --corner tt --coarse 10 --stride 4 --rounds 1 --only tracking --run build/runs/codestep_tt
-   python3 benches/codestep.py --corner tt --coarse 10 --stride 4 --rounds 1 --only search --run build/runs/codestep_tt
+   python3 studies/codestep.py --corner tt --coarse 10 --stride 4 --rounds 1 --only tracking --run build/runs/codestep_tt
+   python3 studies/codestep.py --corner tt --coarse 10 --stride 4 --rounds 1 --only search --run build/runs/codestep_tt
 
 The tracking run (folder tracking_10, 20 frames) took 36.9 CPU minutes and the search run (folder search,
 27 frames) 42.2 CPU minutes, with a load average of about 13 on the 8 cores. The tracking figures
@@ -580,7 +583,7 @@ repeats the case of R17. The jump from (11,16) to (47,16) gave 115.7%, and the j
 to coarse 47 or 32 gave no runt. The jump figure above is from ``--reread``; the first pass printed 115.7%
 because it kept only the last of the two jumps from 11 to 47.
 
-The override walk ran as a third process, ``python3 benches/codestep.py --corner tt --only walk --run
+The override walk ran as a third process, ``python3 studies/codestep.py --corner tt --only walk --run
 build/runs/codestep_tt`` (folder walk, 15 frames from (10,16) to (20,5) with the default walk, 23.7 CPU
 minutes, exit 0).
 
@@ -607,7 +610,7 @@ either of the two edges, and at some of them one edge carried two coarse steps a
 one: the rising edge at the step from 19 to 20 (+29.0 ps, then -14.3 ps), and the falling edge at every
 step to an even code from 12 to 20 (+28 ps, then -14.3 ps).
 
-The handovers at the lock code for 2.5 GHz ran last, still at 4.0 GHz, with ``python3 benches/codestep.py
+The handovers at the lock code for 2.5 GHz ran last, still at 4.0 GHz, with ``python3 studies/codestep.py
 --corner tt --coarse 20 --stride 4 --rounds 1 --only tracking --run build/runs/codestep_tt`` (folder
 tracking_20, 20 frames, 31.6 CPU minutes, exit 0). The path there is about 1.7 periods.
 
@@ -656,7 +659,7 @@ coarse line's output NAND2 (16+16 fins) through 200 ohm and 2 fF, load it with d
 f4 and upd through 200 ohm, 2 fF and a 2+2-fin buffer. Each run folder is build/runs/NAME, and CPU times
 are ngspice's user seconds on the shared machine.
 
-``python3 benches/fine_load.py --corner C --frequency F [--wirescale 2] [--temp -40]`` runs two frames
+``python3 studies/fine_load.py --corner C --frequency F [--wirescale 2] [--temp -40]`` runs two frames
 at code 0, then 24 tracking frames that each change the code (0 to 31, 31 to 0, 15 to 16, 16 to 15, single
 steps at 0, 1, 2, 3, 4, 7, 8, 16, 17, 30 and 31), with upd one period wide from cycle 4 plus an offset
 stepped across the whole period in 24 steps, then six search frames (one pulse launched at cycle 6, 1.25
@@ -768,7 +771,7 @@ move one edge by the whole range; the single-step column takes only the frames t
      - 36.9
      - 48.9
 
-No run missed a load or made a runt. The figures above are from the rule now in benches/fine_load.py, applied
+No run missed a load or made a runt. The figures above are from the rule now in studies/fine_load.py, applied
 again to each run's waveforms with ``--reuse``. The first judgement of ss with doubled wire at 4.0 GHz
 allowed an edge 5% of its delay beyond its code and 0.55 ps short of it, and flagged five frames: the first
 rising edge after 0 to 31 (and 0 to 30) came 6.8% beyond the settled delay of 31, the falling edge after it
@@ -780,11 +783,11 @@ offsets. The rule now allows 8% beyond and 2% short. At 3.2 and 2.5 GHz the marg
 The narrowest pulses at 24.5 to 38% all come from the changes between 0 and 31, which move one edge by the
 whole range in one step. Single steps keep 47.4% or more at every corner and rate.
 
-``python3 benches/fine_step.py --corner C [--wirescale 1,2]`` steps the code from 0 to 31 at 4.0 GHz in
+``python3 studies/fine_step.py --corner C [--wirescale 1,2]`` steps the code from 0 to 31 at 4.0 GHz in
 tracking, one code per six-cycle frame, and takes each code's settled delay from the frame's last cycle.
 At 4.0 GHz the line's nodes do not settle fully between edges, so these ranges read up to 7% below the
 range of a pulse from an idle line. The line bench measures its coarse steps from an idle line, so the last
-two columns compare the idle range from the search frames of benches/fine_load.py (same corner, 4.0 GHz)
+two columns compare the idle range from the search frames of studies/fine_load.py (same corner, 4.0 GHz)
 with the recorded least and largest coarse steps.
 
 .. list-table::
@@ -841,7 +844,7 @@ adopted sizing below. The fine line at code 0 takes 12.9 ps rising at ss
 (13.5 ps with doubled wire), against 23.4 ps before and a budget of 35 ps, so the path at minimum code should
 fall by about 10 ps; the line bench has not been run with the new cell.
 
-``python3 benches/fine_mismatch.py --corner ss`` runs five copies of the line at code 31 and 4.0 GHz, each
+``python3 studies/fine_mismatch.py --corner ss`` runs five copies of the line at code 31 and 4.0 GHz, each
 loaded by drv and tree, one nominal and four with one line inverter device's threshold one sigma high (20 mV
 over the square root of its fins), and gives the change of the high time at the fine output.
 
@@ -878,13 +881,13 @@ is not built.
 Earlier cuts of the fine line, each recorded in doc/notes/fine-load-on-edge.md:
 
 - First cut (14-fin inverters, 2+2-fin switch, rvt load path, six-inverter upd chain), ``python3
-  benches/fine_load.py --corner tt --frequency 4`` (fine_load_tt_4g_first, 226 CPU s): rising steps of
+  studies/fine_load.py --corner tt --frequency 4`` (fine_load_tt_4g_first, 226 CPU s): rising steps of
   0.40 to 0.64 ps at codes 0 to 4 against about 1.65 ps at codes 16 to 31, and every search frame kept code 31, because the
   search load pulse was too short to write the register.
-- 4+4-fin switch with 16 and 18-fin inverters, ``python3 benches/fine_step.py --corner tt``
+- 4+4-fin switch with 16 and 18-fin inverters, ``python3 studies/fine_step.py --corner tt``
   (fine_step_tt_wire1 of that netlist, kept as fine_step_tt_wire1_second, 158 CPU s): range 44.2 ps rising
   and 39.7 ps falling, the rising range 11.5% long.
-- 17 and 18-fin inverters with the load path on rvt, ``python3 benches/fine_load.py --corner ss
+- 17 and 18-fin inverters with the load path on rvt, ``python3 studies/fine_load.py --corner ss
   --frequency 4`` (``fine_load_ss_4g_rvtload``, 172 CPU s): after a change from 31 to 0, sel4 was still falling
   when the next edge entered, and that edge came 0.9 ps late. With search frames swept across the whole
   period, a search pulse whose upd fell 0.83 period after cycle 5 took 35.6 ps against 38.6 ps for its code,
@@ -1050,7 +1053,7 @@ below (the same commands with ``--run``; the two ss runs at 4.0 GHz are ``fine_l
      - 31.20
      - 2.94 / 2.76
 
-``python3 benches/fine_mismatch.py --corner ss`` on the adopted cell (fine_mismatch_ss_4g, 53 CPU s): one-sigma
+``python3 studies/fine_mismatch.py --corner ss`` on the adopted cell (fine_mismatch_ss_4g, 53 CPU s): one-sigma
 changes of the high time of 0.57, -0.72, -0.85 and 0.82 ps for Nline1n, Nline1p, Nline2n and Nline2p,
 1.79% of three-sigma duty at code 31, ss and 4.0 GHz.
 
@@ -1064,7 +1067,7 @@ ff corners at 2.5 and 3.2 GHz have not been run with it.
 Code-to-delay tables
 --------------------
 
-``python3 benches/table.py --corner C --part low|high [--wirescale 2] --run build/runs/table_C_PART``
+``python3 studies/table.py --corner C --part low|high [--wirescale 2] --run build/runs/table_C_PART``
 measures the path from the reference receiver input to the leaf with one gated pulse a frame at 4.0 GHz,
 for every coarse code at fine 0 and for fine 0, 8, 16, 24 and 31 at coarse 24, in two halves that share
 coarse 24. The tt and ss tables ran on the circuits of commit 17d0580 (divider launching at cycle 5,
@@ -1080,7 +1083,7 @@ used. Its run on the present circuits (table_ss_w2_new_low and _high) and the ff
 were stopped unfinished, after about 21 and 35 CPU minutes, to free the cores for the transistor loop and
 the line bench, so the logic bench's ff and ss_w2 coarse tables remain stand-ins (signoff/pending).
 
-The per-code delays of the fine line come from its own bench (``python3 benches/fine_step.py --corner C
+The per-code delays of the fine line come from its own bench (``python3 studies/fine_step.py --corner C
 --wirescale 1,2``, doc/runs.rst "Fine line", cell of commit ab44971) and are in
 tests/cases/path_tables/fine_C.out. The logic bench adds them to the coarse tables, so its fine steps grow
 along the code as the adopted fine line's do.
@@ -1147,8 +1150,8 @@ fine 23 and 8, one round of handovers and fine walks of four codes a frame:
 
 .. code-block:: sh
 
-   python3 benches/codestep.py --corner C [--wirescale 2] --coarse K --stride 4 --rounds 1 --only tracking --run build/runs/codestep_C_tracking_K
-   python3 benches/codestep.py --corner C --only search --run build/runs/codestep_C_search
+   python3 studies/codestep.py --corner C [--wirescale 2] --coarse K --stride 4 --rounds 1 --only tracking --run build/runs/codestep_C_tracking_K
+   python3 studies/codestep.py --corner C --only search --run build/runs/codestep_C_search
 
 The line deck loads every frame, held codes included, so the figures hold the spur of a load in a held
 frame (about 0.6 ps on one edge at ss), which the controller's load output removes in the loop. The
@@ -2760,7 +2763,7 @@ pulse, whose high width is judged.
      - CPU seconds of the two ngspice runs
 
 The override walk of design review R36 is not part of this row in sign-off. It stays in the recorded bench
-(``benches/codestep.py --only walk``), as do the full tracking sweep with fine walks and the second round
+(``studies/codestep.py --only walk``), as do the full tracking sweep with fine walks and the second round
 of handovers.
 
 Runs of the sign-off bench
@@ -3479,7 +3482,7 @@ Duty bench over 40 seeds
 
 ``make duty40 CORNER=ss`` and ``make duty40 CORNER=ss WIRESCALE=2`` were run at commit 43d92e6, whose duty
 bench, cells and netlists are those of 79636b0 with the trimmed driver. Each runs benches/duty.py over
-seeds 1 to 20 and over seeds 21 to 40 in two processes, and benches/duty_seeds.py then gives the spread of
+seeds 1 to 20 and over seeds 21 to 40 in two processes, and studies/duty_seeds.py then gives the spread of
 all 40 seeds and of seeds 1 to 10, which are the sign-off bench's own. The run folders are
 build/runs/duty40_ss_1to20, duty40_ss_21to40, duty40_ss_w2_1to20 and duty40_ss_w2_21to40, and the outputs
 build/duty40_ss.txt and build/duty40_ss_w2.txt with the halves beside them. The four processes ran side
@@ -3592,7 +3595,7 @@ chain, mostly in the coarse line. The sign-off bench and its ten seeds were not 
 Coarse tables at ff and at ss with doubled wire loads
 -----------------------------------------------------
 
-``python3 benches/table.py --corner C --part low|high [--wirescale 2] --run build/runs/table_C_PART`` at commit
+``python3 studies/table.py --corner C --part low|high [--wirescale 2] --run build/runs/table_C_PART`` at commit
 f02a70b, the four halves side by side with no other runs on the machine, about 27 and 31 minutes of wall time
 for ss with doubled wire loads and 49 and 56 minutes for ff (the bench prints no CPU time). The raw lines
 replace the stand-ins in tests/cases/path_tables (table_ff_*.out and table_ss_w2_*.out), each naming its run.
@@ -3738,7 +3741,7 @@ combinational is printed on both.
 Override walk with one edge a frame
 -----------------------------------
 
-The override walk of the code-step bench (``override_walk`` in benches/codestep.py) now follows the
+The override walk of the code-step bench (``override_walk`` in studies/codestep.py) now follows the
 controller's rule for walks. While coarse differs from its target it moves by one a frame, and fine moves
 towards its target by up to four codes in that frame only if the fine move is opposite to the coarse move.
 Once coarse has arrived, fine moves by up to four codes a frame. A walk from (14,20) to (4,4) therefore
@@ -3747,10 +3750,10 @@ GHz on commit 5cf4616, one at a time:
 
 .. code-block:: sh
 
-   python3 benches/codestep.py --corner ss --only walk --walk 14,20:4,4 --run build/runs/walk_ss_down
-   python3 benches/codestep.py --corner ss --only walk --walk 4,4:14,20 --run build/runs/walk_ss_up
-   python3 benches/codestep.py --corner ss --wirescale 2 --only walk --walk 14,20:4,4 --run build/runs/walk_ss_w2_down
-   python3 benches/codestep.py --corner ss --wirescale 2 --only walk --walk 4,4:14,20 --run build/runs/walk_ss_w2_up
+   python3 studies/codestep.py --corner ss --only walk --walk 14,20:4,4 --run build/runs/walk_ss_down
+   python3 studies/codestep.py --corner ss --only walk --walk 4,4:14,20 --run build/runs/walk_ss_up
+   python3 studies/codestep.py --corner ss --wirescale 2 --only walk --walk 14,20:4,4 --run build/runs/walk_ss_w2_down
+   python3 studies/codestep.py --corner ss --wirescale 2 --only walk --walk 4,4:14,20 --run build/runs/walk_ss_w2_up
 
 Every run has 16 judged frames: a fine step up and back at the start code, then the 14 frames of the
 walk. CPU times are the user seconds of the whole bench process, with the eight cores shared with up to
@@ -3825,8 +3828,8 @@ code 12 (commit 5cf4616, load average 1 to 2 on the eight cores, this run includ
 
 .. code-block:: sh
 
-   python3 benches/select_settle.py --corner ss --tracking --codes 12 --fine 20 --run build/runs/walk_phase_ss_12
-   python3 benches/select_settle.py --corner ss --wirescale 2 --tracking --codes 12 --fine 20 --run build/runs/walk_phase_ss_w2_12
+   python3 studies/select_settle.py --corner ss --tracking --codes 12 --fine 20 --run build/runs/walk_phase_ss_12
+   python3 studies/select_settle.py --corner ss --wirescale 2 --tracking --codes 12 --fine 20 --run build/runs/walk_phase_ss_w2_12
 
 .. list-table::
    :header-rows: 1
@@ -4140,18 +4143,18 @@ Override walk: two more orders of the steps
 
 The downward walk of the section "Override walk with one edge a frame" missed 40% at ss. Two other orders of
 the same steps, both keeping coarse and fine from moving one edge the same way in one frame, were run with a
-copy of benches/codestep.py whose ``override_walk`` was changed for the run (the controller and the recorded
+copy of studies/codestep.py whose ``override_walk`` was changed for the run (the controller and the recorded
 bench keep the order of that section). Both ran at ss and 4.0 GHz on the circuits of commit 5cf4616, with one
 to three other simulations on the eight cores.
 
 * Fine first: a frame moves coarse by one or fine by up to four, never both; fine goes first when it moves
   down and last when it moves up, so coarse always steps at the lower fine code. From (14,20) to (4,4) the
   walk is (14,16), (14,12), (14,8), (14,4), then coarse down to 4 at fine 4.
-  ``python3 benches/codestep.py --corner ss --only walk --walk 14,20:4,4 --run build/runs/walkb_ss_down``,
+  ``python3 studies/codestep.py --corner ss --only walk --walk 14,20:4,4 --run build/runs/walkb_ss_down``,
   1,274 CPU s.
 * Handover steps: each coarse step is made as a handover, coarse down by one with fine up by the ratio (10),
   and fine walks down by four a frame between, 39 frames in all.
-  ``python3 benches/codestep.py --corner ss --only walk --ratio 10 --walk 14,20:4,4 --run
+  ``python3 studies/codestep.py --corner ss --only walk --ratio 10 --walk 14,20:4,4 --run
   build/runs/walkc_ss_down`` (2,805 CPU s), and the same with ``--wirescale 2`` in build/runs/walkc_ss_down_w2
   (2,749 CPU s).
 

@@ -7,7 +7,8 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 import pytest  # noqa: E402
 
-from benches import jitter, jitter_kicks  # noqa: E402
+from benches import jitter  # noqa: E402
+from studies import jitter_kicks  # noqa: E402
 
 
 def test_schedule_kicks_every_phase_of_every_target_once():

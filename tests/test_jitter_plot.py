@@ -8,7 +8,8 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 import pytest  # noqa: E402
 
-from benches import jitter, jitter_plot  # noqa: E402
+from benches import jitter  # noqa: E402
+from studies import jitter_plot  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "jitter"
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches import offset, search
+from studies import offset, search
 from itadel import measure
 
 LEVEL = 0.35

@@ -11,7 +11,7 @@ import numpy as np
 
 from itadel import bench, flatten, measure, mismatch, netlist, spice
 
-DECK = bench.ROOT / "benches" / "offset.sp"
+DECK = bench.ROOT / "studies" / "offset.sp"
 CELLS = ["rx", "div8", "pd", "drv", "tree"]
 WARMUP = 10
 MISMATCHED = {"xrx_ref": ("rx", "rx_ref_mismatch", 1),

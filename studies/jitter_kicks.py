@@ -71,7 +71,7 @@ def plan_text(count, kicks, stop):
 
 def simulate(folder, corner, count, kicks):
     folder = Path(folder)
-    deck = spice.stage(bench.ROOT / "benches" / "jitter_kicks.sp", folder, corner)
+    deck = spice.stage(bench.ROOT / "studies" / "jitter_kicks.sp", folder, corner)
     stop = edge_times(count)[-1] + KICK_PERIOD
     (folder / "plan.spice").write_text(plan_text(count, kicks, stop))
     before = jitter.cpu_seconds()

@@ -11,7 +11,7 @@ import numpy as np
 
 from itadel import bench, measure, spice
 
-DECK = bench.ROOT / "benches" / "div8_frame.sp"
+DECK = bench.ROOT / "studies" / "div8_frame.sp"
 CELLS = ["rx", "div8", "pd", "tree"]
 
 # reference edge at which each output must rise and fall, counted from the edge that raises ckdiv

@@ -11,7 +11,7 @@ import numpy as np
 
 from itadel import bench, measure, spice
 
-DECK = bench.ROOT / "benches" / "search.sp"
+DECK = bench.ROOT / "studies" / "search.sp"
 CELLS = ["rx", "div8", "pd", "tree"]
 TARGETS = [0.1, 0.5, 0.9, 0.97, 1.03, 1.1, 2.0, 4.0, 7.5]
 SHORTEST_DELAY = 1e-12

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 
 from itadel import bench, measure, spice
-from benches import fine_load
+from studies import fine_load
 
 # least and largest coarse step of the line bench (doc/runs.rst); at ss with doubled wire only the least
 # is trusted, because its largest came from a select that did not load

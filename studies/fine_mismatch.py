@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 
 from itadel import bench, measure, mismatch, spice
-from benches import fine_load
+from studies import fine_load
 
 DEVICES = ["Nline1n", "Nline1p", "Nline2n", "Nline2p"]
 CYCLES = 10

@@ -67,7 +67,23 @@ Both commands set up what they need on a fresh machine, including the Python env
 | `make` | Netlists every cell with its wire load, builds the controller and its logic bench, and runs the loop bench at tt: the blocks measured, a settle on stand-ins fitted to them with the controller in d_cosim, and the transistor deck over a step compared with the loop model |
 | `make test` | Runs the pytest tests, then `signoff run signoff/itadel.toml` whole |
 
-Other targets: `make line CORNER=ss`, `make model CORNER=ss`, `make loop CORNER=ss`, `make staticerror CORNER=ss`, `make jitter CORNER=ss`, `make duty CORNER=ss` and `make power CORNER=tt` run one sign-off bench at one corner; `make codesteprow CORNER=ss` (with `WIRESCALE=2` for doubled wire loads) runs the code-step row's bench, which misses its row at ss in its recorded runs and is held out of the sign-off for its cost; `make crossing BENCH=model CASE=ss_cold` and `make wire2 BENCH=line CORNER=ss` run a sign-off bench under signoff at a crossing of the specification's ranges or with doubled wire loads; `make flow` runs the flow bench of the sign-off, the controller through the OpenROAD flow with its routing, slack and power, and `make layout-plot` draws doc/plots/controller_layout.png from it; `make netlists` and `make rtl` build only those parts; and `make loopfull`, `make loopsearch`, `make loopstep`, `make codestep`, `make table`, `make fineload`, `make finestep`, `make offset`, `make search`, `make swaps`, `make lockstep`, `make dutyblocks`, `make duty40`, `make jitter-kicks` and `make jitter-plot` make the recorded runs of doc/runs.rst, which are too long for CI (the whole closed loop on transistors at a corner, a search from reset on transistors, the settle after the loop bench's step, code-step sweeps, single-block duty runs, the duty bench over 40 seeds, the charge-kick check of the jitter estimate and its plot). CI is .ci/run, which installs the system packages, calls `make test` and prints signoff/pending. The logic bench keeps a check that fails on the design as it stands in the bench, lists it in tb/known_misses.txt and signoff/pending, and prints it as a listed miss apart from failed_checks.
+The other targets are listed below, and those that take a corner read it from CORNER (tt, ss or ff). A sign-off bench is one that `signoff run` runs from signoff/itadel.toml, and its script is in benches/. A recorded study makes figures of doc/runs.rst and is not run in CI. Its script or deck is in studies/, except for the studies that run a sign-off bench with other options and those that run benches/loop_full.py, which the loop bench imports.
+
+| Target | Kind | What it runs |
+|---|---|---|
+| `setup`, `netlists`, `rtl`, `pytest`, `signoff`, `clean` | build | The Python environment, the cell and core netlists, the controller and its logic bench, the pytest tests, `signoff run` whole, or removal of build/ |
+| `line`, `model`, `loop`, `staticerror`, `jitter`, `duty`, `power` | sign-off bench | That bench alone (`staticerror` is the offset bench) |
+| `flow` | sign-off bench | The controller through the OpenROAD flow with its routing, slack and power |
+| `crossing`, `wire2` | sign-off bench | A bench under `signoff sim` at a crossing of the specification's ranges (BENCH=model CASE=ss_cold) or with doubled wire loads (BENCH=line) |
+| `codesteprow` | sign-off bench, held out | The code-step row's bench (WIRESCALE=2 for doubled wire loads), which misses its row at ss in its recorded runs and is held out of the sign-off for its cost |
+| `loopfull`, `loopsearch`, `loopstep` | recorded study | The whole closed loop on transistors from two coarse codes off lock, from reset (GHZ=2.5 or 4.0), or after the loop bench's step (STEP=c,f,r) |
+| `codestep`, `table` | recorded study | Code-step sweeps of the line, and the code-to-delay tables that the logic bench reads |
+| `fineload`, `finestep`, `finemargin` | recorded study | Fine line loads and step, and the loop model with the fine step scaled down |
+| `offset`, `search`, `swaps`, `lockstep` | recorded study | The offset vernier, the search sample against a swept path, stand-ins swapped to transistors one at a time, and a short run started in lock |
+| `dutyblocks`, `dutynominal`, `duty40` | recorded study | The duty bench with mismatch on one block at a time, with the nominal run, or over 40 seeds |
+| `jitter-kicks`, `jitter-plot`, `layout-plot` | recorded study | The charge-kick check of the jitter estimate, the phase noise plot, and doc/plots/controller_layout.png from a `make flow` run |
+
+CI is .ci/run, which installs the system packages, calls `make test` and prints signoff/pending. The logic bench keeps a check that fails on the design as it stands in the bench, lists it in tb/known_misses.txt and signoff/pending, and prints it as a listed miss apart from failed_checks.
 
 ## Layout
 
@@ -76,7 +92,8 @@ Other targets: `make line CORNER=ss`, `make model CORNER=ss`, `make loop CORNER=
 | cells | xschem leaf cells and symbols, one block a file, with the project's FinFET, resistor and capacitor symbols in cells/devices |
 | spice | The analog core above the leaves, and the behavioural stand-ins used to close the loop block by block |
 | rtl, tb | Controller SystemVerilog, its logic bench, reset test and d_cosim wrapper |
-| benches | ngspice decks and the bench scripts that signoff runs |
+| benches | The bench scripts that signoff runs, with the decks and modules they use |
+| studies | Scripts and decks of the recorded studies, which may import from benches |
 | itadel | Python package: netlist wire load, deck runner, measurement, the block measurements, the loop model and the stand-ins fitted to a measured table |
 | flow | The OpenROAD flow's script, configuration, constraints and timing and power report for the controller |
 | signoff | Sign-off configuration, the copied limits and the pending list |

@@ -19,11 +19,11 @@ The script exits with 1 when a table or the list of misses is missing or garbled
 
 ## Path model
 
-The tables are in tests/cases/path_tables as the raw output of benches/table.py, two halves for each table (table_NAME_low.out and table_NAME_high.out). Each line `path C F = PS` gives the path from the reference receiver input to the leaf in ps, for C = 0 to 47 at F = 0 and for C = 24 at F = 0, 8, 16, 24 and 31. The halves overlap at C = 24 and must agree there within 1 ps. The path at (c, f) is
+The tables are in tests/cases/path_tables as the raw output of studies/table.py, two halves for each table (table_NAME_low.out and table_NAME_high.out). Each line `path C F = PS` gives the path from the reference receiver input to the leaf in ps, for C = 0 to 47 at F = 0 and for C = 24 at F = 0, 8, 16, 24 and 31. The halves overlap at C = 24 and must agree there within 1 ps. The path at (c, f) is
 
     path(c, 0) + fine(f) - fine(0)
 
-with fine() interpolated linearly between the points measured at coarse 24. Where tests/cases/path_tables/fine_NAME.out exists (lines `fine F = PS` for every code, from the fine line's own bench benches/fine_step.py), its delays less that of code 0 replace the interpolated fine(), so the model's fine step grows along the code as the adopted fine line's does. A table that lacks a code, has a line that does not parse, or does not rise with either code stops the run.
+with fine() interpolated linearly between the points measured at coarse 24. Where tests/cases/path_tables/fine_NAME.out exists (lines `fine F = PS` for every code, from the fine line's own bench studies/fine_step.py), its delays less that of code 0 replace the interpolated fine(), so the model's fine step grows along the code as the adopted fine line's does. A table that lacks a code, has a line that does not parse, or does not rise with either code stops the run.
 
 | Table | Conditions |
 |---|---|

@@ -2,7 +2,7 @@
 
 With doubled wire loads at ss the line bench measured the frame at coarse 2 about 32 ps long, a 52 ps step from coarse 1. In search the line is idle when upd rises, and when an odd unit starts to pass its turn select can only fall after its own forward select has risen and the change has run down the lattice and back: upd buffers, forward enable, forward latch, sfo, the forward, turn and return NANDs of the next pair, rin, the turn enable, the turn latch and sto, about 14 gates. The turn enable is itself gated by upd, so the chain must finish while upd is still high, not only before the launch.
 
-A coarse-only probe at ss with doubled wire loads (benches/coarse_settle.sp, code 1 to 2, upd of 250 ps through 200 ohm, crossings at 0.35 V) measured the chain before and after the select logic was resized:
+A coarse-only probe at ss with doubled wire loads (studies/coarse_settle.sp, code 1 to 2, upd of 250 ps through 200 ohm, crossings at 0.35 V) measured the chain before and after the select logic was resized:
 
 | Node | 2-fin select logic | Resized |
 |---|---|---|

@@ -1,6 +1,6 @@
 # Fine code loaded in the middle of an edge
 
-The first load window was a NOR2 of the line's input and output feeding a NAND2 with upd. It closed three gates after the input rose, so a code could load while an edge was in the line, and a 0 to 31 change made a 5 ps runt at tt (benches/fine_load.sp).
+The first load window was a NOR2 of the line's input and output feeding a NAND2 with upd. It closed three gates after the input rose, so a code could load while an edge was in the line, and a 0 to 31 change made a 5 ps runt at tt (studies/fine_load.sp).
 
 Fix: one NOR3 of the inverted upd, the input and the output, with a 6-fin pull-up stack driving the pass gates directly, and pass gates sized to each bit. A weaker 3-fin NOR3 failed to write bit 4 at ss, and buffering it with two inverters made the closing path three gates long again (a 4.5 ps runt at ff).
 

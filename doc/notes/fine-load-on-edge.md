@@ -22,12 +22,12 @@ A deck that tied the cells' vss to a 0 V source aborted on "timestep too small" 
 
 ## Still open
 
-The step grows along the code. At tt and 4.0 GHz the rising step runs from 0.69 ps at the lowest codes to 1.52 ps at the highest (benches/fine_step.py), because a unit counts for less on the fast edges of low codes. Twelve codes span 13.1 ps at the bottom of the range and 16.3 ps at the top, against a coarse step of 13.8 to 14.9 ps. A handover step ratio calibrated at one end of the range is therefore off by about two codes at the other end. A larger switch would narrow the spread at a cost in code-0 delay and load-path time; no bench has run one.
+The step grows along the code. At tt and 4.0 GHz the rising step runs from 0.69 ps at the lowest codes to 1.52 ps at the highest (studies/fine_step.py), because a unit counts for less on the fast edges of low codes. Twelve codes span 13.1 ps at the bottom of the range and 16.3 ps at the top, against a coarse step of 13.8 to 14.9 ps. A handover step ratio calibrated at one end of the range is therefore off by about two codes at the other end. A larger switch would narrow the spread at a cost in code-0 delay and load-path time; no bench has run one.
 
-The first edge after a large change, and the gated pulse after the idle line of search, sits up to about 7% of its delay beyond the settled delay of its code at ss and 4.0 GHz with doubled wire loads, and up to 2% short of it. The line's nodes do not settle fully between edges there. benches/fine_load.py accepts such edges, so it also reports the time from the end of each swing of sel4 to the next edge at the line's input, which was 8.4 ps or more in every run.
+The first edge after a large change, and the gated pulse after the idle line of search, sits up to about 7% of its delay beyond the settled delay of its code at ss and 4.0 GHz with doubled wire loads, and up to 2% short of it. The line's nodes do not settle fully between edges there. studies/fine_load.py accepts such edges, so it also reports the time from the end of each swing of sel4 to the next edge at the line's input, which was 8.4 ps or more in every run.
 
 When the controller moves from tracking to search, the last tracking edges can still pass the fine line while upd is high. `seen` is then set, and no later rise of out samples `pend`, so that frame keeps its old code until the next load. This case has no bench yet.
 
 ## Mismatch and duty
 
-The two inverters carry the whole load at code 31. benches/fine_mismatch.py raises one device's threshold by one sigma at a time (20 mV over the square root of its fins) and measures the high time at the fine output at ss, 4.0 GHz and code 31. The changes are 0.57, -0.72, -0.85 and 0.82 ps for Nline1n, Nline1p, Nline2n and Nline2p, so the line adds 1.8% to the three-sigma duty, against 3.1% for 14-fin inverters with 2+2-fin switches. With the lattice's 2% in quadrature, 1% for the receiver and gate and 1.5% systematic, the duty at code (47,31) at ss is estimated at 5.2% against 5%. Halving the line's share would need about four times the fins in the inverters and in every unit.
+The two inverters carry the whole load at code 31. studies/fine_mismatch.py raises one device's threshold by one sigma at a time (20 mV over the square root of its fins) and measures the high time at the fine output at ss, 4.0 GHz and code 31. The changes are 0.57, -0.72, -0.85 and 0.82 ps for Nline1n, Nline1p, Nline2n and Nline2p, so the line adds 1.8% to the three-sigma duty, against 3.1% for 14-fin inverters with 2+2-fin switches. With the lattice's 2% in quadrature, 1% for the receiver and gate and 1.5% systematic, the duty at code (47,31) at ss is estimated at 5.2% against 5%. Halving the line's share would need about four times the fins in the inverters and in every unit.

@@ -47,7 +47,7 @@ The line's delay noise is sampled once a period, by the edge that passes it. The
 
 Every stage on the path is measured directly, so the figure needs no scaling. The bench also prints `rj_scaled_ps`, in which coarse units 2 and 3 stand for every forward and return unit of their parity, times their count. It agrees with the direct figure within 0.2% in every recorded run (see Recorded runs, Jitter bench).
 
-`benches/jitter_kicks.py` (`make jitter-kicks CORNER=ss`) checks the delay sensitivity against charge kicks. It runs the reference receiver and the div8 gate into a copy of the coarse line's input, at a 200 ps period, and places one kick of 0.05 fC on ck_path (the receiver's path output) or on gated (the gate output) in each of 34 edges, at 17 phases 3 ps apart from 24 ps before the node's crossing to 24 ps after it, with a clean edge every fourth. The kick moves a later crossing (gated for a kick on ck_path, the first forward NAND's output for a kick on gated) by the sensitivity times the kick, which gives the impulse sensitivity function. Held copies at the same 17 phases give the white and 1/f noise there, and so each stage's noise without the bench's window. Both estimates use the kick deck's own edges, whose gate output drives only a copy of the line's input, so they are compared with each other and not with the bench's run. The sensitivity from the kicks is a hump from about 9 ps before the crossing to 6 ps after it, lower and wider than the bench's flat 1/I over the swing, and the bench reads more than the kicks for both thermal and flicker noise at both stages, so its figure is conservative (see Recorded runs, Jitter bench).
+`studies/jitter_kicks.py` (`make jitter-kicks CORNER=ss`) checks the delay sensitivity against charge kicks. It runs the reference receiver and the div8 gate into a copy of the coarse line's input, at a 200 ps period, and places one kick of 0.05 fC on ck_path (the receiver's path output) or on gated (the gate output) in each of 34 edges, at 17 phases 3 ps apart from 24 ps before the node's crossing to 24 ps after it, with a clean edge every fourth. The kick moves a later crossing (gated for a kick on ck_path, the first forward NAND's output for a kick on gated) by the sensitivity times the kick, which gives the impulse sensitivity function. Held copies at the same 17 phases give the white and 1/f noise there, and so each stage's noise without the bench's window. Both estimates use the kick deck's own edges, whose gate output drives only a copy of the line's input, so they are compared with each other and not with the bench's run. The sensitivity from the kicks is a hump from about 9 ps before the crossing to 6 ps after it, lower and wider than the bench's flat 1/I over the swing, and the bench reads more than the kicks for both thermal and flicker noise at both stages, so its figure is conservative (see Recorded runs, Jitter bench).
 
 ## Failures
 

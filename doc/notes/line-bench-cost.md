@@ -28,7 +28,7 @@ At ff the deck runs at 1 ps, the step of the block deck, where the frame bench r
 
 ## Frame bench
 
-The frame bench (benches/line.sp, still used by benches/table.py and benches/select_settle.py) runs the whole core on transistors. The sections below record its cost and time step.
+The frame bench (benches/line.sp, still used by studies/table.py and studies/select_settle.py) runs the whole core on transistors. The sections below record its cost and time step.
 
 The line bench runs the whole core on transistors. The gate in div8 passes one reference pulse a frame, and each frame of eight reference cycles (2 ns at 4.0 GHz) gives the path at one code. The cost is set by the simulated time. Nearly every step of the run is at the maximum step, because the reference and the divider switch every half period. The ss run of the old bench took 19,137 points for 35 ns at 2 ps, and the core costs about 70 ms of CPU a point on one core. The bench therefore costs about 35 to 40 CPU seconds a simulated nanosecond at 2 ps and about twice that at 1 ps.
 

@@ -14,13 +14,12 @@ from itadel import bench, measure, spice
 
 PERIOD = 250e-12
 FRAME_CYCLES = 8
-LOCK_PERIODS = (("4g0", 250e-12), ("2g5", 400e-12))
+RATES = {"4g0": 250e-12, "3g2": 312.5e-12, "2g5": 400e-12}
+# the row hands over at the lock codes of the two ends of the range
+LOCK_RATES = ("4g0", "2g5")
 COARSE_MAX = 47
 FINE_MAX = 31
 FINE_MID = 16
-# the controller hands over from these fine codes
-HANDOVER_HIGH = 23
-HANDOVER_LOW = 8
 # the first ckdiv rise comes in the supply ramp and loads word 1, so word 0 only covers the ramp
 LEAD = 1
 # end of frame 1 in periods at tt, with a period of margin for the other corners
@@ -121,35 +120,77 @@ def calibrate(paths, periods):
         coarse = int(np.argmin(np.abs(curve[:COARSE_MAX] - period)))
         step = curve[coarse + 1] - curve[coarse]
         ratio = int(round(step / fine_step))
-        if not 2 <= ratio <= HANDOVER_HIGH:
-            raise bench.BenchError(f"step ratio {step / fine_step:.2f} at coarse {coarse} is outside 2 to 23")
+        if not 2 <= ratio <= FINE_MID:
+            raise bench.BenchError(f"step ratio {step / fine_step:.2f} at coarse {coarse} is outside 2 to {FINE_MID}")
         result["lock"][name], result["step"][name], result["ratio"][name] = coarse, step, ratio
     return result
 
 
-def handover_rungs(locks):
-    """Coarse pairs to hand over between, as (lower coarse, ratio): c-1 to c and c to c+1 at each lock code
-    c, so both parities of the turn unit are seen at every lock code."""
-    rungs = set()
-    for coarse, ratio in locks:
+def handover_blocks(locks):
+    """Distinct (lock coarse, ratio) pairs, each to be run as one block of handovers."""
+    blocks = sorted(set(locks))
+    if not blocks:
+        raise bench.BenchError("no lock code to hand over at")
+    for coarse, ratio in blocks:
         if not 1 <= coarse < COARSE_MAX:
             raise bench.BenchError(f"lock code {coarse} has no coarse code on both sides")
-        rungs |= {(coarse - 1, ratio), (coarse, ratio)}
-    if not rungs:
-        raise bench.BenchError("no lock code to hand over at")
-    return sorted(rungs)
+        if not 2 <= ratio <= FINE_MID:
+            raise bench.BenchError(f"step ratio {ratio} at coarse {coarse} leaves no handover inside the fine range")
+    return blocks
 
 
-def handover_sequence(pairs):
-    """For each (coarse, ratio): the up-handover from fine 23, a move to fine 8 and the down-handover back.
-    Returns the codes and, for each handover, the index of its block's first frame and of its own frame."""
+def handover_sequence(blocks):
+    """For each lock code c: up from c-1 and from c, down to c and to c-1, all from and to fine 16, so both
+    parities of the changing unit are seen in both directions. Returns the codes and, for each handover,
+    the index of its block's first frame and of its own frame."""
     codes, handovers = [], []
-    for coarse, ratio in pairs:
+    for coarse, ratio in blocks:
         start = len(codes)
-        codes += [(coarse, HANDOVER_HIGH), (coarse + 1, HANDOVER_HIGH + 1 - ratio),
-                  (coarse + 1, HANDOVER_LOW), (coarse, HANDOVER_LOW - 1 + ratio)]
-        handovers += [(start, start + 1), (start, start + 3)]
+        codes += [(coarse - 1, FINE_MID), (coarse, FINE_MID + 1 - ratio), (coarse, FINE_MID),
+                  (coarse + 1, FINE_MID + 1 - ratio), (coarse, FINE_MID), (coarse - 1, FINE_MID - 1 + ratio)]
+        handovers += [(start, start + 1), (start, start + 3), (start, start + 4), (start, start + 5)]
     return codes, handovers
+
+
+def changing_unit(before, after):
+    """The coarse unit whose selects a handover changes: the lower of the two codes."""
+    return min(before[0], after[0])
+
+
+def unit_probes(unit):
+    """Enable and forward input of a coarse unit, as nodes of the core."""
+    pair = unit // 2
+    if unit % 2 == 0:
+        forward = "xcore.xcoarse.in" if pair == 0 else f"xcore.xcoarse.f{2 * pair}"
+        return f"xcore.xcoarse.x{pair}.ene", forward
+    return f"xcore.xcoarse.x{pair}.ef", f"xcore.xcoarse.x{pair}.fo"
+
+
+def enable_margins(wave, level, frames, codes, handovers):
+    """For each handover, the opening of the changing unit's enable in its frame against the nearest edge at
+    the unit's forward input: time after the edge before it and before the edge after it."""
+    result = []
+    time = wave["time"]
+    for _, k in handovers:
+        unit = changing_unit(codes[k - 1], codes[k])
+        enable, forward = unit_probes(unit)
+        for name in (enable, forward):
+            if f"v({name})" not in wave:
+                raise bench.BenchError(f"waveform v({name}) is missing")
+        start = frames[LEAD + k - 1]
+        end = frames[LEAD + k] if LEAD + k < frames.size else time[-1]
+        opens = measure.crossings(time, wave[f"v({enable})"], level, "rise")
+        opens = opens[(opens > start) & (opens < end)]
+        if opens.size == 0:
+            raise bench.BenchError(f"the enable of unit {unit} did not open in frame {LEAD + k}")
+        edges = np.sort(np.concatenate([measure.crossings(time, wave[f"v({forward})"], level, sense)
+                                        for sense in ("rise", "fall")]))
+        before = edges[edges <= opens[0]]
+        after = edges[edges > opens[0]]
+        if before.size == 0 or after.size == 0:
+            raise bench.BenchError(f"no edge at unit {unit} on both sides of its enable")
+        result.append({"unit": unit, "after_edge": opens[0] - before[-1], "before_edge": after[0] - opens[0]})
+    return result
 
 
 def follow(wave, level, frames, polarity, anchor_frame, anchor_delay, end_frame, end_delay):
@@ -236,8 +277,9 @@ def narrowest(pulses, slipped):
     return 0.0 if slipped else measure.worst(pulses, "min")
 
 
-def run(folder, corner, codes, search, stop, params, step):
-    return run_frames(folder, corner, words(codes, search), PERIOD, params=params, stop=stop, step=step)
+def run(folder, corner, codes, search, stop, params, step, probes=()):
+    return run_frames(folder, corner, words(codes, search), PERIOD, params=params, stop=stop, step=step,
+                      probes=probes)
 
 
 def main(argv=None):
@@ -245,7 +287,13 @@ def main(argv=None):
     parser.add_argument("--corner", default=bench.corner())
     parser.add_argument("--run", default=None, help="run folder, when not under signoff")
     parser.add_argument("--wirescale", default=None, help="wire load multiplier over the corner's own")
+    parser.add_argument("--rates", default=",".join(LOCK_RATES),
+                        help=f"comma-separated lock rates to hand over at, from {', '.join(RATES)}")
     args = parser.parse_args(argv)
+    rates = [r for r in args.rates.split(",") if r]
+    if not rates or set(rates) - set(RATES):
+        raise bench.BenchError(f"--rates takes rates from {', '.join(RATES)}")
+    periods = [(name, RATES[name]) for name in rates]
     params = {"wirescale": args.wirescale} if args.wirescale else None
     base = Path(args.run) if args.run else bench.run_folder("codestep_signoff", args.corner)
     step = line_step(args.corner)
@@ -265,21 +313,23 @@ def main(argv=None):
     bench.emit("search_min_pulse_pct", search_min)
 
     # lock codes and ratio of this corner
-    found = calibrate({row["code"]: row["path"] for row in table.values()}, LOCK_PERIODS)
+    found = calibrate({row["code"]: row["path"] for row in table.values()}, periods)
     bench.emit("fine_step_ps", found["fine_step"] * 1e12)
-    for name, _ in LOCK_PERIODS:
+    for name, _ in periods:
         bench.emit(f"lock_coarse_{name}", found["lock"][name])
         bench.emit(f"coarse_step_{name}_ps", found["step"][name] * 1e12)
         bench.emit(f"step_ratio_{name}", found["ratio"][name])
-    rungs = handover_rungs((found["lock"][name], found["ratio"][name]) for name, _ in LOCK_PERIODS)
-    codes, handovers = handover_sequence(rungs)
+    blocks = handover_blocks((found["lock"][name], found["ratio"][name]) for name, _ in periods)
+    codes, handovers = handover_sequence(blocks)
     predicted = {code: found["curve"][code[0]] + (code[1] - FINE_MID) * found["fine_step"] for code in codes}
+    probes = sorted({node for _, k in handovers for node in unit_probes(changing_unit(codes[k - 1], codes[k]))})
 
     # handovers in tracking, ended from the search run's own frame timing
     frames = ckdiv_rises(wave, vdd * LEVEL, 2)
     last = LEAD + len(codes) - 1
     stop = frames[1] + (last - 1) * FRAME_CYCLES * PERIOD + max(predicted.values()) + PERIOD
-    wave, vdd = run(base / "tracking", args.corner, codes, False, stop, params, step)
+    wave, vdd = run(base / "tracking", args.corner, codes, False, stop, params, step,
+                    probes=[f"v({node})" for node in probes])
     rows, extra, missing = tracking_pulses(wave, vdd * LEVEL, PERIOD, codes, handovers, predicted,
                                            found["fine_step"])
     for row in rows:
@@ -294,6 +344,14 @@ def main(argv=None):
     bench.emit("tracking_min_from_coarse", worst["from"][0])
     bench.emit("tracking_min_to_coarse", worst["to"][0])
     bench.emit("edge_move_fine_steps", measure.worst([row["excess_fine"] for row in rows], "max"))
+    frames = ckdiv_rises(wave, vdd * LEVEL, LEAD + len(codes))
+    margins = enable_margins(wave, vdd * LEVEL, frames, codes, handovers)
+    for row, margin in zip(rows, margins):
+        name = f"handover_{row['from'][0]}_{row['to'][0]}"
+        bench.emit(f"{name}_enable_after_edge_ps", margin["after_edge"] * 1e12)
+        bench.emit(f"{name}_enable_before_edge_ps", margin["before_edge"] * 1e12)
+    bench.emit("enable_edge_min_ps", 1e12 * measure.worst(
+        [min(m["after_edge"], m["before_edge"]) for m in margins], "min"))
 
     bench.emit("min_pulse_pct", min(search_min, tracking_min))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -35,7 +35,7 @@ vregreset regreset 0 pwl(0 {vdd} 10p {vdd} 12p 0 {treg} 0 {treg+2p} {vdd})
 .model ctrl_cosim d_cosim simulation="ivlng" sim_args=["cosim_ctrl.vvp"] delay=1e-12
 asense [ckdiv hk regreset reset q] [ckdiv_d hk_d regreset_d reset_d q_d] ctrl_adc
 actrl [ckdiv_d hk_d regreset_d reset_d q_d]
-+ [c5_d c4_d c3_d c2_d c1_d c0_d f4_d f3_d f2_d f1_d f0_d search_d load_d lock_d lol_d stuck_d lor_d] ctrl_cosim
++ [c5_d c4_d c3_d c2_d c1_d c0_d f4_d f3_d f2_d f1_d f0_d search_d load_d par_d lock_d lol_d stuck_d lor_d] ctrl_cosim
 adrive [search_d load_d] [search load] ctrl_dac
 
 .option method=trap klu

@@ -95,7 +95,8 @@ def code_levels(coarse=COARSE, fine=FINE):
     """Code and mode inputs as supply fractions: tracking, no load."""
     bits = {f"c{b}": (coarse >> b) & 1 for b in range(6)}
     bits.update({f"f{b}": (fine >> b) & 1 for b in range(5)})
-    bits.update({"search": 0, "load": 0})
+    # par stays at the parity of a coarse code that does not change
+    bits.update({"search": 0, "load": 0, "par": coarse & 1})
     return bits
 
 

@@ -37,11 +37,17 @@ def code_words(codes, search=True):
 
 
 def run_frames(folder, corner, words, period, behavioural=(), params=None, fit=None,
-               stop=None, step=None, options=()):
+               stop=None, step=None, options=(), probes=()):
     """Run benches/line.sp with one code word a frame; return its waveforms and the corner's supply.
-    The run ends 1.5 frames after the last word unless stop (s) is given."""
+    The run ends 1.5 frames after the last word unless stop (s) is given. probes are vectors written
+    beside the deck's own."""
     folder = Path(folder)
     deck = bench.stage(bench.ROOT / "benches" / "line.sp", folder, corner, behavioural, params, fit=fit)
+    if probes:
+        text = deck.read_text()
+        if text.count("wrdata line.txt ") != 1:
+            raise bench.BenchError("benches/line.sp has no single wrdata line to add probes to")
+        deck.write_text(text.replace("wrdata line.txt ", "wrdata line.txt " + " ".join(probes) + " ", 1))
     (folder / "codes.hex").write_text("".join(f"{w:03x}\n" for w in words + [words[-1]] * 4))
     if stop is None:
         stop = (len(words) + 1.5) * 8 * period

@@ -11,7 +11,7 @@ vsource source 0 pulse({vdd} 0 {tref/4} 20p 20p {tref/2-20p} {tref})
 xsource source ref vdd 0 leafbuf
 Csource ref 0 {8f*cspread}
 
-xcore ref leaf c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 search load ckdiv q vdd 0 itadel_core
+xcore ref leaf c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 search load par ckdiv q vdd 0 itadel_core
 
 * top-level wire load
 Cw1 ref 0 {0.15f*cspread*wirescale}
@@ -29,9 +29,9 @@ vregreset regreset 0 pwl(0 {vdd} 10p {vdd} 12p 0 {treg} 0 {treg+2p} {vdd})
 .model ctrl_cosim d_cosim simulation="ivlng" sim_args=["cosim_ctrl.vvp"] delay=1e-12
 asense [ckdiv hk regreset reset q] [ckdiv_d hk_d regreset_d reset_d q_d] ctrl_adc
 actrl [ckdiv_d hk_d regreset_d reset_d q_d]
-+ [c5_d c4_d c3_d c2_d c1_d c0_d f4_d f3_d f2_d f1_d f0_d search_d load_d lock_d lol_d stuck_d lor_d] ctrl_cosim
-adrive [c5_d c4_d c3_d c2_d c1_d c0_d f4_d f3_d f2_d f1_d f0_d search_d load_d lock_d lol_d stuck_d lor_d]
-+ [c5 c4 c3 c2 c1 c0 f4 f3 f2 f1 f0 search load lock lol stuck lor] ctrl_dac
++ [c5_d c4_d c3_d c2_d c1_d c0_d f4_d f3_d f2_d f1_d f0_d search_d load_d par_d lock_d lol_d stuck_d lor_d] ctrl_cosim
+adrive [c5_d c4_d c3_d c2_d c1_d c0_d f4_d f3_d f2_d f1_d f0_d search_d load_d par_d lock_d lol_d stuck_d lor_d]
++ [c5 c4 c3 c2 c1 c0 f4 f3 f2 f1 f0 search load par lock lol stuck lor] ctrl_dac
 
 * only the written vectors are kept, because a long run otherwise holds every node in memory
 .save v(xcore.rxin_ref) v(xcore.rxin_fb) v(ckdiv) v(lock) v(search) v(load) v(lol) v(stuck) v(lor) v(q)

@@ -19,7 +19,7 @@ vsource source 0 pulse({vdd} 0 {tref/4} 20p 20p {tref/2-20p} {tref})
 xsource source ref vdd 0 leafbuf
 Csource ref 0 {8f*cspread}
 
-xcore ref leaf c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 search load ckdiv q
+xcore ref leaf c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 search load par ckdiv q
 + vdd_rx vdd_div8 vdd_coarse vdd_fine vdd_drv vdd_tree vdd_pd 0 itadel_core_power
 
 * top-level wire load
@@ -34,9 +34,9 @@ Cw5 load 0 {0.15f*cspread*wirescale}
 .model seq_dac dac_bridge(out_low=0 out_high={vdd} t_rise=10p t_fall=10p)
 .model seq_codes d_cosim simulation="ivlng" sim_args=["code_sequence.vvp"] delay=1e-12
 aclock [ckdiv] [ckdiv_d] seq_adc
-acodes [ckdiv_d] [c0_d c1_d c2_d c3_d c4_d c5_d f0_d f1_d f2_d f3_d f4_d search_d load_d] seq_codes
-adrive [c0_d c1_d c2_d c3_d c4_d c5_d f0_d f1_d f2_d f3_d f4_d search_d load_d]
-+ [c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 search load] seq_dac
+acodes [ckdiv_d] [c0_d c1_d c2_d c3_d c4_d c5_d f0_d f1_d f2_d f3_d f4_d search_d load_d par_d] seq_codes
+adrive [c0_d c1_d c2_d c3_d c4_d c5_d f0_d f1_d f2_d f3_d f4_d search_d load_d par_d]
++ [c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 search load par] seq_dac
 
 .save v(vdd) v(ckdiv) v(xcore.rxin_ref) v(xcore.rxin_fb) v(xcore.upd)
 .save i(vrx) i(vdiv8) i(vcoarse) i(vfine) i(vdrv) i(vtree) i(vpd)

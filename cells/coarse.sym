@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -10 60 -10 {}
-L 4 -60 170 60 170 {}
-L 4 -60 -10 -60 170 {}
-L 4 60 -10 60 170 {}
+L 4 -60 190 60 190 {}
+L 4 -60 -10 -60 190 {}
+L 4 60 -10 60 190 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=in dir=in}
 L 4 -80 10 -60 10 {}
 T {in} -55 4 0 0 0.2 0.2 {}
@@ -35,14 +35,17 @@ T {c4} -55 104 0 0 0.2 0.2 {}
 B 5 -82.5 127.5 -77.5 132.5 {name=c5 dir=in}
 L 4 -80 130 -60 130 {}
 T {c5} -55 124 0 0 0.2 0.2 {}
-B 5 -82.5 147.5 -77.5 152.5 {name=upd dir=in}
+B 5 -82.5 147.5 -77.5 152.5 {name=tok dir=in}
 L 4 -80 150 -60 150 {}
-T {upd} -55 144 0 0 0.2 0.2 {}
+T {tok} -55 144 0 0 0.2 0.2 {}
 B 5 77.5 27.5 82.5 32.5 {name=vdd dir=inout}
 L 4 60 30 80 30 {}
 T {vdd} 55 24 0 1 0.2 0.2 {}
 B 5 77.5 47.5 82.5 52.5 {name=vss dir=inout}
 L 4 60 50 80 50 {}
 T {vss} 55 44 0 1 0.2 0.2 {}
-T {@symname} -30 175 0 0 0.25 0.25 {}
+B 5 -82.5 167.5 -77.5 172.5 {name=search dir=in}
+L 4 -80 170 -60 170 {}
+T {search} -55 164 0 0 0.2 0.2 {}
+T {@symname} -30 195 0 0 0.25 0.25 {}
 T {@name} -30 -30 0 0 0.25 0.25 {}

@@ -11,8 +11,9 @@ C {ipin.sym} -400 120 0 0 {name=p_hgto lab=hgto}
 C {ipin.sym} -400 160 0 0 {name=p_heq lab=heq}
 C {ipin.sym} -400 200 0 0 {name=p_le lab=le}
 C {ipin.sym} -400 240 0 0 {name=p_lo lab=lo}
-C {ipin.sym} -400 280 0 0 {name=p_upd lab=upd}
-C {ipin.sym} -400 320 0 0 {name=p_updb lab=updb}
+C {ipin.sym} -400 280 0 0 {name=p_tok lab=tok}
+C {ipin.sym} -400 320 0 0 {name=p_srch lab=srch}
+C {ipin.sym} -400 600 0 0 {name=p_srchb lab=srchb}
 C {opin.sym} -400 360 0 0 {name=p_fout lab=fout}
 C {ipin.sym} -400 400 0 0 {name=p_rin lab=rin}
 C {ipin.sym} -400 520 0 0 {name=p_prev lab=prev}
@@ -219,7 +220,7 @@ C {lab_pin.sym} 20 1040 0 0 {name=l151 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1010 0 0 {name=l152 sig_type=std_logic lab=vss}
 C {devices/pfet.sym} 200 560 0 0 {name=NGEp1 model=pmos_rvt nfin=3}
 C {lab_pin.sym} 220 530 0 0 {name=l153 sig_type=std_logic lab=GE_x}
-C {lab_pin.sym} 180 560 0 0 {name=l154 sig_type=std_logic lab=updb}
+C {lab_pin.sym} 180 560 0 0 {name=l154 sig_type=std_logic lab=mbe}
 C {lab_pin.sym} 220 590 0 0 {name=l155 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 560 0 0 {name=l156 sig_type=std_logic lab=vdd}
 C {devices/pfet.sym} 200 650 0 0 {name=NGEp2 model=pmos_rvt nfin=3}
@@ -229,7 +230,7 @@ C {lab_pin.sym} 220 680 0 0 {name=l159 sig_type=std_logic lab=GE_x}
 C {lab_pin.sym} 220 650 0 0 {name=l160 sig_type=std_logic lab=vdd}
 C {devices/nfet.sym} 200 740 0 0 {name=NGEn1 model=nmos_rvt nfin=3}
 C {lab_pin.sym} 220 710 0 0 {name=l161 sig_type=std_logic lab=ene}
-C {lab_pin.sym} 180 740 0 0 {name=l162 sig_type=std_logic lab=updb}
+C {lab_pin.sym} 180 740 0 0 {name=l162 sig_type=std_logic lab=mbe}
 C {lab_pin.sym} 220 770 0 0 {name=l163 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 740 0 0 {name=l164 sig_type=std_logic lab=vss}
 C {devices/nfet.sym} 200 830 0 0 {name=NGEn2 model=nmos_rvt nfin=3}
@@ -352,7 +353,7 @@ C {lab_pin.sym} 1420 680 0 0 {name=l255 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 650 0 0 {name=l256 sig_type=std_logic lab=vss}
 C {devices/pfet.sym} 1600 560 0 0 {name=NGFp1 model=pmos_rvt nfin=3}
 C {lab_pin.sym} 1620 530 0 0 {name=l257 sig_type=std_logic lab=efb}
-C {lab_pin.sym} 1580 560 0 0 {name=l258 sig_type=std_logic lab=upd}
+C {lab_pin.sym} 1580 560 0 0 {name=l258 sig_type=std_logic lab=mg}
 C {lab_pin.sym} 1620 590 0 0 {name=l259 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 560 0 0 {name=l260 sig_type=std_logic lab=vdd}
 C {devices/pfet.sym} 1600 650 0 0 {name=NGFp2 model=pmos_rvt nfin=3}
@@ -372,7 +373,7 @@ C {lab_pin.sym} 1620 860 0 0 {name=l271 sig_type=std_logic lab=GF_y}
 C {lab_pin.sym} 1620 830 0 0 {name=l272 sig_type=std_logic lab=vdd}
 C {devices/nfet.sym} 1600 920 0 0 {name=NGFn1 model=nmos_rvt nfin=3}
 C {lab_pin.sym} 1620 890 0 0 {name=l273 sig_type=std_logic lab=efb}
-C {lab_pin.sym} 1580 920 0 0 {name=l274 sig_type=std_logic lab=upd}
+C {lab_pin.sym} 1580 920 0 0 {name=l274 sig_type=std_logic lab=mg}
 C {lab_pin.sym} 1620 950 0 0 {name=l275 sig_type=std_logic lab=GF_z}
 C {lab_pin.sym} 1620 920 0 0 {name=l276 sig_type=std_logic lab=vss}
 C {devices/nfet.sym} 1600 1010 0 0 {name=NGFn2 model=nmos_rvt nfin=3}
@@ -452,7 +453,7 @@ C {lab_pin.sym} 2220 680 0 0 {name=l335 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2220 650 0 0 {name=l336 sig_type=std_logic lab=vss}
 C {devices/pfet.sym} 2400 560 0 0 {name=NGTp1 model=pmos_rvt nfin=3}
 C {lab_pin.sym} 2420 530 0 0 {name=l337 sig_type=std_logic lab=etb}
-C {lab_pin.sym} 2380 560 0 0 {name=l338 sig_type=std_logic lab=upd}
+C {lab_pin.sym} 2380 560 0 0 {name=l338 sig_type=std_logic lab=mg}
 C {lab_pin.sym} 2420 590 0 0 {name=l339 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2420 560 0 0 {name=l340 sig_type=std_logic lab=vdd}
 C {devices/pfet.sym} 2400 650 0 0 {name=NGTp2 model=pmos_rvt nfin=3}
@@ -477,7 +478,7 @@ C {lab_pin.sym} 2420 950 0 0 {name=l355 sig_type=std_logic lab=GT_y}
 C {lab_pin.sym} 2420 920 0 0 {name=l356 sig_type=std_logic lab=vdd}
 C {devices/nfet.sym} 2400 1010 0 0 {name=NGTn1 model=nmos_rvt nfin=3}
 C {lab_pin.sym} 2420 980 0 0 {name=l357 sig_type=std_logic lab=etb}
-C {lab_pin.sym} 2380 1010 0 0 {name=l358 sig_type=std_logic lab=upd}
+C {lab_pin.sym} 2380 1010 0 0 {name=l358 sig_type=std_logic lab=mg}
 C {lab_pin.sym} 2420 1040 0 0 {name=l359 sig_type=std_logic lab=GT_z}
 C {lab_pin.sym} 2420 1010 0 0 {name=l360 sig_type=std_logic lab=vss}
 C {devices/nfet.sym} 2400 1100 0 0 {name=NGTn2 model=nmos_rvt nfin=3}
@@ -564,3 +565,115 @@ C {lab_pin.sym} 220 980 0 0 {name=l905 sig_type=std_logic lab=GE_y}
 C {lab_pin.sym} 180 1010 0 0 {name=l906 sig_type=std_logic lab=prev}
 C {lab_pin.sym} 220 1040 0 0 {name=l907 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 1010 0 0 {name=l908 sig_type=std_logic lab=vss}
+C {devices/nfet.sym} 0 1800 0 0 {name=NKEtn model=nmos_rvt nfin=2}
+C {lab_pin.sym} 20 1770 0 0 {name=l909 sig_type=std_logic lab=mbe}
+C {lab_pin.sym} -20 1800 0 0 {name=l910 sig_type=std_logic lab=tok}
+C {lab_pin.sym} 20 1830 0 0 {name=l911 sig_type=std_logic lab=KE_x}
+C {lab_pin.sym} 20 1800 0 0 {name=l912 sig_type=std_logic lab=vss}
+C {devices/nfet.sym} 150 1900 0 0 {name=NKEfn model=nmos_rvt nfin=1}
+C {lab_pin.sym} 170 1870 0 0 {name=l913 sig_type=std_logic lab=KE_x}
+C {lab_pin.sym} 130 1900 0 0 {name=l914 sig_type=std_logic lab=fin}
+C {lab_pin.sym} 170 1930 0 0 {name=l915 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 170 1900 0 0 {name=l916 sig_type=std_logic lab=vss}
+C {devices/nfet.sym} 300 1900 0 0 {name=NKEen model=nmos_rvt nfin=1}
+C {lab_pin.sym} 320 1870 0 0 {name=l917 sig_type=std_logic lab=KE_x}
+C {lab_pin.sym} 280 1900 0 0 {name=l918 sig_type=std_logic lab=ene}
+C {lab_pin.sym} 320 1930 0 0 {name=l919 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 1900 0 0 {name=l920 sig_type=std_logic lab=vss}
+C {devices/nfet.sym} 450 1900 0 0 {name=NKEsn model=nmos_rvt nfin=1}
+C {lab_pin.sym} 470 1870 0 0 {name=l921 sig_type=std_logic lab=KE_x}
+C {lab_pin.sym} 430 1900 0 0 {name=l922 sig_type=std_logic lab=srch}
+C {lab_pin.sym} 470 1930 0 0 {name=l923 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 470 1900 0 0 {name=l924 sig_type=std_logic lab=vss}
+C {devices/pfet.sym} 0 1700 0 0 {name=NKEtp model=pmos_rvt nfin=1}
+C {lab_pin.sym} 20 1670 0 0 {name=l925 sig_type=std_logic lab=mbe}
+C {lab_pin.sym} -20 1700 0 0 {name=l926 sig_type=std_logic lab=tok}
+C {lab_pin.sym} 20 1730 0 0 {name=l927 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1700 0 0 {name=l928 sig_type=std_logic lab=vdd}
+C {devices/pfet.sym} 150 1600 0 0 {name=NKEfp model=pmos_rvt nfin=1}
+C {lab_pin.sym} 170 1570 0 0 {name=l929 sig_type=std_logic lab=KE_p1}
+C {lab_pin.sym} 130 1600 0 0 {name=l930 sig_type=std_logic lab=fin}
+C {lab_pin.sym} 170 1630 0 0 {name=l931 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 170 1600 0 0 {name=l932 sig_type=std_logic lab=vdd}
+C {devices/pfet.sym} 300 1600 0 0 {name=NKEep model=pmos_rvt nfin=1}
+C {lab_pin.sym} 320 1570 0 0 {name=l933 sig_type=std_logic lab=KE_p2}
+C {lab_pin.sym} 280 1600 0 0 {name=l934 sig_type=std_logic lab=ene}
+C {lab_pin.sym} 320 1630 0 0 {name=l935 sig_type=std_logic lab=KE_p1}
+C {lab_pin.sym} 320 1600 0 0 {name=l936 sig_type=std_logic lab=vdd}
+C {devices/pfet.sym} 450 1600 0 0 {name=NKEsp model=pmos_rvt nfin=1}
+C {lab_pin.sym} 470 1570 0 0 {name=l937 sig_type=std_logic lab=mbe}
+C {lab_pin.sym} 430 1600 0 0 {name=l938 sig_type=std_logic lab=srch}
+C {lab_pin.sym} 470 1630 0 0 {name=l939 sig_type=std_logic lab=KE_p2}
+C {lab_pin.sym} 470 1600 0 0 {name=l940 sig_type=std_logic lab=vdd}
+T {Even unit keyed enable. mbe falls when tok is high while fin is high (the unit's busy half period) and is held through ene once fin is low, so ene opens only after the next falling edge at fin. In search the line idles, so srch stands in for fin. 2-fin tok device, the rest 1 fin: the gate adds two fin gates to fin against the 70 of the lattice and the enable.} -100 1450 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 800 1800 0 0 {name=NKOtn model=nmos_rvt nfin=2}
+C {lab_pin.sym} 820 1770 0 0 {name=l941 sig_type=std_logic lab=mbo}
+C {lab_pin.sym} 780 1800 0 0 {name=l942 sig_type=std_logic lab=tok}
+C {lab_pin.sym} 820 1830 0 0 {name=l943 sig_type=std_logic lab=KO_x}
+C {lab_pin.sym} 820 1800 0 0 {name=l944 sig_type=std_logic lab=vss}
+C {devices/nfet.sym} 950 1900 0 0 {name=NKOfn model=nmos_rvt nfin=1}
+C {lab_pin.sym} 970 1870 0 0 {name=l945 sig_type=std_logic lab=KO_x}
+C {lab_pin.sym} 930 1900 0 0 {name=l946 sig_type=std_logic lab=fo}
+C {lab_pin.sym} 970 1930 0 0 {name=l947 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 970 1900 0 0 {name=l948 sig_type=std_logic lab=vss}
+C {devices/nfet.sym} 1100 1900 0 0 {name=NKOmn model=nmos_rvt nfin=1}
+C {lab_pin.sym} 1120 1870 0 0 {name=l949 sig_type=std_logic lab=KO_x}
+C {lab_pin.sym} 1080 1900 0 0 {name=l950 sig_type=std_logic lab=mg}
+C {lab_pin.sym} 1120 1930 0 0 {name=l951 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 1900 0 0 {name=l952 sig_type=std_logic lab=vss}
+C {devices/nfet.sym} 1250 1900 0 0 {name=NKOsn model=nmos_rvt nfin=1}
+C {lab_pin.sym} 1270 1870 0 0 {name=l953 sig_type=std_logic lab=KO_x}
+C {lab_pin.sym} 1230 1900 0 0 {name=l954 sig_type=std_logic lab=srch}
+C {lab_pin.sym} 1270 1930 0 0 {name=l955 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1270 1900 0 0 {name=l956 sig_type=std_logic lab=vss}
+C {devices/pfet.sym} 800 1700 0 0 {name=NKOtp model=pmos_rvt nfin=1}
+C {lab_pin.sym} 820 1670 0 0 {name=l957 sig_type=std_logic lab=mbo}
+C {lab_pin.sym} 780 1700 0 0 {name=l958 sig_type=std_logic lab=tok}
+C {lab_pin.sym} 820 1730 0 0 {name=l959 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 1700 0 0 {name=l960 sig_type=std_logic lab=vdd}
+C {devices/pfet.sym} 950 1600 0 0 {name=NKOfp model=pmos_rvt nfin=1}
+C {lab_pin.sym} 970 1570 0 0 {name=l961 sig_type=std_logic lab=KO_p1}
+C {lab_pin.sym} 930 1600 0 0 {name=l962 sig_type=std_logic lab=fo}
+C {lab_pin.sym} 970 1630 0 0 {name=l963 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 970 1600 0 0 {name=l964 sig_type=std_logic lab=vdd}
+C {devices/pfet.sym} 1100 1600 0 0 {name=NKOmp model=pmos_rvt nfin=1}
+C {lab_pin.sym} 1120 1570 0 0 {name=l965 sig_type=std_logic lab=KO_p2}
+C {lab_pin.sym} 1080 1600 0 0 {name=l966 sig_type=std_logic lab=mg}
+C {lab_pin.sym} 1120 1630 0 0 {name=l967 sig_type=std_logic lab=KO_p1}
+C {lab_pin.sym} 1120 1600 0 0 {name=l968 sig_type=std_logic lab=vdd}
+C {devices/pfet.sym} 1250 1600 0 0 {name=NKOsp model=pmos_rvt nfin=1}
+C {lab_pin.sym} 1270 1570 0 0 {name=l969 sig_type=std_logic lab=mbo}
+C {lab_pin.sym} 1230 1600 0 0 {name=l970 sig_type=std_logic lab=srch}
+C {lab_pin.sym} 1270 1630 0 0 {name=l971 sig_type=std_logic lab=KO_p2}
+C {lab_pin.sym} 1270 1600 0 0 {name=l972 sig_type=std_logic lab=vdd}
+C {devices/nfet.sym} 1450 1900 0 0 {name=NMGan model=nmos_rvt nfin=2}
+C {lab_pin.sym} 1470 1870 0 0 {name=l973 sig_type=std_logic lab=mg}
+C {lab_pin.sym} 1430 1900 0 0 {name=l974 sig_type=std_logic lab=mbo}
+C {lab_pin.sym} 1470 1930 0 0 {name=l975 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1470 1900 0 0 {name=l976 sig_type=std_logic lab=vss}
+C {devices/nfet.sym} 1600 1900 0 0 {name=NMGbn model=nmos_rvt nfin=2}
+C {lab_pin.sym} 1620 1870 0 0 {name=l977 sig_type=std_logic lab=mg}
+C {lab_pin.sym} 1580 1900 0 0 {name=l978 sig_type=std_logic lab=fo}
+C {lab_pin.sym} 1620 1930 0 0 {name=l979 sig_type=std_logic lab=MG_x}
+C {lab_pin.sym} 1620 1900 0 0 {name=l980 sig_type=std_logic lab=vss}
+C {devices/nfet.sym} 1600 2000 0 0 {name=NMGcn model=nmos_rvt nfin=2}
+C {lab_pin.sym} 1620 1970 0 0 {name=l981 sig_type=std_logic lab=MG_x}
+C {lab_pin.sym} 1580 2000 0 0 {name=l982 sig_type=std_logic lab=srchb}
+C {lab_pin.sym} 1620 2030 0 0 {name=l983 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 2000 0 0 {name=l984 sig_type=std_logic lab=vss}
+C {devices/pfet.sym} 1450 1600 0 0 {name=NMGap model=pmos_rvt nfin=2}
+C {lab_pin.sym} 1470 1570 0 0 {name=l985 sig_type=std_logic lab=MG_p}
+C {lab_pin.sym} 1430 1600 0 0 {name=l986 sig_type=std_logic lab=mbo}
+C {lab_pin.sym} 1470 1630 0 0 {name=l987 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1470 1600 0 0 {name=l988 sig_type=std_logic lab=vdd}
+C {devices/pfet.sym} 1600 1600 0 0 {name=NMGbp model=pmos_rvt nfin=2}
+C {lab_pin.sym} 1620 1570 0 0 {name=l989 sig_type=std_logic lab=mg}
+C {lab_pin.sym} 1580 1600 0 0 {name=l990 sig_type=std_logic lab=fo}
+C {lab_pin.sym} 1620 1630 0 0 {name=l991 sig_type=std_logic lab=MG_p}
+C {lab_pin.sym} 1620 1600 0 0 {name=l992 sig_type=std_logic lab=vdd}
+C {devices/pfet.sym} 1750 1600 0 0 {name=NMGcp model=pmos_rvt nfin=2}
+C {lab_pin.sym} 1770 1570 0 0 {name=l993 sig_type=std_logic lab=mg}
+C {lab_pin.sym} 1730 1600 0 0 {name=l994 sig_type=std_logic lab=srchb}
+C {lab_pin.sym} 1770 1630 0 0 {name=l995 sig_type=std_logic lab=MG_p}
+C {lab_pin.sym} 1770 1600 0 0 {name=l996 sig_type=std_logic lab=vdd}
+T {Odd unit keyed enable, the same latch on fo. In tracking mg also waits for fo low, because a select written while fo is high would send an edge of its own into the lattice; in search mg is the keyed level itself and the ordered enables below keep a jump clean. mg has 2 fins for the four 3-fin enable inputs it drives.} 700 1450 0 0 0.2 0.2 {}

@@ -32,13 +32,13 @@ T {le} -55 104 0 0 0.2 0.2 {}
 B 5 -82.5 127.5 -77.5 132.5 {name=lo dir=in}
 L 4 -80 130 -60 130 {}
 T {lo} -55 124 0 0 0.2 0.2 {}
-B 5 -82.5 147.5 -77.5 152.5 {name=upd dir=in}
+B 5 -82.5 147.5 -77.5 152.5 {name=tok dir=in}
 L 4 -80 150 -60 150 {}
-T {upd} -55 144 0 0 0.2 0.2 {}
-B 5 -82.5 167.5 -77.5 172.5 {name=updb dir=in}
+T {tok} -55 144 0 0 0.2 0.2 {}
+B 5 -82.5 167.5 -77.5 172.5 {name=srch dir=in}
 B 5 -82.5 187.5 -77.5 192.5 {name=prev dir=in}
 L 4 -80 170 -60 170 {}
-T {updb} -55 164 0 0 0.2 0.2 {}
+T {srch} -55 164 0 0 0.2 0.2 {}
 L 4 -80 190 -60 190 {}
 T {prev} -55 184 0 0 0.2 0.2 {}
 B 5 77.5 7.5 82.5 12.5 {name=fout dir=out}
@@ -56,5 +56,8 @@ L 4 60 70 80 70 {}
 T {vss} 55 64 0 1 0.2 0.2 {}
 L 4 60 90 80 90 {}
 T {to_code} 55 84 0 1 0.2 0.2 {}
+B 5 77.5 107.5 82.5 112.5 {name=srchb dir=in}
+L 4 60 110 80 110 {}
+T {srchb} 55 104 0 1 0.2 0.2 {}
 T {@symname} -30 215 0 0 0.25 0.25 {}
 T {@name} -30 -30 0 0 0.25 0.25 {}

@@ -14,6 +14,8 @@ C {opin.sym} -300 -50 0 0 {name=p6 lab=strobe}
 C {opin.sym} -300 -20 0 0 {name=p7 lab=upd}
 C {iopin.sym} -300 10 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -300 40 0 0 {name=p9 lab=vss}
+C {ipin.sym} -300 70 0 0 {name=p11 lab=par}
+C {opin.sym} -300 100 0 0 {name=p12 lab=tok}
 T {4+4 fins: the receiver branch load,
 6+6 fins for about 40 fins of clock load} 0 0 0 0 0.25 0.25 {}
 C {devices/pfet.sym} 40 120 2 1 {name=Npck1 model=pmos_rvt nfin=4}
@@ -434,3 +436,62 @@ C {lab_pin.sym} 1300 1840 0 0 {name=l335 sig_type=std_logic lab=ckn}
 C {lab_pin.sym} 1500 1760 2 0 {name=l336 sig_type=std_logic lab=launch_qn}
 C {lab_pin.sym} 1400 1700 0 0 {name=l337 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1400 1900 0 0 {name=l338 sig_type=std_logic lab=vss}
+C {div8_dff.sym} 2600 1200 0 0 {name=xupdf}
+C {lab_pin.sym} 2500 1160 0 0 {name=l339 sig_type=std_logic lab=upd_q}
+C {lab_pin.sym} 2500 1200 0 0 {name=l340 sig_type=std_logic lab=ckn}
+C {lab_pin.sym} 2500 1240 0 0 {name=l341 sig_type=std_logic lab=ckp}
+C {lab_pin.sym} 2700 1160 0 0 {name=l342 sig_type=std_logic lab=uf_q}
+C {lab_pin.sym} 2600 1100 0 0 {name=l343 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2600 1300 0 0 {name=l344 sig_type=std_logic lab=vss}
+C {devices/pfet.sym} 2850 1100 0 0 {name=Nparbp model=pmos_rvt nfin=1}
+C {lab_pin.sym} 2870 1070 0 0 {name=l345 sig_type=std_logic lab=parb}
+C {lab_pin.sym} 2830 1100 0 0 {name=l346 sig_type=std_logic lab=par}
+C {lab_pin.sym} 2870 1130 0 0 {name=l347 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2870 1100 0 0 {name=l348 sig_type=std_logic lab=vdd}
+C {devices/nfet.sym} 2850 1200 0 0 {name=Nparbn model=nmos_rvt nfin=1}
+C {lab_pin.sym} 2870 1170 0 0 {name=l349 sig_type=std_logic lab=parb}
+C {lab_pin.sym} 2830 1200 0 0 {name=l350 sig_type=std_logic lab=par}
+C {lab_pin.sym} 2870 1230 0 0 {name=l351 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2870 1200 0 0 {name=l352 sig_type=std_logic lab=vss}
+C {devices/nfet.sym} 3000 1200 0 0 {name=Ntokan model=nmos_rvt nfin=2}
+C {lab_pin.sym} 3020 1170 0 0 {name=l353 sig_type=std_logic lab=tokm}
+C {lab_pin.sym} 2980 1200 0 0 {name=l354 sig_type=std_logic lab=parb}
+C {lab_pin.sym} 3020 1230 0 0 {name=l355 sig_type=std_logic lab=upd_q}
+C {lab_pin.sym} 3020 1200 0 0 {name=l356 sig_type=std_logic lab=vss}
+C {devices/pfet.sym} 3000 1100 0 0 {name=Ntokap model=pmos_rvt nfin=2}
+C {lab_pin.sym} 3020 1070 0 0 {name=l357 sig_type=std_logic lab=tokm}
+C {lab_pin.sym} 2980 1100 0 0 {name=l358 sig_type=std_logic lab=par}
+C {lab_pin.sym} 3020 1130 0 0 {name=l359 sig_type=std_logic lab=upd_q}
+C {lab_pin.sym} 3020 1100 0 0 {name=l360 sig_type=std_logic lab=vdd}
+C {devices/nfet.sym} 3150 1200 0 0 {name=Ntokbn model=nmos_rvt nfin=2}
+C {lab_pin.sym} 3170 1170 0 0 {name=l361 sig_type=std_logic lab=tokm}
+C {lab_pin.sym} 3130 1200 0 0 {name=l362 sig_type=std_logic lab=par}
+C {lab_pin.sym} 3170 1230 0 0 {name=l363 sig_type=std_logic lab=uf_q}
+C {lab_pin.sym} 3170 1200 0 0 {name=l364 sig_type=std_logic lab=vss}
+C {devices/pfet.sym} 3150 1100 0 0 {name=Ntokbp model=pmos_rvt nfin=2}
+C {lab_pin.sym} 3170 1070 0 0 {name=l365 sig_type=std_logic lab=tokm}
+C {lab_pin.sym} 3130 1100 0 0 {name=l366 sig_type=std_logic lab=parb}
+C {lab_pin.sym} 3170 1130 0 0 {name=l367 sig_type=std_logic lab=uf_q}
+C {lab_pin.sym} 3170 1100 0 0 {name=l368 sig_type=std_logic lab=vdd}
+C {devices/nfet.sym} 3300 1200 0 0 {name=Ntok1n model=nmos_rvt nfin=2}
+C {lab_pin.sym} 3320 1170 0 0 {name=l369 sig_type=std_logic lab=tok_n}
+C {lab_pin.sym} 3280 1200 0 0 {name=l370 sig_type=std_logic lab=tokm}
+C {lab_pin.sym} 3320 1230 0 0 {name=l371 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3320 1200 0 0 {name=l372 sig_type=std_logic lab=vss}
+C {devices/pfet.sym} 3300 1100 0 0 {name=Ntok1p model=pmos_rvt nfin=2}
+C {lab_pin.sym} 3320 1070 0 0 {name=l373 sig_type=std_logic lab=tok_n}
+C {lab_pin.sym} 3280 1100 0 0 {name=l374 sig_type=std_logic lab=tokm}
+C {lab_pin.sym} 3320 1130 0 0 {name=l375 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3320 1100 0 0 {name=l376 sig_type=std_logic lab=vdd}
+C {devices/nfet.sym} 3450 1200 0 0 {name=Ntok2n model=nmos_rvt nfin=6}
+C {lab_pin.sym} 3470 1170 0 0 {name=l377 sig_type=std_logic lab=tok}
+C {lab_pin.sym} 3430 1200 0 0 {name=l378 sig_type=std_logic lab=tok_n}
+C {lab_pin.sym} 3470 1230 0 0 {name=l379 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3470 1200 0 0 {name=l380 sig_type=std_logic lab=vss}
+C {devices/pfet.sym} 3450 1100 0 0 {name=Ntok2p model=pmos_rvt nfin=6}
+C {lab_pin.sym} 3470 1070 0 0 {name=l381 sig_type=std_logic lab=tok}
+C {lab_pin.sym} 3430 1100 0 0 {name=l382 sig_type=std_logic lab=tok_n}
+C {lab_pin.sym} 3470 1130 0 0 {name=l383 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3470 1100 0 0 {name=l384 sig_type=std_logic lab=vdd}
+T {tok keys the code loads of the line to one edge. It is upd, a fixed delay after a rising edge of ck, when par is low (the changing coarse unit is even), and upd retimed to the next falling edge of ck (uf_q) when par is high. Either way it follows the edge half a period before the one after which the changing unit and the fine register load.} 2500 900 0 0 0.2 0.2 {}
+T {2-fin mux and first inverter, 6-fin driver as for upd: tok drives the coarse cell's 6-fin buffer and the fine register's sample gate} 2500 940 0 0 0.2 0.2 {}

@@ -36,6 +36,12 @@ B 5 -102.5 -2.5 -97.5 2.5 {name=f2 dir=in}
 B 5 -102.5 17.5 -97.5 22.5 {name=f3 dir=in}
 B 5 -102.5 37.5 -97.5 42.5 {name=f4 dir=in}
 B 5 -102.5 57.5 -97.5 62.5 {name=upd dir=in}
+B 5 97.5 -22.5 102.5 -17.5 {name=tok dir=in}
+L 4 80 -20 100 -20 {}
+T {tok} 75 -26 0 1 0.2 0.2 {}
+B 5 97.5 -2.5 102.5 2.5 {name=par dir=in}
+L 4 80 0 100 0 {}
+T {par} 75 -6 0 1 0.2 0.2 {}
 B 5 -2.5 -102.5 2.5 -97.5 {name=vdd dir=inout}
 B 5 -2.5 97.5 2.5 102.5 {name=vss dir=inout}
 T {@symname} -40 -6 0 0 0.25 0.25 {}

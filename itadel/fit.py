@@ -52,12 +52,12 @@ def _mux_tree(prefix, taps, bits):
     return lines
 
 
-def _table_cell(name, port_bits, delays_ps):
+def _table_cell(name, port_bits, delays_ps, inputs="upd", trailing=""):
     """A stand-in whose delay at each code is one tap off the input, picked by latched code bits."""
     bits = len(port_bits)
     ports = " ".join(port_bits)
     digital = " ".join(f"d{i}" for i in range(bits))
-    lines = [f".subckt {name} in out {ports} upd vdd vss",
+    lines = [f".subckt {name} in out {ports} {inputs} vdd vss {trailing}".rstrip(),
              f"aadc [in {ports} upd] [ind {digital} updd] beh_adc"]
     lines += [f"al{i} d{i} updd NULL NULL k{i} k{i}b beh_latch" for i in range(bits)]
     taps = []
@@ -100,8 +100,10 @@ def table_standins(blocks, shift_ps=0.0):
                "fine0_ps": blocks["fine0_ps"], "drv_ps": driver, "tree_ps": tree,
                "coarse_step_mean_ps": 0.0, "fine_step_ps": 0.0}
     text = behavioural_params(figures, blocks.get("detector_ck_ps", 5.0), blocks.get("detector_d_ps", 5.0))
-    text += "\n".join(_table_cell("coarse_tab", [f"c{i}" for i in range(6)], coarse_delays)) + "\n"
-    text += "\n".join(_table_cell("fine_tab", [f"f{i}" for i in range(5)], fine_delays)) + "\n"
+    text += "\n".join(_table_cell("coarse_tab", [f"c{i}" for i in range(6)], coarse_delays,
+                                   trailing="search")) + "\n"
+    text += "\n".join(_table_cell("fine_tab", [f"f{i}" for i in range(5)], fine_delays,
+                                   inputs="upd tok par")) + "\n"
     return text
 
 

@@ -10,6 +10,7 @@ module itadel_ctrl (
     output logic [4:0]  fine,
     output logic        search,
     output logic        load,
+    output logic        par,
     output logic        lock,
     output logic        lol,
     output logic        stuck,
@@ -701,6 +702,17 @@ module itadel_ctrl (
     assign fine = started ? fine_q : preset_fine;
     assign search = started ? search_q : ~preset_hold;
     assign load = started ? load_q : 1'b1;
+
+    // parity of the lower of the last and the present coarse code: the line keys both parts of a
+    // handover to the edge that this unit loads after. Search loads with the line idle low, so 0.
+    // par may glitch just after a clk_div edge, while no load is open
+    logic [5:0] coarse_last;
+
+    always_ff @(posedge clk_div or negedge reg_rst_n)
+        if (!reg_rst_n) coarse_last <= 6'd0;
+        else            coarse_last <= coarse;
+
+    assign par = ~search & (coarse < coarse_last ? coarse[0] : coarse_last[0]);
     assign stuck = (div_run & park_stuck) | rate_stuck_sync;
     assign lol = div_run & lol_q;
     assign lor = lor_raw & ~stuck;

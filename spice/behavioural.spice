@@ -37,7 +37,7 @@ adac [outd] [leaf] beh_dac
 .ends
 
 * count n after each ck edge, edge 0 giving n = 0; outputs decoded one edge early and registered
-.subckt div8_beh ck ckin search load gated ckdiv strobe upd vdd vss
+.subckt div8_beh ck ckin search load gated ckdiv strobe upd par tok vdd vss
 aadc [ck ckin search load] [ckd ckind searchd loadd] beh_adc
 acnt0 q0b ckd NULL NULL q0 q0b beh_dff
 acnt1 q1b q0b NULL NULL q1 q1b beh_dff
@@ -69,10 +69,11 @@ aholdsearch [hold searchs] holdsearch beh_and
 agate [passtrack passwin holdsearch] gatedd0 beh_or
 agdel gatedd0 gatedd beh_gate_delay
 .model beh_gate_delay d_buffer(rise_delay={beh_gate_rise-beh_bridge-beh_gate_pair} fall_delay={beh_gate_fall-beh_bridge-beh_gate_pair})
-adac [gatedd ckdivd strobed updd] [gated ckdiv strobe upd] beh_dac
+* tok is upd here: the stand-ins load whole codes, so the half period of par does not arise
+adac [gatedd ckdivd strobed updd updd] [gated ckdiv strobe upd tok] beh_dac
 .ends
 
-.subckt coarse_beh in out c0 c1 c2 c3 c4 c5 upd vdd vss
+.subckt coarse_beh in out c0 c1 c2 c3 c4 c5 upd vdd vss search
 aadc [in c0 c1 c2 c3 c4 c5 upd] [ind d0 d1 d2 d3 d4 d5 updd] beh_adc
 al0 d0 updd NULL NULL k0 k0b beh_latch
 al1 d1 updd NULL NULL k1 k1b beh_latch
@@ -91,7 +92,7 @@ xb5 s5 k5 k5b s6 beh_stage step={32*beh_coarse_step}
 adac [s6] [out] beh_dac
 .ends
 
-.subckt fine_beh in out f0 f1 f2 f3 f4 upd vdd vss
+.subckt fine_beh in out f0 f1 f2 f3 f4 upd tok par vdd vss
 aadc [in f0 f1 f2 f3 f4 upd] [ind d0 d1 d2 d3 d4 updd] beh_adc
 al0 d0 updd NULL NULL k0 k0b beh_latch
 al1 d1 updd NULL NULL k1 k1b beh_latch

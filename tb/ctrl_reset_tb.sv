@@ -2,7 +2,7 @@
 
 module ctrl_reset_tb;
 
-    localparam int OUTPUT_BITS = 6 + 5 + 1 + 1 + 1 + 1 + 1 + 1 + 16;
+    localparam int OUTPUT_BITS = 6 + 5 + 1 + 1 + 1 + 1 + 1 + 1 + 16 + 1;
 
     logic clk_div = 1'b0;
     logic clk_hk = 1'b0;
@@ -21,7 +21,8 @@ module ctrl_reset_tb;
         .clk_div(clk_div), .clk_hk(clk_hk), .rst_n(rst_n), .reg_rst_n(reg_rst_n), .pd_q(pd_q),
         .coarse(outputs[5:0]), .fine(outputs[10:6]), .search(outputs[11]), .load(outputs[12]),
         .lock(outputs[13]), .lol(outputs[14]), .stuck(outputs[15]), .lor(outputs[16]),
-        .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(outputs[32:17])
+        .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(outputs[32:17]),
+        .par(outputs[33])
     );
 
     // 400 MHz divided clock when running, free-running housekeeping clock

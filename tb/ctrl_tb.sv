@@ -40,12 +40,12 @@ module ctrl_tb;
     logic reg_we = 1'b0;
     wire [5:0] coarse;
     wire [4:0] fine;
-    wire search, load, lock, lol, stuck, lor;
+    wire search, load, par, lock, lol, stuck, lor;
     wire [15:0] reg_rdata;
 
     itadel_ctrl dut (
         .clk_div(clk_div), .clk_hk(clk_hk), .rst_n(rst_n), .reg_rst_n(reg_rst_n), .pd_q(pd_q),
-        .coarse(coarse), .fine(fine), .search(search), .load(load), .lock(lock), .lol(lol),
+        .coarse(coarse), .fine(fine), .search(search), .load(load), .par(par), .lock(lock), .lol(lol),
         .stuck(stuck), .lor(lor), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we),
         .reg_rdata(reg_rdata)
     );
@@ -475,6 +475,10 @@ module ctrl_tb;
         if (load !== changed)
             violation(M_LOAD, $sformatf("load %b with codes %0d/%0d -> %0d/%0d", load,
                                         edge_coarse, edge_fine, coarse, fine));
+        // the line keys a handover to the lower of the two coarse units, so par carries its parity
+        if (load === 1'b1 && par !== (search === 1'b1 ? 1'b0 : coarse < edge_coarse ? coarse[0] : edge_coarse[0]))
+            violation(M_LOAD, $sformatf("par %b with codes %0d/%0d -> %0d/%0d search %b", par,
+                                        edge_coarse, edge_fine, coarse, fine, search));
         if (edge_stuck === 1'b1 && stuck === 1'b1 && (changed || search !== 1'b0 || load !== 1'b0))
             violation(M_STUCK, $sformatf("parked loop moved: %0d/%0d -> %0d/%0d search %b load %b",
                                          edge_coarse, edge_fine, coarse, fine, search, load));

@@ -153,24 +153,51 @@ def test_calibration_refuses_bad_paths():
 
 def test_handover_sequence_follows_the_controller():
     codes, handovers = codestep.handover_sequence([(10, 9), (20, 8)])
-    assert codes == [(10, 23), (11, 15), (11, 8), (10, 16), (20, 23), (21, 16), (21, 8), (20, 15)]
-    assert handovers == [(0, 1), (0, 3), (4, 5), (4, 7)]
+    assert codes == [(9, 16), (10, 8), (10, 16), (11, 8), (10, 16), (9, 24),
+                     (19, 16), (20, 9), (20, 16), (21, 9), (20, 16), (19, 23)]
+    assert handovers == [(0, 1), (0, 3), (0, 4), (0, 5), (6, 7), (6, 9), (6, 10), (6, 11)]
+    # both parities of the changing unit, up and down, at each lock code
+    assert [codestep.changing_unit(codes[k - 1], codes[k]) for _, k in handovers] == [9, 10, 10, 9,
+                                                                                       19, 20, 20, 19]
 
 
-def test_rungs_take_both_parities_at_each_lock_code():
-    assert codestep.handover_rungs([(10, 9), (20, 8)]) == [(9, 9), (10, 9), (19, 8), (20, 8)]
-    assert codestep.handover_rungs([(20, 8), (10, 9)]) == [(9, 9), (10, 9), (19, 8), (20, 8)]
-    # neighbouring lock codes share the rung between them
-    assert codestep.handover_rungs([(6, 9), (5, 9)]) == [(4, 9), (5, 9), (6, 9)]
-    codes, handovers = codestep.handover_sequence(codestep.handover_rungs([(10, 9)]))
-    assert codes == [(9, 23), (10, 15), (10, 8), (9, 16), (10, 23), (11, 15), (11, 8), (10, 16)]
-    assert handovers == [(0, 1), (0, 3), (4, 5), (4, 7)]
+def test_blocks_are_distinct_lock_codes_in_order():
+    assert codestep.handover_blocks([(20, 8), (10, 9)]) == [(10, 9), (20, 8)]
+    assert codestep.handover_blocks([(10, 9), (10, 9)]) == [(10, 9)]
 
 
-@pytest.mark.parametrize("locks", [[], [(0, 9)], [(10, 9), (47, 9)]])
-def test_rungs_refuse_no_lock_code_or_one_at_an_end(locks):
+@pytest.mark.parametrize("locks", [[], [(0, 9)], [(10, 9), (47, 9)], [(10, 17)], [(10, 1)]])
+def test_blocks_refuse_no_lock_code_one_at_an_end_or_a_ratio_out_of_range(locks):
     with pytest.raises(bench.BenchError):
-        codestep.handover_rungs(locks)
+        codestep.handover_blocks(locks)
+
+
+def test_unit_probes_name_the_enable_and_forward_input_of_each_parity():
+    assert codestep.unit_probes(0) == ("xcore.xcoarse.x0.ene", "xcore.xcoarse.in")
+    assert codestep.unit_probes(10) == ("xcore.xcoarse.x5.ene", "xcore.xcoarse.f10")
+    assert codestep.unit_probes(11) == ("xcore.xcoarse.x5.ef", "xcore.xcoarse.x5.fo")
+
+
+def test_enable_margins_measure_from_the_edges_on_both_sides():
+    time = np.arange(0.0, 4e-9, 1e-12)
+    frames = np.array([1e-9, 2e-9, 3e-9])
+    codes = [(10, 16), (11, 8)]
+    forward = clock(time, PERIOD, 5e-12)
+    # the enable of unit 10 opens 40 ps after an edge at its input in the handover's frame, after the
+    # lead word and the word before it
+    opening = 2e-9 + 3 * PERIOD + 10e-12 + 40e-12
+    enable = np.where(time > opening, VDD, 0.0)
+    wave = {"time": time, "v(xcore.xcoarse.x5.ene)": enable, "v(xcore.xcoarse.f10)": forward}
+    margins = codestep.enable_margins(wave, VDD / 2, frames, codes, [(0, 1)])
+    assert margins[0]["unit"] == 10
+    assert margins[0]["after_edge"] == pytest.approx(40e-12, abs=2e-12)
+    assert margins[0]["before_edge"] == pytest.approx(PERIOD / 2 - 40e-12, abs=2e-12)
+    with pytest.raises(bench.BenchError):
+        codestep.enable_margins({"time": time, "v(xcore.xcoarse.f10)": forward}, VDD / 2, frames, codes,
+                                [(0, 1)])
+    with pytest.raises(bench.BenchError):
+        codestep.enable_margins({**wave, "v(xcore.xcoarse.x5.ene)": np.zeros_like(time)}, VDD / 2, frames,
+                                codes, [(0, 1)])
 
 
 def tracking_wave(codes, split=None, shift=None, runt=None, tail=2):
@@ -203,13 +230,13 @@ def tracking_wave(codes, split=None, shift=None, runt=None, tail=2):
             "v(leaf)": from_edges(time, rises, falls)}
 
 
-PAIRS = codestep.handover_rungs([(10, 9), (20, 9)])
+BLOCKS = codestep.handover_blocks([(10, 9), (20, 9)])
 # handover frames of the run, one a row, in the order of the rows
-HANDOVER_FRAMES = [codestep.LEAD + 2 * row + 1 for row in range(8)]
+HANDOVER_FRAMES = [codestep.LEAD + frame for frame in (1, 3, 4, 5, 7, 9, 10, 11)]
 
 
 def tracking(**options):
-    codes, handovers = codestep.handover_sequence(PAIRS)
+    codes, handovers = codestep.handover_sequence(BLOCKS)
     # predictions a few picoseconds off, as the search paths are
     predicted = {code: path(code) + 4e-12 for code in codes}
     return codestep.tracking_pulses(tracking_wave(codes, **options), VDD / 2, PERIOD, codes, handovers,
@@ -220,8 +247,8 @@ def test_tracking_of_clean_handovers():
     rows, extra, missing = tracking()
     assert extra == 0 and missing == 0
     assert [(row["from"], row["to"]) for row in rows] == [
-        ((9, 23), (10, 15)), ((10, 8), (9, 16)), ((10, 23), (11, 15)), ((11, 8), (10, 16)),
-        ((19, 23), (20, 15)), ((20, 8), (19, 16)), ((20, 23), (21, 15)), ((21, 8), (20, 16))]
+        ((9, 16), (10, 8)), ((10, 16), (11, 8)), ((11, 8), (10, 16)), ((10, 16), (9, 24)),
+        ((19, 16), (20, 8)), ((20, 16), (21, 8)), ((21, 8), (20, 16)), ((20, 16), (19, 24))]
     for row in rows:
         # each handover moves the path by 1.5 ps, and the fall is 3 ps later than the rise
         assert 48.0 < row["pulse_pct"] < 50.0
@@ -255,7 +282,7 @@ def test_tracking_counts_a_runt():
 
 
 def test_tracking_refuses_a_short_run_or_a_dead_leaf():
-    codes, handovers = codestep.handover_sequence(PAIRS)
+    codes, handovers = codestep.handover_sequence(BLOCKS)
     predicted = {code: path(code) for code in codes}
     wave = tracking_wave(codes)
     with pytest.raises(bench.BenchError):

@@ -117,8 +117,9 @@ def test_held_state_at_an_even_code():
 
 def test_code_levels_follow_the_port_order():
     levels = duty.code_levels(47, 31)
-    assert list(levels) == ["c0", "c1", "c2", "c3", "c4", "c5", "f0", "f1", "f2", "f3", "f4", "search", "load"]
+    assert list(levels) == ["c0", "c1", "c2", "c3", "c4", "c5", "f0", "f1", "f2", "f3", "f4", "search", "load", "par"]
     assert [levels[f"c{b}"] for b in range(6)] == [1, 1, 1, 1, 0, 1]
+    assert levels["par"] == 1 and duty.code_levels(10, 5)["par"] == 0
 
 
 def test_check_held_refuses_a_lost_or_missing_node():

@@ -1,0 +1,36 @@
+# Both parts of a handover keyed to one edge
+
+A tracking handover changes exactly one coarse unit, the lower of the two turn units (unit c going from turn to pass when the code steps from c to c+1, unit c-1 going from pass to turn when it steps from c to c-1), and it changes the fine code. Units at or beyond the turn hold the same selects before and after. The leaf moves by the net change alone only if one edge is the first to see both new parts, at every rate and at every parity of that unit.
+
+## Where each part can load
+
+A unit's selects can only change glitch-free while its forward input is at the controlling level of its NANDs (low), so an even unit (whose forward input has the polarity of the line input) loads after a falling edge of the line input and its first new edge is a rising one, and an odd unit loads after a rising edge and its first new edge is a falling one. The fine register switches gate loads on mid and out, so it can load in either half period as long as the parked units wait at the level that the node has in that half period. The fine register therefore takes its half period from the parity of the changing unit (port par, driven by the controller), and its parking rails follow par.
+
+## Why a fixed upd phase cannot key both
+
+Call the edge after which the changing unit loads e-1 (the idle-making edge) and the first new edge e. Let F be the delay from the line input to the changing unit and L the delay of the coarse and fine lines together. An enable that rises at one fixed time after the reference edge is met by unit k and by the fine register at times that differ by the delay between them (D = L - F). If it arrives between e-1 passing the unit and e-1 leaving the fine line, the unit takes e as its first new edge and the fine register e+2, which is a split. That band is D wide in every period, and D runs to about 100 ps at the lock codes, so the band can be avoided at no fixed phase over 2.5 to 4.0 GHz. The turn unit's own latch enable has the same problem on its own (doc/notes/upd-phase-band.md).
+
+## The chosen timing
+
+Each load point samples a common token, tok, with a latch clocked by its own edges, and loads after the first idle-making edge that follows the half period in which it took the token:
+
+- Every coarse unit has a set-reset latch (mbe for an even unit, mbo for an odd one). It is set while tok is high and the unit's forward input is high (its busy half period), held through the unit's own enable once the input is low, and cleared when tok falls. The unit's select latch then opens after the next falling edge at its forward input. An odd unit in tracking also waits for fo low before either select may change, because a select written while fo is high sends an edge of its own into the lattice. In search the line idles, so srch stands in for the forward input and the ordered enables of the odd unit keep a jump clean, as before.
+- The fine register keeps its sample and arm latches, clocked by cx (out, or out inverted when par is high): sample follows tok while cx is low, armed takes it while cx is high, and the register loads while cx is low and armed is high.
+- div8 launches tok half a period before e-1 passes its own clock: tok is upd, a fixed delay u after a rising edge of ck, when par is low, and upd retimed on the next falling edge of ck when par is high. In both cases tok follows the non-idle-making edge e-2 by a fixed delay d (about u plus two buffers).
+
+Working the edge times through, with g the delay of the pulse gate and every time taken from the edge e-2 at the divider's clock:
+
+| Point | Takes the token at | Condition for taking e-1 |
+|---|---|---|
+| changing unit | the busy half period from e-2 to e-1 at the unit, g + F to g + F + T/2 | d between g + F - T/2 and g + F + T/2 |
+| fine register | the rise of cx as e-2 leaves the fine line, g + L | d between g + L - T and g + L |
+
+In lock the whole path is one period, so L is less than T less the receivers, driver and tree (about 100 ps), F is less than T/2, and L is more than 100 ps at every lock code from 2.5 to 4.0 GHz. With d of about 40 to 60 ps both conditions hold at every rate in the range and at every lock code, with some 40 ps or more of margin on each side, so the unit and the register both load after e-1 and the edge e is the first to see both new parts. No condition depends on where upd falls against the line, so the band of R31 does not arise. Both latches resolve a late token within a half period of the line's own clock, which is far from either bound.
+
+## Cost
+
+The keyed latches add 7 devices to each even unit and 13 to each odd one, 480 in the lattice, and the fine register and div8 add about 60, about 17% more devices in the core. Every transistor bench grows by about that share of its run time (doc/notes/simulation-cost.md).
+
+## Status
+
+Built: cells/coarse_pair.sch, cells/coarse.sch, cells/fine.sch, cells/fine_load_high.sch, cells/fine_load_low.sch, cells/div8.sch, the controller's par output and the code sequence of the line benches. The runs are in doc/runs.rst (Handovers keyed to one edge).

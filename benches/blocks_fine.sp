@@ -34,7 +34,7 @@ vdd vdd 0 pwl(0 0 100p {vdd})
 rsource launch source {200*rspread}
 csource source 0 {2f*cspread}
 xend source in vdd 0 line_end
-xfine in out f0 f1 f2 f3 f4 upd vdd 0 fine
+xfine in out f0 f1 f2 f3 f4 upd upd 0 vdd 0 fine
 xdrv out trunk vdd 0 drv
 xtree trunk leaf vdd 0 tree
 

@@ -24,12 +24,12 @@ Cref rxin_ref 0 {2f*cspread}
 xrx_ref rxin_ref ck_path ck_det vdd 0 rx
 
 * divider in tracking, so that its gate passes every pulse
-xdiv8 ck_path ck_path 0 0 gated ckdiv strobe upd_div vdd 0 div8
+xdiv8 ck_path ck_path 0 0 gated ckdiv strobe upd_div 0 tok_div vdd 0 div8
 xckdiv ckdiv vdd 0 pin_load
 xupd_div upd_div vdd 0 pin_load
 
-xcoarse gated coarse_out c0 c1 c2 c3 c4 c5 upd vdd 0 coarse
-xfine coarse_out fine_out f0 f1 f2 f3 f4 fine_upd vdd 0 fine
+xcoarse gated coarse_out c0 c1 c2 c3 c4 c5 upd vdd 0 vdd coarse
+xfine coarse_out fine_out f0 f1 f2 f3 f4 fine_upd fine_upd 0 vdd 0 fine
 xdrv fine_out trunk vdd 0 drv
 xtree trunk leaf vdd 0 tree
 

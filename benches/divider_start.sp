@@ -12,7 +12,7 @@ Csource ref 0 {8f*cspread}
 Rref ref rxin_ref {200*rspread}
 Cref rxin_ref 0 {2f*cspread}
 xrx_ref rxin_ref ck_path ck_det vdd 0 rx
-xdiv8 ck_path ck_path search load gated ckdiv strobe upd vdd 0 div8
+xdiv8 ck_path ck_path search load gated ckdiv strobe upd 0 tok_div vdd 0 div8
 
 * the gate and the detector as loads, and no sample before the first frame
 xgate_load gated vdd 0 pin_load

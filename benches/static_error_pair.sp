@@ -24,7 +24,7 @@ xrx_ref rxin_ref ck_path ck_det vdd vss rx
 * div8 in tracking, the gate into the first coarse unit
 xsearch vdd search vdd vss static_error_inv
 xload vss load vdd vss static_error_inv
-xdiv8 ck_path ck_path search load gated ckdiv strobe_div upd vdd vss div8
+xdiv8 ck_path ck_path search load gated ckdiv strobe_div upd 0 tok_div vdd vss div8
 xline gated vdd line_n vdd vss static_error_nand2
 xckdiv_load ckdiv ckdiv_n vdd vss static_error_inv
 xstrobe_load strobe_div strobe_div_n vdd vss static_error_inv

@@ -27,7 +27,7 @@ vc5 c5 0 {vdd}
 vupd us 0 pwl(0 0 80p 0 100p {vdd} 300p {vdd} 320p 0)
 rupd us upd {200*rspread}
 
-xline in out c0 c1 c2 c3 c4 c5 upd vdd vss coarse
+xline in out c0 c1 c2 c3 c4 c5 upd vdd vss vdd coarse
 
 * fine line first inverter and its own load
 Nlp1 outb out vdd vdd pmos_rvt nfin=8

@@ -33,7 +33,7 @@ rc5 cs5 c5 {200*rspread}
 vupd us 0 pwl(0.000n 0 0.100n 0 0.120n {vdd} 0.600n {vdd} 0.620n 0 1.450n 0 1.470n {vdd} 1.700n {vdd} 1.720n 0 2.550n 0 2.570n {vdd} 2.800n {vdd} 2.820n 0)
 rupd us upd {200*rspread}
 
-xline in out c0 c1 c2 c3 c4 c5 upd vdd vss coarse
+xline in out c0 c1 c2 c3 c4 c5 upd vdd vss vdd coarse
 
 * fine line first inverter and its own load
 Nlp1 outb out vdd vdd pmos_rvt nfin=8

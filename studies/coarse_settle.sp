@@ -22,7 +22,7 @@ vupd us 0 pwl(0 0 0.1n 0 0.12n {vdd} 0.6n {vdd} 0.62n 0 1.5n 0 1.52n {vdd} 1.75n
 rupd us upd {200*rspread}
 cupd upd 0 {4f*cspread}
 
-xline in out c0 c1 c2 c3 c4 c5 upd vdd vss coarse
+xline in out c0 c1 c2 c3 c4 c5 upd vdd vss vdd coarse
 
 .option method=trap
 .tran 1p 2.2n 0 1p uic

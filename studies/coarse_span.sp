@@ -33,7 +33,7 @@ rc5 cs5 c5 {200*rspread}
 vupd us 0 pwl(0.000n 0 0.100n 0 0.120n {vdd} 0.600n {vdd} 0.620n 0 0.750n 0 0.770n {vdd} 1.000n {vdd} 1.020n 0 1.500n 0 1.520n {vdd} 1.750n {vdd} 1.770n 0)
 rupd us upd {200*rspread}
 
-xline in out c0 c1 c2 c3 c4 c5 upd vdd vss coarse
+xline in out c0 c1 c2 c3 c4 c5 upd vdd vss vdd coarse
 
 * fine line first inverter and its own load
 Nlp1 outb out vdd vdd pmos_rvt nfin=8

@@ -33,7 +33,7 @@ rc5 cs5 c5 {200*rspread}
 vupd us 0 pwl(0.000n 0 0.100n 0 0.120n {vdd} 0.600n {vdd} 0.620n 0 1.700n 0 1.720n {vdd} 1.950n {vdd} 1.970n 0 2.760n 0 2.780n {vdd} 3.010n {vdd} 3.030n 0 3.820n 0 3.840n {vdd} 4.070n {vdd} 4.090n 0 4.880n 0 4.900n {vdd} 5.130n {vdd} 5.150n 0)
 rupd us upd {200*rspread}
 
-xline in out c0 c1 c2 c3 c4 c5 upd vdd vss coarse
+xline in out c0 c1 c2 c3 c4 c5 upd vdd vss vdd coarse
 
 * fine line first inverter and its own load
 Nlp1 outb out vdd vdd pmos_rvt nfin=8

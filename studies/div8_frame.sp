@@ -49,7 +49,7 @@ rs_fb data_leaf rxin_fb {200*rspread}
 cs_fb rxin_fb 0 {2f*cspread}
 xrx_fb rxin_fb fb_path fb_det vdd vss rx
 
-xdut ck_path ck_path search load gated ckdiv strobe upd vdd vss div8
+xdut ck_path ck_path search load gated ckdiv strobe upd 0 tok_div vdd vss div8
 
 * gated into a copy of the coarse line input: forward and turn nands of unit 0 at code 0,
 * and the select enable gate

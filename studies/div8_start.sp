@@ -24,7 +24,7 @@ xrx1 rx_in rx_n vdd vss bench_inv np=9 nn=8
 xrx2 rx_n ref vdd vss bench_inv np=7 nn=6
 cref ref 0 {wire}
 xpd_ck ref pd_ck_n vdd vss bench_inv np=4 nn=4
-xdut ref ref search load gated ckdiv strobe upd vdd vss div8
+xdut ref ref search load gated ckdiv strobe upd 0 tok_div vdd vss div8
 xline gated vdd line_n vdd vss bench_nand2 np=16 nn=16
 xline2 line_n line_p vdd vss bench_inv np=8 nn=8
 cgated gated 0 {wire}

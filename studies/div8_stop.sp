@@ -57,7 +57,7 @@ xsearch2 search_n search vdd vss bench_inv np=2 nn=2
 xload1 vdd load_n vdd vss bench_inv np=2 nn=2
 xload2 load_n load vdd vss bench_inv np=2 nn=2
 
-xdut ref ref search load gated ckdiv strobe upd vdd vss div8
+xdut ref ref search load gated ckdiv strobe upd 0 tok_div vdd vss div8
 
 xline gated vdd line_n vdd vss bench_nand2 np=16 nn=16
 xline2 line_n line_p vdd vss bench_inv np=8 nn=8

@@ -43,7 +43,7 @@ Cref rxin_ref 0 {2f*cspread}
 xrx_ref rxin_ref ck_path ck_det vdd 0 rx
 
 * divider in tracking, its gate into the line input
-xdiv8 ck_path ck_path 0 0 gated ckdiv strobe div_upd vdd 0 div8
+xdiv8 ck_path ck_path 0 0 gated ckdiv strobe div_upd 0 tok_div vdd 0 div8
 xline gated vdd 0 line_input
 xckdiv ckdiv vdd 0 pin_load
 xstrobe strobe vdd 0 pin_load

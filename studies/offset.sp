@@ -32,7 +32,7 @@ xrx_ref rxin_ref ck_path ck_det vdd vss rx
 * div8 in tracking, gated output into a coarse line input
 xsearch vdd search vdd vss offset_inv
 xload vss load vdd vss offset_inv
-xdiv8 ck_path ck_path search load gated ckdiv strobe_div upd vdd vss div8
+xdiv8 ck_path ck_path search load gated ckdiv strobe_div upd 0 tok_div vdd vss div8
 xline gated vdd line_n vdd vss offset_nand2
 xckdiv_load ckdiv ckdiv_n vdd vss offset_inv
 xstrobe_load strobe_div strobe_div_n vdd vss offset_inv

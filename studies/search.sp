@@ -32,7 +32,7 @@ xrx_ref rxin_ref ck_path ck_det vdd vss rx
 * div8 held in search, gated output into a coarse line input
 xsearch vss search vdd vss search_inv
 xload vss load vdd vss search_inv
-xdiv8 ck_path ck_path search load gated ckdiv strobe upd vdd vss div8
+xdiv8 ck_path ck_path search load gated ckdiv strobe upd 0 tok_div vdd vss div8
 xline gated vdd line_n vdd vss search_nand2
 xckdiv_load ckdiv ckdiv_n vdd vss search_inv
 xupd_load upd upd_n vdd vss search_inv

@@ -2,7 +2,7 @@
 VENV := .venv
 PYTHON := $(CURDIR)/$(VENV)/bin/python
 XSCHEM ?= xschem
-CELLS := rx div8 coarse fine drv tree pd
+CELLS := rx div8 coarse fine drv tree pd rxload
 CORNER ?= tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
@@ -226,3 +226,8 @@ duty40: netlists
 	wait $$first; first_status=$$?; wait $$second; test $$first_status = 0 -a $$? = 0
 	bash -o pipefail -c '$(PYTHON) benches/duty_seeds.py --signoff 10 build/$(DUTY40)_1to20.txt \
 	  build/$(DUTY40)_21to40.txt | tee build/$(DUTY40).txt'
+
+# ck_path's delay with div8 against the rxload dummy on the same receiver (figures in build/branch_load_CORNER.txt)
+.PHONY: branchload
+branchload: netlists
+	bash -o pipefail -c '$(PYTHON) benches/branch_load.py --corner $(CORNER) --run build/runs/branch_load_$(CORNER) | tee build/branch_load_$(CORNER).txt'

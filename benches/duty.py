@@ -154,7 +154,7 @@ def source_text():
     if os.environ.get("SIGNOFF_NETLIST"):
         cells = spice.read_netlist(os.environ["SIGNOFF_NETLIST"])
     else:
-        cells = "".join(path.read_text() + "\n" for path in spice.cell_netlists(list(bench.BLOCKS)))
+        cells = "".join(path.read_text() + "\n" for path in spice.cell_netlists(list(bench.CORE_CELLS)))
     if not bench.CORE.exists():
         raise bench.BenchError("build/spice/core.spice is missing: run 'make netlists' first")
     return cells + bench.CORE.read_text()

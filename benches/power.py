@@ -16,7 +16,7 @@ import line  # noqa: E402
 PERIOD = 250e-12
 FRAME_CYCLES = 8
 DECISION_FRAMES = 3
-BLOCKS = ("rx", "div8", "coarse", "fine", "drv", "tree", "pd")
+BLOCKS = ("rx", "div8", "coarse", "fine", "drv", "tree", "pd", "rxload")
 # both parities at each end, so that every code up to 23 is interpolated; lock at 4.0 GHz lies below 23
 LOCK_COARSE = (0, 1, 22, 23)
 # frames 0 and 1 are cut short by the divider's start after the ramp, and frame 1 can end before its upd
@@ -280,8 +280,9 @@ def main(argv=None):
         raise PowerError(f"the leaf is {figures['leaf_phase_ps']:.1f} ps from the reference at "
                          f"({coarse},{fine}), more than a coarse step, so these are not the lock codes")
 
-    print("analog_mw counts rx_ref, rx_fb, div8 with its gate, coarse, fine, drv, tree and pd with the wire "
-          "loads they drive; the reference source's leaf buffer and the code bridges are not counted", flush=True)
+    print("analog_mw counts rx_ref, rx_fb, div8 with its gate, coarse, fine, drv, tree, pd and rx_fb's branch "
+          "dummy (rxload) with the wire loads they drive; the reference source's leaf buffer and the code bridges "
+          "are not counted", flush=True)
     for name in BLOCKS:
         bench.emit(f"{name}_mw", figures[f"{name}_mw"])
     for name in ("analog_mw", "hold_frame_mw", "load_frame_mw", "leaf_phase_ps"):

@@ -13,6 +13,7 @@ vfine vdd vdd_fine 0
 vdrv vdd vdd_drv 0
 vtree vdd vdd_tree 0
 vpd vdd vdd_pd 0
+vrxload vdd vdd_rxload 0
 
 * reference through a copy of the leaf buffer, so that it has the leaf's edge
 vsource source 0 pulse({vdd} 0 {tref/4} 20p 20p {tref/2-20p} {tref})
@@ -20,7 +21,7 @@ xsource source ref vdd 0 leafbuf
 Csource ref 0 {8f*cspread}
 
 xcore ref leaf c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 search load ckdiv q
-+ vdd_rx vdd_div8 vdd_coarse vdd_fine vdd_drv vdd_tree vdd_pd 0 itadel_core_power
++ vdd_rx vdd_div8 vdd_coarse vdd_fine vdd_drv vdd_tree vdd_pd vdd_rxload 0 itadel_core_power
 
 * top-level wire load
 Cw1 ref 0 {0.15f*cspread*wirescale}
@@ -39,7 +40,7 @@ adrive [c0_d c1_d c2_d c3_d c4_d c5_d f0_d f1_d f2_d f3_d f4_d search_d load_d]
 + [c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 search load] seq_dac
 
 .save v(vdd) v(ckdiv) v(xcore.rxin_ref) v(xcore.rxin_fb) v(xcore.upd)
-.save i(vrx) i(vdiv8) i(vcoarse) i(vfine) i(vdrv) i(vtree) i(vpd)
+.save i(vrx) i(vdiv8) i(vcoarse) i(vfine) i(vdrv) i(vtree) i(vpd) i(vrxload)
 
 .option method=trap klu
 .include frames.spice
@@ -48,6 +49,6 @@ adrive [c0_d c1_d c2_d c3_d c4_d c5_d f0_d f1_d f2_d f3_d f4_d search_d load_d]
 set wr_singlescale
 set wr_vecnames
 run
-wrdata power.txt v(vdd) v(ckdiv) v(xcore.rxin_ref) v(xcore.rxin_fb) v(xcore.upd) i(vrx) i(vdiv8) i(vcoarse) i(vfine) i(vdrv) i(vtree) i(vpd)
+wrdata power.txt v(vdd) v(ckdiv) v(xcore.rxin_ref) v(xcore.rxin_fb) v(xcore.upd) i(vrx) i(vdiv8) i(vcoarse) i(vfine) i(vdrv) i(vtree) i(vpd) i(vrxload)
 .endc
 .end

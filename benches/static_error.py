@@ -14,7 +14,7 @@ from itadel import bench, blocks, flatten, measure, mismatch, netlist, spice
 DECK = bench.ROOT / "benches" / "static_error.sp"
 PAIR = bench.ROOT / "benches" / "static_error_pair.sp"
 PAIR_NAME = "static_error_pair"
-CELLS = ["rx", "div8", "pd", "drv", "tree", "fine"]
+CELLS = ["rx", "div8", "pd", "drv", "tree", "fine", "rxload"]
 SEEDS = tuple(range(1, 21))
 PERIOD = 250e-12
 

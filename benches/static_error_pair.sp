@@ -31,12 +31,12 @@ xstrobe_load strobe_div strobe_div_n vdd vss static_error_inv
 xupd_load upd upd_n vdd vss static_error_inv
 
 * feedback through driver, tree and the leaf's resistor
-* fb_path carries its wire alone, as the core leaves it
 xdrv source_fb trunk vdd vss drv
 xtree trunk leaf vdd vss tree
 rs_fb leaf rxin_fb {200*rspread}
 cs_fb rxin_fb vss {2f*cspread}
 xrx_fb rxin_fb fb_path fb_det vdd vss rx
+xrxload_fb fb_path vdd vss rxload
 
 * strobe held high, so that q follows every sample
 xstrobe vss strobe vdd vss static_error_inv

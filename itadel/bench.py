@@ -12,6 +12,7 @@ from itadel import spice
 ROOT = spice.ROOT
 CORE = ROOT / "build" / "spice" / "core.spice"
 BLOCKS = ("rx", "div8", "coarse", "fine", "drv", "tree", "pd")
+CORE_CELLS = BLOCKS + ("rxload",)
 
 
 class BenchError(RuntimeError):
@@ -40,6 +41,9 @@ def core_netlist(behavioural=()):
     lines = []
     for line in CORE.read_text().splitlines():
         fields = line.split()
+        # a receiver stand-in drives its outputs ideally, so its branch dummy would only add transistors
+        if fields and fields[-1] == "rxload" and "rx" in swaps:
+            continue
         if fields and fields[0].lower().startswith("x") and fields[-1] in swaps:
             line = line.rsplit(" ", 1)[0] + f" {swaps[fields[-1]]}"
         lines.append(line)

@@ -18,6 +18,7 @@ xtree trunk leaf vdd vss tree
 Rfb leaf rxin_fb {200*rspread}
 Cfb rxin_fb 0 {2f*cspread}
 xrx_fb rxin_fb fb_path fb_det vdd vss rx
+xrxload_fb fb_path vdd vss rxload
 
 xpd ck_det fb_det strobe q vdd vss pd
 .ends

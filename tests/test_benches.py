@@ -299,3 +299,18 @@ def test_lockstep_counts_cycles_and_reads_the_sample():
     assert samples == [1.0]
     with pytest.raises(bench.BenchError):
         lockstep.frame_figures({**wave, "v(ckdiv)": np.zeros_like(time)}, VDD / 2, 2 * period)
+
+
+# the core with stand-ins
+
+def test_core_netlist_keeps_the_branch_dummy_only_behind_a_transistor_receiver(tmp_path, monkeypatch):
+    core = tmp_path / "core.spice"
+    core.write_text(".subckt itadel_core a b vdd vss\nxrx_fb a b c vdd vss rx\nxrxload_fb b vdd vss rxload\n"
+                    "xpd c b vdd vss pd\n.ends\n")
+    monkeypatch.setattr(bench, "CORE", core)
+    assert "xrxload_fb b vdd vss rxload" in bench.core_netlist()
+    assert "xrxload_fb b vdd vss rxload" in bench.core_netlist(["pd"])
+    swapped = bench.core_netlist(["rx"])
+    assert "rxload" not in swapped and "xrx_fb a b c vdd vss rx_beh" in swapped
+    with pytest.raises(bench.BenchError):
+        bench.core_netlist(["rxload"])

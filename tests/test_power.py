@@ -88,9 +88,9 @@ def test_coarse_table_interpolates_each_parity_apart():
 def test_power_core_gives_every_block_its_own_supply():
     text = power.power_core(CORE)
     header = next(line for line in text.splitlines() if line.startswith(".subckt"))
-    assert header.split()[-8:] == [f"vdd_{name}" for name in power.BLOCKS] + ["vss"]
+    assert header.split()[-len(power.BLOCKS) - 1:] == [f"vdd_{name}" for name in power.BLOCKS] + ["vss"]
     instances = [line.split() for line in text.splitlines() if line.lower().startswith("x")]
-    assert len(instances) == 8
+    assert len(instances) == 9
     for fields in instances:
         assert "vdd" not in fields and f"vdd_{fields[-1]}" in fields
 
@@ -171,8 +171,8 @@ def test_block_power_of_a_known_run():
     result = power.block_power(wave_of(frames, watts, 3e-5), frames, 0.35)
     for name, value in watts.items():
         assert result[f"{name}_mw"] == pytest.approx((value + 1e-5) * 1e3, rel=2e-3)
-    assert result["analog_mw"] == pytest.approx((sum(watts.values()) + 7e-5) * 1e3, rel=2e-3)
-    assert result["load_frame_mw"] - result["hold_frame_mw"] == pytest.approx(7 * 3e-5 * 1e3, rel=2e-3)
+    assert result["analog_mw"] == pytest.approx((sum(watts.values()) + len(watts) * 1e-5) * 1e3, rel=2e-3)
+    assert result["load_frame_mw"] - result["hold_frame_mw"] == pytest.approx(len(watts) * 3e-5 * 1e3, rel=2e-3)
 
 
 def test_block_power_refuses_a_missing_current_or_a_reversed_sense_source():
@@ -193,7 +193,7 @@ def test_block_power_passes_a_upd_raised_by_the_supply_ramp():
     watts = {name: 1e-5 for name in power.BLOCKS}
     wave = wave_of(frames, watts, 0.0)
     wave["v(xcore.upd)"][(wave["time"] > 80e-12) & (wave["time"] < 170e-12)] = 0.7
-    assert power.block_power(wave, frames, 0.35)["analog_mw"] == pytest.approx(0.07, rel=2e-3)
+    assert power.block_power(wave, frames, 0.35)["analog_mw"] == pytest.approx(len(watts) * 0.01, rel=2e-3)
 
 
 def test_block_power_refuses_lock_codes_never_loaded_before_the_judged_frames():

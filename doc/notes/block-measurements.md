@@ -105,7 +105,7 @@ At ff and -40 C the path deck stopped with a time step too small at a 2 ps maxim
 
 ## Open points
 
-- The feedback receiver's path branch (fb_path in spice/core.spice) carries no load, while the reference receiver's drives div8. The offset deck loads both branches alike, as the architecture describes, so offset_ps is the threshold of identical receivers, not of the core as netlisted.
+- The offset deck loads both receivers' path branches with branch_load, the same six devices as the rxload cell that spice/core.spice places on fb_path, so offset_ps is the threshold of the receivers as the core loads them.
 - The noise estimates hold the fine line at code 0 and take the lattice stages at units 2, 3, 22 and 23 for every unit.
 - A pulse's delay depends a little on what the line did a few hundred picoseconds before. The path deck spaces its pulses by 206 to 433 ps and the fine deck runs at 4.0 GHz, so the figures are those of a line carrying edges, not of an idle line in search.
 - CPU time on this machine grows with its load. The path deck at tt took from 118 to 172 s in runs of nearly the same length, and at ff an earlier version of the decks came to 341 s. The measurements above used 181 to 231 s, at a load average between 4 and 6 on the eight cores, so ff has about 70 s in hand against 300 s.

@@ -9,13 +9,13 @@ The offset bench (benches/static_error.py, sign-off bench `offset`) gives the st
 | gated, ckdiv, strobe_div, upd | div8 | a 16-fin NAND input (first coarse unit) and three 4-fin inverters |
 | ck_det | rx_ref branch b | detector ck |
 | rxin_fb | drv, tree and the leaf's 200 ohm and 2 fF | rx_fb |
-| fb_path | rx_fb branch a | its wire load only, as in the core |
+| fb_path | rx_fb branch a | rxload, the copy of div8's ck and ckin input devices that the core places there |
 | fb_det | rx_fb branch b | detector d |
 | q | detector | a 4-fin inverter |
 
 The detector's strobe is held high, so that q follows every sample. rx_ref, rx_fb and the detector are flattened and given their own threshold draws (itadel.mismatch, streams 1, 2 and 3 of the seed, the same as the recorded offset runs). Every local net carries its wire load.
 
-The core leaves fb_path unloaded while ck_path carries div8, so the bench does the same. The two branches share the receiver's buffered node, and the difference in their loads is part of the offset that the bench measures. If dummies are added to fb_path in the core, the pair file must get the same dummies.
+The two path branches are loaded alike, ck_path by div8 and fb_path by rxload, as in spice/core.spice. The branches share the receiver's buffered node, so a difference in their loads would be part of the offset that the bench measures, and the pair file must follow any change to the core's branch loads.
 
 ## Measurement
 

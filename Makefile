@@ -227,7 +227,9 @@ duty40: netlists
 	bash -o pipefail -c '$(PYTHON) benches/duty_seeds.py --signoff 10 build/$(DUTY40)_1to20.txt \
 	  build/$(DUTY40)_21to40.txt | tee build/$(DUTY40).txt'
 
-# ck_path's delay with div8 against the rxload dummy on the same receiver (figures in build/branch_load_CORNER.txt)
+# ck_path's delay with div8 against the rxload dummy on the same receiver (WIRESCALE=2 for doubled wire loads)
 .PHONY: branchload
+BRANCHLOAD = branch_load_$(CORNER)$(if $(WIRESCALE),_w$(WIRESCALE))
 branchload: netlists
-	bash -o pipefail -c '$(PYTHON) benches/branch_load.py --corner $(CORNER) --run build/runs/branch_load_$(CORNER) | tee build/branch_load_$(CORNER).txt'
+	bash -o pipefail -c '$(PYTHON) benches/branch_load.py --corner $(CORNER) $(if $(WIRESCALE),--wirescale $(WIRESCALE)) \
+	  --run build/runs/$(BRANCHLOAD) | tee build/$(BRANCHLOAD).txt'

@@ -56,9 +56,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=bench.corner())
     parser.add_argument("--run", default=None, help="run folder (default build/runs/branch_load_CORNER)")
+    parser.add_argument("--wirescale", type=float, default=None, help="wire load scale over the corner's own")
     args = parser.parse_args(argv)
     folder = Path(args.run) if args.run else bench.run_folder("branch_load", args.corner)
-    deck = spice.stage(DECK, folder, args.corner, {}, (), CELLS)
+    params = {} if args.wirescale is None else {"wirescale": f"{args.wirescale:g}"}
+    deck = spice.stage(DECK, folder, args.corner, params, (), CELLS)
     cpu = blocks.run_deck(deck, folder)
     wave = spice.read_wrdata(folder / "branch_load.txt")
     delays = branch_delays(wave, spice.supply(args.corner) / 2)

@@ -10,9 +10,10 @@ C {iopin.sym} -300 -140 0 0 {name=p3 lab=vss}
 T {the feedback receiver's path branch carries the same input
 devices as ck_path sees in div8, so both receivers are loaded alike} -300 -100 0 0 0.25 0.25 {}
 T {4+4 fins rvt: div8's clock input inverter (Npck1, Nnck1).
-ckn keeps its wire load only. The 6+6 follower and the flops'
-clock pins of div8 moved the ck_path edge by 0.03 ps at most
-against this copy at tt, ss and ff, so they are left out} 0 0 0 0 0.25 0.25 {}
+ckn keeps its wire load only. This cell gives the path branch
+div8's delay within 0.032 ps at tt, ss and ff, and div8's next
+stages on ckn and gate_na would only bring that to 0.011 ps
+(benches/branch_load.py), so they are left out} 0 0 0 0 0.25 0.25 {}
 C {devices/pfet.sym} 40 160 2 1 {name=Npck1 model=pmos_rvt nfin=4}
 C {lab_pin.sym} 60 190 2 0 {name=l1 sig_type=std_logic lab=ckn}
 C {lab_pin.sym} 20 160 0 0 {name=l2 sig_type=std_logic lab=ck}

@@ -199,10 +199,16 @@ Analog blocks
      - 67
      - Identical input buffers on ck and d, StrongARM latch with NOR set-reset latch, capture flip-flop
        on the falling ck edge enabled by strobe.
+   * - rxload
+     - ck vdd vss
+     - 2 rvt, 4 lvt
+     - Copy of the devices that div8 presents on ck and ckin: the 4+4-fin clock inverter and the gate
+       NAND's ckin pair of 8 p and 9 n fins, with its enable devices held on as in tracking.
 
 Both receivers are the same cell. rx_ref.outa clocks div8 and feeds its gate, rx_ref.outb clocks the
-detector, rx_fb.outb drives the detector's data input, and rx_fb.outa has only its wire; the branch buffers
-isolate the two outputs, and the detector's two inputs present equal loads (0.664 fF each at tt).
+detector, rx_fb.outb drives the detector's data input, and rx_fb.outa drives rxload, so that both receivers'
+branches are loaded alike. The branch buffers isolate the two outputs, and the detector's two inputs
+present equal loads (0.664 fF each at tt).
 
 Controller
 ----------
@@ -596,8 +602,10 @@ line at the same corner, on both sides, because the loop dithers between two adj
      - -8 to 8
 
 Half the largest fine step at ss (1.20 ps) is over the 1 ps that the plan gave it, and the total keeps
-3.7 ps of margin. The feedback receiver's path branch still carries only its wire load (signoff/pending,
-fb-path-dummy), and the offset bench loads it as the core does.
+3.7 ps of margin. The offset bench loads the feedback receiver's path branch with rxload, as the core
+does. Left unloaded, that branch moved the detector's data edge by less than 0.002 ps, and the bench gave
+the same figures with and without the dummy (doc/runs.rst, Feedback receiver loaded as the reference
+one).
 
 Random jitter
 ~~~~~~~~~~~~~
@@ -700,7 +708,9 @@ three frames. The reference's leaf-buffer copy and the bench's code drivers are 
      - 0.760
 
 The lock codes were (11,9) at tt, (6,12) at ss and (16,14) at ff. The coarse line is about half of the
-total, and its share grows with the lock code.
+total, and its share grows with the lock code. The table predates rxload, which the bench now senses on a
+supply of its own (rxload_mw). At tt the dummy added 0.0047 mW to analog_mw, 0.0017 mW in rxload and the
+rest in rx_fb, which drives it (doc/runs.rst, Feedback receiver loaded as the reference one).
 
 The controller's power comes from the flow bench (Implementation, above): 0.431 mW at the typical library
 with clk_div at 500 MHz and clk_hk at 100 MHz, under the activity of the logic bench locked at 4.0 GHz

@@ -4406,3 +4406,159 @@ its fault about one more: line 3.5, 3.9 and 4.5 at tt, ss and ff, model 3.3, 3.7
 and 21.3, offset 6.1, 6.1 and 6.4, duty 10.8, 9.6 and 12.1, jitter 1.2, 1.0 and 1.6, power 7.6, flow 13.9,
 the fine_small_loads fault 3.2, 3.9 and 4.3, the detector_slow_data fault 7.4, 8.9 and 6.5, and the flow's
 fault 11.2.
+
+Feedback receiver loaded as the reference one
+---------------------------------------------
+
+From commit fcf90cf the core places rxload (cells/rxload.sch) on fb_path. The cell holds the six devices
+that ck_path drives in div8: the clock input inverter of 4+4 rvt fins and the gate NAND's ckin pair of
+8 p and 9 n lvt fins, with the NAND's enable devices held on as in tracking. The offset bench's pair file
+places the same cell. Before that commit fb_path carried its wire load only.
+
+The runs before the change are of commit ebde0a7, from ``git archive ebde0a7`` unpacked into
+build/before with ``make netlists`` run there, each ``python benches/static_error.py --corner C --run
+build/runs/static_error_before_C``. The runs after it are of commit fcf90cf in the worktree, each the same
+command with run folder build/runs/static_error_after_C. At most two of these runs shared the eight cores
+at a time, beside other work on the machine (load average 0.2 to 5.7 when read). Every seed's window held
+its turn, and no seed had a misfit sample.
+
+.. list-table:: Offset bench before and after the feedback branch dummy
+   :header-rows: 1
+
+   * - Corner
+     - Core
+     - nominal_offset_ps
+     - offset_mean_ps
+     - offset_sigma_ps
+     - largest_fine_step_ps
+     - static_error_lo_ps
+     - static_error_hi_ps
+     - CPU s
+   * - tt
+     - ebde0a7
+     - -0.5054
+     - -0.3487
+     - 0.4427
+     - 1.773
+     - -2.563
+     - 1.866
+     - 365
+   * - tt
+     - fcf90cf
+     - -0.5054
+     - -0.3487
+     - 0.4427
+     - 1.773
+     - -2.563
+     - 1.866
+     - 403
+   * - ss
+     - ebde0a7
+     - -0.5019
+     - -0.3637
+     - 0.7445
+     - 2.485
+     - -3.840
+     - 3.112
+     - 388
+   * - ss
+     - fcf90cf
+     - -0.5019
+     - -0.3637
+     - 0.7445
+     - 2.485
+     - -3.840
+     - 3.112
+     - 398
+   * - ff
+     - ebde0a7
+     - -0.5064
+     - -0.3495
+     - 0.3488
+     - 1.369
+     - -2.081
+     - 1.382
+     - 390
+   * - ff
+     - fcf90cf
+     - -0.5064
+     - -0.3495
+     - 0.3488
+     - 1.369
+     - -2.081
+     - 1.382
+     - 413
+
+Every figure that the bench prints is the same before and after at every corner, path_skew_ps (25.78,
+36.83 and 18.93 ps) and each of the 20 seeds' offsets included. Both static error rows are met at every
+corner, the closest being static_error_lo_ps at ss with 4.16 ps of margin. The CPU time of the seeds decks rose by 4 to 11%, partly
+from the six devices added to a copy of about 375 and partly from the load on the machine, which was not
+held equal.
+
+The offsets are midpoints on a 0.5 ps vernier of skews measured at the receiver inputs, so they can only
+move if a decision flips. The branch-load bench (benches/branch_load.py with benches/branch_load.sp,
+``make branchload CORNER=C``) shows why none did. It drives four receivers from one leaf-buffer copy
+through 200 ohm and 2 fF, and loads their path branches with div8 in tracking (with the offset pair's
+loads on its outputs), with rxload, with rxload plus div8's next stages on ckn (the 6+6 inverter) and on
+gate_na (the second NAND's input pair, hold_n high), and with the wire alone. Each det branch drives a
+4+4-fin inverter. The figures are the mean delay from the receiver input to each branch over the 12 rising and
+13 falling edges after 1.2 ns, and each load's delay less div8's on the same branch, at the edge where that difference is
+largest.
+
+.. list-table:: Branch loads against div8, commit fcf90cf (ss with doubled wire loads at 5877deb)
+   :header-rows: 1
+
+   * - Case
+     - ck_path with div8, rise and fall (ps)
+     - rxload less div8 (ps)
+     - with next stages less div8 (ps)
+     - wire only less div8 (ps)
+     - det with wire only less div8 (ps)
+     - CPU s
+   * - tt
+     - 14.97, 15.94
+     - -0.028
+     - -0.008
+     - -2.32
+     - 0.0018
+     - 19
+   * - ss
+     - 20.71, 21.20
+     - -0.028
+     - -0.011
+     - -2.91
+     - 0.0009
+     - 18
+   * - ff
+     - 11.36, 12.50
+     - -0.032
+     - -0.007
+     - -2.04
+     - 0.0019
+     - 20
+   * - ss, ``WIRESCALE=2``
+     - 23.30, 23.97
+     - -0.023
+     - -0.009
+     - -2.84
+     - 0.0003
+     - 20
+
+rxload gives the path branch div8's delay within 0.032 ps, so the next stages, which take it to within
+0.011 ps, are left out of the cell. Left unloaded, the path branch ran 1.6 to 2.9 ps early, but the det
+branch beside it moved by less than 0.002 ps at every corner, because the branch buffers isolate the two
+outputs. The detector's data edge therefore moves by less than a two-hundredth of the offset bench's
+vernier step, which is why its figures did not change.
+
+The power bench gives rxload a sensed supply of its own (vrxload, figure rxload_mw), counted in analog_mw.
+``python benches/power.py --corner tt`` gave analog_mw 0.5147 mW on commit ebde0a7 (build/before, run
+folder build/runs/power_before_tt, 455 CPU s) and 0.5194 mW on commit fcf90cf (``make power CORNER=tt``,
+build/runs/power_tt, 456 CPU s), at the same lock codes (11,8). Of the 0.0047 mW added, rxload_mw is
+0.0017 and rx_mw rose from 0.0300 to 0.0330 as rx_fb.outa now drives the dummy. Every other block moved
+by less than 0.0001 mW.
+
+The jitter bench at tt (``python benches/jitter.py --corner tt``) printed the same figures on both commits,
+rj_ps 0.2905 ps, in 71 and 73 CPU s (build/runs/jitter_before_tt and build/runs/jitter_tt). The duty
+bench keeps its draws on the chain, because rxload follows every chain block in the core's instance order
+(the flattened core of seed 1 gives the same 3,252 draws with and without it). The line, model, loop and
+duty benches were not run on the loaded core.

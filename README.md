@@ -67,7 +67,7 @@ Both commands set up what they need on a fresh machine, including the Python env
 | `make` | Netlists every cell with its wire load, builds the controller and its logic bench, and runs the loop bench at tt: the blocks measured, a settle on stand-ins fitted to them with the controller in d_cosim, and the transistor deck over a step compared with the loop model |
 | `make test` | Runs the pytest tests, then `signoff run signoff/itadel.toml` whole |
 
-Other targets: `make line CORNER=ss`, `make model CORNER=ss`, `make loop CORNER=ss`, `make staticerror CORNER=ss`, `make jitter CORNER=ss`, `make duty CORNER=ss` and `make power CORNER=tt` run one sign-off bench at one corner; `make codesteprow CORNER=ss` (with `WIRESCALE=2` for doubled wire loads) runs the code-step row's bench, which misses its row at ss in its recorded runs and is held out of the sign-off for its cost; `make crossing BENCH=model CASE=ss_cold` and `make wire2 BENCH=line CORNER=ss` run a sign-off bench under signoff at a crossing of the specification's ranges or with doubled wire loads; `make flow` runs the flow bench of the sign-off, the controller through the OpenROAD flow with its routing, slack and power, and `make layout-plot` draws doc/plots/controller_layout.png from it; `make netlists` and `make rtl` build only those parts; and `make loopfull`, `make loopsearch`, `make loopstep`, `make codestep`, `make table`, `make fineload`, `make finestep`, `make offset`, `make search`, `make swaps`, `make lockstep`, `make dutyblocks`, `make duty40`, `make jitter-kicks` and `make jitter-plot` make the recorded runs of doc/runs.rst, which are too long for CI (the whole closed loop on transistors at a corner, a search from reset on transistors, the settle after the loop bench's step, code-step sweeps, single-block duty runs, the duty bench over 40 seeds, the charge-kick check of the jitter estimate and its plot). CI is .ci/run, which installs the system packages, calls `make test` and prints signoff/pending. The logic bench keeps a check that fails on the design as it stands in the bench, lists it in tb/known_misses.txt and signoff/pending, and prints it as a listed miss apart from failed_checks.
+Other targets: `make line CORNER=ss`, `make model CORNER=ss`, `make loop CORNER=ss`, `make staticerror CORNER=ss`, `make jitter CORNER=ss`, `make duty CORNER=ss` and `make power CORNER=tt` run one sign-off bench at one corner; `make codesteprow CORNER=ss` (with `WIRESCALE=2` for doubled wire loads) runs the code-step row's bench, which misses its row at ss in its recorded runs and is held out of the sign-off for its cost; `make crossing BENCH=model CASE=ss_cold` and `make wire2 BENCH=line CORNER=ss` run a sign-off bench under signoff at a crossing of the specification's ranges or with doubled wire loads; `make flow` runs the flow bench of the sign-off, the controller through the OpenROAD flow with its routing, slack and power, and `make layout-plot` draws doc/plots/controller_layout.png from it; `make netlists` and `make rtl` build only those parts; and `make loopfull`, `make loopsearch`, `make loopstep`, `make codestep`, `make table`, `make fineload`, `make finestep`, `make offset`, `make search`, `make swaps`, `make lockstep`, `make dutyblocks`, `make duty40`, `make branchload`, `make jitter-kicks` and `make jitter-plot` make the recorded runs of doc/runs.rst, which are too long for CI (the whole closed loop on transistors at a corner, a search from reset on transistors, the settle after the loop bench's step, code-step sweeps, single-block duty runs, the duty bench over 40 seeds, the receiver branch loads against div8, the charge-kick check of the jitter estimate and its plot). CI is .ci/run, which installs the system packages, calls `make test` and prints signoff/pending. The logic bench keeps a check that fails on the design as it stands in the bench, lists it in tb/known_misses.txt and signoff/pending, and prints it as a listed miss apart from failed_checks.
 
 ## Layout
 

@@ -80,6 +80,7 @@ The other targets are listed below, and those that take a corner read it from CO
 | `codestep`, `table` | recorded study | Code-step sweeps of the line, and the code-to-delay tables that the logic bench reads |
 | `fineload`, `finestep`, `finemargin` | recorded study | Fine line loads and step, and the loop model with the fine step scaled down |
 | `offset`, `search`, `swaps`, `lockstep` | recorded study | The offset vernier, the search sample against a swept path, stand-ins swapped to transistors one at a time, and a short run started in lock |
+| `branchload` | recorded study | The receiver's path branch delay with div8, with its dummy load and with wire alone |
 | `dutyblocks`, `dutynominal`, `duty40` | recorded study | The duty bench with mismatch on one block at a time, with the nominal run, or over 40 seeds |
 | `jitter-kicks`, `jitter-plot`, `layout-plot` | recorded study | The charge-kick check of the jitter estimate, the phase noise plot, and doc/plots/controller_layout.png from a `make flow` run |
 

@@ -30,10 +30,18 @@ JUMPS = ((11, 47), (47, 0), (0, 32), (6, 32))
 # longest path at code (32,0) over the corners and crossings, with the width of its pulse
 PATH_BOUND = 1.4e-9
 LEVEL = 0.5
+# fine steps by which a handover's path change may differ from the search paths' (the step grows along the
+# fine code, so the ratio read at fine 16 is off by up to about two steps at the ends)
+LOAD_TOLERANCE = 4.5
 
 
 def words(codes, search):
-    return [(int(search) << 11) | (c << 5) | f for c, f in [codes[0]] * LEAD + list(codes)]
+    """Code words, one a frame after the lead; search is one flag for all or a flag for each code."""
+    flags = [search] * len(codes) if isinstance(search, bool) else list(search)
+    if len(flags) != len(codes):
+        raise bench.BenchError(f"{len(flags)} search flags for {len(codes)} codes")
+    pairs = [(codes[0], flags[0])] * LEAD + list(zip(codes, flags))
+    return [(int(flag) << 11) | (c << 5) | f for (c, f), flag in pairs]
 
 
 def search_stop(frames):
@@ -140,16 +148,21 @@ def handover_blocks(locks):
 
 
 def handover_sequence(blocks):
-    """For each lock code c: up from c-1 and from c, down to c and to c-1, all from and to fine 16, so both
-    parities of the changing unit are seen in both directions. Returns the codes and, for each handover,
-    the index of its block's first frame and of its own frame."""
-    codes, handovers = [], []
+    """For each lock code c: a search frame and a tracking frame at (c-1, 16), then up from c-1 and from c,
+    down to c and to c-1, all from and to fine 16, so both parities of the changing unit are seen in both
+    directions. The search frame moves the line from the block before, since a tracking frame loads only
+    the unit at the turn. Returns the codes, their search flags and, for each handover, the index of its
+    block's first tracking frame and of its own frame."""
+    codes, search, handovers = [], [], []
     for coarse, ratio in blocks:
-        start = len(codes)
-        codes += [(coarse - 1, FINE_MID), (coarse, FINE_MID + 1 - ratio), (coarse, FINE_MID),
-                  (coarse + 1, FINE_MID + 1 - ratio), (coarse, FINE_MID), (coarse - 1, FINE_MID - 1 + ratio)]
+        codes += [(coarse - 1, FINE_MID), (coarse - 1, FINE_MID)]
+        search += [True, False]
+        start = len(codes) - 1
+        codes += [(coarse, FINE_MID + 1 - ratio), (coarse, FINE_MID), (coarse + 1, FINE_MID + 1 - ratio),
+                  (coarse, FINE_MID), (coarse - 1, FINE_MID - 1 + ratio)]
+        search += [False] * 5
         handovers += [(start, start + 1), (start, start + 3), (start, start + 4), (start, start + 5)]
-    return codes, handovers
+    return codes, search, handovers
 
 
 def changing_unit(before, after):
@@ -246,9 +259,19 @@ def tracking_pulses(wave, level, period, codes, handovers, predicted, fine_step)
             for p in ("rise", "fall"):
                 moved = measure.move_excess(followed[p][1], followed[p][2])
                 excess += list(np.abs(moved[followed[p][1] == at]))
+            steady = measure.steady_delays(followed["rise"][1], followed["rise"][2])
+            if at - 1 not in steady or at not in steady:
+                raise bench.BenchError(f"handover frame {at} or the frame before it has no rising leaf edge")
+            net = steady[at] - steady[at - 1]
+            expected = predicted[codes[k]] - predicted[codes[k - 1]]
+            # a coarse part that never loaded leaves the fine change alone, most of a coarse step off
+            if abs(net - expected) > LOAD_TOLERANCE * fine_step:
+                raise bench.BenchError(f"handover {codes[k - 1]} to {codes[k]} moved the path by "
+                                       f"{net * 1e12:.2f} ps against {expected * 1e12:.2f} ps from the search paths")
             result.append({"from": codes[k - 1], "to": codes[k],
                            "pulse_pct": 100 * measure.worst(widths, "min") / period,
-                           "excess_fine": measure.worst(excess, "max") / fine_step})
+                           "excess_fine": measure.worst(excess, "max") / fine_step,
+                           "net_ps": net})
     return result, extra, missing
 
 
@@ -287,6 +310,8 @@ def main(argv=None):
     parser.add_argument("--corner", default=bench.corner())
     parser.add_argument("--run", default=None, help="run folder, when not under signoff")
     parser.add_argument("--wirescale", default=None, help="wire load multiplier over the corner's own")
+    parser.add_argument("--search-from", default=None,
+                        help="folder of an earlier search run of the same design and corner to read again")
     parser.add_argument("--rates", default=",".join(LOCK_RATES),
                         help=f"comma-separated lock rates to hand over at, from {', '.join(RATES)}")
     args = parser.parse_args(argv)
@@ -301,7 +326,10 @@ def main(argv=None):
 
     # search jumps, whose paths also give the lock codes
     stop = search_stop(LEAD + len(SEARCH_CODES))
-    wave, vdd = run(base / "search", args.corner, SEARCH_CODES, True, stop, params, step)
+    if args.search_from:
+        wave, vdd = spice.read_wrdata(Path(args.search_from) / "line.txt"), spice.supply(args.corner)
+    else:
+        wave, vdd = run(base / "search", args.corner, SEARCH_CODES, True, stop, params, step)
     table, extra, missing = search_pulses(wave, vdd * LEVEL, PERIOD, SEARCH_CODES)
     if missing:
         raise bench.BenchError(f"{missing} gated pulses left no pulse at the leaf")
@@ -320,7 +348,7 @@ def main(argv=None):
         bench.emit(f"coarse_step_{name}_ps", found["step"][name] * 1e12)
         bench.emit(f"step_ratio_{name}", found["ratio"][name])
     blocks = handover_blocks((found["lock"][name], found["ratio"][name]) for name, _ in periods)
-    codes, handovers = handover_sequence(blocks)
+    codes, search, handovers = handover_sequence(blocks)
     predicted = {code: found["curve"][code[0]] + (code[1] - FINE_MID) * found["fine_step"] for code in codes}
     probes = sorted({node for _, k in handovers for node in unit_probes(changing_unit(codes[k - 1], codes[k]))})
 
@@ -328,7 +356,7 @@ def main(argv=None):
     frames = ckdiv_rises(wave, vdd * LEVEL, 2)
     last = LEAD + len(codes) - 1
     stop = frames[1] + (last - 1) * FRAME_CYCLES * PERIOD + max(predicted.values()) + PERIOD
-    wave, vdd = run(base / "tracking", args.corner, codes, False, stop, params, step,
+    wave, vdd = run(base / "tracking", args.corner, codes, search, stop, params, step,
                     probes=[f"v({node})" for node in probes])
     rows, extra, missing = tracking_pulses(wave, vdd * LEVEL, PERIOD, codes, handovers, predicted,
                                            found["fine_step"])

@@ -119,39 +119,34 @@ A run that never locks counts one more than its limit of 2,560 cycles, so its ro
 Code loads
 ----------
 
-The coarse line loads each unit's selects while its forward input is idle, and even units past the turn
-load whatever their forward input. In search the line is idle, so every select loads at upd; at ss with
-doubled wire loads the selects of every unit settled at most 192 ps after upd for the jumps 11 to 47, 47 to
-0, 0 to 32, 6 to 32 and 1 to 2, against 437.7 ps from upd to the launch. In tracking the turn unit's enable
-opens a fixed time after the reference edge of cycle 4, so its phase against the edge at the turn unit
-depends on the rate:
+In search the line is idle, so every select loads while upd is high and the fine register loads when upd
+falls; at ss with doubled wire loads the selects of every unit settled at most 192 ps after upd for the jumps
+11 to 47, 47 to 0, 0 to 32, 6 to 32 and 1 to 2, against 437.7 ps from upd to the launch (recorded before the
+keyed enables below were added).
 
-.. list-table:: Phase of upd at the turn unit, untrimmed driver, recorded at commit 192b4c8 (doc/runs.rst, Phase of upd at the turn unit)
-   :header-rows: 1
+In tracking a handover changes one coarse unit, the lower of the two turn units, and the fine code. Both
+parts are keyed to one edge (doc/notes/handover-one-edge.md):
 
-   * - Corner, rate, lock code
-     - upd after the edge at the turn unit (ps)
-     - turn unit enable after that edge (ps)
-     - enable to the nearest edge (ps)
-   * - ss, 4.0 GHz, 5
-     - 5.4
-     - 53.7
-     - 53.7
-   * - ss, 2.5 GHz, 13
-     - 334.0
-     - 384.2
-     - 15.7
-   * - tt, 4.0 GHz, 10
-     - 219.5
-     - 241.7
-     - 8.3
-   * - tt, 2.5 GHz, 20
-     - 303.3
-     - 325.6
-     - 74.8
+- div8 drives tok half a period before the edge after which the changing unit loads: tok is upd (a fixed
+  delay after a rising edge of the reference) when par is low, and upd retimed to the next falling edge
+  when par is high. par, from the controller, is the parity of the lower of the last and the present coarse
+  code, and 0 in search.
+- Each coarse unit latches tok in the half period in which its forward input is high and opens its select
+  latch after the next falling edge there, so an even unit loads with the line input low and an odd unit
+  with it high. An odd unit in tracking also waits for its forward input to be low before either select
+  may change.
+- The fine register samples tok in the same way on its own output (out, inverted when par is high) and
+  loads in the half period in which the changing unit loads. Its unselected units park at the level that
+  mid and out have in that half period.
 
-Two of these lie inside the 23 ps band in which a handover can split (doc/notes/upd-phase-band.md). This is
-open.
+The first edge to see the new coarse part is therefore the first to see the new fine part, at any rate in
+2.5 to 4.0 GHz, with no band of upd phases in which a handover splits. The code-step row's bench measures
+the move of each leaf edge beyond the net change and the opening of the changing unit's enable against the
+edges at its input (doc/runs.rst, Handovers keyed to one edge).
+
+A tracking frame loads only the unit at the turn and the units whose forward input runs, so a tracking
+frame moves the coarse code by one at most, as the controller does (its walks move one coarse code a
+frame); a larger move needs a search frame.
 
 Analog blocks
 -------------
@@ -169,22 +164,25 @@ Analog blocks
      - Inverter of 8 n and 11 p fins, second inverter, two identical branch buffers. Used as rx_ref and
        rx_fb.
    * - div8
-     - ck ckin search load gated ckdiv strobe upd vdd vss
-     - 247
+     - ck ckin search load gated ckdiv strobe upd par tok vdd vss
+     - 273
      - Three self-starting TSPC divide-by-2 stages with keepers, retimed ckdiv, upd (qualified by load),
-       strobe and launch, and an lvt NAND-NAND gate with a falling-edge enable and a hold flip-flop.
+       strobe and launch, an lvt NAND-NAND gate with a falling-edge enable and a hold flip-flop, and tok
+       (upd, or upd retimed to the falling edge when par is high).
    * - coarse
-     - in out c0 to c5 upd vdd vss
-     - 2,678
+     - in out c0 to c5 tok vdd vss search
+     - 3,210
      - 48 units of forward, turn, return and dummy NAND2 of 16 fins, per-unit select latches loaded while
-       the unit's forward input is idle, separate forward and turn selects in odd units, 4-fin select
-       drivers and 16 and 24-fin upd buffers. Codes above 47 act as 47.
+       the unit's forward input is idle after a keyed enable latch has taken tok, separate forward and turn
+       selects in odd units, 4-fin select drivers, 6 and 12-fin tok buffers and search buffers. Codes above
+       47 act as 47.
    * - fine
-     - in out f0 to f4 upd vdd vss
-     - 301
+     - in out f0 to f4 upd tok par vdd vss
+     - 340
      - Two inverters of 18 and 19 fins with 31 unit loads (4+4-fin transmission gate, 14-fin n and 14-fin
-       p gate capacitors), binary by repetition. The code register loads on the fall of the line's own
-       output in the period after upd, or when upd falls if no edge passed while it was high (search).
+       p gate capacitors, parked at the level of their node in the loading half period), binary by
+       repetition. The code register loads in the half period that par selects, after an edge of the line's
+       own output that follows tok, or when upd falls if no edge passed while it was high (search).
    * - drv
      - in out vdd vss
      - 4
@@ -265,6 +263,12 @@ detector and the rate monitor, and runs from an always-on 100 MHz clock.
      - 1
      - clk_div
      - high in a frame whose codes changed, and while the loop is held in reset; div8 fires upd only then
+   * - par
+     - out
+     - 1
+     - clk_div
+     - parity of the lower of the last and the present coarse code, 0 in search; may glitch just after a
+       clk_div edge, while no load is open
    * - lock
      - out
      - 1

@@ -55,7 +55,7 @@ set_max_delay -ignore_clock_latency $div_period -from [crossing_cells div_gray*]
 # ports: the flags are levels that the receiver synchronises, held to the faster clock's budget
 set_input_delay [expr {$div_period * 0.3}] -clock clk_div [get_ports pd_q]
 set_input_delay [expr {$hk_period * 0.3}] -clock clk_hk [get_ports {reg_addr* reg_wdata* reg_we}]
-set_output_delay [expr {$div_period * 0.3}] -clock clk_div [get_ports {coarse* fine* search load lock lol stuck}]
+set_output_delay [expr {$div_period * 0.3}] -clock clk_div [get_ports {coarse* fine* search load par lock lol stuck}]
 set_output_delay [expr {$div_period * 0.3}] -clock clk_hk [get_ports lor]
 set_output_delay [expr {$hk_period * 0.3}] -clock clk_hk [get_ports reg_rdata*]
 set_load 2.0 [all_outputs]

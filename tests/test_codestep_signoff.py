@@ -152,13 +152,21 @@ def test_calibration_refuses_bad_paths():
 
 
 def test_handover_sequence_follows_the_controller():
-    codes, handovers = codestep.handover_sequence([(10, 9), (20, 8)])
-    assert codes == [(9, 16), (10, 8), (10, 16), (11, 8), (10, 16), (9, 24),
-                     (19, 16), (20, 9), (20, 16), (21, 9), (20, 16), (19, 23)]
-    assert handovers == [(0, 1), (0, 3), (0, 4), (0, 5), (6, 7), (6, 9), (6, 10), (6, 11)]
+    codes, search, handovers = codestep.handover_sequence([(10, 9), (20, 8)])
+    assert codes == [(9, 16), (9, 16), (10, 8), (10, 16), (11, 8), (10, 16), (9, 24),
+                     (19, 16), (19, 16), (20, 9), (20, 16), (21, 9), (20, 16), (19, 23)]
+    assert search == [True] + [False] * 6 + [True] + [False] * 6
+    assert handovers == [(1, 2), (1, 4), (1, 5), (1, 6), (8, 9), (8, 11), (8, 12), (8, 13)]
     # both parities of the changing unit, up and down, at each lock code
     assert [codestep.changing_unit(codes[k - 1], codes[k]) for _, k in handovers] == [9, 10, 10, 9,
                                                                                        19, 20, 20, 19]
+
+
+def test_words_take_one_search_flag_or_one_a_code():
+    assert codestep.words([(1, 2), (3, 4)], True) == [0x822, 0x822, 0x864]
+    assert codestep.words([(1, 2), (3, 4)], [True, False]) == [0x822, 0x822, 0x064]
+    with pytest.raises(bench.BenchError):
+        codestep.words([(1, 2), (3, 4)], [True])
 
 
 def test_blocks_are_distinct_lock_codes_in_order():
@@ -200,7 +208,7 @@ def test_enable_margins_measure_from_the_edges_on_both_sides():
                                 codes, [(0, 1)])
 
 
-def tracking_wave(codes, split=None, shift=None, runt=None, tail=2):
+def tracking_wave(codes, split=None, shift=None, runt=None, tail=2, stale=None):
     """A launch a period; a frame's code reaches the edges launched from its cycle 5. split = (frame,
     polarity) lets that polarity's edge at cycle 5 take the coarse part alone; shift = (frame, polarity, s)
     delays that polarity's edge at cycle 6; runt = frame puts a 20 ps pulse in the low half of cycle 6."""
@@ -213,6 +221,8 @@ def tracking_wave(codes, split=None, shift=None, runt=None, tail=2):
         if frame >= frames:
             break
         code = frame_code[frame] if cycle >= 5 or frame == 0 else frame_code[frame - 1]
+        if stale is not None and frame >= stale:
+            code = (frame_code[stale - 1][0], code[1])
         delays = {"rise": path(code), "fall": path(code) + FALL_SKEW}
         for polarity in ("rise", "fall"):
             if split == (frame, polarity) and cycle == 5:
@@ -232,11 +242,11 @@ def tracking_wave(codes, split=None, shift=None, runt=None, tail=2):
 
 BLOCKS = codestep.handover_blocks([(10, 9), (20, 9)])
 # handover frames of the run, one a row, in the order of the rows
-HANDOVER_FRAMES = [codestep.LEAD + frame for frame in (1, 3, 4, 5, 7, 9, 10, 11)]
+HANDOVER_FRAMES = [codestep.LEAD + frame for frame in (2, 4, 5, 6, 9, 11, 12, 13)]
 
 
 def tracking(**options):
-    codes, handovers = codestep.handover_sequence(BLOCKS)
+    codes, _, handovers = codestep.handover_sequence(BLOCKS)
     # predictions a few picoseconds off, as the search paths are
     predicted = {code: path(code) + 4e-12 for code in codes}
     return codestep.tracking_pulses(tracking_wave(codes, **options), VDD / 2, PERIOD, codes, handovers,
@@ -267,7 +277,7 @@ def test_tracking_catches_a_split_handover(polarity, row):
 
 @pytest.mark.parametrize("polarity, sign", [("rise", 1), ("fall", 1), ("rise", -1), ("fall", -1)])
 def test_tracking_finds_a_narrow_pulse_of_either_level(polarity, sign):
-    frame = codestep.LEAD + 3
+    frame = codestep.LEAD + 4
     rows, _, _ = tracking(shift=(frame, polarity, sign * 60e-12))
     # a later rise or an earlier fall narrows the high pulse, which is the wider by the fall's skew
     wider = (sign if polarity == "rise" else -sign) * FALL_SKEW
@@ -275,14 +285,19 @@ def test_tracking_finds_a_narrow_pulse_of_either_level(polarity, sign):
     assert rows[0]["pulse_pct"] > 48.0 and rows[3]["pulse_pct"] > 48.0
 
 
+def test_tracking_refuses_a_handover_whose_coarse_part_never_loaded():
+    with pytest.raises(bench.BenchError):
+        tracking(stale=HANDOVER_FRAMES[0])
+
+
 def test_tracking_counts_a_runt():
-    rows, extra, missing = tracking(runt=codestep.LEAD + 1)
+    rows, extra, missing = tracking(runt=codestep.LEAD + 2)
     assert extra >= 1
     assert rows[0]["pulse_pct"] == pytest.approx(8.0, abs=0.1)
 
 
 def test_tracking_refuses_a_short_run_or_a_dead_leaf():
-    codes, handovers = codestep.handover_sequence(BLOCKS)
+    codes, _, handovers = codestep.handover_sequence(BLOCKS)
     predicted = {code: path(code) for code in codes}
     wave = tracking_wave(codes)
     with pytest.raises(bench.BenchError):

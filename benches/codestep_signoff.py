@@ -275,6 +275,23 @@ def tracking_pulses(wave, level, period, codes, handovers, predicted, fine_step)
     return result, extra, missing
 
 
+def tracking_run(folder, corner, blocks, period, found, params, step):
+    """One tracking run of handover blocks at a reference period: each handover's row, the extra and missing
+    leaf edges, and the changing unit's enable against its edges."""
+    codes, search, handovers = handover_sequence(blocks)
+    predicted = {code: found["curve"][code[0]] + (code[1] - FINE_MID) * found["fine_step"] for code in codes}
+    probes = sorted({node for _, k in handovers for node in unit_probes(changing_unit(codes[k - 1], codes[k]))})
+    stop = (LEAD + len(codes) + FIRST_FRAME_END / FRAME_CYCLES) * FRAME_CYCLES * period + max(predicted.values())
+    wave, vdd = run_frames(folder, corner, words(codes, search), period, params=params, stop=stop, step=step,
+                           probes=[f"v({node})" for node in probes])
+    rows, extra, missing = tracking_pulses(wave, vdd * LEVEL, period, codes, handovers, predicted,
+                                           found["fine_step"])
+    for row, (segment, _) in zip(rows, handovers):
+        row["block"] = codes[segment + 2][0]
+    frames = ckdiv_rises(wave, vdd * LEVEL, LEAD + len(codes))
+    return rows, extra, missing, enable_margins(wave, vdd * LEVEL, frames, codes, handovers)
+
+
 def jump_pulses(table):
     """Leaf pulse of each jump of JUMPS, keyed by (from, to) coarse code, from search_pulses' table."""
     result = {}
@@ -312,6 +329,8 @@ def main(argv=None):
     parser.add_argument("--wirescale", default=None, help="wire load multiplier over the corner's own")
     parser.add_argument("--search-from", default=None,
                         help="folder of an earlier search run of the same design and corner to read again")
+    parser.add_argument("--clock", default="both", choices=("4g0", "own", "both"),
+                        help="run every lock code's handovers at 4.0 GHz, each at its own rate, or both")
     parser.add_argument("--rates", default=",".join(LOCK_RATES),
                         help=f"comma-separated lock rates to hand over at, from {', '.join(RATES)}")
     args = parser.parse_args(argv)
@@ -347,41 +366,45 @@ def main(argv=None):
         bench.emit(f"lock_coarse_{name}", found["lock"][name])
         bench.emit(f"coarse_step_{name}_ps", found["step"][name] * 1e12)
         bench.emit(f"step_ratio_{name}", found["ratio"][name])
-    blocks = handover_blocks((found["lock"][name], found["ratio"][name]) for name, _ in periods)
-    codes, search, handovers = handover_sequence(blocks)
-    predicted = {code: found["curve"][code[0]] + (code[1] - FINE_MID) * found["fine_step"] for code in codes}
-    probes = sorted({node for _, k in handovers for node in unit_probes(changing_unit(codes[k - 1], codes[k]))})
+    locks = {name: (found["lock"][name], found["ratio"][name]) for name, _ in periods}
 
-    # handovers in tracking, ended from the search run's own frame timing
-    frames = ckdiv_rises(wave, vdd * LEVEL, 2)
-    last = LEAD + len(codes) - 1
-    stop = frames[1] + (last - 1) * FRAME_CYCLES * PERIOD + max(predicted.values()) + PERIOD
-    wave, vdd = run(base / "tracking", args.corner, codes, search, stop, params, step,
-                    probes=[f"v({node})" for node in probes])
-    rows, extra, missing = tracking_pulses(wave, vdd * LEVEL, PERIOD, codes, handovers, predicted,
-                                           found["fine_step"])
-    for row in rows:
-        name = f"handover_{row['from'][0]}_{row['to'][0]}"
-        bench.emit(f"{name}_pulse_pct", row["pulse_pct"])
-        bench.emit(f"{name}_excess_fine", row["excess_fine"])
-    bench.emit("tracking_extra_pulses", extra)
-    bench.emit("tracking_missing_pulses", missing)
-    tracking_min = narrowest([row["pulse_pct"] for row in rows], extra + missing)
-    bench.emit("tracking_min_pulse_pct", tracking_min)
-    worst = worst_handover(rows)
-    bench.emit("tracking_min_from_coarse", worst["from"][0])
-    bench.emit("tracking_min_to_coarse", worst["to"][0])
-    bench.emit("edge_move_fine_steps", measure.worst([row["excess_fine"] for row in rows], "max"))
-    frames = ckdiv_rises(wave, vdd * LEVEL, LEAD + len(codes))
-    margins = enable_margins(wave, vdd * LEVEL, frames, codes, handovers)
-    for row, margin in zip(rows, margins):
-        name = f"handover_{row['from'][0]}_{row['to'][0]}"
-        bench.emit(f"{name}_enable_after_edge_ps", margin["after_edge"] * 1e12)
-        bench.emit(f"{name}_enable_before_edge_ps", margin["before_edge"] * 1e12)
-    bench.emit("enable_edge_min_ps", 1e12 * measure.worst(
-        [min(m["after_edge"], m["before_edge"]) for m in margins], "min"))
+    # at 4.0 GHz the handovers at every lock code, for the pulse row; the edge row takes each lock code at
+    # its own rate, since a path much longer than a period is not one that tracking holds
+    runs = []
+    if args.clock in ("4g0", "both"):
+        runs.append(("", PERIOD, [locks[name] for name, _ in periods], {name for name, p in periods if p == PERIOD}))
+    if args.clock in ("own", "both"):
+        runs += [(f"{name}_", RATES[name], [locks[name]], {name}) for name, _ in periods
+                 if args.clock == "own" or RATES[name] != PERIOD]
+    pulses, moves, margins_all, slipped = [], [], [], 0
+    for prefix, period, blocks, own_rates in runs:
+        rows, extra, missing, margins = tracking_run(base / f"{prefix}tracking", args.corner, blocks, period,
+                                                     found, params, step)
+        own_codes = {locks[name][0] for name in own_rates}
+        for row, margin in zip(rows, margins):
+            name = f"{prefix}handover_{row['from'][0]}_{row['to'][0]}"
+            bench.emit(f"{name}_pulse_pct", row["pulse_pct"])
+            bench.emit(f"{name}_excess_fine", row["excess_fine"])
+            bench.emit(f"{name}_enable_after_edge_ps", margin["after_edge"] * 1e12)
+            bench.emit(f"{name}_enable_before_edge_ps", margin["before_edge"] * 1e12)
+            if row["block"] in own_codes:
+                moves.append(row["excess_fine"])
+                margins_all.append(min(margin["after_edge"], margin["before_edge"]))
+        bench.emit(f"{prefix}tracking_extra_pulses", extra)
+        bench.emit(f"{prefix}tracking_missing_pulses", missing)
+        least = narrowest([row["pulse_pct"] for row in rows], extra + missing)
+        bench.emit(f"{prefix}tracking_min_pulse_pct", least)
+        worst = worst_handover(rows)
+        bench.emit(f"{prefix}tracking_min_from_coarse", worst["from"][0])
+        bench.emit(f"{prefix}tracking_min_to_coarse", worst["to"][0])
+        if period == PERIOD:
+            pulses.append(least)
+    if moves:
+        bench.emit("edge_move_fine_steps", measure.worst(moves, "max"))
+        bench.emit("enable_edge_min_ps", 1e12 * measure.worst(margins_all, "min"))
+    tracking_min = min(pulses) if pulses else None
 
-    bench.emit("min_pulse_pct", min(search_min, tracking_min))
+    bench.emit("min_pulse_pct", search_min if tracking_min is None else min(search_min, tracking_min))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     bench.emit("cpu_s", (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime))
 

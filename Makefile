@@ -188,8 +188,10 @@ wire2: netlists rtl
 # the code-step row's bench at one corner (WIRESCALE=2 for doubled wire loads), held out of the sign-off
 # for its cost
 .PHONY: codesteprow
+# RATES picks the lock codes (4g0,3g2,2g5) and CLOCK whether they run at 4.0 GHz, at their own rates, or both
 codesteprow: netlists
 	bash -o pipefail -c '$(PYTHON) benches/codestep_signoff.py --corner $(CORNER) $(if $(WIRESCALE),--wirescale $(WIRESCALE)) \
+	  $(if $(RATES),--rates $(RATES)) $(if $(CLOCK),--clock $(CLOCK)) \
 	  --run build/runs/codesteprow_$(CORNER)$(if $(WIRESCALE),_w$(WIRESCALE)) | tee build/codesteprow_$(CORNER)$(if $(WIRESCALE),_w$(WIRESCALE)).txt'
 
 # the offset bench of the sign-off at one corner (make offset is the recorded vernier of design review R7)

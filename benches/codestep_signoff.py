@@ -329,6 +329,7 @@ def main(argv=None):
     parser.add_argument("--wirescale", default=None, help="wire load multiplier over the corner's own")
     parser.add_argument("--search-from", default=None,
                         help="folder of an earlier search run of the same design and corner to read again")
+    parser.add_argument("--step", default=None, help="maximum time step over the corner's own")
     parser.add_argument("--clock", default="both", choices=("4g0", "own", "both"),
                         help="run every lock code's handovers at 4.0 GHz, each at its own rate, or both")
     parser.add_argument("--rates", default=",".join(LOCK_RATES),
@@ -340,7 +341,7 @@ def main(argv=None):
     periods = [(name, RATES[name]) for name in rates]
     params = {"wirescale": args.wirescale} if args.wirescale else None
     base = Path(args.run) if args.run else bench.run_folder("codestep_signoff", args.corner)
-    step = line_step(args.corner)
+    step = args.step or line_step(args.corner)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # search jumps, whose paths also give the lock codes

@@ -15,8 +15,12 @@ GIGAHERTZ = {"2g5": 400.0, "4g0": 250.0}
 
 def measure_blocks(corner, folder):
     """Block measurements at the corner, printed, and the values that the model and the stand-ins take."""
-    found = blocks.measure(corner, Path(folder))
-    sys.stdout.write(blocks.figures(found))
+    found, cached = blocks.measure_shared(corner, Path(folder))
+    if cached:
+        print("the block measurements were read from the cache of a run on the same netlists, decks and corner "
+              "(build/cache/blocks), whose CPU time that run counted", flush=True)
+    sys.stdout.write(blocks.figures(found, cpu=not cached))
+    print(f"blocks_cached = {int(cached)}", flush=True)
     print("sample_noise_ps and line_jitter_ps are estimates from .noise with the BSIM-CMG default noise "
           "parameters, since the kit's model cards carry none", flush=True)
     values = {name: getattr(found, name) for name in ("rx_ps", "gate_ps", "fine0_ps", "drv_ps", "tree_ps",

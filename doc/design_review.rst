@@ -663,11 +663,14 @@ same form.
    * - C19
      - Half the largest fine step at ss is 1.20 ps (1.34 ps with doubled wire loads), over the 1 ps that
        the static error budget gives it; doubled wire loads also move the nominal offset at ss from -0.50
-       to +0.50 ps, which fits the unequal receiver branch loads of fb-path-dummy.
+       to +0.50 ps, which was put down to the unequal receiver branch loads of fb-path-dummy.
      - minor
      - None; static error keeps 3.7 ps of margin at ss and 3.75 ps with doubled wire loads.
      - Offset bench at tt, ss, ff and at ss with wirescale 2.
-     - run: met (doc/runs.rst, Offset bench)
+     - run: met (doc/runs.rst, Offset bench). The branch-load study (doc/runs.rst, Feedback receiver loaded
+       as the reference one) moved the detector's branch by under 0.002 ps when the path branch was
+       unloaded, so the move of the nominal offset is one step of the 1 ps vernier and not the branch
+       loads (C35)
    * - C20
      - The duty bench's reference reached the receiver at 49.0 to 49.5%, which hid about 1.1 points of
        the chain's stretch of the high time. With a 50% reference the old driver read about 55.5% for the
@@ -790,3 +793,54 @@ same form.
      - None here; the one-edge handover runs must start each pair from a code reached by tracking.
      - Code-step row with both parities at ff against the run of commit 18cb4ba.
      - open: pulse 46.55% in both runs
+   * - C32
+     - With keyed enables a tracking frame that moves the coarse code by more than one stalls: a unit past
+       the turn has no edge to key its load to, so the move advances about one unit a token. The code-step
+       bench's first run with keyed enables went from coarse 4 to 12 in one tracking frame at ss, unit 12
+       never opened its enable, and the bench stopped; at tt the same move left pulses of 17.6%.
+     - serious
+     - The controller never moves the coarse code by more than one in a tracking frame (its walks, R35
+       and R36); the code-step bench moves between its blocks of handovers with a search frame
+       (doc/notes/handover-one-edge.md).
+     - Logic bench walk checks; code-step bench at tt, ss and ff.
+     - fixed: the bench's blocks run from a search frame (doc/runs.rst, Handovers keyed to one edge)
+   * - C33
+     - The code-step bench's edge move is taken against each frame's own net change, so a coarse part that
+       never loads is not seen: the stalled run of C32 read at most 1.28 fine steps.
+     - serious
+     - The bench checks each handover's path change against the search paths, within 4.5 fine steps,
+       and stops when it misses.
+     - tests/test_codestep_signoff.py (a handover whose coarse part never loaded).
+     - fixed: test passes
+   * - C34
+     - The keyed loads hold one edge only while the path is shorter than about a period plus the token's
+       delay: the handovers at the 2.5 GHz lock codes clocked at 4.0 GHz (about 1.6 periods) still move one
+       edge by 8.5 to 8.9 fine steps at tt and ss, with pulses of 40.42% (ss) and 43.11% (tt).
+     - minor
+     - None built. Tracking holds such a path only out of lock; the edge row is judged at each lock code's
+       own rate, and the pulse row keeps the 4.0 GHz runs of R39 (doc/notes/handover-one-edge.md).
+     - Code-step bench with --clock both.
+     - open: listed in signoff/pending (code_step_edge)
+   * - C35
+     - C19 put the move of the nominal offset with doubled wire loads down to the unloaded path branch of
+       the feedback receiver; unloading that branch moves the detector's branch by under 0.002 ps at every
+       corner (0.0003 ps at ss with doubled wire loads).
+     - minor
+     - C19 names the vernier step as the cause.
+     - make branchload at tt, ss, ff and ss with doubled wire loads.
+     - run: recorded (doc/runs.rst, Feedback receiver loaded as the reference one)
+   * - C36
+     - Five decks copy the feedback side with its path branch on wire only, where the core now has rxload
+       on it: benches/jitter_path.sp, benches/blocks_path.sp, studies/search.sp, studies/offset.sp and
+       studies/div8_frame.sp.
+     - minor
+     - None; by the branch-load figures the effect on the detector's branch is under 2 fs.
+     - make branchload.
+     - open: listed, not changed
+   * - C37
+     - The sign-off loop bench imports benches/loop_full.py, which the study targets loopfull, loopsearch,
+       loopstep and swaps also run, so a change made there for a study can move loop bench figures.
+     - minor
+     - The README's target table says which studies run sign-off code.
+     - Reading of the imports.
+     - open: listed

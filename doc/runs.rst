@@ -4565,3 +4565,95 @@ rj_ps 0.2905 ps, in 71 and 73 CPU s (build/runs/jitter_before_tt and build/runs/
 bench keeps its draws on the chain, because rxload follows every chain block in the core's instance order
 (the flattened core of seed 1 gives the same 3,252 draws with and without it). The line, model, loop and
 duty benches were not run on the loaded core.
+
+Handovers keyed to one edge
+---------------------------
+
+The handovers were keyed to one edge at commit dc12916 (doc/notes/handover-one-edge.md): each coarse unit
+takes tok in the half period in which its forward input is high and opens its select latch after the next
+falling edge there, the fine register takes the same tok on its own output in the half period that par
+selects, and div8 launches tok half a period before the edge after which the changing unit loads. The
+code-step row's bench (benches/codestep_signoff.py) now hands over in one block a lock code: a search frame
+and a tracking frame at (c-1,16), then (c,17-R), (c,16), (c+1,17-R), (c,16) and (c-1,15+R), with R the step
+ratio, which takes the changing unit's two parities up and down. It prints each handover's narrowest leaf
+pulse, the largest move of one leaf edge beyond the frame's net change in fine steps, and the opening of the
+changing unit's enable against the edges at its forward input (enable_after_edge_ps from the edge before it,
+enable_before_edge_ps to the edge after it). With --clock both it runs the blocks of every lock code at
+4.0 GHz, as the pulse row does (design review R39), and each lock code's block again at its own rate, where
+the edge row is judged.
+
+First run, and the stall of a multi-code tracking frame
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first run of the bench on commit dc12916 (``python3 benches/codestep_signoff.py --corner C --run
+build/runs/oe2/C`` at tt, ss and ff side by side, with a load average of 5 to 11 on the eight cores) went
+from one block to the next in a single tracking frame. At ss, going from coarse 4 to 12, unit 12 never
+opened its enable and the bench stopped ("the enable of unit 12 did not open in frame 8"); the unit's
+forward input (f12) had not toggled since the supply ramp. At tt the same kind of move left leaf pulses of
+17.6 to 30.3% in the second block, while the edge moves read at most 1.28 fine steps, because the bench
+took each edge's move against its frame's own net change, which the stalled coarse part did not make. The
+ff run was stopped. Cause and fix are design review C32 and C33: a unit past the turn has no edge to key its
+load to, so a tracking frame moves the coarse code by one at most, and the bench now starts each block with
+a search frame and checks each handover's path change against the search paths within 4.5 fine steps. The
+search runs of this attempt (9 to 11 CPU minutes each) were read again by the later runs
+(--search-from build/runs/oe2/C/search).
+
+Blocks at 4.0 GHz
+~~~~~~~~~~~~~~~~~
+
+``python3 benches/codestep_signoff.py --corner C --run build/runs/oe3/C --search-from
+build/runs/oe2/C/search`` with the bench of commit 9e164ad, which ran every block at 4.0 GHz (--clock 4g0
+since), at tt, ss and ff side by side. Search: lock codes 10 and 20 at tt, 5 and 13 at ss, 15 and 29 at
+ff, step ratio 9 at each, fine step 1.598, 2.148 and 1.250 ps; the four search jumps gave 115.9, 121.8 and
+111.8% or more. Each cell is the narrowest leaf pulse in percent of the 250 ps period and the edge move
+beyond the net change in fine steps.
+
+.. list-table:: Handovers at 4.0 GHz, keyed loads
+   :header-rows: 1
+
+   * - Corner
+     - c-1 to c
+     - c to c+1
+     - c+1 to c
+     - c to c-1
+   * - tt, c = 10 (4.0 GHz lock)
+     - 48.86, 0.53
+     - 48.55, 0.65
+     - 48.79, 0.30
+     - 48.50, 0.71
+   * - tt, c = 20 (2.5 GHz lock)
+     - 43.96, 8.51
+     - 45.58, 8.88
+     - 45.07, 8.67
+     - 43.11, 8.79
+   * - ss, c = 5 (4.0 GHz lock)
+     - 47.55, 0.57
+     - 47.86, 0.35
+     - 47.31, 0.07
+     - 47.48, 0.90
+   * - ss, c = 13 (2.5 GHz lock)
+     - 47.26, 1.65
+     - 41.03, 8.66
+     - 40.42, 8.46
+     - 44.34, 8.73
+
+At the 4.0 GHz lock codes every handover moved one edge by under one fine step beyond its net change, where
+the same handovers moved it by 7.0 to 8.8 fine steps before (Code-step row with both parities, commit
+08078c5). At the 2.5 GHz lock codes clocked at 4.0 GHz, a path of about 1.6 periods, the handovers still
+split: the fine register takes the token one period early there (design review C34). Every pulse stayed at
+40.42% or more, so code_step_pulse is met at tt and ss on these runs. The changing unit's enable opened 10 to
+53 ps after the edge before it and 70 to 116 ps before the edge after it at both corners.
+
+At ff the tracking run stopped on the 2.5 GHz block, before it printed any handover: the handover from (30,8) to (29,16)
+moved the path by +10.90 ps against -1.17 ps from the search paths, that is, by its fine part alone. The
+changing unit 29 opened its enable in the handover's frame (x14.ef at 24.777 ns, 1.4 ns after the frame's
+ckdiv edge), so the coarse part was loaded on an edge that the bench did not see in that frame or not at
+all; the selects were not probed. This is the case of C34 (a path of 1.6 periods at 4.0 GHz) and is listed
+there.
+
+Blocks at their own rates
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 benches/codestep_signoff.py --corner C --clock own --rates R --run build/runs/oe4/C_R
+--search-from build/runs/oe2/C/search``, commit b81a06f, one run for each corner and rate side by side with
+a load average of 8 to 11. The 4.0 GHz lock codes at their own rate are the 4.0 GHz blocks above.

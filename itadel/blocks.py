@@ -1,10 +1,13 @@
 """Block measurements for the loop model, from short transistor decks at one corner."""
 
 import argparse
+import fcntl
+import hashlib
+import json
 import os
 import resource
 import sys
-from dataclasses import dataclass, field
+from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -861,8 +864,44 @@ def measure(corner, folder):
         select_margin=margin, cpu_s=sum(cpu.values()), cpu_parts=cpu, stage_noise_fs={k: v * 1e15 for k, v in noise.items()})
 
 
-def figures(blocks):
-    """The measurements as name = number lines."""
+def cache_key(corner):
+    """Digest of everything that the block simulations read at a corner: the header with its supply,
+    temperature and parameters, the cell netlists, the decks and the project's Python."""
+    digest = hashlib.sha256(str(corner).encode())
+    digest.update(spice.header_text(corner).encode())
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    sources = [Path(netlist)] if netlist else spice.cell_netlists()
+    sources += sorted(BENCHES.glob("blocks_*.sp")) + sorted(Path(__file__).parent.glob("*.py"))
+    for source in sources:
+        digest.update(source.name.encode())
+        digest.update(source.read_bytes())
+    return digest.hexdigest()[:32]
+
+
+def measure_shared(corner, folder, cache=None):
+    """measure(), kept under build/cache by cache_key, so that benches that run side by side at one corner
+    (the model and loop benches) simulate the blocks once; the second waits for the first. Returns the
+    measurements and whether they came from the cache."""
+    where = Path(cache) if cache else ROOT / "build" / "cache" / "blocks"
+    where = where / cache_key(corner)
+    where.mkdir(parents=True, exist_ok=True)
+    stored = where / "blocks.json"
+    with open(where / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if stored.exists():
+            data = json.loads(stored.read_text())
+            data["simulated"] = tuple(data["simulated"])
+            return Blocks(**data), True
+        found = measure(corner, folder)
+        partial = stored.with_suffix(".partial")
+        partial.write_text(json.dumps(asdict(found)))
+        partial.replace(stored)
+        return found, False
+
+
+def figures(blocks, cpu=True):
+    """The measurements as name = number lines; cpu=False leaves out the simulations' CPU time, for
+    measurements read from the cache."""
     lines = [f"coarse_{code}_ps = {value:.3f}" for code, value in enumerate(blocks.coarse_ps)]
     lines.append(f"coarse_measured = {len(blocks.simulated)}")
     lines += [f"coarse_{code}_simulated = 1" for code in blocks.simulated]
@@ -873,10 +912,12 @@ def figures(blocks):
              ("coarse_step_mean_ps", blocks.coarse_step_mean_ps), ("fine_step_ps", blocks.fine_step_ps),
              ("offset_ps", blocks.offset_ps), ("offset_resolution_ps", blocks.offset_resolution_ps),
              ("sample_noise_ps", blocks.sample_noise_ps), ("line_jitter_ps", blocks.line_jitter_ps),
-             ("jitter_lock_code", blocks.lock_code), ("select_margin", blocks.select_margin),
-             ("cpu_s", blocks.cpu_s)]
+             ("jitter_lock_code", blocks.lock_code), ("select_margin", blocks.select_margin)]
+    if cpu:
+        named.append(("cpu_s", blocks.cpu_s))
     lines += [f"{name} = {value:.4g}" for name, value in named]
-    lines += [f"cpu_{part}_s = {value:.4g}" for part, value in blocks.cpu_parts.items()]
+    if cpu:
+        lines += [f"cpu_{part}_s = {value:.4g}" for part, value in blocks.cpu_parts.items()]
     return "\n".join(lines) + "\n"
 
 

@@ -411,3 +411,33 @@ def test_pace_of_fast_devices_at_a_crossing_is_the_typical_one(monkeypatch, tmp_
     header.write_text("* ff\n.temp -40\n.param vdd=0.735\n.param vdd=0.665\n")
     assert blocks.pace("ff") == blocks.PACE["tt"]
     assert blocks.pace("ss") == blocks.PACE["ss"]
+
+
+def test_shared_measurements_are_simulated_once_and_read_back(monkeypatch, tmp_path):
+    calls = []
+
+    def simulated(corner, folder):
+        calls.append(corner)
+        return sample_blocks()
+
+    monkeypatch.setattr(blocks, "measure", simulated)
+    monkeypatch.setattr(blocks, "cache_key", lambda corner: f"key_{corner}")
+    first, cached_first = blocks.measure_shared("ss", tmp_path / "a", cache=tmp_path / "cache")
+    second, cached_second = blocks.measure_shared("ss", tmp_path / "b", cache=tmp_path / "cache")
+    other, cached_other = blocks.measure_shared("ff", tmp_path / "c", cache=tmp_path / "cache")
+    assert calls == ["ss", "ff"]
+    assert (cached_first, cached_second, cached_other) == (False, True, False)
+    assert second == first and isinstance(second.simulated, tuple)
+    assert "cpu_s" not in blocks.figures(second, cpu=False)
+    assert "cpu_path_s" in blocks.figures(second)
+
+
+def test_cache_key_follows_the_netlist(monkeypatch, tmp_path):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt a\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setattr(blocks.spice, "header_text", lambda corner: f"* {corner}\n")
+    key = blocks.cache_key("ss")
+    assert blocks.cache_key("ss") == key and blocks.cache_key("ff") != key
+    netlist.write_text(".subckt a\nN1 d g s b nmos_rvt nfin=2\n.ends\n")
+    assert blocks.cache_key("ss") != key

@@ -75,7 +75,7 @@ The other targets are listed below, and those that take a corner read it from CO
 | `line`, `model`, `loop`, `staticerror`, `jitter`, `duty`, `power` | sign-off bench | That bench alone (`staticerror` is the offset bench) |
 | `flow` | sign-off bench | The controller through the OpenROAD flow with its routing, slack and power |
 | `crossing`, `wire2` | sign-off bench | A bench under `signoff sim` at a crossing of the specification's ranges (BENCH=model CASE=ss_cold) or with doubled wire loads (BENCH=line) |
-| `codesteprow` | sign-off bench, held out | The code-step row's bench (WIRESCALE=2 for doubled wire loads), which misses its row at ss in its recorded runs and is held out of the sign-off for its cost |
+| `codesteprow` | sign-off bench, held out | The code-step bench of the rows code_step_pulse and code_step_edge (WIRESCALE=2 for doubled wire loads, RATES for the lock codes, CLOCK=4g0, own or both), held out of the sign-off for its cost of about 33 CPU minutes a corner |
 | `loopfull`, `loopsearch`, `loopstep` | recorded study | The whole closed loop on transistors from two coarse codes off lock, from reset (GHZ=2.5 or 4.0), or after the loop bench's step (STEP=c,f,r) |
 | `codestep`, `table` | recorded study | Code-step sweeps of the line, and the code-to-delay tables that the logic bench reads |
 | `fineload`, `finestep`, `finemargin` | recorded study | Fine line loads and step, and the loop model with the fine step scaled down |

@@ -27,6 +27,12 @@ Working the edge times through, with g the delay of the pulse gate and every tim
 
 In lock the whole path is one period, so L is less than T less the receivers, driver and tree (about 100 ps), F is less than T/2, and L is more than 100 ps at every lock code from 2.5 to 4.0 GHz. With d of about 40 to 60 ps both conditions hold at every rate in the range and at every lock code, with some 40 ps or more of margin on each side, so the unit and the register both load after e-1 and the edge e is the first to see both new parts. No condition depends on where upd falls against the line, so the band of R31 does not arise. Both latches resolve a late token within a half period of the line's own clock, which is far from either bound.
 
+## Where the keying stops
+
+The fine register's bound g + L - T < d fails for a path longer than about a period plus d - g, that is, with more than two edges in flight between the line input and the fine output. The register then takes the token one period early and the coarse part lands on the edge after. This is so for the 2.5 GHz lock codes clocked at 4.0 GHz (about 1.6 periods), which the code-step row runs at the 4.0 GHz rate for its pulse (design review R39): those handovers still move one edge by 8.5 to 8.9 fine steps, with the narrowest pulse at 40.42% at ss (doc/runs.rst, Handovers keyed to one edge). Tracking holds such a path only out of lock, after a rate step that the rate check restarts, or in an override walk far from lock. Keying loads on paths of several periods would need the token carried from unit to unit along the lattice, with a latch on each return node as well, which costs about as much again as the keyed enables.
+
+A tracking frame can only load the unit at the turn and the units whose forward input runs: a unit past the turn has no edge to key its load to. A code change of more than one coarse code in one tracking frame therefore stalls after about one unit (the code-step bench's first runs moved from coarse 4 to 12 in tracking and unit 12 never loaded). The controller never does this, since its walks move one coarse code a frame, and the code-step bench moves between blocks of handovers with a search frame.
+
 ## Cost
 
 The keyed latches add 7 devices to each even unit and 13 to each odd one, 480 in the lattice, and the fine register and div8 add about 60, about 17% more devices in the core. Every transistor bench grows by about that share of its run time (doc/notes/simulation-cost.md).

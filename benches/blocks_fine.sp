@@ -4,20 +4,20 @@ block measurements: fine line over its codes, driven by the coarse line's output
 
 .param wire={0.15f*cspread*wirescale}
 
-* the coarse line's last return NAND before its output NAND, each 16+16 fins, the output carrying the dummy
+* the coarse line's last return NAND before its output NAND, each 32+32 fins, the output carrying the dummy
 .subckt line_end a y vdd vss
-Np1 mid a vdd vdd pmos_rvt nfin=16
-Np2 mid vdd vdd vdd pmos_rvt nfin=16
-Nn1 mid a x1 vss nmos_rvt nfin=16
-Nn2 x1 vdd vss vss nmos_rvt nfin=16
-Np3 y mid vdd vdd pmos_rvt nfin=16
-Np4 y vdd vdd vdd pmos_rvt nfin=16
-Nn3 y mid x2 vss nmos_rvt nfin=16
-Nn4 x2 vdd vss vss nmos_rvt nfin=16
-Np5 dummy y vdd vdd pmos_rvt nfin=16
-Np6 dummy vdd vdd vdd pmos_rvt nfin=16
-Nn5 dummy y x3 vss nmos_rvt nfin=16
-Nn6 x3 vdd vss vss nmos_rvt nfin=16
+Np1 mid a vdd vdd pmos_rvt nfin=32
+Np2 mid vdd vdd vdd pmos_rvt nfin=32
+Nn1 mid a x1 vss nmos_rvt nfin=32
+Nn2 x1 vdd vss vss nmos_rvt nfin=32
+Np3 y mid vdd vdd pmos_rvt nfin=32
+Np4 y vdd vdd vdd pmos_rvt nfin=32
+Nn3 y mid x2 vss nmos_rvt nfin=32
+Nn4 x2 vdd vss vss nmos_rvt nfin=32
+Np5 dummy y vdd vdd pmos_rvt nfin=32
+Np6 dummy vdd vdd vdd pmos_rvt nfin=32
+Nn5 dummy y x3 vss nmos_rvt nfin=32
+Nn6 x3 vdd vss vss nmos_rvt nfin=32
 Cw1 mid 0 {wire}
 Cw2 x1 0 {wire}
 Cw3 x2 0 {wire}

@@ -7,14 +7,14 @@ block measurements: reference receiver, div8 gate in tracking and detector clock
 
 * the coarse line's input: forward and turn NAND of unit 0 and its latch enable gate
 .subckt line_input a vdd vss
-Npf1 fo a vdd vdd pmos_rvt nfin=16
-Npf2 fo vdd vdd vdd pmos_rvt nfin=16
-Nnf1 fo a xf vss nmos_rvt nfin=16
-Nnf2 xf vdd vss vss nmos_rvt nfin=16
-Npt1 te a vdd vdd pmos_rvt nfin=16
-Npt2 te vss vdd vdd pmos_rvt nfin=16
-Nnt1 te a xt vss nmos_rvt nfin=16
-Nnt2 xt vss vss vss nmos_rvt nfin=16
+Npf1 fo a vdd vdd pmos_rvt nfin=32
+Npf2 fo vdd vdd vdd pmos_rvt nfin=32
+Nnf1 fo a xf vss nmos_rvt nfin=32
+Nnf2 xf vdd vss vss nmos_rvt nfin=32
+Npt1 te a vdd vdd pmos_rvt nfin=32
+Npt2 te vss vdd vdd pmos_rvt nfin=32
+Nnt1 te a xt vss nmos_rvt nfin=32
+Nnt2 xt vss vss vss nmos_rvt nfin=32
 Npe ene a vdd vdd pmos_rvt nfin=3
 Nne ene a vss vss nmos_rvt nfin=3
 Cw1 fo 0 {wire}

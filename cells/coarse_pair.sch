@@ -20,165 +20,166 @@ C {ipin.sym} -400 520 0 0 {name=p_prev lab=prev}
 C {opin.sym} -400 560 0 0 {name=p_to_code lab=to_code}
 C {iopin.sym} -400 440 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} -400 480 0 0 {name=p_vss lab=vss}
-T {Forward, turn, return and dummy NAND2 of 16 fins. The fin count holds the
-rise and fall mismatch of the 96 stages at code 47 inside the duty budget.
+T {Forward, turn, return and dummy NAND2 of 32 fins. The fin count holds the
+rise and fall mismatch of the 96 stages at code 47 inside the duty budget: with 16 fins the duty
+bench gave a sigma of 1.69 points at ss over 40 seeds and 1.86 over 10, against about 1.5 for the rows.
 The dummy gives each return node the same two-gate load as a forward node.} 0 -260 0 0 0.25 0.25 {}
-C {devices/pfet.sym} 0 0 0 0 {name=NFEp1 model=pmos_rvt nfin=16}
+C {devices/pfet.sym} 0 0 0 0 {name=NFEp1 model=pmos_rvt nfin=32}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=fo}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=fin}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-C {devices/pfet.sym} 0 90 0 0 {name=NFEp2 model=pmos_rvt nfin=16}
+C {devices/pfet.sym} 0 90 0 0 {name=NFEp2 model=pmos_rvt nfin=32}
 C {lab_pin.sym} 20 60 0 0 {name=l5 sig_type=std_logic lab=fo}
 C {lab_pin.sym} -20 90 0 0 {name=l6 sig_type=std_logic lab=sfe}
 C {lab_pin.sym} 20 120 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 90 0 0 {name=l8 sig_type=std_logic lab=vdd}
-C {devices/nfet.sym} 0 180 0 0 {name=NFEn1 model=nmos_rvt nfin=16}
+C {devices/nfet.sym} 0 180 0 0 {name=NFEn1 model=nmos_rvt nfin=32}
 C {lab_pin.sym} 20 150 0 0 {name=l9 sig_type=std_logic lab=fo}
 C {lab_pin.sym} -20 180 0 0 {name=l10 sig_type=std_logic lab=fin}
 C {lab_pin.sym} 20 210 0 0 {name=l11 sig_type=std_logic lab=FE_x}
 C {lab_pin.sym} 20 180 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 0 270 0 0 {name=NFEn2 model=nmos_rvt nfin=16}
+C {devices/nfet.sym} 0 270 0 0 {name=NFEn2 model=nmos_rvt nfin=32}
 C {lab_pin.sym} 20 240 0 0 {name=l13 sig_type=std_logic lab=FE_x}
 C {lab_pin.sym} -20 270 0 0 {name=l14 sig_type=std_logic lab=sfe}
 C {lab_pin.sym} 20 300 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 270 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {devices/pfet.sym} 200 0 0 0 {name=NTEp1 model=pmos_rvt nfin=16}
+C {devices/pfet.sym} 200 0 0 0 {name=NTEp1 model=pmos_rvt nfin=32}
 C {lab_pin.sym} 220 -30 0 0 {name=l17 sig_type=std_logic lab=te}
 C {lab_pin.sym} 180 0 0 0 {name=l18 sig_type=std_logic lab=fin}
 C {lab_pin.sym} 220 30 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 0 0 0 {name=l20 sig_type=std_logic lab=vdd}
-C {devices/pfet.sym} 200 90 0 0 {name=NTEp2 model=pmos_rvt nfin=16}
+C {devices/pfet.sym} 200 90 0 0 {name=NTEp2 model=pmos_rvt nfin=32}
 C {lab_pin.sym} 220 60 0 0 {name=l21 sig_type=std_logic lab=te}
 C {lab_pin.sym} 180 90 0 0 {name=l22 sig_type=std_logic lab=ste}
 C {lab_pin.sym} 220 120 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 90 0 0 {name=l24 sig_type=std_logic lab=vdd}
-C {devices/nfet.sym} 200 180 0 0 {name=NTEn1 model=nmos_rvt nfin=16}
+C {devices/nfet.sym} 200 180 0 0 {name=NTEn1 model=nmos_rvt nfin=32}
 C {lab_pin.sym} 220 150 0 0 {name=l25 sig_type=std_logic lab=te}
 C {lab_pin.sym} 180 180 0 0 {name=l26 sig_type=std_logic lab=fin}
 C {lab_pin.sym} 220 210 0 0 {name=l27 sig_type=std_logic lab=TE_x}
 C {lab_pin.sym} 220 180 0 0 {name=l28 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 200 270 0 0 {name=NTEn2 model=nmos_rvt nfin=16}
+C {devices/nfet.sym} 200 270 0 0 {name=NTEn2 model=nmos_rvt nfin=32}
 C {lab_pin.sym} 220 240 0 0 {name=l29 sig_type=std_logic lab=TE_x}
 C {lab_pin.sym} 180 270 0 0 {name=l30 sig_type=std_logic lab=ste}
 C {lab_pin.sym} 220 300 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 270 0 0 {name=l32 sig_type=std_logic lab=vss}
-C {devices/pfet.sym} 400 0 0 0 {name=NREp1 model=pmos_rvt nfin=16}
+C {devices/pfet.sym} 400 0 0 0 {name=NREp1 model=pmos_rvt nfin=32}
 C {lab_pin.sym} 420 -30 0 0 {name=l33 sig_type=std_logic lab=rout}
 C {lab_pin.sym} 380 0 0 0 {name=l34 sig_type=std_logic lab=ro}
 C {lab_pin.sym} 420 30 0 0 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 0 0 0 {name=l36 sig_type=std_logic lab=vdd}
-C {devices/pfet.sym} 400 90 0 0 {name=NREp2 model=pmos_rvt nfin=16}
+C {devices/pfet.sym} 400 90 0 0 {name=NREp2 model=pmos_rvt nfin=32}
 C {lab_pin.sym} 420 60 0 0 {name=l37 sig_type=std_logic lab=rout}
 C {lab_pin.sym} 380 90 0 0 {name=l38 sig_type=std_logic lab=te}
 C {lab_pin.sym} 420 120 0 0 {name=l39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 90 0 0 {name=l40 sig_type=std_logic lab=vdd}
-C {devices/nfet.sym} 400 180 0 0 {name=NREn1 model=nmos_rvt nfin=16}
+C {devices/nfet.sym} 400 180 0 0 {name=NREn1 model=nmos_rvt nfin=32}
 C {lab_pin.sym} 420 150 0 0 {name=l41 sig_type=std_logic lab=rout}
 C {lab_pin.sym} 380 180 0 0 {name=l42 sig_type=std_logic lab=ro}
 C {lab_pin.sym} 420 210 0 0 {name=l43 sig_type=std_logic lab=RE_x}
 C {lab_pin.sym} 420 180 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 400 270 0 0 {name=NREn2 model=nmos_rvt nfin=16}
+C {devices/nfet.sym} 400 270 0 0 {name=NREn2 model=nmos_rvt nfin=32}
 C {lab_pin.sym} 420 240 0 0 {name=l45 sig_type=std_logic lab=RE_x}
 C {lab_pin.sym} 380 270 0 0 {name=l46 sig_type=std_logic lab=te}
 C {lab_pin.sym} 420 300 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 270 0 0 {name=l48 sig_type=std_logic lab=vss}
-C {devices/pfet.sym} 600 0 0 0 {name=NDEp1 model=pmos_rvt nfin=16}
+C {devices/pfet.sym} 600 0 0 0 {name=NDEp1 model=pmos_rvt nfin=32}
 C {lab_pin.sym} 620 -30 0 0 {name=l49 sig_type=std_logic lab=dume}
 C {lab_pin.sym} 580 0 0 0 {name=l50 sig_type=std_logic lab=rout}
 C {lab_pin.sym} 620 30 0 0 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 0 0 0 {name=l52 sig_type=std_logic lab=vdd}
-C {devices/pfet.sym} 600 90 0 0 {name=NDEp2 model=pmos_rvt nfin=16}
+C {devices/pfet.sym} 600 90 0 0 {name=NDEp2 model=pmos_rvt nfin=32}
 C {lab_pin.sym} 620 60 0 0 {name=l53 sig_type=std_logic lab=dume}
 C {lab_pin.sym} 580 90 0 0 {name=l54 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 120 0 0 {name=l55 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 90 0 0 {name=l56 sig_type=std_logic lab=vdd}
-C {devices/nfet.sym} 600 180 0 0 {name=NDEn1 model=nmos_rvt nfin=16}
+C {devices/nfet.sym} 600 180 0 0 {name=NDEn1 model=nmos_rvt nfin=32}
 C {lab_pin.sym} 620 150 0 0 {name=l57 sig_type=std_logic lab=dume}
 C {lab_pin.sym} 580 180 0 0 {name=l58 sig_type=std_logic lab=rout}
 C {lab_pin.sym} 620 210 0 0 {name=l59 sig_type=std_logic lab=DE_x}
 C {lab_pin.sym} 620 180 0 0 {name=l60 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 600 270 0 0 {name=NDEn2 model=nmos_rvt nfin=16}
+C {devices/nfet.sym} 600 270 0 0 {name=NDEn2 model=nmos_rvt nfin=32}
 C {lab_pin.sym} 620 240 0 0 {name=l61 sig_type=std_logic lab=DE_x}
 C {lab_pin.sym} 580 270 0 0 {name=l62 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 300 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 270 0 0 {name=l64 sig_type=std_logic lab=vss}
-C {devices/pfet.sym} 800 0 0 0 {name=NFOp1 model=pmos_rvt nfin=16}
+C {devices/pfet.sym} 800 0 0 0 {name=NFOp1 model=pmos_rvt nfin=32}
 C {lab_pin.sym} 820 -30 0 0 {name=l65 sig_type=std_logic lab=fout}
 C {lab_pin.sym} 780 0 0 0 {name=l66 sig_type=std_logic lab=fo}
 C {lab_pin.sym} 820 30 0 0 {name=l67 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 0 0 0 {name=l68 sig_type=std_logic lab=vdd}
-C {devices/pfet.sym} 800 90 0 0 {name=NFOp2 model=pmos_rvt nfin=16}
+C {devices/pfet.sym} 800 90 0 0 {name=NFOp2 model=pmos_rvt nfin=32}
 C {lab_pin.sym} 820 60 0 0 {name=l69 sig_type=std_logic lab=fout}
 C {lab_pin.sym} 780 90 0 0 {name=l70 sig_type=std_logic lab=sfo}
 C {lab_pin.sym} 820 120 0 0 {name=l71 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 90 0 0 {name=l72 sig_type=std_logic lab=vdd}
-C {devices/nfet.sym} 800 180 0 0 {name=NFOn1 model=nmos_rvt nfin=16}
+C {devices/nfet.sym} 800 180 0 0 {name=NFOn1 model=nmos_rvt nfin=32}
 C {lab_pin.sym} 820 150 0 0 {name=l73 sig_type=std_logic lab=fout}
 C {lab_pin.sym} 780 180 0 0 {name=l74 sig_type=std_logic lab=fo}
 C {lab_pin.sym} 820 210 0 0 {name=l75 sig_type=std_logic lab=FO_x}
 C {lab_pin.sym} 820 180 0 0 {name=l76 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 800 270 0 0 {name=NFOn2 model=nmos_rvt nfin=16}
+C {devices/nfet.sym} 800 270 0 0 {name=NFOn2 model=nmos_rvt nfin=32}
 C {lab_pin.sym} 820 240 0 0 {name=l77 sig_type=std_logic lab=FO_x}
 C {lab_pin.sym} 780 270 0 0 {name=l78 sig_type=std_logic lab=sfo}
 C {lab_pin.sym} 820 300 0 0 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 270 0 0 {name=l80 sig_type=std_logic lab=vss}
-C {devices/pfet.sym} 1000 0 0 0 {name=NTOp1 model=pmos_rvt nfin=16}
+C {devices/pfet.sym} 1000 0 0 0 {name=NTOp1 model=pmos_rvt nfin=32}
 C {lab_pin.sym} 1020 -30 0 0 {name=l81 sig_type=std_logic lab=to}
 C {lab_pin.sym} 980 0 0 0 {name=l82 sig_type=std_logic lab=fo}
 C {lab_pin.sym} 1020 30 0 0 {name=l83 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 0 0 0 {name=l84 sig_type=std_logic lab=vdd}
-C {devices/pfet.sym} 1000 90 0 0 {name=NTOp2 model=pmos_rvt nfin=16}
+C {devices/pfet.sym} 1000 90 0 0 {name=NTOp2 model=pmos_rvt nfin=32}
 C {lab_pin.sym} 1020 60 0 0 {name=l85 sig_type=std_logic lab=to}
 C {lab_pin.sym} 980 90 0 0 {name=l86 sig_type=std_logic lab=sto}
 C {lab_pin.sym} 1020 120 0 0 {name=l87 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 90 0 0 {name=l88 sig_type=std_logic lab=vdd}
-C {devices/nfet.sym} 1000 180 0 0 {name=NTOn1 model=nmos_rvt nfin=16}
+C {devices/nfet.sym} 1000 180 0 0 {name=NTOn1 model=nmos_rvt nfin=32}
 C {lab_pin.sym} 1020 150 0 0 {name=l89 sig_type=std_logic lab=to}
 C {lab_pin.sym} 980 180 0 0 {name=l90 sig_type=std_logic lab=fo}
 C {lab_pin.sym} 1020 210 0 0 {name=l91 sig_type=std_logic lab=TO_x}
 C {lab_pin.sym} 1020 180 0 0 {name=l92 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 1000 270 0 0 {name=NTOn2 model=nmos_rvt nfin=16}
+C {devices/nfet.sym} 1000 270 0 0 {name=NTOn2 model=nmos_rvt nfin=32}
 C {lab_pin.sym} 1020 240 0 0 {name=l93 sig_type=std_logic lab=TO_x}
 C {lab_pin.sym} 980 270 0 0 {name=l94 sig_type=std_logic lab=sto}
 C {lab_pin.sym} 1020 300 0 0 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 270 0 0 {name=l96 sig_type=std_logic lab=vss}
-C {devices/pfet.sym} 1200 0 0 0 {name=NROp1 model=pmos_rvt nfin=16}
+C {devices/pfet.sym} 1200 0 0 0 {name=NROp1 model=pmos_rvt nfin=32}
 C {lab_pin.sym} 1220 -30 0 0 {name=l97 sig_type=std_logic lab=ro}
 C {lab_pin.sym} 1180 0 0 0 {name=l98 sig_type=std_logic lab=rin}
 C {lab_pin.sym} 1220 30 0 0 {name=l99 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 0 0 0 {name=l100 sig_type=std_logic lab=vdd}
-C {devices/pfet.sym} 1200 90 0 0 {name=NROp2 model=pmos_rvt nfin=16}
+C {devices/pfet.sym} 1200 90 0 0 {name=NROp2 model=pmos_rvt nfin=32}
 C {lab_pin.sym} 1220 60 0 0 {name=l101 sig_type=std_logic lab=ro}
 C {lab_pin.sym} 1180 90 0 0 {name=l102 sig_type=std_logic lab=to}
 C {lab_pin.sym} 1220 120 0 0 {name=l103 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 90 0 0 {name=l104 sig_type=std_logic lab=vdd}
-C {devices/nfet.sym} 1200 180 0 0 {name=NROn1 model=nmos_rvt nfin=16}
+C {devices/nfet.sym} 1200 180 0 0 {name=NROn1 model=nmos_rvt nfin=32}
 C {lab_pin.sym} 1220 150 0 0 {name=l105 sig_type=std_logic lab=ro}
 C {lab_pin.sym} 1180 180 0 0 {name=l106 sig_type=std_logic lab=rin}
 C {lab_pin.sym} 1220 210 0 0 {name=l107 sig_type=std_logic lab=RO_x}
 C {lab_pin.sym} 1220 180 0 0 {name=l108 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 1200 270 0 0 {name=NROn2 model=nmos_rvt nfin=16}
+C {devices/nfet.sym} 1200 270 0 0 {name=NROn2 model=nmos_rvt nfin=32}
 C {lab_pin.sym} 1220 240 0 0 {name=l109 sig_type=std_logic lab=RO_x}
 C {lab_pin.sym} 1180 270 0 0 {name=l110 sig_type=std_logic lab=to}
 C {lab_pin.sym} 1220 300 0 0 {name=l111 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 270 0 0 {name=l112 sig_type=std_logic lab=vss}
-C {devices/pfet.sym} 1400 0 0 0 {name=NDOp1 model=pmos_rvt nfin=16}
+C {devices/pfet.sym} 1400 0 0 0 {name=NDOp1 model=pmos_rvt nfin=32}
 C {lab_pin.sym} 1420 -30 0 0 {name=l113 sig_type=std_logic lab=dumo}
 C {lab_pin.sym} 1380 0 0 0 {name=l114 sig_type=std_logic lab=ro}
 C {lab_pin.sym} 1420 30 0 0 {name=l115 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 0 0 0 {name=l116 sig_type=std_logic lab=vdd}
-C {devices/pfet.sym} 1400 90 0 0 {name=NDOp2 model=pmos_rvt nfin=16}
+C {devices/pfet.sym} 1400 90 0 0 {name=NDOp2 model=pmos_rvt nfin=32}
 C {lab_pin.sym} 1420 60 0 0 {name=l117 sig_type=std_logic lab=dumo}
 C {lab_pin.sym} 1380 90 0 0 {name=l118 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 120 0 0 {name=l119 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 90 0 0 {name=l120 sig_type=std_logic lab=vdd}
-C {devices/nfet.sym} 1400 180 0 0 {name=NDOn1 model=nmos_rvt nfin=16}
+C {devices/nfet.sym} 1400 180 0 0 {name=NDOn1 model=nmos_rvt nfin=32}
 C {lab_pin.sym} 1420 150 0 0 {name=l121 sig_type=std_logic lab=dumo}
 C {lab_pin.sym} 1380 180 0 0 {name=l122 sig_type=std_logic lab=ro}
 C {lab_pin.sym} 1420 210 0 0 {name=l123 sig_type=std_logic lab=DO_x}
 C {lab_pin.sym} 1420 180 0 0 {name=l124 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 1400 270 0 0 {name=NDOn2 model=nmos_rvt nfin=16}
+C {devices/nfet.sym} 1400 270 0 0 {name=NDOn2 model=nmos_rvt nfin=32}
 C {lab_pin.sym} 1420 240 0 0 {name=l125 sig_type=std_logic lab=DO_x}
 C {lab_pin.sym} 1380 270 0 0 {name=l126 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 300 0 0 {name=l127 sig_type=std_logic lab=vss}
@@ -258,12 +259,12 @@ C {lab_pin.sym} 620 620 0 0 {name=l181 sig_type=std_logic lab=LE_s}
 C {lab_pin.sym} 580 650 0 0 {name=l182 sig_type=std_logic lab=eneb}
 C {lab_pin.sym} 620 680 0 0 {name=l183 sig_type=std_logic lab=tbe}
 C {lab_pin.sym} 620 650 0 0 {name=l184 sig_type=std_logic lab=vdd}
-C {devices/pfet.sym} 600 740 0 0 {name=NLEqp model=pmos_rvt nfin=4}
+C {devices/pfet.sym} 600 740 0 0 {name=NLEqp model=pmos_rvt nfin=8}
 C {lab_pin.sym} 620 710 0 0 {name=l185 sig_type=std_logic lab=sfe}
 C {lab_pin.sym} 580 740 0 0 {name=l186 sig_type=std_logic lab=LE_s}
 C {lab_pin.sym} 620 770 0 0 {name=l187 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 740 0 0 {name=l188 sig_type=std_logic lab=vdd}
-C {devices/nfet.sym} 600 830 0 0 {name=NLEqn model=nmos_rvt nfin=4}
+C {devices/nfet.sym} 600 830 0 0 {name=NLEqn model=nmos_rvt nfin=8}
 C {lab_pin.sym} 620 800 0 0 {name=l189 sig_type=std_logic lab=sfe}
 C {lab_pin.sym} 580 830 0 0 {name=l190 sig_type=std_logic lab=LE_s}
 C {lab_pin.sym} 620 860 0 0 {name=l191 sig_type=std_logic lab=vss}
@@ -288,12 +289,12 @@ C {lab_pin.sym} 620 1160 0 0 {name=l205 sig_type=std_logic lab=LE_fn}
 C {lab_pin.sym} 580 1190 0 0 {name=l206 sig_type=std_logic lab=sfe}
 C {lab_pin.sym} 620 1220 0 0 {name=l207 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 1190 0 0 {name=l208 sig_type=std_logic lab=vss}
-C {devices/pfet.sym} 800 560 0 0 {name=NSEp model=pmos_rvt nfin=4}
+C {devices/pfet.sym} 800 560 0 0 {name=NSEp model=pmos_rvt nfin=8}
 C {lab_pin.sym} 820 530 0 0 {name=l209 sig_type=std_logic lab=ste}
 C {lab_pin.sym} 780 560 0 0 {name=l210 sig_type=std_logic lab=sfe}
 C {lab_pin.sym} 820 590 0 0 {name=l211 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 560 0 0 {name=l212 sig_type=std_logic lab=vdd}
-C {devices/nfet.sym} 800 650 0 0 {name=NSEn model=nmos_rvt nfin=4}
+C {devices/nfet.sym} 800 650 0 0 {name=NSEn model=nmos_rvt nfin=8}
 C {lab_pin.sym} 820 620 0 0 {name=l213 sig_type=std_logic lab=ste}
 C {lab_pin.sym} 780 650 0 0 {name=l214 sig_type=std_logic lab=sfe}
 C {lab_pin.sym} 820 680 0 0 {name=l215 sig_type=std_logic lab=vss}
@@ -411,12 +412,12 @@ C {lab_pin.sym} 2020 620 0 0 {name=l301 sig_type=std_logic lab=LF_s}
 C {lab_pin.sym} 1980 650 0 0 {name=l302 sig_type=std_logic lab=efb}
 C {lab_pin.sym} 2020 680 0 0 {name=l303 sig_type=std_logic lab=tbo}
 C {lab_pin.sym} 2020 650 0 0 {name=l304 sig_type=std_logic lab=vdd}
-C {devices/pfet.sym} 2000 740 0 0 {name=NLFqp model=pmos_rvt nfin=4}
+C {devices/pfet.sym} 2000 740 0 0 {name=NLFqp model=pmos_rvt nfin=8}
 C {lab_pin.sym} 2020 710 0 0 {name=l305 sig_type=std_logic lab=sfo}
 C {lab_pin.sym} 1980 740 0 0 {name=l306 sig_type=std_logic lab=LF_s}
 C {lab_pin.sym} 2020 770 0 0 {name=l307 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2020 740 0 0 {name=l308 sig_type=std_logic lab=vdd}
-C {devices/nfet.sym} 2000 830 0 0 {name=NLFqn model=nmos_rvt nfin=4}
+C {devices/nfet.sym} 2000 830 0 0 {name=NLFqn model=nmos_rvt nfin=8}
 C {lab_pin.sym} 2020 800 0 0 {name=l309 sig_type=std_logic lab=sfo}
 C {lab_pin.sym} 1980 830 0 0 {name=l310 sig_type=std_logic lab=LF_s}
 C {lab_pin.sym} 2020 860 0 0 {name=l311 sig_type=std_logic lab=vss}
@@ -521,12 +522,12 @@ C {lab_pin.sym} 2820 620 0 0 {name=l389 sig_type=std_logic lab=LT_s}
 C {lab_pin.sym} 2780 650 0 0 {name=l390 sig_type=std_logic lab=etb}
 C {lab_pin.sym} 2820 680 0 0 {name=l391 sig_type=std_logic lab=to_code}
 C {lab_pin.sym} 2820 650 0 0 {name=l392 sig_type=std_logic lab=vdd}
-C {devices/pfet.sym} 2800 740 0 0 {name=NLTqp model=pmos_rvt nfin=4}
+C {devices/pfet.sym} 2800 740 0 0 {name=NLTqp model=pmos_rvt nfin=8}
 C {lab_pin.sym} 2820 710 0 0 {name=l393 sig_type=std_logic lab=sto}
 C {lab_pin.sym} 2780 740 0 0 {name=l394 sig_type=std_logic lab=LT_s}
 C {lab_pin.sym} 2820 770 0 0 {name=l395 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2820 740 0 0 {name=l396 sig_type=std_logic lab=vdd}
-C {devices/nfet.sym} 2800 830 0 0 {name=NLTqn model=nmos_rvt nfin=4}
+C {devices/nfet.sym} 2800 830 0 0 {name=NLTqn model=nmos_rvt nfin=8}
 C {lab_pin.sym} 2820 800 0 0 {name=l397 sig_type=std_logic lab=sto}
 C {lab_pin.sym} 2780 830 0 0 {name=l398 sig_type=std_logic lab=LT_s}
 C {lab_pin.sym} 2820 860 0 0 {name=l399 sig_type=std_logic lab=vss}
@@ -551,7 +552,7 @@ C {lab_pin.sym} 2820 1160 0 0 {name=l413 sig_type=std_logic lab=LT_fn}
 C {lab_pin.sym} 2780 1190 0 0 {name=l414 sig_type=std_logic lab=sto}
 C {lab_pin.sym} 2820 1220 0 0 {name=l415 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2820 1190 0 0 {name=l416 sig_type=std_logic lab=vss}
-T {Select drivers of 4 fins for the 16+16 fin lattice inputs, fed through 2-fin latch gates.
+T {Select drivers of 8 fins for the 32+32 fin lattice inputs, fed through 2-fin latch gates.
 A search load must run from upd through fout, rout, rin and et to sto while upd is high,
 so the enables and the unit decode have 3 fins. The keepers stay at 1 fin.
 The inverters on fo and rin have 1 fin to keep their load on the lattice small.} 0 1400 0 0 0.25 0.25 {}

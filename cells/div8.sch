@@ -183,7 +183,7 @@ C {lab_pin.sym} 1020 1340 2 0 {name=l128 sig_type=std_logic lab=search_q}
 C {lab_pin.sym} 920 1280 0 0 {name=l129 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 1480 0 0 {name=l130 sig_type=std_logic lab=vss}
 T {4+4 fin drivers for the controller and detector. upd has 6+6 fins
-for the 16+16 fin upd buffer of the coarse line and the fine enable} 1600 0 0 0 0.25 0.25 {}
+for the fine line's upd inputs; the coarse line now takes tok} 1600 0 0 0 0.25 0.25 {}
 C {devices/pfet.sym} 1640 120 2 1 {name=Npckdiv1 model=pmos_rvt nfin=2}
 C {lab_pin.sym} 1660 150 2 0 {name=l131 sig_type=std_logic lab=ckdiv_n}
 C {lab_pin.sym} 1620 120 0 0 {name=l132 sig_type=std_logic lab=ckdiv_q}
@@ -343,7 +343,7 @@ C {lab_pin.sym} 1660 1870 2 0 {name=l251 sig_type=std_logic lab=hold_n}
 C {lab_pin.sym} 1620 1900 0 0 {name=l252 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 1660 1930 2 0 {name=l253 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1660 1900 2 0 {name=l254 sig_type=std_logic lab=vss}
-T {low-Vt gate: 15 ps at ss into the 16+16 fin line input.
+T {low-Vt gate: 15 ps at ss into the line input, measured when its NANDs had 16+16 fins (now 32+32).
 ckin sees 8p+9n fins. The static inputs sit at the bottom of
 the stacks with wider nfets (14 and 18 fins), which balances
 rise and fall to within 1 ps at ss} 2600 0 0 0 0.25 0.25 {}

@@ -172,9 +172,9 @@ Analog blocks
    * - coarse
      - in out c0 to c5 tok vdd vss search
      - 3,210
-     - 48 units of forward, turn, return and dummy NAND2 of 16 fins, per-unit select latches loaded while
+     - 48 units of forward, turn, return and dummy NAND2 of 32 fins, per-unit select latches loaded while
        the unit's forward input is idle after a keyed enable latch has taken tok, separate forward and turn
-       selects in odd units, 4-fin select drivers, 6 and 12-fin tok buffers and search buffers. Codes above
+       selects in odd units, 8-fin select drivers, 6 and 12-fin tok buffers and search buffers. Codes above
        47 act as 47.
    * - fine
      - in out f0 to f4 upd tok par vdd vss

@@ -183,12 +183,13 @@ the failing case were not simulated.
        coarse step and at most four fine steps a frame.
      - codestep handovers in both directions at the lock codes of 2.5 and 4.0 GHz at tt, ss, ff and ss
        with doubled wire loads.
-     - open: the code-step row's bench (doc/runs.rst, Code-step bench in sign-off) moved one edge 9.08 and
-       7.93 fine steps beyond the net change at ss at coarse 13 and 14 and 8.81 at ff from coarse 17 to 16,
-       with no split at tt, at ss at coarse 6 or at ff at coarse 29; every pulse stayed at 42.58% or more;
-       on the trimmed driver of C20 the 4.0 GHz lock at ss moved to coarse 5, whose handovers split too
-       (8.53 and 7.96 fine steps), and the narrowest pulse fell to 40.72%; listed in signoff/pending
-       (handover-one-edge)
+     - fixed in lock: both parts are keyed to one edge (doc/notes/handover-one-edge.md). With each lock
+       code's handovers run at its own rate (doc/runs.rst, Handovers keyed to one edge), one edge moved
+       at most 0.95 fine steps beyond the net change at tt, 1.62 at ss and 1.71 at ff over the 4.0, 3.2
+       and 2.5 GHz lock codes, with every pulse at 47.3% or more, where 7.0 to 9.5 fine steps were
+       measured before. Open beyond lock: the 2.5 GHz lock codes clocked at 4.0 GHz still split (C34);
+       the code-step bench is held out of the sign-off for its cost, so code_step_edge and
+       code_step_pulse stay in signoff/pending
    * - R16
      - The fine register loaded only while the fine line's input and output were both low, about 50 ps at
        ss and 4.0 GHz with code 31, and one load in an upd-phase sweep was missed; the unit loads were about
@@ -347,9 +348,11 @@ the failing case were not simulated.
      - The phase of upd against the turn unit's edge is stated in the datasheet; the loop bench prints the
        remaining spur.
      - Loop bench spur; codestep handovers at ss.
-     - run (studies/select_settle.py --tracking): the turn unit's enable is 53.7 ps from an edge at ss and
-       4.0 GHz and 74.8 ps at tt and 2.5 GHz, but 15.7 ps at ss and 2.5 GHz and 8.3 ps at tt and 4.0 GHz,
-       inside the band; open
+     - fixed: the turn unit's enable is keyed to its own edge. In the code-step runs at the lock codes at
+       their own rates it opened 8 to 53 ps after the edge that made its input idle and 70 to 116 ps
+       before the next edge at 4.0 GHz, 102 to 147 ps before it at 3.2 GHz and 146 to 172 ps at 2.5 GHz,
+       so no phase of upd puts it near an edge (doc/runs.rst, Handovers keyed to one edge). The loop
+       bench spur is as recorded before.
 
 Review of the complete controller
 ---------------------------------
@@ -433,8 +436,8 @@ None of these fixes is built yet, so each run below is the one that will show th
        orders recorded in doc/runs.rst (Override walk with one edge a frame; two more orders of the steps).
        A coarse step down alone moves one edge 11.6 ps beyond the net change at 13 to 12, and one falling
        edge takes a whole coarse step at every step down to an odd code (doc/notes/walk-step-down-pulse.md).
-       Open for the walk down, in signoff/pending (walk-step-down), until the coarse select loads of R15
-       and R31 change. The sign-off code-step row does not include the walk
+       Open for the walk down, in signoff/pending (walk-step-down). The keyed loads of R15 and R31 are
+       built, but the walk was not run again on them. The sign-off code-step row does not include the walk
    * - R37
      - The model's relock after a frequency step counts 0 for a loop that never drops lock.
      - minor
@@ -465,8 +468,10 @@ None of these fixes is built yet, so each run below is the one that will show th
      - Code-step row at tt, ss, ff and ss with doubled wire loads, both parities.
      - run: ``make codesteprow`` on commit 08078c5 (doc/runs.rst, Code-step row with both parities):
        43.85% at tt, 36.63% at ss (13 to 12), 45.57% at ff and 40.40% at ss with doubled wire loads; the
-       row misses at ss and stays pending with 36.63%. The bench now costs 30 to 42 CPU minutes a corner,
-       over its line. Open until R15
+       row missed at ss. With the keyed loads of R15 the bench's 4.0 GHz runs gave 43.11% at tt and
+       40.42% at ss (doc/runs.rst, Handovers keyed to one edge), both met; at ff the 4.0 GHz run of the
+       2.5 GHz lock code lost a coarse part (C34) and gave no figure. The bench costs about 33 CPU minutes
+       a corner and stays out of the sign-off; open
    * - R40
      - The duty rows' sigma comes from 10 seeds, and the single-block runs suggest a larger one, which
        would leave under 0.1 point of margin at ss.
@@ -784,7 +789,8 @@ same form.
      - minor
      - None here; one-edge handovers (R15) are the fix.
      - Code-step row with both parities at tt.
-     - open: pulses 45.52% and 43.85%, the row is met at tt; handover-one-edge in signoff/pending
+     - fixed: with the keyed loads the pair 9 to 10 and back moved one edge 0.53 and 0.71 fine steps, with
+       pulses of 48.86% and 48.50% (doc/runs.rst, Handovers keyed to one edge)
    * - C31
      - Whether a handover splits depends on how its first code was reached: at ff, (16,23) to (17,15) moved
        one edge 8.67 fine steps when (16,23) was reached by a coarse step in one frame, and 0.60 when it
@@ -792,7 +798,9 @@ same form.
      - minor
      - None here; the one-edge handover runs must start each pair from a code reached by tracking.
      - Code-step row with both parities at ff against the run of commit 18cb4ba.
-     - open: pulse 46.55% in both runs
+     - closed: the code-step bench now starts every block of handovers from a search frame and a tracking
+       frame at the block's first code, and with keyed loads no handover at a lock code at its own rate
+       split (C32; doc/runs.rst, Handovers keyed to one edge)
    * - C32
      - With keyed enables a tracking frame that moves the coarse code by more than one stalls: a unit past
        the turn has no edge to key its load to, so the move advances about one unit a token. The code-step

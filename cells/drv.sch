@@ -16,7 +16,7 @@ C {ipin.sym} 100 0 0 0 {name=p1 lab=in}
 C {opin.sym} 620 0 0 0 {name=p2 lab=out}
 C {iopin.sym} 100 -220 0 1 {name=p3 lab=vdd}
 C {iopin.sym} 100 220 0 1 {name=p4 lab=vss}
-C {devices/pfet.sym} 200 -100 2 1 {name=Np1 model=pmos_rvt nfin=7}
+C {devices/pfet.sym} 200 -100 2 1 {name=Np1 model=pmos_rvt nfin=6}
 C {devices/nfet.sym} 200 100 0 0 {name=Nn1 model=nmos_rvt nfin=5}
 C {devices/pfet.sym} 500 -100 2 1 {name=Np2 model=pmos_rvt nfin=16}
 C {devices/nfet.sym} 500 100 0 0 {name=Nn2 model=nmos_rvt nfin=16}
@@ -29,11 +29,13 @@ C {lab_pin.sym} 520 -130 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 520 -100 0 1 {name=l6 lab=vdd}
 C {lab_pin.sym} 520 130 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 520 100 0 1 {name=l8 lab=vss}
-T {7 p and 5 n fins: the slower fall at mid delays
+T {6 p and 5 n fins: the slower fall at mid delays
 the leaf's rising edge and takes out the duty
-stretch of the chain (nominal leaf 52.6% at ss
-with 6+6, 50.5% with 7+5); 12 fins in all keep
-the fine line's load and a fan-out under 2} 60 160 0 0 0.2 0.2 {}
+stretch of the chain. With the 32-fin lattice the
+nominal leaf at ss was 49.40% with 7+5, 50.54%
+with 7+6 and 50.39% with 6+5, against a mismatch
+sigma of about 1.55 points; 11 fins keep the fine
+line's load near the 12 of before} 60 160 0 0 0.2 0.2 {}
 T {16 fins each: fan-out about 3 into the tree
 trunk (4 fF and an 8+8 inverter), and 5 mV
 threshold sigma keeps the rise-fall skew

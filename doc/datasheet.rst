@@ -186,7 +186,7 @@ Analog blocks
    * - drv
      - in out vdd vss
      - 4
-     - Inverters of 7 p and 5 n fins (trimmed for duty) and of 16+16 fins.
+     - Inverters of 6 p and 5 n fins (trimmed for duty) and of 16+16 fins.
    * - tree
      - in leaf vdd vss
      - 10 slvt

@@ -852,3 +852,14 @@ same form.
      - The README's target table says which studies run sign-off code.
      - Reading of the imports.
      - open: listed
+   * - C38
+     - The duty bench draws each seed's thresholds for every device in netlist order, so the devices that
+       the keyed enables added to each coarse pair gave the lattice other draws from the same ten seeds:
+       at ss the sigma rose from 1.137 to 1.86 points and both duty rows missed (55.07% and 43.91%), as
+       the 40-seed run had predicted for the 16-fin lattice (R40, duty-sigma).
+     - serious
+     - Lattice NANDs of 32 fins with 8-fin select drivers, which halves the coarse line's share of the
+       mismatch, and a driver trim for the mean.
+     - Duty bench at ss, tt and ff; line, model, jitter and power benches on the resized lattice.
+     - run: sigma 1.547 at ss with the 32-fin lattice (doc/runs.rst, Duty after the keyed enables, and
+       the 32-fin lattice); the trim and the final figures are in the CI run

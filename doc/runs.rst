@@ -4657,3 +4657,104 @@ Blocks at their own rates
 ``python3 benches/codestep_signoff.py --corner C --clock own --rates R --run build/runs/oe4/C_R
 --search-from build/runs/oe2/C/search``, commit b81a06f, one run for each corner and rate side by side with
 a load average of 8 to 11. The 4.0 GHz lock codes at their own rate are the 4.0 GHz blocks above.
+
+.. list-table:: Handovers at each lock code at its own rate, keyed loads (16-fin lattice)
+   :header-rows: 1
+
+   * - Corner, rate, lock code c
+     - c-1 to c
+     - c to c+1
+     - c+1 to c
+     - c to c-1
+     - Enable to the next edge (ps)
+   * - tt, 4.0 GHz, 10
+     - 48.86, 0.53
+     - 48.55, 0.65
+     - 48.79, 0.30
+     - 48.50, 0.71
+     - 87.3 or more
+   * - tt, 3.2 GHz, 14
+     - 49.11, 0.62
+     - 48.76, 0.95
+     - 48.96, 0.49
+     - 48.81, 0.42
+     - 119.0 or more
+   * - tt, 2.5 GHz, 20
+     - 49.29, 0.68
+     - 49.04, 0.82
+     - 49.24, 0.74
+     - 48.99, 0.54
+     - 162.4 or more
+   * - ss, 4.0 GHz, 5
+     - 47.55, 0.57
+     - 47.86, 0.35
+     - 47.31, 0.07
+     - 47.48, 0.90
+     - 70.2 or more
+   * - ss, 3.2 GHz, 8
+     - 48.28, 0.45
+     - 47.91, 0.61
+     - 48.15, 0.25
+     - 47.87, 0.20
+     - 101.8 or more
+   * - ss, 2.5 GHz, 13
+     - 48.28, 1.62
+     - 48.71, 0.65
+     - 48.46, 0.28
+     - 48.39, 0.88
+     - 146.0 or more
+   * - ff, 4.0 GHz, 15
+     - 48.93, 1.39
+     - 49.17, 0.67
+     - 49.07, 0.43
+     - 49.02, 1.07
+     - 97.6 or more
+   * - ff, 3.2 GHz, 21
+     - 49.22, 1.28
+     - 49.42, 0.53
+     - 49.22, 0.99
+     - 49.28, 1.33
+     - 
+   * - ff, 2.5 GHz, 29
+     - 49.37, 1.16
+     - 49.56, 0.60
+     - 49.28, 1.38
+     - 49.46, 1.71
+     - 171.8 or more
+
+Every handover at a lock code at its own rate moved one edge by at most 1.71 fine steps beyond the net
+change (ff, 29 to 28), inside the two fine steps of code_step_edge, and every pulse was 47.31% or more. The
+changing unit's enable opened 7.6 to 53 ps after the edge that made its input idle. The tracking runs took
+1,052 to 1,888 CPU s each (2,083 s for ff at 3.2 GHz with a 1 ps step). The ff run at 3.2 GHz stopped at
+10.7 ns on its first try with the corner's 1.5 ps step ("timestep too small" at a node of pair 16's turn
+select enable) and ran through with ``--step 1p`` (build/runs/oe4/ff_3g2_1p), so its enable figures were not
+tabulated here. The 4.0 GHz line at ff is build/runs/oe4/ff_4g0 (``--clock own --rates 4g0``).
+
+The runs at ss with doubled wire loads (build/runs/oe4/ssw2, ssw2_3g2 and ssw2_2g5; lock codes 4, 8 and 13
+at 4.0, 3.2 and 2.5 GHz) were stopped before they printed a handover, when the duty bench showed that the
+lattice had to be resized (below), so ss with doubled wire loads has no figure on the keyed loads.
+
+Cost of the keyed enables
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The keyed enables, the fine register's multiplexer and parking gates and div8's tok add 597 devices, from
+3,226 to 3,823 in the line cells. The line bench at ss, run side by side on commit ebde0a7 (in a separate
+worktree) and on commit 51726d3, took 261.1 and 323.8 CPU s (+24%), with the same figures to within 1.9%
+(path_max 1079.0 and 1098.6 ps). The duty bench at ss took 730.3 and 853.2 CPU s (+17%) side by side.
+
+Duty after the keyed enables, and the 32-fin lattice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The duty bench draws each seed's thresholds for every device in netlist order, so the new devices in each
+coarse pair gave the lattice other draws from the same seeds. On commit 51726d3 the duty bench at ss
+(``python3 benches/duty.py --corner ss``, build/runs/cost/duty_new_ss) gave a sigma of 1.86 points, mean
+49.49%, duty_hi 55.07% and duty_lo 43.91%: both rows missed, as the 40-seed run of the old lattice had
+predicted (Duty bench over 40 seeds, sigma 1.686). The same bench on commit ebde0a7 side by side gave
+53.40% and 46.58% again. The lattice NANDs were then doubled from 16 to 32 fins, with select drivers of 8
+fins in place of 4, at commit 263eeb6 (design review C38). At ss the duty bench (build/runs/f32/duty_ss)
+gave a sigma of 1.547, mean 49.23%, duty_hi 53.87% and duty_lo 44.59%: duty_high met and duty_low still
+missed by 0.41 point, so the driver trim was moved (below). On the same commit the line bench at ss gave
+path_min 115.8 ps, path_max 1,062 ps, span 945.9 ps, fine_cover 3.498 and select_margin 0.98 (333 CPU s),
+the model bench at tt lock 494 and 495 cycles, relock 123 and 620 cycles and jitter peaking 0.015 dB, the
+jitter bench at ss rj 0.360 ps, and the power bench at tt analog_mw 0.7346 mW (coarse 0.4533 mW), every row
+met.

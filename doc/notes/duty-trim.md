@@ -73,3 +73,7 @@ The trim makes the driver about 1.5 ps slower at ss, so the lock code at 4.0 GHz
 The 6+6 column is the sign-off form of the code-step bench at ss on the untrimmed driver (doc/runs.rst, Code-step bench in sign-off, Runs of the sign-off bench, recorded in commit fe893f1). The 7+5 column is `make codesteprow CORNER=ss` at commit 5ab1d18 (doc/runs.rst, Code-step row on the trimmed driver). The margin left is 1.8 ps of the 250 ps period, less than one fine step at ss (2.136 ps). With doubled wire loads the trimmed driver gives 40.40%, a margin of 0.40 point (doc/runs.rst, Doubled wire loads after the second warm-up pulse). The row was not run with doubled wire loads on the 6+6 driver.
 
 Before the trim the narrowest pulse at ss (42.58%) came from the handovers at the 2.5 GHz lock code. The trim took the mean plus three sigma of the duty at ss from an estimated 55.5%, over duty_high, to 53.40%, and it took 1.86 points from the code-step margin at ss. The handover split is the open fault R15, and the margin comes back only with a one-edge handover. A later change to the driver must be judged on the duty rows and on the code-step row at ss and at ss with doubled wire loads, because any change of its delay can move the lock codes.
+
+## Trim for the 32-fin lattice
+
+The keyed enables changed each seed's draws for the lattice, and the duty bench then missed both rows at ss; the lattice NANDs went from 16 to 32 fins (design review C38). With 7 p and 5 n fins in the driver the nominal leaf duty at ss was 49.40% and the ten seeds' mean 49.23% with a sigma of 1.547 points, so duty_low missed by 0.41 point. Nominal runs at ss with two seeds each (``python3 benches/duty.py --corner ss --nominal --seeds 1,2``, build/runs/trim/t75, t76 and t65, with the driver netlist edited in a scratch worktree for the last two) gave 49.40% for 7+5, 50.54% for 7+6 and 50.39% for 6+5. The driver now has 6 p and 5 n fins, which puts the ten-seed mean near 50.2%, inside the 49.64 to 50.36% that a sigma of 1.547 leaves for both rows. The code-step runs of the keyed loads at ss and tt (build/runs/oe5) read the 6+5 driver in their tracking runs; the figures of the trimmed driver are those of the CI run (doc/datasheet.rst).

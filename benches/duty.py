@@ -115,10 +115,27 @@ def held_state(coarse=COARSE, fine=FINE):
         state[prefix + "lf_s"] = int(not forward_odd)
         state[prefix + "sto"] = int(not forward_odd)
         state[prefix + "lt_s"] = int(forward_odd)
+        # keyed enables at rest: no token in a held code
+        state[prefix + "mbe"] = 1
+        state[prefix + "mbo"] = 1
+        state[prefix + "mg"] = 0
+    state["xcoarse.tokb"] = 1
+    state["xcoarse.toki"] = 0
+    state["xcoarse.srchb"] = 1
+    state["xcoarse.srchi"] = 0
     for bit in range(5):
         on = (fine >> bit) & 1
         state[f"xfine.store{bit}"] = on
         state[f"xfine.selb{bit}"] = 1 - on
+    # parking rails and token of a held code, whose par is the coarse code's parity
+    parity = coarse & 1
+    state["xfine.ph"] = 1 - parity
+    state["xfine.pl"] = parity
+    state["xdiv8.parb"] = 1 - parity
+    state["xdiv8.tokm"] = 0
+    state["xdiv8.tok_n"] = 1
+    state["tok"] = 0
+    state["xdiv8.uf_q"] = 0
     # both latches of each mode flip-flop, so that the first edge passes the gate whatever the clock's level
     for flop, output, high in (("xsearch", "search_q", 0), ("xenable", "en_q", 1), ("xhold", "hold_qn", 1),
                                ("xupd", "upd_q", 0)):

@@ -4758,3 +4758,44 @@ path_min 115.8 ps, path_max 1,062 ps, span 945.9 ps, fine_cover 3.498 and select
 the model bench at tt lock 494 and 495 cycles, relock 123 and 620 cycles and jitter peaking 0.015 dB, the
 jitter bench at ss rj 0.360 ps, and the power bench at tt analog_mw 0.7346 mW (coarse 0.4533 mW), every row
 met.
+
+Controller with par through the flow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The controller's par output (the parity of the lower of the last and the present coarse code, 0 in search)
+went through the flow with ``make flow`` on commit 9e164ad (build/runs/flow, 825 CPU s on one thread):
+route_violations 0, setup slack 0.4265 ns (slow) and 0.9306 ns (fast), hold slack 0.0722 ns (slow) and
+0.02278 ns (fast), power_mw 0.4273. The logic bench checks par at every load (``make rtl``: failed_checks 0,
+scenarios_run 85, reset_unknown_bits 0).
+
+Handovers on the 32-fin lattice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 benches/codestep_signoff.py --corner C --clock own --rates 4g0 --run build/runs/oe5/C`` at ss and
+tt on commit 263eeb6 (the search runs with the 7+5 driver, the tracking runs with the 6+5 driver of commit
+c79acb1, which was written while they ran). Lock codes 5 and 10 as before; search jumps 121.7% (ss) and
+115.9% (tt) or more.
+
+.. list-table:: Handovers at the 4.0 GHz lock code, 32-fin lattice
+   :header-rows: 1
+
+   * - Corner, lock code c
+     - c-1 to c
+     - c to c+1
+     - c+1 to c
+     - c to c-1
+     - CPU s (whole bench)
+   * - ss, 5
+     - 48.34, 0.45
+     - 48.66, 0.22
+     - 48.28, 0.03
+     - 48.28, 0.90
+     - 1,540
+   * - tt, 10
+     - 49.44, 0.33
+     - 49.23, 0.47
+     - 49.50, 0.19
+     - 49.25, 0.33
+     - 1,706
+
+The 3.2 and 2.5 GHz lock codes, ff and ss with doubled wire loads were not run again on the 32-fin lattice.

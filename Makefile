@@ -226,3 +226,11 @@ duty40: netlists
 	wait $$first; first_status=$$?; wait $$second; test $$first_status = 0 -a $$? = 0
 	bash -o pipefail -c '$(PYTHON) studies/duty_seeds.py --signoff 10 build/$(DUTY40)_1to20.txt \
 	  build/$(DUTY40)_21to40.txt | tee build/$(DUTY40).txt'
+
+# tracking frames at the corner's 4.0 GHz lock code (or COARSE, from fine 8 or FINE), then a restart to the
+# search start code; figures in build/tracksearch_CORNER[_COARSE][_fFINE].txt
+.PHONY: tracksearch
+TRACKSEARCH = tracksearch_$(CORNER)$(if $(COARSE),_$(COARSE))$(if $(FINE),_f$(FINE))
+tracksearch: netlists
+	bash -o pipefail -c '$(PYTHON) studies/track_to_search.py --corner $(CORNER) $(if $(COARSE),--coarse $(COARSE)) \
+	  $(if $(FINE),--fine $(FINE)) --run build/runs/$(TRACKSEARCH) | tee build/$(TRACKSEARCH).txt'

@@ -4409,3 +4409,168 @@ its fault about one more: line 3.5, 3.9 and 4.5 at tt, ss and ff, model 3.3, 3.7
 and 21.3, offset 6.1, 6.1 and 6.4, duty 10.8, 9.6 and 12.1, jitter 1.2, 1.0 and 1.6, power 7.6, flow 13.9,
 the fine_small_loads fault 3.2, 3.9 and 4.3, the detector_slow_data fault 7.4, 8.9 and 6.5, and the flow's
 fault 11.2.
+
+Tracking to search
+------------------
+
+studies/track_to_search.py runs benches/line.sp at 4.0 GHz with one code word a frame: a search frame at the
+tracking code (with the lead word), four tracking frames at coarse c whose fine code rises by one a frame,
+three search frames at the search start code (32,16) and one at (32,24). Every frame loads. The study measures
+the path of the gated pulse (rise at rxin_ref to rise at the leaf) in the first two search frames and their
+difference in fine steps, with the fine step taken from the last two frames. With probes it also reads the
+fine register's store0 to store4, each of which follows its code bit, at the gated rise of the first search
+frame, and it times the fine output's last tracking edge against the rise of upd in that frame.
+``make tracksearch CORNER=ss COARSE=36`` tracks at coarse 36 from fine 8 (FINE sets the first fine code).
+Without COARSE the corner's 4.0 GHz lock code of the code-step row is used (10, 5 and 16 at tt, ss and ff).
+
+The runs used the study of commit 1df7be2 on the circuits of commit dc12916, two at a time on the eight cores
+beside up to three other simulations. Edge times are given from the ckdiv rise that starts the first search
+frame.
+
+.. list-table:: Restarts from tracking at 4.0 GHz, circuits of commit dc12916
+   :header-rows: 1
+
+   * - Command (make tracksearch)
+     - Tracking codes
+     - Last tracking edge at fine_out less upd rise (ps)
+     - fine_out high at upd rise
+     - Stored code at the first launch
+     - Path difference (fine steps)
+     - fine_step_ps
+     - cpu_s
+   * - CORNER=ss
+     - (5,8) to (5,11)
+     - -540.5
+     - no
+     - 16
+     - -0.48
+     - 2.203
+     - 957
+   * - CORNER=ss COARSE=36
+     - (36,8) to (36,11)
+     - 65.5
+     - yes
+     - 11
+     - -5.16
+     - 2.202
+     - 932
+   * - CORNER=ss COARSE=47
+     - (47,8) to (47,11)
+     - 279.8
+     - yes
+     - 16
+     - 0.11
+     - 2.207
+     - 875
+   * - CORNER=tt
+     - (10,8) to (10,11)
+     - -485.4
+     - no
+     - 16
+     - -0.40
+     - 1.644
+     - 880
+   * - CORNER=tt COARSE=47 FINE=28
+     - (47,28) to (47,31)
+     - 79.7
+     - yes
+     - 31
+     - 14.90
+     - 1.644
+     - 973
+   * - CORNER=ff
+     - (16,8) to (16,11)
+     - -448.0
+     - no
+     - 16
+     - -0.28
+     - 1.287
+     - 1,236
+   * - CORNER=ff COARSE=47 FINE=28
+     - (47,28) to (47,31)
+     - -79.9
+     - no
+     - 16
+     - -0.03
+     - 1.287
+     - 1,326
+
+Every tracking frame from the second on passed eight leaf pulses of 119.5 to 124.9 ps, and the register held
+the last tracking fine code at the start of the first search frame. upd rose 1015.7, 1010.8 and 1007.8 ps into
+the frame at ss, tt and ff and was 248.6 to 250.1 ps wide, and tok rose 3.1 to 6.7 ps after it. The last
+tracking pulse leaves the gate 206.0 ps (rise) and 329.6 ps (fall) into the frame at ss. At the lock codes the
+line was therefore idle long before upd, seen stayed low, search_load opened after upd fell and the register
+held 16 at the launch. The first search path was within 0.5 fine steps of the second. In every run the path
+difference lies within 0.5 fine steps of the held fine code less 16, so the coarse code 32 was in place at
+each launch.
+
+An edge reaches the fine output during upd only at long codes: at ss above about coarse 32, at tt near 47 with
+a high fine code, and at ff at no code, since even (47,31) left the fine output 79.9 ps before upd rose. From
+47 at ss the last rise of the fine output came at 1170.0 ps, after tok had risen. It armed the register (armed
+rose at 1215.7 ps), seen blocked search_load, and the load opened at 1313.2 ps after the last fall at 1295.4
+ps, so the register held 16 at the launch.
+
+The load is missed when the last tracking pulse at the fine output rises before tok and falls after upd rises.
+At ss from coarse 36 the fine output rose at 955.7 ps, upd rose at 1015.7 ps, tok at 1021.6 ps, and the fine
+output fell at 1081.2 ps. seen was set (its rise crossed at 1082.2 ps) and blocked search_load. Because par is
+0 in search, cx is the fine output itself. The sample latch is open only while cx is low, so from the rise
+at 955.7 ps it held tok low, and armed stayed low at the fall. No later edge came, so no load opened in the
+frame. The register held 11 through the launch at 1456.0 ps, and the first search decision was taken on
+(32,11), 5.16 fine steps short of (32,16). The next frame loaded 16. At tt from (47,31) the fine output rose
+at 965.4 ps, upd at 1010.8 ps, tok at 1014.9 ps, and the fine output fell at 1090.5 ps (seen at 1054.3 ps).
+The register held 31 and the first search path was 14.90 fine steps long.
+
+The last rises at ss from 36 and from 47 are 19.5 ps a coarse code apart. Taken linearly, every tracking code
+from 33 to 39 at fine 11 misses at ss. At tt, with the recorded mean coarse step of 14.2 ps, the codes from
+about 44 to 47 miss at fine 11 and from 42 to 47 at fine 31. Only 36 at ss and (47,31) at tt were run. These
+codes lie far above the 4.0 GHz lock codes (5 at ss, 10 at tt), but an override holds any code with search low
+and every pulse in the line. A register restart, or clearing override without start_track, then starts the
+search from it (rtl/itadel_ctrl.sv).
+
+The same codes at ss on the cell of commit ebde0a7 (with the study of commit 1df7be2 copied into a worktree of
+that commit) give the path difference only, because the line bench's run_frames there takes no probes
+(``python3 studies/track_to_search.py --corner ss --coarse C --paths-only``, folders copied to
+build/runs/old_ebde0a7).
+
+.. list-table:: Restarts from tracking at 4.0 GHz and ss, fine cell of commit ebde0a7
+   :header-rows: 1
+
+   * - Tracking codes
+     - Last tracking pulse at fine_out (ps)
+     - Path difference (fine steps)
+     - fine_step_ps
+     - cpu_s
+   * - (5,8) to (5,11)
+     - fall at 474.3
+     - -0.45
+     - 2.196
+     - 719
+   * - (36,8) to (36,11)
+     - rise at 942.9, fall at 1070.2
+     - -5.16
+     - 2.196
+     - 796
+   * - (47,8) to (47,11)
+     - rise at 1153.0, fall at 1281.0
+     - 0.22
+     - 2.196
+     - 719
+
+The earlier cell misses the load from 36 as the present one does, by the same 5.16 fine steps. From 47 it
+loaded, with the last rise of the fine output at 1153.0 ps. upd was not written in these runs, so these edges
+were not timed against it.
+
+The first runs started tracking straight from the supply ramp, with the lead word and the first frame in
+tracking and no search frame (same commits, folders build/runs/tracksearch_ramp_* and
+build/runs/old_ebde0a7/tracksearch_ramp_*). At tt from (10,8) the leaf
+passed eight pulses a frame from the third tracking frame on, each only 76 to 77 ps high (31% of the period).
+At ss the pulses were 18 to 23 ps high from (36,8), with 7 of 8 in the fourth tracking frame and at most one
+in each frame before it, and 78 to 83 ps from (47,8), with none in the first three tracking frames. From (5,8)
+at ss they were 120 to 125 ps, and the cell of commit ebde0a7 gave 122 to 125 ps from (47,8). In the narrowed
+runs the last tracking edge left the fine output 787.3 ps (from 47) and 501.7 ps (from 36) into the first
+search frame, so no edge passed during upd, and every run loaded 16. These runs (716, 769, 695 and 753 CPU s
+at ss from 5, 36, 47 and 47 with coarse probes, 767 at tt, 617 and 630 on the earlier cell) are not used
+above. The study now starts with one search frame at the tracking code.
+
+Not run: ss with doubled wire loads, rates below 4.0 GHz, the other codes of the estimated ranges, and the
+earlier cell at tt and ff.

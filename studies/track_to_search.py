@@ -23,8 +23,8 @@ FINE_OFFSET = 8
 # 4.0 GHz lock coarse codes of the code-step row (doc/runs.rst, Code-step row with both parities)
 LOCK_COARSE = {"tt": 10, "ss": 5, "ff": 16}
 TRACKING_FINE = 8
-# tracking straight from the supply ramp narrowed the pulses in the lattice at long codes, so a search frame
-# loads the line first
+# tracking straight from the supply ramp narrowed the leaf pulses at some codes (tt at 10, ss at 36 and 47),
+# so a search frame loads the line first
 SEARCH_WARMUP = 1
 TRACKING_FRAMES = 4
 SEARCH_FRAMES = 3

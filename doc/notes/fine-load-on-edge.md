@@ -26,7 +26,7 @@ The step grows along the code. At tt and 4.0 GHz the rising step runs from 0.69 
 
 The first edge after a large change, and the gated pulse after the idle line of search, sits up to about 7% of its delay beyond the settled delay of its code at ss and 4.0 GHz with doubled wire loads, and up to 2% short of it. The line's nodes do not settle fully between edges there. studies/fine_load.py accepts such edges, so it also reports the time from the end of each swing of sel4 to the next edge at the line's input, which was 8.4 ps or more in every run.
 
-When the controller moves from tracking to search, the last tracking edges can still pass the fine line while upd is high. `seen` is then set, and no later rise of out samples `pend`, so that frame keeps its old code until the next load. This case has no bench yet.
+When the controller moves from tracking to search, the last tracking edges can still pass the fine line while upd is high. `seen` is then set, and no later rise of out samples `pend`, so that frame keeps its old code until the next load. studies/track_to_search.py runs this case at 4.0 GHz (doc/runs.rst, Tracking to search). In the keyed cell of handover-one-edge.md, where tok stands in for `pend`, the load is missed when the last tracking pulse at the fine output rises before tok and falls after upd rises, as at ss from tracking at coarse 36 and at tt from (47,31). This cell missed from coarse 36 at ss too. The first search frame then runs at the old fine code. At the lock codes the line is idle long before upd.
 
 ## Mismatch and duty
 

@@ -78,6 +78,7 @@ The other targets are listed below, and those that take a corner read it from CO
 | `codesteprow` | sign-off bench, held out | The code-step row's bench (WIRESCALE=2 for doubled wire loads), which misses its row at ss in its recorded runs and is held out of the sign-off for its cost |
 | `loopfull`, `loopsearch`, `loopstep` | recorded study | The whole closed loop on transistors from two coarse codes off lock, from reset (GHZ=2.5 or 4.0), or after the loop bench's step (STEP=c,f,r) |
 | `codestep`, `table` | recorded study | Code-step sweeps of the line, and the code-to-delay tables that the logic bench reads |
+| `tracksearch` | recorded study | Tracking frames at a coarse code (COARSE, FINE), then a restart to the search start code, with the first search frame's path and fine register |
 | `fineload`, `finestep`, `finemargin` | recorded study | Fine line loads and step, and the loop model with the fine step scaled down |
 | `offset`, `search`, `swaps`, `lockstep` | recorded study | The offset vernier, the search sample against a swept path, stand-ins swapped to transistors one at a time, and a short run started in lock |
 | `dutyblocks`, `dutynominal`, `duty40` | recorded study | The duty bench with mismatch on one block at a time, with the nominal run, or over 40 seeds |

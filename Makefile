@@ -235,3 +235,11 @@ BRANCHLOAD = branch_load_$(CORNER)$(if $(WIRESCALE),_w$(WIRESCALE))
 branchload: netlists
 	bash -o pipefail -c '$(PYTHON) studies/branch_load.py --corner $(CORNER) $(if $(WIRESCALE),--wirescale $(WIRESCALE)) \
 	  --run build/runs/$(BRANCHLOAD) | tee build/$(BRANCHLOAD).txt'
+
+# tracking frames at the corner's 4.0 GHz lock code (or COARSE, from fine 8 or FINE), then a restart to the
+# search start code; figures in build/tracksearch_CORNER[_COARSE][_fFINE].txt
+.PHONY: tracksearch
+TRACKSEARCH = tracksearch_$(CORNER)$(if $(COARSE),_$(COARSE))$(if $(FINE),_f$(FINE))
+tracksearch: netlists
+	bash -o pipefail -c '$(PYTHON) studies/track_to_search.py --corner $(CORNER) $(if $(COARSE),--coarse $(COARSE)) \
+	  $(if $(FINE),--fine $(FINE)) --run build/runs/$(TRACKSEARCH) | tee build/$(TRACKSEARCH).txt'

@@ -262,8 +262,8 @@ def deck(stop, step, state, width):
     lines += ["", "* selects, fine register and divider mode held in the operating point, released at zero"]
     lines += [f".ic v(xcore.{node})={{{level}*vdd}}" for node, level in state.items()]
     probes = " ".join(["v(xcore.rxin_ref)", "v(leaf)"] + [f"v(xcore.{node})" for node in state])
-    lines += ["", "* a 10 Gohm shunt on every node lets the operating point converge at ff and -40 C",
-              ".option method=trap klu rshunt=1e10", f".tran 0.5p {stop * 1e12:.1f}p 0 {step}",
+    lines += ["", "* a 1 Gohm shunt on every node lets the operating point converge at ff and -40 C (10 Gohm was",
+              "* enough for the 16-fin lattice)", ".option method=trap klu rshunt=1e9", f".tran 0.5p {stop * 1e12:.1f}p 0 {step}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata duty.txt {probes}",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"

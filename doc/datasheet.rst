@@ -414,7 +414,10 @@ of search. A tracking preset is reached by the walk above, and the leaf gets eve
 the walk. Load is high in every frame while the loop is held. After release a start in tracking walks on
 until it reaches its preset, then tracks. Only until the second ckdiv edge after the register reset do the
 outputs show the preset at once, since no edge is in the line yet (the supply ramp at power-up can give ckdiv
-one edge before the registers are written): this is how the loop bench starts from preset codes. It writes OVERRIDE, RATIO and CONTROL (enable and start_track) with rst_n low before the
+one edge before the registers are written): this is how the loop bench starts from preset codes. The first
+frame after that runs in search whatever the preset, so that every coarse select loads the preset codes (a
+tracking frame loads only the unit at the turn, whose load is keyed to its own edge), and a change of the
+preset in that frame is taken at once; tracking starts when search has fallen. It writes OVERRIDE, RATIO and CONTROL (enable and start_track) with rst_n low before the
 divider's first edge, and releases rst_n 1 ns after power-up, with no parameter in the RTL. The register
 reset itself moves the outputs at once, and is meant for power-up.
 

@@ -863,3 +863,27 @@ same form.
      - Duty bench at ss, tt and ff; line, model, jitter and power benches on the resized lattice.
      - run: sigma 1.547 at ss with the 32-fin lattice (doc/runs.rst, Duty after the keyed enables, and
        the 32-fin lattice); the trim and the final figures are in the CI run
+   * - C39
+     - A restart from tracking keeps the old fine code for the first search frame when the last tracking
+       pulse at the fine output rises before tok and falls after upd has risen: seen is set, which blocks
+       search_load, and the sample latch had closed before tok rose, so armed never rises. At ss from
+       coarse 36 the register held 11 at the launch (path 5.16 fine steps off), at tt from (47,31) it held
+       31 (14.90 fine steps off); the cell of commit ebde0a7 missed in the same way at ss from 36. At the
+       4.0 GHz lock codes the line is idle 448 to 541 ps before upd and the register loaded 16 at every
+       corner.
+     - serious
+     - Not built. The register must load in search whenever it did not load through armed, whatever
+       passed while upd was high.
+     - make tracksearch (studies/track_to_search.py) at tt, ss and ff.
+     - open: fine-track-to-search in signoff/pending (doc/runs.rst, Tracking to search)
+   * - C40
+     - A start in tracking straight from the supply ramp leaves selects of units past the turn as the ramp
+       set them, since a tracking frame keys the loads of the turn unit alone: from (10,8) at tt every leaf
+       pulse from the third frame was 31% of the period, and from (47,8) at ss no leaf pulse came in the
+       first three frames. The loop bench's transistor deck starts in this way.
+     - serious
+     - The controller runs the first frame after start-up in search whatever the preset, so every select
+       loads it; tracking starts when search has fallen. The model follows.
+     - Logic bench; tests/test_model_rtl.py and tests/test_model.py; loop bench in the CI run.
+     - fixed in the controller (logic bench failed_checks 0, 461 tests pass); not run on transistors
+       before the CI run

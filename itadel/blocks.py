@@ -345,7 +345,10 @@ def simulate_fine(folder, corner):
     folder = Path(folder)
     plan = fine_plan()
     deck = spice.stage(BENCHES / "blocks_fine.sp", folder, corner, cells=["fine", "drv", "tree"])
-    (folder / "plan.spice").write_text(fine_sources(plan, "2p"))
+    # with the parking gates of the fine units a 2 ps step stops at ff with a time step too small, where
+    # 1.5 ps runs through
+    step = "1.5p" if spice.corners()[corner]["process"] == "ff" else "2p"
+    (folder / "plan.spice").write_text(fine_sources(plan, step))
     cpu = run_deck(deck, folder)
     return spice.read_wrdata(folder / "blocks_fine.txt"), plan, cpu
 

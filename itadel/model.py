@@ -276,7 +276,8 @@ class DividedSide:
     def _held_codes(self):
         """Codes of a held loop: the preset on the first edge, then the search start, or a walk."""
         if not self.started:
-            self.coarse_q, self.fine_q, self.search_q = self.preset_coarse, self.preset_fine, not self.preset_hold
+            # the first frame after start-up runs in search, so that every select of the line loads the preset
+            self.coarse_q, self.fine_q, self.search_q = self.preset_coarse, self.preset_fine, True
         elif not self.preset_hold:
             self.coarse_q, self.fine_q, self.search_q = COARSE_START, FINE_START, True
         else:

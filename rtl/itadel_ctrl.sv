@@ -568,9 +568,11 @@ module itadel_ctrl (
 
     always_ff @(posedge clk_div) begin
         if (!started) begin
+            // the first frame after start-up runs in search, so that every select of the line loads the
+            // preset: a tracking frame keys the loads of the turn unit alone
             coarse_q <= preset_coarse;
             fine_q <= preset_fine;
-            search_q <= ~preset_hold;
+            search_q <= 1'b1;
         end else if (!div_run && !(cfg_override | cfg_start_track)) begin
             coarse_q <= COARSE_START;
             fine_q <= FINE_START;

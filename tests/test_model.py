@@ -469,9 +469,12 @@ def test_held_loop_shows_the_preset_until_the_second_edge():
     assert not side.started and (side.coarse, side.fine, side.search) == (29, 15, False)
     side.target = (30, 14)
     assert (side.coarse, side.fine) == (30, 14)
+    # the first frame after start-up runs in search, so that every select of the line loads the preset
     side.edge(True, False, False, False)
-    assert side.started and (side.coarse, side.fine, side.search) == (30, 14, False)
+    assert side.started and (side.coarse, side.fine, side.search) == (30, 14, True)
     assert side.phase == model.HOLD
+    side.edge(True, False, False, False)
+    assert (side.search, side.phase) == (False, model.HOLD)
     side.edge(True, False, False, False)
     assert side.phase == model.TRACKING
 
@@ -506,8 +509,8 @@ def test_first_handover_after_a_calibration_below_on_the_path_tables(table):
 
 
 def test_start_in_tracking_walks_on_in_hold_after_release():
-    # OVERRIDE moved four coarse codes while the loop is held: the walk goes on after the release and
-    # tracking starts only once the codes are there
+    # OVERRIDE moved four coarse codes while the loop is held, in the search frame that follows start-up,
+    # so the codes jump there at once and tracking starts after search has fallen
     side = model.DividedSide(model.Preset(coarse=29, fine=15, start_track=True))
     side.edge(False, False, False, False)
     side.edge(False, False, False, False)
@@ -518,6 +521,5 @@ def test_start_in_tracking_walks_on_in_hold_after_release():
         side.edge(False, False, False, False)
         rows.append((side.coarse, side.fine, side.search, side.div_run, side.phase))
     hold, tracking = model.HOLD, model.TRACKING
-    assert rows == [(30, 15, False, False, hold), (31, 15, False, True, hold), (32, 15, False, True, hold),
-                    (33, 15, False, True, hold), (33, 15, False, True, tracking), (33, 15, False, True, tracking),
-                    (33, 15, False, True, tracking)]
+    assert rows[:3] == [(33, 15, True, False, hold), (33, 15, False, True, hold), (33, 15, False, True, tracking)]
+    assert all(row[2:] == (False, True, tracking) for row in rows[3:])

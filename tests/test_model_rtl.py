@@ -166,11 +166,12 @@ def test_model_follows_the_controller(tmp_path, name):
 
 def test_preset_written_after_a_start_up_edge(tmp_path):
     # the loop bench writes CONTROL on its fourth clk_hk edge, after a start-up ckdiv edge at -661 ps but
-    # before the divider's first frame, and the controller still shows the preset at once
+    # before the divider's first frame, and the controller still shows the preset at once, in a search
+    # frame so that every select of the line loads it
     clocks = {**SHORT_BURST, "div_edges_ps": [-661.0]}
     rtl, rows = both(tmp_path, 399.5, 600, preset=model.Preset(coarse=29, fine=15, start_track=True), start_cycle=3,
                      clocks=clocks)
-    assert rtl[3][:3] == (29, 15, 0)
+    assert rtl[3][:3] == (29, 15, 1)
     assert differences(rtl, rows) == []
 
 

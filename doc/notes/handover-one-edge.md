@@ -35,8 +35,8 @@ A tracking frame can only load the unit at the turn and the units whose forward 
 
 ## Cost
 
-The keyed latches add 7 devices to each even unit and 13 to each odd one, 480 in the lattice, and the fine register and div8 add about 60, about 17% more devices in the core. Every transistor bench grows by about that share of its run time (doc/notes/simulation-cost.md).
+The keyed latches add 7 devices to each even unit and 13 to each odd one, 480 in the lattice, and the fine register and div8 add 117 more, 597 in all (3,226 to 3,823 devices in div8 and the two lines). Side by side at ss the line bench took 24% more CPU time and the duty bench 17% more (doc/runs.rst, Cost of the keyed enables). The new devices also changed every mismatch seed's draws for the lattice, which took the duty bench at ss over both rows and led to the 32-fin lattice (design review C38).
 
 ## Status
 
-Built: cells/coarse_pair.sch, cells/coarse.sch, cells/fine.sch, cells/fine_load_high.sch, cells/fine_load_low.sch, cells/div8.sch, the controller's par output and the code sequence of the line benches. The runs are in doc/runs.rst (Handovers keyed to one edge).
+Built: cells/coarse_pair.sch, cells/coarse.sch, cells/fine.sch, cells/fine_load_high.sch, cells/fine_load_low.sch, cells/div8.sch, the controller's par output and the code sequence of the line benches. At every lock code at its own rate, at tt, ss and ff, one edge moved at most 1.71 fine steps beyond a handover's net change, and the changing unit's enable opened at least 70 ps before the next edge (doc/runs.rst, Handovers keyed to one edge).

@@ -4964,3 +4964,33 @@ above. The study now starts with one search frame at the tracking code.
 
 Not run: ss with doubled wire loads, rates below 4.0 GHz, the other codes of the estimated ranges, and the
 earlier cell at tt and ff.
+
+Driver trim and ff runs on the 32-fin lattice
+---------------------------------------------
+
+With the driver at 6 p and 5 n fins (commit c79acb1, doc/notes/duty-trim.md) the duty bench at ss
+(``python3 benches/duty.py --corner ss --run build/runs/f65/duty_ss``, 912 CPU s) gave mean 50.22%, sigma
+1.553, duty_hi 54.88% and duty_lo 45.56%, both rows met. The same bench at ff stopped at the operating point
+of seed 2 ("timestep too small; initial timepoint: trouble with node ref") at both its steps, and at tt seed
+9 stopped at 2 ps and the bench started again at 1.5 ps. Holding the keyed enables, the token and the parking
+rails at rest in the operating point (commit 36eef7a's benches/duty.py) did not help at ff (seed 1 then
+stopped the same way); a 1 Gohm node shunt in place of 10 Gohm ran seed 1 at ff through (a rerun of its
+staged deck in a scratch folder, 171 CPU s), so the bench now takes 1 Gohm. The tt and ff duty runs were
+stopped for the CI run, so their figures are those of the CI run.
+
+The block deck of the fine line (benches/blocks_fine.sp, in the model and loop benches) stopped at ff with a
+time step too small at 720 ps with its 2 ps step (build/runs/f65b/model_ff), and ran through at 1.5 and 1 ps
+in a scratch copy, so it takes 1.5 ps at ff. On the same commit the line bench at ff gave path_min 60.41 ps,
+path_max 607.5 ps, span 547.1 ps and fine_cover 3.496, and the jitter bench at ff rj 0.157 ps.
+
+CI run of commit 36eef7a
+------------------------
+
+``.ci/run`` on a clean clone of commit 36eef7a (empty HOME, CI=true) ended SIGNOFF FAIL: pytest 461 passed,
+logic bench failed_checks 0, but the spec and faults checks failed. At ss the model and offset benches
+stopped in the fine block deck ("fine code 0 measured 63.01 and then 63.14 ps, so a code did not load or
+settle", the repeat tolerance being 0.1 ps), and a rerun of that deck alone at ss gave the same 63.01 and
+63.14 ps. The first edge after the whole-range change from 31 to 0 now comes 0.13 ps late at ss, most
+likely because the load now starts from cx through the par multiplexer rather than from out itself. Two of
+the four faults were caught. This is open; the next step is a faster load path (a wider cx multiplexer, or
+out straight into the load gate when par is low), then the model and offset benches at ss and a new CI run.

@@ -146,6 +146,14 @@ def held_state(coarse=COARSE, fine=FINE):
     return state
 
 
+# the clock gate as the reference's first level leaves it (ck_path low, the divider's enable and hold_n
+# high), in supply fractions: set in the operating point alone, so that Newton starts the lattice from a
+# driven input. At ff with seed 2 the operating point failed in every way ngspice has without them (gmin,
+# source and transient stepping, and any shunt from 1e8 to 1e10 ohm); they are the levels the operating
+# point takes where it converges, so they move nothing else
+GATE_START = {"gated": 0, "xdiv8.gate_na": 1}
+
+
 def check_held(wave, state, vdd):
     """Every storage node must end within a tenth of the supply of the value it was started at."""
     wrong = []
@@ -261,6 +269,8 @@ def deck(stop, step, state, width):
     lines += [f"Cw{net} {net} 0 {{0.15f*cspread*wirescale}}" for net in ("ref", "leaf", "ckdiv", "q")]
     lines += ["", "* selects, fine register and divider mode held in the operating point, released at zero"]
     lines += [f".ic v(xcore.{node})={{{level}*vdd}}" for node, level in state.items()]
+    lines += ["* the clock gate at the levels that the reference's first level gives it, for the operating point"]
+    lines += [f".ic v(xcore.{node})={{{level}*vdd}}" for node, level in GATE_START.items()]
     probes = " ".join(["v(xcore.rxin_ref)", "v(leaf)"] + [f"v(xcore.{node})" for node in state])
     lines += ["", "* a 1 Gohm shunt on every node lets the operating point converge at ff and -40 C (10 Gohm was",
               "* enough for the 16-fin lattice)", ".option method=trap klu rshunt=1e9", f".tran 0.5p {stop * 1e12:.1f}p 0 {step}",

@@ -212,8 +212,7 @@ def settle(folder, corner, values, params, period):
     figures, trace = loop_full.analyse(wave, vdd, period)
     coarse = trace[3]
     running = trace[2] > RELEASE
-    if np.any(wave["v(search)"][running] > vdd / 2):
-        raise bench.BenchError("the stand-in settle searched again")
+    check_one_search_frame(trace[2], wave["v(search)"] > vdd / 2, period)
     if np.unique(coarse[running]).size < 2:
         raise bench.BenchError("the stand-in settle crossed no handover")
     figures.update({"start_coarse": start[0], "start_fine": start[1], "start_ratio": ratio,
@@ -221,6 +220,26 @@ def settle(folder, corner, values, params, period):
                     "model_lock_frame": predicted["lock_frame"], "standin_shift_ps": shift,
                     "handovers": int(np.count_nonzero(np.diff(coarse[running]) != 0))})
     return figures, trace
+
+
+def check_one_search_frame(time, searching, period):
+    """The controller runs its first frame after start-up in search, so that every select loads the preset
+    (design review C40): after the release search may be high once, for one frame that starts within the
+    first two frames, and never again."""
+    after = searching & (time > RELEASE)
+    rises = np.flatnonzero(after[1:] & ~after[:-1]) + 1
+    falls = np.flatnonzero(~after[1:] & after[:-1]) + 1
+    if after[-1]:
+        raise bench.BenchError("the stand-in settle ended in search")
+    if rises.size > 1:
+        raise bench.BenchError("the stand-in settle searched again")
+    if rises.size == 1:
+        began, ended = time[rises[0]], time[falls[-1]]
+        if began - RELEASE > frame_time(period, 2):
+            raise bench.BenchError("the stand-in settle searched again")
+        if ended - began > frame_time(period, 1) + period:
+            raise bench.BenchError(f"search stayed high for {(ended - began) * 1e9:.3f} ns, more than the one "
+                                   "start-up frame")
 
 
 def step_codes(coarse, fine):

@@ -655,8 +655,8 @@ same form.
        changes, but the first edge after each tracking step may carry this on top of its 2.06 ps fine step.
      - minor
      - None yet (doc/notes/fine-reload-next-edge.md).
-     - Jitter bench's first deck (build/runs/jitter_try_ss).
-     - open
+     - Jitter bench's first deck (build/runs/jitter_try_ss); the fine block deck on the keyed fine cell.
+     - open; on the keyed fine cell the fine block deck's reload of code 0 gave 0.17 ps at ss (C41)
    * - C18
      - A pulse that follows another through the coarse line 200 to 430 ps later is 0.7 to 1.3 ps slower at
        coarse 12 to 47 (tt) than a pulse alone, so the line bench's fine range at coarse 47 reads 1.3 ps
@@ -885,5 +885,56 @@ same form.
      - The controller runs the first frame after start-up in search whatever the preset, so every select
        loads it; tracking starts when search has fallen. The model follows.
      - Logic bench; tests/test_model_rtl.py and tests/test_model.py; loop bench in the CI run.
-     - fixed in the controller (logic bench failed_checks 0, 461 tests pass); not run on transistors
-       before the CI run
+     - fixed in the controller (logic bench failed_checks 0, 461 tests pass); on transistors the loop
+       bench at tt then stopped on its own check (C42), and after that check was mended it locked at tt
+       (doc/runs.rst, CI failures of commit 36eef7a mended)
+   * - C41
+     - The fine block deck ran codes 0 to 31 and then 0 twice with an upd before every pulse, so its last
+       pulse, the repeat check, followed a reload of the unchanged code 0. On the keyed fine cell the reload
+       delays the next edge by 0.17 ps at ss (C17), over the 0.1 ps repeat tolerance, and the model and
+       offset benches at ss stopped in the CI run of commit 36eef7a.
+     - serious
+     - The deck gives no upd to a pulse whose code is that of the pulse before, as the controller loads only
+       a changing code (itadel/blocks.py, fine_plan; doc/notes/fine-reload-next-edge.md).
+     - tests/test_blocks.py; the fine deck, the model and the offset benches at ss.
+     - fixed: at ss the first code 0 read 63.005 ps and the last 63.007 ps; the model and offset benches at
+       ss met their rows (doc/runs.rst, CI failures of commit 36eef7a mended)
+   * - C42
+     - The loop bench's stand-in settle failed on any high level of search after the release, so the
+       start-up search frame of C40 stopped it at tt ("the stand-in settle searched again") and lock_tt,
+       lock_corners and model_agreement had no value in the CI run of commit 36eef7a.
+     - serious
+     - After the release search may be high once, for one frame and a period at most, starting within two
+       frames; a second, longer or later search still fails the bench (benches/loop.py,
+       check_one_search_frame; doc/notes/loop-bench-start-up-search.md).
+     - tests/test_loop_step.py; the loop bench at tt, ss and ff.
+     - fixed at tt: lock in 55.86 ns, lock_error 0.041 ps, step_error 1.92% (doc/runs.rst, CI failures of
+       commit 36eef7a mended)
+   * - C43
+     - Under signoff the model and loop benches each simulated the blocks at every corner, 4.4 to 7.3 CPU
+       minutes each, since the shared cache's key hashed signoff's netlist file, whose first comment names
+       the bench.
+     - minor
+     - The key takes the files the netlist file includes and its lines other than comments
+       (itadel/blocks.py, cache_key; doc/notes/blocks-cache-key.md).
+     - tests/test_blocks.py; blocks_cached in the loop and model benches of the CI run.
+     - fixed in the key; the CI run shows whether the benches share
+   * - C44
+     - The planted fault fine_small_loads no longer applied, since the parking rails changed a comment line
+       in its context, so the fault was never planted and counted as not caught.
+     - serious
+     - The patch made again from the present cells with the same change and first lines
+       (doc/notes/fault-patch-stale.md).
+     - The faults check of the CI run; git apply --check on the four patches.
+     - fixed: the four patches apply to the present tree; the CI run shows the catches
+   * - C45
+     - At ff the duty bench's operating point failed for seed 2 in every stepping that ngspice has (gmin,
+       source and transient), with shunts of 1e8 to 1e10 ohm and with no held nodes at all. Mismatch in
+       div8's clock gate alone (8 devices) was enough to make it fail.
+     - serious
+     - The clock gate's two nodes start the operating point at the levels that the reference's first
+       level gives them (gated low, gate_na high), which are the levels the operating point takes where it
+       converges (benches/duty.py, GATE_START; doc/notes/duty-bench-start.md).
+     - tests/test_duty.py; the duty bench at ff.
+     - fixed for seed 2 at ff: its operating point converged in 34 CPU s with the two nodes set, and failed
+       without them (run folders under /work/runs/duty_ff, outside the repository)

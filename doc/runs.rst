@@ -4991,6 +4991,7 @@ logic bench failed_checks 0, but the spec and faults checks failed. At ss the mo
 stopped in the fine block deck ("fine code 0 measured 63.01 and then 63.14 ps, so a code did not load or
 settle", the repeat tolerance being 0.1 ps), and a rerun of that deck alone at ss gave the same 63.01 and
 63.14 ps. The first edge after the whole-range change from 31 to 0 now comes 0.13 ps late at ss, most
-likely because the load now starts from cx through the par multiplexer rather than from out itself. Two of
+likely because the load now starts from cx through the par multiplexer rather than from out itself (the
+next section shows this reading wrong: the late edge followed a reload of the unchanged code 0). Two of
 the four faults were caught. This is open; the next step is a faster load path (a wider cx multiplexer, or
 out straight into the load gate when par is low), then the model and offset benches at ss and a new CI run.

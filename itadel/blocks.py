@@ -325,17 +325,20 @@ def fine_plan(codes=FINE_SEQUENCE):
     """One pulse a code at the 4.0 GHz rate. upd spans the pulse's rise at the fine output, where the register
     samples it, the code for the next pulse follows that rise, and the pulse's own fall at the output loads
     it. At ss and code 31 the output rises about 100 ps after the launch and falls 160 ps after it at code 0,
-    so the code changes at 112 ps."""
+    so the code changes at 112 ps. A pulse whose code is that of the pulse before has no upd (None), as the
+    controller loads only a code that changes: reloading an unchanged code delays the next edge through the
+    fine output stage (design review C17), which the product never does."""
     start = 450e-12
     launches = [start + index * FINE_PERIOD for index in range(len(codes))]
     changes = [(0.0, codes[0])] + [(launch + 112e-12, code) for launch, code in zip(launches, codes[1:])]
-    upds = [150e-12] + [launch - 100e-12 for launch in launches[:-1]]
+    upds = [150e-12] + [launch - 100e-12 if code != before else None
+                        for launch, before, code in zip(launches[:-1], codes[:-1], codes[1:])]
     return FinePlan(list(codes), launches, upds, changes, launches[-1] + FINE_PERIOD)
 
 
 def fine_sources(plan, tmax):
     lines = [f"vlaunch launch 0 {pulses(plan.launches, FINE_WIDTH)}",
-             f"vupd upd 0 {pulses(plan.upds, 205e-12)}"]
+             f"vupd upd 0 {pulses([upd for upd in plan.upds if upd is not None], 205e-12)}"]
     lines += [f"vf{bit} f{bit} 0 {levels(plan.changes, bit)}" for bit in range(5)]
     lines.append(f".param tstop={plan.stop * 1e12:.1f}p tmax={tmax}")
     return "\n".join(lines) + "\n"
@@ -873,7 +876,17 @@ def cache_key(corner):
     digest = hashlib.sha256(str(corner).encode())
     digest.update(spice.header_text(corner).encode())
     netlist = os.environ.get("SIGNOFF_NETLIST")
-    sources = [Path(netlist)] if netlist else spice.cell_netlists()
+    sources = [Path(p) for p in spice.cell_netlists()]
+    if netlist:
+        # signoff's netlist file names the bench in a comment, so its other lines and the files it
+        # includes are the key, and benches given the same cells share their blocks
+        sources = []
+        for line in Path(netlist).read_text().splitlines():
+            words = line.split()
+            if words and words[0].lower() == ".include":
+                sources.append(Path(line.split(None, 1)[1].strip().strip('"')))
+            elif words and not words[0].startswith("*"):
+                digest.update(line.encode())
     sources += sorted(BENCHES.glob("blocks_*.sp")) + sorted(Path(__file__).parent.glob("*.py"))
     for source in sources:
         digest.update(source.name.encode())

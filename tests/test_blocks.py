@@ -227,7 +227,13 @@ def test_fine_plan_loads_each_code_before_its_pulse():
             launch = plan.launches[index - 1]
             change, code = plan.changes[index]
             assert code == plan.codes[index]
-            assert plan.upds[index] < launch < change < plan.launches[index]
+            assert launch < change < plan.launches[index]
+            if code == plan.codes[index - 1]:
+                # an unchanged code is not loaded again
+                assert plan.upds[index] is None
+            else:
+                assert plan.upds[index] < launch
+        assert "None" not in blocks.fine_sources(plan, "2p")
 
 
 def test_fine_table_is_added_delay_over_code_zero():
@@ -441,3 +447,18 @@ def test_cache_key_follows_the_netlist(monkeypatch, tmp_path):
     assert blocks.cache_key("ss") == key and blocks.cache_key("ff") != key
     netlist.write_text(".subckt a\nN1 d g s b nmos_rvt nfin=2\n.ends\n")
     assert blocks.cache_key("ss") != key
+
+
+def test_cache_key_follows_the_included_cells_not_the_bench_name(monkeypatch, tmp_path):
+    cell = tmp_path / "fine.spice"
+    cell.write_text(".subckt fine a\n.ends\n")
+    monkeypatch.setattr(blocks.spice, "header_text", lambda corner: f"* {corner}\n")
+    keys = []
+    for name in ("model", "loop"):
+        netlist = tmp_path / f"{name}.spice"
+        netlist.write_text(f'* The cells of bench {name}\n.include "{cell}"\n')
+        monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+        keys.append(blocks.cache_key("ss"))
+    assert keys[0] == keys[1]
+    cell.write_text(".subckt fine a\nN1 d g s b nmos_rvt nfin=2\n.ends\n")
+    assert blocks.cache_key("ss") != keys[0]

@@ -210,3 +210,11 @@ def test_reference_deck_sets_the_width_and_loads_a_receiver():
     assert "107.490p 250.0p)" in text
     assert "xrx rxin_ref ck_path ck_det vdd 0 rx" in text
     assert "Rref ref rxin_ref {200*rspread}" in text
+
+
+def test_deck_starts_the_clock_gate_from_the_reference_level():
+    text = duty.deck(1e-9, "2p", duty.held_state(), 120e-12)
+    assert ".ic v(xcore.gated)={0*vdd}" in text
+    assert ".ic v(xcore.xdiv8.gate_na)={1*vdd}" in text
+    # the gate toggles with the clock, so it is not among the nodes checked for their held state
+    assert "gated" not in duty.held_state()

@@ -146,3 +146,23 @@ def test_standin_run_is_made_again_only_after_a_step_stop(tmp_path, monkeypatch)
     with pytest.raises(spice.SimulationError):
         loop.run_standins(tmp_path, "ff", {}, 250e-12, 1e-8, (16, 14), 9)
     assert calls == [1]
+
+
+def test_the_start_up_search_frame_is_allowed_once():
+    period = 250e-12
+    frame = loop.frame_time(period, 1)
+    time = np.linspace(0.0, loop.RELEASE + 10 * frame, 4001)
+    # high before the release, low at it, then the start-up frame
+    before = time < loop.RELEASE - 0.2 * frame
+    start_up = (time > loop.RELEASE + 0.5 * frame) & (time < loop.RELEASE + 1.5 * frame)
+    loop.check_one_search_frame(time, before | start_up, period)
+    loop.check_one_search_frame(time, before, period)
+    again = before | start_up | ((time > loop.RELEASE + 5 * frame) & (time < loop.RELEASE + 6 * frame))
+    with pytest.raises(bench.BenchError, match="searched again"):
+        loop.check_one_search_frame(time, again, period)
+    late = (time > loop.RELEASE + 5 * frame) & (time < loop.RELEASE + 6 * frame)
+    with pytest.raises(bench.BenchError, match="searched again"):
+        loop.check_one_search_frame(time, late, period)
+    long = (time > loop.RELEASE + 0.5 * frame) & (time < loop.RELEASE + 3 * frame)
+    with pytest.raises(bench.BenchError, match="more than the one start-up frame"):
+        loop.check_one_search_frame(time, long, period)

@@ -7,3 +7,9 @@ The run was `benches/jitter.py` at ss on that deck, run folder build/runs/jitter
 Cause: not traced. The shift lies in the fine line's output stage, which carries the low-side load and the register's sense of the output, and it lasts one edge. The product loads the fine code only in frames whose code changes, so in lock it never reloads an unchanged code, but the first edge after every tracking step may carry the same extra 0.3 ps beyond its fine step (2.06 ps at ss). The code-step bench measures the edges after real loads on transistors and is where such an error would show.
 
 Fix in the jitter bench: both lines now load from one upd pulse while the line is idle, before the first line edge, and no upd edge falls near a measured edge.
+
+## The fine block deck on the keyed fine cell
+
+The CI run of commit 36eef7a stopped the model and offset benches at ss in the fine block deck: "fine code 0 measured 63.01 and then 63.14 ps, so a code did not load or settle" (repeat tolerance 0.1 ps). The deck ran codes 0 to 31 and then 0 twice, with an upd before every pulse, so its last pulse followed a reload of the unchanged code 0. A rerun of the deck alone at ss (run folder /work/runs/fine_ss, outside the repository) gave 63.005 ps at the first code 0, 62.972 ps after the change from 31 to 0 and 63.138 ps after the reload: the whole-range change loads correctly, and the reload alone delays the next edge, by 0.17 ps on the keyed fine cell. A first reading of the failure in doc/runs.rst put it on the load path through the cx multiplexer; the rerun shows that reading was wrong.
+
+Fix: the deck gives no upd to a pulse whose code is that of the pulse before (itadel/blocks.py, fine_plan), as the controller loads only a code that changes. The rerun at ss then gave 63.005 ps first and 63.007 ps at the last pulse. The cause of the reload shift itself is still not traced (design review C17).

@@ -936,5 +936,5 @@ same form.
        level gives them (gated low, gate_na high), which are the levels the operating point takes where it
        converges (benches/duty.py, GATE_START; doc/notes/duty-bench-start.md).
      - tests/test_duty.py; the duty bench at ff.
-     - fixed for seed 2 at ff: its operating point converged in 34 CPU s with the two nodes set, and failed
-       without them (run folders under /work/runs/duty_ff, outside the repository)
+     - fixed: the duty bench at ff ran all ten seeds, duty_hi 52.22% and duty_lo 48.07% (doc/runs.rst, CI
+       failures of commit 36eef7a mended)

@@ -4732,7 +4732,52 @@ tabulated here. The 4.0 GHz line at ff is build/runs/oe4/ff_4g0 (``--clock own -
 
 The runs at ss with doubled wire loads (build/runs/oe4/ssw2, ssw2_3g2 and ssw2_2g5; lock codes 4, 8 and 13
 at 4.0, 3.2 and 2.5 GHz) were stopped before they printed a handover, when the duty bench showed that the
-lattice had to be resized (below), so ss with doubled wire loads has no figure on the keyed loads.
+lattice had to be resized (below), so ss with doubled wire loads has no figure on the 16-fin lattice with
+keyed loads; its runs on the 32-fin lattice follow.
+
+Doubled wire loads on the 32-fin lattice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 benches/codestep_signoff.py --corner ss --wirescale 2 --rates R --clock own --run RUN`` for R of
+4g0, 3g2 and 2g5, on the circuits of commit 36eef7a (the same in commit 3ee1fef), three runs side by side
+with up to five other simulations on the eight cores; each run made its own search run first. Entries are
+the narrowest pulse (%) and the largest single-edge move beyond the net change (fine steps, 2.376 ps).
+
+.. list-table:: Handovers at each lock code at its own rate, ss with doubled wire loads, 32-fin lattice
+   :header-rows: 1
+
+   * - Rate, lock code c
+     - c-1 to c
+     - c to c+1
+     - c+1 to c
+     - c to c-1
+     - Enable after the edge before it, and before the next edge (ps)
+     - cpu_s
+   * - 4.0 GHz, 5
+     - 48.52, 0.31
+     - 48.65, 0.17
+     - 48.10, 0.02
+     - 48.30, 0.81
+     - 18.1 or more, 57.4 or more
+     - 1518
+   * - 3.2 GHz, 8
+     - 48.93, 0.22
+     - 48.81, 0.37
+     - 48.92, 0.12
+     - 48.52, 0.11
+     - 16.2 or more, 89.9 or more
+     - 1708
+   * - 2.5 GHz, 13
+     - 49.03, 1.19
+     - 49.21, 0.31
+     - 48.97, 0.05
+     - 49.15, 0.87
+     - 16.1 or more, 134.2 or more
+     - 1950
+
+Every handover moved one edge by at most 1.19 fine steps beyond the net change (2.5 GHz, 12 to 13), and
+every pulse was 48.10% or more; no leaf pulse was extra or missing. The search jumps gave 128.1% or more.
+The 2.5 and 3.2 GHz lock codes were not run clocked at 4.0 GHz with doubled wire loads.
 
 Cost of the keyed enables
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -4995,3 +5040,56 @@ likely because the load now starts from cx through the par multiplexer rather th
 next section shows this reading wrong: the late edge followed a reload of the unchanged code 0). Two of
 the four faults were caught. This is open; the next step is a faster load path (a wider cx multiplexer, or
 out straight into the load gate when par is low), then the model and offset benches at ss and a new CI run.
+
+CI failures of commit 36eef7a mended
+------------------------------------
+
+Each failure of that CI run was run again alone at its corner on commit 3ee1fef's benches and circuits
+(the circuits of 36eef7a), with up to seven other simulations on the eight cores. Run folders were under
+/work/runs, outside the repository.
+
+.. list-table:: Benches after the mends, commit 3ee1fef
+   :header-rows: 1
+
+   * - Command
+     - Failure in the CI run
+     - Figures now
+     - cpu_s
+   * - fine block deck alone at ss (blocks.simulate_fine, fine_delays)
+     - repeat of code 0 at 63.14 against 63.01 ps
+     - code 0 63.005 ps first and 63.007 ps last, code 31 128.477 ps (design review C41)
+     - 33
+   * - ``python3 benches/model_bench.py --corner ss``
+     - stopped in the fine deck
+     - lock cycles 494 and 495 at 2.5 and 4.0 GHz, relock 123, freq_step_relock 620, jitter peaking
+       1.224 dB
+     - 347
+   * - ``python3 benches/static_error.py --corner ss``
+     - stopped in the fine deck
+     - static_error_lo -3.851 ps, static_error_hi 3.119 ps (offset mean -0.366 ps, sigma 0.745 ps over
+       20 seeds)
+     - 510
+   * - ``python3 benches/duty.py --corner ff``
+     - operating point of seed 2 failed at 1.5 and 1 ps (C45)
+     - duty_hi 52.22%, duty_lo 48.07% (mean 50.15%, sigma 0.691 points, 10 seeds, 1.5 ps step)
+     - 1021
+   * - ``python3 benches/loop.py --corner tt``
+     - "the stand-in settle searched again" (C42)
+     - lock at 55.86 ns at (10,17), lock_error 0.041 ps, step_error 1.92%; blocks from the cache
+     - 1116
+   * - ``python3 benches/loop.py --corner ss``
+     - not reached in the CI run
+     - lock at 61.87 ns at (5,20), lock_error 0.453 ps, step_error 5.68%; blocks simulated (279 s)
+     - 1216
+   * - ``python3 benches/loop.py --corner ff``
+     - not reached in the CI run
+     - lock at 55.85 ns at (15,21), lock_error -0.581 ps, step_error 1.94%; blocks simulated (328 s)
+     - 1554
+
+In the loop bench at tt the start-up search frame ran from 1.86 to 3.86 ns, after the release at 0.74 ns,
+and the codes did not move in it. The loop bench's transistor step took 1,096 CPU s at tt, 901 s at ss and
+1,207 s at ff, against whole benches of 16.9, 16.3 and 21.3 CPU minutes, blocks included, in the CI run of
+commit 5de3fe8. At ff the whole bench took 25.9 CPU minutes with its own blocks, over the loop bench's
+line of 25, and 20.4 minutes without them; under signoff the model and loop benches now share the blocks,
+and the one that takes the cache first counts their cost. The
+fault fine_small_loads now applies (git apply --check); neither fault was run here.

@@ -187,7 +187,8 @@ the failing case were not simulated.
        code's handovers run at its own rate (doc/runs.rst, Handovers keyed to one edge), one edge moved
        at most 0.95 fine steps beyond the net change at tt, 1.62 at ss and 1.71 at ff over the 4.0, 3.2
        and 2.5 GHz lock codes, with every pulse at 47.3% or more, where 7.0 to 9.5 fine steps were
-       measured before. Open beyond lock: the 2.5 GHz lock codes clocked at 4.0 GHz still split (C34);
+       measured before; at ss with doubled wire loads on the 32-fin lattice at most 1.19 fine steps, with
+       pulses of 48.1% or more (doc/runs.rst, Doubled wire loads on the 32-fin lattice). Open beyond lock: the 2.5 GHz lock codes clocked at 4.0 GHz still split (C34);
        the code-step bench is held out of the sign-off for its cost, so code_step_edge and
        code_step_pulse stay in signoff/pending
    * - R16
@@ -351,7 +352,8 @@ the failing case were not simulated.
      - fixed: the turn unit's enable is keyed to its own edge. In the code-step runs at the lock codes at
        their own rates it opened 8 to 53 ps after the edge that made its input idle and 70 to 116 ps
        before the next edge at 4.0 GHz, 102 to 147 ps before it at 3.2 GHz and 146 to 172 ps at 2.5 GHz,
-       so no phase of upd puts it near an edge (doc/runs.rst, Handovers keyed to one edge). The loop
+       so no phase of upd puts it near an edge (doc/runs.rst, Handovers keyed to one edge). At ss with
+       doubled wire loads it opened 16 to 67 ps after that edge and 57 ps or more before the next. The loop
        bench spur is as recorded before.
 
 Review of the complete controller
@@ -894,11 +896,16 @@ same form.
        delays the next edge by 0.17 ps at ss (C17), over the 0.1 ps repeat tolerance, and the model and
        offset benches at ss stopped in the CI run of commit 36eef7a.
      - serious
-     - The deck gives no upd to a pulse whose code is that of the pulse before, as the controller loads only
-       a changing code (itadel/blocks.py, fine_plan; doc/notes/fine-reload-next-edge.md).
-     - tests/test_blocks.py; the fine deck, the model and the offset benches at ss.
-     - fixed: at ss the first code 0 read 63.005 ps and the last 63.007 ps; the model and offset benches at
-       ss met their rows (doc/runs.rst, CI failures of commit 36eef7a mended)
+     - The deck ends on the first pulse after code 0 is loaded again from 31, so that the repeat, like
+       every code's own pulse, is the first after its load (itadel/blocks.py, FINE_SEQUENCE;
+       doc/notes/fine-reload-next-edge.md). A first fix that dropped the reload and kept a last pulse
+       with no load before it compared unlike pulses: at tt such a pulse came 0.07 ps early, and with the
+       fault fine_small_loads 0.10 ps, so the faulty model bench stopped instead of failing its rows.
+     - tests/test_blocks.py; the fine deck at tt, ss and ff and with fine_small_loads at tt; the model and
+       offset benches at ss.
+     - fixed: the repeat of code 0 differs from the first by 0.016, 0.037 and 0.000 ps at tt, ss and ff,
+       and by 0.002 ps with fine_small_loads at tt, where the faulty model bench ran through and found no
+       lock (2,561 cycles at both rates; doc/runs.rst, CI failures of commit 36eef7a mended)
    * - C42
      - The loop bench's stand-in settle failed on any high level of search after the release, so the
        start-up search frame of C40 stopped it at tt ("the stand-in settle searched again") and lock_tt,

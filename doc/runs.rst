@@ -5057,8 +5057,10 @@ Each failure of that CI run was run again alone at its corner on commit 3ee1fef'
      - cpu_s
    * - fine block deck alone at ss (blocks.simulate_fine, fine_delays)
      - repeat of code 0 at 63.14 against 63.01 ps
-     - code 0 63.005 ps first and 63.007 ps last, code 31 128.477 ps (design review C41)
-     - 33
+     - with the deck ending on the load of code 0 from 31: code 0 63.005 ps first and 62.968 ps after 31,
+       code 31 128.477 ps; at tt 43.388 and 43.404 ps, at ff 30.656 ps both, and with fine_small_loads at
+       tt 43.421 and 43.423 ps (design review C41)
+     - 28 to 33
    * - ``python3 benches/model_bench.py --corner ss``
      - stopped in the fine deck
      - lock cycles 494 and 495 at 2.5 and 4.0 GHz, relock 123, freq_step_relock 620, jitter peaking
@@ -5092,4 +5094,7 @@ and the codes did not move in it. The loop bench's transistor step took 1,096 CP
 commit 5de3fe8. At ff the whole bench took 25.9 CPU minutes with its own blocks, over the loop bench's
 line of 25, and 20.4 minutes without them; under signoff the model and loop benches now share the blocks,
 and the one that takes the cache first counts their cost. The
-fault fine_small_loads now applies (git apply --check); neither fault was run here.
+fault fine_small_loads now applies (git apply --check). The model bench with it at tt (the patch applied in a
+separate worktree, ``python3 benches/model_bench.py --corner tt``) ran through and found no lock: lock cycles
+2,561 at 2.5 and 4.0 GHz against 640, and no jitter peaking for want of lock (272 CPU s). The offset bench
+with detector_slow_data was not run here.

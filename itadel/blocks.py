@@ -305,7 +305,10 @@ def path_delays(wave, plan, vdd):
 
 # fine line over its codes
 
-FINE_SEQUENCE = list(range(FINE_CODES)) + [0, 0]
+# the last pulse is the first after loading code 0 again from 31, as every code's own pulse is the first
+# after its load: a reload of an unchanged code, or a pulse with no load before it, differs from that by up
+# to 0.17 ps (design review C17 and C41)
+FINE_SEQUENCE = list(range(FINE_CODES)) + [0]
 
 
 @dataclass
@@ -325,20 +328,17 @@ def fine_plan(codes=FINE_SEQUENCE):
     """One pulse a code at the 4.0 GHz rate. upd spans the pulse's rise at the fine output, where the register
     samples it, the code for the next pulse follows that rise, and the pulse's own fall at the output loads
     it. At ss and code 31 the output rises about 100 ps after the launch and falls 160 ps after it at code 0,
-    so the code changes at 112 ps. A pulse whose code is that of the pulse before has no upd (None), as the
-    controller loads only a code that changes: reloading an unchanged code delays the next edge through the
-    fine output stage (design review C17), which the product never does."""
+    so the code changes at 112 ps."""
     start = 450e-12
     launches = [start + index * FINE_PERIOD for index in range(len(codes))]
     changes = [(0.0, codes[0])] + [(launch + 112e-12, code) for launch, code in zip(launches, codes[1:])]
-    upds = [150e-12] + [launch - 100e-12 if code != before else None
-                        for launch, before, code in zip(launches[:-1], codes[:-1], codes[1:])]
+    upds = [150e-12] + [launch - 100e-12 for launch in launches[:-1]]
     return FinePlan(list(codes), launches, upds, changes, launches[-1] + FINE_PERIOD)
 
 
 def fine_sources(plan, tmax):
     lines = [f"vlaunch launch 0 {pulses(plan.launches, FINE_WIDTH)}",
-             f"vupd upd 0 {pulses([upd for upd in plan.upds if upd is not None], 205e-12)}"]
+             f"vupd upd 0 {pulses(plan.upds, 205e-12)}"]
     lines += [f"vf{bit} f{bit} 0 {levels(plan.changes, bit)}" for bit in range(5)]
     lines.append(f".param tstop={plan.stop * 1e12:.1f}p tmax={tmax}")
     return "\n".join(lines) + "\n"

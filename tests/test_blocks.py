@@ -222,18 +222,12 @@ def test_path_check_refuses_a_step_out_of_line():
 def test_fine_plan_loads_each_code_before_its_pulse():
     plan = blocks.fine_plan()
     if True:
-        assert plan.codes[:32] == list(range(32)) and plan.codes[-2:] == [0, 0]
+        assert plan.codes[:32] == list(range(32)) and plan.codes[-2:] == [31, 0]
         for index in range(1, len(plan.codes)):
             launch = plan.launches[index - 1]
             change, code = plan.changes[index]
             assert code == plan.codes[index]
-            assert launch < change < plan.launches[index]
-            if code == plan.codes[index - 1]:
-                # an unchanged code is not loaded again
-                assert plan.upds[index] is None
-            else:
-                assert plan.upds[index] < launch
-        assert "None" not in blocks.fine_sources(plan, "2p")
+            assert plan.upds[index] < launch < change < plan.launches[index]
 
 
 def test_fine_table_is_added_delay_over_code_zero():

@@ -150,7 +150,7 @@ def deck(plan, max_step):
     lines += ["\n.option method=trap klu",
               f".tran 0.5p {plan.stop * 1e12:.1f}p 0 {max_step} uic",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
-              "wrdata fine_load.txt v(in) v(out) v(upd) v(trunk) v(xfine.load) v(xfine.seen) v(xfine.sel4)",
+              "wrdata fine_load.txt v(in) v(out) v(upd) v(trunk) v(xfine.load) v(xfine.tracked) v(xfine.sel4)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -33,8 +33,9 @@ LEVEL = 0.5
 WIDE = 0.75
 STORE = [f"v(xcore.xfine.store{bit})" for bit in range(5)]
 UPD = "v(xcore.upd)"
-LATCHES = ["v(xcore.xfine.seen)", "v(xcore.xfine.armed)", "v(xcore.xfine.search_load)", "v(xcore.xfine.load)"]
-PROBES = STORE + [UPD, "v(xcore.tok)"] + LATCHES
+TOK = "v(xcore.tok)"
+LATCHES = ["v(xcore.xfine.tracked)", "v(xcore.xfine.armed)", "v(xcore.xfine.search_load)", "v(xcore.xfine.load)"]
+PROBES = STORE + [UPD, TOK] + LATCHES
 WAVES = ["time", "v(ckdiv)", "v(xcore.rxin_ref)", "v(xcore.gated)", "v(xcore.fine_out)", "v(leaf)"]
 
 
@@ -122,15 +123,15 @@ def stored_code(wave, vdd, at):
     return int(measure.bits_to_code(values, vdd * LEVEL))
 
 
-def upd_pulse(wave, level, frames, k, before):
-    """Rise and fall of the one upd pulse that rises in frame k ahead of time before."""
-    check_waves(wave, [UPD])
+def upd_pulse(wave, level, frames, k, before, name=UPD):
+    """Rise and fall of the one upd (or tok) pulse that rises in frame k ahead of time before."""
+    check_waves(wave, [name])
     time = wave["time"]
-    rises = measure.crossings(time, wave[UPD], level, "rise")
+    rises = measure.crossings(time, wave[name], level, "rise")
     own = rises[(frame_index(frames, rises) == k) & (rises < before)]
     if own.size != 1:
-        raise bench.BenchError(f"{own.size} upd pulses in frame {k} ahead of its gated pulse")
-    falls = measure.crossings(time, wave[UPD], level, "fall")
+        raise bench.BenchError(f"{own.size} {name} pulses in frame {k} ahead of its gated pulse")
+    falls = measure.crossings(time, wave[name], level, "fall")
     return own[0], measure.widths_after(own, falls)[0] + own[0]
 
 
@@ -191,7 +192,9 @@ def figures(wave, vdd, period, frames, probes=True):
     result["last_tracking_edge_to_upd_rise_ps"] = (tracking[-1] - upd_rise) * 1e12
     result["out_edges_during_upd"] = float(out_edges(wave, level, upd_rise, upd_fall).size)
     result["out_high_at_upd_rise"] = float(level_at(wave, "v(xcore.fine_out)", upd_rise, vdd))
-    result["seen_at_upd_fall"] = float(level_at(wave, "v(xcore.xfine.seen)", upd_fall, vdd))
+    tok_rise, tok_fall = upd_pulse(wave, level, rises, first, launch, TOK)
+    result["tok_rise_less_upd_rise_ps"] = (tok_rise - upd_rise) * 1e12
+    result["tracked_at_tok_fall"] = float(level_at(wave, "v(xcore.xfine.tracked)", tok_fall, vdd))
     result["armed_at_upd_fall"] = float(level_at(wave, "v(xcore.xfine.armed)", upd_fall, vdd))
     time = wave["time"]
     for name, key in (("v(xcore.xfine.search_load)", "search_load"), ("v(xcore.xfine.load)", "load")):

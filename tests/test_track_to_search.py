@@ -21,6 +21,7 @@ OUT_TO_LEAF = 100e-12
 SEARCH_PATHS = [790e-12, 800e-12, 800e-12, 816e-12]
 FIRST_SEARCH = 6
 UPD_AFTER_FRAME = 4 * PERIOD + 20e-12
+TOK_LATE = 5e-12
 
 
 def from_edges(time, rises, falls):
@@ -44,10 +45,11 @@ def launch(k, cycle):
     return 20e-12 + (k - 1) * FRAME + cycle * PERIOD
 
 
-def wave(stored_late=False, drop_pulse_at=None, mid_bit=False):
+def wave(stored_late=False, drop_pulse_at=None, mid_bit=False, tracked=False):
     """Lead, warm-up and four tracking frames with a pulse every cycle, the first search frame with tracking pulses
     at cycles 0 to 2, then one wide pulse a frame at cycle 6. The register holds 11 until the first search
-    frame's upd falls, or with stored_late until the second's."""
+    frame's upd falls, or with stored_late until the second's. tok follows upd by TOK_LATE, and with tracked
+    the tracked latch is high across the first search frame's tok fall."""
     time = np.arange(0.0, (FIRST_SEARCH + 4.5) * FRAME, STEP)
     gated, gated_falls, outs, out_falls = [], [], [], []
     for k in range(0, FIRST_SEARCH + 1):
@@ -80,13 +82,17 @@ def wave(stored_late=False, drop_pulse_at=None, mid_bit=False):
         "v(xcore.fine_out)": from_edges(time, outs, out_falls),
         "v(leaf)": from_edges(time, outs + OUT_TO_LEAF, out_falls + OUT_TO_LEAF),
         "v(xcore.upd)": from_edges(time, upd, np.array(upd) + PERIOD),
-        "v(xcore.xfine.seen)": from_edges(time, [upd[FIRST_SEARCH - 1] + 30e-12], [upd[FIRST_SEARCH - 1] + 400e-12]),
+        "v(xcore.tok)": from_edges(time, np.array(upd) + TOK_LATE, np.array(upd) + TOK_LATE + PERIOD),
+        "v(xcore.xfine.tracked)": np.zeros_like(time),
         "v(xcore.xfine.armed)": np.zeros_like(time),
         "v(xcore.xfine.search_load)": np.zeros_like(time),
         "v(xcore.xfine.load)": from_edges(time, [loaded - 10e-12], [loaded + 40e-12]),
     }
     for bit in range(5):
         result[f"v(xcore.xfine.store{bit})"] = VDD * ((stored >> bit) & 1).astype(float)
+    if tracked:
+        first_tok = upd[FIRST_SEARCH - 1] + TOK_LATE
+        result["v(xcore.xfine.tracked)"] = from_edges(time, [first_tok + 100e-12], [first_tok + PERIOD + 60e-12])
     if mid_bit:
         result["v(xcore.xfine.store2)"] = np.full_like(time, VDD / 2)
     return result
@@ -132,7 +138,12 @@ def test_figures_read_paths_steps_and_register():
     assert figures["stored_is_start"] == 1
     assert figures["load_opens_before_launch"] == 1
     assert figures["search_load_opens_before_launch"] == 0
-    assert figures["seen_at_upd_fall"] == 1
+    assert figures["tracked_at_tok_fall"] == 0
+    assert figures["tok_rise_less_upd_rise_ps"] == pytest.approx(5.0, abs=0.5)
+
+
+def test_tracked_is_read_at_the_fall_of_tok():
+    assert study.figures(wave(tracked=True), VDD, PERIOD, FRAMES)["tracked_at_tok_fall"] == 1
 
 
 def test_tracking_edges_against_upd():
@@ -175,7 +186,7 @@ def test_a_frame_without_its_gated_pulse_fails():
 
 
 def test_a_missing_vector_fails():
-    for name in ("v(leaf)", "v(xcore.upd)", "v(xcore.xfine.store3)"):
+    for name in ("v(leaf)", "v(xcore.upd)", "v(xcore.tok)", "v(xcore.xfine.tracked)", "v(xcore.xfine.store3)"):
         data = wave()
         del data[name]
         with pytest.raises(bench.BenchError, match="missing"):

@@ -230,6 +230,7 @@ def main(argv=None):
     parser.add_argument("--wirescale", default=None, help="wire load multiplier over the corner's own")
     parser.add_argument("--probe", action="append", default=[],
                         help="a further vector to write, for reading the waveforms afterwards")
+    parser.add_argument("--step", default=None, help="maximum time step (default: the line bench's at the corner)")
     parser.add_argument("--reread", action="store_true",
                         help="measure the waveforms of an earlier run in the same folder again")
     parser.add_argument("--paths-only", action="store_true",
@@ -257,7 +258,7 @@ def main(argv=None):
         wave, vdd = reread(folder, args.corner, words(frames))
     else:
         wave, vdd = run_frames(folder, args.corner, words(frames), PERIOD, params=params, stop=stop,
-                               step=line_step(args.corner), **probes)
+                               step=args.step or line_step(args.corner), **probes)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     for name, value in figures(wave, vdd, PERIOD, frames, probes=not args.paths_only).items():
         bench.emit(name, value, 5)

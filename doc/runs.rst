@@ -4965,6 +4965,166 @@ above. The study now starts with one search frame at the tracking code.
 Not run: ss with doubled wire loads, rates below 4.0 GHz, the other codes of the estimated ranges, and the
 earlier cell at tt and ff.
 
+Search load blocked by the tracked latch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fine cell of commit e82e158 blocks search_load by the latch tracked, which is set while armed or par is
+high in the token window, in place of seen (doc/notes/fine-track-to-search.md). The window and the search
+load are keyed to tok through chain2, and the upd input is left unconnected. The runs below were made on
+that commit, at most three at a time beside other simulations, unless another commit is named.
+
+The fine block deck (``PYTHONPATH=. .venv/bin/python -c "from itadel import blocks, spice;
+w,p,c=blocks.simulate_fine('build/runs/fine_CORNER','CORNER'); d=blocks.fine_delays(w,p,spice.supply('CORNER'));
+print(blocks.fine_table(p.codes,d)*1e12, c)"``) ran through at every corner. The delays of codes 0 and 31
+are the first pulses of those codes from the same delays, and the steps are those between neighbouring codes
+of the table.
+
+.. list-table:: Fine block deck, commit e82e158
+   :header-rows: 1
+
+   * - Corner
+     - Code 0 (ps)
+     - Code 31 (ps)
+     - Range (ps)
+     - Fine steps (ps)
+     - cpu_s
+   * - tt
+     - 43.395
+     - 92.925
+     - 49.530
+     - 1.049 to 1.785
+     - 28.6
+   * - ss
+     - 63.014
+     - 128.487
+     - 65.472
+     - 1.465 to 2.501
+     - 32.7
+   * - ff
+     - 30.662
+     - 69.559
+     - 38.897
+     - 0.833 to 1.364
+     - 41.8
+
+The cell of commit 3ee1fef read 63.005 and 128.477 ps at ss, so both ends moved by 0.01 ps.
+
+.. list-table:: Restarts from tracking at 4.0 GHz, fine cell of commit e82e158
+   :header-rows: 1
+
+   * - Command (make tracksearch)
+     - Tracking codes
+     - Last tracking edge at fine_out less upd rise (ps)
+     - fine_out high at upd rise
+     - Stored code at the first launch
+     - Path difference (fine steps)
+     - fine_step_ps
+     - cpu_s
+   * - CORNER=ss
+     - (5,8) to (5,11)
+     - -541.0
+     - no
+     - 16
+     - -0.40
+     - 2.198
+     - 1,212
+   * - CORNER=ss COARSE=36
+     - (36,8) to (36,11)
+     - 39.4
+     - yes
+     - 16
+     - -0.02
+     - 2.199
+     - 929
+   * - CORNER=ss COARSE=47
+     - (47,8) to (47,11)
+     - 244.7
+     - no
+     - 16
+     - 0.11
+     - 2.199
+     - 913
+   * - CORNER=tt (commit 12e9d82)
+     - (10,8) to (10,11)
+     - -488.1
+     - no
+     - 16
+     - -0.36
+     - 1.641
+     - 861
+   * - CORNER=tt COARSE=47 FINE=28
+     - (47,28) to (47,31)
+     - 56.6
+     - yes
+     - 16
+     - -0.03
+     - 1.642
+     - 1,173
+   * - CORNER=tt COARSE=47
+     - (47,8) to (47,11)
+     - 30.2
+     - yes
+     - 16
+     - -0.03
+     - 1.643
+     - 1,298
+   * - CORNER=ff (commit 12e9d82)
+     - (16,8) to (16,11)
+     - stopped
+     -
+     -
+     -
+     -
+     -
+   * - ff with --step 1p (commit 12e9d82)
+     - (16,8) to (16,11)
+     - -452.1
+     - no
+     - 16
+     - -0.30
+     - 1.291
+     - 1,641
+
+Every case held the search start code 16 at the first launch, within 0.4 fine steps of the second search
+path. From ss coarse 36, tt (47,31) and tt (47,11) the last tracking pulse rose at the fine output before tok
+and fell after upd had risen, which is the case that kept 11 and 31 on the cell of commit 3ee1fef (design
+review C39). In those frames tracked stayed low and search_load opened 39.3 ps (ss) and 26.2 ps (tt) after
+the fall of tok, 62.4 and 41.4 ps wide, and load closed 26.3 ps (ss) and 98.1 ps (tt) before the gated
+rise of the first search pulse. From ss coarse 47 the last tracking rise came 111.4 ps after tok, armed rose
+at 1180.6 ps, tracked was set at 1217.5 ps and the load opened through armed at 1276.1 ps after the last
+fall at 1258.4 ps, with search_load closed. In search tok followed upd by 8.3 to 9.0 ps at ss, 5.8 ps at tt
+and 4.5 ps at ff. search_load never rose in a tracking frame. The tt and ff lock codes (10 and 16) are even,
+so par stayed low there and the par input of commit e82e158 could not act, and those two runs were not made
+again on it.
+
+``make tracksearch CORNER=ff`` on commit 12e9d82 stopped 1.06 ns into the first search frame with a
+singular matrix at xcore.xcoarse.x23.de_x and "Timestep too small" (build/runs/v2_12e9d82/tracksearch_ff,
+about 11 minutes, CPU time not recorded). The same run with a 1 ps step
+(``python3 studies/track_to_search.py --corner ff --step 1p --run build/runs/tracksearch_ff_1p``, the
+option added for it) ran through. The line bench at ff takes 1.5 ps (benches/line.py, line_step).
+
+Two earlier cuts were run and are not used above. With tok itself on pendb and search_load (commit
+8e75677, folders build/runs/tokdirect) ss from 36 and tt from (47,31) also held 16 (-0.02 and -0.02 fine
+steps, 814 and 868 CPU s) and ss from 5 held 16 (-0.40, 798 CPU s), but tok rose 0.9 ps later at ss than
+on chain2 (1022.8 against 1021.9 ps from 36), and the fine block deck gave the same figures as above to
+0.01 ps (33, 27 and 28 CPU s). On commit 12e9d82, without par in the set gate, the first tracking frame from
+ss coarse 47 (par high) had no rise of cx within tok (tok from 1138.8 to 1395.1 ps, first rise of cx at
+1504.7 ps), and search_load opened the register at 1457.8 ps while the first tracking edge was in the fine
+line. The code was unchanged in that frame. On commit e82e158 that frame opens no load, and tracked is set
+as the window opens in every tracking frame with par high.
+
+``make line CORNER=ss`` (build/runs/line_ss, 345.5 CPU s; 291.6 CPU s on commit 12e9d82 with the same
+figures) printed every figure with no failed check: path_min_ps 115.5, path_max_ps 1061, span_ps 945.7,
+coarse steps 18.83 to 19.06 ps (mean 18.71), fine_step_ps 2.159, fine_range_min_ps 66.5, fine_cover_ratio
+3.489, path_0_31_ps 182.878, path_47_31_ps 1061.23 and select_margin 0.9817. On the 32-fin lattice of commit
+263eeb6, before the driver trim, the same bench gave path_min 115.8 ps, path_max 1,062 ps, span 945.9 ps,
+fine_cover 3.498 and select_margin 0.98 (Duty after the keyed enables, and the 32-fin lattice).
+
+
+Not run: ss with doubled wire loads, rates below 4.0 GHz, an even long code such as ss from 46 (where a
+first tracking frame can still open search_load on the first tracking edges), and the tt and ff lock codes
+on commit e82e158.
+
 Driver trim and ff runs on the 32-fin lattice
 ---------------------------------------------
 

@@ -4,7 +4,7 @@ The fine register is five latches that are open while `load` is high. In trackin
 
 upd is stretched by eight small inverters into `pend`. A latch open while out is low samples `pend` at each rise of out, and a second latch, open while out is high, passes the sample on as `armed` and holds it from the fall of out. `armed` therefore has half a period to settle and never moves while `load` can be high. With upd exactly one period wide, at least one rise of out samples `pend` cleanly. A second load may follow the first, but it writes the same code. In the recorded runs the first edge on the new code entered the line 1.2 to 2.1 periods after upd rose.
 
-In search no edge may pass while upd is high. A set-reset latch `seen` is set when out is high at any time while upd is high, which is always so in tracking, since out is high for at least a quarter of that period. When upd falls and `seen` is low, `search_load` opens the register for the delay of the inverter chain. The line must then still be idle. At 4.0 GHz this holds if upd falls within about half a period after the cycle-5 edge, ahead of the gated pulse launched at cycle 6. It also holds for the previous frame's gated pulse, which leaves the fine line by cycle 3.5 of the next frame even at maximum code at ss with doubled wire loads.
+In search no edge may pass while upd is high. A set-reset latch `seen` is set when out is high at any time while upd is high, which is always so in tracking, since out is high for at least a quarter of that period. When upd falls and `seen` is low, `search_load` opens the register for the delay of the inverter chain. The line must then still be idle. At 4.0 GHz this holds if upd falls within about half a period after the cycle-5 edge, ahead of the gated pulse launched at cycle 6. It also holds for the previous frame's gated pulse, which leaves the fine line by cycle 3.5 of the next frame even at maximum code at ss with doubled wire loads. The keyed cell blocks `search_load` by the latch `tracked` in place of `seen` (fine-track-to-search.md).
 
 The unit loads are now device-dominated. Each unit is a 4+4-fin transmission gate to a 14-fin n and a 14-fin p gate capacitor, so one of the two capacitors is inverted on either edge. Doubled wire loads move the step by 8% in tracking at 4.0 GHz and the range of a pulse from an idle line by 11% (doc/runs.rst).
 
@@ -26,7 +26,7 @@ The step grows along the code. At tt and 4.0 GHz the rising step runs from 0.69 
 
 The first edge after a large change, and the gated pulse after the idle line of search, sits up to about 7% of its delay beyond the settled delay of its code at ss and 4.0 GHz with doubled wire loads, and up to 2% short of it. The line's nodes do not settle fully between edges there. studies/fine_load.py accepts such edges, so it also reports the time from the end of each swing of sel4 to the next edge at the line's input, which was 8.4 ps or more in every run.
 
-When the controller moves from tracking to search, the last tracking edges can still pass the fine line while upd is high. `seen` is then set, and no later rise of out samples `pend`, so that frame keeps its old code until the next load. studies/track_to_search.py runs this case at 4.0 GHz (doc/runs.rst, Tracking to search). In the keyed cell of handover-one-edge.md, where tok stands in for `pend`, the load is missed when the last tracking pulse at the fine output rises before tok and falls after upd rises, as at ss from tracking at coarse 36 and at tt from (47,31). This cell missed from coarse 36 at ss too. The first search frame then runs at the old fine code. At the lock codes the line is idle long before upd.
+When the controller moves from tracking to search, the last tracking edges can still pass the fine line while upd is high. `seen` is then set, and no later rise of out samples `pend`, so that frame keeps its old code until the next load. studies/track_to_search.py runs this case at 4.0 GHz (doc/runs.rst, Tracking to search). In the keyed cell of handover-one-edge.md, where tok stands in for `pend`, the load is missed when the last tracking pulse at the fine output rises before tok and falls after upd rises, as at ss from tracking at coarse 36 and at tt from (47,31). This cell missed from coarse 36 at ss too. The first search frame then runs at the old fine code. At the lock codes the line is idle long before upd. The latch `tracked` of fine-track-to-search.md removes this miss.
 
 ## Mismatch and duty
 

@@ -5097,7 +5097,7 @@ and 4.5 ps at ff. search_load never rose in a tracking frame. The tt and ff lock
 so par stayed low there and the par input of commit e82e158 could not act, and those two runs were not made
 again on it.
 
-``make tracksearch CORNER=ff`` on commit 12e9d82 stopped 1.06 ns into the first search frame with a
+``make tracksearch CORNER=ff`` on commit 12e9d82 stopped about 1.06 ns into the first search frame with a
 singular matrix at xcore.xcoarse.x23.de_x and "Timestep too small" (build/runs/v2_12e9d82/tracksearch_ff,
 about 11 minutes, CPU time not recorded). The same run with a 1 ps step
 (``python3 studies/track_to_search.py --corner ff --step 1p --run build/runs/tracksearch_ff_1p``, the
@@ -5120,6 +5120,29 @@ coarse steps 18.83 to 19.06 ps (mean 18.71), fine_step_ps 2.159, fine_range_min_
 263eeb6, before the driver trim, the same bench gave path_min 115.8 ps, path_max 1,062 ps, span 945.9 ps,
 fine_cover 3.498 and select_margin 0.98 (Duty after the keyed enables, and the 32-fin lattice).
 
+
+The code-step row's bench at ss (``python3 benches/codestep_signoff.py --corner ss --rates 4g0 --clock own
+--search-from build/runs/v2_12e9d82/codesteprow_ss_12e9d82/search --run build/runs/codesteprow_ss``, the
+tracking run 1,002 CPU s) read its search frames from the run that ``make codesteprow CORNER=ss RATES=4g0
+CLOCK=own`` made on commit 12e9d82, whose tracking run was stopped for the par input. Search frames keep par
+low, so the par input does not act in them. Search jumps 122.6% or more, no extra or missing pulses, lock
+code 5, step ratio 9. Each cell is the narrowest leaf pulse in percent of the period and the edge move
+beyond the net change in fine steps, as in Handovers on the 32-fin lattice, whose figures agree within 0.01
+in each cell.
+
+.. list-table:: Handovers at the 4.0 GHz lock code at ss, fine cell of commit e82e158
+   :header-rows: 1
+
+   * - c-1 to c
+     - c to c+1
+     - c+1 to c
+     - c to c-1
+   * - 48.34, 0.45
+     - 48.66, 0.21
+     - 48.29, 0.03
+     - 48.29, 0.90
+
+The changing unit's enable opened 13.79 ps or more after the edge before it.
 
 Not run: ss with doubled wire loads, rates below 4.0 GHz, an even long code such as ss from 46 (where a
 first tracking frame can still open search_load on the first tracking edges), and the tt and ff lock codes

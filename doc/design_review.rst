@@ -874,10 +874,14 @@ same form.
        4.0 GHz lock codes the line is idle 448 to 541 ps before upd and the register loaded 16 at every
        corner.
      - serious
-     - Not built. The register must load in search whenever it did not load through armed, whatever
-       passed while upd was high.
+     - search_load is blocked by a latch, tracked, set while armed or par is high in the token window and
+       cleared by pendb outside it, in place of seen; the window follows tok through the second inverter
+       of the delay chain (doc/notes/fine-track-to-search.md).
      - make tracksearch (studies/track_to_search.py) at tt, ss and ff.
-     - open: fine-track-to-search in signoff/pending (doc/runs.rst, Tracking to search)
+     - fixed in the cases run: the register held the start code 16 at the first launch, within 0.4 fine
+       steps, at ss from 5, 36 and 47 and at tt from (47,11) and (47,31), and on the cell before par set
+       tracked at tt from 10 and ff from 16 (ff with a 1 ps step, C47). Open: C46; ss with doubled wire
+       loads and rates below 4.0 GHz not run (doc/runs.rst, Search load blocked by the tracked latch)
    * - C40
      - A start in tracking straight from the supply ramp leaves selects of units past the turn as the ramp
        set them, since a tracking frame keys the loads of the turn unit alone: from (10,8) at tt every leaf
@@ -945,3 +949,33 @@ same form.
      - tests/test_duty.py; the duty bench at ff.
      - fixed: the duty bench at ff ran all ten seeds, duty_hi 52.22% and duty_lo 48.07% (doc/runs.rst, CI
        failures of commit 36eef7a mended)
+   * - C46
+     - The first tracking frame after search on a long path can open search_load while its first edges are
+       in the fine line: from ss coarse 47, on the tracked latch before par set it, no rise of cx came
+       within tok (the first edges reached the fine output after 1395 ps, the first rise of cx at 1504.7
+       ps) and search_load opened the register at 1457.8 ps, mid half period. The code did not change in
+       that frame, so nothing moved.
+     - serious
+     - par sets tracked, which closes the case when the changing unit is odd. With par low (an even unit)
+       such a frame can still open search_load on its first tracking edges, as the cell with seen could
+       from the fall of upd.
+     - make tracksearch CORNER=ss COARSE=47; a restart into tracking from an even long code (ss from 46),
+       not yet run.
+     - open for par low; no run has met it (fine-track-to-search in signoff/pending)
+   * - C47
+     - make tracksearch at ff stopped with "timestep too small" at the 1.5 ps step (singular matrix at
+       xcore.xcoarse.x23.de_x, about 1.06 ns into the first search frame).
+     - minor
+     - The study takes --step; at ff it ran through with 1 ps.
+     - make tracksearch CORNER=ff with a 1 ps step.
+     - worked round in the study; the cause at 1.5 ps is not traced
+   * - C48
+     - tok carries the load of every keyed enable: seven fins of gate added on tok (pendb and search_load
+       straight on it) delayed its rise by 0.9 ps at ss from coarse 36, which moves every keyed load in
+       the lattice.
+     - minor
+     - pendb and search_load take tok from the second inverter of the fine cell's delay chain, adding 2
+       fins on tok instead of 7.
+     - make tracksearch at ss; the code-step row at ss on the final cell.
+     - fixed: the handovers at the ss lock code read within 0.01 of the figures before (doc/runs.rst,
+       Search load blocked by the tracked latch)

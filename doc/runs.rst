@@ -5282,3 +5282,7 @@ separate worktree, ``python3 benches/model_bench.py --corner tt``) ran through a
 2,561 at 2.5 and 4.0 GHz against 640, and no jitter peaking for want of lock (272 CPU s). The offset bench
 with detector_slow_data at ss (``python3 benches/static_error.py --corner ss`` in the same way) gave
 static_error_lo -19.14 ps against -8 (offset mean -11.79 ps, sigma 2.03 ps; 639 CPU s).
+
+After the merge of the tracked latch (design review C39), the fine block deck on the merged cell read code 0
+at 43.395 and 43.409 ps at tt, 63.014 and 62.976 ps at ss and 30.662 and 30.661 ps at ff (first and after
+31), and code 31 at 92.925, 128.487 and 69.559 ps.

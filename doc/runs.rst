@@ -4779,6 +4779,57 @@ Every handover moved one edge by at most 1.19 fine steps beyond the net change (
 every pulse was 48.10% or more; no leaf pulse was extra or missing. The search jumps gave 128.1% or more.
 The 2.5 and 3.2 GHz lock codes were not run clocked at 4.0 GHz with doubled wire loads.
 
+Own rates at tt and ff on the 32-fin lattice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 benches/codestep_signoff.py --corner C --rates R --clock own --run RUN`` on the circuits of commit
+b0ddb42 (the fine cell before the tracked latch), five runs side by side with three other simulations on
+the eight cores, each with its own search run. Entries as in the table above.
+
+.. list-table:: Handovers at each lock code at its own rate, 32-fin lattice
+   :header-rows: 1
+
+   * - Corner, rate, lock code c
+     - c-1 to c
+     - c to c+1
+     - c+1 to c
+     - c to c-1
+     - Enable after the edge before it, and before the next edge (ps)
+     - cpu_s
+   * - tt, 3.2 GHz, 15
+     - 49.33, 1.31
+     - 49.56, 0.31
+     - 49.44, 0.27
+     - 49.53, 0.69
+     - 9.9 or more, 119.5 or more
+     - 2270
+   * - tt, 2.5 GHz, 21
+     - 49.50, 1.13
+     - 49.67, 0.34
+     - 49.54, 0.60
+     - 49.65, 0.77
+     - 9.9 or more, 163.2 or more
+     - 2527
+   * - ff, 4.0 GHz, 16
+     - 49.60, 0.35
+     - 49.50, 0.52
+     - 49.74, 0.32
+     - 49.51, 0.20
+     - 7.5 or more, 98.3 or more
+     - 2482
+   * - ff, 3.2 GHz, 21
+     - 49.63, 1.07
+     - 49.73, 0.26
+     - 49.67, 0.43
+     - 49.70, 0.77
+     - 7.4 or more, 129.4 or more
+     - 2837
+
+Every handover moved one edge by at most 1.31 fine steps beyond the net change, with pulses of 49.33% or
+more and no extra or missing leaf pulse. The run at ff and 2.5 GHz (lock code 30) stopped in its tracking
+run with "timestep too small" at 7.29 ns on the corner's 1.5 ps step and was not run again with 1 ps, so ff
+at 2.5 GHz has no figure on the 32-fin lattice. ss at 3.2 and 2.5 GHz was not run on the 32-fin lattice.
+
 Cost of the keyed enables
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -876,8 +876,9 @@ def cache_key(corner):
     digest = hashlib.sha256(str(corner).encode())
     digest.update(spice.header_text(corner).encode())
     netlist = os.environ.get("SIGNOFF_NETLIST")
-    sources = [Path(p) for p in spice.cell_netlists()]
-    if netlist:
+    if not netlist:
+        sources = [Path(p) for p in spice.cell_netlists()]
+    else:
         # signoff's netlist file names the bench in a comment, so its other lines and the files it
         # includes are the key, and benches given the same cells share their blocks
         sources = []

@@ -1068,11 +1068,16 @@ CI cost
 -------
 
 One-core CPU time of each sign-off bench, in CPU minutes, as each bench printed it (cpu_s) in the CI run of
-commit 5de3fe8, where signoff ran up to eight benches at once on the eight cores. The code-step row is from
-its recorded runs with both parities (commit 08078c5, four runs side by side with other simulations on the
-machine), and is not part of the sign-off. The line is each bench's own at its costliest corner.
+commit 4d5ba58, where signoff ran up to eight benches at once on the eight cores. The model and loop benches
+share the block measurements at each corner, and in that run the model bench simulated them and the loop
+bench read them from the cache; with its own blocks the loop bench took 25.9 CPU minutes at ff in a run
+alone (doc/runs.rst, CI failures of commit 36eef7a mended), over its line. The whole run counted 248.9 CPU
+minutes, 193.5 for the rows and 55.4 for the faults, over the sign-off's budget of 210 (ci-cost in
+signoff/pending). The code-step row is from its recorded runs with both parities (commit 08078c5, four runs
+side by side with other simulations on the machine), and is not part of the sign-off. The line is each
+bench's own at its costliest corner.
 
-.. list-table:: CI cost, CI run of commit 5de3fe8, trimmed driver, with the code-step row from its runs at commit 08078c5
+.. list-table:: CI cost, CI run of commit 4d5ba58, with the code-step row from its runs at commit 08078c5
    :header-rows: 1
 
    * - Bench
@@ -1082,67 +1087,67 @@ machine), and is not part of the sign-off. The line is each bench's own at its c
      - Line (min)
      - In sign-off
    * - line
-     - 3.5
-     - 3.9
-     - 4.5
+     - 4.3
+     - 5.0
+     - 5.9
      - 20
      - yes
-   * - model
-     - 3.3
-     - 3.7
-     - 4.2
+   * - model (blocks included)
+     - 4.3
+     - 4.7
+     - 5.5
      - 20
      - yes
-   * - loop
-     - 16.9
-     - 16.3
-     - 21.3
+   * - loop (blocks from the model bench's cache)
+     - 18.3
+     - 16.7
+     - 22.2
      - 25
      - yes
    * - offset
-     - 6.1
-     - 6.1
-     - 6.4
+     - 7.7
+     - 7.5
+     - 8.2
      - 20
      - yes
    * - duty
-     - 10.8
-     - 9.6
-     - 12.1
+     - 17.4
+     - 15.1
+     - 18.2
      - 20
      - yes
    * - jitter
-     - 1.2
-     - 1.0
      - 1.6
+     - 1.5
+     - 2.0
      - 20
      - yes
    * - power (row at tt only)
-     - 7.6
+     - 10.7
      -
      -
      - 20
      - yes, tt
    * - flow (no corner, one thread)
-     - 13.9
+     - 16.7
      -
      -
      - 20
      - yes
    * - model, fine_small_loads fault
-     - 3.2
-     - 3.9
-     - 4.3
+     - 4.5
+     - 4.9
+     - 6.0
      - 20
      - yes
    * - offset, detector_slow_data fault
-     - 7.4
-     - 8.9
-     - 6.5
+     - 8.8
+     - 10.8
+     - 8.0
      - 20
      - yes
    * - flow, flow_route_iterations fault
-     - 11.2
+     - 12.4
      -
      -
      - 20

@@ -929,7 +929,9 @@ same form.
      - The key takes the files the netlist file includes and its lines other than comments
        (itadel/blocks.py, cache_key; doc/notes/blocks-cache-key.md).
      - tests/test_blocks.py; blocks_cached in the loop and model benches of the CI run.
-     - fixed in the key; the CI run shows whether the benches share
+     - fixed in the key (a first CI run, of commit dce9222, stopped in pytest on the fresh clone, since
+       the key read build/cells before the netlists were made; mended in 4d5ba58); the CI run shows
+       whether the benches share
    * - C44
      - The planted fault fine_small_loads no longer applied, since the parking rails changed a comment line
        in its context, so the fault was never planted and counted as not caught.

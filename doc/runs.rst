@@ -5337,3 +5337,16 @@ static_error_lo -19.14 ps against -8 (offset mean -11.79 ps, sigma 2.03 ps; 639 
 After the merge of the tracked latch (design review C39), the fine block deck on the merged cell read code 0
 at 43.395 and 43.409 ps at tt, 63.014 and 62.976 ps at ss and 30.662 and 30.661 ps at ff (first and after
 31), and code 31 at 92.925, 128.487 and 69.559 ps.
+
+CI run of commit 4d5ba58
+------------------------
+
+``.ci/run`` on a clean clone of commit 4d5ba58 (empty HOME, CI=true) ended SIGNOFF OPEN, exit 0, in 55
+minutes on the eight cores: pytest 465 passed, logic bench failed_checks 0 with its two listed misses, 25 of
+27 spec items passed, the two failing being the code-step rows on the pending list, and all four faults were
+caught (fine_small_loads with no lock at 2.5 GHz at any corner, 2,561 cycles; detector_slow_data at -19.14 ps
+at ss; flow_route_iterations with 46 routing violations; logic_single_read with 7 failed checks). The power
+goal was 1.169 mW. The loop bench read its blocks from the model bench's cache at every corner. The benches
+counted 248.9 CPU minutes, 193.5 for the rows and 55.4 for the faults, over the budget of 210 (ci-cost in
+signoff/pending; doc/datasheet.rst, CI cost). The table is in the README. A first CI run of commit dce9222
+stopped in pytest after 9 minutes (design review C43).

@@ -18,41 +18,42 @@ The analog blocks are xschem leaf cells under cells/, joined in SPICE by spice/c
 
 ## Results
 
-The table is spec/table.md of the sign-off run of .ci/run on a clean clone of commit 5de3fe8 with an empty HOME (CI=true), whose last line was SIGNOFF OPEN, exit 0, in 46 minutes on 8 cores (pytest 438 passed), about 200 CPU minutes by the benches' own counts. Every analog figure is from the schematic with estimated wire loads. The line rows are from the line bench, the model rows from the loop model on blocks measured on transistors at each corner, the static error rows from the offset bench (receiver pair and detector over 20 mismatch seeds plus half the largest fine step), the duty rows from the duty bench (the whole chain at code (47,31) and 4.0 GHz over 10 mismatch seeds), the jitter row from .noise at the path's bias points and the delay sensitivity (an estimate with BSIM-CMG's default noise parameters), the analog power row from the analog core on transistors at its 4.0 GHz lock codes, the closed-loop rows from the loop bench (a settle on stand-ins fitted to the measured blocks with the controller in d_cosim, then the whole transistor deck over a step compared with the model), the controller rows from its Icarus benches, whose two listed misses are named in signoff/pending, and the routing, slack and controller power rows from the flow bench (the controller routed by the stock OpenROAD flow, timed at the kit's slow and fast libraries, and its power at the typical one under the activity of a gate-level run locked at 4.0 GHz). The power goal, analog plus controller, was 0.946 mW against 2 mW. All four planted faults were caught: the logic fault by the controller bench (7 failed checks), the fine-line fault (its load capacitors left at two fins) by the model bench, which found no lock at any corner, the detector fault (a data-path inverter left at one fin) by the offset bench, at -19.13 ps at ss, and the layout fault (an iteration cap left on the detailed router) by the flow bench, with 62 routing violations. The code-step row is not measured in the sign-off: with both parities of the turn unit its bench misses the row at ss (36.63%) and is over its cost line, as signoff/pending says with its figures. The 40-seed duty run misses the duty rows at ss that the sign-off's 10 seeds meet, listed in signoff/pending as duty-sigma. The ripple row has no bench yet. doc/runs.rst holds the recorded runs, and doc/datasheet.rst the crossings and the margins with doubled wire loads.
+The table is spec/table.md of the sign-off run of .ci/run on a clean clone of commit 4d5ba58 with an empty HOME (CI=true), whose last line was SIGNOFF OPEN, exit 0, in 55 minutes on 8 cores (pytest 465 passed). The benches counted 248.9 CPU minutes, 193.5 for the rows and 55.4 for the faults, over the sign-off's budget of 210, as signoff/pending says under ci-cost. Every analog figure is from the schematic with estimated wire loads. The line rows are from the line bench, the model rows from the loop model on blocks measured on transistors at each corner, the static error rows from the offset bench (receiver pair and detector over 20 mismatch seeds plus half the largest fine step), the duty rows from the duty bench (the whole chain at code (47,31) and 4.0 GHz over 10 mismatch seeds), the jitter row from .noise at the path's bias points and the delay sensitivity (an estimate with BSIM-CMG's default noise parameters), the analog power row from the analog core on transistors at its 4.0 GHz lock codes, the closed-loop rows from the loop bench (a settle on stand-ins fitted to the measured blocks with the controller in d_cosim, then the whole transistor deck over a step compared with the model), the controller rows from its Icarus benches, whose two listed misses are named in signoff/pending, and the routing, slack and controller power rows from the flow bench (the controller routed by the stock OpenROAD flow, timed at the kit's slow and fast libraries, and its power at the typical one under the activity of a gate-level run locked at 4.0 GHz). The power goal, analog plus controller, was 1.169 mW against 2 mW. All four planted faults were caught: the logic fault by the controller bench (7 failed checks), the fine-line fault (its load capacitors left at two fins) by the model bench, which found no lock at 2.5 GHz at any corner (2,561 cycles), the detector fault (a data-path inverter left at one fin) by the offset bench, at -19.14 ps at ss, and the layout fault (an iteration cap left on the detailed router) by the flow bench, with 46 routing violations. The two code-step rows, the narrowest pulse and the largest single-edge move beyond a handover's net change, are not measured in the sign-off: the code-step bench is over its cost line, and its recorded runs meet both at the lock codes, as signoff/pending says with its figures. The 40-seed duty run on the 16-fin lattice missed the duty rows at ss that the sign-off's 10 seeds meet, listed in signoff/pending as duty-sigma. The ripple row has no bench yet. doc/runs.rst holds the recorded runs, and doc/datasheet.rst the crossings and the margins with doubled wire loads.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Line span, maximum less minimum code | at least 440 | 553.7 | ps | ff | 553.7 | 966.3 | met |
-| Path delay at maximum code | at most 1800 | 1079 | ps | ss | 612.4 | 1079 | met |
-| Path delay at minimum code | at most 200 | 112.7 | ps | ss | 58.69 | 112.7 | met |
-| Fine range over the largest coarse step | at least 1 | 3.272 |  | tt | 3.272 | 3.311 | met |
+| Line span, maximum less minimum code | at least 440 | 547.1 | ps | ff | 547.1 | 945.7 | met |
+| Path delay at maximum code | at most 1800 | 1061 | ps | ss | 607.5 | 1061 | met |
+| Path delay at minimum code | at most 200 | 115.5 | ps | ss | 60.42 | 115.5 | met |
+| Fine range over the largest coarse step | at least 1 | 3.402 |  | tt | 3.402 | 3.496 | met |
 | Lock flag from reset at 2.5 GHz, reference cycles | at most 640 | 497 | cycles | tt | 494 | 497 | met |
-| Lock flag from reset at 4.0 GHz, reference cycles | at most 640 | 495 | cycles | tt | 473 | 495 | met |
-| Relock from held codes after a 5 us loss of reference | at most 256 | 144 | cycles | tt | 123 | 144 | met |
+| Lock flag from reset at 4.0 GHz, reference cycles | at most 640 | 495 | cycles | tt | 494 | 495 | met |
+| Relock from held codes after a 5 us loss of reference | at most 256 | 123 | cycles | tt | 123 | 123 | met |
 | Lock flag from reset at 2.5 GHz, stretch | at most 400 | 497 | cycles | tt | 494 | 497 | missed (stretch) |
-| Lock flag from reset at 4.0 GHz, stretch | at most 400 | 495 | cycles | tt | 473 | 495 | missed (stretch) |
+| Lock flag from reset at 4.0 GHz, stretch | at most 400 | 495 | cycles | tt | 494 | 495 | missed (stretch) |
 | Relock after a step from 4.0 to 2.5 GHz, measured only | no limit | 620 | cycles | tt | 620 | 620 | measured (stretch) |
-| Peak of the jitter transfer, measured only | no limit | 1.179 | dB | tt | 0.8767 | 1.179 | measured (stretch) |
-| Static phase error, mean plus three sigma | at most 8 | 3.112 | ps | ss | 1.382 | 3.112 | met |
-| Static phase error, mean less three sigma | at least -8 | -3.84 | ps | ss | -3.84 | -2.081 | met |
+| Peak of the jitter transfer, measured only | no limit | 0.01539 | dB | tt | 0.01271 | 1.224 | measured (stretch) |
+| Static phase error, mean plus three sigma | at most 8 | 3.118 | ps | ss | 1.377 | 3.118 | met |
+| Static phase error, mean less three sigma | at least -8 | -3.85 | ps | ss | -3.85 | -2.083 | met |
 | Narrowest output pulse across any code change at 4.0 GHz | at least 40 |  | % |  |  |  | not measured |
-| Duty cycle at 4.0 GHz and maximum delay, mean plus three sigma | at most 55 | 53.4 | % | ss | 52.02 | 53.4 | met |
-| Duty cycle at 4.0 GHz and maximum delay, mean less three sigma | at least 45 | 46.58 | % | ss | 46.58 | 48.66 | met |
-| Random jitter added by the line, rms estimate | at most 2 | 0.43 | ps | ss | 0.2004 | 0.43 | met |
+| Duty cycle at 4.0 GHz and maximum delay, mean plus three sigma | at most 55 | 54.85 | % | ss | 52.2 | 54.85 | met |
+| Duty cycle at 4.0 GHz and maximum delay, mean less three sigma | at least 45 | 45.56 | % | ss | 45.56 | 48.08 | met |
+| Random jitter added by the line, rms estimate | at most 2 | 0.3599 | ps | ss | 0.1567 | 0.3599 | met |
 | Peak-to-peak error for 20 mV ripple at 50 MHz, locked at 2.5 GHz | at most 10 |  | ps |  |  |  | not measured (stretch) |
-| Analog blocks at 4.0 GHz | at most 2 | 0.5147 | mW | tt | 0.5147 | 0.5147 | met |
-| Controller at 500 MHz, flow power report | at most 2 | 0.4312 | mW | tt | 0.4312 | 0.4312 | met |
-| Closed loop on transistors, settled phase error with lock held, typical | at least -10, at most 10 | -0.479 | ps | tt | -0.479 | -0.479 | met |
-| Closed loop on transistors, settled phase error with lock held | at least -10, at most 10 | -0.479 | ps | tt | -0.479 | 0.1516 | met |
-| Model against transistors on the response to a phase step | at most 20 | 13.39 | % | ss | 1.37 | 13.39 | met |
+| Analog blocks at 4.0 GHz | at most 2 | 0.7343 | mW | tt | 0.7343 | 0.7343 | met |
+| Controller at 500 MHz, flow power report | at most 2 | 0.4347 | mW | tt | 0.4347 | 0.4347 | met |
+| Closed loop on transistors, settled phase error with lock held, typical | at least -10, at most 10 | -0.1589 | ps | tt | -0.1589 | -0.1589 | met |
+| Closed loop on transistors, settled phase error with lock held | at least -10, at most 10 | -1.363 | ps | ss | -1.363 | -0.1589 | met |
+| Model against transistors on the response to a phase step | at most 20 | 5.145 | % | ss | 1.92 | 5.145 | met |
 | Failed checks in the controller bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Scenarios run by the controller bench | at least 8 | 85 |  | tt | 85 | 85 | met |
 | Unknown output bits after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Setup slack, slow library, 5% derate | at least 0 | 0.4295 | ns | tt | 0.4295 | 0.4295 | met |
-| Hold slack, slow library, 5% derate | at least 0 | 0.07473 | ns | tt | 0.07473 | 0.07473 | met |
-| Setup slack, fast library, 5% derate | at least 0 | 0.9316 | ns | tt | 0.9316 | 0.9316 | met |
-| Hold slack, fast library, 5% derate | at least 0 | 0.0245 | ns | tt | 0.0245 | 0.0245 | met |
+| Setup slack, slow library, 5% derate | at least 0 | 0.3493 | ns | tt | 0.3493 | 0.3493 | met |
+| Hold slack, slow library, 5% derate | at least 0 | 0.07527 | ns | tt | 0.07527 | 0.07527 | met |
+| Setup slack, fast library, 5% derate | at least 0 | 0.906 | ns | tt | 0.906 | 0.906 | met |
+| Hold slack, fast library, 5% derate | at least 0 | 0.02486 | ns | tt | 0.02486 | 0.02486 | met |
+| Largest move of one leaf edge beyond a handover's net change, at each lock code at its own rate | at most 2 |  | fine steps |  |  |  | not measured |
 
 ## Tools
 

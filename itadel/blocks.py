@@ -883,10 +883,11 @@ def cache_key(corner):
         # includes are the key, and benches given the same cells share their blocks
         sources = []
         for line in Path(netlist).read_text().splitlines():
-            words = line.split()
-            if words and words[0].lower() == ".include":
-                sources.append(Path(line.split(None, 1)[1].strip().strip('"')))
-            elif words and not words[0].startswith("*"):
+            match = spice.INCLUDE.match(line)
+            if match:
+                child = Path(match.group(1))
+                sources.append(child if child.is_absolute() else Path(netlist).parent / child)
+            elif line.strip() and not line.lstrip().startswith("*"):
                 digest.update(line.encode())
     sources += sorted(BENCHES.glob("blocks_*.sp")) + sorted(Path(__file__).parent.glob("*.py"))
     for source in sources:

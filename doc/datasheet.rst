@@ -750,8 +750,11 @@ which it takes the lock codes at 250 and 400 ps and the step ratio. A tracking r
 down handover at both lock codes by the controller's rule (fine 23 up, fine 8 down). min_pulse_pct is the
 narrowest high or low leaf pulse over both runs, in percent of the period. The bench also prints how far a
 single leaf edge moved beyond the net change at each handover, which is the open fault of one-edge
-handovers (signoff/pending, handover-one-edge). The override walk is not part of this row and stays with
-the recorded bench (``make codestep``).
+handovers (signoff/pending, handover-one-edge). The override walk is a code change under this row too, and
+it is judged only by the recorded bench (``make codestep``, doc/runs.rst, Override walk: two more orders of
+the steps): walking down from (14,20) to (4,4) at ss it missed the row, with a narrowest leaf pulse of 36.74%
+at best over three orders of the steps, on the line before the keyed loads, and it has not been run on the
+keyed loads (walk-step-down in signoff/pending). So the row is not met.
 
 .. list-table:: Code-step row's bench at 4.0 GHz, trimmed driver, commit 5ab1d18 at ss and 18cb4ba at tt and ff (doc/runs.rst, Code-step row on the trimmed driver)
    :header-rows: 1
@@ -783,11 +786,12 @@ the recorded bench (``make codestep``).
 
 Every search jump gave exactly one leaf pulse of more than a period. At ss the handovers at coarse 5 and 13
 and at ff the down-handover from coarse 17 move one edge by 8 to 9 fine steps (R15, open), and those give
-the narrowest pulses of the table; at ss the row holds with 0.72 points of margin. The row is met at every
-corner in these recorded runs, but the bench takes 15 to 20 CPU minutes a corner on a lightly loaded
-machine and more in CI, where every bench runs at once, and ff cannot take a step larger than 1.5 ps
-(doc/notes/codestep-cost.md). So it is held out of the sign-off, and code_step_pulse stands in
-signoff/pending with these figures.
+the narrowest pulses of the table; at ss those handovers keep 0.72 points of margin. The search jumps and handovers of
+this table meet the row at every corner in these recorded runs, but the bench takes 15 to 20 CPU minutes a
+corner on a lightly loaded machine and more in CI, where every bench runs at once, and ff cannot take a step
+larger than 1.5 ps (doc/notes/codestep-cost.md). So it is held out of the sign-off, and code_step_pulse
+stands in signoff/pending with the figures of its later runs on the keyed loads (doc/runs.rst, Handovers
+keyed to one edge): 43.11% at tt and 40.42% at ss, and no figure at ff, where the tracking run stopped.
 
 Duty cycle
 ~~~~~~~~~~
@@ -1171,8 +1175,8 @@ cores, against 210 CPU minutes. Every bench is under its line, the loop bench at
 The flow runs on one thread, since a second thread beside eight benches raised the others' counts; the
 first CI run with the flow on two threads and a costlier layout fault came to 211 (doc/runs.rst, CI runs
 with the flow). With both parities the code-step row's bench takes 30 to 42 minutes a corner, over its
-line, and it misses its row at ss, so it stays out of the sign-off (doc/notes/codestep-cost.md) and its row
-stands in signoff/pending with the recorded figures.
+line, so it stays out of the sign-off (doc/notes/codestep-cost.md) and its row stands in signoff/pending
+with the recorded figures.
 
 Not built yet
 -------------

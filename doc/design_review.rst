@@ -981,3 +981,10 @@ same form.
      - make tracksearch at ss; the code-step row at ss on the final cell.
      - fixed: the handovers at the ss lock code read within 0.01 of the figures before (doc/runs.rst,
        Search load blocked by the tracked latch)
+   * - C49
+     - README and datasheet showed the narrowest-pulse row as met or not measured, leaving out the override
+       walk's 36.74% at ss.
+     - minor
+     - Both now name the walk's miss.
+     - Read against signoff/pending.
+     - fixed

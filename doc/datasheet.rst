@@ -786,10 +786,10 @@ keyed loads (walk-step-down in signoff/pending). So the row is not met.
 
 Every search jump gave exactly one leaf pulse of more than a period. At ss the handovers at coarse 5 and 13
 and at ff the down-handover from coarse 17 move one edge by 8 to 9 fine steps (R15, open), and those give
-the narrowest pulses of the table; at ss those handovers keep 0.72 points of margin. The search jumps and handovers of
-this table meet the row at every corner in these recorded runs, but the bench takes 15 to 20 CPU minutes a
-corner on a lightly loaded machine and more in CI, where every bench runs at once, and ff cannot take a step
-larger than 1.5 ps (doc/notes/codestep-cost.md). So it is held out of the sign-off, and code_step_pulse
+the narrowest pulses of the table; at ss those handovers keep 0.72 points of margin. The search jumps and
+handovers of this table meet the row at every corner in these recorded runs, but the bench takes 15 to 20
+CPU minutes a corner on a lightly loaded machine and more in CI, where every bench runs at once, and ff
+cannot take a step larger than 1.5 ps (doc/notes/codestep-cost.md). So it is held out of the sign-off, and code_step_pulse
 stands in signoff/pending with the figures of its later runs on the keyed loads (doc/runs.rst, Handovers
 keyed to one edge): 43.11% at tt and 40.42% at ss, and no figure at ff, where the tracking run stopped.
 

@@ -18,7 +18,7 @@ The analog blocks are xschem leaf cells under cells/, joined in SPICE by spice/c
 
 ## Results
 
-The table is spec/table.md of the sign-off run of .ci/run on a clean clone of commit 4d5ba58 with an empty HOME (CI=true), whose last line was SIGNOFF OPEN, exit 0, in 55 minutes on 8 cores (pytest 465 passed). The benches counted 248.9 CPU minutes, 193.5 for the rows and 55.4 for the faults, over the sign-off's budget of 210, as signoff/pending says under ci-cost. Every analog figure is from the schematic with estimated wire loads. The line rows are from the line bench, the model rows from the loop model on blocks measured on transistors at each corner, the static error rows from the offset bench (receiver pair and detector over 20 mismatch seeds plus half the largest fine step), the duty rows from the duty bench (the whole chain at code (47,31) and 4.0 GHz over 10 mismatch seeds), the jitter row from .noise at the path's bias points and the delay sensitivity (an estimate with BSIM-CMG's default noise parameters), the analog power row from the analog core on transistors at its 4.0 GHz lock codes, the closed-loop rows from the loop bench (a settle on stand-ins fitted to the measured blocks with the controller in d_cosim, then the whole transistor deck over a step compared with the model), the controller rows from its Icarus benches, whose two listed misses are named in signoff/pending, and the routing, slack and controller power rows from the flow bench (the controller routed by the stock OpenROAD flow, timed at the kit's slow and fast libraries, and its power at the typical one under the activity of a gate-level run locked at 4.0 GHz). The power goal, analog plus controller, was 1.169 mW against 2 mW. All four planted faults were caught: the logic fault by the controller bench (7 failed checks), the fine-line fault (its load capacitors left at two fins) by the model bench, which found no lock at 2.5 GHz at any corner (2,561 cycles), the detector fault (a data-path inverter left at one fin) by the offset bench, at -19.14 ps at ss, and the layout fault (an iteration cap left on the detailed router) by the flow bench, with 46 routing violations. The two code-step rows, the narrowest pulse and the largest single-edge move beyond a handover's net change, are not measured in the sign-off, since the code-step bench is over its cost line. Its recorded runs on the keyed loads meet the edge row at each lock code at its own rate, and the pulse row in the search jumps and the handovers at the tt and ss lock codes (43.11 and 40.42%), with no figure at ff, where the run stopped, as signoff/pending says under code_step_pulse and code_step_edge. The override walk is a code change under the pulse row too, and it missed the row: walking down from (14,20) to (4,4) at ss and 4.0 GHz its narrowest leaf pulse was 36.74% at best over three orders of the steps, on the line before the keyed loads, and it has not been run again since (walk-step-down in signoff/pending). So the pulse row's status in the table below is written from those recorded runs in place of the sign-off's "not measured"; every other cell is the sign-off's. The 40-seed duty run on the 16-fin lattice missed the duty rows at ss that the sign-off's 10 seeds meet, listed in signoff/pending as duty-sigma. The ripple row has no bench yet. doc/runs.rst holds the recorded runs, and doc/datasheet.rst the crossings and the margins with doubled wire loads.
+The table is spec/table.md of the sign-off run of .ci/run on a clean clone of commit 4d5ba58 with an empty HOME (CI=true), whose last line was SIGNOFF OPEN, exit 0, in 55 minutes on 8 cores (pytest 465 passed). The benches counted 248.9 CPU minutes, 193.5 for the rows and 55.4 for the faults, over the sign-off's budget of 210, as signoff/pending says under ci-cost. Every analog figure is from the schematic with estimated wire loads. The line rows are from the line bench, the model rows from the loop model on blocks measured on transistors at each corner, the static error rows from the offset bench (receiver pair and detector over 20 mismatch seeds plus half the largest fine step), the duty rows from the duty bench (the whole chain at code (47,31) and 4.0 GHz over 10 mismatch seeds), the jitter row from .noise at the path's bias points and the delay sensitivity (an estimate with BSIM-CMG's default noise parameters), the analog power row from the analog core on transistors at its 4.0 GHz lock codes, the closed-loop rows from the loop bench (a settle on stand-ins fitted to the measured blocks with the controller in d_cosim, then the whole transistor deck over a step compared with the model), the controller rows from its Icarus benches, whose two listed misses are named in signoff/pending, and the routing, slack and controller power rows from the flow bench (the controller routed by the stock OpenROAD flow, timed at the kit's slow and fast libraries, and its power at the typical one under the activity of a gate-level run locked at 4.0 GHz). The power goal, analog plus controller, was 1.169 mW against 2 mW. All four planted faults were caught: the logic fault by the controller bench (7 failed checks), the fine-line fault (its load capacitors left at two fins) by the model bench, which found no lock at 2.5 GHz at any corner (2,561 cycles), the detector fault (a data-path inverter left at one fin) by the offset bench, at -19.14 ps at ss, and the layout fault (an iteration cap left on the detailed router) by the flow bench, with 46 routing violations. The two code-step rows, the narrowest pulse and the largest single-edge move beyond a handover's net change, are not measured in the sign-off, since the code-step bench is over its cost line. Its recorded runs on the keyed loads meet the edge row at each lock code at its own rate, and the pulse row in the search jumps and the handovers at the tt and ss lock codes (43.11 and 40.42%), with no figure at ff, where the run stopped (doc/runs.rst, Handovers keyed to one edge), as signoff/pending says under code_step_pulse and code_step_edge. The override walk is a code change under the pulse row too, and it missed the row: walking down from (14,20) to (4,4) at ss and 4.0 GHz its narrowest leaf pulse was 36.74% at best over three orders of the steps, on the line before the keyed loads (doc/runs.rst, Override walk: two more orders of the steps), and it has not been run again since (walk-step-down in signoff/pending). So the pulse row's status in the table below is written from those recorded runs in place of the sign-off's "not measured"; every other cell is the sign-off's. The 40-seed duty run on the 16-fin lattice missed the duty rows at ss that the sign-off's 10 seeds meet, listed in signoff/pending as duty-sigma. The ripple row has no bench yet. doc/runs.rst holds the recorded runs, and doc/datasheet.rst the crossings and the margins with doubled wire loads.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

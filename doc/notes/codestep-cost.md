@@ -10,4 +10,4 @@ Attempts, each recorded in doc/runs.rst (Code-step bench: shorter steps):
 2. Larger steps with other integration and solver settings. At tt, 3 and 4 ps with trap had stopped with a singular matrix or a time step too small. With rshunt=1e10, with gear, with gmin=1e-10, with rshunt=1e8, and with pivtol=1e-20 and pivrel=1e-6, 3 and 4 ps at tt and 2 and 3 ps at ff each stopped within 9.2 ns, on a singular matrix at an internal node of a coarse or fine device or a time step too small at the reference or a receiver node.
 3. More Newton iterations a time point with a node shunt (itl4=40 and rshunt=1e9). At tt a 3 ps step ran through: 687 CPU s against 927 s at 2 ps, min_pulse_pct 48.78 against 48.75%, but with the coarse step at the 2.5 GHz lock 0.7% larger and that lock code one lower (20 against 21). At ff the same settings stopped at 1.8, 2, 2.5 and 3 ps.
 
-Status: not fixed. The costliest corner, ff, cannot take a larger step, so the bench stays out of the sign-off and code_step_pulse stays in signoff/pending with its recorded figures; the search jumps and handovers meet the row in its recorded runs, and the override walk down at ss missed it (walk-step-down in signoff/pending). The cost falls with a cheaper simulation of the whole core, which is not found.
+Status: not fixed. The costliest corner, ff, cannot take a larger step, so the bench stays out of the sign-off and code_step_pulse stays in signoff/pending with its recorded figures; on the keyed loads the search jumps and the handovers at the tt and ss lock codes meet the row and ff has no figure (doc/runs.rst, Handovers keyed to one edge), and the override walk down at ss missed it before the keyed loads (doc/runs.rst, Override walk: two more orders of the steps; walk-step-down in signoff/pending). The cost falls with a cheaper simulation of the whole core, which is not found.
